@@ -1,0 +1,51 @@
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIG := signoff/medra.toml
+CORNER ?= tt
+PYTHON ?= python3
+LEAF_BENCHES := bias pfd cp lf precharge vco_tuning vco_buf div23_cml cml2cmos div23 mmd div2_out
+RUN = build/signoff/medra.sim
+
+.PHONY: all deps rtl test pytest signoff loop benches lopt tuning clean
+
+all: rtl
+
+deps:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+rtl: build/rtl/mash.vvp
+
+build/rtl/mash.vvp: rtl/mash.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# tests, then every configuration whole
+test: deps all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# closed transistor loop at one corner, with its lock transient
+loop: deps all
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	cp $(RUN).loop/spec/loop/$(CORNER)/lock.png doc/figures/lock_$(CORNER).png
+
+benches:
+	for bench in $(LEAF_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+bench-%:
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+tuning:
+	signoff sim $(CONFIG) vco_tuning --corner $(CORNER)
+	$(PYTHON) -m medra.tuning $(RUN).vco_tuning/spec/vco_tuning/$(CORNER)/run.log doc/figures/tuning.png
+
+lopt:
+	signoff sim $(CONFIG) lopt --corner tt
+	cp $(RUN).lopt/spec/lopt/tt/lopt.csv doc/lopt.csv
+	cp $(RUN).lopt/spec/lopt/tt/lopt.png doc/figures/lopt.png
+
+clean:
+	rm -rf build

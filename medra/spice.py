@@ -1,0 +1,84 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                   r"Timestep too small|no such command|Unable to open|^Undefined parameter|"
+                   r"^Too (few|many) parameters|could not find a valid modelname|unknown subckt", re.I | re.M)
+
+
+class SimulationError(Exception):
+    pass
+
+
+def corner():
+    """The corner that signoff hands a command bench, read from its environment."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+        }
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
+
+
+def subcircuits(text):
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def kit_cells(needed, defined):
+    """The kit's standard-cell subcircuits among needed that are not yet in defined."""
+    library = STDCELLS.read_text()
+    blocks = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends[^\n]*\n", library):
+        blocks[match[1].lower()] = match[0]
+    missing = [name for name in needed if name.lower() not in blocks]
+    if missing:
+        raise SimulationError(f"kit cells not found in {STDCELLS}: {', '.join(missing)}")
+    return "".join(blocks[name.lower()] for name in sorted(set(needed)) if name.lower() not in defined)
+
+
+def used_kit_cells(text):
+    return set(re.findall(r"(?i)\b(sg13g2_\w+)\s*$", text, re.M))
+
+
+def run(deck, folder, name, minutes=60):
+    """Run one deck in batch mode; return its log, or raise on any error in it."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path.name} had not finished after {minutes} minutes") from None
+    log.write_text(done.stdout)
+    errors = [line.strip() for line in done.stdout.splitlines() if ERROR.search(line)]
+    if done.returncode != 0 or errors:
+        raise SimulationError(f"{path.name} failed (exit {done.returncode}): "
+                              f"{'; '.join(errors[:3]) or 'no message'}; see {log}")
+    return done.stdout
+
+
+def values(log):
+    """{name: value} of the lines 'name = number' in a log; a failed measure raises."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*(?:$|\s)", line)
+        if match:
+            try:
+                found[match[1].lower()] = float(match[2])
+            except ValueError:
+                continue
+        elif re.match(r"\s*(\w+)\s*=\s*failed", line) or "failed!" in line:
+            raise SimulationError(f"a measure failed: {line.strip()}")
+    return found

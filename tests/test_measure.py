@@ -1,0 +1,132 @@
+import numpy as np
+import pytest
+
+from medra import measure
+from medra.measure import MeasureError
+
+
+def sine(frequency, stop, steps_per_cycle=64, phase=0.0):
+    time = np.arange(0, stop, 1 / (frequency * steps_per_cycle))
+    return time, np.sin(2 * np.pi * frequency * time + phase)
+
+
+def write_raw(path, names, table, binary=True):
+    lines = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    if binary:
+        path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + np.asarray(table, "<f8").tobytes())
+    else:
+        body = "".join(f"{row}\t" + "\n\t".join(f"{value:.12e}" for value in values) + "\n"
+                       for row, values in enumerate(table))
+        path.write_text("\n".join(lines) + "\nValues:\n" + body)
+
+
+# crossings
+
+def test_crossings_of_a_known_sine():
+    time, signal = sine(3.7e9, 10e-9)
+    rising = measure.crossings(time, signal, 0.0, "rise")
+    assert np.allclose(np.diff(rising), 1 / 3.7e9, rtol=1e-4)
+    assert rising[0] == pytest.approx(1 / 3.7e9, rel=1e-3)
+
+
+def test_falling_edges_lie_half_a_period_from_rising_ones():
+    time, signal = sine(1e9, 5e-9)
+    rising = measure.crossings(time, signal, 0.0, "rise")
+    falling = measure.crossings(time, signal, 0.0, "fall")
+    assert falling[0] == pytest.approx(0.5e-9, rel=1e-3)
+    assert rising[0] == pytest.approx(1.0e-9, rel=1e-3)
+
+
+def test_crossings_refuse_bad_input():
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1], [0, 1, 2], 0.5)
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1, 1], [0, 1, 0], 0.5)
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, "both")
+
+
+# frequency and ppm
+
+def test_mean_frequency_and_ppm_of_known_offset():
+    target = 29.65 * 125e6
+    time, signal = sine(target * (1 + 80e-6), 600e-9, 50)
+    edges = measure.crossings(time, signal, 0.0)
+    error = measure.ppm(measure.mean_frequency(edges, 300e-9, 600e-9), target)
+    assert error == pytest.approx(80, abs=3)
+
+
+def test_worst_ppm_picks_the_larger_error_in_either_order():
+    target = 1e9
+    slow = np.arange(0, 200e-9, 1 / (target * (1 - 50e-6)))
+    fast = np.arange(200e-9, 400e-9, 1 / (target * (1 + 20e-6)))
+    edges = np.concatenate([slow, fast])
+    first = measure.worst_ppm(edges, [(0, 199e-9), (201e-9, 399e-9)], target)
+    second = measure.worst_ppm(edges, [(201e-9, 399e-9), (0, 199e-9)], target)
+    assert first == pytest.approx(-50, abs=2) and second == pytest.approx(-50, abs=2)
+
+    edges = np.concatenate([np.arange(0, 200e-9, 1 / (target * (1 + 60e-6))),
+                            np.arange(200e-9, 400e-9, 1 / (target * (1 - 30e-6)))])
+    assert measure.worst_ppm(edges, [(0, 199e-9), (201e-9, 399e-9)], target) == pytest.approx(60, abs=2)
+    assert measure.worst_ppm(edges, [(201e-9, 399e-9), (0, 199e-9)], target) == pytest.approx(60, abs=2)
+
+
+def test_frequency_needs_edges():
+    with pytest.raises(MeasureError):
+        measure.mean_frequency([1e-9, 2e-9], 0, 3e-9)
+    with pytest.raises(MeasureError):
+        measure.worst_ppm([1e-9, 2e-9, 3e-9], [], 1e9)
+    with pytest.raises(MeasureError):
+        measure.ppm(1e9, 0)
+
+
+# power and ratio
+
+def test_supply_power_of_a_known_current():
+    time = np.linspace(0, 100e-9, 1001)
+    current = -10e-3 * (1 + 0.5 * np.sin(2 * np.pi * 125e6 * time))
+    assert measure.supply_power(time, current, 1.2, 0, 96e-9) == pytest.approx(12e-3, rel=1e-3)
+
+
+def test_supply_power_refuses_a_wrong_sign_or_window():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.supply_power(time, np.full(101, 10e-3), 1.2, 0, 100e-9)
+    with pytest.raises(MeasureError):
+        measure.supply_power(time, np.full(101, -10e-3), 1.2, 50e-9, 150e-9)
+
+
+def test_period_ratio_of_a_divide_by_two():
+    time, fast = sine(3.7e9, 20e-9)
+    _, slow = sine(1.85e9, 20e-9, 128)
+    ratio = measure.period_ratio(measure.crossings(time, slow, 0.0), measure.crossings(time, fast, 0.0), 1e-9, 19e-9)
+    assert ratio == pytest.approx(2.0, rel=1e-3)
+    inverse = measure.period_ratio(measure.crossings(time, fast, 0.0), measure.crossings(time, slow, 0.0), 1e-9, 19e-9)
+    assert inverse == pytest.approx(0.5, rel=1e-3)
+
+
+# raw files
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_raw_file_round_trip(tmp_path, binary):
+    table = np.array([[0.0, 1.0, -2.0], [1e-9, 1.5, -2.5], [2e-9, 2.0, -3.0]])
+    write_raw(tmp_path / "run.raw", ["time", "v(p)", "i(vdd)"], table, binary)
+    vectors = measure.read_raw(tmp_path / "run.raw")
+    assert np.allclose(vectors["v(p)"], [1.0, 1.5, 2.0])
+    assert np.allclose(vectors["i(vdd)"], [-2.0, -2.5, -3.0])
+
+
+def test_raw_file_missing_or_cut(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_raw(tmp_path / "none.raw")
+    table = np.array([[0.0, 1.0], [1e-9, 1.5], [2e-9, 2.0]])
+    write_raw(tmp_path / "run.raw", ["time", "v(p)"], table)
+    data = (tmp_path / "run.raw").read_bytes()
+    (tmp_path / "cut.raw").write_bytes(data[:-8])
+    with pytest.raises(MeasureError):
+        measure.read_raw(tmp_path / "cut.raw")
+    (tmp_path / "garbled.raw").write_text("Title: x\nNo. Variables: two\nBinary:\n")
+    with pytest.raises(MeasureError):
+        measure.read_raw(tmp_path / "garbled.raw")
