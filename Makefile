@@ -2,10 +2,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/medra.toml
 CORNER ?= tt
 PYTHON ?= python3
-LEAF_BENCHES := bias pfd cp lf precharge vco_tuning vco_buf div23_cml cml2cmos div23 mmd div2_out
+LEAF_BENCHES := bias pfd cp lf precharge vco_tuning vco_buf div23_cml cml2cmos div23 mmd div2_out mash
 RUN = build/signoff/medra.sim
 
-.PHONY: all deps rtl test pytest signoff loop benches lopt tuning clean
+.PHONY: all deps rtl test pytest signoff loop behavioural benches lopt tuning clean
 
 all: rtl
 
@@ -31,6 +31,12 @@ signoff:
 loop: deps all
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	cp $(RUN).loop/spec/loop/$(CORNER)/lock.png doc/figures/lock_$(CORNER).png
+
+# design aid: the loop with behavioural blocks at the plan's values
+behavioural:
+	mkdir -p build/behavioural
+	sed 's#$$ROOT#$(CURDIR)#g' benches/behavioural/loop.sp > build/behavioural/loop.sp
+	cd build/behavioural && ngspice -b loop.sp > loop.log 2>&1 && grep lock_ loop.log
 
 benches:
 	for bench in $(LEAF_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done

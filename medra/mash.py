@@ -1,0 +1,89 @@
+import math
+
+import numpy as np
+
+FRAC_BITS = 24
+FRAC_ONE = 1 << FRAC_BITS
+WORD_BITS = 30
+NINT_RANGE = range(27, 33)
+
+LFSR_BITS = 23
+LFSR_TAP = 17
+LFSR_SEED = (1 << LFSR_BITS) - 1
+
+
+def check_word(word):
+    if isinstance(word, bool) or not isinstance(word, (int, np.integer)):
+        raise TypeError(f"word must be an integer, not {word!r}")
+    word = int(word)
+    if not 0 <= word < 1 << WORD_BITS:
+        raise ValueError(f"word {word:#x} does not fit in {WORD_BITS} bits")
+    if word >> FRAC_BITS not in NINT_RANGE:
+        raise ValueError(f"integer part {word >> FRAC_BITS} is outside 27..32")
+    return word
+
+
+def word_from_ratio(ratio):
+    if not isinstance(ratio, (int, float)) or not math.isfinite(ratio):
+        raise ValueError(f"ratio must be a finite number, not {ratio!r}")
+    return check_word(round(ratio * FRAC_ONE))
+
+
+def ratio_from_word(word):
+    word = check_word(word)
+    return (word >> FRAC_BITS) + (word % FRAC_ONE) / FRAC_ONE
+
+
+class Mash:
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.accumulator1 = 0
+        self.accumulator2 = 0
+        self.carry1 = 0
+        self.carry2 = 0
+        self.carry2_last = 0
+        self.lfsr = LFSR_SEED
+
+    def modulus(self, word):
+        return ((word >> FRAC_BITS) + self.carry1 + self.carry2 - self.carry2_last) % 64
+
+    def clock(self, word):
+        word = check_word(word)
+        frac = word % FRAC_ONE
+        dither = self.lfsr >> (LFSR_BITS - 1)
+
+        sum1 = self.accumulator1 + frac + dither
+        sum2 = self.accumulator2 + sum1 % FRAC_ONE
+
+        self.carry2_last = self.carry2
+        self.accumulator1, self.carry1 = sum1 % FRAC_ONE, sum1 >> FRAC_BITS
+        self.accumulator2, self.carry2 = sum2 % FRAC_ONE, sum2 >> FRAC_BITS
+
+        feedback = dither ^ ((self.lfsr >> LFSR_TAP) & 1)
+        self.lfsr = (self.lfsr << 1 | feedback) % (1 << LFSR_BITS)
+        return self.modulus(word)
+
+
+def moduli(word, cycles):
+    """Modulus after each of the first `cycles` clock edges that follow reset."""
+    word = check_word(word)
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
+        raise ValueError(f"cycles must be a positive integer, not {cycles!r}")
+    modulator = Mash()
+    return np.array([modulator.clock(word) for _ in range(cycles)], dtype=int)
+
+
+def statistics(sequence):
+    """Mean, smallest and largest modulus of a sequence of whole moduli."""
+    values = np.asarray(sequence)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError("a modulus sequence must be a non-empty list")
+    if not np.issubdtype(values.dtype, np.integer):
+        if not np.issubdtype(values.dtype, np.floating) or not np.all(values == np.round(values)):
+            raise ValueError("moduli must be whole numbers")
+        values = values.astype(int)
+    if values.min() < 16 or values.max() > 63:
+        raise ValueError(f"moduli {values.min()}..{values.max()} are outside the divider's 16..63")
+    return float(values.mean()), int(values.min()), int(values.max())
