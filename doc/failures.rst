@@ -1,0 +1,55 @@
+Design failures
+===============
+
+Each entry gives the symptom, its cause and the fix, in the order the failures were met.
+
+Behavioural loop
+----------------
+
+Divider never toggled
+   Symptom: in the behavioural loop the control voltage ran up to 9 V, because the detector only ever saw reference edges. Cause: the co-simulated divider's reset started low at time zero, and Icarus misses an input that holds its start value, so its registers stayed unknown. Fix: assert the reset after time zero and release it later.
+
+Co-simulator saw no ports
+   Symptom: ngspice warned of mismatched co-simulator input counts (2/0) and the divider stayed silent. Cause: not isolated. The file had been compiled by hand before the run, and ngspice is known to lower the case of a path in ``sim_args``. Fix: the deck compiles the logic into its own run folder just before the transient and names the file without a path, as the modulator bench does, and the warning has not come back.
+
+Modulator
+---------
+
+Constant selects in a combinational process
+   Symptom: Icarus warned "sorry: constant selects in always_* processes". Cause: part-selects inside ``always_comb``. Fix: the adders became continuous assignments.
+
+Time reversal in the co-simulation shim
+   Symptom: "time reversal in Icarus Shim VPI" at the slow corner with a 1 ps timescale. Cause: ngspice steps back a few picoseconds after a rejected step, and the shim tolerates one tick. Fix: 10 ps precision in the modulator's timescale.
+
+Phase detector
+--------------
+
+Long bench
+   Symptom: the detector bench ran past 10 minutes. Cause: a 1 ps print step forced a 1 ps time step. Fix: 5 ps, which brought it to about 3.5 minutes.
+
+Gain error near zero offset
+   Symptom: the width difference of up and dn grew 1.07 ps per ps of offset near zero. Cause: the AND's nand2 loaded Q directly, so the up edge moved by 3.5 to 5 ps with the other flip-flop's state. Fix: separate sense inverters on Q with a nor2 as the AND, which leaves the edge independent of state to under 0.1 ps.
+
+Reset delay too short
+   Symptom: ``sg13g2_dlygate4sd1_1`` gave 140 ps at typical. Fix: ``sg13g2_dlygate4sd2_1`` gives 176 ps. It still gives 128 ps at the fast corner, below the 150 ps aimed for, because the cell's delay spreads by 1.94 times from slow to fast. The detector's own reset-to-output time adds about 250 ps, so the overlap seen by the pump stays at 0.4 ns or more at every corner.
+
+Complement skew
+   Symptom: up and upb crossed up to 19 ps apart. Cause: the pass-gate path was faster than the inverter path. Fix: a smaller pass gate and pull-down, which leave 5.7 ps or less.
+
+Precharge
+---------
+
+Straight ladder too slow
+   Symptom: with the 10 µA bias current fed straight into the ladder, the mid tap's 55 kΩ on 37.5 pF settles to 1% in about 10 µs, against 5 µs. Fix: the cell mirrors iladder four times into a ladder of 14 units of 1.25 kΩ. The taps still scale with the bias current, which keeps the calibration's cancellation.
+
+Ladder ratio drift
+   Symptom: a plain NMOS mirror gave 4.05 to 4.47 times iladder over corners and supply, even at 6 µm length. Cause: output conductance. Fix: cascoded NMOS devices, within ±1%.
+
+Wide single-finger PMOS
+   Symptom: a single-finger 32 µm PMOS gave about half the expected current. Cause: not isolated. Fix: wide devices are split into fingers.
+
+Slow settling at the slow corner
+   Symptom: with 1u/2u switches, settling from vdd took 5.16 µs at the slow corner. Fix: switches three times wider, 3.64 µs, with leakage into the filter rising to 1 nA at 125 °C.
+
+Kit resistor outside the sign-off runs
+   Symptom: "Unable to find definition of model res_rppd" in scratch runs. Cause: ngspice outside signoff does not load the kit's r3_cmc model. Fix: scratch runs use signoff's start-up file through ``SPICE_USERINIT_DIR``.
