@@ -53,3 +53,30 @@ Slow settling at the slow corner
 
 Kit resistor outside the sign-off runs
    Symptom: "Unable to find definition of model res_rppd" in scratch runs. Cause: ngspice outside signoff does not load the kit's r3_cmc model. Fix: scratch runs use signoff's start-up file through ``SPICE_USERINIT_DIR``.
+
+Charge pump and bias
+--------------------
+
+Output current drifting across the window
+   Symptom: the NMOS sink current varied 17% over 0.25 to 0.85 V even at 2 µm length, about 10% up/down mismatch. Fix: a quarter-scale replica of the pump and a second amplifier that sets the down current equal to the up current at the output voltage.
+
+Up reference high
+   Symptom: the up current came out about 10% high. Cause: its NMOS mirror ran at another drain voltage. Fix: a cascode driven from the stacked input diode.
+
+Ringing replica buffer
+   Symptom: the unity-gain buffer on the replica node rang with a 16 times output mirror into 1 pF. Fix: an 8 times mirror, short mirror devices and 3 pF on the replica node.
+
+Matching loop margin
+   Symptom: the matching loop had about 36° of phase margin at mid-window. Fix: 8 kΩ of rppd in series with its 1 pF compensation, which gives about 90° or more at every corner in the AC run.
+
+Extra charge on each down pulse
+   Symptom: each down pulse carried 6.8 fC extra. Cause: both down switches were off for a moment at mid-supply and the sink node dipped. Fix: switch drivers that turn on fast and off slowly, so each pair connects before it disconnects.
+
+Slow pump enable
+   Symptom: the pump took 250 ns to reach its current after enable, since 10 µA slewed about 4 pF of source gates. Fix: quarter-area source arrays at 1 µm length, a 20 µA up reference, wider pass gates. It now settles to 1% in 42 to 52 ns.
+
+Slow bias enable
+   Symptom: the bias outputs took 150 ns to enable, because the switched gate line shared charge through 66 kΩ. Switching the drains instead lost 0.16 to 0.22 V to body effect. Fix: drain switches in wells of their own and 1 µm mirrors, 21 to 31 ns.
+
+Trapezoidal tail on diode loads
+   Symptom: after the enable step, the bias bench's diode loads showed a slow error of 8% at 300 ns and 1% at 5 µs with trapezoidal integration, absent with gear and in the DC solution. Fix: the bias bench integrates with gear.

@@ -11,7 +11,9 @@ from medra.spice import SimulationError
 HIERARCHY = ["spice/vco.sp", "spice/mmd.sp", "spice/medra.sp"]
 PORTS = "vdd 0 en rst ref n0 n1 n2 n3 n4 n5 icp0 icp1 icp2 icp3 b0 b1 b2 b3 pre0 pre1 div clk_out vctrl"
 RESET_MODULUS = 29
-KICK = "xtop.xvco.p"
+PROBE_RELEASE = 6e-9
+PHASE_ERROR = 0.3e-9
+KICK = "ikick xtop.xvco.p xtop.xvco.n pulse(0 1m 0.1n 20p 20p 100p)\n"
 
 
 def bits(value, width):
@@ -61,7 +63,7 @@ class Bench:
         deck += "vforce force 0 0.55\nrforce force vctrl 10\n"
         deck += "cload clk_out 0 0.3p\n"
         deck += f"xtop {PORTS} medra\n"
-        deck += f".ic v({KICK})=0.9\n"
+        deck += KICK
         deck += ".control\nset noaskquit\n"
         for index, (band, vctrl) in enumerate(band_points):
             for bit, level in enumerate(bits(band, 4)):
@@ -127,13 +129,44 @@ class Bench:
         deck += "rladder iladder 0 55k\nrvco ivco 0 10k\nrcml icml 0 20k\nrbuf ibuf 0 20k\n"
         deck += f"xcp vdd 0 en up upb dn dnb ipump icp0 icp1 icp2 icp3 out cp\nvout out 0 {vctrl}\n"
         deck += ".control\nset noaskquit\n"
-        deck += "alter vup dc=0\nalter vdn dc=0\nop\nlet idle = i(vout)\n"
-        deck += "alter vup dc={vdd}\nop\nlet iup = i(vout) - idle\necho icp_up = $&iup\n"
-        deck += "alter vup dc=0\nalter vdn dc={vdd}\nop\nlet idn = idle - i(vout)\necho icp_dn = $&idn\n"
-        deck += ".endc\n.end\n".replace("{vdd}", str(self.vdd))
-        deck = deck.replace("dc={vdd}", f"dc={self.vdd}")
+        for name, up, dn in (("idle", 0, 0), ("up", 1, 0), ("dn", 0, 1)):
+            deck += f"alter vup dc={up * self.vdd}\nalter vdn dc={dn * self.vdd}\n"
+            deck += f"op\nlet current = i(vout)\necho i_{name} = $&current\n"
+        deck += ".endc\n.end\n"
         found = spice.values(spice.run(deck, self.folder, "pump"))
+        # current pumped into out leaves through the holding source from its positive node
+        found["icp_up"] = found["i_up"] - found["i_idle"]
+        found["icp_dn"] = found["i_idle"] - found["i_dn"]
         return found["icp_up"], found["icp_dn"]
+
+    def reference(self):
+        """125 MHz through a kit inverter, whose first rising edge comes near 4 ns."""
+        half = 0.5 / design.F_REF
+        return (f"vref ref_drive 0 pulse({self.vdd} 0 {half:.6g} 40p 40p {half - 40e-12:.6g} "
+                f"{1 / design.F_REF:.6g})\nrref ref_drive ref_in 100\nxref ref ref_in vdd 0 sg13g2_inv_2\n")
+
+    def first_edge(self, band, code, vctrl, release):
+        """Time from the divider's release to its first output edge, and the first reference edge."""
+        period = 1 / 3.7e9
+        deck = self.head("divider first edge")
+        deck += "vsupply vdd 0 {vdd}\n"
+        deck += f"vreset rst_drive 0 pwl(0 {self.vdd} {release:.6g} {self.vdd} {release + 50e-12:.6g} 0)\n"
+        deck += "xreset rst_mid rst_drive vdd 0 sg13g2_inv_1\nxresetb rst rst_mid vdd 0 sg13g2_inv_1\n"
+        deck += self.reference()
+        deck += self.controls(band, code, RESET_MODULUS)
+        deck += f"vforce force 0 {vctrl}\nrforce force vctrl 10\n"
+        deck += "cload clk_out 0 0.3p\n"
+        deck += f"xtop {PORTS} medra\n"
+        deck += KICK
+        deck += ".control\nset noaskquit\n"
+        deck += f"tran 2p {release + 12e-9:.6g} 0 {period / 60:.4g}\n"
+        deck += f"meas tran released when v(rst)={self.vdd / 2} fall=1\n"
+        deck += f"meas tran first when v(div)={self.vdd / 2} rise=1\n"
+        deck += f"meas tran reference when v(ref)={self.vdd / 2} rise=1\n"
+        deck += "let delay = first - released\necho first_delay = $&delay\necho first_reference = $&reference\n"
+        deck += ".endc\n.end\n"
+        found = spice.values(spice.run(deck, self.folder, "first_edge"))
+        return found["first_delay"], found["first_reference"]
 
     # closed loop
 
@@ -141,18 +174,18 @@ class Bench:
         period = 1 / (design.N_STEP * design.F_REF)
         deck = self.head("closed loop")
         deck += "vsupply vdd 0 {vdd}\n"
-        deck += f"vreset rst_drive 0 pulse({self.vdd} 0 {release:.6g} 50p 50p 1 2)\n"
+        # reset asserted after time zero, because the co-simulated modulator misses a level it starts with
+        deck += (f"vreset rst_drive 0 pwl(0 0 0.5n 0 0.55n {self.vdd} {release:.6g} {self.vdd} "
+                 f"{release + 50e-12:.6g} 0)\n")
         deck += "xreset rst_mid rst_drive vdd 0 sg13g2_inv_1\nxresetb rst rst_mid vdd 0 sg13g2_inv_1\n"
-        # the kit inverter in front of ref inverts, so the source runs low-going
-        half = 0.5 / design.F_REF
-        deck += (f"vref ref_drive 0 pulse({self.vdd} 0 {half:.6g} 40p 40p {half - 40e-12:.6g} "
-                 f"{1 / design.F_REF:.6g})\nrref ref_drive ref_in 100\nxref ref ref_in vdd 0 sg13g2_inv_2\n")
+        deck += self.reference()
         deck += self.controls(band, code, None)
         deck += "cload clk_out 0 0.3p\n"
         deck += f"xtop {PORTS} medra\n"
         deck += cosim.cards("div", [f"n{index}" for index in range(6)], word, vdd="vdd", vss="0",
-                            reset="rst", folder=self.folder)
-        deck += f".ic v(xtop.vctrl)={vctrl} v(xtop.xlf.vc1)={vctrl} v({KICK})=0.9\n"
+                            reset_n="rst_mid", folder=self.folder)
+        deck += f".ic v(xtop.vctrl)={vctrl} v(xtop.xlf.vc1)={vctrl}\n"
+        deck += KICK
         deck += ".control\nset noaskquit\nset filetype=binary\n"
         deck += f"tran 5p {stop:.6g} 0 {period / 50:.4g}\n"
         deck += "write loop.raw v(xtop.outp) v(xtop.outn) v(clk_out) v(div) v(ref) v(vctrl) i(vsupply)\n"
@@ -195,8 +228,14 @@ def main():
         print(f"f_lock_band_v{index} = {curve[index]:.6e}")
     sys.stdout.flush()
 
+    # release so that the divider's first edge lands 0.3 ns after a reference edge
     reference = 1 / design.F_REF
-    release = 4 * reference + 0.5 * reference
+    delay, first_reference = bench.first_edge(band, code, vctrl, PROBE_RELEASE)
+    edge = first_reference
+    while edge + PHASE_ERROR - delay < PROBE_RELEASE:
+        edge += reference
+    release = edge + PHASE_ERROR - delay
+    print(f"first_delay_ns = {delay * 1e9:.4f}")
     settle_ns = float(os.environ.get("MEDRA_LOOP_NS", 2200))
     stop = release + settle_ns * 1e-9
     word = round(design.N_STEP * 2 ** 24)
