@@ -80,3 +80,27 @@ Slow bias enable
 
 Trapezoidal tail on diode loads
    Symptom: after the enable step, the bias bench's diode loads showed a slow error of 8% at 300 ns and 1% at 5 µs with trapezoidal integration, absent with gear and in the DC solution. Fix: the bias bench integrates with gear.
+
+Oscillator
+----------
+
+Lossy varactor
+   Symptom: with the varactor as one 450 µm device of 180 fingers, the swing collapsed to 0.35 V differential at 0.25 V and the tuning bunched at low control voltage. Cause: in the kit's RF model the loss of one device grows steeply with its number of fingers. Fix: single-finger 2 µm units repeated with the kit device's ``m``, and the same for the band switches.
+
+Low tank common mode
+   Symptom: with a 48 µm/0.25 µm PMOS pair, its gate-source voltage was 0.81 V at 1.4 mA, the tank sat near 0.7 V and the varactor's curve centred near 0.25 V. Fix: PMOS 384 µm/0.13 µm, which lifts the common mode to about 0.78 V.
+
+First oscillator too fast
+   Symptom: 4.75 GHz in band 8. Fix: a fixed MIM pair across the tank and the bank scaled up 1.1 times.
+
+Weak core clock at the slow corner
+   Symptom: ``clk`` reached only 1.04 V of 1.14 V with 46% duty, since the self-biased stage has little gain at 3.7 GHz there. Fix: a second output inverter, ratioed for 49 to 51% duty.
+
+Tuning bench printing one band
+   Symptom: every band printed band 0's curve. Cause: ``destroy all`` deleted the supply level used to set the band bits. Fix: the level is kept in a control variable.
+
+Frequency drift after start-up
+   Symptom: the frequency keeps rising about 0.27% over 50 ns after start-up, with a time constant near 10 ns (band 7, 0.55 V, typical). Removing the bias mirror, the tail-gate capacitor, the bank resistors, the loop filter, the RF models and the clock path one at a time left it in place. Cause: not found. The tuning figures, counted from 1.5 ns, therefore read about 0.25% low, and the loop bench's preset inherits that offset as an initial frequency error.
+
+Gain collapse at slow and cold
+   Symptom: at the slow-cold crossing (ss, wcs, −40 °C, 1.14 V) the gain near mid falls to 60 MHz/V in band 0 and 22 MHz/V in band 15. Cause: the tank common mode is the supply less the PMOS gate-source voltage, so a higher PMOS threshold lowers it while the varactor's threshold rises, and both push the varactor's curve down the control window. A 0.3 µm varactor raised band 0 only to 86 MHz/V. Open: listed under the crossings.

@@ -1,0 +1,50 @@
+.subckt tank vss vtune b0 b1 b2 b3 p n
+
+* varactor pair
+* Single-finger units are repeated with m on the kit device, because the rf model's loss grows steeply with fingers per device.
+* 53 units give Kvco about 105 to 125 MHz/V near mid
+xvarp vtune p vtune vss sg13_lv_nmos w=2u l=0.2u ng=1 m=53 rfmode=1
+xvarn vtune n vtune vss sg13_lv_nmos w=2u l=0.2u ng=1 m=53 rfmode=1
+
+* fixed capacitance
+* 2 x 265 fF puts band 0 near 3.93 GHz, with one top plate on each node
+xfixp p n cap_cmim w=13.25u l=13.25u
+xfixn n p cap_cmim w=13.25u l=13.25u
+
+* band bank
+* Drain and source rest at vss through rppd, since the tank has no supply to hold them higher.
+* An off bit's nodes then swing about 0.37 V either side of 0 V, just short of turning the switch or its junctions on.
+* 65 fF per side, about 0.8% per step
+xc0p p bank0_p cap_cmim w=6.6u l=6.6u
+* 4 x 5u units, on Q about 40 with its caps
+xs0 bank0_p b0 bank0_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4 rfmode=1
+xc0n bank0_n n cap_cmim w=6.6u l=6.6u
+* 31 kohm, loads the tank by under 2%
+xr0p bank0_p vss vss rppd w=0.5u l=60u
+xr0n bank0_n vss vss rppd w=0.5u l=60u
+
+* bit 1, twice bit 0
+xc1p p bank1_p cap_cmim w=6.6u l=13.2u
+xs1 bank1_p b1 bank1_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=8 rfmode=1
+xc1n bank1_n n cap_cmim w=6.6u l=13.2u
+xr1p bank1_p vss vss rppd w=0.5u l=60u
+xr1n bank1_n vss vss rppd w=0.5u l=60u
+
+* bit 2, four times bit 0
+xc2p p bank2_p cap_cmim w=13.2u l=13.2u
+xs2 bank2_p b2 bank2_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=16 rfmode=1
+xc2n bank2_n n cap_cmim w=13.2u l=13.2u
+xr2p bank2_p vss vss rppd w=0.5u l=60u
+xr2n bank2_n vss vss rppd w=0.5u l=60u
+
+* bit 3, eight times bit 0
+xc3p p bank3_p cap_cmim w=13.2u l=26.4u
+xs3 bank3_p b3 bank3_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=32 rfmode=1
+xc3n bank3_n n cap_cmim w=13.2u l=26.4u
+xr3p bank3_p vss vss rppd w=0.5u l=60u
+xr3n bank3_n vss vss rppd w=0.5u l=60u
+
+* tank bus across the varactor and bank
+cwp p vss 15f
+cwn n vss 15f
+.ends

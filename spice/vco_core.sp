@@ -1,0 +1,30 @@
+.subckt vco_core vdd vss en ibias p n
+
+* cross-coupled pairs
+* Length 0.13u is provisional until the length sweep sets it.
+* nmos pair, 11 mS each at balance
+xn1 p n tail vss sg13_lv_nmos w=64u l=0.13u ng=32
+xn2 n p tail vss sg13_lv_nmos w=64u l=0.13u ng=32
+* pmos pair, 17 mS each; the width lifts the tank common mode to about 0.78 V for the varactor
+xp1 p n vdd vdd sg13_lv_pmos w=384u l=0.13u ng=96
+xp2 n p vdd vdd sg13_lv_pmos w=384u l=0.13u ng=96
+
+* tail mirror
+* 50 uA reference
+xdiode ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+* 2.75 mA tail, 55x the reference
+xtail tail tail_gate vss vss sg13_lv_nmos w=220u l=0.5u ng=110
+
+* enable
+xinv enb en vdd vss sg13g2_inv_1
+* pass switch and 600 fF filter the tail gate
+xpass ibias en tail_gate vss sg13_lv_nmos w=1u l=0.13u ng=1
+xcgate tail_gate vss cap_cmim w=20u l=20u
+* holds the tail off with en low
+xoff tail_gate enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* wiring of the pairs
+cwp p vss 8f
+cwn n vss 8f
+cwtail tail vss 5f
+.ends
