@@ -46,7 +46,7 @@ bench-%:
 
 tuning:
 	signoff sim $(CONFIG) vco_tuning --corner $(CORNER)
-	$(PYTHON) -m medra.tuning $(RUN).vco_tuning/spec/vco_tuning/$(CORNER)/run.log doc/figures/tuning.png
+	$(PYTHON) -m medra.tuning $(RUN).vco_tuning/spec/vco_tuning/$(CORNER)/run.log --png doc/figures/tuning.png
 
 lopt:
 	signoff sim $(CONFIG) lopt --corner tt

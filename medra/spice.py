@@ -57,7 +57,8 @@ def run(deck, folder, name, minutes=60):
     log = folder / f"{name}.log"
     path.write_text(deck)
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+        # line-buffered, so a message on stderr cannot land inside a printed number
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{path.name} had not finished after {minutes} minutes") from None

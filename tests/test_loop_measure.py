@@ -1,0 +1,140 @@
+import numpy as np
+import pytest
+
+from medra import design, tuning
+from medra.loop import counts_and_signs
+from medra.spice import SimulationError
+
+VDD = 1.2
+
+
+# calibration rule
+
+def test_gain_target_at_the_nominal_gain():
+    assert design.gain_target() == round(32768 * 119e6 * 0.30 / (29.6 * 125e6))
+
+
+def test_pump_code_follows_the_gain():
+    target = design.gain_target()
+    assert design.pump_code(1000, 1000 + target) == 8
+    assert design.pump_code(1000, 1000 + round(target * 24 / 20)) == 4
+    assert design.pump_code(1000, 1000 + round(target * 24 / 28)) == 12
+
+
+def test_pump_code_fails_out_of_range_or_with_no_gain():
+    target = design.gain_target()
+    assert design.pump_code(1000, 1000) is None
+    assert design.pump_code(1000 + target, 1000) is None
+    assert design.pump_code(1000, 1000 + 4 * target) is None
+    assert design.pump_code(1000, 1000 + target // 4) is None
+
+
+def test_edge_count_of_a_known_frequency():
+    assert design.edge_count(29.6 * 125e6) == 32768
+    assert design.edge_count(2 * 29.6 * 125e6) == 65536
+
+
+# count and sign check of the transistor run
+
+def square(time, edges, width):
+    wave = np.zeros_like(time)
+    for edge in edges:
+        wave[(time >= edge) & (time < edge + width)] = VDD
+    return wave
+
+
+def loop_waves(moduli, late, jump_sign=1, count_slip=None):
+    """A divider that counts the given moduli of a 3.7 GHz oscillator, one cycle late on the modulus."""
+    period = 1 / 3.7e9
+    time = np.arange(0, 100e-9, period / 40)
+    osc = np.sin(2 * np.pi * time / period)
+    release = 2e-9
+    edges = [release + 29 * period]
+    for index, modulus in enumerate(moduli):
+        applied = moduli[index - 1] if index else 29
+        if count_slip == index:
+            applied += 1
+        edges.append(edges[-1] + applied * period)
+    edges = np.array(edges)
+    edges = edges[edges < time[-1] - 3e-9]
+    references = edges - late
+    waves = {"time": time, "v(xtop.outp)": 0.4 * osc, "v(xtop.outn)": -0.4 * osc,
+             "v(div)": square(time, edges, 1e-9), "v(ref)": square(time, references, 4e-9)}
+    for bit in range(6):
+        level = np.zeros_like(time)
+        for edge, modulus in zip(edges, moduli):
+            level[time >= edge + 0.5e-9] = VDD * ((modulus >> bit) & 1)
+        waves[f"v(n{bit})"] = level
+    vctrl = np.full_like(time, 0.55)
+    for edge in edges:
+        vctrl[time >= edge + 0.5e-9] += jump_sign * np.sign(late) * 1e-3
+    waves["v(vctrl)"] = vctrl
+    return waves, release
+
+
+def test_counts_match_the_moduli():
+    waves, release = loop_waves([29, 30, 28, 31, 29, 30, 29, 30, 30, 28, 29, 31], late=100e-12)
+    _, _, _, checked, count_errors, signs, sign_errors = counts_and_signs(waves, VDD, release)
+    assert checked >= 8 and count_errors == 0
+    assert signs >= 8 and sign_errors == 0
+
+
+def test_a_slipped_count_is_caught():
+    waves, release = loop_waves([29, 30, 28, 31, 29, 30, 29, 30, 30, 28, 29, 31], late=100e-12, count_slip=4)
+    _, _, _, _, count_errors, _, _ = counts_and_signs(waves, VDD, release)
+    assert count_errors >= 1
+
+
+@pytest.mark.parametrize("late", [150e-12, -150e-12])
+def test_a_correction_of_the_wrong_sign_is_caught(late):
+    moduli = [29, 30, 28, 31, 29, 30, 29, 30, 30, 28, 29, 31]
+    waves, release = loop_waves(moduli, late=late)
+    assert counts_and_signs(waves, VDD, release)[6] == 0
+    waves, release = loop_waves(moduli, late=late, jump_sign=-1)
+    _, _, _, _, _, signs, sign_errors = counts_and_signs(waves, VDD, release)
+    assert sign_errors == signs > 0
+
+
+def test_counts_need_divider_edges_and_clean_bits():
+    waves, release = loop_waves([29, 30, 28, 31, 29, 30, 29, 30, 30, 28, 29, 31], late=100e-12)
+    silent = dict(waves, **{"v(div)": np.zeros_like(waves["time"])})
+    with pytest.raises(SimulationError):
+        counts_and_signs(silent, VDD, release)
+    floating = dict(waves, **{"v(n3)": np.full_like(waves["time"], VDD / 2)})
+    with pytest.raises(SimulationError):
+        counts_and_signs(floating, VDD, release)
+    with pytest.raises(KeyError):
+        counts_and_signs({key: value for key, value in waves.items() if key != "v(n0)"}, VDD, release)
+
+
+# tuning log
+
+def tuning_log(path, skip=None, band_step=30e6):
+    lines = []
+    for band in range(16):
+        for point, vtune in enumerate(design.TUNING_POINTS):
+            name = f"f_b{band:02d}_v{point}"
+            if name != skip:
+                lines.append(f"{name} = {3.9e9 - band * band_step + 120e6 * (vtune - 0.55):.6e}")
+        lines.append(f"kvco_b{band:02d} = 1.2e8")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_tuning_log_read_back(tmp_path):
+    curves, kvco = tuning.read_curves(tuning_log(tmp_path / "run.log"))
+    assert curves[0][3] == pytest.approx(3.9e9)
+    assert curves[15][3] == pytest.approx(3.9e9 - 15 * 30e6)
+    assert curves[4][6] - curves[4][0] == pytest.approx(120e6 * 0.6)
+    assert kvco[7] == pytest.approx(1.2e8)
+
+
+def test_tuning_log_missing_or_broken(tmp_path):
+    with pytest.raises(SimulationError):
+        tuning.read_curves(tmp_path / "none.log")
+    with pytest.raises(SimulationError):
+        tuning.read_curves(tuning_log(tmp_path / "cut.log", skip="f_b09_v4"))
+    broken = tuning_log(tmp_path / "broken.log")
+    broken.write_text(broken.read_text() + "Error: simulation(s) aborted\n")
+    with pytest.raises(SimulationError):
+        tuning.read_curves(broken)
