@@ -104,3 +104,21 @@ Frequency drift after start-up
 
 Gain collapse at slow and cold
    Symptom: at the slow-cold crossing (ss, wcs, −40 °C, 1.14 V) the gain near mid falls to 60 MHz/V in band 0 and 22 MHz/V in band 15. Cause: the tank common mode is the supply less the PMOS gate-source voltage, so a higher PMOS threshold lowers it while the varactor's threshold rises, and both push the varactor's curve down the control window. A 0.3 µm varactor raised band 0 only to 86 MHz/V. Open: listed under the crossings.
+
+First divider cell
+------------------
+
+No headroom under a clocked tail
+   Symptom: a CML latch with its clock pair on a current-source tail had no headroom at 1.14 V, since the kit NMOS needs about 0.7 V of gate-source voltage at a useful current. Fix: the clock drives the tail devices directly, AC-coupled through cap_cmim and biased from the icml diode through rppd.
+
+Stuck in a balanced state
+   Symptom: after start the divider sat in a balanced state and never toggled, which at the slow corner was stable. Cause: nothing breaks the symmetry in a noiseless run. Fix: small bias-fed devices that hold each latch in a fixed state while en is low, larger hold pairs and a 0.5 V swing.
+
+Failing above 2.5 GHz at the slow corner
+   Symptom: the cell stopped dividing above 2.5 GHz at ss. Cause: 0.33 V of swing gave too little gain. Fix: 0.5 V of swing, and a 96 µm footer in place of 24 µm, whose 20 mV drop starved the tails.
+
+Missed modulus window
+   Symptom: modin sampled on the rising edge missed its window, because the path back through cml2cmos and the next cell took about 430 ps. Fix: modin is sampled in the second swallow latch, on the falling edge.
+
+Converter duty cycle and reset current
+   Symptom: cml2cmos gave 55 to 58% duty and drew 145 µA in reset. Cause: the mirror's output swing was not centred on the inverter's threshold, and a pull-down on the mirror output drew current through both input devices while both CML inputs sat high. Fix: a 1:2 first inverter for 49.6 to 52.6% duty, the mirror output pulled high in reset and a gated output stage holding out low.
