@@ -122,3 +122,24 @@ Missed modulus window
 
 Converter duty cycle and reset current
    Symptom: cml2cmos gave 55 to 58% duty and drew 145 µA in reset. Cause: the mirror's output swing was not centred on the inverter's threshold, and a pull-down on the mirror output drew current through both input devices while both CML inputs sat high. Fix: a 1:2 first inverter for 49.6 to 52.6% duty, the mirror output pulled high in reset and a gated output stage holding out low.
+
+CMOS divider cells and divider chain
+------------------------------------
+
+Several mod pulses per cycle
+   Symptom: the first 2/3 cell gave wrong moduli. Cause: it sampled modin while out was low. Fix: sample it while out is high, found in a Python model of the cell logic.
+
+No swallow
+   Symptom: the cell never added its extra period. Cause: the swallow signal had a register of its own and came one edge late. Fix: "modout and p" goes straight into the next-state logic.
+
+Errors at 31 to 32
+   Symptom: a step from 31 to 32 came out 16 too long about one time in two. Cause: the fifth cell ran free while bypassed and sat at a random phase when five-cell operation returned. Fix: hold it in reset while n5 is low, and retime n5 with the p bits in one register.
+
+Slow cell
+   Symptom: pass-gate latches took 157 ps from clock to modout at typical and 228 ps at slow. Fix: clocked-inverter latches on a single clock phase, with an inverter of their own for the modout slave.
+
+Output divider duty cycle
+   Symptom: the TSPC divide-by-two gave 40% duty at typical and 29% at slow, since its output rises one stage later than it falls. Fix: skewed sizes, 45.6 to 47.2%. A retiming flip-flop failed at slow, and a static pass-gate toggle raced through at the falling clock edge.
+
+Divider fails at the slow corner
+   Symptom: the ``mmd`` bench counts 5 to 8 wrong periods of ten at ss, some not whole numbers, while a fixed modulus divides correctly and tt and ff pass. Likely cause, not proven: the first cell samples modin 2.5 input periods (665 ps) after its output rises, and the path through cml2cmos and the second cell takes 459 to 509 ps at ss before the first cell's setup time. Open: a stronger cml2cmos output stage, less input load on div23 and a faster falling modout.
