@@ -46,12 +46,12 @@ The architecture was reviewed against the requirements before circuit work began
      - With a 0.34% step over 1.8 µs, the transistor loop is still on the slow tail of the zero when it is measured, and MASH wander in a 16-cycle mean is 17 to 23 ppm rms, so a 100 ppm result is luck.
      - serious
      - Step 29.6 to 29.65 (0.17%), run 2.2 µs, average over windows of 32 reference cycles, and preset the pump code by the calibration rule at each corner.
-     - The ``loop`` bench (``medra/loop.py``) at typical, row ``lock_typical``. Open: the other corners, and the model's prediction of the figure before the run.
+     - The ``loop`` bench (``medra/loop.py``), whose settling run gives ``lock_ppm`` for row ``lock_typical``. Open: the slow and fast corners, and the model's prediction of the figure before the run.
    * - R8
      - CPU time: about 3.3·10\ :sup:`5` time steps of some 350 PSP devices, plus a full model characterisation inside the loop bench, was estimated at 18 to 45 minutes a corner on one thread.
      - serious
-     - The loop bench characterises only the lock band, the pump at its code and the precharge taps, batches its sweeps in one ngspice process, and was timed on a 100 ns slice first. A corner over 20 minutes takes the two-run form. No fault is aimed at the loop.
-     - The loop bench's recorded CPU time per corner in the README.
+     - The loop bench characterises only the lock band, the pump at its code and the precharge taps, and batches its sweeps in one ngspice process. The complete transistor deck was timed first: a 3 ns slice took 30 s of CPU and a whole 2.2 µs run would take about six hours, so every corner takes the two-run form. No fault is aimed at the loop.
+     - The ``loop`` bench's transistor run (ten reference cycles on transistors, about 29 minutes of CPU at typical) and settling run (fitted oscillator and divider, about 13 minutes), recorded in the README.
    * - R9
      - The relock budget assumed 0.5% of initial error, but half a band step plus half the spread depth is up to 0.8%.
      - minor

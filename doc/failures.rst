@@ -3,6 +3,18 @@ Design failures
 
 Each entry gives the symptom, its cause and the fix, in the order the failures were met.
 
+Closed loop on transistors
+--------------------------
+
+Six hours for one corner
+   Symptom: a 3 ns slice of the complete transistor loop took 30 s of CPU at typical (about 850 accepted time points of 35 ms each with some 900 PSP devices), so the 2.2 µs run would take about six hours. With reltol at 1e-4 it was three times slower again. Fix: the two-run form, a settling run with the oscillator and divider fitted at the corner and ten reference cycles on transistors started in lock.
+
+Operating point not found
+   Symptom: "Transient op failed, timestep too small" on the complete deck. Causes: the initial conditions named ``xtop.vctrl``, which is the top-level net ``vctrl``, so the filter floated; and with the divider released at time zero its latches had no stable operating point. Fix: initial conditions on ``vctrl`` and ``xtop.vc1``, and the divider and detector held in reset from time zero, with the modulator's own reset line asserted at 0.5 ns.
+
+Loop ran away from lock
+   Symptom: in the first transistor run the control voltage fell from 0.65 V to 0.08 V within ten cycles. Cause: the divider's first edge after release comes 4.6 ns after the release, not after 29 oscillator periods, so the detector started 3.2 ns away from lock and pumped down through the whole run. Fix: the bench measures the first edge after release with the real divider and releases so that it lands on a reference edge.
+
 Behavioural loop
 ----------------
 

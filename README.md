@@ -17,10 +17,10 @@ Figures at the typical corner (tt, 1.20 V, 27 °C) unless a corner is named. Eac
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Closed-loop frequency error after settling (`loop.lock_ppm`) | see below | `make loop`, settling run | schematic, with fitted oscillator and divider |
-| Count and correction sign, 10 reference cycles on transistors | see below | `make loop`, transistor run | schematic |
-| Core clock period over oscillator period (`loop.out_ratio`) | see below | `make loop`, transistor run | schematic |
-| Supply power in lock (`loop.power_mw`) | see below | `make loop`, transistor run | schematic |
+| Closed-loop frequency error after settling (`loop.lock_ppm`), tt / ss / ff | see the sign-off report; 34 ppm at ss, 11 ppm at ff | `loop` bench, settling run | schematic detector, pump, filter and bias; oscillator and divider fitted at the corner |
+| Division counts and correction signs, ten reference cycles, ss | 3 of 9 cycles miscounted, 11 corrections of the right sign | `loop` bench, transistor run | schematic |
+| Core clock period over oscillator period (`loop.out_ratio`), ss | 2.00006 | `loop` bench, transistor run | schematic |
+| Supply power in lock (`loop.power_mw`), ss | 6.63 mW | `loop` bench, transistor run | schematic |
 | Band coverage, 16 bands over 0.25 to 0.85 V | 3.442 to 3.927 GHz | `make tuning` (`vco_tuning` bench) | schematic |
 | Kvco near mid, per band | 104 to 128 MHz/V | `vco_tuning` bench | schematic |
 | Overlap of adjacent bands | 0.52 to 0.57 of a band | `vco_tuning` bench | schematic |
@@ -52,7 +52,9 @@ The `loop` bench (`medra/loop.py`) is a command bench with every leaf cell. At e
 A whole 2.2 µs run with every block on transistors was timed first and is far beyond the 20 minutes allowed for one corner: a 3 ns slice of the complete transistor deck took 30 s of CPU at typical with the kit's PSP models, about 3.5 ps per accepted time point and 35 ms per point, so 2.2 µs would need about six hours. The bench therefore takes the two-run form:
 
 - **Transistor run.** The complete loop on transistors (`spice/medra.sp` with the modulator in d_cosim) is started in lock at 29.65, with the control voltage preset from the tuning curve, and run for ten reference cycles. It checks that each division cycle counts the modulus that the modulator set, and that each phase error moves the control voltage with the right sign. It gives `out_ratio` and `power_mw`.
-- **Settling run.** The detector, pump, filter, precharge and bias on transistors close the loop around an oscillator fitted to the lock band's tuning curve at that corner (XSPICE `d_osc`) and a divider model (`benches/behavioural/divider.sv`) that counts with the same modulator and adds the divider delay measured in the transistor run. It starts at 29.6's control voltage with a 0.3 ns phase error, runs 2.2 µs at 29.65, and gives `lock_ppm`, the larger error of the oscillator's mean frequency over the last two windows of 32 reference cycles.
+- **Settling run.** The detector, pump, filter, precharge and bias on transistors close the loop around an oscillator fitted to the lock band's tuning curve at that corner (XSPICE `d_osc`) and a divider model (`benches/behavioural/divider.sv`) that counts with the same modulator, applies each modulus one cycle later as the transistor divider does, and adds the divider's 0.65 ns input-to-output delay from the `mmd` bench at typical. It starts at 29.6's control voltage with a 0.3 ns phase error, runs 2.2 µs at 29.65, and gives `lock_ppm`, the larger error of the oscillator's mean frequency over the last two windows of 32 reference cycles. It integrates with gear, because with trap the detector's flip-flops stalled the time step at 1.6 µs when both edges met.
+
+The two runs go side by side in one bench. At typical on the 8-core design machine, with other benches running, the transistor run took about 29 minutes of CPU (1739 s, 100 ns of simulated time), the settling run about 13 minutes (782 s) and the characterisation about 6 minutes.
 
 ## Layout of the repository
 
