@@ -21,6 +21,8 @@ WINDOW_CYCLES = 32
 START = 6e-9
 # input edge to div, from the mmd bench at typical; 0.3 degrees of lag at the crossover
 DIVIDER_DELAY = 0.65e-9
+# the detector and pump reach zero net charge about 35 ps from zero phase error, so smaller errors have no defined sign
+SIGN_THRESHOLD = 100e-12
 
 
 def bits(value, width):
@@ -170,25 +172,24 @@ class Bench:
 
     # settling run: transistor detector, pump, filter and bias; oscillator and divider fitted
 
-    def compile_divider(self, word):
+    def compile_divider(self, word, first):
         target = self.folder / "divider.vvp"
         target.unlink(missing_ok=True)
-        command = ["iverilog", "-g2012", f"-Pdivider.WORD={word}", "-o", str(target),
+        command = ["iverilog", "-g2012", f"-Pdivider.WORD={word}", f"-Pdivider.FIRST={first}", "-o", str(target),
                    str(DIVIDER_MODEL), str(cosim.SOURCE)]
         done = subprocess.run(command, capture_output=True, text=True, timeout=120)
         if done.returncode != 0 or not target.is_file():
             raise SimulationError(f"iverilog failed on the divider model: {done.stderr.strip()}")
 
-    def settling(self, curve, code, vctrl, word, delay=DIVIDER_DELAY):
+    def settling(self, curve, code, vctrl, word, first, delay=DIVIDER_DELAY):
+        """The first edge after release comes as the transistor divider's does, first seconds later."""
         frequency = float(np.interp(vctrl, design.TUNING_POINTS, curve))
-        first_reference = 0.5 / design.F_REF
-        edge = first_reference
-        while edge - RESET_MODULUS / frequency + PHASE_ERROR < START:
+        edge = 0.5 / design.F_REF
+        while edge + PHASE_ERROR - first < START:
             edge += 1 / design.F_REF
-        # the counter's first edge comes on the modulus-th oscillator edge after release
-        release = edge + PHASE_ERROR - RESET_MODULUS / frequency - delay
+        release = edge + PHASE_ERROR - first
         stop = release + SETTLE
-        self.compile_divider(word)
+        self.compile_divider(word, max(1, round((first - delay) * frequency)))
         table = " ".join(f"{value:.6g}" for value in design.TUNING_POINTS)
         frequencies = " ".join(f"{value:.6g}" for value in curve)
         # gear, since the detector's flip-flops stalled trap at 1.6 us when both edges met; no oscillator is integrated here
@@ -303,7 +304,7 @@ def counts_and_signs(waves, vdd, release):
     for edge in divider:
         nearest = ref[np.argmin(np.abs(ref - edge))]
         error = edge - nearest
-        if abs(error) < 30e-12 or abs(error) > 2e-9:
+        if abs(error) < SIGN_THRESHOLD or abs(error) > 2e-9:
             continue
         before = float(np.interp(min(edge, nearest) - 0.3e-9, time, vctrl))
         after = float(np.interp(max(edge, nearest) + 1.5e-9, time, vctrl))
@@ -352,10 +353,10 @@ def main():
     sys.stdout.flush()
     word = mash.word_from_ratio(design.N_STEP)
 
-    # the two runs go side by side, since neither needs the other
+    # the two runs go side by side, both released to the divider's measured first edge
+    first = bench.first_edge(band, vlock)
     with ThreadPoolExecutor(2) as pool:
-        settling = pool.submit(bench.settling, curve, code, vctrl, word)
-        first = bench.first_edge(band, vlock)
+        settling = pool.submit(bench.settling, curve, code, vctrl, word, first)
         release, stop, waves = bench.transistors(band, code, vlock, word, target_step, first)
 
         # transistors alone, started in lock

@@ -73,14 +73,14 @@ def loop_waves(moduli, late, jump_sign=1, count_slip=None):
 
 
 def test_counts_match_the_moduli():
-    waves, release = loop_waves([29, 30, 28, 31, 29, 30, 29, 30, 30, 28, 29, 31], late=100e-12)
+    waves, release = loop_waves([29, 30, 28, 31, 29, 30, 29, 30, 30, 28, 29, 31], late=150e-12)
     _, _, _, checked, count_errors, signs, sign_errors = counts_and_signs(waves, VDD, release)
     assert checked >= 8 and count_errors == 0
     assert signs >= 8 and sign_errors == 0
 
 
 def test_a_slipped_count_is_caught():
-    waves, release = loop_waves([29, 30, 28, 31, 29, 30, 29, 30, 30, 28, 29, 31], late=100e-12, count_slip=4)
+    waves, release = loop_waves([29, 30, 28, 31, 29, 30, 29, 30, 30, 28, 29, 31], late=150e-12, count_slip=4)
     _, _, _, _, count_errors, _, _ = counts_and_signs(waves, VDD, release)
     assert count_errors >= 1
 
@@ -96,7 +96,7 @@ def test_a_correction_of_the_wrong_sign_is_caught(late):
 
 
 def test_counts_need_divider_edges_and_clean_bits():
-    waves, release = loop_waves([29, 30, 28, 31, 29, 30, 29, 30, 30, 28, 29, 31], late=100e-12)
+    waves, release = loop_waves([29, 30, 28, 31, 29, 30, 29, 30, 30, 28, 29, 31], late=150e-12)
     silent = dict(waves, **{"v(div)": np.zeros_like(waves["time"])})
     with pytest.raises(SimulationError):
         counts_and_signs(silent, VDD, release)

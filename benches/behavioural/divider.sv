@@ -1,7 +1,8 @@
 `timescale 1ns / 10ps
 
 module divider #(
-  parameter logic [29:0] WORD = 30'd497444454
+  parameter logic [29:0] WORD = 30'd497444454,
+  parameter int FIRST = 29
 ) (
   input  logic vco,
   input  logic rst_n,
@@ -14,10 +15,11 @@ module divider #(
 
   mash modulator (.clk(div), .rst_n(rst_n), .word(WORD), .n(n));
 
-  // a modulus set after output edge k counts the period from edge k + 1, as the transistor divider does
+  // a modulus set after output edge k counts the period from edge k + 1, as the transistor divider does;
+  // the first edge after reset comes on the FIRST-th oscillator edge, as the transistor divider's does
   always_ff @(posedge vco or negedge rst_n) begin
     if (!rst_n) begin
-      count   <= '0;
+      count   <= WORD[29:24] - 6'(FIRST);
       applied <= WORD[29:24];
       div     <= 1'b0;
     end else if (count == applied - 6'd1) begin
