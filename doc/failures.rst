@@ -15,6 +15,15 @@ Operating point not found
 Loop ran away from lock
    Symptom: in the first transistor run the control voltage fell from 0.65 V to 0.08 V within ten cycles. Cause: the divider's first edge after release comes 4.6 ns after the release, not after 29 oscillator periods, so the detector started 3.2 ns away from lock and pumped down through the whole run. Fix: the bench measures the first edge after release with the real divider and releases so that it lands on a reference edge.
 
+Correction of the wrong sign near zero error
+   Symptom: in the transistor run at typical, a divider edge 31 ps early raised the control voltage by 1.2 mV. Cause: the detector and pump reach zero net charge with the divider about 35 ps early (errors of +23 and +33 ps gave +4.0 and +4.7 mV, −36 ps gave −0.2 mV), so errors that small have no defined sign. The offset is larger than the 0.5% pump mismatch accounts for (about 3 ps), and points to a skew between the up and down paths. Fix: the check judges errors of 100 ps or more. Open: the static offset itself, for the spur bench.
+
+Settling run started a whole cycle off
+   Symptom: the settling run's first phase error read 8.3 ns at the fast corner. Cause: the divider model's first cycle after release was 29 oscillator periods plus its delay, longer than one reference period, so the detector saw a reference edge first. The transistor divider's first edge comes 4.8 ns after release. Fix: the model's first cycle is fitted to the transistor divider's first edge, measured at the corner.
+
+Oscillator fast in the transistor run
+   Symptom: started at the control voltage that the tuning curve gives for 29.65, the oscillator ran 0.3% fast over the ten cycles at typical. Cause: the tuning runs count cycles 20 to 50 after start-up, while the frequency is still rising (see the oscillator's drift after start-up). The run still shows every count and correction sign, since the loop pulls the frequency down through it.
+
 Behavioural loop
 ----------------
 
