@@ -1,7 +1,8 @@
 .subckt vco_core vdd vss en ibias p n
 
 * cross-coupled pairs
-* Length 0.13u is provisional until the length sweep sets it.
+* 0.13u is the phase-noise optimum of the length sweep (make lopt, doc/lopt.csv): longer devices
+* at this W/L add capacitance and raise the dc term of the ISF, which lets tail noise in
 * nmos pair, 11 mS each at balance
 xn1 p n tail vss sg13_lv_nmos w=64u l=0.13u ng=32
 xn2 n p tail vss sg13_lv_nmos w=64u l=0.13u ng=32
