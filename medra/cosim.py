@@ -8,13 +8,14 @@ SOURCE = ROOT / "rtl" / "mash.sv"
 BUFFERS = ("sg13g2_buf_1", "sg13g2_buf_2")
 
 
-def build(folder, source=SOURCE):
-    """Compile the modulator for d_cosim; returns the path of the compiled file."""
+def build(folder, source=SOURCE, models=(), parameters=None, name="mash.vvp"):
+    """Compile the modulator, with any models that instantiate it, for d_cosim; returns the compiled file."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    target = folder / "mash.vvp"
+    target = folder / name
     target.unlink(missing_ok=True)
-    command = ["iverilog", "-g2012", "-Wall", "-o", str(target), str(source)]
+    overrides = [f"-P{key}={value}" for key, value in (parameters or {}).items()]
+    command = ["iverilog", "-g2012", "-Wall", *overrides, "-o", str(target), *map(str, models), str(source)]
     result = subprocess.run(command, capture_output=True, text=True, timeout=120)
     if result.returncode != 0 or not target.is_file():
         raise RuntimeError(f"iverilog failed on {source}:\n{result.stderr}")

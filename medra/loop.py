@@ -1,6 +1,5 @@
 import os
 import resource
-import subprocess
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -68,6 +67,13 @@ class Bench:
         deck = "xbias vdd 0 en ipump iladder ivco icml ibuf bias\n"
         return deck + "".join(f"r{name} {name} 0 {value}\n" for name, value in loads.items() if name not in used)
 
+    @staticmethod
+    def oscillator(vctrl):
+        """The oscillator with vctrl held, its kick, and div2_out into the clock-tree load."""
+        return (f"vforce force 0 {vctrl}\nrforce force vctrl 10\n"
+                "xvco vdd 0 en ivco ibuf vctrl b0 b1 b2 b3 outp outn clk vco\n"
+                "xcore vdd 0 en clk clk_out div2_out\ncload clk_out 0 0.3p\n" + kick("xvco.p", "xvco.n"))
+
     def reference(self):
         """125 MHz through a kit inverter; the source runs low-going, so ref rises near 4 ns."""
         half = 0.5 / design.F_REF
@@ -95,12 +101,9 @@ class Bench:
         deck += self.controls(band=0)
         deck += self.static("low", 0)
         deck += self.bias("ivco", "icml", "ibuf")
-        deck += "vforce force 0 0.55\nrforce force vctrl 10\n"
-        deck += "xvco vdd 0 en ivco ibuf vctrl b0 b1 b2 b3 outp outn clk vco\n"
+        deck += self.oscillator("0.55")
         deck += "xfirst vdd 0 en icml outp outn low low modout cell_p cell_n div23_cml\n"
         deck += "xconvert vdd 0 en cell_p cell_n clock2 cml2cmos\ncclock2 clock2 0 5f\n"
-        deck += "xcore vdd 0 en clk clk_out div2_out\ncload clk_out 0 0.3p\n"
-        deck += kick("xvco.p", "xvco.n")
         deck += ".save v(outp) v(outn)\n"
         deck += ".control\nset noaskquit\n"
         for index, (band, vctrl) in enumerate(band_points):
@@ -173,16 +176,14 @@ class Bench:
     # settling run: transistor detector, pump, filter and bias; oscillator and divider fitted
 
     def compile_divider(self, word, first):
-        target = self.folder / "divider.vvp"
-        target.unlink(missing_ok=True)
-        command = ["iverilog", "-g2012", f"-Pdivider.WORD={word}", f"-Pdivider.FIRST={first}", "-o", str(target),
-                   str(DIVIDER_MODEL), str(cosim.SOURCE)]
-        done = subprocess.run(command, capture_output=True, text=True, timeout=120)
-        if done.returncode != 0 or not target.is_file():
-            raise SimulationError(f"iverilog failed on the divider model: {done.stderr.strip()}")
+        try:
+            cosim.build(self.folder, models=[DIVIDER_MODEL], name="divider.vvp",
+                        parameters={"divider.WORD": word, "divider.FIRST": first})
+        except RuntimeError as error:
+            raise SimulationError(str(error)) from None
 
     def settling(self, curve, code, vctrl, word, first, delay=DIVIDER_DELAY):
-        """The first edge after release comes as the transistor divider's does, first seconds later."""
+        """The model's first edge comes first seconds after release, as the transistor divider's does."""
         frequency = float(np.interp(vctrl, design.TUNING_POINTS, curve))
         edge = 0.5 / design.F_REF
         while edge + PHASE_ERROR - first < START:
@@ -204,7 +205,7 @@ class Bench:
         deck += "avco vctrl vco_d oscillator\n"
         deck += (f".model oscillator d_osc(cntl_array=[{table}] freq_array=[{frequencies}] duty_cycle=0.5 "
                  "init_phase=0 rise_delay=1p fall_delay=1p)\n")
-        deck += "* divider and modulator, with the measured divider delay\n"
+        deck += "* divider and modulator, with the divider's delay from its bench\n"
         deck += "arelease [reset_n] [rst_n_d] sense\n"
         deck += ".model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p\n"
         deck += "adivider [vco_d rst_n_d] [div_d] divider\n"
@@ -229,13 +230,10 @@ class Bench:
         deck += "vsupply vdd 0 {vdd}\n" + self.reference() + self.reset(START)
         deck += self.controls(band=band, modulus=RESET_MODULUS)
         deck += self.bias("ivco", "icml", "ibuf")
-        deck += f"vforce force 0 {vctrl:.5f}\nrforce force vctrl 10\n"
-        deck += "xvco vdd 0 en ivco ibuf vctrl b0 b1 b2 b3 outp outn clk vco\n"
+        deck += self.oscillator(f"{vctrl:.5f}")
         deck += "xhold divider_en rst vdd 0 sg13g2_inv_1\n"
         deck += "xmmd vdd 0 divider_en icml outp outn n0 n1 n2 n3 n4 n5 div mmd\n"
-        deck += "xcore vdd 0 en clk clk_out div2_out\ncload clk_out 0 0.3p\n"
         deck += "xpfd vdd 0 rst ref div up upb dn dnb pfd\n"
-        deck += kick("xvco.p", "xvco.n")
         deck += ".save v(rst) v(div)\n"
         deck += ".control\nset noaskquit\n"
         deck += f"tran 2p {START + 10e-9:.6g} 0 {period / 50:.4g}\n"
