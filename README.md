@@ -17,7 +17,7 @@ Figures at the typical corner (tt, 1.20 V, 27 °C) unless a corner is named. Eac
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Frequency error after settling (`loop.lock_ppm`), tt / ss / ff | 24.1 / 23.7 / 10.0 ppm | `loop` bench, settling run | schematic detector, pump, filter and bias; oscillator and divider fitted at the corner |
+| Frequency error after settling (`loop.lock_ppm`), tt / ss / ff | 24.0 / 28.1 / 10.3 ppm | `loop` bench, settling run | schematic detector, pump, filter and bias; oscillator and divider fitted at the corner |
 | Division counts right, ten reference cycles on transistors, tt / ss / ff | 9 of 9 / 6 of 9 / 9 of 9 | `loop` bench, transistor run | schematic |
 | Corrections of the right sign (errors of 100 ps or more), tt / ss / ff | 7 of 7 / 11 of 11 / 9 of 9 | `loop` bench, transistor run | schematic |
 | Core clock period over oscillator period (`loop.out_ratio`), tt / ss / ff | 2.00002 / 2.00006 / 2.00000 | `loop` bench, transistor run | schematic |
@@ -30,7 +30,7 @@ Figures at the typical corner (tt, 1.20 V, 27 °C) unless a corner is named. Eac
 | Core length at the phase-noise optimum | 0.13 µm | `make lopt` | schematic, estimate |
 | Phase noise at 1 MHz, chosen core | −119.7 dBc/Hz | `make lopt` | schematic, estimate |
 
-The loop figures come from one `signoff run signoff/medra.toml` of the committed tree on the 8-core design machine, which ended in SIGNOFF OPEN with `lock_typical` (24.1 ppm against 100) and `power` (8.66 mW against 50) met. At ss the divider miscounts when its modulus changes, so the bench fails there and gives no ss figure to the sign-off; the ss values above were printed by that failing run before it stopped, except the ss settling error, which was computed afterwards from its settling waveform with the bench's own functions in `medra/measure.py`. The lock transient at typical is `doc/figures/lock_tt.png`. The specification's rows, and which of them are still open, are printed by `signoff run` and listed in `signoff/pending`.
+The loop figures come from one `signoff run signoff/medra.toml` of the committed tree on the 8-core design machine, which ended in SIGNOFF OPEN with `lock_typical` (24.0 ppm against 100) and `power` (8.66 mW against 50) met. At ss the divider miscounts when its modulus changes, so the bench fails there and gives no ss figure to the sign-off; the ss values above were printed by that failing run before it stopped, except the ss settling error, which was computed afterwards from its settling waveform with the bench's own functions in `medra/measure.py`. The lock transient at typical is `doc/figures/lock_tt.png`. The specification's rows, and which of them are still open, are printed by `signoff run` and listed in `signoff/pending`.
 
 ## Sign-off
 
@@ -56,7 +56,7 @@ A whole 2.2 µs run with every block on transistors was timed first and is far b
 - **Transistor run.** The complete loop on transistors (`spice/medra.sp` with the modulator in d_cosim) is started in lock at 29.65, with the control voltage preset from the tuning curve, and run for ten reference cycles. It checks that each division cycle counts the modulus that the modulator set, and that each phase error moves the control voltage with the right sign. It gives `out_ratio` and `power_mw`.
 - **Settling run.** The detector, pump, filter, precharge and bias on transistors close the loop around an oscillator fitted to the lock band's tuning curve at that corner (XSPICE `d_osc`) and a divider model (`benches/behavioural/divider.sv`) that counts with the same modulator, applies each modulus one cycle later as the transistor divider does, and adds the divider's 0.65 ns input-to-output delay from the `mmd` bench at typical. It starts at 29.6's control voltage with a 0.3 ns phase error, runs 2.2 µs at 29.65, and gives `lock_ppm`, the larger error of the oscillator's mean frequency over the last two windows of 32 reference cycles. It integrates with gear, because with trap the detector's flip-flops stalled the time step at 1.6 µs when both edges met.
 
-The two runs go side by side in one bench, after the divider's first edge after release has been measured with the real divider. In the sign-off run above, the bench took 1517 s of CPU and 17 minutes of wall time at typical, and 1708 s and 20 minutes at ff; the three corners run at once. Timed alone at typical earlier, with other simulations on the machine, the transistor run took 1739 s of CPU for 100 ns of simulated time and the settling run 782 s.
+The two runs go side by side in one bench, after the divider's first edge after release has been measured with the real divider. In the sign-off run above, the bench took 1560 s of CPU and 18 minutes of wall time at typical, and 1723 s and 20 minutes at ff; the three corners run at once. Timed alone at typical earlier, with other simulations on the machine, the transistor run took 1739 s of CPU for 100 ns of simulated time and the settling run 782 s.
 
 ## Layout of the repository
 
