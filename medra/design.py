@@ -1,13 +1,19 @@
-"""Loop constants shared by the benches and the calibration rule."""
+"""Loop constants shared by the benches, the model and the calibration rule."""
 
 F_REF = 125e6
 N_NOMINAL = 29.6
 N_STEP = 29.65
+RATIO_RANGE = (28.8, 30.08)
+
+# spread
+SPREAD_DEPTH = 0.005
+PROFILE_CYCLES = 4096
 
 # calibration
 COUNT_CYCLES = 32768
+SEARCH_CYCLES = 1024
 KVCO_NOMINAL = 119e6
-TAP_SPAN_NOMINAL = 0.30
+CHORD_SPAN_NOMINAL = 0.15
 ICP_UNIT_SHARE = 1 / 24
 CODE_OFFSET = 16
 
@@ -18,20 +24,38 @@ VCTRL_HIGH = 0.85
 TUNING_POINTS = [0.25, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85]
 
 
+def search_ratio(ratio=N_NOMINAL, depth=SPREAD_DEPTH):
+    """The band search and the calibration always aim at the centre of the full down-spread."""
+    return ratio * (1 - depth / 2)
+
+
 def edge_count(frequency, ratio=N_NOMINAL, cycles=COUNT_CYCLES):
     """Divider edges counted over a window of reference cycles."""
     return int(cycles * frequency / (ratio * F_REF))
 
 
-def gain_target():
-    """G0: the count difference expected between the taps at the nominal oscillator gain."""
-    return round(COUNT_CYCLES * KVCO_NOMINAL * TAP_SPAN_NOMINAL / (N_NOMINAL * F_REF))
+def gain_target(ratio=None, cycles=COUNT_CYCLES):
+    """G0: the count difference expected across one chord of the taps at the nominal oscillator gain."""
+    ratio = search_ratio() if ratio is None else ratio
+    return round(cycles * KVCO_NOMINAL * CHORD_SPAN_NOMINAL / (ratio * F_REF))
 
 
-def pump_code(count_low, count_high, target=None):
-    """code = round(24 G0 / G) - 16; None where calibration fails (G <= 0 or code outside 0..15)."""
+def chord(count_low, count_mid, count_high, cycles=COUNT_CYCLES):
+    """The pair of taps whose counts hold the lock count, so the gain is read where the loop will lock.
+
+    In lock the divider gives exactly one edge per reference cycle, so the lock count is the
+    window length. A lock point beyond the outer taps takes the nearer chord.
+    """
+    if count_mid >= cycles:
+        return count_low, count_mid
+    return count_mid, count_high
+
+
+def pump_code(count_low, count_mid, count_high, target=None, cycles=COUNT_CYCLES):
+    """code = round(24 G0 / G) - 16 on the chord that holds the lock count; None where calibration fails."""
     target = gain_target() if target is None else target
-    gain = count_high - count_low
+    lower, upper = chord(count_low, count_mid, count_high, cycles)
+    gain = upper - lower
     if gain <= 0:
         return None
     code = round(target / (ICP_UNIT_SHARE * gain)) - CODE_OFFSET

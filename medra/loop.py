@@ -331,7 +331,8 @@ def main():
     kvco = float(np.gradient(curve, design.TUNING_POINTS)[nearest])
 
     low, mid, high = bench.taps()
-    counts = [design.edge_count(float(np.interp(tap, design.TUNING_POINTS, curve))) for tap in (low, high)]
+    ratio = design.search_ratio()
+    counts = [design.edge_count(float(np.interp(tap, design.TUNING_POINTS, curve)), ratio) for tap in (low, mid, high)]
     code = design.pump_code(*counts)
     if code is None:
         raise SimulationError(f"calibration failed: counts {counts} against G0 {design.gain_target()}")

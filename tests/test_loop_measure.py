@@ -11,22 +11,38 @@ VDD = 1.2
 # calibration rule
 
 def test_gain_target_at_the_nominal_gain():
-    assert design.gain_target() == round(32768 * 119e6 * 0.30 / (29.6 * 125e6))
+    assert design.gain_target() == round(32768 * 119e6 * 0.15 / (29.6 * (1 - 0.0025) * 125e6))
+
+
+def test_search_aims_at_the_spread_centre():
+    assert design.search_ratio(29.6) == pytest.approx(29.526)
 
 
 def test_pump_code_follows_the_gain():
     target = design.gain_target()
-    assert design.pump_code(1000, 1000 + target) == 8
-    assert design.pump_code(1000, 1000 + round(target * 24 / 20)) == 4
-    assert design.pump_code(1000, 1000 + round(target * 24 / 28)) == 12
+    lock = 32768
+    assert design.pump_code(lock - target // 2, lock + target // 2, lock + 3 * target) == 8
+    assert design.pump_code(lock - 3 * target, lock - target // 2, lock + target // 2) == 8
+    assert design.pump_code(lock - 5, lock + round(target * 24 / 20) - 5, lock + 9999) == 4
+    assert design.pump_code(lock - 9999, lock - 5, lock + round(target * 24 / 28) - 5) == 12
+
+
+def test_pump_code_reads_the_chord_that_holds_the_lock_count():
+    target = design.gain_target()
+    lock = 32768
+    # steep below mid, flat above: the code follows whichever chord the lock count lies on
+    steep, flat = round(target * 24 / 20), round(target * 24 / 28)
+    assert design.pump_code(lock - steep + 10, lock + 10, lock + 10 + flat) == 4
+    assert design.pump_code(lock - steep - 10, lock - 10, lock - 10 + flat) == 12
 
 
 def test_pump_code_fails_out_of_range_or_with_no_gain():
     target = design.gain_target()
-    assert design.pump_code(1000, 1000) is None
-    assert design.pump_code(1000 + target, 1000) is None
-    assert design.pump_code(1000, 1000 + 4 * target) is None
-    assert design.pump_code(1000, 1000 + target // 4) is None
+    lock = 32768
+    assert design.pump_code(lock - 10, lock - 10, lock - 10) is None
+    assert design.pump_code(lock + target, lock - 10, lock) is None
+    assert design.pump_code(lock - 10, lock - 10 + 4 * target, lock + 5 * target) is None
+    assert design.pump_code(lock - 10, lock - 10 + target // 4, lock + target) is None
 
 
 def test_edge_count_of_a_known_frequency():
