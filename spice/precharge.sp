@@ -3,10 +3,10 @@
 * ladder current
 * the ladder runs at four times iladder, because a tap's source resistance is its voltage over the ladder current, and at 10 ua the mid tap's 55 kohm would give the 37.5 pf filter a 2 us time constant
 * the nmos copy is cascoded, since a plain one drifts by 5% with supply and corner and that error would pass into the calibrated loop gain
-xm1 sense sense input_foot vss sg13_lv_nmos w=8u l=2u ng=2 $ long and wide for a low, well matched vgs
-xm2 iladder iladder sense vss sg13_lv_nmos w=8u l=2u ng=2 $ cascode diode, sets the input near 0.7 v
-xm3 copy sense copy_foot vss sg13_lv_nmos w=8u l=2u ng=2 $ same as xm1
-xm4 mirror iladder copy vss sg13_lv_nmos w=8u l=2u ng=2 $ same as xm2
+xm1 sense sense vss vss sg13_lv_nmos w=8u l=2u ng=2 $ long and wide for a low, well matched vgs
+xm2 input input sense vss sg13_lv_nmos w=8u l=2u ng=2 $ cascode diode, sets the input near 0.7 v
+xm3 copy sense vss vss sg13_lv_nmos w=8u l=2u ng=2 $ same as xm1
+xm4 mirror input copy vss sg13_lv_nmos w=8u l=2u ng=2 $ same as xm2
 xm5 mirror mirror vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ low vsg leaves the cascode its headroom at 1.14 v
 xm6 top mirror vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ one of four units of xm5
 xm7 top mirror vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ one of four units of xm5
@@ -14,10 +14,13 @@ xm8 top mirror vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ one of four units of xm5
 xm9 top mirror vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ one of four units of xm5
 
 * ladder enable
-* released, both nmos branches open at their sources and the pmos gates go to vdd, so the ladder, the cell and the bias branch feeding iladder draw nothing
-xm20 input_foot drive vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ a few mv at 10 ua, equal in both branches
-xm21 copy_foot drive vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as xm20, keeps the mirror balanced
-xm22 mirror drive vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ only holds the gate line off
+* released, the input opens and every mirror gate is pulled to its rail, so the cell and the bias branch feeding iladder draw nothing and no node is left floating
+xm20 iladder drive input vss sg13_lv_nmos w=2u l=0.13u ng=1 $ with xm21, a few tens of mv at 10 ua
+xm21 iladder driveb input vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ carries most of the current near 0.7 v
+xm22 input driveb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ pull-downs only hold the gates, leakage under 1e-5 of the branch
+xm23 sense driveb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as xm22
+xm24 copy driveb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as xm22
+xm25 mirror drive vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ holds the ladder sources off
 
 * ladder, taps at 8, 11 and 14 units
 xr1 vss ladder1 vss rppd w=2u l=9.41u $ 1.25 kohm unit
@@ -40,19 +43,17 @@ xinv0 pre0b pre0 vdd vss sg13g2_inv_1
 xinv1 pre1b pre1 vdd vss sg13g2_inv_1
 xlow lowb pre0 pre1b vdd vss sg13g2_nand2_1
 xlowinv lowon lowb vdd vss sg13g2_inv_1
-xmid midb pre1 pre0b vdd vss sg13g2_nand2_1
-xmidinv midon midb vdd vss sg13g2_inv_1
 xhigh highb pre0 pre1 vdd vss sg13g2_nand2_1
 xhighinv highon highb vdd vss sg13g2_inv_1
 xdrive driveb pre0 pre1 vdd vss sg13g2_nor2_1
 xdriveinv drive driveb vdd vss sg13g2_inv_1
 
 * tap select
-* released, every tap switch opens and sel floats, because the unpowered taps sit at 0 v and a closed mid switch would put the whole window across the open filter switches
+* released, sel stays on the mid tap, which sits at 0 v with the ladder off
 xm10 low lowon sel vss sg13_lv_nmos w=3u l=0.13u ng=2 $ in series with the tap, kept well below its resistance
 xm11 low lowb sel vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ in series with the tap, kept well below its resistance
-xm12 mid midon sel vss sg13_lv_nmos w=3u l=0.13u ng=2 $ in series with the tap, kept well below its resistance
-xm13 mid midb sel vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ in series with the tap, kept well below its resistance
+xm12 mid pre0b sel vss sg13_lv_nmos w=3u l=0.13u ng=2 $ in series with the tap, kept well below its resistance
+xm13 mid pre0 sel vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ in series with the tap, kept well below its resistance
 xm14 top highon sel vss sg13_lv_nmos w=3u l=0.13u ng=2 $ in series with the tap, kept well below its resistance
 xm15 top highb sel vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ in series with the tap, kept well below its resistance
 
