@@ -15,6 +15,7 @@ vpump pump pump_load 0
 xmpump_top pump_load pump_load pump_low 0 sg13_lv_nmos w=4u l=1u ng=8 $ copy of the pump's stacked input diode
 xmpump_bottom pump_low pump_low 0 0 sg13_lv_nmos w=4u l=1u ng=8
 vladder iladder ladder_load 0
+* the precharge cell has its own supply, so p_bias and p_standby hold the bias cell alone
 vpre0 pre0_src 0 0
 vpre1 pre1_src 0 {vdd}
 rpre0 pre0_src pre0_gate 1k

@@ -164,3 +164,18 @@ Output divider duty cycle
 
 Divider fails at the slow corner
    Symptom: the ``mmd`` bench counts 5 to 8 wrong periods of ten at ss, some not whole numbers, while a fixed modulus divides correctly and tt and ff pass. Likely cause, not proven: the first cell samples modin 2.5 input periods (665 ps) after its output rises, and the path through cml2cmos and the second cell takes 459 to 509 ps at ss before the first cell's setup time. Open: a stronger cml2cmos output stage, less input load on div23 and a faster falling modout.
+
+Standby currents
+----------------
+
+Operating point lost with the ladder released
+   Symptom: once the precharge cell loaded the bias bench's iladder output, the standby operating point failed at 1.26 V and −40 °C (typical transistors). Cause: the first gating opened both NMOS mirror branches at their sources, which left the stacked diode nodes and the tap select node held only by leakage. Fix: a transmission gate at the iladder input, pull-downs on the NMOS mirror gates and the copy node, a pull-up on the PMOS mirror gate, and sel kept on the mid tap while released.
+
+Release leakage at typical
+   Symptom: with the ladder off, the open filter switches leak 133 pA at typical against 6.7 pA before. Cause: the released mid tap now sits at 0 V, so the whole window falls across the open NMOS switch. Accepted: at ss (125 °C), which sets the worst case, the leakage fell from 1.02 nA to 0.67 nA. Leaving sel floating gave 25 pA at typical and 1.02 nA at ss, but it made the operating point fail.
+
+Supply current read low during precharge
+   Symptom: the precharge bench read 41.5 µA of supply current at mid, against 50 µA in the operating point, and the figure moved from one time point to the next. Cause: trapezoidal integration rings point to point in a voltage source's current. Fix: the bench averages supply currents over its last 2 µs.
+
+Slow enable after the load change
+   Symptom: the bias bench's enable time rose from 25 ns to 59 ns after the precharge cell replaced the iladder resistor. Cause: the precharge supply kept the power-up ramp into the enable run. Fix: every supply is set back to a constant before that run.
