@@ -179,3 +179,9 @@ Supply current read low during precharge
 
 Slow enable after the load change
    Symptom: the bias bench's enable time rose from 25 ns to 59 ns after the precharge cell replaced the iladder resistor. Cause: the precharge supply kept the power-up ramp into the enable run. Fix: every supply is set back to a constant before that run.
+
+Bias current following the supply
+   Symptom: at typical transistors the pump branch gave 8.89 µA at 1.14 V and 10.60 µA at 1.26 V (−40 °C), and 11.08 µA at 1.26 V and 125 °C, 1.25 times apart, so a pump code chosen at one supply drifts with it. Cause: the reference current is (VDD − VSG)/R. Fix: a self-biased loop forces the VGS of an NMOS across the same single rppd, with a start-up, 1.04 times apart over the same four points.
+
+Reference out of headroom
+   Symptom: with the sensing NMOS at W/L 0.5 for 10 µA, the current moved 7.6% from 1.14 V to 1.26 V at −40 °C. Cause: its drain sat near 1.02 V and left the copy PMOS about 0.12 V at 1.14 V. Fix: W/L 1 for 10 µA (later 0.5 for 5 µA), which puts 0.46 V across the resistor, and a wide follower.

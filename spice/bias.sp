@@ -1,9 +1,20 @@
 .subckt bias vdd vss en ipump iladder ivco icml ibuf
 
 * reference
-* the resistor sets the current, so the pump scales as 1/R like the filter resistor
+* the loop forces the vgs of xmsense across the resistor, so the current is vgs/r and does not follow the supply
+* the resistor still sets the current, so the pump scales as 1/R like the filter resistor
 xmref bias_ref bias_ref vdd vdd sg13_lv_pmos w=6u l=1u ng=4 $ 10 uA in four 2.5 uA fingers
-xrref bias_ref vss vss rppd w=1u l=257u $ 66 kohm, 10 uA across the diode
+xmcopy sense_drain bias_ref vdd vdd sg13_lv_pmos w=3u l=1u ng=2 $ half of xmref, 5 uA to save standby current
+xmsense sense_drain resistor_top vss vss sg13_lv_nmos w=1u l=2u ng=1 $ w/l of 0.5 at 5 ua puts 0.46 v across the resistor, where the current drifts least with temperature
+xmfollow bias_ref sense_drain resistor_top vss sg13_lv_nmos w=8u l=1u ng=2 $ wide, to keep sense_drain low enough for xmcopy at 1.14 v and -40 c
+xrref resistor_top vss vss rppd w=1u l=181u $ 46 kohm, 10 uA at 0.46 v
+
+* start-up
+* the loop also rests with no current, so xmstart pulls the gate line down until sense_drain rises and xmkill turns it off
+xmstart bias_ref start vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 $ pulls the gate line hard at start, off in operation
+xmkill start sense_drain vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds start near 0 v against the pull-up
+xmpull_top pull vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 $ two long devices in series keep the pull-up current under 1 ua
+xmpull_bottom start vss pull vdd sg13_lv_pmos w=0.5u l=20u ng=1 $ same as xmpull_top
 
 * mirrors
 xmladder iladder bias_ref vdd vdd sg13_lv_pmos w=6u l=1u ng=4 $ 10 uA, stays on in standby
