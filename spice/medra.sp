@@ -2,7 +2,9 @@
 
 * bias and loop
 xbias vdd vss en ipump iladder ivco icml ibuf bias
-xpfd vdd vss rst ref div up upb dn dnb pfd
+* the detector is also held while a tap drives the filter, so the pump cannot fight the ladder during search and calibration
+xdetector_hold detector_rst rst pre0 pre1 vdd vss sg13g2_or3_1
+xpfd vdd vss detector_rst ref div up upb dn dnb pfd
 xcp vdd vss en up upb dn dnb ipump icp0 icp1 icp2 icp3 vctrl cp
 xlf vctrl vc1 vss lf
 xprecharge vdd vss iladder pre0 pre1 vctrl vc1 precharge
