@@ -463,3 +463,371 @@ def simulate(parameters, word, cycles, band, code, vctrl, vc1=None, phase_error=
 
     phases = np.array(phases)
     return Run(np.array(reference), np.array(divider), np.diff(phases) / period, np.array(voltages[:-1]), words)
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# calibration rule
+
+def search_band(parameters, ratio, curves=None):
+    """Band that the binary search and its neighbour check pick, counting at the spread's centre."""
+    curves = curves if curves is not None else tuning(parameters)
+    target = design.search_ratio(ratio)
+    mid = parameters.taps[1]
+    counts = {}
+
+    def count(band):
+        if band not in counts:
+            counts[band] = design.edge_count(float(curves[band](mid)), target, design.SEARCH_CYCLES)
+        return counts[band]
+
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if count(band | bit) >= design.SEARCH_CYCLES:
+            band |= bit
+    neighbour = band + 1 if count(band) >= design.SEARCH_CYCLES else band - 1
+    if 0 <= neighbour < BANDS and abs(count(neighbour) - design.SEARCH_CYCLES) < abs(count(band) - design.SEARCH_CYCLES):
+        band = neighbour
+    return band
+
+
+def calibrate(parameters, ratio, band, curves=None):
+    """Pump code from the counts at the three taps, or None where calibration fails."""
+    curves = curves if curves is not None else tuning(parameters)
+    target = design.search_ratio(ratio)
+    counts = [design.edge_count(float(curves[band](tap)), target) for tap in parameters.taps]
+    return design.pump_code(*counts)
+
+
+# linear loop
+
+def impedance(s, r1, c1, c2):
+    return (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+
+
+def open_loop(frequency, parameters, icp, kvco, ratio):
+    """T(j 2 pi f) with the detector's half-period sampling delay and the divider's delay."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    delay = parameters.period / 2 + parameters.divider_delay
+    detector = icp / (2 * np.pi)
+    oscillator = 2 * np.pi * kvco / (s * ratio)
+    return detector * impedance(s, parameters.r1, parameters.c1, parameters.c2) * oscillator * np.exp(-s * delay)
+
+
+def crossover(parameters, icp, kvco, ratio):
+    """Unity-gain frequency (Hz) and phase margin (degrees), element by element.
+
+    |T| falls monotonically with frequency for this filter, so a bisection on log f finds the
+    one crossing. The phase is summed term by term to avoid wrapping.
+    """
+    icp, kvco, ratio = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (icp, kvco, ratio)))
+    if np.any(kvco <= 0) or np.any(icp <= 0):
+        raise ModelError("the loop gain must be positive for a crossover")
+    low = np.full(icp.shape, 1e3)
+    high = np.full(icp.shape, 1e9)
+    for _ in range(60):
+        middle = np.sqrt(low * high)
+        above = np.abs(open_loop(middle, parameters, icp, kvco, ratio)) > 1
+        low = np.where(above, middle, low)
+        high = np.where(above, high, middle)
+    frequency = np.sqrt(low * high)
+    omega = 2 * np.pi * frequency
+    c1, c2, r1 = parameters.c1, parameters.c2, parameters.r1
+    delay = parameters.period / 2 + parameters.divider_delay
+    phase = (np.arctan(omega * r1 * c1) - np.arctan(omega * r1 * c1 * c2 / (c1 + c2)) - omega * delay)
+    return frequency, np.degrees(phase)
+
+
+# lock points over the ratio range and the spread
+
+@dataclass
+class LockPoint:
+    ratio: float
+    spread: str
+    band: int
+    code: int
+    vctrl: float
+    kvco: float
+    bandwidth: float = 0.0
+    phase_margin: float = 0.0
+
+
+def lock_points(parameters, curves=None, step=0.01):
+    curves = curves if curves is not None else tuning(parameters)
+    low, high = design.RATIO_RANGE
+    ratios = np.round(np.arange(low, high + step / 2, step), 6)
+    points = []
+    for ratio in ratios:
+        band = search_band(parameters, ratio, curves)
+        code = calibrate(parameters, ratio, band, curves)
+        if code is None:
+            raise ModelError(f"calibration fails at ratio {ratio:.2f} in band {band}")
+        for name, target in (("top", ratio), ("bottom", ratio * (1 - design.SPREAD_DEPTH))):
+            vctrl = curves[band].lock_point(target * parameters.f_ref)
+            kvco = float(curves[band].slope(vctrl))
+            points.append(LockPoint(float(ratio), name, band, code, vctrl, kvco))
+    icp = [parameters.icp(point.code) for point in points]
+    kvco = [point.kvco for point in points]
+    ratio = [point.ratio * (1 if point.spread == "top" else 1 - design.SPREAD_DEPTH) for point in points]
+    if min(kvco) <= 0:
+        worst = points[int(np.argmin(kvco))]
+        raise ModelError(f"no gain at the lock point of ratio {worst.ratio:.2f} ({worst.spread}), band {worst.band}")
+    bandwidth, margin = crossover(parameters, icp, kvco, ratio)
+    for point, fc, pm in zip(points, bandwidth, margin):
+        point.bandwidth, point.phase_margin = float(fc), float(pm)
+    return points
+
+
+# band coverage
+
+def coverage(curves, low=design.VCTRL_LOW, high=design.VCTRL_HIGH):
+    """Lowest and highest frequency of the bank over the window, and the least overlap of adjacent bands.
+
+    The overlap of two neighbours is the frequency range that both reach, over the wider band's width.
+    """
+    ranges = [curve.window(low, high) for curve in curves]
+    overlaps = []
+    for (low_a, high_a), (low_b, high_b) in zip(ranges[:-1], ranges[1:]):
+        shared = min(high_a, high_b) - max(low_a, low_b)
+        overlaps.append(shared / max(high_a - low_a, high_b - low_b))
+    return min(r[0] for r in ranges), max(r[1] for r in ranges), min(overlaps)
+
+
+# time-domain figures
+
+def settled_time(times, means, target, tolerance_ppm=100):
+    """Time after which every mean stays within tolerance of the target; inf if the last one is outside."""
+    times = np.asarray(times, dtype=float)
+    error = np.abs(np.asarray(means, dtype=float) / target - 1) * 1e6
+    if times.shape != error.shape or times.size == 0:
+        raise ValueError("times and means must be equal, non-empty lists")
+    if not np.all(np.isfinite(error)):
+        raise ValueError("means that are not finite")
+    outside = np.nonzero(error > tolerance_ppm)[0]
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] == error.size - 1:
+        return math.inf
+    return float(times[outside[-1] + 1])
+
+
+def relock(parameters, band, code, ratio, phases=16, duration=5e-6, curves=None):
+    """Worst time from the oscillator's restart to 100 ppm over restart instants across one reference period.
+
+    The filter sits at the mid tap, the oscillator runs from its restart at the mid tap's
+    frequency, and the divider, detector and pump are released together on the first reference
+    edge at least restart_time later. The divider's first count is the word's integer part.
+    """
+    curves = curves if curves is not None else tuning(parameters)
+    word = mash.word_from_ratio(ratio)
+    target = mash.ratio_from_word(word) * parameters.f_ref
+    mid = parameters.taps[1]
+    cycles = int(math.ceil(duration / parameters.period))
+    worst = 0.0
+    for index in range(phases):
+        wait = parameters.restart_time + index * parameters.period / phases
+        start = (float(curves[band](mid)) * wait) % 1.0
+        run = simulate(parameters, word, cycles, band, code, mid, mid, first_cycles=word >> mash.FRAC_BITS,
+                       start_phase=start, curves=curves)
+        means = run.mean(8)
+        settled = settled_time(run.reference[8:8 + means.size], means, target)
+        worst = max(worst, wait + settled)
+    return worst
+
+
+def spread_figures(frequency, command, window=32, shifts=range(0, 129)):
+    """Depth of a down-spread output and its largest deviation from the commanded triangle.
+
+    Both are per-reference-cycle frequencies over the same cycles, the output covering at least
+    one whole profile period. Each is averaged over `window` cycles, and the command is delayed
+    by the whole number of cycles that fits it best in the least-squares sense, since the loop lags
+    its command; a fit on the largest deviation would hide a local error by tilting the rest. Returns the
+    depth as a fraction of the top frequency and the error in % of the depth.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    command = np.asarray(command, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != command.shape:
+        raise ValueError("output and command must be equal lists")
+    if frequency.size < design.PROFILE_CYCLES + window + max(shifts):
+        raise ValueError(f"{frequency.size} cycles hold no whole profile period after the fit's shifts")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(command))):
+        raise ValueError("frequencies that are not finite")
+    kernel = np.ones(window) / window
+    output = np.convolve(frequency, kernel, mode="valid")
+    ideal = np.convolve(command, kernel, mode="valid")
+    span = output.size - max(shifts)
+    output = output[max(shifts):]
+    top, bottom = output.max(), output.min()
+    depth = (top - bottom) / top
+    if depth <= 0:
+        raise ValueError("the output holds no spread")
+    deviations = [output - ideal[max(shifts) - shift:max(shifts) - shift + span] for shift in shifts]
+    best = min(deviations, key=lambda deviation: float(np.mean(deviation ** 2)))
+    return depth, 100 * float(np.max(np.abs(best))) / (top - bottom)
+
+
+def spread(parameters, ratio, band, code, settle=512, curves=None):
+    curves = curves if curves is not None else tuning(parameters)
+    word = mash.word_from_ratio(ratio)
+    vctrl = curves[band].lock_point(mash.ratio_from_word(word) * parameters.f_ref)
+    cycles = settle + design.PROFILE_CYCLES + 32 + 128
+    run = simulate(parameters, word, cycles, band, code, vctrl, spread=True, curves=curves)
+    command = np.array(run.words[:cycles], dtype=float) / mash.FRAC_ONE * parameters.f_ref
+    if command.size < cycles:
+        raise ModelError(f"spread at {ratio}: the divider gave {command.size} edges in {cycles} cycles")
+    return spread_figures(run.frequency[settle:], command[settle:])
+
+
+def lock_error(parameters, band, code, duration=2.2e-6, window=32, curves=None):
+    """The loop bench's step, 29.6 to 29.65 with 0.3 ns of preset error, judged over its last two windows."""
+    curves = curves if curves is not None else tuning(parameters)
+    vctrl = curves[band].lock_point(design.N_NOMINAL * parameters.f_ref)
+    word = mash.word_from_ratio(design.N_STEP)
+    cycles = int(round(duration / parameters.period))
+    run = simulate(parameters, word, cycles, band, code, vctrl, phase_error=0.3e-9, curves=curves)
+    target = mash.ratio_from_word(word) * parameters.f_ref
+    errors = [1e6 * (run.frequency[start:start + window].mean() / target - 1)
+              for start in (cycles - 2 * window, cycles - window)]
+    return max(errors, key=abs)
+
+
+# step response against the transistor loop
+
+def step_trajectory(parameters, band, code, vctrl, ratio_from, ratio_to, phase_error, duration, curves=None):
+    """Times from release and oscillator frequencies, each averaged over a block of 8 reference cycles.
+
+    The loop starts at vctrl, or at ratio_from's lock point in the band where vctrl is None, and
+    runs at ratio_to with the divider's first edge phase_error after the first reference edge.
+    """
+    curves = curves if curves is not None else tuning(parameters)
+    if vctrl is None:
+        vctrl = curves[band].lock_point(ratio_from * parameters.f_ref)
+    cycles = int(round(duration / parameters.period))
+    run = simulate(parameters, mash.word_from_ratio(ratio_to), cycles, band, code, vctrl,
+                   phase_error=phase_error, curves=curves)
+    blocks = run.frequency.size // 8
+    frequencies = run.frequency[:blocks * 8].reshape(blocks, 8).mean(axis=1)
+    times = run.reference[0] + (np.arange(blocks) * 8 + 4) * parameters.period
+    return times, frequencies
+
+
+def model_error_pct(model, measured, step):
+    """Largest difference of two 8-cycle-mean frequency trajectories, in % of the frequency step.
+
+    Each trajectory is a list of frequencies, or a pair of times and frequencies; with times,
+    the model is read at the measured times, which it must cover.
+    """
+    def unpack(trajectory, name):
+        if isinstance(trajectory, tuple) and len(trajectory) == 2:
+            times, values = (np.asarray(part, dtype=float) for part in trajectory)
+        else:
+            times, values = None, np.asarray(trajectory, dtype=float)
+        if values.ndim != 1 or values.size < 2 or (times is not None and times.shape != values.shape):
+            raise ValueError(f"the {name} trajectory must be a list of two or more frequencies")
+        if not np.all(np.isfinite(values)) or (times is not None and not np.all(np.isfinite(times))):
+            raise ValueError(f"the {name} trajectory holds values that are not finite")
+        return times, values
+
+    model_times, model_values = unpack(model, "model")
+    measured_times, measured_values = unpack(measured, "measured")
+    if not math.isfinite(step) or step == 0:
+        raise ValueError(f"the frequency step must be a nonzero number, not {step!r}")
+    if measured_times is None or model_times is None:
+        if model_values.shape != measured_values.shape:
+            raise ValueError("trajectories without times must have equal lengths")
+    else:
+        if measured_times[0] < model_times[0] - 1e-12 or measured_times[-1] > model_times[-1] + 1e-12:
+            raise ValueError("the model's trajectory does not cover the measured one")
+        model_values = np.interp(measured_times, model_times, model_values)
+    return float(100 * np.max(np.abs(model_values - measured_values)) / abs(step))
+
+
+# rows
+
+def worst(points, key, pick):
+    return pick(points, key=lambda point: getattr(point, key))
+
+
+def where(prefix, point):
+    return [(f"{prefix}_ratio", point.ratio), (f"{prefix}_spread_bottom", int(point.spread == "bottom")),
+            (f"{prefix}_band", point.band), (f"{prefix}_code", point.code),
+            (f"{prefix}_vctrl_v", point.vctrl), (f"{prefix}_kvco_mhz_per_v", point.kvco / 1e6)]
+
+
+SPREAD_RATIOS = (design.N_NOMINAL, 28.8, 29.05, 30.08)
+
+
+def evaluate(parameters):
+    """The model's rows as (name, value) pairs; a name may repeat where a row has several cases."""
+    curves = tuning(parameters)
+    rows = []
+
+    f_low, f_high, overlap = coverage(curves)
+    rows += [("f_low_ghz", f_low / 1e9), ("f_high_ghz", f_high / 1e9), ("band_overlap", overlap)]
+
+    points = lock_points(parameters, curves)
+    narrowest = worst(points, "bandwidth", min)
+    widest = worst(points, "bandwidth", max)
+    least = worst(points, "phase_margin", min)
+    rows += [("bandwidth_mhz", narrowest.bandwidth / 1e6), ("bandwidth_mhz", widest.bandwidth / 1e6),
+             ("phase_margin_deg", least.phase_margin)]
+    rows += where("bandwidth_min", narrowest) + where("bandwidth_max", widest) + where("phase_margin_min", least)
+    outside = [point for point in points if not design.VCTRL_LOW <= point.vctrl <= design.VCTRL_HIGH]
+    rows.append(("lock_points_outside_window", len(outside)))
+
+    # relock from the lock points furthest from mid, on both sides
+    mid = parameters.taps[1]
+    relocks = []
+    for point in (max(points, key=lambda p: p.vctrl - mid), min(points, key=lambda p: p.vctrl - mid)):
+        ratio = point.ratio * (1 if point.spread == "top" else 1 - design.SPREAD_DEPTH)
+        relocks.append((relock(parameters, point.band, point.code, ratio, curves=curves), point))
+    slowest, point = max(relocks, key=lambda pair: pair[0])
+    rows.append(("relock_us", slowest * 1e6))
+    rows += where("relock", point)
+
+    for ratio in SPREAD_RATIOS:
+        band = search_band(parameters, ratio, curves)
+        code = calibrate(parameters, ratio, band, curves)
+        depth, error = spread(parameters, ratio, band, code, curves=curves)
+        rows += [("spread_depth_pct", 100 * depth), ("profile_error_pct", error)]
+        case = f"{ratio:.2f}".replace(".", "p")
+        rows += [(f"spread_depth_pct_{case}", 100 * depth), (f"profile_error_pct_{case}", error)]
+
+    band = search_band(parameters, design.N_NOMINAL, curves)
+    code = calibrate(parameters, design.N_NOMINAL, band, curves)
+    rows.append(("lock_ppm_predicted", abs(lock_error(parameters, band, code, curves=curves))))
+    return rows
+
+
+def print_rows(rows, stream=None):
+    for name, value in rows:
+        text = str(value) if isinstance(value, int) else f"{value:.6g}"
+        print(f"{name} = {text}", file=stream)
+
+
+def main(argv=None):
+    import argparse
+    import sys
+    import time
+
+    parser = argparse.ArgumentParser(description="The loop model's rows for one set of parameters.")
+    parser.add_argument("parameters", help="parameters JSON")
+    arguments = parser.parse_args(argv)
+    started = time.process_time()
+    try:
+        rows = evaluate(Parameters.load(arguments.parameters))
+    except (ParameterError, ModelError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print_rows(rows)
+    print(f"model_cpu_s = {time.process_time() - started:.1f}")
+    if not all(math.isfinite(value) for _, value in rows):
+        print("model: a row is not finite", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,429 @@
+import json
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from medra import design, mash, model, profile
+from medra.model import Curve, Loop, ModelError, ParameterError, Parameters
+
+CASES = Path(__file__).resolve().parent / "cases"
+POINTS = design.TUNING_POINTS
+
+
+def linear_curve(low, high):
+    return [list(POINTS), list(np.linspace(low, high, len(POINTS)))]
+
+
+def synthetic(**changes):
+    """A loop with linear bands 1% apart, 120 MHz/V, and the typed filter and pump."""
+    curves = []
+    for band in range(model.BANDS):
+        centre = 3.92e9 * (1 - 0.009 * band)
+        curves.append(linear_curve(centre - 0.3 * 120e6, centre + 0.3 * 120e6))
+    unit = 113e-6 / 23
+    values = dict(f_ref=125e6, curves=curves,
+                  icp_up=[(16 + code) * unit for code in range(16)],
+                  icp_dn=[(16 + code) * unit for code in range(16)],
+                  r1=20e3, c1=35.1e-12, c2=2.51e-12, taps=(0.40, 0.55, 0.70),
+                  divider_delay=0.65e-9, reset_width=0.4e-9, restart_time=50e-9)
+    values.update(changes)
+    return Parameters(**values)
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return Parameters.load(CASES / "parameters_tt.json")
+
+
+# filter and pump
+
+def test_filter_step_matches_its_closed_form():
+    parameters = synthetic()
+    loop = Loop(parameters, 7, 7, 0.5)
+    loop.reference_edge()
+    current = parameters.icp_up[7]
+    r1, c1, c2 = parameters.r1, parameters.c1, parameters.c2
+    total = c1 + c2
+    tau = r1 * c1 * c2 / total
+    elapsed = 0.0
+    for duration in (0.3e-9, 5e-9, 40e-9, 150e-9):
+        loop.advance(duration)
+        elapsed += duration
+        ramp = current * elapsed / total
+        expected_vctrl = 0.5 + ramp + current * r1 * (c1 / total) ** 2 * (1 - math.exp(-elapsed / tau))
+        expected_vc1 = 0.5 + ramp - current * r1 * c1 * c2 / total ** 2 * (1 - math.exp(-elapsed / tau))
+        assert loop.vctrl == pytest.approx(expected_vctrl, abs=1e-9)
+        assert loop.vc1 == pytest.approx(expected_vc1, abs=1e-9)
+    assert loop.time == pytest.approx(elapsed, rel=1e-12)
+
+
+def test_late_divider_pumps_up_and_early_divider_pumps_down():
+    parameters = synthetic(icp_dn=[0.99 * (16 + code) * 113e-6 / 23 for code in range(16)])
+    up, down = parameters.icp_up[7], parameters.icp_dn[7]
+    width = parameters.reset_width
+    total = parameters.c1 + parameters.c2
+    lag = 0.3e-9
+    for first, second, sign in (("reference_edge", "divider_edge", 1), ("divider_edge", "reference_edge", -1)):
+        loop = Loop(parameters, 7, 7, 0.5)
+        getattr(loop, first)()
+        loop.advance(lag)
+        getattr(loop, second)()
+        assert loop.up and loop.down
+        loop.advance(width + 1e-12)
+        assert not loop.up and not loop.down
+        loop.advance(2e-6)
+        charge = sign * (up if sign > 0 else down) * lag + (up - down) * width
+        assert loop.vctrl - 0.5 == pytest.approx(charge / total, rel=1e-6)
+
+
+def test_edges_during_the_reset_pulse_are_lost():
+    loop = Loop(synthetic(), 7, 7, 0.5)
+    loop.reference_edge()
+    loop.divider_edge()
+    loop.advance(0.1e-9)
+    loop.reference_edge()
+    loop.advance(1e-9)
+    assert not loop.up and not loop.down
+
+
+def test_precharge_settles_through_its_source_resistance():
+    parameters = synthetic()
+    loop = Loop(parameters, 7, 7, 0.30, 0.80)
+    loop.hold(0.55)
+    share = parameters.c1 / (parameters.c1 + parameters.c2)
+    merged = share * 0.80 + (1 - share) * 0.30
+    assert loop.vctrl == loop.vc1 == pytest.approx(merged)
+    tau = parameters.precharge_resistance * (parameters.c1 + parameters.c2)
+    loop.advance(tau)
+    assert loop.vctrl == pytest.approx(0.55 + (merged - 0.55) / math.e, abs=1e-9)
+    assert loop.vc1 == loop.vctrl
+
+
+# oscillator
+
+def test_cycles_at_a_steady_control_voltage():
+    parameters = synthetic()
+    loop = Loop(parameters, 7, 7, 0.55)
+    frequency = 3.92e9 * (1 - 0.009 * 7)
+    assert loop.frequency() == pytest.approx(frequency, rel=1e-9)
+    assert loop.time_to_cycles(29) == pytest.approx(29 / frequency, rel=1e-9)
+    assert loop.time_to_cycles(58) == pytest.approx(2 * loop.time_to_cycles(29), rel=1e-9)
+
+
+def test_cycles_while_the_pump_ramps_the_oscillator():
+    # a weak pump keeps vctrl on the curve's measured span for the whole count
+    parameters = synthetic(icp_up=[10e-6] * 16)
+    loop = Loop(parameters, 7, 7, 0.5)
+    loop.reference_edge()
+    current = parameters.icp_up[7]
+    r1, c1, c2 = parameters.r1, parameters.c1, parameters.c2
+    total, tau = c1 + c2, r1 * c1 * c2 / (c1 + c2)
+    gain = 120e6
+    start = 3.92e9 * (1 - 0.009 * 7) - 0.05 * gain
+
+    def cycles(time):
+        # phase of a linear curve driven by the closed-form vctrl above
+        ramp = 0.5 * current * time ** 2 / total
+        lift = current * r1 * (c1 / total) ** 2 * (time - tau * (1 - math.exp(-time / tau)))
+        return start * time + gain * (ramp + lift)
+
+    count = 250
+    low, high = 0.0, 1e-6
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if cycles(middle) < count else (low, middle)
+    assert loop.time_to_cycles(count) == pytest.approx(low, abs=0.001 / start)
+    loop.advance(low)
+    assert loop.vctrl < 0.85
+
+
+def test_band_and_code_refuse_values_outside_their_range():
+    loop = Loop(synthetic(), 7, 7, 0.5)
+    with pytest.raises(ValueError):
+        loop.band = 16
+    with pytest.raises(ValueError):
+        loop.code = -1
+
+
+# closed loop
+
+def test_closed_loop_settles_on_its_ratio():
+    parameters = synthetic()
+    band = model.search_band(parameters, 29.6)
+    code = model.calibrate(parameters, 29.6, band)
+    word = mash.word_from_ratio(29.6)
+    curve = model.tuning(parameters)[band]
+    run = model.simulate(parameters, word, 600, band, code, curve.lock_point(29.5e8 * 1.25), phase_error=0.2e-9)
+    target = 29.6 * 125e6
+    assert abs(run.frequency[-256:].mean() / target - 1) < 20e-6
+    assert run.divider.size == run.reference.size - 1
+
+
+# linear loop
+
+def hand_crossover(gain, zero):
+    omega = math.sqrt((gain ** 2 * zero ** 2 + math.sqrt(gain ** 4 * zero ** 4 + 4 * gain ** 2)) / 2)
+    return omega / (2 * math.pi), math.degrees(math.atan(omega * zero))
+
+
+def test_crossover_of_a_loop_without_pole_or_delay():
+    # a vanishing C2 and a very fast reference leave T = K (1 + s R C1) / s^2
+    parameters = synthetic(c2=1e-22, f_ref=1e15, divider_delay=0.0)
+    icp, kvco, ratio = 113e-6, 120e6, 29.6
+    gain = icp * kvco / (ratio * parameters.c1)
+    expected, margin = hand_crossover(gain, parameters.r1 * parameters.c1)
+    frequency, phase = model.crossover(parameters, icp, kvco, ratio)
+    assert frequency == pytest.approx(expected, rel=1e-6)
+    assert phase == pytest.approx(margin, abs=0.01)
+
+
+def test_delay_takes_its_phase_at_the_crossover():
+    fast = synthetic(f_ref=1e15, divider_delay=0.0)
+    slow = synthetic()
+    frequency, margin = model.crossover(fast, 113e-6, 120e6, 29.6)
+    same, delayed = model.crossover(slow, 113e-6, 120e6, 29.6)
+    assert same == pytest.approx(frequency, rel=1e-6)
+    lost = math.degrees(2 * math.pi * frequency * (4e-9 + 0.65e-9))
+    assert margin - delayed == pytest.approx(lost, abs=0.01)
+
+
+def test_double_pump_current_moves_the_crossover_as_expected():
+    parameters = synthetic(c2=1e-22, f_ref=1e15, divider_delay=0.0)
+    zero = parameters.r1 * parameters.c1
+    gain = 113e-6 * 120e6 / (29.6 * parameters.c1)
+    single, double = model.crossover(parameters, [113e-6, 226e-6], 120e6, 29.6)[0]
+    assert double / single == pytest.approx(hand_crossover(2 * gain, zero)[0] / hand_crossover(gain, zero)[0], rel=1e-6)
+    assert 1.7 < double / single < 2.0
+
+
+def test_typical_parameters_give_the_planned_crossover(typical):
+    frequency, margin = model.crossover(typical, 113e-6, 119e6, 29.6)
+    assert 1.2e6 < frequency < 1.45e6
+    assert 50 < margin < 62
+
+
+# profile
+
+def test_profile_against_a_hand_count():
+    word = mash.word_from_ratio(29.6)
+    assert profile.step(29.6) == 1212
+    sequence = profile.words(word, 4097, 1212)
+    assert sequence[0] == word
+    assert sequence[1] == word - 1212
+    assert sequence[2047] == word - 2047 * 1212
+    assert sequence[2048] == word - 2048 * 1212
+    assert sequence[2049] == word - 2047 * 1212
+    assert sequence[4095] == word - 1212
+    assert sequence[4096] == word
+    assert min(sequence) == word - 2048 * 1212
+
+
+def test_profile_borrows_from_the_integer_part():
+    word = mash.word_from_ratio(30.08)
+    assert word == 30 * 2 ** 24 + 1342177
+    assert profile.step(30.08) == 1232
+    deepest = profile.words(word, 2049, 1232)[2048]
+    assert deepest >> 24 == 29
+    assert deepest & (2 ** 24 - 1) == 1342177 + 2 ** 24 - 2048 * 1232
+
+
+def test_profile_holds_with_spread_off():
+    shape = profile.Profile(mash.word_from_ratio(29.6), enabled=False, phase=700)
+    words = set()
+    for _ in range(100):
+        words.add(shape.word)
+        shape.clock()
+    assert words == {mash.word_from_ratio(29.6)}
+    assert shape.phase == 700
+
+
+# band coverage and search
+
+def test_coverage_of_unequal_bands_in_both_orders():
+    # widths 0.10, 0.15 and 0.14 GHz; overlaps 0.05 and 0.06 of 0.15
+    bands = [Curve(*linear_curve(3.70e9, 3.80e9)), Curve(*linear_curve(3.60e9, 3.75e9)),
+             Curve(*linear_curve(3.52e9, 3.66e9))]
+    for order in (bands, bands[::-1]):
+        low, high, overlap = model.coverage(order)
+        assert low == pytest.approx(3.52e9)
+        assert high == pytest.approx(3.80e9)
+        assert overlap == pytest.approx(0.05 / 0.15, rel=1e-6)
+    wider_first = [Curve(*linear_curve(3.60e9, 3.80e9)), Curve(*linear_curve(3.70e9, 3.82e9))]
+    assert model.coverage(wider_first)[2] == pytest.approx(0.10 / 0.20, rel=1e-6)
+    assert model.coverage(wider_first[::-1])[2] == pytest.approx(0.10 / 0.20, rel=1e-6)
+
+
+def test_gap_between_bands_gives_a_negative_overlap():
+    bands = [Curve(*linear_curve(3.70e9, 3.80e9)), Curve(*linear_curve(3.55e9, 3.65e9))]
+    assert model.coverage(bands)[2] == pytest.approx(-0.5, rel=1e-6)
+
+
+def test_search_keeps_the_nearer_neighbour():
+    parameters = synthetic()
+    curves = model.tuning(parameters)
+    for ratio, expected in ((28.9, 9), (29.3, 7), (29.6, 6), (30.0, 5)):
+        counts = [design.edge_count(float(curve(0.55)), design.search_ratio(ratio), design.SEARCH_CYCLES)
+                  for curve in curves]
+        distances = [abs(count - design.SEARCH_CYCLES) for count in counts]
+        band = model.search_band(parameters, ratio, curves)
+        assert band == expected
+        assert distances[band] == min(distances)
+
+
+def test_calibration_gives_the_nominal_code_at_the_nominal_gain():
+    parameters = synthetic(curves=[linear_curve(3.70e9 - 0.3 * 119e6, 3.70e9 + 0.3 * 119e6)] * 16)
+    assert model.calibrate(parameters, 29.6, 0) == 8
+
+
+# measurements
+
+def test_settled_time_of_a_known_decay():
+    times = np.arange(100) * 8e-9
+    means = 3.7e9 * (1 + 1000e-6 * np.exp(-times / 100e-9))
+    expected = times[int(np.ceil(100e-9 * math.log(10) / 8e-9))]
+    assert model.settled_time(times, means, 3.7e9) == pytest.approx(expected)
+    assert model.settled_time(times, 2 * 3.7e9 - means, 3.7e9) == pytest.approx(expected)
+
+
+def test_settled_time_of_a_run_that_never_settles():
+    times = np.arange(10) * 8e-9
+    assert model.settled_time(times, np.full(10, 3.7e9 * 1.001), 3.7e9) == math.inf
+    with pytest.raises(ValueError):
+        model.settled_time(times, np.full(9, 3.7e9), 3.7e9)
+    with pytest.raises(ValueError):
+        model.settled_time(times, np.full(10, np.nan), 3.7e9)
+
+
+def triangle(cycles, top, depth, lag=0):
+    phase = (np.arange(cycles) - lag) % design.PROFILE_CYCLES
+    half = design.PROFILE_CYCLES // 2
+    offset = np.where(phase < half, phase, design.PROFILE_CYCLES - phase) / half
+    return top * (1 - depth * offset)
+
+
+def test_spread_figures_of_a_lagging_triangle():
+    cycles = design.PROFILE_CYCLES + 400
+    command = triangle(cycles, 3.7e9, 0.005)
+    for depth in (0.005, 0.0025):
+        depth_found, error = model.spread_figures(triangle(cycles, 3.7e9, depth, lag=7), triangle(cycles, 3.7e9, depth))
+        assert depth_found == pytest.approx(depth, rel=0.02)
+        assert error < 0.5
+    bumped = triangle(cycles, 3.7e9, 0.005, lag=7)
+    bumped[2000:2064] += 0.1 * 0.005 * 3.7e9
+    assert model.spread_figures(bumped, command)[1] == pytest.approx(10, abs=1)
+    bumped[2000:2064] -= 0.2 * 0.005 * 3.7e9
+    assert model.spread_figures(bumped, command)[1] == pytest.approx(10, abs=1)
+
+
+def test_spread_figures_refuse_short_or_garbled_input():
+    command = triangle(design.PROFILE_CYCLES + 400, 3.7e9, 0.005)
+    with pytest.raises(ValueError):
+        model.spread_figures(command[:3000], command[:3000])
+    with pytest.raises(ValueError):
+        model.spread_figures(command, command[:-1])
+    garbled = command.copy()
+    garbled[10] = np.nan
+    with pytest.raises(ValueError):
+        model.spread_figures(garbled, command)
+    with pytest.raises(ValueError):
+        model.spread_figures(np.full(command.size, 3.7e9), command)
+
+
+# agreement with a measured step
+
+@pytest.fixture(scope="module")
+def step_case(typical):
+    band = model.search_band(typical, design.N_NOMINAL)
+    code = model.calibrate(typical, design.N_NOMINAL, band)
+    return band, code, (design.N_STEP - design.N_NOMINAL) * typical.f_ref
+
+
+def trajectory(parameters, band, code):
+    return model.step_trajectory(parameters, band, code, None, design.N_NOMINAL, design.N_STEP, 0.3e-9, 2.2e-6)
+
+
+def test_same_parameters_agree(typical, step_case):
+    band, code, step = step_case
+    reference = trajectory(typical, band, code)
+    assert model.model_error_pct(trajectory(typical, band, code), reference, step) < 0.01
+    assert model.model_error_pct(reference[1], reference[1], step) == 0
+
+
+def test_double_loop_gain_disagrees(typical, step_case):
+    band, code, step = step_case
+    doubled = replace(typical, icp_up=[2 * value for value in typical.icp_up],
+                      icp_dn=[2 * value for value in typical.icp_dn])
+    assert model.model_error_pct(trajectory(doubled, band, code), trajectory(typical, band, code), step) > 30
+    assert model.model_error_pct(trajectory(typical, band, code), trajectory(doubled, band, code), step) > 30
+
+
+def test_swapped_pump_sign_disagrees(typical, step_case, monkeypatch):
+    band, code, step = step_case
+    reference = trajectory(typical, band, code)
+    normal = Loop.current
+    monkeypatch.setattr(Loop, "current", lambda self: -normal(self))
+    assert model.model_error_pct(trajectory(typical, band, code), reference, step) > 30
+
+
+def test_model_error_refuses_garbled_trajectories():
+    with pytest.raises(ValueError):
+        model.model_error_pct([1.0, 2.0], [1.0, 2.0, 3.0], 1.0)
+    with pytest.raises(ValueError):
+        model.model_error_pct([1.0, np.nan], [1.0, 2.0], 1.0)
+    with pytest.raises(ValueError):
+        model.model_error_pct([1.0, 2.0], [1.0, 2.0], 0.0)
+    with pytest.raises(ValueError):
+        model.model_error_pct((np.array([1.0, 2.0]), np.array([1.0, 2.0])),
+                              (np.array([0.0, 3.0]), np.array([1.0, 2.0])), 1.0)
+
+
+# parameters file
+
+def test_parameters_round_trip(tmp_path, typical):
+    path = tmp_path / "copy.json"
+    typical.save(path)
+    again = Parameters.load(path)
+    assert again.to_dict() == typical.to_dict()
+
+
+def test_missing_parameters_file_fails(tmp_path):
+    with pytest.raises(ParameterError):
+        Parameters.load(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("garble", [
+    lambda data: "{not json",
+    lambda data: json.dumps([1, 2, 3]),
+    lambda data: json.dumps({**data, "curves": data["curves"][:15]}),
+    lambda data: json.dumps({**data, "r1": "20k"}),
+    lambda data: json.dumps({**data, "c1": -35e-12}),
+    lambda data: json.dumps({**data, "icp_up": data["icp_up"][:-1]}),
+    lambda data: json.dumps({**data, "taps": [0.55, 0.40, 0.70]}),
+    lambda data: json.dumps({**data, "kvco": 1e8}),
+    lambda data: json.dumps({key: value for key, value in data.items() if key != "c2"}),
+    lambda data: json.dumps(data).replace("20000.0", "NaN"),
+    lambda data: json.dumps({**data, "curves": [[[0.25, 0.55], [3.6e9]]] * 16}),
+])
+def test_garbled_parameters_file_fails(tmp_path, typical, garble):
+    path = tmp_path / "garbled.json"
+    path.write_text(garble(typical.to_dict()))
+    with pytest.raises(ParameterError):
+        Parameters.load(path)
+
+
+def test_curve_that_does_not_tune_upwards_fails(typical):
+    curves = list(typical.curves)
+    curves[3] = [list(POINTS), [3.7e9, 3.71e9, 3.72e9, 3.715e9, 3.73e9, 3.74e9, 3.75e9]]
+    with pytest.raises(ParameterError):
+        model.tuning(replace(typical, curves=curves))
+
+
+def test_calibration_failure_is_an_error():
+    # a band with almost no gain asks for a code beyond 15
+    flat = synthetic(curves=[linear_curve(3.92e9 * (1 - 0.009 * band) - 1e6, 3.92e9 * (1 - 0.009 * band) + 1e6)
+                             for band in range(16)])
+    with pytest.raises(ModelError):
+        model.lock_points(flat)
