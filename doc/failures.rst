@@ -164,3 +164,15 @@ Output divider duty cycle
 
 Divider fails at the slow corner
    Symptom: the ``mmd`` bench counts 5 to 8 wrong periods of ten at ss, some not whole numbers, while a fixed modulus divides correctly and tt and ff pass. Likely cause, not proven: the first cell samples modin 2.5 input periods (665 ps) after its output rises, and the path through cml2cmos and the second cell takes 459 to 509 ps at ss before the first cell's setup time. Open: a stronger cml2cmos output stage, less input load on div23 and a faster falling modout.
+
+Loop model
+----------
+
+Phase step at each integer crossing of the spread
+   Symptom: with spread on at 29.05 and 30.08 the model gave a profile error of 24.0% and 22.6% of the depth, against 1.5% at 29.6, all in one 32-cycle dip of about 1200 ppm. Cause: the modulator's output adds the word's integer part, read directly from the present word, to carries registered from the previous word's fraction. Where the profile takes the ratio across a whole number (29.000 and 30.000), the fraction jumps by almost one while the integer part falls by one in the same cycle, so that cycle's modulus is one short (one long on the way back up), and the loop sees a step of one oscillator period. Fix: register the integer part together with the carries. The model with that change gives 1.5% at 29.05 and 1.6% at 30.08. Open: the modulator (``rtl/mash.sv`` and its reference ``medra/mash.py``) is unchanged, so the model keeps its bit-exact behaviour.
+
+Lock points on the flat top of a band
+   Symptom: on the typical parameters the lowest bandwidth over the lock points is 0.16 MHz, with a phase margin of 32.5°, at ratio 29.02 in band 10 with vctrl at 0.84 V, and nine lock points lie outside the 0.25 to 0.85 V window. Cause: the gain of the typed curves falls from 181 MHz/V at the bottom of the window to 17 MHz/V at the top, while the search leaves the spread's top up to half a band step plus a quarter of the depth above the mid tap's frequency. The calibration reads the chord below mid there and cannot see the flat part. Open: the tuning curve must be centred in the window (the oscillator's fix for the off-centre curve), after which the rows are to be rerun on measured curves.
+
+Relock held up by modulator wander
+   Symptom: relock from the lock point furthest below mid (ratio 29.04 at the spread's bottom, band 9, vctrl 0.36 V) took 4.74 µs on the typical parameters at every restart instant, although the loop settled to about 50 ppm within 2.5 µs. Cause: at that fraction the modulator's quantization moves the 8-cycle mean of the oscillator's frequency by up to 128 ppm, so the 100 ppm band is left again late in the run. A 32-cycle mean moves by under 30 ppm at the same point. Open: the row's 8-cycle mean is kept.

@@ -42,6 +42,8 @@ class Parameters:
     divider_delay: float
     reset_width: float
     restart_time: float
+    # release to the divider's first output edge, its delay included
+    first_delay: float = None
     corner: str = "tt"
     # the mid tap's share of the ladder below it, 11 units of 1.25 kohm, in series with its switches
     precharge_resistance: float = 14e3
@@ -63,6 +65,8 @@ class Parameters:
             positive(name, getattr(self, name))
         for name in ("divider_delay", "reset_width", "restart_time"):
             not_negative(name, getattr(self, name))
+        if self.first_delay is not None:
+            positive("first_delay", self.first_delay)
         if not isinstance(self.corner, str) or not self.corner:
             raise ParameterError(f"corner must be a name, not {self.corner!r}")
 
@@ -70,6 +74,9 @@ class Parameters:
             raise ParameterError(f"curves must hold {BANDS} bands")
         curves = []
         for band, curve in enumerate(self.curves):
+            if curve is None:
+                curves.append(None)
+                continue
             try:
                 vctrl, frequency = curve
                 vctrl = np.array(vctrl, dtype=float)
@@ -113,7 +120,8 @@ class Parameters:
 
     def to_dict(self):
         data = asdict(self)
-        data["curves"] = [[list(map(float, vctrl)), list(map(float, frequency))] for vctrl, frequency in self.curves]
+        data["curves"] = [None if curve is None else [list(map(float, curve[0])), list(map(float, curve[1]))]
+                          for curve in self.curves]
         data["taps"] = list(self.taps)
         return data
 
@@ -198,10 +206,22 @@ class Curve:
 
 
 def tuning(parameters):
-    curves = [Curve(vctrl, frequency) for vctrl, frequency in parameters.curves]
-    for band, curve in enumerate(curves):
-        if np.any(np.diff(curve.points) <= 0):
+    """A Curve for each band, None where the band was not measured."""
+    curves = []
+    for band, curve in enumerate(parameters.curves):
+        if curve is None:
+            curves.append(None)
+            continue
+        curves.append(Curve(*curve))
+        if np.any(np.diff(curves[-1].points) <= 0):
             raise ParameterError(f"band {band} does not tune upwards over its points")
+    return curves
+
+
+def whole(curves):
+    missing = [band for band, curve in enumerate(curves) if curve is None]
+    if missing:
+        raise ParameterError(f"bands {missing} were not measured")
     return curves
 
 
@@ -228,7 +248,8 @@ class Loop:
         self.down = False
         self.reset_at = None
         self.pump_enabled = True
-        self.precharge = None
+        self.oscillator_enabled = True
+        self._precharge = None
 
         c1, c2 = parameters.c1, parameters.c2
         self.capacitance = c1 + c2
@@ -247,6 +268,8 @@ class Loop:
     def band(self, value):
         if not 0 <= value < BANDS:
             raise ValueError(f"band {value} is outside 0..{BANDS - 1}")
+        if self.curves[value] is None:
+            raise ParameterError(f"band {value} was not measured")
         self._band = int(value)
 
     @property
@@ -260,7 +283,7 @@ class Loop:
         self._code = int(value)
 
     def hold(self, tap):
-        """Precharge: tie vctrl and vc1 together onto a tap voltage; None releases them.
+        """Precharge: tie vctrl and vc1 together onto a tap voltage, or release them with None.
 
         The switches are far below the tap's source resistance, so the two nodes share their
         charge at once and then settle together.
@@ -268,11 +291,18 @@ class Loop:
         if tap is not None:
             merged = self.share_c1 * self.vc1 + self.share_c2 * self.vctrl
             self.vctrl = self.vc1 = merged
-        self.precharge = tap
+        self._precharge = tap
+
+    @property
+    def precharge(self):
+        return self._precharge
+
+    @precharge.setter
+    def precharge(self, tap):
+        self.hold(tap)
 
     def copy(self):
-        duplicate = copy.copy(self)
-        return duplicate
+        return copy.copy(self)
 
     # detector
 
@@ -307,12 +337,12 @@ class Loop:
     # oscillator
 
     def frequency(self):
-        return self.curves[self.band].fast(self.vctrl)
+        return self.curves[self.band].fast(self.vctrl) if self.oscillator_enabled else 0.0
 
     def _voltages(self, current, duration):
         """vctrl and vc1 after a duration at a constant pump current, in closed form."""
-        if self.precharge is not None:
-            final = self.precharge + current * self.parameters.precharge_resistance
+        if self._precharge is not None:
+            final = self._precharge + current * self.parameters.precharge_resistance
             level = final + (self.vctrl - final) * math.exp(-duration / self.tau_precharge)
             return level, level
         mean = self.share_c1 * self.vc1 + self.share_c2 * self.vctrl + current * duration / self.capacitance
@@ -322,6 +352,8 @@ class Loop:
 
     def _cycles(self, current, duration):
         """Oscillator cycles over a duration at a constant pump current."""
+        if not self.oscillator_enabled:
+            return 0.0
         curve = self.curves[self._band]
         total = 0.0
         for node, weight in zip(GAUSS_NODES, GAUSS_WEIGHTS):
@@ -387,6 +419,8 @@ class Loop:
         """Time until `count` more oscillator cycles, on the present trajectory with no new edge."""
         if count <= 0:
             return 0.0
+        if not self.oscillator_enabled:
+            return math.inf
         probe = self.copy()
         target = probe.phase + count
         horizon = probe.time + 4 * count / max(probe.frequency(), 1.0) + 1e-6
@@ -473,7 +507,7 @@ class ModelError(RuntimeError):
 
 def search_band(parameters, ratio, curves=None):
     """Band that the binary search and its neighbour check pick, counting at the spread's centre."""
-    curves = curves if curves is not None else tuning(parameters)
+    curves = whole(curves if curves is not None else tuning(parameters))
     target = design.search_ratio(ratio)
     mid = parameters.taps[1]
     counts = {}
@@ -496,6 +530,8 @@ def search_band(parameters, ratio, curves=None):
 def calibrate(parameters, ratio, band, curves=None):
     """Pump code from the counts at the three taps, or None where calibration fails."""
     curves = curves if curves is not None else tuning(parameters)
+    if curves[band] is None:
+        raise ParameterError(f"band {band} was not measured")
     target = design.search_ratio(ratio)
     counts = [design.edge_count(float(curves[band](tap)), target) for tap in parameters.taps]
     return design.pump_code(*counts)
@@ -587,7 +623,7 @@ def coverage(curves, low=design.VCTRL_LOW, high=design.VCTRL_HIGH):
 
     The overlap of two neighbours is the frequency range that both reach, over the wider band's width.
     """
-    ranges = [curve.window(low, high) for curve in curves]
+    ranges = [curve.window(low, high) for curve in whole(curves)]
     overlaps = []
     for (low_a, high_a), (low_b, high_b) in zip(ranges[:-1], ranges[1:]):
         shared = min(high_a, high_b) - max(low_a, low_b)
@@ -618,19 +654,23 @@ def relock(parameters, band, code, ratio, phases=16, duration=5e-6, curves=None)
 
     The filter sits at the mid tap, the oscillator runs from its restart at the mid tap's
     frequency, and the divider, detector and pump are released together on the first reference
-    edge at least restart_time later. The divider's first count is the word's integer part.
+    edge at least restart_time later. The divider's first output edge then comes first_delay
+    after the release, as the transistor divider's does.
     """
     curves = curves if curves is not None else tuning(parameters)
+    if parameters.first_delay is None:
+        raise ModelError("relock needs the divider's first edge after release (first_delay)")
     word = mash.word_from_ratio(ratio)
     target = mash.ratio_from_word(word) * parameters.f_ref
     mid = parameters.taps[1]
+    start_frequency = float(curves[band](mid))
+    first = max(1, round((parameters.first_delay - parameters.divider_delay) * start_frequency))
     cycles = int(math.ceil(duration / parameters.period))
     worst = 0.0
     for index in range(phases):
         wait = parameters.restart_time + index * parameters.period / phases
-        start = (float(curves[band](mid)) * wait) % 1.0
-        run = simulate(parameters, word, cycles, band, code, mid, mid, first_cycles=word >> mash.FRAC_BITS,
-                       start_phase=start, curves=curves)
+        run = simulate(parameters, word, cycles, band, code, mid, mid, first_cycles=first,
+                       start_phase=(start_frequency * wait) % 1.0, curves=curves)
         means = run.mean(8)
         settled = settled_time(run.reference[8:8 + means.size], means, target)
         worst = max(worst, wait + settled)
@@ -761,7 +801,7 @@ SPREAD_RATIOS = (design.N_NOMINAL, 28.8, 29.05, 30.08)
 
 def evaluate(parameters):
     """The model's rows as (name, value) pairs; a name may repeat where a row has several cases."""
-    curves = tuning(parameters)
+    curves = whole(tuning(parameters))
     rows = []
 
     f_low, f_high, overlap = coverage(curves)
@@ -783,9 +823,8 @@ def evaluate(parameters):
     for point in (max(points, key=lambda p: p.vctrl - mid), min(points, key=lambda p: p.vctrl - mid)):
         ratio = point.ratio * (1 if point.spread == "top" else 1 - design.SPREAD_DEPTH)
         relocks.append((relock(parameters, point.band, point.code, ratio, curves=curves), point))
-    slowest, point = max(relocks, key=lambda pair: pair[0])
-    rows.append(("relock_us", slowest * 1e6))
-    rows += where("relock", point)
+    rows += [("relock_us", time * 1e6) for time, _ in relocks]
+    rows += where("relock_worst", max(relocks, key=lambda pair: pair[0])[1])
 
     for ratio in SPREAD_RATIOS:
         band = search_band(parameters, ratio, curves)

@@ -92,7 +92,7 @@ def test_edges_during_the_reset_pulse_are_lost():
 def test_precharge_settles_through_its_source_resistance():
     parameters = synthetic()
     loop = Loop(parameters, 7, 7, 0.30, 0.80)
-    loop.hold(0.55)
+    loop.precharge = 0.55
     share = parameters.c1 / (parameters.c1 + parameters.c2)
     merged = share * 0.80 + (1 - share) * 0.30
     assert loop.vctrl == loop.vc1 == pytest.approx(merged)
@@ -140,6 +140,15 @@ def test_cycles_while_the_pump_ramps_the_oscillator():
     assert loop.vctrl < 0.85
 
 
+def test_stopped_oscillator_makes_no_cycles():
+    loop = Loop(synthetic(), 7, 7, 0.5)
+    loop.oscillator_enabled = False
+    loop.advance(100e-9)
+    assert loop.phase == 0
+    assert loop.frequency() == 0
+    assert loop.time_to_cycles(1) == math.inf
+
+
 def test_band_and_code_refuse_values_outside_their_range():
     loop = Loop(synthetic(), 7, 7, 0.5)
     with pytest.raises(ValueError):
@@ -160,6 +169,37 @@ def test_closed_loop_settles_on_its_ratio():
     target = 29.6 * 125e6
     assert abs(run.frequency[-256:].mean() / target - 1) < 20e-6
     assert run.divider.size == run.reference.size - 1
+
+
+def test_phase_step_follows_the_linear_loop():
+    # at an integer ratio the modulator holds its modulus, so the loop sees the preset error alone
+    from scipy import signal
+
+    parameters = synthetic()
+    curves = model.tuning(parameters)
+    ratio = 29.0
+    band = model.search_band(parameters, ratio, curves)
+    code = model.calibrate(parameters, ratio, band, curves)
+    vctrl = curves[band].lock_point(ratio * parameters.f_ref)
+    gain = parameters.icp(code) * float(curves[band].slope(vctrl)) / (ratio * (parameters.c1 + parameters.c2))
+    zero = parameters.r1 * parameters.c1
+    pole = zero * parameters.c2 / (parameters.c1 + parameters.c2)
+    delay = parameters.period / 2 + parameters.divider_delay
+    pade = ([delay ** 2 / 12, -delay / 2, 1], [delay ** 2 / 12, delay / 2, 1])
+    forward = np.polymul([gain * zero, gain], pade[0])
+    closed = (forward, np.polyadd(np.polymul([pole, 1, 0, 0], pade[1]), forward))
+    grid = np.arange(0, 3e-6, 0.1e-9)
+    response = signal.step(closed, T=grid)[1]
+
+    period = parameters.period
+    for error in (0.3e-9, -0.3e-9):
+        times, frequencies = model.step_trajectory(parameters, band, code, vctrl, ratio, ratio, error, 2.4e-6,
+                                                   curves=curves)
+        start = np.arange(times.size) * 8 * period + period
+        rise = np.interp(start + 8 * period, grid, response) - np.interp(start, grid, response)
+        expected = ratio * parameters.f_ref * (1 + error * rise / (8 * period))
+        peak = np.max(np.abs(expected / (ratio * parameters.f_ref) - 1))
+        assert np.max(np.abs(frequencies / expected - 1)) < 0.05 * peak
 
 
 # linear loop
@@ -427,3 +467,26 @@ def test_calibration_failure_is_an_error():
                              for band in range(16)])
     with pytest.raises(ModelError):
         model.lock_points(flat)
+
+
+def test_unmeasured_bands_round_trip_and_refuse_use(tmp_path, typical):
+    curves = [curve if band == 7 else None for band, curve in enumerate(typical.curves)]
+    partial = replace(typical, curves=curves)
+    path = tmp_path / "partial.json"
+    partial.save(path)
+    again = Parameters.load(path)
+    assert again.to_dict() == partial.to_dict()
+    tuned = model.tuning(again)
+    assert tuned[6] is None and tuned[7] is not None
+    model.step_trajectory(again, 7, 5, None, design.N_NOMINAL, design.N_STEP, 0.3e-9, 0.2e-6)
+    with pytest.raises(ParameterError):
+        Loop(again, 6, 5, 0.55)
+    with pytest.raises(ParameterError):
+        model.search_band(again, 29.6)
+    with pytest.raises(ParameterError):
+        model.evaluate(again)
+
+
+def test_relock_needs_the_first_edge(typical):
+    with pytest.raises(ModelError):
+        model.relock(replace(typical, first_delay=None), 7, 5, 29.6, phases=1)

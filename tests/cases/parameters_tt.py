@@ -63,10 +63,10 @@ def parameters():
         icp_dn=[round(value, 10) for value in (16 + codes) * UNIT * (1 - MISMATCH / 2)],
         r1=20.0e3, c1=35.1e-12, c2=2.51e-12,
         taps=(0.400, 0.550, 0.700),
-        divider_delay=0.65e-9, reset_width=0.4e-9, restart_time=50e-9,
+        divider_delay=0.65e-9, reset_width=0.4e-9, restart_time=50e-9, first_delay=4.6e-9,
         corner="tt",
-        source=("typed from the schematic runs at tt (loop bench log, vco_tuning bench, cp bench) by "
-                "tests/cases/parameters_tt.py, with the other bands scaled from band 7"),
+        source=("typed from the schematic runs at tt (loop bench log, vco_tuning bench, cp bench, first "
+                "transistor loop run) by tests/cases/parameters_tt.py, with the other bands scaled from band 7"),
     )
 
 
