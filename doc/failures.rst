@@ -168,11 +168,16 @@ Divider fails at the slow corner
 Loop model
 ----------
 
+The figures here come from the model (``python3 -m medra.model tests/cases/parameters_tt.json``) on the typical parameters typed from the schematic runs, not from a model bench at a corner.
+
 Phase step at each integer crossing of the spread
-   Symptom: with spread on at 29.05 and 30.08 the model gave a profile error of 24.0% and 22.6% of the depth, against 1.5% at 29.6, all in one 32-cycle dip of about 1200 ppm. Cause: the modulator's output adds the word's integer part, read directly from the present word, to carries registered from the previous word's fraction. Where the profile takes the ratio across a whole number (29.000 and 30.000), the fraction jumps by almost one while the integer part falls by one in the same cycle, so that cycle's modulus is one short (one long on the way back up), and the loop sees a step of one oscillator period. Fix: register the integer part together with the carries. The model with that change gives 1.5% at 29.05 and 1.6% at 30.08. Open: the modulator (``rtl/mash.sv`` and its reference ``medra/mash.py``) is unchanged, so the model keeps its bit-exact behaviour.
+   Symptom: with spread on at 29.05 and 30.08 the profile error was 24.0% and 22.6% of the depth, against 1.5% at 29.6, each from one dip of about 1200 ppm in the 32-cycle mean. Cause: the modulator's output adds the integer part of the present word to carries registered from the previous word's fraction. Where the profile takes the ratio across a whole number (29.000 and 30.000), the fraction jumps by almost one while the integer part falls by one in the same cycle, so that cycle's modulus is one short (one long on the way back up), and the loop sees a step of one oscillator period. Fix: register the integer part together with the carries. With that change the model gives 1.5% at 29.05 and 1.6% at 30.08. Open: the modulator (``rtl/mash.sv`` and its reference ``medra/mash.py``) is unchanged, and the model keeps its bit-exact behaviour.
 
 Lock points on the flat top of a band
-   Symptom: on the typical parameters the lowest bandwidth over the lock points is 0.16 MHz, with a phase margin of 32.5°, at ratio 29.02 in band 10 with vctrl at 0.84 V, and nine lock points lie outside the 0.25 to 0.85 V window. Cause: the gain of the typed curves falls from 181 MHz/V at the bottom of the window to 17 MHz/V at the top, while the search leaves the spread's top up to half a band step plus a quarter of the depth above the mid tap's frequency. The calibration reads the chord below mid there and cannot see the flat part. Open: the tuning curve must be centred in the window (the oscillator's fix for the off-centre curve), after which the rows are to be rerun on measured curves.
+   Symptom: the lowest bandwidth over the lock points is 0.16 MHz, with a phase margin of 32.5°, at ratio 29.02 in band 10 with vctrl at 0.84 V, and nine lock points lie outside the 0.25 to 0.85 V window. Cause: the gain of the typed curves falls from 181 MHz/V at the bottom of the window to 17 MHz/V at the top, while the search leaves the spread's top up to half a band step plus a quarter of the depth above the mid tap's frequency. The calibration reads the chord below mid there and cannot see the flat part. Open: the tuning curve must be centred in the window, after which the rows are to be rerun on measured curves.
 
-Relock held up by modulator wander
-   Symptom: relock from the lock point furthest below mid (ratio 29.04 at the spread's bottom, band 9, vctrl 0.36 V) took 4.74 µs on the typical parameters at every restart instant, although the loop settled to about 50 ppm within 2.5 µs. Cause: at that fraction the modulator's quantization moves the 8-cycle mean of the oscillator's frequency by up to 128 ppm, so the 100 ppm band is left again late in the run. A 32-cycle mean moves by under 30 ppm at the same point. Open: the row's 8-cycle mean is kept.
+Relock set by the length of the run
+   Symptom: relock from the lock point furthest below mid (ratio 29.04 at the spread's bottom, band 9, vctrl 0.36 V) read 4.74 µs at every restart instant in the 5 µs run, and 9.77 µs when the run was made 10 µs long. Cause: at that fraction the modulator's quantization moves the 8-cycle mean of the oscillator's frequency by up to 128 ppm after 2.5 µs and still 117 ppm after 5 µs, so the 8-cycle mean never stays within 100 ppm. The 32-cycle mean settles at 1.19 µs and stays within 33 ppm. Open: the row's 8-cycle mean is kept, and the model prints the 32-cycle figure beside it.
+
+Divider early at wake
+   Symptom: in every relock run the first 8-cycle mean of the oscillator's frequency lies 1.35% below the target. Cause: the transistor divider's first edge comes 4.6 ns after its release, so the detector sees it 3.4 to 3.8 ns before the next reference edge and pumps down for that long. Open: the wake sequence can release the divider about 3.4 ns after the detector (or preset the divider's count), which belongs to the logic and the divider.

@@ -649,13 +649,14 @@ def settled_time(times, means, target, tolerance_ppm=100):
     return float(times[outside[-1] + 1])
 
 
-def relock(parameters, band, code, ratio, phases=16, duration=5e-6, curves=None):
+def relock(parameters, band, code, ratio, phases=16, duration=5e-6, windows=(8,), curves=None):
     """Worst time from the oscillator's restart to 100 ppm over restart instants across one reference period.
 
     The filter sits at the mid tap, the oscillator runs from its restart at the mid tap's
     frequency, and the divider, detector and pump are released together on the first reference
     edge at least restart_time later. The divider's first output edge then comes first_delay
-    after the release, as the transistor divider's does.
+    after the release, as the transistor divider's does. The frequency is averaged over each of
+    `windows` reference cycles in turn, and one worst time is returned for each.
     """
     curves = curves if curves is not None else tuning(parameters)
     if parameters.first_delay is None:
@@ -666,15 +667,16 @@ def relock(parameters, band, code, ratio, phases=16, duration=5e-6, curves=None)
     start_frequency = float(curves[band](mid))
     first = max(1, round((parameters.first_delay - parameters.divider_delay) * start_frequency))
     cycles = int(math.ceil(duration / parameters.period))
-    worst = 0.0
+    worst = [0.0] * len(windows)
     for index in range(phases):
         wait = parameters.restart_time + index * parameters.period / phases
         run = simulate(parameters, word, cycles, band, code, mid, mid, first_cycles=first,
                        start_phase=(start_frequency * wait) % 1.0, curves=curves)
-        means = run.mean(8)
-        settled = settled_time(run.reference[8:8 + means.size], means, target)
-        worst = max(worst, wait + settled)
-    return worst
+        for position, window in enumerate(windows):
+            means = run.mean(window)
+            settled = settled_time(run.reference[window:window + means.size], means, target)
+            worst[position] = max(worst[position], wait + settled)
+    return tuple(worst)
 
 
 def spread_figures(frequency, command, window=32, shifts=range(0, 129)):
@@ -822,9 +824,10 @@ def evaluate(parameters):
     relocks = []
     for point in (max(points, key=lambda p: p.vctrl - mid), min(points, key=lambda p: p.vctrl - mid)):
         ratio = point.ratio * (1 if point.spread == "top" else 1 - design.SPREAD_DEPTH)
-        relocks.append((relock(parameters, point.band, point.code, ratio, curves=curves), point))
-    rows += [("relock_us", time * 1e6) for time, _ in relocks]
-    rows += where("relock_worst", max(relocks, key=lambda pair: pair[0])[1])
+        relocks.append((relock(parameters, point.band, point.code, ratio, windows=(8, 32), curves=curves), point))
+    rows += [("relock_us", times[0] * 1e6) for times, _ in relocks]
+    rows += where("relock_worst", max(relocks, key=lambda pair: pair[0][0])[1])
+    rows.append(("relock_32_cycle_mean_us", max(times[1] for times, _ in relocks) * 1e6))
 
     for ratio in SPREAD_RATIOS:
         band = search_band(parameters, ratio, curves)

@@ -487,6 +487,14 @@ def test_unmeasured_bands_round_trip_and_refuse_use(tmp_path, typical):
         model.evaluate(again)
 
 
+def test_relock_of_a_loop_started_near_lock(typical):
+    band = model.search_band(typical, design.N_NOMINAL)
+    code = model.calibrate(typical, design.N_NOMINAL, band)
+    times = model.relock(typical, band, code, design.N_NOMINAL, phases=2, duration=3e-6, windows=(8, 32))
+    assert typical.restart_time < times[0] < 3e-6
+    assert typical.restart_time < times[1] < 3e-6
+
+
 def test_relock_needs_the_first_edge(typical):
     with pytest.raises(ModelError):
         model.relock(replace(typical, first_delay=None), 7, 5, 29.6, phases=1)
