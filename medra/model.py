@@ -29,6 +29,10 @@ class ParameterError(ValueError):
     pass
 
 
+class ModelError(RuntimeError):
+    pass
+
+
 @dataclass
 class Parameters:
     f_ref: float
@@ -425,7 +429,7 @@ class Loop:
         target = probe.phase + count
         horizon = probe.time + 4 * count / max(probe.frequency(), 1.0) + 1e-6
         if not probe._run(horizon, target):
-            raise RuntimeError(f"the oscillator made no {count} cycles within {horizon - self.time:.3g} s")
+            raise ModelError(f"the oscillator made no {count} cycles within {horizon - self.time:.3g} s")
         return probe.time - self.time
 
 
@@ -463,6 +467,8 @@ def simulate(parameters, word, cycles, band, code, vctrl, vc1=None, phase_error=
     modulator = mash.Mash()
 
     if first_cycles is None:
+        if not delay < period + phase_error < 2 * period:
+            raise ValueError(f"a first edge {phase_error:.3g} s from the reference edge is outside the next cycle")
         boundary = loop.phase + loop.cycles_in(period + phase_error - delay)
     else:
         boundary = math.floor(loop.phase) + first_cycles
@@ -475,6 +481,8 @@ def simulate(parameters, word, cycles, band, code, vctrl, vc1=None, phase_error=
         upcoming = next_reference if output is None else min(next_reference, output)
         if loop.advance_to_phase(boundary, upcoming):
             # the count is done: the next one takes the modulus the modulator holds now
+            if output is not None:
+                raise ModelError("the divider finished a count before its previous edge came out")
             output = loop.time + delay
             boundary += modulator.modulus(profile.word)
             continue
@@ -497,10 +505,6 @@ def simulate(parameters, word, cycles, band, code, vctrl, vc1=None, phase_error=
 
     phases = np.array(phases)
     return Run(np.array(reference), np.array(divider), np.diff(phases) / period, np.array(voltages[:-1]), words)
-
-
-class ModelError(RuntimeError):
-    pass
 
 
 # calibration rule
