@@ -847,6 +847,16 @@ def evaluate(parameters):
     return rows
 
 
+def problems(rows):
+    """Reasons why a set of rows cannot stand as figures: a value that is not finite, or a lock point
+    outside the control window, where the tuning curve was not measured and the gain is a guess."""
+    reasons = [f"{name} is {value}" for name, value in rows if not math.isfinite(value)]
+    outside = dict(rows).get("lock_points_outside_window", 0)
+    if outside:
+        reasons.append(f"{outside} lock points lie outside the control window")
+    return reasons
+
+
 def print_rows(rows, stream=None):
     for name, value in rows:
         text = str(value) if isinstance(value, int) else f"{value:.6g}"
@@ -869,10 +879,9 @@ def main(argv=None):
         return 1
     print_rows(rows)
     print(f"model_cpu_s = {time.process_time() - started:.1f}")
-    if not all(math.isfinite(value) for _, value in rows):
-        print("model: a row is not finite", file=sys.stderr)
-        return 1
-    return 0
+    for reason in problems(rows):
+        print(f"model: {reason}", file=sys.stderr)
+    return 1 if problems(rows) else 0
 
 
 if __name__ == "__main__":

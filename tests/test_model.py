@@ -498,3 +498,9 @@ def test_relock_of_a_loop_started_near_lock(typical):
 def test_relock_needs_the_first_edge(typical):
     with pytest.raises(ModelError):
         model.relock(replace(typical, first_delay=None), 7, 5, 29.6, phases=1)
+
+
+def test_rows_that_cannot_stand():
+    assert model.problems([("bandwidth_mhz", 1.3), ("lock_points_outside_window", 0)]) == []
+    assert len(model.problems([("bandwidth_mhz", math.inf), ("lock_points_outside_window", 0)])) == 1
+    assert len(model.problems([("bandwidth_mhz", 1.3), ("lock_points_outside_window", 2)])) == 1
