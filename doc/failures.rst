@@ -180,4 +180,4 @@ Relock set by the length of the run
    Symptom: relock from the lock point furthest below mid (ratio 29.04 at the spread's bottom, band 9, vctrl 0.36 V) read 4.74 µs at every restart instant in the 5 µs run, and 9.77 µs when the run was made 10 µs long. Cause: at that fraction the modulator's quantization moves the 8-cycle mean of the oscillator's frequency by up to 128 ppm after 2.5 µs and still 117 ppm after 5 µs, so the 8-cycle mean never stays within 100 ppm. The 32-cycle mean settles at 1.19 µs and stays within 33 ppm. Open: the row's 8-cycle mean is kept, and the model prints the 32-cycle figure beside it.
 
 Divider early at wake
-   Symptom: in every relock run the first 8-cycle mean of the oscillator's frequency lies 1.35% below the target. Cause: the transistor divider's first edge comes 4.6 ns after its release, so the detector sees it 3.4 to 3.8 ns before the next reference edge and pumps down for that long. Open: the wake sequence can release the divider about 3.4 ns after the detector (or preset the divider's count), which belongs to the logic and the divider.
+   Symptom: in the relock runs from ratio 29.04 at the spread's bottom the first 8-cycle mean of the oscillator's frequency lies 1.35% below the target, although the oscillator starts 0.7% fast. Cause: the transistor divider's first edge comes 4.6 ns after its release, so the detector sees it 3.5 to 3.8 ns before the next reference edge and pumps down for that long. Open: the wake sequence can release the divider about 3.4 ns after the detector (or preset the divider's count), which belongs to the logic and the divider.
