@@ -504,3 +504,18 @@ def test_rows_that_cannot_stand():
     assert model.problems([("bandwidth_mhz", 1.3), ("lock_points_outside_window", 0)]) == []
     assert len(model.problems([("bandwidth_mhz", math.inf), ("lock_points_outside_window", 0)])) == 1
     assert len(model.problems([("bandwidth_mhz", 1.3), ("lock_points_outside_window", 2)])) == 1
+
+
+def test_evaluate_prints_every_row(typical, capsys):
+    rows = model.evaluate(typical)
+    names = [name for name, _ in rows]
+    for name, count in (("f_low_ghz", 1), ("f_high_ghz", 1), ("band_overlap", 1), ("bandwidth_mhz", 2),
+                        ("phase_margin_deg", 1), ("relock_us", 2), ("spread_depth_pct", 4),
+                        ("profile_error_pct", 4), ("lock_ppm_predicted", 1)):
+        assert names.count(name) == count, name
+    assert all(math.isfinite(value) for _, value in rows)
+    model.print_rows(rows)
+    printed = capsys.readouterr().out.splitlines()
+    assert len(printed) == len(rows)
+    assert all(len(line.split(" = ")) == 2 and float(line.split(" = ")[1]) == pytest.approx(value, rel=1e-5)
+               for line, (_, value) in zip(printed, rows))
