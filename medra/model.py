@@ -1,0 +1,888 @@
+import copy
+import json
+import math
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+from medra import design, mash
+from medra.profile import Profile
+
+BANDS = 16
+CODES = 16
+
+# oscillator table
+TABLE_LOW = -0.3
+TABLE_HIGH = 1.5
+TABLE_STEP = 1e-3
+
+# integration
+SUBSTEP = 2e-9
+PHASE_TOLERANCE = 1e-7
+GAUSS_NODES = (0.5 - 0.5 * math.sqrt(0.6), 0.5, 0.5 + 0.5 * math.sqrt(0.6))
+GAUSS_WEIGHTS = (5 / 18, 8 / 18, 5 / 18)
+
+
+class ParameterError(ValueError):
+    pass
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclass
+class Parameters:
+    f_ref: float
+    curves: list
+    icp_up: list
+    icp_dn: list
+    r1: float
+    c1: float
+    c2: float
+    taps: tuple
+    divider_delay: float
+    reset_width: float
+    restart_time: float
+    # release to the divider's first output edge, its delay included
+    first_delay: float = None
+    corner: str = "tt"
+    # the mid tap's share of the ladder below it, 11 units of 1.25 kohm, in series with its switches
+    precharge_resistance: float = 14e3
+    source: str = ""
+
+    def __post_init__(self):
+        self.check()
+
+    def check(self):
+        def positive(name, value):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise ParameterError(f"{name} must be a positive number, not {value!r}")
+
+        def not_negative(name, value):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise ParameterError(f"{name} must be a number of at least zero, not {value!r}")
+
+        for name in ("f_ref", "r1", "c1", "c2", "precharge_resistance"):
+            positive(name, getattr(self, name))
+        for name in ("divider_delay", "reset_width", "restart_time"):
+            not_negative(name, getattr(self, name))
+        if self.first_delay is not None:
+            positive("first_delay", self.first_delay)
+        if not isinstance(self.corner, str) or not self.corner:
+            raise ParameterError(f"corner must be a name, not {self.corner!r}")
+
+        if not isinstance(self.curves, (list, tuple)) or len(self.curves) != BANDS:
+            raise ParameterError(f"curves must hold {BANDS} bands")
+        curves = []
+        for band, curve in enumerate(self.curves):
+            if curve is None:
+                curves.append(None)
+                continue
+            try:
+                vctrl, frequency = curve
+                vctrl = np.array(vctrl, dtype=float)
+                frequency = np.array(frequency, dtype=float)
+            except (TypeError, ValueError):
+                raise ParameterError(f"band {band}: a curve is a pair of number lists") from None
+            if vctrl.ndim != 1 or vctrl.shape != frequency.shape or vctrl.size < 2:
+                raise ParameterError(f"band {band}: voltages and frequencies must be equal lists of two or more")
+            if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))):
+                raise ParameterError(f"band {band}: values that are not finite")
+            if np.any(np.diff(vctrl) <= 0):
+                raise ParameterError(f"band {band}: control voltages must rise")
+            if np.any(frequency <= 0):
+                raise ParameterError(f"band {band}: frequencies must be positive")
+            curves.append((vctrl, frequency))
+        self.curves = curves
+
+        for name in ("icp_up", "icp_dn"):
+            values = getattr(self, name)
+            if not isinstance(values, (list, tuple, np.ndarray)) or len(values) != CODES:
+                raise ParameterError(f"{name} must hold {CODES} codes")
+            for code, value in enumerate(values):
+                positive(f"{name}[{code}]", value)
+            setattr(self, name, [float(value) for value in values])
+
+        if not isinstance(self.taps, (list, tuple)) or len(self.taps) != 3:
+            raise ParameterError("taps must be low, mid and high")
+        for value in self.taps:
+            positive("tap", value)
+        if not self.taps[0] < self.taps[1] < self.taps[2]:
+            raise ParameterError(f"taps {self.taps} must rise")
+        self.taps = tuple(float(value) for value in self.taps)
+
+    @property
+    def period(self):
+        return 1 / self.f_ref
+
+    def icp(self, code):
+        """The pump's linear gain at a code: the mean of its two halves."""
+        return 0.5 * (self.icp_up[code] + self.icp_dn[code])
+
+    def to_dict(self):
+        data = asdict(self)
+        data["curves"] = [None if curve is None else [list(map(float, curve[0])), list(map(float, curve[1]))]
+                          for curve in self.curves]
+        data["taps"] = list(self.taps)
+        return data
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(self.to_dict(), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise ParameterError(f"{path}: no such parameters file")
+        try:
+            data = json.loads(path.read_text())
+        except (json.JSONDecodeError, UnicodeDecodeError) as error:
+            raise ParameterError(f"{path}: not JSON ({error})") from None
+        if not isinstance(data, dict):
+            raise ParameterError(f"{path}: not a table of parameters")
+        names = set(cls.__dataclass_fields__)
+        unknown = set(data) - names
+        if unknown:
+            raise ParameterError(f"{path}: unknown parameters {sorted(unknown)}")
+        try:
+            return cls(**data)
+        except TypeError as error:
+            raise ParameterError(f"{path}: {error}") from None
+
+
+class Curve:
+    """One band's tuning: PCHIP through the measured points, straight on past the end points.
+
+    The event loop reads a 1 mV table of the same curve, which is much faster than calling the
+    interpolant and differs from it by well under 1 ppm.
+    """
+
+    def __init__(self, vctrl, frequency):
+        self.vctrl = np.asarray(vctrl, dtype=float)
+        self.points = np.asarray(frequency, dtype=float)
+        self.interpolant = PchipInterpolator(self.vctrl, self.points, extrapolate=False)
+        self.slope_low = (self.points[1] - self.points[0]) / (self.vctrl[1] - self.vctrl[0])
+        self.slope_high = (self.points[-1] - self.points[-2]) / (self.vctrl[-1] - self.vctrl[-2])
+        self.grid = np.arange(TABLE_LOW, TABLE_HIGH + TABLE_STEP / 2, TABLE_STEP)
+        self.table = self(self.grid)
+        self.values = self.table.tolist()
+
+    def __call__(self, vctrl):
+        vctrl = np.asarray(vctrl, dtype=float)
+        inside = np.clip(vctrl, self.vctrl[0], self.vctrl[-1])
+        frequency = self.interpolant(inside)
+        frequency = np.where(vctrl < self.vctrl[0], self.points[0] + self.slope_low * (vctrl - self.vctrl[0]), frequency)
+        frequency = np.where(vctrl > self.vctrl[-1], self.points[-1] + self.slope_high * (vctrl - self.vctrl[-1]),
+                             frequency)
+        return frequency
+
+    def slope(self, vctrl):
+        vctrl = np.asarray(vctrl, dtype=float)
+        inside = self.interpolant.derivative()(np.clip(vctrl, self.vctrl[0], self.vctrl[-1]))
+        inside = np.where(vctrl < self.vctrl[0], self.slope_low, inside)
+        return np.where(vctrl > self.vctrl[-1], self.slope_high, inside)
+
+    def fast(self, vctrl):
+        position = (vctrl - TABLE_LOW) / TABLE_STEP
+        if position <= 0:
+            return self.values[0]
+        index = int(position)
+        if index >= len(self.values) - 1:
+            return self.values[-1]
+        share = position - index
+        return self.values[index] + share * (self.values[index + 1] - self.values[index])
+
+    def lock_point(self, frequency):
+        """Control voltage for a frequency, on the curve's straight extensions where it lies outside."""
+        if frequency < self.points[0]:
+            return float(self.vctrl[0] + (frequency - self.points[0]) / self.slope_low)
+        if frequency > self.points[-1]:
+            return float(self.vctrl[-1] + (frequency - self.points[-1]) / self.slope_high)
+        inside = (self.grid >= self.vctrl[0]) & (self.grid <= self.vctrl[-1])
+        return float(np.interp(frequency, self.table[inside], self.grid[inside]))
+
+    def window(self, low=design.VCTRL_LOW, high=design.VCTRL_HIGH, points=601):
+        values = self(np.linspace(low, high, points))
+        return float(values.min()), float(values.max())
+
+
+def tuning(parameters):
+    """A Curve for each band, None where the band was not measured."""
+    curves = []
+    for band, curve in enumerate(parameters.curves):
+        if curve is None:
+            curves.append(None)
+            continue
+        curves.append(Curve(*curve))
+        if np.any(np.diff(curves[-1].points) <= 0):
+            raise ParameterError(f"band {band} does not tune upwards over its points")
+    return curves
+
+
+def whole(curves):
+    missing = [band for band, curve in enumerate(curves) if curve is None]
+    if missing:
+        raise ParameterError(f"bands {missing} were not measured")
+    return curves
+
+
+class Loop:
+    """The detector, pump, filter and oscillator between the divider's and the reference's edges.
+
+    The caller brings the edges: `reference_edge` and `divider_edge` are detector events at the
+    present time, `advance` moves the analog state on, and `time_to_cycles` says when the
+    oscillator will have made a number of further cycles. Between events the pump current is
+    constant, so the filter is integrated exactly and the oscillator's phase by Gauss-Legendre
+    quadrature over sub-steps of at most 2 ns.
+    """
+
+    def __init__(self, parameters, band, code, vctrl, vc1=None, curves=None):
+        self.parameters = parameters
+        self.curves = curves if curves is not None else tuning(parameters)
+        self.band = band
+        self.code = code
+        self.time = 0.0
+        self.phase = 0.0
+        self.vctrl = float(vctrl)
+        self.vc1 = float(vctrl if vc1 is None else vc1)
+        self.up = False
+        self.down = False
+        self.reset_at = None
+        self.pump_enabled = True
+        self.oscillator_enabled = True
+        self._precharge = None
+
+        c1, c2 = parameters.c1, parameters.c2
+        self.capacitance = c1 + c2
+        self.share_c1 = c1 / self.capacitance
+        self.share_c2 = c2 / self.capacitance
+        self.tau = parameters.r1 * c1 * c2 / self.capacitance
+        self.tau_precharge = parameters.precharge_resistance * self.capacitance
+
+    # settable state
+
+    @property
+    def band(self):
+        return self._band
+
+    @band.setter
+    def band(self, value):
+        if not 0 <= value < BANDS:
+            raise ValueError(f"band {value} is outside 0..{BANDS - 1}")
+        if self.curves[value] is None:
+            raise ParameterError(f"band {value} was not measured")
+        self._band = int(value)
+
+    @property
+    def code(self):
+        return self._code
+
+    @code.setter
+    def code(self, value):
+        if not 0 <= value < CODES:
+            raise ValueError(f"pump code {value} is outside 0..{CODES - 1}")
+        self._code = int(value)
+
+    def hold(self, tap):
+        """Precharge: tie vctrl and vc1 together onto a tap voltage, or release them with None.
+
+        The switches are far below the tap's source resistance, so the two nodes share their
+        charge at once and then settle together.
+        """
+        if tap is not None:
+            merged = self.share_c1 * self.vc1 + self.share_c2 * self.vctrl
+            self.vctrl = self.vc1 = merged
+        self._precharge = tap
+
+    @property
+    def precharge(self):
+        return self._precharge
+
+    @precharge.setter
+    def precharge(self, tap):
+        self.hold(tap)
+
+    def copy(self):
+        return copy.copy(self)
+
+    # detector
+
+    def reference_edge(self):
+        if self.reset_at is None:
+            self.up = True
+            self._arm_reset()
+
+    def divider_edge(self):
+        if self.reset_at is None:
+            self.down = True
+            self._arm_reset()
+
+    def _arm_reset(self):
+        if self.up and self.down:
+            self.reset_at = self.time + self.parameters.reset_width
+
+    @property
+    def detector(self):
+        return {"up": self.up, "down": self.down, "reset_at": self.reset_at}
+
+    def current(self):
+        if not self.pump_enabled:
+            return 0.0
+        current = 0.0
+        if self.up:
+            current += self.parameters.icp_up[self.code]
+        if self.down:
+            current -= self.parameters.icp_dn[self.code]
+        return current
+
+    # oscillator
+
+    def frequency(self):
+        return self.curves[self.band].fast(self.vctrl) if self.oscillator_enabled else 0.0
+
+    def _voltages(self, current, duration):
+        """vctrl and vc1 after a duration at a constant pump current, in closed form."""
+        if self._precharge is not None:
+            final = self._precharge + current * self.parameters.precharge_resistance
+            level = final + (self.vctrl - final) * math.exp(-duration / self.tau_precharge)
+            return level, level
+        mean = self.share_c1 * self.vc1 + self.share_c2 * self.vctrl + current * duration / self.capacitance
+        final = current * self.tau / self.parameters.c2
+        difference = final + (self.vctrl - self.vc1 - final) * math.exp(-duration / self.tau)
+        return mean + self.share_c1 * difference, mean - self.share_c2 * difference
+
+    def _cycles(self, current, duration):
+        """Oscillator cycles over a duration at a constant pump current."""
+        if not self.oscillator_enabled:
+            return 0.0
+        curve = self.curves[self._band]
+        total = 0.0
+        for node, weight in zip(GAUSS_NODES, GAUSS_WEIGHTS):
+            total += weight * curve.fast(self._voltages(current, node * duration)[0])
+        return total * duration
+
+    def _step(self, current, duration, end=None):
+        self.phase += self._cycles(current, duration)
+        self.vctrl, self.vc1 = self._voltages(current, duration)
+        self.time = self.time + duration if end is None else end
+
+    def _run(self, until, target=None):
+        """Move on to `until`, or to the moment the phase reaches `target`; True if it did."""
+        while True:
+            if self.reset_at is not None and self.reset_at <= self.time:
+                self.up = self.down = False
+                self.reset_at = None
+            if self.time >= until:
+                return False
+            limit = until if self.reset_at is None else min(until, self.reset_at)
+            duration = limit - self.time
+            end = limit
+            if duration > SUBSTEP:
+                duration, end = SUBSTEP, None
+            current = self.current()
+            if target is not None:
+                cycles = self._cycles(current, duration)
+                if self.phase + cycles >= target:
+                    self._step(current, self._solve(current, target - self.phase, duration, cycles))
+                    self.phase = target
+                    return True
+            self._step(current, duration, end)
+
+    def _solve(self, current, cycles, duration, cycles_at_end):
+        """Time within a sub-step at which the oscillator has made `cycles` more cycles."""
+        time = duration * cycles / cycles_at_end
+        for _ in range(8):
+            error = self._cycles(current, time) - cycles
+            slope = self.curves[self._band].fast(self._voltages(current, time)[0])
+            time -= error / slope
+            if abs(error) < PHASE_TOLERANCE:
+                break
+        return min(max(time, 0.0), duration)
+
+    def advance(self, duration):
+        if duration < 0:
+            raise ValueError("cannot advance by a negative time")
+        self._run(self.time + duration)
+
+    def advance_to_phase(self, target, until):
+        """Advance until the oscillator's phase reaches target or the time reaches until; True if the phase did."""
+        if target <= self.phase:
+            return True
+        return self._run(until, target)
+
+    def cycles_in(self, duration):
+        """Oscillator cycles over the next duration, on the present trajectory with no new edge."""
+        probe = self.copy()
+        probe._run(probe.time + duration)
+        return probe.phase - self.phase
+
+    def time_to_cycles(self, count):
+        """Time until `count` more oscillator cycles, on the present trajectory with no new edge."""
+        if count <= 0:
+            return 0.0
+        if not self.oscillator_enabled:
+            return math.inf
+        probe = self.copy()
+        target = probe.phase + count
+        horizon = probe.time + 4 * count / max(probe.frequency(), 1.0) + 1e-6
+        if not probe._run(horizon, target):
+            raise ModelError(f"the oscillator made no {count} cycles within {horizon - self.time:.3g} s")
+        return probe.time - self.time
+
+
+@dataclass
+class Run:
+    reference: np.ndarray
+    divider: np.ndarray
+    frequency: np.ndarray
+    vctrl: np.ndarray
+    words: list = field(default_factory=list)
+
+    def mean(self, cycles):
+        """Oscillator frequency averaged over `cycles` reference cycles, ending at each cycle."""
+        if len(self.frequency) < cycles:
+            raise ValueError(f"a run of {len(self.frequency)} cycles has no {cycles}-cycle mean")
+        return np.convolve(self.frequency, np.ones(cycles) / cycles, mode="valid")
+
+
+def simulate(parameters, word, cycles, band, code, vctrl, vc1=None, phase_error=0.0, first_cycles=None,
+             spread=False, profile_phase=0, start_phase=0.0, curves=None):
+    """The closed loop from its release on a reference edge at time zero, for `cycles` reference cycles.
+
+    `word` is the NINT.FRAC ratio word, or a list of words taken one a divider cycle (the last
+    then holds). The divider's first output edge comes `phase_error` after the next reference
+    edge, or, with `first_cycles`, that many oscillator cycles after the release plus its delay.
+    Returns the reference and divider edges, the oscillator's mean frequency over each reference
+    cycle and vctrl at each reference edge.
+    """
+    period = parameters.period
+    delay = parameters.divider_delay
+    loop = Loop(parameters, band, code, vctrl, vc1, curves)
+    loop.phase = start_phase
+    sequence = [word] if isinstance(word, (int, np.integer)) else list(word)
+    profile = Profile(sequence[0], enabled=spread, phase=profile_phase)
+    modulator = mash.Mash()
+
+    if first_cycles is None:
+        if not delay < period + phase_error < 2 * period:
+            raise ValueError(f"a first edge {phase_error:.3g} s from the reference edge is outside the next cycle")
+        boundary = loop.phase + loop.cycles_in(period + phase_error - delay)
+    else:
+        boundary = math.floor(loop.phase) + first_cycles
+
+    reference, divider, phases, voltages, words = [], [], [], [], []
+    edge = 1
+    next_reference = period
+    output = None
+    while edge <= cycles + 1:
+        upcoming = next_reference if output is None else min(next_reference, output)
+        if loop.advance_to_phase(boundary, upcoming):
+            # the count is done: the next one takes the modulus the modulator holds now
+            if output is not None:
+                raise ModelError("the divider finished a count before its previous edge came out")
+            output = loop.time + delay
+            boundary += modulator.modulus(profile.word)
+            continue
+        if output is not None and output <= next_reference:
+            loop.divider_edge()
+            divider.append(loop.time)
+            modulator.clock(profile.word)
+            words.append(profile.word)
+            profile.clock()
+            if len(words) < len(sequence):
+                profile.base = sequence[len(words)]
+            output = None
+            continue
+        loop.reference_edge()
+        reference.append(loop.time)
+        phases.append(loop.phase)
+        voltages.append(loop.vctrl)
+        edge += 1
+        next_reference = edge * period
+
+    phases = np.array(phases)
+    return Run(np.array(reference), np.array(divider), np.diff(phases) / period, np.array(voltages[:-1]), words)
+
+
+# calibration rule
+
+def search_band(parameters, ratio, curves=None):
+    """Band that the binary search and its neighbour check pick, counting at the spread's centre."""
+    curves = whole(curves if curves is not None else tuning(parameters))
+    target = design.search_ratio(ratio)
+    mid = parameters.taps[1]
+    counts = {}
+
+    def count(band):
+        if band not in counts:
+            counts[band] = design.edge_count(float(curves[band](mid)), target, design.SEARCH_CYCLES)
+        return counts[band]
+
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if count(band | bit) >= design.SEARCH_CYCLES:
+            band |= bit
+    neighbour = band + 1 if count(band) >= design.SEARCH_CYCLES else band - 1
+    if 0 <= neighbour < BANDS and abs(count(neighbour) - design.SEARCH_CYCLES) < abs(count(band) - design.SEARCH_CYCLES):
+        band = neighbour
+    return band
+
+
+def calibrate(parameters, ratio, band, curves=None):
+    """Pump code from the counts at the three taps, or None where calibration fails."""
+    curves = curves if curves is not None else tuning(parameters)
+    if curves[band] is None:
+        raise ParameterError(f"band {band} was not measured")
+    target = design.search_ratio(ratio)
+    counts = [design.edge_count(float(curves[band](tap)), target) for tap in parameters.taps]
+    return design.pump_code(*counts)
+
+
+# linear loop
+
+def impedance(s, r1, c1, c2):
+    return (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+
+
+def open_loop(frequency, parameters, icp, kvco, ratio):
+    """T(j 2 pi f) with the detector's half-period sampling delay and the divider's delay."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    delay = parameters.period / 2 + parameters.divider_delay
+    detector = icp / (2 * np.pi)
+    oscillator = 2 * np.pi * kvco / (s * ratio)
+    return detector * impedance(s, parameters.r1, parameters.c1, parameters.c2) * oscillator * np.exp(-s * delay)
+
+
+def crossover(parameters, icp, kvco, ratio):
+    """Unity-gain frequency (Hz) and phase margin (degrees), element by element.
+
+    |T| falls monotonically with frequency for this filter, so a bisection on log f finds the
+    one crossing. The phase is summed term by term to avoid wrapping.
+    """
+    icp, kvco, ratio = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (icp, kvco, ratio)))
+    if np.any(kvco <= 0) or np.any(icp <= 0):
+        raise ModelError("the loop gain must be positive for a crossover")
+    low = np.full(icp.shape, 1e3)
+    high = np.full(icp.shape, 1e9)
+    for _ in range(60):
+        middle = np.sqrt(low * high)
+        above = np.abs(open_loop(middle, parameters, icp, kvco, ratio)) > 1
+        low = np.where(above, middle, low)
+        high = np.where(above, high, middle)
+    frequency = np.sqrt(low * high)
+    omega = 2 * np.pi * frequency
+    c1, c2, r1 = parameters.c1, parameters.c2, parameters.r1
+    delay = parameters.period / 2 + parameters.divider_delay
+    phase = (np.arctan(omega * r1 * c1) - np.arctan(omega * r1 * c1 * c2 / (c1 + c2)) - omega * delay)
+    return frequency, np.degrees(phase)
+
+
+# lock points over the ratio range and the spread
+
+@dataclass
+class LockPoint:
+    ratio: float
+    spread: str
+    band: int
+    code: int
+    vctrl: float
+    kvco: float
+    bandwidth: float = 0.0
+    phase_margin: float = 0.0
+
+
+def lock_points(parameters, curves=None, step=0.01):
+    curves = curves if curves is not None else tuning(parameters)
+    low, high = design.RATIO_RANGE
+    ratios = np.round(np.arange(low, high + step / 2, step), 6)
+    points = []
+    for ratio in ratios:
+        band = search_band(parameters, ratio, curves)
+        code = calibrate(parameters, ratio, band, curves)
+        if code is None:
+            raise ModelError(f"calibration fails at ratio {ratio:.2f} in band {band}")
+        for name, target in (("top", ratio), ("bottom", ratio * (1 - design.SPREAD_DEPTH))):
+            vctrl = curves[band].lock_point(target * parameters.f_ref)
+            kvco = float(curves[band].slope(vctrl))
+            points.append(LockPoint(float(ratio), name, band, code, vctrl, kvco))
+    icp = [parameters.icp(point.code) for point in points]
+    kvco = [point.kvco for point in points]
+    ratio = [point.ratio * (1 if point.spread == "top" else 1 - design.SPREAD_DEPTH) for point in points]
+    if min(kvco) <= 0:
+        worst = points[int(np.argmin(kvco))]
+        raise ModelError(f"no gain at the lock point of ratio {worst.ratio:.2f} ({worst.spread}), band {worst.band}")
+    bandwidth, margin = crossover(parameters, icp, kvco, ratio)
+    for point, fc, pm in zip(points, bandwidth, margin):
+        point.bandwidth, point.phase_margin = float(fc), float(pm)
+    return points
+
+
+# band coverage
+
+def coverage(curves, low=design.VCTRL_LOW, high=design.VCTRL_HIGH):
+    """Lowest and highest frequency of the bank over the window, and the least overlap of adjacent bands.
+
+    The overlap of two neighbours is the frequency range that both reach, over the wider band's width.
+    """
+    ranges = [curve.window(low, high) for curve in whole(curves)]
+    overlaps = []
+    for (low_a, high_a), (low_b, high_b) in zip(ranges[:-1], ranges[1:]):
+        shared = min(high_a, high_b) - max(low_a, low_b)
+        overlaps.append(shared / max(high_a - low_a, high_b - low_b))
+    return min(r[0] for r in ranges), max(r[1] for r in ranges), min(overlaps)
+
+
+# time-domain figures
+
+def settled_time(times, means, target, tolerance_ppm=100):
+    """Time after which every mean stays within tolerance of the target; inf if the last one is outside."""
+    times = np.asarray(times, dtype=float)
+    error = np.abs(np.asarray(means, dtype=float) / target - 1) * 1e6
+    if times.shape != error.shape or times.size == 0:
+        raise ValueError("times and means must be equal, non-empty lists")
+    if not np.all(np.isfinite(error)):
+        raise ValueError("means that are not finite")
+    outside = np.nonzero(error > tolerance_ppm)[0]
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] == error.size - 1:
+        return math.inf
+    return float(times[outside[-1] + 1])
+
+
+def relock(parameters, band, code, ratio, phases=16, duration=5e-6, windows=(8,), curves=None):
+    """Worst time from the oscillator's restart to 100 ppm over restart instants across one reference period.
+
+    The filter sits at the mid tap, the oscillator runs from its restart at the mid tap's
+    frequency, and the divider, detector and pump are released together on the first reference
+    edge at least restart_time later. The divider's first output edge then comes first_delay
+    after the release, as the transistor divider's does. The frequency is averaged over each of
+    `windows` reference cycles in turn, and one worst time is returned for each.
+    """
+    curves = curves if curves is not None else tuning(parameters)
+    if parameters.first_delay is None:
+        raise ModelError("relock needs the divider's first edge after release (first_delay)")
+    word = mash.word_from_ratio(ratio)
+    target = mash.ratio_from_word(word) * parameters.f_ref
+    mid = parameters.taps[1]
+    start_frequency = float(curves[band](mid))
+    first = max(1, round((parameters.first_delay - parameters.divider_delay) * start_frequency))
+    cycles = int(math.ceil(duration / parameters.period))
+    worst = [0.0] * len(windows)
+    for index in range(phases):
+        wait = parameters.restart_time + index * parameters.period / phases
+        run = simulate(parameters, word, cycles, band, code, mid, mid, first_cycles=first,
+                       start_phase=(start_frequency * wait) % 1.0, curves=curves)
+        for position, window in enumerate(windows):
+            means = run.mean(window)
+            settled = settled_time(run.reference[window:window + means.size], means, target)
+            worst[position] = max(worst[position], wait + settled)
+    return tuple(worst)
+
+
+def spread_figures(frequency, command, window=32, shifts=range(0, 129)):
+    """Depth of a down-spread output and its largest deviation from the commanded triangle.
+
+    Both are per-reference-cycle frequencies over the same cycles, the output covering at least
+    one whole profile period. Each is averaged over `window` cycles, and the command is delayed
+    by the whole number of cycles that fits it best in the least-squares sense, since the loop lags
+    its command; a fit on the largest deviation would hide a local error by tilting the rest. Returns the
+    depth as a fraction of the top frequency and the error in % of the depth.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    command = np.asarray(command, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != command.shape:
+        raise ValueError("output and command must be equal lists")
+    if frequency.size < design.PROFILE_CYCLES + window + max(shifts):
+        raise ValueError(f"{frequency.size} cycles hold no whole profile period after the fit's shifts")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(command))):
+        raise ValueError("frequencies that are not finite")
+    kernel = np.ones(window) / window
+    output = np.convolve(frequency, kernel, mode="valid")
+    ideal = np.convolve(command, kernel, mode="valid")
+    span = output.size - max(shifts)
+    output = output[max(shifts):]
+    top, bottom = output.max(), output.min()
+    depth = (top - bottom) / top
+    if depth <= 0:
+        raise ValueError("the output holds no spread")
+    deviations = [output - ideal[max(shifts) - shift:max(shifts) - shift + span] for shift in shifts]
+    best = min(deviations, key=lambda deviation: float(np.mean(deviation ** 2)))
+    return depth, 100 * float(np.max(np.abs(best))) / (top - bottom)
+
+
+def spread(parameters, ratio, band, code, settle=512, curves=None):
+    curves = curves if curves is not None else tuning(parameters)
+    word = mash.word_from_ratio(ratio)
+    vctrl = curves[band].lock_point(mash.ratio_from_word(word) * parameters.f_ref)
+    cycles = settle + design.PROFILE_CYCLES + 32 + 128
+    run = simulate(parameters, word, cycles, band, code, vctrl, spread=True, curves=curves)
+    command = np.array(run.words[:cycles], dtype=float) / mash.FRAC_ONE * parameters.f_ref
+    if command.size < cycles:
+        raise ModelError(f"spread at {ratio}: the divider gave {command.size} edges in {cycles} cycles")
+    return spread_figures(run.frequency[settle:], command[settle:])
+
+
+def lock_error(parameters, band, code, duration=2.2e-6, window=32, curves=None):
+    """The loop bench's step, 29.6 to 29.65 with 0.3 ns of preset error, judged over its last two windows."""
+    curves = curves if curves is not None else tuning(parameters)
+    vctrl = curves[band].lock_point(design.N_NOMINAL * parameters.f_ref)
+    word = mash.word_from_ratio(design.N_STEP)
+    cycles = int(round(duration / parameters.period))
+    run = simulate(parameters, word, cycles, band, code, vctrl, phase_error=0.3e-9, curves=curves)
+    target = mash.ratio_from_word(word) * parameters.f_ref
+    errors = [1e6 * (run.frequency[start:start + window].mean() / target - 1)
+              for start in (cycles - 2 * window, cycles - window)]
+    return max(errors, key=abs)
+
+
+# step response against the transistor loop
+
+def step_trajectory(parameters, band, code, vctrl, ratio_from, ratio_to, phase_error, duration, curves=None):
+    """Times from release and oscillator frequencies, each averaged over a block of 8 reference cycles.
+
+    The loop starts at vctrl, or at ratio_from's lock point in the band where vctrl is None, and
+    runs at ratio_to with the divider's first edge phase_error after the first reference edge.
+    """
+    curves = curves if curves is not None else tuning(parameters)
+    if vctrl is None:
+        vctrl = curves[band].lock_point(ratio_from * parameters.f_ref)
+    cycles = int(round(duration / parameters.period))
+    run = simulate(parameters, mash.word_from_ratio(ratio_to), cycles, band, code, vctrl,
+                   phase_error=phase_error, curves=curves)
+    blocks = run.frequency.size // 8
+    frequencies = run.frequency[:blocks * 8].reshape(blocks, 8).mean(axis=1)
+    times = run.reference[0] + (np.arange(blocks) * 8 + 4) * parameters.period
+    return times, frequencies
+
+
+def model_error_pct(model, measured, step):
+    """Largest difference of two 8-cycle-mean frequency trajectories, in % of the frequency step.
+
+    Each trajectory is a list of frequencies, or a pair of times and frequencies; with times,
+    the model is read at the measured times, which it must cover.
+    """
+    def unpack(trajectory, name):
+        if isinstance(trajectory, tuple) and len(trajectory) == 2:
+            times, values = (np.asarray(part, dtype=float) for part in trajectory)
+        else:
+            times, values = None, np.asarray(trajectory, dtype=float)
+        if values.ndim != 1 or values.size < 2 or (times is not None and times.shape != values.shape):
+            raise ValueError(f"the {name} trajectory must be a list of two or more frequencies")
+        if not np.all(np.isfinite(values)) or (times is not None and not np.all(np.isfinite(times))):
+            raise ValueError(f"the {name} trajectory holds values that are not finite")
+        return times, values
+
+    model_times, model_values = unpack(model, "model")
+    measured_times, measured_values = unpack(measured, "measured")
+    if not math.isfinite(step) or step == 0:
+        raise ValueError(f"the frequency step must be a nonzero number, not {step!r}")
+    if measured_times is None or model_times is None:
+        if model_values.shape != measured_values.shape:
+            raise ValueError("trajectories without times must have equal lengths")
+    else:
+        if measured_times[0] < model_times[0] - 1e-12 or measured_times[-1] > model_times[-1] + 1e-12:
+            raise ValueError("the model's trajectory does not cover the measured one")
+        model_values = np.interp(measured_times, model_times, model_values)
+    return float(100 * np.max(np.abs(model_values - measured_values)) / abs(step))
+
+
+# rows
+
+def worst(points, key, pick):
+    return pick(points, key=lambda point: getattr(point, key))
+
+
+def where(prefix, point):
+    return [(f"{prefix}_ratio", point.ratio), (f"{prefix}_spread_bottom", int(point.spread == "bottom")),
+            (f"{prefix}_band", point.band), (f"{prefix}_code", point.code),
+            (f"{prefix}_vctrl_v", point.vctrl), (f"{prefix}_kvco_mhz_per_v", point.kvco / 1e6)]
+
+
+SPREAD_RATIOS = (design.N_NOMINAL, 28.8, 29.05, 30.08)
+
+
+def evaluate(parameters):
+    """The model's rows as (name, value) pairs; a name may repeat where a row has several cases."""
+    curves = whole(tuning(parameters))
+    rows = []
+
+    f_low, f_high, overlap = coverage(curves)
+    rows += [("f_low_ghz", f_low / 1e9), ("f_high_ghz", f_high / 1e9), ("band_overlap", overlap)]
+
+    points = lock_points(parameters, curves)
+    narrowest = worst(points, "bandwidth", min)
+    widest = worst(points, "bandwidth", max)
+    least = worst(points, "phase_margin", min)
+    rows += [("bandwidth_mhz", narrowest.bandwidth / 1e6), ("bandwidth_mhz", widest.bandwidth / 1e6),
+             ("phase_margin_deg", least.phase_margin)]
+    rows += where("bandwidth_min", narrowest) + where("bandwidth_max", widest) + where("phase_margin_min", least)
+    outside = [point for point in points if not design.VCTRL_LOW <= point.vctrl <= design.VCTRL_HIGH]
+    rows.append(("lock_points_outside_window", len(outside)))
+
+    # relock from the lock points furthest from mid, on both sides
+    mid = parameters.taps[1]
+    relocks = []
+    for point in (max(points, key=lambda p: p.vctrl - mid), min(points, key=lambda p: p.vctrl - mid)):
+        ratio = point.ratio * (1 if point.spread == "top" else 1 - design.SPREAD_DEPTH)
+        relocks.append((relock(parameters, point.band, point.code, ratio, windows=(8, 32), curves=curves), point))
+    rows += [("relock_us", times[0] * 1e6) for times, _ in relocks]
+    rows += where("relock_worst", max(relocks, key=lambda pair: pair[0][0])[1])
+    rows.append(("relock_32_cycle_mean_us", max(times[1] for times, _ in relocks) * 1e6))
+
+    for ratio in SPREAD_RATIOS:
+        band = search_band(parameters, ratio, curves)
+        code = calibrate(parameters, ratio, band, curves)
+        depth, error = spread(parameters, ratio, band, code, curves=curves)
+        rows += [("spread_depth_pct", 100 * depth), ("profile_error_pct", error)]
+        case = f"{ratio:.2f}".replace(".", "p")
+        rows += [(f"spread_depth_pct_{case}", 100 * depth), (f"profile_error_pct_{case}", error)]
+
+    band = search_band(parameters, design.N_NOMINAL, curves)
+    code = calibrate(parameters, design.N_NOMINAL, band, curves)
+    rows.append(("lock_ppm_predicted", abs(lock_error(parameters, band, code, curves=curves))))
+    return rows
+
+
+def problems(rows):
+    """Reasons why a set of rows cannot stand as figures: a value that is not finite, or a lock point
+    outside the control window, where the tuning curve was not measured and the gain is a guess."""
+    reasons = [f"{name} is {value}" for name, value in rows if not math.isfinite(value)]
+    outside = dict(rows).get("lock_points_outside_window", 0)
+    if outside:
+        reasons.append(f"{outside} lock points lie outside the control window")
+    return reasons
+
+
+def print_rows(rows, stream=None):
+    for name, value in rows:
+        text = str(value) if isinstance(value, int) else f"{value:.6g}"
+        print(f"{name} = {text}", file=stream)
+
+
+def main(argv=None):
+    import argparse
+    import sys
+    import time
+
+    parser = argparse.ArgumentParser(description="The loop model's rows for one set of parameters.")
+    parser.add_argument("parameters", help="parameters JSON")
+    arguments = parser.parse_args(argv)
+    started = time.process_time()
+    try:
+        rows = evaluate(Parameters.load(arguments.parameters))
+    except (ParameterError, ModelError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print_rows(rows)
+    print(f"model_cpu_s = {time.process_time() - started:.1f}")
+    for reason in problems(rows):
+        print(f"model: {reason}", file=sys.stderr)
+    return 1 if problems(rows) else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
