@@ -1,0 +1,75 @@
+`timescale 1ns / 10ps
+
+module profile (
+  input  logic        div_clk,
+  input  logic        rst_n,
+  input  logic [29:0] ratio,
+  input  logic [14:0] step,
+  input  logic        load,
+  input  logic        spread,
+  input  logic        centre,
+  output logic [29:0] word
+);
+
+  localparam logic [29:0] RatioReset = 30'd496605594;
+  localparam logic [14:0] StepReset  = 15'd1212;
+
+  logic        load_sync, load_last;
+  logic        spread_sync, centre_sync;
+  logic [29:0] ratio_held;
+  logic [14:0] step_held;
+  logic [14:0] step_active, step_next;
+  logic [11:0] phase;
+  logic [25:0] offset;
+  logic [29:0] subtrahend;
+
+  // ratio and step are held steady on the reference side while the load toggle crosses
+  synchroniser load_crossing (.clk(div_clk), .rst_n, .d(load), .q(load_sync));
+  synchroniser spread_crossing (.clk(div_clk), .rst_n, .d(spread), .q(spread_sync));
+  synchroniser centre_crossing (.clk(div_clk), .rst_n, .d(centre), .q(centre_sync));
+
+  always_ff @(posedge div_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      load_last  <= 1'b0;
+      ratio_held <= RatioReset;
+      step_held  <= StepReset;
+    end else begin
+      load_last <= load_sync;
+      if (load_sync != load_last) begin
+        ratio_held <= ratio;
+        step_held  <= step;
+      end
+    end
+  end
+
+  // triangle, 2048 cycles down and 2048 up; a new step is taken only where the offset is zero,
+  // so every period returns exactly to the ratio
+  assign step_next = (phase == '0) ? step_held : step_active;
+
+  always_ff @(posedge div_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase       <= '0;
+      offset      <= '0;
+      step_active <= StepReset;
+    end else begin
+      step_active <= step_next;
+      if (spread_sync) begin
+        phase  <= phase + 12'd1;
+        offset <= phase[11] ? offset - {11'b0, step_next} : offset + {11'b0, step_next};
+      end
+    end
+  end
+
+  // search and calibration aim at the centre of the profile whether or not spread is on
+  always_comb begin
+    if (centre_sync)      subtrahend = {5'b0, step_held, 10'b0};
+    else if (spread_sync) subtrahend = {4'b0, offset};
+    else                  subtrahend = '0;
+  end
+
+  always_ff @(posedge div_clk or negedge rst_n) begin
+    if (!rst_n) word <= RatioReset;
+    else        word <= ratio_held - subtrahend;
+  end
+
+endmodule
