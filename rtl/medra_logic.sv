@@ -22,7 +22,7 @@ module medra_logic (
   logic        enable, standby, spread, calibrate, manual_band, manual_code;
   logic [29:0] ratio, word;
   logic [14:0] step;
-  logic        load;
+  logic        load, loaded;
   logic [3:0]  band, code;
   logic [9:0]  target;
   logic [3:0]  state;
@@ -47,7 +47,7 @@ module medra_logic (
   registers control (
     .clk(ref_clk), .rst_n(ref_rst_n), .write, .address, .write_data, .read_data,
     .enable, .standby, .spread, .calibrate, .manual_band, .manual_code,
-    .ratio, .step, .load, .band, .code, .target,
+    .ratio_cross(ratio), .step_cross(step), .load, .loaded, .band, .code, .target,
     .band_load(search_done && !search_failed), .band_found,
     .code_load(gain_done && !gain_failed), .code_found,
     .locked, .lost, .calibration_done, .calibration_failed, .search_failed, .state, .count
@@ -102,7 +102,7 @@ module medra_logic (
   );
 
   profile triangle (
-    .div_clk, .rst_n, .ratio, .step, .load, .spread(spread && !centre), .centre, .word
+    .div_clk, .rst_n, .ratio, .step, .load, .loaded, .spread(spread && !centre), .centre, .word
   );
 
   mash modulator (.clk(div_clk), .rst_n, .word, .n);

@@ -6,6 +6,7 @@ module profile (
   input  logic [29:0] ratio,
   input  logic [14:0] step,
   input  logic        load,
+  output logic        loaded,
   input  logic        spread,
   input  logic        centre,
   output logic [29:0] word
@@ -14,7 +15,7 @@ module profile (
   localparam logic [29:0] RatioReset = 30'd496605594;
   localparam logic [14:0] StepReset  = 15'd1212;
 
-  logic        load_sync, load_last;
+  logic        load_sync;
   logic        spread_sync, centre_sync;
   logic [29:0] ratio_held;
   logic [14:0] step_held;
@@ -30,12 +31,12 @@ module profile (
 
   always_ff @(posedge div_clk or negedge rst_n) begin
     if (!rst_n) begin
-      load_last  <= 1'b0;
+      loaded  <= 1'b0;
       ratio_held <= RatioReset;
       step_held  <= StepReset;
     end else begin
-      load_last <= load_sync;
-      if (load_sync != load_last) begin
+      loaded <= load_sync;
+      if (load_sync != loaded) begin
         ratio_held <= ratio;
         step_held  <= step;
       end

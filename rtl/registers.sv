@@ -14,9 +14,10 @@ module registers (
   output logic        calibrate,
   output logic        manual_band,
   output logic        manual_code,
-  output logic [29:0] ratio,
-  output logic [14:0] step,
+  output logic [29:0] ratio_cross,
+  output logic [14:0] step_cross,
   output logic        load,
+  input  logic        loaded,
   output logic [3:0]  band,
   output logic [3:0]  code,
   output logic [9:0]  target,
@@ -52,6 +53,10 @@ module registers (
   localparam logic [3:0]  BandReset   = 4'd8;
   localparam logic [3:0]  CodeReset   = 4'd8;
 
+  logic [29:0] ratio;
+  logic [14:0] step;
+  logic        dirty;
+  logic        loaded_sync;
   logic [5:0]  nint_staged;
   logic [7:0]  frac_high_staged;
   logic        lost_sticky, refused_sticky;
@@ -61,8 +66,14 @@ module registers (
   logic        in_range;
   logic        ratio_write, step_write;
 
+  // the divider side takes the crossing registers on each toggle of load, and its clock stops while the
+  // divider is in reset, so two toggles in that time would cancel; a new setting therefore waits until
+  // the last toggle is acknowledged, and the crossing registers hold still while one is in flight
+
   // a new ratio goes in whole on the write of FRAC_LO, and only if its lowest and highest words keep
   // the modulator's moduli (integer part -1 to +2) within 27 to 32
+  synchroniser acknowledge (.clk, .rst_n, .d(loaded), .q(loaded_sync));
+
   assign ratio_write = write && address == FracLow;
   assign step_write  = write && address == SpreadStep;
   assign check_ratio = ratio_write ? {nint_staged, frac_high_staged, write_data} : ratio;
@@ -83,6 +94,9 @@ module registers (
       frac_high_staged <= RatioReset[23:16];
       ratio            <= RatioReset;
       step             <= StepReset;
+      ratio_cross      <= RatioReset;
+      step_cross       <= StepReset;
+      dirty            <= 1'b0;
       load             <= 1'b0;
       band             <= BandReset;
       code             <= CodeReset;
@@ -114,7 +128,12 @@ module registers (
       if ((ratio_write || step_write) && in_range) begin
         ratio <= check_ratio;
         step  <= check_step;
-        load  <= ~load;
+        dirty <= 1'b1;
+      end else if (dirty && load == loaded_sync) begin
+        ratio_cross <= ratio;
+        step_cross  <= step;
+        load        <= ~load;
+        dirty       <= 1'b0;
       end
 
       if (band_load) band <= band_found;

@@ -39,11 +39,11 @@ module sequencer (
   localparam logic [3:0] Failed  = 4'd9;
 
   // bias, oscillator and precharge start; settling at mid before release; ladder precharge on wake;
-  // oscillator restart to release, 48 ns
+  // oscillator restart to release, 56 ns
   localparam logic [10:0] StartCycles   = 11'd1023;
   localparam logic [10:0] HoldCycles    = 11'd639;
   localparam logic [10:0] WakeCycles    = 11'd639;
-  localparam logic [10:0] ReleaseCycles = 11'd5;
+  localparam logic [10:0] ReleaseCycles = 11'd6;
 
   localparam logic [1:0] TapMid = 2'd2;
 

@@ -1,0 +1,459 @@
+import copy
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+from medra import design, mash, profile
+from medra.model import Curve, Parameters
+from plant import Plant
+
+ROOT = Path(__file__).resolve().parents[2]
+PARAMETERS = Path(os.environ.get("MEDRA_PARAMETERS", ROOT / "tests" / "cases" / "parameters_tt.json"))
+PERIOD_NS = 8
+
+# registers
+CTRL, NINT, FRAC_HI, FRAC_LO, SPREAD_STEP, BAND, ICP, GAIN_TARGET, STATUS, COUNT = range(10)
+ENABLE, STANDBY, SPREAD, CALIBRATE, MANUAL_BAND, MANUAL_CODE = (1 << bit for bit in range(6))
+LOCKED, LOST, DONE, FAILED, SEARCH_FAILED, REFUSED = (1 << bit for bit in range(6))
+
+# sequencer states
+OFF, START, SEARCH, GAIN, HOLD, ACQUIRE, LOCK, STANDBY_STATE, WAKE, FAILED_STATE = range(10)
+
+PROFILE_CYCLES = design.PROFILE_CYCLES
+LOCK_PPM = 100
+
+
+def typical():
+    return Parameters.load(PARAMETERS)
+
+
+def scaled_bank(parameters, factor):
+    """Every band's frequencies times a factor, as a bank that sits too high or too low."""
+    changed = copy.deepcopy(parameters)
+    changed.curves = [(vctrl, frequency * factor) for vctrl, frequency in changed.curves]
+    return changed
+
+
+def flattened(parameters, factor):
+    """Every band's gain times a factor about its mid-window frequency."""
+    changed = copy.deepcopy(parameters)
+    curves = []
+    for vctrl, frequency in changed.curves:
+        middle = frequency[len(frequency) // 2]
+        curves.append((vctrl, middle + factor * (frequency - middle)))
+    changed.curves = curves
+    return changed
+
+
+# bus
+
+async def write(dut, address, value):
+    await FallingEdge(dut.ref_clk)
+    dut.write.value = 1
+    dut.address.value = address
+    dut.write_data.value = value
+    await FallingEdge(dut.ref_clk)
+    dut.write.value = 0
+
+
+async def read(dut, address):
+    await FallingEdge(dut.ref_clk)
+    dut.address.value = address
+    await Timer(1, "ns")
+    return int(dut.read_data.value)
+
+
+async def status(dut):
+    value = await read(dut, STATUS)
+    return value & 0xff, value >> 8 & 0xf
+
+
+async def set_ratio(dut, ratio, step=None):
+    word = mash.word_from_ratio(ratio)
+    await write(dut, NINT, word >> 24)
+    await write(dut, FRAC_HI, word >> 16 & 0xff)
+    await write(dut, FRAC_LO, word & 0xffff)
+    await write(dut, SPREAD_STEP, profile.step(ratio) if step is None else step)
+    await write(dut, GAIN_TARGET, design.gain_target(design.search_ratio(ratio)))
+    return word
+
+
+# set-up
+
+async def bring_up(dut, parameters, restart_delay=0.0):
+    dut.write.value = 0
+    dut.address.value = 0
+    dut.write_data.value = 0
+    dut.div_request.value = 0
+    dut.rst_n.value = 0
+    await Timer(3 * PERIOD_NS, "ns")
+    dut.rst_n.value = 1
+    await Timer(2 * PERIOD_NS, "ns")
+    plant = Plant(dut, parameters, restart_delay)
+    cocotb.start_soon(plant.watch())
+    cocotb.start_soon(plant.run())
+    return plant
+
+
+async def wait_for_state(dut, states, limit_us, poll_us=2.0):
+    elapsed = 0.0
+    while elapsed <= limit_us:
+        flags, state = await status(dut)
+        if state in states:
+            return flags, state, elapsed
+        await Timer(poll_us, "us")
+        elapsed += poll_us
+    raise AssertionError(f"sequencer stayed out of states {states} for {limit_us} us (state {state})")
+
+
+class CountLog:
+    """Every count the logic completes, with the band and tap it was made on."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.entries = []
+        cocotb.start_soon(self.watch())
+
+    async def watch(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.medra.counting.done)
+            await FallingEdge(dut.ref_clk)
+            self.entries.append((int(dut.b.value), int(dut.pre.value), int(dut.medra.counting.count.value)))
+
+
+def tuning_curve(parameters, band):
+    vctrl, frequency = parameters.curves[band]
+    return Curve(vctrl, frequency)
+
+
+def model_count(parameters, band, tap, ratio, cycles):
+    """Divider edges that the model's oscillator gives in a window, held at a tap."""
+    frequency = float(tuning_curve(parameters, band)(parameters.taps[tap - 1]))
+    return cycles * frequency / (design.search_ratio(ratio) * design.F_REF)
+
+
+def nearest_band(parameters, ratio):
+    target = design.search_ratio(ratio) * design.F_REF
+    middle = [float(tuning_curve(parameters, band)(parameters.taps[1])) for band in range(16)]
+    return min(range(16), key=lambda band: abs(middle[band] - target))
+
+
+def model_code(parameters, band, ratio):
+    counts = [int(model_count(parameters, band, tap, ratio, design.COUNT_CYCLES)) for tap in (1, 2, 3)]
+    return design.pump_code(*counts, target=design.gain_target(design.search_ratio(ratio)))
+
+
+async def cold_start(dut, parameters, ratio, spread=False, manual=0, restart_delay=0.0):
+    plant = await bring_up(dut, parameters, restart_delay)
+    log = CountLog(dut)
+    await set_ratio(dut, ratio)
+    await write(dut, CTRL, ENABLE | (SPREAD if spread else 0) | manual)
+    return plant, log
+
+
+async def quick_start(dut, parameters, ratio, spread=False, restart_delay=0.0):
+    """Start with the band and pump code that the model gives, skipping search and calibration."""
+    plant = await bring_up(dut, parameters, restart_delay)
+    await set_ratio(dut, ratio)
+    band = nearest_band(parameters, ratio)
+    code = model_code(parameters, band, ratio)
+    await write(dut, BAND, band)
+    await write(dut, ICP, code)
+    await write(dut, CTRL, ENABLE | MANUAL_BAND | MANUAL_CODE | (SPREAD if spread else 0))
+    flags, state, _ = await wait_for_state(dut, {LOCK, FAILED_STATE}, 60)
+    assert state == LOCK, f"no lock from the model's codes (state {state}, status {flags:#x})"
+    return plant
+
+
+def check_calibration(dut, parameters, ratio, log, band):
+    """The pump code must follow the calibration rule on the logic's own counts at that band."""
+    taps = {pre: count for b, pre, count in log.entries if b == band and pre in (1, 2, 3)}
+    assert set(taps) == {1, 2, 3}, f"no count at every tap: {log.entries}"
+    expected = design.pump_code(taps[1], taps[2], taps[3], target=design.gain_target(design.search_ratio(ratio)))
+    for tap, count in taps.items():
+        model = model_count(parameters, band, tap, ratio, design.COUNT_CYCLES)
+        assert abs(count - model) <= 2, f"count {count} at tap {tap} of band {band}, model {model:.1f}"
+    return expected
+
+
+async def frequency_error_ppm(plant, ratio, windows=4):
+    means = plant.mean_frequencies()
+    target = ratio * design.F_REF
+    return max(abs(frequency / target - 1) * 1e6 for _, frequency in means[-windows:])
+
+
+# cases
+
+@cocotb.test()
+async def start_up_lock(dut):
+    """Cold start at 29.6: search, gain calibration, lock within 100 ppm."""
+    parameters = typical()
+    ratio = 29.6
+    plant, log = await cold_start(dut, parameters, ratio)
+    flags, state, elapsed = await wait_for_state(dut, {LOCK, FAILED_STATE}, 1500, poll_us=20)
+    assert state == LOCK, f"state {state}, status {flags:#x}"
+    assert flags & DONE and not flags & FAILED
+
+    band = await read(dut, BAND)
+    code = await read(dut, ICP)
+    assert band == nearest_band(parameters, ratio), f"band {band}"
+    assert code == check_calibration(dut, parameters, ratio, log, band), f"code {code}"
+
+    await Timer(10, "us")
+    error = await frequency_error_ppm(plant, ratio)
+    dut._log.info(f"locked after {elapsed:.0f} us on band {band}, code {code}, error {error:.1f} ppm")
+    assert error < LOCK_PPM
+
+
+@cocotb.test()
+async def nearest_band_at_spread_centre(dut):
+    """A target just above a band's mid frequency: the search must keep that band, not the one above."""
+    parameters = typical()
+    middle = [float(tuning_curve(parameters, band)(parameters.taps[1])) for band in range(16)]
+    lower = 8
+    target = middle[lower] + 0.2 * (middle[lower - 1] - middle[lower])
+    ratio = round(target / (design.F_REF * (1 - design.SPREAD_DEPTH / 2)), 4)
+    assert nearest_band(parameters, ratio) == lower
+
+    plant, log = await cold_start(dut, parameters, ratio, manual=MANUAL_CODE)
+    await write(dut, ICP, model_code(parameters, lower, ratio))
+    flags, state, _ = await wait_for_state(dut, {LOCK, FAILED_STATE}, 200)
+    searched = [b for b, pre, _ in log.entries if pre == 2]
+    band = await read(dut, BAND)
+    dut._log.info(f"ratio {ratio}: bands counted {searched}, kept {band}")
+    assert band == lower, f"band {band}, bands counted {searched}"
+    assert state == LOCK
+
+
+@cocotb.test()
+async def counts_at_both_ends_of_the_bank(dut):
+    """Gain calibration counts on band 0 and band 15, where the divider runs at 132 and 118 MHz."""
+    parameters = typical()
+    ratio = 29.6
+    plant = await bring_up(dut, parameters)
+    log = CountLog(dut)
+    await set_ratio(dut, ratio)
+    for band in (0, 15):
+        await write(dut, BAND, band)
+        await write(dut, CTRL, ENABLE | MANUAL_BAND | CALIBRATE)
+        await wait_for_state(dut, {HOLD, ACQUIRE, LOCK, FAILED_STATE}, 1000, poll_us=20)
+        check_calibration(dut, parameters, ratio, log, band)
+        await write(dut, CTRL, 0)
+    dut._log.info(f"counts {log.entries}")
+
+
+async def failed_search(dut, factor, ratio, end):
+    parameters = scaled_bank(typical(), factor)
+    plant, log = await cold_start(dut, parameters, ratio)
+    flags, state, _ = await wait_for_state(dut, {FAILED_STATE, LOCK, GAIN}, 200)
+    dut._log.info(f"counts {log.entries}")
+    assert state == FAILED_STATE, f"state {state}"
+    assert flags & FAILED and flags & SEARCH_FAILED and not flags & LOCKED
+
+    visited = [(b, count) for b, pre, count in log.entries if b == end]
+    assert visited, f"band {end} was never counted"
+    for b, count in visited:
+        model = model_count(parameters, b, 2, ratio, design.SEARCH_CYCLES)
+        assert abs(count - model) <= 1.5, f"count {count} on band {b}, model {model:.1f}"
+
+    await Timer(20, "us")
+    flags, state = await status(dut)
+    assert state == FAILED_STATE and not flags & LOCKED
+    assert int(dut.en.value) == 0 and int(dut.rst.value) == 1
+
+
+@cocotb.test()
+async def search_beyond_top_band(dut):
+    """Bank 5% low: 30.08 lies beyond band 0, so the search fails at the top end."""
+    await failed_search(dut, 0.95, 30.08, 0)
+
+
+@cocotb.test()
+async def search_below_bottom_band(dut):
+    """Bank 5% high: 28.8 lies below band 15, so the search fails at the bottom end."""
+    await failed_search(dut, 1.05, 28.8, 15)
+
+
+async def spread_case(dut, ratio):
+    parameters = typical()
+    plant, log = await cold_start(dut, parameters, ratio, spread=True)
+    flags, state, _ = await wait_for_state(dut, {LOCK, FAILED_STATE}, 1500, poll_us=20)
+    assert state == LOCK, f"state {state}, status {flags:#x}"
+
+    # lock held through more than a profile period, with the whole depth reached
+    plant.clear()
+    await Timer(1.25 * PROFILE_CYCLES * PERIOD_NS, "ns")
+    flags, state = await status(dut)
+    frequencies = [frequency for _, frequency in plant.mean_frequencies()]
+    depth = (max(frequencies) - min(frequencies)) / max(frequencies) * 100
+    top = max(frequencies) / (ratio * design.F_REF) - 1
+    dut._log.info(f"ratio {ratio}: depth {depth:.3f} %, top {top * 1e6:.0f} ppm, status {flags:#x}")
+    assert state == LOCK and not flags & LOST, f"lock lost in the profile (status {flags:#x})"
+    assert 0.45 <= depth <= 0.55, f"depth {depth:.3f} %"
+    assert abs(top) * 1e6 < 2 * LOCK_PPM
+
+
+@cocotb.test()
+async def spread_at_28p8(dut):
+    await spread_case(dut, 28.8)
+
+
+@cocotb.test()
+async def spread_at_29p05(dut):
+    await spread_case(dut, 29.05)
+
+
+@cocotb.test()
+async def spread_at_30p08(dut):
+    await spread_case(dut, 30.08)
+
+
+@cocotb.test()
+async def standby_and_wake(dut):
+    """Standby keeps the codes and the profile phase; wake skips the search and relocks, at four restart phases."""
+    parameters = typical()
+    ratio = 29.6
+    plant = await quick_start(dut, parameters, ratio, spread=True)
+    band, code = await read(dut, BAND), await read(dut, ICP)
+
+    for restart in (0.0, 2e-9, 4e-9, 6e-9):
+        await Timer(3, "us")
+        await write(dut, CTRL, ENABLE | MANUAL_BAND | MANUAL_CODE | SPREAD | STANDBY)
+        await wait_for_state(dut, {STANDBY_STATE}, 10, poll_us=0.5)
+        await Timer(1, "us")
+        assert int(dut.en.value) == 0 and int(dut.rst.value) == 1
+        phase = int(dut.medra.triangle.phase.value)
+        edges = plant.divider_edges
+        await Timer(5, "us")
+        assert int(dut.medra.triangle.phase.value) == phase and plant.divider_edges == edges
+
+        plant.restart_delay = restart
+        times = {}
+        await write(dut, CTRL, ENABLE | MANUAL_BAND | MANUAL_CODE | SPREAD)
+        while int(dut.rst.value) == 1:
+            await RisingEdge(dut.ref_clk)
+            await Timer(1, "ns")
+            now = cocotb.simtime.get_sim_time("ns") - 1
+            pre = int(dut.pre.value)
+            if pre == 2 and "precharge" not in times:
+                times["precharge"] = now
+            if int(dut.en.value) and "en" not in times:
+                times["en"] = now
+            if "precharge" in times and pre != 2 and int(dut.rst.value):
+                times["early"] = now
+        times["release"] = cocotb.simtime.get_sim_time("ns") - 1
+        assert int(dut.pre.value) == 0 and int(dut.en.value) == 1, "precharge and release on different edges"
+        assert "early" not in times, f"precharge let go before release {times}"
+        precharge = (times["en"] - times["precharge"]) / PERIOD_NS
+        release = (times["release"] - times["en"]) / PERIOD_NS
+        assert 6 <= release <= 7, f"release {release} cycles after en"
+
+        flags, state, elapsed = await wait_for_state(dut, {LOCK}, 40, poll_us=0.5)
+        assert (await read(dut, BAND), await read(dut, ICP)) == (band, code)
+        dut._log.info(f"restart +{restart * 1e9:.0f} ns: precharge {precharge:.0f} cycles, release {release:.0f} "
+                      f"cycles after en, lock declared within {elapsed + 0.5:.1f} us of release, phase kept at {phase}")
+    flags, _ = await status(dut)
+    assert not flags & LOST
+
+
+@cocotb.test()
+async def gain_out_of_range(dut):
+    """Oscillator gain a third of typical: the code falls outside 0..15, so calibration fails and no lock is claimed."""
+    parameters = flattened(typical(), 0.3)
+    ratio = 29.6
+    plant, log = await cold_start(dut, parameters, ratio)
+    flags, state, _ = await wait_for_state(dut, {FAILED_STATE, LOCK}, 1500, poll_us=20)
+    dut._log.info(f"counts {log.entries}")
+    assert state == FAILED_STATE, f"state {state}"
+    assert flags & FAILED and not flags & SEARCH_FAILED and not flags & LOCKED
+    band = await read(dut, BAND)
+    taps = {pre: count for b, pre, count in log.entries if b == band and pre in (1, 2, 3)}
+    assert design.pump_code(taps[1], taps[2], taps[3], target=design.gain_target(design.search_ratio(ratio))) is None
+    await Timer(20, "us")
+    flags, state = await status(dut)
+    assert state == FAILED_STATE and not flags & LOCKED
+
+
+@cocotb.test()
+async def slipping_loop(dut):
+    """Loop opened with the oscillator 0.3% fast: lock is lost and never declared again."""
+    parameters = typical()
+    ratio = 29.6
+    plant = await quick_start(dut, parameters, ratio)
+    plant.hold_off_lock(1.003 * ratio * design.F_REF)
+
+    locked_again = False
+    lost_after = None
+    for tick in range(60):
+        await Timer(1, "us")
+        flags, _ = await status(dut)
+        if flags & LOST and lost_after is None:
+            lost_after = tick + 1
+            await write(dut, STATUS, LOST)
+        elif lost_after is not None and flags & LOCKED:
+            locked_again = True
+    dut._log.info(f"lock lost within {lost_after} us")
+    assert lost_after is not None and lost_after <= 5
+    assert not locked_again
+
+
+@cocotb.test()
+async def single_slip(dut):
+    """One swallowed divider edge in lock is flagged, kept in STATUS, and lock is declared again."""
+    parameters = typical()
+    ratio = 29.6
+    plant = await quick_start(dut, parameters, ratio)
+    await Timer(2, "us")
+    plant.slip()
+    await Timer(1, "us")
+    flags, _ = await status(dut)
+    assert flags & LOST, f"slip missed (status {flags:#x})"
+
+    flags, state, elapsed = await wait_for_state(dut, {LOCK}, 40, poll_us=1)
+    assert flags & LOST, "lock lost must stay set"
+    await write(dut, STATUS, LOST)
+    flags, _ = await status(dut)
+    assert not flags & LOST and flags & LOCKED
+    dut._log.info(f"lock declared again {elapsed:.0f} us after the slip was seen")
+
+
+@cocotb.test()
+async def refused_writes(dut):
+    """Out-of-range ratio and depth writes are refused; the loop keeps its setting and its lock."""
+    parameters = typical()
+    ratio = 29.6
+    plant = await quick_start(dut, parameters, ratio, spread=True)
+    good = mash.word_from_ratio(ratio)
+    step = profile.step(ratio)
+
+    async def setting():
+        nint, high, low, spread_step = [await read(dut, address) for address in (NINT, FRAC_HI, FRAC_LO, SPREAD_STEP)]
+        return nint << 24 | high << 16 | low, spread_step
+
+    attempts = [
+        ("ratio 31.0, above the highest integer part", [(NINT, 31), (FRAC_HI, 0), (FRAC_LO, 0)]),
+        ("ratio 28.1 whose spread reaches below 28", [(NINT, 28), (FRAC_HI, 0x19), (FRAC_LO, 0x999a)]),
+        ("depth beyond the profile's reach", [(SPREAD_STEP, 20000)]),
+    ]
+    for name, writes in attempts:
+        for address, value in writes:
+            await write(dut, address, value)
+        flags, _ = await status(dut)
+        assert flags & REFUSED, f"{name}: not refused"
+        assert await setting() == (good, step), f"{name}: setting changed"
+        await write(dut, STATUS, REFUSED)
+        flags, _ = await status(dut)
+        assert not flags & REFUSED
+
+    await Timer(5, "us")
+    flags, state = await status(dut)
+    assert state == LOCK and not flags & LOST, f"lock lost after refused writes (status {flags:#x})"
+
+    # a good setting still goes in
+    await set_ratio(dut, 29.65)
+    flags, _ = await status(dut)
+    assert not flags & REFUSED
+    assert (await setting())[0] == mash.word_from_ratio(29.65)

@@ -1,0 +1,139 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from medra import design, mash, profile
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "tests" / "logic"
+RTL = ROOT / "rtl"
+
+
+def compile_bench(folder, bench, *modules):
+    program = folder / f"{bench}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(program), str(BENCH / f"{bench}.sv"),
+               *(str(RTL / f"{module}.sv") for module in modules)]
+    subprocess.run(command, check=True, timeout=120, capture_output=True)
+    return program
+
+
+def icarus(program, **plusargs):
+    result = subprocess.run(["vvp", "-n", str(program), *(f"+{name}={value}" for name, value in plusargs.items())],
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout.splitlines()
+
+
+# spread profile against medra.profile
+
+@pytest.fixture(scope="module")
+def profile_bench(tmp_path_factory):
+    return compile_bench(tmp_path_factory.mktemp("profile"), "profile_tb", "profile", "synchroniser")
+
+
+def rtl_words(program, word, step, cycles, **plusargs):
+    lines = icarus(program, ratio=word, step=step, cycles=cycles, **plusargs)
+    centre = [int(line.split()[1]) for line in lines if line.startswith("centre")]
+    rows = [tuple(int(value) for value in line.split()[1:]) for line in lines if line.startswith("word")]
+    assert len(centre) == 1 and len(rows) == cycles
+    return centre[0], rows
+
+
+def from_first_step(rows):
+    """Words from the cycle whose phase reads 1: the word register trails the phase by one cycle."""
+    start = next(index for index, (_, phase) in enumerate(rows) if phase == 1)
+    return [word for word, _ in rows[start:]]
+
+
+@pytest.mark.parametrize("ratio", [29.6, 28.8, 29.05, 30.08, 30.0])
+def test_profile_matches_model(profile_bench, ratio):
+    word, step = mash.word_from_ratio(ratio), profile.step(ratio)
+    cycles = 2 * design.PROFILE_CYCLES + 300
+    centre, rows = rtl_words(profile_bench, word, step, cycles)
+    words = from_first_step(rows)
+    assert len(words) > 2 * design.PROFILE_CYCLES
+    assert words == profile.words(word, len(words), step)
+
+
+def test_profile_crosses_the_integer(profile_bench):
+    # at 30.08 the whole depth takes the word below 30, so NINT must borrow
+    word, step = mash.word_from_ratio(30.08), profile.step(30.08)
+    _, rows = rtl_words(profile_bench, word, step, design.PROFILE_CYCLES)
+    words = from_first_step(rows)
+    assert min(words) >> 24 == 29 and max(words) >> 24 == 30
+    assert min(words) == word - 2048 * step
+
+
+def test_search_word_is_the_centre(profile_bench):
+    word, step = mash.word_from_ratio(29.6), profile.step(29.6)
+    centre, _ = rtl_words(profile_bench, word, step, 4)
+    assert centre == word - 1024 * step
+    assert abs(mash.ratio_from_word(centre) - design.search_ratio(29.6)) < 1e-4
+
+
+def test_phase_holds_with_spread_off(profile_bench):
+    word, step = mash.word_from_ratio(29.6), profile.step(29.6)
+    _, rows = rtl_words(profile_bench, word, step, 1000, pause=500, resume=700)
+    held = [phase for _, phase in rows[505:700]]
+    assert len(set(held)) == 1 and held[0] > 400
+    assert all(value == word for value, _ in rows[505:700])
+
+    # after the pause the triangle goes on from the phase it kept
+    after = [(value, phase) for value, phase in rows[700:] if phase > held[0] + 1]
+    assert after and after[0][1] == held[0] + 2
+    assert all(value == word - profile.offset(phase - 1, step) for value, phase in after)
+
+
+# gain calibration against the calibration rule
+
+@pytest.fixture(scope="module")
+def gain_bench(tmp_path_factory):
+    return compile_bench(tmp_path_factory.mktemp("gain"), "gain_tb", "gain_calibration")
+
+
+def rtl_code(program, low, mid, high, target):
+    lines = icarus(program, low=low, mid=mid, high=high, target=target)
+    assert len(lines) >= 1
+    if lines[0] == "failed":
+        return None
+    assert lines[0].startswith("code ")
+    return int(lines[0].split()[1])
+
+
+TARGET = design.gain_target()
+TRIPLES = [
+    (32700, 32750, 32890),   # mid below the lock count: mid-high chord
+    (32600, 32780, 32930),   # mid above: low-mid chord
+    (32768 - 150, 32768, 32900),
+    (32500, 32700, 32800),   # gain too low
+    (32000, 32500, 33000),   # gain too high
+    (32800, 32790, 32780),   # falling
+    (32700, 32700, 32700),   # no gain
+]
+
+
+@pytest.mark.parametrize("counts", TRIPLES)
+def test_code_follows_the_rule(gain_bench, counts):
+    assert rtl_code(gain_bench, *counts, TARGET) == design.pump_code(*counts, target=TARGET)
+
+
+@pytest.mark.parametrize("code", [0, 1, 7, 14, 15])
+def test_every_code_from_its_gain(gain_bench, code):
+    gain = round(24 * TARGET / (code + 16))
+    counts = (32700, 32700 + gain, 32800 + gain)
+    assert design.pump_code(*counts, target=TARGET) == code
+    assert rtl_code(gain_bench, *counts, TARGET) == code
+
+
+@pytest.mark.parametrize("target, code", [(32, 0), (33, 0), (35, 2), (31, 0), (63, None)])
+def test_ties_round_to_even(gain_bench, target, code):
+    # G = 48 on the low-mid chord, so 24 G0 / G is 16, 16.5, 17.5, 15.5 and 31.5
+    counts = (32740, 32788, 32900)
+    assert design.pump_code(*counts, target=target) == code
+    assert rtl_code(gain_bench, *counts, target) == code
+
+
+def test_gain_bench_without_counts_fails(gain_bench):
+    result = subprocess.run(["vvp", "-n", str(gain_bench), "+low=1"], capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
