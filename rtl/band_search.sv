@@ -30,8 +30,8 @@ module band_search (
 
   assign neighbour = (code == 4'd15) ? 4'd14 : code + 4'd1;
 
-  function automatic logic [16:0] distance(input logic [15:0] a, input logic [15:0] b);
-    return (a >= b) ? {1'b0, a - b} : {1'b0, b - a};
+  function automatic logic [16:0] distance(input logic [15:0] first, input logic [15:0] second);
+    return (first >= second) ? {1'b0, first - second} : {1'b0, second - first};
   endfunction
 
   assign distance_code      = distance(count_code, Target);

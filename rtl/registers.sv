@@ -62,7 +62,6 @@ module registers (
   logic        lost_sticky, refused_sticky;
   logic [29:0] check_ratio;
   logic [14:0] check_step;
-  logic [29:0] lowest;
   logic        in_range;
   logic        ratio_write, step_write;
 
@@ -78,9 +77,8 @@ module registers (
   assign step_write  = write && address == SpreadStep;
   assign check_ratio = ratio_write ? {nint_staged, frac_high_staged, write_data} : ratio;
   assign check_step  = step_write ? write_data[14:0] : step;
-  assign lowest      = check_ratio - {4'b0, check_step, 11'b0};
-  assign in_range    = check_ratio[29:24] <= 6'd30 && check_ratio >= {4'b0, check_step, 11'b0}
-                       && lowest[29:24] >= 6'd28;
+  assign in_range    = check_ratio[29:24] <= 6'd30
+                       && check_ratio[29:11] >= {4'b0, check_step} + {6'd28, 13'b0};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -137,3 +137,51 @@ def test_ties_round_to_even(gain_bench, target, code):
 def test_gain_bench_without_counts_fails(gain_bench):
     result = subprocess.run(["vvp", "-n", str(gain_bench), "+low=1"], capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
+
+
+# refusal of settings out of the modulator's reach
+
+@pytest.fixture(scope="module")
+def registers_bench(tmp_path_factory):
+    return compile_bench(tmp_path_factory.mktemp("registers"), "registers_tb", "registers", "synchroniser")
+
+
+RESET_WORD = mash.word_from_ratio(29.6)
+RESET_STEP = 1212
+
+
+def settle(program, word, step):
+    lines = icarus(program, nint=word >> 24, frac=word & 0xffffff, step=step)
+    rows = {}
+    for line in lines:
+        fields = line.split()
+        if fields[0] in ("step", "ratio"):
+            rows[fields[0]] = (int(fields[2]), int(fields[4]), int(fields[6]))
+        elif fields[0] == "crossing":
+            rows["crossing"] = (int(fields[2]), int(fields[4]))
+    assert set(rows) == {"step", "ratio", "crossing"}
+    return rows
+
+
+@pytest.mark.parametrize("word, step, accepted", [
+    ((31 << 24) - 1, 0, True),
+    (31 << 24, 0, False),
+    ((28 << 24) + 2048 * 1212, 1212, True),
+    ((28 << 24) + 2048 * 1212 - 1, 1212, False),
+    ((29 << 24) + 2048 * 1212, 1212, True),
+    (27 << 24 | 0xffffff, 0, False),
+])
+def test_ratio_refused_outside_the_moduli(registers_bench, word, step, accepted):
+    rows = settle(registers_bench, word, step)
+    refused, ratio, kept_step = rows["ratio"]
+    assert rows["step"][0] == 0 and kept_step == step
+    assert (refused, ratio) == ((0, word) if accepted else (1, RESET_WORD))
+    assert rows["crossing"] == (ratio, step)
+
+
+@pytest.mark.parametrize("extra, accepted", [(0, True), (1, False)])
+def test_step_refused_beyond_the_profile_reach(registers_bench, extra, accepted):
+    reach = (RESET_WORD - (28 << 24)) // 2048
+    rows = settle(registers_bench, RESET_WORD, reach + extra)
+    refused, ratio, step = rows["step"]
+    assert (refused, ratio, step) == ((0, RESET_WORD, reach) if accepted else (1, RESET_WORD, RESET_STEP))
