@@ -98,8 +98,8 @@ module band_search (
           end
         end
 
-        // keep the nearer of the two, and give up where even that is more than one band step away;
-        // the neighbour's count still stands in the counter
+        // nearer of the final pair, failed if more than one band step away. the neighbour's count is
+        // read from the counter, which holds it until the next window opens
         default: begin
           state  <= Idle;
           done   <= 1'b1;

@@ -20,8 +20,8 @@ module lock_detector (
   logic       close;
   logic       restart;
 
-  // the divider's count is taken on the falling edge, half a period away from the aligned rising edges;
-  // this flop and the next form the synchroniser, so the path between them is a false path
+  // the divider's count is taken on the falling edge, half a period away from the aligned rising edges.
+  // this flop and the next form the synchroniser, so the path into this one is a false path
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) sample <= '0;
     else        sample <= gray;

@@ -39,7 +39,7 @@ module medra_logic (
   logic        en_next, rst_next;
   logic [1:0]  pre_next;
 
-  // reset leaves the reference domain on a clock edge; the divider domain needs no such release,
+  // reset leaves the reference domain on a clock edge. the divider domain needs no such release,
   // because its clock is stopped whenever the reset is released (the divider is held in reset)
   synchroniser reset_release (.clk(ref_clk), .rst_n, .d(1'b1), .q(ref_rst_n));
 

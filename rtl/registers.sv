@@ -66,7 +66,7 @@ module registers (
   logic        ratio_write, step_write;
 
   // the divider side takes the crossing registers on each toggle of load, and its clock stops while the
-  // divider is in reset, so two toggles in that time would cancel; a new setting therefore waits until
+  // divider is in reset, so two toggles in that time would cancel. a new setting therefore waits until
   // the last toggle is acknowledged, and the crossing registers hold still while one is in flight
 
   // a new ratio goes in whole on the write of FRAC_LO, and only if its lowest and highest words keep

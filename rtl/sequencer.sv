@@ -38,8 +38,7 @@ module sequencer (
   localparam logic [3:0] Wake    = 4'd8;
   localparam logic [3:0] Failed  = 4'd9;
 
-  // bias, oscillator and precharge start; settling at mid before release; ladder precharge on wake;
-  // oscillator restart to release, 56 ns
+  // phase lengths, in reference cycles less one. release comes 56 ns after en, once the oscillator runs
   localparam logic [10:0] StartCycles   = 11'd1023;
   localparam logic [10:0] HoldCycles    = 11'd639;
   localparam logic [10:0] WakeCycles    = 11'd639;

@@ -20,6 +20,7 @@ LOCKED, LOST, DONE, FAILED, SEARCH_FAILED, REFUSED = (1 << bit for bit in range(
 
 # sequencer states
 OFF, START, SEARCH, GAIN, HOLD, ACQUIRE, LOCK, STANDBY_STATE, WAKE, FAILED_STATE = range(10)
+STATE_NAMES = ["off", "start", "search", "gain", "hold", "acquire", "locked", "standby", "wake", "failed"]
 
 PROFILE_CYCLES = design.PROFILE_CYCLES
 LOCK_PPM = 100
@@ -70,6 +71,10 @@ async def status(dut):
     return value & 0xff, value >> 8 & 0xf
 
 
+def describe(flags, state):
+    return f"sequencer {STATE_NAMES[state] if state < len(STATE_NAMES) else state}, status {flags:#04x}"
+
+
 async def set_ratio(dut, ratio, step=None):
     word = mash.word_from_ratio(ratio)
     await write(dut, NINT, word >> 24)
@@ -105,7 +110,7 @@ async def wait_for_state(dut, states, limit_us, poll_us=2.0):
             return flags, state, elapsed
         await Timer(poll_us, "us")
         elapsed += poll_us
-    raise AssertionError(f"sequencer stayed out of states {states} for {limit_us} us (state {state})")
+    raise AssertionError(f"sequencer stayed out of states {states} for {limit_us} us ({describe(flags, state)})")
 
 
 class CountLog:
@@ -168,7 +173,7 @@ async def quick_start(dut, parameters, ratio, spread=False, restart_delay=0.0):
     return plant
 
 
-def check_calibration(dut, parameters, ratio, log, band):
+def check_calibration(parameters, ratio, log, band):
     """The pump code must follow the calibration rule on the logic's own counts at that band."""
     taps = {pre: count for b, pre, count in log.entries if b == band and pre in (1, 2, 3)}
     assert set(taps) == {1, 2, 3}, f"no count at every tap: {log.entries}"
@@ -179,7 +184,7 @@ def check_calibration(dut, parameters, ratio, log, band):
     return expected
 
 
-async def frequency_error_ppm(plant, ratio, windows=4):
+def frequency_error_ppm(plant, ratio, windows=4):
     means = plant.mean_frequencies()
     target = ratio * design.F_REF
     return max(abs(frequency / target - 1) * 1e6 for _, frequency in means[-windows:])
@@ -194,16 +199,16 @@ async def start_up_lock(dut):
     ratio = 29.6
     plant, log = await cold_start(dut, parameters, ratio)
     flags, state, elapsed = await wait_for_state(dut, {LOCK, FAILED_STATE}, 1500, poll_us=20)
-    assert state == LOCK, f"state {state}, status {flags:#x}"
+    assert state == LOCK, f"no lock: {describe(flags, state)}"
     assert flags & DONE and not flags & FAILED
 
     band = await read(dut, BAND)
     code = await read(dut, ICP)
     assert band == nearest_band(parameters, ratio), f"band {band}"
-    assert code == check_calibration(dut, parameters, ratio, log, band), f"code {code}"
+    assert code == check_calibration(parameters, ratio, log, band), f"code {code}"
 
     await Timer(10, "us")
-    error = await frequency_error_ppm(plant, ratio)
+    error = frequency_error_ppm(plant, ratio)
     dut._log.info(f"locked after {elapsed:.0f} us on band {band}, code {code}, error {error:.1f} ppm")
     assert error < LOCK_PPM
 
@@ -240,7 +245,7 @@ async def counts_at_both_ends_of_the_bank(dut):
         await write(dut, BAND, band)
         await write(dut, CTRL, ENABLE | MANUAL_BAND | CALIBRATE)
         await wait_for_state(dut, {HOLD, ACQUIRE, LOCK, FAILED_STATE}, 1000, poll_us=20)
-        check_calibration(dut, parameters, ratio, log, band)
+        check_calibration(parameters, ratio, log, band)
         await write(dut, CTRL, 0)
     dut._log.info(f"counts {log.entries}")
 
@@ -250,7 +255,7 @@ async def failed_search(dut, factor, ratio, end):
     plant, log = await cold_start(dut, parameters, ratio)
     flags, state, _ = await wait_for_state(dut, {FAILED_STATE, LOCK, GAIN}, 200)
     dut._log.info(f"counts {log.entries}")
-    assert state == FAILED_STATE, f"state {state}"
+    assert state == FAILED_STATE, f"not failed: {describe(flags, state)}"
     assert flags & FAILED and flags & SEARCH_FAILED and not flags & LOCKED
 
     visited = [(b, count) for b, pre, count in log.entries if b == end]
@@ -281,7 +286,7 @@ async def spread_case(dut, ratio):
     parameters = typical()
     plant, log = await cold_start(dut, parameters, ratio, spread=True)
     flags, state, _ = await wait_for_state(dut, {LOCK, FAILED_STATE}, 1500, poll_us=20)
-    assert state == LOCK, f"state {state}, status {flags:#x}"
+    assert state == LOCK, f"no lock: {describe(flags, state)}"
 
     # lock held through more than a profile period, with the whole depth reached
     plant.clear()
@@ -367,7 +372,7 @@ async def gain_out_of_range(dut):
     plant, log = await cold_start(dut, parameters, ratio)
     flags, state, _ = await wait_for_state(dut, {FAILED_STATE, LOCK}, 1500, poll_us=20)
     dut._log.info(f"counts {log.entries}")
-    assert state == FAILED_STATE, f"state {state}"
+    assert state == FAILED_STATE, f"not failed: {describe(flags, state)}"
     assert flags & FAILED and not flags & SEARCH_FAILED and not flags & LOCKED
     band = await read(dut, BAND)
     taps = {pre: count for b, pre, count in log.entries if b == band and pre in (1, 2, 3)}
