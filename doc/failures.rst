@@ -199,3 +199,10 @@ Calibration fails at 28.8
 
 Detector running into the ladder
    Found by reading, not in a run. The divider and the detector share rst, so during the band search and the gain calibration the detector and pump run while a precharge tap holds the filter. The pump then pushes up to Icp into the tap's source resistance (14 kΩ in the model, 1.6 V at 113 µA), which would move the counted frequency. The bench's plant holds the detector while a tap is on. Open: the detector's reset must be rst or any pre bit.
+
+Modulus one short at an integer crossing
+   Symptom: in the loop model with spread on at 29.05 and 30.08, the profile error was 24.0% and 22.6% of the depth, each from a dip of about 1200 ppm where the profile crosses 29.000 or 30.000. Cause: the modulator's output added the integer part of the word already in its input to the carries of the previous word's fraction. Fix: the integer part is registered with the carries, so each modulus is built from one word. A constant word gives the same moduli as before. The modulator's reference model must follow this to stay bit-exact with the RTL over the profile.
+
+Divider early at wake
+   Symptom: in the loop model's relock runs, the first divider edge after wake reached the detector 3.5 to 3.8 ns before the next reference edge, and the first 8-cycle mean of the frequency was 1.35% low. Cause: the transistor divider's first output comes 4.6 ns after its release, and the release fell on a rising edge of the reference. Fix: rst and pre change on the falling edge, so in the cocotb bench the first divider edge lands 0.60 ns after the reference edge at every restart phase tried.
+

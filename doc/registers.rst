@@ -71,15 +71,15 @@ Lock is declared when the running difference between divider and reference edges
 Wake sequence
 -------------
 
-Standby holds the divider and detector in reset, turns off the oscillator and the pump, releases the precharge, and keeps BAND, ICP and the profile phase. Clearing standby runs these steps, counted from the reference edge that follows the write.
+Standby holds the divider and detector in reset, turns off the oscillator and the pump, releases the precharge, and keeps BAND, ICP and the profile phase. Clearing standby runs the steps below. The en output changes on rising edges of the reference, while rst and pre change on falling edges, so the divider's first output (about 4.6 ns after its release) reaches the detector just after the next rising edge rather than 3.4 ns before it.
 
-====  =========================================================  =====  ===  ===  ==========
-Step  Action                                                     en     rst  pre  Cycles
-====  =========================================================  =====  ===  ===  ==========
-1     precharge the filter to mid, oscillator off                0      1    2    640
-2     oscillator on, divider and detector still held             1      1    2    7 (56 ns)
-3     divider, detector and pump released on one edge            1      0    0    ≥ 1024
-4     lock declared                                              1      0    0
-====  =========================================================  =====  ===  ===  ==========
+====  ==========================================================  ==  ===  ===  ==================
+Step  Action                                                      en  rst  pre  Length
+====  ==========================================================  ==  ===  ===  ==================
+1     precharge the filter to mid, oscillator off                 0   1    2    640.5 cycles
+2     oscillator on, divider and detector still held              1   1    2    7.5 cycles (60 ns)
+3     divider, detector and pump released on one falling edge     1   0    0    at least 1024 cycles
+4     lock declared                                               1   0    0
+====  ==========================================================  ==  ===  ===  ==================
 
-The oscillator must be running before step 3, so its start-up time must stay below 56 ns. The search and the calibration are skipped on wake. Relock is counted from the start of step 2.
+The oscillator must be running before step 3, so its start-up time must stay below 60 ns. The search and the calibration are skipped on wake. Relock is counted from the start of step 2.

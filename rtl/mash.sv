@@ -18,6 +18,8 @@ module mash (
   logic [FracBits-1:0] accumulator1, accumulator2;
   logic [FracBits:0]   sum1, sum2;
   logic                carry1, carry2, carry2_last;
+  logic [5:0]          nint_last;
+  logic                started;
   logic [LfsrBits-1:0] lfsr;
   logic                dither;
 
@@ -36,12 +38,16 @@ module mash (
       carry1       <= 1'b0;
       carry2       <= 1'b0;
       carry2_last  <= 1'b0;
+      nint_last    <= '0;
+      started      <= 1'b0;
     end else begin
       accumulator1 <= sum1[FracBits-1:0];
       accumulator2 <= sum2[FracBits-1:0];
       carry1       <= sum1[FracBits];
       carry2       <= sum2[FracBits];
       carry2_last  <= carry2;
+      nint_last    <= nint;
+      started      <= 1'b1;
     end
   end
 
@@ -51,7 +57,9 @@ module mash (
     else        lfsr <= {lfsr[LfsrBits-2:0], lfsr[LfsrBits-1] ^ lfsr[17]};
   end
 
-  // the modulus is built from registers only, so it settles one adder delay after the edge and reads NINT in reset
-  assign n = nint + {5'b0, carry1} + {5'b0, carry2} - {5'b0, carry2_last};
+  // the modulus is built from registers only, so it settles one adder delay after the edge and reads NINT in reset.
+  // the integer part is taken with the carries of its own fraction, since a word that crosses a whole number
+  // (29.000 to 28.999) would otherwise give one modulus one short
+  assign n = (started ? nint_last : nint) + {5'b0, carry1} + {5'b0, carry2} - {5'b0, carry2_last};
 
 endmodule

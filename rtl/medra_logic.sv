@@ -83,16 +83,25 @@ module medra_logic (
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       en  <= 1'b0;
-      rst <= 1'b1;
-      pre <= 2'd0;
       b   <= '0;
       icp <= '0;
     end else begin
       en  <= en_next;
-      rst <= rst_next;
-      pre <= pre_next;
       b   <= searching ? trial : band;
       icp <= code;
+    end
+  end
+
+  // the divider and detector are released on the falling edge, because the divider's first output
+  // comes about 4.6 ns after its release and would otherwise reach the detector 3.4 ns before the
+  // next reference edge, and the pump starts with them
+  always_ff @(negedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      rst <= 1'b1;
+      pre <= 2'd0;
+    end else begin
+      rst <= rst_next;
+      pre <= pre_next;
     end
   end
 

@@ -38,11 +38,11 @@ module sequencer (
   localparam logic [3:0] Wake    = 4'd8;
   localparam logic [3:0] Failed  = 4'd9;
 
-  // phase lengths, in reference cycles less one. release comes 56 ns after en, once the oscillator runs
+  // phase lengths, in reference cycles less one. release comes 60 ns after en, once the oscillator runs
   localparam logic [10:0] StartCycles   = 11'd1023;
   localparam logic [10:0] HoldCycles    = 11'd639;
   localparam logic [10:0] WakeCycles    = 11'd639;
-  localparam logic [10:0] ReleaseCycles = 11'd6;
+  localparam logic [10:0] ReleaseCycles = 11'd7;
 
   localparam logic [1:0] TapMid = 2'd2;
 

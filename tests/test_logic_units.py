@@ -185,3 +185,26 @@ def test_step_refused_beyond_the_profile_reach(registers_bench, extra, accepted)
     rows = settle(registers_bench, RESET_WORD, reach + extra)
     refused, ratio, step = rows["step"]
     assert (refused, ratio, step) == ((0, RESET_WORD, reach) if accepted else (1, RESET_WORD, RESET_STEP))
+
+
+# modulator fed by the profile
+
+@pytest.fixture(scope="module")
+def mash_bench(tmp_path_factory):
+    return compile_bench(tmp_path_factory.mktemp("mash"), "mash_words_tb", "mash")
+
+
+@pytest.mark.parametrize("ratio", [29.05, 30.08, 29.6])
+def test_modulus_pairs_the_integer_with_its_own_fraction(mash_bench, tmp_path, ratio):
+    # the profile takes 29.05 and 30.08 across a whole number twice a period
+    words = profile.words(mash.word_from_ratio(ratio), design.PROFILE_CYCLES + 1, profile.step(ratio))
+    path = tmp_path / "words.hex"
+    path.write_text("".join(f"{word:08x}\n" for word in words))
+    lines = icarus(mash_bench, words=path, cycles=design.PROFILE_CYCLES)
+    moduli = [int(line.split()[1]) for line in lines if line.startswith("modulus")]
+    modulator = mash.Mash()
+    assert moduli == [modulator.clock(word) for word in words[:-1]]
+
+    # so the divider's count follows the profile's words within the modulator's own error
+    error = [sum(moduli[:k + 1]) - sum(words[:k + 1]) / mash.FRAC_ONE for k in range(len(moduli))]
+    assert -1 < min(error) and max(error) < 1

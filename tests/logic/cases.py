@@ -113,6 +113,26 @@ async def wait_for_state(dut, states, limit_us, poll_us=2.0):
     raise AssertionError(f"sequencer stayed out of states {states} for {limit_us} us ({describe(flags, state)})")
 
 
+class Changes:
+    """Times and values of a signal's changes."""
+
+    def __init__(self, dut, name):
+        self.name = name
+        self.signal = getattr(dut, name)
+        self.events = []
+        self.task = cocotb.start_soon(self.watch())
+
+    async def watch(self):
+        while True:
+            await self.signal.value_change
+            self.events.append((cocotb.simtime.get_sim_time("ns"), int(self.signal.value)))
+
+    def first(self, value):
+        times = [time for time, seen in self.events if seen == value]
+        assert times, f"{self.name} never went to {value}: {self.events}"
+        return times[0]
+
+
 class CountLog:
     """Every count the logic completes, with the band and tap it was made on."""
 
@@ -318,7 +338,7 @@ async def spread_at_30p08(dut):
 
 @cocotb.test()
 async def standby_and_wake(dut):
-    """Standby keeps the codes and the profile phase; wake skips the search and relocks, at four restart phases."""
+    """Standby keeps the codes and profile phase; on wake the first divider edge lands alike at four restart phases."""
     parameters = typical()
     ratio = 29.6
     plant = await quick_start(dut, parameters, ratio, spread=True)
@@ -336,30 +356,24 @@ async def standby_and_wake(dut):
         assert int(dut.medra.triangle.phase.value) == phase and plant.divider_edges == edges
 
         plant.restart_delay = restart
-        times = {}
+        changes = {name: Changes(dut, name) for name in ("en", "rst", "pre")}
         await write(dut, CTRL, ENABLE | MANUAL_BAND | MANUAL_CODE | SPREAD)
         while int(dut.rst.value) == 1:
-            await RisingEdge(dut.ref_clk)
-            await Timer(1, "ns")
-            now = cocotb.simtime.get_sim_time("ns") - 1
-            pre = int(dut.pre.value)
-            if pre == 2 and "precharge" not in times:
-                times["precharge"] = now
-            if int(dut.en.value) and "en" not in times:
-                times["en"] = now
-            if "precharge" in times and pre != 2 and int(dut.rst.value):
-                times["early"] = now
-        times["release"] = cocotb.simtime.get_sim_time("ns") - 1
-        assert int(dut.pre.value) == 0 and int(dut.en.value) == 1, "precharge and release on different edges"
-        assert "early" not in times, f"precharge let go before release {times}"
-        precharge = (times["en"] - times["precharge"]) / PERIOD_NS
-        release = (times["release"] - times["en"]) / PERIOD_NS
-        assert 6 <= release <= 7, f"release {release} cycles after en"
+            await Timer(PERIOD_NS, "ns")
+        precharge_at, en_at, release_at = changes["pre"].first(2), changes["en"].first(1), changes["rst"].first(0)
+        assert changes["pre"].events == [(precharge_at, 2), (release_at, 0)], f"precharge {changes['pre'].events}"
+        precharge = (en_at - precharge_at) / PERIOD_NS
+        release = (release_at - en_at) / PERIOD_NS
+        assert precharge == 640.5 and release == 7.5, f"precharge {precharge} and release {release} cycles"
+        for change in changes.values():
+            change.task.cancel()
 
         flags, state, elapsed = await wait_for_state(dut, {LOCK}, 40, poll_us=0.5)
         assert (await read(dut, BAND), await read(dut, ICP)) == (band, code)
-        dut._log.info(f"restart +{restart * 1e9:.0f} ns: precharge {precharge:.0f} cycles, release {release:.0f} "
-                      f"cycles after en, lock declared within {elapsed + 0.5:.1f} us of release, phase kept at {phase}")
+        dut._log.info(f"restart +{restart * 1e9:.0f} ns: precharge {precharge} cycles, release {release} cycles "
+                      f"after en, first divider edge {plant.first_error * 1e9:+.2f} ns from the reference edge, "
+                      f"lock declared within {elapsed + 0.5:.1f} us of release, phase kept at {phase}")
+        assert abs(plant.first_error) < 2e-9
     flags, _ = await status(dut)
     assert not flags & LOST
 

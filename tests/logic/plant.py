@@ -36,6 +36,7 @@ class Plant:
         self.reference_times = []
         self.reference_phases = []
         self.divider_edges = 0
+        self.first_error = None
 
     # time
 
@@ -72,6 +73,7 @@ class Plant:
             self.enabled_at = time
         if not en:
             self.enabled_at = None
+        loop.oscillator_enabled = bool(en)
 
         loop.band = int(dut.b.value)
         loop.code = int(dut.icp.value)
@@ -122,12 +124,19 @@ class Plant:
         delay = self.parameters.divider_delay
         pre = self.controls[2]
 
-        # the count starts with the oscillator, which runs a restart time after en
+        # the count starts with the oscillator, which runs a restart time after en, and the first output
+        # edge comes the divider's measured first delay after that
         start = max(release, self.enabled_at + self.parameters.restart_time + self.restart_delay)
-        self.catch_up(start)
-        boundary = math.floor(loop.phase) + int(dut.n.value)
-        next_reference = release + self.period
-        output = None
+        next_reference = release + (self.period if int(dut.ref_clk.value) else self.period / 2)
+        if self.parameters.first_delay is None:
+            self.catch_up(start)
+            boundary = math.floor(loop.phase) + int(dut.n.value)
+            output = None
+        else:
+            self.catch_up(start + self.parameters.first_delay - delay)
+            boundary = loop.phase
+            output = loop.time + delay
+        self.first_error = None if output is None else output - next_reference
 
         # the modulus for the next count is read at the output edge, since the logic sets it only
         # after the output edge before
@@ -165,7 +174,7 @@ class Plant:
                     if not en or rst:
                         return
                     if pre and not held:
-                        next_reference = release + self.period * math.ceil((loop.time - release) / self.period)
+                        next_reference = next_reference + self.period * math.ceil((loop.time - next_reference) / self.period)
                     pre = held
                 continue
 
