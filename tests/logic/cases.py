@@ -6,7 +6,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from medra import design, mash, profile
-from medra.model import Curve, Parameters
+from medra.model import Curve, Parameters, search_band
 from plant import Plant
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -224,7 +224,7 @@ async def start_up_lock(dut):
 
     band = await read(dut, BAND)
     code = await read(dut, ICP)
-    assert band == nearest_band(parameters, ratio), f"band {band}"
+    assert band == search_band(parameters, ratio), f"band {band}, model {search_band(parameters, ratio)}"
     assert code == check_calibration(parameters, ratio, log, band), f"code {code}"
 
     await Timer(10, "us")
@@ -306,7 +306,9 @@ async def spread_case(dut, ratio):
     parameters = typical()
     plant, log = await cold_start(dut, parameters, ratio, spread=True)
     flags, state, _ = await wait_for_state(dut, {LOCK, FAILED_STATE}, 1500, poll_us=20)
-    assert state == LOCK, f"no lock: {describe(flags, state)}"
+    band = await read(dut, BAND)
+    assert band == search_band(parameters, ratio), f"band {band}, model {search_band(parameters, ratio)}"
+    assert state == LOCK, f"no lock on band {band}: {describe(flags, state)}"
 
     # lock held through more than a profile period, with the whole depth reached
     plant.clear()
