@@ -192,7 +192,7 @@ New ratio lost while the divider was stopped
    Symptom: every case that set a ratio before enable ran at the reset ratio of 29.6 (the spread cases locked 1.6 to 2.8% off, and the nearest-band case kept the wrong band). Cause: the ratio and the step each toggled the load line to the divider domain, and that domain's clock is stopped while the divider is in reset, so the two toggles cancelled before it saw them. Fix: a setting crosses through its own registers, one toggle at a time, and the next waits for the divider domain's acknowledgement.
 
 Slow bench
-   Symptom: a cold start took 38 s of CPU for 0.9 ms of loop time. Cause: the reference clock driven from cocotb woke Python on every edge, the divider pulse cost a second wake-up, and the model integrated the oscillator every 2 ns while the filter was held at a tap. Fix: the clock and the divider pulse are made in the testbench wrapper, and while the filter sits settled on a tap the plant runs the oscillator at its one frequency, giving 15 s.
+   Symptom: the cold-start case took 38 s in the simulator for 0.9 ms of loop time. Cause: the reference clock driven from cocotb woke Python on every edge, the divider pulse cost a second wake-up, and the model integrated the oscillator every 2 ns while the filter was held at a tap. Fix: the clock and the divider pulse are made in the testbench wrapper, and while the filter sits settled on a tap the plant runs the oscillator at its one frequency, giving 15 s.
 
 Calibration fails at 28.8
    Symptom: with spread on at 28.8 and the typical parameters, the gain calibration fails and the loop never locks. Cause: the search keeps band 11, whose count at the spread's centre is nearest the target, and there the lock count lies between the mid and high taps, where the band gains about 89 MHz/V. The rule then asks for code 16 (24 · 163 / 122 rounds to 32). Open: listed as a miss of the logic bench. The tuning curve flattens towards the top of the window (the oscillator's gain at the lock point), which the logic can only report.
