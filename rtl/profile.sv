@@ -22,7 +22,8 @@ module profile (
   logic [14:0] step_active, step_next;
   logic [11:0] phase;
   logic [25:0] offset;
-  logic [29:0] subtrahend;
+  logic [25:0] offset_next;
+  logic [25:0] subtrahend;
 
   // ratio and step are held steady on the reference side while the load toggle crosses
   synchroniser load_crossing (.clk(div_clk), .rst_n, .d(load), .q(load_sync));
@@ -45,7 +46,8 @@ module profile (
 
   // triangle, 2048 cycles down and 2048 up; a new step is taken only where the offset is zero,
   // so every period returns exactly to the ratio
-  assign step_next = (phase == '0) ? step_held : step_active;
+  assign step_next   = (phase == '0) ? step_held : step_active;
+  assign offset_next = phase[11] ? offset - {11'b0, step_next} : offset + {11'b0, step_next};
 
   always_ff @(posedge div_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -56,21 +58,23 @@ module profile (
       step_active <= step_next;
       if (spread_sync) begin
         phase  <= phase + 12'd1;
-        offset <= phase[11] ? offset - {11'b0, step_next} : offset + {11'b0, step_next};
+        offset <= offset_next;
       end
     end
   end
 
-  // search and calibration aim at the centre of the profile whether or not spread is on
-  always_comb begin
-    if (centre_sync)      subtrahend = {5'b0, step_held, 10'b0};
-    else if (spread_sync) subtrahend = {4'b0, offset};
-    else                  subtrahend = '0;
-  end
-
+  // search and calibration aim at the centre of the profile whether or not spread is on. the amount
+  // taken off is registered, so that the subtraction starts from flops and has the cycle to itself
   always_ff @(posedge div_clk or negedge rst_n) begin
-    if (!rst_n) word <= RatioReset;
-    else        word <= ratio_held - subtrahend;
+    if (!rst_n) begin
+      subtrahend <= '0;
+      word       <= RatioReset;
+    end else begin
+      if (centre_sync)      subtrahend <= {1'b0, step_held, 10'b0};
+      else if (spread_sync) subtrahend <= offset_next;
+      else                  subtrahend <= '0;
+      word <= ratio_held - {4'b0, subtrahend};
+    end
   end
 
 endmodule
