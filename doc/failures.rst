@@ -206,3 +206,6 @@ Modulus one short at an integer crossing
 Divider early at wake
    Symptom: in the loop model's relock runs, the first divider edge after wake reached the detector 3.5 to 3.8 ns before the next reference edge, and the first 8-cycle mean of the frequency was 1.35% low. Cause: the transistor divider's first output comes 4.6 ns after its release, and the release fell on a rising edge of the reference. Fix: rst and pre change on the falling edge, so in the cocotb bench the first divider edge lands 0.60 ns after the reference edge at every restart phase tried.
 
+Band check at 29.05
+   Symptom: the spread case at 29.05 kept band 10 where the loop model's search picks band 9. Cause: the two are within a count of each other at the spread's centre (1028.4 and 1020.6 against 1024), and the model truncates its counts, which ties them, while the logic's own counts (1028 and 1021) favour band 10, the nearer by frequency. Fix: the bench checks the band against the rule applied to the logic's own counts, and against the nearest band by the model's frequencies to within one count.
+

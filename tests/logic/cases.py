@@ -6,7 +6,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from medra import design, mash, profile
-from medra.model import Curve, Parameters, search_band
+from medra.model import Curve, Parameters
 from plant import Plant
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -166,6 +166,20 @@ def nearest_band(parameters, ratio):
     return min(range(16), key=lambda band: abs(middle[band] - target))
 
 
+def check_band(parameters, ratio, log, band):
+    """The kept band follows the rule on the logic's own counts, and is the nearest to within a count."""
+    searched = [(b, count) for b, pre, count in log.entries if count < 2 * design.SEARCH_CYCLES]
+    assert len(searched) >= 2, f"no final pair in {searched}"
+    (code, count_code), (neighbour, count_neighbour) = searched[-2:]
+    target = design.SEARCH_CYCLES
+    expected = neighbour if abs(count_neighbour - target) < abs(count_code - target) else code
+    assert band == expected, f"band {band}, final pair {searched[-2:]}"
+
+    exact = [model_count(parameters, b, 2, ratio, design.SEARCH_CYCLES) for b in range(16)]
+    nearest = min(abs(count - target) for count in exact)
+    assert abs(exact[band] - target) <= nearest + 1, f"band {band} is not the nearest: {exact}"
+
+
 def model_code(parameters, band, ratio):
     counts = [int(model_count(parameters, band, tap, ratio, design.COUNT_CYCLES)) for tap in (1, 2, 3)]
     return design.pump_code(*counts, target=design.gain_target(design.search_ratio(ratio)))
@@ -224,7 +238,7 @@ async def start_up_lock(dut):
 
     band = await read(dut, BAND)
     code = await read(dut, ICP)
-    assert band == search_band(parameters, ratio), f"band {band}, model {search_band(parameters, ratio)}"
+    check_band(parameters, ratio, log, band)
     assert code == check_calibration(parameters, ratio, log, band), f"code {code}"
 
     await Timer(10, "us")
@@ -307,7 +321,7 @@ async def spread_case(dut, ratio):
     plant, log = await cold_start(dut, parameters, ratio, spread=True)
     flags, state, _ = await wait_for_state(dut, {LOCK, FAILED_STATE}, 1500, poll_us=20)
     band = await read(dut, BAND)
-    assert band == search_band(parameters, ratio), f"band {band}, model {search_band(parameters, ratio)}"
+    check_band(parameters, ratio, log, band)
     assert state == LOCK, f"no lock on band {band}: {describe(flags, state)}"
 
     # lock held through more than a profile period, with the whole depth reached
