@@ -202,3 +202,31 @@ Relock set by the length of the run
 
 Divider early at wake
    Symptom: in the relock runs from ratio 29.04 at the spread's bottom the first 8-cycle mean of the oscillator's frequency lies 1.35% below the target, although the oscillator starts 0.7% fast. Cause: the transistor divider's first edge comes 4.6 ns after its release, so the detector sees it 3.5 to 3.8 ns before the next reference edge and pumps down for that long. Open: the wake sequence can release the divider about 3.4 ns after the detector (or preset the divider's count), which belongs to the logic and the divider.
+
+Logic
+-----
+
+Divider domain unknown after reset
+   Symptom: the reset test found n unknown with reset held. Cause: the testbench started with reset already low, so the asynchronous reset of the divider domain, whose clock is stopped at power-up, never saw an edge. Fix: the testbench drives reset from unknown to asserted, as at power-up.
+
+New ratio lost while the divider was stopped
+   Symptom: every case that set a ratio before enable ran at the reset ratio of 29.6 (the spread cases locked 1.6 to 2.8% off, and the nearest-band case kept the wrong band). Cause: the ratio and the step each toggled the load line to the divider domain, and that domain's clock is stopped while the divider is in reset, so the two toggles cancelled before it saw them. Fix: a setting crosses through its own registers, one toggle at a time, and the next waits for the divider domain's acknowledgement.
+
+Slow bench
+   Symptom: the cold-start case took 38 s in the simulator for 0.9 ms of loop time. Cause: the reference clock driven from cocotb woke Python on every edge, the divider pulse cost a second wake-up, and the model integrated the oscillator every 2 ns while the filter was held at a tap. Fix: the clock and the divider pulse are made in the testbench wrapper, and while the filter sits settled on a tap the plant runs the oscillator at its one frequency, giving 15 s.
+
+Calibration fails at 28.8
+   Symptom: with spread on at 28.8 and the typical parameters, the gain calibration fails and the loop never locks. Cause: the search keeps band 11, whose count at the spread's centre is nearest the target, and there the lock count lies between the mid and high taps, where the band gains about 89 MHz/V. The rule then asks for code 16 (24 · 163 / 122 rounds to 32). Open: listed as a miss of the logic bench. The tuning curve flattens towards the top of the window (the oscillator's gain at the lock point), which the logic can only report.
+
+Detector running into the ladder
+   Found by reading, not in a run. The divider and the detector share rst, so during the band search and the gain calibration the detector and pump run while a precharge tap holds the filter. The pump then pushes up to Icp into the tap's source resistance (14 kΩ in the model, 1.6 V at 113 µA), which would move the counted frequency. The bench's plant holds the detector while a tap is on. Open: the detector's reset must be rst or any pre bit.
+
+Modulus one short at an integer crossing
+   Symptom: in the loop model with spread on at 29.05 and 30.08, the profile error was 24.0% and 22.6% of the depth, each from a dip of about 1200 ppm where the profile crosses 29.000 or 30.000. Cause: the modulator's output added the integer part of the word already in its input to the carries of the previous word's fraction. Fix: the integer part is registered with the carries, so each modulus is built from one word. A constant word gives the same moduli as before. The modulator's reference model must follow this to stay bit-exact with the RTL over the profile.
+
+Divider early at wake
+   Symptom: in the loop model's relock runs, the first divider edge after wake reached the detector 3.5 to 3.8 ns before the next reference edge, and the first 8-cycle mean of the frequency was 1.35% low. Cause: the transistor divider's first output comes 4.6 ns after its release, and the release fell on a rising edge of the reference. Fix: rst and pre change on the falling edge, so in the cocotb bench the first divider edge lands 0.60 ns after the reference edge at every restart phase tried.
+
+Band check at 29.05
+   Symptom: the spread case at 29.05 kept band 10 where the loop model's search picks band 9. Cause: the two are within a count of each other at the spread's centre (1028.4 and 1020.6 against 1024), and the model truncates its counts, which ties them, while the logic's own counts (1028 and 1021) favour band 10, the nearer by frequency. Fix: the bench checks the band against the rule applied to the logic's own counts, and against the nearest band by the model's frequencies to within one count.
+
