@@ -5,7 +5,7 @@ PYTHON ?= python3
 LEAF_BENCHES := bias pfd cp lf precharge vco_tuning vco_buf div23_cml cml2cmos div23 mmd div2_out mash
 RUN = build/signoff/medra.sim
 
-.PHONY: all deps rtl test pytest signoff loop behavioural benches lopt tuning clean
+.PHONY: all deps rtl test pytest signoff loop logic behavioural benches lopt tuning clean
 
 all: rtl
 
@@ -31,6 +31,10 @@ signoff:
 loop: deps all
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	cp $(RUN).loop/spec/loop/$(CORNER)/lock.png doc/figures/lock_$(CORNER).png
+
+# logic: reset test and cocotb bench around the loop model
+logic: deps
+	$(PYTHON) -m medra.logic_bench
 
 # design aid: the loop with behavioural blocks at the plan's values
 behavioural:

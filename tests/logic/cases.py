@@ -81,7 +81,7 @@ async def set_ratio(dut, ratio, step=None):
     await write(dut, FRAC_HI, word >> 16 & 0xff)
     await write(dut, FRAC_LO, word & 0xffff)
     await write(dut, SPREAD_STEP, profile.step(ratio) if step is None else step)
-    await write(dut, GAIN_TARGET, design.gain_target(design.search_ratio(ratio)))
+    await write(dut, GAIN_TARGET, design.gain_target())
     return word
 
 
@@ -182,7 +182,7 @@ def check_band(parameters, ratio, log, band):
 
 def model_code(parameters, band, ratio):
     counts = [int(model_count(parameters, band, tap, ratio, design.COUNT_CYCLES)) for tap in (1, 2, 3)]
-    return design.pump_code(*counts, target=design.gain_target(design.search_ratio(ratio)))
+    return design.pump_code(*counts, target=design.gain_target())
 
 
 async def cold_start(dut, parameters, ratio, spread=False, manual=0, restart_delay=0.0):
@@ -211,7 +211,7 @@ def check_calibration(parameters, ratio, log, band):
     """The pump code must follow the calibration rule on the logic's own counts at that band."""
     taps = {pre: count for b, pre, count in log.entries if b == band and pre in (1, 2, 3)}
     assert set(taps) == {1, 2, 3}, f"no count at every tap: {log.entries}"
-    expected = design.pump_code(taps[1], taps[2], taps[3], target=design.gain_target(design.search_ratio(ratio)))
+    expected = design.pump_code(taps[1], taps[2], taps[3], target=design.gain_target())
     for tap, count in taps.items():
         model = model_count(parameters, band, tap, ratio, design.COUNT_CYCLES)
         assert abs(count - model) <= 2, f"count {count} at tap {tap} of band {band}, model {model:.1f}"
@@ -406,7 +406,7 @@ async def gain_out_of_range(dut):
     assert flags & FAILED and not flags & SEARCH_FAILED and not flags & LOCKED
     band = await read(dut, BAND)
     taps = {pre: count for b, pre, count in log.entries if b == band and pre in (1, 2, 3)}
-    assert design.pump_code(taps[1], taps[2], taps[3], target=design.gain_target(design.search_ratio(ratio))) is None
+    assert design.pump_code(taps[1], taps[2], taps[3], target=design.gain_target()) is None
     await Timer(20, "us")
     flags, state = await status(dut)
     assert state == FAILED_STATE and not flags & LOCKED
