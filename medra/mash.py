@@ -44,10 +44,17 @@ class Mash:
         self.carry1 = 0
         self.carry2 = 0
         self.carry2_last = 0
+        self.nint = None
         self.lfsr = LFSR_SEED
 
-    def modulus(self, word):
-        return ((word >> FRAC_BITS) + self.carry1 + self.carry2 - self.carry2_last) % 64
+    def modulus(self, word=None):
+        """The modulus on the output now: the integer part clocked with the carries.
+
+        Before the first clock edge the output reads the integer part of the word on the input,
+        which must then be given.
+        """
+        nint = self.nint if self.nint is not None else check_word(word) >> FRAC_BITS
+        return (nint + self.carry1 + self.carry2 - self.carry2_last) % 64
 
     def clock(self, word):
         word = check_word(word)
@@ -60,10 +67,11 @@ class Mash:
         self.carry2_last = self.carry2
         self.accumulator1, self.carry1 = sum1 % FRAC_ONE, sum1 >> FRAC_BITS
         self.accumulator2, self.carry2 = sum2 % FRAC_ONE, sum2 >> FRAC_BITS
+        self.nint = word >> FRAC_BITS
 
         feedback = dither ^ ((self.lfsr >> LFSR_TAP) & 1)
         self.lfsr = (self.lfsr << 1 | feedback) % (1 << LFSR_BITS)
-        return self.modulus(word)
+        return self.modulus()
 
 
 def moduli(word, cycles):

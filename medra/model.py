@@ -1,6 +1,7 @@
 import copy
 import json
 import math
+import sys
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -18,9 +19,17 @@ TABLE_LOW = -0.3
 TABLE_HIGH = 1.5
 TABLE_STEP = 1e-3
 
+# wake: en on a rising reference edge, the divider released on a falling one
+WAKE_RELEASE_CYCLES = 7.5
+
+# wake runs, from the release on
+RELOCK_DURATION = 5e-6
+
 # integration
 SUBSTEP = 2e-9
 PHASE_TOLERANCE = 1e-7
+# a held filter this close to its tap moves the frequency by a few Hz at most
+SETTLED = 1e-7
 GAUSS_NODES = (0.5 - 0.5 * math.sqrt(0.6), 0.5, 0.5 + 0.5 * math.sqrt(0.6))
 GAUSS_WEIGHTS = (5 / 18, 8 / 18, 5 / 18)
 
@@ -236,7 +245,8 @@ class Loop:
     present time, `advance` moves the analog state on, and `time_to_cycles` says when the
     oscillator will have made a number of further cycles. Between events the pump current is
     constant, so the filter is integrated exactly and the oscillator's phase by Gauss-Legendre
-    quadrature over sub-steps of at most 2 ns.
+    quadrature over sub-steps of at most 2 ns. While a tap holds the settled filter and no pump
+    current flows, the phase runs on in one step at the tap's frequency.
     """
 
     def __init__(self, parameters, band, code, vctrl, vc1=None, curves=None):
@@ -320,6 +330,11 @@ class Loop:
             self.down = True
             self._arm_reset()
 
+    def reset_detector(self):
+        """Hold the detector in reset: both outputs low and no reset pending."""
+        self.up = self.down = False
+        self.reset_at = None
+
     def _arm_reset(self):
         if self.up and self.down:
             self.reset_at = self.time + self.parameters.reset_width
@@ -378,11 +393,17 @@ class Loop:
             if self.time >= until:
                 return False
             limit = until if self.reset_at is None else min(until, self.reset_at)
+            current = self.current()
+            if current == 0.0 and self.settled():
+                if self._coast(limit, target):
+                    return True
+                continue
+            if limit == math.inf and (target is None or not self.oscillator_enabled):
+                raise ModelError("the loop was asked to run without end")
             duration = limit - self.time
             end = limit
             if duration > SUBSTEP:
                 duration, end = SUBSTEP, None
-            current = self.current()
             if target is not None:
                 cycles = self._cycles(current, duration)
                 if self.phase + cycles >= target:
@@ -390,6 +411,28 @@ class Loop:
                     self.phase = target
                     return True
             self._step(current, duration, end)
+
+    def settled(self):
+        """True while a tap holds the filter and both nodes sit on it, so the frequency no longer moves."""
+        tap = self._precharge
+        return tap is not None and abs(self.vctrl - tap) < SETTLED and abs(self.vc1 - tap) < SETTLED
+
+    def _coast(self, until, target):
+        """Settled and with no pump current, the oscillator runs at one frequency, so the phase is a straight line."""
+        frequency = self.frequency()
+        if target is not None and frequency > 0:
+            needed = (target - self.phase) / frequency
+            if self.time + needed <= until:
+                self.vctrl, self.vc1 = self._voltages(0.0, needed)
+                self.time += needed
+                self.phase = target
+                return True
+        if until == math.inf:
+            raise ModelError("the oscillator is stopped and nothing else is to come")
+        self.phase += (until - self.time) * frequency
+        self.vctrl, self.vc1 = self._voltages(0.0, until - self.time)
+        self.time = until
+        return False
 
     def _solve(self, current, cycles, duration, cycles_at_end):
         """Time within a sub-step at which the oscillator has made `cycles` more cycles."""
@@ -440,6 +483,7 @@ class Run:
     frequency: np.ndarray
     vctrl: np.ndarray
     words: list = field(default_factory=list)
+    moduli: list = field(default_factory=list)
 
     def mean(self, cycles):
         """Oscillator frequency averaged over `cycles` reference cycles, ending at each cycle."""
@@ -449,48 +493,64 @@ class Run:
 
 
 def simulate(parameters, word, cycles, band, code, vctrl, vc1=None, phase_error=0.0, first_cycles=None,
-             spread=False, profile_phase=0, start_phase=0.0, curves=None):
-    """The closed loop from its release on a reference edge at time zero, for `cycles` reference cycles.
+             spread=False, profile_phase=0, start_phase=0.0, first_reference=None, oscillator_start=0.0,
+             curves=None):
+    """The closed loop from the release of its divider and detector at time zero, for `cycles` reference cycles.
 
-    `word` is the NINT.FRAC ratio word, or a list of words taken one a divider cycle (the last
-    then holds). The divider's first output edge comes `phase_error` after the next reference
-    edge, or, with `first_cycles`, that many oscillator cycles after the release plus its delay.
+    The first reference edge comes `first_reference` after the release (one period unless given),
+    and the others follow a period apart. `word` is the NINT.FRAC ratio word, or a list of ratio
+    words for successive divider cycles (the last then holds); the modulator reads them through
+    the profile's output register. The divider's first output edge comes `phase_error` after the
+    first reference edge, or, with `first_cycles`, that many oscillator cycles after the release
+    plus its delay. With `oscillator_start` the oscillator runs only from that time on.
     Returns the reference and divider edges, the oscillator's mean frequency over each reference
-    cycle and vctrl at each reference edge.
+    cycle, vctrl at each reference edge, and the words and moduli the modulator took.
     """
     period = parameters.period
     delay = parameters.divider_delay
+    first_reference = period if first_reference is None else first_reference
+    if not 0 < first_reference <= period:
+        raise ValueError(f"the first reference edge {first_reference:.3g} s after release is outside one period")
     loop = Loop(parameters, band, code, vctrl, vc1, curves)
     loop.phase = start_phase
+    loop.oscillator_enabled = oscillator_start <= 0
     sequence = [word] if isinstance(word, (int, np.integer)) else list(word)
     profile = Profile(sequence[0], enabled=spread, phase=profile_phase)
     modulator = mash.Mash()
 
     if first_cycles is None:
-        if not delay < period + phase_error < 2 * period:
+        if not delay < first_reference + phase_error < first_reference + period:
             raise ValueError(f"a first edge {phase_error:.3g} s from the reference edge is outside the next cycle")
-        boundary = loop.phase + loop.cycles_in(period + phase_error - delay)
+        if not loop.oscillator_enabled:
+            raise ValueError("a first edge set by its phase error needs the oscillator running at release")
+        boundary = loop.phase + loop.cycles_in(first_reference + phase_error - delay)
     else:
         boundary = math.floor(loop.phase) + first_cycles
 
-    reference, divider, phases, voltages, words = [], [], [], [], []
-    edge = 1
-    next_reference = period
+    reference, divider, phases, voltages, words, moduli = [], [], [], [], [], []
+    edge = 0
+    next_reference = first_reference
     output = None
-    while edge <= cycles + 1:
+    while edge <= cycles:
         upcoming = next_reference if output is None else min(next_reference, output)
+        if not loop.oscillator_enabled:
+            upcoming = min(upcoming, oscillator_start)
         if loop.advance_to_phase(boundary, upcoming):
-            # the count is done: the next one takes the modulus the modulator holds now
+            # the count is done: the next one takes the modulus on the modulator's output now
             if output is not None:
                 raise ModelError("the divider finished a count before its previous edge came out")
             output = loop.time + delay
-            boundary += modulator.modulus(profile.word)
+            moduli.append(modulator.modulus(profile.held))
+            boundary += moduli[-1]
+            continue
+        if not loop.oscillator_enabled and loop.time >= oscillator_start:
+            loop.oscillator_enabled = True
             continue
         if output is not None and output <= next_reference:
             loop.divider_edge()
             divider.append(loop.time)
-            modulator.clock(profile.word)
-            words.append(profile.word)
+            words.append(profile.held)
+            modulator.clock(profile.held)
             profile.clock()
             if len(words) < len(sequence):
                 profile.base = sequence[len(words)]
@@ -501,10 +561,11 @@ def simulate(parameters, word, cycles, band, code, vctrl, vc1=None, phase_error=
         phases.append(loop.phase)
         voltages.append(loop.vctrl)
         edge += 1
-        next_reference = edge * period
+        next_reference = first_reference + edge * period
 
     phases = np.array(phases)
-    return Run(np.array(reference), np.array(divider), np.diff(phases) / period, np.array(voltages[:-1]), words)
+    return Run(np.array(reference), np.array(divider), np.diff(phases) / period, np.array(voltages[:-1]), words,
+               moduli)
 
 
 # calibration rule
@@ -531,14 +592,30 @@ def search_band(parameters, ratio, curves=None):
     return band
 
 
-def calibrate(parameters, ratio, band, curves=None):
+def calibrate(parameters, ratio, band, curves=None, target=None):
     """Pump code from the counts at the three taps, or None where calibration fails."""
     curves = curves if curves is not None else tuning(parameters)
     if curves[band] is None:
         raise ParameterError(f"band {band} was not measured")
-    target = design.search_ratio(ratio)
-    counts = [design.edge_count(float(curves[band](tap)), target) for tap in parameters.taps]
-    return design.pump_code(*counts)
+    counts = [design.edge_count(float(curves[band](tap)), design.search_ratio(ratio)) for tap in parameters.taps]
+    return design.pump_code(*counts, target=target)
+
+
+def pump_setting(parameters, ratio, band, curves=None, target=None):
+    """The calibrated code and True, or where calibration fails, the end of the range it asks past and False.
+
+    The logic stops at a failed calibration. The model goes on at the nearest code, so that the
+    rows show how far the loop then lies from its limits.
+    """
+    code = calibrate(parameters, ratio, band, curves, target)
+    if code is not None:
+        return code, True
+    curves = curves if curves is not None else tuning(parameters)
+    counts = [design.edge_count(float(curves[band](tap)), design.search_ratio(ratio)) for tap in parameters.taps]
+    lower, upper = design.chord(*counts)
+    target = design.gain_target() if target is None else target
+    asked = math.inf if upper <= lower else target / (design.ICP_UNIT_SHARE * (upper - lower)) - design.CODE_OFFSET
+    return (CODES - 1 if asked > 0 else 0), False
 
 
 # linear loop
@@ -590,33 +667,37 @@ class LockPoint:
     code: int
     vctrl: float
     kvco: float
+    calibrated: bool = True
     bandwidth: float = 0.0
     phase_margin: float = 0.0
 
+    @property
+    def locked_ratio(self):
+        return self.ratio * (1 if self.spread == "top" else 1 - design.SPREAD_DEPTH)
 
-def lock_points(parameters, curves=None, step=0.01):
+
+def lock_points(parameters, curves=None, step=0.01, target=None):
+    """Band, code, control voltage, gain, bandwidth and phase margin at the top and bottom of the
+    spread of every ratio. A point without gain has no crossover, and its bandwidth and margin read zero."""
     curves = curves if curves is not None else tuning(parameters)
     low, high = design.RATIO_RANGE
     ratios = np.round(np.arange(low, high + step / 2, step), 6)
     points = []
     for ratio in ratios:
         band = search_band(parameters, ratio, curves)
-        code = calibrate(parameters, ratio, band, curves)
-        if code is None:
-            raise ModelError(f"calibration fails at ratio {ratio:.2f} in band {band}")
-        for name, target in (("top", ratio), ("bottom", ratio * (1 - design.SPREAD_DEPTH))):
-            vctrl = curves[band].lock_point(target * parameters.f_ref)
-            kvco = float(curves[band].slope(vctrl))
-            points.append(LockPoint(float(ratio), name, band, code, vctrl, kvco))
-    icp = [parameters.icp(point.code) for point in points]
-    kvco = [point.kvco for point in points]
-    ratio = [point.ratio * (1 if point.spread == "top" else 1 - design.SPREAD_DEPTH) for point in points]
-    if min(kvco) <= 0:
-        worst = points[int(np.argmin(kvco))]
-        raise ModelError(f"no gain at the lock point of ratio {worst.ratio:.2f} ({worst.spread}), band {worst.band}")
-    bandwidth, margin = crossover(parameters, icp, kvco, ratio)
-    for point, fc, pm in zip(points, bandwidth, margin):
-        point.bandwidth, point.phase_margin = float(fc), float(pm)
+        code, calibrated = pump_setting(parameters, ratio, band, curves, target)
+        for name in ("top", "bottom"):
+            point = LockPoint(float(ratio), name, band, code, 0.0, 0.0, calibrated)
+            point.vctrl = curves[band].lock_point(point.locked_ratio * parameters.f_ref)
+            point.kvco = float(curves[band].slope(point.vctrl))
+            points.append(point)
+
+    gaining = [point for point in points if point.kvco > 0]
+    if gaining:
+        bandwidth, margin = crossover(parameters, [parameters.icp(point.code) for point in gaining],
+                                      [point.kvco for point in gaining], [point.locked_ratio for point in gaining])
+        for point, fc, pm in zip(gaining, bandwidth, margin):
+            point.bandwidth, point.phase_margin = float(fc), float(pm)
     return points
 
 
@@ -653,33 +734,39 @@ def settled_time(times, means, target, tolerance_ppm=100):
     return float(times[outside[-1] + 1])
 
 
-def relock(parameters, band, code, ratio, phases=16, duration=5e-6, windows=(8,), curves=None):
-    """Worst time from the oscillator's restart to 100 ppm over restart instants across one reference period.
+def relock(parameters, band, code, ratio, phases=16, duration=RELOCK_DURATION, windows=(32, 8), curves=None):
+    """Worst time from en to 100 ppm on wake, over `phases` restart instants across one reference period.
 
-    The filter sits at the mid tap, the oscillator runs from its restart at the mid tap's
-    frequency, and the divider, detector and pump are released together on the first reference
-    edge at least restart_time later. The divider's first output edge then comes first_delay
-    after the release, as the transistor divider's does. The frequency is averaged over each of
-    `windows` reference cycles in turn, and one worst time is returned for each.
+    The wake follows the logic. The filter has been precharged to the mid tap with the detector
+    held, en rises on a reference edge, and the oscillator restarts restart_time after it, later
+    by a swept share of a period, at the mid tap's frequency. The divider, detector and pump are
+    released together on the falling reference edge WAKE_RELEASE_CYCLES after en. The divider's
+    first output edge comes first_delay after the release, or after the restart where that is
+    later. The frequency is averaged over each of `windows` reference cycles, ending at every
+    reference edge, and one worst time is returned for each; inf where a run has not settled.
     """
     curves = curves if curves is not None else tuning(parameters)
     if parameters.first_delay is None:
         raise ModelError("relock needs the divider's first edge after release (first_delay)")
+    period = parameters.period
     word = mash.word_from_ratio(ratio)
     target = mash.ratio_from_word(word) * parameters.f_ref
     mid = parameters.taps[1]
     start_frequency = float(curves[band](mid))
     first = max(1, round((parameters.first_delay - parameters.divider_delay) * start_frequency))
-    cycles = int(math.ceil(duration / parameters.period))
+    release = WAKE_RELEASE_CYCLES * period
+    cycles = int(math.ceil(duration / period))
     worst = [0.0] * len(windows)
     for index in range(phases):
-        wait = parameters.restart_time + index * parameters.period / phases
+        restart = parameters.restart_time + index * period / phases
+        running = max(release - restart, 0.0)
         run = simulate(parameters, word, cycles, band, code, mid, mid, first_cycles=first,
-                       start_phase=(start_frequency * wait) % 1.0, curves=curves)
+                       start_phase=(start_frequency * running) % 1.0, first_reference=period / 2,
+                       oscillator_start=max(restart - release, 0.0), curves=curves)
         for position, window in enumerate(windows):
             means = run.mean(window)
             settled = settled_time(run.reference[window:window + means.size], means, target)
-            worst[position] = max(worst[position], wait + settled)
+            worst[position] = max(worst[position], release + settled)
     return tuple(worst)
 
 
@@ -723,7 +810,10 @@ def spread(parameters, ratio, band, code, settle=512, curves=None):
     command = np.array(run.words[:cycles], dtype=float) / mash.FRAC_ONE * parameters.f_ref
     if command.size < cycles:
         raise ModelError(f"spread at {ratio}: the divider gave {command.size} edges in {cycles} cycles")
-    return spread_figures(run.frequency[settle:], command[settle:])
+    try:
+        return spread_figures(run.frequency[settle:], command[settle:])
+    except ValueError as error:
+        raise ModelError(f"spread at {ratio}: {error}") from None
 
 
 def lock_error(parameters, band, code, duration=2.2e-6, window=32, curves=None):
@@ -805,10 +895,26 @@ def where(prefix, point):
 SPREAD_RATIOS = (design.N_NOMINAL, 28.8, 29.05, 30.08)
 
 
-def evaluate(parameters):
-    """The model's rows as (name, value) pairs; a name may repeat where a row has several cases."""
+def start_error(parameters, point, curves):
+    """The frequency at the mid tap against the lock point's, as a fraction: the error a wake starts from."""
+    return float(curves[point.band](parameters.taps[1])) / (point.locked_ratio * parameters.f_ref) - 1
+
+
+def evaluate(parameters, errors=None):
+    """The model's rows as (name, value) pairs; a name may repeat where a row has several cases.
+
+    A group of rows that the model cannot compute is left out, and its reason is printed to
+    `errors` (standard error unless given). A missing or garbled input raises ParameterError.
+    """
+    errors = sys.stderr if errors is None else errors
     curves = whole(tuning(parameters))
     rows = []
+
+    def group(name, compute):
+        try:
+            rows.extend(compute())
+        except ModelError as error:
+            print(f"model: no {name} rows: {error}", file=errors)
 
     f_low, f_high, overlap = coverage(curves)
     rows += [("f_low_ghz", f_low / 1e9), ("f_high_ghz", f_high / 1e9), ("band_overlap", overlap)]
@@ -822,39 +928,48 @@ def evaluate(parameters):
     rows += where("bandwidth_min", narrowest) + where("bandwidth_max", widest) + where("phase_margin_min", least)
     outside = [point for point in points if not design.VCTRL_LOW <= point.vctrl <= design.VCTRL_HIGH]
     rows.append(("lock_points_outside_window", len(outside)))
+    rows.append(("calibration_failures", len({point.ratio for point in points if not point.calibrated})))
 
-    # relock from the lock points furthest from mid, on both sides
-    mid = parameters.taps[1]
-    relocks = []
-    for point in (max(points, key=lambda p: p.vctrl - mid), min(points, key=lambda p: p.vctrl - mid)):
-        ratio = point.ratio * (1 if point.spread == "top" else 1 - design.SPREAD_DEPTH)
-        relocks.append((relock(parameters, point.band, point.code, ratio, windows=(8, 32), curves=curves), point))
-    rows += [("relock_us", times[0] * 1e6) for times, _ in relocks]
-    rows += where("relock_worst", max(relocks, key=lambda pair: pair[0][0])[1])
-    rows.append(("relock_32_cycle_mean_us", max(times[1] for times, _ in relocks) * 1e6))
+    # relock from the largest start errors above and below the lock points
+    def relocks():
+        cases = [max(points, key=lambda point: start_error(parameters, point, curves)),
+                 min(points, key=lambda point: start_error(parameters, point, curves))]
+        runs = [relock(parameters, point.band, point.code, point.locked_ratio, curves=curves) for point in cases]
+        # a run that has not settled reads its own length, which is a lower bound
+        end = (WAKE_RELEASE_CYCLES + 0.5 + math.ceil(RELOCK_DURATION / parameters.period)) * parameters.period
+        found = [("relock_us", min(times[0], end) * 1e6) for times in runs]
+        slowest = max(range(len(cases)), key=lambda index: runs[index][0])
+        found += where("relock_worst", cases[slowest])
+        found.append(("relock_worst_start_error_pct", 100 * start_error(parameters, cases[slowest], curves)))
+        found.append(("relock_8_cycle_mean_us", min(max(times[1] for times in runs), end) * 1e6))
+        found.append(("relock_unsettled", sum(not math.isfinite(value) for times in runs for value in times)))
+        return found
+
+    group("relock", relocks)
 
     for ratio in SPREAD_RATIOS:
-        band = search_band(parameters, ratio, curves)
-        code = calibrate(parameters, ratio, band, curves)
-        depth, error = spread(parameters, ratio, band, code, curves=curves)
-        rows += [("spread_depth_pct", 100 * depth), ("profile_error_pct", error)]
-        case = f"{ratio:.2f}".replace(".", "p")
-        rows += [(f"spread_depth_pct_{case}", 100 * depth), (f"profile_error_pct_{case}", error)]
+        def spreads(ratio=ratio):
+            band = search_band(parameters, ratio, curves)
+            code, _ = pump_setting(parameters, ratio, band, curves)
+            depth, error = spread(parameters, ratio, band, code, curves=curves)
+            case = f"{ratio:.2f}".replace(".", "p")
+            return [("spread_depth_pct", 100 * depth), ("profile_error_pct", error),
+                    (f"spread_depth_pct_{case}", 100 * depth), (f"profile_error_pct_{case}", error)]
 
-    band = search_band(parameters, design.N_NOMINAL, curves)
-    code = calibrate(parameters, design.N_NOMINAL, band, curves)
-    rows.append(("lock_ppm_predicted", abs(lock_error(parameters, band, code, curves=curves))))
+        group(f"spread at {ratio}", spreads)
+
+    def lock():
+        band = search_band(parameters, design.N_NOMINAL, curves)
+        code, _ = pump_setting(parameters, design.N_NOMINAL, band, curves)
+        return [("lock_ppm_predicted", abs(lock_error(parameters, band, code, curves=curves)))]
+
+    group("lock", lock)
     return rows
 
 
 def problems(rows):
-    """Reasons why a set of rows cannot stand as figures: a value that is not finite, or a lock point
-    outside the control window, where the tuning curve was not measured and the gain is a guess."""
-    reasons = [f"{name} is {value}" for name, value in rows if not math.isfinite(value)]
-    outside = dict(rows).get("lock_points_outside_window", 0)
-    if outside:
-        reasons.append(f"{outside} lock points lie outside the control window")
-    return reasons
+    """Rows that cannot stand as figures: a value that is not finite."""
+    return [f"{name} is {value}" for name, value in rows if not math.isfinite(value)]
 
 
 def print_rows(rows, stream=None):
@@ -865,7 +980,6 @@ def print_rows(rows, stream=None):
 
 def main(argv=None):
     import argparse
-    import sys
     import time
 
     parser = argparse.ArgumentParser(description="The loop model's rows for one set of parameters.")

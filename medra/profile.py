@@ -17,8 +17,10 @@ def offset(phase, step_size):
 class Profile:
     """Triangular down-spread, clocked once a divider cycle.
 
-    The word for the present cycle is `word`; `clock` moves the phase on. With spread off the
-    offset is zero and the phase holds, as it does in standby.
+    `word` is the ratio less the offset at the present phase, and `held` is the output register
+    that the modulator reads, one divider cycle behind it. `clock` moves both on. With spread off
+    the offset is zero and the phase holds, as it does in standby. Phase 0 is the state after
+    reset, where the register holds the plain ratio.
     """
 
     def __init__(self, word, step_size=None, enabled=True, phase=0):
@@ -26,6 +28,9 @@ class Profile:
         self.step_size = step(mash.ratio_from_word(word)) if step_size is None else int(step_size)
         self.enabled = enabled
         self.phase = phase % design.PROFILE_CYCLES
+        self.held = self.base
+        if enabled and self.phase:
+            self.held = (self.base - offset(self.phase - 1, self.step_size)) & WORD_MASK
 
     @property
     def word(self):
@@ -34,15 +39,27 @@ class Profile:
         return (self.base - offset(self.phase, self.step_size)) & WORD_MASK
 
     def clock(self):
+        self.held = self.word
         if self.enabled:
             self.phase = (self.phase + 1) % design.PROFILE_CYCLES
 
 
 def words(word, cycles, step_size=None, enabled=True, phase=0):
-    """Words given to the modulator in `cycles` successive divider cycles."""
+    """The profile's word in `cycles` successive divider cycles, ahead of its output register."""
     profile = Profile(word, step_size, enabled, phase)
     sequence = []
     for _ in range(cycles):
         sequence.append(profile.word)
         profile.clock()
+    return sequence
+
+
+def moduli(word, cycles, step_size=None, enabled=True, phase=0):
+    """Modulus in reset and after each of `cycles` divider edges, the modulator reading the profile's register."""
+    shape = Profile(word, step_size, enabled, phase)
+    modulator = mash.Mash()
+    sequence = [modulator.modulus(shape.held)]
+    for _ in range(cycles):
+        sequence.append(modulator.clock(shape.held))
+        shape.clock()
     return sequence

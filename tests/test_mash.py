@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from medra import cosim, mash
+from medra import cosim, design, mash, profile
 
 ROOT = Path(__file__).resolve().parent.parent
 RATIOS = (29.6, 29.65, 29.452, 28.8, 30.08)
@@ -103,6 +103,79 @@ def test_dither_reaches_the_modulus():
     plain.lfsr = 0
     undithered = [plain.clock(word) for _ in range(CYCLES)]
     assert list(mash.moduli(word, CYCLES)) != undithered
+
+
+# modulator fed by the profile's register
+
+@pytest.fixture(scope="module")
+def profile_testbench(tmp_path_factory):
+    program = tmp_path_factory.mktemp("icarus") / "profile_mash_tb.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-o", str(program), str(ROOT / "tests" / "cases" / "profile_mash_tb.sv"),
+               *(str(ROOT / "rtl" / f"{name}.sv") for name in ("profile", "mash", "synchroniser"))]
+    subprocess.run(command, check=True, timeout=120, capture_output=True)
+    return program
+
+
+def rtl_profile_moduli(program, word, step, cycles, start):
+    result = icarus(program, f"+ratio={word}", f"+step={step}", f"+cycles={cycles}", f"+start={start}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = [tuple(int(value) for value in line.split()[1:]) for line in result.stdout.splitlines()
+            if line.startswith("modulus")]
+    assert len(rows) == cycles + 1
+    return [word for word, _ in rows], [modulus for _, modulus in rows]
+
+
+def reference_chain(word, step, cycles, start):
+    shape = profile.Profile(word, step, phase=start)
+    held = []
+    for _ in range(cycles + 1):
+        held.append(shape.held)
+        shape.clock()
+    return held, profile.moduli(word, cycles, step, phase=start)
+
+
+@pytest.mark.parametrize("ratio, start", [(29.05, 100), (29.05, 3000), (30.08, 1)])
+def test_profile_and_modulator_match_the_reference(profile_testbench, ratio, start):
+    # 29.05 and 30.08 cross 29.000 and 30.000 twice a profile period
+    word, step = mash.word_from_ratio(ratio), profile.step(ratio)
+    cycles = design.PROFILE_CYCLES + 200
+    words, moduli = rtl_profile_moduli(profile_testbench, word, step, cycles, start)
+    assert len({value >> 24 for value in words}) == 2
+    held, expected = reference_chain(word, step, cycles, start)
+    assert words == held
+    assert moduli == expected
+
+
+def test_unregistered_integer_part_misses_the_rtl(profile_testbench):
+    word, step = mash.word_from_ratio(29.05), profile.step(29.05)
+    cycles = design.PROFILE_CYCLES
+    words, moduli = rtl_profile_moduli(profile_testbench, word, step, cycles, 100)
+
+    # the integer part of the word on the input, with the carries of the word clocked before
+    modulator = mash.Mash()
+    unregistered = [words[0] >> 24]
+    for clocked, present in zip(words[:-1], words[1:]):
+        modulator.clock(clocked)
+        unregistered.append((present >> 24) + modulator.carry1 + modulator.carry2 - modulator.carry2_last)
+    misses = [index for index, (seen, guess) in enumerate(zip(moduli, unregistered)) if seen != guess]
+    assert len(misses) == 2
+
+    # and a profile without its output register runs one cycle ahead
+    assert profile.moduli(word, cycles, step, phase=101)[1:] != moduli[1:]
+
+
+def test_integer_part_goes_with_its_own_carries():
+    below, whole = (28 << 24) | 0xffffff, 29 << 24
+    modulator = mash.Mash()
+    assert modulator.modulus(below) == 28
+    assert modulator.clock(below) == 29
+    assert modulator.modulus(whole) == 29
+    assert modulator.clock(whole) == 29
+
+
+def test_modulus_before_the_first_edge_needs_the_input():
+    with pytest.raises(TypeError):
+        mash.Mash().modulus()
 
 
 # garbled input

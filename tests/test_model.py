@@ -89,6 +89,50 @@ def test_edges_during_the_reset_pulse_are_lost():
     assert not loop.up and not loop.down
 
 
+def test_held_detector_drops_its_edges():
+    loop = Loop(synthetic(), 7, 7, 0.5)
+    loop.reference_edge()
+    loop.divider_edge()
+    loop.reset_detector()
+    assert loop.detector == {"up": False, "down": False, "reset_at": None}
+    loop.divider_edge()
+    assert loop.down and loop.current() < 0
+
+
+def settled_loop(parameters):
+    loop = Loop(parameters, 7, 7, 0.55)
+    loop.precharge = 0.55
+    loop.pump_enabled = False
+    return loop
+
+
+def test_settled_tap_runs_at_one_frequency():
+    parameters = synthetic()
+    frequency = 3.92e9 * (1 - 0.009 * 7)
+    loop = settled_loop(parameters)
+    assert loop.settled()
+    loop.advance(1e-3)
+    assert loop.phase == pytest.approx(frequency * 1e-3, rel=1e-12)
+    assert loop.time == pytest.approx(1e-3, rel=1e-12)
+    assert loop.advance_to_phase(loop.phase + 29, math.inf)
+    assert loop.time == pytest.approx(1e-3 + 29 / frequency, rel=1e-12)
+    assert not loop.advance_to_phase(loop.phase + 1e6, loop.time + 1e-9)
+    loop.oscillator_enabled = False
+    with pytest.raises(ModelError):
+        loop.advance_to_phase(loop.phase + 1, math.inf)
+
+
+def test_tap_with_pump_current_still_moves():
+    # the pump pushes its current into the tap's source resistance
+    parameters = synthetic()
+    loop = settled_loop(parameters)
+    loop.pump_enabled = True
+    loop.reference_edge()
+    assert not loop.settled() or loop.current() != 0
+    loop.advance(20 * parameters.precharge_resistance * (parameters.c1 + parameters.c2))
+    assert loop.vctrl == pytest.approx(0.55 + parameters.icp_up[7] * parameters.precharge_resistance, rel=1e-6)
+
+
 def test_precharge_settles_through_its_source_resistance():
     parameters = synthetic()
     loop = Loop(parameters, 7, 7, 0.30, 0.80)
@@ -200,6 +244,19 @@ def test_phase_step_follows_the_linear_loop():
         expected = ratio * parameters.f_ref * (1 + error * rise / (8 * period))
         peak = np.max(np.abs(expected / (ratio * parameters.f_ref) - 1))
         assert np.max(np.abs(frequencies / expected - 1)) < 0.05 * peak
+
+
+def test_closed_loop_takes_the_modulus_chain_of_the_logic():
+    parameters = synthetic()
+    word = mash.word_from_ratio(29.05)
+    band = model.search_band(parameters, 29.05)
+    code = model.calibrate(parameters, 29.05, band)
+    vctrl = model.tuning(parameters)[band].lock_point(29.05 * parameters.f_ref)
+    run = model.simulate(parameters, word, 1000, band, code, vctrl, spread=True, profile_phase=600)
+    expected = profile.moduli(word, len(run.moduli) - 1, phase=600)
+    assert run.moduli == expected
+    # the profile crosses 29.000 near phase 705, where an unregistered integer part gives one modulus one short
+    assert min(word >> 24 for word in run.words) == 28
 
 
 # linear loop
@@ -461,12 +518,43 @@ def test_curve_that_does_not_tune_upwards_fails(typical):
         model.tuning(replace(typical, curves=curves))
 
 
-def test_calibration_failure_is_an_error():
-    # a band with almost no gain asks for a code beyond 15
-    flat = synthetic(curves=[linear_curve(3.92e9 * (1 - 0.009 * band) - 1e6, 3.92e9 * (1 - 0.009 * band) + 1e6)
-                             for band in range(16)])
-    with pytest.raises(ModelError):
-        model.lock_points(flat)
+def flat_bank(spread=1e6):
+    return synthetic(curves=[linear_curve(3.92e9 * (1 - 0.009 * band) - spread, 3.92e9 * (1 - 0.009 * band) + spread)
+                             for band in range(16)], first_delay=4.6e-9)
+
+
+def test_failed_calibration_goes_on_at_the_end_of_the_range():
+    # a band with almost no gain asks for a code beyond 15, a steep one for a code below 0
+    flat, steep, normal = flat_bank(), flat_bank(300e6), synthetic()
+    assert model.pump_setting(flat, 29.6, 7) == (15, False)
+    assert model.pump_setting(steep, 29.6, 7) == (0, False)
+    code = model.calibrate(normal, 29.6, 7)
+    assert code is not None and model.pump_setting(normal, 29.6, 7) == (code, True)
+    points = model.lock_points(flat)
+    assert all(not point.calibrated and point.code == 15 for point in points)
+
+
+def test_rows_of_a_loop_whose_calibration_fails(capsys):
+    rows = dict(model.evaluate(flat_bank()))
+    assert rows["calibration_failures"] == len(np.arange(28.8, 30.085, 0.01))
+    assert rows["bandwidth_mhz"] < 1.2
+    assert "relock_us" in rows and "spread_depth_pct" in rows and "lock_ppm_predicted" in rows
+
+
+def test_command_exits_clean_with_failing_rows(tmp_path, capsys):
+    path = tmp_path / "flat.json"
+    flat_bank().save(path)
+    assert model.main([str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(printed["calibration_failures"]) > 0 and "relock_us" in printed
+
+
+def test_command_fails_on_missing_or_garbled_input(tmp_path, capsys):
+    assert model.main([str(tmp_path / "absent.json")]) == 1
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{not json")
+    assert model.main([str(garbled)]) == 1
+    assert capsys.readouterr().out == ""
 
 
 def test_unmeasured_bands_round_trip_and_refuse_use(tmp_path, typical):
@@ -490,9 +578,16 @@ def test_unmeasured_bands_round_trip_and_refuse_use(tmp_path, typical):
 def test_relock_of_a_loop_started_near_lock(typical):
     band = model.search_band(typical, design.N_NOMINAL)
     code = model.calibrate(typical, design.N_NOMINAL, band)
-    times = model.relock(typical, band, code, design.N_NOMINAL, phases=2, duration=3e-6, windows=(8, 32))
-    assert typical.restart_time < times[0] < 3e-6
-    assert typical.restart_time < times[1] < 3e-6
+    times = model.relock(typical, band, code, design.N_NOMINAL, phases=2, duration=3e-6)
+    release = model.WAKE_RELEASE_CYCLES * typical.period
+    assert release < times[0] < 3e-6
+    assert release < times[1] < 3e-6
+
+
+def test_relock_of_a_run_that_never_settles(typical):
+    # the mid tap's frequency in band 0 lies 5% above 29.6, beyond what the loop can pull in 0.5 us
+    times = model.relock(typical, 0, 8, design.N_NOMINAL, phases=1, duration=0.5e-6)
+    assert times == (math.inf, math.inf)
 
 
 def test_relock_needs_the_first_edge(typical):
@@ -500,18 +595,55 @@ def test_relock_needs_the_first_edge(typical):
         model.relock(replace(typical, first_delay=None), 7, 5, 29.6, phases=1)
 
 
+def test_wake_release_on_the_falling_edge():
+    # released 4 ns before a reference edge, the divider's first edge lands first_delay after release
+    parameters = synthetic(first_delay=4.6e-9)
+    frequency = 3.92e9 * (1 - 0.009 * 7)
+    first = round((parameters.first_delay - parameters.divider_delay) * frequency)
+    run = model.simulate(parameters, mash.word_from_ratio(29.6), 4, 7, 7, 0.55, first_cycles=first,
+                         first_reference=4e-9)
+    assert run.reference[0] == pytest.approx(4e-9)
+    assert run.reference[1] == pytest.approx(12e-9)
+    assert run.divider[0] == pytest.approx(first / frequency + parameters.divider_delay, rel=1e-6)
+    assert run.divider[0] - run.reference[0] == pytest.approx(0.6e-9, abs=0.3e-9)
+
+
+def test_oscillator_started_after_release():
+    parameters = synthetic()
+    frequency = 3.92e9 * (1 - 0.009 * 7)
+    word = mash.word_from_ratio(29.6)
+    run = model.simulate(parameters, word, 4, 7, 7, 0.55, first_cycles=15, oscillator_start=2e-9)
+    assert run.divider[0] == pytest.approx(2e-9 + 15 / frequency + parameters.divider_delay, rel=1e-9)
+
+    # started late, the reference edges alone pump up, so the first count ends early
+    run = model.simulate(parameters, word, 4, 7, 7, 0.55, first_cycles=15, oscillator_start=20e-9)
+    assert run.frequency[0] == 0
+    assert run.vctrl[1] > 0.6
+    assert 20e-9 < run.divider[0] < 20e-9 + 15 / frequency + parameters.divider_delay
+
+
+def test_start_error_in_both_directions(typical):
+    curves = model.tuning(typical)
+    mid = float(curves[7](typical.taps[1]))
+    above = model.LockPoint(mid / typical.f_ref / 1.01, "top", 7, 8, 0.5, 1e8)
+    below = model.LockPoint(mid / typical.f_ref / 0.99 / (1 - design.SPREAD_DEPTH), "bottom", 7, 8, 0.5, 1e8)
+    assert model.start_error(typical, above, curves) == pytest.approx(0.01, rel=1e-9)
+    assert model.start_error(typical, below, curves) == pytest.approx(-0.01, rel=1e-9)
+
+
 def test_rows_that_cannot_stand():
-    assert model.problems([("bandwidth_mhz", 1.3), ("lock_points_outside_window", 0)]) == []
+    assert model.problems([("bandwidth_mhz", 1.3), ("lock_points_outside_window", 2)]) == []
     assert len(model.problems([("bandwidth_mhz", math.inf), ("lock_points_outside_window", 0)])) == 1
-    assert len(model.problems([("bandwidth_mhz", 1.3), ("lock_points_outside_window", 2)])) == 1
+    assert len(model.problems([("relock_us", math.nan)])) == 1
 
 
 def test_evaluate_prints_every_row(typical, capsys):
     rows = model.evaluate(typical)
     names = [name for name, _ in rows]
     for name, count in (("f_low_ghz", 1), ("f_high_ghz", 1), ("band_overlap", 1), ("bandwidth_mhz", 2),
-                        ("phase_margin_deg", 1), ("relock_us", 2), ("spread_depth_pct", 4),
-                        ("profile_error_pct", 4), ("lock_ppm_predicted", 1)):
+                        ("phase_margin_deg", 1), ("relock_us", 2), ("relock_8_cycle_mean_us", 1),
+                        ("spread_depth_pct", 4), ("profile_error_pct", 4), ("lock_ppm_predicted", 1),
+                        ("lock_points_outside_window", 1), ("calibration_failures", 1)):
         assert names.count(name) == count, name
     assert all(math.isfinite(value) for _, value in rows)
     model.print_rows(rows)

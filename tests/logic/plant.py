@@ -5,8 +5,6 @@ from cocotb.triggers import Event, First, Timer
 
 from medra.model import Loop, tuning
 
-SETTLED = 1e-7
-
 
 class Plant:
     """Oscillator, divider, detector, pump and filter of the model around the logic.
@@ -86,8 +84,7 @@ class Plant:
 
         live = bool(en and not rst and not pre)
         if not live:
-            loop.up = loop.down = False
-            loop.reset_at = None
+            loop.reset_detector()
         loop.pump_enabled = live and not self.pump_blocked
         return en, rst, pre
 
@@ -146,12 +143,7 @@ class Plant:
             else:
                 # held at a tap, the detector has nothing to do with the reference
                 upcoming = math.inf if output is None else output
-            if pre and self.settled():
-                self.coast(boundary if output is None else None, upcoming)
-                if output is None:
-                    output = loop.time + delay
-                    continue
-            elif output is None and loop.advance_to_phase(boundary, upcoming):
+            if output is None and loop.advance_to_phase(boundary, upcoming):
                 output = loop.time + delay
                 continue
             self.catch_up(upcoming)
@@ -184,24 +176,6 @@ class Plant:
                 self.reference_times.append(loop.time)
                 self.reference_phases.append(loop.phase)
             next_reference += self.period
-
-    # held at a tap and settled, the voltages no longer move and the oscillator runs at one frequency;
-    # the model would still integrate every 2 ns, which is most of the bench's time in a calibration
-
-    def settled(self):
-        loop = self.loop
-        return (loop.precharge is not None and not loop.pump_enabled and loop.reset_at is None
-                and abs(loop.vctrl - loop.precharge) < SETTLED and abs(loop.vc1 - loop.precharge) < SETTLED)
-
-    def coast(self, target, until):
-        loop = self.loop
-        frequency = loop.frequency()
-        if target is not None:
-            loop.time += (target - loop.phase) / frequency
-            loop.phase = target
-        elif until > loop.time:
-            loop.phase += (until - loop.time) * frequency
-            loop.time = until
 
     # records
 
