@@ -192,16 +192,22 @@ Loop model
 The figures here come from the model (``python3 -m medra.model tests/cases/parameters_tt.json``) on the typical parameters typed from the schematic runs, not from a model bench at a corner.
 
 Phase step at each integer crossing of the spread
-   Symptom: with spread on at 29.05 and 30.08 the profile error was 24.0% and 22.6% of the depth, against 1.5% at 29.6, each from one dip of about 1200 ppm in the 32-cycle mean. Cause: the modulator's output adds the integer part of the present word to carries registered from the previous word's fraction. Where the profile takes the ratio across a whole number (29.000 and 30.000), the fraction jumps by almost one while the integer part falls by one in the same cycle, so that cycle's modulus is one short (one long on the way back up), and the loop sees a step of one oscillator period. Fix: register the integer part together with the carries. With that change the model gives 1.5% at 29.05 and 1.6% at 30.08. Open: the modulator (``rtl/mash.sv`` and its reference ``medra/mash.py``) is unchanged, and the model keeps its bit-exact behaviour.
+   Symptom: with spread on at 29.05 and 30.08 the profile error was 24.0% and 22.6% of the depth, against 1.5% at 29.6, each from one dip of about 1200 ppm in the 32-cycle mean. Cause: the modulator's output adds the integer part of the present word to carries registered from the previous word's fraction. Where the profile takes the ratio across a whole number (29.000 and 30.000), the fraction jumps by almost one while the integer part falls by one in the same cycle, so that cycle's modulus is one short (one long on the way back up), and the loop sees a step of one oscillator period. Fix: the integer part is registered with the carries in ``rtl/mash.sv``, and the reference model follows it, reading the profile through its output register as the logic does. An Icarus test compares every modulus of the profile and modulator against the reference over a whole profile period at 29.05 and 30.08. The model now gives 1.42% at 29.05 and 1.53% at 30.08.
 
 Lock points on the flat top of a band
    Symptom: the lowest bandwidth over the lock points is 0.16 MHz, with a phase margin of 32.5°, at ratio 29.02 in band 10 with vctrl at 0.84 V, and nine lock points lie outside the 0.25 to 0.85 V window. Cause: the gain of the typed curves falls from 181 MHz/V at the bottom of the window to 17 MHz/V at the top, while the search leaves the spread's top up to half a band step plus a quarter of the depth above the mid tap's frequency. The calibration reads the chord below mid there and cannot see the flat part. Open: the tuning curve must be centred in the window, after which the rows are to be rerun on measured curves.
 
 Relock set by the length of the run
-   Symptom: relock from the lock point furthest below mid (ratio 29.04 at the spread's bottom, band 9, vctrl 0.36 V) read 4.74 µs at every restart instant in the 5 µs run, and 9.77 µs when the run was made 10 µs long. Cause: at that fraction the modulator's quantization moves the 8-cycle mean of the oscillator's frequency by up to 128 ppm after 2.5 µs and still 117 ppm after 5 µs, so the 8-cycle mean never stays within 100 ppm. The 32-cycle mean settles at 1.19 µs and stays within 33 ppm. Open: the row's 8-cycle mean is kept, and the model prints the 32-cycle figure beside it.
+   Symptom: relock from the lock point furthest below mid (ratio 29.04 at the spread's bottom, band 9, vctrl 0.36 V) read 4.74 µs at every restart instant in the 5 µs run, and 9.77 µs when the run was made 10 µs long. Cause: at that fraction the modulator's quantization moves the 8-cycle mean of the oscillator's frequency by up to 128 ppm after 2.5 µs and still 117 ppm after 5 µs, so the 8-cycle mean never stays within 100 ppm and the figure measures the modulator rather than the settling. Fix: the row is judged on the mean over 32 reference cycles, as the lock row is. The model prints it as ``relock_us``, and the 8-cycle figure beside it as ``relock_8_cycle_mean_us``, which the limits do not judge.
 
 Divider early at wake
-   Symptom: in the relock runs from ratio 29.04 at the spread's bottom the first 8-cycle mean of the oscillator's frequency lies 1.35% below the target, although the oscillator starts 0.7% fast. Cause: the transistor divider's first edge comes 4.6 ns after its release, so the detector sees it 3.5 to 3.8 ns before the next reference edge and pumps down for that long. Open: the wake sequence can release the divider about 3.4 ns after the detector (or preset the divider's count), which belongs to the logic and the divider.
+   Symptom: in the relock runs from ratio 29.04 at the spread's bottom the first 8-cycle mean of the oscillator's frequency lay 1.35% below the target, although the oscillator started 0.7% fast. Cause: the transistor divider's first edge comes 4.6 ns after its release, so the detector saw it 3.5 to 3.8 ns before the next reference edge and pumped down for that long. Fix: the logic releases the divider and the detector on the falling edge of the reference, 7.5 cycles after en, and the model's wake does the same, so the first divider edge lands about 0.6 ns after a reference edge. The relock is counted from en, so the oscillator's start-up is inside it.
+
+Rows withheld by one failing row
+   Symptom: with nine lock points outside the control window the model printed its rows and then exited non-zero, so the sign-off took none of its figures, and a calibration that failed at one ratio stopped the model before any row. Cause: the model treated a failing row as a reason to withhold every other one. Fix: every row that can be computed is printed, with the count of lock points outside the window (``lock_points_outside_window``) and of ratios whose calibration fails (``calibration_failures``) as figures of their own. Where calibration fails the model goes on at the end of the code range that the rule asks past, so the limits judge the rows. Only a missing or garbled input, a crash or a value that is not finite gives a non-zero exit.
+
+Relock slow at the flat top of a band
+   Symptom: relock from the largest start error below the target (ratio 29.72 at the spread's top, band 7, code 13, mid tap 0.54% slow) takes 4.05 µs on the 32-cycle mean, worst over 16 restart instants, against 2.14 µs from the largest start error above it (29.49 at the spread's bottom, 0.74% fast). The frequency overshoots by 660 ppm at 1.3 µs and undershoots by 109 ppm at 3.7 µs. Cause: the lock point lies at 0.935 V, beyond the control window, where the typed curve's gain is 17 MHz/V, so the bandwidth there is 0.30 MHz with 47.5° of margin. Open: the same as for the lock points on the flat top, the tuning curve must be centred in the window.
 
 Logic
 -----
