@@ -807,9 +807,10 @@ def spread(parameters, ratio, band, code, settle=512, curves=None):
     vctrl = curves[band].lock_point(mash.ratio_from_word(word) * parameters.f_ref)
     cycles = settle + design.PROFILE_CYCLES + 32 + 128
     run = simulate(parameters, word, cycles, band, code, vctrl, spread=True, curves=curves)
-    command = np.array(run.words[:cycles], dtype=float) / mash.FRAC_ONE * parameters.f_ref
-    if command.size < cycles:
-        raise ModelError(f"spread at {ratio}: the divider gave {command.size} edges in {cycles} cycles")
+    # a loop that slips gives fewer divider edges than reference cycles; its command then holds at
+    # the last word, and the slip shows as profile error
+    words = (run.words + run.words[-1:] * cycles)[:cycles]
+    command = np.array(words, dtype=float) / mash.FRAC_ONE * parameters.f_ref
     try:
         return spread_figures(run.frequency[settle:], command[settle:])
     except ValueError as error:
@@ -900,13 +901,14 @@ def start_error(parameters, point, curves):
     return float(curves[point.band](parameters.taps[1])) / (point.locked_ratio * parameters.f_ref) - 1
 
 
-def evaluate(parameters, errors=None):
+def evaluate(parameters, missing=None):
     """The model's rows as (name, value) pairs; a name may repeat where a row has several cases.
 
-    A group of rows that the model cannot compute is left out, and its reason is printed to
-    `errors` (standard error unless given). A missing or garbled input raises ParameterError.
+    A group of rows that the model cannot compute is left out and its reason added to the list
+    `missing`. Without that list the first reason raises ModelError once the other rows are done.
+    A missing or garbled input raises ParameterError.
     """
-    errors = sys.stderr if errors is None else errors
+    reasons = [] if missing is None else missing
     curves = whole(tuning(parameters))
     rows = []
 
@@ -914,7 +916,7 @@ def evaluate(parameters, errors=None):
         try:
             rows.extend(compute())
         except ModelError as error:
-            print(f"model: no {name} rows: {error}", file=errors)
+            reasons.append(f"no {name} rows: {error}")
 
     f_low, f_high, overlap = coverage(curves)
     rows += [("f_low_ghz", f_low / 1e9), ("f_high_ghz", f_high / 1e9), ("band_overlap", overlap)]
@@ -942,7 +944,7 @@ def evaluate(parameters, errors=None):
         found += where("relock_worst", cases[slowest])
         found.append(("relock_worst_start_error_pct", 100 * start_error(parameters, cases[slowest], curves)))
         found.append(("relock_8_cycle_mean_us", min(max(times[1] for times in runs), end) * 1e6))
-        found.append(("relock_unsettled", sum(not math.isfinite(value) for times in runs for value in times)))
+        found.append(("relock_unsettled_cases", sum(not math.isfinite(times[0]) for times in runs)))
         return found
 
     group("relock", relocks)
@@ -964,6 +966,8 @@ def evaluate(parameters, errors=None):
         return [("lock_ppm_predicted", abs(lock_error(parameters, band, code, curves=curves)))]
 
     group("lock", lock)
+    if missing is None and reasons:
+        raise ModelError(reasons[0])
     return rows
 
 
@@ -986,16 +990,20 @@ def main(argv=None):
     parser.add_argument("parameters", help="parameters JSON")
     arguments = parser.parse_args(argv)
     started = time.process_time()
+    missing = []
     try:
-        rows = evaluate(Parameters.load(arguments.parameters))
+        rows = evaluate(Parameters.load(arguments.parameters), missing)
     except (ParameterError, ModelError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     print_rows(rows)
     print(f"model_cpu_s = {time.process_time() - started:.1f}")
-    for reason in problems(rows):
+
+    # rows that the model could not compute must fail the check rather than go unjudged
+    reasons = missing + problems(rows)
+    for reason in reasons:
         print(f"model: {reason}", file=sys.stderr)
-    return 1 if problems(rows) else 0
+    return 1 if reasons else 0
 
 
 if __name__ == "__main__":

@@ -534,11 +534,13 @@ def test_failed_calibration_goes_on_at_the_end_of_the_range():
     assert all(not point.calibrated and point.code == 15 for point in points)
 
 
-def test_rows_of_a_loop_whose_calibration_fails(capsys):
+def test_rows_of_a_loop_whose_calibration_fails():
     rows = dict(model.evaluate(flat_bank()))
     assert rows["calibration_failures"] == len(np.arange(28.8, 30.085, 0.01))
     assert rows["bandwidth_mhz"] < 1.2
-    assert "relock_us" in rows and "spread_depth_pct" in rows and "lock_ppm_predicted" in rows
+    # at 30.08 the flat bank cannot reach the ratio, so the loop slips and the profile error shows it
+    assert rows["profile_error_pct_30p08"] > 100
+    assert "relock_us" in rows and "lock_ppm_predicted" in rows
 
 
 def test_command_exits_clean_with_failing_rows(tmp_path, capsys):
@@ -547,6 +549,22 @@ def test_command_exits_clean_with_failing_rows(tmp_path, capsys):
     assert model.main([str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert int(printed["calibration_failures"]) > 0 and "relock_us" in printed
+
+
+def test_rows_that_cannot_be_computed_fail_the_command(tmp_path, capsys):
+    parameters = replace(synthetic(), first_delay=None)
+    missing = []
+    rows = dict(model.evaluate(parameters, missing))
+    assert "relock_us" not in rows and "bandwidth_mhz" in rows
+    assert len(missing) == 1 and "relock" in missing[0]
+    with pytest.raises(ModelError):
+        model.evaluate(parameters)
+
+    path = tmp_path / "no_first_edge.json"
+    parameters.save(path)
+    assert model.main([str(path)]) == 1
+    captured = capsys.readouterr()
+    assert "bandwidth_mhz = " in captured.out and "relock" in captured.err
 
 
 def test_command_fails_on_missing_or_garbled_input(tmp_path, capsys):
@@ -643,7 +661,8 @@ def test_evaluate_prints_every_row(typical, capsys):
     for name, count in (("f_low_ghz", 1), ("f_high_ghz", 1), ("band_overlap", 1), ("bandwidth_mhz", 2),
                         ("phase_margin_deg", 1), ("relock_us", 2), ("relock_8_cycle_mean_us", 1),
                         ("spread_depth_pct", 4), ("profile_error_pct", 4), ("lock_ppm_predicted", 1),
-                        ("lock_points_outside_window", 1), ("calibration_failures", 1)):
+                        ("lock_points_outside_window", 1), ("calibration_failures", 1),
+                        ("relock_unsettled_cases", 1)):
         assert names.count(name) == count, name
     assert all(math.isfinite(value) for _, value in rows)
     model.print_rows(rows)
