@@ -207,7 +207,7 @@ Rows withheld by one failing row
    Symptom: with nine lock points outside the control window the model printed its rows and then exited non-zero, so the sign-off took none of its figures, and a calibration that failed at one ratio stopped the model before any row. Cause: the model treated a failing row as a reason to withhold every other one. Fix: every row that can be computed is printed, with the count of lock points outside the window (``lock_points_outside_window``) and of ratios whose calibration fails (``calibration_failures``) as figures of their own. Where calibration fails the model goes on at the end of the code range that the rule asks past, and a spread run whose loop slips keeps its command at the last word, so the limits judge the rows. Only a missing or garbled input, a row that cannot be computed (printed with its reason) or a value that is not finite gives a non-zero exit.
 
 Relock slow at the flat top of a band
-   Symptom: relock from the largest start error below the target (ratio 29.72 at the spread's top, band 7, code 13, mid tap 0.54% slow) takes 4.05 µs on the 32-cycle mean, worst over 16 restart instants, against 2.14 µs from the largest start error above it (29.49 at the spread's bottom, 0.74% fast). The frequency overshoots by 660 ppm at 1.3 µs and undershoots by 109 ppm at 3.7 µs. Cause: the lock point lies at 0.935 V, beyond the control window, where the typed curve's gain is 17 MHz/V, so the bandwidth there is 0.30 MHz with 47.5° of margin. Open: the same as for the lock points on the flat top, the tuning curve must be centred in the window.
+   Symptom: relock from the largest start error below the target (ratio 29.72 at the spread's top, band 7, code 13, mid tap 0.54% slow) takes 4.05 µs on the 32-cycle mean, worst over 16 restart instants, against 2.14 µs from the largest start error above it (29.49 at the spread's bottom, 0.74% fast). The frequency overshoots by 660 ppm at 1.3 µs and undershoots by 109 ppm at 3.7 µs. Cause: the lock point lies at 0.935 V, beyond the control window, where the typed curve's gain is 17 MHz/V, so the bandwidth there is 0.30 MHz with 47.5° of margin. Open: as for the lock points on the flat top, the tuning curve must be centred in the window.
 
 Logic
 -----
