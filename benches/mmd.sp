@@ -97,11 +97,14 @@ let first_out_ns = first_out*1e9
 echo "first_out_ns = $&first_out_ns"
 
 * input edge to out, hop by hop along the clock path
+* the first cell is a hop of its own, since at ss the converter alone takes nearly an input period
 meas tran out_edge when v(out)=half rise=6
 meas tran clock3_edge when v(xdut.clock3)=half rise=last to=$&out_edge
 meas tran clock2_edge when v(xdut.clock2)=half rise=last to=$&clock3_edge
+let first_cell = v(xdut.cell1_p) - v(xdut.cell1_n)
+meas tran first_cell_edge when first_cell=0 rise=last to=$&clock2_edge
 let input_difference = v(inp) - v(inn)
-meas tran input_edge when input_difference=0 rise=last to=$&clock2_edge
+meas tran input_edge when input_difference=0 rise=last to=$&first_cell_edge
 let delay_ps = (out_edge - input_edge)*1e12
 echo "delay_ps = $&delay_ps"
 

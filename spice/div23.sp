@@ -8,15 +8,15 @@ xm4 enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * output state master, clocked aoi21, qm = not(out or modout and p) while in is low
 * both masters are held low in reset, so a slave left open by a stopped clock never fights its reset device
-xm5 pq1 enb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1  ; four-high stack, setup path only
-xm6 pq2 in pq1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xm7 pq3 out pq2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xm8 qm modout pq3 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xm9 qm p pq3 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xm10 qm clockb nq1 vss sg13_lv_nmos w=0.7u l=0.13u ng=1  ; half the pull-up, setup path only
-xm11 nq1 out vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm12 nq1 modout nq2 vss sg13_lv_nmos w=0.7u l=0.13u ng=1
-xm13 nq2 p vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1
+xm5 pq1 enb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2  ; static gate, so wide at no cost to any edge
+xm6 pq2 in pq1 vdd sg13_lv_pmos w=3u l=0.13u ng=1  ; four-high stack must lift qm within the short low phase at ss
+xm7 pq3 out pq2 vdd sg13_lv_pmos w=3u l=0.13u ng=1
+xm8 qm modout pq3 vdd sg13_lv_pmos w=3u l=0.13u ng=1  ; carries the whole pull-up with p high
+xm9 qm p pq3 vdd sg13_lv_pmos w=3u l=0.13u ng=1
+xm10 qm clockb nq1 vss sg13_lv_nmos w=1.4u l=0.13u ng=1  ; half the pull-up, setup path only
+xm11 nq1 out vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm12 nq1 modout nq2 vss sg13_lv_nmos w=1.4u l=0.13u ng=1
+xm13 nq2 p vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1
 xm14 qm enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; holds qm low through reset
 
 * output state slave, clocked inverter while in is high
