@@ -57,10 +57,12 @@ foreach freq 3.76e9 4e9
     let half = 0.5 * v(vdd)[0]
     set half = "$&half"
     if $bit eq 0
-      unlet i_reset
-      meas tran i_reset avg i(vdd_cell) from=1n to=3.5n
-      let current = -i_reset * 1e6
-      echo "reset_cell_ua_f$tag0 = $&current"
+      if $tag0 eq 376
+        unlet i_standby
+        meas tran i_standby avg i(vdd_cell) from=1n to=3.5n
+        let current = -i_standby * 1e6
+        echo "standby_current_ua = $&current"
+      end
     end
     let out_diff = v(outp) - v(outn)
     unlet tfirst

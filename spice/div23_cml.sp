@@ -3,6 +3,8 @@
 * control levels
 xinv_en enb en vdd vss sg13g2_inv_1
 xinv_foot en_foot enb vdd vss sg13g2_inv_4 $ drives the 96u footer gate
+xdelay en_late en vdd vss sg13g2_dlygate4sd3_1
+xpulse preset enb en_late vdd vss sg13g2_nor2_1
 xinv_mod modinb modin vdd vss sg13g2_inv_1
 xinv_p pb p vdd vss sg13g2_inv_1
 
@@ -18,16 +20,17 @@ cwclkp clkp vss 3f $ route to the tail gates
 cwclkn clkn vss 3f $ route to the tail gates
 xmfoot foot en_foot vss vss sg13_lv_nmos w=96u l=0.13u ng=16 $ a few mV; the 20 mV of a 24u footer starved the tails at ss
 
-* state on enable low
-* each latch is pulled to a fixed state by a small bias-derived current, so the cell leaves reset from out low and draws nothing without bias
+* state at release
+* a small bias-derived current pulls each latch to a fixed state for a pulse after en rises (about 260 ps at tt), across the footer's turn-on
+* the pull is off in reset, since a pull on a resistor load draws current for as long as it is held
 xmpreset1 outp ibias preset1 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ 20 uA into the load sets the state
-xmpreset1_on preset1 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ switch, drop small against the preset device
+xmpreset1_on preset1 preset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ switch, drop small against the preset device
 xmpreset2 nextn ibias preset2 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ 20 uA
-xmpreset2_on preset2 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ switch, drop small against the preset device
+xmpreset2_on preset2 preset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ switch, drop small against the preset device
 xmpreset3 prevn ibias preset3 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ 20 uA
-xmpreset3_on preset3 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ switch, drop small against the preset device
+xmpreset3_on preset3 preset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ switch, drop small against the preset device
 xmpreset4 modout ibias preset4 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ 20 uA
-xmpreset4_on preset4 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ switch, drop small against the preset device
+xmpreset4_on preset4 preset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ switch, drop small against the preset device
 
 * next-state latch, transparent while clk low: next = not out, or modout and p
 * modout and p carry twice the current of the out pair and split it evenly when inactive, so each state wins by one unit
