@@ -9,7 +9,7 @@ xm4 enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 * output state master, clocked aoi21, qm = not(out or modout and p) while in is low
 * both masters are held low in reset, so a slave left open by a stopped clock never fights its reset device
 xm5 pq1 enb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2  ; static gate, so wide at no cost to any edge
-xm6 pq2 in pq1 vdd sg13_lv_pmos w=3u l=0.13u ng=1  ; four-high stack must lift qm within the short low phase at ss
+xm6 pq2 in pq1 vdd sg13_lv_pmos w=3u l=0.13u ng=1  ; four-high stack, must lift qm to 80% of vdd within the clock low phase at ss
 xm7 pq3 out pq2 vdd sg13_lv_pmos w=3u l=0.13u ng=1
 xm8 qm modout pq3 vdd sg13_lv_pmos w=3u l=0.13u ng=1  ; carries the whole pull-up with p high
 xm9 qm p pq3 vdd sg13_lv_pmos w=3u l=0.13u ng=1
