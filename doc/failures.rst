@@ -164,3 +164,18 @@ Output divider duty cycle
 
 Divider fails at the slow corner
    Symptom: the ``mmd`` bench counts 5 to 8 wrong periods of ten at ss, some not whole numbers, while a fixed modulus divides correctly and tt and ff pass. Likely cause, not proven: the first cell samples modin 2.5 input periods (665 ps) after its output rises, and the path through cml2cmos and the second cell takes 459 to 509 ps at ss before the first cell's setup time. Open: a stronger cml2cmos output stage, less input load on div23 and a faster falling modout.
+
+Divider at the slow corner
+--------------------------
+
+Second cell's master too slow
+   Symptom: at ss the ``mmd`` bench counted 8 of 10 periods wrong, by 0.1 to 1.6 input periods, and clock3 stalled at 0.42 V until the next clock2 edge. Cause: the modulus path into the first cell was not at fault, since mod2 rose 166 to 201 ps before the first cell's sampling edge and fell 357 ps after it. The second cell's master pulls qm up through a four-high PMOS stack only while clock2 is low and its own out has fallen, about 270 ps at 3.76 GHz, and at ss qm reached only 59% of vdd by the next clock2 edge. The slave then passed a mid level, and a change of p1 coupled into qm tipped it over. Fix: the stack at 3 µm (the static enb device at 6 µm) and the pull-down doubled, so qm reaches 80% of vdd by the edge at ss and crosses half 94 ps before it.
+
+Divider delay one input period short
+   Symptom: ``delay_ps`` read 759 ps at ss, while the hops along the clock path added up to 1024 ps. Cause: the bench took the last input edge before clock2, but at ss the first cell and the converter together take longer than an input period. Fix: the first cell's output is a hop of its own.
+
+First cell drew current in reset
+   Symptom: ``div23_cml`` drew 85 µA at tt with en low and icml on. Cause: the four presets pulled 20 µA each through the load resistors for as long as en was low. Fix: the presets run only for a pulse after en rises, made by a kit delay cell and a NOR, which spans the footer's turn-on.
+
+Output edge moves with the modulus
+   Symptom: with every count right, the ``mmd`` periods differ from whole input periods by up to 0.067 at ss (18 ps), 0.03 at tt and 0.016 at ff. Cause, as far as found: the second cell's clock-to-out delay takes 171 to 194 ps at ss depending on the cell's history, while every other hop holds within 3 ps. Open: out is retimed on clock3, so this delay reaches the detector. Retiming on clock2 fails setup at ss on its rising edge and meets mod4 at ff on its falling edge.
