@@ -178,4 +178,4 @@ First cell drew current in reset
    Symptom: ``div23_cml`` drew 85 µA at tt with en low and icml on. Cause: the four presets pulled 20 µA each through the load resistors for as long as en was low. Fix: the presets run only for a pulse after en rises, made by a kit delay cell and a NOR, which spans the footer's turn-on.
 
 Output edge moves with the modulus
-   Symptom: with every count right, the ``mmd`` periods differ from whole input periods by up to 0.067 at ss (18 ps), 0.03 at tt and 0.016 at ff. Cause, as far as found: the second cell's clock-to-out delay takes 171 to 194 ps at ss depending on the cell's history, while every other hop holds within 3 ps. Open: out is retimed on clock3, so this delay reaches the detector. Retiming on clock2 fails setup at ss on its rising edge and meets mod4 at ff on its falling edge.
+   Symptom: with every count right, the ``mmd`` periods differ from whole input periods by up to 0.067 at ss (18 ps), 0.03 at tt and 0.016 at ff. Cause, as far as found: the second cell's clock-to-out delay takes 171 to 194 ps at ss depending on the cell's history, while every other hop holds within 3 ps. Open: out is retimed on clock3, so this delay reaches the detector.
