@@ -169,7 +169,7 @@ Divider at the slow corner
 --------------------------
 
 Second cell's master too slow
-   Symptom: at ss the ``mmd`` bench counted 8 of 10 periods wrong, by 0.1 to 1.6 input periods, and clock3 stalled at 0.42 V until the next clock2 edge. Cause: the modulus path into the first cell was not at fault, since mod2 rose 166 to 201 ps before the first cell's sampling edge and fell 357 ps after it. The second cell's master pulls qm up through a four-high PMOS stack only while clock2 is low and its own out has fallen, about 270 ps at 3.76 GHz, and at ss qm reached only 59% of vdd by the next clock2 edge. The slave then passed a mid level, and a change of p1 coupled into qm tipped it over. Fix: the stack at 3 µm (the static enb device at 6 µm) and the pull-down doubled, so qm reaches 80% of vdd by the edge at ss and crosses half 94 ps before it.
+   Symptom: at ss the ``mmd`` bench counted 8 of 10 periods wrong, by 0.2 to 1.6 input periods, and clock3 stalled at 0.42 V until the next clock2 edge. Cause: the modulus path into the first cell was not at fault, since mod2 rose 166 to 201 ps before the first cell's sampling edge and fell 357 ps after it. The second cell's master pulls qm up through a four-high PMOS stack only while clock2 is low and its own out has fallen, about 270 ps at 3.76 GHz, and at ss qm reached only 59% of vdd by the next clock2 edge. The slave then passed a mid level, and a change of p1 coupled into qm tipped it over. Fix: the stack at 3 µm (the static enb device at 6 µm) and the pull-down doubled, so qm reaches 80% of vdd by the edge at ss and crosses half 94 ps before it.
 
 Pull-down left behind
    Symptom: with only the master's pull-up widened, qm still sat at 48% of vdd at the clock2 edge at ss, now on its falling side. Cause: the wider PMOS drains loaded qm while the pull-down kept its old size. Fix: the pull-down was doubled with the stack.
