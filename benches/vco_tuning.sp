@@ -103,6 +103,20 @@ foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   else
     echo Error: band $band has no frequency near mid
   end
+
+  * local gain of each 0.1 V segment
+  set segment = 0
+  foreach upper 1 2 3 4 5 6
+    let lower = $upper - 1
+    if frequency[$&lower] > 0 & frequency[$upper] > 0
+      let kvco_b{$band}_s{$segment} = (frequency[$upper] - frequency[$&lower])/0.1
+      print kvco_b{$band}_s{$segment}
+    else
+      echo Error: band $band has no frequency at segment $segment
+    end
+    let segment = $segment + 1
+    set segment = "$&segment"
+  end
 end
 
 * currents at band 8, mid control
@@ -119,5 +133,7 @@ meas tran i_supply avg i(vsupply) from=4n to=8.3n
 let i_buf = -i_supply - i_core
 print i_core
 print i_buf
+let common = (v(xvco.p) + v(xvco.n))/2
+meas tran tank_cm avg common from=4n to=8.3n
 .endc
 .end
