@@ -56,6 +56,13 @@ cwclk clk 0 5f
 .control
 option method=trap
 set numdgt=9
+
+* count window
+* Twenty periods are counted from 10 ns. The tail gate takes that long to recover from the step
+* that start-up couples into it, and the settling run below checks the count against a late one.
+set count_start = 10n
+set count_stop = 16n
+
 let frequency = vector(7)
 op
 let supply = v(vdd)
@@ -80,13 +87,10 @@ foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   set k = 0
   foreach tune 0.25 0.35 0.45 0.55 0.65 0.75 0.85
     alter vtune dc = $tune
-    tran 4.5p 8.3n 0 4.5p
+    tran 4.5p $count_stop 0 4.5p
     let vdiff = v(xvco.p) - v(xvco.n)
-
-    * Twenty periods are counted from 1.5 ns, while the oscillator is still settling,
-    * so a figure reads about 0.25% below the frequency reached after 50 ns.
-    meas tran first when vdiff=0 rise=1 td=1.5n
-    meas tran last when vdiff=0 rise=21 td=1.5n
+    meas tran first when vdiff=0 rise=1 td=$count_start
+    meas tran last when vdiff=0 rise=21 td=$count_start
     let f_b{$band}_v{$k} = 20/(last - first)
     print f_b{$band}_v{$k}
     let const.frequency[$k] = f_b{$band}_v{$k}
@@ -119,21 +123,33 @@ foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   end
 end
 
-* currents at band 8, mid control
+* settling, currents and common mode at band 8, mid control
 * Saving the tail's drain current slows every step, so it is saved for this one run only.
 alter vband0 dc = $supply_level
 alter vband1 dc = $supply_level
 alter vband2 dc = $supply_level
 alter vband3 dc = 0
 alter vtune dc = 0.55
-save i(vsupply) @n.xvco.xcore.xtail.nsg13_lv_nmos[ids]
-tran 4.5p 8.3n 0 4.5p
-meas tran i_core avg @n.xvco.xcore.xtail.nsg13_lv_nmos[ids] from=4n to=8.3n
-meas tran i_supply avg i(vsupply) from=4n to=8.3n
+save v(xvco.p) v(xvco.n) i(vsupply) @n.xvco.xcore.xtail.nsg13_lv_nmos[ids]
+tran 4.5p 46n 0 4.5p
+let vdiff = v(xvco.p) - v(xvco.n)
+meas tran early_first when vdiff=0 rise=1 td=$count_start
+meas tran early_last when vdiff=0 rise=21 td=$count_start
+meas tran late_first when vdiff=0 rise=1 td=40n
+meas tran late_last when vdiff=0 rise=21 td=40n
+let f_early = 20/(early_last - early_first)
+let f_late = 20/(late_last - late_first)
+let settling = (f_late - f_early)/f_late
+print f_early
+print f_late
+print settling
+
+meas tran i_core avg @n.xvco.xcore.xtail.nsg13_lv_nmos[ids] from=40n to=46n
+meas tran i_supply avg i(vsupply) from=40n to=46n
 let i_buf = -i_supply - i_core
 print i_core
 print i_buf
 let common = (v(xvco.p) + v(xvco.n))/2
-meas tran tank_cm avg common from=4n to=8.3n
+meas tran tank_cm avg common from=40n to=46n
 .endc
 .end

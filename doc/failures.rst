@@ -164,3 +164,9 @@ Output divider duty cycle
 
 Divider fails at the slow corner
    Symptom: the ``mmd`` bench counts 5 to 8 wrong periods of ten at ss, some not whole numbers, while a fixed modulus divides correctly and tt and ff pass. Likely cause, not proven: the first cell samples modin 2.5 input periods (665 ps) after its output rises, and the path through cml2cmos and the second cell takes 459 to 509 ps at ss before the first cell's setup time. Open: a stronger cml2cmos output stage, less input load on div23 and a faster falling modout.
+
+Oscillator tuning
+-----------------
+
+Start-up drift of the frequency
+   Symptom: in a 60 ns run (band 7, 0.55 V, typical) the frequency rose 0.38% after start-up with a time constant near 9 ns, so tuning figures counted from 1.5 ns read low. Cause: start-up couples about 13 mV into the tail gate (0.494 V against 0.481 V at the operating point), which recovered through the 1 µm pass switch and the mirror diode into 600 fF and the tail's own gate. The frequency followed the tail gate at about 1.4 MHz/mV, and with the tail gate held by a source in a diagnostic run it stayed within 0.02% from 3 ns to 30 ns. The off bits of the bank were not the cause: their nodes start less than 50 mV above vss and their swing reaches −0.35 V at typical and −0.43 V at fast, short of conduction. They keep their bias to vss, because a bias from vtune would leave an on switch with 0.35 V of gate drive at 0.85 V, and one from the bit line would turn an on bit off. Fix: an 8 µm pass switch and no filter capacitor, a time constant near 3 ns, and counts that start at 10 ns. What remains between 10 ns and 45 ns (0.01 to 0.03%) comes from vtune, which start-up lifts by about 10 mV and which relaxes through the bench's 10 kΩ and the filter.

@@ -18,9 +18,10 @@ xtail tail tail_gate vss vss sg13_lv_nmos w=220u l=0.5u ng=110
 
 * enable
 xinv enb en vdd vss sg13g2_inv_1
-* pass switch and 600 fF filter the tail gate
-xpass ibias en tail_gate vss sg13_lv_nmos w=1u l=0.13u ng=1
-xcgate tail_gate vss cap_cmim w=20u l=20u
+* Start-up couples about 12 mV into the tail gate, which must recover within a few ns because
+* the tuning counts start 10 ns after the kick. A wide pass switch and no filter capacitor give
+* a time constant near 3 ns (9 ns with a 1u switch and 600 fF). The gate's own 1 pF still filters at 2f.
+xpass ibias en tail_gate vss sg13_lv_nmos w=8u l=0.13u ng=4
 * holds the tail off with en low
 xoff tail_gate enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
