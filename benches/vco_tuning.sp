@@ -58,10 +58,11 @@ option method=trap
 set numdgt=9
 
 * count window
-* Twenty periods are counted from 10 ns. The tail gate takes that long to recover from the step
-* that start-up couples into it, and the settling run below checks the count against a late one.
-set count_start = 10n
-set count_stop = 16n
+* Ten periods are counted from 6.5 ns, after the tail gate has recovered from the step that start-up
+* couples into it, and the settling run below checks the count against a late one.
+* The stop leaves room for ten periods down to 2.75 GHz.
+set count_start = 6.5n
+set count_stop = 10.5n
 
 let frequency = vector(7)
 op
@@ -90,8 +91,8 @@ foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
     tran 4.5p $count_stop 0 4.5p
     let vdiff = v(xvco.p) - v(xvco.n)
     meas tran first when vdiff=0 rise=1 td=$count_start
-    meas tran last when vdiff=0 rise=21 td=$count_start
-    let f_b{$band}_v{$k} = 20/(last - first)
+    meas tran last when vdiff=0 rise=11 td=$count_start
+    let f_b{$band}_v{$k} = 10/(last - first)
     print f_b{$band}_v{$k}
     let const.frequency[$k] = f_b{$band}_v{$k}
 
@@ -131,25 +132,25 @@ alter vband2 dc = $supply_level
 alter vband3 dc = 0
 alter vtune dc = 0.55
 save v(xvco.p) v(xvco.n) i(vsupply) @n.xvco.xcore.xtail.nsg13_lv_nmos[ids]
-tran 4.5p 46n 0 4.5p
+tran 4.5p 28.5n 0 4.5p
 let vdiff = v(xvco.p) - v(xvco.n)
 meas tran early_first when vdiff=0 rise=1 td=$count_start
-meas tran early_last when vdiff=0 rise=21 td=$count_start
-meas tran late_first when vdiff=0 rise=1 td=40n
-meas tran late_last when vdiff=0 rise=21 td=40n
-let f_early = 20/(early_last - early_first)
-let f_late = 20/(late_last - late_first)
+meas tran early_last when vdiff=0 rise=11 td=$count_start
+meas tran late_first when vdiff=0 rise=1 td=25n
+meas tran late_last when vdiff=0 rise=11 td=25n
+let f_early = 10/(early_last - early_first)
+let f_late = 10/(late_last - late_first)
 let settling = (f_late - f_early)/f_late
 print f_early
 print f_late
 print settling
 
-meas tran i_core avg @n.xvco.xcore.xtail.nsg13_lv_nmos[ids] from=40n to=46n
-meas tran i_supply avg i(vsupply) from=40n to=46n
+meas tran i_core avg @n.xvco.xcore.xtail.nsg13_lv_nmos[ids] from=25n to=28.5n
+meas tran i_supply avg i(vsupply) from=25n to=28.5n
 let i_buf = -i_supply - i_core
 print i_core
 print i_buf
 let common = (v(xvco.p) + v(xvco.n))/2
-meas tran tank_cm avg common from=40n to=46n
+meas tran tank_cm avg common from=25n to=28.5n
 .endc
 .end

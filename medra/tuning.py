@@ -15,8 +15,8 @@ BANDS = 16
 TARGET_HZ = (3.60e9, 3.76e9)
 SEGMENTS = len(design.TUNING_POINTS) - 1
 
-# The early count is the bench's own window and the late one starts 30 ns after it. They must agree
-# to a thirtieth of a band step, so that no tuning figure carries the start-up drift.
+# The early count is taken in the bench's own window and the late one from 25 ns. They must agree
+# to about a thirtieth of a band step, so that no tuning figure carries the start-up drift.
 SETTLED_TOLERANCE = 3e-4
 
 

@@ -2,14 +2,10 @@
 
 * varactor pair
 * Single-finger units are repeated with m on the kit device, because the rf model's loss grows steeply with fingers per device.
-* 53 units give Kvco about 105 to 125 MHz/V near mid
-xvarp vtune p vtune vss sg13_lv_nmos w=2u l=0.2u ng=1 m=53 rfmode=1
-xvarn vtune n vtune vss sg13_lv_nmos w=2u l=0.2u ng=1 m=53 rfmode=1
-
-* fixed capacitance
-* 2 x 265 fF puts band 0 near 3.93 GHz, with one top plate on each node
-xfixp p n cap_cmim w=13.25u l=13.25u
-xfixn n p cap_cmim w=13.25u l=13.25u
+* 0.3u moves the C-V transition about 40 mV up the window against 0.2u, at a Q near 60 at mid.
+* 30 units give Kvco about 125 MHz/V near mid at typical
+xvarp vtune p vtune vss sg13_lv_nmos w=2u l=0.3u ng=1 m=30 rfmode=1
+xvarn vtune n vtune vss sg13_lv_nmos w=2u l=0.3u ng=1 m=30 rfmode=1
 
 * band bank
 * Drain and source rest at vss through rppd, since the tank has no supply to hold them higher.
