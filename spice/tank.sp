@@ -3,7 +3,7 @@
 * varactor pair
 * Single-finger units are repeated with m on the kit device, because the rf model's loss grows steeply with fingers per device.
 * 0.3u moves the C-V transition about 40 mV up the window against 0.2u, at a Q near 60 at mid.
-* 30 units give Kvco about 125 MHz/V near mid at typical
+* 30 units give Kvco of 114 to 140 MHz/V near mid at typical
 xvarp vtune p vtune vss sg13_lv_nmos w=2u l=0.3u ng=1 m=30 rfmode=1
 xvarn vtune n vtune vss sg13_lv_nmos w=2u l=0.3u ng=1 m=30 rfmode=1
 

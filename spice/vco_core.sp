@@ -6,7 +6,7 @@
 * nmos pair, 11 mS each at balance
 xn1 p n tail vss sg13_lv_nmos w=64u l=0.13u ng=32
 xn2 n p tail vss sg13_lv_nmos w=64u l=0.13u ng=32
-* pmos pair; the width lifts the tank common mode to about 0.84 V for the varactor
+* pmos pair; the width lifts the tank common mode to about 0.82 V for the varactor
 * (0.79 V at 384u), and its capacitance takes the place of a fixed pair across the tank
 xp1 p n vdd vdd sg13_lv_pmos w=768u l=0.13u ng=192
 xp2 n p vdd vdd sg13_lv_pmos w=768u l=0.13u ng=192
