@@ -172,7 +172,7 @@ Start-up drift of the frequency
    Symptom: in a 60 ns run (band 7, 0.55 V, typical) the frequency rose 0.38% after start-up with a time constant near 9 ns, so tuning figures counted from 1.5 ns read low. Cause: start-up couples about 13 mV into the tail gate (0.494 V against 0.481 V at the operating point), which recovered through the 1 µm pass switch and the mirror diode into 600 fF and the tail's own gate. The frequency followed the tail gate at about 1.4 MHz/mV, and with the tail gate held by a source in a diagnostic run it stayed within 0.02% from 3 ns to 30 ns. The off bits of the bank were not the cause: their nodes start less than 50 mV above vss and their swing reaches −0.35 V at typical and −0.43 V at fast, short of conduction. They keep their bias to vss, because a bias from vtune would leave an on switch with 0.35 V of gate drive at 0.85 V, and one from the bit line would turn an on bit off. Fix: an 8 µm pass switch and no filter capacitor, which brought the time constant to about 3 ns, then a tail mirror at 0.25 µm (see the next entry), about 1.5 ns, and counts of ten periods that start at 6.5 ns. What remains after 6.5 ns (0.01 to 0.02%) comes from vtune, which start-up lifts by about 8 mV and which relaxes through the bench's 10 kΩ and the filter.
 
 Tuning bench over its time limit
-   Symptom: with counts from 11 ns (15 ns a point) the tuning bench had finished 88 of its 112 points at typical when signoff stopped it at 20 minutes. Cause: every point restarts the oscillator, so the run time follows the start of the count, which the tail gate's recovery set. Fix: the tail mirror at 0.25 µm (121 µm tail, 2 µm diode), whose tail gate has about a quarter of the area at 0.5 µm, so the count can start at 6.5 ns and stop at 10.5 ns. The shorter tail gave 2.50 mA at 55 times the reference, because its drain sits lower than the diode's, and 121 µm restores 2.72 mA. Open: on this machine, with a load near 8 on its 8 cores, the bench took 991 s of CPU at typical, 913 s at slow (with counts from 7 ns) and more than 20 minutes at fast, where signoff stopped it in the settling run after all 112 points. The fast corner costs about 10 s a point against 8 at slow and 9 at typical.
+   Symptom: with counts from 11 ns (15 ns a point) the tuning bench had finished 88 of its 112 points at typical when signoff stopped it at 20 minutes. Cause: every point restarts the oscillator, so the run time follows the start of the count, which the tail gate's recovery set. Fix: the tail mirror at 0.25 µm (121 µm tail, 2 µm diode), whose tail gate has about a quarter of the area at 0.5 µm, so the count can start at 6.5 ns and stop at 10.5 ns. The shorter tail gave 2.50 mA at 55 times the reference, because its drain sits lower than the diode's, and 121 µm restores 2.72 mA. Open: on this machine, with a load near 8 on its 8 cores, the bench took 991 s of CPU at typical, 694 s at slow and more than 20 minutes at fast, where signoff stopped it in the settling run after all 112 points. The fast corner costs about 10 s a point against 6 at slow and 9 at typical.
 
 Tuning curve low in the control window
    Symptom: the local gain of band 7 at typical fell from 173 MHz/V at 0.25 to 0.35 V to 98 at 0.55 to 0.65 V and 15 at 0.75 to 0.85 V, and at the slow-cold crossing the gain near mid was 22 to 61 MHz/V (schematic, scratch decks with the counts from 1.5 ns). Cause: the varactor's C–V transition sits where the tank common mode less the varactor's threshold, body effect included, equals vtune. An AC run of one 2u/0.2u unit at 3.7 GHz puts the half-way point of its capacitance at vtune = 0.335 V for a gate at 0.78 V, and the point moves 0.85 V per volt of gate voltage, so centring it at 0.55 V needs a common mode near 1.0 V at typical. The complementary core holds the tank at the supply less the PMOS pair's source-gate voltage, 0.79 V at 384 µm and 0.85 V at 768 µm, so the transition cannot be centred. A shorter varactor moves the transition down (0.275 V at 0.13 µm, reverse short-channel effect) and a narrower one does not move it, while longer ones move it up by 40 mV at 0.3 µm and 60 mV at 0.4 µm at the price of Q (113, 63 and 34 at mid for 0.2, 0.3 and 0.4 µm). The oscillation's 0.43 V swing on each side smears the curve over about ±0.4 V but cannot move its centre. Fix: the PMOS pair at 768 µm in place of the fixed MIM pair, and 30 varactor units at 0.3 µm, which lift the tank to 0.82 V at typical and raise the gain at 0.65 to 0.75 V from 48 to 72 MHz/V in band 7. Open: the gain still falls across the window, from 154 to 70 MHz/V over 0.40 to 0.70 V in band 9 at typical against ±25% asked. It varies least between 0.25 and 0.65 V (168 to 110 MHz/V in band 9 at typical), so a band-search target near 0.45 V keeps the lock points there. At the slow-cold crossing the gain near mid (0.45 to 0.65 V) rose from 22 to 61 MHz/V over the bands to 68 to 93 MHz/V, still under 100.
