@@ -12,14 +12,16 @@ PROFILE_CYCLES = 4096
 # calibration
 COUNT_CYCLES = 32768
 SEARCH_CYCLES = 1024
-KVCO_NOMINAL = 119e6
+KVCO_NOMINAL = 135e6
 CHORD_SPAN_NOMINAL = 0.15
 ICP_UNIT_SHARE = 1 / 24
 CODE_OFFSET = 16
 
 # control window
+# the mid tap, where the band search runs, sits below the window's centre because the
+# tuning curve's gain varies least between 0.25 and 0.65 V
 VCTRL_LOW = 0.25
-VCTRL_MID = 0.55
+VCTRL_MID = 0.45
 VCTRL_HIGH = 0.85
 TUNING_POINTS = [0.25, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85]
 

@@ -59,7 +59,7 @@ class Parameters:
     first_delay: float = None
     corner: str = "tt"
     # the mid tap's share of the ladder below it, 11 units of 1.25 kohm, in series with its switches
-    precharge_resistance: float = 14e3
+    precharge_resistance: float = 12e3
     source: str = ""
 
     def __post_init__(self):

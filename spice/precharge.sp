@@ -22,21 +22,20 @@ xm23 sense driveb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as xm22
 xm24 copy driveb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as xm22
 xm25 mirror drive vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ holds the ladder sources off
 
-* ladder, taps at 8, 11 and 14 units
+* ladder, taps at 6, 9 and 12 units
+* the taps sit low in the window, where the tuning curve's gain varies least
 xr1 vss ladder1 vss rppd w=2u l=9.41u $ 1.25 kohm unit
 xr2 ladder1 ladder2 vss rppd w=2u l=9.41u $ 1.25 kohm unit
 xr3 ladder2 ladder3 vss rppd w=2u l=9.41u $ 1.25 kohm unit
 xr4 ladder3 ladder4 vss rppd w=2u l=9.41u $ 1.25 kohm unit
 xr5 ladder4 ladder5 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr6 ladder5 ladder6 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr7 ladder6 ladder7 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr8 ladder7 low vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr9 low ladder9 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr10 ladder9 ladder10 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr11 ladder10 mid vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr12 mid ladder12 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr13 ladder12 ladder13 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr14 ladder13 top vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr6 ladder5 low vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr7 low ladder7 vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr8 ladder7 ladder8 vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr9 ladder8 mid vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr10 mid ladder10 vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr11 ladder10 ladder11 vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr12 ladder11 top vss rppd w=2u l=9.41u $ 1.25 kohm unit
 
 * tap decode
 xinv0 pre0b pre0 vdd vss sg13g2_inv_1
