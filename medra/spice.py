@@ -51,23 +51,45 @@ def used_kit_cells(text):
 
 
 def run(deck, folder, name, minutes=60):
-    """Run one deck in batch mode; return its log, or raise on any error in it."""
+    """Write one deck into folder and run it in batch mode; return its log, or raise on any error in it."""
     folder = Path(folder)
     path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
     path.write_text(deck)
+    return run_file(path, folder, folder / f"{name}.log", minutes)
+
+
+def run_file(path, folder, log, minutes=60):
+    """Run a deck file in batch mode with folder as the working folder, which its relative includes name."""
+    path, log = Path(path), Path(log)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such deck")
     try:
         # line-buffered, so a message on stderr cannot land inside a printed number
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(path)], cwd=folder, stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path.name} had not finished after {minutes} minutes") from None
+        raise SimulationError(f"{path.name} had not finished after {minutes} minutes in {folder}") from None
     log.write_text(done.stdout)
     errors = [line.strip() for line in done.stdout.splitlines() if ERROR.search(line)]
     if done.returncode != 0 or errors:
         raise SimulationError(f"{path.name} failed (exit {done.returncode}): "
                               f"{'; '.join(errors[:3]) or 'no message'}; see {log}")
     return done.stdout
+
+
+def parameter_lines(values):
+    """A params.sp for a deck: one .param line per value, in the order given."""
+    lines = []
+    for name, value in values.items():
+        if not re.fullmatch(r"[a-z_][a-z0-9_]*", name):
+            raise SimulationError(f"{name!r} is not a deck parameter name")
+        if isinstance(value, float):
+            value = repr(value)
+        value = str(value)
+        if not value or re.search(r"\s", value):
+            raise SimulationError(f"parameter {name} has no single value: {value!r}")
+        lines.append(f".param {name}={value}")
+    return "\n".join(lines) + "\n"
 
 
 def values(log):

@@ -1,0 +1,80 @@
+* closed loop with transistor detector, pump, filter, precharge and bias; oscillator and divider fitted
+
+* corner.sp holds the corner's models and cells, params.sp the .param lines below
+.include corner.sp
+.include params.sp
+
+.param half={0.5/f_ref}
+.csparam stop={stop}
+
+* gear, since the detector's flip-flops stalled trap at 1.6 us when both edges met; no oscillator is integrated here
+.options method=gear reltol=1e-3
+
+vsupply vdd 0 {vdd}
+
+* 125 mhz reference through a kit inverter, rising near 4 ns
+vref ref_drive 0 pulse({vdd} 0 {half} 40p 40p {half - 40p} {1/f_ref})
+rref ref_drive ref_in 100
+xref ref ref_in vdd 0 sg13g2_inv_2
+
+* rst holds the divider and detector until the release
+vreset rst_drive 0 pwl(0 {vdd} {release} {vdd} {release + 50p} 0)
+xreset rst_mid rst_drive vdd 0 sg13g2_inv_1
+xresetb rst rst_mid vdd 0 sg13g2_inv_1
+* reset_n falls at 0.5 ns rather than at time zero, because Icarus misses a level that an input starts with
+vlogic reset_n 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 {release} 0 {release + 50p} {vdd})
+
+* static controls through 1k
+venable en_drive 0 {vdd}
+renable en_drive en 1k
+vicp0 icp0_drive 0 {vdd*(code - 2*floor(code/2))}
+ricp0 icp0_drive icp0 1k
+vicp1 icp1_drive 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+ricp1 icp1_drive icp1 1k
+vicp2 icp2_drive 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+ricp2 icp2_drive icp2 1k
+vicp3 icp3_drive 0 {vdd*floor(code/8)}
+ricp3 icp3_drive icp3 1k
+vpre0 pre0_drive 0 0
+rpre0 pre0_drive pre0 1k
+vpre1 pre1_drive 0 0
+rpre1 pre1_drive pre1 1k
+
+* bias, with the outputs this deck does not use sunk into resistors
+xbias vdd 0 en ipump iladder ivco icml ibuf bias
+rivco ivco 0 10k
+ricml icml 0 20k
+ribuf ibuf 0 20k
+
+xpfd vdd 0 rst ref div up upb dn dnb pfd
+xcp vdd 0 en up upb dn dnb ipump icp0 icp1 icp2 icp3 vctrl cp
+xlf vctrl vc1 0 lf
+xprecharge vdd 0 iladder pre0 pre1 vctrl vc1 precharge
+
+* oscillator fitted to the lock band's tuning curve at this corner
+avco vctrl vco_d oscillator
+.model oscillator d_osc(cntl_array=[{vctrl_0} {vctrl_1} {vctrl_2} {vctrl_3} {vctrl_4} {vctrl_5} {vctrl_6}]
++ freq_array=[{f_0} {f_1} {f_2} {f_3} {f_4} {f_5} {f_6}]
++ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
+
+* divider and modulator (divider.vvp, compiled in the run folder), with the divider's measured delay
+arelease [reset_n] [rst_n_d] sense
+.model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+adivider [vco_d rst_n_d] [div_d] divider
+.model divider d_cosim simulation="ivlng" sim_args=["divider.vvp"] delay={divider_delay}
+alevel [div_d vco_d] [div_drive vco] level
+.model level dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p
+rdiv div_drive div_in 100
+xdiv div div_in vdd 0 sg13g2_buf_4
+
+.ic v(vctrl)={vctrl_start} v(vc1)={vctrl_start}
+
+.save v(vco) v(div) v(ref) v(vctrl) i(vsupply)
+
+.control
+set noaskquit
+set filetype=binary
+tran 10p $&stop 0 100p
+write settling.raw v(vco) v(div) v(ref) v(vctrl) i(vsupply)
+.endc
+.end

@@ -1,0 +1,206 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from medra import design, measure, spice
+from medra.measure import MeasureError
+from medra.spice import SimulationError
+
+DECKS = spice.ROOT / "benches/loop"
+HIERARCHY = ["spice/vco.sp", "spice/mmd.sp", "spice/medra.sp"]
+BENCH_CELLS = {"sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_buf_1", "sg13g2_buf_4"}
+RESET_MODULUS = 29
+START = 6e-9
+TRAJECTORY_CYCLES = 8
+
+
+@dataclass(frozen=True)
+class Window:
+    """Oscillator count: from rise `first` to rise `last` of a run that ends at `stop`."""
+    first: int
+    last: int
+    stop: float
+    step: float
+
+
+LOOP_WINDOW = Window(20, 50, 16e-9, 4.505e-12)
+
+
+@dataclass(frozen=True)
+class Sweep:
+    """Control voltage stepped within one run: the first point held until `start`, each later one for `hold`,
+    and `cycles` rises counted from `lead` after each step."""
+    start: float
+    hold: float
+    lead: float
+    cycles: int
+    step: float
+
+
+MODEL_SWEEP = Sweep(14e-9, 4e-9, 1e-9, 11, 4.505e-12)
+
+
+class Corner:
+    """The corner that signoff hands a command bench, and the decks run at it."""
+
+    def __init__(self):
+        corner = spice.corner()
+        self.name = corner["name"]
+        self.vdd = corner["vdd"]
+        self.folder = corner["folder"]
+        netlist = corner["netlist"].read_text()
+        hierarchy = "".join((spice.ROOT / path).read_text() for path in HIERARCHY)
+        needed = spice.used_kit_cells(hierarchy) | BENCH_CELLS
+        extra = spice.kit_cells(needed, spice.subcircuits(netlist))
+        self.includes = (f'.include "{corner["header"]}"\n.include "{corner["netlist"]}"\n{extra}'
+                         + "".join(f'.include "{spice.ROOT / path}"\n' for path in HIERARCHY))
+
+    def run(self, deck, name, parameters=None, minutes=60):
+        """Run benches/loop/DECK.sp in its own folder NAME, beside its corner.sp and params.sp."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "corner.sp").write_text(self.includes)
+        (folder / "params.sp").write_text(spice.parameter_lines(parameters or {}))
+        return spice.run_file(DECKS / f"{deck}.sp", folder, folder / f"{deck}.log", minutes)
+
+
+def found(log, names, deck):
+    values = spice.values(log)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationError(f"{deck} printed no {', '.join(missing[:4])}")
+    return [values[name] for name in names]
+
+
+# oscillator tuning
+
+def tuning(corner, name, bands, points, window=LOOP_WINDOW):
+    """{band: [frequency at each point]} for consecutive bands and evenly spaced control voltages."""
+    bands, points = list(bands), list(points)
+    if bands != list(range(bands[0], bands[-1] + 1)):
+        raise ValueError(f"bands must be consecutive: {bands}")
+    step = points[1] - points[0] if len(points) > 1 else 0.1
+    if not np.allclose(np.diff(points), step):
+        raise ValueError(f"points must be evenly spaced: {points}")
+    log = corner.run("tuning", name, {
+        "band_first": bands[0], "band_last": bands[-1],
+        "vctrl_first": points[0], "vctrl_step": round(step, 9), "vctrl_count": len(points),
+        "rise_first": window.first, "rise_last": window.last, "stop": window.stop, "step_max": window.step,
+    })
+    curves = {}
+    for band in bands:
+        curves[band] = found(log, [f"f_b{band}_v{point}" for point in range(len(points))], "tuning")
+    return curves
+
+
+def tuning_sweep(corner, name, bands, points, sweep=MODEL_SWEEP):
+    """({band: [frequency at each point]}, {band: start-up time}), the control voltage stepped in one run a band.
+
+    The start-up time runs from time zero, with the oscillator biased and kicked at 0.1 ns, to 90% of its swing.
+    """
+    bands, points = list(bands), list(points)
+    if bands != list(range(bands[0], bands[-1] + 1)) or len(points) < 2:
+        raise ValueError(f"bands must be consecutive and points two or more: {bands}, {points}")
+    step = points[1] - points[0]
+    if not np.allclose(np.diff(points), step):
+        raise ValueError(f"points must be evenly spaced: {points}")
+    log = corner.run("tuning_sweep", name, {
+        "band_first": bands[0], "band_last": bands[-1],
+        "vctrl_first": points[0], "vctrl_step": round(step, 9), "vctrl_count": len(points),
+        "start": sweep.start, "hold": sweep.hold, "lead": sweep.lead, "cycles": sweep.cycles, "step_max": sweep.step,
+    })
+    curves, starts = {}, {}
+    for band in bands:
+        count = range(len(points))
+        curves[band] = found(log, [f"f_b{band}_v{point}" for point in count], "tuning_sweep")
+        applied = found(log, [f"vctrl_b{band}_v{point}" for point in count], "tuning_sweep")
+        if not np.allclose(applied, points, atol=5e-3):
+            raise SimulationError(f"band {band} counted at {applied} V, not at {points} V")
+        starts[band], = found(log, [f"start_b{band}"], "tuning_sweep")
+    return curves, starts
+
+
+def search_band(corner, target, window=LOOP_WINDOW):
+    """Binary search on the band code against the target at mid, then the nearer neighbour."""
+    measured = {}
+
+    def frequency(band):
+        if band not in measured:
+            measured[band] = tuning(corner, f"search_b{band}", [band], [design.VCTRL_MID], window)[band][0]
+        return measured[band]
+
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if frequency(band | bit) >= target:
+            band |= bit
+    neighbour = min(band + 1, 15) if frequency(band) >= target else max(band - 1, 0)
+    if abs(frequency(neighbour) - target) < abs(frequency(band) - target):
+        band = neighbour
+    return band, measured
+
+
+# precharge, pump, filter and detector
+
+def taps(corner):
+    return found(corner.run("taps", "taps"), ["tap1", "tap2", "tap3"], "taps")
+
+
+def pump(corner, codes, vctrl, name="pump"):
+    """{code: (up, down)} in amperes, each current flowing in its own direction, output held at vctrl."""
+    codes = list(codes)
+    if codes != list(range(codes[0], codes[-1] + 1)):
+        raise ValueError(f"codes must be consecutive: {codes}")
+    log = corner.run("pump", name, {"code_first": codes[0], "code_last": codes[-1], "vctrl": vctrl})
+    currents = {}
+    for code in codes:
+        up, down = found(log, [f"icp_up_c{code}", f"icp_dn_c{code}"], "pump")
+        if up <= 0 or down <= 0:
+            raise SimulationError(f"pump code {code} gives {up:.3g} A up and {down:.3g} A down")
+        currents[code] = (up, down)
+    return currents
+
+
+def filter_values(corner):
+    r1, c1, c2 = found(corner.run("filter", "filter"), ["filter_r1", "filter_c1", "filter_c2"], "filter")
+    if min(r1, c1, c2) <= 0:
+        raise SimulationError(f"filter values are not positive: {r1:.4g} ohm, {c1:.4g} F, {c2:.4g} F")
+    return r1, c1, c2
+
+
+def reset_width(corner):
+    width, = found(corner.run("pfd_reset", "pfd_reset"), ["reset_width"], "pfd_reset")
+    if not 0 < width < 2e-9:
+        raise SimulationError(f"detector reset width {width:.4g} s is outside 0 to 2 ns")
+    return width
+
+
+# divider
+
+def first_edge(corner, band, vctrl, name="first_edge"):
+    """Release to the divider's first edge, and its input edge to div, with the real oscillator and mmd."""
+    log = corner.run("first_edge", name, {
+        "f_ref": design.F_REF, "band": band, "vctrl": f"{vctrl:.5f}", "modulus": RESET_MODULUS, "release": START,
+    })
+    first, delay = found(log, ["first_delay", "divider_delay"], "first_edge")
+    if not 0 < delay < 2e-9 or first <= delay:
+        raise SimulationError(f"first edge {first:.4g} s and divider delay {delay:.4g} s are not plausible")
+    return first, delay
+
+
+# frequency trajectory
+
+def trajectory(osc, ref, release, cycles=TRAJECTORY_CYCLES):
+    """Oscillator frequency averaged over blocks of reference cycles from release: (middle times, frequencies)."""
+    osc, ref = np.asarray(osc, dtype=float), np.asarray(ref, dtype=float)
+    if osc.ndim != 1 or ref.ndim != 1 or not np.all(np.isfinite(osc)) or not np.all(np.isfinite(ref)):
+        raise MeasureError("edges must be finite vectors")
+    if np.any(np.diff(osc) <= 0) or np.any(np.diff(ref) <= 0):
+        raise MeasureError("edges must rise strictly")
+    starts = ref[ref >= release]
+    if starts.size <= cycles:
+        raise MeasureError(f"fewer than {cycles + 1} reference edges after release")
+    times, frequencies = [], []
+    for begin, end in zip(starts[:-cycles:cycles], starts[cycles::cycles]):
+        times.append(0.5 * (begin + end) - release)
+        frequencies.append(measure.mean_frequency(osc, begin, end))
+    return np.array(times), np.array(frequencies)

@@ -1,0 +1,115 @@
+import argparse
+import math
+import resource
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from medra import characterise, design, model
+from medra.measure import MeasureError
+from medra.spice import SimulationError
+
+BANDS = 16
+CODES = 16
+# the varactor's curve bends near both ends of the window, so the points span it evenly
+POINTS = [0.25, 0.40, 0.55, 0.70, 0.85]
+BAND_GROUPS = [range(0, 6), range(6, 11), range(11, 16)]
+DIVIDER_BAND = 7
+WORKERS = 3
+
+
+def blocks(corner):
+    """Taps, pump at every code, filter and detector reset, one deck after the other."""
+    taps = characterise.taps(corner)
+    pump = characterise.pump(corner, range(CODES), design.VCTRL_MID)
+    r1, c1, c2 = characterise.filter_values(corner)
+    width = characterise.reset_width(corner)
+    return taps, pump, (r1, c1, c2), width
+
+
+def measure_parameters(corner):
+    """Every parameter of the model at this corner, with up to three ngspice processes side by side."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        sweeps = [pool.submit(characterise.tuning_sweep, corner, f"tuning_{group[0]}_{group[-1]}", group, POINTS)
+                  for group in BAND_GROUPS]
+        small = pool.submit(blocks, corner)
+        edge = pool.submit(characterise.first_edge, corner, DIVIDER_BAND, design.VCTRL_MID)
+        curves, starts = {}, {}
+        for sweep in sweeps:
+            group_curves, group_starts = sweep.result()
+            curves.update(group_curves)
+            starts.update(group_starts)
+        taps, pump, (r1, c1, c2), width = small.result()
+        _, delay = edge.result()
+
+    if sorted(curves) != list(range(BANDS)):
+        raise SimulationError(f"tuning curves of bands {sorted(curves)} only")
+    for band in range(BANDS):
+        if np.any(np.diff(curves[band]) <= 0):
+            raise SimulationError(f"band {band} does not tune upwards: {curves[band]}")
+    return model.Parameters(
+        f_ref=design.F_REF,
+        curves=[[list(POINTS), list(curves[band])] for band in range(BANDS)],
+        icp_up=[pump[code][0] for code in range(CODES)],
+        icp_dn=[pump[code][1] for code in range(CODES)],
+        r1=r1, c1=c1, c2=c2,
+        taps=tuple(taps),
+        divider_delay=delay,
+        reset_width=width,
+        restart_time=max(starts.values()),
+        corner=corner.name,
+        source=f"python3 -m medra.model_bench at {corner.name}",
+    )
+
+
+def print_parameters(parameters):
+    for band, (vctrl, frequency) in enumerate(parameters.curves):
+        for point, value in enumerate(frequency):
+            print(f"f_b{band}_v{point}_ghz = {value / 1e9:.6f}")
+    for code in range(CODES):
+        print(f"icp_up_c{code}_ua = {parameters.icp_up[code] * 1e6:.4f}")
+        print(f"icp_dn_c{code}_ua = {parameters.icp_dn[code] * 1e6:.4f}")
+    for name, tap in zip(("low", "mid", "high"), parameters.taps):
+        print(f"tap_{name} = {tap:.5f}")
+    print(f"filter_r1_kohm = {parameters.r1 / 1e3:.4f}")
+    print(f"filter_c1_pf = {parameters.c1 * 1e12:.4f}")
+    print(f"filter_c2_pf = {parameters.c2 * 1e12:.4f}")
+    print(f"divider_delay_ns = {parameters.divider_delay * 1e9:.4f}")
+    print(f"reset_width_ps = {parameters.reset_width * 1e12:.1f}")
+    print(f"restart_time_ns = {parameters.restart_time * 1e9:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model parameters measured at the signoff corner, and the model's rows.")
+    parser.add_argument("--save", help="write the measured parameters to this JSON file")
+    arguments = parser.parse_args(argv)
+
+    started = clock.time()
+    corner = characterise.Corner()
+    parameters = measure_parameters(corner)
+    parameters.save(corner.folder / "parameters.json")
+    if arguments.save:
+        parameters.save(arguments.save)
+    print_parameters(parameters)
+    print(f"measure_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    print(f"measure_wall_s = {clock.time() - started:.1f}")
+    sys.stdout.flush()
+
+    evaluated = clock.process_time()
+    rows = model.evaluate(parameters)
+    if not all(math.isfinite(value) for _, value in rows):
+        raise model.ModelError("a model row is not finite")
+    model.print_rows(rows)
+    print(f"model_cpu_s = {clock.process_time() - evaluated:.1f}")
+    print(f"cpu_total_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + clock.process_time():.1f}")
+    print(f"wall_s = {clock.time() - started:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasureError, model.ParameterError, model.ModelError, OSError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

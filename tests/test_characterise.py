@@ -1,0 +1,155 @@
+import numpy as np
+import pytest
+
+from medra import characterise, design, spice
+from medra.measure import MeasureError
+from medra.spice import SimulationError
+
+
+class FakeCorner:
+    """Hands back a written log in place of running a deck, and keeps the parameters it was given."""
+
+    def __init__(self, log):
+        self.log = log
+        self.calls = []
+
+    def run(self, deck, name, parameters=None, minutes=60):
+        self.calls.append((deck, name, parameters))
+        return self.log
+
+
+# frequency trajectory
+
+def edges_of(frequencies, durations, start=0.0):
+    edges = [start]
+    for frequency, duration in zip(frequencies, durations):
+        stop = edges[-1] + duration
+        while edges[-1] + 1 / frequency <= stop + 1e-18:
+            edges.append(edges[-1] + 1 / frequency)
+    return np.array(edges)
+
+
+def test_trajectory_of_a_frequency_step():
+    period = 1 / design.F_REF
+    release = 3e-9
+    ref = release + period * np.arange(40)
+    osc = edges_of([3.70e9, 3.72e9], [16 * period + release, 30 * period], start=0.1e-9)
+    times, frequencies = characterise.trajectory(osc, ref, release)
+    assert len(times) == 4
+    assert times == pytest.approx(period * np.array([4, 12, 20, 28]))
+    assert frequencies[0] == pytest.approx(3.70e9, rel=1e-9)
+    assert frequencies[2] == pytest.approx(3.72e9, rel=1e-9)
+    assert frequencies[3] == pytest.approx(3.72e9, rel=1e-9)
+
+
+def test_trajectory_averages_over_eight_reference_cycles():
+    period = 1 / design.F_REF
+    ref = period * np.arange(33)
+    osc = edges_of([3.6e9], [34 * period])
+    times, _ = characterise.trajectory(osc, ref, 0.0)
+    assert np.diff(times) == pytest.approx(8 * period)
+    times, _ = characterise.trajectory(osc, ref, 0.0, cycles=4)
+    assert np.diff(times) == pytest.approx(4 * period)
+
+
+def test_trajectory_with_swapped_edges_fails():
+    period = 1 / design.F_REF
+    ref = period * np.arange(40)
+    osc = edges_of([3.7e9], [41 * period])
+    with pytest.raises(MeasureError):
+        characterise.trajectory(ref, osc, 0.0)
+
+
+@pytest.mark.parametrize("garble", ["nan", "backwards", "short", "late"])
+def test_trajectory_of_garbled_edges_fails(garble):
+    period = 1 / design.F_REF
+    ref = period * np.arange(40)
+    osc = edges_of([3.7e9], [41 * period])
+    release = 0.0
+    if garble == "nan":
+        osc[100] = np.nan
+    elif garble == "backwards":
+        osc[100], osc[101] = osc[101], osc[100]
+    elif garble == "short":
+        ref = ref[:8]
+    else:
+        release = ref[-5]
+    with pytest.raises(MeasureError):
+        characterise.trajectory(osc, ref, release)
+
+
+# parameters written for a deck
+
+def test_parameter_lines():
+    text = spice.parameter_lines({"band": 7, "vctrl": 0.55, "release": "1.18e-08"})
+    assert text == ".param band=7\n.param vctrl=0.55\n.param release=1.18e-08\n"
+
+
+@pytest.mark.parametrize("values", [{"Band": 1}, {"two words": 1}, {"stop": "1 n"}, {"stop": ""}])
+def test_parameter_lines_refuse_a_garbled_entry(values):
+    with pytest.raises(SimulationError):
+        spice.parameter_lines(values)
+
+
+# logs of the decks
+
+def test_tuning_reads_each_band_and_point():
+    lines = [f"f_b{band}_v{point} = {3.5e9 + band * 1e7 + point * 1e6:.6e}" for band in (6, 7) for point in range(3)]
+    corner = FakeCorner("\n".join(lines) + "\n")
+    curves = characterise.tuning(corner, "tuning", [6, 7], [0.25, 0.55, 0.85])
+    assert curves[6] == pytest.approx([3.56e9, 3.561e9, 3.562e9])
+    assert curves[7][2] == pytest.approx(3.572e9)
+    parameters = corner.calls[0][2]
+    assert (parameters["band_first"], parameters["band_last"], parameters["vctrl_count"]) == (6, 7, 3)
+    assert parameters["vctrl_step"] == pytest.approx(0.3)
+
+
+def test_tuning_with_a_missing_point_fails():
+    corner = FakeCorner("f_b7_v0 = 3.6e9\nf_b7_v2 = 3.7e9\n")
+    with pytest.raises(SimulationError):
+        characterise.tuning(corner, "tuning", [7], [0.25, 0.55, 0.85])
+
+
+def test_tuning_refuses_uneven_points():
+    with pytest.raises(ValueError):
+        characterise.tuning(FakeCorner(""), "tuning", [7], [0.25, 0.35, 0.85])
+
+
+def test_pump_keeps_up_and_down_apart():
+    corner = FakeCorner("icp_up_c3 = 1.1e-4\nicp_dn_c3 = 0.9e-4\nicp_up_c4 = 1.2e-4\nicp_dn_c4 = 1.3e-4\n")
+    currents = characterise.pump(corner, [3, 4], 0.55)
+    assert currents[3] == pytest.approx((1.1e-4, 0.9e-4))
+    assert currents[4] == pytest.approx((1.2e-4, 1.3e-4))
+
+
+def test_pump_of_the_wrong_sign_fails():
+    with pytest.raises(SimulationError):
+        characterise.pump(FakeCorner("icp_up_c3 = 1.1e-4\nicp_dn_c3 = -0.9e-4\n"), [3], 0.55)
+
+
+def test_failed_measure_fails():
+    with pytest.raises(SimulationError):
+        characterise.taps(FakeCorner("tap1 = 0.4\ntap2 = failed\ntap3 = 0.7\n"))
+
+
+def test_filter_values_and_their_sign():
+    corner = FakeCorner("filter_r1 = 2.0e4\nfilter_c1 = 3.5e-11\nfilter_c2 = 2.5e-12\n")
+    assert characterise.filter_values(corner) == pytest.approx((2.0e4, 3.5e-11, 2.5e-12))
+    with pytest.raises(SimulationError):
+        characterise.filter_values(FakeCorner("filter_r1 = 2.0e4\nfilter_c1 = -3.5e-11\nfilter_c2 = 2.5e-12\n"))
+
+
+def test_first_edge_and_delay():
+    assert characterise.first_edge(FakeCorner("first_delay = 8.4e-9\ndivider_delay = 6.5e-10\n"), 7, 0.5) == \
+        pytest.approx((8.4e-9, 6.5e-10))
+    # a delay longer than the first edge means the two were swapped
+    with pytest.raises(SimulationError):
+        characterise.first_edge(FakeCorner("first_delay = 6.5e-10\ndivider_delay = 8.4e-10\n"), 7, 0.5)
+    with pytest.raises(SimulationError):
+        characterise.first_edge(FakeCorner("first_delay = 8.4e-9\n"), 7, 0.5)
+
+
+def test_reset_width_bounds():
+    assert characterise.reset_width(FakeCorner("reset_width = 5.5e-10\n")) == pytest.approx(5.5e-10)
+    with pytest.raises(SimulationError):
+        characterise.reset_width(FakeCorner("reset_width = -5.5e-10\n"))
