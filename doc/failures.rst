@@ -181,3 +181,12 @@ Relock set by the length of the run
 
 Divider early at wake
    Symptom: in every relock run the first 8-cycle mean of the oscillator's frequency lies 1.35% below the target. Cause: the transistor divider's first edge comes 4.6 ns after its release, so the detector sees it 3.4 to 3.8 ns before the next reference edge and pumps down for that long. Open: the wake sequence can release the divider about 3.4 ns after the detector (or preset the divider's count), which belongs to the logic and the divider.
+
+Loop and model benches
+----------------------
+
+Control voltage read off its average
+   Symptom: with the control voltage stepped within one run, the value read at the last counted zero crossing was up to 9.5 mV off its step (0.4095 V for 0.40 V, band 7, typical). Cause: the varactors draw the oscillator's current through the 10 Ω holding resistor, so vctrl carries a large ripple at twice the oscillator frequency. Fix: the sweep checks the mean of vctrl over each count, which lies within 15 µV of its step.
+
+Tuning read early in the run
+   Symptom: in band 7 at typical, counts taken 11 to 30 ns into a run read 0.06% (0.25 V) to 0.25% (0.85 V) above the loop bench's count from 5.4 to 13.5 ns. Cause: the oscillator's start-up drift, which is still rising in the loop bench's window. Open: the loop bench keeps its window until the oscillator's settled window is adopted, so its fitted oscillator and preset carry this offset.

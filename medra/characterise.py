@@ -114,7 +114,7 @@ def tuning_sweep(corner, name, bands, points, sweep=MODEL_SWEEP):
         count = range(len(points))
         curves[band] = found(log, [f"f_b{band}_v{point}" for point in count], "tuning_sweep")
         applied = found(log, [f"vctrl_b{band}_v{point}" for point in count], "tuning_sweep")
-        if not np.allclose(applied, points, atol=5e-3):
+        if not np.allclose(applied, points, atol=1e-3):
             raise SimulationError(f"band {band} counted at {applied} V, not at {points} V")
         starts[band], = found(log, [f"start_b{band}"], "tuning_sweep")
     return curves, starts

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from medra import characterise, cosim, design, mash, measure, spice
+from medra import characterise, cosim, design, mash, measure, model, spice
 from medra.spice import SimulationError
 
 DIVIDER_MODEL = spice.ROOT / "benches/behavioural/divider.sv"
@@ -133,7 +133,8 @@ def main():
     code = design.pump_code(*counts)
     if code is None:
         raise SimulationError(f"calibration failed: counts {counts} against G0 {design.gain_target()}")
-    icp_up, icp_dn = characterise.pump(corner, [code], vctrl)[code]
+    pump = characterise.pump(corner, range(16), vctrl)
+    icp_up, icp_dn = pump[code]
     r1, c1, c2 = characterise.filter_values(corner)
     reset_width = characterise.reset_width(corner)
 
@@ -207,11 +208,31 @@ def main():
 
     # the model at the parameters measured above, on the settling run's step
     print("the model is compared with the settling run, not with the transistor run")
-    parameters = model_parameters(corner, band, curve, code, icp_up, icp_dn, taps, (r1, c1, c2), delay, reset_width)
-    error = model_error(parameters, band, code, vctrl, phase_error, measured)
+    parameters = model.Parameters(
+        f_ref=design.F_REF,
+        curves=[[list(design.TUNING_POINTS), list(curve)] if index == band else None for index in range(16)],
+        icp_up=[pump[index][0] for index in range(16)], icp_dn=[pump[index][1] for index in range(16)],
+        r1=r1, c1=c1, c2=c2, taps=tuple(taps), divider_delay=delay, reset_width=reset_width,
+        restart_time=0.0, first_delay=first, corner=corner.name,
+        source=f"python3 -m medra.loop at {corner.name}, lock band only")
+    error = model_error(parameters, band, code, vctrl, phase_error, first_ref[0] - release, measured)
     print(f"model_error_pct = {error:.3f}")
     print(f"cpu_total_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     print(f"wall_s = {clock.time() - started:.1f}")
+
+
+def model_error(parameters, band, code, vctrl, phase_error, lead, measured):
+    """model_error_pct of the model's step against a measured trajectory whose times run from release.
+
+    Both trajectories are aligned on the first reference edge after release, which is where the model's
+    own blocks start, and the model runs a little longer than the measured trajectory so that it covers it.
+    """
+    times, frequencies = measured
+    duration = times[-1] + 16 / design.F_REF
+    model_times, model_frequencies = model.step_trajectory(parameters, band, code, vctrl, design.N_NOMINAL,
+                                                           design.N_STEP, phase_error, duration)
+    step = (design.N_STEP - design.N_NOMINAL) * design.F_REF
+    return model.model_error_pct((model_times - 1 / design.F_REF, model_frequencies), (times - lead, frequencies), step)
 
 
 def trajectory(folder, time, osc, ref, vctrl, release, title=""):
@@ -243,6 +264,6 @@ def trajectory(folder, time, osc, ref, vctrl, release, title=""):
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, measure.MeasureError, OSError, ValueError) as error:
+    except (SimulationError, measure.MeasureError, model.ParameterError, model.ModelError, OSError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -42,7 +42,7 @@ def measure_parameters(corner):
             curves.update(group_curves)
             starts.update(group_starts)
         taps, pump, (r1, c1, c2), width = small.result()
-        _, delay = edge.result()
+        first, delay = edge.result()
 
     if sorted(curves) != list(range(BANDS)):
         raise SimulationError(f"tuning curves of bands {sorted(curves)} only")
@@ -59,6 +59,7 @@ def measure_parameters(corner):
         divider_delay=delay,
         reset_width=width,
         restart_time=max(starts.values()),
+        first_delay=first,
         corner=corner.name,
         source=f"python3 -m medra.model_bench at {corner.name}",
     )
@@ -77,6 +78,7 @@ def print_parameters(parameters):
     print(f"filter_c1_pf = {parameters.c1 * 1e12:.4f}")
     print(f"filter_c2_pf = {parameters.c2 * 1e12:.4f}")
     print(f"divider_delay_ns = {parameters.divider_delay * 1e9:.4f}")
+    print(f"first_delay_ns = {parameters.first_delay * 1e9:.4f}")
     print(f"reset_width_ps = {parameters.reset_width * 1e12:.1f}")
     print(f"restart_time_ns = {parameters.restart_time * 1e9:.4f}")
 

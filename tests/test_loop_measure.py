@@ -1,11 +1,14 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from medra import design, tuning
-from medra.loop import counts_and_signs
+from medra.loop import counts_and_signs, model_error
 from medra.spice import SimulationError
 
 VDD = 1.2
+ROOT = Path(__file__).resolve().parent.parent
 
 
 # calibration rule
@@ -154,3 +157,36 @@ def test_tuning_log_missing_or_broken(tmp_path):
     broken.write_text(broken.read_text() + "Error: simulation(s) aborted\n")
     with pytest.raises(SimulationError):
         tuning.read_curves(broken)
+
+
+# model against the settling run
+
+def model_step(lead):
+    from medra import model
+    parameters = model.Parameters.load(ROOT / "tests/cases/parameters_tt.json")
+    band, code, vctrl = 7, 2, 0.6
+    times, frequencies = model.step_trajectory(parameters, band, code, vctrl, design.N_NOMINAL, design.N_STEP,
+                                               0.3e-9, 1e-6)
+    # the same trajectory as the settling run reports it, timed from a release `lead` before the first edge
+    measured = (times[:-2] - 1 / design.F_REF + lead, frequencies[:-2])
+    return parameters, (band, code, vctrl), measured
+
+
+def test_model_error_of_the_model_itself_is_zero():
+    parameters, (band, code, vctrl), measured = model_step(lead=4.5e-9)
+    error = model_error(parameters, band, code, vctrl, 0.3e-9, 4.5e-9, (measured[0][:100], measured[1][:100]))
+    assert error == pytest.approx(0, abs=1e-6)
+
+
+def test_model_error_sees_a_doubled_step():
+    parameters, (band, code, vctrl), (times, frequencies) = model_step(lead=4.5e-9)
+    start = design.N_NOMINAL * design.F_REF
+    doubled = start + 2 * (frequencies - start)
+    error = model_error(parameters, band, code, vctrl, 0.3e-9, 4.5e-9, (times, doubled))
+    assert error > 50
+
+
+def test_model_error_needs_the_model_to_cover_the_measurement():
+    parameters, (band, code, vctrl), (times, frequencies) = model_step(lead=4.5e-9)
+    with pytest.raises(ValueError):
+        model_error(parameters, band, code, vctrl, 0.3e-9, -1e-6, (times, frequencies))
