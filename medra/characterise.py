@@ -16,11 +16,12 @@ TRAJECTORY_CYCLES = 8
 
 @dataclass(frozen=True)
 class Window:
-    """Oscillator count: from rise `first` to rise `last` of a run that ends at `stop`."""
+    """Oscillator count: from rise `first` to rise `last` after `start`, in a run that ends at `stop`."""
     first: int
     last: int
     stop: float
     step: float
+    start: float = 0.0
 
 
 LOOP_WINDOW = Window(20, 50, 16e-9, 4.505e-12)
@@ -37,7 +38,7 @@ class Sweep:
     step: float
 
 
-MODEL_SWEEP = Sweep(14e-9, 4e-9, 1e-9, 11, 4.505e-12)
+MODEL_SWEEP = Sweep(14e-9, 3.6e-9, 0.8e-9, 9, 4.505e-12)
 
 
 class Corner:
@@ -85,7 +86,8 @@ def tuning(corner, name, bands, points, window=LOOP_WINDOW):
     log = corner.run("tuning", name, {
         "band_first": bands[0], "band_last": bands[-1],
         "vctrl_first": points[0], "vctrl_step": round(step, 9), "vctrl_count": len(points),
-        "rise_first": window.first, "rise_last": window.last, "stop": window.stop, "step_max": window.step,
+        "count_from": window.start, "rise_first": window.first, "rise_last": window.last, "stop": window.stop,
+        "step_max": window.step,
     })
     curves = {}
     for band in bands:

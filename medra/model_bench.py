@@ -29,9 +29,9 @@ def blocks(corner):
     return taps, pump, (r1, c1, c2), width
 
 
-def measure_parameters(corner):
-    """Every parameter of the model at this corner, with up to three ngspice processes side by side."""
-    with ThreadPoolExecutor(WORKERS) as pool:
+def measure_parameters(corner, workers=WORKERS):
+    """Every parameter of the model at this corner, with up to `workers` ngspice processes side by side."""
+    with ThreadPoolExecutor(workers) as pool:
         sweeps = [pool.submit(characterise.tuning_sweep, corner, f"tuning_{group[0]}_{group[-1]}", group, POINTS)
                   for group in BAND_GROUPS]
         small = pool.submit(blocks, corner)
@@ -86,11 +86,12 @@ def print_parameters(parameters):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Model parameters measured at the signoff corner, and the model's rows.")
     parser.add_argument("--save", help="write the measured parameters to this JSON file")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice processes side by side")
     arguments = parser.parse_args(argv)
 
     started = clock.time()
     corner = characterise.Corner()
-    parameters = measure_parameters(corner)
+    parameters = measure_parameters(corner, arguments.workers)
     parameters.save(corner.folder / "parameters.json")
     if arguments.save:
         parameters.save(arguments.save)

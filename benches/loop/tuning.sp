@@ -9,6 +9,7 @@
 .csparam vctrl_first={vctrl_first}
 .csparam vctrl_step={vctrl_step}
 .csparam vctrl_count={vctrl_count}
+.csparam count_from={count_from}
 .csparam rise_first={rise_first}
 .csparam rise_last={rise_last}
 .csparam stop={stop}
@@ -79,8 +80,8 @@ while $band <= band_last
     let osc = v(outp) - v(outn)
     let first = 0
     let last = 0
-    meas tran first when osc=0 rise=$&rise_first
-    meas tran last when osc=0 rise=$&rise_last
+    meas tran first when osc=0 rise=$&rise_first td=$&count_from
+    meas tran last when osc=0 rise=$&rise_last td=$&count_from
     if first > 0 & last > first
       let freq = cycles/(last - first)
       echo f_b{$band}_v{$point} = $&freq
