@@ -200,3 +200,8 @@ def test_model_parameters_refuse_a_curve_that_falls(measured, monkeypatch):
                                                              {band: 1e-9 for band in bands}))
     with pytest.raises(SimulationError):
         model_bench.measure_parameters(corner)
+
+
+def test_a_missing_deck_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        spice.run_file(tmp_path / "none.sp", tmp_path, tmp_path / "none.log")
