@@ -192,4 +192,4 @@ Tuning read early in the run
    Symptom: in band 7 at typical, counts taken 11 to 30 ns into a run read 0.06% (0.25 V) to 0.25% (0.85 V) above the loop bench's count from 5.4 to 13.5 ns. Cause: the oscillator's start-up drift, which is still rising in the loop bench's window. Open: the loop bench keeps its window until the oscillator's settled window is adopted, so its fitted oscillator and preset carry this offset.
 
 Count longer than its step
-   Symptom: the model bench stopped with no count for band 10 at 0.25 V. Cause: ten periods at 3.57 GHz, plus up to one period before the first counted edge, took 3.08 ns against a 3 ns step. Fix: each count has room for eleven periods of the lowest band (3.44 GHz), and the deck fails when a count does not fit its step.
+   Symptom: the model bench stopped with no count for band 10 at 0.25 V. Cause: ten periods at 3.57 GHz, plus up to one period before the first counted edge, took 3.08 ns against a 3 ns step. Fix: each count has room for eleven periods down to 2.9 GHz, below the lowest band (3.44 GHz at typical), and the deck fails when a count does not fit its step.

@@ -38,9 +38,9 @@ class Sweep:
     step: float
 
 
-# ten periods counted from 11.0 ns at the first point, the window of the vco_tuning bench;
-# each later point counts ten periods from 0.8 ns after its step, which fits band 15 at 0.25 V
-MODEL_SWEEP = Sweep(14.4e-9, 4.2e-9, 0.8e-9, 11, 4.505e-12)
+# ten periods counted from 6.5 ns at the first point, the window of the vco_tuning bench;
+# each later point counts ten periods from 0.8 ns after its step, with room for them down to 2.9 GHz
+MODEL_SWEEP = Sweep(10.3e-9, 4.6e-9, 0.8e-9, 11, 4.505e-12)
 
 
 class Corner:
