@@ -207,6 +207,7 @@ def main():
     sys.stdout.flush()
 
     # the model at the parameters measured above, on the settling run's step
+    # restart_time is left at zero, since a step from lock never restarts the oscillator
     print("the model is compared with the settling run, not with the transistor run")
     parameters = model.Parameters(
         f_ref=design.F_REF,
