@@ -284,3 +284,17 @@ Tuning curve low in the control window
 
 Band lost between temperature extremes
    Symptom: band 9, the band nearest 3.70 GHz at mid at typical, holds 3.70 GHz at 0.645 V at 1.2 V and 27 °C and at 0.67 V at 1.14 V and 125 °C, but reaches only 3.687 GHz at 0.85 V at 1.26 V and −40 °C (typical transistors and passives, scratch decks). Cause: at a given control voltage the frequency is about 0.9%, one band step, lower at high supply and cold than at low supply and hot, because the varactor's threshold and the tank common mode both move its C–V curve. Open: a band chosen hot leaves the control window when the chip cools to the other extreme, so the loop needs a new band search or a band wider than the window allows today.
+
+   Symptom: in the relock runs from ratio 29.04 at the spread's bottom the first 8-cycle mean of the oscillator's frequency lies 1.35% below the target, although the oscillator starts 0.7% fast. Cause: the transistor divider's first edge comes 4.6 ns after its release, so the detector sees it 3.5 to 3.8 ns before the next reference edge and pumps down for that long. Open: the wake sequence can release the divider about 3.4 ns after the detector (or preset the divider's count), which belongs to the logic and the divider.
+
+Loop and model benches
+----------------------
+
+Control voltage read off its average
+   Symptom: with the control voltage stepped within one run, the value read at the last counted zero crossing was up to 9.5 mV off its step (0.4095 V for 0.40 V, band 7, typical). Cause: the varactors draw the oscillator's current through the 10 Ω holding resistor, so vctrl carries a ripple of several millivolts at the oscillator's frequency and its harmonics. Fix: the sweep checks the mean of vctrl over each count, which lies within 15 µV of its step.
+
+Tuning read early in the run
+   Symptom: in band 7 at typical, counts taken 11 to 30 ns into a run read 0.06% (0.25 V) to 0.25% (0.85 V) above the loop bench's count from 5.4 to 13.5 ns. Cause: the oscillator's start-up drift, which is still rising in the loop bench's window. Open: the loop bench keeps its window until the oscillator's settled window is adopted, so its fitted oscillator and preset carry this offset.
+
+Count longer than its step
+   Symptom: the model bench stopped with no count for band 10 at 0.25 V. Cause: ten periods at 3.57 GHz, plus up to one period before the first counted edge, took 3.08 ns against a 3 ns step. Fix: each count has room for eleven periods down to 2.9 GHz, below the lowest band (3.44 GHz at typical), and the deck fails when a count does not fit its step.
