@@ -24,7 +24,8 @@ class Window:
     start: float = 0.0
 
 
-LOOP_WINDOW = Window(20, 50, 16e-9, 4.505e-12)
+# twenty periods from 6.5 ns, after the oscillator's start-up has settled (the vco_tuning bench's start)
+LOOP_WINDOW = Window(1, 21, 13e-9, 4.505e-12, start=6.5e-9)
 
 
 @dataclass(frozen=True)
