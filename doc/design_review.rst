@@ -1,7 +1,12 @@
 Design review
 =============
 
-The architecture was reviewed against the requirements before circuit work began, by working concrete cases through it at the worst corner. Each finding below is stated as its failing case, with the change made and the test or run that covers it. A finding whose cover is not built yet is marked as open, and the same item stands in ``signoff/pending``.
+The architecture was reviewed against the requirements before circuit work began, by working concrete cases through it at the worst corner. The first closed loop was then reviewed again from its netlists, its bench and the logs of a clean-clone sign-off run, and a second reading of the plan added five cases of supply drift, lock detection and the lock points. Each finding is stated as its failing case, with the change made and the test or run that covers it. A finding whose cover is not built yet, or whose figure is still missed, is marked as open, and the same item stands in ``signoff/pending``.
+
+The benches named below are those of ``signoff/medra.toml``. The logic cases are the cocotb cases of the ``logic`` bench (``tests/logic/cases.py``), and the model rows are printed by the ``model`` bench at every corner from the block measurements it makes there.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -15,45 +20,136 @@ The architecture was reviewed against the requirements before circuit work began
    * - R1
      - A plain binary band search ends on the last code above target, so lock can sit a whole band step (about 0.27 V) below mid. The 0.5% down-spread then pulls the bottom of the profile to about 0.13 V, outside the 0.25 to 0.85 V window, and the spread depth collapses.
      - serious
-     - Search against the centre of the spread, N·(1 − depth/2), then count the neighbouring band and keep the nearer one, so the lock point stays within mid ± 0.26 V for Kvco ≥ 100 MHz/V.
-     - The loop bench uses the same nearest-band rule (``medra/loop.py``, ``search_band``) to preset its band. Open: model rows for lock points and spread at every corner and ratio, and the cocotb nearest-band case.
+     - Search against the centre of the spread, N·(1 − depth/2), whether spread is on or not, then count the neighbouring band and keep the nearer one.
+     - Logic case ``nearest_band_at_spread_centre``. Model rows ``bandwidth``, ``phase_margin``, ``spread_depth`` and ``profile_error``, which take every lock point from 28.8 to 30.08 in steps of 0.01 at the top and bottom of the spread, with the band that the search rule picks, and print ``lock_points_outside_window``.
    * - R2
      - Counting divider edges in the reference domain: the 125 MHz reference sampling a 117 to 133 MHz divider output sees only the beat, so search, calibration and lock detection cannot tell fast from slow.
      - serious
-     - Count in the divider domain. The reference domain opens the window through a synchroniser and reads the count back through a synchronised done flag.
-     - Open: cocotb search with the oscillator at both ends of the bank.
+     - Count in the divider domain (``rtl/edge_counter.sv``). The reference domain opens the window through a synchroniser and reads the count back through a synchronised done flag (``rtl/count_window.sv``).
+     - Logic case ``counts_at_both_ends_of_the_bank``, which compares the logic's counts on bands 0 and 15 with the model's.
    * - R3
      - Spread at a ratio just above an integer (30.08, depth 0.1504): subtracting the profile from the 24-bit fraction alone wraps it after about 1089 cycles, and the ratio jumps by a whole modulus (+3%), losing lock twice per profile period.
      - serious
-     - Subtract the profile from the whole NINT.FRAC word with borrow before the modulator splits it.
-     - The modulator takes the whole 30-bit word (``rtl/mash.sv``). Open: model and cocotb runs with spread at 28.8, 29.05 and 30.08.
+     - Subtract the profile from the whole NINT.FRAC word with borrow before the modulator (``rtl/profile.sv``). The modulator registers the integer part with its carries, so each modulus is built from one word where the profile crosses an integer.
+     - Logic cases ``spread_at_28p8``, ``spread_at_29p05`` and ``spread_at_30p08``. Model rows ``spread_depth`` and ``profile_error`` at 29.6, 28.8, 29.05 and 30.08. ``tests/test_mash.py`` compares every modulus of the profile and modulator in Icarus with the reference model across both integer crossings.
    * - R4
      - Wake from standby: the detector's UP flip-flop stays set and the divider restarts at an arbitrary phase, so relock starts with up to 8 ns of phase error and misses 3 µs at the slow corner.
      - serious
-     - Hold the divider and the detector's flip-flops in reset through standby and release them together with the pump on one reference edge after the oscillator has restarted. The relock case sweeps the restart phase and starts from the worst frequency error.
-     - Hardware side built: ``pfd`` has a reset input, every divider cell is held by its enable, and ``medra.sp`` drives both from one ``rst`` line, which the loop bench releases before a reference edge. Open: model relock row with a phase sweep, cocotb wake sequence.
+     - Hold the divider and the detector's flip-flops in reset through standby and release them together on one reference edge after the oscillator has restarted. The release comes on the falling edge, 7.5 cycles after en, because the divider's first output follows its release by about 4.6 ns.
+     - Logic case ``standby_and_wake`` (codes and profile phase kept, four restart phases, first divider edge 0.6 ns after the reference edge). Model row ``relock``, worst over 16 restart instants from the largest start errors above and below the target.
    * - R5
      - Bandwidth at 1.14 V: the resistor-mirror current falls 8 to 10% with the supply, which a calibration of Kvco alone cannot see. Short counts (±6%) and code rounding add to it, and the slow loop fell to about 1.13 MHz.
      - serious
-     - The precharge taps are made by the bias current in an rppd ladder, so the measured frequency step scales with the pump current and the supply and VGS terms cancel. Counts run over 32768 cycles. A code outside 0..15, or G ≤ 0, sets calibration failed.
-     - Hardware side built: ``precharge`` ladder fed by ``iladder``, pump code inputs on ``cp``, and the calibration rule in ``medra/design.py`` applied by the loop bench to the taps it measures. Open: model bandwidth row at every corner and at the crossings, cocotb gain-out-of-range case.
+     - The precharge taps are made by the bias current in an rppd ladder, so the measured frequency step scales with the pump current. Counts run over 32768 cycles. A code outside 0..15, or G ≤ 0, sets calibration failed. The bias now holds a gate-source voltage across its rppd, so the current no longer follows the supply (see S2).
+     - Logic case ``gain_out_of_range``. Model row ``bandwidth`` at every corner. Open: the crossings.
    * - R6
      - A lock detector that restarts its count every 256-cycle window accepts any steady error below 3906 ppm and never sees a single cycle slip.
      - serious
-     - One running difference of divider and reference edges, never restarted: lock when it stays within ±1 for 1024 cycles, lost at ±2.
-     - Open: cocotb slipping-loop and single-slip cases.
+     - One running difference of divider and reference edges, sampled on the falling reference edge. Lock when it stays within ±1 for 1024 cycles, lost on any change from its value at lock. The difference restarts at acquisition, at wake and after each loss (see S3).
+     - Logic cases ``slipping_loop`` and ``single_slip``.
    * - R7
      - With a 0.34% step over 1.8 µs, the transistor loop is still on the slow tail of the zero when it is measured, and MASH wander in a 16-cycle mean is 17 to 23 ppm rms, so a 100 ppm result is luck.
      - serious
      - Step 29.6 to 29.65 (0.17%), run 2.2 µs, average over windows of 32 reference cycles, and preset the pump code by the calibration rule at each corner.
-     - The ``loop`` bench (``medra/loop.py``), whose settling run gives ``lock_ppm`` for row ``lock_typical``. Open: the slow and fast corners, and the model's prediction of the figure before the run.
+     - The ``loop`` bench at every corner, rows ``lock_typical`` and ``lock``. The ``model`` bench prints the model's prediction of the same figure as ``lock_ppm_predicted``.
    * - R8
      - CPU time: about 3.3·10\ :sup:`5` time steps of some 350 PSP devices, plus a full model characterisation inside the loop bench, was estimated at 18 to 45 minutes a corner on one thread.
      - serious
-     - The loop bench characterises only the lock band, the pump at its code and the precharge taps, and batches its sweeps in one ngspice process. The complete transistor deck was timed first: a 3 ns slice took 30 s of CPU and a whole 2.2 µs run would take about six hours, so every corner takes the two-run form. No fault is aimed at the loop.
-     - The ``loop`` bench's transistor run (ten reference cycles on transistors, about 29 minutes of CPU at typical) and settling run (fitted oscillator and divider, about 13 minutes), recorded in the README.
+     - The loop bench characterises only the lock band, the pump and the divider's first edge, and batches its sweeps in one ngspice process. The complete transistor deck was timed first: a 3 ns slice took 30 s of CPU and a whole 2.2 µs run would take about six hours, so every corner takes the two-run form. No fault is aimed at the loop.
+     - The loop bench's CPU time, recorded per corner in the README.
    * - R9
      - The relock budget assumed 0.5% of initial error, but half a band step plus half the spread depth is up to 0.8%.
      - minor
-     - Budget from the worst start error with the phase aligned: at most 2.4 µs at 1.22 MHz plus the restart.
-     - Open: model relock row.
+     - Budget from the worst start error with the phase aligned.
+     - Model row ``relock``, which starts from the lock point furthest from the mid tap over the whole ratio sweep.
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At ss the divider miscounted when its modulus changed: the ``mmd`` bench gave 5 to 8 of 10 periods wrong and the loop's transistor run 3 of 9, so ``lock`` and ``core_clock`` failed there.
+     - serious
+     - The modulus path into the first cell was not at fault (mod2 settled 166 ps before its sampling edge). The second cell's master pulled its node through a four-high PMOS stack in 270 ps and reached only 59% of vdd at ss. The stack and its pull-down were doubled in width, which gives 80% and 94 ps of margin.
+     - ``mmd`` bench at tt, ss and ff, stepping 27 to 32 every cycle at 3.76 GHz with 31↔32: no error at any corner. The loop bench's transistor run at every corner.
+   * - F2
+     - The tuning curve sat low in the control window: band 7 at tt gained 181 MHz/V at 0.25 to 0.35 V and 17 at 0.75 to 0.85 V, so the loop gain set by the calibration's chord was wrong by up to 2:1 at the lock point.
+     - serious
+     - The varactor's transition sits where the tank common mode less its threshold equals vtune, and centring it at 0.55 V needs a common mode near 1.0 V, which the complementary core cannot give (0.85 V at best). The PMOS pair was widened to 768 µm in place of the fixed MIM pair and the varactor made 30 units of 0.3 µm, which lifts the gain at 0.65 to 0.75 V from 48 to 72 MHz/V. The taps moved to 0.30, 0.45 and 0.60 V, where the gain varies least, the calibration reads the chord of the taps that holds the lock count, and G0 was set to 180 from the model's sweep.
+     - ``vco_tuning`` bench, which prints the gain of every 0.1 V segment of every band. Model rows ``bandwidth`` and ``phase_margin`` at the local gain of every lock point. Open: the bandwidth row, with the figures in ``signoff/pending``.
+   * - F3
+     - At slow and cold (ss, −40 °C, 1.14 V) the gain near mid fell to 22 to 60 MHz/V.
+     - serious
+     - The F2 change. The gain near mid there now reads 68 to 93 MHz/V, still under the 100 MHz/V planned.
+     - ``vco_tuning`` at that crossing, outside CI (figures in ``doc/failures.rst``). Open: the crossings.
+   * - F4
+     - The oscillator's frequency rose about 0.27% over 50 ns after start, so every tuning figure read low and the transistor run started 0.32% fast.
+     - moderate
+     - The off bits of the bank were not the cause. Start-up coupled 13 mV into the tail gate, which recovered with a time constant near 9 ns. An 8 µm pass switch, no gate capacitor and a 0.25 µm tail mirror bring it to about 1.5 ns, and every tuning count starts at 6.5 ns.
+     - ``vco_tuning`` prints an early count (from 6.5 ns) and a late one (from 25 ns) for one point, and ``medra/tuning.py`` fails the run when they differ by more than 3·10\ :sup:`-4` (``tests/test_tuning.py``).
+   * - F5
+     - The core-length sweep's minimum sat at its lower bound while the frequency fell across it, so frequency and length were mixed.
+     - moderate
+     - Not done yet. The core has changed since the sweep (768 µm PMOS pair, 0.25 µm tail), so the sweep must be rerun at constant frequency and tail current.
+     - Open: ``make lopt``.
+   * - F6
+     - The detector and pump reach zero net charge with the divider about 35 ps early, which feeds the reference spur.
+     - moderate
+     - Not done yet.
+     - Open: the spur bench.
+   * - F7
+     - The loop bench built its decks as Python strings, so no deck could be run by hand.
+     - minor
+     - Every deck of the loop and model benches is a plain file under ``benches/loop/`` that includes a ``corner.sp`` and a ``params.sp``. Rewritten decks gave the old figures on the loop's own case at tt, the settling run within 0.3 ppm.
+     - Any run folder of the loop or model bench holds both files, and the deck runs there with ``ngspice -b``.
+   * - F8
+     - Standby currents: the precharge ladder drew 50 µA, and ``div23_cml`` 85 µA with en low while icml flowed.
+     - minor
+     - The ladder and its iladder input are switched off whenever the filter is released (3.7 nA at tt), and on for a precharge. The first divider cell's presets run only for a pulse after en rises (0.09 µA in reset at tt).
+     - ``precharge`` and ``bias`` benches (released and standby currents, settling from the ladder off within 3.6 µs at every corner), ``div23_cml`` bench (``standby_current_ua``). Open: the standby power row.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A band chosen at one supply and temperature extreme can leave the control window at the other, since the tank common mode and the varactor's threshold move the curve. Measured on band 9 (tt transistors): 3.70 GHz needs 0.645 V at 1.2 V and 27 °C, 0.67 V at 1.14 V and 125 °C, and is out of reach at 1.26 V and −40 °C, about one band step away.
+     - serious
+     - None yet. The lower taps leave more room above the lock points, but a band step of drift needs either a new search or a band wider than the window gives.
+     - Open: listed in ``signoff/pending``.
+   * - S2
+     - The pump code is frozen after calibration while the resistor-mirror current follows the supply, so a code calibrated at 1.26 V leaves the bandwidth 14 to 16% low at 1.14 V.
+     - serious
+     - The bias forces an NMOS gate-source voltage across its rppd through a feedback loop with a start-up, keeping the mirrors. The pump branch now moves 3.6% between the worst pair of 1.14/1.26 V and −40/125 °C, against 24.6% before (``bias`` bench with ``--at``).
+     - ``bias`` bench at every corner. Open: the model's bandwidth with codes calibrated at the opposite extreme, with the crossings.
+   * - S3
+     - A never-restarted difference keeps a single slip at +1, where lock stays declared, and after a second slip it can never return within ±1, so lock is never reported again.
+     - serious
+     - The difference restarts at acquisition, at wake and after each loss, is sampled half a cycle from the aligned edges, and any change from its value at lock is a loss.
+     - Logic cases ``single_slip`` and ``slipping_loop``.
+   * - S4
+     - A search aimed at N with spread off leaves the spread's bottom up to 0.35 V below mid once spread is enabled.
+     - serious
+     - The search and the calibration always aim at the centre of the full spread (``design.search_ratio``).
+     - Logic case ``nearest_band_at_spread_centre``. Model rows at the top and bottom of the spread of every ratio.
+   * - S5
+     - Bandwidth and phase margin checked at four frequencies can miss lock points 0.26 V from mid, where the slope differs from the taps' average.
+     - serious
+     - The model sweeps the ratio from 28.8 to 30.08 in steps of 0.01 with both ends of the spread, each at the local slope of its band's measured curve, and the rows take the worst.
+     - Model rows ``bandwidth`` and ``phase_margin``, which also print where the worst point lies.

@@ -121,10 +121,10 @@ Tuning bench printing one band
    Symptom: every band printed band 0's curve. Cause: ``destroy all`` deleted the supply level used to set the band bits. Fix: the level is kept in a control variable.
 
 Frequency drift after start-up
-   Symptom: the frequency keeps rising about 0.27% over 50 ns after start-up, with a time constant near 10 ns (band 7, 0.55 V, typical). Removing the bias mirror, the tail-gate capacitor, the bank resistors, the loop filter, the RF models and the clock path one at a time left it in place. Cause: not found. The tuning figures, counted from 1.5 ns, therefore read about 0.25% low, and the loop bench's preset inherits that offset as an initial frequency error.
+   Symptom: the frequency keeps rising about 0.27% over 50 ns after start-up, with a time constant near 10 ns (band 7, 0.55 V, typical). Removing the bias mirror, the tail-gate capacitor, the bank resistors, the loop filter, the RF models and the clock path one at a time left it in place. The tuning figures, counted from 1.5 ns, therefore read about 0.25% low, and the loop bench's preset inherited that offset as an initial frequency error. Cause, found later: the tail gate's recovery after start-up (see Start-up drift of the frequency, under Oscillator tuning).
 
 Gain collapse at slow and cold
-   Symptom: at the slow-cold crossing (ss, wcs, −40 °C, 1.14 V) the gain near mid falls to 60 MHz/V in band 0 and 22 MHz/V in band 15. Cause: the tank common mode is the supply less the PMOS gate-source voltage, so a higher PMOS threshold lowers it while the varactor's threshold rises, and both push the varactor's curve down the control window. A 0.3 µm varactor raised band 0 only to 86 MHz/V. Open: listed under the crossings.
+   Symptom: at the slow-cold crossing (ss, wcs, −40 °C, 1.14 V) the gain near mid falls to 60 MHz/V in band 0 and 22 MHz/V in band 15. Cause: the tank common mode is the supply less the PMOS gate-source voltage, so a higher PMOS threshold lowers it while the varactor's threshold rises, and both push the varactor's curve down the control window. A 0.3 µm varactor raised band 0 only to 86 MHz/V. After the tank change under Oscillator tuning the gain near mid reads 68 to 93 MHz/V there, still below the 100 MHz/V planned. Open: listed under the crossings.
 
 First divider cell
 ------------------
@@ -163,7 +163,7 @@ Output divider duty cycle
    Symptom: the TSPC divide-by-two gave 40% duty at typical and 29% at slow, since its output rises one stage later than it falls. Fix: skewed sizes, 45.6 to 47.2%. A retiming flip-flop failed at slow, and a static pass-gate toggle raced through at the falling clock edge.
 
 Divider fails at the slow corner
-   Symptom: the ``mmd`` bench counts 5 to 8 wrong periods of ten at ss, some not whole numbers, while a fixed modulus divides correctly and tt and ff pass. Likely cause, not proven: the first cell samples modin 2.5 input periods (665 ps) after its output rises, and the path through cml2cmos and the second cell takes 459 to 509 ps at ss before the first cell's setup time. Open: a stronger cml2cmos output stage, less input load on div23 and a faster falling modout.
+   Symptom: the ``mmd`` bench counts 5 to 8 wrong periods of ten at ss, some not whole numbers, while a fixed modulus divides correctly and tt and ff pass. The first cell's modin window was suspected first. Cause, found later in the waveforms: the second cell's master, not the modulus path (see Second cell's master too slow, under Divider at the slow corner).
 
 Standby currents
 ----------------
@@ -219,16 +219,16 @@ New ratio lost while the divider was stopped
    Symptom: every case that set a ratio before enable ran at the reset ratio of 29.6 (the spread cases locked 1.6 to 2.8% off, and the nearest-band case kept the wrong band). Cause: the ratio and the step each toggled the load line to the divider domain, and that domain's clock is stopped while the divider is in reset, so the two toggles cancelled before it saw them. Fix: a setting crosses through its own registers, one toggle at a time, and the next waits for the divider domain's acknowledgement.
 
 Slow bench
-   Symptom: the cold-start case took 38 s in the simulator for 0.9 ms of loop time. Cause: the reference clock driven from cocotb woke Python on every edge, the divider pulse cost a second wake-up, and the model integrated the oscillator every 2 ns while the filter was held at a tap. Fix: the clock and the divider pulse are made in the testbench wrapper, and while the filter sits settled on a tap the plant runs the oscillator at its one frequency, giving 15 s.
+   Symptom: the cold-start case took 38 s in the simulator for 0.9 ms of loop time. Cause: the reference clock driven from cocotb woke Python on every edge, the divider pulse cost a second wake-up, and the model integrated the oscillator every 2 ns while the filter was held at a tap. Fix: the clock and the divider pulse are made in the testbench wrapper, and while the filter sits settled on a tap the loop model steps the oscillator at its one frequency, giving 15 s.
 
 Calibration fails at 28.8
-   Symptom: with spread on at 28.8 and the typical parameters, the gain calibration fails and the loop never locks. Cause: the search keeps band 11, whose count at the spread's centre is nearest the target, and there the lock count lies between the mid and high taps, where the band gains about 89 MHz/V. The rule then asks for code 16 (24 · 163 / 122 rounds to 32). Open: listed as a miss of the logic bench. The tuning curve flattens towards the top of the window (the oscillator's gain at the lock point), which the logic can only report.
+   Symptom: with spread on at 28.8 and the typical parameters, the gain calibration fails and the loop never locks. Cause: the search keeps band 11, whose count at the spread's centre is nearest the target, and there the lock count lies between the mid and high taps, where the band gains about 89 MHz/V. The rule then asks for code 16 (24 · 163 / 122 rounds to 32). Cause of the code: the bench wrote G0 for the ratio's own search point (163), where one G0 serves every ratio, since the count difference and the loop gain both fall as 1/N. Fix: GAIN_TARGET holds the one G0 of the calibration rule at every ratio, and the case passes.
 
 Detector running into the ladder
-   Found by reading, not in a run. The divider and the detector share rst, so during the band search and the gain calibration the detector and pump run while a precharge tap holds the filter. The pump then pushes up to Icp into the tap's source resistance (14 kΩ in the model, 1.6 V at 113 µA), which would move the counted frequency. The bench's plant holds the detector while a tap is on. Open: the detector's reset must be rst or any pre bit.
+   Found by reading, not in a run. The divider and the detector share rst, so during the band search and the gain calibration the detector and pump run while a precharge tap holds the filter. The pump then pushes up to Icp into the tap's source resistance (14 kΩ in the model, 1.6 V at 113 µA), which would move the counted frequency. Fix: ``medra.sp`` resets the detector from rst or either pre bit, through a kit or3, and the bench's plant holds the detector while a tap is on.
 
 Modulus one short at an integer crossing
-   Symptom: in the loop model with spread on at 29.05 and 30.08, the profile error was 24.0% and 22.6% of the depth, each from a dip of about 1200 ppm where the profile crosses 29.000 or 30.000. Cause: the modulator's output added the integer part of the word already in its input to the carries of the previous word's fraction. Fix: the integer part is registered with the carries, so each modulus is built from one word. A constant word gives the same moduli as before. The modulator's reference model must follow this to stay bit-exact with the RTL over the profile.
+   Symptom: in the loop model with spread on at 29.05 and 30.08, the profile error was 24.0% and 22.6% of the depth, each from a dip of about 1200 ppm where the profile crosses 29.000 or 30.000. Cause: the modulator's output added the integer part of the word already in its input to the carries of the previous word's fraction. Fix: the integer part is registered with the carries, so each modulus is built from one word. A constant word gives the same moduli as before, and the reference model follows the RTL over the profile.
 
 Divider early at wake
    Symptom: in the loop model's relock runs, the first divider edge after wake reached the detector 3.5 to 3.8 ns before the next reference edge, and the first 8-cycle mean of the frequency was 1.35% low. Cause: the transistor divider's first output comes 4.6 ns after its release, and the release fell on a rising edge of the reference. Fix: rst and pre change on the falling edge, so in the cocotb bench the first divider edge lands 0.60 ns after the reference edge at every restart phase tried.
@@ -236,6 +236,8 @@ Divider early at wake
 Band check at 29.05
    Symptom: the spread case at 29.05 kept band 10 where the loop model's search picks band 9. Cause: the two are within a count of each other at the spread's centre (1028.4 and 1020.6 against 1024), and the model truncates its counts, which ties them, while the logic's own counts (1028 and 1021) favour band 10, the nearer by frequency. Fix: the bench checks the band against the rule applied to the logic's own counts, and against the nearest band by the model's frequencies to within one count.
 
+Search case no longer beyond the bank
+   Symptom: with the parameters measured by the model bench at tt after the tank change, ``search_beyond_top_band`` was a miss: the search found a band and went on to the gain calibration. Cause: the case lowered the bank by a fixed 5%, which left 30.08 beyond band 0 on the first tuning curves but not on the new ones, whose band 0 reaches 3.96 GHz at the mid tap. The logic did what the rule asks. Fix: both failed-search cases scale the bank from the parameters, so the search point lies 3% beyond the end band at the mid tap, more than three band steps.
 
 Divider at the slow corner
 --------------------------
@@ -285,8 +287,6 @@ Tuning curve low in the control window
 Band lost between temperature extremes
    Symptom: band 9, the band nearest 3.70 GHz at mid at typical, holds 3.70 GHz at 0.645 V at 1.2 V and 27 °C and at 0.67 V at 1.14 V and 125 °C, but reaches only 3.687 GHz at 0.85 V at 1.26 V and −40 °C (typical transistors and passives, scratch decks). Cause: at a given control voltage the frequency is about 0.9%, one band step, lower at high supply and cold than at low supply and hot, because the varactor's threshold and the tank common mode both move its C–V curve. Open: a band chosen hot leaves the control window when the chip cools to the other extreme, so the loop needs a new band search or a band wider than the window allows today.
 
-   Symptom: in the relock runs from ratio 29.04 at the spread's bottom the first 8-cycle mean of the oscillator's frequency lies 1.35% below the target, although the oscillator starts 0.7% fast. Cause: the transistor divider's first edge comes 4.6 ns after its release, so the detector sees it 3.5 to 3.8 ns before the next reference edge and pumps down for that long. Open: the wake sequence can release the divider about 3.4 ns after the detector (or preset the divider's count), which belongs to the logic and the divider.
-
 Loop and model benches
 ----------------------
 
@@ -294,7 +294,7 @@ Control voltage read off its average
    Symptom: with the control voltage stepped within one run, the value read at the last counted zero crossing was up to 9.5 mV off its step (0.4095 V for 0.40 V, band 7, typical). Cause: the varactors draw the oscillator's current through the 10 Ω holding resistor, so vctrl carries a ripple of several millivolts at the oscillator's frequency and its harmonics. Fix: the sweep checks the mean of vctrl over each count, which lies within 15 µV of its step.
 
 Tuning read early in the run
-   Symptom: in band 7 at typical, counts taken 11 to 30 ns into a run read 0.06% (0.25 V) to 0.25% (0.85 V) above the loop bench's count from 5.4 to 13.5 ns. Cause: the oscillator's start-up drift, which is still rising in the loop bench's window. Open: the loop bench keeps its window until the oscillator's settled window is adopted, so its fitted oscillator and preset carry this offset.
+   Symptom: in band 7 at typical, counts taken 11 to 30 ns into a run read 0.06% (0.25 V) to 0.25% (0.85 V) above the loop bench's count from 5.4 to 13.5 ns. Cause: the oscillator's start-up drift, which is still rising in the loop bench's window. Fix: with the tail gate's recovery shortened, the loop bench counts twenty periods from 6.5 ns, as the tuning bench does.
 
 Count longer than its step
    Symptom: the model bench stopped with no count for band 10 at 0.25 V. Cause: ten periods at 3.57 GHz, plus up to one period before the first counted edge, took 3.08 ns against a 3 ns step. Fix: each count has room for eleven periods down to 2.9 GHz, below the lowest band (3.44 GHz at typical), and the deck fails when a count does not fit its step.

@@ -208,3 +208,13 @@ def test_modulus_pairs_the_integer_with_its_own_fraction(mash_bench, tmp_path, r
     # so the divider's count follows the profile's words within the modulator's own error
     error = [sum(moduli[:k + 1]) - sum(words[:k + 1]) / mash.FRAC_ONE for k in range(len(moduli))]
     assert -1 < min(error) and max(error) < 1
+
+
+# reset value of GAIN_TARGET against the calibration rule
+
+def test_gain_target_resets_to_the_rule_value():
+    import re
+    text = (RTL / "registers.sv").read_text()
+    found = re.search(r"TargetReset\s*=\s*10'd(\d+)", text)
+    assert found, "no TargetReset in registers.sv"
+    assert int(found[1]) == design.gain_target()

@@ -3,6 +3,7 @@ import os
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from medra import design, mash, profile
@@ -304,16 +305,24 @@ async def failed_search(dut, factor, ratio, end):
     assert int(dut.en.value) == 0 and int(dut.rst.value) == 1
 
 
+def beyond_bank(parameters, ratio, band, margin):
+    """The factor on every band that leaves the search point of ratio `margin` beyond band's reach at the mid tap."""
+    target = design.search_ratio(ratio) * parameters.f_ref
+    vctrl, frequency = parameters.curves[band]
+    reach = float(np.interp(parameters.taps[1], vctrl, frequency))
+    return target / reach * (1 - margin if band == 0 else 1 + margin)
+
+
 @cocotb.test()
 async def search_beyond_top_band(dut):
-    """Bank 5% low: 30.08 lies beyond band 0, so the search fails at the top end."""
-    await failed_search(dut, 0.95, 30.08, 0)
+    """Bank 3% below 30.08 at band 0, so the search fails at the top end."""
+    await failed_search(dut, beyond_bank(typical(), 30.08, 0, 0.03), 30.08, 0)
 
 
 @cocotb.test()
 async def search_below_bottom_band(dut):
-    """Bank 5% high: 28.8 lies below band 15, so the search fails at the bottom end."""
-    await failed_search(dut, 1.05, 28.8, 15)
+    """Bank 3% above 28.8 at band 15, so the search fails at the bottom end."""
+    await failed_search(dut, beyond_bank(typical(), 28.8, 15, 0.03), 28.8, 15)
 
 
 async def spread_case(dut, ratio):
