@@ -298,3 +298,7 @@ Tuning read early in the run
 
 Count longer than its step
    Symptom: the model bench stopped with no count for band 10 at 0.25 V. Cause: ten periods at 3.57 GHz, plus up to one period before the first counted edge, took 3.08 ns against a 3 ns step. Fix: each count has room for eleven periods down to 2.9 GHz, below the lowest band (3.44 GHz at typical), and the deck fails when a count does not fit its step.
+
+Correction read off the oscillator's ripple
+   Symptom: the transistor run at ss counted every division right but judged one correction of five as the wrong sign: a divider edge 179 ps early read +0.45 mV on vctrl 1.5 ns after the later edge, and −0.97 mV at 3 ns. Cause: the varactors carry the oscillator's current into vctrl, which rings by about ±7 mV at the oscillator's frequency, more than one correction moves it, and the check took single samples. Fix: vctrl is averaged over four whole oscillator periods before and after each correction. The same run then gives five corrections of the right sign, and a test with a 5 mV ripple at four phases, which single samples fail at two of them, checks the averaged reading.
+

@@ -16,6 +16,7 @@ WINDOW_CYCLES = 32
 START = characterise.START
 # the detector and pump reach zero net charge about 35 ps from zero phase error, so smaller errors have no defined sign
 SIGN_THRESHOLD = 100e-12
+SIGN_PERIODS = 4
 
 
 def compile_divider(folder, word, first):
@@ -101,12 +102,29 @@ def counts_and_signs(waves, vdd, release):
         error = edge - nearest
         if abs(error) < SIGN_THRESHOLD or abs(error) > 2e-9:
             continue
-        before = float(np.interp(min(edge, nearest) - 0.3e-9, time, vctrl))
-        after = float(np.interp(max(edge, nearest) + 1.5e-9, time, vctrl))
+        before = period_mean(time, vctrl, osc, min(edge, nearest) - 0.3e-9, before=True)
+        after = period_mean(time, vctrl, osc, max(edge, nearest) + 1.5e-9, before=False)
         signs += 1
         if np.sign(after - before) != np.sign(error):
             sign_errors += 1
     return osc, divider, ref, len(checked), count_errors, signs, sign_errors
+
+
+def period_mean(time, signal, osc, at, before, periods=SIGN_PERIODS):
+    """Mean of the signal over whole oscillator periods that end at or start from `at`.
+
+    The varactors carry the oscillator's current into vctrl, which rings by several millivolts at
+    the oscillator's frequency, as much as one correction moves it, so a single sample can read
+    the wrong sign.
+    """
+    if before:
+        edges = osc[osc <= at][-(periods + 1):]
+    else:
+        edges = osc[osc >= at][:periods + 1]
+    if edges.size < periods + 1:
+        raise SimulationError(f"fewer than {periods} oscillator periods beside {at:.4g} s")
+    grid = np.linspace(edges[0], edges[-1], 40 * periods + 1)
+    return float(np.trapezoid(np.interp(grid, time, signal), grid) / (edges[-1] - edges[0]))
 
 
 def main():

@@ -62,7 +62,7 @@ def square(time, edges, width):
     return wave
 
 
-def loop_waves(moduli, late, jump_sign=1, count_slip=None):
+def loop_waves(moduli, late, jump_sign=1, count_slip=None, ripple=0.0, ripple_phase=0.0):
     """A divider that counts the given moduli of a 3.7 GHz oscillator, one cycle late on the modulus."""
     period = 1 / 3.7e9
     time = np.arange(0, 100e-9, period / 40)
@@ -84,7 +84,7 @@ def loop_waves(moduli, late, jump_sign=1, count_slip=None):
         for edge, modulus in zip(edges, moduli):
             level[time >= edge + 0.5e-9] = VDD * ((modulus >> bit) & 1)
         waves[f"v(n{bit})"] = level
-    vctrl = np.full_like(time, 0.55)
+    vctrl = np.full_like(time, 0.55) + ripple * np.sin(2 * np.pi * time / period + ripple_phase)
     for edge in edges:
         vctrl[time >= edge + 0.5e-9] += jump_sign * np.sign(late) * 1e-3
     waves["v(vctrl)"] = vctrl
@@ -110,6 +110,19 @@ def test_a_correction_of_the_wrong_sign_is_caught(late):
     waves, release = loop_waves(moduli, late=late)
     assert counts_and_signs(waves, VDD, release)[6] == 0
     waves, release = loop_waves(moduli, late=late, jump_sign=-1)
+    _, _, _, _, _, signs, sign_errors = counts_and_signs(waves, VDD, release)
+    assert sign_errors == signs > 0
+
+
+@pytest.mark.parametrize("late", [150e-12, -150e-12])
+@pytest.mark.parametrize("ripple_phase", [0.0, 1.6, 3.1, 4.7])
+def test_signs_read_through_the_oscillator_ripple(late, ripple_phase):
+    """A 5 mV ripple at the oscillator's frequency, five times each 1 mV correction, leaves every sign right."""
+    moduli = [29, 30, 28, 31, 29, 30, 29, 30, 30, 28, 29, 31]
+    waves, release = loop_waves(moduli, late=late, ripple=5e-3, ripple_phase=ripple_phase)
+    _, _, _, _, _, signs, sign_errors = counts_and_signs(waves, VDD, release)
+    assert signs >= 8 and sign_errors == 0
+    waves, release = loop_waves(moduli, late=late, jump_sign=-1, ripple=5e-3, ripple_phase=ripple_phase)
     _, _, _, _, _, signs, sign_errors = counts_and_signs(waves, VDD, release)
     assert sign_errors == signs > 0
 
