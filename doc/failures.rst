@@ -209,6 +209,9 @@ Rows withheld by one failing row
 Relock slow at the flat top of a band
    Symptom: relock from the largest start error below the target (ratio 29.72 at the spread's top, band 7, code 13, mid tap 0.54% slow) takes 4.05 µs on the 32-cycle mean, worst over 16 restart instants, against 2.14 µs from the largest start error above it (29.49 at the spread's bottom, 0.74% fast). The frequency overshoots by 660 ppm at 1.3 µs and undershoots by 109 ppm at 3.7 µs. Cause: the lock point lies at 0.935 V, beyond the control window, where the typed curve's gain is 17 MHz/V, so the bandwidth there is 0.30 MHz with 47.5° of margin. Open: as for the lock points on the flat top, the tuning curve must be centred in the window.
 
+Bandwidth and margin short at the slow corner
+   Symptom: with the taps at 0.30, 0.45 and 0.60 V and G0 of 180, the model bench meets every loop row at tt (1.29 to 1.70 MHz, 52.9°) and ff (1.44 to 1.65 MHz, 56.3°), but at ss the bandwidth falls to 0.86 MHz at ratio 29.83 in band 10, where the lock point lies at 0.67 V with 68 MHz/V, and the margin to 47.4°. Cause: at ss the tuning curve flattens faster above 0.55 V and the lock point lies above the high tap, so the chord reads a gain 1.6 times the local one. Attempt: a sweep in the model over whole-unit tap sets from 5/8/11 to 7/9/12, G0 from 150 to 280 and C2 from 0.6 to 1.0 times its value, on the parameters that the model bench measured at tt, ss and ff. Taps at 5, 8 and 11 units with C2 at 1.7 pF meet both rows at every corner (1.28 to 1.85 MHz, 56.1° at ss), but leave three lock points below 0.25 V at ff. No set meets both rows with every lock point inside the window. Open: the rows stay pending with the figures above.
+
 Logic
 -----
 
@@ -301,4 +304,7 @@ Count longer than its step
 
 Correction read off the oscillator's ripple
    Symptom: the transistor run at ss counted every division right but judged one correction of five as the wrong sign: a divider edge 179 ps early read +0.45 mV on vctrl 1.5 ns after the later edge, and −0.97 mV at 3 ns. Cause: the varactors carry the oscillator's current into vctrl, which rings by about ±7 mV at the oscillator's frequency, more than one correction moves it, and the check took single samples. Fix: vctrl is averaged over four whole oscillator periods before and after each correction. The same run then gives five corrections of the right sign, and a test with a 5 mV ripple at four phases, which single samples fail at two of them, checks the averaged reading.
+
+Too few corrections to judge at typical
+   Symptom: after the oscillator's start-up fix the transistor run at tt started so close to lock that only 3 of its divider edges lay 100 ps or more from the reference, against the 5 that the bench asks for, so the bench failed with every count and every judged sign right. Cause: the bench released the divider to land exactly on a reference edge, and with the preset now accurate the modulator's own phase steps were mostly below the 100 ps under which the detector's static offset leaves the sign undefined. Fix: the transistor run starts with the divider's first edge 0.3 ns late, as the settling run does, so each cycle carries a correction large enough to judge.
 

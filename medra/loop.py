@@ -51,11 +51,12 @@ def settling(corner, curve, code, vctrl, word, first, delay):
 
 
 def transistors(corner, band, code, vctrl, first):
-    """The whole loop on transistors, started in lock at N_STEP and released to the divider's first edge."""
+    """The whole loop on transistors, started at N_STEP's control voltage with the divider's first edge
+    PHASE_ERROR late, so that every cycle carries a correction large enough to judge its sign."""
     edge = 0.5 / design.F_REF
-    while edge - first < START:
+    while edge + PHASE_ERROR - first < START:
         edge += 1 / design.F_REF
-    release = edge - first
+    release = edge + PHASE_ERROR - first
     stop = edge + (TRANSISTOR_CYCLES + 0.5) / design.F_REF
     folder = corner.folder / "transistors"
     folder.mkdir(parents=True, exist_ok=True)
