@@ -308,3 +308,6 @@ Correction read off the oscillator's ripple
 Too few corrections to judge at typical
    Symptom: after the oscillator's start-up fix the transistor run at tt started so close to lock that only 3 of its divider edges lay 100 ps or more from the reference, against the 5 that the bench asks for, so the bench failed with every count and every judged sign right. Cause: the bench released the divider to land exactly on a reference edge, and with the preset now accurate the modulator's own phase steps were mostly below the 100 ps under which the detector's static offset leaves the sign undefined. Fix: the transistor run starts with the divider's first edge 0.3 ns late, as the settling run does, so each cycle carries a correction large enough to judge.
 
+Four corrections at the fast corner
+   Symptom: with the 0.3 ns start the transistor run at ff counted every division right and judged every sign right, but only 4 of its divider edges lay 100 ps or more from the reference, against the 5 that the bench asks for. Cause: the modulator's phase steps (up to one oscillator period, 260 ps at ff) swamp the start error within two cycles, and the 100 ps threshold had been set well above the detector's static offset measured at tt alone. The runs at the three corners put the offset at 35 ps at tt, about 46 ps early at ss and 25 ps late at ff. Fix: the sign is judged on every error of 60 ps or more, which stays above the offset at every corner and judges more corrections, not fewer: 11 at tt, 11 at ss and 6 at ff in the same runs, every one of the right sign, recomputed from their waveforms with the bench's own functions.
+

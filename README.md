@@ -1,36 +1,77 @@
 # Medra
 
-Medra is a spread-spectrum clock generator for a system-on-chip on IHP SG13G2 1.2 V CMOS. It is a type-II fractional-N charge-pump PLL that multiplies a 125 MHz reference to an LC oscillator at 3.60 to 3.76 GHz and divides it by two for a 1.80 to 1.88 GHz core clock into 0.3 pF. The feedback divider is a chain of five 2/3 cells whose modulus is set every reference cycle by a second-order MASH 1-1 written in SystemVerilog. Every analog block is a hand-written SPICE subcircuit on the kit's devices.
+Medra is a spread-spectrum clock generator for a system-on-chip on IHP SG13G2 1.2 V CMOS. It is a type-II fractional-N charge-pump PLL that multiplies a 125 MHz reference to an LC oscillator at 3.60 to 3.76 GHz and divides it by two for a 1.80 to 1.88 GHz core clock into 0.3 pF. The feedback divider is a chain of five 2/3 cells whose modulus is set every reference cycle by a second-order MASH 1-1. A triangular profile of 4096 reference cycles lowers the ratio by 0.5% for spread spectrum. Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the logic that starts, calibrates, watches and parks the loop is synthesisable SystemVerilog.
 
 ```
  ref 125 MHz ──► pfd ──up/dn──► cp ──► lf ──vctrl──► vco (core, tank, coil, vco_buf) ──┬──► div2_out ──► clk_out
                   ▲              ▲ icp[3:0]  ▲ pre[1:0]          ▲ b[3:0]               │
                   └──── div ◄── mmd ÷16..63 (div23_cml, cml2cmos, 4 × div23) ◄─────────┘
-                                   ▲ n[5:0]
-                     mash (rtl/mash.sv), clocked by div
+                          │        ▲ n[5:0]
+                          ▼        │
+ rtl/medra_logic.sv: registers, sequencer, band search, gain calibration, lock detection (ref domain);
+                     edge counter, spread profile, MASH 1-1 (div domain) ──► en, rst, b, icp, pre, n
  bias (rppd reference, PMOS mirrors) ──► cp, precharge ladder, vco tail, divider, buffers
 ```
 
 ## Results
 
-Figures at the typical corner (tt, 1.20 V, 27 °C) unless a corner is named. Each names the run that made it. Every figure here comes from the schematic netlists (no layout is drawn yet), and the phase-noise figures are estimates, because ngspice's transient analysis is noiseless.
+Every figure here comes from the schematic netlists or from the loop model fed by them; no layout is drawn yet. Each names the run that made it. The loop rows come from `signoff sim signoff/medra.toml BENCH --corner C` runs of the committed tree on the 8-core design machine, one bench a corner, and the sign-off itself is the `signoff run` that CI makes. The phase-noise figures are estimates, because ngspice's transient analysis is noiseless.
 
-| Figure | Value | Run | Source |
-|---|---|---|---|
-| Frequency error after settling (`loop.lock_ppm`), tt / ss / ff | 24.0 / 28.1 / 10.3 ppm | `loop` bench, settling run | schematic detector, pump, filter and bias; oscillator and divider fitted at the corner |
-| Division counts right, ten reference cycles on transistors, tt / ss / ff | 9 of 9 / 6 of 9 / 9 of 9 | `loop` bench, transistor run | schematic |
-| Corrections of the right sign (errors of 100 ps or more), tt / ss / ff | 7 of 7 / 11 of 11 / 9 of 9 | `loop` bench, transistor run | schematic |
-| Core clock period over oscillator period (`loop.out_ratio`), tt / ss / ff | 2.00002 / 2.00006 / 2.00000 | `loop` bench, transistor run | schematic |
-| Supply power in lock (`loop.power_mw`), tt / ss / ff | 8.66 / 6.63 / 11.32 mW | `loop` bench, transistor run | schematic |
-| Lock band, Kvco at the preset, pump code, tt | band 7, 131 MHz/V, code 7 (113 µA) | `loop` bench, characterisation | schematic |
-| Band coverage, 16 bands over 0.25 to 0.85 V | 3.442 to 3.927 GHz | `make tuning` (`vco_tuning` bench) | schematic |
-| Kvco near mid, per band | 104 to 128 MHz/V | `vco_tuning` bench | schematic |
-| Overlap of adjacent bands | 0.52 to 0.57 of a band | `vco_tuning` bench | schematic |
-| Pump up/down mismatch over 0.25 to 0.85 V, every code | 0.63% (0.71% at ss) | `cp` bench | schematic |
-| Core length at the phase-noise optimum | 0.13 µm | `make lopt` | schematic, estimate |
-| Phase noise at 1 MHz, chosen core | −119.7 dBc/Hz | `make lopt` | schematic, estimate |
+### Closed loop on transistors
 
-The loop figures come from one `signoff run signoff/medra.toml` of the committed tree on the 8-core design machine, which ended in SIGNOFF OPEN with `lock_typical` (24.0 ppm against 100) and `power` (8.66 mW against 50) met. At ss the divider miscounts when its modulus changes, so the bench fails there and gives no ss figure to the sign-off; the ss values above were printed by that failing run before it stopped, except the ss settling error, which was computed afterwards from its settling waveform with the bench's own functions in `medra/measure.py`. The lock transient at typical is `doc/figures/lock_tt.png`. The specification's rows, and which of them are still open, are printed by `signoff run` and listed in `signoff/pending`.
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Frequency error after settling (`loop.lock_ppm`) | 30.4 ppm | 34.5 ppm | 16.3 ppm* | `loop`, settling run |
+| Model against the settling run (`loop.model_error_pct`) | 6.1% | 3.0% | 5.0%* | `loop`, settling run and model |
+| Division counts right, transistor run | 9 of 9 | 9 of 9 | 9 of 9 | `loop`, transistor run |
+| Corrections of the right sign (errors of 60 ps or more) | 11 of 11 | 11 of 11* | 6 of 6* | `loop`, transistor run |
+| Core clock period over oscillator period (`loop.out_ratio`) | 2.00001 | 2.00000 | 2.00000 | `loop`, transistor run |
+| Supply power in lock (`loop.power_mw`) | 8.80 mW | 7.32 mW | 10.22 mW | `loop`, transistor run |
+| Lock band, pump code | 9, 8 | 10, 3 | 5, 4 | `loop`, characterisation |
+| Bench CPU time, wall time | 3274 s, 35 min | 2666 s, 26 min | 3517 s, 39 min | `loop` |
+
+The three corners ran side by side with the `model` benches of ss and ff. At ff that run judged signs on errors of 100 ps or more and stopped at four such corrections (`doc/failures.rst`), so its settling and model figures (*) were computed afterwards from its settling waveform with the bench's own functions in `medra/loop.py`, as were the signs at 60 ps marked * at ss and ff. The settling run holds the detector, pump, filter, precharge and bias on transistors around an oscillator fitted to the lock band at that corner and a divider model. The transistor run holds every block on transistors for ten reference cycles. The lock transient at typical is `doc/figures/lock_tt.png`.
+
+### Loop model
+
+The `model` bench measures the blocks at its corner and runs the sampled loop model on them (`medra/model.py`). Bandwidth and phase margin are taken at the local gain of every lock point from 28.8 to 30.08 in steps of 0.01, at the top and the bottom of the spread, with the band and pump code that the logic's rules give there.
+
+| Row | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lowest and highest frequency over the bank (GHz) | 3.492, 3.993 | 3.522, 4.090 | 3.441, 3.882 | ≤ 3.60, ≥ 3.76 |
+| Least overlap of adjacent bands (of a band) | 0.586 | 0.495 | 0.694 | ≥ 0.333 |
+| Bandwidth over every lock point (MHz) | 1.29 to 1.70 | 0.86 to 1.84 | 1.44 to 1.65 | 1.2 to 2.0 |
+| Least phase margin (°) | 52.9 | 47.4 | 56.3 | ≥ 50 |
+| Relock from the oscillator's enable to 100 ppm, 32-cycle mean (µs) | 1.85 | 2.22 | 1.58 | ≤ 3.0 |
+| Spread depth at 29.6, 28.8, 29.05, 30.08 (%) | 0.501 to 0.506 | 0.501 to 0.506 | 0.502 to 0.506 | 0.45 to 0.55 |
+| Profile error, worst of the same four (% of the depth) | 1.43 | 1.74 | 1.52 | ≤ 5 |
+| Bench CPU time, wall time | 1194 s, 8.3 min | 753 s, 5.5 min | 1076 s, 8.4 min | |
+
+At ss the lowest bandwidth lies at ratio 29.83 in band 10, where the lock point sits at 0.67 V and the oscillator gains only 68 MHz/V. Both rows stay open there (`signoff/pending`, and `doc/failures.rst` for the attempts).
+
+### Blocks
+
+| Figure | Value | Run |
+|---|---|---|
+| Band coverage over 0.25 to 0.85 V, tt / ss / ff | 3.493–3.986 / 3.545–4.124 / 3.401–3.828 GHz | `vco_tuning` bench (`make tuning` at tt) |
+| Gain of band 9 per 0.1 V segment from 0.25 V, tt | 168, 154, 135, 110, 70, 24 MHz/V | `vco_tuning` |
+| Gain near mid at slow and cold (ss, 1.14 V, −40 °C) | 68 to 93 MHz/V (22 to 61 before the tank change) | `vco_tuning` at that crossing, outside CI |
+| Tank common mode, tt | 0.82 V | `vco_tuning` |
+| Divider stepping 27 to 32 every cycle at 3.76 GHz, 31↔32 included | no error at tt, ss and ff | `mmd` |
+| Divider delay, input edge to div, tt / ss / ff | 705 / 964 / 526 ps | `mmd` |
+| First divider cell current with en low, tt | 0.09 µA | `div23_cml` |
+| Precharge taps, tt | 0.301 / 0.452 / 0.603 V | `precharge` |
+| Precharge from the ladder off to 1% of a tap, worst at ss | 3.25 µs | `precharge` |
+| Precharge supply with the filter released, tt | 3.7 nA | `precharge` |
+| Pump branch current, worst pair of 1.14/1.26 V and −40/125 °C | 3.6% apart | `bias` with `--at` |
+| Pump up/down mismatch over 0.25 to 0.85 V, every code | 0.63% (0.71% at ss) | `cp` |
+| Core length at the phase-noise optimum | 0.13 µm, before the core's last change | `make lopt` |
+
+### Logic
+
+The `logic` bench runs the reset test and 13 cocotb cases of `tests/logic/cases.py` against the loop model at the typical parameters that the `model` bench measured (`tests/cases/parameters_tt.json`). Every case passes and no output is unknown after reset (122 s of CPU). The register map and the wake sequence are in `doc/registers.rst`.
+
+The specification's rows, and which of them are still open, are printed by `signoff run` and listed with their reasons in `signoff/pending`.
 
 ## Sign-off
 
@@ -45,29 +86,63 @@ make loop      # closed loop at typical, with its lock transient in doc/figures/
 make test      # unit tests, then signoff run on every configuration in signoff/
 ```
 
-Both first install the Python packages of `requirements.txt`. `.ci/run` installs the same and runs `make test`.
+Both first install the Python packages of `requirements.txt`, cocotb among them. `.ci/run` installs the same and runs `make test`, which took CI_TIME on 8 cores in the last clean-clone run, most of it the `loop` bench at three corners side by side.
 
 ## Closed-loop bench
 
-The `loop` bench (`medra/loop.py`) is a command bench with every leaf cell. At each corner it first characterises what the loop is preset from: a binary search of the band code against 29.6 × 125 MHz at mid-window followed by the nearer neighbour, the lock band's tuning curve at seven control voltages with the oscillator loaded by the divider's first cell and `div2_out`, the precharge taps, and the pump current at the code given by the calibration rule (`medra/design.py`).
+The `loop` bench (`medra/loop.py`) is a command bench with every leaf cell. At each corner it first characterises what the loop is preset from: a binary search of the band code against the spread's centre, 29.6 × (1 − 0.0025) × 125 MHz, at the mid tap followed by the nearer neighbour, the lock band's tuning curve at seven control voltages with the oscillator loaded by the divider's first cell and `div2_out`, the precharge taps, the pump at every code, the filter, the detector's reset width and the divider's first edge after release and its delay. The pump code comes from the calibration rule (`medra/design.py`) on the taps' chord that holds the lock count.
 
-A whole 2.2 µs run with every block on transistors was timed first and is far beyond the 20 minutes allowed for one corner: a 3 ns slice of the complete transistor deck took 30 s of CPU at typical with the kit's PSP models, about 3.5 ps per accepted time point and 35 ms per point, so 2.2 µs would need about six hours. The bench therefore takes the two-run form:
+A whole 2.2 µs run with every block on transistors was timed first: a 3 ns slice of the complete transistor deck took 30 s of CPU at typical, so 2.2 µs would need about six hours. The bench therefore takes the two-run form:
 
-- **Transistor run.** The complete loop on transistors (`spice/medra.sp` with the modulator in d_cosim) is started in lock at 29.65, with the control voltage preset from the tuning curve, and run for ten reference cycles. It checks that each division cycle counts the modulus that the modulator set, and that each phase error moves the control voltage with the right sign. It gives `out_ratio` and `power_mw`.
-- **Settling run.** The detector, pump, filter, precharge and bias on transistors close the loop around an oscillator fitted to the lock band's tuning curve at that corner (XSPICE `d_osc`) and a divider model (`benches/behavioural/divider.sv`) that counts with the same modulator, applies each modulus one cycle later as the transistor divider does, and adds the divider's 0.65 ns input-to-output delay from the `mmd` bench at typical. It starts at 29.6's control voltage with a 0.3 ns phase error, runs 2.2 µs at 29.65, and gives `lock_ppm`, the larger error of the oscillator's mean frequency over the last two windows of 32 reference cycles. It integrates with gear, because with trap the detector's flip-flops stalled the time step at 1.6 µs when both edges met.
+- **Transistor run.** The complete loop on transistors (`spice/medra.sp` with the modulator in d_cosim) is started at 29.65's control voltage with the divider's first edge 0.3 ns late and run for ten reference cycles. It checks that each division cycle counts the modulus that the modulator set, and that each phase error of 100 ps or more moves vctrl, averaged over four oscillator periods, with the right sign. It gives `out_ratio` and `power_mw`.
+- **Settling run.** The detector, pump, filter, precharge and bias on transistors close the loop around an oscillator fitted to the lock band's tuning curve (XSPICE `d_osc`) and a divider model (`benches/behavioural/divider.sv`) that counts with the same modulator, applies each modulus one cycle later as the transistor divider does, and adds the divider delay measured at the corner. It starts at 29.6's control voltage with a 0.3 ns phase error, runs 2.2 µs at 29.65, and gives `lock_ppm`, the larger error of the oscillator's mean frequency over the last two windows of 32 reference cycles.
 
-The two runs go side by side in one bench, after the divider's first edge after release has been measured with the real divider. In the sign-off run above, the bench took 1560 s of CPU and 18 minutes of wall time at typical, and 1723 s and 20 minutes at ff; the three corners run at once. Timed alone at typical earlier, with other simulations on the machine, the transistor run took 1739 s of CPU for 100 ns of simulated time and the settling run 782 s.
+The bench then runs the loop model on the parameters it measured, on the same step from the same start, and prints `model_error_pct`, the largest difference of the two frequency trajectories in 8-cycle means as a percentage of the step.
+
+Every deck is a plain file under `benches/loop/`. Each includes a `corner.sp` (the corner's models, the cell netlists and the hierarchy files) and a `params.sp` (its `.param` lines), which the script writes into the deck's run folder. Any run folder of the `loop` or `model` bench therefore holds both, and the deck can be run there by hand:
+
+```
+signoff sim signoff/medra.toml model --corner tt --out build/runs/model.tt
+cd build/runs/model.tt/spec/model/tt/taps
+SPICE_USERINIT_DIR=$OLDPWD/build/runs/model.tt/spice ngspice -b $OLDPWD/benches/loop/taps.sp
+```
+
+`spice/.spiceinit` of the run's folder loads the kit's compiled models and sets one thread.
+
+The settling deck also needs `divider.vvp` and the transistor deck `mash.vvp` in the folder, which the bench compiles there with Icarus.
+
+## Model bench
+
+The `model` bench (`medra/model_bench.py`) measures the sixteen tuning curves at five control voltages each (one run a band, the voltage stepped inside it, ten periods counted from 6.5 ns after the oscillator starts), the pump at every code, the taps, the filter, the divider's delay and first edge, and the detector's reset width, in up to three ngspice processes. It then runs the model (`python3 -m medra.model FILE` runs it on a saved parameter set). The model steps the tri-state detector, pump and filter exactly between detector events, integrates the oscillator's phase through the band's measured curve, and runs the MASH and the profile bit for bit as the RTL does. The relock case follows the logic's wake sequence over 16 restart instants from the largest start error above and below the target.
+
+## Logic
+
+`rtl/medra_logic.sv` holds the register block, the sequencer, the band search, the gain calibration and the lock detector in the reference domain, and the edge counter, the spread profile and the MASH 1-1 in the divider domain. The calibration counts divider edges over 32768 reference cycles at each tap, and the search over 1024 cycles a band. The `logic` bench (`medra/logic_bench.py`, `make logic`) compiles it in Icarus, runs the reset test and the cocotb cases against the loop model (`tests/logic/plant.py`), and prints `unknown_outputs`, `failures` and `cases`.
+
+## Departures from the plan
+
+| Plan | Built | Reason |
+|---|---|---|
+| Taps near 0.40, 0.55 and 0.70 V | 0.30, 0.45 and 0.60 V, the search at the mid tap | The varactor's transition cannot be centred by the complementary core (a common mode near 1.0 V would be needed), and the gain varies least between 0.25 and 0.65 V. |
+| Gain measured between the outer taps | On the chord of the three taps that holds the lock count | The gain falls across the window, so the outer chord misjudges the lock point's gain by up to 2:1. |
+| G0 at the nominal ratio | One G0 of 180 for every ratio | The count difference falls as 1/N like the loop gain, so a fixed G0 holds the bandwidth across the range. 180 centres it in the model at tt. |
+| Bias current (VDD − VGS)/R | An NMOS gate-source voltage forced across the rppd, with a start-up | The pump code is frozen after calibration, and the old current moved 14 to 16% between 1.14 and 1.26 V. |
+| Lock difference never restarted | Restarted at acquisition, at wake and after each loss | Otherwise one slip leaves it at +1 unseen, and after a second slip lock is never reported again. |
+| Ladder on in standby, holding the filter at mid | Ladder off whenever the filter is released; the wake precharges first | 50 µA saved in lock and in standby. The precharge settles within 3.3 µs before the oscillator restarts. |
+| Divider and detector released on a rising reference edge | On a falling edge, 7.5 cycles after en | The divider's first output follows its release by about 4.6 ns. |
+| Detector reset by rst | By rst or either pre bit | The pump would otherwise fight the ladder during search and calibration. |
+| Relock judged on the frequency | On its 32-cycle mean, as the lock row | The modulator's quantization moves an 8-cycle mean by more than 100 ppm at some fractions. |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one leaf cell a file, and the hierarchy files `vco.sp`, `mmd.sp`, `medra.sp` |
-| `benches/` | plain ngspice decks, one for each leaf, the modulator's co-simulation deck, and the behavioural loop |
-| `rtl/` | the MASH 1-1 modulator |
-| `medra/` | measurement code, the loop bench, the length sweep, the calibration rule |
+| `benches/` | plain ngspice decks, one for each leaf, the decks of the loop and model benches (`benches/loop/`), the modulator's co-simulation deck, and the behavioural loop |
+| `rtl/` | the logic, one module a file |
+| `medra/` | measurement code, the loop, model and logic benches, the loop model, the length sweep, the calibration rule |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review, design failures, length-sweep table and figures |
-| `tests/` | unit tests; inputs the project writes are in `tests/cases/` |
+| `doc/` | design review, design failures, register map, length-sweep table and figures |
+| `tests/` | unit tests and the cocotb bench (`tests/logic/`); inputs the project writes are in `tests/cases/` |
 
-The other make targets are `make benches` (every leaf bench at one corner, `CORNER=tt` by default), `make bench-NAME`, `make tuning`, `make lopt` (about 35 minutes) and `make behavioural` (the loop with behavioural blocks at the plan's values, a design aid outside the sign-off).
+The other make targets are `make benches` (every leaf bench at one corner, `CORNER=tt` by default), `make bench-NAME`, `make logic`, `make tuning`, `make lopt` (about 35 minutes) and `make behavioural` (the loop with behavioural blocks at the plan's values, a design aid outside the sign-off).
