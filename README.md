@@ -15,22 +15,22 @@ Medra is a spread-spectrum clock generator for a system-on-chip on IHP SG13G2 1.
 
 ## Results
 
-Every figure here comes from the schematic netlists or from the loop model fed by them; no layout is drawn yet. Each names the run that made it. The loop rows come from `signoff sim signoff/medra.toml BENCH --corner C` runs of the committed tree on the 8-core design machine, one bench a corner, and the sign-off itself is the `signoff run` that CI makes. The phase-noise figures are estimates, because ngspice's transient analysis is noiseless.
+Every figure here comes from the schematic netlists or from the loop model fed by them; no layout is drawn yet. Each names the run that made it. The loop figures come from the `signoff run` that CI makes, and the model and block figures from `signoff sim signoff/medra.toml BENCH --corner C` runs on the 8-core design machine, one bench a corner. The phase-noise figures are estimates, because ngspice's transient analysis is noiseless.
 
 ### Closed loop on transistors
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Frequency error after settling (`loop.lock_ppm`) | 30.4 ppm | 34.5 ppm | 16.3 ppm* | `loop`, settling run |
-| Model against the settling run (`loop.model_error_pct`) | 6.1% | 3.0% | 5.0%* | `loop`, settling run and model |
+| Frequency error after settling (`loop.lock_ppm`) | 30.4 ppm | 34.5 ppm | 16.3 ppm | `loop`, settling run |
+| Model against the settling run (`loop.model_error_pct`) | 6.1% | 3.0% | 5.0% | `loop`, settling run and model |
 | Division counts right, transistor run | 9 of 9 | 9 of 9 | 9 of 9 | `loop`, transistor run |
-| Corrections of the right sign (errors of 60 ps or more) | 11 of 11 | 11 of 11* | 6 of 6* | `loop`, transistor run |
+| Corrections of the right sign (errors of 60 ps or more) | 11 of 11 | 11 of 11 | 6 of 6 | `loop`, transistor run |
 | Core clock period over oscillator period (`loop.out_ratio`) | 2.00001 | 2.00000 | 2.00000 | `loop`, transistor run |
 | Supply power in lock (`loop.power_mw`) | 8.80 mW | 7.32 mW | 10.22 mW | `loop`, transistor run |
 | Lock band, pump code | 9, 8 | 10, 3 | 5, 4 | `loop`, characterisation |
-| Bench CPU time, wall time | 3274 s, 35 min | 2666 s, 26 min | 3517 s, 39 min | `loop` |
+| Bench CPU time, wall time | 4047 s, 47 min | 3395 s, 38 min | 4397 s, 52 min | `loop` |
 
-The three corners ran side by side with the `model` benches of ss and ff. At ff that run judged signs on errors of 100 ps or more and stopped at four such corrections (`doc/failures.rst`), so its settling and model figures (*) were computed afterwards from its settling waveform with the bench's own functions in `medra/loop.py`, as were the signs at 60 ps marked * at ss and ff. The settling run holds the detector, pump, filter, precharge and bias on transistors around an oscillator fitted to the lock band at that corner and a divider model. The transistor run holds every block on transistors for ten reference cycles. The lock transient at typical is `doc/figures/lock_tt.png`.
+These figures come from the `signoff run` of a clean-clone CI run of the committed tree, which ended SIGNOFF OPEN with every loop, logic and model row met except the bandwidth and phase margin at ss. The three corners ran side by side with the `model` and `logic` benches, so the wall times include waiting for the cores. The settling run holds the detector, pump, filter, precharge and bias on transistors around an oscillator fitted to the lock band at that corner and a divider model. The transistor run holds every block on transistors for ten reference cycles. The lock transient at typical is `doc/figures/lock_tt.png`.
 
 ### Loop model
 
@@ -86,7 +86,7 @@ make loop      # closed loop at typical, with its lock transient in doc/figures/
 make test      # unit tests, then signoff run on every configuration in signoff/
 ```
 
-Both first install the Python packages of `requirements.txt`, cocotb among them. `.ci/run` installs the same and runs `make test`, which took CI_TIME on 8 cores in the last clean-clone run, most of it the `loop` bench at three corners side by side.
+Both first install the Python packages of `requirements.txt`, cocotb among them. `.ci/run` installs the same and runs `make test`, which took 53 minutes of wall time and 4.2 hours of CPU on 8 cores in the last clean-clone run, against the 30 minutes aimed at, most of it the `loop` bench at three corners side by side.
 
 ## Closed-loop bench
 
@@ -94,7 +94,7 @@ The `loop` bench (`medra/loop.py`) is a command bench with every leaf cell. At e
 
 A whole 2.2 µs run with every block on transistors was timed first: a 3 ns slice of the complete transistor deck took 30 s of CPU at typical, so 2.2 µs would need about six hours. The bench therefore takes the two-run form:
 
-- **Transistor run.** The complete loop on transistors (`spice/medra.sp` with the modulator in d_cosim) is started at 29.65's control voltage with the divider's first edge 0.3 ns late and run for ten reference cycles. It checks that each division cycle counts the modulus that the modulator set, and that each phase error of 100 ps or more moves vctrl, averaged over four oscillator periods, with the right sign. It gives `out_ratio` and `power_mw`.
+- **Transistor run.** The complete loop on transistors (`spice/medra.sp` with the modulator in d_cosim) is started at 29.65's control voltage with the divider's first edge 0.3 ns late and run for ten reference cycles. It checks that each division cycle counts the modulus that the modulator set, and that each phase error of 60 ps or more moves vctrl, averaged over four oscillator periods, with the right sign. It gives `out_ratio` and `power_mw`.
 - **Settling run.** The detector, pump, filter, precharge and bias on transistors close the loop around an oscillator fitted to the lock band's tuning curve (XSPICE `d_osc`) and a divider model (`benches/behavioural/divider.sv`) that counts with the same modulator, applies each modulus one cycle later as the transistor divider does, and adds the divider delay measured at the corner. It starts at 29.6's control voltage with a 0.3 ns phase error, runs 2.2 µs at 29.65, and gives `lock_ppm`, the larger error of the oscillator's mean frequency over the last two windows of 32 reference cycles.
 
 The bench then runs the loop model on the parameters it measured, on the same step from the same start, and prints `model_error_pct`, the largest difference of the two frequency trajectories in 8-cycle means as a percentage of the step.
