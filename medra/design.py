@@ -36,14 +36,13 @@ def edge_count(frequency, ratio=N_NOMINAL, cycles=COUNT_CYCLES):
     return int(cycles * frequency / (ratio * F_REF))
 
 
-def gain_target(ratio=None, cycles=COUNT_CYCLES):
+def gain_target():
     """G0: the count difference expected across one chord of the taps at the nominal oscillator gain.
 
-    One G0 serves every ratio. The count difference falls as 1/N, like the loop gain, so a fixed
-    G0 holds Icp Kvco / N, and with it the bandwidth, across the ratio range.
+    One G0 serves every ratio, so it takes no ratio. The count difference falls as 1/N, like the
+    loop gain, so a fixed G0 holds Icp Kvco / N, and with it the bandwidth, across the ratio range.
     """
-    ratio = search_ratio() if ratio is None else ratio
-    return round(cycles * KVCO_NOMINAL * CHORD_SPAN_NOMINAL / (ratio * F_REF))
+    return round(COUNT_CYCLES * KVCO_NOMINAL * CHORD_SPAN_NOMINAL / (search_ratio() * F_REF))
 
 
 def chord(count_low, count_mid, count_high, cycles=COUNT_CYCLES):
