@@ -125,13 +125,13 @@ def tuning_sweep(corner, name, bands, points, sweep=MODEL_SWEEP):
     return curves, starts
 
 
-def search_band(corner, target, window=LOOP_WINDOW):
-    """Binary search on the band code against the target at mid, then the nearer neighbour."""
+def search_band(corner, target, vctrl=design.VCTRL_MID, window=LOOP_WINDOW):
+    """Binary search on the band code against the target with the control at vctrl, then the nearer neighbour."""
     measured = {}
 
     def frequency(band):
         if band not in measured:
-            measured[band] = tuning(corner, f"search_b{band}", [band], [design.VCTRL_MID], window)[band][0]
+            measured[band] = tuning(corner, f"search_b{band}", [band], [vctrl], window)[band][0]
         return measured[band]
 
     band = 0

@@ -135,8 +135,9 @@ def main():
     target = design.N_NOMINAL * design.F_REF
     target_step = design.N_STEP * design.F_REF
 
-    # characterisation at the corner
-    band, _ = characterise.search_band(corner, design.search_ratio() * design.F_REF)
+    # characterisation at the corner, the search at the measured mid tap as the logic does it
+    taps = characterise.taps(corner)
+    band, _ = characterise.search_band(corner, design.search_ratio() * design.F_REF, taps[1])
     curve = characterise.tuning(corner, "tuning", [band], design.TUNING_POINTS)[band]
     if np.any(np.diff(curve) <= 0):
         raise SimulationError(f"band {band} does not tune upwards: {curve}")
@@ -147,7 +148,6 @@ def main():
     nearest = int(np.argmin(np.abs(np.subtract(design.TUNING_POINTS, vctrl))))
     kvco = float(np.gradient(curve, design.TUNING_POINTS)[nearest])
 
-    taps = characterise.taps(corner)
     ratio = design.search_ratio()
     counts = [design.edge_count(float(np.interp(tap, design.TUNING_POINTS, curve)), ratio) for tap in taps]
     code = design.pump_code(*counts)
