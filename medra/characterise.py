@@ -147,7 +147,17 @@ def search_band(corner, target, vctrl=design.VCTRL_MID, window=LOOP_WINDOW):
 # precharge, pump, filter and detector
 
 def taps(corner):
-    return found(corner.run("taps", "taps"), ["tap1", "tap2", "tap3"], "taps")
+    return taps_and_resistance(corner)[0]
+
+
+def taps_and_resistance(corner):
+    """The three tap voltages, and the ladder's source resistance at the mid tap, where wake precharges."""
+    log = corner.run("taps", "taps")
+    levels = found(log, ["tap1", "tap2", "tap3"], "taps")
+    resistances = found(log, ["resistance1", "resistance2", "resistance3"], "taps")
+    if min(resistances) <= 0:
+        raise SimulationError(f"tap source resistances are not positive: {resistances}")
+    return levels, resistances[1]
 
 
 def pump(corner, codes, vctrl, name="pump"):

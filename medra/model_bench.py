@@ -22,11 +22,11 @@ WORKERS = 3
 
 def blocks(corner):
     """Taps, pump at every code, filter and detector reset, one deck after the other."""
-    taps = characterise.taps(corner)
+    taps, resistance = characterise.taps_and_resistance(corner)
     pump = characterise.pump(corner, range(CODES), design.VCTRL_MID)
     r1, c1, c2 = characterise.filter_values(corner)
     width = characterise.reset_width(corner)
-    return taps, pump, (r1, c1, c2), width
+    return taps, resistance, pump, (r1, c1, c2), width
 
 
 def measure_parameters(corner, workers=WORKERS):
@@ -41,7 +41,7 @@ def measure_parameters(corner, workers=WORKERS):
             group_curves, group_starts = sweep.result()
             curves.update(group_curves)
             starts.update(group_starts)
-        taps, pump, (r1, c1, c2), width = small.result()
+        taps, resistance, pump, (r1, c1, c2), width = small.result()
         first, delay = edge.result()
 
     if sorted(curves) != list(range(BANDS)):
@@ -56,6 +56,7 @@ def measure_parameters(corner, workers=WORKERS):
         icp_dn=[pump[code][1] for code in range(CODES)],
         r1=r1, c1=c1, c2=c2,
         taps=tuple(taps),
+        precharge_resistance=resistance,
         divider_delay=delay,
         reset_width=width,
         restart_time=max(starts.values()),
@@ -74,6 +75,7 @@ def print_parameters(parameters):
         print(f"icp_dn_c{code}_ua = {parameters.icp_dn[code] * 1e6:.4f}")
     for name, tap in zip(("low", "mid", "high"), parameters.taps):
         print(f"tap_{name} = {tap:.5f}")
+    print(f"precharge_resistance_kohm = {parameters.precharge_resistance / 1e3:.4f}")
     print(f"filter_r1_kohm = {parameters.r1 / 1e3:.4f}")
     print(f"filter_c1_pf = {parameters.c1 * 1e12:.4f}")
     print(f"filter_c2_pf = {parameters.c2 * 1e12:.4f}")

@@ -24,6 +24,8 @@ ricml icml 0 20k
 ribuf ibuf 0 20k
 
 xlf vctrl vc1 0 lf
+* source resistance probe, off except for the second operating point at each tap
+iprobe 0 vctrl dc 0
 xprecharge vdd 0 iladder pre0 pre1 vctrl vc1 precharge
 
 .control
@@ -36,6 +38,12 @@ foreach tap 1 2 3
   op
   let tap = v(vctrl)
   echo tap{$tap} = $&tap
+  set level_tap = "$&tap"
+  alter iprobe dc=1u
+  op
+  let resistance = (v(vctrl) - $level_tap)/1u
+  echo resistance{$tap} = $&resistance
+  alter iprobe dc=0
 end
 .endc
 .end
