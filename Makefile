@@ -4,10 +4,12 @@ CORNER ?= tt
 PYTHON ?= python3
 LEAF_BENCHES := bias pfd cp lf precharge vco_tuning vco_buf div23_cml cml2cmos div23 mmd div2_out mash
 RUN = build/signoff/medra.sim
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps rtl test pytest signoff loop logic behavioural benches lopt tuning clean
+.PHONY: all deps rtl layout layout-png test pytest signoff loop logic behavioural benches lopt tuning clean
 
-all: rtl
+all: rtl layout
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -17,6 +19,16 @@ rtl: build/rtl/mash.vvp
 build/rtl/mash.vvp: rtl/mash.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+layout: build/gds/tank.gds
+
+build/gds/tank.gds: layout/tank.py
+	mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/tank.py $@
+
+layout-png:
+	mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/tank.py build/gds/tank.gds --png doc/figures/tank_layout.png
 
 # tests, then every configuration whole
 test: deps all pytest signoff

@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 
@@ -30,7 +31,7 @@ GATE_LINE_X = [-1.5, -0.5, 0.5, 1.5]
 CAP_STACK_X = 10.75
 TIE_COLUMN_X = 4.8
 EDGE_X = 26.0
-BUS_INNER = 23.6
+BRIDGE_X = 21.0
 VARACTOR_GAP = 1.2
 
 
@@ -131,6 +132,18 @@ def gate_bar(drawing, device, trans, width, extend_left=None):
     return top + 0.51
 
 
+def finger_contacts(drawing, device, trans, width):
+    # each 0.3 um finger takes its own contact, which keeps poly off the field between fingers
+    gates = sorted(drawing.shapes(device, 'GatPoly', trans=trans), key=lambda box: box.left)
+    top = trans.disp.y + width
+    for gate in gates:
+        centre = gate.center().x
+        drawing.box('GatPoly', gate.left, top, gate.right, top + 0.41)
+        drawing.box('Cont', centre - 0.08, top + 0.18, centre + 0.08, top + 0.34)
+    drawing.box('Metal1', gates[0].left - 0.05, top + 0.18, gates[-1].right + 0.05, top + 0.34)
+    return top + 0.49
+
+
 def strip_vias(drawing, strips, low, high):
     # Metal1 widened around each Via1, since a finger's strip is narrower than the via
     for strip in strips:
@@ -152,9 +165,9 @@ def draw(pya):
     for bit, width, length, _ in BITS:
         cap = drawing.pcell('cmim', w=f'{width}u', l=f'{length}u')
         if bit == 0:
-            # the small cap sits against the bus; its bottom plate reaches in on Metal5
-            drawing.place(cap, -(EDGE_X - 1.6), y, mirror=True)
-            drawing.box('Metal5', -(EDGE_X - 1.6) + width, y, -(MIM_INNER - 0.6), y + length)
+            # the small cap sits outward; its bottom plate reaches in on Metal5
+            drawing.place(cap, -MIM_INNER - 2 * width, y)
+            drawing.box('Metal5', -MIM_INNER - width, y, -(MIM_INNER - 0.6), y + length)
             height = length
         elif width < length and bit == 1:
             # turned a quarter so the column stays 13.2 um wide
@@ -166,6 +179,11 @@ def draw(pya):
         cap_tops[bit] = (y, y + height)
         y += height + MIM_GAP
     bank_top = y - MIM_GAP
+
+    # top plates joined across each gap
+    for lower, upper in zip(BITS, BITS[1:]):
+        drawing.box('TopMetal1', -BRIDGE_X - 1.0, cap_tops[lower[0]][1] - 1.0, -BRIDGE_X + 1.0,
+                    cap_tops[upper[0]][0] + 1.0)
 
     # bank switches on the axis
     straps = {bit: [] for bit, *_ in BITS}
@@ -244,21 +262,20 @@ def draw(pya):
     drawing.box('Metal2', -VARACTOR_GAP - width, vtune[0], VARACTOR_GAP + width, vtune[1], mirror=False)
     drawing.stack('Metal2', 'Metal3', 0.0, sum(vtune) / 2, mirror=False)
 
-    gate_y = gate_bar(drawing, varactor, trans, VARACTOR_W)
-    gate_bar(drawing, varactor, mirrored * trans, VARACTOR_W)
+    # two stacks a side up to TopMetal1, then down onto the bit 3 top plate
+    gate_y = finger_contacts(drawing, varactor, trans, VARACTOR_W)
     left = -VARACTOR_GAP - width
-    count = 8
-    for index in range(count):
-        x = left + 0.6 + index * (width - 1.2) / (count - 1)
+    stacks = [snap(left + width / 4), snap(left + 3 * width / 4)]
+    for x in stacks:
         drawing.stack('Metal1', 'TopMetal1', x, gate_y)
-    top = gate_y + 1.0
-    drawing.box('TopMetal1', -EDGE_X, gate_y - 1.0, -VARACTOR_GAP - 0.2, top)
-    drawing.box('TopMetal1', -EDGE_X, MIM_BOTTOM, -BUS_INNER, top)
+    top = gate_y + 0.82
+    drawing.box('TopMetal1', stacks[0] - 0.82, gate_y - 0.82, stacks[1] + 0.82, top)
+    drawing.box('TopMetal1', stacks[0] - 0.82, cap_tops[3][1] - 1.0, stacks[0] + 0.82, gate_y)
     drawing.box('Metal3', -0.2, sum(vtune) / 2, 0.2, top, mirror=False)
 
     # ports
-    drawing.label('TopMetal1', 'p', -EDGE_X + 1.0, top - 1.0)
-    drawing.label('TopMetal1', 'n', EDGE_X - 1.0, top - 1.0)
+    drawing.label('TopMetal1', 'p', stacks[0], top - 0.82)
+    drawing.label('TopMetal1', 'n', -stacks[0], top - 0.82)
     drawing.label('Metal3', 'vtune', 0.0, top - 0.3, half=0.2)
     drawing.label('Metal1', 'vss', 0.0, 0.5)
     for bit, line_x in enumerate(GATE_LINE_X):
@@ -266,16 +283,29 @@ def draw(pya):
     return drawing
 
 
+def picture(pya, gds, png):
+    view = pya.LayoutView()
+    view.load_layout(gds)
+    view.load_layer_props(os.path.join(kit_path(), 'tech', 'sg13g2.lyp'))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 600, 980)
+
+
 def main(argv):
-    if len(argv) != 2:
-        sys.exit('usage: tank.py OUTPUT.gds')
-    output = argv[1]
-    folder = os.path.dirname(os.path.abspath(output))
-    if not os.path.isdir(folder):
-        sys.exit(f'tank.py: no folder {folder}')
+    arguments = argparse.ArgumentParser(description='Draw the tank cell into a GDS file.')
+    arguments.add_argument('gds')
+    arguments.add_argument('--png', help='also render the drawn cell to this image')
+    options = arguments.parse_args(argv[1:])
+    for path in [options.gds] + ([options.png] if options.png else []):
+        folder = os.path.dirname(os.path.abspath(path))
+        if not os.path.isdir(folder):
+            sys.exit(f'tank.py: no folder {folder}')
     pya = load_kit()
     drawing = draw(pya)
-    drawing.layout.write(output)
+    drawing.layout.write(options.gds)
+    if options.png:
+        picture(pya, options.gds, options.png)
 
 
 if __name__ == '__main__':
