@@ -7,6 +7,8 @@ SWITCH_W = 5.0
 VARACTOR_L = 0.3
 VARACTOR_W = 2.0
 VARACTOR_FINGERS = 30
+# room between the rows for a 0.62 um Metal1 bar with 0.18 um to each row's strips
+VARACTOR_SPLIT = 0.98
 
 # bank bits: bit, cap w and l, switch fingers per device (bit 3 is two devices)
 BITS = [
@@ -32,7 +34,7 @@ CAP_STACK_X = 10.75
 TIE_COLUMN_X = 4.8
 EDGE_X = 26.0
 BRIDGE_X = 21.0
-VARACTOR_GAP = 1.2
+VARACTOR_CENTRE = 17.8
 
 
 def snap(value, grid=0.005):
@@ -130,18 +132,6 @@ def gate_bar(drawing, device, trans, width, extend_left=None):
     metal_left = min(left, extend_left) if extend_left is not None else left
     drawing.box('Metal1', metal_left - 0.1, top + 0.20, right + 0.1, top + 0.82, mirror=False)
     return top + 0.51
-
-
-def finger_contacts(drawing, device, trans, width):
-    # each 0.3 um finger takes its own contact, which keeps poly off the field between fingers
-    gates = sorted(drawing.shapes(device, 'GatPoly', trans=trans), key=lambda box: box.left)
-    top = trans.disp.y + width
-    for gate in gates:
-        centre = gate.center().x
-        drawing.box('GatPoly', gate.left, top, gate.right, top + 0.41)
-        drawing.box('Cont', centre - 0.08, top + 0.18, centre + 0.08, top + 0.34)
-    drawing.box('Metal1', gates[0].left - 0.05, top + 0.18, gates[-1].right + 0.05, top + 0.34)
-    return top + 0.49
 
 
 def strip_vias(drawing, strips, low, high):
@@ -248,35 +238,50 @@ def draw(pya):
         for y in joints:
             drawing.box('Metal1', x + 0.08, y - 0.5, x + 0.92, y + 0.5)
 
-    # varactor pair, gates up to the tank bus on TopMetal1
-    varactor = drawing.pcell('nmos', w=f'{VARACTOR_FINGERS * VARACTOR_W:g}u', l=f'{VARACTOR_L}u',
-                             ng=str(VARACTOR_FINGERS))
-    width = max(box.right for box in drawing.shapes(varactor, 'Activ'))
-    varactor_y = varactor_tie + 1.8
-    trans = drawing.place(varactor, -VARACTOR_GAP - width, varactor_y)
-    strips = [box for box in drawing.shapes(varactor, 'Metal1', trans=trans) if box.height() > VARACTOR_W - 0.01]
-    vtune = (varactor_y + 0.65, varactor_y + 1.35)
-    strip_vias(drawing, strips, *vtune)
-    mirrored = pya.DTrans(pya.DTrans.M90)
-    strip_vias(drawing, [box.transformed(mirrored) for box in strips], *vtune)
-    drawing.box('Metal2', -VARACTOR_GAP - width, vtune[0], VARACTOR_GAP + width, vtune[1], mirror=False)
-    drawing.stack('Metal2', 'Metal3', 0.0, sum(vtune) / 2, mirror=False)
+    # varactor, each side folded into two rows of 15 that face a shared gate bar
+    half = drawing.pcell('nmos', w=f'{VARACTOR_FINGERS // 2 * VARACTOR_W:g}u', l=f'{VARACTOR_L}u',
+                         ng=str(VARACTOR_FINGERS // 2))
+    width = max(box.right for box in drawing.shapes(half, 'Activ'))
+    left = snap(-VARACTOR_CENTRE - width / 2)
+    lower_y = varactor_tie + 1.8
+    upper_y = lower_y + VARACTOR_W + VARACTOR_SPLIT
+    lower = drawing.place(half, left, lower_y)
+    upper = pya.DTrans(pya.DTrans.M0, pya.DVector(left, upper_y + VARACTOR_W))
+    drawing.top.insert(pya.DCellInstArray(half.cell_index(), upper))
+    drawing.top.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.M90) * upper))
 
-    # two stacks a side up to TopMetal1, then down onto the bit 3 top plate
-    gate_y = finger_contacts(drawing, varactor, trans, VARACTOR_W)
-    left = -VARACTOR_GAP - width
-    stacks = [snap(left + width / 4), snap(left + 3 * width / 4)]
-    for x in stacks:
-        drawing.stack('Metal1', 'TopMetal1', x, gate_y)
-    top = gate_y + 0.82
-    drawing.box('TopMetal1', stacks[0] - 0.82, gate_y - 0.82, stacks[1] + 0.82, top)
-    drawing.box('TopMetal1', stacks[0] - 0.82, cap_tops[3][1] - 1.0, stacks[0] + 0.82, gate_y)
-    drawing.box('Metal3', -0.2, sum(vtune) / 2, 0.2, top, mirror=False)
+    # source and drain strips to vtune on Metal2, joined across the axis
+    for trans, row_y in ((lower, lower_y), (upper, upper_y)):
+        strips = [box for box in drawing.shapes(half, 'Metal1', trans=trans) if box.height() > VARACTOR_W - 0.01]
+        strap = (row_y + 0.65, row_y + 1.35)
+        strip_vias(drawing, strips, *strap)
+        strip_vias(drawing, [box.transformed(pya.DTrans(pya.DTrans.M90)) for box in strips], *strap)
+        drawing.box('Metal2', left, strap[0], -left, strap[1], mirror=False)
+    vtune_y = upper_y + 1.0
+    drawing.box('Metal2', -0.35, lower_y + 0.65, 0.35, upper_y + 1.35, mirror=False)
+    drawing.stack('Metal2', 'Metal3', 0.0, vtune_y, mirror=False)
+
+    # one poly line through both rows a finger, contacted once between them
+    gap = (lower_y + VARACTOR_W, upper_y)
+    gate_y = snap(sum(gap) / 2)
+    gates = sorted(drawing.shapes(half, 'GatPoly', trans=lower), key=lambda box: box.left)
+    for gate in gates:
+        centre = gate.center().x
+        drawing.box('GatPoly', gate.left, gap[0], gate.right, gap[1])
+        drawing.box('Cont', centre - 0.08, gate_y - 0.08, centre + 0.08, gate_y + 0.08)
+    drawing.box('Metal1', gates[0].left, gap[0] + 0.18, gates[-1].right, gap[1] - 0.18)
+
+    # stack at the bar's middle, straight down onto the bit 3 top plate
+    centre = snap(left + width / 2)
+    drawing.stack('Metal1', 'TopMetal1', centre, gate_y)
+    drawing.box('TopMetal1', centre - 0.82, cap_tops[3][1] - 1.0, centre + 0.82, gate_y + 0.82)
+    top = upper_y + VARACTOR_W + 0.5
+    drawing.box('Metal3', -0.2, vtune_y, 0.2, top, mirror=False)
 
     # ports
-    drawing.label('TopMetal1', 'p', stacks[0], top - 0.82)
-    drawing.label('TopMetal1', 'n', -stacks[0], top - 0.82)
-    drawing.label('Metal3', 'vtune', 0.0, top - 0.3, half=0.2)
+    drawing.label('TopMetal1', 'p', -VARACTOR_CENTRE, gate_y)
+    drawing.label('TopMetal1', 'n', VARACTOR_CENTRE, gate_y)
+    drawing.label('Metal3', 'vtune', 0.0, top - 0.2, half=0.2)
     drawing.label('Metal1', 'vss', 0.0, 0.5)
     for bit, line_x in enumerate(GATE_LINE_X):
         drawing.label('Metal3', f'b{bit}', line_x, 0.3, half=0.2)
