@@ -90,9 +90,9 @@ class Drawing:
             self.pcells[key] = self.layout.create_cell(name, 'SG13_dev', params)
         return self.pcells[key]
 
-    def place(self, cell, x, y, rotation=0, mirror=True):
+    def place(self, cell, x, y, rotation=0, flip=False, mirror=True):
         pya = self.pya
-        trans = pya.DTrans(rotation, False, snap(x), snap(y))
+        trans = pya.DTrans(rotation, flip, snap(x), snap(y))
         self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
         if mirror:
             self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.M90) * trans))
@@ -147,9 +147,8 @@ def strip_vias(drawing, strips, low, high):
 
 def draw(pya):
     drawing = Drawing(pya)
-    dbox = pya.DBox
 
-    # cap column and its top-plate bus
+    # cap column, top plates outward
     cap_tops = {}
     y = MIM_BOTTOM
     for bit, width, length, _ in BITS:
@@ -159,7 +158,7 @@ def draw(pya):
             drawing.place(cap, -MIM_INNER - 2 * width, y)
             drawing.box('Metal5', -MIM_INNER - width, y, -(MIM_INNER - 0.6), y + length)
             height = length
-        elif width < length and bit == 1:
+        elif bit == 1:
             # turned a quarter so the column stays 13.2 um wide
             drawing.place(cap, -MIM_INNER, y, rotation=1)
             height = width
@@ -195,13 +194,11 @@ def draw(pya):
                 strap_y = (strap[0] + strap[1]) / 2
                 drawing.stack('Metal2', 'Metal5', side * CAP_STACK_X, strap_y, mirror=False)
                 drawing.stack('Metal2', 'Metal3', side * BANK_LINE_X[bit], strap_y, mirror=False)
-                drawing.box('Metal5', min(side * (CAP_STACK_X + 0.35), side * (MIM_INNER - 0.6)), strap_y - 0.31,
-                            max(side * (CAP_STACK_X + 0.35), side * (MIM_INNER - 0.6)), strap_y + 0.31, mirror=False)
                 straps[bit].append((side, strap_y))
 
-            gate_y = gate_bar(drawing, device, trans, SWITCH_W, extend_left=GATE_LINE_X[bit] - 0.35)
-            drawing.stack('Metal1', 'Metal3', GATE_LINE_X[bit], gate_y, mirror=False)
             line_x = GATE_LINE_X[bit]
+            gate_y = gate_bar(drawing, device, trans, SWITCH_W, extend_left=line_x - 0.35)
+            drawing.stack('Metal1', 'Metal3', line_x, gate_y, mirror=False)
             drawing.box('Metal3', line_x - 0.2, 0.0, line_x + 0.2, gate_y, mirror=False)
 
     # bias resistors, lying, bank end inward
@@ -246,9 +243,7 @@ def draw(pya):
     lower_y = varactor_tie + 1.8
     upper_y = lower_y + VARACTOR_W + VARACTOR_SPLIT
     lower = drawing.place(half, left, lower_y)
-    upper = pya.DTrans(pya.DTrans.M0, pya.DVector(left, upper_y + VARACTOR_W))
-    drawing.top.insert(pya.DCellInstArray(half.cell_index(), upper))
-    drawing.top.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.M90) * upper))
+    upper = drawing.place(half, left, upper_y + VARACTOR_W, flip=True)
 
     # source and drain strips to vtune on Metal2, joined across the axis
     for trans, row_y in ((lower, lower_y), (upper, upper_y)):
