@@ -311,3 +311,39 @@ Too few corrections to judge at typical
 Four corrections at the fast corner
    Symptom: with the 0.3 ns start the transistor run at ff counted every division right and judged every sign right, but only 4 of its divider edges lay 100 ps or more from the reference, against the 5 that the bench asks for. Cause: the modulator's phase steps (up to one oscillator period, 260 ps at ff) swamp the start error within two cycles, and the 100 ps threshold had been set well above the detector's static offset measured at tt alone. The runs at the three corners put the offset at 35 ps at tt, about 46 ps early at ss and 25 ps late at ff. Fix: the sign is judged on every error of 60 ps or more, which stays above the offset at every corner and judges more corrections, not fewer: 11 at tt, 11 at ss and 6 at ff in the same runs, every one of the right sign, recomputed from their waveforms with the bench's own functions.
 
+
+Tank layout
+-----------
+
+Bias resistors four times too long
+   Symptom: the first rppd drawn with ``l=60u`` and three bends was labelled 124.6 kΩ by its generator. Cause: the generator's ``l`` is the length of one stripe, not of the whole body, and the kit's model reads it the same way (``leff = (b+1)·l`` plus the bends). Fix: five stripes of 12 µm (``l=12u b=4 ps=0.18u``) in both the layout and the schematic, 32.5 kΩ by the generator's label against 31 kΩ before.
+
+Gate bars drawn far above their switches
+   Symptom: DRC found contacts on gate poly over active and poly at 45° corners, and LVS shorted vtune to b2 and b3 to n. Cause: the script placed each switch's gate bar at the device's total width (up to 80 µm) above its origin instead of at the 5 µm finger height. Fix: the bar is placed at the finger height.
+
+Via pairs too close
+   Symptom: 127 Via1 spacing errors on the source and drain strips. Cause: the two vias on each strip were 0.03 µm apart instead of 0.22 µm. Fix: vias at 0.22 µm spacing within the 0.7 µm strap.
+
+Via stacks off grid
+   Symptom: every via and metal layer of the stacks failed the 5 nm grid check. Cause: stacks were spread evenly along the varactor gate bar at fractional positions. Fix: every placed instance and drawn box is snapped to 5 nm.
+
+Bottom plates too close
+   Symptom: M5.f between bits 1 and 2. Cause: with 1.6 µm between the MIM layers, the bottom plates (0.6 µm beyond each MIM) were 0.4 µm apart, under the 0.6 µm that applies to plates over 5 µm wide running side by side for more than 10 µm. Fix: 2.0 µm between MIMs.
+
+Resistor salicide blocks too close
+   Symptom: Sal.b between neighbouring resistors. Cause: at a 4.0 µm pitch the blocks were 0.38 µm apart, under 0.42 µm. Fix: 4.2 µm pitch.
+
+Contacts past the ends of a thin gate bar
+   Symptom: Cnt.g on the outermost contacts of each switch's gate bar. Cause: the 0.16 µm contact is wider than a 0.13 µm finger, and the bar stopped at the outer fingers' edges. Fix: the poly bar runs 0.1 µm past the outer fingers, and its Metal1 likewise.
+
+Notches where substrate ties meet
+   Symptom: M1.b at every joint between two ties. Cause: each tie's Metal1 stops short of its active edge, leaving 0.06 µm notches. Fix: a Metal1 patch over each joint, aligned to the ties' own Metal1.
+
+Negative plates on the n side
+   Symptom: LVS reported that port n had the four bank capacitors' top plates instead of their bottom plates. Cause: the schematic put the n-side capacitors' top plates on the bank nodes, while the layout mirrors the p side, top plates on the tank node. Fix: the schematic now puts the top plates on p and n, which keeps the bottom plate's capacitance to the substrate off the tank nodes.
+
+Lower varactor row floating
+   Symptom: after the varactor was folded into two rows, LVS found 30 extra devices on an unnamed net. Cause: only the upper row's Metal2 strap reached the vtune stack. Fix: a Metal2 link between both rows' straps on the axis.
+
+Tank nodes heavier than the estimate
+   Symptom: the first clean extraction put 24.9 fF of wiring on each of p and n, against the 15 fF that the schematic had estimated. Cause: a 60 µm TopMetal1 bus beside the capacitors, eight via stacks and a poly gate bar along a single 30-finger varactor row, 14 fF of it to the substrate. Fix: the top plates are bridged directly, each varactor side is folded into two rows that share one contact per finger line and one via stack, and a short TopMetal1 strip drops onto the bit 3 plate. The extracted figure fell to 17.8 fF a side. About 5 fF of it is the capacitors' own edge coupling and 3.7 fF the varactor gates' coupling to their source and drain strips.
