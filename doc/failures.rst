@@ -319,7 +319,7 @@ Bias resistors four times too long
    Symptom: the first rppd drawn with ``l=60u`` and three bends was labelled 124.6 kΩ by its generator. Cause: the generator's ``l`` is the length of one stripe, not of the whole body, and the kit's model reads it the same way (``leff = (b+1)·l`` plus the bends). Fix: five stripes of 12 µm (``l=12u b=4 ps=0.18u``) in both the layout and the schematic, 32.5 kΩ by the generator's label against 31 kΩ before.
 
 Gate bars drawn far above their switches
-   Symptom: DRC found contacts on gate poly over active and poly at 45° corners, and LVS shorted vtune to b2 and b3 to n. Cause: the script placed each switch's gate bar at the device's total width (up to 80 µm) above its origin instead of at the 5 µm finger height. Fix: the bar is placed at the finger height.
+   Symptom: DRC found contacts on gate poly over active and poly corners over active, and LVS shorted vtune to b2 and b3 to n. Cause: the script placed each switch's gate bar at the device's total width (up to 80 µm) above its origin instead of at the 5 µm finger height. Fix: the bar is placed at the finger height.
 
 Via pairs too close
    Symptom: 127 Via1 spacing errors on the source and drain strips. Cause: the two vias on each strip were 0.03 µm apart instead of 0.22 µm. Fix: vias at 0.22 µm spacing within the 0.7 µm strap.
@@ -339,7 +339,7 @@ Contacts past the ends of a thin gate bar
 Notches where substrate ties meet
    Symptom: M1.b at every joint between two ties. Cause: each tie's Metal1 stops short of its active edge, leaving 0.06 µm notches. Fix: a Metal1 patch over each joint, aligned to the ties' own Metal1.
 
-Negative plates on the n side
+Capacitor plates reversed on the n side
    Symptom: LVS reported that port n had the four bank capacitors' top plates instead of their bottom plates. Cause: the schematic put the n-side capacitors' top plates on the bank nodes, while the layout mirrors the p side, top plates on the tank node. Fix: the schematic now puts the top plates on p and n, which keeps the bottom plate's capacitance to the substrate off the tank nodes.
 
 Lower varactor row floating
