@@ -1,11 +1,12 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/medra.toml
+TANK := signoff/tank.toml
 CORNER ?= tt
 PYTHON ?= python3
 LEAF_BENCHES := bias pfd cp lf precharge vco_tuning vco_buf div23_cml cml2cmos div23 mmd div2_out mash
 RUN = build/signoff/medra.sim
 
-.PHONY: all deps rtl test pytest signoff loop logic behavioural benches lopt tuning clean
+.PHONY: all deps rtl test pytest signoff loop logic behavioural benches lopt tuning varactor clean
 
 all: rtl
 
@@ -51,6 +52,11 @@ bench-%:
 tuning:
 	signoff sim $(CONFIG) vco_tuning --corner $(CORNER)
 	$(PYTHON) -m medra.tuning $(RUN).vco_tuning/spec/vco_tuning/$(CORNER)/run.log --png doc/figures/tuning.png
+
+# the schematic's tank until its layout is drawn
+varactor:
+	signoff sim $(TANK) varactor --corner $(CORNER) --schematic
+	cp build/signoff/tank.sim.varactor/spec/varactor/$(CORNER)/varactor.png doc/figures/varactor.png
 
 lopt:
 	signoff sim $(CONFIG) lopt --corner tt
