@@ -311,3 +311,12 @@ Too few corrections to judge at typical
 Four corrections at the fast corner
    Symptom: with the 0.3 ns start the transistor run at ff counted every division right and judged every sign right, but only 4 of its divider edges lay 100 ps or more from the reference, against the 5 that the bench asks for. Cause: the modulator's phase steps (up to one oscillator period, 260 ps at ff) swamp the start error within two cycles, and the 100 ps threshold had been set well above the detector's static offset measured at tt alone. The runs at the three corners put the offset at 35 ps at tt, about 46 ps early at ss and 25 ps late at ff. Fix: the sign is judged on every error of 60 ps or more, which stays above the offset at every corner and judges more corrections, not fewer: 11 at tt, 11 at ss and 6 at ff in the same runs, every one of the right sign, recomputed from their waveforms with the bench's own functions.
 
+
+Varactor and tank benches
+-------------------------
+
+Varactor figures missing from the sign-off run
+   Symptom: ``signoff run signoff/tank.toml --only spec,goals`` gave "this run measured no figure" for every goal on the varactor bench's figures, and noted that the varactor bench was not run. Cause: signoff runs only the benches that a row of the specification uses, and no row uses the varactor bench. Fix: the tank bench, which the band_overlap row runs, also measures the varactor as a two-port from the same common-mode run and prints its figures as ``varactor_*``. The goals name ``tank.varactor_*``, and the varactor bench stays for its plot.
+
+Band of zero width accepted by the overlap rule
+   Symptom: a test with a band of zero width between two wide bands got an overlap back instead of an error. Cause: only the wider band of each adjacent pair was checked for width. Fix: every band's width is checked before the pairs are compared.
