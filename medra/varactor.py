@@ -171,8 +171,9 @@ def print_figures(curves, prefix=""):
         ratio, least = figures(capacitance, quality)
         print(f"{prefix}cmax_cmin_{suffix} = {ratio:.4f}")
         print(f"{prefix}q_min_{suffix} = {least:.3f}")
-        print(f"{prefix}cmax_{suffix}_ff = {capacitance.max() * 1e15:.3f}")
-        print(f"{prefix}cmin_{suffix}_ff = {capacitance.min() * 1e15:.3f}")
+        ends = capacitance[[0, -1]] * 1e15
+        print(f"{prefix}cmax_{suffix}_ff = {ends.max():.3f}")
+        print(f"{prefix}cmin_{suffix}_ff = {ends.min():.3f}")
 
 
 def main():
