@@ -164,3 +164,24 @@ def test_varactor_bulk_off_vss():
     text = (CASES / "tank_extracted.spice").read_text().replace("X1 ctrl tank_p ctrl gnd", "X1 ctrl tank_p ctrl bit0")
     with pytest.raises(SimulationError):
         varactor.varactor_lines(text)
+
+
+# printed figures
+
+def test_printed_figures_match_the_goals(capsys):
+    import tomllib
+
+    falling = np.array([270e-15, 100e-15, 90e-15])
+    curves = {"ideal short": (falling, np.array([30.0, 10.0, 70.0])),
+              "virtual ground": (falling * 0.97, np.array([31.0, 11.0, 72.0]))}
+    varactor.print_figures(curves, "varactor_")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["varactor_cmax_cmin_short"]) == pytest.approx(3.0)
+    assert float(printed["varactor_q_min_virtual"]) == pytest.approx(11.0)
+    assert float(printed["varactor_cmin_virtual_ff"]) == pytest.approx(87.3)
+
+    goals = tomllib.loads((ROOT / "signoff/tank.toml").read_text())["goal"]
+    assert goals
+    for goal in goals:
+        bench, name = goal["figure"].split(".")
+        assert bench == "tank" and name in printed
