@@ -316,7 +316,7 @@ Varactor and tank benches
 -------------------------
 
 Varactor figures missing from the sign-off run
-   Symptom: ``signoff run signoff/tank.toml --only spec,goals`` gave "this run measured no figure" for every goal on the varactor bench's figures, and noted that the varactor bench was not run. Cause: signoff runs only the benches that a row of the specification uses, and no row uses the varactor bench. Fix: the tank bench, which the band_overlap row runs, also measures the varactor as a two-port from the same common-mode run and prints its figures as ``varactor_*``. The goals name ``tank.varactor_*``, and the varactor bench stays for its plot.
+   Symptom: ``signoff run signoff/tank.toml --only spec,goals`` gave "this run measured no figure" for every goal on the varactor bench's figures, and noted that the varactor bench was not run. Cause: signoff runs only the benches that a row of the specification uses, and a goal can name only the run's own figures, which are the rows' results. Fix: the tank bench, which the band_overlap row runs, also measures the varactor as a two-port from the same common-mode run and prints its figures as ``varactor_*``. Four stretch rows with no bound take them into the run, and the goals name those rows (``spec.varactor_*``). The varactor bench stays for its plot.
 
 Band of zero width accepted by the overlap rule
    Symptom: a test with a band of zero width between two wide bands got an overlap back instead of an error. Cause: only the wider band of each adjacent pair was checked for width. Fix: every band's width is checked before the pairs are compared.

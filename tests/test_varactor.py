@@ -180,8 +180,10 @@ def test_printed_figures_match_the_goals(capsys):
     assert float(printed["varactor_q_min_virtual"]) == pytest.approx(11.0)
     assert float(printed["varactor_cmin_virtual_ff"]) == pytest.approx(87.3)
 
-    goals = tomllib.loads((ROOT / "signoff/tank.toml").read_text())["goal"]
-    assert goals
-    for goal in goals:
-        bench, name = goal["figure"].split(".")
-        assert bench == "tank" and name in printed
+    config = tomllib.loads((ROOT / "signoff/tank.toml").read_text())
+    rows = {row["name"]: row["figure"] for row in config["spec"]}
+    assert config["goal"]
+    for goal in config["goal"]:
+        group, row = goal["figure"].split(".")
+        bench, name = rows[row].split(".")
+        assert group == "spec" and bench == "tank" and name in printed
