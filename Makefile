@@ -1,5 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/medra.toml
+TANK := signoff/tank.toml
 CORNER ?= tt
 PYTHON ?= python3
 LEAF_BENCHES := bias pfd cp lf precharge vco_tuning vco_buf div23_cml cml2cmos div23 mmd div2_out mash
@@ -7,7 +8,7 @@ RUN = build/signoff/medra.sim
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps rtl layout layout-png test pytest signoff loop logic behavioural benches lopt tuning clean
+.PHONY: all deps rtl layout layout-png test pytest signoff loop logic behavioural benches lopt tuning varactor band-shift clean
 
 all: rtl layout
 
@@ -63,6 +64,11 @@ bench-%:
 tuning:
 	signoff sim $(CONFIG) vco_tuning --corner $(CORNER)
 	$(PYTHON) -m medra.tuning $(RUN).vco_tuning/spec/vco_tuning/$(CORNER)/run.log --png doc/figures/tuning.png
+
+# the schematic's tank until its layout is drawn
+varactor:
+	signoff sim $(TANK) varactor --corner $(CORNER)
+	cp build/signoff/tank.sim.varactor/spec/varactor/$(CORNER)/varactor.png doc/figures/varactor.png
 
 lopt:
 	signoff sim $(CONFIG) lopt --corner tt

@@ -347,3 +347,12 @@ Lower varactor row floating
 
 Tank nodes heavier than the estimate
    Symptom: the first clean extraction put 24.9 fF of wiring on each of p and n, against the 15 fF that the schematic had estimated. Cause: a 60 µm TopMetal1 bus beside the capacitors, eight via stacks and a poly gate bar along a single 30-finger varactor row, 14 fF of it to the substrate. Fix: the top plates are bridged directly, each varactor side is folded into two rows that share one contact per finger line and one via stack, and a short TopMetal1 strip drops onto the bit 3 plate. The extracted figure fell to 17.8 fF a side. About 5 fF of it is the capacitors' own edge coupling and 3.7 fF the varactor gates' coupling to their source and drain strips.
+
+Varactor and tank benches
+-------------------------
+
+Varactor figures missing from the sign-off run
+   Symptom: ``signoff run signoff/tank.toml --only spec,goals`` gave "this run measured no figure" for every goal on the varactor bench's figures, and noted that the varactor bench was not run. Cause: signoff runs only the benches that a row of the specification uses, and a goal can name only the run's own figures, which are the rows' results. Fix: the tank bench, which the band_overlap row runs, also measures the varactor as a two-port from the same common-mode run and prints its figures as ``varactor_*``. Four stretch rows with no bound take them into the run, and the goals name those rows (``spec.varactor_*``). The varactor bench stays for its plot.
+
+Band of zero width accepted by the overlap rule
+   Symptom: a test with a band of zero width between two wide bands got an overlap back instead of an error. Cause: only the wider band of each adjacent pair was checked for width. Fix: every band's width is checked before the pairs are compared.
