@@ -8,9 +8,9 @@ RUN = build/signoff/medra.sim
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps rtl layout layout-png test pytest signoff loop logic behavioural benches lopt tuning varactor band-shift clean
+.PHONY: all deps rtl layout extracted layout-png test pytest signoff loop logic behavioural benches lopt tuning varactor band-shift clean
 
-all: rtl layout
+all: rtl layout extracted
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -26,6 +26,13 @@ layout: build/gds/tank.gds
 build/gds/tank.gds: layout/tank.py
 	mkdir -p build/gds
 	$(LAYOUT_PYTHON) layout/tank.py $@
+
+# Magic's extraction of the tank with its parallel units merged, which the medra benches simulate
+extracted: build/extracted/tank_merged.spice
+
+build/extracted/tank_merged.spice: build/gds/tank.gds spice/tank.sp medra/merge_parallel.py
+	signoff extract signoff/tank.toml tank
+	$(PYTHON) -m medra.merge_parallel build/extracted/tank.spice $@
 
 layout-png:
 	mkdir -p build/gds
@@ -74,6 +81,18 @@ lopt:
 	signoff sim $(CONFIG) lopt --corner tt
 	cp $(RUN).lopt/spec/lopt/tt/lopt.csv doc/lopt.csv
 	cp $(RUN).lopt/spec/lopt/tt/lopt.png doc/figures/lopt.png
+
+# band shift from the schematic tank to the extracted one, by the model bench at three corners
+SHIFT = build/band_shift
+band-shift: layout extracted
+	for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) model --corner $$corner --schematic --out $(SHIFT)/schematic.$$corner; \
+	  signoff sim $(CONFIG) model --corner $$corner --out $(SHIFT)/extracted.$$corner; \
+	done
+	$(PYTHON) -m medra.band_shift \
+	  --schematic $(foreach c,tt ss ff,$(c)=$(SHIFT)/schematic.$(c)/spec/model/$(c)/parameters.json) \
+	  --extracted $(foreach c,tt ss ff,$(c)=$(SHIFT)/extracted.$(c)/spec/model/$(c)/parameters.json) \
+	  --table doc/band_shift.rst --png doc/figures/band_shift.png
 
 clean:
 	rm -rf build
