@@ -352,7 +352,13 @@ Varactor and tank benches
 -------------------------
 
 Varactor figures missing from the sign-off run
-   Symptom: ``signoff run signoff/tank.toml --only spec,goals`` gave "this run measured no figure" for every goal on the varactor bench's figures, and noted that the varactor bench was not run. Cause: signoff runs only the benches that a row of the specification uses, and a goal can name only the run's own figures, which are the rows' results. Fix: the tank bench, which the band_overlap row runs, also measures the varactor as a two-port from the same common-mode run and prints its figures as ``varactor_*``. Four stretch rows with no bound take them into the run, and the goals name those rows (``spec.varactor_*``). The varactor bench stays for its plot.
+   Symptom: ``signoff run signoff/tank.toml --only spec,goals`` gave "this run measured no figure" for every goal on the varactor bench's figures, and noted that the varactor bench was not run. Cause: signoff runs only the benches that a row of the specification uses, and a goal can name only the run's own figures, which are the rows' results. Fix: four stretch rows with no bound name the varactor bench's figures (``varactor.cmax_cmin_short`` and so on), so the run measures the varactor at every corner, and the goals name those rows (``spec.varactor_*``).
 
 Band of zero width accepted by the overlap rule
    Symptom: a test with a band of zero width between two wide bands got an overlap back instead of an error. Cause: only the wider band of each adjacent pair was checked for width. Fix: every band's width is checked before the pairs are compared.
+
+Extracted tank in the loop
+--------------------------
+
+Extracted tank three times slower
+   Symptom: the ``model`` bench at tt took 3597 s of CPU on the extracted tank against 1194 s on the schematic. Cause: Magic writes each of the 136 varactor and switch units as its own RF transistor, where the schematic has 14 instances with m. Fix: ``make extracted`` merges parallel units of equal size and equal nodes into one instance with m, summing their junction areas and perimeters (``medra/merge_parallel.py``), and ``signoff/medra.toml`` simulates that netlist. One band of the tuning sweep at tt gave the same five frequencies within 20 ppm in 58 s against 187 s. The tank's own sign-off (``signoff/tank.toml``) keeps Magic's netlist.
