@@ -1,0 +1,285 @@
+import math
+import resource
+import sys
+import time as clock
+
+import numpy as np
+
+from medra import characterise, design, mash, measure, spice
+from medra.measure import MeasureError
+from medra.spice import SimulationError
+
+RATIO = design.N_NOMINAL
+LEAD_CYCLES = 2
+WINDOW_CYCLES = 16
+RELEASE = 2e-9
+FIRST_EDGE = 0.5 / design.F_REF
+EDGE_TIME = 40e-12
+STEP_MAX = 50e-12
+KVCO_SPAN = 0.05
+SAMPLES_PER_CYCLE = 400
+
+# offset search: a first step from the pump current, then secants until the next step is this small
+# the search starts 20 ps early at the source, since the divider's buffer lags the reference's inverter by about that
+FIRST_OFFSET = -20e-12
+OFFSET_TOLERANCE = 1e-12
+SEARCH_RUNS = 5
+
+VECTORS = ("time", "v(ref)", "v(div)", "v(vctrl)", "v(vc1)")
+
+
+# modulator
+
+def modulator_error(ratio, lead, cycles, skip=0):
+    """Time error of each divider edge in oscillator periods, from the MASH sequence at ratio.
+
+    Edge k closes the moduli before it, so its error is their sum less k times the ratio.
+    The error is taken about its mean over the last `cycles` edges, which the spur is read over.
+    """
+    if lead < 0 or cycles < 1 or skip < 0:
+        raise ValueError(f"lead {lead}, cycles {cycles} and skip {skip} must be whole and cycles positive")
+    moduli = mash.moduli(mash.word_from_ratio(ratio), skip + lead + cycles)[skip:]
+    error = np.concatenate([[0.0], np.cumsum(moduli - ratio)])[:lead + cycles]
+    return error - error[lead:].mean()
+
+
+def divider_wave(edges, period, level, edge_time=EDGE_TIME):
+    """(time, value) corners of a divider output that rises at each edge and falls half a period later."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or np.any(np.diff(edges) <= period / 2 + 2 * edge_time):
+        raise ValueError("divider edges must rise more than half a period apart")
+    if edges[0] <= edge_time:
+        raise ValueError("the first divider edge must come after time zero")
+    half = edge_time / 2
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - half, 0.0), (edge + half, level),
+                   (edge + period / 2 - half, level), (edge + period / 2 + half, 0.0)]
+    return np.array(points)
+
+
+# measurements on a run
+
+def read_run(path):
+    """The vectors of a spur run that the measurements need; a missing vector or a short run raises."""
+    waves = measure.read_raw(path)
+    missing = [name for name in VECTORS if name not in waves]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    if waves["time"].size < 100:
+        raise MeasureError(f"{path}: only {waves['time'].size} time points")
+    return waves
+
+
+def window(ref_edges, lead, cycles, period):
+    """From the middle of the cycle before reference edge `lead`, exactly `cycles` periods long."""
+    if ref_edges.size < lead + cycles:
+        raise MeasureError(f"{ref_edges.size} reference edges, {lead + cycles} needed")
+    start = ref_edges[lead] - period / 2
+    return start, start + cycles * period
+
+
+def net_charge(time, vctrl, vc1, c1, c2, start, stop):
+    """Charge that entered the filter between start and stop, from its two capacitor voltages."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is outside the run")
+    change = [float(np.interp(stop, time, wave) - np.interp(start, time, wave)) for wave in (vc1, vctrl)]
+    return c1 * change[0] + c2 * change[1]
+
+
+def pin_offset(ref_edges, div_edges, error_s, lead, cycles):
+    """Mean of divider edge less reference edge less the applied error, over the window's edges.
+
+    Positive when the divider is late. Each divider edge is paired with the nearest reference edge.
+    """
+    if div_edges.size < lead + cycles or ref_edges.size < lead + cycles:
+        raise MeasureError(f"{div_edges.size} divider and {ref_edges.size} reference edges, "
+                           f"{lead + cycles} needed")
+    differences = []
+    for index in range(lead, lead + cycles):
+        nearest = ref_edges[np.argmin(np.abs(ref_edges - div_edges[index]))]
+        if abs(nearest - ref_edges[index]) > 1e-12:
+            raise MeasureError(f"divider edge {index} lies nearer another reference edge")
+        differences.append(div_edges[index] - nearest - error_s[index])
+    return float(np.mean(differences))
+
+
+def tone(time, signal, frequency, start, cycles, samples=SAMPLES_PER_CYCLE):
+    """Peak amplitude of the signal's component at frequency over exactly `cycles` of its periods.
+
+    The line through the window's two ends is taken off first, so that a slow drift of the filter
+    does not leak into the tone.
+    """
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasureError("time and signal must be equal vectors of two or more points")
+    if not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise MeasureError(f"cycles must be a positive whole number, not {cycles!r}")
+    stop = start + cycles / frequency
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is outside the run")
+    count = cycles * samples
+    grid = start + np.arange(count) / (samples * frequency)
+    values = np.interp(grid, time, signal)
+    end = float(np.interp(stop, time, signal))
+    values = values - values[0] - (end - values[0]) * np.arange(count) / count
+    return float(2 * abs(np.sum(values * np.exp(-2j * np.pi * frequency * (grid - start)))) / count)
+
+
+def sideband_dbc(kvco, amplitude, f_ref=design.F_REF):
+    """Narrowband FM: ripple A at f_ref on the control voltage gives sidebands Kvco A / (2 f_ref) below the carrier."""
+    if kvco <= 0 or amplitude <= 0 or f_ref <= 0:
+        raise MeasureError(f"gain {kvco:.4g} Hz/V, ripple {amplitude:.4g} V and f_ref {f_ref:.4g} Hz must be positive")
+    return 20 * math.log10(kvco * amplitude / (2 * f_ref))
+
+
+def search_offset(charge, first, slope, tolerance=OFFSET_TOLERANCE, runs=SEARCH_RUNS):
+    """Offset at which charge(offset) is zero: one step on the given slope, then secants.
+
+    Returns the last offset run and every (offset, charge) pair. The search stops when its next
+    step would be smaller than the tolerance, and raises when it has not after `runs` evaluations.
+    """
+    if slope == 0 or tolerance <= 0 or runs < 2:
+        raise ValueError("the slope must be non-zero, the tolerance positive and two runs or more allowed")
+    points = [(first, charge(first))]
+    offset = first - points[0][1] / slope
+    while True:
+        if abs(offset - points[-1][0]) < tolerance:
+            return points[-1][0], points
+        if len(points) == runs:
+            break
+        points.append((offset, charge(offset)))
+        (before, charge_before), (last, charge_last) = points[-2:]
+        if charge_last == charge_before:
+            break
+        offset = last - charge_last * (last - before) / (charge_last - charge_before)
+    raise SimulationError(f"no zero-charge offset within {tolerance * 1e12:.2g} ps after {len(points)} runs: "
+                          + ", ".join(f"{o * 1e12:.2f} ps {q * 1e15:.3g} fC" for o, q in points))
+
+
+# runs
+
+class Spur:
+    """Spur runs at one corner: the lock point, the pump code and the filter fixed, the offset free."""
+
+    def __init__(self, corner, band, code, vctrl, tank_cm, c1, c2, ratio=RATIO):
+        self.corner, self.band, self.code, self.vctrl, self.tank_cm = corner, band, code, vctrl, tank_cm
+        self.c1, self.c2 = c1, c2
+        self.period = 1 / design.F_REF
+        self.oscillator = 1 / (ratio * design.F_REF)
+        self.error = modulator_error(ratio, LEAD_CYCLES, WINDOW_CYCLES) * self.oscillator
+        self.runs = 0
+
+    def run(self, offset):
+        """One run with the divider's edges moved by offset at their source; the measured figures."""
+        name = f"spur_{self.runs}"
+        self.runs += 1
+        folder = self.corner.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        edges = FIRST_EDGE + np.arange(LEAD_CYCLES + WINDOW_CYCLES) * self.period + self.error + offset
+        wave = divider_wave(edges, self.period, self.corner.vdd)
+        np.savetxt(folder / "divider.txt", wave, fmt="%.6e")
+        stop = FIRST_EDGE + (LEAD_CYCLES + WINDOW_CYCLES + 0.5) * self.period
+        self.corner.run("spur", name, {
+            "f_ref": design.F_REF, "band": self.band, "code": self.code, "vctrl": f"{self.vctrl:.5f}",
+            "tank_cm": f"{self.tank_cm:.5f}", "release": RELEASE, "stop": f"{stop:.6g}", "step_max": STEP_MAX,
+        }, minutes=20)
+        waves = read_run(folder / "spur.raw")
+        time, level = waves["time"], self.corner.vdd / 2
+        ref = measure.crossings(time, waves["v(ref)"], level)
+        div = measure.crossings(time, waves["v(div)"], level)
+        ref, div = ref[ref > RELEASE], div[div > RELEASE]
+        start, stop = window(ref, LEAD_CYCLES, WINDOW_CYCLES, self.period)
+        return {
+            "offset": offset,
+            "charge": net_charge(time, waves["v(vctrl)"], waves["v(vc1)"], self.c1, self.c2, start, stop),
+            "pin_offset": pin_offset(ref, div, self.error, LEAD_CYCLES, WINDOW_CYCLES),
+            "ripple": tone(time, waves["v(vctrl)"], design.F_REF, start, WINDOW_CYCLES),
+            "vctrl": float(np.mean(np.interp(np.linspace(start, stop, 1001), time, waves["v(vctrl)"]))),
+        }
+
+
+def tank_common_mode(corner, band, vctrl):
+    value, = characterise.found(corner.run("spur_tank", "spur_tank", {"band": band, "vctrl": f"{vctrl:.5f}"}),
+                                ["tank_cm"], "spur_tank")
+    if not 0 < value < corner.vdd:
+        raise SimulationError(f"tank common mode {value:.4g} V lies outside the supply")
+    return value
+
+
+def main():
+    started = clock.time()
+    corner = characterise.Corner()
+    target = RATIO * design.F_REF
+
+    # lock band and pump code, as the loop bench finds them
+    # the taps are counted directly, and the lock point and gain from two points across it,
+    # which spares the run the whole tuning curve
+    band, _ = characterise.search_band(corner, design.search_ratio() * design.F_REF)
+    taps = characterise.taps(corner)
+    at_taps = characterise.tuning(corner, "tuning", [band], taps)[band]
+    counts = [design.edge_count(frequency) for frequency in at_taps]
+    code = design.pump_code(*counts)
+    if code is None:
+        raise SimulationError(f"calibration failed: counts {counts} against G0 {design.gain_target()}")
+    if np.any(np.diff(at_taps) <= 0):
+        raise SimulationError(f"band {band} does not tune upwards across the taps: {at_taps}")
+
+    # lock point and oscillator gain
+    guess = float(np.interp(target, at_taps, taps, left=taps[0] - KVCO_SPAN, right=taps[-1] + KVCO_SPAN))
+    points = [guess - KVCO_SPAN, guess + KVCO_SPAN]
+    low, high = characterise.tuning(corner, "kvco", [band], points)[band]
+    kvco = (high - low) / (points[1] - points[0])
+    if kvco <= 0:
+        raise SimulationError(f"band {band} gives {low:.6g} Hz at {points[0]:.4f} V and {high:.6g} Hz at {points[1]:.4f} V")
+    vctrl = points[0] + (target - low) / kvco
+    if not design.VCTRL_LOW <= vctrl <= design.VCTRL_HIGH:
+        raise SimulationError(f"lock point {vctrl:.4f} V lies outside the control window")
+    (icp_up, icp_dn), = characterise.pump(corner, [code], vctrl).values()
+    _, c1, c2 = characterise.filter_values(corner)
+    tank_cm = tank_common_mode(corner, band, vctrl)
+
+    print(f"band = {band}")
+    print(f"vctrl_lock = {vctrl:.5f}")
+    for name, tap, frequency in zip(("low", "mid", "high"), taps, at_taps):
+        print(f"f_tap_{name}_ghz = {frequency / 1e9:.6f}")
+    print(f"pump_code = {code}")
+    print(f"icp_up_ua = {icp_up * 1e6:.4f}")
+    print(f"icp_dn_ua = {icp_dn * 1e6:.4f}")
+    print(f"tank_cm = {tank_cm:.4f}")
+    sys.stdout.flush()
+
+    # zero net charge over the window
+    spur = Spur(corner, band, code, vctrl, tank_cm, c1, c2)
+    results = {}
+
+    def charge(offset):
+        results[offset] = spur.run(offset)
+        figures = results[offset]
+        print(f"search: source offset {offset * 1e12:.2f} ps, pin offset {figures['pin_offset'] * 1e12:.2f} ps, "
+              f"charge {figures['charge'] * 1e15:.3f} fC, ripple {figures['ripple'] * 1e6:.2f} uV")
+        sys.stdout.flush()
+        return figures["charge"]
+
+    slope = WINDOW_CYCLES * 0.5 * (icp_up + icp_dn)
+    offset, _ = search_offset(charge, FIRST_OFFSET, slope)
+    figures = results[offset]
+    spur_dbc = sideband_dbc(kvco, figures["ripple"])
+
+    print(f"search_runs = {spur.runs}")
+    print(f"charge_fc = {figures['charge'] * 1e15:.4f}")
+    print(f"vctrl_mean = {figures['vctrl']:.5f}")
+    print(f"offset_ps = {figures['pin_offset'] * 1e12:.2f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.3f}")
+    print(f"ripple_uv = {figures['ripple'] * 1e6:.3f}")
+    print(f"ref_spur_dbc = {spur_dbc:.2f}")
+    print(f"cpu_total_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    print(f"wall_s = {clock.time() - started:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasureError, OSError, ValueError) as error:
+        print(f"spur bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
