@@ -199,6 +199,14 @@ class Spur:
         }
 
 
+def lock_guess(target, points, frequencies):
+    """Control voltage at the target frequency, linear on the chord that holds it or on the nearer end chord."""
+    index = int(np.clip(np.searchsorted(frequencies, target), 1, len(points) - 1))
+    (v0, v1), (f0, f1) = points[index - 1:index + 1], frequencies[index - 1:index + 1]
+    guess = v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+    return float(np.clip(guess, design.VCTRL_LOW + KVCO_SPAN, design.VCTRL_HIGH - KVCO_SPAN))
+
+
 def tank_common_mode(corner, band, vctrl):
     value, = characterise.found(corner.run("spur_tank", "spur_tank", {"band": band, "vctrl": f"{vctrl:.5f}"}),
                                 ["tank_cm"], "spur_tank")
@@ -217,7 +225,11 @@ def main():
     # which spares the run the whole tuning curve
     band, _ = characterise.search_band(corner, design.search_ratio() * design.F_REF)
     taps = characterise.taps(corner)
-    at_taps = characterise.tuning(corner, "tuning", [band], taps)[band]
+    # the ladder's taps lie within tens of microvolts of even spacing, which the tuning deck needs
+    spaced = list(np.linspace(taps[0], taps[-1], len(taps)))
+    if np.max(np.abs(np.subtract(spaced, taps))) > 1e-3:
+        raise SimulationError(f"taps {taps} are not evenly spaced")
+    at_taps = characterise.tuning(corner, "tuning", [band], spaced)[band]
     counts = [design.edge_count(frequency) for frequency in at_taps]
     code = design.pump_code(*counts)
     if code is None:
@@ -226,7 +238,7 @@ def main():
         raise SimulationError(f"band {band} does not tune upwards across the taps: {at_taps}")
 
     # lock point and oscillator gain
-    guess = float(np.interp(target, at_taps, taps, left=taps[0] - KVCO_SPAN, right=taps[-1] + KVCO_SPAN))
+    guess = lock_guess(target, spaced, at_taps)
     points = [guess - KVCO_SPAN, guess + KVCO_SPAN]
     low, high = characterise.tuning(corner, "kvco", [band], points)[band]
     kvco = (high - low) / (points[1] - points[0])

@@ -170,3 +170,15 @@ def test_tank_log_reader_fails_without_its_figure():
         characterise.found("Circuit: tank common mode\nno value here\n", ["tank_cm"], "spur_tank")
     with pytest.raises(SimulationError):
         characterise.found("tank_cm = failed\n", ["tank_cm"], "spur_tank")
+
+
+# lock point from the taps
+
+def test_lock_guess_inside_and_beyond_the_taps():
+    points, frequencies = [0.3, 0.45, 0.6], [3.65e9, 3.68e9, 3.70e9]
+    assert spur.lock_guess(3.665e9, points, frequencies) == pytest.approx(0.375)
+    assert spur.lock_guess(3.69e9, points, frequencies) == pytest.approx(0.525)
+    # beyond the high tap the last chord is extended
+    assert spur.lock_guess(3.71e9, points, frequencies) == pytest.approx(0.675)
+    assert spur.lock_guess(3.64e9, points, frequencies) == pytest.approx(0.3)
+    assert spur.lock_guess(3.90e9, points, frequencies) == pytest.approx(0.80)
