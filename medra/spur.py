@@ -226,7 +226,7 @@ def main():
     band, _ = characterise.search_band(corner, design.search_ratio() * design.F_REF)
     taps = characterise.taps(corner)
     # the ladder's taps lie within tens of microvolts of even spacing, which the tuning deck needs
-    spaced = list(np.linspace(taps[0], taps[-1], len(taps)))
+    spaced = [float(point) for point in np.linspace(taps[0], taps[-1], len(taps))]
     if np.max(np.abs(np.subtract(spaced, taps))) > 1e-3:
         raise SimulationError(f"taps {taps} are not evenly spaced")
     at_taps = characterise.tuning(corner, "tuning", [band], spaced)[band]
