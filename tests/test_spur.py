@@ -182,3 +182,14 @@ def test_lock_guess_inside_and_beyond_the_taps():
     assert spur.lock_guess(3.71e9, points, frequencies) == pytest.approx(0.675)
     assert spur.lock_guess(3.64e9, points, frequencies) == pytest.approx(0.3)
     assert spur.lock_guess(3.90e9, points, frequencies) == pytest.approx(0.80)
+
+
+# window
+
+def test_window_spans_whole_cycles_from_mid_cycle():
+    ref = 4e-9 + np.arange(20) * PERIOD
+    start, stop = spur.window(ref, 2, 16, PERIOD)
+    assert start == pytest.approx(ref[2] - PERIOD / 2)
+    assert stop - start == pytest.approx(16 * PERIOD)
+    with pytest.raises(MeasureError):
+        spur.window(ref[:10], 2, 16, PERIOD)
