@@ -5,7 +5,7 @@ import time as clock
 
 import numpy as np
 
-from medra import characterise, design, mash, measure, spice
+from medra import characterise, design, mash, measure
 from medra.measure import MeasureError
 from medra.spice import SimulationError
 
@@ -18,6 +18,7 @@ EDGE_TIME = 40e-12
 STEP_MAX = 50e-12
 KVCO_SPAN = 0.05
 SAMPLES_PER_CYCLE = 400
+VCTRL_DRIFT = 10e-3
 
 # offset search: a first step from the pump current, then secants until the next step is this small
 # the search starts 20 ps early at the source, since the divider's buffer lags the reference's inverter by about that
@@ -243,7 +244,8 @@ def main():
     low, high = characterise.tuning(corner, "kvco", [band], points)[band]
     kvco = (high - low) / (points[1] - points[0])
     if kvco <= 0:
-        raise SimulationError(f"band {band} gives {low:.6g} Hz at {points[0]:.4f} V and {high:.6g} Hz at {points[1]:.4f} V")
+        raise SimulationError(f"band {band} gives {low:.6g} Hz at {points[0]:.4f} V "
+                              f"and {high:.6g} Hz at {points[1]:.4f} V")
     vctrl = points[0] + (target - low) / kvco
     if not design.VCTRL_LOW <= vctrl <= design.VCTRL_HIGH:
         raise SimulationError(f"lock point {vctrl:.4f} V lies outside the control window")
@@ -253,7 +255,7 @@ def main():
 
     print(f"band = {band}")
     print(f"vctrl_lock = {vctrl:.5f}")
-    for name, tap, frequency in zip(("low", "mid", "high"), taps, at_taps):
+    for name, frequency in zip(("low", "mid", "high"), at_taps):
         print(f"f_tap_{name}_ghz = {frequency / 1e9:.6f}")
     print(f"pump_code = {code}")
     print(f"icp_up_ua = {icp_up * 1e6:.4f}")
@@ -276,6 +278,9 @@ def main():
     slope = WINDOW_CYCLES * 0.5 * (icp_up + icp_dn)
     offset, _ = search_offset(charge, FIRST_OFFSET, slope)
     figures = results[offset]
+    if abs(figures["vctrl"] - vctrl) > VCTRL_DRIFT:
+        raise SimulationError(f"vctrl averaged {figures['vctrl']:.4f} V over the window, "
+                              f"not the lock point's {vctrl:.4f} V")
     spur_dbc = sideband_dbc(kvco, figures["ripple"])
 
     print(f"search_runs = {spur.runs}")

@@ -74,7 +74,8 @@ def test_net_charge_from_the_two_capacitors():
     vctrl = 0.5 - 2e-3 * time / 1e-6
     charge = spur.net_charge(time, vctrl, vc1, 35e-12, 2.5e-12, 0.0, 1e-6)
     assert charge == pytest.approx(35e-12 * 1e-3 - 2.5e-12 * 2e-3)
-    assert spur.net_charge(time, vc1, vctrl, 35e-12, 2.5e-12, 0.0, 1e-6) == pytest.approx(-35e-12 * 2e-3 + 2.5e-12 * 1e-3)
+    swapped = spur.net_charge(time, vc1, vctrl, 35e-12, 2.5e-12, 0.0, 1e-6)
+    assert swapped == pytest.approx(-35e-12 * 2e-3 + 2.5e-12 * 1e-3)
 
 
 # offset at the detector's pins
