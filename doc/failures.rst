@@ -316,13 +316,13 @@ Spur bench
 ----------
 
 Static offset not found in the detector and pump
-   Symptom: the loop bench put the zero-charge offset of the detector and pump at about 35 ps with the divider early at tt (46 ps early at ss, 25 ps late at ff), far above the 3 ps that the pump's 0.5% current mismatch over a 555 ps reset accounts for. Cause: the loop bench inferred the offset from the sign of the control voltage's change after single corrections. That change is swamped by the pump's own transient while both halves are on (a dip of about 1.1 mV lasting 1 ns at tt) and by the oscillator's ripple on vctrl, so the inferred offset was not the detector's. Measured as net charge over whole modulator cycles, the offset is 4.4 ps with the divider late at tt, 1.0 ps early at ss and 0.7 ps early at ff (spur bench, schematic). With both inputs from one edge through equal kit inverters, up rises 5.3 ps before dn and falls 0.5 ps after it (``pfd_reset`` deck at tt, scratch run), and the pump's switching and mismatch take back the rest. Fix: none in the detector or the pump, since the residue is of the size that the mismatch explains. The spur is measured untrimmed at the zero-charge offset.
+   Symptom: the loop bench put the zero-charge offset of the detector and pump at about 35 ps with the divider early at tt (46 ps early at ss, 25 ps late at ff), far above the 3 ps that the pump's 0.5% current mismatch over a 555 ps reset accounts for. Cause: the loop bench inferred the offset from the sign of the control voltage's change after single corrections. That change is swamped by the pump's own transient while both halves are on (a dip of about 1.1 mV lasting 1 ns at tt) and by the oscillator's ripple on vctrl, so the inferred offset was not the detector's. Measured as net charge over whole modulator cycles, the offset is 4.3 ps with the divider late at tt, 1.0 ps early at ss and 0.7 ps early at ff, and from 19.6 ps early to 24.1 ps late over the ten mismatch samples at typical (spur bench, schematic). With both inputs from one edge through equal kit inverters, up rises 5.3 ps before dn and falls 0.5 ps after it (``pfd_reset`` deck at tt, scratch run), and the pump's switching and mismatch take back the rest. Fix: none in the detector or the pump, since the residue is of the size that the mismatch explains. The spur is measured untrimmed at the zero-charge offset.
 
 Bench over its CPU budget
-   Symptom: the first version of the bench took 920 s of CPU at tt. Cause: a reference cycle of the detector, pump, filter, bias, precharge and tank costs about 3 s of CPU whatever the largest step, because the edges set the step, and an oscillator tuning point costs about 20 s. Three search runs of 36 cycles and the whole tuning curve made up most of the time. Fix: 16 cycles after 2 lead cycles, a search that starts 20 ps early at the source, the taps counted directly, and the gain read at two points across the lock point. A corner now takes 380 s at tt, 435 s at ss and 468 s at ff, still above the 300 s aimed for.
+   Symptom: the first version of the bench took 920 s of CPU at tt. Cause: a reference cycle of the detector, pump, filter, bias, precharge and tank costs about 3 s of CPU whatever the largest step, because the edges set the step, and an oscillator tuning point costs about 20 s. Three search runs of 36 cycles and the whole tuning curve made up most of the time. Fix: 16 cycles after 2 lead cycles, a search that starts 20 ps early at the source, the taps counted directly, and the gain read at two points across the lock point. A corner now takes 355 s at tt, 435 s at ss and 468 s at ff, and a mismatch sample 344 to 493 s, still above the 300 s aimed for. The longer runs are those that needed a third search run (ss and three of the ten samples).
 
 Taps not evenly spaced
    Symptom: the bench stopped at ss with "points must be evenly spaced: [0.319726, 0.479581, 0.639426]". Cause: the ladder's taps differ from even spacing by 10 µV, more than the tuning deck's tolerance. Fix: the counts are taken at evenly spaced points between the outer taps, which the bench checks to lie within 1 mV of each tap.
 
 Gain read beside the lock point
-   Symptom: at tt the oscillator's gain read 99.3 MHz/V, against 110.2 MHz/V from two points 50 mV either side of the lock point. Cause: the lock frequency lay above the high tap's, and the first guess of the lock point was held 50 mV beyond that tap, so the two points straddled 0.65 V rather than 0.62 V. Fix: the guess extends the end chord, and the lock point is then read between the two points.
+   Symptom: at tt the oscillator's gain read 99.3 MHz/V, against 110.2 MHz/V from two points 50 mV either side of the lock point in the first version of the bench. Cause: the lock frequency lay above the high tap's, and the first guess of the lock point was held 50 mV beyond that tap, so the two points straddled 0.65 V rather than 0.62 V. Fix: the guess extends the end chord, and the lock point is then read between the two points, which gives 112.0 MHz/V at tt.
