@@ -103,8 +103,8 @@ Review of the first loop
    * - F6
      - The detector and pump reach zero net charge with the divider about 35 ps early, which feeds the reference spur.
      - moderate
-     - Not done yet.
-     - Open: the spur bench.
+     - No change to the detector or pump. The 35 ps came from the sign of single corrections, which the pump's own dip while both halves are on and the oscillator's ripple swamp. Measured as net charge over whole modulator cycles, the offset is a few ps, of the size that the 0.5% pump mismatch explains.
+     - ``spur`` bench at every corner and over 10 mismatch samples at typical: the zero-charge offset (``spur.offset_ps``) and ``spur.ref_spur_dbc``, untrimmed, for the rows ``ref_spur`` and ``ref_spur_mismatch``.
    * - F7
      - The loop bench built its decks as Python strings, so no deck could be run by hand.
      - minor

@@ -19,9 +19,9 @@ CODE_OFFSET = 16
 
 # control window
 # the mid tap, where the band search runs, sits below the window's centre because the
-# tuning curve's gain varies least between 0.25 and 0.65 V
+# tuning curve's gain is high and varies least between 0.25 and 0.60 V
 VCTRL_LOW = 0.25
-VCTRL_MID = 0.45
+VCTRL_MID = 0.40
 VCTRL_HIGH = 0.85
 TUNING_POINTS = [0.25, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85]
 

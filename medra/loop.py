@@ -14,8 +14,9 @@ SETTLE = 2.2e-6
 TRANSISTOR_CYCLES = 10
 WINDOW_CYCLES = 32
 START = characterise.START
-# the detector and pump reach zero net charge within about 50 ps of zero phase error (35 ps at tt, 46 ps early
-# at ss, 25 ps late at ff in the transistor runs), so smaller errors have no defined sign
+# a single correction's change of vctrl is swamped by the pump's own dip while both halves are on and by the
+# oscillator's ripple, so errors under 60 ps have no readable sign here (the spur bench measures the true
+# zero-charge offset, a few ps)
 SIGN_THRESHOLD = 60e-12
 SIGN_PERIODS = 4
 

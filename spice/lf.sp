@@ -19,8 +19,9 @@ xc1l vc1 vss cap_cmim w=40.8u l=40.8u $ 2.5 pf unit
 xc1m vc1 vss cap_cmim w=40.8u l=40.8u $ 2.5 pf unit
 xc1n vc1 vss cap_cmim w=40.8u l=40.8u $ 2.5 pf unit
 
-* c2, one unit
-xc2 vctrl vss cap_cmim w=40.8u l=40.8u $ 2.5 pf unit, sets c1/c2 to 14 by matching
+* c2
+* 1.7 pf puts the filter's pole near 5 mhz, so the widest crossover at the slow corner keeps 50 degrees
+xc2 vctrl vss cap_cmim w=33.6u l=33.6u $ 1.7 pf
 
 cw1 vc1 vss 20f $ straps across the c1 array
 cw2 vctrl vss 5f $ r1 and c2 routing

@@ -8,10 +8,10 @@ xm2 input input sense vss sg13_lv_nmos w=8u l=2u ng=2 $ cascode diode, sets the 
 xm3 copy sense vss vss sg13_lv_nmos w=8u l=2u ng=2 $ same as xm1
 xm4 mirror input copy vss sg13_lv_nmos w=8u l=2u ng=2 $ same as xm2
 xm5 mirror mirror vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ low vsg leaves the cascode its headroom at 1.14 v
-xm6 top mirror vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ one of four units of xm5
-xm7 top mirror vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ one of four units of xm5
-xm8 top mirror vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ one of four units of xm5
-xm9 top mirror vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ one of four units of xm5
+xm6 head mirror vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ one of four units of xm5
+xm7 head mirror vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ one of four units of xm5
+xm8 head mirror vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ one of four units of xm5
+xm9 head mirror vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ one of four units of xm5
 
 * ladder enable
 * released, the input opens and every mirror gate is pulled to its rail, so the cell and the bias branch feeding iladder draw nothing and no node is left floating
@@ -22,20 +22,20 @@ xm23 sense driveb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as xm22
 xm24 copy driveb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as xm22
 xm25 mirror drive vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ holds the ladder sources off
 
-* ladder, taps at 6, 9 and 12 units
-* the taps sit low in the window, where the tuning curve's gain varies least
+* ladder, taps at 5, 8 and 11 units
+* the taps sit low in the window, where the tuning curve's gain is high and varies least, so the top of the spread stays below the varactor's flat end
 xr1 vss ladder1 vss rppd w=2u l=9.41u $ 1.25 kohm unit
 xr2 ladder1 ladder2 vss rppd w=2u l=9.41u $ 1.25 kohm unit
 xr3 ladder2 ladder3 vss rppd w=2u l=9.41u $ 1.25 kohm unit
 xr4 ladder3 ladder4 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr5 ladder4 ladder5 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr6 ladder5 low vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr7 low ladder7 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr8 ladder7 ladder8 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr9 ladder8 mid vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr10 mid ladder10 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr11 ladder10 ladder11 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr12 ladder11 top vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr5 ladder4 low vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr6 low ladder6 vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr7 ladder6 ladder7 vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr8 ladder7 mid vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr9 mid ladder9 vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr10 ladder9 ladder10 vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr11 ladder10 top vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr12 top head vss rppd w=2u l=9.41u $ 1.25 kohm unit, keeps the mirror's drain where it was
 
 * tap decode
 xinv0 pre0b pre0 vdd vss sg13g2_inv_1

@@ -132,6 +132,17 @@ def test_failed_measure_fails():
         characterise.taps(FakeCorner("tap1 = 0.4\ntap2 = failed\ntap3 = 0.7\n"))
 
 
+def test_tap_resistance_is_the_mid_taps():
+    log = "tap1 = 0.30\nresistance1 = 8.3e3\ntap2 = 0.45\nresistance2 = 12.9e3\ntap3 = 0.60\nresistance3 = 17.7e3\n"
+    levels, resistance = characterise.taps_and_resistance(FakeCorner(log))
+    assert levels == pytest.approx([0.30, 0.45, 0.60])
+    assert resistance == pytest.approx(12.9e3)
+    with pytest.raises(SimulationError):
+        characterise.taps_and_resistance(FakeCorner(log.replace("resistance2 = 12.9e3", "resistance2 = -12.9e3")))
+    with pytest.raises(SimulationError):
+        characterise.taps_and_resistance(FakeCorner(log.replace("resistance3 = 17.7e3\n", "")))
+
+
 def test_filter_values_and_their_sign():
     corner = FakeCorner("filter_r1 = 2.0e4\nfilter_c1 = 3.5e-11\nfilter_c2 = 2.5e-12\n")
     assert characterise.filter_values(corner) == pytest.approx((2.0e4, 3.5e-11, 2.5e-12))
@@ -167,7 +178,7 @@ def measured(monkeypatch):
 
     pump = {code: ((16 + code) * 5e-6, (16 + code) * 4.9e-6) for code in range(16)}
     monkeypatch.setattr(characterise, "tuning_sweep", sweep)
-    monkeypatch.setattr(characterise, "taps", lambda corner: [0.4, 0.55, 0.7])
+    monkeypatch.setattr(characterise, "taps_and_resistance", lambda corner: ([0.4, 0.55, 0.7], 1.3e4))
     monkeypatch.setattr(characterise, "pump", lambda corner, codes, vctrl: pump)
     monkeypatch.setattr(characterise, "filter_values", lambda corner: (2e4, 3.5e-11, 2.5e-12))
     monkeypatch.setattr(characterise, "reset_width", lambda corner: 5e-10)
@@ -190,6 +201,8 @@ def test_model_parameters_take_each_measurement_in_its_place(measured):
     assert parameters.divider_delay == pytest.approx(6.5e-10)
     assert parameters.first_delay == pytest.approx(4.8e-9)
     assert parameters.restart_time == pytest.approx(1e-9 + 15e-11)
+    assert parameters.taps == pytest.approx((0.4, 0.55, 0.7))
+    assert parameters.precharge_resistance == pytest.approx(1.3e4)
 
 
 def test_model_parameters_refuse_a_curve_that_falls(measured, monkeypatch):

@@ -297,9 +297,10 @@ def test_double_pump_current_moves_the_crossover_as_expected():
 
 
 def test_typical_parameters_give_the_planned_crossover(typical):
+    # the continuous-time loop gives 1.347 MHz and 65.0 deg with C2 at 1.71 pF, and sampling takes about 2 deg
     frequency, margin = model.crossover(typical, 113e-6, 119e6, 29.6)
     assert 1.2e6 < frequency < 1.45e6
-    assert 50 < margin < 62
+    assert 60 < margin < 65
 
 
 # profile
