@@ -83,8 +83,8 @@ Review of the first loop
    * - F2
      - The tuning curve sat low in the control window: band 7 at tt gained 181 MHz/V at 0.25 to 0.35 V and 17 at 0.75 to 0.85 V, so the loop gain set by the calibration's chord was wrong by up to 2:1 at the lock point.
      - serious
-     - The varactor's transition sits where the tank common mode less its threshold equals vtune, and centring it at 0.55 V needs a common mode near 1.0 V, which the complementary core cannot give (0.85 V at best). The PMOS pair was widened to 768 µm in place of the fixed MIM pair and the varactor made 30 units of 0.3 µm, which lifts the gain at 0.65 to 0.75 V from 48 to 72 MHz/V. The taps moved to 0.30, 0.45 and 0.60 V, where the gain varies least, the calibration reads the chord of the taps that holds the lock count, and G0 was set to 180 from the model's sweep.
-     - ``vco_tuning`` bench, which prints the gain of every 0.1 V segment of every band. Model rows ``bandwidth`` and ``phase_margin`` at the local gain of every lock point. Open: the bandwidth row, with the figures in ``signoff/pending``.
+     - The varactor's transition sits where the tank common mode less its threshold equals vtune, and centring it at 0.55 V needs a common mode near 1.0 V, which the complementary core cannot give (0.85 V at best). The PMOS pair was widened to 768 µm in place of the fixed MIM pair and the varactor made 30 units of 0.3 µm, which lifts the gain at 0.65 to 0.75 V from 48 to 72 MHz/V. The taps moved to 0.30, 0.45 and 0.60 V, and after the tank was drawn to 0.25, 0.40 and 0.55 V with C2 at 1.7 pF (see T1), the calibration reads the chord of the taps that holds the lock count, and G0 was set to 180 from the model's sweep.
+     - ``vco_tuning`` bench, which prints the gain of every 0.1 V segment of every band. Model rows ``bandwidth`` and ``phase_margin`` at the local gain of every lock point, met at every corner on the extracted tank.
    * - F3
      - At slow and cold (ss, −40 °C, 1.14 V) the gain near mid fell to 22 to 60 MHz/V.
      - serious
@@ -153,3 +153,38 @@ Second review of the plan
      - serious
      - The model sweeps the ratio from 28.8 to 30.08 in steps of 0.01 with both ends of the spread, each at the local slope of its band's measured curve, and the rows take the worst.
      - Model rows ``bandwidth`` and ``phase_margin``, which also print where the worst point lies.
+
+Drawn tank
+----------
+
+The tank was drawn, extracted and put back into every bench of ``signoff/medra.toml``. The cases below were met on the way, and each is covered by a run of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Extraction moved every band up by 0.1 to 0.4%, against the slower oscillator that the plan expected, and at ss the top of the spread reached 0.77 V at 25 MHz/V, so the narrowest bandwidth fell to 0.40 MHz.
+     - serious
+     - Taps at 5, 8 and 11 units of the ladder and C2 at 1.7 pF, chosen by a model sweep on the extracted curves at tt, ss and ff. Lock points may lie down to 0.23 V, where the pump holds its current.
+     - Model rows ``band_low``, ``band_high``, ``band_overlap``, ``bandwidth``, ``phase_margin`` and ``relock`` on the extracted tank at every corner. ``make band-shift`` gives the shift of every band (``doc/band_shift.rst``).
+   * - T2
+     - Magic's netlist holds 136 RF transistors where the schematic has 14 instances, which made every oscillator run three times slower and would have doubled CI.
+     - moderate
+     - ``make extracted`` merges parallel units of equal size on equal nodes into m, keeping the sums of their junction areas and perimeters. The medra benches simulate that netlist and the tank's own sign-off keeps Magic's.
+     - ``tests/test_merge_parallel.py``. A tuning run of one band on both netlists agreed within 20 ppm (``doc/failures.rst``).
+   * - T3
+     - A bank switch's gate line drawn on the wrong bit's track shorts two band bits, and the band code then skips steps, which no simulation of the schematic shows.
+     - serious
+     - None needed in the layout as drawn.
+     - The layout fault of ``signoff/tank.toml`` (``tests/faults/tank_gate_on_wrong_bit.patch``), caught by lvs. ``tests/test_layout.py`` checks the labels and the mirror symmetry.
+   * - T4
+     - The tank's band overlap must hold on the drawn capacitance at the common mode that the core sets at each corner, not only on the schematic's tuning curves.
+     - serious
+     - The ``tank`` bench finds the common mode from an oscillator transient and sweeps the extracted tank's capacitance at 3.7 GHz for every band code over the window.
+     - ``signoff run signoff/tank.toml``: row ``band_overlap`` at tt, ss and ff (0.645, 0.554 and 0.721), with drc, lvs and pex.

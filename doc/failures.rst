@@ -16,7 +16,7 @@ Loop ran away from lock
    Symptom: in the first transistor run the control voltage fell from 0.65 V to 0.08 V within ten cycles. Cause: the divider's first edge after release comes 4.6 ns after the release, not after 29 oscillator periods, so the detector started 3.2 ns away from lock and pumped down through the whole run. Fix: the bench measures the first edge after release with the real divider and releases so that it lands on a reference edge.
 
 Correction of the wrong sign near zero error
-   Symptom: in the transistor run at typical, a divider edge 31 ps early raised the control voltage by 1.2 mV. Cause: the detector and pump reach zero net charge with the divider about 35 ps early (errors of +23 and +33 ps gave +4.0 and +4.7 mV, −36 ps gave −0.2 mV), so errors that small have no defined sign. The offset is larger than the 0.5% pump mismatch accounts for (about 3 ps), and points to a skew between the up and down paths. Fix: the check judges errors of 100 ps or more. Open: the static offset itself, for the spur bench.
+   Symptom: in the transistor run at typical, a divider edge 31 ps early raised the control voltage by 1.2 mV. Cause: the detector and pump reach zero net charge with the divider about 35 ps early (errors of +23 and +33 ps gave +4.0 and +4.7 mV, −36 ps gave −0.2 mV), so errors that small have no defined sign. Fix: the check judges errors of 100 ps or more. The spur bench later found the true zero-charge offset to be a few ps ("Static offset not found in the detector and pump" below), so the 35 ps was the reading of single corrections, not an offset.
 
 Settling run started a whole cycle off
    Symptom: the settling run's first phase error read 8.3 ns at the fast corner. Cause: the divider model's first cycle after release was 29 oscillator periods plus its delay, longer than one reference period, so the detector saw a reference edge first. The transistor divider's first edge comes 4.8 ns after release. Fix: the model's first cycle is fitted to the transistor divider's first edge, measured at the corner.
@@ -210,7 +210,7 @@ Relock slow at the flat top of a band
    Symptom: relock from the largest start error below the target (ratio 29.72 at the spread's top, band 7, code 13, mid tap 0.54% slow) takes 4.05 µs on the 32-cycle mean, worst over 16 restart instants, against 2.14 µs from the largest start error above it (29.49 at the spread's bottom, 0.74% fast). The frequency overshoots by 660 ppm at 1.3 µs and undershoots by 109 ppm at 3.7 µs. Cause: the lock point lies at 0.935 V, beyond the control window, where the typed curve's gain is 17 MHz/V, so the bandwidth there is 0.30 MHz with 47.5° of margin. Open: as for the lock points on the flat top, the tuning curve must be centred in the window.
 
 Bandwidth and margin short at the slow corner
-   Symptom: with the taps at 0.30, 0.45 and 0.60 V and G0 of 180, the model bench meets every loop row at tt (1.29 to 1.70 MHz, 52.9°) and ff (1.44 to 1.65 MHz, 56.3°), but at ss the bandwidth falls to 0.86 MHz at ratio 29.83 in band 10, where the lock point lies at 0.67 V with 68 MHz/V, and the margin to 47.4°. Cause: at ss the tuning curve flattens faster above 0.55 V and the lock point lies above the high tap, so the chord reads a gain 1.6 times the local one. Attempt: a sweep in the model over whole-unit tap sets from 5/8/11 to 7/9/12, G0 from 150 to 280 and C2 from 0.6 to 1.0 times its value, on the parameters that the model bench measured at tt, ss and ff. Taps at 5, 8 and 11 units with C2 at 1.7 pF meet both rows at every corner (1.28 to 1.85 MHz, 56.1° at ss), but leave three lock points below 0.25 V at ff. No set meets both rows with every lock point inside the window. Open: the rows stay pending with the figures above.
+   Symptom: with the taps at 0.30, 0.45 and 0.60 V and G0 of 180, the model bench meets every loop row at tt (1.29 to 1.70 MHz, 52.9°) and ff (1.44 to 1.65 MHz, 56.3°), but at ss the bandwidth falls to 0.86 MHz at ratio 29.83 in band 10, where the lock point lies at 0.67 V with 68 MHz/V, and the margin to 47.4°. Cause: at ss the tuning curve flattens faster above 0.55 V and the lock point lies above the high tap, so the chord reads a gain 1.6 times the local one. Attempt: a sweep in the model over whole-unit tap sets from 5/8/11 to 7/9/12, G0 from 150 to 280 and C2 from 0.6 to 1.0 times its value, on the parameters that the model bench measured at tt, ss and ff. Taps at 5, 8 and 11 units with C2 at 1.7 pF meet both rows at every corner (1.28 to 1.85 MHz, 56.1° at ss), but leave three lock points below 0.25 V at ff. No set meets both rows with every lock point inside the window. The rows stayed pending until the extracted tank forced the question ("Bandwidth at the slow corner halved by the extracted tank" below), where taps at 5, 8 and 11 units and C2 at 1.7 pF were taken, with lock points allowed down to 0.23 V.
 
 Logic
 -----
@@ -362,6 +362,9 @@ Extracted tank in the loop
 
 Extracted tank three times slower
    Symptom: the ``model`` bench at tt took 3597 s of CPU on the extracted tank against 1194 s on the schematic. Cause: Magic writes each of the 136 varactor and switch units as its own RF transistor, where the schematic has 14 instances with m. Fix: ``make extracted`` merges parallel units of equal size and equal nodes into one instance with m, summing their junction areas and perimeters (``medra/merge_parallel.py``), and ``signoff/medra.toml`` simulates that netlist. One band of the tuning sweep at tt gave the same five frequencies within 20 ppm in 58 s against 187 s. The tank's own sign-off (``signoff/tank.toml``) keeps Magic's netlist.
+
+Bandwidth at the slow corner halved by the extracted tank
+   Symptom: on the extracted tank the model bench at ss gave 0.40 MHz at ratio 29.95, band 10, with the lock point at 0.77 V and 25 MHz/V, against 0.86 MHz on the schematic, and relock grew from 2.16 to 2.86 µs at the same point. Cause: extraction moved every band up by 0.1 to 0.4%, and above 0.6 V the extracted tank tunes by only about 3 MHz per 0.15 V, so the top of the spread was pushed onto the varactor's flat end. Attempt: a model sweep on the extracted parameters at tt, ss and ff over taps at 6/9/12, 5.5/8.5/11.5 and 5/8/11 units, G0 from 165 to 210 and C2 at 1.0, 0.8 and 0.68 of 2.5 pF. Taps at 5, 8 and 11 units bring the highest lock point at ss to 0.61 V, and C2 at 1.7 pF moves the filter's pole to about 5 MHz, which holds the margin at the widest crossover. Fix: both, with G0 kept at 180. The model bench then meets every row at every corner (1.36 to 1.81, 1.22 to 1.88 and 1.51 to 1.72 MHz, 59.5, 55.9 and 62.1°, tt, ss and ff, extracted tank). Up to 16 of the 258 lock points lie at 0.23 V, below the tank's 0.25 V window, where the pump's current is within 0.4% of its value at 0.40 V.
 
 Spur bench
 ----------

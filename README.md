@@ -15,7 +15,25 @@ Medra is a spread-spectrum clock generator for a system-on-chip on IHP SG13G2 1.
 
 ## Results
 
-Every figure here comes from the schematic netlists or from the loop model fed by them; no layout is drawn yet. Each names the run that made it. The loop figures come from the `signoff run` that CI makes, and the model and block figures from `signoff sim signoff/medra.toml BENCH --corner C` runs on the 8-core design machine, one bench a corner. The phase-noise figures are estimates, because ngspice's transient analysis is noiseless.
+The tank is the one drawn cell. Every bench of `signoff/medra.toml` simulates its extracted netlist with the other blocks as schematics, so the loop, model and spur figures below come from that mix unless a row says schematic. Each figure names the run that made it. The loop figures come from the `signoff run` that CI makes, and the model and block figures from `signoff sim signoff/medra.toml BENCH --corner C` runs on the 8-core design machine, one bench a corner. The phase-noise figures are estimates, because ngspice's transient analysis is noiseless.
+
+### Drawn tank
+
+`layout/tank.py` draws the varactor pair, the 4-bit band bank with its switches and the rppd bias resistors from the kit's PCells, mirrored about the differential axis (`doc/figures/tank_layout.png`, drawn by `make layout-png`). `signoff run signoff/tank.toml` signs it off as an analog block on Magic's extraction.
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Area | 4545 µm² (52 × 87 µm) | | | `signoff run signoff/tank.toml`, extracted |
+| DRC errors, LVS | 0, match (22 devices, 8 ports) | | | same |
+| Wiring on p and on n | 17.8 fF each (15 fF had been estimated) | | | `signoff extract`, extracted |
+| Least band overlap from the tank's capacitance at 3.7 GHz (`tank.band_overlap`) | 0.645 | 0.554 | 0.721 | `tank` bench, extracted |
+| Tank common mode set by the core | 0.817 V | 0.788 V | 0.850 V | `tank` bench, oscillator transient |
+| Varactor Cmax/Cmin, ideal short / virtual ground 30 dB down | 3.47 / 3.43 | 3.25 / 3.22 | 3.69 / 3.65 | `varactor` bench, extracted |
+| Varactor least Q, ideal short / virtual ground | 15.0 / 15.0 | 14.3 / 14.4 | 14.6 / 14.6 | `varactor` bench, extracted |
+
+The varactor bench measures one varactor of the pair as a two-port at 3.7 GHz, gate at the tank's common mode, as in "Performance evaluation of CMOS varactors for wireless RF applications", sections 2 and 6 (`doc/figures/varactor.png`). Its least Q lies in the C–V transition near 0.45 V. The layout fault of `signoff/tank.toml` (`tests/faults/tank_gate_on_wrong_bit.patch`, bit 1's gate line drawn on bit 2's track) is caught by lvs.
+
+Extraction moves every band up by 0.11 to 0.42% at 0.55 V (`doc/band_shift.rst`, `doc/figures/band_shift.png`, `make band-shift`, model bench with and without `--schematic` at tt, ss and ff), against the slower oscillator that the plan expected. The schematic's transistors carry the model's own layout estimates of junction and overlap capacitance, and the extracted ones carry the drawn geometry (`pre_layout=0`), which is smaller. The shift moved the lock points at ss up the window to 0.77 V, where the oscillator gains 25 MHz/V, and the narrowest bandwidth there fell from 0.86 to 0.40 MHz. The loop was redesigned from the extracted curves (see "Departures from the plan").
 
 ### Closed loop on transistors
 
@@ -34,22 +52,26 @@ These figures come from the `signoff run` of a clean-clone CI run of the committ
 
 ### Loop model
 
-The `model` bench measures the blocks at its corner and runs the sampled loop model on them (`medra/model.py`). Bandwidth and phase margin are taken at the local gain of every lock point from 28.8 to 30.08 in steps of 0.01, at the top and the bottom of the spread, with the band and pump code that the logic's rules give there.
+The `model` bench measures the blocks at its corner, with the extracted tank, and runs the sampled loop model on them (`medra/model.py`). Bandwidth and phase margin are taken at the local gain of every lock point from 28.8 to 30.08 in steps of 0.01, at the top and the bottom of the spread, with the band and pump code that the logic's rules give there. The figures below come from `signoff sim signoff/medra.toml model --corner C` on the committed design.
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lowest and highest frequency over the bank (GHz) | 3.492, 3.993 | 3.522, 4.090 | 3.441, 3.882 | ≤ 3.60, ≥ 3.76 |
-| Least overlap of adjacent bands (of a band) | 0.586 | 0.495 | 0.694 | ≥ 0.333 |
-| Bandwidth over every lock point (MHz) | 1.29 to 1.70 | 0.86 to 1.84 | 1.44 to 1.65 | 1.2 to 2.0 |
-| Least phase margin (°) | 52.9 | 47.4 | 56.3 | ≥ 50 |
-| Relock from the oscillator's enable to 100 ppm, 32-cycle mean (µs) | 1.85 | 2.22 | 1.58 | ≤ 3.0 |
-| Spread depth at 29.6, 28.8, 29.05, 30.08 (%) | 0.501 to 0.506 | 0.501 to 0.506 | 0.502 to 0.506 | 0.45 to 0.55 |
-| Profile error, worst of the same four (% of the depth) | 1.43 | 1.74 | 1.52 | ≤ 5 |
-| Bench CPU time, wall time | 1194 s, 8.3 min | 753 s, 5.5 min | 1076 s, 8.4 min | |
+| Lowest and highest frequency over the bank (GHz) | 3.509, 4.015 | 3.538, 4.116 | 3.458, 3.903 | ≤ 3.60, ≥ 3.76 |
+| Least overlap of adjacent bands (of a band) | 0.503 | 0.397 | 0.629 | ≥ 0.333 |
+| Bandwidth over every lock point (MHz) | 1.36 to 1.81 | 1.22 to 1.88 | 1.51 to 1.72 | 1.2 to 2.0 |
+| Least phase margin (°) | 59.5 | 55.9 | 62.1 | ≥ 50 |
+| Relock from the oscillator's enable to 100 ppm, 32-cycle mean (µs) | 1.99 | 2.24 | 1.70 | ≤ 3.0 |
+| Spread depth at 29.6, 28.8, 29.05, 30.08 (%) | 0.502 to 0.507 | 0.501 to 0.507 | 0.502 to 0.508 | 0.45 to 0.55 |
+| Profile error, worst of the same four (% of the depth) | 1.60 | 1.61 | 1.70 | ≤ 5 |
+| Taps (V) | 0.250, 0.401, 0.551 | 0.266, 0.426, 0.586 | 0.235, 0.376, 0.517 | |
+| Lock points below 0.25 V, of 258 | 6 | 0 | 16 | |
+| Bench CPU time, wall time | 1228 s, 10.4 min | 1160 s, 10.3 min | 1366 s, 11.4 min | |
 
-At ss the lowest bandwidth lies at ratio 29.83 in band 10, where the lock point sits at 0.67 V and the oscillator gains only 68 MHz/V. Both rows stay open there (`signoff/pending`, and `doc/failures.rst` for the attempts).
+The lowest lock points lie at 0.23 V, just below the window over which the tank is specified. The pump holds its current there: at ss, code 12, the down current is 131.2 µA at 0.23 V and 130.8 µA at 0.40 V, and 131.8 µA at 0.20 V (`benches/loop/pump.sp` run by hand in the ss model run's folder).
 
 ### Blocks
+
+The leaf benches were run on the schematics while each block was designed, before the tank was drawn, except where a row names a later run.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -60,7 +82,7 @@ At ss the lowest bandwidth lies at ratio 29.83 in band 10, where the lock point 
 | Divider stepping 27 to 32 every cycle at 3.76 GHz, 31↔32 included | no error at tt, ss and ff | `mmd` |
 | Divider delay, input edge to div, tt / ss / ff | 705 / 964 / 526 ps | `mmd` |
 | First divider cell current with en low, tt | 0.09 µA | `div23_cml` |
-| Precharge taps, tt | 0.301 / 0.452 / 0.603 V | `precharge` |
+| Precharge taps, tt | 0.250 / 0.401 / 0.551 V | `model` (taps deck) |
 | Precharge from the ladder off to 1% of a tap, worst at ss | 3.25 µs | `precharge` |
 | Precharge supply with the filter released, tt | 3.7 nA | `precharge` |
 | Pump branch current, worst pair of 1.14/1.26 V and −40/125 °C | 3.6% apart | `bias` with `--at` |
@@ -75,7 +97,7 @@ The specification's rows, and which of them are still open, are printed by `sign
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command installed on the design machines, which the project needs but does not contain. `signoff run signoff/medra.toml` runs every check of the configuration, whose locked part `signoff/medra.limits.toml` holds the corners and the specification's rows. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which states the reason for each open item.
+The project's sign-off is the `signoff` command installed on the design machines, which the project needs but does not contain. `signoff run signoff/medra.toml` runs every check of the configuration, whose locked part `signoff/medra.limits.toml` holds the corners and the specification's rows, and `signoff run signoff/tank.toml` signs off the drawn tank with `signoff/tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which states the reason for each open item.
 
 ## Set-up
 
@@ -115,6 +137,14 @@ The settling deck also needs `divider.vvp` and the transistor deck `mash.vvp` in
 
 The `model` bench (`medra/model_bench.py`) measures the sixteen tuning curves at five control voltages each (one run a band, the voltage stepped inside it, ten periods counted from 6.5 ns after the oscillator starts), the pump at every code, the taps, the filter, the divider's delay and first edge, and the detector's reset width, in up to three ngspice processes. It then runs the model (`python3 -m medra.model FILE` runs it on a saved parameter set). The model steps the tri-state detector, pump and filter exactly between detector events, integrates the oscillator's phase through the band's measured curve, and runs the MASH and the profile bit for bit as the RTL does. The relock case follows the logic's wake sequence over 16 restart instants from the largest start error above and below the target.
 
+## Tank and varactor benches
+
+`signoff/tank.toml` holds the tank alone, with its layout and the locked `signoff/tank.limits.toml`. The `tank` bench (`medra/tank_bench.py`) first runs the oscillator (core, extracted tank, coil and buffer) for 16 ns and averages the tank's common mode over whole periods. It then sweeps the tank's differential capacitance at 3.7 GHz over 0.25 to 0.85 V in 13 points for every band code, with p and n at that common mode and the bits driven by kit inverters, and prints the least overlap of adjacent bands as a fraction of the wider band. The `varactor` bench (`medra/varactor.py`) takes the varactor units on p from the extracted netlist and measures them as a two-port, once with an ideal short at drain and source and once with a virtual ground 30 dB down, and prints Cmax/Cmin and the least Q of each. Four stretch rows of `signoff/tank.toml` carry its figures into the run.
+
+## Spur bench
+
+The `spur` bench (`medra/spur.py`, `benches/loop/spur.sp`) holds the bias, detector, pump, filter and precharge on transistors at the lock point of 29.6, with the band, taps and pump code that the logic's rules give at the corner and the extracted tank loading vctrl. The divider edges reach the detector through a kit `buf_4` and carry the modulator's phase error of each cycle plus one static offset. A short secant search finds the offset at which the pump's net charge over 16 cycles is zero, which is where the loop sits in lock, so the spur is untrimmed. The 125 MHz component of vctrl over those 16 cycles and the oscillator's gain measured 50 mV either side of the lock point give the narrowband-FM sideband, 20 log10(Kvco·A / 2fref).
+
 ## Logic
 
 `rtl/medra_logic.sv` holds the register block, the sequencer, the band search, the gain calibration and the lock detector in the reference domain, and the edge counter, the spread profile and the MASH 1-1 in the divider domain. The calibration counts divider edges over 32768 reference cycles at each tap, and the search over 1024 cycles a band. The `logic` bench (`medra/logic_bench.py`, `make logic`) compiles it in Icarus, runs the reset test and the cocotb cases against the loop model (`tests/logic/plant.py`), and prints `unknown_outputs`, `failures` and `cases`.
@@ -123,7 +153,8 @@ The `model` bench (`medra/model_bench.py`) measures the sixteen tuning curves at
 
 | Plan | Built | Reason |
 |---|---|---|
-| Taps near 0.40, 0.55 and 0.70 V | 0.30, 0.45 and 0.60 V, the search at the mid tap | The varactor's transition cannot be centred by the complementary core (a common mode near 1.0 V would be needed), and the gain varies least between 0.25 and 0.65 V. |
+| Taps near 0.40, 0.55 and 0.70 V | 5, 8 and 11 units of the 12-unit ladder (0.25, 0.40 and 0.55 V at tt), the search at the mid tap | The varactor's transition cannot be centred by the complementary core (a common mode near 1.0 V would be needed), and above 0.6 V the extracted tank tunes by only a few MHz. With the taps at 0.30, 0.45 and 0.60 V the top of the spread reached 0.77 V at ss on the extracted tank, at 25 MHz/V. |
+| C2 of C1/14 (2.5 pF) | 1.7 pF | The wider crossover that the lower taps give at ss needs the filter's pole near 5 MHz to keep 50° (55.9° at ss). |
 | Gain measured between the outer taps | On the chord of the three taps that holds the lock count | The gain falls across the window, so the outer chord misjudges the lock point's gain by up to 2:1. |
 | G0 at the nominal ratio | One G0 of 180 for every ratio | The count difference falls as 1/N like the loop gain, so a fixed G0 holds the bandwidth across the range. 180 centres it in the model at tt. |
 | Bias current (VDD − VGS)/R | An NMOS gate-source voltage forced across the rppd, with a start-up | The pump code is frozen after calibration, and the old current moved 14 to 16% between 1.14 and 1.26 V. |
@@ -131,6 +162,8 @@ The `model` bench (`medra/model_bench.py`) measures the sixteen tuning curves at
 | Ladder on in standby, holding the filter at mid | Ladder off whenever the filter is released; the wake precharges first | 50 µA saved in lock and in standby. The precharge settles within 3.3 µs before the oscillator restarts. |
 | Divider and detector released on a rising reference edge | On a falling edge, 7.5 cycles after en | The divider's first output follows its release by about 4.6 ns. |
 | Detector reset by rst | By rst or either pre bit | The pump would otherwise fight the ladder during search and calibration. |
+| A fixed MIM pair across the tank | None | The core's 768 µm PMOS pair lifts the common mode for the varactor, and its capacitance takes the fixed pair's place. |
+| Benches simulate Magic's extraction of the tank | Magic's extraction with its parallel units merged into m (`make extracted`) | Magic writes 136 RF transistors where the schematic has 14 instances, which made every oscillator run three times slower. The merged netlist gave the same tuning curve within 20 ppm. The tank's own sign-off keeps Magic's netlist. |
 | Relock judged on the frequency | On its 32-cycle mean, as the lock row | The modulator's quantization moves an 8-cycle mean by more than 100 ppm at some fractions. |
 
 ## Layout of the repository
@@ -141,8 +174,9 @@ The `model` bench (`medra/model_bench.py`) measures the sixteen tuning curves at
 | `benches/` | plain ngspice decks, one for each leaf, the decks of the loop and model benches (`benches/loop/`), the modulator's co-simulation deck, and the behavioural loop |
 | `rtl/` | the logic, one module a file |
 | `medra/` | measurement code, the loop, model and logic benches, the loop model, the length sweep, the calibration rule |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `layout/` | the tank's layout script |
+| `signoff/` | sign-off configurations (`medra.toml`, `tank.toml`), locked limits and the pending list |
 | `doc/` | design review, design failures, register map, length-sweep table and figures |
 | `tests/` | unit tests and the cocotb bench (`tests/logic/`); inputs the project writes are in `tests/cases/` |
 
-The other make targets are `make benches` (every leaf bench at one corner, `CORNER=tt` by default), `make bench-NAME`, `make logic`, `make tuning`, `make lopt` (about 35 minutes) and `make behavioural` (the loop with behavioural blocks at the plan's values, a design aid outside the sign-off).
+The other make targets are `make layout` (the tank's GDS in `build/gds/`), `make extracted` (its merged extraction), `make layout-png`, `make varactor`, `make band-shift` (about 40 minutes), `make benches` (every leaf bench at one corner, `CORNER=tt` by default), `make bench-NAME`, `make logic`, `make tuning`, `make lopt` (about 35 minutes) and `make behavioural` (the loop with behavioural blocks at the plan's values, a design aid outside the sign-off).
