@@ -105,3 +105,15 @@ def values(log):
         elif re.match(r"\s*(\w+)\s*=\s*failed", line) or "failed!" in line:
             raise SimulationError(f"a measure failed: {line.strip()}")
     return found
+
+
+def read_log(log_path):
+    """{name: value} of a finished ngspice log, which must exist and report no error."""
+    path = Path(log_path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such log")
+    text = path.read_text(errors="replace")
+    error = ERROR.search(text)
+    if error:
+        raise SimulationError(f"{path}: ngspice reported '{error.group(0).strip()}'")
+    return values(text)

@@ -1,6 +1,5 @@
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -264,7 +263,7 @@ end
 
 def read_capacitance(log_path):
     """(C, G) as arrays [band][point] in F and S from the capacitance run's log."""
-    found = read_log(log_path)
+    found = spice.read_log(log_path)
     capacitance = np.full((BANDS, len(TUNE_POINTS)), np.nan)
     conductance = np.full_like(capacitance, np.nan)
     missing = []
@@ -281,17 +280,6 @@ def read_capacitance(log_path):
     if not np.all(capacitance > 0) or not np.all(conductance > 0):
         raise SimulationError(f"{log_path}: a capacitance or conductance is not positive")
     return capacitance, conductance
-
-
-def read_log(log_path):
-    path = Path(log_path)
-    if not path.is_file():
-        raise SimulationError(f"{path}: no such log")
-    text = path.read_text(errors="replace")
-    error = spice.ERROR.search(text)
-    if error:
-        raise SimulationError(f"{path}: ngspice reported '{error.group(0).strip()}'")
-    return spice.values(text)
 
 
 # overlap

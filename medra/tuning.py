@@ -23,7 +23,7 @@ SETTLED_TOLERANCE = 3e-4
 def read_curves(log_path):
     """Frequencies [band][point] in Hz and Kvco per band in Hz/V from a vco_tuning run.log."""
     path = Path(log_path)
-    found = _values(path)
+    found = spice.read_log(path)
 
     curves, kvco, missing = [], [], []
     for band in range(BANDS):
@@ -54,7 +54,7 @@ def segment_gains(row):
 
 def read_segments(log_path, curves):
     """Segment gains [band][segment] as printed, each checked against the printed frequencies."""
-    found = _values(log_path)
+    found = spice.read_log(log_path)
     segments, missing = [], []
     for band in range(BANDS):
         row = []
@@ -83,7 +83,7 @@ def settling_error(early, late):
 
 def read_settling(log_path, tolerance=SETTLED_TOLERANCE):
     """The early and late counts of the settling point; raises when they are missing or disagree."""
-    found = _values(log_path)
+    found = spice.read_log(log_path)
     try:
         early, late = found["f_early"], found["f_late"]
     except KeyError as missing:
@@ -93,17 +93,6 @@ def read_settling(log_path, tolerance=SETTLED_TOLERANCE):
         raise SimulationError(f"{log_path}: the count from the bench's window is {error:+.2e} off the late count, "
                               f"beyond {tolerance:.1e}; the oscillator has not settled")
     return early, late
-
-
-def _values(log_path):
-    path = Path(log_path)
-    if not path.is_file():
-        raise SimulationError(f"{path}: no such log")
-    text = path.read_text(errors="replace")
-    error = spice.ERROR.search(text)
-    if error:
-        raise SimulationError(f"{path}: ngspice reported '{error.group(0).strip()}'")
-    return spice.values(text)
 
 
 def write_csv(path, curves, kvco):

@@ -104,7 +104,7 @@ end
 
 def read_admittance(log_path, points=len(TUNE_POINTS)):
     """(Y11, Y12) as complex arrays over the tuning points, from the two-port run's log."""
-    found = tank_bench.read_log(log_path)
+    found = spice.read_log(log_path)
     names = [f"{pair}_{part}_t{point}" for point in range(points) for pair in ("y11", "y12") for part in ("re", "im")]
     missing = [name for name in names if name not in found]
     if missing:
