@@ -75,10 +75,10 @@ The leaf benches were run on the schematics while each block was designed, befor
 
 | Figure | Value | Run |
 |---|---|---|
-| Band coverage over 0.25 to 0.85 V, tt / ss / ff | 3.493–3.986 / 3.545–4.124 / 3.401–3.828 GHz | `vco_tuning` bench (`make tuning` at tt) |
-| Gain of band 9 per 0.1 V segment from 0.25 V, tt | 168, 154, 135, 110, 70, 24 MHz/V | `vco_tuning` |
+| Band coverage over 0.25 to 0.85 V, tt, extracted tank | 3.509–4.008 GHz (`doc/figures/tuning.png`) | `vco_tuning` bench (`make tuning` at tt, 973 s of CPU) |
+| Gain of band 9 per 0.1 V segment from 0.25 V, tt, extracted tank | 156, 142, 124, 101, 64, 21 MHz/V | `vco_tuning` |
 | Gain near mid at slow and cold (ss, 1.14 V, −40 °C) | 68 to 93 MHz/V (22 to 61 before the tank change) | `vco_tuning` at that crossing, outside CI |
-| Tank common mode, tt | 0.82 V | `vco_tuning` |
+| Tank common mode, tt, extracted tank | 0.817 V | `vco_tuning` |
 | Divider stepping 27 to 32 every cycle at 3.76 GHz, 31↔32 included | no error at tt, ss and ff | `mmd` |
 | Divider delay, input edge to div, tt / ss / ff | 705 / 964 / 526 ps | `mmd` |
 | First divider cell current with en low, tt | 0.09 µA | `div23_cml` |
