@@ -139,7 +139,7 @@ def main(argv=None):
     parser.add_argument("log", help="run.log of the vco_tuning bench")
     parser.add_argument("--csv", default=str(spice.ROOT / "build/vco/tuning.csv"))
     parser.add_argument("--png", default=str(spice.ROOT / "doc/figures/tuning.png"))
-    parser.add_argument("--title", default="vco_tuning, schematic, typical corner")
+    parser.add_argument("--title", default="vco_tuning, extracted tank, typical corner")
     arguments = parser.parse_args(argv)
     try:
         curves, kvco = read_curves(arguments.log)
