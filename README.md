@@ -69,6 +69,18 @@ The `model` bench measures the blocks at its corner, with the extracted tank, an
 
 The lowest lock points lie at 0.23 V, just below the window over which the tank is specified. The pump holds its current there: at ss, code 12, the down current is 131.2 µA at 0.23 V and 130.8 µA at 0.40 V, and 131.8 µA at 0.20 V (`benches/loop/pump.sp` run by hand in the ss model run's folder).
 
+### Reference spur
+
+| Figure | tt | 10 mismatch samples at tt | Run |
+|---|---|---|---|
+| Reference spur at the oscillator, spread off, untrimmed (`spur.ref_spur_dbc`) | −75.8 dBc | −78.0 to −72.2 dBc | `spur` |
+| Zero-charge offset at the detector's pins, divider late positive | +0.4 ps | −22.9 to +20.4 ps | `spur` |
+| Control ripple at 125 MHz, peak | 309 µV | 214 to 389 µV | `spur` |
+| Oscillator gain at the lock point | 131 MHz/V | 119 to 159 MHz/V | `spur` |
+| Bench CPU time | 365 s | 285 to 482 s a sample | `spur` |
+
+These come from `signoff sim signoff/medra.toml spur --corner tt` on the committed design, which runs the typical corner and its ten fixed-seed mismatch samples. The first design review's 35 ps offset (F6) was the reading of single corrections in the loop bench, which the pump's own dip while both halves are on swamps. Measured as net charge over whole modulator cycles, the offset is a few ps at every corner, and no skew was found in the detector or the pump.
+
 ### Blocks
 
 The leaf benches were run on the schematics while each block was designed, before the tank was drawn, except where a row names a later run.
