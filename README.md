@@ -39,16 +39,16 @@ Extraction moves every band up by 0.11 to 0.42% at 0.55 V (`doc/band_shift.rst`,
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Frequency error after settling (`loop.lock_ppm`) | 30.4 ppm | 34.5 ppm | 16.3 ppm | `loop`, settling run |
-| Model against the settling run (`loop.model_error_pct`) | 6.1% | 3.0% | 5.0% | `loop`, settling run and model |
+| Frequency error after settling (`loop.lock_ppm`) | 17.1 ppm | 34.9 ppm | 15.6 ppm | `loop`, settling run |
+| Model against the settling run (`loop.model_error_pct`) | 4.1% | 5.8% | 6.4% | `loop`, settling run and model |
 | Division counts right, transistor run | 9 of 9 | 9 of 9 | 9 of 9 | `loop`, transistor run |
-| Corrections of the right sign (errors of 60 ps or more) | 11 of 11 | 11 of 11 | 6 of 6 | `loop`, transistor run |
+| Corrections of the right sign (errors of 60 ps or more) | 11 of 11 | 11 of 11 | 7 of 7 | `loop`, transistor run |
 | Core clock period over oscillator period (`loop.out_ratio`) | 2.00001 | 2.00000 | 2.00000 | `loop`, transistor run |
-| Supply power in lock (`loop.power_mw`) | 8.80 mW | 7.32 mW | 10.22 mW | `loop`, transistor run |
-| Lock band, pump code | 9, 8 | 10, 3 | 5, 4 | `loop`, characterisation |
-| Bench CPU time, wall time | 4047 s, 47 min | 3395 s, 38 min | 4397 s, 52 min | `loop` |
+| Supply power in lock (`loop.power_mw`) | 8.82 mW | 7.33 mW | 10.24 mW | `loop`, transistor run |
+| Lock band, pump code | 9, 7 | 11, 9 | 5, 8 | `loop`, characterisation |
+| Bench CPU time, wall time | 3381 s, 37 min | 2925 s, 30 min | 3846 s, 44 min | `loop` |
 
-These figures come from the `signoff run` of a clean-clone CI run of the committed tree, which ended SIGNOFF OPEN with every loop, logic and model row met except the bandwidth and phase margin at ss. The three corners ran side by side with the `model` and `logic` benches, so the wall times include waiting for the cores. The settling run holds the detector, pump, filter, precharge and bias on transistors around an oscillator fitted to the lock band at that corner and a divider model. The transistor run holds every block on transistors for ten reference cycles. The lock transient at typical is `doc/figures/lock_tt.png`.
+These figures come from the `signoff run` of a clean-clone CI run of the committed tree, with the extracted tank, which ended SIGNOFF OPEN for `signoff/medra.toml` with 18 of its 22 items met (the jitter row and the three flow rows are still to be built) and SIGNOFF PASS for `signoff/tank.toml`. The three corners ran side by side with the `model` and `logic` benches, so the wall times include waiting for the cores. The settling run holds the detector, pump, filter, precharge and bias on transistors around an oscillator fitted to the lock band at that corner and a divider model. The transistor run holds every block on transistors for ten reference cycles. The lock transient at typical is `doc/figures/lock_tt.png`.
 
 ### Loop model
 
@@ -71,15 +71,15 @@ The lowest lock points lie at 0.23 V, just below the window over which the tank 
 
 ### Reference spur
 
-| Figure | tt | 10 mismatch samples at tt | Run |
-|---|---|---|---|
-| Reference spur at the oscillator, spread off, untrimmed (`spur.ref_spur_dbc`) | −75.8 dBc | −78.0 to −72.2 dBc | `spur` |
-| Zero-charge offset at the detector's pins, divider late positive | +0.4 ps | −22.9 to +20.4 ps | `spur` |
-| Control ripple at 125 MHz, peak | 309 µV | 214 to 389 µV | `spur` |
-| Oscillator gain at the lock point | 131 MHz/V | 119 to 159 MHz/V | `spur` |
-| Bench CPU time | 365 s | 285 to 482 s a sample | `spur` |
+| Figure | tt | ss | ff | 10 mismatch samples at tt |
+|---|---|---|---|---|
+| Reference spur at the oscillator, spread off, untrimmed (`spur.ref_spur_dbc`) | −75.8 dBc | −77.2 dBc | −76.6 dBc | −78.0 to −72.2 dBc |
+| Zero-charge offset at the detector's pins, divider late positive | +0.4 ps | +4.0 ps | −0.3 ps | −22.9 to +20.4 ps |
+| Control ripple at 125 MHz, peak | 309 µV | 328 µV | 260 µV | 214 to 389 µV |
+| Oscillator gain at the lock point | 131 MHz/V | 105 MHz/V | 143 MHz/V | 119 to 159 MHz/V |
+| Bench CPU time | 365 s | 316 s | 394 s | 285 to 482 s a sample |
 
-These come from `signoff sim signoff/medra.toml spur --corner tt` on the committed design, which runs the typical corner and its ten fixed-seed mismatch samples. The first design review's 35 ps offset (F6) was the reading of single corrections in the loop bench, which the pump's own dip while both halves are on swamps. Measured as net charge over whole modulator cycles, the offset is a few ps at every corner, and no skew was found in the detector or the pump.
+These come from the `spur` bench in the same CI run (tt, ss, ff and the ten fixed-seed mismatch samples at tt). The first design review's 35 ps offset (F6) was the reading of single corrections in the loop bench, which the pump's own dip while both halves are on swamps. Measured as net charge over whole modulator cycles, the offset is a few ps at every corner, and no skew was found in the detector or the pump.
 
 ### Blocks
 
@@ -120,7 +120,7 @@ make loop      # closed loop at typical, with its lock transient in doc/figures/
 make test      # unit tests, then signoff run on every configuration in signoff/
 ```
 
-Both first install the Python packages of `requirements.txt`, cocotb among them. `.ci/run` installs the same and runs `make test`, which took 53 minutes of wall time and 4.2 hours of CPU on 8 cores in the last clean-clone run, against the 30 minutes aimed at, most of it the `loop` bench at three corners side by side.
+Both first install the Python packages of `requirements.txt`, cocotb among them. `.ci/run` installs the same and runs `make test`, which took 64 minutes of wall time on 8 cores in the last clean-clone run (the medra configuration's benches 59 minutes, the tank's 4), against the 30 minutes aimed at. Most of it is the `loop` bench at three corners side by side, about 3.0 to 3.8 thousand seconds of CPU each, and the spur bench's 13 runs.
 
 ## Closed-loop bench
 
