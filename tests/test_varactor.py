@@ -147,7 +147,7 @@ def test_schematic_varactor_is_the_one_on_p():
 
 
 def test_extracted_units_come_whole():
-    lines = varactor.varactor_lines((CASES / "tank_extracted.spice").read_text())
+    lines = varactor.varactor_lines((CASES / "varactor_units_netlist.sp").read_text())
     assert [line.split()[0] for line in lines] == ["X0", "X1", "M2", "C0"]
     assert lines[0] == "X0 ds gate ds bulk sg13_lv_nmos w=2 l=0.3 ng=1 rfmode=1"
     assert lines[2] == "M2 ds gate ds bulk sg13_lv_nmos w=2 l=0.3 ng=1 rfmode=1"
@@ -155,13 +155,13 @@ def test_extracted_units_come_whole():
 
 
 def test_no_varactor_on_p():
-    text = (CASES / "tank_extracted.spice").read_text().replace("ctrl tank_p ctrl", "ctrl tank_n ctrl")
+    text = (CASES / "varactor_units_netlist.sp").read_text().replace("ctrl tank_p ctrl", "ctrl tank_n ctrl")
     with pytest.raises(SimulationError):
         varactor.varactor_lines(text)
 
 
 def test_varactor_bulk_off_vss():
-    text = (CASES / "tank_extracted.spice").read_text().replace("X1 ctrl tank_p ctrl gnd", "X1 ctrl tank_p ctrl bit0")
+    text = (CASES / "varactor_units_netlist.sp").read_text().replace("X1 ctrl tank_p ctrl gnd", "X1 ctrl tank_p ctrl bit0")
     with pytest.raises(SimulationError):
         varactor.varactor_lines(text)
 
