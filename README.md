@@ -103,7 +103,7 @@ The leaf benches were run on the schematics while each block was designed, befor
 
 ### Logic
 
-The `logic` bench runs the reset test and 13 cocotb cases of `tests/logic/cases.py` against the loop model at the typical parameters that the `model` bench measured (`tests/cases/parameters_tt.json`). Every case passes and no output is unknown after reset (122 s of CPU). The register map and the wake sequence are in `doc/registers.rst`.
+The `logic` bench runs the reset test and 13 cocotb cases of `tests/logic/cases.py` against the loop model at the typical parameters that the `model` bench measured (`tests/cases/parameters_tt.json`). Every case passes and no output is unknown after reset (122 s of CPU). The register map, the wake sequence and every row at each corner are in the datasheet, `doc/datasheet.rst`.
 
 The specification's rows, and which of them are still open, are printed by `signoff run` and listed with their reasons in `signoff/pending`.
 
