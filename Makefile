@@ -8,7 +8,7 @@ RUN = build/signoff/medra.sim
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps rtl layout extracted layout-png test pytest signoff loop logic behavioural benches lopt tuning varactor band-shift clean
+.PHONY: all deps rtl layout extracted layout-png test pytest signoff loop logic behavioural benches lopt tuning varactor band-shift standby-blocks clean
 
 all: rtl layout extracted
 
@@ -67,6 +67,13 @@ benches:
 
 bench-%:
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# standby supply of each block, in the standby folder of a model run at typical (make bench-model)
+STANDBY = $(RUN).model/spec/model/tt/standby
+standby-blocks:
+	cd $(STANDBY) && SPICE_USERINIT_DIR=$(CURDIR)/$(RUN).model/spice ngspice -b $(CURDIR)/benches/loop/standby_blocks.sp > standby_blocks.log
+	! grep -Eiq "^(error|fatal)|failed|aborted" $(STANDBY)/standby_blocks.log
+	grep "_ua =" $(STANDBY)/standby_blocks.log
 
 tuning:
 	signoff sim $(CONFIG) vco_tuning --corner $(CORNER)

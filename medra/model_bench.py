@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from medra import characterise, design, model
+from medra import characterise, design, model, standby
 from medra.measure import MeasureError
 from medra.spice import SimulationError
 
@@ -108,6 +108,8 @@ def main(argv=None):
         raise model.ModelError("a model row is not finite")
     model.print_rows(rows)
     print(f"model_cpu_s = {clock.process_time() - evaluated:.1f}")
+    if corner.name == "tt":
+        standby.report(corner, parameters)
     print(f"cpu_total_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + clock.process_time():.1f}")
     print(f"wall_s = {clock.time() - started:.1f}")
 

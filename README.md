@@ -69,6 +69,21 @@ The `model` bench measures the blocks at its corner, with the extracted tank, an
 
 The lowest lock points lie at 0.23 V, just below the window over which the tank is specified. The pump holds its current there: at ss, code 12, the down current is 131.2 µA at 0.23 V and 130.8 µA at 0.40 V, and 131.8 µA at 0.20 V (`benches/loop/pump.sp` run by hand in the ss model run's folder).
 
+### Standby
+
+At tt the `model` bench ends with the whole loop on transistors in standby (`benches/loop/standby.sp`, measured by `medra/standby.py`). The deck holds the top cell `medra` at the levels that the sequencer drives in standby: en low, rst high and pre at 0. Band and pump code are those that the search and calibration rules give at 29.6 on the measured curves, the filter starts at that lock point, and n holds 29, since the modulator stops with div. The reference runs through its kit inverter, clk_out carries its 0.3 pF and div a kit buffer. The bench's drivers and loads have their own supply, so the figure is the IP's alone. The power is the mean over 16 whole reference cycles after 8 cycles of settling, and a run whose two half-windows differ by more than 2% is refused.
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Supply power in standby (`model.standby_mw`, stretch row, ≤ 0.3 mW) | 0.0210 mW (17.46 µA) | | | `model` bench with one worker, extracted tank |
+| The same at the reset band and code (8, 8), control at 0.40 V | 0.0210 mW (17.46 µA) | 0.0199 mW (17.43 µA) | 0.0230 mW (18.30 µA) | `standby` bench of the local configuration below, extracted tank |
+| Bias (reference and its copy, on through standby) | 15.34 µA | | | `standby_blocks` deck by hand in the tt model run's folder |
+| Detector flip-flops, held in reset and clocked by the reference | 2.04 µA | | | same |
+| Every other block together | 0.08 µA | | | same |
+| CPU time of the standby deck | 101 s | 136 s | 117 s | as the first two rows |
+
+The tt figures come from the model bench's own command with `--workers 1`, run through `signoff sim` from a local copy of `signoff/medra.toml` that adds only that bench and a `standby` bench of `python3 -m medra.standby`. In that run the model bench took 994 s of CPU in all, band 9 and code 7 were kept, and the filter started at 0.431 V. The figure is a transistor simulation of the schematic blocks with the extracted tank, made inside the model bench, and no sign-off run has printed it yet. The bias keeps its 10 µA reference and 5 µA copy running so that the gate line is ready at wake, and the pump, oscillator, divider and buffer branches are cut at their drains. With the filter released the precharge ladder draws 3.7 nA. `make standby-blocks` runs the per-block deck (`benches/loop/standby_blocks.sp`, 110 s of CPU) in the standby folder of `make bench-model` at tt. Its total, 17.458 µA, equals that of the standby deck.
+
 ### Reference spur
 
 | Figure | tt | ss | ff | 10 mismatch samples at tt |
@@ -147,7 +162,7 @@ The settling deck also needs `divider.vvp` and the transistor deck `mash.vvp` in
 
 ## Model bench
 
-The `model` bench (`medra/model_bench.py`) measures the sixteen tuning curves at five control voltages each (one run a band, the voltage stepped inside it, ten periods counted from 6.5 ns after the oscillator starts), the pump at every code, the taps, the filter, the divider's delay and first edge, and the detector's reset width, in up to three ngspice processes. It then runs the model (`python3 -m medra.model FILE` runs it on a saved parameter set). The model steps the tri-state detector, pump and filter exactly between detector events, integrates the oscillator's phase through the band's measured curve, and runs the MASH and the profile bit for bit as the RTL does. The relock case follows the logic's wake sequence over 16 restart instants from the largest start error above and below the target.
+The `model` bench (`medra/model_bench.py`) measures the sixteen tuning curves at five control voltages each (one run a band, the voltage stepped inside it, ten periods counted from 6.5 ns after the oscillator starts), the pump at every code, the taps, the filter, the divider's delay and first edge, and the detector's reset width, in up to three ngspice processes. It then runs the model (`python3 -m medra.model FILE` runs it on a saved parameter set). At tt it ends with the standby deck described under Standby. The model steps the tri-state detector, pump and filter exactly between detector events, integrates the oscillator's phase through the band's measured curve, and runs the MASH and the profile bit for bit as the RTL does. The relock case follows the logic's wake sequence over 16 restart instants from the largest start error above and below the target.
 
 ## Tank and varactor benches
 
