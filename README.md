@@ -82,7 +82,7 @@ At tt the `model` bench ends with the whole loop on transistors in standby (`ben
 | Every other block together | 0.08 µA | | | same |
 | CPU time of the standby deck | 101 s | 136 s | 117 s | as the first two rows |
 
-The tt figures come from the model bench's own command with `--workers 1`, run through `signoff sim` from a local copy of `signoff/medra.toml` that adds only that bench and a `standby` bench of `python3 -m medra.standby`. In that run the model bench took 994 s of CPU in all, band 9 and code 7 were kept, and the filter started at 0.431 V. The figure is a transistor simulation of the schematic blocks with the extracted tank, made inside the model bench, and no sign-off run has printed it yet. The bias keeps its 10 µA reference and 5 µA copy running so that the gate line is ready at wake, and the pump, oscillator, divider and buffer branches are cut at their drains. With the filter released the precharge ladder draws 3.7 nA. `make standby-blocks` runs the per-block deck (`benches/loop/standby_blocks.sp`, 110 s of CPU) in the standby folder of `make bench-model` at tt. Its total, 17.458 µA, equals that of the standby deck.
+The tt figures come from the model bench's own command with `--workers 1`, run through `signoff sim` from a local copy of `signoff/medra.toml` that adds only that bench and a `standby` bench of `python3 -m medra.standby`. In that run the model bench took 994 s of CPU in all, band 9 and code 7 were kept, and the filter started at 0.431 V. A `signoff run` of a second local configuration, whose limits hold the locked corners and this row alone, ran the same model bench again (938 s of CPU, 104 s of it standby) and judged the stretch row met at 0.02095 mW. The figure is a transistor simulation of the schematic blocks with the extracted tank, made inside the model bench. The full sign-off of `signoff/medra.toml` has not run it yet. The bias keeps its 10 µA reference and 5 µA copy running so that the gate line is ready at wake, and the pump, oscillator, divider and buffer branches are cut at their drains. With the filter released the precharge ladder draws 3.7 nA. `make standby-blocks` runs the per-block deck (`benches/loop/standby_blocks.sp`, 110 s of CPU) in the standby folder of `make bench-model` at tt. Its total, 17.458 µA, equals that of the standby deck.
 
 ### Reference spur
 
