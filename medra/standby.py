@@ -9,6 +9,10 @@ from medra.measure import MeasureError
 from medra.spice import SimulationError
 
 SUPPLY = "i(vsupply)"
+BIAS_NODE = "v(xtop.xbias.resistor_top)"
+# the bias holds about 0.46 V across its resistor, and a bias resting in its zero-current state
+# would give a standby figure that looks good, so a run below this is refused
+BIAS_LEAST = 0.3
 SETTLE_CYCLES = 8
 CYCLES = 16
 # the modulator is clocked by div, so it keeps whatever modulus it last set; 29 is the reset ratio's
@@ -89,7 +93,7 @@ def settled_window(ref_edges, f_ref, settle=SETTLE_CYCLES, cycles=CYCLES):
 
 
 def standby_power(waves, vdd, f_ref, settle=SETTLE_CYCLES, cycles=CYCLES):
-    """(power, change from the window's first half to its second as a share of the power).
+    """(power, change from the window's first half to its second as a share of the power, bias level).
 
     A window whose two halves disagree by more than SETTLED_SHARE, or by SETTLED_FLOOR watts where
     that is larger, is not settled and is refused.
@@ -100,12 +104,27 @@ def standby_power(waves, vdd, f_ref, settle=SETTLE_CYCLES, cycles=CYCLES):
     ref = measure.crossings(time, waves["v(ref)"], vdd / 2)
     start, stop = settled_window(ref, f_ref, settle, cycles)
     power, each = cycle_power(time, current, vdd, start, stop, 1 / f_ref)
+    bias = bias_level(waves, start, stop)
     half = len(each) // 2
     drift = float(np.mean(each[half:]) - np.mean(each[:half]))
     if abs(drift) > max(SETTLED_SHARE * power, SETTLED_FLOOR):
         raise MeasureError(f"the standby supply is still moving: {drift * 1e6:.3g} uW from the first "
                            f"half of the window to the second, against {power * 1e6:.4g} uW")
-    return power, drift / power
+    return power, drift / power, bias
+
+
+def bias_level(waves, start, stop):
+    """Mean voltage across the bias's resistor in [start, stop], which must show a running reference."""
+    if BIAS_NODE not in waves:
+        raise MeasureError(f"the run saved no {BIAS_NODE}")
+    time = np.asarray(waves["time"], dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no point of the run lies in {start:.4g} to {stop:.4g} s")
+    level = float(np.mean(np.asarray(waves[BIAS_NODE], dtype=float)[inside]))
+    if not level >= BIAS_LEAST:
+        raise MeasureError(f"the bias is not running in standby: {level:.3g} V across its resistor")
+    return level
 
 
 def run(corner, band, code, vctrl, settle=SETTLE_CYCLES, cycles=CYCLES, name="standby"):
@@ -136,13 +155,14 @@ def report(corner, parameters=None):
         band, code, vctrl = lock_setting(parameters)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     waves = run(corner, band, code, vctrl)
-    power, drift = standby_power(waves, corner.vdd, design.F_REF)
+    power, drift, bias = standby_power(waves, corner.vdd, design.F_REF)
     print(f"standby_band = {band}")
     print(f"standby_code = {code}")
     print(f"standby_vctrl = {vctrl:.4f}")
     print(f"standby_mw = {power * 1e3:.5f}")
     print(f"standby_current_ua = {power / corner.vdd * 1e6:.3f}")
     print(f"standby_drift_pct = {drift * 100:.3f}")
+    print(f"standby_bias_v = {bias:.4f}")
     print(f"standby_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.1f}")
     sys.stdout.flush()
     return power

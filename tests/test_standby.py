@@ -22,7 +22,7 @@ def waveform(cycles=30, static=STATIC, charge=CHARGE, ramp=0.0):
     spike = np.clip(1 - np.abs(phase - 0.5) / width, 0, None) * charge / (width * PERIOD)
     current = -(static * (1 + ramp * time / (cycles * PERIOD)) + spike)
     ref = np.where((phase > 0.01) & (phase < 0.5), VDD, 0.0)
-    return {"time": time, "i(vsupply)": current, "v(ref)": ref}
+    return {"time": time, "i(vsupply)": current, "v(ref)": ref, standby.BIAS_NODE: np.full(time.shape, 0.46)}
 
 
 def expected(static=STATIC, charge=CHARGE):
@@ -33,14 +33,15 @@ def expected(static=STATIC, charge=CHARGE):
 
 def test_power_of_a_known_current():
     waves = waveform()
-    power, drift = standby.standby_power(waves, VDD, F_REF)
+    power, drift, bias = standby.standby_power(waves, VDD, F_REF)
     assert power == pytest.approx(expected(), rel=1e-3)
     assert abs(drift) < 1e-6
+    assert bias == pytest.approx(0.46)
 
 
 def test_spikes_count_once_a_cycle():
-    single, _ = standby.standby_power(waveform(), VDD, F_REF)
-    fourfold, _ = standby.standby_power(waveform(charge=4 * CHARGE), VDD, F_REF)
+    single, _, _ = standby.standby_power(waveform(), VDD, F_REF)
+    fourfold, _, _ = standby.standby_power(waveform(charge=4 * CHARGE), VDD, F_REF)
     assert fourfold == pytest.approx(expected(charge=4 * CHARGE), rel=1e-3)
     assert fourfold - single == pytest.approx(3 * VDD * CHARGE * F_REF, rel=1e-2)
 
@@ -84,6 +85,16 @@ def test_missing_reference_fails():
         standby.standby_power(waves, VDD, F_REF)
 
 
+def test_bias_resting_at_zero_fails():
+    waves = waveform()
+    waves[standby.BIAS_NODE] = np.full(waves["time"].shape, 0.01)
+    with pytest.raises(MeasureError, match="bias"):
+        standby.standby_power(waves, VDD, F_REF)
+    del waves[standby.BIAS_NODE]
+    with pytest.raises(MeasureError, match="bias"):
+        standby.standby_power(waves, VDD, F_REF)
+
+
 def test_current_of_the_wrong_sign_fails():
     waves = waveform()
     waves["i(vsupply)"] = -waves["i(vsupply)"]
@@ -117,8 +128,8 @@ def test_current_still_moving_fails_either_way(ramp):
 
 
 def test_small_drift_is_reported_with_its_sign():
-    _, rising = standby.standby_power(waveform(ramp=0.01), VDD, F_REF)
-    _, falling = standby.standby_power(waveform(ramp=-0.01), VDD, F_REF)
+    _, rising, _ = standby.standby_power(waveform(ramp=0.01), VDD, F_REF)
+    _, falling, _ = standby.standby_power(waveform(ramp=-0.01), VDD, F_REF)
     assert rising > 0 > falling
     assert rising == pytest.approx(-falling, rel=0.05)
 

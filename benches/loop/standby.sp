@@ -68,12 +68,13 @@ xtop vdd 0 en rst ref n0 n1 n2 n3 n4 n5 icp0 icp1 icp2 icp3 b0 b1 b2 b3 pre0 pre
 * the filter holds the control voltage of the lock it left
 .ic v(vctrl)={vctrl} v(xtop.vc1)={vctrl}
 
-.save v(ref) v(div) v(clk_out) v(vctrl) i(vsupply) i(vdrive)
+* the bias's resistor shows that its reference runs, which the low figure alone would not
+.save v(ref) v(div) v(clk_out) v(vctrl) v(xtop.xbias.resistor_top) i(vsupply) i(vdrive)
 
 .control
 set noaskquit
 set filetype=binary
 tran 10p $&stop 0 $&step_max
-write standby.raw v(ref) v(div) v(clk_out) v(vctrl) i(vsupply) i(vdrive)
+write standby.raw v(ref) v(div) v(clk_out) v(vctrl) v(xtop.xbias.resistor_top) i(vsupply) i(vdrive)
 .endc
 .end

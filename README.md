@@ -71,7 +71,7 @@ The lowest lock points lie at 0.23 V, just below the window over which the tank 
 
 ### Standby
 
-At tt the `model` bench ends with the whole loop on transistors in standby (`benches/loop/standby.sp`, measured by `medra/standby.py`). The deck holds the top cell `medra` at the levels that the sequencer drives in standby: en low, rst high and pre at 0. Band and pump code are those that the search and calibration rules give at 29.6 on the measured curves, the filter starts at that lock point, and n holds 29, since the modulator stops with div. The reference runs through its kit inverter, clk_out carries its 0.3 pF and div a kit buffer. The bench's drivers and loads have their own supply, so the figure is the IP's alone. The power is the mean over 16 whole reference cycles after 8 cycles of settling, and a run whose two half-windows differ by more than 2% is refused.
+At tt the `model` bench ends with the whole loop on transistors in standby (`benches/loop/standby.sp`, measured by `medra/standby.py`). The deck holds the top cell `medra` at the levels that the sequencer drives in standby: en low, rst high and pre at 0. Band and pump code are those that the search and calibration rules give at 29.6 on the measured curves, the filter starts at that lock point, and n holds 29, since the modulator stops with div. The reference runs through its kit inverter, clk_out carries its 0.3 pF and div a kit buffer. The bench's drivers and loads have their own supply, so the figure is the IP's alone. The power is the mean over 16 whole reference cycles after 8 cycles of settling, and a run whose two half-windows differ by more than 2% is refused. So is a run with less than 0.3 V across the bias's resistor (0.466 V at tt), because a bias resting in its zero-current state would read as a low figure.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
