@@ -15,7 +15,7 @@ BIAS_NODE = "v(xtop.xbias.resistor_top)"
 BIAS_LEAST = 0.3
 SETTLE_CYCLES = 8
 CYCLES = 16
-# the modulator is clocked by div, so it keeps whatever modulus it last set; 29 is the reset ratio's
+# the modulator stops with div and keeps its last modulus, taken here as the reset ratio's 29
 MODULUS = 29
 RESET_BAND = 8
 RESET_CODE = 8
