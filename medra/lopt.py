@@ -10,13 +10,24 @@ from medra import measure, spice
 from medra.measure import MeasureError
 from medra.spice import SimulationError
 
-LENGTHS_UM = (0.13, 0.15, 0.18, 0.21, 0.25, 0.30, 0.35)
+LENGTHS_UM = (0.13, 0.14, 0.15, 0.16, 0.17, 0.18, 0.19, 0.20, 0.25, 0.30)
 PAIR = ("xn1", "xn2", "xp1", "xp2")
 BAND = 8
 VTUNE = 0.55
 IBIAS = 50e-6
 OFFSET = 1e6
 F_TARGET = 3.70e9
+
+# trim
+TRIM_STOP = 40e-9
+TRIM_FROM = 25e-9
+TRIM_RUNS = 7
+F_TOLERANCE = 3e-4
+I_TOLERANCE = 2e-3
+F0_TOLERANCE = 1e-3
+CMIM_DENSITY = 1.5e-3
+TRIM_START_SIDE = 7e-6
+COIL = 1.2e-9
 
 KICKS = 24
 KICK_CYCLES = 30
@@ -44,7 +55,8 @@ def spice_number(word):
 # core netlist
 
 def resize_pair(netlist, length):
-    """The netlist with vco_core's cross-coupled devices at the given length (m), keeping W/L and the finger width.
+    """The netlist with vco_core's cross-coupled devices at the given length (m), keeping each gate's area and
+    finger width.
 
     Returns the new text and {instance: (w, l, ng)} as they were before."""
     lines = re.sub(r"\n[ \t]*\+", " ", netlist).split("\n")
@@ -65,7 +77,7 @@ def resize_pair(netlist, length):
             width, old = spice_number(values["w"]), spice_number(values["l"])
             fingers = int(round(spice_number(values.get("ng", "1"))))
             found[head] = (width, old, fingers)
-            scale = length / old
+            scale = old / length
             sizes = {"w": f"{width * scale * 1e6:.6g}u", "l": f"{length * 1e6:.6g}u",
                      "ng": str(max(1, round(fingers * scale)))}
             kept = [word for word in words if "=" not in word or word.split("=")[0].lower() not in sizes]
@@ -85,13 +97,27 @@ def controls(vdd):
     return text + f"vtune tune_drive 0 {VTUNE}\n"
 
 
+def trim_parameters(ibias, side):
+    """The .param lines of the bias reference (A) and the side of each square trim capacitor (m)."""
+    if not ibias > 0 or not side > 0:
+        raise SimulationError(f"no trim can hold a bias of {ibias:.4g} A and a capacitor side of {side:.4g} m")
+    return f".param ibias_value={ibias:.6g} trim_side={side * 1e6:.6g}u\n"
+
+
 def oscillator(name, p, n):
-    """One core, tank and coil with its own bias, tuning network and buffer load, so that copies do not couple."""
+    """One core, tank and coil with its own bias, tuning network and buffer load, so that copies do not couple.
+
+    The core draws its supply through vcore_NAME, whose current is the tail current."""
     text = (f"rtune_{name} tune_drive vtune_{name} 100\nctune_{name} vtune_{name} 0 2.5p\n"
-            f"ibias_{name} vdd bias_{name} {IBIAS:g}\nrbias_{name} bias_{name} ibias_{name} 20k\n"
-            f"xcore_{name} vdd 0 en ibias_{name} {p} {n} vco_core\n"
+            f"ibias_{name} vdd bias_{name} {{ibias_value}}\nrbias_{name} bias_{name} ibias_{name} 20k\n"
+            f"vcore_{name} vdd core_{name} 0\n"
+            f"xcore_{name} core_{name} 0 en ibias_{name} {p} {n} vco_core\n"
             f"xtank_{name} 0 vtune_{name} b0 b1 b2 b3 {p} {n} tank\n"
             f"xcoil_{name} {p} {n} 0 coil\n")
+
+    # frequency trim, one kit capacitor from each tank node to ground
+    text += (f"xtrim_p_{name} {p} 0 cap_cmim w={{trim_side}} l={{trim_side}}\n"
+             f"xtrim_n_{name} {n} 0 cap_cmim w={{trim_side}} l={{trim_side}}\n")
 
     # copy of the buffer's input devices on each tank node
     text += (f"xbuffer_p_{name} vdd {p} buffer_{name} 0 sg13_lv_nmos w=8u l=0.13u ng=4\n"
@@ -106,20 +132,20 @@ def oscillator(name, p, n):
     return text
 
 
-def frozen_deck(header, cells, vdd):
-    return (f"* frozen oscillator\n.include \"{header}\"\n.include \"{cells}\"\n" + controls(vdd) +
+def frozen_deck(header, cells, vdd, trim):
+    return (f"* frozen oscillator\n.include \"{header}\"\n.include \"{cells}\"\n" + trim + controls(vdd) +
             oscillator("f", "p", "n") +
             "vfreeze_p p 0 dc 0.6 ac 1\nvfreeze_n n 0 dc 0.6\n"
             "hsense_p sense_p 0 vfreeze_p 1\nhsense_n sense_n 0 vfreeze_n 1\n"
             "vprobe probe 0 dc 0 ac 1\nxcoil_probe probe 0 0 coil\n.end\n")
 
 
-def twin_deck(label, header, cells, frozen, raw, table, vdd):
+def twin_deck(label, header, cells, frozen, raw, table, vdd, trim):
     """Two equal oscillators, one kicked and one left alone, then .noise on a frozen copy at points of the cycle.
 
     What is read back goes to the file table, because ngspice's messages on stderr can split a number in the log."""
     current = KICK_CHARGE / (KICK_FLAT + KICK_EDGE)
-    deck = f"* lopt twin oscillators {label}\n.include \"{header}\"\n.include \"{cells}\"\n"
+    deck = f"* lopt twin oscillators {label}\n.include \"{header}\"\n.include \"{cells}\"\n" + trim
     deck += ".options method=trap\n.param kick_period=1\n" + controls(vdd)
     deck += oscillator("a", "pa", "na") + oscillator("b", "pb", "nb")
     deck += "istart_a 0 pa pulse(0 1m 0.1n 10p 10p 30p 1)\nistart_b 0 pb pulse(0 1m 0.1n 10p 10p 30p 1)\n"
@@ -127,7 +153,7 @@ def twin_deck(label, header, cells, frozen, raw, table, vdd):
     deck += ".control\nset noaskquit\nset filetype=binary\n"
     deck += f"let lopt_frozen_p = vector({FROZEN_POINTS})\nlet lopt_frozen_n = vector({FROZEN_POINTS})\n"
     deck += "let lopt_period = 0\nlet lopt_stop = 0\nlet lopt_f0 = 0\n"
-    deck += "save pa na pb nb\n"
+    deck += "save pa na pb nb i(vcore_b)\n"
 
     # period from a coarse start
     deck += f"tran 2p {SETTLE:.6g} 0 {1 / F_TARGET / 50:.4g}\n"
@@ -146,7 +172,7 @@ def twin_deck(label, header, cells, frozen, raw, table, vdd):
 
     # kicks
     deck += "tran 1p $&stop $&keep $&step\n"
-    deck += f"write {raw} v(pa) v(na) v(pb) v(nb)\n"
+    deck += f"write {raw} v(pa) v(na) v(pb) v(nb) i(vcore_b)\n"
     deck += "let swing = v(pb) - v(nb)\nlet from = const.lopt_stop - 3 * const.lopt_period\n"
     deck += "meas tran zero when swing=0 rise=1 from=$&from\nmeas tran next when swing=0 rise=2 from=$&from\n"
     deck += "let cycle = next - zero\nlet const.lopt_f0 = 1 / cycle\n"
@@ -171,6 +197,92 @@ def twin_deck(label, header, cells, frozen, raw, table, vdd):
     deck += f"let inductance = imag(-1 / i(vprobe)) / (2 * pi * f0)\necho lopt_coil $&inductance >> {table}\ndestroy all\n"
     deck += f"echo lopt_done >> {table}\n.endc\n.end\n"
     return deck
+
+
+def trim_deck(label, header, cells, raw, vdd, trim):
+    deck = f"* lopt trim {label}\n.include \"{header}\"\n.include \"{cells}\"\n" + trim
+    deck += ".options method=trap\n" + controls(vdd) + oscillator("t", "p", "n")
+    deck += "istart_t 0 p pulse(0 1m 0.1n 10p 10p 30p 1)\n"
+    deck += ".control\nset noaskquit\nset filetype=binary\nsave p n i(vcore_t)\n"
+    deck += f"tran 1p {TRIM_STOP:.6g} 0 {1 / F_TARGET / 100:.4g}\n"
+    deck += f"write {raw} v(p) v(n) i(vcore_t)\n.endc\n.end\n"
+    return deck
+
+
+# trim
+
+def whole_period_mean(time, signal, edges):
+    """Mean of the signal from the first to the last edge, which span whole periods."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or len(edges) < 2 or not time[0] <= edges[0] < edges[-1] <= time[-1]:
+        raise MeasureError("the edges do not span a window of the run")
+    inside = (time > edges[0]) & (time < edges[-1])
+    grid = np.concatenate(([edges[0]], time[inside], [edges[-1]]))
+    values = np.interp(grid, time, signal)
+    return float(np.trapezoid(values, grid) / (edges[-1] - edges[0]))
+
+
+def settled_point(time, p, n, current, start=TRIM_FROM):
+    """Frequency and mean tail current over the whole periods after start."""
+    edges = measure.crossings(time, np.asarray(p) - np.asarray(n), 0.0)
+    edges = edges[edges >= start]
+    frequency = measure.mean_frequency(edges, start, time[-1])
+    tail = whole_period_mean(time, current, edges)
+    if tail <= 0:
+        raise MeasureError(f"the core draws {tail:.3g} A; is the supply current's sign right?")
+    return frequency, tail
+
+
+def next_trim(history, current_target=None, coil=COIL):
+    """The next (bias, capacitor side) from the runs so far, [(bias, side, frequency, tail current)].
+
+    The capacitor's area moves 1/f^2 along the secant of the last two runs, or along the slope of the coil and
+    the kit's MIM density after the first. The bias scales with the current, and stays put without a target."""
+    if not history:
+        raise MeasureError("no trim run to start from")
+    bias, side, frequency, tail = history[-1]
+    target = 1 / F_TARGET ** 2
+    area = side ** 2
+    slope = (2 * math.pi) ** 2 * coil / 2 * CMIM_DENSITY
+    if len(history) > 1:
+        _, side_before, frequency_before, _ = history[-2]
+        rise = 1 / frequency ** 2 - 1 / frequency_before ** 2
+        if side != side_before and rise != 0:
+            slope = rise / (area - side_before ** 2)
+    if not slope > 0:
+        raise MeasureError("the trim capacitor did not lower the frequency")
+    area += (target - 1 / frequency ** 2) / slope
+    if area < 1e-12:
+        raise MeasureError(f"the oscillator runs at {frequency / 1e9:.4f} GHz with less than 1 um^2 of trim")
+    if current_target is not None:
+        bias *= current_target / tail
+    return bias, math.sqrt(area)
+
+
+def trimmed(history, current_target=None):
+    _, _, frequency, tail = history[-1]
+    held = abs(frequency / F_TARGET - 1) < F_TOLERANCE
+    return held and (current_target is None or abs(tail / current_target - 1) < I_TOLERANCE)
+
+
+def trim(label, corner, start, current_target=None):
+    """Bias and capacitor side that hold F_TARGET, and with a target the tail current, with the runs made."""
+    folder = corner["folder"]
+    cells, raw = f"cells_{label}.spice", f"trim_{label}.raw"
+    bias, side = start
+    history = []
+    for run in range(TRIM_RUNS):
+        deck = trim_deck(label, corner["header"], cells, raw, corner["vdd"], trim_parameters(bias, side))
+        spice.run(deck, folder, f"trim_{label}_{run}", minutes=5)
+        waves = measure.read_raw(folder / raw)
+        frequency, tail = settled_point(waves["time"], waves["v(p)"], waves["v(n)"], waves["i(vcore_t)"])
+        history.append((bias, side, frequency, tail))
+        print(f"lopt: {label} trim {run}: {bias * 1e6:.3f} uA, {side * 1e6:.3f} um, {frequency / 1e9:.5f} GHz, "
+              f"{tail * 1e3:.4f} mA", file=sys.stderr, flush=True)
+        if trimmed(history, current_target):
+            return bias, side, history
+        bias, side = next_trim(history, current_target)
+    raise MeasureError(f"{label}: no trim within {TRIM_RUNS} runs holds {F_TARGET / 1e9:.2f} GHz")
 
 
 # waveforms
@@ -324,7 +436,7 @@ def group(device):
     parts = device.split(".")[1:]
     if parts and parts[0] == "xcore_f":
         return "pair" if len(parts) > 1 and parts[1] in PAIR else "core"
-    if parts and parts[0] in ("xtank_f", "xcoil_f"):
+    if parts and parts[0] in ("xtank_f", "xcoil_f", "xtrim_p_f", "xtrim_n_f"):
         return "tank"
     return "bench"
 
@@ -353,13 +465,14 @@ def printed(log, name):
 
 # one oscillator
 
-def simulate(label, netlist, corner):
+def simulate(label, corner, bias, side):
     folder = corner["folder"]
     cells, frozen, raw, table = f"cells_{label}.spice", f"frozen_{label}.sp", f"twin_{label}.raw", f"lopt_{label}.txt"
-    (folder / cells).write_text(netlist)
-    (folder / frozen).write_text(frozen_deck(corner["header"], cells, corner["vdd"]))
+    parameters = trim_parameters(bias, side)
+    (folder / frozen).write_text(frozen_deck(corner["header"], cells, corner["vdd"], parameters))
     (folder / table).unlink(missing_ok=True)
-    spice.run(twin_deck(label, corner["header"], cells, frozen, raw, table, corner["vdd"]), folder, f"lopt_{label}", minutes=15)
+    deck = twin_deck(label, corner["header"], cells, frozen, raw, table, corner["vdd"], parameters)
+    spice.run(deck, folder, f"lopt_{label}", minutes=30)
     log = (folder / table).read_text()
     if not re.search(r"(?m)^\s*lopt_done\s*$", log):
         raise SimulationError(f"lopt_{label} stopped before its last noise point")
@@ -370,6 +483,8 @@ def simulate(label, netlist, corner):
     edges, lead, period = phase_lead(time, waves["v(pa)"] - waves["v(na)"], waves["v(pb)"] - waves["v(nb)"])
     if abs(period * f0 - 1) > 0.01:
         raise MeasureError(f"{label}: period {period:.4g} s from the edges disagrees with f0 {f0:.6g} Hz")
+    if abs(f0 / F_TARGET - 1) > F0_TOLERANCE:
+        raise MeasureError(f"{label}: the trimmed oscillator ran at {f0 / 1e9:.5f} GHz by the end of the kicks")
     window = time > time[-1] - 10 * period
     amplitude = (np.max(waves["v(pb)"][window]) - np.min(waves["v(pb)"][window])) / 2
     if amplitude < 0.05:
@@ -393,7 +508,9 @@ def simulate(label, netlist, corner):
     noise = read_noise(log, FROZEN_POINTS, f0)
     instants = 2 * np.pi * np.arange(FROZEN_POINTS) / FROZEN_POINTS
     h_p, h_n = isf(coefficients, instants) / q_max, isf(coefficients, instants + np.pi) / q_max
-    result = {"label": label, "f0_ghz": f0 / 1e9, "amplitude_v": amplitude, "c_tank_pf": tank * 1e12, "q_max_pc": q_max * 1e12,
+    tail = whole_period_mean(time, waves["i(vcore_b)"], edges[edges > time[-1] - 10 * period])
+    result = {"label": label, "ibias_ua": bias * 1e6, "trim_side_um": side * 1e6, "tail_ma": tail * 1e3,
+              "f0_ghz": f0 / 1e9, "amplitude_v": amplitude, "c_tank_pf": tank * 1e12, "q_max_pc": q_max * 1e12,
               "gamma_rms": isf_rms(coefficients), "gamma_dc": float(coefficients[0]),
               "pn_dbc": phase_noise_dbc(h_p, h_n, *noise_densities(noise, FROZEN_POINTS))}
     for name in GROUPS:
@@ -411,7 +528,7 @@ def optimum(sweep):
 
 # outputs
 
-COLUMNS = ("label", "length_um", "wn_um", "wp_um", "f0_ghz", "amplitude_v", "c_tank_pf", "q_max_pc", "gamma_rms", "gamma_dc",
+COLUMNS = ("label", "length_um", "wn_um", "wp_um", "ibias_ua", "trim_side_um", "tail_ma", "trim_runs", "f0_ghz", "amplitude_v", "c_tank_pf", "q_max_pc", "gamma_rms", "gamma_dc",
            "pn_dbc", "pn_norm_dbc", "pn_pair_dbc", "pn_core_dbc", "pn_tank_dbc", "pn_bench_dbc")
 
 
@@ -429,15 +546,17 @@ def write_plot(path, sweep, provisional, best):
 
     figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
     lengths = [row["length_um"] for row in sweep]
-    axes.plot(lengths, [row["pn_dbc"] for row in sweep], "o-", label="at its own f0")
-    axes.plot(lengths, [row["pn_norm_dbc"] for row in sweep], "s--", label="scaled to 3.70 GHz")
-    axes.plot([provisional["length_um"]], [provisional["pn_dbc"]], "k*", markersize=10, label="provisional core")
+    axes.plot(lengths, [row["pn_norm_dbc"] for row in sweep], "o-", color="black", label="total")
+    for name, marker in (("pair", "s"), ("core", "^"), ("tank", "v")):
+        axes.plot(lengths, [row[f"pn_{name}_dbc"] for row in sweep], marker + "--", linewidth=0.8, markersize=4,
+                  label=f"{name} alone")
+    axes.plot([provisional["length_um"]], [provisional["pn_norm_dbc"]], "r*", markersize=10, label="core as drawn")
     axes.axvline(best, color="grey", linewidth=0.8)
     axes.set_xticks(lengths)
     axes.set_xticklabels([f"{length:g}" for length in lengths], fontsize=7)
-    axes.set_xlabel("cross-coupled gate length (um), W/L fixed")
+    axes.set_xlabel("cross-coupled gate length (um), gate area fixed")
     axes.set_ylabel("L(1 MHz) estimate (dBc/Hz)")
-    axes.set_title("ISF and .noise estimate, tail current fixed", fontsize=8)
+    axes.set_title("ISF and .noise estimate at 3.70 GHz, tail current held", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -453,13 +572,21 @@ def main():
     plans = [("provisional", netlist)]
     plans += [(f"l{round(length * 1000):03d}", resize_pair(netlist, length * 1e-6)[0]) for length in LENGTHS_UM]
 
+    # the provisional core at its own bias sets the tail current that every length holds
     done, rows = {}, []
+    setting, current_target = (IBIAS, TRIM_START_SIDE), None
     for label, text in plans:
         _, sizes = resize_pair(text, 1e-6)
         key = tuple((name, round(width * 1e12), round(length * 1e12), fingers) for name, (width, length, fingers) in sizes.items())
         if key not in done:
+            print(f"lopt: trimming {label}", file=sys.stderr, flush=True)
+            (folder / f"cells_{label}.spice").write_text(text)
+            bias, side, history = trim(label, corner, setting, current_target)
+            if current_target is None:
+                current_target = history[-1][3]
+            setting = (bias, side)
             print(f"lopt: simulating {label}", file=sys.stderr, flush=True)
-            done[key] = simulate(label, text, corner)
+            done[key] = simulate(label, corner, bias, side) | {"trim_runs": str(len(history))}
         rows.append({"label": label, "length_um": sizes["xn1"][1] * 1e6, "wn_um": sizes["xn1"][0] * 1e6,
                      "wp_um": sizes["xp1"][0] * 1e6} | {name: value for name, value in done[key].items() if name != "label"})
 
@@ -468,6 +595,7 @@ def main():
     print(f"pn_1mhz_dbc = {provisional['pn_dbc']:.2f}")
     print(f"gamma_rms = {provisional['gamma_rms']:.4f}")
     print(f"gamma_dc = {provisional['gamma_dc']:.4f}")
+    print(f"tail_ma = {provisional['tail_ma']:.4f}")
     for row in sweep:
         print(f"pn_{row['label']} = {row['pn_dbc']:.2f}")
     print(f"l_opt_um = {best['length_um']:.3g}")
@@ -475,6 +603,7 @@ def main():
     write_csv(folder / "lopt.csv", rows)
     write_plot(folder / "lopt.png", sweep, provisional, best["length_um"])
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    print(f"cpu_total_s = {used:.1f}")
     print(f"lopt: {len(done)} oscillators in {used / 60:.1f} min of CPU, {(clock.time() - started) / 60:.1f} min of wall time",
           file=sys.stderr)
 

@@ -180,6 +180,7 @@ def test_device_groups():
     assert lopt.group("n.xcore_f.xtail.nsg13_lv_nmos") == "core"
     assert lopt.group("n.xtank_f.xvarp.nsg13_lv_nmos") == "tank"
     assert lopt.group("r.xcoil_f.r1") == "tank"
+    assert lopt.group("r.xtrim_p_f.r1") == "tank"
     assert lopt.group("rbias_f") == "bench"
 
 
@@ -206,15 +207,16 @@ def sizes(text, name):
     return lopt.spice_number(values["w"]), lopt.spice_number(values["l"]), int(values["ng"])
 
 
-def test_resize_pair_keeps_aspect_ratio_and_finger_width():
+def test_resize_pair_keeps_gate_area_and_finger_width():
     text, before = lopt.resize_pair(CORE, 0.5e-6)
     assert before["xp1"] == pytest.approx((192e-6, 0.25e-6, 64))
-    assert sizes(text, "xn2") == pytest.approx((128e-6, 0.5e-6, 64))
-    assert sizes(text, "xp1") == pytest.approx((384e-6, 0.5e-6, 128))
+    assert sizes(text, "xn2") == pytest.approx((32e-6, 0.5e-6, 16))
+    assert sizes(text, "xp1") == pytest.approx((96e-6, 0.5e-6, 32))
     assert "xn1 vtune p vtune vss sg13_lv_nmos w=200u l=0.2u ng=100" in text
     assert "xtail tail gate vss vss sg13_lv_nmos w=220u l=0.5u ng=110" in text
-    shorter, _ = lopt.resize_pair(CORE, 0.13e-6)
-    assert sizes(shorter, "xn1") == pytest.approx((33.28e-6, 0.13e-6, 17))
+    shorter, _ = lopt.resize_pair(CORE, 0.125e-6)
+    assert sizes(shorter, "xn1") == pytest.approx((128e-6, 0.125e-6, 64))
+    assert sizes(shorter, "xp2") == pytest.approx((384e-6, 0.125e-6, 128))
 
 
 def test_resize_pair_refuses_a_core_it_cannot_read():
@@ -244,3 +246,81 @@ def test_optimum_is_the_lowest_scaled_estimate_in_either_order():
     assert lopt.optimum(rows[::-1])["length_um"] == 0.35
     with pytest.raises(MeasureError):
         lopt.optimum([])
+
+
+# trim
+
+def test_whole_period_mean_of_a_sine_on_an_offset():
+    time = np.linspace(0, 10 * PERIOD, 4001)
+    signal = 2.7e-3 + 1e-3 * np.sin(2 * np.pi * F0 * time + 0.4)
+    edges = 0.5 * PERIOD + np.arange(8) * PERIOD
+    assert lopt.whole_period_mean(time, signal, edges) == pytest.approx(2.7e-3, rel=1e-5)
+    ramp = time / time[-1]
+    assert lopt.whole_period_mean(time, ramp, [0.0, time[-1] / 4]) == pytest.approx(0.125, rel=1e-9)
+    with pytest.raises(MeasureError):
+        lopt.whole_period_mean(time, signal, [PERIOD])
+    with pytest.raises(MeasureError):
+        lopt.whole_period_mean(time, signal, [PERIOD, 20 * PERIOD])
+    with pytest.raises(MeasureError):
+        lopt.whole_period_mean(time, signal[:-1], edges)
+
+
+def tank_run(frequency, tail, stop=40e-9, start=20e-9):
+    time = np.arange(0, stop, 1 / frequency / 100)
+    swing = 0.4 * np.sin(2 * np.pi * frequency * time)
+    current = tail + 0.5 * tail * np.cos(4 * np.pi * frequency * time)
+    return time, 0.8 + swing, 0.8 - swing, current
+
+
+def test_settled_point_reads_frequency_and_tail_current():
+    frequency, tail = lopt.settled_point(*tank_run(3.71e9, 2.6e-3))
+    assert frequency == pytest.approx(3.71e9, rel=1e-5)
+    assert tail == pytest.approx(2.6e-3, rel=1e-3)
+    time, p, n, current = tank_run(3.71e9, 2.6e-3)
+    frequency, _ = lopt.settled_point(time, n, p, current)
+    assert frequency == pytest.approx(3.71e9, rel=1e-5)
+    with pytest.raises(MeasureError):
+        lopt.settled_point(time, p, n, -current)
+    with pytest.raises(MeasureError):
+        lopt.settled_point(time, p, p, current)
+
+
+def oscillator_frequency(side, coil=1.2e-9, fixed=2.9e-12):
+    return 1 / (2 * math.pi * math.sqrt(coil / 2 * (fixed + lopt.CMIM_DENSITY * side ** 2)))
+
+
+def test_next_trim_reaches_the_target_on_a_known_tank():
+    history = [(50e-6, 7e-6, oscillator_frequency(7e-6), 2.4e-3)]
+    bias, side = lopt.next_trim(history, 2.7e-3)
+    assert bias == pytest.approx(50e-6 * 2.7 / 2.4, rel=1e-12)
+    assert oscillator_frequency(side) == pytest.approx(lopt.F_TARGET, rel=1e-9)
+    history.append((bias, 9e-6, oscillator_frequency(9e-6, fixed=2.95e-12), 2.7e-3))
+    history.append((bias, 12e-6, oscillator_frequency(12e-6, fixed=2.95e-12), 2.7e-3))
+    _, side = lopt.next_trim(history, 2.7e-3)
+    assert oscillator_frequency(side, fixed=2.95e-12) == pytest.approx(lopt.F_TARGET, rel=1e-9)
+    held, _ = lopt.next_trim(history[:1])
+    assert held == 50e-6
+
+
+def test_next_trim_refuses_what_no_capacitor_can_hold():
+    with pytest.raises(MeasureError):
+        lopt.next_trim([(50e-6, 7e-6, 3.5e9, 2.7e-3)], 2.7e-3)
+    with pytest.raises(MeasureError):
+        lopt.next_trim([(50e-6, 7e-6, 3.9e9, 2.7e-3), (50e-6, 9e-6, 3.95e9, 2.7e-3)], 2.7e-3)
+    with pytest.raises(MeasureError):
+        lopt.next_trim([])
+
+
+def test_trimmed_needs_both_frequency_and_current():
+    assert lopt.trimmed([(0, 0, 3.7005e9, 2.7e-3)], 2.701e-3)
+    assert not lopt.trimmed([(0, 0, 3.71e9, 2.7e-3)], 2.7e-3)
+    assert not lopt.trimmed([(0, 0, 3.7e9, 2.7e-3)], 2.8e-3)
+    assert lopt.trimmed([(0, 0, 3.7e9, 2.7e-3)])
+
+
+def test_trim_parameters_refuse_a_nonpositive_setting():
+    assert lopt.trim_parameters(52.5e-6, 17.1e-6) == ".param ibias_value=5.25e-05 trim_side=17.1u\n"
+    with pytest.raises(SimulationError):
+        lopt.trim_parameters(0, 7e-6)
+    with pytest.raises(SimulationError):
+        lopt.trim_parameters(50e-6, -1e-6)
