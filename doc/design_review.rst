@@ -98,8 +98,8 @@ Review of the first loop
    * - F5
      - The core-length sweep's minimum sat at its lower bound while the frequency fell across it, so frequency and length were mixed.
      - moderate
-     - Not done yet. The core has changed since the sweep (768 µm PMOS pair, 0.25 µm tail), so the sweep must be rerun at constant frequency and tail current.
-     - Open: ``make lopt``.
+     - The sweep was redone on the current core (768 µm PMOS pair, 0.25 µm tail, extracted tank) at 3.70 GHz and 2.67 mA of tail current, from 0.13 to 0.20 µm in steps of 0.01 µm and at 0.25 and 0.30 µm. Each pair keeps its gate area and finger width, because at fixed W/L the core's capacitance pulls the oscillator below 3.70 GHz from 0.15 µm on, even with the bank off. At each length a kit MIM capacitor from each tank node to ground is trimmed until the oscillator runs within 0.03% of 3.70 GHz (band 8, 0.55 V), and the bias reference until the tail current is within 0.2% of what the drawn core draws from 50 µA. No interior optimum appears. The estimate at 1 MHz worsens steadily from −117.47 dBc/Hz at 0.13 µm to −116.40 at 0.19 and 0.20 µm, as the impulse sensitivity's rms grows from 0.478 to 0.571, and then recovers to −117.57 at 0.30 µm. That recovery comes from the tail's drain falling from 0.32 to 0.15 V, into triode, where the bias reference had to rise to 62.6 µA to hold the current and the tail's own share fell by 2.9 dB. The tank's common mode falls from 0.82 to 0.74 V at the same time. The length stays at 0.13 µm, which is within 0.1 dB of the best point with the tail in saturation at the 50 µA reference.
+     - ``make lopt`` (``signoff sim signoff/medra.toml lopt --corner tt``, extracted tank, 4304 s of CPU for 10 lengths and 32 trim runs), ``doc/lopt.csv``, ``doc/figures/lopt.png`` and ``tests/test_lopt.py``. The tail and common-mode voltages come from the last trim decks of 0.13 and 0.30 µm, rerun outside the bench with those nodes saved. The estimate counts white noise at the oscillation frequency only, not flicker noise.
    * - F6
      - The detector and pump reach zero net charge with the divider about 35 ps early, which feeds the reference spur.
      - moderate

@@ -380,3 +380,12 @@ Taps not evenly spaced
 
 Gain read beside the lock point
    Symptom: at tt the oscillator's gain read 99.3 MHz/V, against 110.2 MHz/V from two points 50 mV either side of the lock point in the first version of the bench. Cause: the lock frequency lay above the high tap's, and the first guess of the lock point was held 50 mV beyond that tap, so the two points straddled 0.65 V rather than 0.62 V. Fix: the guess extends the end chord, and the lock point is then read between the two points, which gives 112.0 MHz/V at tt.
+
+Length sweep
+------------
+
+Sweep at fixed W/L cannot hold 3.70 GHz
+   Symptom: with W/L held, the core's oscillator ran at 3.67 GHz at 0.15 µm and 3.10 GHz at 0.20 µm with the whole bank off (band 0, 0.55 V), against 3.74 GHz at 0.13 µm on band 8. Holding the width instead gave 3.65 GHz at 0.20 µm on band 0. These came from trial runs of the core, extracted tank and coil alone at tt, 40 ns each, outside the bench. Cause: the 768 µm PMOS pair's gate area grows as the square of the length at fixed W/L, and the bank can shed only about 0.5 pF a side. Fix: the sweep keeps each pair's gate area and finger width, so that the narrower devices' overlap and junction capacitance falls with length, and a kit MIM capacitor from each tank node to ground pulls every length back to 3.70 GHz.
+
+Trim slow where the tail leaves saturation
+   Symptom: the trim of 0.30 µm took all seven runs that it is allowed, and that of 0.25 µm five, against two or three at the shorter lengths. Cause: with the tail's drain near 0.15 V the tail current grows more slowly than the bias reference, so the bias step, which assumes they scale together, falls short each time. Fix: none yet. Both converged, and a secant step on the bias would shorten the trim.

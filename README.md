@@ -99,7 +99,7 @@ The leaf benches were run on the schematics while each block was designed, befor
 | Precharge supply with the filter released, tt | 3.7 nA | `precharge` |
 | Pump branch current, worst pair of 1.14/1.26 V and −40/125 °C | 3.6% apart | `bias` with `--at` |
 | Pump up/down mismatch over 0.25 to 0.85 V, every code | 0.63% (0.71% at ss) | `cp` |
-| Core length at the phase-noise optimum | 0.13 µm, before the core's last change | `make lopt` |
+| Cross-coupled length from the length sweep at 3.70 GHz and 2.67 mA, tt, extracted tank | 0.13 µm kept (no interior optimum, `doc/figures/lopt.png`) | `make lopt`, 4304 s of CPU |
 
 ### Logic
 
@@ -157,6 +157,19 @@ The `model` bench (`medra/model_bench.py`) measures the sixteen tuning curves at
 
 The `spur` bench (`medra/spur.py`, `benches/loop/spur.sp`) holds the bias, detector, pump, filter and precharge on transistors at the lock point of 29.6, with the band, taps and pump code that the logic's rules give at the corner and the extracted tank loading vctrl. The divider edges reach the detector through a kit `buf_4` and carry the modulator's phase error of each cycle plus one static offset. A short secant search finds the offset at which the pump's net charge over 16 cycles is zero, which is where the loop sits in lock, so the spur is untrimmed. The 125 MHz component of vctrl over those 16 cycles and the oscillator's gain measured 50 mV either side of the lock point give the narrowband-FM sideband, 20 log10(Kvco·A / 2fref).
 
+## Length sweep
+
+The `lopt` bench (`medra/lopt.py`, `make lopt`) estimates the oscillator's phase noise at 1 MHz against the gate length of both cross-coupled pairs at typical. Each length keeps the pairs' gate area and finger width. Short runs of the core, extracted tank and coil at band 8 and 0.55 V, with the buffer's input load on each tank node, first trim a kit MIM capacitor from each tank node to ground until the oscillator runs within 0.03% of 3.70 GHz, and the bias reference until the tail current is within 0.2% of the 2.67 mA that the drawn core draws from 50 µA. Two such oscillators then run side by side, and 24 charge kicks of 10 fC into one of them at spread phases give the impulse sensitivity function. `.noise` on a copy frozen at 32 points of the cycle gives the device noise at the oscillation frequency that it weights, so flicker noise is not counted. The results are in `doc/lopt.csv` and `doc/figures/lopt.png`.
+
+| Length (µm) | 0.13 | 0.14 | 0.15 | 0.16 | 0.17 | 0.18 | 0.19 | 0.20 | 0.25 | 0.30 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| L(1 MHz) estimate (dBc/Hz) | −117.47 | −117.16 | −116.92 | −116.71 | −116.56 | −116.46 | −116.40 | −116.40 | −116.83 | −117.57 |
+| ISF rms | 0.478 | 0.506 | 0.527 | 0.544 | 0.556 | 0.564 | 0.569 | 0.571 | 0.559 | 0.518 |
+| Bias reference for 2.67 mA (µA) | 50.0 | 50.3 | 50.5 | 50.8 | 51.1 | 51.4 | 51.8 | 52.2 | 55.5 | 62.6 |
+| Trim capacitor side (µm) | 6.7 | 9.8 | 11.9 | 13.4 | 14.6 | 15.6 | 16.4 | 17.1 | 19.4 | 20.6 |
+
+The figures come from `signoff sim signoff/medra.toml lopt --corner tt` on the committed core. The estimate worsens with length up to 0.20 µm. Its recovery at 0.25 and 0.30 µm follows the tail's drain into triode, which the rise of the bias reference shows, so 0.13 µm is kept. The last trim decks of 0.13 and 0.30 µm, rerun outside the bench with the tail node saved, put the tail's drain at 0.32 and 0.15 V and the tank's common mode at 0.82 and 0.74 V.
+
 ## Logic
 
 `rtl/medra_logic.sv` holds the register block, the sequencer, the band search, the gain calibration and the lock detector in the reference domain, and the edge counter, the spread profile and the MASH 1-1 in the divider domain. The calibration counts divider edges over 32768 reference cycles at each tap, and the search over 1024 cycles a band. The `logic` bench (`medra/logic_bench.py`, `make logic`) compiles it in Icarus, runs the reset test and the cocotb cases against the loop model (`tests/logic/plant.py`), and prints `unknown_outputs`, `failures` and `cases`.
@@ -191,4 +204,4 @@ The `spur` bench (`medra/spur.py`, `benches/loop/spur.sp`) holds the bias, detec
 | `doc/` | design review, design failures, register map, length-sweep table and figures |
 | `tests/` | unit tests and the cocotb bench (`tests/logic/`); inputs the project writes are in `tests/cases/` |
 
-The other make targets are `make layout` (the tank's GDS in `build/gds/`), `make extracted` (its merged extraction), `make layout-png`, `make varactor`, `make band-shift` (about 40 minutes), `make benches` (every leaf bench at one corner, `CORNER=tt` by default), `make bench-NAME`, `make logic`, `make tuning`, `make lopt` (about 35 minutes) and `make behavioural` (the loop with behavioural blocks at the plan's values, a design aid outside the sign-off).
+The other make targets are `make layout` (the tank's GDS in `build/gds/`), `make extracted` (its merged extraction), `make layout-png`, `make varactor`, `make band-shift` (about 40 minutes), `make benches` (every leaf bench at one corner, `CORNER=tt` by default), `make bench-NAME`, `make logic`, `make tuning`, `make lopt` (about 75 minutes) and `make behavioural` (the loop with behavioural blocks at the plan's values, a design aid outside the sign-off).
