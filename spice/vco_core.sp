@@ -1,8 +1,8 @@
 .subckt vco_core vdd vss en ibias p n
 
 * cross-coupled pairs
-* 0.13u is the phase-noise optimum of the length sweep (make lopt, doc/lopt.csv): longer devices
-* at this W/L add capacitance and raise the dc term of the ISF, which lets tail noise in
+* 0.13u is kept: at constant frequency and tail current no longer length is better by more than
+* 0.1 dB (make lopt, doc/lopt.csv), and the longest ones push the tail into triode
 * nmos pair, 11 mS each at balance
 xn1 p n tail vss sg13_lv_nmos w=64u l=0.13u ng=32
 xn2 n p tail vss sg13_lv_nmos w=64u l=0.13u ng=32
