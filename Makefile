@@ -2,13 +2,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/medra.toml
 TANK := signoff/tank.toml
 CORNER ?= tt
+FLOW_CORES ?= 2
 PYTHON ?= python3
 LEAF_BENCHES := bias pfd cp lf precharge vco_tuning vco_buf div23_cml cml2cmos div23 mmd div2_out mash
 RUN = build/signoff/medra.sim
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps rtl layout extracted layout-png test pytest signoff loop logic behavioural benches lopt tuning varactor band-shift clean
+.PHONY: all deps rtl layout extracted layout-png test pytest signoff loop logic behavioural benches lopt tuning varactor band-shift flow clean
 
 all: rtl layout extracted
 
@@ -55,6 +56,10 @@ loop: deps all
 # logic: reset test and cocotb bench around the loop model
 logic: deps
 	$(PYTHON) -m medra.logic_bench
+
+# the logic through OpenROAD-flow-scripts into build/flow, with its routing and slack figures
+flow:
+	NUM_CORES=$(FLOW_CORES) $(PYTHON) -m medra.flow_bench
 
 # design aid: the loop with behavioural blocks at the plan's values
 behavioural:

@@ -1,0 +1,38 @@
+current_design medra_logic
+
+# clocks
+# div_clk is timed at 7.18 ns, 27 periods of the oscillator at 3.76 GHz. The modulator takes the modulus
+# down to 27 at the lowest ratio, so this is its shortest cycle, shorter than the 7.45 ns of a 28 cycle.
+set ref_period 8.0
+set div_period 7.18
+create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
+create_clock -name div_clk -period $div_period [get_ports div_clk]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# ports
+# the register bus and the analog controls get 30% of the reference period outside the logic, and n
+# half a divider period, which leaves the modulus settled well ahead of the divider's sampling
+set bus_inputs [get_ports {write address[*] write_data[*]}]
+set ref_outputs [get_ports {read_data[*] en rst b[*] icp[*] pre[*]}]
+set_input_delay [expr {0.3 * $ref_period}] -clock ref_clk $bus_inputs
+set_output_delay [expr {0.3 * $ref_period}] -clock ref_clk $ref_outputs
+set_output_delay [expr {0.5 * $div_period}] -clock div_clk [get_ports {n[*]}]
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X $bus_inputs
+set_load 0.01 [all_outputs]
+
+# rst_n asserts asynchronously. Its release reaches the reference domain through reset_release, and
+# the divider domain's clock is stopped when it is released, because the divider is then held in reset.
+set_false_path -from [get_ports rst_n]
+
+# crossings
+# Every path between the clocks ends on a synchroniser's first flop (window, busy, load, loaded, spread,
+# centre, the Gray count into the lock detector) or on a word held still while its flag crosses
+# (ratio and step behind load, the edge count behind busy). Each is held to one divider period, the
+# shorter clock, without clock latency. That keeps a held word ahead of its flag and the Gray bits
+# within one count of each other. The capture flops tolerate an early change, so hold is not checked.
+set_max_delay -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks div_clk] $div_period
+set_max_delay -ignore_clock_latency -from [get_clocks div_clk] -to [get_clocks ref_clk] $div_period
+set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks div_clk]
+set_false_path -hold -from [get_clocks div_clk] -to [get_clocks ref_clk]

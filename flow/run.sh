@@ -1,0 +1,27 @@
+#!/usr/bin/env bash
+# takes rtl/ through OpenROAD-flow-scripts for ihp-sg13g2 into build/flow
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${FLOW_WORK:-$root/build/flow}
+cores=${NUM_CORES:-2}
+
+if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
+  echo "FLOW_HOME does not hold OpenROAD-flow-scripts" >&2
+  exit 1
+fi
+
+rm -rf "$work"
+mkdir -p "$work"
+cd "$work"
+
+# yosys-abc hangs under a long TMPDIR
+export TMPDIR=/tmp
+
+/usr/bin/time -f "%e %U %S" -o "$work/time.txt" \
+  make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+    NUM_CORES="$cores" finish > "$work/flow.log" 2>&1 || {
+  tail -n 40 "$work/flow.log" >&2
+  exit 1
+}
+cat "$work/time.txt"
