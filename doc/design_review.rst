@@ -26,7 +26,7 @@ Review of the plan
      - Counting divider edges in the reference domain: the 125 MHz reference sampling a 117 to 133 MHz divider output sees only the beat, so search, calibration and lock detection cannot tell fast from slow.
      - serious
      - Count in the divider domain (``rtl/edge_counter.sv``). The reference domain opens the window through a synchroniser and reads the count back through a synchronised done flag (``rtl/count_window.sv``).
-     - Logic case ``counts_at_both_ends_of_the_bank``, which compares the logic's counts on bands 0 and 15 with the model's.
+     - Logic case ``counts_at_both_ends_of_the_bank``, which compares the logic's counts on bands 0 and 15 with the model's. The ``flow`` bench times the window, busy and count crossings after routing, each held to one divider period by ``flow/medra_logic.sdc``.
    * - R3
      - Spread at a ratio just above an integer (30.08, depth 0.1504): subtracting the profile from the 24-bit fraction alone wraps it after about 1089 cycles, and the ratio jumps by a whole modulus (+3%), losing lock twice per profile period.
      - serious

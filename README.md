@@ -105,6 +105,19 @@ The leaf benches were run on the schematics while each block was designed, befor
 
 The `logic` bench runs the reset test and 13 cocotb cases of `tests/logic/cases.py` against the loop model at the typical parameters that the `model` bench measured (`tests/cases/parameters_tt.json`). Every case passes and no output is unknown after reset (122 s of CPU). The register map and the wake sequence are in `doc/registers.rst`.
 
+### Logic through OpenROAD
+
+The logic was placed and routed by the stock OpenROAD-flow-scripts for ihp-sg13g2 and timed on the flow's own RC extraction of the routed layout, with both Liberty corners and a 5% derate. The figures below come from `signoff sim signoff/medra.toml flow` on the committed flow, which ran the whole flow on 2 cores of the shared 8-core design machine. An earlier run of `flow/run.sh` on the same sources gave exactly the same routing and slack.
+
+| Figure | slow (1.08 V, 125 °C) | fast (1.32 V, −40 °C) |
+|---|---|---|
+| Violations after detailed routing (`flow.route_violations`) | 0 | |
+| Worst setup slack | 0.436 ns | 1.095 ns |
+| Worst hold slack | 0.268 ns | 0.107 ns |
+| Worst of setup and hold (`flow.slack_slow_ns`, `flow.slack_fast_ns`) | 0.268 ns | 0.107 ns |
+
+Synthesis gave 4517 cells (68,400 µm²), placed at 39% of the core. The routed layout has no slew, capacitance or fanout violation at either corner. The flow took 1517 s of wall time and 1811 s of CPU time, 943 s of it in detailed routing. Neither DRC by the kit's KLayout deck nor LVS was run on the flow's GDS.
+
 The specification's rows, and which of them are still open, are printed by `signoff run` and listed with their reasons in `signoff/pending`.
 
 ## Sign-off
@@ -113,7 +126,7 @@ The project's sign-off is the `signoff` command installed on the design machines
 
 ## Set-up
 
-Two commands do all the set-up on a fresh machine with the design tools (ngspice, Icarus, signoff and the IHP kit under `$PDK_ROOT`):
+Two commands do all the set-up on a fresh machine with the design tools (ngspice, Icarus, signoff, the IHP kit under `$PDK_ROOT`, and OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`):
 
 ```
 make loop      # closed loop at typical, with its lock transient in doc/figures/lock_tt.png
@@ -161,6 +174,31 @@ The `spur` bench (`medra/spur.py`, `benches/loop/spur.sp`) holds the bias, detec
 
 `rtl/medra_logic.sv` holds the register block, the sequencer, the band search, the gain calibration and the lock detector in the reference domain, and the edge counter, the spread profile and the MASH 1-1 in the divider domain. The calibration counts divider edges over 32768 reference cycles at each tap, and the search over 1024 cycles a band. The `logic` bench (`medra/logic_bench.py`, `make logic`) compiles it in Icarus, runs the reset test and the cocotb cases against the loop model (`tests/logic/plant.py`), and prints `unknown_outputs`, `failures` and `cases`.
 
+## Flow
+
+`make flow` runs `flow/run.sh`, which takes `rtl/` through the stock OpenROAD-flow-scripts for ihp-sg13g2 under `$FLOW_HOME` (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk`) with work folders under `build/flow`, and then reads the flow's reports (`medra/flow_bench.py`). Nothing is written under `$FLOW_HOME`. `NUM_CORES` sets the flow's threads (2 by default, `FLOW_CORES` in make), and `OR_SEED` is fixed, so a run repeats. The `flow` command bench of `signoff/medra.toml` runs the same script once, at no corner of its own, because the flow times its own Liberty corners.
+
+`flow/config.mk` reads the RTL with the slang front end and loads the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) standard-cell Liberty in every step, so that repair sees setup at slow and hold at fast, with 0.1 ns of setup and hold margin. The clock tree uses clusters of at most 8 sinks, within the Liberty fanout limit, and a buffer distance of 100 µm. Routing tracks are laid on the cells' 0.48 µm by 0.42 µm grid (`flow/make_tracks.tcl`), and the fill cells exclude the decaps.
+
+`flow/medra_logic.sdc` holds the timing constraints:
+
+| Ports or paths | Clock | Constraint |
+|---|---|---|
+| `ref_clk` | | 8.0 ns (125 MHz) |
+| `div_clk` | | 7.18 ns, 27 oscillator periods at 3.76 GHz, the shortest divider cycle over the ratio range |
+| `write`, `address`, `write_data` | `ref_clk` | input delay 2.4 ns, driven by `sg13g2_buf_2` |
+| `read_data`, `en`, `rst`, `b`, `icp`, `pre` | `ref_clk` | output delay 2.4 ns, 10 fF load |
+| `n` | `div_clk` | output delay 3.59 ns, 10 fF load |
+| `rst_n` | | false path: it asserts asynchronously and is released through `reset_release`, while the divider clock is stopped |
+| every path between the two clocks | | at most 7.18 ns without clock latency, no hold check |
+| everything | | derate 0.95 early, 1.05 late |
+
+Every crossing ends on the first flop of a synchroniser (window, busy, load, loaded, spread, centre and the Gray count into the lock detector) or on a word held still while its flag crosses (ratio and step behind load, the edge count behind busy). One divider period, the shorter of the two, keeps each held word ahead of its flag and the Gray bits within one count of each other.
+
+`flow/corner_reports.tcl` runs at the end of the flow's final step, after its RC extraction, and writes the worst setup and hold path of each path group at each corner (`6_finish_slow.rpt`, `6_finish_fast.rpt`). The bench prints `route_violations`, the count in the detailed router's DRC report, which must equal the router's last logged count, and `slack_slow_ns` and `slack_fast_ns`, the worst of setup and hold at each corner. A missing report, a missing section or a line that it cannot read fails the bench.
+
+The flow's own `make lvs` fails as installed, so it is not run as a check.
+
 ## Departures from the plan
 
 | Plan | Built | Reason |
@@ -185,10 +223,11 @@ The `spur` bench (`medra/spur.py`, `benches/loop/spur.sp`) holds the bias, detec
 | `spice/` | one leaf cell a file, and the hierarchy files `vco.sp`, `mmd.sp`, `medra.sp` |
 | `benches/` | plain ngspice decks, one for each leaf, the decks of the loop and model benches (`benches/loop/`), the modulator's co-simulation deck, and the behavioural loop |
 | `rtl/` | the logic, one module a file |
+| `flow/` | the logic's OpenROAD flow: script, configuration, constraints and hooks |
 | `medra/` | measurement code, the loop, model and logic benches, the loop model, the length sweep, the calibration rule |
 | `layout/` | the tank's layout script |
 | `signoff/` | sign-off configurations (`medra.toml`, `tank.toml`), locked limits and the pending list |
 | `doc/` | design review, design failures, register map, length-sweep table and figures |
 | `tests/` | unit tests and the cocotb bench (`tests/logic/`); inputs the project writes are in `tests/cases/` |
 
-The other make targets are `make layout` (the tank's GDS in `build/gds/`), `make extracted` (its merged extraction), `make layout-png`, `make varactor`, `make band-shift` (about 40 minutes), `make benches` (every leaf bench at one corner, `CORNER=tt` by default), `make bench-NAME`, `make logic`, `make tuning`, `make lopt` (about 35 minutes) and `make behavioural` (the loop with behavioural blocks at the plan's values, a design aid outside the sign-off).
+The other make targets are `make layout` (the tank's GDS in `build/gds/`), `make extracted` (its merged extraction), `make layout-png`, `make varactor`, `make band-shift` (about 40 minutes), `make benches` (every leaf bench at one corner, `CORNER=tt` by default), `make bench-NAME`, `make logic`, `make tuning`, `make lopt` (about 35 minutes), `make flow` (about 25 minutes on 2 cores) and `make behavioural` (the loop with behavioural blocks at the plan's values, a design aid outside the sign-off).
