@@ -6,7 +6,7 @@ export PLATFORM    = ihp-sg13g2
 export VERILOG_FILES = $(sort $(wildcard $(MEDRA_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(MEDRA_ROOT)/flow/medra_logic.sdc
-# one clock for abc: the faster one, since the flow cannot read it from an SDC that uses variables
+# abc gets the faster clock by hand, because the flow cannot read a period set through a variable
 export ABC_CLOCK_PERIOD_IN_PS = 7180
 
 # floorplan

@@ -1,4 +1,4 @@
-# worst setup and hold paths of each corner on the extracted parasitics, for the flow bench
+# worst paths of each corner, after extraction
 foreach corner $::env(CORNERS) {
   set report $::env(REPORTS_DIR)/6_finish_$corner.rpt
   foreach {check delay} {setup max hold min} {

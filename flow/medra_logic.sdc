@@ -12,8 +12,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # ports
-# the register bus and the analog controls get 30% of the reference period outside the logic, and n
-# half a divider period, which leaves the modulus settled well ahead of the divider's sampling
+# 30% of the reference period outside the logic for the bus and the analog controls, and half a
+# divider period for n to reach the divider's cells
 set bus_inputs [get_ports {write address[*] write_data[*]}]
 set ref_outputs [get_ports {read_data[*] en rst b[*] icp[*] pre[*]}]
 set_input_delay [expr {0.3 * $ref_period}] -clock ref_clk $bus_inputs
@@ -27,11 +27,9 @@ set_load 0.01 [all_outputs]
 set_false_path -from [get_ports rst_n]
 
 # crossings
-# Every path between the clocks ends on a synchroniser's first flop (window, busy, load, loaded, spread,
-# centre, the Gray count into the lock detector) or on a word held still while its flag crosses
-# (ratio and step behind load, the edge count behind busy). Each is held to one divider period, the
-# shorter clock, without clock latency. That keeps a held word ahead of its flag and the Gray bits
-# within one count of each other. The capture flops tolerate an early change, so hold is not checked.
+# Every crossing lands on a synchroniser or on a word held still while its flag crosses (ratio and
+# step behind load, the edge count behind busy). One divider period, the shorter clock, keeps a held
+# word ahead of its flag and the Gray bits within one count. An early change is harmless, so no hold check.
 set_max_delay -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks div_clk] $div_period
 set_max_delay -ignore_clock_latency -from [get_clocks div_clk] -to [get_clocks ref_clk] $div_period
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks div_clk]

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# takes rtl/ through OpenROAD-flow-scripts for ihp-sg13g2 into build/flow
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
