@@ -1,8 +1,8 @@
 current_design medra_logic
 
 # clocks
-# div_clk is timed at 7.18 ns, 27 periods of the oscillator at 3.76 GHz. The modulator takes the modulus
-# down to 27 at the lowest ratio, so this is its shortest cycle, shorter than the 7.45 ns of a 28 cycle.
+# div_clk is timed at 7.18 ns, the least modulus (27) at the top of the band (3.76 GHz). That bounds every
+# cycle in lock, whose shortest is near 7.45 ns (27 periods just below a ratio of 29).
 set ref_period 8.0
 set div_period 7.18
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]

@@ -185,7 +185,7 @@ The `spur` bench (`medra/spur.py`, `benches/loop/spur.sp`) holds the bias, detec
 | Ports or paths | Clock | Constraint |
 |---|---|---|
 | `ref_clk` | | 8.0 ns (125 MHz) |
-| `div_clk` | | 7.18 ns, 27 oscillator periods at 3.76 GHz, the shortest divider cycle over the ratio range |
+| `div_clk` | | 7.18 ns, the least modulus (27) at the top of the band (3.76 GHz), below every divider cycle in lock (the shortest is near 7.45 ns) |
 | `write`, `address`, `write_data` | `ref_clk` | input delay 2.4 ns, driven by `sg13g2_buf_2` |
 | `read_data`, `en`, `rst`, `b`, `icp`, `pre` | `ref_clk` | output delay 2.4 ns, 10 fF load |
 | `n` | `div_clk` | output delay 3.59 ns, 10 fF load |
