@@ -107,7 +107,7 @@ The `logic` bench runs the reset test and 13 cocotb cases of `tests/logic/cases.
 
 ### Logic through OpenROAD
 
-The logic was placed and routed by the stock OpenROAD-flow-scripts for ihp-sg13g2 and timed on the flow's own RC extraction of the routed layout, with both Liberty corners and a 5% derate. The figures below come from `signoff sim signoff/medra.toml flow` on the committed flow, which ran the whole flow on 2 cores of the shared 8-core design machine. An earlier run of `flow/run.sh` on the same sources gave exactly the same routing and slack.
+The logic was placed and routed by the stock OpenROAD-flow-scripts for ihp-sg13g2 and timed on the flow's own RC extraction of the routed layout, with both Liberty corners and a 5% derate. The figures below come from `signoff sim signoff/medra.toml flow`, which ran the whole flow on 2 cores of the shared 8-core design machine. A direct run of `flow/run.sh` before it and `make flow` on the committed flow after it gave exactly the same routing and slack.
 
 | Figure | slow (1.08 V, 125 °C) | fast (1.32 V, −40 °C) |
 |---|---|---|
@@ -116,7 +116,7 @@ The logic was placed and routed by the stock OpenROAD-flow-scripts for ihp-sg13g
 | Worst hold slack | 0.268 ns | 0.107 ns |
 | Worst of setup and hold (`flow.slack_slow_ns`, `flow.slack_fast_ns`) | 0.268 ns | 0.107 ns |
 
-Synthesis gave 4517 cells (68,400 µm²), placed at 39% of the core. The routed layout has no slew, capacitance or fanout violation at either corner. The flow took 1517 s of wall time and 1811 s of CPU time, 943 s of it in detailed routing. Neither DRC by the kit's KLayout deck nor LVS was run on the flow's GDS.
+Synthesis gave 4517 cells (68,400 µm²), placed at 39% of the core. The routed layout has no slew, capacitance or fanout violation at either corner. The `signoff sim` run took 1517 s of wall time and 1811 s of CPU time, 943 s of the wall time in detailed routing, and `make flow` took 1123 s and 1775 s on a less loaded machine. Neither DRC by the kit's KLayout deck nor LVS was run on the flow's GDS.
 
 The specification's rows, and which of them are still open, are printed by `signoff run` and listed with their reasons in `signoff/pending`.
 
