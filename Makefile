@@ -8,7 +8,7 @@ RUN = build/signoff/medra.sim
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps rtl layout extracted layout-png test pytest signoff loop logic behavioural benches lopt tuning varactor band-shift clean
+.PHONY: all deps rtl layout extracted layout-png test pytest signoff loop logic behavioural benches lopt tuning varactor band-shift phase-noise clean
 
 all: rtl layout extracted
 
@@ -76,6 +76,11 @@ tuning:
 varactor:
 	signoff sim $(TANK) varactor --corner $(CORNER)
 	cp build/signoff/tank.sim.varactor/spec/varactor/$(CORNER)/varactor.png doc/figures/varactor.png
+
+# jitter estimate at typical, which the model bench runs after its rows
+phase-noise: deps all
+	signoff sim $(CONFIG) model --corner tt
+	cp $(RUN).model/spec/model/tt/phase_noise.png doc/figures/phase_noise.png
 
 lopt:
 	signoff sim $(CONFIG) lopt --corner tt

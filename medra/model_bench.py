@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from medra import characterise, design, model
+from medra import characterise, design, jitter, model
 from medra.measure import MeasureError
 from medra.spice import SimulationError
 
@@ -107,6 +107,8 @@ def main(argv=None):
     if not all(math.isfinite(value) for _, value in rows):
         raise model.ModelError("a model row is not finite")
     model.print_rows(rows)
+    if corner.name == "tt":
+        jitter.report(corner, parameters)
     print(f"model_cpu_s = {clock.process_time() - evaluated:.1f}")
     print(f"cpu_total_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + clock.process_time():.1f}")
     print(f"wall_s = {clock.time() - started:.1f}")

@@ -1,0 +1,589 @@
+import argparse
+import math
+import re
+import resource
+import sys
+import time as clock
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.signal import welch
+
+from medra import characterise, design, lopt, mash, measure, model, spice
+from medra.measure import MeasureError
+from medra.spice import SimulationError
+
+DECKS = spice.ROOT / "benches/noise"
+BOLTZMANN = 1.380649e-23
+CELSIUS = 273.15
+
+# integration band, spread off, at the nominal ratio
+BAND = (10e3, 62.5e6)
+RATIO = design.N_NOMINAL
+GRID_POINTS = 400
+PLOT_RANGE = (1e3, 200e6)
+
+# kicks
+KICKS = 20
+KICK_CYCLES = 12
+WINDOW_CYCLES = 6
+KICK_CHARGE = 10e-15
+KICK_EDGE = 2e-12
+KICK_FLAT = 2e-12
+SETTLE = 12e-9
+STEPS_PER_CYCLE = 200
+FROZEN_POINTS = 32
+HARMONICS = 5
+
+# .noise frequencies: the carrier for the white sources, two low ones for the flicker fit
+F_LOW = 1e5
+F_HIGH = 1e8
+OUTPUTS = "pnd"
+LABELS = ("carrier", "low", "high")
+PUMP_STATES = ("both", "up", "down")
+
+# divider edge path, read well above the small devices' flicker corners
+DIVIDER_STAGES = 10
+DIVIDER_WHITE = 1e9
+DIVIDER_CAPACITANCE = 1e9
+
+# modulator sequence for the quantization noise and the pump's on-time
+MASH_CYCLES = 1 << 17
+MASH_SEGMENT = 1 << 14
+
+SOURCES = ("oscillator_white", "oscillator_flicker", "bias", "pump", "filter_resistor", "divider", "quantization")
+
+
+class JitterError(ValueError):
+    pass
+
+
+# lock point
+
+@dataclass
+class Lock:
+    ratio: float
+    band: int
+    code: int
+    vctrl: float
+    kvco: float
+    icp: float
+    f_osc: float
+    f_ref: float
+
+    @property
+    def f_core(self):
+        return self.f_osc / 2
+
+
+def lock_point(parameters, ratio=RATIO):
+    """Band, pump code, control voltage and gain that the logic's rules give at the ratio, spread off."""
+    curves = model.whole(model.tuning(parameters))
+    band = model.search_band(parameters, ratio, curves)
+    code, calibrated = model.pump_setting(parameters, ratio, band, curves)
+    if not calibrated:
+        raise JitterError(f"calibration fails at ratio {ratio}")
+    f_osc = ratio * parameters.f_ref
+    vctrl = float(curves[band].lock_point(f_osc))
+    kvco = float(curves[band].slope(vctrl))
+    if kvco <= 0 or not design.VCTRL_LOW <= vctrl <= design.VCTRL_HIGH:
+        raise JitterError(f"lock point {vctrl:.4f} V at {kvco / 1e6:.1f} MHz/V is unusable")
+    return Lock(ratio, band, code, vctrl, kvco, parameters.icp(code), f_osc, parameters.f_ref)
+
+
+def run_deck(corner, deck, name, parameters, minutes):
+    """Run benches/noise/DECK.sp in its own folder NAME beside the corner's corner.sp and its params.sp."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.sp").write_text(corner.includes)
+    (folder / "params.sp").write_text(spice.parameter_lines(parameters))
+    spice.run_file(DECKS / f"{deck}.sp", folder, folder / f"{deck}.log", minutes)
+    return folder
+
+
+def finished(folder, table):
+    path = folder / table
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such table")
+    text = path.read_text()
+    if not re.search(r"(?m)^\s*jitter_done\s*$", text):
+        raise SimulationError(f"{path} stops before its end")
+    return text
+
+
+# loop transfers
+
+def transfers(frequency, parameters, lock):
+    """|H|^2 from a phase at the detector to the oscillator (low-pass, N at low frequency) and from the
+    oscillator's own phase to its output (high-pass)."""
+    gain = model.open_loop(frequency, parameters, lock.icp, lock.kvco, lock.ratio)
+    low = np.abs(lock.ratio * gain / (1 + gain)) ** 2
+    high = np.abs(1 / (1 + gain)) ** 2
+    return low, high
+
+
+def filter_transfer(frequency, r1, c1, c2):
+    """vctrl over the resistor's series noise voltage, the pump open."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return np.abs(c1 / (s * r1 * c1 * c2 + c1 + c2)) ** 2
+
+
+# integration
+
+def grid(low=BAND[0], high=BAND[1], points=GRID_POINTS):
+    return np.geomspace(low, high, points)
+
+
+def integrate(frequency, density, low=BAND[0], high=BAND[1]):
+    """Integral of a one-sided phase density (rad^2/Hz) from low to high, trapezoids in log f."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise JitterError("frequency and density must be equal vectors of two or more points")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise JitterError("a phase density is negative or not finite")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise JitterError(f"the density does not cover {low:g} to {high:g} Hz")
+    inside = np.geomspace(low, high, 4 * frequency.size)
+    values = np.exp(np.interp(np.log(inside), np.log(frequency), np.log(np.maximum(density, 1e-300))))
+    return float(np.trapezoid(values * inside, np.log(inside)))
+
+
+def rms_jitter(variance, carrier):
+    """Seconds of rms jitter from a phase variance (rad^2) at a carrier (Hz)."""
+    if variance < 0 or carrier <= 0:
+        raise JitterError(f"variance {variance:g} and carrier {carrier:g} cannot give a jitter")
+    return math.sqrt(variance) / (2 * math.pi * carrier)
+
+
+def dbc(density):
+    """L(f) in dBc/Hz from a one-sided phase density."""
+    return 10 * np.log10(np.asarray(density, dtype=float) / 2)
+
+
+# ngspice noise tables
+
+def read_noise_table(text, marker="jitter_point"):
+    """{(point, output, label): {device: A^2/Hz}} from the 'print all' blocks after each marker line, with
+    the total under 'total'. Device entries that are parts of another entry are dropped."""
+    found, current = {}, None
+    for line in text.splitlines():
+        head = re.match(rf"\s*{marker} (\d+) (\w+) (\w+)\s*$", line)
+        if head:
+            key = (int(head[1]), head[2], head[3])
+            if key in found:
+                raise MeasureError(f"noise point {key} appears twice")
+            current = found[key] = {}
+            continue
+        if current is None:
+            continue
+        match = re.match(r"\s*(frequency|onoise_\S+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                current.setdefault(match[1], float(match[2]))
+            except ValueError:
+                raise MeasureError(f"garbled noise line: {line.strip()}") from None
+    table = {}
+    for key, vectors in found.items():
+        if "onoise_spectrum" not in vectors or "frequency" not in vectors:
+            raise MeasureError(f"noise point {key} has no spectrum")
+        names = [name for name in vectors if name not in ("frequency", "onoise_spectrum")]
+        devices = {name[len("onoise_"):]: vectors[name] ** 2 for name in names
+                   if not any(name.startswith(other + "_") for other in names if other != name)}
+        total = vectors["onoise_spectrum"] ** 2
+        values = np.array(list(devices.values()) + [total])
+        if not devices or not np.all(np.isfinite(values)) or np.any(values < 0) or total <= 0:
+            raise MeasureError(f"noise at {key} is not finite and positive")
+        if abs(sum(devices.values()) / total - 1) > 0.02:
+            raise MeasureError(f"device noise at {key} does not add up to the total")
+        table[key] = devices | {"total": total, "frequency": vectors["frequency"]}
+    return table
+
+
+def flicker_white(low, high, f_low=F_LOW, f_high=F_HIGH):
+    """(K, W) of S = W + K/f through two densities, K clipped at zero."""
+    k = (low - high) * f_low * f_high / (f_high - f_low)
+    k = max(k, 0.0)
+    return k, max(high - k / f_high, 0.0)
+
+
+# oscillator
+
+def oscillator_group(device):
+    parts = device.lower().split(".")
+    if "xbias" in parts:
+        return "bias"
+    if {"xcore", "xtank", "xcoil", "xbuf", "xfirst", "xconvert", "xdiv2"} & set(parts):
+        return "oscillator"
+    return "bench"
+
+
+def white_coefficient(h_p, h_n, s_pp, s_nn, s_dd):
+    """c of S_phi(f) = c / f^2 from the phase per charge (rad/C) on p and n and the densities (A^2/Hz) into p,
+    into n and of p - n at each point of the cycle: c = mean(h^T S h) / (2 pi)^2."""
+    h_p, h_n, s_pp, s_nn, s_dd = (np.asarray(value, dtype=float) for value in (h_p, h_n, s_pp, s_nn, s_dd))
+    cross = (s_pp + s_nn - s_dd) / 2
+    return float(np.mean(h_p ** 2 * s_pp + h_n ** 2 * s_nn + 2 * h_p * h_n * cross)) / (2 * math.pi) ** 2
+
+
+def flicker_coefficient(h_p, h_n, k_pp, k_nn, k_dd):
+    """c of S_phi(f) = c / f^3 for one device from its flicker coefficients (A^2) into p, into n and of p - n
+    at each point of the cycle.
+
+    The device's slow noise is one source modulated over the cycle, so its effective ISF is the mean of
+    h sqrt(K) over the cycle, the dc term of Hajimiri and Lee. The current into n takes the sign of its
+    correlation with the current into p."""
+    h_p, h_n, k_pp, k_nn, k_dd = (np.asarray(value, dtype=float) for value in (h_p, h_n, k_pp, k_nn, k_dd))
+    sign = np.where(k_pp + k_nn - k_dd >= 0, 1.0, -1.0)
+    effective = float(np.mean(h_p * np.sqrt(k_pp) + h_n * sign * np.sqrt(k_nn)))
+    return effective ** 2 / (2 * math.pi) ** 2
+
+
+@dataclass
+class Oscillator:
+    f0: float
+    amplitude: float
+    q_max: float
+    gamma_rms: float
+    gamma_dc: float
+    white: dict = field(default_factory=dict)
+    flicker: dict = field(default_factory=dict)
+
+
+def oscillator_coefficients(table, h_p, h_n, points):
+    """White and flicker coefficients by group from the frozen noise table and the sensitivities."""
+    missing = [(point, output, label) for point in range(points) for output in OUTPUTS for label in LABELS
+               if (point, output, label) not in table]
+    if missing:
+        raise MeasureError(f"no frozen noise at {missing[0]} and {len(missing) - 1} more")
+    devices = set(table[(0, "p", "carrier")]) - {"total", "frequency"}
+    for key, values in table.items():
+        if set(values) - {"total", "frequency"} != devices:
+            raise MeasureError(f"noise point {key} lists other devices")
+    white, flicker = {}, {}
+    for device in devices:
+        name = oscillator_group(device)
+        carrier = np.array([[table[(point, output, "carrier")][device] for point in range(points)] for output in OUTPUTS])
+        white[name] = white.get(name, 0.0) + white_coefficient(h_p, h_n, *carrier)
+        fits = np.array([[flicker_white(table[(point, output, "low")][device], table[(point, output, "high")][device])[0]
+                          for point in range(points)] for output in OUTPUTS])
+        flicker[name] = flicker.get(name, 0.0) + flicker_coefficient(h_p, h_n, *fits)
+    return white, flicker
+
+
+def oscillator(corner, lock):
+    folder = corner.folder / "jitter_oscillator"
+    folder.mkdir(parents=True, exist_ok=True)
+    # the deck sources its frozen copy from its own folder
+    (folder / "frozen.sp").write_text((DECKS / "oscillator_frozen.sp").read_text())
+    (folder / "noise_table.txt").unlink(missing_ok=True)
+    run_deck(corner, "oscillator", "jitter_oscillator", {
+        "band": lock.band, "vctrl": f"{lock.vctrl:.5f}", "settle": SETTLE, "kicks": KICKS, "kick_cycles": KICK_CYCLES,
+        "kick_charge": KICK_CHARGE, "kick_edge": KICK_EDGE, "kick_flat": KICK_FLAT, "steps": STEPS_PER_CYCLE,
+        "points": FROZEN_POINTS, "f_low": F_LOW, "f_high": F_HIGH, "f_estimate": f"{lock.f_osc:.6g}",
+    }, minutes=30)
+    text = finished(folder, "noise_table.txt")
+    spacing, f0, coil = (lopt.printed(text, name) for name in ("jitter_spacing", "jitter_f0", "jitter_coil"))
+
+    waves = measure.read_raw(folder / "kicks.raw")
+    time = waves["time"]
+    edges, lead, period = lopt.phase_lead(time, waves["v(pa)"] - waves["v(na)"], waves["v(pb)"] - waves["v(nb)"])
+    if abs(period * f0 - 1) > 0.01:
+        raise MeasureError(f"period {period:.4g} s from the edges disagrees with f0 {f0:.6g} Hz")
+    if abs(f0 / lock.f_osc - 1) > 0.01:
+        raise MeasureError(f"the oscillator runs at {f0 / 1e9:.4f} GHz, not near the lock point's {lock.f_osc / 1e9:.4f}")
+    window = time > time[-1] - 10 * period
+    amplitude = (np.max(waves["v(pb)"][window]) - np.min(waves["v(pb)"][window])) / 2
+    if amplitude < 0.05:
+        raise SimulationError(f"no oscillation (single-ended amplitude {amplitude:.3g} V)")
+
+    kicks = SETTLE + np.arange(KICKS) * spacing
+    steps = lopt.kick_steps(edges, lead, kicks, spacing, period, WINDOW_CYCLES)
+    phases = lopt.kick_phases(edges, kicks + KICK_EDGE + KICK_FLAT / 2, period)
+    if np.max(np.abs(steps)) < 1e-5:
+        raise MeasureError("the kicks moved the phase by less than 10 urad")
+    sensitivity = lopt.fit_isf(phases, steps / KICK_CHARGE, HARMONICS)
+
+    # q_max with the single-ended capacitance that resonates with the coil
+    if not 0.1e-9 < coil < 10e-9:
+        raise MeasureError(f"the coil reads {coil:.4g} H at f0")
+    q_max = 2 / ((2 * math.pi * f0) ** 2 * coil) * amplitude
+    instants = 2 * np.pi * np.arange(FROZEN_POINTS) / FROZEN_POINTS
+    h_p, h_n = lopt.isf(sensitivity, instants), lopt.isf(sensitivity, instants + np.pi)
+    white, flicker = oscillator_coefficients(read_noise_table(text), h_p, h_n, FROZEN_POINTS)
+    return Oscillator(f0, amplitude, q_max, lopt.isf_rms(sensitivity * q_max), float(sensitivity[0] * q_max),
+                      white, flicker)
+
+
+# pump
+
+def on_times(errors, reset_width, period):
+    """Mean time per reference cycle with both halves on, up alone and down alone, from the divider's
+    edge errors (s, positive late)."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise JitterError("edge errors must be a finite vector")
+    if reset_width < 0 or period <= 0:
+        raise JitterError("reset width and period must be positive")
+    late = errors - errors.mean()
+    return {"both": reset_width, "up": float(np.mean(np.maximum(late, 0))), "down": float(np.mean(np.maximum(-late, 0)))}
+
+
+def pump_group(device):
+    return "bias" if "xbias" in device.lower().split(".") else "pump"
+
+
+def pump_density(table, shares):
+    """{group: (K, W)} of the pump's mean output noise: white W weighted by each state's share of the cycle,
+    flicker by its share squared, since slow noise is gated like a signal.
+
+    A device's slow noise moves the output with one sign while up is on and with the other while down is on
+    when it is shared by both halves, as the bias is. Its noise with both on is then less than the sum of
+    the two, which sets the sign, and the up and down intervals of each cycle cancel."""
+    missing = [(0, state, label) for state in PUMP_STATES for label in ("low", "high") if (0, state, label) not in table]
+    if missing:
+        raise MeasureError(f"no pump noise for {missing[0]}")
+    result = {}
+    devices = set(table[(0, "both", "low")]) - {"total", "frequency"}
+    for device in devices:
+        fits = {}
+        for state in PUMP_STATES:
+            try:
+                fits[state] = flicker_white(table[(0, state, "low")][device], table[(0, state, "high")][device])
+            except KeyError:
+                raise MeasureError(f"{device} is missing from the pump's {state} noise") from None
+        up, down, both = (math.sqrt(fits[state][0]) for state in ("up", "down", "both"))
+        if fits["both"][0] < fits["up"][0] + fits["down"][0]:
+            down = -down
+        if up + down < 0:
+            both = -both
+        amplitude = shares["both"] * both + shares["up"] * up + shares["down"] * down
+        white = sum(shares[state] * fits[state][1] for state in PUMP_STATES)
+        name = pump_group(device)
+        k_sum, w_sum = result.get(name, (0.0, 0.0))
+        result[name] = (k_sum + amplitude ** 2, w_sum + white)
+    return result
+
+
+def pump(corner, lock, parameters, errors):
+    folder = run_deck(corner, "pump", "jitter_pump", {"code": lock.code, "vctrl": f"{lock.vctrl:.5f}",
+                                                      "f_low": F_LOW, "f_high": F_HIGH}, minutes=10)
+    text = finished(folder, "pump_table.txt")
+    times = on_times(errors, parameters.reset_width, 1 / lock.f_ref)
+    shares = {state: value * lock.f_ref for state, value in times.items()}
+    return pump_density(read_noise_table(text), shares), times
+
+
+# divider
+
+def read_numbered(text, name):
+    """{stage: value} of the lines 'NAME stage value'."""
+    found = {}
+    for match in re.finditer(rf"(?m)^\s*{name} (\d+) (\S+)\s*$", text):
+        try:
+            found[int(match[1])] = float(match[2])
+        except ValueError:
+            raise MeasureError(f"garbled {name} line for stage {match[1]}: {match[2]}") from None
+    return found
+
+
+def stage_jitter(density, current, capacitance, swing):
+    """Timing variance (s^2) of one edge: white noise current of one-sided density S (A^2/Hz) integrated over
+    the time t = C swing / I that the drive I takes to carry the node from its rail to the threshold,
+    over the square of that drive. swing is the rail-to-threshold step."""
+    if density < 0 or current <= 0 or capacitance <= 0 or swing <= 0:
+        raise JitterError(f"stage with density {density:g}, drive {current:g} A and {capacitance:g} F has no edge")
+    return density / 2 * capacitance * swing / current ** 3
+
+
+def divider_variance(text, stages, vdd):
+    """Sum over the edge path's stages of each edge's timing variance, and each stage's share."""
+    currents, capacitances = read_numbered(text, "jitter_current"), read_numbered(text, "jitter_capacitance")
+    table = read_noise_table(text)
+    variances = []
+    for stage in range(1, stages + 1):
+        if stage not in currents or stage not in capacitances or (stage, "edge", "white") not in table:
+            raise MeasureError(f"divider stage {stage} has no drive, capacitance or noise")
+        variances.append(stage_jitter(table[(stage, "edge", "white")]["total"], abs(currents[stage]),
+                                      capacitances[stage], vdd / 2))
+    return float(sum(variances)), variances
+
+
+def divider(corner, lock):
+    """Detector-referred phase density (rad^2/Hz, one-sided) of the divider's edge jitter, white from edge to edge."""
+    folder = run_deck(corner, "divider", "jitter_divider", {"f_white": DIVIDER_WHITE,
+                                                              "f_cap": DIVIDER_CAPACITANCE}, minutes=10)
+    variance, stages = divider_variance(finished(folder, "divider_table.txt"), DIVIDER_STAGES, corner.vdd)
+    return 2 * (2 * math.pi * lock.f_ref) ** 2 * variance / lock.f_ref, stages
+
+
+# modulator
+
+def modulator_errors(ratio=RATIO, cycles=MASH_CYCLES):
+    """Divider edge errors in oscillator periods, the MASH run bit for bit from reset."""
+    moduli = mash.moduli(mash.word_from_ratio(ratio), cycles)
+    errors = np.cumsum(moduli - mash.ratio_from_word(mash.word_from_ratio(ratio)))
+    return errors - errors.mean()
+
+
+def quantization_variance(errors, parameters, lock, low=BAND[0], high=BAND[1], segment=MASH_SEGMENT):
+    """Phase variance (rad^2) at the oscillator from the edge errors through the closed loop, summed on the
+    density's own bins, because the modulator's lines would be smeared by a resampled grid."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 * segment:
+        raise JitterError(f"{errors.size} cycles are too few for segments of {segment}")
+    bins, density = welch(2 * np.pi * errors, fs=lock.f_ref, nperseg=segment, detrend="linear")
+    inside = (bins >= low) & (bins <= high)
+    gain, _ = transfers(bins[inside], parameters, lock)
+    return float(np.sum(density[inside] * gain) / lock.ratio ** 2 * (bins[1] - bins[0]))
+
+
+def sequence_density(errors, f_ref, frequency, segment=MASH_SEGMENT):
+    """One-sided density (rad^2/Hz) of 2 pi times the edge errors, read at the given frequencies."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 * segment:
+        raise JitterError(f"{errors.size} cycles are too few for segments of {segment}")
+    bins, density = welch(2 * np.pi * errors, fs=f_ref, nperseg=segment, detrend="linear")
+    return np.interp(frequency, bins[1:], density[1:])
+
+
+# the estimate
+
+@dataclass
+class Estimate:
+    lock: Lock
+    frequency: np.ndarray
+    densities: dict
+    variances: dict
+    oscillator: Oscillator = None
+    on_times: dict = None
+
+    @property
+    def variance(self):
+        return sum(self.variances.values())
+
+    def jitter(self):
+        """rms jitter of the core clock (s): the oscillator's phase over two, at the core clock's frequency."""
+        return rms_jitter(self.variance / 4, self.lock.f_core)
+
+
+def combine(parameters, lock, frequency, oscillator_white, oscillator_flicker, bias_osc, pump_noise, errors, temp,
+            divider=0.0):
+    """Phase density at the oscillator (rad^2/Hz) of every source through the closed loop.
+
+    oscillator_white and _flicker are c/f^2 and c/f^3 coefficients, bias_osc the bias's (white, flicker) pair
+    through the tail, pump_noise {group: (K, W)} of the pump's mean output current, errors the edge errors
+    in oscillator periods and divider the detector-referred phase density of the divider (rad^2/Hz)."""
+    low, high = transfers(frequency, parameters, lock)
+    to_phase = (2 * math.pi / lock.icp) ** 2
+    densities = {
+        "oscillator_white": oscillator_white / frequency ** 2 * high,
+        "oscillator_flicker": oscillator_flicker / frequency ** 3 * high,
+        "bias": (bias_osc[0] / frequency ** 2 + bias_osc[1] / frequency ** 3) * high,
+    }
+    for name, (k, w) in pump_noise.items():
+        densities[name] = densities.get(name, 0) + (w + k / frequency) * to_phase * low
+
+    resistor = 4 * BOLTZMANN * (temp + CELSIUS) * parameters.r1 * filter_transfer(frequency, parameters.r1,
+                                                                                   parameters.c1, parameters.c2)
+    densities["filter_resistor"] = resistor * (lock.kvco / frequency) ** 2 * high
+    densities["divider"] = np.full_like(frequency, float(divider)) * low
+    densities["quantization"] = sequence_density(errors, lock.f_ref, frequency) * low / lock.ratio ** 2
+    return densities
+
+
+def estimate(corner, parameters):
+    """The estimate at the corner, from the model's measured parameters."""
+    lock = lock_point(parameters)
+    errors = modulator_errors(lock.ratio)
+    found = oscillator(corner, lock)
+    pump_noise, times = pump(corner, lock, parameters, errors / lock.f_osc)
+    divider_density, _ = divider(corner, lock)
+    frequency = grid(*PLOT_RANGE)
+    densities = combine(parameters, lock, frequency, found.white.get("oscillator", 0.0),
+                        found.flicker.get("oscillator", 0.0), (found.white.get("bias", 0.0), found.flicker.get("bias", 0.0)),
+                        pump_noise, errors, spice.corner()["temp"], divider_density)
+    variances = {name: integrate(frequency, density) for name, density in densities.items()}
+    variances["quantization"] = quantization_variance(errors, parameters, lock)
+    return Estimate(lock, frequency, densities, variances, found, times)
+
+
+def print_estimate(result, stream=None):
+    stream = stream or sys.stdout
+    lock, found = result.lock, result.oscillator
+    total = result.variance
+    print("jitter: an estimate from the impulse sensitivity, .noise at bias points and the loop model; "
+          "transient runs are noiseless", file=stream)
+    print(f"jitter_ps = {result.jitter() * 1e12:.4f}", file=stream)
+    for name in SOURCES:
+        print(f"jitter_share_{name}_pct = {100 * result.variances.get(name, 0.0) / total:.2f}", file=stream)
+    for name in SOURCES:
+        value = np.interp(1e6, result.frequency, result.densities.get(name, np.zeros_like(result.frequency)))
+        print(f"pn_1mhz_{name}_dbc = {float(dbc(max(value, 1e-30))):.2f}", file=stream)
+    total_1mhz = sum(np.interp(1e6, result.frequency, density) for density in result.densities.values())
+    print(f"pn_1mhz_dbc = {float(dbc(total_1mhz)):.2f}", file=stream)
+    if found is not None:
+        print(f"jitter_gamma_rms = {found.gamma_rms:.4f}", file=stream)
+        print(f"jitter_gamma_dc = {found.gamma_dc:.4f}", file=stream)
+        print(f"jitter_q_max_pc = {found.q_max * 1e12:.4f}", file=stream)
+        print(f"jitter_f0_ghz = {found.f0 / 1e9:.5f}", file=stream)
+    if result.on_times is not None:
+        for state, value in result.on_times.items():
+            print(f"jitter_pump_on_{state}_ps = {value * 1e12:.2f}", file=stream)
+    print(f"jitter_band = {lock.band}", file=stream)
+    print(f"jitter_code = {lock.code}", file=stream)
+    print(f"jitter_vctrl = {lock.vctrl:.4f}", file=stream)
+    print(f"jitter_kvco_mhz_per_v = {lock.kvco / 1e6:.2f}", file=stream)
+
+
+def write_plot(path, result):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(5.5, 3.6), dpi=100)
+    core = 10 * math.log10(4)
+    for name in SOURCES:
+        density = result.densities.get(name)
+        if density is not None and np.any(density > 0):
+            axes.semilogx(result.frequency, dbc(np.maximum(density, 1e-30)) - core, label=name.replace("_", " "),
+                          linewidth=1)
+    axes.semilogx(result.frequency, dbc(sum(result.densities.values())) - core, "k", label="total", linewidth=1.6)
+    for edge in BAND:
+        axes.axvline(edge, color="grey", linewidth=0.6, linestyle="--")
+    axes.set_ylim(-190, -70)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) at the core clock (dBc/Hz)")
+    axes.set_title(f"estimate, {result.jitter() * 1e12:.2f} ps rms from 10 kHz to 62.5 MHz", fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def report(corner, parameters):
+    """Run the estimate at the corner, print its figures and leave phase_noise.png in the run folder."""
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + clock.process_time()
+    result = estimate(corner, parameters)
+    print_estimate(result)
+    write_plot(corner.folder / "phase_noise.png", result)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + clock.process_time() - started
+    print(f"jitter_cpu_s = {used:.1f}")
+    sys.stdout.flush()
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The jitter estimate at the signoff corner from saved model parameters.")
+    parser.add_argument("parameters", help="parameters JSON that the model bench saved at this corner")
+    arguments = parser.parse_args(argv)
+    parameters = model.Parameters.load(arguments.parameters)
+    report(characterise.Corner(), parameters)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasureError, model.ParameterError, model.ModelError, OSError, ValueError) as error:
+        print(f"jitter estimate failed: {error}", file=sys.stderr)
+        sys.exit(1)
