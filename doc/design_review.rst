@@ -84,7 +84,7 @@ Review of the first loop
      - The tuning curve sat low in the control window: band 7 at tt gained 181 MHz/V at 0.25 to 0.35 V and 17 at 0.75 to 0.85 V, so the loop gain set by the calibration's chord was wrong by up to 2:1 at the lock point.
      - serious
      - The varactor's transition sits where the tank common mode less its threshold equals vtune, and centring it at 0.55 V needs a common mode near 1.0 V, which the complementary core cannot give (0.85 V at best). The PMOS pair was widened to 768 µm in place of the fixed MIM pair and the varactor made 30 units of 0.3 µm, which lifts the gain at 0.65 to 0.75 V from 48 to 72 MHz/V. The taps moved to 0.30, 0.45 and 0.60 V, and after the tank was drawn to 0.25, 0.40 and 0.55 V with C2 at 1.7 pF (see T1), the calibration reads the chord of the taps that holds the lock count, and G0 was set to 180 from the model's sweep.
-     - ``vco_tuning`` bench, which prints the gain of every 0.1 V segment of every band. Model rows ``bandwidth`` and ``phase_margin`` at the local gain of every lock point, met at every corner on the extracted tank.
+     - ``vco_tuning`` bench, which prints the gain of every 0.1 V segment of every band. Model rows ``bandwidth`` and ``phase_margin`` at the local gain of every lock point, met at every corner on the extracted tank. The jitter estimate of the ``model`` bench at tt takes the local gain at the lock point of 29.6 (``doc/jitter.rst``). Open: the ``jitter`` row is missed, mostly by the modulator's quantization at that bandwidth.
    * - F3
      - At slow and cold (ss, −40 °C, 1.14 V) the gain near mid fell to 22 to 60 MHz/V.
      - serious

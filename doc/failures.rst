@@ -380,3 +380,21 @@ Taps not evenly spaced
 
 Gain read beside the lock point
    Symptom: at tt the oscillator's gain read 99.3 MHz/V, against 110.2 MHz/V from two points 50 mV either side of the lock point in the first version of the bench. Cause: the lock frequency lay above the high tap's, and the first guess of the lock point was held 50 mV beyond that tap, so the two points straddled 0.65 V rather than 0.62 V. Fix: the guess extends the end chord, and the lock point is then read between the two points, which gives 112.0 MHz/V at tt.
+
+Jitter estimate
+---------------
+
+Oscillator deck over its CPU budget
+   Symptom: the first oscillator deck, two oscillators each with the first divider cell, its level converter and div2_out behind the buffer, had used 17 min of CPU at tt before its kicks were done. Cause: the stages behind the buffer roughly doubled the devices that every time step solves, and the run had 24 kicks 20 periods apart. Fix: the buffer stays on the tank, the stages behind it are left out, and 20 kicks 12 periods apart are read over the 6 periods before the next kick. The deck then took 258 s of CPU, its 288 frozen noise runs included.
+
+Kick phases bunched by the period of a coarse run
+   Symptom: with the period taken from a run at 50 steps a cycle, twelve kicks of a trial run landed 0.094 of a cycle apart rather than 0.083, and the fit refused the gap they left. Cause: trapezoidal integration at 50 steps a cycle runs the oscillator about 0.1% slow against 200 steps, so the kicks drifted across the cycle. Fix: the run that measures the period uses the kicks' own step.
+
+Start-up drift read as a phase step
+   Symptom: with one oscillator and its own edges as the reference, the phase lead still curved by about 0.1 mrad per period squared before the first kick at 10 ns, and the ISF's dc term read 0.32. Cause: the oscillator's frequency was still settling, and a line through the window before a kick cannot follow a curve over the 12 periods to the next one. Fix: twin oscillators, one kicked, as the length sweep does. The reference takes the common drift out, and the dc term fell to 0.26.
+
+Divider deck with no operating point
+   Symptom: the deck that holds the divider's ten edge stages halfway through their edges stopped with gmin and source stepping failed. Each stage solved alone. Cause: the copy of the whole detector that loaded the output buffer, with its reset loop, could not be solved together with the nine other held stages. Fix: the buffer is loaded by a kit flip-flop's clock input, which is what the detector's div input drives.
+
+Jitter over its limit
+   Symptom: the estimate misses the 2.0 ps row at tt (figures in ``doc/jitter.rst``). Cause: the MASH 1-1's quantization alone gives about 2.0 ps through the loop at the lock point of 29.6, where the crossover is 1.55 MHz, and the pump's noise through the 555 ps reset adds about 0.9 ps. Fix: none yet. The attempts and what would close the gap are in ``doc/jitter.rst`` and ``signoff/pending``.

@@ -1,0 +1,146 @@
+Jitter estimate
+===============
+
+The ``model`` bench estimates the integrated random jitter of the core clock at the typical corner, spread off, at the nominal ratio of 29.6. ngspice's transient analysis is noiseless and it has no periodic noise analysis, so the figure is an estimate built from simulated sensitivities and device noise at bias points, carried through the loop model's transfer functions. It is not a measurement of jitter in a transient. After the model's rows, at tt only, ``medra/jitter.py`` runs three decks of ``benches/noise/`` on the corner's models with the extracted tank, and prints ``jitter_ps``, each source's share and the figures below. ``make phase-noise`` runs the bench and copies its plot to ``doc/figures/phase_noise.png``.
+
+``jitter_ps`` is the rms jitter of the core clock (``clk_out``): the oscillator's phase noise less 6 dB, integrated from 10 kHz to 62.5 MHz, over 2π times the core clock's frequency. In seconds it equals the oscillator's own jitter over the same band, because the division by two halves both the phase and the frequency. The noise that ``div2_out`` adds is not included.
+
+Results
+-------
+
+The figures come from ``signoff sim`` of the ``model`` bench at tt (run ``build/runs/model.tt``, see below), with the extracted tank and the other blocks as schematics. The lock point is band 9, pump code 7 and 0.494 V, where the oscillator gains 138.8 MHz/V and the loop crosses over at 1.55 MHz with 61.4° of margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Source
+     - Share of the variance
+     - rms jitter alone
+   * - Modulator quantization
+     - 49.9%
+     - 1.99 ps
+   * - Bias, through the oscillator's tail and the pump
+     - 20.9%
+     - 1.29 ps
+   * - Oscillator, slow noise (1/f³)
+     - 17.9%
+     - 1.19 ps
+   * - Pump
+     - 11.0%
+     - 0.93 ps
+   * - Filter resistor
+     - 0.15%
+     - 0.11 ps
+   * - Oscillator, white noise (1/f²)
+     - 0.14%
+     - 0.10 ps
+   * - Divider
+     - 0.04%
+     - 0.05 ps
+   * - Total (``jitter_ps``)
+     - 
+     - 2.81 ps
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 30
+
+   * - Figure
+     - Value
+   * - Oscillator in the deck, at the lock point
+     - 3.7019 GHz
+   * - Γrms, Γdc of a kick into p
+     - 0.504, 0.256
+   * - q_max (single-ended tank capacitance times swing)
+     - 1.29 pC
+   * - L(1 MHz) at the oscillator in the closed loop, every source
+     - −92.2 dBc/Hz
+   * - L(1 MHz) at the oscillator in the closed loop, the oscillator's white sources alone
+     - −120.3 dBc/Hz
+   * - Pump time per cycle with both halves on, up alone, down alone
+     - 555, 43.6, 43.6 ps
+   * - CPU time of the estimate (three ngspice runs and the Python)
+     - 445 s
+
+The ``pn_1mhz_*`` figures that the bench prints are at the oscillator, and the plot (``doc/figures/phase_noise.png``) is at the core clock, 6 dB lower.
+
+Method
+------
+
+Every source is turned into a one-sided phase density at the oscillator, S(f) in rad²/Hz, and passed through the closed loop of ``medra/model.py`` at the lock point that the logic's rules give for 29.6 (band, pump code, control voltage and local gain from the curves that the same bench measured). With T the open-loop gain of ``model.open_loop``, which holds the detector's half-period sampling delay and the divider delay, the oscillator's own sources see the high-pass 1/(1 + T), and the sources at the detector see N·T/(1 + T). The densities are integrated from 10 kHz to 62.5 MHz in log frequency.
+
+Oscillator
+   The deck ``oscillator.sp`` runs two equal oscillators (``vco_core``, the extracted tank, the coil and ``vco_buf`` as ``vco.sp`` wires them, each with its own ``bias``) at the lock band with vctrl held at the lock point, at 200 steps a period. After 12 ns, one of them gets 20 charge kicks of 10 fC into p, 12 periods and one twentieth apart, so that they fall at 20 points of the cycle. Its phase is read against the other's at every rising edge, which removes the start-up's slow drift, and each kick's phase step is the mean over the six periods before the next kick less the line through the six periods before it. A fit of five harmonics gives the impulse sensitivity h(x) in rad/C. The same deck then freezes a copy of the oscillator at 32 points of the last cycle, with p and n held by sources at the reference's voltages, and runs ``.noise`` on the current into p, into n and of their difference at the carrier, at 100 kHz and at 100 MHz. The stages behind the buffer are left out to save time.
+
+   The sources are combined as in Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators". The white sources give S(f) = mean(hᵀ S_w h) / (2πf)² over the cycle, with the cross term of p and n taken from the noise of their difference. With one node and stationary noise this is Γrms² (i²/Δf) / (q_max² Δω²) as a one-sided density. Each device's slow noise is fitted as W + K/f through its densities at 100 kHz and 100 MHz, and treated as one source whose strength follows the cycle. Its effective sensitivity is the cycle's mean of h·√K, which is the ISF's dc term weighted by the noise's modulation, and it gives S(f) = (mean h√K)² / ((2πf)² f). Devices of the ``bias`` block are counted as the bias's share.
+
+Pump
+   ``pump.sp`` holds the pump at the lock code with its output at the lock point and runs ``.noise`` on the output current with both halves on, with up alone and with down alone, at 100 kHz and 100 MHz. The modulator's edge errors at 29.6 (131072 cycles of ``medra/mash.py``, bit for bit with the RTL) give the time per cycle that each state lasts: the detector's reset width with both on, and the mean early and late error with one half on. White noise is weighted by each state's share of the cycle and slow noise by the square of its share, since slow noise passes the pulses as a signal does. A device that feeds both halves, as the bias does, pushes the output one way while up is on and the other way while down is on. Its slow noise with both on is then less than the sum of its noise in the two single states, which sets the sign, and the up and down intervals cancel. The mean current density divided by the detector gain Icp/2π is the phase density at the detector.
+
+Filter resistor
+   Its thermal noise 4kTR1 in series with C1, seen at vctrl through C2 with the pump open, and turned into phase by the local gain, is exact for the measured R1, C1 and C2.
+
+Divider
+   ``divider.sp`` holds a copy of each stage on the path of the rising div edge halfway through its own edge: the level converter's two inverting stages, the second cell's slave and output, the retiming flip-flop's clock inverters, its output stage and its Q driver, and the two stages of the output buffer, each loaded by its next stage. Its input sits at the rail that drives the edge and its output at vdd/2. The holding source's current is the drive I, its ``.noise`` at 1 GHz the white noise current S into the node, and its admittance at 1 GHz the node's capacitance C. The edge's timing variance is S/2 · C (vdd/2) / I³, the noise charge over the time the drive takes to reach the threshold, over the drive squared. The sum over the stages is white from edge to edge and gives a phase density of 2 (2π f_ref)² σ² / f_ref at the detector. The first cell in CML and the flip-flop's transmission gate are not on the list.
+
+Modulator
+   The same edge errors, as phase at the oscillator (2π times the error in periods), give a Welch density that passes T/(1 + T). The variance is summed on the density's own bins, because the modulator's lines at multiples of 25 MHz would be smeared by a resampled grid. Its lines are included, so this share holds the modulator's periodic error as well as its noise.
+
+Shortfall
+---------
+
+The estimate misses the 2.0 ps row by 0.81 ps and the 1.5 ps stretch row by 1.31 ps. The modulator's quantization alone nearly reaches the limit, and the slow noise of the bias and of the oscillator, up-converted through the ISF's dc term, comes next. The pump's share comes mostly from the 555 ps per cycle that the detector's reset holds both halves on.
+
+Three changes were analysed on the run's parameters with the estimate's own functions, every other source held and the pump's noise scaled with its current (by hand, not by the bench):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Change
+     - Jitter
+     - Crossover
+     - Phase margin
+   * - None
+     - 2.81 ps
+     - 1.55 MHz
+     - 61.4°
+   * - Third pole at 8, 12 or 20 MHz
+     - 2.96, 2.89, 2.85 ps
+     - 1.53 to 1.55 MHz
+     - 50.8, 54.2, 57.0°
+   * - Pump current times 0.8 or 0.7
+     - 2.85, 2.94 ps
+     - 1.27, 1.12 MHz
+     - 63.2, 63.7°
+   * - Detector reset of 300 or 150 ps
+     - 2.74, 2.70 ps
+     - 1.55 MHz
+     - 61.4°
+
+None of them closes the gap. The quantization lies mostly near the crossover, where a third pole adds peaking, and a lower bandwidth lets more of the oscillator's slow noise through while the worst lock points would leave the 1.2 MHz window. Closing the gap needs the quantization cancelled, which the plan names as the mode for the stretch row (a pump DAC driven by the modulator's error), and the bias's noise kept out of the tail. A 10 dB cancellation with a 150 ps reset gives 1.94 ps, and 1.26 ps if the slow sources are also as small as the cross-check below suggests. The bias reaches the tank through the tail mirror's gain of 60, whose gate has no filter so that start-up recovers fast (F4), so a filter there must be bypassed at start-up.
+
+Cross-check of the dc term
+--------------------------
+
+The kicks read the phase step over the six periods before the next kick, and each kick leaves a slow tail in the phase that decays over tens of periods, so the ISF's dc term is uncertain. A run by hand with the same corner's files, with 10 µA held into each of p and n of one twin from 14 ns on, moved its frequency by 339 kHz against the other. The ISF's dc term gives 631 kHz for the same current, so the slow sources' shares (oscillator flicker and most of the bias) may be high by a factor of about 3.5 in variance. With them scaled down by that factor the estimate would read 2.40 ps. The bench prints the ISF figure, which is the method above, and the difference is left open.
+
+What was run
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 25 15
+
+   * - Run
+     - Folder
+     - CPU time
+   * - ``signoff sim build/dev.toml model --corner tt --out build/runs/model.tt``, a copy of ``signoff/medra.toml`` whose only change gives the model bench ``--workers 2``, to keep within two ngspice processes
+     - ``build/runs/model.tt``
+     - 1308.5 s, of which the estimate 445 s (1058 s of wall time)
+   * - The dc injection above, a scratch copy of ``oscillator.sp`` without kicks, tt
+     - ``build/dev_push``
+     - 144 s
+
+The committed configuration was not run through ``signoff run``, and the estimate runs at tt only, where the row is set. Left out of the estimate: the noise of ``div2_out``, the first divider cell in CML, the flip-flop's transmission gate on the edge path, the detector, the supply and the spread. The CPU time of the ``model`` bench at tt grows by about 445 s.

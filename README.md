@@ -69,6 +69,18 @@ The `model` bench measures the blocks at its corner, with the extracted tank, an
 
 The lowest lock points lie at 0.23 V, just below the window over which the tank is specified. The pump holds its current there: at ss, code 12, the down current is 131.2 µA at 0.23 V and 130.8 µA at 0.40 V, and 131.8 µA at 0.20 V (`benches/loop/pump.sp` run by hand in the ss model run's folder).
 
+### Jitter estimate
+
+After its rows at tt, the `model` bench estimates the core clock's integrated random jitter from 10 kHz to 62.5 MHz, spread off, from the oscillator's impulse sensitivity and frozen `.noise`, the pump's, bias's and divider's `.noise` at their lock bias points, the filter resistor and the modulator's quantization, each through the loop model's transfer at the lock point of 29.6 (`medra/jitter.py`, `benches/noise/`, `doc/jitter.rst`, `doc/figures/phase_noise.png`, `make phase-noise`). It is an estimate, since ngspice's transient runs are noiseless.
+
+| Figure | tt | Limit | Run |
+|---|---|---|---|
+| Integrated jitter of the core clock (`model.jitter_ps`) | 2.81 ps | ≤ 2.0 (stretch 1.5) | `model` bench, extracted tank |
+| Largest shares of the variance | quantization 49.9%, bias 20.9%, oscillator 1/f³ 17.9%, pump 11.0% | | same |
+| CPU time of the estimate | 445 s | | same |
+
+The row is missed and stands in `signoff/pending`. The quantization alone gives 1.99 ps at the lock point's 1.55 MHz crossover.
+
 ### Reference spur
 
 | Figure | tt | ss | ff | 10 mismatch samples at tt |
@@ -183,7 +195,7 @@ The `spur` bench (`medra/spur.py`, `benches/loop/spur.sp`) holds the bias, detec
 | Folder | Contents |
 |---|---|
 | `spice/` | one leaf cell a file, and the hierarchy files `vco.sp`, `mmd.sp`, `medra.sp` |
-| `benches/` | plain ngspice decks, one for each leaf, the decks of the loop and model benches (`benches/loop/`), the modulator's co-simulation deck, and the behavioural loop |
+| `benches/` | plain ngspice decks, one for each leaf, the decks of the loop and model benches (`benches/loop/`), the jitter estimate's decks (`benches/noise/`), the modulator's co-simulation deck, and the behavioural loop |
 | `rtl/` | the logic, one module a file |
 | `medra/` | measurement code, the loop, model and logic benches, the loop model, the length sweep, the calibration rule |
 | `layout/` | the tank's layout script |
@@ -191,4 +203,4 @@ The `spur` bench (`medra/spur.py`, `benches/loop/spur.sp`) holds the bias, detec
 | `doc/` | design review, design failures, register map, length-sweep table and figures |
 | `tests/` | unit tests and the cocotb bench (`tests/logic/`); inputs the project writes are in `tests/cases/` |
 
-The other make targets are `make layout` (the tank's GDS in `build/gds/`), `make extracted` (its merged extraction), `make layout-png`, `make varactor`, `make band-shift` (about 40 minutes), `make benches` (every leaf bench at one corner, `CORNER=tt` by default), `make bench-NAME`, `make logic`, `make tuning`, `make lopt` (about 35 minutes) and `make behavioural` (the loop with behavioural blocks at the plan's values, a design aid outside the sign-off).
+The other make targets are `make layout` (the tank's GDS in `build/gds/`), `make extracted` (its merged extraction), `make layout-png`, `make varactor`, `make band-shift` (about 40 minutes), `make benches` (every leaf bench at one corner, `CORNER=tt` by default), `make bench-NAME`, `make logic`, `make tuning`, `make lopt` (about 35 minutes), `make phase-noise` (the model bench at tt with its jitter plot) and `make behavioural` (the loop with behavioural blocks at the plan's values, a design aid outside the sign-off).
