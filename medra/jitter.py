@@ -396,7 +396,7 @@ def stage_jitter(density, current, capacitance, swing):
 
 
 def divider_variance(text, stages, vdd):
-    """Sum over the edge path's stages of each edge's timing variance, and each stage's share."""
+    """Timing variance (s^2) of one div edge, summed over the edge path's stages, and each stage's own."""
     currents, capacitances = read_numbered(text, "jitter_current"), read_numbered(text, "jitter_capacitance")
     table = read_noise_table(text)
     variances = []
@@ -498,10 +498,13 @@ def estimate(corner, parameters):
     found = oscillator(corner, lock)
     pump_noise, times = pump(corner, lock, parameters, errors / lock.f_osc)
     divider_density, _ = divider(corner, lock)
+    for name, groups in (("oscillator", found.white), ("oscillator", found.flicker), ("pump", pump_noise)):
+        if not {name, "bias"} <= groups.keys():
+            raise MeasureError(f"the {name} deck's noise holds no {name} or bias devices")
     frequency = grid(*PLOT_RANGE)
-    densities = combine(parameters, lock, frequency, found.white.get("oscillator", 0.0),
-                        found.flicker.get("oscillator", 0.0), (found.white.get("bias", 0.0), found.flicker.get("bias", 0.0)),
-                        pump_noise, errors, spice.corner()["temp"], divider_density)
+    densities = combine(parameters, lock, frequency, found.white["oscillator"], found.flicker["oscillator"],
+                        (found.white["bias"], found.flicker["bias"]), pump_noise, errors, spice.corner()["temp"],
+                        divider_density)
     variances = {name: integrate(frequency, density) for name, density in densities.items()}
     variances["quantization"] = quantization_variance(errors, parameters, lock)
     return Estimate(lock, frequency, densities, variances, found, times)

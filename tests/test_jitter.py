@@ -302,3 +302,25 @@ def test_lock_point_from_saved_parameters():
     assert locked.f_osc == pytest.approx(29.6 * 125e6)
     assert 0.25 <= locked.vctrl <= 0.85
     assert locked.kvco > 0
+
+
+def fake_decks(monkeypatch, white):
+    found = jitter.Oscillator(3.7e9, 0.43, 1.3e-12, 0.5, 0.25, white, {"oscillator": 1e8, "bias": 1e8})
+    monkeypatch.setattr(jitter, "oscillator", lambda corner, lock: found)
+    monkeypatch.setattr(jitter, "pump", lambda corner, lock, parameters, errors: (
+        {"pump": (1e-19, 5e-23), "bias": (1e-22, 1e-24)}, {"both": 5e-10, "up": 4e-11, "down": 4e-11}))
+    monkeypatch.setattr(jitter, "divider", lambda corner, lock: (5e-16, [1e-26]))
+    monkeypatch.setattr(jitter.spice, "corner", lambda: {"temp": 27.0})
+
+
+def test_estimate_sums_every_source(monkeypatch):
+    fake_decks(monkeypatch, {"oscillator": 4.0, "bias": 0.4})
+    result = jitter.estimate(None, model.Parameters.load(PARAMETERS))
+    assert set(result.variances) == set(jitter.SOURCES)
+    assert result.jitter() == pytest.approx(jitter.rms_jitter(sum(result.variances.values()), result.lock.f_osc), rel=1e-9)
+
+
+def test_estimate_without_the_bias_devices_fails(monkeypatch):
+    fake_decks(monkeypatch, {"oscillator": 4.0})
+    with pytest.raises(MeasureError):
+        jitter.estimate(None, model.Parameters.load(PARAMETERS))
