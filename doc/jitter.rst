@@ -119,7 +119,7 @@ Three changes were analysed on the run's parameters with the estimate's own func
      - 1.55 MHz
      - 61.4°
 
-None of them closes the gap. The quantization lies mostly near the crossover, where a third pole adds peaking, and a lower bandwidth lets more of the oscillator's slow noise through while the worst lock points would leave the 1.2 MHz window. Closing the gap needs the quantization cancelled, which the plan names as the mode for the stretch row (a pump DAC driven by the modulator's error), and the bias's noise kept out of the tail. A 10 dB cancellation with a 150 ps reset gives 1.94 ps, and 1.26 ps if the slow sources are also as small as the cross-check below suggests. The bias reaches the tank through the tail mirror's gain of 60, whose gate has no filter so that start-up recovers fast (F4), so a filter there must be bypassed at start-up.
+None of them closes the gap. The quantization lies mostly near the crossover, where a third pole adds peaking, and a lower bandwidth lets more of the oscillator's slow noise through while the worst lock points would leave the 1.2 MHz window. Closing the gap needs the quantization cancelled, which the plan names as the mode for the stretch row (a pump DAC driven by the modulator's error), and the bias's noise kept out of the tail. A 10 dB cancellation with a 150 ps reset gives 1.94 ps, and 1.26 ps if the slow sources are also as small as the cross-check below suggests. The bias reaches the tank through the tail mirror's gain of 60. F4 left the tail's gate without a filter to keep start-up fast, and a filter there would have to keep that.
 
 Cross-check of the dc term
 --------------------------
@@ -143,4 +143,4 @@ What was run
      - ``build/dev_push``
      - 144 s
 
-The committed configuration was not run through ``signoff run``, and the estimate runs at tt only, where the row is set. Left out of the estimate: the noise of ``div2_out``, the first divider cell in CML, the flip-flop's transmission gate on the edge path, the detector, the supply and the spread. The CPU time of the ``model`` bench at tt grows by about 445 s.
+The committed configuration was not run through ``signoff run``, and the estimate runs at tt only, where the row is set. Left out of the estimate: the noise of ``div2_out``, the first divider cell in CML, the flip-flop's transmission gate on the edge path, the detector, the supply, the spread and the benches' own drive resistors. The CPU time of the ``model`` bench at tt grows by about 445 s.
