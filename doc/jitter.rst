@@ -124,7 +124,7 @@ None of them closes the gap. The quantization lies mostly near the crossover, wh
 Cross-check of the dc term
 --------------------------
 
-The kicks read the phase step over the six periods before the next kick, and each kick leaves a slow tail in the phase that decays over tens of periods, so the ISF's dc term is uncertain. A run by hand with the same corner's files, with 10 µA held into each of p and n of one twin from 14 ns on, moved its frequency by 339 kHz against the other. The ISF's dc term gives 631 kHz for the same current, so the slow sources' shares (oscillator flicker and most of the bias) may be high by a factor of about 3.5 in variance. With them scaled down by that factor the estimate would read 2.40 ps. The bench prints the ISF figure, which is the method above, and the difference is left open.
+A run by hand with the same corner's files held 10 µA into each of p and n of one twin from 14 ns on and moved its frequency by 339 kHz against the other. The ISF's dc term gives 631 kHz for the same current, so the slow sources' shares (oscillator flicker and most of the bias) may be high by a factor of about 3.5 in variance. With them scaled down by that factor the estimate would read 2.40 ps. The dc term is not an artefact of the kicks' window: a second run by hand with the kicks 24 periods apart gave 0.28 to 0.29 over windows of 6 to 18 periods, against 0.26 and 0.27 over 6 and 3 periods in the bench's run. The cause of the difference is not found. The bench prints the ISF figure, which is the method above, and the difference is left open.
 
 What was run
 ------------
@@ -142,5 +142,8 @@ What was run
    * - The dc injection above, a scratch copy of ``oscillator.sp`` without kicks, tt
      - ``build/dev_push``
      - 144 s
+   * - ``oscillator.sp`` with the kicks 24 periods apart and two frozen points, tt
+     - ``build/dev_window``
+     - 520 s
 
 The committed configuration was not run through ``signoff run``, and the estimate runs at tt only, where the row is set. Left out of the estimate: the noise of ``div2_out``, the first divider cell in CML, the flip-flop's transmission gate on the edge path, the detector, the supply, the spread and the benches' own drive resistors. The CPU time of the ``model`` bench at tt grows by about 445 s.
