@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from medra import characterise, design, model, standby
+from medra import characterise, design, jitter, model, standby
 from medra.measure import MeasureError
 from medra.spice import SimulationError
 
@@ -108,7 +108,11 @@ def main(argv=None):
         raise model.ModelError("a model row is not finite")
     model.print_rows(rows)
     print(f"model_cpu_s = {clock.process_time() - evaluated:.1f}")
+    sys.stdout.flush()
+
+    # estimates at typical on transistors
     if corner.name == "tt":
+        jitter.report(corner, parameters)
         standby.report(corner, parameters)
     print(f"cpu_total_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + clock.process_time():.1f}")
     print(f"wall_s = {clock.time() - started:.1f}")

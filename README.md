@@ -84,6 +84,18 @@ At tt the `model` bench ends with the whole loop on transistors in standby (`ben
 
 The tt figures come from the model bench's own command with `--workers 1`, run through `signoff sim` from a local copy of `signoff/medra.toml` that adds only that bench and a `standby` bench of `python3 -m medra.standby`. In that run the model bench took 994 s of CPU in all, band 9 and code 7 were kept, and the filter started at 0.431 V. A `signoff run` of a second local configuration, whose limits hold the locked corners and this row alone, ran the same model bench again (938 s of CPU, 104 s of it standby) and judged the stretch row met at 0.02095 mW. The figure is a transistor simulation of the schematic blocks with the extracted tank, made inside the model bench. The full sign-off of `signoff/medra.toml` has not run it yet. The bias keeps its 10 µA reference and 5 µA copy running so that the gate line is ready at wake, and the pump, oscillator, divider and buffer branches are cut at their drains. With the filter released the precharge ladder draws 3.7 nA. `make standby-blocks` runs the per-block deck (`benches/loop/standby_blocks.sp`, 110 s of CPU) in the standby folder of `make bench-model` at tt. Its total, 17.458 µA, equals that of the standby deck.
 
+### Jitter estimate
+
+After its rows at tt, the `model` bench estimates the core clock's integrated random jitter from 10 kHz to 62.5 MHz, spread off, from the oscillator's impulse sensitivity and frozen `.noise`, the pump's, bias's and divider's `.noise` at their lock bias points, the filter resistor and the modulator's quantization, each through the loop model's transfer at the lock point of 29.6 (`medra/jitter.py`, `benches/noise/`, `doc/jitter.rst`, `doc/figures/phase_noise.png`, `make phase-noise`). It is an estimate, since ngspice's transient runs are noiseless.
+
+| Figure | tt | Limit | Run |
+|---|---|---|---|
+| Integrated jitter of the core clock (`model.jitter_ps`) | 2.81 ps | ≤ 2.0 (stretch 1.5) | `model` bench, extracted tank |
+| Largest shares of the variance | quantization 49.9%, bias 20.9%, oscillator 1/f³ 17.9%, pump 11.0% | | same |
+| CPU time of the estimate | 445 s | | same |
+
+The row is missed and stands in `signoff/pending`. The quantization alone gives 1.99 ps at the lock point's 1.55 MHz crossover.
+
 ### Reference spur
 
 | Figure | tt | ss | ff | 10 mismatch samples at tt |
@@ -249,7 +261,7 @@ The flow's own `make lvs` fails as installed, so it is not run as a check.
 | Folder | Contents |
 |---|---|
 | `spice/` | one leaf cell a file, and the hierarchy files `vco.sp`, `mmd.sp`, `medra.sp` |
-| `benches/` | plain ngspice decks, one for each leaf, the decks of the loop and model benches (`benches/loop/`), the modulator's co-simulation deck, and the behavioural loop |
+| `benches/` | plain ngspice decks, one for each leaf, the decks of the loop and model benches (`benches/loop/`), the jitter estimate's decks (`benches/noise/`), the modulator's co-simulation deck, and the behavioural loop |
 | `rtl/` | the logic, one module a file |
 | `flow/` | the logic's OpenROAD flow: script, configuration, constraints and hooks |
 | `medra/` | measurement code, the loop, model and logic benches, the loop model, the length sweep, the calibration rule |
@@ -258,4 +270,4 @@ The flow's own `make lvs` fails as installed, so it is not run as a check.
 | `doc/` | design review, design failures, register map, length-sweep table and figures |
 | `tests/` | unit tests and the cocotb bench (`tests/logic/`); inputs the project writes are in `tests/cases/` |
 
-The other make targets are `make layout` (the tank's GDS in `build/gds/`), `make extracted` (its merged extraction), `make layout-png`, `make varactor`, `make band-shift` (about 40 minutes), `make benches` (every leaf bench at one corner, `CORNER=tt` by default), `make bench-NAME`, `make logic`, `make tuning`, `make lopt` (about 75 minutes), `make flow` (about 25 minutes on 2 cores) and `make behavioural` (the loop with behavioural blocks at the plan's values, a design aid outside the sign-off).
+The other make targets are `make layout` (the tank's GDS in `build/gds/`), `make extracted` (its merged extraction), `make layout-png`, `make varactor`, `make band-shift` (about 40 minutes), `make benches` (every leaf bench at one corner, `CORNER=tt` by default), `make bench-NAME`, `make logic`, `make tuning`, `make lopt` (about 75 minutes), `make flow` (about 25 minutes on 2 cores), `make phase-noise` and `make behavioural` (the loop with behavioural blocks at the plan's values, a design aid outside the sign-off).
