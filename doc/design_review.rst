@@ -41,12 +41,12 @@ Review of the plan
      - Bandwidth at 1.14 V: the resistor-mirror current falls 8 to 10% with the supply, which a calibration of Kvco alone cannot see. Short counts (±6%) and code rounding add to it, and the slow loop fell to about 1.13 MHz.
      - serious
      - The precharge taps are made by the bias current in an rppd ladder, so the measured frequency step scales with the pump current. Counts run over 32768 cycles. A code outside 0..15, or G ≤ 0, sets calibration failed. The bias now holds a gate-source voltage across its rppd, so the current no longer follows the supply (see S2).
-     - Logic case ``gain_out_of_range``. Model row ``bandwidth`` at every corner. Open: the crossings.
+     - Logic case ``gain_out_of_range``. Model row ``bandwidth`` at every corner, and the fault ``cp_down_base_half_width``, a pump current error that the calibration cannot see, which that row catches. Open: the crossings.
    * - R6
      - A lock detector that restarts its count every 256-cycle window accepts any steady error below 3906 ppm and never sees a single cycle slip.
      - serious
      - One running difference of divider and reference edges, sampled on the falling reference edge. Lock when it stays within ±1 for 1024 cycles, lost on any change from its value at lock. The difference restarts at acquisition, at wake and after each loss (see S3).
-     - Logic cases ``slipping_loop`` and ``single_slip``.
+     - Logic cases ``slipping_loop`` and ``single_slip``. The fault ``lock_detector_ignores_slip``, caught by ``single_slip``.
    * - R7
      - With a 0.34% step over 1.8 µs, the transistor loop is still on the slow tail of the zero when it is measured, and MASH wander in a 16-cycle mean is 17 to 23 ppm rms, so a 100 ppm result is luck.
      - serious
@@ -142,7 +142,7 @@ Second review of the plan
      - A never-restarted difference keeps a single slip at +1, where lock stays declared, and after a second slip it can never return within ±1, so lock is never reported again.
      - serious
      - The difference restarts at acquisition, at wake and after each loss, is sampled half a cycle from the aligned edges, and any change from its value at lock is a loss.
-     - Logic cases ``single_slip`` and ``slipping_loop``.
+     - Logic cases ``single_slip`` and ``slipping_loop``. The fault ``lock_detector_ignores_slip``, which judges a locked difference against ±1 and so keeps lock at +1, caught by ``single_slip``.
    * - S4
      - A search aimed at N with spread off leaves the spread's bottom up to 0.35 V below mid once spread is enabled.
      - serious
@@ -188,3 +188,30 @@ The tank was drawn, extracted and put back into every bench of ``signoff/medra.t
      - serious
      - The ``tank`` bench finds the common mode from an oscillator transient and sweeps the extracted tank's capacitance at 3.7 GHz for every band code over the window.
      - ``signoff run signoff/tank.toml``: row ``band_overlap`` at tt, ss and ff (0.645, 0.554 and 0.721), with drc, lvs and pex.
+
+Planted faults
+--------------
+
+Each ``[[fault]]`` of ``signoff/medra.toml`` is a patch under ``tests/faults/`` that ``signoff run`` applies to a copy of the project, after which it reruns the named row at every corner. The fault is caught when that row, met on the clean copy, is missed on the patched one. The figures below come from ``signoff sim`` runs on patched copies, one bench a corner, with the model bench on one ngspice process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 34 16 20 10
+
+   * - Fault
+     - Slip
+     - Caught by
+     - Items
+     - Bench CPU in CI
+   * - ``cp_down_base_half_width``
+     - The pump's down base segment drawn with 32 fingers in place of 64. Every code then sinks eight units less than it sources, and the mean of the two halves falls by 13 to 25%, which the calibration, counting frequency alone, cannot see.
+     - Row ``bandwidth``: 1.149 MHz at tt (ratio 29.21, band 11, code 7) and 1.010 MHz at ss (ratio 29.77, band 10, code 2), against at least 1.2.
+     - R5, F2, S5
+     - ``model``: 874 s at tt, 717 s at ss, FF_COST at ff
+   * - ``lock_detector_ignores_slip``
+     - The locked detector judges the running difference against ±1, as while acquiring, in place of its value at lock.
+     - Row ``logic_bench``: case ``single_slip`` fails with "slip missed" (1 of 13 cases).
+     - R6, S3
+     - ``logic``: 115 s, run once (no corners)
+
+The second circuit fault, a slip that the ``ref_spur`` row catches, is not built. The detector without its reset delay, the slip first tried, leaves the spur near −77 dBc at tt. Leaks on vctrl large enough to pass −42 dBc stop the spur bench's offset search before it prints a figure, which is no catch (``doc/failures.rst``, Planted faults).
