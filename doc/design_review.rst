@@ -152,7 +152,7 @@ Second review of the plan
      - Bandwidth and phase margin checked at four frequencies can miss lock points 0.26 V from mid, where the slope differs from the taps' average.
      - serious
      - The model sweeps the ratio from 28.8 to 30.08 in steps of 0.01 with both ends of the spread, each at the local slope of its band's measured curve, and the rows take the worst.
-     - Model rows ``bandwidth`` and ``phase_margin``, which also print where the worst point lies.
+     - Model rows ``bandwidth`` and ``phase_margin``, which also print where the worst point lies. The fault ``cp_down_base_half_width`` is caught at ratios 29.21 (tt) and 29.77 (ss), neither of them among the four frequencies.
 
 Drawn tank
 ----------
@@ -202,12 +202,12 @@ Each ``[[fault]]`` of ``signoff/medra.toml`` is a patch under ``tests/faults/`` 
      - Slip
      - Caught by
      - Items
-     - Bench CPU in CI
+     - Bench CPU
    * - ``cp_down_base_half_width``
      - The pump's down base segment drawn with 32 fingers in place of 64. Every code then sinks eight units less than it sources, and the mean of the two halves falls by 13 to 25%, which the calibration, counting frequency alone, cannot see.
-     - Row ``bandwidth``: 1.149 MHz at tt (ratio 29.21, band 11, code 7) and 1.010 MHz at ss (ratio 29.77, band 10, code 2), against at least 1.2.
-     - R5, F2, S5
-     - ``model``: 874 s at tt, 717 s at ss, FF_COST at ff
+     - Row ``bandwidth``: 1.149 MHz at tt (ratio 29.21, band 11, code 7) and 1.010 MHz at ss (ratio 29.77, band 10, code 2), against at least 1.2. At ff it reads 1.218 MHz and passes.
+     - R5, S5
+     - ``model``: 874 s at tt, 717 s at ss, 967 s at ff
    * - ``lock_detector_ignores_slip``
      - The locked detector judges the running difference against ±1, as while acquiring, in place of its value at lock.
      - Row ``logic_bench``: case ``single_slip`` fails with "slip missed" (1 of 13 cases).
