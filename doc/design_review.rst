@@ -104,7 +104,7 @@ Review of the first loop
      - The detector and pump reach zero net charge with the divider about 35 ps early, which feeds the reference spur.
      - moderate
      - No change to the detector or pump. The 35 ps came from the sign of single corrections, which the pump's own dip while both halves are on and the oscillator's ripple swamp. Measured as net charge over whole modulator cycles, the offset is a few ps, of the size that the 0.5% pump mismatch explains.
-     - ``spur`` bench at every corner and over 10 mismatch samples at typical: the zero-charge offset (``spur.offset_ps``) and ``spur.ref_spur_dbc``, untrimmed, for the rows ``ref_spur`` and ``ref_spur_mismatch``.
+     - ``spur`` bench at every corner and over 10 mismatch samples at typical: the zero-charge offset (``spur.offset_ps``) and ``spur.ref_spur_dbc``, untrimmed, for the rows ``ref_spur`` and ``ref_spur_mismatch``. The fault ``cp_replica_bit3_on_out``, a steady leak on vctrl, which ``ref_spur`` catches at tt.
    * - F7
      - The loop bench built its decks as Python strings, so no deck could be run by hand.
      - minor
@@ -208,10 +208,15 @@ Each ``[[fault]]`` of ``signoff/medra.toml`` is a patch under ``tests/faults/`` 
      - Row ``bandwidth``: 1.149 MHz at tt (ratio 29.21, band 11, code 7) and 1.010 MHz at ss (ratio 29.77, band 10, code 2), against at least 1.2. At ff it reads 1.218 MHz and passes.
      - R5, S5
      - ``model``: 874 s at tt, 717 s at ss, 967 s at ff
+   * - ``cp_replica_bit3_on_out``
+     - Bit 3 of the replica's down copy drawn with its drain on out in place of copy_dn. It sinks current from vctrl whenever that bit is set, and the replica, short of it, sets the down half about 50% above the up half (175.4 against 117.9 µA at tt).
+     - Row ``ref_spur``: −40.15 dBc at tt (18.8 mV of ripple, divider 1.45 ns late at zero charge), against at most −42. At ss it reads −42.44 dBc and passes, and at ff the code (6) leaves bit 3 off and it reads −76.60 dBc.
+     - F6
+     - ``spur``: 492 s at tt, 496 s at ss, 328 s at ff
    * - ``lock_detector_ignores_slip``
      - The locked detector judges the running difference against ±1, as while acquiring, in place of its value at lock.
      - Row ``logic_bench``: case ``single_slip`` fails with "slip missed" (1 of 13 cases).
      - R6, S3
      - ``logic``: 115 s, run once (no corners)
 
-The second circuit fault, a slip that the ``ref_spur`` row catches, is not built. The detector without its reset delay, the slip first tried, leaves the spur near −77 dBc at tt. Leaks on vctrl large enough to pass −42 dBc stop the spur bench's offset search before it prints a figure, which is no catch (``doc/failures.rst``, Planted faults).
+The spur fault has the least margin of the three, 1.85 dB at tt, and at ss its offset search needed all five of its runs. The row's 34 dB of margin on the committed design leaves only a steady leak on vctrl visible. The detector without its reset delay, the slip first tried, leaves the spur near −77 dBc at tt, and larger leaks stop the spur bench's offset search before it prints a figure, which is no catch (``doc/failures.rst``, Planted faults).

@@ -388,4 +388,4 @@ Detector without its reset delay passes the spur row
    Symptom: with the delay gate left out of the detector's reset path (``tests/faults/pfd_reset_without_delay.patch``), the spur bench at tt (scratch run on a patched copy, schematic blocks and extracted tank) gave −77.1 dBc with 267 µV of ripple, against −75.8 dBc and 309 µV on the committed design, so ``ref_spur`` cannot catch the slip. Cause: without the gate, the flip-flops' own reset-to-output time of about 250 ps (see "Reset delay too short") still holds both pump halves on at each edge, and the run shows slightly less ripple, not more. The row's 34 dB of margin lets only a gross fault through. Fix: none in the design. The slip is not used as a fault.
 
 Leaks on vctrl stop the spur bench
-   Symptom: three slips that draw a steady current from vctrl or feed one into it raise the ripple toward the row's limit, but each spur run (scratch runs on patched copies) stopped before it printed a spur. With the tap switch's nmos gated by driveb (``tests/faults/precharge_switch_on_wrong_phase.patch``, about 40 µA), the search at tt ended 27 ps short of zero charge after five runs, with 39.6 mV of ripple (about −34 dBc) and the mean of vctrl 10.3 mV below the lock point, beyond the bench's 10 mV check. With its pmos gated by drive (``tests/faults/precharge_pmos_switch_on.patch``), the search at ss ended 4 ps short, with 18.6 mV of ripple, which the 105 MHz/V of the committed design at ss turns into about −42 dBc. With the replica's up base on out (``tests/faults/cp_replica_base_on_out.patch``, about 20 µA into vctrl and the down half at 39.7 µA), the first secant step moved the divider 2.7 ns early, ahead of the detector's release, and the run lost its first divider edge. Cause: the offset search steps on the pump's mean current and stops after five runs, and a leak that follows vctrl bends the charge against the offset. Fix: none. Such a run leaves ``ref_spur`` not measured, so the slip cannot pass the sign-off, but a run that stops is no catch, so none of these slips serves as the planted fault.
+   Symptom: three slips that draw a steady current from vctrl or feed one into it raise the ripple toward the row's limit, but each spur run (scratch runs on patched copies) stopped before it printed a spur. With the tap switch's nmos gated by driveb (``tests/faults/precharge_switch_on_wrong_phase.patch``, about 40 µA), the search at tt ended 27 ps short of zero charge after five runs, with 39.6 mV of ripple (about −34 dBc) and the mean of vctrl 10.3 mV below the lock point, beyond the bench's 10 mV check. With its pmos gated by drive (``tests/faults/precharge_pmos_switch_on.patch``), the search at ss ended 4 ps short, with 18.6 mV of ripple, which the 105 MHz/V of the committed design at ss turns into about −42 dBc. With the replica's up base on out (``tests/faults/cp_replica_base_on_out.patch``, about 20 µA into vctrl and the down half at 39.7 µA), the first secant step moved the divider 2.7 ns early, ahead of the detector's release, and the run lost its first divider edge. Cause: the offset search steps on the pump's mean current and stops after five runs, and a leak that follows vctrl bends the charge against the offset. Fix: none in the bench. Such a run leaves ``ref_spur`` not measured, so the slip cannot pass the sign-off, but a run that stops is no catch. The planted fault is a smaller and steadier leak, bit 3 of the replica's down copy on out (``tests/faults/cp_replica_bit3_on_out.patch``), whose search settles in four runs at tt (−40.15 dBc) and five at ss (−42.44 dBc).

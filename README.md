@@ -111,7 +111,7 @@ The specification's rows, and which of them are still open, are printed by `sign
 
 The project's sign-off is the `signoff` command installed on the design machines, which the project needs but does not contain. `signoff run signoff/medra.toml` runs every check of the configuration, whose locked part `signoff/medra.limits.toml` holds the corners and the specification's rows, and `signoff run signoff/tank.toml` signs off the drawn tank with `signoff/tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which states the reason for each open item.
 
-Two planted faults of `signoff/medra.toml` check that the sign-off catches a designer's slip. A pump whose down base segment has half its fingers (`tests/faults/cp_down_base_half_width.patch`) misses the bandwidth row at tt and ss (1.149 and 1.010 MHz, 1.218 MHz at ff), and a lock detector that judges a locked loop against ±1 (`tests/faults/lock_detector_ignores_slip.patch`) fails the logic bench's `single_slip` case. These figures come from `signoff sim signoff/medra.toml BENCH --corner C` on patched copies of the tree (schematic blocks with the extracted tank), and `signoff run --only faults` has not been run on them yet. The faults add the model bench at three corners (874, 717 and 967 s of CPU, tt, ss and ff) and one logic run (115 s) to CI. The second circuit fault, for the spur row, is still pending (see `doc/design_review.rst`).
+Three planted faults of `signoff/medra.toml` check that the sign-off catches a designer's slip. A pump whose down base segment has half its fingers (`tests/faults/cp_down_base_half_width.patch`) misses the bandwidth row at tt and ss (1.149 and 1.010 MHz, 1.218 MHz at ff). A pump whose replica has bit 3 of its down copy drained from out (`tests/faults/cp_replica_bit3_on_out.patch`) leaks from vctrl and misses the spur row at tt (−40.15 dBc, −42.44 at ss, −76.60 at ff where bit 3 is off). A lock detector that judges a locked loop against ±1 (`tests/faults/lock_detector_ignores_slip.patch`) fails the logic bench's `single_slip` case. These figures come from `signoff sim signoff/medra.toml BENCH --corner C` on patched copies of the tree (schematic blocks with the extracted tank), and `signoff run --only faults` has not been run on them yet. The faults add to CI the model bench at three corners (874, 717 and 967 s of CPU at tt, ss and ff), the spur bench at three corners (492, 496 and 328 s) and one logic run (115 s).
 
 ## Set-up
 
