@@ -219,4 +219,4 @@ Each ``[[fault]]`` of ``signoff/medra.toml`` is a patch under ``tests/faults/`` 
      - R6, S3
      - ``logic``: 115 s, run once (no corners)
 
-The spur fault has the least margin of the three, 1.85 dB at tt, and at ss its offset search needed all five of its runs. The row's 34 dB of margin on the committed design leaves only a steady leak on vctrl visible. The detector without its reset delay, the slip first tried, leaves the spur near −77 dBc at tt, and larger leaks stop the spur bench's offset search before it prints a figure, which is no catch (``doc/failures.rst``, Planted faults).
+The spur fault has the least margin of the three, 1.85 dB at tt, and at ss its offset search needed all five of its runs. Of the slips tried against the row's 34 dB of margin on the committed design, only a steady leak on vctrl moved the spur that far. The detector without its reset delay, the slip first tried, leaves the spur near −77 dBc at tt, and larger leaks stop the spur bench's offset search before it prints a figure, which is no catch (``doc/failures.rst``, Planted faults).
