@@ -41,12 +41,12 @@ Review of the plan
      - Bandwidth at 1.14 V: the resistor-mirror current falls 8 to 10% with the supply, which a calibration of Kvco alone cannot see. Short counts (±6%) and code rounding add to it, and the slow loop fell to about 1.13 MHz.
      - serious
      - The precharge taps are made by the bias current in an rppd ladder, so the measured frequency step scales with the pump current. Counts run over 32768 cycles. A code outside 0..15, or G ≤ 0, sets calibration failed. The bias now holds a gate-source voltage across its rppd, so the current no longer follows the supply (see S2).
-     - Logic case ``gain_out_of_range``. Model row ``bandwidth`` at every corner. Open: the crossings.
+     - Logic case ``gain_out_of_range``. Model row ``bandwidth`` at every corner, and the fault ``cp_down_base_half_width``, a pump current error that the calibration cannot see, which that row catches. Open: the crossings.
    * - R6
      - A lock detector that restarts its count every 256-cycle window accepts any steady error below 3906 ppm and never sees a single cycle slip.
      - serious
      - One running difference of divider and reference edges, sampled on the falling reference edge. Lock when it stays within ±1 for 1024 cycles, lost on any change from its value at lock. The difference restarts at acquisition, at wake and after each loss (see S3).
-     - Logic cases ``slipping_loop`` and ``single_slip``.
+     - Logic cases ``slipping_loop`` and ``single_slip``. The fault ``lock_detector_ignores_slip``, caught by ``single_slip``.
    * - R7
      - With a 0.34% step over 1.8 µs, the transistor loop is still on the slow tail of the zero when it is measured, and MASH wander in a 16-cycle mean is 17 to 23 ppm rms, so a 100 ppm result is luck.
      - serious
@@ -104,7 +104,7 @@ Review of the first loop
      - The detector and pump reach zero net charge with the divider about 35 ps early, which feeds the reference spur.
      - moderate
      - No change to the detector or pump. The 35 ps came from the sign of single corrections, which the pump's own dip while both halves are on and the oscillator's ripple swamp. Measured as net charge over whole modulator cycles, the offset is a few ps, of the size that the 0.5% pump mismatch explains.
-     - ``spur`` bench at every corner and over 10 mismatch samples at typical: the zero-charge offset (``spur.offset_ps``) and ``spur.ref_spur_dbc``, untrimmed, for the rows ``ref_spur`` and ``ref_spur_mismatch``.
+     - ``spur`` bench at every corner and over 10 mismatch samples at typical: the zero-charge offset (``spur.offset_ps``) and ``spur.ref_spur_dbc``, untrimmed, for the rows ``ref_spur`` and ``ref_spur_mismatch``. The fault ``cp_replica_bit3_on_out``, a steady leak on vctrl, which ``ref_spur`` catches at tt.
    * - F7
      - The loop bench built its decks as Python strings, so no deck could be run by hand.
      - minor
@@ -142,7 +142,7 @@ Second review of the plan
      - A never-restarted difference keeps a single slip at +1, where lock stays declared, and after a second slip it can never return within ±1, so lock is never reported again.
      - serious
      - The difference restarts at acquisition, at wake and after each loss, is sampled half a cycle from the aligned edges, and any change from its value at lock is a loss.
-     - Logic cases ``single_slip`` and ``slipping_loop``.
+     - Logic cases ``single_slip`` and ``slipping_loop``. The fault ``lock_detector_ignores_slip``, which judges a locked difference against ±1 and so keeps lock at +1, caught by ``single_slip``.
    * - S4
      - A search aimed at N with spread off leaves the spread's bottom up to 0.35 V below mid once spread is enabled.
      - serious
@@ -152,7 +152,7 @@ Second review of the plan
      - Bandwidth and phase margin checked at four frequencies can miss lock points 0.26 V from mid, where the slope differs from the taps' average.
      - serious
      - The model sweeps the ratio from 28.8 to 30.08 in steps of 0.01 with both ends of the spread, each at the local slope of its band's measured curve, and the rows take the worst.
-     - Model rows ``bandwidth`` and ``phase_margin``, which also print where the worst point lies.
+     - Model rows ``bandwidth`` and ``phase_margin``, which also print where the worst point lies. The fault ``cp_down_base_half_width`` is caught at ratios 29.21 (tt) and 29.77 (ss), neither of them among the four frequencies.
 
 Drawn tank
 ----------
@@ -188,3 +188,35 @@ The tank was drawn, extracted and put back into every bench of ``signoff/medra.t
      - serious
      - The ``tank`` bench finds the common mode from an oscillator transient and sweeps the extracted tank's capacitance at 3.7 GHz for every band code over the window.
      - ``signoff run signoff/tank.toml``: row ``band_overlap`` at tt, ss and ff (0.645, 0.554 and 0.721), with drc, lvs and pex.
+
+Planted faults
+--------------
+
+Each ``[[fault]]`` of ``signoff/medra.toml`` is a patch under ``tests/faults/`` that ``signoff run`` applies to a copy of the project, after which it reruns the named row at every corner. The fault is caught when that row, met on the clean copy, is missed on the patched one. The figures below come from ``signoff sim`` runs on patched copies, one bench a corner, with the model bench on one ngspice process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 34 16 20 10
+
+   * - Fault
+     - Slip
+     - Caught by
+     - Items
+     - Bench CPU
+   * - ``cp_down_base_half_width``
+     - The pump's down base segment drawn with 32 fingers in place of 64. Every code then sinks eight units less than it sources, and the mean of the two halves falls by 13 to 25%, which the calibration, counting frequency alone, cannot see.
+     - Row ``bandwidth``: 1.149 MHz at tt (ratio 29.21, band 11, code 7) and 1.010 MHz at ss (ratio 29.77, band 10, code 2), against at least 1.2. At ff it reads 1.218 MHz and passes.
+     - R5, S5
+     - ``model``: 874 s at tt, 717 s at ss, 967 s at ff
+   * - ``cp_replica_bit3_on_out``
+     - Bit 3 of the replica's down copy drawn with its drain on out in place of copy_dn. It sinks current from vctrl whenever that bit is set, and the replica, short of it, sets the down half about 50% above the up half (175.4 against 117.9 µA at tt).
+     - Row ``ref_spur``: −40.15 dBc at tt (18.8 mV of ripple, divider 1.45 ns late at zero charge), against at most −42. At ss it reads −42.44 dBc and passes, and at ff the code (6) leaves bit 3 off and it reads −76.60 dBc.
+     - F6
+     - ``spur``: 492 s at tt, 496 s at ss, 328 s at ff
+   * - ``lock_detector_ignores_slip``
+     - The locked detector judges the running difference against ±1, as while acquiring, in place of its value at lock.
+     - Row ``logic_bench``: case ``single_slip`` fails with "slip missed" (1 of 13 cases).
+     - R6, S3
+     - ``logic``: 115 s, run once (no corners)
+
+The spur fault has the least margin of the three, 1.85 dB at tt, and at ss its offset search needed all five of its runs. Of the slips tried against the row's 34 dB of margin on the committed design, only a steady leak on vctrl moved the spur that far. The detector without its reset delay, the slip first tried, leaves the spur near −77 dBc at tt, and larger leaks stop the spur bench's offset search before it prints a figure, which is no catch (``doc/failures.rst``, Planted faults).
