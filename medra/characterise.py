@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from medra import design, measure, spice
+from medra import design, measure, spice, tank_bench
 from medra.measure import MeasureError
 from medra.spice import SimulationError
 
@@ -78,8 +78,11 @@ def found(log, names, deck):
 
 # oscillator tuning
 
-def tuning(corner, name, bands, points, window=LOOP_WINDOW):
-    """{band: [frequency at each point]} for consecutive bands and evenly spaced control voltages."""
+def tuning(corner, name, bands, points, window=LOOP_WINDOW, keep_tank=False):
+    """{band: [frequency at each point]} for consecutive bands and evenly spaced control voltages.
+
+    With keep_tank, each point's tank voltages are written to tank_bBAND_vPOINT.raw in the run's folder.
+    """
     bands, points = list(bands), list(points)
     if bands != list(range(bands[0], bands[-1] + 1)):
         raise ValueError(f"bands must be consecutive: {bands}")
@@ -90,12 +93,32 @@ def tuning(corner, name, bands, points, window=LOOP_WINDOW):
         "band_first": bands[0], "band_last": bands[-1],
         "vctrl_first": points[0], "vctrl_step": round(step, 9), "vctrl_count": len(points),
         "count_from": window.start, "rise_first": window.first, "rise_last": window.last, "stop": window.stop,
-        "step_max": window.step,
+        "step_max": window.step, "keep_tank": int(keep_tank),
     })
     curves = {}
     for band in bands:
         curves[band] = found(log, [f"f_b{band}_v{point}" for point in range(len(points))], "tuning")
     return curves
+
+
+def tank_common_mode(corner, name, band, count, window=LOOP_WINDOW):
+    """Tank common mode of the running oscillator, the mean over the `count` points of a tuning run made
+    with keep_tank.
+
+    Each point is averaged over the whole periods of its counting window, as the tank bench does it.
+    """
+    if count < 1:
+        raise ValueError(f"a common mode needs one point or more, not {count}")
+    levels = []
+    for point in range(count):
+        path = corner.folder / name / f"tank_b{band}_v{point}.raw"
+        try:
+            waves = measure.read_raw(path)
+            level, _ = tank_bench.common_mode(waves["time"], waves["v(xvco.p)"], waves["v(xvco.n)"], window.start)
+        except (MeasureError, KeyError) as error:
+            raise SimulationError(f"tank common mode from {path}: {error}") from None
+        levels.append(level)
+    return float(np.mean(levels))
 
 
 def tuning_sweep(corner, name, bands, points, sweep=MODEL_SWEEP):

@@ -14,6 +14,9 @@ SETTLE = 2.2e-6
 TRANSISTOR_CYCLES = 10
 WINDOW_CYCLES = 32
 START = characterise.START
+WORKERS = 3
+# the lock band's curve in three runs side by side, each evenly spaced as the tuning deck needs
+TUNING_PARTS = [design.TUNING_POINTS[0:3], design.TUNING_POINTS[3:5], design.TUNING_POINTS[5:7]]
 # a single correction's change of vctrl is swamped by the pump's own dip while both halves are on and by the
 # oscillator's ripple, so errors under 60 ps have no readable sign here (the spur bench measures the true
 # zero-charge offset, a few ps)
@@ -49,7 +52,7 @@ def settling(corner, curve, code, vctrl, word, first, delay):
         parameters[f"vctrl_{index}"] = f"{point:.6g}"
         parameters[f"f_{index}"] = f"{value:.6g}"
     corner.run("settling", "settling", parameters)
-    return release, stop, measure.read_raw(folder / "settling.raw")
+    return release, stop, measure.read_raw(folder / "settling.raw"), measure.vcd_rises(folder / "settling.vcd", "vco_d")
 
 
 def transistors(corner, band, code, vctrl, first):
@@ -137,9 +140,18 @@ def main():
     target_step = design.N_STEP * design.F_REF
 
     # characterisation at the corner, the search at the measured mid tap as the logic does it
-    taps = characterise.taps(corner)
-    band, _ = characterise.search_band(corner, design.search_ratio() * design.F_REF, taps[1])
-    curve = characterise.tuning(corner, "tuning", [band], design.TUNING_POINTS)[band]
+    # independent runs go side by side, at most WORKERS ngspice processes at once
+    with ThreadPoolExecutor(WORKERS - 1) as pool:
+        taps = characterise.taps(corner)
+        filtered = pool.submit(characterise.filter_values, corner)
+        reset = pool.submit(characterise.reset_width, corner)
+        band, _ = characterise.search_band(corner, design.search_ratio() * design.F_REF, taps[1])
+        r1, c1, c2 = filtered.result()
+        reset_width = reset.result()
+    with ThreadPoolExecutor(WORKERS) as pool:
+        parts = [pool.submit(characterise.tuning, corner, f"tuning_{index}", [band], points)
+                 for index, points in enumerate(TUNING_PARTS)]
+        curve = [frequency for part in parts for frequency in part.result()[band]]
     if np.any(np.diff(curve) <= 0):
         raise SimulationError(f"band {band} does not tune upwards: {curve}")
     if not curve[0] <= target_step <= curve[-1]:
@@ -154,10 +166,11 @@ def main():
     code = design.pump_code(*counts)
     if code is None:
         raise SimulationError(f"calibration failed: counts {counts} against G0 {design.gain_target()}")
-    pump = characterise.pump(corner, range(16), vctrl)
+    with ThreadPoolExecutor(1) as pool:
+        edge = pool.submit(characterise.first_edge, corner, band, vlock)
+        pump = characterise.pump(corner, range(16), vctrl)
+        first, delay = edge.result()
     icp_up, icp_dn = pump[code]
-    r1, c1, c2 = characterise.filter_values(corner)
-    reset_width = characterise.reset_width(corner)
 
     print(f"band = {band}")
     print(f"vctrl_preset = {vctrl:.5f}")
@@ -177,7 +190,6 @@ def main():
     word = mash.word_from_ratio(design.N_STEP)
 
     # the two runs go side by side, both released to the divider's measured first edge
-    first, delay = characterise.first_edge(corner, band, vlock)
     print(f"first_delay_ns = {first * 1e9:.4f}")
     print(f"divider_delay_ns = {delay * 1e9:.4f}")
     sys.stdout.flush()
@@ -201,14 +213,16 @@ def main():
         print(f"out_ratio = {out_ratio:.5f}")
         print(f"power_mw = {power * 1e3:.4f}")
         sys.stdout.flush()
-        release, stop, waves = settled.result()
+        release, stop, waves, osc = settled.result()
     if count_errors or sign_errors or checked < TRANSISTOR_CYCLES - 3 or signs < TRANSISTOR_CYCLES // 2:
         raise SimulationError(f"transistor run: {count_errors} count errors in {checked} cycles, "
                               f"{sign_errors} sign errors in {signs} corrections")
 
     # settling with the oscillator and divider fitted at this corner
     time = waves["time"]
-    osc = measure.crossings(time, waves["v(vco)"], corner.vdd / 2)
+    if osc.size < 2 or osc[-1] < stop - 1e-9:
+        raise SimulationError(f"the fitted oscillator's edges end at {osc[-1] if osc.size else 0:.4g} s, "
+                              f"before the run's {stop:.4g} s")
     ref = measure.crossings(time, waves["v(ref)"], corner.vdd / 2)
     divider = measure.crossings(time, waves["v(div)"], corner.vdd / 2)
     ref = ref[ref <= stop]

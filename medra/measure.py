@@ -133,3 +133,44 @@ def supply_power(time, current, vdd, start, stop):
 def period_ratio(slow_edges, fast_edges, start, stop):
     """Mean period of the slow signal over that of the fast one, inside [start, stop]."""
     return mean_frequency(fast_edges, start, stop) / mean_frequency(slow_edges, start, stop)
+
+
+VCD_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+
+
+def vcd_rises(path, signal):
+    """Times in seconds at which a one-bit signal of a VCD file goes from 0 to 1."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such VCD file")
+    text = path.read_text(errors="replace")
+    scale = re.search(r"\$timescale\s+(1|10|100)\s*(s|ms|us|ns|ps|fs)\s+\$end", text)
+    if scale is None:
+        raise MeasureError(f"{path}: no timescale")
+    unit = int(scale[1]) * VCD_UNITS[scale[2]]
+    codes = [code for code, name in re.findall(r"\$var\s+\S+\s+1\s+(\S+)\s+(\S+)(?:\s+\S+)?\s+\$end", text)
+             if name == signal]
+    if len(codes) != 1:
+        raise MeasureError(f"{path}: {len(codes)} one-bit variables named {signal}")
+    code = codes[0]
+    body = text.partition("$enddefinitions")[2]
+    if not body:
+        raise MeasureError(f"{path}: no $enddefinitions")
+
+    rises, time, level = [], None, None
+    for word in body.split():
+        if word.startswith("#"):
+            try:
+                now = int(word[1:])
+            except ValueError:
+                raise MeasureError(f"{path}: garbled time {word}") from None
+            if time is not None and now < time:
+                raise MeasureError(f"{path}: time runs back at {word}")
+            time = now
+        elif word[1:] == code and word[0] in "01xXzZ":
+            if word[0] == "1" and level == "0":
+                if time is None:
+                    raise MeasureError(f"{path}: a change before the first time")
+                rises.append(time * unit)
+            level = word[0].lower()
+    return np.array(rises)

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -63,18 +64,35 @@ def run_file(path, folder, log, minutes=60):
     path, log = Path(path), Path(log)
     if not path.is_file():
         raise SimulationError(f"{path}: no such deck")
+    # line-buffered, so a message on stderr cannot land inside a printed number
+    process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", str(path)], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
+    expired = threading.Event()
+
+    def expire():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(minutes * 60, expire)
+    timer.start()
     try:
-        # line-buffered, so a message on stderr cannot land inside a printed number
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(path)], cwd=folder, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path.name} had not finished after {minutes} minutes in {folder}") from None
-    log.write_text(done.stdout)
-    errors = [line.strip() for line in done.stdout.splitlines() if ERROR.search(line)]
-    if done.returncode != 0 or errors:
-        raise SimulationError(f"{path.name} failed (exit {done.returncode}): "
+        output = process.stdout.read()
+        # reaped here rather than by Popen, so that this run's own CPU time is known
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    finally:
+        timer.cancel()
+        process.stdout.close()
+    cpu = usage.ru_utime + usage.ru_stime
+    # the CPU line goes to the log only, since the returned text carries the deck's figures
+    log.write_text(output + f"ngspice CPU time: {cpu:.1f} s\n")
+    if expired.is_set():
+        raise SimulationError(f"{path.name} had not finished after {minutes} minutes in {folder}")
+    errors = [line.strip() for line in output.splitlines() if ERROR.search(line)]
+    if process.returncode != 0 or errors:
+        raise SimulationError(f"{path.name} failed (exit {process.returncode}): "
                               f"{'; '.join(errors[:3]) or 'no message'}; see {log}")
-    return done.stdout
+    return output
 
 
 def parameter_lines(values):

@@ -208,40 +208,31 @@ def lock_guess(target, points, frequencies):
     return float(np.clip(guess, design.VCTRL_LOW + KVCO_SPAN, design.VCTRL_HIGH - KVCO_SPAN))
 
 
-def tank_common_mode(corner, band, vctrl):
-    value, = characterise.found(corner.run("spur_tank", "spur_tank", {"band": band, "vctrl": f"{vctrl:.5f}"}),
-                                ["tank_cm"], "spur_tank")
-    if not 0 < value < corner.vdd:
-        raise SimulationError(f"tank common mode {value:.4g} V lies outside the supply")
-    return value
-
-
 def main():
     started = clock.time()
     corner = characterise.Corner()
     target = RATIO * design.F_REF
 
-    # lock band and pump code, as the loop bench finds them
-    # the taps are counted directly, and the lock point and gain from two points across it,
-    # which spares the run the whole tuning curve
-    band, _ = characterise.search_band(corner, design.search_ratio() * design.F_REF)
+    # lock band and pump code, as the loop bench finds them: the search at the measured mid tap
+    # and the counts at the spread's centre; the taps are counted directly, and the lock point and
+    # gain from two points across it, which spares the run the whole tuning curve
     taps = characterise.taps(corner)
-    # the ladder's taps lie within tens of microvolts of even spacing, which the tuning deck needs
-    spaced = [float(point) for point in np.linspace(taps[0], taps[-1], len(taps))]
-    if np.max(np.abs(np.subtract(spaced, taps))) > 1e-3:
-        raise SimulationError(f"taps {taps} are not evenly spaced")
-    at_taps = characterise.tuning(corner, "tuning", [band], spaced)[band]
-    counts = [design.edge_count(frequency) for frequency in at_taps]
+    band, searched = characterise.search_band(corner, design.search_ratio() * design.F_REF, taps[1])
+    # the search has counted the band at the mid tap, so only the outer taps are run
+    outer = characterise.tuning(corner, "tuning", [band], [taps[0], taps[2]])[band]
+    at_taps = [outer[0], searched[band], outer[1]]
+    counts = [design.edge_count(frequency, design.search_ratio()) for frequency in at_taps]
     code = design.pump_code(*counts)
     if code is None:
         raise SimulationError(f"calibration failed: counts {counts} against G0 {design.gain_target()}")
     if np.any(np.diff(at_taps) <= 0):
         raise SimulationError(f"band {band} does not tune upwards across the taps: {at_taps}")
 
-    # lock point and oscillator gain
-    guess = lock_guess(target, spaced, at_taps)
+    # lock point, oscillator gain and the tank's common mode, which is the mean over the two points
+    guess = lock_guess(target, taps, at_taps)
     points = [guess - KVCO_SPAN, guess + KVCO_SPAN]
-    low, high = characterise.tuning(corner, "kvco", [band], points)[band]
+    low, high = characterise.tuning(corner, "kvco", [band], points, keep_tank=True)[band]
+    tank_cm = characterise.tank_common_mode(corner, "kvco", band, len(points))
     kvco = (high - low) / (points[1] - points[0])
     if kvco <= 0:
         raise SimulationError(f"band {band} gives {low:.6g} Hz at {points[0]:.4f} V "
@@ -251,7 +242,6 @@ def main():
         raise SimulationError(f"lock point {vctrl:.4f} V lies outside the control window")
     (icp_up, icp_dn), = characterise.pump(corner, [code], vctrl).values()
     _, c1, c2 = characterise.filter_values(corner)
-    tank_cm = tank_common_mode(corner, band, vctrl)
 
     print(f"band = {band}")
     print(f"vctrl_lock = {vctrl:.5f}")

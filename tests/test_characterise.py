@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -218,3 +220,73 @@ def test_model_parameters_refuse_a_curve_that_falls(measured, monkeypatch):
 def test_a_missing_deck_fails(tmp_path):
     with pytest.raises(SimulationError):
         spice.run_file(tmp_path / "none.sp", tmp_path, tmp_path / "none.log")
+
+
+def test_a_run_logs_its_own_cpu_time_and_keeps_it_out_of_the_figures(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet half = v(b)\n"
+                    "echo level = $&half\n.endc\n.end\n")
+    output = spice.run_file(deck, tmp_path, tmp_path / "divider.log")
+    assert spice.values(output) == {"level": pytest.approx(0.75)}
+    assert re.search(r"^ngspice CPU time: \d+\.\d s$", (tmp_path / "divider.log").read_text(), re.M)
+
+
+def test_a_run_past_its_time_fails(tmp_path):
+    deck = tmp_path / "long.sp"
+    deck.write_text("* long\nv1 a 0 sin(0 1 1g)\nr1 a 0 1k\n.control\ntran 1p 1m\n.endc\n.end\n")
+    with pytest.raises(SimulationError, match="had not finished"):
+        spice.run_file(deck, tmp_path, tmp_path / "long.log", minutes=0.02)
+
+
+# tank common mode of a tuning run
+
+def write_tank(path, common, frequency=3.7e9, stop=13e-9, swing=0.4, settle=None):
+    time = np.arange(0, stop, 1 / (frequency * 64))
+    level = np.full_like(time, common) if settle is None else common + settle * np.exp(-time / 1e-9)
+    half = swing / 2 * np.sin(2 * np.pi * frequency * time)
+    table = np.column_stack([time, level + half, level - half])
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", "No. Variables: 3",
+             f"No. Points: {len(time)}", "Variables:", "\t0\ttime\ttime", "\t1\tv(xvco.p)\tvoltage",
+             "\t2\tv(xvco.n)\tvoltage"]
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+
+
+class FolderCorner:
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def test_tank_common_mode_is_the_mean_over_the_points(tmp_path):
+    (tmp_path / "kvco").mkdir()
+    write_tank(tmp_path / "kvco" / "tank_b9_v0.raw", 0.80)
+    write_tank(tmp_path / "kvco" / "tank_b9_v1.raw", 0.84, frequency=3.72e9)
+    level = characterise.tank_common_mode(FolderCorner(tmp_path), "kvco", 9, 2)
+    assert level == pytest.approx(0.82, abs=1e-4)
+    assert characterise.tank_common_mode(FolderCorner(tmp_path), "kvco", 9, 1) == pytest.approx(0.80, abs=1e-4)
+
+
+def test_tank_common_mode_leaves_out_the_start_up(tmp_path):
+    (tmp_path / "kvco").mkdir()
+    write_tank(tmp_path / "kvco" / "tank_b9_v0.raw", 0.82, settle=0.5)
+    assert characterise.tank_common_mode(FolderCorner(tmp_path), "kvco", 9, 1) == pytest.approx(0.82, abs=2e-4)
+
+
+def test_tank_common_mode_of_a_missing_or_wrong_run_fails(tmp_path):
+    (tmp_path / "kvco").mkdir()
+    write_tank(tmp_path / "kvco" / "tank_b9_v0.raw", 0.82)
+    with pytest.raises(SimulationError):
+        characterise.tank_common_mode(FolderCorner(tmp_path), "kvco", 9, 2)
+    with pytest.raises(SimulationError):
+        characterise.tank_common_mode(FolderCorner(tmp_path), "kvco", 8, 1)
+    write_tank(tmp_path / "kvco" / "tank_b9_v1.raw", 0.82, stop=6.6e-9)
+    with pytest.raises(SimulationError):
+        characterise.tank_common_mode(FolderCorner(tmp_path), "kvco", 9, 2)
+    with pytest.raises(ValueError):
+        characterise.tank_common_mode(FolderCorner(tmp_path), "kvco", 9, 0)
+
+
+def test_tuning_asks_for_the_tank_only_when_kept():
+    corner = FakeCorner("f_b9_v0 = 3.6e9\nf_b9_v1 = 3.7e9\n")
+    characterise.tuning(corner, "kvco", [9], [0.45, 0.55], keep_tank=True)
+    characterise.tuning(corner, "tuning", [9], [0.45, 0.55])
+    assert [call[2]["keep_tank"] for call in corner.calls] == [1, 0]

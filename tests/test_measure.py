@@ -130,3 +130,54 @@ def test_raw_file_missing_or_cut(tmp_path):
     (tmp_path / "garbled.raw").write_text("Title: x\nNo. Variables: two\nBinary:\n")
     with pytest.raises(MeasureError):
         measure.read_raw(tmp_path / "garbled.raw")
+
+
+# event files
+
+def write_vcd(path, changes, timescale="1 fs", names=("vco_d", "div_d")):
+    lines = ["$date none $end", f"$timescale {timescale} $end"]
+    lines += [f"$var wire 1 {code} {name} $end" for code, name in zip("!\"", names)]
+    lines += ["$enddefinitions $end", "$dumpvars", "0!", "0\"", "$end"]
+    for time, value, code in changes:
+        lines += [f"#{time}", f"{value}{code}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_vcd_rises_of_a_known_clock(tmp_path):
+    period = 270270
+    changes = []
+    for index in range(1, 9):
+        changes.append((index * period // 2, "1" if index % 2 else "0", "!"))
+    changes.append((5 * period // 2, "1", "\""))
+    write_vcd(tmp_path / "events.vcd", sorted(changes))
+    rises = measure.vcd_rises(tmp_path / "events.vcd", "vco_d")
+    assert rises == pytest.approx(np.array([0.5, 1.5, 2.5, 3.5]) * period * 1e-15, rel=1e-9)
+    assert measure.vcd_rises(tmp_path / "events.vcd", "div_d") == pytest.approx([5 * period // 2 * 1e-15])
+
+
+def test_vcd_timescale_sets_the_unit(tmp_path):
+    write_vcd(tmp_path / "events.vcd", [(10, "1", "!"), (20, "0", "!"), (30, "1", "!")], timescale="10 ps")
+    assert measure.vcd_rises(tmp_path / "events.vcd", "vco_d") == pytest.approx([100e-12, 300e-12])
+
+
+def test_vcd_rise_out_of_an_unknown_level_is_not_counted(tmp_path):
+    write_vcd(tmp_path / "events.vcd", [(10, "x", "!"), (20, "1", "!"), (30, "0", "!"), (40, "1", "!")])
+    assert measure.vcd_rises(tmp_path / "events.vcd", "vco_d") == pytest.approx([40e-15])
+
+
+def test_vcd_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.vcd_rises(tmp_path / "none.vcd", "vco_d")
+    write_vcd(tmp_path / "events.vcd", [(10, "1", "!")])
+    with pytest.raises(MeasureError):
+        measure.vcd_rises(tmp_path / "events.vcd", "nothing")
+    text = (tmp_path / "events.vcd").read_text()
+    (tmp_path / "bad.vcd").write_text(text.replace("$timescale 1 fs $end", ""))
+    with pytest.raises(MeasureError):
+        measure.vcd_rises(tmp_path / "bad.vcd", "vco_d")
+    (tmp_path / "bad.vcd").write_text(text.replace("#10", "#1o"))
+    with pytest.raises(MeasureError):
+        measure.vcd_rises(tmp_path / "bad.vcd", "vco_d")
+    write_vcd(tmp_path / "back.vcd", [(20, "1", "!"), (10, "0", "!")])
+    with pytest.raises(MeasureError):
+        measure.vcd_rises(tmp_path / "back.vcd", "vco_d")

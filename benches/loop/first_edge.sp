@@ -77,8 +77,12 @@ xpfd vdd 0 rst ref div up upb dn dnb pfd
 
 .control
 set noaskquit
-tran 2p $&stop 0 $&step_max
 let half_level = level/2
+let done_level = 0.9*level
+
+* the run ends once div has risen, since nothing after its first edge is measured
+stop when v(div) > $&done_level
+tran 2p $&stop 0 $&step_max
 meas tran released when v(rst)=half_level fall=1
 meas tran first when v(div)=half_level rise=1
 let first_delay = first - released

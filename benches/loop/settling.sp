@@ -62,19 +62,22 @@ arelease [reset_n] [rst_n_d] sense
 .model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 adivider [vco_d rst_n_d] [div_d] divider
 .model divider d_cosim simulation="ivlng" sim_args=["divider.vvp"] delay={divider_delay}
-alevel [div_d vco_d] [div_drive vco] level
+alevel [div_d] [div_drive] level
 .model level dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p
 rdiv div_drive div_in 100
 xdiv div div_in vdd 0 sg13g2_buf_4
 
 .ic v(vctrl)={vctrl_start} v(vc1)={vctrl_start}
 
-.save v(vco) v(div) v(ref) v(vctrl) i(vsupply)
+* the oscillator stays digital and its edges go to settling.vcd, because an analog copy's ramps
+* add about three time points an edge, a quarter of the run's CPU
+.save v(div) v(ref) v(vctrl) i(vsupply)
 
 .control
 set noaskquit
 set filetype=binary
 tran 10p $&stop 0 100p
-write settling.raw v(vco) v(div) v(ref) v(vctrl) i(vsupply)
+write settling.raw v(div) v(ref) v(vctrl) i(vsupply)
+eprvcd vco_d > settling.vcd
 .endc
 .end

@@ -14,6 +14,7 @@
 .csparam rise_last={rise_last}
 .csparam stop={stop}
 .csparam step_max={step_max}
+.csparam keep_tank={keep_tank}
 .csparam level={vdd}
 
 .options method=trap reltol=1e-3
@@ -52,10 +53,11 @@ xfirst vdd 0 en icml outp outn low low modout cell_p cell_n div23_cml
 xconvert vdd 0 en cell_p cell_n clock2 cml2cmos
 cclock2 clock2 0 5f
 
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(xvco.p) v(xvco.n)
 
 .control
 set noaskquit
+set filetype=binary
 let cycles = rise_last - rise_first
 
 * loop state lives in control variables, since destroy all clears every vector outside const
@@ -87,6 +89,9 @@ while $band <= band_last
       echo f_b{$band}_v{$point} = $&freq
     else
       echo Error: band $band point $point has no count, the oscillator did not start
+    end
+    if keep_tank > 0
+      write tank_b{$band}_v{$point}.raw v(xvco.p) v(xvco.n)
     end
     destroy all
     let next = $point + 1
