@@ -104,7 +104,7 @@ Review of the first loop
      - The detector and pump reach zero net charge with the divider about 35 ps early, which feeds the reference spur.
      - moderate
      - No change to the detector or pump. The 35 ps came from the sign of single corrections, which the pump's own dip while both halves are on and the oscillator's ripple swamp. Measured as net charge over whole modulator cycles, the offset is a few ps, of the size that the 0.5% pump mismatch explains.
-     - ``spur`` bench at every corner and over 10 mismatch samples at typical: the zero-charge offset (``spur.offset_ps``) and ``spur.ref_spur_dbc``, untrimmed, for the rows ``ref_spur`` and ``ref_spur_mismatch``.
+     - ``spur`` bench at every corner and over 10 mismatch samples at typical: the zero-charge offset (``spur.offset_ps``) and ``spur.ref_spur_dbc``, untrimmed, for the rows ``ref_spur`` and ``ref_spur_mismatch``. With the search at the measured mid tap and the tank held at the running oscillator's common mode, ``signoff sim signoff/medra.toml spur --corner tt`` gives +0.07 ps and −75.95 dBc.
    * - F7
      - The loop bench built its decks as Python strings, so no deck could be run by hand.
      - minor

@@ -380,3 +380,21 @@ Taps not evenly spaced
 
 Gain read beside the lock point
    Symptom: at tt the oscillator's gain read 99.3 MHz/V, against 110.2 MHz/V from two points 50 mV either side of the lock point in the first version of the bench. Cause: the lock frequency lay above the high tap's, and the first guess of the lock point was held 50 mV beyond that tap, so the two points straddled 0.65 V rather than 0.62 V. Fix: the guess extends the end chord, and the lock point is then read between the two points, which gives 112.0 MHz/V at tt.
+
+CI time
+-------
+
+Spur bench searched at the nominal mid tap
+   Symptom: the spur bench ran its band search with the control at 0.40 V, while the loop bench and the logic search at the measured mid tap (0.4005 V at tt). Cause: the search was called before the taps were measured, so it fell back to the nominal value. Fix: the taps are measured first and the search runs at the mid tap. The search also gives the lock band's count at that tap, so only the outer taps are run again. At tt the band (9) and the pump code (8) did not change.
+
+Spur bench held the tank at its balanced operating point
+   Symptom: the spur bench held the tank's sides at 0.758 V at tt, while the tank and varactor benches put the common mode of the running oscillator at 0.817 V. Cause: the spur bench took the common mode from an operating point of the oscillator, where the core is balanced and does not oscillate. Fix: the two gain runs 50 mV either side of the lock point write the tank's waves, and the bench averages their common mode over whole periods with the tank bench's own function (``tank_bench.common_mode``). At tt the common mode is 0.821 V (band 9, lock point 0.503 V), the zero-charge offset moved from +0.36 to +0.07 ps and the spur from −75.81 to −75.95 dBc.
+
+Spur bench counted the taps at the nominal ratio
+   Symptom: the spur bench's calibration counts divided the oscillator by 29.6, while the logic, the model and the loop bench count at the spread's centre, 29.6 × (1 − 0.0025). Cause: the ratio was left at the counting function's default. Fix: the counts use the search ratio. At tt both ratios give code 8.
+
+Loop bench's pump code from an interpolated curve
+   Symptom: at tt the loop bench calibrates to code 7, while the spur bench, which counts at the taps themselves, gets code 8. Cause: the loop bench interpolates its seven-point tuning curve at the taps, which puts the mid tap 0.19 MHz low (3.68545 against 3.68564 GHz), and the gain across the chord then falls on the other side of a rounding edge (counts 32511, 32720, 32905 against 32511, 32722, 32905). Fix: none yet. The loop's figures at tt are from code 7.
+
+Looser reltol moved the transistor oscillator
+   Symptom: with reltol at 2e-3 the first 24 ns of the complete transistor deck took 324 s of CPU against 392 s at 1e-3, but the oscillator ran 250 ppm slower over 12 to 20 ns, the divider edges moved by 3 to 5 ps and vctrl by up to 0.9 mV. Cause: trapezoidal integration's phase error on the tank grows with the tolerance. Fix: reltol stays at 1e-3 in every deck.

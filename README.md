@@ -79,7 +79,7 @@ The lowest lock points lie at 0.23 V, just below the window over which the tank 
 | Oscillator gain at the lock point | 131 MHz/V | 105 MHz/V | 143 MHz/V | 119 to 159 MHz/V |
 | Bench CPU time | 365 s | 316 s | 394 s | 285 to 482 s a sample |
 
-These come from the `spur` bench in the same CI run (tt, ss, ff and the ten fixed-seed mismatch samples at tt). The first design review's 35 ps offset (F6) was the reading of single corrections in the loop bench, which the pump's own dip while both halves are on swamps. Measured as net charge over whole modulator cycles, the offset is a few ps at every corner, and no skew was found in the detector or the pump.
+These come from the `spur` bench in the same CI run (tt, ss, ff and the ten fixed-seed mismatch samples at tt), in which the bench still searched the band at the nominal 0.40 V and held the tank at its balanced operating point (0.758 V at tt). With the search at the measured mid tap and the tank at the running oscillator's common mode (0.821 V), `signoff sim signoff/medra.toml spur --corner tt --samples 0` gives −75.95 dBc, +0.07 ps and 305 µV at tt with the same band, code and gain. The other columns have not been rerun. The first design review's 35 ps offset (F6) was the reading of single corrections in the loop bench, which the pump's own dip while both halves are on swamps. Measured as net charge over whole modulator cycles, the offset is a few ps at every corner, and no skew was found in the detector or the pump.
 
 ### Blocks
 
@@ -133,6 +133,8 @@ A whole 2.2 µs run with every block on transistors was timed first: a 3 ns slic
 
 The bench then runs the loop model on the parameters it measured, on the same step from the same start, and prints `model_error_pct`, the largest difference of the two frequency trajectories in 8-cycle means as a percentage of the step.
 
+Runs that do not depend on each other go side by side, never more than three ngspice processes at once: the filter and the detector's reset width beside the band search, the lock band's curve in three runs, the pump beside the first-edge run, and the settling run beside the transistor run. The settling run keeps the fitted oscillator digital and takes its edges from the event file that ngspice writes (`settling.vcd`), because an analog copy of the 3.7 GHz clock cost a quarter of the run's CPU. The first-edge run ends once `div` has risen. Each run's log ends with its own CPU time (`ngspice CPU time`).
+
 Every deck is a plain file under `benches/loop/`. Each includes a `corner.sp` (the corner's models, the cell netlists and the hierarchy files) and a `params.sp` (its `.param` lines), which the script writes into the deck's run folder. Any run folder of the `loop` or `model` bench therefore holds both, and the deck can be run there by hand:
 
 ```
@@ -155,7 +157,7 @@ The `model` bench (`medra/model_bench.py`) measures the sixteen tuning curves at
 
 ## Spur bench
 
-The `spur` bench (`medra/spur.py`, `benches/loop/spur.sp`) holds the bias, detector, pump, filter and precharge on transistors at the lock point of 29.6, with the band, taps and pump code that the logic's rules give at the corner and the extracted tank loading vctrl. The divider edges reach the detector through a kit `buf_4` and carry the modulator's phase error of each cycle plus one static offset. A short secant search finds the offset at which the pump's net charge over 16 cycles is zero, which is where the loop sits in lock, so the spur is untrimmed. The 125 MHz component of vctrl over those 16 cycles and the oscillator's gain measured 50 mV either side of the lock point give the narrowband-FM sideband, 20 log10(Kvco·A / 2fref).
+The `spur` bench (`medra/spur.py`, `benches/loop/spur.sp`) holds the bias, detector, pump, filter and precharge on transistors at the lock point of 29.6, with the band, taps and pump code that the logic's rules give at the corner and the extracted tank loading vctrl. As in the logic, the band is searched at the measured mid tap and the taps are counted at the spread's centre. The tank's sides are held at the common mode of the running oscillator, averaged over whole periods of the two gain runs with the tank bench's function (0.821 V at tt). The divider edges reach the detector through a kit `buf_4` and carry the modulator's phase error of each cycle plus one static offset. A short secant search finds the offset at which the pump's net charge over 16 cycles is zero, which is where the loop sits in lock, so the spur is untrimmed. The 125 MHz component of vctrl over those 16 cycles and the oscillator's gain measured 50 mV either side of the lock point give the narrowband-FM sideband, 20 log10(Kvco·A / 2fref).
 
 ## Logic
 
