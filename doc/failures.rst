@@ -396,5 +396,8 @@ Spur bench counted the taps at the nominal ratio
 Loop bench's pump code from an interpolated curve
    Symptom: at tt the loop bench calibrates to code 7, while the spur bench, which counts at the taps themselves, gets code 8. Cause: the loop bench interpolates its seven-point tuning curve at the taps, which puts the mid tap 0.19 MHz low (3.68545 against 3.68564 GHz), and the gain across the chord then falls on the other side of a rounding edge (counts 32511, 32720, 32905 against 32511, 32722, 32905). Fix: none yet. The loop's figures at tt are from code 7.
 
+Settling run paced by the oscillator's analog copy
+   Symptom: the 2.2 µs settling run took 1209 s of CPU at tt, with 55 accepted time points a nanosecond although its largest step is 100 ps. Cause: a dac_bridge turned the fitted 3.7 GHz oscillator into an analog node that only the measurement read, and each of its ramps added time points. Fix: the oscillator stays digital and ngspice writes its edges to ``settling.vcd`` (``eprvcd``), which the bench reads. A 200 ns slice took 79 s against 108 s, and the whole run 888 s at tt. The changed time grid moved ``loop.lock_ppm`` at tt from 17.1 to 21.3 ppm and ``loop.model_error_pct`` from 4.08 to 3.92%. The two runs' 8-cycle means differ by 16 ppm at most, so the lock figure carries a few ppm of numerical scatter.
+
 Looser reltol moved the transistor oscillator
    Symptom: with reltol at 2e-3 the first 24 ns of the complete transistor deck took 324 s of CPU against 392 s at 1e-3, but the oscillator ran 250 ppm slower over 12 to 20 ns, the divider edges moved by 3 to 5 ps and vctrl by up to 0.9 mV. Cause: trapezoidal integration's phase error on the tank grows with the tolerance. Fix: reltol stays at 1e-3 in every deck.

@@ -34,8 +34,9 @@ def measure_parameters(corner, workers=WORKERS):
     with ThreadPoolExecutor(workers) as pool:
         sweeps = [pool.submit(characterise.tuning_sweep, corner, f"tuning_{group[0]}_{group[-1]}", group, POINTS)
                   for group in BAND_GROUPS]
-        small = pool.submit(blocks, corner)
+        # the first-edge run is the longer of the two, so it takes the first worker that comes free
         edge = pool.submit(characterise.first_edge, corner, DIVIDER_BAND, design.VCTRL_MID)
+        small = pool.submit(blocks, corner)
         curves, starts = {}, {}
         for sweep in sweeps:
             group_curves, group_starts = sweep.result()

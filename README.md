@@ -50,6 +50,8 @@ Extraction moves every band up by 0.11 to 0.42% at 0.55 V (`doc/band_shift.rst`,
 
 These figures come from the `signoff run` of a clean-clone CI run of the committed tree, with the extracted tank, which ended SIGNOFF OPEN for `signoff/medra.toml` with 18 of its 22 items met (the jitter row and the three flow rows are still to be built) and SIGNOFF PASS for `signoff/tank.toml`. The three corners ran side by side with the `model` and `logic` benches, so the wall times include waiting for the cores. The settling run holds the detector, pump, filter, precharge and bias on transistors around an oscillator fitted to the lock band at that corner and a divider model. The transistor run holds every block on transistors for ten reference cycles. The lock transient at typical is `doc/figures/lock_tt.png`.
 
+Since that run the settling run's fitted oscillator is digital only (see "Closed-loop bench"), which changes the run's time grid. `signoff sim signoff/medra.toml loop --corner tt` then gave 21.3 ppm for `loop.lock_ppm` and 3.9% for `loop.model_error_pct`, and every other figure of the tt column unchanged. The two settling runs' 8-cycle frequency means differ by 16 ppm at most (6 ppm rms), against the 1690 ppm step. The ss and ff columns have not been rerun.
+
 ### Loop model
 
 The `model` bench measures the blocks at its corner, with the extracted tank, and runs the sampled loop model on them (`medra/model.py`). Bandwidth and phase margin are taken at the local gain of every lock point from 28.8 to 30.08 in steps of 0.01, at the top and the bottom of the spread, with the band and pump code that the logic's rules give there. The figures below come from `signoff sim signoff/medra.toml model --corner C` on the committed design.
@@ -121,6 +123,24 @@ make test      # unit tests, then signoff run on every configuration in signoff/
 ```
 
 Both first install the Python packages of `requirements.txt`, cocotb among them. `.ci/run` installs the same and runs `make test`, which took 64 minutes of wall time on 8 cores in the last clean-clone run (the medra configuration's benches 59 minutes, the tank's 4), against the 30 minutes aimed at. Most of it is the `loop` bench at three corners side by side, about 3.0 to 3.8 thousand seconds of CPU each, and the spur bench's 13 runs.
+
+### Bench time
+
+Every ngspice run's log ends with its own CPU time (`ngspice CPU time`), and the command benches print `cpu_total_s` and `wall_s`. The table compares the benches at tt before and after the changes that cut their time: independent runs side by side, the settling run's oscillator digital only, the first-edge run ended at the edge, and the spur bench's mid tap taken from its search. Both columns come from `signoff sim signoff/medra.toml BENCH --corner tt` (the spur with `--samples 0`) on the 8-core design machine while other jobs shared it at a load of about ten, so the CPU time of one deck scatters by up to a quarter between runs and the wall times include waiting for the cores. CI has not been rerun since.
+
+| Bench at tt | CPU before | CPU after | Wall before | Wall after |
+|---|---|---|---|---|
+| `loop`, whole | 3079 s | 2687 s | 53.0 min | 33.3 min |
+| `loop`, characterisation | 414 s | 343 s | 9.1 min | 3.7 min |
+| `loop`, first-edge run | 135 s | 81 s | | |
+| `loop`, settling run | 1209 s | 888 s | 39.0 min | 20.1 min |
+| `loop`, transistor run | 1456 s | 1465 s | 44.0 min | 29.6 min |
+| `spur`, whole | 273 s | 295 s | 4.6 min | 5.0 min |
+| `spur`, lock band at the taps | 54 s (three points) | 43 s (two points) | | |
+| `model`, whole | MODEL_BEFORE_CPU | 869 s | MODEL_BEFORE_WALL | 5.3 min |
+| `model`, first-edge run | FE_BEFORE | 104 s | | |
+
+The loop's figures at tt were unchanged apart from the settling run's (see "Closed loop on transistors"), the spur's are given under "Reference spur", and the model bench printed the same parameters and rows. The transistor run sets the loop's floor: its ten reference cycles on the complete deck take about 1460 s of CPU at tt, and it can start only after the band search, the lock band's curve and the first-edge run.
 
 ## Closed-loop bench
 
