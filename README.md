@@ -126,7 +126,7 @@ Both first install the Python packages of `requirements.txt`, cocotb among them.
 
 ### Bench time
 
-Every ngspice run's log ends with its own CPU time (`ngspice CPU time`), and the command benches print `cpu_total_s` and `wall_s`. The table compares the benches at tt before and after the changes that cut their time: independent runs side by side, the settling run's oscillator digital only, the first-edge run ended at the edge, and the spur bench's mid tap taken from its search. Both columns come from `signoff sim signoff/medra.toml BENCH --corner tt` (the spur with `--samples 0`) on the 8-core design machine while other jobs shared it at a load of about ten, so the CPU time of one deck scatters by up to a quarter between runs and the wall times include waiting for the cores. CI has not been rerun since.
+Every ngspice run's log ends with its own CPU time (`ngspice CPU time`), and the command benches print `cpu_total_s` and `wall_s`. The table compares the benches at tt before and after the changes that cut their time: independent runs side by side, the settling run's oscillator digital only, the first-edge run ended at the edge, and the spur bench's mid tap taken from its search. Both columns come from `signoff sim signoff/medra.toml BENCH --corner tt` (the spur with `--samples 0`), the first on the tree as it stood before the changes, on the 8-core design machine while other jobs shared it at a load of about ten, so the CPU time of one deck scatters by up to a quarter between runs and the wall times include waiting for the cores. CI has not been rerun since.
 
 | Bench at tt | CPU before | CPU after | Wall before | Wall after |
 |---|---|---|---|---|
@@ -137,8 +137,8 @@ Every ngspice run's log ends with its own CPU time (`ngspice CPU time`), and the
 | `loop`, transistor run | 1456 s | 1465 s | 44.0 min | 29.6 min |
 | `spur`, whole | 273 s | 295 s | 4.6 min | 5.0 min |
 | `spur`, lock band at the taps | 54 s (three points) | 43 s (two points) | | |
-| `model`, whole | MODEL_BEFORE_CPU | 869 s | MODEL_BEFORE_WALL | 5.3 min |
-| `model`, first-edge run | FE_BEFORE | 104 s | | |
+| `model`, whole | 990 s | 869 s | 6.8 min | 5.3 min |
+| `model`, first-edge run | 140 s | 104 s | | |
 
 The loop's figures at tt were unchanged apart from the settling run's (see "Closed loop on transistors"), the spur's are given under "Reference spur", and the model bench printed the same parameters and rows. The transistor run sets the loop's floor: its ten reference cycles on the complete deck take about 1460 s of CPU at tt, and it can start only after the band search, the lock band's curve and the first-edge run.
 
