@@ -81,7 +81,17 @@ The lowest lock points lie at 0.23 V, just below the window over which the tank 
 | Oscillator gain at the lock point | 131 MHz/V | 105 MHz/V | 143 MHz/V | 119 to 159 MHz/V |
 | Bench CPU time | 365 s | 316 s | 394 s | 285 to 482 s a sample |
 
-These come from the `spur` bench in the same CI run (tt, ss, ff and the ten fixed-seed mismatch samples at tt), in which the bench still searched the band at the nominal 0.40 V and held the tank at its balanced operating point (0.758 V at tt). With the search at the measured mid tap and the tank at the running oscillator's common mode (0.821 V), `signoff sim signoff/medra.toml spur --corner tt --samples 0` gives −75.95 dBc, +0.07 ps and 305 µV at tt with the same band, code and gain. The other columns have not been rerun. The first design review's 35 ps offset (F6) was the reading of single corrections in the loop bench, which the pump's own dip while both halves are on swamps. Measured as net charge over whole modulator cycles, the offset is a few ps at every corner, and no skew was found in the detector or the pump.
+These come from the `spur` bench in the same CI run (tt, ss, ff and the ten fixed-seed mismatch samples at tt), in which the bench still searched the band at the nominal 0.40 V and held the tank at its balanced operating point (0.758 V at tt). With the search at the measured mid tap and the tank at the running oscillator's common mode, `signoff sim signoff/medra.toml spur --corner C --samples 0` gives the figures below. At tt and ss the band, code and gain are those of the CI run. At ff the search at the mid tap (0.376 V) picks band 5, as the loop bench does, where the CI run's search at 0.40 V had picked another, and the lock point moves to 0.367 V, where the gain is higher. The mismatch samples have not been rerun.
+
+| Figure, spur bench after the changes | tt | ss | ff |
+|---|---|---|---|
+| Reference spur (`spur.ref_spur_dbc`) | −75.95 dBc | −77.28 dBc | −77.03 dBc |
+| Zero-charge offset, divider late positive | +0.07 ps | +3.23 ps | −5.23 ps |
+| Control ripple at 125 MHz, peak | 305 µV | 326 µV | 212 µV |
+| Oscillator gain at the lock point | 131 MHz/V | 105 MHz/V | 166 MHz/V |
+| Band, pump code, lock point | 9, 8, 0.503 V | 11, 8, 0.572 V | 5, 5, 0.367 V |
+| Tank common mode | 0.821 V | 0.776 V | 0.877 V |
+| Bench CPU time | 295 s | 269 s | 318 s | The first design review's 35 ps offset (F6) was the reading of single corrections in the loop bench, which the pump's own dip while both halves are on swamps. Measured as net charge over whole modulator cycles, the offset is a few ps at every corner, and no skew was found in the detector or the pump.
 
 ### Blocks
 
