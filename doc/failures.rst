@@ -394,7 +394,7 @@ Spur bench counted the taps at the nominal ratio
    Symptom: the spur bench's calibration counts divided the oscillator by 29.6, while the logic, the model and the loop bench count at the spread's centre, 29.6 × (1 − 0.0025). Cause: the ratio was left at the counting function's default. Fix: the counts use the search ratio. At tt both ratios give code 8.
 
 Loop bench's pump code from an interpolated curve
-   Symptom: at tt the loop bench calibrates to code 7, while the spur bench, which counts at the taps themselves, gets code 8. At ff, in band 5 both, the loop bench's CI run used code 8 and the spur bench gets code 5. Cause: the loop bench reads the taps off its seven-point tuning curve by linear interpolation. At tt that puts the mid tap 0.19 MHz low (3.68545 against 3.68564 GHz), and the gain across the chord falls on the other side of a rounding edge (counts 32511, 32720, 32905 against 32511, 32722, 32905). At ff the low tap (0.235 V) lies below the curve's first point at 0.25 V, where ``np.interp`` holds the end value, so the chord's gain reads low and the code high. Fix: none yet. The loop's figures are from those codes.
+   Symptom: at tt the loop bench calibrates to code 7, while the spur bench, which counts at the taps themselves, gets code 8. In the same bands the loop bench's CI run used code 9 at ss and 8 at ff, and the spur bench gets 8 and 5. Cause: the loop bench reads the taps off its seven-point tuning curve by linear interpolation. At tt that puts the mid tap 0.19 MHz low (3.68545 against 3.68564 GHz), and the gain across the chord falls on the other side of a rounding edge (counts 32511, 32720, 32905 against 32511, 32722, 32905). At ff the low tap (0.235 V) lies below the curve's first point at 0.25 V, where ``np.interp`` holds the end value, so the chord's gain reads low and the code high. Fix: none yet. The loop's figures are from those codes.
 
 Settling run paced by the oscillator's analog copy
    Symptom: the 2.2 µs settling run took 1209 s of CPU at tt, with 55 accepted time points a nanosecond although its largest step is 100 ps. Cause: a dac_bridge turned the fitted 3.7 GHz oscillator into an analog node that only the measurement read, and each of its ramps added time points. Fix: the oscillator stays digital and ngspice writes its edges to ``settling.vcd`` (``eprvcd``), which the bench reads. A 200 ns slice took 79 s against 108 s, and the whole run 888 s at tt. The changed time grid moved ``loop.lock_ppm`` at tt from 17.1 to 21.3 ppm and ``loop.model_error_pct`` from 4.08 to 3.92%. The two runs' 8-cycle means differ by 16 ppm at most, so the lock figure carries a few ppm of numerical scatter.

@@ -81,7 +81,7 @@ The lowest lock points lie at 0.23 V, just below the window over which the tank 
 | Oscillator gain at the lock point | 131 MHz/V | 105 MHz/V | 143 MHz/V | 119 to 159 MHz/V |
 | Bench CPU time | 365 s | 316 s | 394 s | 285 to 482 s a sample |
 
-These come from the `spur` bench in the same CI run (tt, ss, ff and the ten fixed-seed mismatch samples at tt), in which the bench still searched the band at the nominal 0.40 V and held the tank at its balanced operating point (0.758 V at tt). With the search at the measured mid tap and the tank at the running oscillator's common mode, `signoff sim signoff/medra.toml spur --corner C --samples 0` gives the figures below. At tt and ss the band, code and gain are those of the CI run. At ff the search at the mid tap (0.376 V) picks band 5, as the loop bench does, where the CI run's search at 0.40 V had picked another, and the lock point moves to 0.367 V, where the gain is higher. The mismatch samples have not been rerun.
+These come from the `spur` bench in the same CI run (tt, ss, ff and the ten fixed-seed mismatch samples at tt), in which the bench still searched the band at the nominal 0.40 V and held the tank at its balanced operating point (0.758 V at tt). With the search at the measured mid tap and the tank at the running oscillator's common mode, `signoff sim signoff/medra.toml spur --corner C --samples 0` gives the figures below. At tt and ss the band, code and gain are those of the CI run. At ff the search at the mid tap (0.376 V) picks band 5, the loop bench's band, with the lock point at 0.367 V and a gain of 166 MHz/V against the CI run's 143 MHz/V. The CI run's band at ff is not recorded here. The mismatch samples have not been rerun.
 
 | Figure, spur bench after the changes | tt | ss | ff |
 |---|---|---|---|
