@@ -50,7 +50,7 @@ Extraction moves every band up by 0.11 to 0.42% at 0.55 V (`doc/band_shift.rst`,
 
 These figures come from the `signoff run` of a clean-clone CI run of the committed tree, with the extracted tank, which ended SIGNOFF OPEN for `signoff/medra.toml` with 18 of its 22 items met (the jitter row and the three flow rows are still to be built) and SIGNOFF PASS for `signoff/tank.toml`. The three corners ran side by side with the `model` and `logic` benches, so the wall times include waiting for the cores. The settling run holds the detector, pump, filter, precharge and bias on transistors around an oscillator fitted to the lock band at that corner and a divider model. The transistor run holds every block on transistors for ten reference cycles. The lock transient at typical is `doc/figures/lock_tt.png`.
 
-Since that run the settling run's fitted oscillator is digital only (see "Closed-loop bench"), which changes the run's time grid. `signoff sim signoff/medra.toml loop --corner tt` then gave 21.3 ppm for `loop.lock_ppm` and 3.9% for `loop.model_error_pct`, and every other figure of the tt column unchanged. The two settling runs' 8-cycle frequency means differ by 16 ppm at most (6 ppm rms), against the 1690 ppm step. The ss and ff columns have not been rerun.
+Since that run the settling run's fitted oscillator is digital only (see "Closed-loop bench"), which changes the run's time grid. `signoff sim signoff/medra.toml loop --corner tt` then gave 21.3 ppm for `loop.lock_ppm` and 3.9% for `loop.model_error_pct`, and every other figure of the tt column unchanged. The two settling runs' 8-cycle frequency means differ by 16 ppm at most (6 ppm rms), against the 1690 ppm step. At ss the same command gave 36.0 ppm and 6.0%, with 9 of 9 counts, 11 of 11 signs, 2.00000 and 7.33 mW as in the CI run, in 2163 s of CPU and 22 min of wall time. The ff column has not been rerun.
 
 ### Loop model
 
