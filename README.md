@@ -50,6 +50,8 @@ Extraction moves every band up by 0.11 to 0.42% at 0.55 V (`doc/band_shift.rst`,
 
 These figures come from the `signoff run` of a clean-clone CI run of the committed tree, with the extracted tank, which ended SIGNOFF OPEN for `signoff/medra.toml` with 18 of its 22 items met (the jitter row and the three flow rows are still to be built) and SIGNOFF PASS for `signoff/tank.toml`. The three corners ran side by side with the `model` and `logic` benches, so the wall times include waiting for the cores. The settling run holds the detector, pump, filter, precharge and bias on transistors around an oscillator fitted to the lock band at that corner and a divider model. The transistor run holds every block on transistors for ten reference cycles. The lock transient at typical is `doc/figures/lock_tt.png`.
 
+Since that run the settling run's fitted oscillator is digital only (see "Closed-loop bench"), which changes the run's time grid. `signoff sim signoff/medra.toml loop --corner tt` then gave 21.3 ppm for `loop.lock_ppm` and 3.9% for `loop.model_error_pct`, and every other figure of the tt column unchanged. The two settling runs' 8-cycle frequency means differ by 16 ppm at most (6 ppm rms), against the 1690 ppm step. At ss the same command gave 36.0 ppm and 6.0%, with 9 of 9 counts, 11 of 11 signs, 2.00000 and 7.33 mW as in the CI run, in 2163 s of CPU and 22 min of wall time. The ff column has not been rerun.
+
 ### Loop model
 
 The `model` bench measures the blocks at its corner, with the extracted tank, and runs the sampled loop model on them (`medra/model.py`). Bandwidth and phase margin are taken at the local gain of every lock point from 28.8 to 30.08 in steps of 0.01, at the top and the bottom of the spread, with the band and pump code that the logic's rules give there. The figures below come from `signoff sim signoff/medra.toml model --corner C` on the committed design.
@@ -106,7 +108,17 @@ The row is missed and stands in `signoff/pending`. The quantization alone gives 
 | Oscillator gain at the lock point | 131 MHz/V | 105 MHz/V | 143 MHz/V | 119 to 159 MHz/V |
 | Bench CPU time | 365 s | 316 s | 394 s | 285 to 482 s a sample |
 
-These come from the `spur` bench in the same CI run (tt, ss, ff and the ten fixed-seed mismatch samples at tt). The first design review's 35 ps offset (F6) was the reading of single corrections in the loop bench, which the pump's own dip while both halves are on swamps. Measured as net charge over whole modulator cycles, the offset is a few ps at every corner, and no skew was found in the detector or the pump.
+These come from the `spur` bench in the same CI run (tt, ss, ff and the ten fixed-seed mismatch samples at tt), in which the bench still searched the band at the nominal 0.40 V and held the tank at its balanced operating point (0.758 V at tt). With the search at the measured mid tap and the tank at the running oscillator's common mode, `signoff sim signoff/medra.toml spur --corner C --samples 0` gives the figures below. At tt and ss the band, code and gain are those of the CI run. At ff the search at the mid tap (0.376 V) picks band 5, the loop bench's band, with the lock point at 0.367 V and a gain of 166 MHz/V against the CI run's 143 MHz/V. The CI run's band at ff is not recorded here. The mismatch samples have not been rerun.
+
+| Figure, spur bench after the changes | tt | ss | ff |
+|---|---|---|---|
+| Reference spur (`spur.ref_spur_dbc`) | −75.95 dBc | −77.28 dBc | −77.03 dBc |
+| Zero-charge offset, divider late positive | +0.07 ps | +3.23 ps | −5.23 ps |
+| Control ripple at 125 MHz, peak | 305 µV | 326 µV | 212 µV |
+| Oscillator gain at the lock point | 131 MHz/V | 105 MHz/V | 166 MHz/V |
+| Band, pump code, lock point | 9, 8, 0.503 V | 11, 8, 0.572 V | 5, 5, 0.367 V |
+| Tank common mode | 0.821 V | 0.776 V | 0.877 V |
+| Bench CPU time | 295 s | 269 s | 318 s | The first design review's 35 ps offset (F6) was the reading of single corrections in the loop bench, which the pump's own dip while both halves are on swamps. Measured as net charge over whole modulator cycles, the offset is a few ps at every corner, and no skew was found in the detector or the pump.
 
 ### Blocks
 
@@ -164,6 +176,24 @@ make test      # unit tests, then signoff run on every configuration in signoff/
 
 Both first install the Python packages of `requirements.txt`, cocotb among them. `.ci/run` installs the same and runs `make test`, which took 64 minutes of wall time on 8 cores in the last clean-clone run (the medra configuration's benches 59 minutes, the tank's 4), against the 30 minutes aimed at. Most of it is the `loop` bench at three corners side by side, about 3.0 to 3.8 thousand seconds of CPU each, and the spur bench's 13 runs.
 
+### Bench time
+
+Every ngspice run's log ends with its own CPU time (`ngspice CPU time`), and the command benches print `cpu_total_s` and `wall_s`. The table compares the benches at tt before and after the changes that cut their time: independent runs side by side, the settling run's oscillator digital only, the first-edge run ended at the edge, and the spur bench's mid tap taken from its search. Both columns come from `signoff sim signoff/medra.toml BENCH --corner tt` (the spur with `--samples 0`), the first on the tree as it stood before the changes, on the 8-core design machine while other jobs shared it at a load of about ten, so the CPU time of one deck scatters by up to a quarter between runs and the wall times include waiting for the cores. CI has not been rerun since.
+
+| Bench at tt | CPU before | CPU after | Wall before | Wall after |
+|---|---|---|---|---|
+| `loop`, whole | 3079 s | 2687 s | 53.0 min | 33.3 min |
+| `loop`, characterisation | 414 s | 343 s | 9.1 min | 3.7 min |
+| `loop`, first-edge run | 135 s | 81 s | | |
+| `loop`, settling run | 1209 s | 888 s | 39.0 min | 20.1 min |
+| `loop`, transistor run | 1456 s | 1465 s | 44.0 min | 29.6 min |
+| `spur`, whole | 273 s | 295 s | 4.6 min | 5.0 min |
+| `spur`, lock band at the taps | 54 s (three points) | 43 s (two points) | | |
+| `model`, whole | 990 s | 869 s | 6.8 min | 5.3 min |
+| `model`, first-edge run | 140 s | 104 s | | |
+
+The loop's figures at tt were unchanged apart from the settling run's (see "Closed loop on transistors"), the spur's are given under "Reference spur", and the model bench printed the same parameters and rows. The transistor run sets the loop's floor: its ten reference cycles on the complete deck take about 1460 s of CPU at tt, and it can start only after the band search, the lock band's curve and the first-edge run.
+
 ## Closed-loop bench
 
 The `loop` bench (`medra/loop.py`) is a command bench with every leaf cell. At each corner it first characterises what the loop is preset from: a binary search of the band code against the spread's centre, 29.6 × (1 − 0.0025) × 125 MHz, at the mid tap followed by the nearer neighbour, the lock band's tuning curve at seven control voltages with the oscillator loaded by the divider's first cell and `div2_out`, the precharge taps, the pump at every code, the filter, the detector's reset width and the divider's first edge after release and its delay. The pump code comes from the calibration rule (`medra/design.py`) on the taps' chord that holds the lock count.
@@ -174,6 +204,8 @@ A whole 2.2 µs run with every block on transistors was timed first: a 3 ns slic
 - **Settling run.** The detector, pump, filter, precharge and bias on transistors close the loop around an oscillator fitted to the lock band's tuning curve (XSPICE `d_osc`) and a divider model (`benches/behavioural/divider.sv`) that counts with the same modulator, applies each modulus one cycle later as the transistor divider does, and adds the divider delay measured at the corner. It starts at 29.6's control voltage with a 0.3 ns phase error, runs 2.2 µs at 29.65, and gives `lock_ppm`, the larger error of the oscillator's mean frequency over the last two windows of 32 reference cycles.
 
 The bench then runs the loop model on the parameters it measured, on the same step from the same start, and prints `model_error_pct`, the largest difference of the two frequency trajectories in 8-cycle means as a percentage of the step.
+
+Runs that do not depend on each other go side by side, never more than three ngspice processes at once: the filter and the detector's reset width beside the band search, the lock band's curve in three runs, the pump beside the first-edge run, and the settling run beside the transistor run. The settling run keeps the fitted oscillator digital and takes its edges from the event file that ngspice writes (`settling.vcd`), because an analog copy of the 3.7 GHz clock cost a quarter of the run's CPU. The first-edge run ends once `div` has risen. Each run's log ends with its own CPU time (`ngspice CPU time`).
 
 Every deck is a plain file under `benches/loop/`. Each includes a `corner.sp` (the corner's models, the cell netlists and the hierarchy files) and a `params.sp` (its `.param` lines), which the script writes into the deck's run folder. Any run folder of the `loop` or `model` bench therefore holds both, and the deck can be run there by hand:
 
@@ -197,7 +229,7 @@ The `model` bench (`medra/model_bench.py`) measures the sixteen tuning curves at
 
 ## Spur bench
 
-The `spur` bench (`medra/spur.py`, `benches/loop/spur.sp`) holds the bias, detector, pump, filter and precharge on transistors at the lock point of 29.6, with the band, taps and pump code that the logic's rules give at the corner and the extracted tank loading vctrl. The divider edges reach the detector through a kit `buf_4` and carry the modulator's phase error of each cycle plus one static offset. A short secant search finds the offset at which the pump's net charge over 16 cycles is zero, which is where the loop sits in lock, so the spur is untrimmed. The 125 MHz component of vctrl over those 16 cycles and the oscillator's gain measured 50 mV either side of the lock point give the narrowband-FM sideband, 20 log10(Kvco·A / 2fref).
+The `spur` bench (`medra/spur.py`, `benches/loop/spur.sp`) holds the bias, detector, pump, filter and precharge on transistors at the lock point of 29.6, with the band, taps and pump code that the logic's rules give at the corner and the extracted tank loading vctrl. As in the logic, the band is searched at the measured mid tap and the taps are counted at the spread's centre. The tank's sides are held at the common mode of the running oscillator, averaged over whole periods of the two gain runs with the tank bench's function (0.821 V at tt). The divider edges reach the detector through a kit `buf_4` and carry the modulator's phase error of each cycle plus one static offset. A short secant search finds the offset at which the pump's net charge over 16 cycles is zero, which is where the loop sits in lock, so the spur is untrimmed. The 125 MHz component of vctrl over those 16 cycles and the oscillator's gain measured 50 mV either side of the lock point give the narrowband-FM sideband, 20 log10(Kvco·A / 2fref).
 
 ## Length sweep
 
