@@ -8,7 +8,7 @@ RUN = build/signoff/medra.sim
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps rtl layout extracted layout-png test pytest signoff loop logic behavioural benches lopt tuning varactor band-shift clean
+.PHONY: all deps rtl layout extracted layout-png test pytest signoff loop logic behavioural benches lopt tuning varactor band-shift crossings crossing-blocks crossing-bands clean
 
 all: rtl layout extracted
 
@@ -93,6 +93,33 @@ band-shift: layout extracted
 	  --schematic $(foreach c,tt ss ff,$(c)=$(SHIFT)/schematic.$(c)/spec/model/$(c)/parameters.json) \
 	  --extracted $(foreach c,tt ss ff,$(c)=$(SHIFT)/extracted.$(c)/spec/model/$(c)/parameters.json) \
 	  --table doc/band_shift.rst --png doc/figures/band_shift.png
+
+# crossings of process, supply, temperature and passives, outside CI
+# Every block bench is one run, two at a time. The bands bench and the model bench run alone because each
+# starts two ngspice processes itself. Each run's CPU time (user, system) and wall time go to its .time file.
+CROSSINGS := ss_cold ff_hot ss_bcs ff_wcs
+CROSSING_CONFIG := signoff/crossings/medra.toml
+CROSSING_BENCHES := bias pfd cp lf precharge vco_buf div23_cml cml2cmos div23 mmd div2_out tank
+CROSS = build/crossings
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(CROSS)/$(corner)/$(bench).time))
+CROSSING_BANDS := $(foreach corner,ss ss_high_cold $(CROSSINGS),$(CROSS)/$(corner)/bands.time)
+
+crossings: layout extracted
+	$(MAKE) -j2 crossing-blocks
+	$(MAKE) -j1 crossing-bands $(CROSS)/ss_cold/model_crossing.time
+	$(PYTHON) -m medra.drift $(CROSS)/ss/bands/spec/bands/ss/bands.json \
+	  $(CROSS)/ss_high_cold/bands/spec/bands/ss_high_cold/bands.json
+
+crossing-blocks: $(CROSSING_RUNS)
+
+crossing-bands: $(CROSSING_BANDS)
+
+$(CROSS)/%.time:
+	mkdir -p $(@D)
+	corner=$$(dirname $*); bench=$$(basename $*); \
+	config=$(CROSSING_CONFIG); [ $$bench = tank ] && config=signoff/crossings/tank.toml; \
+	/usr/bin/time -o $@.part -f "%U %S %e" signoff sim $$config $$bench --corner $$corner --out $(CROSS)/$* \
+	  > $(CROSS)/$*.log 2>&1 && mv $@.part $@
 
 clean:
 	rm -rf build

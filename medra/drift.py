@@ -1,0 +1,124 @@
+"""Where the band that the search picks at one supply and temperature locks at another."""
+
+import argparse
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from medra import design, model
+from medra.bands import Bands
+from medra.model import ParameterError
+
+
+@dataclass
+class Point:
+    ratio: float
+    spread: str
+    band: int
+    frequency: float
+    vctrl_chosen: float
+    vctrl_moved: float
+    # Hz above the band's highest frequency in the window (positive) or below its lowest (negative)
+    shortfall: float
+
+    @property
+    def outside(self):
+        return self.shortfall != 0.0
+
+
+def ratios(step=0.01):
+    low, high = design.RATIO_RANGE
+    return np.round(np.arange(low, high + step / 2, step), 6)
+
+
+def points(chosen, moved, step=0.01, low=design.VCTRL_LOW, high=design.VCTRL_HIGH):
+    """Every lock point of the ratio range and the spread, with the band searched under `chosen`
+    and the lock read on `moved`'s curve of that band.
+
+    A point that leaves the window keeps the voltage of the curve's straight extension, which only
+    says how far past the end it lies; the shortfall is the figure to judge.
+    """
+    chosen_curves = model.whole(model.tuning(chosen))
+    moved_curves = model.whole(model.tuning(moved))
+    if chosen.f_ref != moved.f_ref:
+        raise ParameterError(f"reference frequencies differ: {chosen.f_ref} and {moved.f_ref}")
+    result = []
+    for ratio in ratios(step):
+        band = model.search_band(chosen, ratio, chosen_curves)
+        for spread, share in (("top", 1.0), ("bottom", 1 - design.SPREAD_DEPTH)):
+            frequency = float(ratio) * share * chosen.f_ref
+            lowest, highest = moved_curves[band].window(low, high)
+            if frequency > highest:
+                shortfall = frequency - highest
+            elif frequency < lowest:
+                shortfall = frequency - lowest
+            else:
+                shortfall = 0.0
+            result.append(Point(float(ratio), spread, band, frequency,
+                                chosen_curves[band].lock_point(frequency),
+                                moved_curves[band].lock_point(frequency), shortfall))
+    return result
+
+
+def worst(found):
+    """The highest and the lowest lock point after the move, and the point furthest outside the window."""
+    if not found:
+        raise ValueError("no lock points")
+    highest = max(found, key=lambda point: point.vctrl_moved)
+    lowest = min(found, key=lambda point: point.vctrl_moved)
+    furthest = max(found, key=lambda point: abs(point.shortfall))
+    return highest, lowest, furthest
+
+
+def band_shift(chosen, moved, vctrl):
+    """Relative frequency change of every band at one control voltage, from `chosen` to `moved`."""
+    before = model.whole(model.tuning(chosen))
+    after = model.whole(model.tuning(moved))
+    return np.array([float(after[band](vctrl)) / float(before[band](vctrl)) - 1 for band in range(model.BANDS)])
+
+
+def band_steps(parameters, vctrl):
+    """Relative step from each band to the next one down in frequency, at one control voltage."""
+    curves = model.whole(model.tuning(parameters))
+    values = np.array([float(curve(vctrl)) for curve in curves])
+    return values[:-1] / values[1:] - 1
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Lock points of bands searched under one set of parameters "
+                                                 "and locked under another.")
+    parser.add_argument("chosen", help="bands.json or parameters.json where the band is searched")
+    parser.add_argument("moved", help="bands.json or parameters.json where the loop then locks")
+    arguments = parser.parse_args(argv)
+    try:
+        chosen = Bands.load(arguments.chosen)
+        moved = Bands.load(arguments.moved)
+        found = points(chosen, moved)
+        highest, lowest, furthest = worst(found)
+        shift = band_shift(chosen, moved, chosen.taps[1])
+        steps = band_steps(chosen, chosen.taps[1])
+    except (ParameterError, OSError, ValueError) as error:
+        print(f"drift: {error}", file=sys.stderr)
+        return 1
+
+    outside = [point for point in found if point.outside]
+    print(f"lock_points = {len(found)}")
+    print(f"outside_window = {len(outside)}")
+    print(f"highest_vctrl_v = {highest.vctrl_moved:.4f}")
+    print(f"highest_at = {highest.ratio:.2f} {highest.spread} band {highest.band}, "
+          f"{highest.vctrl_chosen:.4f} V before")
+    print(f"lowest_vctrl_v = {lowest.vctrl_moved:.4f}")
+    print(f"lowest_at = {lowest.ratio:.2f} {lowest.spread} band {lowest.band}, {lowest.vctrl_chosen:.4f} V before")
+    print(f"largest_shortfall_mhz = {furthest.shortfall / 1e6:.3f}")
+    print(f"largest_shortfall_at = {furthest.ratio:.2f} {furthest.spread} band {furthest.band}")
+    if outside:
+        print(f"outside_ratios = {min(point.ratio for point in outside):.2f} to "
+              f"{max(point.ratio for point in outside):.2f}")
+    print(f"band_shift_at_mid_tap_pct = {100 * shift.min():.3f} to {100 * shift.max():.3f}")
+    print(f"band_step_at_mid_tap_pct = {100 * steps.min():.3f} to {100 * steps.max():.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

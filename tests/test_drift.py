@@ -1,0 +1,133 @@
+import numpy as np
+import pytest
+
+from medra import design, drift, model
+from medra.drift import Point
+from medra.model import ParameterError, Parameters
+
+POINTS = design.TUNING_POINTS
+SLOPE = 200e6
+
+
+def centre(band):
+    return 3.92e9 * (1 - 0.009 * band)
+
+
+def synthetic(shift=0.0, drop=None):
+    """Linear bands 0.9% apart at 200 MHz/V, every one moved by the relative `shift`."""
+    curves = []
+    for band in range(model.BANDS):
+        middle = centre(band) * (1 + shift)
+        curves.append(None if band == drop else
+                      [list(POINTS), [middle + SLOPE * (vctrl - 0.55) for vctrl in POINTS]])
+    unit = 113e-6 / 23
+    return Parameters(f_ref=125e6, curves=curves,
+                      icp_up=[(16 + code) * unit for code in range(16)],
+                      icp_dn=[(16 + code) * unit for code in range(16)],
+                      r1=20e3, c1=35.1e-12, c2=1.7e-12, taps=(0.25, 0.40, 0.55),
+                      divider_delay=0.65e-9, reset_width=0.4e-9, restart_time=50e-9)
+
+
+def frequency(band, vctrl, shift=0.0):
+    return centre(band) * (1 + shift) + SLOPE * (vctrl - 0.55)
+
+
+def nearest_band(ratio):
+    target = design.search_ratio(ratio) * 125e6
+    return min(range(model.BANDS), key=lambda band: abs(frequency(band, 0.40) - target))
+
+
+def find(found, ratio, spread):
+    return next(point for point in found if point.ratio == pytest.approx(ratio) and point.spread == spread)
+
+
+def test_unchanged_conditions_keep_every_lock_point():
+    found = drift.points(synthetic(), synthetic())
+    assert len(found) == 2 * len(drift.ratios())
+    for point in found:
+        assert point.vctrl_moved == pytest.approx(point.vctrl_chosen, abs=2e-6)
+        assert not point.outside
+
+
+def test_band_is_the_nearest_at_the_mid_tap_and_lock_point_is_exact():
+    found = drift.points(synthetic(), synthetic(-0.004))
+    point = find(found, 29.6, "top")
+    assert point.band == nearest_band(29.6)
+    assert point.frequency == pytest.approx(3.7e9)
+    expected = 0.55 + (3.7e9 - centre(point.band)) / SLOPE
+    assert point.vctrl_chosen == pytest.approx(expected, abs=2e-6)
+    assert point.vctrl_moved == pytest.approx(0.55 + (3.7e9 - centre(point.band) * 0.996) / SLOPE, abs=2e-6)
+    bottom = find(found, 29.6, "bottom")
+    assert bottom.band == point.band
+    assert bottom.frequency == pytest.approx(3.7e9 * 0.995)
+
+
+def test_slower_bands_push_the_lock_points_over_the_top():
+    shift = -0.03
+    found = drift.points(synthetic(), synthetic(shift))
+    point = find(found, 29.6, "top")
+    highest = frequency(point.band, 0.85, shift)
+    assert point.shortfall == pytest.approx(3.7e9 - highest, rel=1e-9)
+    assert point.shortfall > 0
+    assert point.vctrl_moved > design.VCTRL_HIGH
+    assert all(p.vctrl_moved > p.vctrl_chosen for p in found)
+
+
+def test_faster_bands_push_the_lock_points_under_the_bottom():
+    shift = 0.03
+    found = drift.points(synthetic(), synthetic(shift))
+    point = find(found, 29.6, "bottom")
+    lowest = frequency(point.band, 0.25, shift)
+    assert point.shortfall == pytest.approx(3.7e9 * 0.995 - lowest, rel=1e-9)
+    assert point.shortfall < 0
+    assert point.vctrl_moved < design.VCTRL_LOW
+    assert all(p.vctrl_moved < p.vctrl_chosen for p in found)
+
+
+def test_worst_points_in_either_order():
+    high = Point(29.0, "top", 8, 3.6e9, 0.40, 0.90, 2e6)
+    low = Point(30.0, "bottom", 3, 3.7e9, 0.40, 0.20, -5e6)
+    inside = Point(29.5, "top", 5, 3.69e9, 0.40, 0.50, 0.0)
+    for order in ([high, low, inside], [inside, low, high]):
+        highest, lowest, furthest = drift.worst(order)
+        assert highest is high
+        assert lowest is low
+        assert furthest is low
+    with pytest.raises(ValueError):
+        drift.worst([])
+
+
+def test_band_shift_and_step_known_values():
+    shift = drift.band_shift(synthetic(), synthetic(-0.01), 0.55)
+    assert np.allclose(shift, -0.01, atol=1e-12)
+    steps = drift.band_steps(synthetic(), 0.55)
+    assert steps[0] == pytest.approx(1 / 0.991 - 1, rel=1e-9)
+    assert np.all(steps > 0)
+
+
+def test_missing_band_fails():
+    with pytest.raises(ParameterError):
+        drift.points(synthetic(), synthetic(drop=7))
+
+
+def test_garbled_parameters_file_fails(tmp_path, capsys):
+    good = tmp_path / "good.json"
+    synthetic().save(good)
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(good.read_text()[:200])
+    assert drift.main([str(good), str(garbled)]) == 1
+    assert "drift:" in capsys.readouterr().err
+    assert drift.main([str(good), str(tmp_path / "absent.json")]) == 1
+
+
+def test_main_prints_the_figures(tmp_path, capsys):
+    chosen, moved = tmp_path / "chosen.json", tmp_path / "moved.json"
+    synthetic().save(chosen)
+    synthetic(-0.03).save(moved)
+    assert drift.main([str(chosen), str(moved)]) == 0
+    printed = capsys.readouterr().out
+    assert "outside_window = " in printed
+    # at 0.40 V a band lies 30 MHz under its centre, so its 3% is a little more of the band
+    band0 = (centre(0) * 0.97 - 30e6) / (centre(0) - 30e6) - 1
+    band15 = (centre(15) * 0.97 - 30e6) / (centre(15) - 30e6) - 1
+    assert f"band_shift_at_mid_tap_pct = {100 * band15:.3f} to {100 * band0:.3f}" in printed
