@@ -96,17 +96,20 @@ band-shift: layout extracted
 
 # crossings of process, supply, temperature and passives, outside CI
 # Every block bench is one run, two at a time. The bands bench and the model bench run alone because each
-# starts two ngspice processes itself. Each run's CPU time (user, system) and wall time go to its .time file.
+# starts two ngspice processes itself. The model bench runs at slow and cold alone, where the oscillator's
+# gain is lowest, and the bands are read back from its parameters. The slow corner and its chip at 1.26 V
+# and -40 C give the band drift. Each run's CPU time (user, system) and wall time go to its .time file.
 CROSSINGS := ss_cold ff_hot ss_bcs ff_wcs
 CROSSING_CONFIG := signoff/crossings/medra.toml
 CROSSING_BENCHES := bias pfd cp lf precharge vco_buf div23_cml cml2cmos div23 mmd div2_out tank
 CROSS = build/crossings
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(CROSS)/$(corner)/$(bench).time))
-CROSSING_BANDS := $(foreach corner,ss ss_high_cold $(CROSSINGS),$(CROSS)/$(corner)/bands.time)
+CROSSING_BANDS := $(foreach corner,ss ss_high_cold ff_hot ss_bcs ff_wcs,$(CROSS)/$(corner)/bands.time)
 
 crossings: layout extracted
 	$(MAKE) -j2 crossing-blocks
 	$(MAKE) -j1 crossing-bands $(CROSS)/ss_cold/model_crossing.time
+	$(PYTHON) -m medra.bands --read $(CROSS)/ss_cold/model_crossing/spec/model_crossing/ss_cold/parameters.json
 	$(PYTHON) -m medra.drift $(CROSS)/ss/bands/spec/bands/ss/bands.json \
 	  $(CROSS)/ss_high_cold/bands/spec/bands/ss_high_cold/bands.json
 

@@ -47,7 +47,8 @@ xp2000 vdd6 0 0 up_p2000 dn_p2000 slot offset=2n
 * rst held high
 xrst vdd7 0 rsth up_rst dn_rst slot offset=0.3n
 
-.option method=trap
+* KLU, because the default solver finds no operating point for the eight slots at ss and -40 C
+.option method=trap klu
 .tran 5p 28n
 
 * pulse widths

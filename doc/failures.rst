@@ -380,3 +380,9 @@ Taps not evenly spaced
 
 Gain read beside the lock point
    Symptom: at tt the oscillator's gain read 99.3 MHz/V, against 110.2 MHz/V from two points 50 mV either side of the lock point in the first version of the bench. Cause: the lock frequency lay above the high tap's, and the first guess of the lock point was held 50 mV beyond that tap, so the two points straddled 0.65 V rather than 0.62 V. Fix: the guess extends the end chord, and the lock point is then read between the two points, which gives 112.0 MHz/V at tt.
+
+Crossings
+---------
+
+No operating point at slow and cold
+   Symptom: at ss, 1.14 V and −40 °C the ``pfd`` bench and the model bench's ``first_edge`` deck stopped before their transients with "Transient op failed, timestep too small", every node at NaN after gmin and source stepping. Cause: the default sparse solver, not the circuit. Each of the ``pfd`` bench's eight slots finds its operating point when simulated alone, while the whole deck fails the same way at −35 °C and converges at 27 and 125 °C with the slow models. Fix: both decks use KLU, which finds the operating point at ss and −40 °C. With ``rshunt=1e12`` the sparse solver converged too and gave the same pulse widths to four digits, but the shunt would add leakage to the standby figures of other benches, so it was not kept.

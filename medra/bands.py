@@ -2,6 +2,7 @@
 loop uses them: coverage, gain about the mid tap, and the band and pump code that the logic's rules
 give over the ratio range."""
 
+import argparse
 import json
 import math
 import resource
@@ -140,11 +141,18 @@ def measure(corner, workers=WORKERS):
                  corner.name)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Bands and taps measured at the signoff corner, or read from a "
+                                                 "file, and judged by the logic's rules.")
+    parser.add_argument("--read", help="bands.json or the model bench's parameters.json, in place of measuring")
+    arguments = parser.parse_args(argv)
     started = clock.time()
-    corner = characterise.Corner()
-    bands = measure(corner)
-    bands.save(corner.folder / "bands.json")
+    if arguments.read:
+        bands = Bands.load(arguments.read)
+    else:
+        corner = characterise.Corner()
+        bands = measure(corner)
+        bands.save(corner.folder / "bands.json")
     for band, (_, frequency) in enumerate(bands.curves):
         for point, value in enumerate(frequency):
             print(f"f_b{band}_v{point}_ghz = {value / 1e9:.6f}")

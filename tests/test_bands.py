@@ -128,3 +128,15 @@ def test_missing_band_and_garbled_file_fail(tmp_path):
     path.write_text('{"f_ref": 125e6}')
     with pytest.raises(ParameterError):
         Bands.load(path)
+
+
+def test_read_prints_figures_and_fails_on_garbled_file(tmp_path, capsys):
+    path = tmp_path / "bands.json"
+    linear(200e6).save(path)
+    bands.main(["--read", str(path)])
+    printed = capsys.readouterr().out
+    assert "calibration_failures = 0" in printed
+    assert "tap_mid = 0.40000" in printed
+    path.write_text("{}")
+    with pytest.raises(ParameterError):
+        bands.main(["--read", str(path)])

@@ -9,7 +9,8 @@
 .csparam stop={release + 10n}
 .csparam step_max=5.405p
 
-.options method=trap reltol=1e-3
+* KLU, because the default solver finds no operating point at ss and -40 C
+.options method=trap reltol=1e-3 klu
 
 vsupply vdd 0 {vdd}
 
