@@ -96,7 +96,8 @@ band-shift: layout extracted
 
 # crossings of process, supply, temperature and passives, outside CI
 # Every block bench is one run, two at a time. The bands bench and the model bench run alone because each
-# starts two ngspice processes itself. The model bench runs at slow and cold alone, where the oscillator's
+# starts two ngspice processes itself. A run that measured its figures and missed a row of the corners'
+# limits is kept, since the table records it. The model bench runs at slow and cold alone, where the oscillator's
 # gain is lowest, and the bands are read back from its parameters. The slow corner and its chip at 1.26 V
 # and -40 C give the band drift. Each run's CPU time (user, system) and wall time go to its .time file.
 CROSSINGS := ss_cold ff_hot ss_bcs ff_wcs
@@ -109,9 +110,11 @@ CROSSING_BANDS := $(foreach corner,ss ss_high_cold ff_hot ss_bcs ff_wcs,$(CROSS)
 crossings: layout extracted
 	$(MAKE) -j2 crossing-blocks
 	$(MAKE) -j1 crossing-bands $(CROSS)/ss_cold/model_crossing.time
-	$(PYTHON) -m medra.bands --read $(CROSS)/ss_cold/model_crossing/spec/model_crossing/ss_cold/parameters.json
+	$(PYTHON) -m medra.bands --read $(CROSS)/ss_cold/model_crossing/spec/model_crossing/ss_cold/parameters.json \
+	  > $(CROSS)/ss_cold/bands_read.log
 	$(PYTHON) -m medra.drift $(CROSS)/ss/bands/spec/bands/ss/bands.json \
 	  $(CROSS)/ss_high_cold/bands/spec/bands/ss_high_cold/bands.json
+	$(PYTHON) -m medra.crossings --root $(CROSS) --out doc/crossings_table.rst
 
 crossing-blocks: $(CROSSING_RUNS)
 
@@ -122,7 +125,9 @@ $(CROSS)/%.time:
 	corner=$$(dirname $*); bench=$$(basename $*); \
 	config=$(CROSSING_CONFIG); [ $$bench = tank ] && config=signoff/crossings/tank.toml; \
 	/usr/bin/time -o $@.part -f "%U %S %e" signoff sim $$config $$bench --corner $$corner --out $(CROSS)/$* \
-	  > $(CROSS)/$*.log 2>&1 && mv $@.part $@
+	  > $(CROSS)/$*.log 2>&1 \
+	  || { grep -q ", missed:" $(CROSS)/$*.log && ! grep -q "exited with\|Error" $(CROSS)/$*.log; }
+	mv $@.part $@
 
 clean:
 	rm -rf build

@@ -41,7 +41,7 @@ Review of the plan
      - Bandwidth at 1.14 V: the resistor-mirror current falls 8 to 10% with the supply, which a calibration of Kvco alone cannot see. Short counts (±6%) and code rounding add to it, and the slow loop fell to about 1.13 MHz.
      - serious
      - The precharge taps are made by the bias current in an rppd ladder, so the measured frequency step scales with the pump current. Counts run over 32768 cycles. A code outside 0..15, or G ≤ 0, sets calibration failed. The bias now holds a gate-source voltage across its rppd, so the current no longer follows the supply (see S2).
-     - Logic case ``gain_out_of_range``. Model row ``bandwidth`` at every corner. Open: the crossings.
+     - Logic case ``gain_out_of_range``. Model row ``bandwidth`` at every corner. At slow and cold the calibration still finds a code (6 to 15 over the ratio range), but the bandwidth falls to 0.44 MHz there (see C1 and ``doc/crossings.rst``). Open: ``crossing_slow_cold``.
    * - R6
      - A lock detector that restarts its count every 256-cycle window accepts any steady error below 3906 ppm and never sees a single cycle slip.
      - serious
@@ -89,7 +89,7 @@ Review of the first loop
      - At slow and cold (ss, −40 °C, 1.14 V) the gain near mid fell to 22 to 60 MHz/V.
      - serious
      - The F2 change. The gain near mid there now reads 68 to 93 MHz/V, still under the 100 MHz/V planned.
-     - ``vco_tuning`` at that crossing, outside CI (figures in ``doc/failures.rst``). Open: the crossings.
+     - The crossings (``doc/crossings.rst``), on the extracted tank with the current taps: at slow and cold the gain is 125 to 161 MHz/V from the low tap to the mid tap and 92 to 123 MHz/V from the mid tap to the high tap, against 68 to 93 MHz/V near mid on the schematic tank with the older taps. Open: lock points reach 0.73 V there at 27 MHz/V (see C1).
    * - F4
      - The oscillator's frequency rose about 0.27% over 50 ns after start, so every tuning figure read low and the transistor run started 0.32% fast.
      - moderate
@@ -137,7 +137,7 @@ Second review of the plan
      - The pump code is frozen after calibration while the resistor-mirror current follows the supply, so a code calibrated at 1.26 V leaves the bandwidth 14 to 16% low at 1.14 V.
      - serious
      - The bias forces an NMOS gate-source voltage across its rppd through a feedback loop with a start-up, keeping the mirrors. The pump branch now moves 3.6% between the worst pair of 1.14/1.26 V and −40/125 °C, against 24.6% before (``bias`` bench with ``--at``).
-     - ``bias`` bench at every corner. Open: the model's bandwidth with codes calibrated at the opposite extreme, with the crossings.
+     - ``bias`` bench at every corner and at the four crossings. Open: the model's bandwidth with codes calibrated at the opposite extreme, which the crossings did not run.
    * - S3
      - A never-restarted difference keeps a single slip at +1, where lock stays declared, and after a second slip it can never return within ±1, so lock is never reported again.
      - serious
@@ -188,3 +188,28 @@ The tank was drawn, extracted and put back into every bench of ``signoff/medra.t
      - serious
      - The ``tank`` bench finds the common mode from an oscillator transient and sweeps the extracted tank's capacitance at 3.7 GHz for every band code over the window.
      - ``signoff run signoff/tank.toml``: row ``band_overlap`` at tt, ss and ff (0.645, 0.554 and 0.721), with drc, lvs and pex.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at slow and cold, fast and hot at 1.14 V, and with the passives at the opposite corner to the transistors (``doc/crossings.rst``, ``make crossings``, outside CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At slow and cold (ss, 1.14 V, −40 °C) the curves flatten above the high tap and the search leaves lock points up to 0.73 V at 27 MHz/V, so the narrowest bandwidth is 0.44 MHz and the model predicts 134 ppm after settling. The least band overlap is 0.22 (bands 3 and 4) and 0.30 among the bands the loop uses there.
+     - serious
+     - None yet. A band step plus the spread needs 50 to 60 MHz of steep tuning, and the window gives about 50 MHz there: finer band steps or a wider varactor are needed.
+     - Model bench ``model_crossing`` and the tank bench at ``ss_cold``. Open: ``crossing_slow_cold`` in ``signoff/pending``.
+   * - C2
+     - The ``pfd`` bench and the ``first_edge`` deck found no operating point at ss and −40 °C with the default solver.
+     - moderate
+     - Both decks use KLU.
+     - ``pfd`` bench and the rerun ``first_edge`` deck at ``ss_cold``.
