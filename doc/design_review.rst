@@ -132,7 +132,7 @@ Second review of the plan
      - A band chosen at one supply and temperature extreme can leave the control window at the other, since the tank common mode and the varactor's threshold move the curve. Measured on band 9 (tt transistors): 3.70 GHz needs 0.645 V at 1.2 V and 27 °C, 0.67 V at 1.14 V and 125 °C, and is out of reach at 1.26 V and −40 °C, about one band step away.
      - serious
      - None yet. The lower taps leave more room above the lock points, but a band step of drift needs either a new search or a band wider than the window gives.
-     - Open: listed in ``signoff/pending``.
+     - The crossings' band drift (``doc/crossings.rst``, ``python3 -m medra.drift``): on the extracted tank with slow transistors a band chosen at 1.14 V and 125 °C shifts 0.07 to 0.39% at 1.26 V and −40 °C, and every lock point stays in the window, the highest moving from 0.61 to 0.68 V, where the gain falls from 100 to 52 MHz/V. Open: the typical and fast transistors, and the halved loop gain, listed in ``signoff/pending``.
    * - S2
      - The pump code is frozen after calibration while the resistor-mirror current follows the supply, so a code calibrated at 1.26 V leaves the bandwidth 14 to 16% low at 1.14 V.
      - serious

@@ -89,7 +89,7 @@ The leaf benches were run on the schematics while each block was designed, befor
 |---|---|---|
 | Band coverage over 0.25 to 0.85 V, tt, extracted tank | 3.509–4.008 GHz (`doc/figures/tuning.png`) | `vco_tuning` bench (`make tuning` at tt, 973 s of CPU) |
 | Gain of band 9 per 0.1 V segment from 0.25 V, tt, extracted tank | 156, 142, 124, 101, 64, 21 MHz/V | `vco_tuning` |
-| Gain near mid at slow and cold (ss, 1.14 V, −40 °C) | 68 to 93 MHz/V (22 to 61 before the tank change) | `vco_tuning` at that crossing, outside CI |
+| Gain at slow and cold (ss, 1.14 V, −40 °C), extracted tank, low tap to mid tap and mid tap to high tap | 125 to 161 and 92 to 123 MHz/V over the bands (68 to 93 near mid on the schematic tank with the older taps) | `model_crossing` at `ss_cold`, outside CI (`doc/crossings.rst`) |
 | Tank common mode, tt, extracted tank | 0.817 V | `vco_tuning` |
 | Divider stepping 27 to 32 every cycle at 3.76 GHz, 31↔32 included | no error at tt, ss and ff | `mmd` |
 | Divider delay, input edge to div, tt / ss / ff | 705 / 964 / 526 ps | `mmd` |
@@ -187,8 +187,8 @@ The `spur` bench (`medra/spur.py`, `benches/loop/spur.sp`) holds the bias, detec
 | `rtl/` | the logic, one module a file |
 | `medra/` | measurement code, the loop, model and logic benches, the loop model, the length sweep, the calibration rule |
 | `layout/` | the tank's layout script |
-| `signoff/` | sign-off configurations (`medra.toml`, `tank.toml`), locked limits and the pending list |
+| `signoff/` | sign-off configurations (`medra.toml`, `tank.toml`), locked limits, the pending list, and the crossings' configurations outside CI (`crossings/`) |
 | `doc/` | design review, design failures, register map, length-sweep table and figures |
 | `tests/` | unit tests and the cocotb bench (`tests/logic/`); inputs the project writes are in `tests/cases/` |
 
-The other make targets are `make layout` (the tank's GDS in `build/gds/`), `make extracted` (its merged extraction), `make layout-png`, `make varactor`, `make band-shift` (about 40 minutes), `make benches` (every leaf bench at one corner, `CORNER=tt` by default), `make bench-NAME`, `make logic`, `make tuning`, `make lopt` (about 35 minutes) and `make behavioural` (the loop with behavioural blocks at the plan's values, a design aid outside the sign-off).
+The crossings of process, supply, temperature and passives are run by `make crossings` outside CI, and their table and findings are in `doc/crossings.rst`. The other make targets are `make layout` (the tank's GDS in `build/gds/`), `make extracted` (its merged extraction), `make layout-png`, `make varactor`, `make band-shift` (about 40 minutes), `make benches` (every leaf bench at one corner, `CORNER=tt` by default), `make bench-NAME`, `make logic`, `make tuning`, `make lopt` (about 35 minutes) and `make behavioural` (the loop with behavioural blocks at the plan's values, a design aid outside the sign-off).
