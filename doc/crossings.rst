@@ -48,7 +48,7 @@ Every block bench ran as
 
    signoff sim signoff/crossings/medra.toml BENCH --corner CROSSING --out build/crossings/CROSSING/BENCH
 
-and wrote its log to ``build/crossings/CROSSING/BENCH/spec/BENCH/CROSSING/run.log`` (``command.log`` for a command bench). The tank bench ran the same way from ``signoff/crossings/tank.toml``. The CPU time of each run, as ``/usr/bin/time`` measured it around ``signoff sim``, is in ``build/crossings/CROSSING/BENCH.time`` and in the second table below. The design machine carried a load of 11 to 21 on its 8 cores throughout, so wall times are about twice the CPU times.
+and wrote its log to ``build/crossings/CROSSING/BENCH/spec/BENCH/CROSSING/run.log`` (``command.log`` for a command bench). The tank bench ran the same way from ``signoff/crossings/tank.toml``. The CPU time of each run, as ``/usr/bin/time`` measured it around ``signoff sim``, is in ``build/crossings/CROSSING/BENCH.time`` and in the second table below. The design machine was shared with other work, at a load of 4 to 21 on its 8 cores, so wall times are up to twice the CPU times.
 
 The oscillator's tuning is not taken from ``vco_tuning``, whose 112 restarts take about 1000 s of CPU a corner. It comes from the tuning sweep of the model bench, which runs each band once and steps the control through 0.25, 0.40, 0.55, 0.70 and 0.85 V, so every band is known at the window's ends, at its middle and on both sides of the mid tap. Two benches of ``signoff/crossings/medra.toml`` use that sweep with two ngspice processes in place of three:
 
@@ -58,14 +58,20 @@ The oscillator's tuning is not taken from ``vco_tuning``, whose 112 restarts tak
 Results
 -------
 
-Figures come from the schematic blocks, and from the extracted tank for ``vco_buf``, ``tank``, ``bands`` and the model. "Not run" marks a run that was not made before the work stopped. The needs are those of the loop and the plan's budgets.
+Figures come from the schematic blocks, and from the extracted tank for ``vco_buf``, ``tank``, ``bands`` and the model. The ``bands`` column at ``ss_cold`` is read back from the model bench's run there, whose CPU time was 1117 s, with 162 s for the rerun ``first_edge`` deck. The needs are those of the loop and the plan's budgets.
 
 .. include:: crossings_table.rst
 
 Judgement
 ---------
 
-Every divider counts right at every crossing that ran: ``mmd`` steps 27 to 32 at 3.76 GHz, 31↔32 included, without a wrong period, the first cell divides by 2 and 3 at 3.76 and 4.0 GHz, and ``div2_out`` divides by two at 4.0 GHz. The detector has no dead zone (the up width leads the down width by the offset, 50 ps and 300 ps, within 1 ps), the pump's up/down mismatch stays under 2% over the window at every code, and the precharge settles within 5 µs. These blocks need no change at the crossings.
+Every divider counts right at every crossing: ``mmd`` steps 27 to 32 at 3.76 GHz, 31↔32 included, without a wrong period, the first cell divides by 2 and 3 at 3.76 and 4.0 GHz, and ``div2_out`` divides by two at 4.0 GHz. The detector has no dead zone (the up width leads the down width by the offset, 50 ps and 300 ps, within 1 ps), the pump's up/down mismatch stays under 2% over the window at every code, and the precharge settles within 5 µs. These blocks need no change at the crossings.
+
+Two figures leave the plan's values without harm to the loop. The detector's reset delay cell takes 128 ps at ``ff_wcs``, under the 150 ps planned, but the overlap of up and down is still 399 ps and a 50 ps offset still moves the widths apart by 50 ps. At ``ff_hot`` the off-state currents grow: the pump leaks 2.3 µA with en low, which only matters in standby, where the ladder holds the filter, and the released precharge puts 33 nA onto vctrl, which against a pump current near 100 µA moves the lock phase by about 3 ps. The precharge bench's taps come from its own ladder bias, a mirror that follows the supply (0.336 to 0.460 V at the mid tap), and not from the bias cell, whose taps the model and the bands bench use (0.416 V at ``ss_cold``).
+
+The oscillator meets the loop's needs at fast and hot: the bank spans 3.444 to 3.916 GHz, adjacent bands overlap by at least 0.61, the gain on the taps' chords is 137 to 199 MHz/V and the calibration gives codes 4 to 6. Its lock points reach down to 0.217 V there (23 of 258 below 0.25 V), where the pump holds its current.
+
+With slow transistors and best-case passives (``ss_bcs``) the bank sits high: its lowest frequency in the window is 3.599 GHz, 0.9 MHz under 3.60 GHz, so the bottom of the spread at ratios 28.80 to 28.93 (down to 3.582 GHz) lies below band 15's reach in the window. Its lock points fall from 0.243 V at 28.93 to 0.135 V at 28.8, on the curve's straight extension, where neither the tank nor the pump has been characterised. The bank has 316 MHz to spare above 3.76 GHz there, so about 1.5% more fixed capacitance on the tank (0.75% in frequency), or a 17th band, would cover it. This is listed in ``signoff/pending`` as ``crossing_ss_bcs``.
 
 The oscillator misses the loop's needs at slow and cold. Its gain about the mid tap has risen from the 68 to 93 MHz/V that the schematic tank gave with the older taps, but above the high tap the curves flatten, and the band search, which picks the band nearest its target at the mid tap, leaves lock points up to 0.73 V, where the oscillator gains 27 MHz/V. The model on the measured blocks then gives the figures below (model bench, ``ss_cold``, extracted tank).
 

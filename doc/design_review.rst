@@ -213,3 +213,8 @@ Each block's shortest bench was run once at slow and cold, fast and hot at 1.14 
      - moderate
      - Both decks use KLU.
      - ``pfd`` bench and the rerun ``first_edge`` deck at ``ss_cold``.
+   * - C3
+     - With slow transistors and best-case passives (ss, 1.14 V, 125 °C, bcs) the bank's lowest frequency in the window is 3.599 GHz, so the bottom of the spread at ratios 28.80 to 28.93 needs control voltages from 0.243 down to 0.135 V.
+     - serious
+     - None yet. About 1.5% more fixed capacitance on the tank, or a 17th band, would cover it, since the bank has 316 MHz to spare above 3.76 GHz there.
+     - ``bands`` bench at ``ss_bcs``. Open: ``crossing_ss_bcs`` in ``signoff/pending``.
