@@ -391,4 +391,4 @@ Bandwidth at slow and cold
    Symptom: at ss, 1.14 V and −40 °C the model on the measured blocks and the extracted tank gave a narrowest bandwidth of 0.44 MHz (ratio 29.65, band 10, code 14), a predicted error after settling of 134 ppm, and a least band overlap of 0.22. Cause: the cold varactor's curve sits lower in the window, so it tunes 92 to 161 MHz/V about the mid tap but only 53 MHz/V from 0.55 to 0.70 V and 20 MHz/V above. The band search picks the band nearest its target at the mid tap, and with band steps of 29 to 42 MHz and the 18.5 MHz spread the top of the spread lands at 0.73 V, at 27 MHz/V. The overlap is least where the bank's bit 2 step is largest. Fix: none yet. Finer band steps or a wider varactor would keep the lock points on the steep part. Open: listed as ``crossing_slow_cold``.
 
 Bank too high with slow transistors and best-case passives
-   Symptom: at ss, 1.14 V and 125 °C with bcs passives the bands bench found band 15 spanning only 3.599 to 3.652 GHz over the window, so the spread's bottom at ratio 28.8 (3.582 GHz) locks at 0.135 V on the curve's straight extension. Cause: the best-case MIM and the slow varactor both lower the tank's capacitance, and the bank was centred on the typical corner, with 316 MHz left above 3.76 GHz at this crossing. Fix: none yet. About 1.5% more fixed capacitance on the tank, or a 17th band, would cover it. Open: listed as ``crossing_ss_bcs``.
+   Symptom: at ss, 1.14 V and 125 °C with bcs passives the bands bench found band 15 spanning only 3.599 to 3.652 GHz over the window, so the spread's bottom at ratio 28.8 (3.582 GHz) locks at 0.135 V on the curve's straight extension. Cause: slow transistors raise the frequency at a given control voltage, through the varactor's threshold and the tank common mode (band 7 at 0.55 V runs at 3.83 GHz at ``ss_cold`` and 3.62 GHz at ``ff_wcs``), and best-case MIM capacitors raise it further (the lowest frequency is 3.538 GHz at ss with wcs passives). The bank was centred on the typical corner and keeps 316 MHz above 3.76 GHz at this crossing. Fix: none yet. About 1.5% more fixed capacitance on the tank, or a 17th band, would cover it. Open: listed as ``crossing_ss_bcs``.
