@@ -113,7 +113,9 @@ crossings: layout extracted
 	$(PYTHON) -m medra.bands --read $(CROSS)/ss_cold/model_crossing/spec/model_crossing/ss_cold/parameters.json \
 	  > $(CROSS)/ss_cold/bands_read.log
 	$(PYTHON) -m medra.drift $(CROSS)/ss/bands/spec/bands/ss/bands.json \
-	  $(CROSS)/ss_high_cold/bands/spec/bands/ss_high_cold/bands.json
+	  $(CROSS)/ss_high_cold/bands/spec/bands/ss_high_cold/bands.json > $(CROSS)/drift_ss.log
+	$(PYTHON) -m medra.drift $(CROSS)/ss_high_cold/bands/spec/bands/ss_high_cold/bands.json \
+	  $(CROSS)/ss/bands/spec/bands/ss/bands.json > $(CROSS)/drift_ss_reverse.log
 	$(PYTHON) -m medra.crossings --root $(CROSS) --out doc/crossings_table.rst
 
 crossing-blocks: $(CROSSING_RUNS)
