@@ -385,7 +385,7 @@ Crossings
 ---------
 
 No operating point at slow and cold
-   Symptom: at ss, 1.14 V and −40 °C the ``pfd`` bench and the model bench's ``first_edge`` deck stopped before their transients with "Transient op failed, timestep too small", every node at NaN after gmin and source stepping. Cause: the default sparse solver, not the circuit. Each of the ``pfd`` bench's eight slots finds its operating point when simulated alone, while the whole deck fails the same way at −35 °C and converges at 27 and 125 °C with the slow models. Fix: both decks use KLU, which finds the operating point at ss and −40 °C. With ``rshunt=1e12`` the sparse solver converged too and gave the same pulse widths to four digits, but the shunt would add leakage to the standby figures of other benches, so it was not kept.
+   Symptom: at ss, 1.14 V and −40 °C the ``pfd`` bench and the model bench's ``first_edge`` deck stopped before their transients with "Transient op failed, timestep too small", every node at NaN after gmin and source stepping. Cause: the default sparse solver, not the circuit. Each of the ``pfd`` bench's eight slots finds its operating point when simulated alone, while the whole deck fails the same way at −35 °C and converges at 27 and 125 °C with the slow models. Fix: both decks use KLU, which finds the operating point at ss and −40 °C. With ``rshunt=1e12`` the sparse solver converged too and gave the same pulse widths to four digits, but the shunt would add leakage to the standby figures of other benches, so it was not kept. At tt the ``first_edge`` deck gives the same first edge and divider delays 4 fs apart with either solver, in 120 s of CPU with KLU against 145 s (scratch runs with the model bench's deck and netlist).
 
 Bandwidth at slow and cold
    Symptom: at ss, 1.14 V and −40 °C the model on the measured blocks and the extracted tank gave a narrowest bandwidth of 0.44 MHz (ratio 29.65, band 10, code 14), a predicted error after settling of 134 ppm, and a least band overlap of 0.22. Cause: the cold varactor's curve sits lower in the window, so it tunes 92 to 161 MHz/V about the mid tap but only 53 MHz/V from 0.55 to 0.70 V and 20 MHz/V above. The band search picks the band nearest its target at the mid tap, and with band steps of 29 to 42 MHz and the 18.5 MHz spread the top of the spread lands at 0.73 V, at 27 MHz/V. The overlap is least where the bank's bit 2 step is largest. Fix: none yet. Finer band steps or a wider varactor would keep the lock points on the steep part. Open: listed as ``crossing_slow_cold``.
