@@ -69,7 +69,7 @@ Every divider counts right at every crossing: ``mmd`` steps 27 to 32 at 3.76 GHz
 
 Two figures leave the plan's values without harm to the loop. The detector's reset delay cell takes 128 ps at ``ff_wcs``, under the 150 ps planned, but the overlap of up and down is still 399 ps and a 50 ps offset still moves the widths apart by 50 ps. At ``ff_hot`` the off-state currents grow: the pump leaks 2.3 µA with en low, which only matters in standby, where the ladder holds the filter, and the released precharge puts 33 nA onto vctrl, which against a pump current near 100 µA moves the lock phase by about 3 ps. The precharge bench's taps come from its own ladder bias, a mirror that follows the supply (0.336 to 0.460 V at the mid tap), and not from the bias cell, whose taps the model and the bands bench use (0.416 V at ``ss_cold``).
 
-The oscillator meets the loop's needs with fast transistors. At ``ff_hot`` the bank spans 3.444 to 3.916 GHz, adjacent bands overlap by at least 0.61, and the gain on the taps' chords is 137 to 199 MHz/V, above the 150 MHz/V planned, which the calibration takes up with codes 4 to 6. ``ff_wcs`` is alike (3.422 to 3.967 GHz, overlap 0.60, 142 to 206 MHz/V, codes 4 to 6). The lock points reach down to 0.217 V at ``ff_hot`` and 0.200 V at ``ff_wcs`` (23 and 33 of 258 below 0.25 V). The pump was shown to hold its current down to 0.20 V at ss only, so the pump at these crossings below 0.25 V has not been characterised.
+The oscillator meets the loop's needs with fast transistors. At ``ff_hot`` the bank spans 3.444 to 3.916 GHz, adjacent bands overlap by at least 0.61, and the gain on the taps' chords is 137 to 199 MHz/V, above the 150 MHz/V planned, which the calibration takes up with codes 4 to 6. ``ff_wcs`` is alike (3.422 to 3.967 GHz, overlap 0.60, 142 to 206 MHz/V, codes 4 to 6). The lock points reach down to 0.217 V at ``ff_hot`` and 0.200 V at ``ff_wcs`` (23 and 33 of 258 below 0.25 V). The pump holds its current there: at codes 4 to 6 its up and down currents at 0.20 V lie within 0.5% of those at 0.40 V at ``ff_wcs`` and within 0.9% at ``ff_hot`` (``benches/loop/pump.sp`` run by hand with each crossing's ``bands`` corner file, about 5 s of CPU a run).
 
 With slow transistors and best-case passives (``ss_bcs``) the bank sits high: its lowest frequency in the window is 3.599 GHz, 0.9 MHz under 3.60 GHz, so the bottom of the spread at ratios 28.80 to 28.93 (down to 3.582 GHz) lies below band 15's reach in the window. Its lock points fall from 0.243 V at 28.93 to 0.135 V at 28.8, on the curve's straight extension, where neither the tank nor the pump has been characterised. The bank has 316 MHz to spare above 3.76 GHz there, so about 1.5% more fixed capacitance on the tank (0.75% in frequency), or a 17th band, would cover it. This is listed in ``signoff/pending`` as ``crossing_ss_bcs``.
 
