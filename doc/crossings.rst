@@ -71,7 +71,7 @@ Two figures leave the plan's values without harm to the loop. The detector's res
 
 The oscillator meets the loop's needs with fast transistors. At ``ff_hot`` the bank spans 3.444 to 3.916 GHz, adjacent bands overlap by at least 0.61, and the gain on the taps' chords is 137 to 199 MHz/V, above the 150 MHz/V planned, which the calibration takes up with codes 4 to 6. ``ff_wcs`` is alike (3.422 to 3.967 GHz, overlap 0.60, 142 to 206 MHz/V, codes 4 to 6). The lock points reach down to 0.217 V at ``ff_hot`` and 0.200 V at ``ff_wcs`` (23 and 33 of 258 below 0.25 V). The pump holds its current there: at codes 4 to 6 its up and down currents at 0.20 V lie within 0.5% of those at 0.40 V at ``ff_wcs`` and within 0.9% at ``ff_hot`` (``benches/loop/pump.sp`` run by hand with each crossing's ``bands`` corner file, about 5 s of CPU a run).
 
-With slow transistors and best-case passives (``ss_bcs``) the bank sits high: its lowest frequency in the window is 3.599 GHz, 0.9 MHz under 3.60 GHz, so the bottom of the spread at ratios 28.80 to 28.93 (down to 3.582 GHz) lies below band 15's reach in the window. Its lock points fall from 0.243 V at 28.93 to 0.135 V at 28.8, on the curve's straight extension, where neither the tank nor the pump has been characterised. The bank has 316 MHz to spare above 3.76 GHz there, so about 1.5% more fixed capacitance on the tank (0.75% in frequency), or a 17th band, would cover it. This is listed in ``signoff/pending`` as ``crossing_ss_bcs``.
+With slow transistors and best-case passives (``ss_bcs``) the bank sits high: its lowest frequency in the window is 3.599 GHz, 0.9 MHz under 3.60 GHz, so the bottom of the spread at ratios 28.80 to 28.93 (down to 3.582 GHz) lies below band 15's reach in the window. Its lock points fall from 0.243 V at 28.93 to 0.135 V at 28.8 on the curve's straight extension. Below the window the loop would still work: a scratch sweep of band 15 from 0.10 V (``benches/loop/tuning_sweep.sp`` with the crossing's corner file, 26 s of CPU) gives 3.579, 3.587, 3.594 and 3.601 GHz at 0.10, 0.15, 0.20 and 0.25 V, so 3.582 GHz lies near 0.12 V, and at 0.135 V the pump's up current is within 0.2% and its down current 2.0 to 2.4% above their values at 0.40 V (codes 4 to 12). The tank and the loop are specified over 0.25 to 0.85 V only. The bank has 316 MHz to spare above 3.76 GHz there, so about 1.5% more fixed capacitance on the tank (0.75% in frequency), or a 17th band, would cover it. This is listed in ``signoff/pending`` as ``crossing_ss_bcs``.
 
 The oscillator misses the loop's needs at slow and cold. Its gain about the mid tap has risen from the 68 to 93 MHz/V that the schematic tank gave with the older taps, but above the high tap the curves flatten, and the band search, which picks the band nearest its target at the mid tap, leaves lock points up to 0.73 V, where the oscillator gains 27 MHz/V. The model on the measured blocks then gives the figures below (model bench, ``ss_cold``, extracted tank).
 
