@@ -73,7 +73,7 @@ The oscillator meets the loop's needs with fast transistors. At ``ff_hot`` the b
 
 With slow transistors and best-case passives (``ss_bcs``) the bank sits high: its lowest frequency in the window is 3.599 GHz, 0.9 MHz under 3.60 GHz, so the bottom of the spread at ratios 28.80 to 28.93 (down to 3.582 GHz) lies below band 15's reach in the window. Its lock points fall from 0.243 V at 28.93 to 0.135 V at 28.8 on the curve's straight extension. Below the window the loop would still work: a scratch sweep of band 15 from 0.10 V (``benches/loop/tuning_sweep.sp`` with the crossing's corner file, 26 s of CPU) gives 3.579, 3.587, 3.594 and 3.601 GHz at 0.10, 0.15, 0.20 and 0.25 V, so 3.582 GHz lies near 0.12 V, and at 0.135 V the pump's up current is within 0.2% and its down current 2.0 to 2.4% above their values at 0.40 V (codes 4 to 12). The tank and the loop are specified over 0.25 to 0.85 V only. The bank has 316 MHz to spare above 3.76 GHz there, so about 1.5% more fixed capacitance on the tank (0.75% in frequency), or a 17th band, would cover it. This is listed in ``signoff/pending`` as ``crossing_ss_bcs``.
 
-The oscillator misses the loop's needs at slow and cold. Its gain about the mid tap has risen from the 68 to 93 MHz/V that the schematic tank gave with the older taps, but above the high tap the curves flatten, and the band search, which picks the band nearest its target at the mid tap, leaves lock points up to 0.73 V, where the oscillator gains 27 MHz/V. The model on the measured blocks then gives the figures below (model bench, ``ss_cold``, extracted tank).
+The oscillator misses the loop's needs at slow and cold. Its gain about the mid tap has risen from the 68 to 93 MHz/V that the schematic tank gave with the older taps, though the chord above the mid tap (92 to 123 MHz/V) still dips under the 100 MHz/V planned in some bands. Above the high tap the curves flatten, and the band search, which picks the band nearest its target at the mid tap, leaves lock points up to 0.73 V, where the oscillator gains 27 MHz/V. The model on the measured blocks then gives the figures below (model bench, ``ss_cold``, extracted tank).
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +121,7 @@ The oscillator misses the loop's needs at slow and cold. Its gain about the mid 
      - 134 ppm
      - ≤ 100
 
-A band step (29 to 42 MHz at slow and cold) plus the spread (18.5 MHz) needs about 50 to 60 MHz of tuning at high gain, and at slow and cold the window's steep part, 0.20 to 0.60 V, gives about 50 MHz. The loop therefore needs finer band steps or a wider varactor at this crossing, and the narrow overlap of bands 3 and 4 comes from the same narrowing, made worse by the bank's largest step there. This is listed in ``signoff/pending`` as ``crossing_slow_cold``.
+A band step (29 to 42 MHz at slow and cold) plus the spread (18.5 MHz) needs about 48 to 60 MHz of tuning at high gain, and at slow and cold the window's steep part, 0.20 to 0.60 V, gives about 45 to 50 MHz (band 10 tunes 37 MHz from 0.25 to 0.55 V). The loop therefore needs finer band steps or a wider varactor at this crossing, and the narrow overlap of bands 3 and 4 comes from the same narrowing, made worse by the bank's largest step there. This is listed in ``signoff/pending`` as ``crossing_slow_cold``.
 
 Band drift
 ----------

@@ -206,7 +206,7 @@ Each block's shortest bench was run once at slow and cold, fast and hot at 1.14 
    * - C1
      - At slow and cold (ss, 1.14 V, −40 °C) the curves flatten above the high tap and the search leaves lock points up to 0.73 V at 27 MHz/V, so the narrowest bandwidth is 0.44 MHz and the model predicts 134 ppm after settling. The least band overlap is 0.22 (bands 3 and 4) and 0.30 among the bands the loop uses there.
      - serious
-     - None yet. A band step plus the spread needs 50 to 60 MHz of steep tuning, and the window gives about 50 MHz there: finer band steps or a wider varactor are needed.
+     - None yet. A band step plus the spread needs 48 to 60 MHz of steep tuning, and the window gives about 45 to 50 MHz there: finer band steps or a wider varactor are needed.
      - Model bench ``model_crossing`` and the tank bench at ``ss_cold``. Open: ``crossing_slow_cold`` in ``signoff/pending``.
    * - C2
      - The ``pfd`` bench and the ``first_edge`` deck found no operating point at ss and −40 °C with the default solver.
