@@ -9,7 +9,7 @@ RUN = build/signoff/medra.sim
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps rtl layout extracted layout-png test pytest signoff loop logic behavioural benches lopt tuning varactor band-shift standby-blocks clean flow phase-noise
+.PHONY: all deps rtl layout extracted layout-png test pytest signoff loop logic behavioural benches lopt tuning varactor band-shift standby-blocks clean flow phase-noise crossings crossing-blocks crossing-bands
 
 all: rtl layout extracted
 
@@ -110,6 +110,43 @@ band-shift: layout extracted
 	  --schematic $(foreach c,tt ss ff,$(c)=$(SHIFT)/schematic.$(c)/spec/model/$(c)/parameters.json) \
 	  --extracted $(foreach c,tt ss ff,$(c)=$(SHIFT)/extracted.$(c)/spec/model/$(c)/parameters.json) \
 	  --table doc/band_shift.rst --png doc/figures/band_shift.png
+
+# crossings of process, supply, temperature and passives, outside CI
+# Every block bench is one run, two at a time. The bands bench and the model bench run alone because each
+# starts two ngspice processes itself. A run that measured its figures and missed a row of the corners'
+# limits is kept, since the table records it. The model bench runs at slow and cold alone, where the oscillator's
+# gain is lowest, and the bands are read back from its parameters. The slow corner and its chip at 1.26 V
+# and -40 C give the band drift. Each run's CPU time (user, system) and wall time go to its .time file.
+CROSSINGS := ss_cold ff_hot ss_bcs ff_wcs
+CROSSING_CONFIG := signoff/crossings/medra.toml
+CROSSING_BENCHES := bias pfd cp lf precharge vco_buf div23_cml cml2cmos div23 mmd div2_out tank
+CROSS = build/crossings
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(CROSS)/$(corner)/$(bench).time))
+CROSSING_BANDS := $(foreach corner,ss ss_high_cold ff_hot ss_bcs ff_wcs,$(CROSS)/$(corner)/bands.time)
+
+crossings: layout extracted
+	$(MAKE) -j2 crossing-blocks
+	$(MAKE) -j1 crossing-bands $(CROSS)/ss_cold/model_crossing.time
+	$(PYTHON) -m medra.bands --read $(CROSS)/ss_cold/model_crossing/spec/model_crossing/ss_cold/parameters.json \
+	  > $(CROSS)/ss_cold/bands_read.log
+	$(PYTHON) -m medra.drift $(CROSS)/ss/bands/spec/bands/ss/bands.json \
+	  $(CROSS)/ss_high_cold/bands/spec/bands/ss_high_cold/bands.json > $(CROSS)/drift_ss.log
+	$(PYTHON) -m medra.drift $(CROSS)/ss_high_cold/bands/spec/bands/ss_high_cold/bands.json \
+	  $(CROSS)/ss/bands/spec/bands/ss/bands.json > $(CROSS)/drift_ss_reverse.log
+	$(PYTHON) -m medra.crossings --root $(CROSS) --out doc/crossings_table.rst
+
+crossing-blocks: $(CROSSING_RUNS)
+
+crossing-bands: $(CROSSING_BANDS)
+
+$(CROSS)/%.time:
+	mkdir -p $(@D)
+	corner=$$(dirname $*); bench=$$(basename $*); \
+	config=$(CROSSING_CONFIG); [ $$bench = tank ] && config=signoff/crossings/tank.toml; \
+	/usr/bin/time -o $@.part -f "%U %S %e" signoff sim $$config $$bench --corner $$corner --out $(CROSS)/$* \
+	  > $(CROSS)/$*.log 2>&1 \
+	  || { grep -q ", missed:" $(CROSS)/$*.log && ! grep -q "exited with\|Error" $(CROSS)/$*.log; }
+	mv $@.part $@
 
 clean:
 	rm -rf build
