@@ -73,7 +73,7 @@ Step  Action                                                      en  rst  pre  
 4     lock declared                                               1   0    0    1024 cycles after step 3
 ====  ==========================================================  ==  ===  ===  ==============================
 
-The oscillator must be running before step 3, so its start-up must stay under 60 ns. The search and the calibration are skipped on wake. Relock is counted from the start of step 2, and the ``relock`` row below gives it at each corner. From the write that clears ``standby``, the frequency is within 100 ppm after about 7.5 µs and ``locked`` is set after about 13.4 µs.
+The oscillator must be running before step 3, so its start-up must stay under 60 ns. The search and the calibration are skipped on wake. Relock is counted from the start of step 2, and the ``relock`` row below gives it at each corner. From the write that clears ``standby``, the frequency is within 100 ppm after at most 7.4 µs (5.12 µs of precharge and 2.24 µs of relock at ss, model) and ``locked`` is set after about 13.4 µs.
 
 Register map
 ------------

@@ -13,6 +13,11 @@ SOURCES = {
     "logic": "RTL in Icarus",
     "flow": "OpenROAD flow",
 }
+# transistor figures that the model bench makes at typical
+FIGURES = {
+    "model.jitter_ps": "estimate from .noise and impulse sensitivity through the model",
+    "model.standby_mw": "transistors, in the model bench",
+}
 
 
 class DatasheetError(Exception):
@@ -88,11 +93,14 @@ def figure_text(numbers):
 
 
 def source_text(row, netlists):
+    """signoff marks a figure 'schematic' while any cell is unlaid, and every bench here runs the drawn
+    tank extracted (signoff/medra.toml), so the tank is named as extracted whenever a simulation made it."""
     bench = row["figure"].split(".")[0]
-    source = SOURCES.get(bench, bench)
+    source = FIGURES.get(row["figure"], SOURCES.get(bench, bench))
     if bench in ("model", "loop", "spur"):
-        tank = "schematic tank" if netlists == {"schematic"} else "extracted tank"
-        source = f"{source}, {tank}"
+        if not netlists <= {"schematic", "configured"}:
+            raise DatasheetError(f"row {row['name']}: unknown netlists {sorted(netlists)}")
+        source = f"{source}, schematic blocks with the extracted tank"
     return source
 
 

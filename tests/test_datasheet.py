@@ -33,7 +33,7 @@ def test_table_groups_corners_and_samples():
     assert "+0.02 MHz" in text
     assert "+5.9 deg" in text
     assert "pending: not built" in text
-    assert "model, extracted tank" in text
+    assert "model, schematic blocks with the extracted tank" in text
 
 
 def test_row_without_figure_or_pending_entry_fails():
@@ -61,3 +61,13 @@ def test_unknown_corner_fails(tmp_path):
     path.write_text("row,where,value,unit,netlist\nbandwidth,hot,1.3,MHz,configured\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_values(path)
+
+
+def test_unknown_netlist_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.source_text({"name": "power", "figure": "loop.power_mw"}, {"layout", "guess"})
+
+
+def test_estimate_is_named():
+    text = datasheet.source_text({"name": "jitter", "figure": "model.jitter_ps"}, {"schematic"})
+    assert text.startswith("estimate")

@@ -39,22 +39,22 @@ Extraction moves every band up by 0.11 to 0.42% at 0.55 V (`doc/band_shift.rst`,
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Frequency error after settling (`loop.lock_ppm`) | 17.1 ppm | 34.9 ppm | 15.6 ppm | `loop`, settling run |
-| Model against the settling run (`loop.model_error_pct`) | 4.1% | 5.8% | 6.4% | `loop`, settling run and model |
+| Frequency error after settling (`loop.lock_ppm`) | 21.4 ppm | 36.0 ppm | 17.0 ppm | `loop`, settling run |
+| Model against the settling run (`loop.model_error_pct`) | 3.9% | 6.0% | 6.0% | `loop`, settling run and model |
 | Division counts right, transistor run | 9 of 9 | 9 of 9 | 9 of 9 | `loop`, transistor run |
 | Corrections of the right sign (errors of 60 ps or more) | 11 of 11 | 11 of 11 | 7 of 7 | `loop`, transistor run |
 | Core clock period over oscillator period (`loop.out_ratio`) | 2.00001 | 2.00000 | 2.00000 | `loop`, transistor run |
 | Supply power in lock (`loop.power_mw`) | 8.82 mW | 7.33 mW | 10.24 mW | `loop`, transistor run |
 | Lock band, pump code | 9, 7 | 11, 9 | 5, 8 | `loop`, characterisation |
-| Bench CPU time, wall time | 3381 s, 37 min | 2925 s, 30 min | 3846 s, 44 min | `loop` |
+| Bench CPU time, wall time | 2664 s, 28 min | 2410 s, 24 min | 2847 s, 32 min | `loop` |
 
-These figures come from the `signoff run` of a clean-clone CI run of the committed tree, with the extracted tank, which ended SIGNOFF OPEN for `signoff/medra.toml` with 18 of its 22 items met (the jitter row and the three flow rows are still to be built) and SIGNOFF PASS for `signoff/tank.toml`. The three corners ran side by side with the `model` and `logic` benches, so the wall times include waiting for the cores. The settling run holds the detector, pump, filter, precharge and bias on transistors around an oscillator fitted to the lock band at that corner and a divider model. The transistor run holds every block on transistors for ten reference cycles. The lock transient at typical is `doc/figures/lock_tt.png`.
+These figures come from the `signoff run` of the clean-clone CI run of commit 6ce3fe2, with the extracted tank, which ended SIGNOFF OPEN for `signoff/medra.toml` with 21 of its 22 spec items met (the jitter row is missed and pending) and SIGNOFF PASS for `signoff/tank.toml`. The three corners ran side by side with the other benches, so the wall times include waiting for the cores. The settling run holds the detector, pump, filter, precharge and bias on transistors around an oscillator fitted to the lock band at that corner and a divider model. The transistor run holds every block on transistors for ten reference cycles. The lock transient at typical from that run is `doc/figures/lock_tt.png`.
 
-Since that run the settling run's fitted oscillator is digital only (see "Closed-loop bench"), which changes the run's time grid. `signoff sim signoff/medra.toml loop --corner tt` then gave 21.3 ppm for `loop.lock_ppm` and 3.9% for `loop.model_error_pct`, and every other figure of the tt column unchanged. The two settling runs' 8-cycle frequency means differ by 16 ppm at most (6 ppm rms), against the 1690 ppm step. At ss the same command gave 36.0 ppm and 6.0%, with 9 of 9 counts, 11 of 11 signs, 2.00000 and 7.33 mW as in the CI run, in 2163 s of CPU and 22 min of wall time. The ff column has not been rerun.
+The loop bench reads the taps' frequencies off its seven-point curve of the lock band, which is held flat below 0.25 V, so its pump code differs from the one that the logic's counts at the taps give (7 against 8 at tt, 9 against 8 at ss, 8 against 5 at ff). The figures above are for the bench's codes. This stands in `signoff/pending` (`loop_pump_code`).
 
 ### Loop model
 
-The `model` bench measures the blocks at its corner, with the extracted tank, and runs the sampled loop model on them (`medra/model.py`). Bandwidth and phase margin are taken at the local gain of every lock point from 28.8 to 30.08 in steps of 0.01, at the top and the bottom of the spread, with the band and pump code that the logic's rules give there. The figures below come from `signoff sim signoff/medra.toml model --corner C` on the committed design.
+The `model` bench measures the blocks at its corner, with the extracted tank, and runs the sampled loop model on them (`medra/model.py`). Bandwidth and phase margin are taken at the local gain of every lock point from 28.8 to 30.08 in steps of 0.01, at the top and the bottom of the spread, with the band and pump code that the logic's rules give there. The figures below come from the same CI run. The bench's rows were the same in the `signoff sim signoff/medra.toml model --corner C` runs made while designing.
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -67,7 +67,7 @@ The `model` bench measures the blocks at its corner, with the extracted tank, an
 | Profile error, worst of the same four (% of the depth) | 1.60 | 1.61 | 1.70 | ≤ 5 |
 | Taps (V) | 0.250, 0.401, 0.551 | 0.266, 0.426, 0.586 | 0.235, 0.376, 0.517 | |
 | Lock points below 0.25 V, of 258 | 6 | 0 | 16 | |
-| Bench CPU time, wall time | 1228 s, 10.4 min | 1160 s, 10.3 min | 1366 s, 11.4 min | |
+| Bench CPU time, wall time | 1582 s, 20.1 min (with the jitter estimate and standby power) | 934 s, 9.6 min | 1180 s, 11.2 min | |
 
 The lowest lock points lie at 0.23 V, just below the window over which the tank is specified. The pump holds its current there: at ss, code 12, the down current is 131.2 µA at 0.23 V and 130.8 µA at 0.40 V, and 131.8 µA at 0.20 V (`benches/loop/pump.sp` run by hand in the ss model run's folder).
 
@@ -102,23 +102,14 @@ The row is missed and stands in `signoff/pending`. The quantization alone gives 
 
 | Figure | tt | ss | ff | 10 mismatch samples at tt |
 |---|---|---|---|---|
-| Reference spur at the oscillator, spread off, untrimmed (`spur.ref_spur_dbc`) | −75.8 dBc | −77.2 dBc | −76.6 dBc | −78.0 to −72.2 dBc |
-| Zero-charge offset at the detector's pins, divider late positive | +0.4 ps | +4.0 ps | −0.3 ps | −22.9 to +20.4 ps |
-| Control ripple at 125 MHz, peak | 309 µV | 328 µV | 260 µV | 214 to 389 µV |
-| Oscillator gain at the lock point | 131 MHz/V | 105 MHz/V | 143 MHz/V | 119 to 159 MHz/V |
-| Bench CPU time | 365 s | 316 s | 394 s | 285 to 482 s a sample |
+| Reference spur at the oscillator, spread off, untrimmed (`spur.ref_spur_dbc`) | −75.95 dBc | −77.28 dBc | −77.03 dBc | −79.41 to −73.73 dBc |
+| Zero-charge offset at the detector's pins, divider late positive | +0.07 ps | +3.23 ps | −5.23 ps | −22.5 to +27.1 ps |
+| Control ripple at 125 MHz, peak | 305 µV | 326 µV | 212 µV | 181 to 355 µV |
+| Oscillator gain at the lock point | 131 MHz/V | 105 MHz/V | 166 MHz/V | 119 to 165 MHz/V |
+| Band, pump code | 9, 8 | 11, 8 | 5, 5 | band 8 or 9, codes 3 to 8 |
+| Bench CPU time | 377 s | 333 s | 426 s | 312 to 443 s a sample |
 
-These come from the `spur` bench in the same CI run (tt, ss, ff and the ten fixed-seed mismatch samples at tt), in which the bench still searched the band at the nominal 0.40 V and held the tank at its balanced operating point (0.758 V at tt). With the search at the measured mid tap and the tank at the running oscillator's common mode, `signoff sim signoff/medra.toml spur --corner C --samples 0` gives the figures below. At tt and ss the band, code and gain are those of the CI run. At ff the search at the mid tap (0.376 V) picks band 5, the loop bench's band, with the lock point at 0.367 V and a gain of 166 MHz/V against the CI run's 143 MHz/V. The CI run's band at ff is not recorded here. The mismatch samples have not been rerun.
-
-| Figure, spur bench after the changes | tt | ss | ff |
-|---|---|---|---|
-| Reference spur (`spur.ref_spur_dbc`) | −75.95 dBc | −77.28 dBc | −77.03 dBc |
-| Zero-charge offset, divider late positive | +0.07 ps | +3.23 ps | −5.23 ps |
-| Control ripple at 125 MHz, peak | 305 µV | 326 µV | 212 µV |
-| Oscillator gain at the lock point | 131 MHz/V | 105 MHz/V | 166 MHz/V |
-| Band, pump code, lock point | 9, 8, 0.503 V | 11, 8, 0.572 V | 5, 5, 0.367 V |
-| Tank common mode | 0.821 V | 0.776 V | 0.877 V |
-| Bench CPU time | 295 s | 269 s | 318 s | The first design review's 35 ps offset (F6) was the reading of single corrections in the loop bench, which the pump's own dip while both halves are on swamps. Measured as net charge over whole modulator cycles, the offset is a few ps at every corner, and no skew was found in the detector or the pump.
+These come from the `spur` bench in the same CI run (tt, ss, ff and the ten fixed-seed mismatch samples at tt). The bench searches the band at the measured mid tap, counts at the spread's centre as the logic does, and holds the tank at the running oscillator's common mode (0.821 V at tt), taken with the tank bench's own function. The first design review's 35 ps offset (F6) was the reading of single corrections in the loop bench, which the pump's own dip while both halves are on swamps. Measured as net charge over whole modulator cycles, the offset is a few ps at every corner, and no skew was found in the detector or the pump.
 
 ### Blocks
 
@@ -163,7 +154,19 @@ The specification's rows, and which of them are still open, are printed by `sign
 
 The project's sign-off is the `signoff` command installed on the design machines, which the project needs but does not contain. `signoff run signoff/medra.toml` runs every check of the configuration, whose locked part `signoff/medra.limits.toml` holds the corners and the specification's rows, and `signoff run signoff/tank.toml` signs off the drawn tank with `signoff/tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which states the reason for each open item.
 
-Three planted faults of `signoff/medra.toml` check that the sign-off catches a designer's slip. A pump whose down base segment has half its fingers (`tests/faults/cp_down_base_half_width.patch`) misses the bandwidth row at tt and ss (1.149 and 1.010 MHz, 1.218 MHz at ff). A pump whose replica has bit 3 of its down copy drained from out (`tests/faults/cp_replica_bit3_on_out.patch`) leaks from vctrl and misses the spur row at tt (−40.15 dBc, −42.44 at ss, −76.60 at ff where bit 3 is off). A lock detector that judges a locked loop against ±1 (`tests/faults/lock_detector_ignores_slip.patch`) fails the logic bench's `single_slip` case. These figures come from `signoff sim signoff/medra.toml BENCH --corner C` on patched copies of the tree (schematic blocks with the extracted tank), and `signoff run --only faults` has not been run on them yet. The faults add to CI the model bench at three corners (874, 717 and 967 s of CPU at tt, ss and ff), the spur bench at three corners (492, 496 and 328 s) and one logic run (115 s).
+Three planted faults of `signoff/medra.toml` check that the sign-off catches a designer's slip. A pump whose down base segment has half its fingers (`tests/faults/cp_down_base_half_width.patch`) misses the bandwidth row at tt and ss (1.149 and 1.010 MHz, 1.218 MHz at ff). A pump whose replica has bit 3 of its down copy drained from out (`tests/faults/cp_replica_bit3_on_out.patch`) leaks from vctrl and misses the spur row at tt (−40.15 dBc, −42.44 at ss, −76.60 at ff where bit 3 is off). A lock detector that judges a locked loop against ±1 (`tests/faults/lock_detector_ignores_slip.patch`) fails the logic bench's `single_slip` case. These figures come from `signoff sim signoff/medra.toml BENCH --corner C` on patched copies of the tree (schematic blocks with the extracted tank). In the CI run of 6ce3fe2 the logic fault was caught, and the two circuit faults' reruns passed the benches' time-outs at one corner each (see Set-up). The faults add to CI the model bench at three corners (874, 717 and 967 s of CPU at tt, ss and ff), the spur bench at three corners (492, 496 and 328 s) and one logic run (115 s).
+
+## Release check
+
+`signoff run --release signoff/tank.toml` ended SIGNOFF PASS (drc, lvs, pex, the band-overlap row at tt, ss and ff, and the layout fault caught), on the tree as it stood before the last merges, whose tank files are those of the head.
+
+`signoff run --release signoff/medra.toml` was started on commit 6ce3fe2 and stopped after 40 minutes without a verdict, because it shared the machine with the CI run. A release of this configuration cannot pass while `signoff/pending` holds an item, since a release fails every open item, and the jitter row is missed:
+
+| Row | Best figure | Attempts recorded (`doc/jitter.rst`) | What would close it |
+|---|---|---|---|
+| `jitter` (≤ 2.0 ps at tt) | 2.81 ps, estimate, `model` bench of the CI run of 6ce3fe2 | A third filter pole at 8, 12 or 20 MHz (2.96, 2.89, 2.85 ps), the pump current at 0.8 or 0.7 of its code (2.85, 2.94 ps, with the worst lock points under 1.2 MHz), and a detector reset of 300 or 150 ps (2.74, 2.70 ps), each evaluated with the estimate's own functions on the run's parameters | The modulator's quantization alone gives 1.99 ps at the 1.55 MHz crossover. A pump DAC that cancels it by 10 dB, with a 150 ps reset, gives 1.94 ps, and a filter on the tail mirror's gate would take most of the bias's 1.29 ps out |
+
+The other open items are findings of the crossings and of the review (`crossing_slow_cold`, `crossing_ss_bcs`, `drift_after_search`) and the loop bench's pump code (`loop_pump_code`), listed with their figures in `signoff/pending`. None of them is yet out of reach by three recorded attempts.
 
 ## Set-up
 
@@ -174,11 +177,13 @@ make loop      # closed loop at typical, with its lock transient in doc/figures/
 make test      # unit tests, then signoff run on every configuration in signoff/
 ```
 
-Both first install the Python packages of `requirements.txt`, cocotb among them. `.ci/run` installs the same and runs `make test`, which took 64 minutes of wall time on 8 cores in the last clean-clone run (the medra configuration's benches 59 minutes, the tank's 4), against the 30 minutes aimed at. Most of it is the `loop` bench at three corners side by side, about 3.0 to 3.8 thousand seconds of CPU each, and the spur bench's 13 runs.
+Both first install the Python packages of `requirements.txt`, cocotb among them. `.ci/run` installs the same and the `time` package, checks for the tools, `$FLOW_HOME` and the kit, and runs `make test`.
+
+The last clean-clone CI run (commit 6ce3fe2, 8 cores, empty HOME) took 88 minutes of wall time, against the 30 minutes aimed at, and failed. Its spec group ran 49 minutes and met 21 of the 22 spec items, the jitter row being missed and pending. Its faults group then ran the three planted faults side by side for 30 minutes, while a second sign-off run on the same machine loaded it further, and two of the faults' reruns passed their benches' time-outs (the spur bench at ss after 20 minutes, the model bench at tt after 30), which counts as no catch. The time-outs are now 40 and 60 minutes. The same commit's tank configuration ended SIGNOFF PASS. Most of CI's time is the `loop` bench at three corners, 2400 to 2850 s of CPU each, the spur bench's 13 runs and the faults' six reruns of the model and spur benches.
 
 ### Bench time
 
-Every ngspice run's log ends with its own CPU time (`ngspice CPU time`), and the command benches print `cpu_total_s` and `wall_s`. The table compares the benches at tt before and after the changes that cut their time: independent runs side by side, the settling run's oscillator digital only, the first-edge run ended at the edge, and the spur bench's mid tap taken from its search. Both columns come from `signoff sim signoff/medra.toml BENCH --corner tt` (the spur with `--samples 0`), the first on the tree as it stood before the changes, on the 8-core design machine while other jobs shared it at a load of about ten, so the CPU time of one deck scatters by up to a quarter between runs and the wall times include waiting for the cores. CI has not been rerun since.
+Every ngspice run's log ends with its own CPU time (`ngspice CPU time`), and the command benches print `cpu_total_s` and `wall_s`. The table compares the benches at tt before and after the changes that cut their time: independent runs side by side, the settling run's oscillator digital only, the first-edge run ended at the edge, and the spur bench's mid tap taken from its search. Both columns come from `signoff sim signoff/medra.toml BENCH --corner tt` (the spur with `--samples 0`), the first on the tree as it stood before the changes, on the 8-core design machine while other jobs shared it at a load of about ten, so the CPU time of one deck scatters by up to a quarter between runs and the wall times include waiting for the cores. The CI run of 6ce3fe2 gave 2664, 2410 and 2847 s for the loop at tt, ss and ff, 333 to 443 s for a spur run and 934 to 1582 s for the model bench (the last at tt, with the jitter estimate and the standby power).
 
 | Bench at tt | CPU before | CPU after | Wall before | Wall after |
 |---|---|---|---|---|
