@@ -179,7 +179,7 @@ make test      # unit tests, then signoff run on every configuration in signoff/
 
 Both first install the Python packages of `requirements.txt`, cocotb among them. `.ci/run` installs the same and the `time` package, checks for the tools, `$FLOW_HOME` and the kit, and runs `make test`.
 
-The last clean-clone CI run (commit 6ce3fe2, 8 cores, empty HOME) took 88 minutes of wall time, against the 30 minutes aimed at, and failed. Its spec group ran 49 minutes and met 21 of the 22 spec items, the jitter row being missed and pending. Its faults group then ran the three planted faults side by side for 30 minutes, while a second sign-off run on the same machine loaded it further, and two of the faults' reruns passed their benches' time-outs (the spur bench at ss after 20 minutes, the model bench at tt after 30), which counts as no catch. The time-outs are now 40 and 60 minutes. The same commit's tank configuration ended SIGNOFF PASS. Most of CI's time is the `loop` bench at three corners, 2400 to 2850 s of CPU each, the spur bench's 13 runs and the faults' six reruns of the model and spur benches.
+The last clean-clone CI run (commit 6ce3fe2, 8 cores, empty HOME) took 88 minutes of wall time, against the 30 minutes aimed at, and failed. Its spec group ran 49 minutes and met 21 of the 22 spec items, the jitter row being missed and pending. Its faults group then ran the three planted faults side by side for 30 minutes, while a second sign-off run on the same machine loaded it further, and two of the faults' reruns passed their benches' time-outs (the spur bench at ss after 20 minutes, the model bench at tt after 30), which counts as no catch. The time-outs are now 40 and 60 minutes. With them, `signoff run signoff/medra.toml --only faults` in the same clone, alone on the machine, finished every fault rerun: the pump base fault read 1.149 MHz at tt and 1.010 MHz at ss against the bandwidth row's 1.2, the replica fault −40.31 dBc at tt against −42, and the logic fault failed one case. A whole CI run has not been repeated on the head. The same commit's tank configuration ended SIGNOFF PASS. Most of CI's time is the `loop` bench at three corners, 2400 to 2850 s of CPU each, the spur bench's 13 runs and the faults' six reruns of the model and spur benches.
 
 ### Bench time
 
