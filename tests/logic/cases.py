@@ -150,6 +150,43 @@ class CountLog:
             self.entries.append((int(dut.b.value), int(dut.pre.value), int(dut.medra.counting.count.value)))
 
 
+class ModulusLog:
+    """Every modulus the logic gives the divider, read half a pulse after the divider edge that set it."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.cycles = 0
+        self.lowest = None
+        self.highest = None
+        self.outside = []
+        self.task = cocotb.start_soon(self.watch())
+
+    async def watch(self):
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.div_clk)
+            modulus = int(dut.n.value)
+            self.cycles += 1
+            self.lowest = modulus if self.lowest is None else min(self.lowest, modulus)
+            self.highest = modulus if self.highest is None else max(self.highest, modulus)
+            if not 27 <= modulus <= 32:
+                self.outside.append((cocotb.simtime.get_sim_time("ns"), int(dut.medra.triangle.phase.value), modulus))
+
+
+async def wait_for_phase(dut, phase):
+    """Until the profile reaches a phase, read between divider edges."""
+    while True:
+        await FallingEdge(dut.div_clk)
+        if int(dut.medra.triangle.phase.value) == phase:
+            return
+
+
+async def profile_position(dut, plant):
+    """Profile phase and the plant's count of divider edges, read between divider edges."""
+    await FallingEdge(dut.div_clk)
+    return int(dut.medra.triangle.phase.value), plant.divider_edges
+
+
 def tuning_curve(parameters, band):
     vctrl, frequency = parameters.curves[band]
     return Curve(vctrl, frequency)
@@ -167,9 +204,9 @@ def nearest_band(parameters, ratio):
     return min(range(16), key=lambda band: abs(middle[band] - target))
 
 
-def check_band(parameters, ratio, log, band):
+def check_band(parameters, ratio, entries, band):
     """The kept band follows the rule on the logic's own counts, and is the nearest to within a count."""
-    searched = [(b, count) for b, pre, count in log.entries if count < 2 * design.SEARCH_CYCLES]
+    searched = [(b, count) for b, pre, count in entries if count < 2 * design.SEARCH_CYCLES]
     assert len(searched) >= 2, f"no final pair in {searched}"
     (code, count_code), (neighbour, count_neighbour) = searched[-2:]
     target = design.SEARCH_CYCLES
@@ -239,7 +276,7 @@ async def start_up_lock(dut):
 
     band = await read(dut, BAND)
     code = await read(dut, ICP)
-    check_band(parameters, ratio, log, band)
+    check_band(parameters, ratio, log.entries, band)
     assert code == check_calibration(parameters, ratio, log, band), f"code {code}"
 
     await Timer(10, "us")
@@ -330,7 +367,7 @@ async def spread_case(dut, ratio):
     plant, log = await cold_start(dut, parameters, ratio, spread=True)
     flags, state, _ = await wait_for_state(dut, {LOCK, FAILED_STATE}, 1500, poll_us=20)
     band = await read(dut, BAND)
-    check_band(parameters, ratio, log, band)
+    check_band(parameters, ratio, log.entries, band)
     assert state == LOCK, f"no lock on band {band}: {describe(flags, state)}"
 
     # lock held through more than a profile period, with the whole depth reached
@@ -363,26 +400,34 @@ async def spread_at_30p08(dut):
 
 @cocotb.test()
 async def standby_and_wake(dut):
-    """Standby keeps the codes and profile phase; on wake the first divider edge lands alike at four restart phases."""
+    """After a real calibration with spread on, standby and wake keep BAND, ICP and the profile phase at restarts of 50 to 70 ns."""
     parameters = typical()
     ratio = 29.6
-    plant = await quick_start(dut, parameters, ratio, spread=True)
+    plant, log = await cold_start(dut, parameters, ratio, spread=True)
+    flags, state, _ = await wait_for_state(dut, {LOCK, FAILED_STATE}, 1500, poll_us=20)
+    assert state == LOCK, f"no lock: {describe(flags, state)}"
     band, code = await read(dut, BAND), await read(dut, ICP)
+    check_band(parameters, ratio, log.entries, band)
+    assert code == check_calibration(parameters, ratio, log, band), f"code {code}"
 
-    for restart in (0.0, 2e-9, 4e-9, 6e-9):
+    for restart in (50e-9, 55e-9, 60e-9, 65e-9, 70e-9):
         await Timer(3, "us")
-        await write(dut, CTRL, ENABLE | MANUAL_BAND | MANUAL_CODE | SPREAD | STANDBY)
+        phase_before, edges_before = await profile_position(dut, plant)
+        await write(dut, CTRL, ENABLE | SPREAD | STANDBY)
         await wait_for_state(dut, {STANDBY_STATE}, 10, poll_us=0.5)
         await Timer(1, "us")
         assert int(dut.en.value) == 0 and int(dut.rst.value) == 1
-        phase = int(dut.medra.triangle.phase.value)
-        edges = plant.divider_edges
+
+        # the phase moves once a divider edge and holds while the divider is stopped
+        phase, edges = int(dut.medra.triangle.phase.value), plant.divider_edges
+        assert (phase - phase_before) % PROFILE_CYCLES == (edges - edges_before) % PROFILE_CYCLES, \
+            f"phase {phase_before} went to {phase} over {edges - edges_before} divider edges into standby"
         await Timer(5, "us")
         assert int(dut.medra.triangle.phase.value) == phase and plant.divider_edges == edges
 
-        plant.restart_delay = restart
+        plant.restart_delay = restart - parameters.restart_time
         changes = {name: Changes(dut, name) for name in ("en", "rst", "pre")}
-        await write(dut, CTRL, ENABLE | MANUAL_BAND | MANUAL_CODE | SPREAD)
+        await write(dut, CTRL, ENABLE | SPREAD)
         while int(dut.rst.value) == 1:
             await Timer(PERIOD_NS, "ns")
         precharge_at, en_at, release_at = changes["pre"].first(2), changes["en"].first(1), changes["rst"].first(0)
@@ -395,10 +440,16 @@ async def standby_and_wake(dut):
 
         flags, state, elapsed = await wait_for_state(dut, {LOCK}, 40, poll_us=0.5)
         assert (await read(dut, BAND), await read(dut, ICP)) == (band, code)
-        dut._log.info(f"restart +{restart * 1e9:.0f} ns: precharge {precharge} cycles, release {release} cycles "
-                      f"after en, first divider edge {plant.first_error * 1e9:+.2f} ns from the reference edge, "
-                      f"lock declared within {elapsed + 0.5:.1f} us of release, phase kept at {phase}")
-        assert abs(plant.first_error) < 2e-9
+        phase_after, edges_after = await profile_position(dut, plant)
+        assert (phase_after - phase_before) % PROFILE_CYCLES == (edges_after - edges_before) % PROFILE_CYCLES, \
+            f"phase {phase_before} before standby, {phase_after} after wake, {edges_after - edges_before} divider edges apart"
+        dut._log.info(f"restart {restart * 1e9:.0f} ns: first divider edge {plant.first_error * 1e9:+.2f} ns from "
+                      f"the reference edge, lock declared within {elapsed + 0.5:.1f} us of release, phase "
+                      f"{phase_before} before standby and {phase_after} after wake")
+
+        # an oscillator that starts by the release gives the first divider edge on the reference edge
+        if restart * 1e9 <= release * PERIOD_NS + 0.01:
+            assert abs(plant.first_error) < 2e-9, f"first divider edge {plant.first_error * 1e9:+.2f} ns off"
     flags, _ = await status(dut)
     assert not flags & LOST
 
@@ -501,3 +552,145 @@ async def refused_writes(dut):
     flags, _ = await status(dut)
     assert not flags & REFUSED
     assert (await setting())[0] == mash.word_from_ratio(29.65)
+
+
+@cocotb.test()
+async def step_then_ratio_with_spread(dut):
+    """Step 16000 at 30.08, then step 1180 and ratio 28.8 at phase 1000: every modulus stays within 27 to 32."""
+    parameters = typical()
+    plant = await quick_start(dut, parameters, 30.08, spread=True)
+    moduli = ModulusLog(dut)
+    wide = mash.word_from_ratio(30.08)
+    await write(dut, SPREAD_STEP, 16000)
+    flags, _ = await status(dut)
+    assert not flags & REFUSED, "step 16000 at 30.08 refused"
+
+    await Timer(1, "us")
+    await wait_for_phase(dut, 0)
+    await wait_for_phase(dut, 1000)
+    word = int(dut.medra.triangle.word.value)
+    assert word == wide - profile.offset(999, 16000), f"step 16000 not running at phase 1000 (word {word})"
+
+    narrow = mash.word_from_ratio(28.8)
+    await write(dut, SPREAD_STEP, 1180)
+    await write(dut, NINT, narrow >> 24)
+    await write(dut, FRAC_HI, narrow >> 16 & 0xff)
+    await write(dut, FRAC_LO, narrow & 0xffff)
+    flags, _ = await status(dut)
+    assert not flags & REFUSED, "step 1180 or ratio 28.8 refused"
+
+    # the new setting must reach the profile by the next period
+    await wait_for_phase(dut, 0)
+    await wait_for_phase(dut, 2048)
+    word = int(dut.medra.triangle.word.value)
+    moduli.task.cancel()
+    dut._log.info(f"moduli {moduli.lowest} to {moduli.highest} over {moduli.cycles} divider cycles, "
+                  f"{len(moduli.outside)} outside 27 to 32")
+    assert not moduli.outside, (f"{len(moduli.outside)} moduli outside 27 to 32, the first (ns, phase, n) "
+                                f"{moduli.outside[:3]}, the last {moduli.outside[-1]}")
+    assert word == narrow - profile.offset(2047, 1180), f"28.8 with step 1180 not running at phase 2048 (word {word})"
+
+
+async def search_afresh(dut, disturb):
+    """Cold start with the pump code given; the search is disturbed 20 us in and must then run whole on its own counts."""
+    parameters = typical()
+    ratio = 29.6
+    plant, log = await cold_start(dut, parameters, ratio, manual=MANUAL_CODE)
+    await write(dut, ICP, model_code(parameters, nearest_band(parameters, ratio), ratio))
+    states = Changes(dut.medra, "state")
+    await wait_for_state(dut, {SEARCH}, 20, poll_us=0.5)
+    await Timer(20, "us")
+    first = len(log.entries)
+    await disturb()
+
+    flags, state, _ = await wait_for_state(dut, {LOCK, FAILED_STATE}, 200)
+    states.task.cancel()
+    entries = log.entries[first:]
+    dut._log.info(f"counts after the disturbance {entries}")
+    failed = [time for time, value in states.events if value == FAILED_STATE]
+    assert not failed, f"sequencer failed at {failed[0]} ns: {describe(flags, state)}, counts {entries}"
+    assert state == LOCK and flags & DONE and not flags & SEARCH_FAILED, describe(flags, state)
+    assert len(entries) == 6, f"{len(entries)} counts after the disturbance: {entries}"
+    for b, pre, count in entries:
+        model = model_count(parameters, b, 2, ratio, design.SEARCH_CYCLES)
+        assert pre == 2 and abs(count - model) <= 1.5, f"count {count} on band {b} at tap {pre}, model {model:.1f}"
+    check_band(parameters, ratio, entries, await read(dut, BAND))
+
+
+@cocotb.test()
+async def calibrate_during_search(dut):
+    """A calibrate write 20 us into the band search starts the search afresh, with no false failure."""
+    async def disturb():
+        await write(dut, CTRL, ENABLE | MANUAL_CODE | CALIBRATE)
+    await search_afresh(dut, disturb)
+
+
+@cocotb.test()
+async def enable_toggled_during_search(dut):
+    """Enable cleared for 1 us, 20 us into the band search: the search starts afresh, with no false failure."""
+    async def disturb():
+        await write(dut, CTRL, MANUAL_CODE)
+        await Timer(1, "us")
+        await write(dut, CTRL, ENABLE | MANUAL_CODE)
+    await search_afresh(dut, disturb)
+
+
+async def gain_cut_short(dut, disturb, after_us, manual):
+    """Gain step disturbed after_us in, with ICP then written 3: what follows is the new run's own.
+    With both manual bits nothing may count or load ICP up to the time the old step would have ended."""
+    parameters = typical()
+    ratio = 29.6
+    plant = await bring_up(dut, parameters)
+    log = CountLog(dut)
+    await set_ratio(dut, ratio)
+    await write(dut, BAND, nearest_band(parameters, ratio))
+    await write(dut, CTRL, ENABLE | MANUAL_BAND)
+    await wait_for_state(dut, {GAIN}, 20, poll_us=0.5)
+    gain_at = cocotb.simtime.get_sim_time("ns")
+    await Timer(after_us, "us")
+    await write(dut, ICP, 3)
+    codes = Changes(dut.medra, "code")
+    first = len(log.entries)
+    await disturb(manual)
+
+    flags, state, _ = await wait_for_state(dut, {LOCK, FAILED_STATE}, 200)
+    assert state == LOCK and flags & DONE, describe(flags, state)
+    entries = log.entries[first:]
+    if manual & MANUAL_BAND:
+        # the old step's three windows of 32768 cycles, each after 1024 of settling
+        ended = gain_at + 3 * (1024 + 32768 + 64) * PERIOD_NS
+        await Timer(ended - cocotb.simtime.get_sim_time("ns") + 10000, "ns")
+        entries = log.entries[first:]
+    else:
+        assert len(entries) == 6, f"{len(entries)} counts after the disturbance: {entries}"
+        for b, pre, count in entries:
+            model = model_count(parameters, b, 2, ratio, design.SEARCH_CYCLES)
+            assert pre == 2 and abs(count - model) <= 1.5, f"count {count} on band {b} at tap {pre}, model {model:.1f}"
+        check_band(parameters, ratio, entries, await read(dut, BAND))
+
+    codes.task.cancel()
+    code = await read(dut, ICP)
+    flags, state = await status(dut)
+    dut._log.info(f"ICP {code}, changes {codes.events}, counts after the disturbance {entries}")
+    assert code == 3 and not codes.events, f"ICP written 3 went to {codes.events}, counts {entries}"
+    if manual & MANUAL_BAND:
+        assert not entries, f"counts after the disturbance with both manual bits: {entries}"
+    assert state == LOCK, describe(flags, state)
+
+
+@cocotb.test()
+async def calibrate_during_gain(dut):
+    """A calibrate write with manual_code 40 us into the gain step: the search takes its own counts and ICP stays as written."""
+    async def disturb(manual):
+        await write(dut, CTRL, ENABLE | CALIBRATE | manual)
+    await gain_cut_short(dut, disturb, 40, MANUAL_CODE)
+
+
+@cocotb.test()
+async def enable_toggled_during_gain(dut):
+    """Enable cleared for 1 us, 760 us into the gain step, then both manual bits: ICP stays as written."""
+    async def disturb(manual):
+        await write(dut, CTRL, manual)
+        await Timer(1, "us")
+        await write(dut, CTRL, ENABLE | manual)
+    await gain_cut_short(dut, disturb, 760, MANUAL_BAND | MANUAL_CODE)
