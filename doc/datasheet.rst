@@ -57,6 +57,8 @@ Setting ``enable`` starts the bias and the oscillator with the filter precharged
 
 The gain calibration counts over 32768 cycles at the low, mid and high taps, each after 1024 cycles of settling, takes the chord of the two taps that holds 32768, and sets the pump code to round(24 G0 / G) − 16, rounding halves to even. A gain of zero or less, or a code outside 0 to 15, fails. A failure leaves the oscillator off, the state at failed and no lock. Otherwise the loop is held at mid for 640 cycles and released.
 
+Leaving the search or gain state for any reason (``calibrate`` written, ``enable`` cleared) abandons the search, the calibration and the count in progress. A new search or calibration begins only once all three are idle, and a finished count goes only to the block that started it. BAND and ICP are loaded from a search or calibration only while it runs in its own state, and never while ``manual_band`` or ``manual_code`` is set.
+
 Lock is declared when the running difference between divider and reference edges stays within ±1 for 1024 reference cycles, counted from the release. Once locked, any change of that difference clears ``locked``, sets ``lock_lost`` and starts the count again. A cold start at 29.6 takes about 110 000 reference cycles (0.9 ms).
 
 Standby and wake
@@ -95,7 +97,7 @@ Address  Name         Access  Reset       Contents
 9        COUNT        R       0           last count of divider edges
 =======  ===========  ======  ==========  ========================================================================
 
-The reset setting is a ratio of 29.6 with a 0.5% down-spread. NINT and FRAC_HI are staged until FRAC_LO is written, and read back the ratio in use. A ratio or step is refused, the last good setting kept and ``refused`` set, unless the modulator's moduli stay within 27 to 32 over the whole profile, which needs an integer part of at most 30 at the top and at least 28 at the bottom (ratio minus 2048 steps). SPREAD_STEP is round(0.005 · N · 2\ :sup:`24` / 2048) for the 0.5% depth at ratio N. It must hold that value with spread off as well, because the band search and the gain calibration run at ratio minus 1024 steps, the centre of the profile. A new step reaches the profile at the start of its next period. BAND and ICP take any 4-bit value, and are overwritten by the search and the calibration unless ``manual_band`` or ``manual_code`` is set. A GAIN_TARGET that gives a code outside 0 to 15 for the measured gain makes the calibration fail (``calibration_failed``). COUNT is valid once a count is done and until the next one starts.
+The reset setting is a ratio of 29.6 with a 0.5% down-spread. NINT and FRAC_HI are staged until FRAC_LO is written, and read back the ratio in use. A ratio or step is refused, the last good setting kept and ``refused`` set, unless the modulator's moduli stay within 27 to 32 over the whole profile, which needs an integer part of at most 30 at the top and at least 28 at the bottom (ratio minus 2048 steps). SPREAD_STEP is round(0.005 · N · 2\ :sup:`24` / 2048) for the 0.5% depth at ratio N. It must hold that value with spread off as well, because the band search and the gain calibration run at ratio minus 1024 steps, the centre of the profile. A new ratio and step reach the profile together at the start of its next period, where the offset is zero, and the pair already running stays until then, so a ratio never runs with a step that it was not checked against. With spread off a new setting is taken at once and the triangle starts again from phase 0. BAND and ICP take any 4-bit value, and are overwritten by the search and the calibration unless ``manual_band`` or ``manual_code`` is set. A GAIN_TARGET that gives a code outside 0 to 15 for the measured gain makes the calibration fail (``calibration_failed``). COUNT is valid once a count is done and until the next one starts, and reads 0 after a count is abandoned.
 
 =====  ===========  ==========================================================================
 Bit    CTRL field   Meaning when set
@@ -103,7 +105,7 @@ Bit    CTRL field   Meaning when set
 0      enable       start up and calibrate; clearing it stops the oscillator and resets the sequencer
 1      standby      enter standby once calibration is over; clearing it wakes the loop
 2      spread       run the triangular profile
-3      calibrate    write 1 to run start-up and calibration again; reads 0
+3      calibrate    write 1 to run start-up and calibration again, abandoning any in progress; reads 0
 4      manual_band  skip the band search and use BAND
 5      manual_code  skip the gain calibration and use ICP
 =====  ===========  ==========================================================================

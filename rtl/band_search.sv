@@ -3,10 +3,12 @@
 module band_search (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        active,
   input  logic        start,
   input  logic        count_done,
   input  logic [15:0] count,
   output logic        count_start,
+  output logic        idle,
   output logic [3:0]  trial,
   output logic        done,
   output logic        failed,
@@ -28,6 +30,7 @@ module band_search (
   logic [16:0] distance_code, distance_neighbour, band_step;
   logic        neighbour_nearer;
 
+  assign idle      = state == Idle;
   assign neighbour = (code == 4'd15) ? 4'd14 : code + 4'd1;
 
   function automatic logic [16:0] distance(input logic [15:0] first, input logic [15:0] second);
@@ -52,6 +55,10 @@ module band_search (
       done            <= 1'b0;
       failed          <= 1'b0;
       band            <= '0;
+    end else if (!active) begin
+      state       <= Idle;
+      count_start <= 1'b0;
+      done        <= 1'b0;
     end else begin
       count_start <= 1'b0;
       done        <= 1'b0;

@@ -3,12 +3,15 @@
 module count_window (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        active,
   input  logic        start,
   input  logic        long_window,
   input  logic        busy,
   input  logic [15:0] edges,
   output logic        window,
+  output logic        idle,
   output logic        done,
+  output logic        long_count,
   output logic [15:0] count
 );
 
@@ -27,6 +30,8 @@ module count_window (
 
   synchroniser returned (.clk, .rst_n, .d(busy), .q(busy_sync));
 
+  assign idle = state == Idle;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state       <= Idle;
@@ -35,15 +40,22 @@ module count_window (
       seen        <= 1'b0;
       window      <= 1'b0;
       done        <= 1'b0;
+      long_count  <= 1'b0;
       valid       <= 1'b0;
+    end else if (!active) begin
+      state  <= Idle;
+      window <= 1'b0;
+      done   <= 1'b0;
+      valid  <= 1'b0;
     end else begin
       done <= 1'b0;
       case (state)
         Idle: if (start) begin
-          state  <= Open;
-          timer  <= long_window ? LongCycles : ShortCycles;
-          seen   <= 1'b0;
-          window <= 1'b1;
+          state      <= Open;
+          timer      <= long_window ? LongCycles : ShortCycles;
+          long_count <= long_window;
+          seen       <= 1'b0;
+          window     <= 1'b1;
         end
 
         Open: begin

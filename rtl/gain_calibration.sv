@@ -3,11 +3,13 @@
 module gain_calibration (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        active,
   input  logic        start,
   input  logic        count_done,
   input  logic [15:0] count,
   input  logic [9:0]  target,
   output logic        count_start,
+  output logic        idle,
   output logic [1:0]  tap,
   output logic        done,
   output logic        failed,
@@ -28,6 +30,8 @@ module gain_calibration (
   logic [5:0]  half;
   logic        above;
 
+  assign idle = state == Idle;
+
   // 48 G0 against (2k + 1) G decides whether 24 G0 / G lies above k + 1/2
   assign limit = {target, 5'b0} + {1'b0, target, 4'b0};
   assign above = (product < {3'b0, limit}) || (product == {3'b0, limit} && half[0]);
@@ -46,6 +50,11 @@ module gain_calibration (
       done        <= 1'b0;
       failed      <= 1'b0;
       code        <= '0;
+    end else if (!active) begin
+      state       <= Idle;
+      tap         <= 2'd0;
+      count_start <= 1'b0;
+      done        <= 1'b0;
     end else begin
       count_start <= 1'b0;
       done        <= 1'b0;

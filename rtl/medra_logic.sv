@@ -26,13 +26,15 @@ module medra_logic (
   logic [3:0]  band, code;
   logic [9:0]  target;
   logic [3:0]  state;
-  logic        search_start, gain_start, searching, centre, detect;
+  logic        search_start, gain_start, searching, calibrating, centre, detect;
+  logic        profile_spread, profile_centre;
   logic        calibration_done, calibration_failed;
   logic        search_done, search_failed, gain_done, gain_failed;
   logic [3:0]  trial, band_found, code_found;
   logic [1:0]  tap;
   logic        search_count, gain_count;
-  logic        window, busy, count_done;
+  logic        search_idle, gain_idle, window_idle;
+  logic        window, busy, count_done, long_count;
   logic [15:0] edges, count;
   logic [3:0]  gray;
   logic        locked, lost;
@@ -48,47 +50,56 @@ module medra_logic (
     .clk(ref_clk), .rst_n(ref_rst_n), .write, .address, .write_data, .read_data,
     .enable, .standby, .spread, .calibrate, .manual_band, .manual_code,
     .ratio_cross(ratio), .step_cross(step), .load, .loaded, .band, .code, .target,
-    .band_load(search_done && !search_failed), .band_found,
-    .code_load(gain_done && !gain_failed), .code_found,
+    .band_load(searching && search_done && !search_failed && !manual_band), .band_found,
+    .code_load(calibrating && gain_done && !gain_failed && !manual_code), .code_found,
     .locked, .lost, .calibration_done, .calibration_failed, .search_failed, .state, .count
   );
 
   sequencer sequencing (
     .clk(ref_clk), .rst_n(ref_rst_n), .enable, .standby, .calibrate, .manual_band, .manual_code,
-    .search_done, .search_failed, .gain_done, .gain_failed, .locked, .tap,
-    .state, .search_start, .gain_start, .searching, .centre, .detect,
+    .search_done, .search_failed, .gain_done, .gain_failed,
+    .idle(search_idle && gain_idle && window_idle), .locked, .tap,
+    .state, .search_start, .gain_start, .searching, .calibrating, .centre, .detect,
     .calibration_done, .calibration_failed, .en(en_next), .rst(rst_next), .pre(pre_next)
   );
 
+  // search, calibration and count window are cleared whenever the sequencer leaves their states,
+  // and a finished count goes only to the block that opened the window
   band_search search (
-    .clk(ref_clk), .rst_n(ref_rst_n), .start(search_start), .count_done, .count,
-    .count_start(search_count), .trial, .done(search_done), .failed(search_failed), .band(band_found)
+    .clk(ref_clk), .rst_n(ref_rst_n), .active(searching), .start(search_start),
+    .count_done(count_done && !long_count), .count, .count_start(search_count), .idle(search_idle),
+    .trial, .done(search_done), .failed(search_failed), .band(band_found)
   );
 
   gain_calibration calibration (
-    .clk(ref_clk), .rst_n(ref_rst_n), .start(gain_start), .count_done, .count, .target,
-    .count_start(gain_count), .tap, .done(gain_done), .failed(gain_failed), .code(code_found)
+    .clk(ref_clk), .rst_n(ref_rst_n), .active(calibrating), .start(gain_start),
+    .count_done(count_done && long_count), .count, .target, .count_start(gain_count), .idle(gain_idle),
+    .tap, .done(gain_done), .failed(gain_failed), .code(code_found)
   );
 
   count_window counting (
-    .clk(ref_clk), .rst_n(ref_rst_n), .start(search_count || gain_count), .long_window(gain_count),
-    .busy, .edges, .window, .done(count_done), .count
+    .clk(ref_clk), .rst_n(ref_rst_n), .active(searching || calibrating), .start(search_count || gain_count),
+    .long_window(gain_count), .busy, .edges, .window, .idle(window_idle), .done(count_done), .long_count, .count
   );
 
   lock_detector detector (
     .clk(ref_clk), .rst_n(ref_rst_n), .enable(detect), .gray, .locked, .lost
   );
 
-  // analog controls leave from flops
+  // analog controls, and the profile's controls before they cross, leave from flops
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      en  <= 1'b0;
-      b   <= '0;
-      icp <= '0;
+      en             <= 1'b0;
+      b              <= '0;
+      icp            <= '0;
+      profile_spread <= 1'b0;
+      profile_centre <= 1'b0;
     end else begin
-      en  <= en_next;
-      b   <= searching ? trial : band;
-      icp <= code;
+      en             <= en_next;
+      b              <= searching ? trial : band;
+      icp            <= code;
+      profile_spread <= spread && !centre;
+      profile_centre <= centre;
     end
   end
 
@@ -111,7 +122,7 @@ module medra_logic (
   );
 
   profile triangle (
-    .div_clk, .rst_n, .ratio, .step, .load, .loaded, .spread(spread && !centre), .centre, .word
+    .div_clk, .rst_n, .ratio, .step, .load, .loaded, .spread(profile_spread), .centre(profile_centre), .word
   );
 
   mash modulator (.clk(div_clk), .rst_n, .word, .n);

@@ -17,9 +17,9 @@ module profile (
 
   logic        load_sync;
   logic        spread_sync, centre_sync;
-  logic [29:0] ratio_held;
-  logic [14:0] step_held;
-  logic [14:0] step_active, step_next;
+  logic [29:0] ratio_held, ratio_active;
+  logic [14:0] step_held, step_active, step_next;
+  logic        pending, take;
   logic [11:0] phase;
   logic [25:0] offset;
   logic [25:0] offset_next;
@@ -44,21 +44,36 @@ module profile (
     end
   end
 
-  // triangle, 2048 cycles down and 2048 up; a new step is taken only where the offset is zero,
-  // so every period returns exactly to the ratio
-  assign step_next   = (phase == '0) ? step_held : step_active;
+  // triangle, 2048 cycles down and 2048 up. ratio and step are taken together where the offset is zero,
+  // so every period returns exactly to its ratio and no word pairs a ratio with a step that the reference
+  // side did not check it against. with spread off a new setting is taken at once and the triangle
+  // restarts from phase 0, because the held offset belongs to the old step
+  assign take        = pending && (phase == '0 || !spread_sync);
+  assign step_next   = take ? step_held : step_active;
   assign offset_next = phase[11] ? offset - {11'b0, step_next} : offset + {11'b0, step_next};
 
   always_ff @(posedge div_clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase       <= '0;
-      offset      <= '0;
-      step_active <= StepReset;
+      pending      <= 1'b0;
+      ratio_active <= RatioReset;
+      step_active  <= StepReset;
+      phase        <= '0;
+      offset       <= '0;
     end else begin
-      step_active <= step_next;
+      if (load_sync != loaded) pending <= 1'b1;
+      else if (take)           pending <= 1'b0;
+
+      if (take) begin
+        ratio_active <= ratio_held;
+        step_active  <= step_held;
+      end
+
       if (spread_sync) begin
         phase  <= phase + 12'd1;
         offset <= offset_next;
+      end else if (take) begin
+        phase  <= '0;
+        offset <= '0;
       end
     end
   end
@@ -70,10 +85,10 @@ module profile (
       subtrahend <= '0;
       word       <= RatioReset;
     end else begin
-      if (centre_sync)      subtrahend <= {1'b0, step_held, 10'b0};
+      if (centre_sync)      subtrahend <= {1'b0, step_active, 10'b0};
       else if (spread_sync) subtrahend <= offset_next;
       else                  subtrahend <= '0;
-      word <= ratio_held - {4'b0, subtrahend};
+      word <= ratio_active - {4'b0, subtrahend};
     end
   end
 

@@ -12,12 +12,14 @@ module sequencer (
   input  logic       search_failed,
   input  logic       gain_done,
   input  logic       gain_failed,
+  input  logic       idle,
   input  logic       locked,
   input  logic [1:0] tap,
   output logic [3:0] state,
   output logic       search_start,
   output logic       gain_start,
   output logic       searching,
+  output logic       calibrating,
   output logic       centre,
   output logic       detect,
   output logic       calibration_done,
@@ -70,7 +72,8 @@ module sequencer (
         calibration_failed <= 1'b0;
       end else begin
         case (state)
-          Start: if (timer == '0) begin
+          // a search or calibration starts only once the search, the calibration and the count window are idle
+          Start: if (timer == '0 && idle) begin
             if (!manual_band) begin
               state        <= Search;
               search_start <= 1'b1;
@@ -142,9 +145,10 @@ module sequencer (
     end
   end
 
-  assign searching = state == Search;
-  assign centre    = state == Start || state == Search || state == Gain;
-  assign detect    = state == Acquire || state == Locked;
+  assign searching   = state == Search;
+  assign calibrating = state == Gain;
+  assign centre      = state == Start || state == Search || state == Gain;
+  assign detect      = state == Acquire || state == Locked;
 
   always_comb begin
     en  = 1'b0;

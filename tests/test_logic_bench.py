@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -106,8 +107,9 @@ def test_reset_test_finds_an_output_left_unreset(tmp_path):
     shutil.copytree(ROOT / "rtl", rtl)
     top = rtl / "medra_logic.sv"
     text = top.read_text()
-    assert "      icp <= '0;\n" in text
-    top.write_text(text.replace("      icp <= '0;\n", ""))
+    line = re.compile(r"^ +icp +<= '0;\n", re.MULTILINE)
+    assert len(line.findall(text)) == 1
+    top.write_text(line.sub("", text))
     assert logic_bench.reset_test(tmp_path, rtl) == 1
 
 

@@ -85,6 +85,33 @@ def test_phase_holds_with_spread_off(profile_bench):
     assert all(value == word - profile.offset(phase - 1, step) for value, phase in after)
 
 
+def test_new_setting_waits_for_phase_0(profile_bench):
+    # 30.08 with a step of 16000, then 28.8 with its own step from phase 1000: the old pair runs out its period
+    old, new = mash.word_from_ratio(30.08), mash.word_from_ratio(28.8)
+    wide, narrow = 16000, profile.step(28.8)
+    _, rows = rtl_words(profile_bench, old, wide, 2 * design.PROFILE_CYCLES, change=1000, ratio_new=new,
+                        step_new=narrow)
+    first = next(index for index, (_, phase) in enumerate(rows) if phase == 1)
+    second = next(index for index in range(first + 1, len(rows)) if rows[index][1] == 1)
+    assert rows[first + 1000][1] > 1000 and second - first == design.PROFILE_CYCLES
+
+    # the first word of the new period still carries the old ratio, with no offset
+    assert all(word == old - profile.offset(phase - 1, wide) for word, phase in rows[first:second + 1])
+    assert all(word == new - profile.offset(phase - 1, narrow) for word, phase in rows[second + 1:])
+
+
+def test_new_setting_with_spread_off_restarts_the_triangle(profile_bench):
+    old, new = mash.word_from_ratio(29.6), mash.word_from_ratio(29.0)
+    step, narrow = profile.step(29.6), profile.step(29.0)
+    _, rows = rtl_words(profile_bench, old, step, 1000, pause=500, change=600, ratio_new=new, step_new=narrow,
+                        resume=700)
+    assert rows[550][1] > 400 and rows[550][0] == old
+    assert rows[650] == (new, 0) and all(row == (new, 0) for row in rows[610:700])
+    after = [(word, phase) for word, phase in rows[700:] if phase > 0]
+    assert after[0][1] == 1 and len(after) > 250
+    assert all(word == new - profile.offset(phase - 1, narrow) for word, phase in after)
+
+
 # gain calibration against the calibration rule
 
 @pytest.fixture(scope="module")

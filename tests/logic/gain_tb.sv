@@ -4,11 +4,13 @@ module gain_tb;
 
   logic        clk = 1'b0;
   logic        rst_n;
+  logic        active = 1'b1;
   logic        start = 1'b0;
   logic        count_done = 1'b0;
   logic [15:0] count = '0;
   logic [9:0]  target;
   logic        count_start;
+  logic        idle;
   logic [1:0]  tap;
   logic        done, failed;
   logic [3:0]  code;
