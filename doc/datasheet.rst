@@ -57,7 +57,7 @@ Setting ``enable`` starts the bias and the oscillator with the filter precharged
 
 The gain calibration counts over 32768 cycles at the low, mid and high taps, each after 1024 cycles of settling, takes the chord of the two taps that holds 32768, and sets the pump code to round(24 G0 / G) − 16, rounding halves to even. A gain of zero or less, or a code outside 0 to 15, fails. A failure leaves the oscillator off, the state at failed and no lock. Otherwise the loop is held at mid for 640 cycles and released.
 
-Leaving the search or gain state for any reason (``calibrate`` written, ``enable`` cleared) abandons the search, the calibration and the count in progress. A new search or calibration begins only once all three are idle, and a finished count goes only to the block that started it. BAND and ICP are loaded from a search or calibration only while it runs in its own state, and never while ``manual_band`` or ``manual_code`` is set.
+Leaving the search or gain state for any reason (``calibrate`` written, ``enable`` cleared) abandons the search, the calibration and the count in progress. A new search or calibration begins only once all three are idle, and a finished count goes only to the block that started it. BAND is loaded from the search only in the search state and without ``manual_band``, and ICP from the calibration only in the gain state and without ``manual_code``.
 
 Lock is declared when the running difference between divider and reference edges stays within ±1 for 1024 reference cycles, counted from the release. Once locked, any change of that difference clears ``locked``, sets ``lock_lost`` and starts the count again. A cold start at 29.6 takes about 110 000 reference cycles (0.9 ms).
 

@@ -243,7 +243,7 @@ Search case no longer beyond the bank
    Symptom: with the parameters measured by the model bench at tt after the tank change, ``search_beyond_top_band`` was a miss: the search found a band and went on to the gain calibration. Cause: the case lowered the bank by a fixed 5%, which left 30.08 beyond band 0 on the first tuning curves but not on the new ones, whose band 0 reaches 3.96 GHz at the mid tap. The logic did what the rule asks. Fix: both failed-search cases scale the bank from the parameters, so the search point lies 3% beyond the end band at the mid tap, more than three band steps.
 
 Search and calibration running on after their state
-   Symptom: in the logic bench (``python3 -m medra.logic_bench``, typical parameters), a ``calibrate`` write or a 1 µs clear of ``enable`` 20 µs into the band search left the old search running, so the next search counted four windows instead of six, the first with no edges (band 8, count 0). A ``calibrate`` write 40 µs into the gain step left the sequencer in search for 200 µs, its count waiting on the gain's open window. After a clear of ``enable`` 760 µs into the gain step, the old window still closed and reported a count (31 098) once the loop had been released with both manual bits. Cause: nothing stopped the search, the calibration or the count window when the sequencer left their states, both blocks took every ``count_done``, and BAND and ICP were loaded from their results whatever the manual bits. Fix: leaving the search or gain state clears all three, a new search or calibration starts only once they are idle, a finished count goes only to the block that opened the window, and BAND and ICP are loaded only in their own state and without the manual bits. The four cases pass.
+   Symptom: in the logic bench (``python3 -m medra.logic_bench``, typical parameters), a ``calibrate`` write or a 1 µs clear of ``enable`` 20 µs into the band search left the old search running, so the next search counted four windows instead of six, the first with no edges (band 8, count 0). After a ``calibrate`` write 40 µs into the gain step the sequencer was still in search 200 µs later, its count waiting on the gain's open window. After a clear of ``enable`` 760 µs into the gain step, the old window still closed and reported a count (31 098) once the loop had been released with both manual bits. Cause: nothing stopped the search, the calibration or the count window when the sequencer left their states, both blocks took every ``count_done``, and BAND and ICP were loaded from their results whatever the manual bits. Fix: leaving the search or gain state clears all three, a new search or calibration starts only once they are idle, a finished count goes only to the block that opened the window, and BAND and ICP are loaded only in their own state and without the manual bits. The four cases pass.
 
 Ratio run with a step it was not checked against
    Symptom: in the logic bench at 30.08 with spread on and a step of 16 000, a step of 1180 and a ratio of 28.8 written at phase 1000 gave 262 moduli of 26 between phases 1046 and 3007 (26 to 32 over 9145 divider cycles). Cause: the register block checks each new ratio and step as a pair, but the profile took the new ratio at once and kept its running step until phase 0. Fix: the profile takes ratio and step together at phase 0, and with spread off takes them at once and starts the triangle again from phase 0. The case then gives moduli of 27 to 31.
