@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed against the requirements before circuit work began, by working concrete cases through it at the worst corner. The first closed loop was then reviewed again from its netlists, its bench and the logs of a clean-clone sign-off run, and a second reading of the plan added five cases of supply drift, lock detection and the lock points. Each finding is stated as its failing case, with the change made and the test or run that covers it. A finding whose cover is not built yet, or whose figure is still missed, is marked as open, and the same item stands in ``signoff/pending``.
+The architecture was reviewed against the requirements before circuit work began, by working concrete cases through it at the worst corner. The first closed loop was then reviewed again from its netlists, its bench and the logs of a clean-clone sign-off run, and a second reading of the plan added five cases of supply drift, lock detection and the lock points. Once every part of the specification had been built, the complete design was reviewed from its netlists, the jitter estimate's code, the logic and its cases and a clean-clone CI run, with short ngspice and Icarus checks beside them, and the plan's answer to that review was reviewed in turn. Each finding is stated as its failing case, with the change made and the test or run that covers it. A finding whose cover is not built yet, or whose figure is still missed, is marked as open. Where it leaves a row of the specification missed or a crossing unmet, the same item stands in ``signoff/pending``.
 
 The benches named below are those of ``signoff/medra.toml``. The logic cases are the cocotb cases of the ``logic`` bench (``tests/logic/cases.py``), and the model rows are printed by the ``model`` bench at every corner from the block measurements it makes there.
 
@@ -36,7 +36,7 @@ Review of the plan
      - Wake from standby: the detector's UP flip-flop stays set and the divider restarts at an arbitrary phase, so relock starts with up to 8 ns of phase error and misses 3 µs at the slow corner.
      - serious
      - Hold the divider and the detector's flip-flops in reset through standby and release them together on one reference edge after the oscillator has restarted. The release comes on the falling edge, 7.5 cycles after en, because the divider's first output follows its release by about 4.6 ns.
-     - Logic case ``standby_and_wake`` (codes and profile phase kept, four restart phases, first divider edge 0.6 ns after the reference edge). Model row ``relock``, worst over 16 restart instants from the largest start errors above and below the target.
+     - Logic case ``standby_and_wake``: after a real calibration with spread on, five wakes with the oscillator restarting 50 to 70 ns after en keep BAND and ICP, the profile phase after wake is the phase before standby moved on by the divider edges between, and where the oscillator runs by the release the first divider edge lies within 2 ns of the reference edge. The fault ``profile_reset_with_divider``, caught by that case (see L3). Model row ``relock``, worst over 16 restart instants from the largest start errors above and below the target.
    * - R5
      - Bandwidth at 1.14 V: the resistor-mirror current falls 8 to 10% with the supply, which a calibration of Kvco alone cannot see. Short counts (±6%) and code rounding add to it, and the slow loop fell to about 1.13 MHz.
      - serious
@@ -56,7 +56,7 @@ Review of the plan
      - CPU time: about 3.3·10\ :sup:`5` time steps of some 350 PSP devices, plus a full model characterisation inside the loop bench, was estimated at 18 to 45 minutes a corner on one thread.
      - serious
      - The loop bench characterises only the lock band, the pump and the divider's first edge, and batches its sweeps in one ngspice process. The complete transistor deck was timed first: a 3 ns slice took 30 s of CPU and a whole 2.2 µs run would take about six hours, so every corner takes the two-run form. No fault is aimed at the loop.
-     - The loop bench's CPU time, recorded per corner in the README.
+     - The loop bench's CPU time, recorded per corner with every CI run (``doc/benches.rst``, Bench time).
    * - R9
      - The relock budget assumed 0.5% of initial error, but half a band step plus half the spread depth is up to 0.8%.
      - minor
@@ -131,7 +131,7 @@ Second review of the plan
    * - S1
      - A band chosen at one supply and temperature extreme can leave the control window at the other, since the tank common mode and the varactor's threshold move the curve. Measured on band 9 (tt transistors): 3.70 GHz needs 0.645 V at 1.2 V and 27 °C, 0.67 V at 1.14 V and 125 °C, and is out of reach at 1.26 V and −40 °C, about one band step away.
      - serious
-     - None yet. The lower taps leave more room above the lock points, but a band step of drift needs either a new search or a band wider than the window gives.
+     - None yet on the committed design. The lower taps leave more room above the lock points, but a band step of drift needs either a new search or a band wider than the window gives. The bank of equal unit bits and the taps that follow the varactor (D2, P4) are meant to answer it.
      - The crossings' band drift (``doc/crossings.rst``, ``python3 -m medra.drift``): on the extracted tank with slow transistors a band chosen at 1.14 V and 125 °C shifts 0.07 to 0.39% at 1.26 V and −40 °C, and every lock point stays in the window, the highest moving from 0.61 to 0.68 V, where the gain falls from 100 to 52 MHz/V. Open: the typical and fast transistors, and the halved loop gain, listed in ``signoff/pending``.
    * - S2
      - The pump code is frozen after calibration while the resistor-mirror current follows the supply, so a code calibrated at 1.26 V leaves the bandwidth 14 to 16% low at 1.14 V.
@@ -192,7 +192,7 @@ The tank was drawn, extracted and put back into every bench of ``signoff/medra.t
 Planted faults
 --------------
 
-Each ``[[fault]]`` of ``signoff/medra.toml`` is a patch under ``tests/faults/`` that ``signoff run`` applies to a copy of the project, after which it reruns the named row at every corner. The fault is caught when that row, met on the clean copy, is missed on the patched one. The figures below come from ``signoff sim`` runs on patched copies, one bench a corner, with the model bench on one ngspice process.
+Each ``[[fault]]`` of ``signoff/medra.toml`` is a patch under ``tests/faults/`` that ``signoff run`` applies to a copy of the project, after which it reruns the named row at every corner. The fault is caught when that row, met on the clean copy, is missed on the patched one. The circuit faults' figures below come from ``signoff sim`` runs on patched copies, one bench a corner, with the model bench on one ngspice process, and the logic faults' from the ``logic`` bench on patched copies. No CI run has yet held ``profile_reset_with_divider``.
 
 .. list-table::
    :header-rows: 1
@@ -215,11 +215,16 @@ Each ``[[fault]]`` of ``signoff/medra.toml`` is a patch under ``tests/faults/`` 
      - ``spur``: 492 s at tt, 496 s at ss, 328 s at ff
    * - ``lock_detector_ignores_slip``
      - The locked detector judges the running difference against ±1, as while acquiring, in place of its value at lock.
-     - Row ``logic_bench``: case ``single_slip`` fails with "slip missed" (1 of 13 cases).
+     - Row ``logic_bench``: case ``single_slip`` fails with "slip missed" (1 of the 13 cases that the bench held before the cases of L1 and L2 were added, and not rerun by hand since).
      - R6, S3
      - ``logic``: 115 s, run once (no corners)
+   * - ``profile_reset_with_divider``
+     - The profile reset together with the divider, so every wake starts the triangle again from phase 0 and the profile phase kept through standby is lost.
+     - Row ``logic_bench``: case ``standby_and_wake`` fails with "phase 3476 went to 0 over 3 divider edges into standby".
+     - R4, L3
+     - ``logic``: not recorded, run once (no corners)
 
-The spur fault has the least margin of the three, 1.85 dB at tt, and at ss its offset search needed all five of its runs. Of the slips tried against the row's 34 dB of margin on the committed design, only a steady leak on vctrl moved the spur that far. The detector without its reset delay, the slip first tried, leaves the spur near −77 dBc at tt, and larger leaks stop the spur bench's offset search before it prints a figure, which is no catch (``doc/failures.rst``, Planted faults).
+The spur fault has the least margin of the four, 1.85 dB at tt, and at ss its offset search needed all five of its runs. Of the slips tried against the row's 34 dB of margin on the committed design, only a steady leak on vctrl moved the spur that far. The detector without its reset delay, the slip first tried, leaves the spur near −77 dBc at tt, and larger leaks stop the spur bench's offset search before it prints a figure, which is no catch (``doc/failures.rst``, Planted faults).
 
 Crossings
 ---------
@@ -238,7 +243,7 @@ Each block's shortest bench was run once at slow and cold, fast and hot at 1.14 
    * - C1
      - At slow and cold (ss, 1.14 V, −40 °C) the curves flatten above the high tap and the search leaves lock points up to 0.73 V at 27 MHz/V, so the narrowest bandwidth is 0.44 MHz and the model predicts 134 ppm after settling. The least band overlap is 0.22 (bands 3 and 4) and 0.30 among the bands the loop uses there.
      - serious
-     - None yet. A band step plus the spread needs 48 to 60 MHz of steep tuning, and the window gives about 45 to 50 MHz there: finer band steps or a wider varactor are needed.
+     - None yet on the committed design. A band step plus the spread needs 48 to 60 MHz of steep tuning, and the window gives about 45 to 50 MHz there, so finer band steps or a wider varactor are needed. Both are part of the tuning change of D2.
      - Model bench ``model_crossing`` and the tank bench at ``ss_cold``. Open: ``crossing_slow_cold`` in ``signoff/pending``.
    * - C2
      - The ``pfd`` bench and the ``first_edge`` deck found no operating point at ss and −40 °C with the default solver.
@@ -248,5 +253,122 @@ Each block's shortest bench was run once at slow and cold, fast and hot at 1.14 
    * - C3
      - With slow transistors and best-case passives (ss, 1.14 V, 125 °C, bcs) the bank's lowest frequency in the window is 3.599 GHz, so the bottom of the spread at ratios 28.80 to 28.93 needs control voltages from 0.243 down to 0.135 V.
      - serious
-     - None yet. About 1.5% more fixed capacitance on the tank, or a 17th band, would cover it, since the bank has 316 MHz to spare above 3.76 GHz there.
+     - None yet on the committed design. About 1.5% more fixed capacitance on the tank, or a 17th band, would cover it, since the bank has 316 MHz to spare above 3.76 GHz there. The tuning change of D2 recentres the bank.
      - ``bands`` bench at ``ss_bcs``. Open: ``crossing_ss_bcs`` in ``signoff/pending``.
+
+Review of the complete design
+-----------------------------
+
+The design was reviewed again once every part of the specification had been built, from its netlists, the jitter estimate's code, the logic and its cocotb cases, and a clean-clone CI run that ended SIGNOFF OPEN with 21 of the 22 binding rows met. Short ngspice runs of the oscillator and the varactor at tt, ss and ff, the modulator's sequence and two small Icarus benches checked the cases below. The loop bench was also run at ``ss_cold``, which CI does not run. The items marked as the jitter work belong to the change that the next section reviews, and none of them is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The oscillator is pushed by its supply at −297 MHz/V (tt, band 8, control at 0.40 V: 3.7130, 3.7070 and 3.7011 GHz at 1.18, 1.20 and 1.22 V), 1.8 times its tuning gain there, because the tank's common mode follows vdd and the varactor sees that common mode less the control. The oscillator, the dividers and the clock driver share one vdd. Supply noise of 1 mV rms between 1 and 10 MHz would add about 4 ps rms, and a static ±5% moves vctrl by ±0.11 V. No bench drives the supply.
+     - serious
+     - Open: the jitter work, next. The oscillator (core, tank and its bias) gets a supply pin of its own, apart from the dividers and the clock driver, tied to the same 1.2 V supply within a difference that the datasheet states, as does the supply noise that the jitter row assumes.
+     - To be covered by a pushing bench at every corner and by a supply share in the jitter estimate. Neither exists yet. The ``jitter`` item of ``signoff/pending`` stands for the row.
+   * - D2
+     - The tuning holds at tt, ss and ff only because their extremes cancel. The varactor's C–V midpoint follows the tank's common mode (0.27 V at ss and −40 °C, with a common mode of 0.719 V, 0.42 V at tt, 0.48 V at ff and −40 °C with 0.878 V), while the taps follow an NMOS gate-source voltage the other way (mid tap 0.416 V at ``ss_cold`` and 0.356 V at ``ff_wcs``), so the two slide about 0.27 V apart. The bank spans 12.9 to 16.3% and sits about 2% high, so at ``ss_cold`` a band step is 29 to 42 MHz, and a step plus the spread's 18.5 MHz overruns the 45 to 50 MHz of steep tuning. There the loop bench stops before the loop starts, because band 10, which the search picks, reaches only 3.6996 GHz against the 3.706 GHz that 29.65 needs, and the model gives 0.44 MHz and 134 ppm. At ``ss_bcs`` the bank misses 3.582 GHz by 17 MHz. Bands 3 and 4 overlap by 0.22, because every bit has the same bias resistors while the capacitors differ in shape. Off bits rest at 0 V and conduct on the negative swing (125 µA per 20 µm at ff and 125 °C), which costs up to 10% of the amplitude.
+     - serious
+     - Open: the tuning work, in progress. A bank of equal unit bits, each bit built from copies of the drawn bit-0 cell, with off copies biased from the bit's complement, a wider varactor with the pump's unit current resized to match, and taps from a replica that follows the varactor's transition (see P4). The sizes are not final.
+     - To be covered by the ``bands`` bench at every corner and crossing (coverage, overlap, gain about the mid tap, band, pump code and pump current at every lock point), ``make crossings`` and its table, the ``model`` bench at tt, ss and ff and ``model_crossing`` at ``ss_cold``, the band drift both ways between ss and ``ss_high_cold`` (``python3 -m medra.drift``, with the model's rows at frozen settings), and the ``loop`` bench at ``ss_cold`` (``signoff sim signoff/crossings/medra.toml loop --corner ss_cold``). Open: ``crossing_slow_cold``, ``crossing_ss_bcs`` and ``drift_after_search`` in ``signoff/pending``.
+   * - D3
+     - The tail gate has no filter, so the bias's noise reaches the 2.75 mA tail through a 60.5:1 mirror from a 2 µm by 0.25 µm diode and gives 1.29 ps of the 2.81 ps estimate. The filter had been left out so that the tuning counts could start 6.5 ns after the oscillator (F4).
+     - serious
+     - Open: the jitter work, next. An RC on the tail gate with its pole near 160 kHz, whose capacitor is kept charged through standby (see P2), with the tuning counts started once it has settled.
+     - To be covered by the bias share of the jitter estimate (``model`` bench at tt) and the ``relock`` row at every corner with the filter in place.
+   * - D4
+     - The model's C2 (1.7 pF) is measured on ``lf`` alone. The varactors add 0.21 to 0.72 pF on vctrl, most at low control voltage where the crossover is widest, and the pump and precharge add more, so the third pole falls from 4.9 MHz to 3.5 to 3.9 MHz and the phase margin by 3.5 to 6°, against 5.9° of margin at ss. The settling run's fitted oscillator loads vctrl with nothing, so the model's agreement with it cannot show the error.
+     - serious
+     - Open: the loop-model work, in progress. The filter is measured with the tank, pump and precharge on vctrl (``benches/loop/filter_loads.sp``, C2 read at 10 MHz), the model takes C2 at each lock point's control voltage, the settling run carries the tank on vctrl, and the filter's own C2 goes from 1.7 to 1.2 pF.
+     - To be covered by the ``filter_loads`` deck in the ``model`` and ``loop`` benches, the model rows ``bandwidth`` and ``phase_margin`` at every corner and at ``ss_cold`` (``model_crossing``), and ``model_error_pct`` of the ``loop`` bench with the tank on vctrl. The figures on the final design come from the next CI run.
+   * - D5
+     - Both pump halves are on for 555 ps a cycle at tt (399 to 775 ps over the crossings), 128 to 248 ps of it from the delay cell and the rest from the reset loop. The overlap makes most of the pump's noise, turns the pump mismatch into a static offset, and folds the modulator's error through the up/down mismatch (0.14, 0.34 and 0.86 ps at 0.8, 2 and 5% mismatch).
+     - moderate
+     - Open: the jitter work, next. A shorter reset path, as short as the kit flip-flop allows (see P3), with the dead zone checked at ``ff_wcs``.
+     - To be covered by the ``pfd`` bench's overlap and dead-zone figures, the ``ref_spur`` rows and the pump share of the jitter estimate.
+   * - J1
+     - The estimate's quantization share is a 1 ms sample taken from reset. The 24-bit word for 0.6 rounds up by 0.4 LSB and the dither adds 0.5 LSB, so a fractional spur sweeps through the loop's band (0.39 to 0.82 MHz within the bench's window, 1.8 and 3.6 MHz in later ones). Other windows of 131072 cycles give 1.96 to 2.87 ps, and the stationary one-sided density 2.24 to 2.28 ps, which puts the total near 3.0 ps. The other sources alone already give 1.99 ps, and no crossover from 1.2 to 2.0 MHz meets the row (best 2.79 ps at 1.27 MHz).
+     - serious
+     - Open: the jitter work, next. The random part is taken from the stationary density and the swept spur is reported apart as deterministic jitter. The quantization is cancelled in the pump by a current DAC driven by the modulator's requantised error (see P1 and P5).
+     - To be covered by the jitter estimate (``model`` bench at tt), a unit test of the density's shape and a bench of the DAC's gain. The ``jitter`` row stands in ``signoff/pending``.
+   * - J2
+     - The impulse sensitivity's dc term (631 kHz for 10 µA) disagrees with a dc injection (339 kHz). The kick analysis subtracts a line fitted before each kick, which drops any response slower than the kick spacing, and the two oscillators of the bench share their enable and band drives through 1 kΩ.
+     - moderate
+     - Open: the jitter work, next. One kick is followed for 300 periods without the line, charge is injected into p alone and into both sides, and each oscillator gets drives of its own.
+     - To be covered by the jitter estimate's oscillator shares and ``doc/jitter.rst``. The ``jitter`` item of ``signoff/pending`` records the disagreement.
+   * - J3
+     - The modulator's path leaves out the pump's up/down mismatch (0.09, 0.18 and 0.46 ps at 1, 2 and 5%).
+     - minor
+     - Open: the jitter work, next. The detector's error is taken from the model run at the measured up and down currents.
+     - To be covered by the jitter estimate.
+   * - L1
+     - The band search and the gain calibration were never stopped and shared one count. A ``calibrate`` write 20 µs into the search gave a false ``search_failed``, after a ``calibrate`` write 40 µs into the gain step the search took the gain window's count, and with both manual bits set a stale ``gain_done`` loaded ICP 10 over the 3 written, 241 µs after acquisition.
+     - serious
+     - Leaving the search or gain state clears the search, the calibration and the count window. A new search or calibration starts only once all three are idle, a finished count goes only to the block that opened the window, and BAND and ICP are loaded only in their own state and without the manual bits.
+     - Logic cases ``calibrate_during_search``, ``enable_toggled_during_search``, ``calibrate_during_gain`` and ``enable_toggled_during_gain``, which check that the run after the disturbance counts its own six search windows and that ICP stays as written.
+   * - L2
+     - A new ratio was checked against the newest step, while the profile kept its running step until phase 0. At 30.08 with a step of 16000, a step of 1180 and a ratio of 28.8 written at phase 1000 gave 262 moduli of 26 between phases 1046 and 3007, outside 27 to 32.
+     - serious
+     - The profile takes ratio and step together at phase 0. With spread off it takes them at once and starts the triangle again from phase 0.
+     - Logic case ``step_then_ratio_with_spread``, which checks every modulus against 27 to 32 (27 to 31 after the fix). ``tests/test_logic_units.py`` holds the profile's own cases in Icarus, with a new setting held until phase 0 and taken at once with spread off.
+   * - L3
+     - ``standby_and_wake`` passed on a broken design. It ran with both manual bits, so the codes could not change, compared the profile phase only within standby, and its restarts of 0 to 6 ns all fell inside the 60 ns before release, so its four wakes were one.
+     - moderate
+     - No change to the logic. The case wakes after a real calibration with spread on, compares the phase after wake with the phase before standby moved on by the divider edges between, and restarts the oscillator at 50, 55, 60, 65 and 70 ns.
+     - Logic case ``standby_and_wake``, and the fault ``profile_reset_with_divider`` of ``signoff/medra.toml``, which that case catches.
+   * - L4
+     - ``spread && !centre`` was decoded from the sequencer's state without a register and fed the divider domain's synchronisers, which could sample a glitch of the decode.
+     - minor
+     - Both lines are registered in the reference domain before they cross.
+     - The RTL as read. A glitch of the decode cannot show in Icarus, so no case covers it. ``make flow`` times the new registers with the rest (0 violations, worst slack 0.263 ns at slow and 0.105 ns at fast).
+
+The logic bench with all four changes and the new cases (``make logic``) ran 18 cases with no failure and no unknown output, in 165.9 s of CPU.
+
+Review of the plan's change
+---------------------------
+
+The plan's answer to the review above adds a cancellation DAC beside the pump, a filtered tail, a shorter detector overlap, taps that follow the varactor, a narrower bank and a supply pin of the oscillator's own. It was reviewed by reading and with the modulator's RTL arithmetic over 262144 cycles and a linear loop, and the plan was changed for each finding. None of these parts is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The divider applies each modulus one cycle after it is set, so the phase error at detector edge j is −(E2[j−2] − E2[j−3]), with E2 the second accumulator's residue (matched to 3·10\ :sup:`-5` periods). A DAC fed one cycle ahead leaves 0.61 periods rms against the 0.40 that it should cancel, which would cost about 1.05 ps.
+     - serious
+     - Open: the jitter work, next. The requantised value is registered once more, the DAC is blanked for two cycles after the loop's release, and the model carries the same pipeline.
+     - To be covered by a bench that correlates the pump's net charge with the requantised error at lags of 1 to 3 cycles.
+   * - P2
+     - The tail filter's 20 pF is grounded in standby. At wake the 40 to 60 µA bias charges it to 0.5 to 0.65 V in 0.17 to 0.33 µs, so the oscillator is still off when the loop is released 60 ns after the restart, UP stays on for 0.1 to 0.2 µs and lifts vctrl by 0.3 to 0.6 V onto the flat top of the curve. A capacitor small enough for 50 ns (4.5 pF or less) needs at least 220 kΩ, whose noise exceeds the bias share that the filter removes.
+     - serious
+     - Open: the jitter work, next. The capacitor is kept charged through standby with the tail switched at its source (about 60 µW), or recharged during the 5.12 µs precharge of the wake.
+     - To be covered by the ``relock`` row at every corner with the filter in place, and ``standby_power``.
+   * - P3
+     - The kit flip-flop takes 242 ps (tt) and 379 ps (ss) from reset to Q, so a single reset gate leaves about 0.3 and 0.4 ns of overlap, not the 150 to 200 ps planned.
+     - moderate
+     - Open: the jitter work, next. The shortest path that the kit flip-flop allows, or a hand-written detector with a faster reset, with the pump's jitter share budgeted at 0.7 ps.
+     - To be covered by the ``pfd`` bench's overlap and dead-zone figures at every corner and crossing.
+   * - P4
+     - A mid tap that follows the varactor's 0.2 V transition moves the lock points with it. With the mid tap at 0.59 V at ff, the lowest lock point at ``ss_cold`` is 0.12 V, where the pump's down current is already 2 to 2.4% off. With two supply pins, the oscillator's at 1.26 V and vdd at 1.14 V leave the pump 0.16 V less. AC coupling of the varactor's gates would pin the transition, but the specification puts the gate on a tank node, so that change is not open.
+     - serious
+     - Open: the tuning work, in progress. Lock points stay within 0.20 V of the mid tap at every corner and crossing, which needs at least 125 MHz/V at the largest band step (0.84%), every lock point lies where the pump holds its current within 1%, and the taps follow the transition only as far as that allows. Both supply pins are on the same supply within a stated difference.
+     - To be covered by the ``bands`` bench at every corner and crossing, which prints the lock points and the pump's current at each, ``make crossings`` and its table, and the model rows ``bandwidth`` and ``phase_margin`` at every lock point in the ``model`` and ``model_crossing`` benches.
+   * - P5
+     - A 10% gain error of the DAC alone uses all of a 20 dB cancellation, and a 5-bit requantised error in steps of 1/16 period clips at ±16 and gives 16.5 to 18.7 dB at 10%.
+     - minor
+     - Open: the jitter work, next. 6 bits, and the DAC's gain within 7% of the pump's for 20 dB. About 10 dB is what the jitter row needs.
+     - To be covered by a bench of the DAC's gain at every corner and over mismatch samples.
