@@ -150,4 +150,4 @@ A band chosen at ss conditions (1.14 V, 125 °C) was followed to the same chip a
      - 0
      - 1, by 1.1 MHz
 
-On the extracted tank with slow transistors the drift is at most about half a band step, against the full step that the schematic tank gave with typical transistors, so no band leaves the control window. The cost is the gain: band 10 tunes 100 MHz/V at its hot lock point (0.609 V) and 52 MHz/V at its cold one (0.678 V), so with the pump code frozen since calibration the loop gain at that point halves. The typical and fast transistors were not followed. Three changes would answer it. The logic can watch the control voltage (a comparator on the high and low taps, or the edge count at a tap during a standby) and repeat the search when it leaves the steep part, at the price of a relock. The varactor's gates can be AC-coupled to the tank and biased through resistors from a replica of the varactor, in place of the tank common mode, so that the threshold and the common mode no longer move the curve. Finer band steps with a wider overlap would leave room for the drift on the steep part, which slow and cold needs as well (C1).
+On the extracted tank with slow transistors the drift is at most about half a band step, against the full step that the schematic tank gave with typical transistors, so no band leaves the control window. The cost is the gain: band 10 tunes 100 MHz/V at its hot lock point (0.609 V) and 52 MHz/V at its cold one (0.678 V), so with the pump code frozen since calibration the loop gain at that point halves. The typical and fast transistors were not followed. Two changes would answer it. The logic can watch the control voltage (a comparator on the high and low taps, or the edge count at a tap during a standby) and repeat the search when it leaves the steep part, at the price of a relock. Finer band steps with a wider overlap would leave room for the drift on the steep part, which slow and cold needs as well (C1). AC coupling of the varactor's gates, biased from a replica in place of the tank common mode, would stop the threshold and the common mode from moving the curve, but the specification puts the varactor's gate on a tank node, so it is not open (design review, P4).
