@@ -1,0 +1,238 @@
+Benches
+=======
+
+Every block has a leaf bench of its own, a plain ngspice deck under ``benches/`` that ``signoff/medra.toml`` runs at tt, ss and ff on the schematic, with the drawn tank extracted. The command benches below measure the loop, the model, the tank, the spur, the logic and the flow. Their figures are given in ``doc/results.rst``, and the specification's rows in the README.
+
+Closed-loop bench
+-----------------
+
+The ``loop`` bench (``medra/loop.py``) is a command bench with every leaf cell. At each corner it first characterises what the loop is preset from: a binary search of the band code against the spread's centre, 29.6 × (1 − 0.0025) × 125 MHz, at the mid tap followed by the nearer neighbour, the lock band's tuning curve at seven control voltages with the oscillator loaded by the divider's first cell and ``div2_out``, the precharge taps, the pump at every code, the filter, the detector's reset width and the divider's first edge after release and its delay. The pump code comes from the calibration rule (``medra/design.py``) on the taps' chord that holds the lock count.
+
+A whole 2.2 µs run with every block on transistors was timed first: a 3 ns slice of the complete transistor deck took 30 s of CPU at typical, so 2.2 µs would need about six hours. The bench therefore takes the two-run form:
+
+- **Transistor run.** The complete loop on transistors (``spice/medra.sp`` with the modulator in d_cosim) is started at 29.65's control voltage with the divider's first edge 0.3 ns late and run for ten reference cycles. It checks that each division cycle counts the modulus that the modulator set, and that each phase error of 60 ps or more moves vctrl, averaged over four oscillator periods, with the right sign. It gives ``out_ratio`` and ``power_mw``.
+- **Settling run.** The detector, pump, filter, precharge and bias on transistors close the loop around an oscillator fitted to the lock band's tuning curve (XSPICE ``d_osc``) and a divider model (``benches/behavioural/divider.sv``) that counts with the same modulator, applies each modulus one cycle later as the transistor divider does, and adds the divider delay measured at the corner. It starts at 29.6's control voltage with a 0.3 ns phase error, runs 2.2 µs at 29.65, and gives ``lock_ppm``, the larger error of the oscillator's mean frequency over the last two windows of 32 reference cycles.
+
+The bench then runs the loop model on the parameters it measured, on the same step from the same start, and prints ``model_error_pct``, the largest difference of the two frequency trajectories in 8-cycle means as a percentage of the step.
+
+Runs that do not depend on each other go side by side, never more than three ngspice processes at once: the filter and the detector's reset width beside the band search, the lock band's curve in three runs, the pump beside the first-edge run, and the settling run beside the transistor run. The settling run keeps the fitted oscillator digital and takes its edges from the event file that ngspice writes (``settling.vcd``), because an analog copy of the 3.7 GHz clock cost a quarter of the run's CPU. The first-edge run ends once ``div`` has risen. Each run's log ends with its own CPU time (``ngspice CPU time``).
+
+Every deck is a plain file under ``benches/loop/``. Each includes a ``corner.sp`` (the corner's models, the cell netlists and the hierarchy files) and a ``params.sp`` (its ``.param`` lines), which the script writes into the deck's run folder. Any run folder of the ``loop`` or ``model`` bench therefore holds both, and the deck can be run there by hand:
+
+::
+
+   signoff sim signoff/medra.toml model --corner tt --out build/runs/model.tt
+   cd build/runs/model.tt/spec/model/tt/taps
+   SPICE_USERINIT_DIR=$OLDPWD/build/runs/model.tt/spice ngspice -b $OLDPWD/benches/loop/taps.sp
+
+``spice/.spiceinit`` of the run's folder loads the kit's compiled models and sets one thread.
+
+The settling deck also needs ``divider.vvp`` and the transistor deck ``mash.vvp`` in the folder, which the bench compiles there with Icarus.
+
+Model bench
+-----------
+
+The ``model`` bench (``medra/model_bench.py``) measures the sixteen tuning curves at five control voltages each (one run a band, the voltage stepped inside it, ten periods counted from 6.5 ns after the oscillator starts), the pump at every code, the taps, the filter, the divider's delay and first edge, and the detector's reset width, in up to three ngspice processes. It then runs the model (``python3 -m medra.model FILE`` runs it on a saved parameter set). At tt it ends with the standby deck described in ``doc/results.rst``, Standby. The model steps the tri-state detector, pump and filter exactly between detector events, integrates the oscillator's phase through the band's measured curve, and runs the MASH and the profile bit for bit as the RTL does. The relock case follows the logic's wake sequence over 16 restart instants from the largest start error above and below the target.
+
+Tank and varactor benches
+-------------------------
+
+``signoff/tank.toml`` holds the tank alone, with its layout and the locked ``signoff/tank.limits.toml``. The ``tank`` bench (``medra/tank_bench.py``) first runs the oscillator (core, extracted tank, coil and buffer) for 16 ns and averages the tank's common mode over whole periods. It then sweeps the tank's differential capacitance at 3.7 GHz over 0.25 to 0.85 V in 13 points for every band code, with p and n at that common mode and the bits driven by kit inverters, and prints the least overlap of adjacent bands as a fraction of the wider band. The ``varactor`` bench (``medra/varactor.py``) takes the varactor units on p from the extracted netlist and measures them as a two-port, once with an ideal short at drain and source and once with a virtual ground 30 dB down, and prints Cmax/Cmin and the least Q of each. Four stretch rows of ``signoff/tank.toml`` carry its figures into the run.
+
+Spur bench
+----------
+
+The ``spur`` bench (``medra/spur.py``, ``benches/loop/spur.sp``) holds the bias, detector, pump, filter and precharge on transistors at the lock point of 29.6, with the band, taps and pump code that the logic's rules give at the corner and the extracted tank loading vctrl. As in the logic, the band is searched at the measured mid tap and the taps are counted at the spread's centre. The tank's sides are held at the common mode of the running oscillator, averaged over whole periods of the two gain runs with the tank bench's function (0.821 V at tt). The divider edges reach the detector through a kit ``buf_4`` and carry the modulator's phase error of each cycle plus one static offset. A short secant search finds the offset at which the pump's net charge over 16 cycles is zero, which is where the loop sits in lock, so the spur is untrimmed. The 125 MHz component of vctrl over those 16 cycles and the oscillator's gain measured 50 mV either side of the lock point give the narrowband-FM sideband, 20 log10(Kvco·A / 2fref).
+
+Length sweep
+------------
+
+The ``lopt`` bench (``medra/lopt.py``, ``make lopt``) estimates the oscillator's phase noise at 1 MHz against the gate length of both cross-coupled pairs at typical. Each length keeps the pairs' gate area and finger width. Short runs of the core, extracted tank and coil at band 8 and 0.55 V, with the buffer's input load on each tank node, first trim a kit MIM capacitor from each tank node to ground until the oscillator runs within 0.03% of 3.70 GHz, and the bias reference until the tail current is within 0.2% of the 2.67 mA that the drawn core draws from 50 µA. Two such oscillators then run side by side, and 24 charge kicks of 10 fC into one of them at spread phases give the impulse sensitivity function. ``.noise`` on a copy frozen at 32 points of the cycle gives the device noise at the oscillation frequency that it weights, so flicker noise is not counted. The results are in ``doc/lopt.csv`` and ``doc/figures/lopt.png``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Length (µm)
+     - 0.13
+     - 0.14
+     - 0.15
+     - 0.16
+     - 0.17
+     - 0.18
+     - 0.19
+     - 0.20
+     - 0.25
+     - 0.30
+   * - L(1 MHz) estimate (dBc/Hz)
+     - −117.47
+     - −117.16
+     - −116.92
+     - −116.71
+     - −116.56
+     - −116.46
+     - −116.40
+     - −116.40
+     - −116.83
+     - −117.57
+   * - ISF rms
+     - 0.478
+     - 0.506
+     - 0.527
+     - 0.544
+     - 0.556
+     - 0.564
+     - 0.569
+     - 0.571
+     - 0.559
+     - 0.518
+   * - Bias reference for 2.67 mA (µA)
+     - 50.0
+     - 50.3
+     - 50.5
+     - 50.8
+     - 51.1
+     - 51.4
+     - 51.8
+     - 52.2
+     - 55.5
+     - 62.6
+   * - Trim capacitor side (µm)
+     - 6.7
+     - 9.8
+     - 11.9
+     - 13.4
+     - 14.6
+     - 15.6
+     - 16.4
+     - 17.1
+     - 19.4
+     - 20.6
+
+The figures come from ``signoff sim signoff/medra.toml lopt --corner tt`` on the committed core. The estimate worsens with length up to 0.20 µm. Its recovery at 0.25 and 0.30 µm follows the tail's drain into triode, which the rise of the bias reference shows, so 0.13 µm is kept. The last trim decks of 0.13 and 0.30 µm, rerun outside the bench with the tail node saved, put the tail's drain at 0.32 and 0.15 V and the tank's common mode at 0.82 and 0.74 V.
+
+Logic
+-----
+
+``rtl/medra_logic.sv`` holds the register block, the sequencer, the band search, the gain calibration and the lock detector in the reference domain, and the edge counter, the spread profile and the MASH 1-1 in the divider domain. The calibration counts divider edges over 32768 reference cycles at each tap, and the search over 1024 cycles a band. The ``logic`` bench (``medra/logic_bench.py``, ``make logic``) compiles it in Icarus, runs the reset test and the cocotb cases against the loop model (``tests/logic/plant.py``), and prints ``unknown_outputs``, ``failures`` and ``cases``.
+
+Flow
+----
+
+``make flow`` runs ``flow/run.sh``, which takes ``rtl/`` through the stock OpenROAD-flow-scripts for ihp-sg13g2 under ``$FLOW_HOME`` (``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk``) with work folders under ``build/flow``, and then reads the flow's reports (``medra/flow_bench.py``). Nothing is written under ``$FLOW_HOME``. ``NUM_CORES`` sets the flow's threads (2 by default, ``FLOW_CORES`` in make), and ``OR_SEED`` is fixed, so a run repeats. The ``flow`` command bench of ``signoff/medra.toml`` runs the same script once, at no corner of its own, because the flow times its own Liberty corners.
+
+``flow/config.mk`` reads the RTL with the slang front end and loads the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) standard-cell Liberty in every step, so that repair sees setup at slow and hold at fast, with 0.1 ns of setup and hold margin. The clock tree uses clusters of at most 8 sinks, within the Liberty fanout limit, and a buffer distance of 100 µm. Routing tracks are laid on the cells' 0.48 µm by 0.42 µm grid (``flow/make_tracks.tcl``), and the fill cells exclude the decaps.
+
+``flow/medra_logic.sdc`` holds the timing constraints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports or paths
+     - Clock
+     - Constraint
+   * - ``ref_clk``
+     -
+     - 8.0 ns (125 MHz)
+   * - ``div_clk``
+     -
+     - 7.18 ns, the least modulus (27) at the top of the band (3.76 GHz), below every divider cycle in lock (the shortest is near 7.45 ns)
+   * - ``write``, ``address``, ``write_data``
+     - ``ref_clk``
+     - input delay 2.4 ns, driven by ``sg13g2_buf_2``
+   * - ``read_data``, ``en``, ``rst``, ``b``, ``icp``, ``pre``
+     - ``ref_clk``
+     - output delay 2.4 ns, 10 fF load
+   * - ``n``
+     - ``div_clk``
+     - output delay 3.59 ns, 10 fF load
+   * - ``rst_n``
+     -
+     - false path: it asserts asynchronously and is released through ``reset_release``, while the divider clock is stopped
+   * - every path between the two clocks
+     -
+     - at most 7.18 ns without clock latency, no hold check
+   * - everything
+     -
+     - derate 0.95 early, 1.05 late
+
+Every crossing ends on the first flop of a synchroniser (window, busy, load, loaded, spread, centre and the Gray count into the lock detector) or on a word held still while its flag crosses (ratio and step behind load, the edge count behind busy). One divider period, the shorter of the two, keeps each held word ahead of its flag and the Gray bits within one count of each other.
+
+``flow/corner_reports.tcl`` runs at the end of the flow's final step, after its RC extraction, and writes the worst setup and hold path of each path group at each corner (``6_finish_slow.rpt``, ``6_finish_fast.rpt``). The bench prints ``route_violations``, the count in the detailed router's DRC report, which must equal the router's last logged count, and ``slack_slow_ns`` and ``slack_fast_ns``, the worst of setup and hold at each corner. A missing report, a missing section or a line that it cannot read fails the bench.
+
+The flow's own ``make lvs`` fails as installed, so it is not run as a check.
+
+Planted faults
+--------------
+
+Four planted faults of ``signoff/medra.toml`` check that the sign-off catches a designer's slip, and the layout fault of ``signoff/tank.toml`` (``tests/faults/tank_gate_on_wrong_bit.patch``) is caught by lvs. A pump whose down base segment has half its fingers (``tests/faults/cp_down_base_half_width.patch``) misses the bandwidth row at tt and ss (1.149 and 1.010 MHz, 1.218 MHz at ff). A pump whose replica has bit 3 of its down copy drained from out (``tests/faults/cp_replica_bit3_on_out.patch``) leaks from vctrl and misses the spur row at tt (−40.15 dBc, −42.44 at ss, −76.60 at ff where bit 3 is off). A lock detector that judges a locked loop against ±1 (``tests/faults/lock_detector_ignores_slip.patch``) fails the logic bench's ``single_slip`` case, and a profile reset together with the divider (``tests/faults/profile_reset_with_divider.patch``) fails its ``standby_and_wake`` case. The circuit faults' figures come from ``signoff sim signoff/medra.toml BENCH --corner C`` on patched copies of the tree (schematic blocks with the extracted tank), and the logic faults' from the logic bench on patched copies. In the CI run of 6ce3fe2 the slip fault was caught, and the two circuit faults' reruns passed the benches' time-outs at one corner each (see CI run below). The profile fault was added after that run. The faults add to CI the model bench at three corners (874, 717 and 967 s of CPU at tt, ss and ff), the spur bench at three corners (492, 496 and 328 s) and two logic runs (115 s for the slip fault, not yet timed for the profile fault). Each fault's slip and figures are in the design review, Planted faults.
+
+CI run
+------
+
+The last clean-clone CI run (commit 6ce3fe2, 8 cores, empty HOME) took 88 minutes of wall time, against the 30 minutes aimed at, and failed. Its spec group ran 49 minutes and met 21 of the 22 spec items, the jitter row being missed and pending. Its faults group then ran the three planted faults side by side for 30 minutes, while a second sign-off run on the same machine loaded it further, and two of the faults' reruns passed their benches' time-outs (the spur bench at ss after 20 minutes, the model bench at tt after 30), which counts as no catch. The time-outs are now 40 and 60 minutes. With them, ``signoff run signoff/medra.toml --only faults`` in the same clone, alone on the machine, finished every fault rerun: the pump base fault read 1.149 MHz at tt and 1.010 MHz at ss against the bandwidth row's 1.2, the replica fault −40.31 dBc at tt against −42, and the slip fault failed one case. A whole CI run has not been repeated on the head. The same commit's tank configuration ended SIGNOFF PASS. Most of CI's time is the ``loop`` bench at three corners, 2400 to 2850 s of CPU each, the spur bench's 13 runs and the faults' six reruns of the model and spur benches.
+
+Bench time
+----------
+
+Every ngspice run's log ends with its own CPU time (``ngspice CPU time``), and the command benches print ``cpu_total_s`` and ``wall_s``. The table compares the benches at tt before and after the changes that cut their time: independent runs side by side, the settling run's oscillator digital only, the first-edge run ended at the edge, and the spur bench's mid tap taken from its search. Both columns come from ``signoff sim signoff/medra.toml BENCH --corner tt`` (the spur with ``--samples 0``), the first on the tree as it stood before the changes, on the 8-core design machine while other jobs shared it at a load of about ten, so the CPU time of one deck scatters by up to a quarter between runs and the wall times include waiting for the cores. The CI run of 6ce3fe2 gave 2664, 2410 and 2847 s for the loop at tt, ss and ff, 333 to 443 s for a spur run and 934 to 1582 s for the model bench (the last at tt, with the jitter estimate and the standby power).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - CPU before
+     - CPU after
+     - Wall before
+     - Wall after
+   * - ``loop``, whole
+     - 3079 s
+     - 2687 s
+     - 53.0 min
+     - 33.3 min
+   * - ``loop``, characterisation
+     - 414 s
+     - 343 s
+     - 9.1 min
+     - 3.7 min
+   * - ``loop``, first-edge run
+     - 135 s
+     - 81 s
+     -
+     -
+   * - ``loop``, settling run
+     - 1209 s
+     - 888 s
+     - 39.0 min
+     - 20.1 min
+   * - ``loop``, transistor run
+     - 1456 s
+     - 1465 s
+     - 44.0 min
+     - 29.6 min
+   * - ``spur``, whole
+     - 273 s
+     - 295 s
+     - 4.6 min
+     - 5.0 min
+   * - ``spur``, lock band at the taps
+     - 54 s (three points)
+     - 43 s (two points)
+     -
+     -
+   * - ``model``, whole
+     - 990 s
+     - 869 s
+     - 6.8 min
+     - 5.3 min
+   * - ``model``, first-edge run
+     - 140 s
+     - 104 s
+     -
+     -
+
+The loop's figures at tt were unchanged apart from the settling run's (``doc/results.rst``, Closed loop on transistors), the spur's are given there under Reference spur, and the model bench printed the same parameters and rows. The transistor run sets the loop's floor: its ten reference cycles on the complete deck take about 1460 s of CPU at tt, and it can start only after the band search, the lock band's curve and the first-edge run.
+
+Make targets
+------------
+
+The crossings of process, supply, temperature and passives are run by ``make crossings`` outside CI, and their table and findings are in ``doc/crossings.rst``. The other make targets are ``make layout`` (the tank's GDS in ``build/gds/``), ``make extracted`` (its merged extraction), ``make layout-png``, ``make varactor``, ``make band-shift`` (about 40 minutes), ``make benches`` (every leaf bench at one corner, ``CORNER=tt`` by default), ``make bench-NAME``, ``make logic``, ``make tuning``, ``make lopt`` (about 75 minutes), ``make flow`` (about 20 minutes on 2 cores), ``make phase-noise`` and ``make behavioural`` (the loop with behavioural blocks at the plan's values, a design aid outside the sign-off).
