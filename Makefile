@@ -9,7 +9,7 @@ RUN = build/signoff/medra.sim
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps rtl layout extracted layout-png test pytest signoff loop logic behavioural benches lopt tuning varactor band-shift standby-blocks clean flow phase-noise crossings crossing-blocks crossing-bands
+.PHONY: all deps rtl layout extracted layout-png test pytest signoff loop logic behavioural benches lopt tuning varactor band-shift standby-blocks clean flow phase-noise crossings crossing-blocks crossing-bands crossing-models
 
 all: rtl layout extracted
 
@@ -112,32 +112,35 @@ band-shift: layout extracted
 	  --table doc/band_shift.rst --png doc/figures/band_shift.png
 
 # crossings of process, supply, temperature and passives, outside CI
-# Every block bench is one run, two at a time. The bands bench and the model bench run alone because each
-# starts two ngspice processes itself. A run that measured its figures and missed a row of the corners'
-# limits is kept, since the table records it. The model bench runs at slow and cold alone, where the oscillator's
-# gain is lowest, and the bands are read back from its parameters. The slow corner and its chip at 1.26 V
-# and -40 C give the band drift. Each run's CPU time (user, system) and wall time go to its .time file.
+# Every block bench is one run. The model bench runs at every crossing, and at the slow corner and its chip
+# at 1.26 V and -40 C, which give the band drift both ways with the band and pump code frozen from the
+# search. The bands at slow and cold are read back from the model's parameters. A run that measured its
+# figures and missed a row is kept, since the table records it. Each run's CPU time (user, system) and
+# wall time go to its .time file.
 CROSSINGS := ss_cold ff_hot ss_bcs ff_wcs
 CROSSING_CONFIG := signoff/crossings/medra.toml
 CROSSING_BENCHES := bias pfd cp lf precharge vco_buf div23_cml cml2cmos div23 mmd div2_out tank
 CROSS = build/crossings
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(CROSS)/$(corner)/$(bench).time))
 CROSSING_BANDS := $(foreach corner,ss ss_high_cold ff_hot ss_bcs ff_wcs,$(CROSS)/$(corner)/bands.time)
+CROSSING_MODELS := $(foreach corner,ss ss_high_cold $(CROSSINGS),$(CROSS)/$(corner)/model_crossing.time)
+MODEL_PARAMETERS = $(CROSS)/$(1)/model_crossing/spec/model_crossing/$(1)/parameters.json
 
+# about eight ngspice processes at once: the model runs and the bands take two each, the loop three
 crossings: layout extracted
-	$(MAKE) -j2 crossing-blocks
-	$(MAKE) -j1 crossing-bands $(CROSS)/ss_cold/model_crossing.time
-	$(PYTHON) -m medra.bands --read $(CROSS)/ss_cold/model_crossing/spec/model_crossing/ss_cold/parameters.json \
-	  > $(CROSS)/ss_cold/bands_read.log
-	$(PYTHON) -m medra.drift $(CROSS)/ss/bands/spec/bands/ss/bands.json \
-	  $(CROSS)/ss_high_cold/bands/spec/bands/ss_high_cold/bands.json > $(CROSS)/drift_ss.log
-	$(PYTHON) -m medra.drift $(CROSS)/ss_high_cold/bands/spec/bands/ss_high_cold/bands.json \
-	  $(CROSS)/ss/bands/spec/bands/ss/bands.json > $(CROSS)/drift_ss_reverse.log
+	$(MAKE) -j4 $(CROSS)/ss_cold/loop.time crossing-models crossing-bands crossing-blocks
+	$(PYTHON) -m medra.bands --read $(call MODEL_PARAMETERS,ss_cold) > $(CROSS)/ss_cold/bands_read.log
+	$(PYTHON) -m medra.drift --model $(call MODEL_PARAMETERS,ss) $(call MODEL_PARAMETERS,ss_high_cold) \
+	  > $(CROSS)/drift_ss.log
+	$(PYTHON) -m medra.drift --model $(call MODEL_PARAMETERS,ss_high_cold) $(call MODEL_PARAMETERS,ss) \
+	  > $(CROSS)/drift_ss_reverse.log
 	$(PYTHON) -m medra.crossings --root $(CROSS) --out doc/crossings_table.rst
 
 crossing-blocks: $(CROSSING_RUNS)
 
 crossing-bands: $(CROSSING_BANDS)
+
+crossing-models: $(CROSSING_MODELS)
 
 $(CROSS)/%.time:
 	mkdir -p $(@D)
