@@ -94,6 +94,7 @@ def controls(vdd):
     text = f"vsupply vdd 0 {vdd}\nvenable en_drive 0 {vdd}\nrenable en_drive en 1k\n"
     for bit in range(4):
         text += f"vb{bit} b{bit}_drive 0 {vdd * ((BAND >> bit) & 1)}\nrb{bit} b{bit}_drive b{bit} 1k\n"
+        text += f"vb{bit}b b{bit}b_drive 0 {vdd * (1 - ((BAND >> bit) & 1))}\nrb{bit}b b{bit}b_drive b{bit}b 1k\n"
     return text + f"vtune tune_drive 0 {VTUNE}\n"
 
 
@@ -112,7 +113,7 @@ def oscillator(name, p, n):
             f"ibias_{name} vdd bias_{name} {{ibias_value}}\nrbias_{name} bias_{name} ibias_{name} 20k\n"
             f"vcore_{name} vdd core_{name} 0\n"
             f"xcore_{name} core_{name} 0 en ibias_{name} {p} {n} vco_core\n"
-            f"xtank_{name} 0 vtune_{name} b0 b1 b2 b3 {p} {n} tank\n"
+            f"xtank_{name} 0 vtune_{name} b0 b1 b2 b3 b0b b1b b2b b3b {p} {n} tank\n"
             f"xcoil_{name} {p} {n} 0 coil\n")
 
     # frequency trim, one kit capacitor from each tank node to ground

@@ -12,11 +12,11 @@ xselect2 on2 off2 vdd vss sg13g2_inv_1
 xselect3 on3 off3 vdd vss sg13g2_inv_1
 
 * reference
-xmref_top ibias ibias bias_n0 vss sg13_lv_nmos w=4u l=1u ng=8 $ stacked diode makes the cascode gate
-xmref bias_n0 bias_n0 vss vss sg13_lv_nmos w=4u l=1u ng=8 $ 10 uA in eight fingers of the 0.5u/1u down unit
+xmref_top ibias ibias bias_n0 vss sg13_lv_nmos w=6u l=1u ng=12 $ stacked diode makes the cascode gate
+xmref bias_n0 bias_n0 vss vss sg13_lv_nmos w=6u l=1u ng=12 $ 10 uA in twelve fingers of the 0.5u/1u down unit, so Iu is 3.33 uA
 xmref_off bias_n0 enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmref_top_off ibias enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmpbias_sink bias_p_cascode bias_n0 vss vss sg13_lv_nmos w=8u l=1u ng=16 $ 20 uA, twice the reference
+xmpbias_sink bias_p_cascode bias_n0 vss vss sg13_lv_nmos w=8u l=1u ng=16 $ 13.3 uA, one down unit for each up unit of xmpbias
 xmpbias_cascode bias_p ibias bias_p_cascode vss sg13_lv_nmos w=8u l=1u ng=16 $ holds the sink at the diode's vds
 xmpbias bias_p bias_p vdd vdd sg13_lv_pmos w=12u l=1u ng=16 $ sixteen fingers of the 0.75u/1u up unit
 xmpbias_off bias_p en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -57,14 +57,14 @@ xmgn3_p bias_n off3 dn_gate3 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmgn3_off dn_gate3 off3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * up sources
-xmup_base source_up up_gate_base vdd vdd sg13_lv_pmos w=48u l=1u ng=64 $ 16 Iu, four 1.25 uA fingers an Iu
+xmup_base source_up up_gate_base vdd vdd sg13_lv_pmos w=48u l=1u ng=64 $ 16 Iu, four 0.83 uA fingers an Iu
 xmup0 source_up up_gate0 vdd vdd sg13_lv_pmos w=3u l=1u ng=4 $ 1 Iu
 xmup1 source_up up_gate1 vdd vdd sg13_lv_pmos w=6u l=1u ng=8 $ 2 Iu
 xmup2 source_up up_gate2 vdd vdd sg13_lv_pmos w=12u l=1u ng=16 $ 4 Iu
 xmup3 source_up up_gate3 vdd vdd sg13_lv_pmos w=24u l=1u ng=32 $ 8 Iu
 
 * down sinks
-xmdn_base sink_dn dn_gate_base vss vss sg13_lv_nmos w=32u l=1u ng=64 $ 16 Iu, four 1.25 uA fingers an Iu
+xmdn_base sink_dn dn_gate_base vss vss sg13_lv_nmos w=32u l=1u ng=64 $ 16 Iu, four 0.83 uA fingers an Iu
 xmdn0 sink_dn dn_gate0 vss vss sg13_lv_nmos w=2u l=1u ng=4 $ 1 Iu
 xmdn1 sink_dn dn_gate1 vss vss sg13_lv_nmos w=4u l=1u ng=8 $ 2 Iu
 xmdn2 sink_dn dn_gate2 vss vss sg13_lv_nmos w=8u l=1u ng=16 $ 4 Iu
@@ -83,9 +83,9 @@ xmdrv_dn_rep_p gate_dn_rep dn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ fast turn
 xmdrv_dn_rep_n gate_dn_rep dn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ slow release
 
 * steering switches
-xmsw_up_out out gate_up_out source_up vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ under 20 mV at 155 uA
+xmsw_up_out out gate_up_out source_up vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ under 20 mV at 104 uA
 xmsw_up_rep rep gate_up_rep source_up vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ same as the out switch
-xmsw_dn_out out gate_dn_out sink_dn vss sg13_lv_nmos w=4u l=0.13u ng=2 $ under 20 mV at 155 uA
+xmsw_dn_out out gate_dn_out sink_dn vss sg13_lv_nmos w=4u l=0.13u ng=2 $ under 20 mV at 104 uA
 xmsw_dn_rep rep gate_dn_rep sink_dn vss sg13_lv_nmos w=4u l=0.13u ng=2 $ same as the out switch
 
 * replica branch
@@ -103,10 +103,10 @@ xmcopy_dn2 copy_dn dn_gate2 vss vss sg13_lv_nmos w=2u l=1u ng=4
 xmcopy_dn3 copy_dn dn_gate3 vss vss sg13_lv_nmos w=4u l=1u ng=8
 
 * amplifier tails
-xmtail_n1 amp_tail_n1 bias_n0 vss vss sg13_lv_nmos w=4u l=1u ng=8 $ 10 uA
-xmtail_p1 amp_tail_p1 bias_p vdd vdd sg13_lv_pmos w=6u l=1u ng=8 $ 10 uA
-xmtail_n2 amp_tail_n2 bias_n0 vss vss sg13_lv_nmos w=4u l=1u ng=8 $ 10 uA
-xmtail_p2 amp_tail_p2 bias_p vdd vdd sg13_lv_pmos w=6u l=1u ng=8 $ 10 uA
+xmtail_n1 amp_tail_n1 bias_n0 vss vss sg13_lv_nmos w=6u l=1u ng=12 $ 10 uA
+xmtail_p1 amp_tail_p1 bias_p vdd vdd sg13_lv_pmos w=9u l=1u ng=12 $ 10 uA
+xmtail_n2 amp_tail_n2 bias_n0 vss vss sg13_lv_nmos w=6u l=1u ng=12 $ 10 uA
+xmtail_p2 amp_tail_p2 bias_p vdd vdd sg13_lv_pmos w=9u l=1u ng=12 $ 10 uA
 
 * rep buffer
 * both amplifiers take complementary input pairs, because the window comes within 0.25 V of ground and 0.29 V of a 1.14 V supply
@@ -120,7 +120,7 @@ xma1_load_na load_n1a load_n1a vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ short, ke
 xma1_load_nb load_n1b load_n1b vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xma1_fold_n load_p1a load_n1b vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ adds the p pair into the top mirror
 xma1_fold_p load_n1a load_p1b vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ adds the n pair into the bottom mirror
-xma1_out_p rep load_p1a vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 $ 8x, 80 to 160 uA peak
+xma1_out_p rep load_p1a vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 $ 8x, 53 to 104 uA peak
 xma1_out_n rep load_n1a vss vss sg13_lv_nmos w=8u l=0.5u ng=8 $ 8x
 xcrep rep vss cap_cmim w=45u l=45u $ 3 pF, dominant pole and charge store through a pulse
 

@@ -22,20 +22,35 @@ xm23 sense driveb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as xm22
 xm24 copy driveb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as xm22
 xm25 mirror drive vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ holds the ladder sources off
 
-* ladder, taps at 5, 8 and 11 units
-* the taps sit low in the window, where the tuning curve's gain is high and varies least, so the top of the spread stays below the varactor's flat end
-xr1 vss ladder1 vss rppd w=2u l=9.41u $ 1.25 kohm unit
+* tap replica
+* The taps follow the varactor's C-V transition, which sits at the tank's common mode less the varactor's
+* threshold. The replica pmos gives the common mode at the core pmos pair's current density, and the follower,
+* of the varactor's length and with its body at vss, takes off the threshold.
+* The replica alone moves 1.27 times as far as the transition over the corners, because the running core's
+* common mode follows the process less than a pmos at dc does, so the ladder's foot is tied to the follower
+* through one unit and to vss through four. The mid tap then moves 0.69 times as far as the transition
+* (0.29 V at ss, 1.14 V, -40 c to 0.47 V at ff, 1.14 V, 125 c), which keeps every lock point where the
+* pump holds its current.
+xm26 replica input replica_sink vss sg13_lv_nmos w=16u l=2u ng=4 $ cascode, as xm4
+xm27 replica_sink sense vss vss sg13_lv_nmos w=16u l=2u ng=4 $ 20 ua, two units of xm1
+xm28 replica replica vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 $ 4u fingers at 1.7 ua/um, the core pair's density
+xm29 follower_supply replica follower vss sg13_lv_nmos w=4u l=0.3u ng=2 $ sets the mid tap on the transition at typical
+xm30 follower sense vss vss sg13_lv_nmos w=32u l=2u ng=8 $ 40 ua; plain, for headroom near 0.1 v
+xm31 follower_supply driveb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ released, the follower would drive the foot's resistors
+xr8 follower low vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr9 low foot1 vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr10 foot1 foot2 vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr11 foot2 foot3 vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr12 foot3 vss vss rppd w=2u l=9.41u $ 1.25 kohm unit
+
+* ladder, taps at 0, 3 and 6 units above the foot
+xr1 low ladder1 vss rppd w=2u l=9.41u $ 1.25 kohm unit
 xr2 ladder1 ladder2 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr3 ladder2 ladder3 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr4 ladder3 ladder4 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr5 ladder4 low vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr6 low ladder6 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr7 ladder6 ladder7 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr8 ladder7 mid vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr9 mid ladder9 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr10 ladder9 ladder10 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr11 ladder10 top vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr12 top head vss rppd w=2u l=9.41u $ 1.25 kohm unit, keeps the mirror's drain where it was
+xr3 ladder2 mid vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr4 mid ladder4 vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr5 ladder4 ladder5 vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr6 ladder5 top vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr7 top head vss rppd w=2u l=9.41u $ 1.25 kohm unit, keeps the mirror's drain off the top tap
 
 * tap decode
 xinv0 pre0b pre0 vdd vss sg13g2_inv_1
@@ -48,7 +63,7 @@ xdrive driveb pre0 pre1 vdd vss sg13g2_nor2_1
 xdriveinv drive driveb vdd vss sg13g2_inv_1
 
 * tap select
-* released, sel stays on the mid tap, which sits at 0 v with the ladder off
+* released, sel stays on the mid tap, which the foot's resistors hold at 0 v
 xm10 low lowon sel vss sg13_lv_nmos w=3u l=0.13u ng=2 $ in series with the tap, kept well below its resistance
 xm11 low lowb sel vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ in series with the tap, kept well below its resistance
 xm12 mid pre0b sel vss sg13_lv_nmos w=3u l=0.13u ng=2 $ in series with the tap, kept well below its resistance

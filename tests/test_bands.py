@@ -1,10 +1,13 @@
 import json
 
+import numpy as np
 import pytest
 
 from medra import bands, design, model
 from medra.bands import Bands
+from medra.measure import MeasureError
 from medra.model import ParameterError
+from medra.spice import SimulationError
 
 POINTS = bands.POINTS
 TAPS = (0.25, 0.40, 0.55)
@@ -45,23 +48,26 @@ def test_chord_gains_read_each_side_of_the_mid_tap():
 
 
 def test_steep_bands_calibrate_to_a_low_code():
-    found = rows(bands.figures(linear(200e6)))
+    slope = 1.48 * design.KVCO_NOMINAL
+    found = rows(bands.figures(linear(slope)))
     assert found["calibration_failures"] == 0
-    assert found["code_min"] == found["code_max"] == expected_code(200e6, 30.08) == 0
-    assert found["kvco_low_chord_min_mhz"] == pytest.approx(200, rel=1e-9)
+    assert found["code_min"] == found["code_max"] == expected_code(slope, 30.08) == 0
+    assert found["kvco_low_chord_min_mhz"] == pytest.approx(slope / 1e6, rel=1e-9)
 
 
 def test_half_the_gain_needs_codes_past_the_range():
-    assert expected_code(100e6) > 15
-    found = rows(bands.figures(linear(100e6)))
+    slope = 0.74 * design.KVCO_NOMINAL
+    assert expected_code(slope) > 15
+    found = rows(bands.figures(linear(slope)))
     assert found["calibration_failures"] == 129
     assert "code_min" not in found
 
 
 def test_middling_gain_gives_a_middling_code():
     # the count difference falls as 1/N, so the code rises over the ratio range
-    found = rows(bands.figures(linear(150e6)))
-    low, high = expected_code(150e6, 28.8), expected_code(150e6, 30.08)
+    slope = 1.11 * design.KVCO_NOMINAL
+    found = rows(bands.figures(linear(slope)))
+    low, high = expected_code(slope, 28.8), expected_code(slope, 30.08)
     assert (low, high) == (5, 6)
     assert found["code_min"] in (low, low + 1)
     assert found["code_max"] in (high - 1, high)
@@ -140,3 +146,112 @@ def test_read_prints_figures_and_fails_on_garbled_file(tmp_path, capsys):
     path.write_text("{}")
     with pytest.raises(ParameterError):
         bands.main(["--read", str(path)])
+
+
+# varactor C-V, pump about the lock points
+
+def tanh_cv(midpoint, low=100e-15, high=300e-15):
+    voltages = np.round(np.arange(0, 1.2001, 0.01), 4)
+    return voltages, low + (high - low) / 2 * (1 - np.tanh((voltages - midpoint) / 0.08))
+
+
+def test_cv_midpoint_of_a_known_curve():
+    for midpoint in (0.233, 0.501):
+        voltages, capacitance = tanh_cv(midpoint)
+        assert bands.cv_midpoint(voltages, capacitance) == pytest.approx(midpoint, abs=1e-3)
+
+
+def test_cv_that_rises_or_is_garbled_fails():
+    voltages, capacitance = tanh_cv(0.4)
+    with pytest.raises(MeasureError):
+        bands.cv_midpoint(voltages, capacitance[::-1])
+    with pytest.raises(MeasureError):
+        bands.cv_midpoint(voltages[:-1], capacitance)
+    with pytest.raises(MeasureError):
+        bands.cv_midpoint(voltages[::-1], capacitance)
+    broken = capacitance.copy()
+    broken[5] = np.nan
+    with pytest.raises(MeasureError):
+        bands.cv_midpoint(voltages, broken)
+
+
+def pump(slope_up=0.0, slope_down=0.0, codes=range(0, 16), levels=(0.1, 0.25, 0.4, 0.55, 0.7)):
+    """Currents of (16 + code) units of 4 uA, each half moving by its slope per volt from 0.4 V."""
+    return {level: {code: ((16 + code) * 4e-6 * (1 + slope_up * (level - 0.4)),
+                           (16 + code) * 4e-6 * (1 + slope_down * (level - 0.4))) for code in codes}
+            for level in levels}
+
+
+def test_pump_current_between_and_outside_the_measured_voltages():
+    table = bands.pump_table(pump(0.1, -0.2))
+    up, down = bands.pump_current(table, 8, 0.325)
+    assert up == pytest.approx(96e-6 * (1 - 0.0075), rel=1e-12)
+    assert down == pytest.approx(96e-6 * (1 + 0.015), rel=1e-12)
+    with pytest.raises(ParameterError):
+        bands.pump_current(table, 8, 0.05)
+    with pytest.raises(ParameterError):
+        bands.pump_current(table, 16, 0.4)
+
+
+def test_pump_error_is_the_worst_half_at_the_furthest_lock_point():
+    found = bands.settings(linear(200e6))
+    voltages = [value for setting in found for value in (setting.vctrl_top, setting.vctrl_bottom)]
+    mid = TAPS[1]
+    furthest = max(voltages, key=lambda value: abs(value - mid))
+    for slopes in ((0.02, -0.08), (-0.08, 0.02)):
+        error, _, vctrl = bands.pump_error(bands.pump_table(pump(*slopes, levels=(0.1, 0.4, 0.55, 0.85))), mid, found)
+        assert vctrl == pytest.approx(furthest)
+        assert error == pytest.approx(0.08 * abs(furthest - mid), rel=1e-6)
+
+
+def test_figures_with_the_cv_and_pump():
+    measured = linear(200e6)
+    measured.cv_midpoint = 0.38
+    measured.pump = pump(0.0, -0.05, levels=(0.1, 0.4, 0.85))
+    found = rows(bands.figures(measured))
+    assert found["cv_midpoint_v"] == pytest.approx(0.38)
+    assert found["mid_tap_from_cv_midpoint_v"] == pytest.approx(0.02)
+    assert found["lock_gain_min_mhz"] == pytest.approx(200, rel=1e-6)
+    assert found["pump_error_max_pct"] == pytest.approx(
+        5 * max(found["lock_below_mid_max_v"], found["lock_above_mid_max_v"]), rel=1e-6)
+    assert found["lock_below_mid_max_v"] == pytest.approx(TAPS[1] - found["lock_vctrl_min"])
+
+
+@pytest.mark.parametrize("table", [
+    {0.4: {0: (1e-6, 1e-6)}},
+    {0.4: {0: (1e-6, 1e-6)}, 0.5: {1: (1e-6, 1e-6)}},
+    {0.4: {0: (1e-6, -1e-6)}, 0.5: {0: (1e-6, 1e-6)}},
+    {0.4: {0: (1e-6,)}, 0.5: {0: (1e-6, 1e-6)}},
+    {"low": {0: (1e-6, 1e-6)}, 0.5: {0: (1e-6, 1e-6)}},
+    "none",
+])
+def test_garbled_pump_table_fails(table):
+    with pytest.raises(ParameterError):
+        bands.pump_table(table)
+
+
+def test_pump_and_cv_round_trip(tmp_path):
+    measured = linear(200e6)
+    measured.cv_midpoint = 0.41
+    measured.pump = pump(levels=(0.2, 0.4))
+    path = tmp_path / "bands.json"
+    measured.save(path)
+    again = Bands.load(path)
+    assert again.cv_midpoint == 0.41
+    assert again.pump == bands.pump_table(pump(levels=(0.2, 0.4)))
+
+
+def test_pump_grid_spans_the_lock_points_and_holds_the_mid_tap():
+    assert bands.pump_grid(0.17, 0.52, 0.333) == [0.15, 0.2, 0.25, 0.3, 0.333, 0.35, 0.4, 0.45, 0.5, 0.55]
+    assert bands.pump_grid(0.3, 0.5, 0.25) == [0.25, 0.3, 0.35, 0.4, 0.45, 0.5]
+
+
+def test_sweep_common_mode_reads_the_band_at_the_mid_tap(tmp_path):
+    class Folder:
+        folder = tmp_path
+    (tmp_path / "tuning").mkdir()
+    lines = [f"common_b8_v{point} = {0.80 + 0.01 * point}" for point in range(len(POINTS))]
+    (tmp_path / "tuning" / "tuning_sweep.log").write_text("\n".join(lines) + "\n")
+    assert bands.sweep_common_mode(Folder, 8, "tuning", POINTS[1] + 0.075) == pytest.approx(0.815)
+    with pytest.raises(SimulationError):
+        bands.sweep_common_mode(Folder, 9, "tuning", 0.4)

@@ -186,7 +186,7 @@ def test_device_groups():
 
 # core netlist
 
-CORE = """.subckt tank vss vtune b0 b1 b2 b3 p n
+CORE = """.subckt tank vss vtune b0 b1 b2 b3 b0b b1b b2b b3b p n
 xn1 vtune p vtune vss sg13_lv_nmos w=200u l=0.2u ng=100
 .ends
 .subckt vco_core vdd vss en ibias p n

@@ -168,13 +168,13 @@ def test_window_points():
 def test_view_of_the_schematic():
     text = (ROOT / "spice/tank.sp").read_text()
     assert tank_bench.view(text) == "schematic"
-    assert tank_bench.view(text.replace("m=30", "m=29", 1)) == "extracted"
+    assert tank_bench.view(text.replace("ng=1 m=", "ng=1 m=1", 1)) == "extracted"
 
 
 def test_tank_body_faults():
     with pytest.raises(SimulationError):
         tank_bench.tank_body(".subckt coil p n vss\n.ends\n")
     with pytest.raises(SimulationError):
-        tank_bench.tank_body(".subckt tank vss vtune b0 b1 b2 b3 p n\nx1 a b c d sg13_lv_nmos\n")
+        tank_bench.tank_body(".subckt tank vss vtune b0 b1 b2 b3 b0b b1b b2b b3b p n\nx1 a b c d sg13_lv_nmos\n")
     with pytest.raises(SimulationError):
         tank_bench.tank_body(".subckt tank vss vtune p n\n.ends\n")

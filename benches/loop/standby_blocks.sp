@@ -22,6 +22,7 @@ vpfd vdd vdd_pfd 0
 vcp vdd vdd_cp 0
 vprecharge vdd vdd_precharge 0
 vcore vdd vdd_core 0
+vbits vdd vdd_bits 0
 vbuf vdd vdd_buf 0
 vhold vdd vdd_hold 0
 vmmd vdd vdd_mmd 0
@@ -84,7 +85,15 @@ xcp vdd_cp 0 en up upb dn dnb ipump icp0 icp1 icp2 icp3 vctrl cp
 xlf vctrl vc1 0 lf
 xprecharge vdd_precharge 0 iladder pre0 pre1 vctrl vc1 precharge
 xcore vdd_core 0 en ivco p n vco_core
-xtank 0 vctrl b0 b1 b2 b3 p n tank
+xinvert0 b0n b0 vdd_bits 0 sg13g2_inv_1
+xinvert1 b1n b1 vdd_bits 0 sg13g2_inv_1
+xinvert2 b2n b2 vdd_bits 0 sg13g2_inv_1
+xinvert3 b3n b3 vdd_bits 0 sg13g2_inv_1
+xgate0 b0b b0n en vdd_bits 0 sg13g2_and2_2
+xgate1 b1b b1n en vdd_bits 0 sg13g2_and2_2
+xgate2 b2b b2n en vdd_bits 0 sg13g2_and2_2
+xgate3 b3b b3n en vdd_bits 0 sg13g2_and2_2
+xtank 0 vctrl b0 b1 b2 b3 b0b b1b b2b b3b p n tank
 xcoil p n 0 coil
 xbuf vdd_buf 0 en ibuf p n outp outn clk vco_buf
 xhold divider_en rst vdd_hold 0 sg13g2_inv_1
@@ -93,7 +102,7 @@ xdiv2 vdd_div2 0 en clk clk_out div2_out
 
 .ic v(vctrl)={vctrl} v(vc1)={vctrl}
 
-.save i(vsupply) i(vbias) i(vdetector_hold) i(vpfd) i(vcp) i(vprecharge) i(vcore) i(vbuf) i(vhold) i(vmmd) i(vdiv2)
+.save i(vsupply) i(vbias) i(vdetector_hold) i(vpfd) i(vcp) i(vprecharge) i(vcore) i(vbits) i(vbuf) i(vhold) i(vmmd) i(vdiv2)
 
 .control
 set noaskquit
@@ -106,6 +115,7 @@ meas tran pfd avg i(vpfd) from=$&from to=$&to
 meas tran cp avg i(vcp) from=$&from to=$&to
 meas tran precharge avg i(vprecharge) from=$&from to=$&to
 meas tran core avg i(vcore) from=$&from to=$&to
+meas tran bits avg i(vbits) from=$&from to=$&to
 meas tran buf avg i(vbuf) from=$&from to=$&to
 meas tran hold avg i(vhold) from=$&from to=$&to
 meas tran mmd avg i(vmmd) from=$&from to=$&to
@@ -117,6 +127,7 @@ let pfd_ua = 1e6*pfd
 let cp_ua = 1e6*cp
 let precharge_ua = 1e6*precharge
 let core_ua = 1e6*core
+let bits_ua = 1e6*bits
 let buf_ua = 1e6*buf
 let hold_ua = 1e6*hold
 let mmd_ua = 1e6*mmd
@@ -128,6 +139,7 @@ echo pfd_ua = $&pfd_ua
 echo cp_ua = $&cp_ua
 echo precharge_ua = $&precharge_ua
 echo core_ua = $&core_ua
+echo bits_ua = $&bits_ua
 echo buf_ua = $&buf_ua
 echo hold_ua = $&hold_ua
 echo mmd_ua = $&mmd_ua

@@ -54,7 +54,7 @@ xfirst vdd 0 en icml outp outn low low modout cell_p cell_n div23_cml
 xconvert vdd 0 en cell_p cell_n clock2 cml2cmos
 cclock2 clock2 0 5f
 
-.save v(outp) v(outn) v(vctrl)
+.save v(outp) v(outn) v(vctrl) v(xvco.p) v(xvco.n)
 
 .control
 set noaskquit
@@ -74,6 +74,7 @@ while $band <= band_last
   alter vb3 dc=$&level3
   tran 2p $&stop 0 $&step_max
   let osc = v(outp) - v(outn)
+  let middle = (v(xvco.p) + v(xvco.n))/2
 
   * start-up, from time zero to 90% of the swing over the first count
   let begin = start - hold + lead
@@ -99,10 +100,13 @@ while $band <= band_last
     meas tran last when osc=0 rise=$&cycles td=$&begin
     let applied = -1
     meas tran applied avg v(vctrl) from=$&first to=$&last
-    if first > begin & last > first & last < end & applied > 0
+    let common = -1
+    meas tran common avg middle from=$&first to=$&last
+    if first > begin & last > first & last < end & applied > 0 & common > 0
       let freq = (cycles - 1)/(last - first)
       echo f_b{$band}_v{$point} = $&freq
       echo vctrl_b{$band}_v{$point} = $&applied
+      echo common_b{$band}_v{$point} = $&common
     else
       echo Error: band $band point $point has no count inside its step
     end

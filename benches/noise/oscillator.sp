@@ -27,6 +27,14 @@ vb2 b2_drive 0 {vdd*(floor(band/4) - 2*floor(band/8))}
 rb2 b2_drive b2 1k
 vb3 b3_drive 0 {vdd*floor(band/8)}
 rb3 b3_drive b3 1k
+vb0b b0b_drive 0 {vdd*(1 - band + 2*floor(band/2))}
+rb0b b0b_drive b0b 1k
+vb1b b1b_drive 0 {vdd*(1 - floor(band/2) + 2*floor(band/4))}
+rb1b b1b_drive b1b 1k
+vb2b b2b_drive 0 {vdd*(1 - floor(band/4) + 2*floor(band/8))}
+rb2b b2b_drive b2b 1k
+vb3b b3b_drive 0 {vdd*(1 - floor(band/8))}
+rb3b b3b_drive b3b 1k
 vctrl vctrl 0 {vctrl}
 
 * kicked oscillator as vco.sp wires it, with its own bias
@@ -37,7 +45,7 @@ ripump_a ipumpa 0 50k
 riladder_a iladdera 0 55k
 ricml_a icmla 0 20k
 xcore_a vdd 0 en ivcoa pa na vco_core
-xtank_a 0 vctrl b0 b1 b2 b3 pa na tank
+xtank_a 0 vctrl b0 b1 b2 b3 b0b b1b b2b b3b pa na tank
 xcoil_a pa na 0 coil
 xbuf_a vdd 0 en ibufa pa na outpa outna clka vco_buf
 
@@ -47,7 +55,7 @@ ripump_b ipumpb 0 50k
 riladder_b iladderb 0 55k
 ricml_b icmlb 0 20k
 xcore_b vdd 0 en ivcob pb nb vco_core
-xtank_b 0 vctrl b0 b1 b2 b3 pb nb tank
+xtank_b 0 vctrl b0 b1 b2 b3 b0b b1b b2b b3b pb nb tank
 xcoil_b pb nb 0 coil
 xbuf_b vdd 0 en ibufb pb nb outpb outnb clkb vco_buf
 

@@ -15,6 +15,14 @@ vb2 b2_drive 0 {vdd*(floor(band/4) - 2*floor(band/8))}
 rb2 b2_drive b2 1k
 vb3 b3_drive 0 {vdd*floor(band/8)}
 rb3 b3_drive b3 1k
+vb0b b0b_drive 0 {vdd*(1 - band + 2*floor(band/2))}
+rb0b b0b_drive b0b 1k
+vb1b b1b_drive 0 {vdd*(1 - floor(band/2) + 2*floor(band/4))}
+rb1b b1b_drive b1b 1k
+vb2b b2b_drive 0 {vdd*(1 - floor(band/4) + 2*floor(band/8))}
+rb2b b2b_drive b2b 1k
+vb3b b3b_drive 0 {vdd*(1 - floor(band/8))}
+rb3b b3b_drive b3b 1k
 vctrl vctrl 0 {vctrl}
 
 xbias vdd 0 en ipump iladder ivco icml ibuf bias
@@ -22,7 +30,7 @@ ripump ipump 0 50k
 riladder iladder 0 55k
 ricml icml 0 20k
 xcore vdd 0 en ivco p n vco_core
-xtank 0 vctrl b0 b1 b2 b3 p n tank
+xtank 0 vctrl b0 b1 b2 b3 b0b b1b b2b b3b p n tank
 xcoil p n 0 coil
 xbuf vdd 0 en ibuf p n outp outn clk vco_buf
 

@@ -1,6 +1,6 @@
 * hand-made in the shape of a flat extracted tank: units split, continuation lines, ports renamed
 .option scale=1e-6
-.subckt tank gnd ctrl bit0 bit1 bit2 bit3 tank_p tank_n
+.subckt tank gnd ctrl bit0 bit1 bit2 bit3 bit0b bit1b bit2b bit3b tank_p tank_n
 X0 ctrl tank_p ctrl gnd sg13_lv_nmos w=2 l=0.3
 + ng=1 rfmode=1
 X1 ctrl tank_p ctrl gnd sg13_lv_nmos w = 2 l = 0.3 ng=1 rfmode=1
