@@ -445,3 +445,12 @@ Bandwidth at slow and cold
 
 Bank too high with slow transistors and best-case passives
    Symptom: at ss, 1.14 V and 125 °C with bcs passives the bands bench found band 15 spanning only 3.599 to 3.652 GHz over the window, so the spread's bottom at ratio 28.8 (3.582 GHz) locks at 0.135 V on the curve's straight extension. Cause: slow transistors raise the frequency at a given control voltage, through the varactor's threshold and the tank common mode (band 7 at 0.55 V runs at 3.83 GHz at ``ss_cold`` and 3.62 GHz at ``ff_wcs``), and best-case MIM capacitors raise it further (the lowest frequency is 3.538 GHz at ss with wcs passives). The bank was centred on the typical corner and keeps 316 MHz above 3.76 GHz at this crossing. Fix: none yet. About 1.5% more fixed capacitance on the tank, or a 17th band, would cover it. Open: listed as ``crossing_ss_bcs``.
+
+Tuning over the crossings
+-------------------------
+
+Bank step short of its capacitors
+   Symptom: with 126 kΩ rppd bias resistors on every bank node and a 6.3 µm unit capacitor, the band step came out 0.55% at typical, against the 0.75% aimed for, and band 0 sat 0.7% lower than the capacitors alone would put it. Cause: each resistor is 245 µm of rppd, and its substrate capacitance, about 10 fF a resistor on the bank node, lies in series with the unit capacitor when the bit is off, so it raises the off capacitance and shrinks the step. With ideal resistors in their place the tank's differential capacitance at 0.40 V fell from 331.8 to 233.5 fF at band 0 and the step rose from 26.4 to 33.0 fF (7.2 µm unit, small-signal runs of the tank alone at typical, scratch decks). Fix: 64 kΩ resistors, which halve that capacitance for 19 µA an off copy, and a 6.9 µm unit, with no fixed capacitance on the tank.
+
+Replica taps moving further than the transition
+   Symptom: with the ladder standing directly on the replica's follower, the mid tap ran from 0.278 V at ``ss_cold`` to 0.619 V at ``ff_hot``, while the varactor's C–V midpoint moves from 0.233 to 0.501 V, so the taps moved 1.27 times as far and the lock points at ``ff_hot`` would have left the pump's window (0.19 to 0.66 V there). Cause: the replica pmos at dc follows the process more than the running core's common mode does. From ``ss_cold`` to ``ff_hot`` its source-gate voltage falls from 0.56 to 0.31 V, while the oscillator's supply less its common mode falls only from 0.45 to 0.33 V. These figures come from operating points of the bias, precharge and filter at every corner and from scratch transients of the oscillator (bands 0, 7, 8, 15, five control voltages). Fix: the ladder's foot is tied to the follower through one ladder unit and to vss through four, so the mid tap moves 0.69 times as far as the transition (0.286 to 0.471 V). The temperature part of the movement, which the replica follows well, is thereby also cut, which leaves the mid tap 0.05 V above the midpoint at ``ss_cold``, where the pump's window reaches down to about 0.11 V.

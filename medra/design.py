@@ -12,14 +12,15 @@ PROFILE_CYCLES = 4096
 # calibration
 COUNT_CYCLES = 32768
 SEARCH_CYCLES = 1024
-KVCO_NOMINAL = 198e6
-CHORD_SPAN_NOMINAL = 0.15
+# the gain on a tap chord at typical, near the varactor's transition
+KVCO_NOMINAL = 203e6
+CHORD_SPAN_NOMINAL = 0.10
 ICP_UNIT_SHARE = 1 / 24
 CODE_OFFSET = 16
 
 # control window
-# the mid tap, where the band search runs, sits below the window's centre because the
-# tuning curve's gain is high and varies least between 0.25 and 0.60 V
+# The mid tap, where the band search runs, follows the varactor's C-V transition from a replica,
+# 0.29 V at slow and cold to 0.47 V at fast and hot; VCTRL_MID is its value at typical.
 VCTRL_LOW = 0.25
 VCTRL_MID = 0.40
 VCTRL_HIGH = 0.85

@@ -8,7 +8,7 @@ import numpy as np
 
 from medra import design, model
 from medra.bands import Bands
-from medra.model import ParameterError
+from medra.model import ModelError, ParameterError
 
 
 @dataclass
@@ -85,11 +85,73 @@ def band_steps(parameters, vctrl):
     return values[:-1] / values[1:] - 1
 
 
+def frozen_lock_points(chosen, moved, step=0.01):
+    """The model's lock points of a chip whose band and pump code were set under `chosen` and which then locks
+    under `moved`, with bandwidth and phase margin from moved's pump, filter and gain."""
+    chosen_curves = model.whole(model.tuning(chosen))
+    moved_curves = model.whole(model.tuning(moved))
+    found = []
+    for ratio in ratios(step):
+        band = model.search_band(chosen, ratio, chosen_curves)
+        code, calibrated = model.pump_setting(chosen, ratio, band, chosen_curves)
+        for spread in ("top", "bottom"):
+            point = model.LockPoint(float(ratio), spread, band, code, 0.0, 0.0, calibrated)
+            point.vctrl = moved_curves[band].lock_point(point.locked_ratio * moved.f_ref)
+            point.kvco = float(moved_curves[band].slope(point.vctrl))
+            found.append(point)
+    gaining = [point for point in found if point.kvco > 0]
+    if gaining:
+        bandwidth, margin = model.crossover(moved, [moved.icp(point.code) for point in gaining],
+                                            [point.kvco for point in gaining], [point.locked_ratio for point in gaining])
+        for point, fc, pm in zip(gaining, bandwidth, margin):
+            point.bandwidth, point.phase_margin = float(fc), float(pm)
+    return found
+
+
+def model_rows(chosen, moved, dynamics=True):
+    """The model's rows, as model.evaluate names them, for the chip of frozen_lock_points.
+
+    The wake precharges to moved's own mid tap, since the ladder runs where the chip is. With
+    dynamics, the relock and spread runs of the model follow at the frozen settings.
+    """
+    moved_curves = model.whole(model.tuning(moved))
+    f_low, f_high, overlap = model.coverage(moved_curves)
+    rows = [("f_low_ghz", f_low / 1e9), ("f_high_ghz", f_high / 1e9), ("band_overlap", overlap)]
+    found = frozen_lock_points(chosen, moved)
+    narrowest = model.worst(found, "bandwidth", min)
+    widest = model.worst(found, "bandwidth", max)
+    least = model.worst(found, "phase_margin", min)
+    rows += [("bandwidth_mhz", narrowest.bandwidth / 1e6), ("bandwidth_mhz", widest.bandwidth / 1e6),
+             ("phase_margin_deg", least.phase_margin)]
+    rows += model.where("bandwidth_min", narrowest) + model.where("bandwidth_max", widest)
+    rows += model.where("phase_margin_min", least)
+    rows += [("lock_vctrl_min", min(point.vctrl for point in found)),
+             ("lock_vctrl_max", max(point.vctrl for point in found)),
+             ("lock_gain_min_mhz", min(point.kvco for point in found) / 1e6),
+             ("calibration_failures", len({point.ratio for point in found if not point.calibrated}))]
+    if not dynamics:
+        return rows
+
+    cases = [max(found, key=lambda point: model.start_error(moved, point, moved_curves)),
+             min(found, key=lambda point: model.start_error(moved, point, moved_curves))]
+    for point in cases:
+        rows.append(("relock_us", model.relock(moved, point.band, point.code, point.locked_ratio,
+                                               curves=moved_curves)[0] * 1e6))
+    for ratio in model.SPREAD_RATIOS:
+        point = next(point for point in found if abs(point.ratio - ratio) < 1e-9)
+        depth, error = model.spread(moved, ratio, point.band, point.code, curves=moved_curves)
+        rows += [("spread_depth_pct", 100 * depth), ("profile_error_pct", error)]
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Lock points of bands searched under one set of parameters "
                                                  "and locked under another.")
     parser.add_argument("chosen", help="bands.json or parameters.json where the band is searched")
     parser.add_argument("moved", help="bands.json or parameters.json where the loop then locks")
+    parser.add_argument("--model", action="store_true",
+                        help="both files are the model bench's parameters.json: print the model's rows with the "
+                             "band and pump code frozen from the search")
     arguments = parser.parse_args(argv)
     try:
         chosen = Bands.load(arguments.chosen)
@@ -117,6 +179,14 @@ def main(argv=None):
               f"{max(point.ratio for point in outside):.2f}")
     print(f"band_shift_at_mid_tap_pct = {100 * shift.min():.3f} to {100 * shift.max():.3f}")
     print(f"band_step_at_mid_tap_pct = {100 * steps.min():.3f} to {100 * steps.max():.3f}")
+    if arguments.model:
+        try:
+            rows = model_rows(model.Parameters.load(arguments.chosen), model.Parameters.load(arguments.moved))
+        except (ParameterError, ModelError, OSError, ValueError) as error:
+            print(f"drift: {error}", file=sys.stderr)
+            return 1
+        for name, value in rows:
+            print(f"model.{name} = {value:.6g}")
     return 0
 
 

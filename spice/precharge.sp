@@ -26,7 +26,7 @@ xm25 mirror drive vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ holds the ladder sour
 * The taps follow the varactor's C-V transition, which sits at the tank's common mode less the varactor's
 * threshold. The replica pmos gives the common mode at the core pmos pair's current density, and the follower,
 * of the varactor's length and with its body at vss, takes off the threshold.
-* The replica alone moves 1.27 times as far as the transition over the corners, because the running core's
+* The replica alone moves 1.28 times as far as the transition over the corners, because the running core's
 * common mode follows the process less than a pmos at dc does, so the ladder's foot is tied to the follower
 * through one unit and to vss through four. The mid tap then moves 0.69 times as far as the transition
 * (0.29 V at ss, 1.14 V, -40 c to 0.47 V at ff, 1.14 V, 125 c), which keeps every lock point where the
@@ -37,20 +37,21 @@ xm28 replica replica vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 $ 4u fingers at 1.7
 xm29 follower_supply replica follower vss sg13_lv_nmos w=4u l=0.3u ng=2 $ sets the mid tap on the transition at typical
 xm30 follower sense vss vss sg13_lv_nmos w=32u l=2u ng=8 $ 40 ua; plain, for headroom near 0.1 v
 xm31 follower_supply driveb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ released, the follower would drive the foot's resistors
-xr8 follower low vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr9 low foot1 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr10 foot1 foot2 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr11 foot2 foot3 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr12 foot3 vss vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr7 follower foot vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr8 foot foot1 vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr9 foot1 foot2 vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr10 foot2 foot3 vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr11 foot3 vss vss rppd w=2u l=9.41u $ 1.25 kohm unit
 
-* ladder, taps at 0, 3 and 6 units above the foot
-xr1 low ladder1 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr2 ladder1 ladder2 vss rppd w=2u l=9.41u $ 1.25 kohm unit
+* ladder, taps at 1, 3 and 5 units above the foot
+* Chords of two units keep the calibration's count difference near G0 with the wider varactor, and
+* read the gain closer to the lock points.
+xr1 foot low vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr2 low ladder2 vss rppd w=2u l=9.41u $ 1.25 kohm unit
 xr3 ladder2 mid vss rppd w=2u l=9.41u $ 1.25 kohm unit
 xr4 mid ladder4 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr5 ladder4 ladder5 vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr6 ladder5 top vss rppd w=2u l=9.41u $ 1.25 kohm unit
-xr7 top head vss rppd w=2u l=9.41u $ 1.25 kohm unit, keeps the mirror's drain off the top tap
+xr5 ladder4 top vss rppd w=2u l=9.41u $ 1.25 kohm unit
+xr6 top head vss rppd w=2u l=9.41u $ 1.25 kohm unit, keeps the mirror's drain off the top tap
 
 * tap decode
 xinv0 pre0b pre0 vdd vss sg13g2_inv_1

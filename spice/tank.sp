@@ -16,9 +16,9 @@ xvarn vtune n vtune vss sg13_lv_nmos w=2u l=0.3u ng=1 m=38 rfmode=1
 * Top plates on p and n, so the bottom plate's substrate capacitance loads the bank node rather than the tank.
 
 * bit 0
-xc0p p bank0_a cap_cmim w=6.9u l=6.9u $ 0.62% a step
+xc0p p bank0_a cap_cmim w=6.9u l=6.9u $ 0.78% a step at typical
 xc0n n bank0_b cap_cmim w=6.9u l=6.9u
-xs0 bank0_a b0 bank0_b vss sg13_lv_nmos w=5u l=0.13u ng=1 m=3 rfmode=1 $ Q near 40 with its caps
+xs0 bank0_a b0 bank0_b vss sg13_lv_nmos w=5u l=0.13u ng=1 m=3 rfmode=1
 * 64 kohm each, 19 uA a copy while off; l is one of eight stripes joined by seven bends
 xr0ah bank0_a b0b vss rppd w=0.5u l=15u b=7 ps=0.18u
 xr0al bank0_a vss vss rppd w=0.5u l=15u b=7 ps=0.18u

@@ -10,7 +10,8 @@ from medra.model import ParameterError
 from medra.spice import SimulationError
 
 POINTS = bands.POINTS
-TAPS = (0.25, 0.40, 0.55)
+# taps one chord apart, as the ladder makes them
+TAPS = (0.40 - design.CHORD_SPAN_NOMINAL, 0.40, 0.40 + design.CHORD_SPAN_NOMINAL)
 
 
 def centre(band):
@@ -34,9 +35,10 @@ def rows(found):
 
 
 def expected_code(slope, ratio=design.N_NOMINAL):
-    # count difference over the 0.15 V chord, as the logic counts it at the spread's centre
+    # count difference over one chord, as the logic counts it at the spread's centre
     target = design.search_ratio(ratio)
-    gain = design.edge_count(centre(0) + slope * 0.15, target) - design.edge_count(centre(0), target)
+    gain = (design.edge_count(centre(0) + slope * design.CHORD_SPAN_NOMINAL, target)
+            - design.edge_count(centre(0), target))
     return round(design.gain_target() / (design.ICP_UNIT_SHARE * gain)) - design.CODE_OFFSET
 
 

@@ -131,3 +131,44 @@ def test_main_prints_the_figures(tmp_path, capsys):
     band0 = (centre(0) * 0.97 - 30e6) / (centre(0) - 30e6) - 1
     band15 = (centre(15) * 0.97 - 30e6) / (centre(15) - 30e6) - 1
     assert f"band_shift_at_mid_tap_pct = {100 * band15:.3f} to {100 * band0:.3f}" in printed
+
+
+# model rows with the band and code frozen from the search
+
+def test_frozen_lock_points_agree_with_the_model_when_nothing_moves():
+    parameters = synthetic()
+    frozen = drift.frozen_lock_points(parameters, parameters)
+    plain = model.lock_points(parameters)
+    assert [(point.band, point.code) for point in frozen] == [(point.band, point.code) for point in plain]
+    assert [point.bandwidth for point in frozen] == pytest.approx([point.bandwidth for point in plain], rel=1e-12)
+    assert [point.vctrl for point in frozen] == pytest.approx([point.vctrl for point in plain], abs=1e-9)
+
+
+@pytest.mark.parametrize("shift", [0.003, -0.003])
+def test_frozen_lock_points_move_with_the_band_and_keep_the_code(shift):
+    chosen, moved = synthetic(), synthetic(shift)
+    frozen = drift.frozen_lock_points(chosen, moved)
+    plain = model.lock_points(chosen)
+    for before, after in zip(plain, frozen):
+        assert (after.band, after.code) == (before.band, before.code)
+        # every band moves by shift of its own frequency at the lock point's gain
+        moved_by = -shift * centre(before.band) / SLOPE
+        assert after.vctrl - before.vctrl == pytest.approx(moved_by, abs=2e-4)
+
+
+def test_model_rows_name_the_bandwidth_and_lock_points():
+    chosen, moved = synthetic(), synthetic(0.004)
+    rows = drift.model_rows(chosen, moved, dynamics=False)
+    names = [name for name, _ in rows]
+    assert names.count("bandwidth_mhz") == 2 and "phase_margin_deg" in names
+    found = dict(rows)
+    frozen = drift.frozen_lock_points(chosen, moved)
+    assert found["lock_vctrl_min"] == pytest.approx(min(point.vctrl for point in frozen))
+    assert found["lock_gain_min_mhz"] == pytest.approx(SLOPE / 1e6, rel=1e-6)
+    bandwidths = [value for name, value in rows if name == "bandwidth_mhz"]
+    assert bandwidths[0] <= bandwidths[1]
+
+
+def test_model_rows_of_a_dropped_band_fail():
+    with pytest.raises(ParameterError):
+        drift.model_rows(synthetic(), synthetic(drop=4), dynamics=False)

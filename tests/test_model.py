@@ -372,7 +372,8 @@ def test_search_keeps_the_nearer_neighbour():
 
 
 def test_calibration_gives_the_nominal_code_at_the_nominal_gain():
-    parameters = synthetic(curves=[linear_curve(3.70e9 - 0.3 * design.KVCO_NOMINAL, 3.70e9 + 0.3 * design.KVCO_NOMINAL)] * 16)
+    parameters = synthetic(curves=[linear_curve(3.70e9 - 0.3 * design.KVCO_NOMINAL, 3.70e9 + 0.3 * design.KVCO_NOMINAL)] * 16,
+                           taps=(0.55 - design.CHORD_SPAN_NOMINAL, 0.55, 0.55 + design.CHORD_SPAN_NOMINAL))
     assert model.calibrate(parameters, 29.6, 0) == 8
 
 
