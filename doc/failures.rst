@@ -450,7 +450,10 @@ Tuning over the crossings
 -------------------------
 
 Bank step short of its capacitors
-   Symptom: with 126 kΩ rppd bias resistors on every bank node and a 6.3 µm unit capacitor, the band step came out 0.55% at typical, against the 0.75% aimed for, and band 0 sat 0.7% lower than the capacitors alone would put it. Cause: each resistor is 245 µm of rppd, and its substrate capacitance, about 10 fF a resistor on the bank node, lies in series with the unit capacitor when the bit is off, so it raises the off capacitance and shrinks the step. With ideal resistors in their place the tank's differential capacitance at 0.40 V fell from 331.8 to 233.5 fF at band 0 and the step rose from 26.4 to 33.0 fF (7.2 µm unit, small-signal runs of the tank alone at typical, scratch decks). Fix: 64 kΩ resistors, which halve that capacitance for 19 µA an off copy, and a 6.9 µm unit, with no fixed capacitance on the tank.
+   Symptom: with 126 kΩ rppd bias resistors on every bank node and a 6.3 µm unit capacitor, the band step came out 0.55% at typical (bands 7 and 8 at 0.40 V, scratch transient of the oscillator), against the 0.75% aimed for. Cause: each resistor is 245 µm of rppd, and its substrate capacitance, about 10 fF a resistor on the bank node, lies in series with the unit capacitor when the bit is off, so it raises the off capacitance and shrinks the step. With ideal resistors in their place the tank's differential capacitance at 0.40 V fell from 331.8 to 233.5 fF at band 0 and the step rose from 26.4 to 33.0 fF (7.2 µm unit, small-signal runs of the tank alone at typical, scratch decks). Fix: 64 kΩ resistors, which halve that capacitance for 19 µA an off copy, and a 6.9 µm unit, with no fixed capacitance on the tank.
 
 Replica taps moving further than the transition
-   Symptom: with the ladder standing directly on the replica's follower, the mid tap ran from 0.278 V at ``ss_cold`` to 0.619 V at ``ff_hot``, while the varactor's C–V midpoint moves from 0.233 to 0.501 V, so the taps moved 1.27 times as far and the lock points at ``ff_hot`` would have left the pump's window (0.19 to 0.66 V there). Cause: the replica pmos at dc follows the process more than the running core's common mode does. From ``ss_cold`` to ``ff_hot`` its source-gate voltage falls from 0.56 to 0.31 V, while the oscillator's supply less its common mode falls only from 0.45 to 0.33 V. These figures come from operating points of the bias, precharge and filter at every corner and from scratch transients of the oscillator (bands 0, 7, 8, 15, five control voltages). Fix: the ladder's foot is tied to the follower through one ladder unit and to vss through four, so the mid tap moves 0.69 times as far as the transition (0.286 to 0.471 V). The temperature part of the movement, which the replica follows well, is thereby also cut, which leaves the mid tap 0.05 V above the midpoint at ``ss_cold``, where the pump's window reaches down to about 0.11 V.
+   Symptom: with the ladder standing directly on the replica's follower, the mid tap ran from 0.278 V at ``ss_cold`` to 0.619 V at ``ff_hot``, while the varactor's C–V midpoint moves from 0.245 to 0.512 V (``bands`` bench), so the taps moved 1.28 times as far and the lock points at ``ff_hot`` would have left the pump's window (0.19 to 0.66 V there). Cause: the replica pmos at dc follows the process more than the running core's common mode does. From ``ss_cold`` to ``ff_hot`` its source-gate voltage falls from 0.56 to 0.31 V, while the oscillator's supply less its common mode falls only from 0.45 to 0.33 V. These figures come from operating points of the bias, precharge and filter at every corner and from scratch transients of the oscillator (bands 0, 7, 8, 15, five control voltages). Fix: the ladder's foot is tied to the follower through one ladder unit and to vss through four, so the mid tap moves 0.69 times as far as the transition (0.286 to 0.471 V). The temperature part of the movement, which the replica follows well, is thereby also cut, which leaves the mid tap 0.04 V above the midpoint at ``ss_cold``, where the pump's window reaches down to about 0.11 V, and 0.04 V below it at ``ff_hot``.
+
+No operating point for the detector's reset deck at slow and cold
+   Symptom: the model bench stopped at ``ss_cold`` in ``benches/loop/pfd_reset.sp`` with "Transient op failed, timestep too small", trouble with node ``en``. Cause: the default sparse solver, as in "No operating point at slow and cold" above. The same deck found its operating point there with the pump before its unit was cut to 3.33 µA, and with the new pump under KLU. Fix: the deck uses KLU, as the ``pfd`` bench and the ``first_edge`` deck do. The reset width at ``ss_cold`` reads 741.4 ps with KLU and the new pump and 741.4 ps with the sparse solver and the old one (the model run's deck rerun by hand in a scratch folder).

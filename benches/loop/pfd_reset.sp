@@ -6,7 +6,8 @@
 
 .csparam level={vdd}
 
-.options method=trap reltol=1e-3
+* KLU, because the default solver finds no operating point for the detector and pump at ss and -40 C
+.options method=trap reltol=1e-3 klu
 
 vsupply vdd 0 {vdd}
 venable en_drive 0 {vdd}
