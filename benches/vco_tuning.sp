@@ -23,7 +23,8 @@ xband1 b1 band1_n aux 0 sg13g2_inv_1
 xband2 b2 band2_n aux 0 sg13g2_inv_1
 xband3 b3 band3_n aux 0 sg13g2_inv_1
 vtune tune_source 0 0.55
-rtune tune_source vtune 10k
+* 10 ohm, so that the charge the starting varactor displaces onto vtune does not move it during the counts
+rtune tune_source vtune 10
 xfilter vtune vc1 0 lf
 
 xvco vdd 0 en ivco ibuf vtune b0 b1 b2 b3 outp outn clk vco

@@ -457,3 +457,6 @@ Replica taps moving further than the transition
 
 No operating point for the detector's reset deck at slow and cold
    Symptom: the model bench stopped at ``ss_cold`` in ``benches/loop/pfd_reset.sp`` with "Transient op failed, timestep too small", trouble with node ``en``. Cause: the default sparse solver, as in "No operating point at slow and cold" above. The same deck found its operating point there with the pump before its unit was cut to 3.33 µA, and with the new pump under KLU. Fix: the deck uses KLU, as the ``pfd`` bench and the ``first_edge`` deck do. The reset width at ``ss_cold`` reads 741.4 ps with KLU and the new pump and 741.4 ps with the sparse solver and the old one (the model run's deck rerun by hand in a scratch folder).
+
+Tuning bench unsettled at typical
+   Symptom: ``make tuning`` refused the ``vco_tuning`` run at typical, because the count at band 8 and 0.55 V from 6.5 ns (3.67173 GHz) lay 3.1·10⁻⁴ above the count from 25 ns, beyond the 3·10⁻⁴ that the bench allows. Cause: the control's source. The starting oscillator displaces charge from the 38-unit varactor onto vtune, which the bench fed through 10 kΩ into the filter. The control then stood 13 mV high at 6.5 ns and sagged to 2 mV high by 35 ns, and the frequency with it (scratch transient of the oscillator with the same source, control saved). With the control held by a source alone the count rose by 2.0·10⁻⁴ from 6.5 to 25 ns, within the allowance. Fix: the bench drives vtune through 10 Ω, as the loop decks' tuning sweep does.
