@@ -348,6 +348,21 @@ Lower varactor row floating
 Tank nodes heavier than the estimate
    Symptom: the first clean extraction put 24.9 fF of wiring on each of p and n, against the 15 fF that the schematic had estimated. Cause: a 60 µm TopMetal1 bus beside the capacitors, eight via stacks and a poly gate bar along a single 30-finger varactor row, 14 fF of it to the substrate. Fix: the top plates are bridged directly, each varactor side is folded into two rows that share one contact per finger line and one via stack, and a short TopMetal1 strip drops onto the bit 3 plate. The extracted figure fell to 17.8 fF a side. About 5 fF of it is the capacitors' own edge coupling and 3.7 fF the varactor gates' coupling to their source and drain strips.
 
+Gate stacks of the unit bank against the switch strips
+   Symptom: the first DRC of the bank of equal unit bits found 15 M2.d (Metal2 area) and 30 M1.b errors, one set at each bank cell's gate. Cause: the two-via Metal1-to-Metal3 stack on the gate bar was 0.7 µm tall, so its Metal1 reached 0.16 µm from the ends of the switch's source and drain strips, and its 0.2 × 0.7 µm Metal2 pad held 0.14 µm² against 0.144. Fix: a one-via stack inside the bar's Metal1 and a 0.3 × 0.5 µm Metal2 patch over it.
+
+Plate stacks left behind when the caps moved
+   Symptom: with the caps drawn 1 µm further from the axis, LVS left all 30 bank nodes unmatched and the fixed caps off vss. Cause: the Metal2-to-Metal5 stacks stayed at a fixed distance from the axis and no longer landed on the bottom plates. The fixed caps' vss stack had the same fault. Fix: the generator derives the caps' position from the plate stacks, which keep clear of the switch and the gate tracks, and the fixed caps reach their stack on the inner tie column through a Metal5 tab.
+
+Notches between the fixed caps' top plates
+   Symptom: two 4 µm fixed caps a side gave TM1.b and MIM.e errors. Cause: a 2 µm TopMetal1 strip joined the top plates, leaving notches against the plates' own TopMetal1. Fix: the joining TopMetal1 spans the plates' full height.
+
+Gate bar against the inner tie column
+   Symptom: with a two-finger switch M1.b fired between each gate bar and the inner tie column. Cause: the column was placed from the switch's width alone, while the gate bar's Metal1 reaches out to the outer gate tracks. Fix: the column keeps 0.2 µm beyond whichever reaches further.
+
+Contacts too close where tie columns meet the rows
+   Symptom: Cnt.b at the joint of each tie column and the row under the varactors, once the cell height had changed. Cause: ptap1 spreads its contacts over its length, so two abutting ties could bring their contact grids 0.16 µm apart. Fix: the columns stop 0.3 µm short of the rows and are joined by bare diffusion, implant and Metal1.
+
 Varactor and tank benches
 -------------------------
 

@@ -1,45 +1,136 @@
-.subckt tank vss vtune b0 b1 b2 b3 p n
+.subckt tank vss vtune b0 b1 b2 b3 b0b b1b b2b b3b p n
 
 * varactor pair
 * Single-finger units are repeated with m on the kit device, because the rf model's loss grows steeply with fingers per device.
-* 0.3u moves the C-V transition about 40 mV up the window against 0.2u, at a Q near 60 at mid.
-* 30 units give Kvco of 114 to 140 MHz/V near mid at typical
-xvarp vtune p vtune vss sg13_lv_nmos w=2u l=0.3u ng=1 m=30 rfmode=1
-xvarn vtune n vtune vss sg13_lv_nmos w=2u l=0.3u ng=1 m=30 rfmode=1
+xvarp vtune p vtune vss sg13_lv_nmos w=2u l=0.3u ng=1 m=45 rfmode=1
+xvarn vtune n vtune vss sg13_lv_nmos w=2u l=0.3u ng=1 m=45 rfmode=1
 
-* band bank
-* Drain and source rest at vss through rppd, since the tank has no supply to hold them higher.
-* An off bit's nodes then swing about 0.37 V either side of 0 V, just short of turning the switch or its junctions on.
-* 65 fF per side, about 0.8% per step
+* fixed capacitance
+xcfp p vss cap_cmim w=10u l=10u
+xcfn n vss cap_cmim w=10u l=10u
+
+* band bank: bit k is 2^k copies of the bit-0 cell
 * Top plates on p and n, so the bottom plate's substrate capacitance loads the bank node rather than the tank.
-xc0p p bank0_p cap_cmim w=6.6u l=6.6u
-* 4 x 5u units, on Q about 40 with its caps
-xs0 bank0_p b0 bank0_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4 rfmode=1
-xc0n n bank0_n cap_cmim w=6.6u l=6.6u
-* 32 kohm, loads the tank by under 2%
-* l is one of five stripes joined by four bends, as the layout's generator draws it
-xr0p bank0_p vss vss rppd w=0.5u l=12u b=4 ps=0.18u
-xr0n bank0_n vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+* An off bit's nodes rest at half its complement's level through the two resistors, and an on bit's at vss.
 
-* bit 1, twice bit 0
-xc1p p bank1_p cap_cmim w=6.6u l=13.2u
-xs1 bank1_p b1 bank1_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=8 rfmode=1
-xc1n n bank1_n cap_cmim w=6.6u l=13.2u
-xr1p bank1_p vss vss rppd w=0.5u l=12u b=4 ps=0.18u
-xr1n bank1_n vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+xc0_0p p bank0_0_p cap_cmim w=5.4u l=5.4u
+xc0_0n n bank0_0_n cap_cmim w=5.4u l=5.4u
+xs0_0 bank0_0_p b0 bank0_0_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4 rfmode=1
+xr0_0pb bank0_0_p b0b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr0_0nb bank0_0_n b0b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr0_0pv bank0_0_p vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr0_0nv bank0_0_n vss vss rppd w=0.5u l=12u b=4 ps=0.18u
 
-* bit 2, four times bit 0
-xc2p p bank2_p cap_cmim w=13.2u l=13.2u
-xs2 bank2_p b2 bank2_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=16 rfmode=1
-xc2n n bank2_n cap_cmim w=13.2u l=13.2u
-xr2p bank2_p vss vss rppd w=0.5u l=12u b=4 ps=0.18u
-xr2n bank2_n vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+xc1_0p p bank1_0_p cap_cmim w=5.4u l=5.4u
+xc1_0n n bank1_0_n cap_cmim w=5.4u l=5.4u
+xs1_0 bank1_0_p b1 bank1_0_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4 rfmode=1
+xr1_0pb bank1_0_p b1b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr1_0nb bank1_0_n b1b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr1_0pv bank1_0_p vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr1_0nv bank1_0_n vss vss rppd w=0.5u l=12u b=4 ps=0.18u
 
-* bit 3, eight times bit 0
-xc3p p bank3_p cap_cmim w=13.2u l=26.4u
-xs3 bank3_p b3 bank3_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=32 rfmode=1
-xc3n n bank3_n cap_cmim w=13.2u l=26.4u
-xr3p bank3_p vss vss rppd w=0.5u l=12u b=4 ps=0.18u
-xr3n bank3_n vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+xc1_1p p bank1_1_p cap_cmim w=5.4u l=5.4u
+xc1_1n n bank1_1_n cap_cmim w=5.4u l=5.4u
+xs1_1 bank1_1_p b1 bank1_1_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4 rfmode=1
+xr1_1pb bank1_1_p b1b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr1_1nb bank1_1_n b1b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr1_1pv bank1_1_p vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr1_1nv bank1_1_n vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+
+xc2_0p p bank2_0_p cap_cmim w=5.4u l=5.4u
+xc2_0n n bank2_0_n cap_cmim w=5.4u l=5.4u
+xs2_0 bank2_0_p b2 bank2_0_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4 rfmode=1
+xr2_0pb bank2_0_p b2b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr2_0nb bank2_0_n b2b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr2_0pv bank2_0_p vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr2_0nv bank2_0_n vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+
+xc2_1p p bank2_1_p cap_cmim w=5.4u l=5.4u
+xc2_1n n bank2_1_n cap_cmim w=5.4u l=5.4u
+xs2_1 bank2_1_p b2 bank2_1_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4 rfmode=1
+xr2_1pb bank2_1_p b2b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr2_1nb bank2_1_n b2b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr2_1pv bank2_1_p vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr2_1nv bank2_1_n vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+
+xc2_2p p bank2_2_p cap_cmim w=5.4u l=5.4u
+xc2_2n n bank2_2_n cap_cmim w=5.4u l=5.4u
+xs2_2 bank2_2_p b2 bank2_2_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4 rfmode=1
+xr2_2pb bank2_2_p b2b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr2_2nb bank2_2_n b2b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr2_2pv bank2_2_p vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr2_2nv bank2_2_n vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+
+xc2_3p p bank2_3_p cap_cmim w=5.4u l=5.4u
+xc2_3n n bank2_3_n cap_cmim w=5.4u l=5.4u
+xs2_3 bank2_3_p b2 bank2_3_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4 rfmode=1
+xr2_3pb bank2_3_p b2b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr2_3nb bank2_3_n b2b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr2_3pv bank2_3_p vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr2_3nv bank2_3_n vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+
+xc3_0p p bank3_0_p cap_cmim w=5.4u l=5.4u
+xc3_0n n bank3_0_n cap_cmim w=5.4u l=5.4u
+xs3_0 bank3_0_p b3 bank3_0_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4 rfmode=1
+xr3_0pb bank3_0_p b3b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_0nb bank3_0_n b3b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_0pv bank3_0_p vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_0nv bank3_0_n vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+
+xc3_1p p bank3_1_p cap_cmim w=5.4u l=5.4u
+xc3_1n n bank3_1_n cap_cmim w=5.4u l=5.4u
+xs3_1 bank3_1_p b3 bank3_1_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4 rfmode=1
+xr3_1pb bank3_1_p b3b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_1nb bank3_1_n b3b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_1pv bank3_1_p vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_1nv bank3_1_n vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+
+xc3_2p p bank3_2_p cap_cmim w=5.4u l=5.4u
+xc3_2n n bank3_2_n cap_cmim w=5.4u l=5.4u
+xs3_2 bank3_2_p b3 bank3_2_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4 rfmode=1
+xr3_2pb bank3_2_p b3b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_2nb bank3_2_n b3b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_2pv bank3_2_p vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_2nv bank3_2_n vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+
+xc3_3p p bank3_3_p cap_cmim w=5.4u l=5.4u
+xc3_3n n bank3_3_n cap_cmim w=5.4u l=5.4u
+xs3_3 bank3_3_p b3 bank3_3_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4 rfmode=1
+xr3_3pb bank3_3_p b3b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_3nb bank3_3_n b3b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_3pv bank3_3_p vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_3nv bank3_3_n vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+
+xc3_4p p bank3_4_p cap_cmim w=5.4u l=5.4u
+xc3_4n n bank3_4_n cap_cmim w=5.4u l=5.4u
+xs3_4 bank3_4_p b3 bank3_4_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4 rfmode=1
+xr3_4pb bank3_4_p b3b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_4nb bank3_4_n b3b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_4pv bank3_4_p vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_4nv bank3_4_n vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+
+xc3_5p p bank3_5_p cap_cmim w=5.4u l=5.4u
+xc3_5n n bank3_5_n cap_cmim w=5.4u l=5.4u
+xs3_5 bank3_5_p b3 bank3_5_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4 rfmode=1
+xr3_5pb bank3_5_p b3b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_5nb bank3_5_n b3b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_5pv bank3_5_p vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_5nv bank3_5_n vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+
+xc3_6p p bank3_6_p cap_cmim w=5.4u l=5.4u
+xc3_6n n bank3_6_n cap_cmim w=5.4u l=5.4u
+xs3_6 bank3_6_p b3 bank3_6_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4 rfmode=1
+xr3_6pb bank3_6_p b3b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_6nb bank3_6_n b3b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_6pv bank3_6_p vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_6nv bank3_6_n vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+
+xc3_7p p bank3_7_p cap_cmim w=5.4u l=5.4u
+xc3_7n n bank3_7_n cap_cmim w=5.4u l=5.4u
+xs3_7 bank3_7_p b3 bank3_7_n vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4 rfmode=1
+xr3_7pb bank3_7_p b3b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_7nb bank3_7_n b3b vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_7pv bank3_7_p vss vss rppd w=0.5u l=12u b=4 ps=0.18u
+xr3_7nv bank3_7_n vss vss rppd w=0.5u l=12u b=4 ps=0.18u
 
 .ends
