@@ -11,7 +11,7 @@ FREQUENCY = 3.7e9
 WINDOW = (0.25, 0.85)
 TUNE_POINTS = [round(WINDOW[0] + 0.05 * index, 2) for index in range(13)]
 BANDS = 16
-TANK_PORTS = ["vss", "vtune", "b0", "b1", "b2", "b3", "p", "n"]
+TANK_PORTS = ["vss", "vtune", "b0", "b1", "b2", "b3", "b0b", "b1b", "b2b", "b3b", "p", "n"]
 OSCILLATOR = ["spice/vco_core.sp", "spice/coil.sp", "spice/vco_buf.sp", "spice/vco.sp", "spice/lf.sp"]
 
 # common-mode run: mid band and mid window, as in the vco_tuning bench's settling point
@@ -207,6 +207,10 @@ xband0 b0 band0_n vdd 0 sg13g2_inv_1
 xband1 b1 band1_n vdd 0 sg13g2_inv_1
 xband2 b2 band2_n vdd 0 sg13g2_inv_1
 xband3 b3 band3_n vdd 0 sg13g2_inv_1
+xband0b b0b b0 vdd 0 sg13g2_inv_1
+xband1b b1b b1 vdd 0 sg13g2_inv_1
+xband2b b2b b2 vdd 0 sg13g2_inv_1
+xband3b b3b b3 vdd 0 sg13g2_inv_1
 
 * 10 kohm
 vtune tune_source 0 {WINDOW[0]}
@@ -216,7 +220,7 @@ xrtune tune_source vtune 0 rppd w=0.5u l=19u
 vp p 0 dc {common:.6f} ac 0.5
 vn n 0 dc {common:.6f} ac 0.5 180
 
-xtank 0 vtune b0 b1 b2 b3 p n tank
+xtank 0 vtune b0 b1 b2 b3 b0b b1b b2b b3b p n tank
 
 .control
 set num_threads=1
