@@ -1,5 +1,9 @@
 from dataclasses import dataclass
 
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from medra import design, measure, spice, tank_bench
@@ -12,6 +16,10 @@ BENCH_CELLS = {"sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_buf_1", "sg13g2_buf_4"}
 RESET_MODULUS = 29
 START = 6e-9
 TRAJECTORY_CYCLES = 8
+# the filter's admittance at 10 hz, 100 khz and 10 mhz, by their places in the deck's sweep
+FILTER_INDICES = (0, 40, 60)
+# nets of the benches that carry the tank as a load, by the tank's port names
+TANK_NETS = {"vss": "vss", "vtune": "vtune", "p": "p", "n": "n", **{f"b{bit}": f"b{bit}" for bit in range(4)}}
 
 
 @dataclass(frozen=True)
@@ -57,7 +65,8 @@ class Corner:
         needed = spice.used_kit_cells(hierarchy) | BENCH_CELLS
         extra = spice.kit_cells(needed, spice.subcircuits(netlist))
         self.includes = (f'.include "{corner["header"]}"\n.include "{corner["netlist"]}"\n{extra}'
-                         + "".join(f'.include "{spice.ROOT / path}"\n' for path in HIERARCHY))
+                         + "".join(f'.include "{spice.ROOT / path}"\n' for path in HIERARCHY)
+                         + tank_load(netlist))
 
     def run(self, deck, name, parameters=None, minutes=60):
         """Run benches/loop/DECK.sp in its own folder NAME, beside its corner.sp and params.sp."""
@@ -66,6 +75,41 @@ class Corner:
         (folder / "corner.sp").write_text(self.includes)
         (folder / "params.sp").write_text(spice.parameter_lines(parameters or {}))
         return spice.run_file(DECKS / f"{deck}.sp", folder, folder / f"{deck}.log", minutes)
+
+
+def tank_ports(netlist):
+    """The port names of the tank subcircuit in a netlist, continuation lines included."""
+    match = re.search(r"(?im)^\s*\.subckt\s+tank\s+([^\n]*(?:\n\s*\+[^\n]*)*)", netlist)
+    if not match:
+        raise SimulationError("the netlist holds no tank subcircuit")
+    ports = match[1].replace("+", " ").split()
+    ports = [port.lower() for port in ports if "=" not in port]
+    if not ports:
+        raise SimulationError("the tank subcircuit has no ports")
+    return ports
+
+
+def tank_load(netlist):
+    """A tank_load subcircuit (vdd vss vtune b0 b1 b2 b3 p n) around the netlist's own tank.
+
+    The benches that load vctrl with the tank name it through this cell, so that its port list is read from
+    one place, the tank itself. A complement port bNb is driven from bN by a kit inverter.
+    """
+    nets, complements = [], []
+    for port in tank_ports(netlist):
+        complement = re.fullmatch(r"b([0-3])b", port)
+        if port in TANK_NETS:
+            nets.append(TANK_NETS[port])
+        elif complement:
+            nets.append(port)
+            complements.append(f"xcomplement{complement[1]} {port} b{complement[1]} vdd vss sg13g2_inv_1\n")
+        else:
+            raise SimulationError(f"the tank's port {port} has no net in the benches")
+    missing = set(TANK_NETS) - set(nets)
+    if missing:
+        raise SimulationError(f"the tank has no port {', '.join(sorted(missing))}")
+    return (".subckt tank_load vdd vss vtune b0 b1 b2 b3 p n\n" + "".join(complements)
+            + f"xtank {' '.join(nets)} tank\n.ends tank_load\n")
 
 
 def found(log, names, deck):
@@ -148,15 +192,14 @@ def tuning_sweep(corner, name, bands, points, sweep=MODEL_SWEEP):
     return curves, starts
 
 
-def search_band(corner, target, vctrl=design.VCTRL_MID, window=LOOP_WINDOW):
-    """Binary search on the band code against the target with the control at vctrl, then the nearer neighbour."""
-    measured = {}
+class Unmeasured(Exception):
+    def __init__(self, band):
+        super().__init__(f"band {band} is not measured")
+        self.band = band
 
-    def frequency(band):
-        if band not in measured:
-            measured[band] = tuning(corner, f"search_b{band}", [band], [vctrl], window)[band][0]
-        return measured[band]
 
+def band_search(frequency, target):
+    """Binary search on the band code against the target, then the nearer neighbour, on frequency(band)."""
     band = 0
     for bit in (8, 4, 2, 1):
         if frequency(band | bit) >= target:
@@ -164,7 +207,44 @@ def search_band(corner, target, vctrl=design.VCTRL_MID, window=LOOP_WINDOW):
     neighbour = min(band + 1, 15) if frequency(band) >= target else max(band - 1, 0)
     if abs(frequency(neighbour) - target) < abs(frequency(band) - target):
         band = neighbour
-    return band, measured
+    return band
+
+
+def bands_ahead(measured, target, count):
+    """Up to `count` bands that the search asks for next, taking both answers of each unmeasured band in turn."""
+    ahead, branches = [], [dict(measured)]
+    while branches and len(ahead) < count:
+        known = branches.pop(0)
+
+        def frequency(band):
+            if band not in known:
+                raise Unmeasured(band)
+            return known[band]
+
+        try:
+            band_search(frequency, target)
+        except Unmeasured as missing:
+            if missing.band not in ahead:
+                ahead.append(missing.band)
+            branches += [{**known, missing.band: math.inf}, {**known, missing.band: -math.inf}]
+    return ahead
+
+
+def search_band(corner, target, vctrl=design.VCTRL_MID, window=LOOP_WINDOW, workers=1):
+    """Band of the binary search and its neighbour check at vctrl, and every band's frequency it measured.
+
+    With more than one worker, the bands that the next answers may ask for are run side by side.
+    """
+    measured = {}
+    with ThreadPoolExecutor(workers) as pool:
+        while True:
+            ahead = bands_ahead(measured, target, workers)
+            if not ahead:
+                break
+            runs = {band: pool.submit(tuning, corner, f"search_b{band}", [band], [vctrl], window) for band in ahead}
+            for band, run in runs.items():
+                measured[band] = run.result()[band][0]
+    return band_search(measured.__getitem__, target), measured
 
 
 # precharge, pump, filter and detector
@@ -203,6 +283,31 @@ def filter_values(corner):
     if min(r1, c1, c2) <= 0:
         raise SimulationError(f"filter values are not positive: {r1:.4g} ohm, {c1:.4g} F, {c2:.4g} F")
     return r1, c1, c2
+
+
+def filter_loads(corner, band, code, tank_cm, points, name="filter_loads"):
+    """(R1, C1, C2, shunt conductance) at each control voltage, from the admittance at vctrl with the tank
+    (bits at the band, sides at tank_cm), the idle pump at its code and the released precharge attached."""
+    points = list(points)
+    step = points[1] - points[0] if len(points) > 1 else 0.1
+    if not points or not np.allclose(np.diff(points), step):
+        raise ValueError(f"points must be evenly spaced: {points}")
+    log = corner.run("filter_loads", name, {
+        "band": band, "code": code, "tank_cm": f"{tank_cm:.5f}",
+        "vctrl_first": points[0], "vctrl_step": round(step, 9), "vctrl_count": len(points),
+    })
+    fits = []
+    for point, vctrl in enumerate(points):
+        applied, = found(log, [f"vctrl_v{point}"], "filter_loads")
+        if abs(applied - vctrl) > 1e-6:
+            raise SimulationError(f"filter_loads held vctrl at {applied} V, not at {vctrl} V")
+        names = [f"{kind}_v{point}_i{index}" for index in FILTER_INDICES for kind in ("f", "y_re", "y_im")]
+        frequencies, real, imaginary = np.reshape(found(log, names, "filter_loads"), (-1, 3)).T
+        try:
+            fits.append(measure.filter_fit(frequencies, real + 1j * imaginary))
+        except MeasureError as error:
+            raise SimulationError(f"filter with its loads at {vctrl} V: {error}") from None
+    return fits
 
 
 def reset_width(corner):

@@ -15,8 +15,9 @@ TRANSISTOR_CYCLES = 10
 WINDOW_CYCLES = 32
 START = characterise.START
 WORKERS = 3
-# the lock band's curve in three runs side by side, each evenly spaced as the tuning deck needs
-TUNING_PARTS = [design.TUNING_POINTS[0:3], design.TUNING_POINTS[3:5], design.TUNING_POINTS[5:7]]
+# the lock band's curve in three runs side by side, each evenly spaced as the tuning deck needs; the outer
+# taps' run shares the third worker with the last point
+TUNING_PARTS = [design.TUNING_POINTS[0:3], design.TUNING_POINTS[3:6], design.TUNING_POINTS[6:7]]
 # a single correction's change of vctrl is swamped by the pump's own dip while both halves are on and by the
 # oscillator's ripple, so errors under 60 ps have no readable sign here (the spur bench measures the true
 # zero-charge offset, a few ps)
@@ -32,8 +33,9 @@ def compile_divider(folder, word, first):
         raise SimulationError(str(error)) from None
 
 
-def settling(corner, curve, code, vctrl, word, first, delay):
-    """Detector, pump, filter, precharge and bias on transistors around the fitted oscillator and divider.
+def settling(corner, curve, band, code, vctrl, word, first, delay, tank_cm):
+    """Detector, pump, filter, precharge and bias on transistors around the fitted oscillator and divider,
+    with the tank at the band loading vctrl and its sides held at tank_cm.
 
     The divider model's first edge comes `first` seconds after release, as the transistor divider's does.
     """
@@ -46,8 +48,9 @@ def settling(corner, curve, code, vctrl, word, first, delay):
     folder = corner.folder / "settling"
     folder.mkdir(parents=True, exist_ok=True)
     compile_divider(folder, word, max(1, round((first - delay) * frequency)))
-    parameters = {"f_ref": design.F_REF, "code": code, "release": f"{release:.6g}", "stop": f"{stop:.6g}",
-                  "vctrl_start": vctrl, "divider_delay": f"{max(delay, 1e-12):.4g}"}
+    parameters = {"f_ref": design.F_REF, "band": band, "code": code, "release": f"{release:.6g}",
+                  "stop": f"{stop:.6g}", "vctrl_start": vctrl, "divider_delay": f"{max(delay, 1e-12):.4g}",
+                  "tank_cm": f"{tank_cm:.5f}"}
     for index, (point, value) in enumerate(zip(design.TUNING_POINTS, curve)):
         parameters[f"vctrl_{index}"] = f"{point:.6g}"
         parameters[f"f_{index}"] = f"{value:.6g}"
@@ -133,25 +136,49 @@ def period_mean(time, signal, osc, at, before, periods=SIGN_PERIODS):
     return float(np.trapezoid(np.interp(grid, time, signal), grid) / (edges[-1] - edges[0]))
 
 
+def lock_band(corner, taps):
+    """Band, pump code, the lock band's curve and the tank's common mode, as the logic finds band and code.
+
+    The search runs at the measured mid tap and the taps are counted at the spread's centre, the mid tap
+    by the search itself and the outer ones by their own run, which keeps the tank for its common mode.
+    """
+    band, searched = characterise.search_band(corner, design.search_ratio() * design.F_REF, taps[1],
+                                              workers=WORKERS)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        parts = [pool.submit(characterise.tuning, corner, f"tuning_{index}", [band], points)
+                 for index, points in enumerate(TUNING_PARTS[:2])]
+        outer = pool.submit(characterise.tuning, corner, "tap_counts", [band], [taps[0], taps[2]], keep_tank=True)
+        parts.append(pool.submit(characterise.tuning, corner, "tuning_2", [band], TUNING_PARTS[2]))
+        curve = [frequency for part in parts for frequency in part.result()[band]]
+        low, high = outer.result()[band]
+    at_taps = [low, searched[band], high]
+    if np.any(np.diff(at_taps) <= 0):
+        raise SimulationError(f"band {band} does not tune upwards across the taps: {at_taps}")
+    counts = [design.edge_count(frequency, design.search_ratio()) for frequency in at_taps]
+    code = design.pump_code(*counts)
+    if code is None:
+        raise SimulationError(f"calibration failed: counts {counts} against G0 {design.gain_target()}")
+    tank_cm = characterise.tank_common_mode(corner, "tap_counts", band, 2)
+    return band, code, curve, at_taps, counts, tank_cm
+
+
+def blocks(corner, band, code, vctrl, tank_cm):
+    """The pump at every code, the filter alone and with its loads, and the detector's reset width."""
+    pump = characterise.pump(corner, range(16), vctrl)
+    r1, c1, c2 = characterise.filter_values(corner)
+    loaded = characterise.filter_loads(corner, band, code, tank_cm, design.TUNING_POINTS)
+    return pump, (r1, c1, c2), [fit[2] for fit in loaded], characterise.reset_width(corner)
+
+
 def main():
     started = clock.time()
     corner = characterise.Corner()
     target = design.N_NOMINAL * design.F_REF
     target_step = design.N_STEP * design.F_REF
 
-    # characterisation at the corner, the search at the measured mid tap as the logic does it
-    # independent runs go side by side, at most WORKERS ngspice processes at once
-    with ThreadPoolExecutor(WORKERS - 1) as pool:
-        taps = characterise.taps(corner)
-        filtered = pool.submit(characterise.filter_values, corner)
-        reset = pool.submit(characterise.reset_width, corner)
-        band, _ = characterise.search_band(corner, design.search_ratio() * design.F_REF, taps[1])
-        r1, c1, c2 = filtered.result()
-        reset_width = reset.result()
-    with ThreadPoolExecutor(WORKERS) as pool:
-        parts = [pool.submit(characterise.tuning, corner, f"tuning_{index}", [band], points)
-                 for index, points in enumerate(TUNING_PARTS)]
-        curve = [frequency for part in parts for frequency in part.result()[band]]
+    # characterisation at the corner, at most WORKERS ngspice processes at once
+    taps = characterise.taps(corner)
+    band, code, curve, at_taps, counts, tank_cm = lock_band(corner, taps)
     if np.any(np.diff(curve) <= 0):
         raise SimulationError(f"band {band} does not tune upwards: {curve}")
     if not curve[0] <= target_step <= curve[-1]:
@@ -161,40 +188,28 @@ def main():
     nearest = int(np.argmin(np.abs(np.subtract(design.TUNING_POINTS, vctrl))))
     kvco = float(np.gradient(curve, design.TUNING_POINTS)[nearest])
 
-    ratio = design.search_ratio()
-    counts = [design.edge_count(float(np.interp(tap, design.TUNING_POINTS, curve)), ratio) for tap in taps]
-    code = design.pump_code(*counts)
-    if code is None:
-        raise SimulationError(f"calibration failed: counts {counts} against G0 {design.gain_target()}")
-    with ThreadPoolExecutor(1) as pool:
-        edge = pool.submit(characterise.first_edge, corner, band, vlock)
-        pump = characterise.pump(corner, range(16), vctrl)
-        first, delay = edge.result()
-    icp_up, icp_dn = pump[code]
-
     print(f"band = {band}")
     print(f"vctrl_preset = {vctrl:.5f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.4f}")
-    for name, tap in zip(("low", "mid", "high"), taps):
+    for name, tap, frequency, count in zip(("low", "mid", "high"), taps, at_taps, counts):
         print(f"tap_{name} = {tap:.5f}")
+        print(f"f_tap_{name}_ghz = {frequency / 1e9:.6f}")
+        print(f"count_tap_{name} = {count}")
     print(f"pump_code = {code}")
-    print(f"icp_up_ua = {icp_up * 1e6:.4f}")
-    print(f"icp_dn_ua = {icp_dn * 1e6:.4f}")
+    print(f"tank_cm = {tank_cm:.4f}")
     for index in range(len(design.TUNING_POINTS)):
         print(f"f_lock_band_v{index} = {curve[index]:.6e}")
-    print(f"filter_r1_kohm = {r1 / 1e3:.4f}")
-    print(f"filter_c1_pf = {c1 * 1e12:.4f}")
-    print(f"filter_c2_pf = {c2 * 1e12:.4f}")
-    print(f"reset_width_ps = {reset_width * 1e12:.1f}")
     sys.stdout.flush()
     word = mash.word_from_ratio(design.N_STEP)
 
-    # the two runs go side by side, both released to the divider's measured first edge
-    print(f"first_delay_ns = {first * 1e9:.4f}")
-    print(f"divider_delay_ns = {delay * 1e9:.4f}")
-    sys.stdout.flush()
-    with ThreadPoolExecutor(1) as pool:
-        settled = pool.submit(settling, corner, curve, code, vctrl, word, first, delay)
+    # the first edge, then the two runs side by side; the blocks that only the model needs take the third worker
+    with ThreadPoolExecutor(WORKERS - 1) as pool:
+        side = pool.submit(blocks, corner, band, code, vctrl, tank_cm)
+        first, delay = characterise.first_edge(corner, band, vlock)
+        print(f"first_delay_ns = {first * 1e9:.4f}")
+        print(f"divider_delay_ns = {delay * 1e9:.4f}")
+        sys.stdout.flush()
+        settled = pool.submit(settling, corner, curve, band, code, vctrl, word, first, delay, tank_cm)
         release, stop, waves = transistors(corner, band, code, vlock, first)
 
         # transistors alone, started in lock
@@ -212,6 +227,18 @@ def main():
         print(f"transistor_ppm = {measure.ppm(measure.mean_frequency(osc, *span), target_step):.1f}")
         print(f"out_ratio = {out_ratio:.5f}")
         print(f"power_mw = {power * 1e3:.4f}")
+        sys.stdout.flush()
+
+        pump, (r1, c1, c2), loaded, reset_width = side.result()
+        icp_up, icp_dn = pump[code]
+        print(f"icp_up_ua = {icp_up * 1e6:.4f}")
+        print(f"icp_dn_ua = {icp_dn * 1e6:.4f}")
+        print(f"filter_r1_kohm = {r1 / 1e3:.4f}")
+        print(f"filter_c1_pf = {c1 * 1e12:.4f}")
+        print(f"filter_c2_pf = {c2 * 1e12:.4f}")
+        for index, capacitance in enumerate(loaded):
+            print(f"c2_loaded_v{index}_pf = {capacitance * 1e12:.4f}")
+        print(f"reset_width_ps = {reset_width * 1e12:.1f}")
         sys.stdout.flush()
         release, stop, waves, osc = settled.result()
     if count_errors or sign_errors or checked < TRANSISTOR_CYCLES - 3 or signs < TRANSISTOR_CYCLES // 2:
@@ -234,7 +261,7 @@ def main():
         raise SimulationError("the divider gave no edge after release in the settling run")
     phase_error = first_div[0] - first_ref[0]
     title = (f"loop bench, settling run at {corner.name}\n"
-             "schematic detector, pump, filter and bias; fitted oscillator and divider")
+             "schematic detector, pump, filter and bias, tank as the filter's load; fitted oscillator and divider")
     measured = trajectory(corner.folder, time, osc, ref, waves["v(vctrl)"], release, title)
     print(f"phase_error_ns = {phase_error * 1e9:.4f}")
     print(f"lock_ppm = {abs(lock):.3f}")
@@ -249,8 +276,10 @@ def main():
         curves=[[list(design.TUNING_POINTS), list(curve)] if index == band else None for index in range(16)],
         icp_up=[pump[index][0] for index in range(16)], icp_dn=[pump[index][1] for index in range(16)],
         r1=r1, c1=c1, c2=c2, taps=tuple(taps), divider_delay=delay, reset_width=reset_width,
-        restart_time=0.0, first_delay=first, corner=corner.name,
+        restart_time=0.0, first_delay=first, corner=corner.name, c2_loaded=[list(design.TUNING_POINTS), loaded],
         source=f"python3 -m medra.loop at {corner.name}, lock band only")
+    print(f"c2_lock_pf = {parameters.c2_at(vctrl) * 1e12:.4f}")
+    print(f"third_pole_mhz = {float(model.third_pole(parameters, parameters.c2_at(vctrl))) / 1e6:.4f}")
     error = model_error(parameters, band, code, vctrl, phase_error, first_ref[0] - release, measured)
     print(f"model_error_pct = {error:.3f}")
     print(f"cpu_total_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")

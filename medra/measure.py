@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -174,3 +175,47 @@ def vcd_rises(path, signal):
                 rises.append(time * unit)
             level = word[0].lower()
     return np.array(rises)
+
+
+def filter_admittance(frequency, r1, c1, c2, conductance=0.0):
+    """Admittance of the loop filter (R1 in series with C1, C2 across both) with a shunt conductance."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return conductance + s * c2 + s * c1 / (1 + s * r1 * c1)
+
+
+def filter_fit(frequencies, admittances, iterations=50, tolerance=0.02):
+    """R1, C1, C2 and the shunt conductance from the admittance at three rising frequencies.
+
+    The lowest, far below the zero, gives the conductance, the middle one, near the zero, R1 and C1,
+    and the highest, above the third pole, C2. Each reading takes the other branches off with the
+    last estimates, which converge in a few rounds. The fit must give back all three admittances.
+    The tolerance allows for the loss that the pump and the varactors add at the highest frequency,
+    which leaves its real part about 1% above the filter's.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    admittances = np.asarray(admittances, dtype=complex)
+    if frequencies.shape != (3,) or admittances.shape != (3,):
+        raise MeasureError("the fit takes three frequencies and three admittances")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(admittances))):
+        raise MeasureError("frequencies or admittances that are not finite")
+    if frequencies[0] <= 0 or np.any(np.diff(frequencies) <= 0):
+        raise MeasureError(f"frequencies must be positive and rise: {frequencies}")
+    omega = 2 * np.pi * frequencies
+    low, mid, high = admittances
+
+    conductance, c2 = 0.0, high.imag / omega[2]
+    r1 = c1 = math.nan
+    for _ in range(iterations):
+        branch = 1 / (mid - conductance - 1j * omega[1] * c2)
+        r1, c1 = branch.real, -1 / (omega[1] * branch.imag)
+        if not (r1 > 0 and c1 > 0):
+            break
+        series = filter_admittance(frequencies, r1, c1, 0.0)
+        c2 = (high.imag - series[2].imag) / omega[2]
+        conductance = (low - series[0]).real
+    if not (r1 > 0 and c1 > 0 and c2 > 0):
+        raise MeasureError(f"the admittance is no filter's: R1 {r1:.4g} ohm, C1 {c1:.4g} F, C2 {c2:.4g} F")
+    error = np.abs(filter_admittance(frequencies, r1, c1, c2, conductance) - admittances) / np.abs(admittances)
+    if np.max(error) > tolerance:
+        raise MeasureError(f"the filter's fit misses the admittance by {np.max(error):.3g}")
+    return float(r1), float(c1), float(c2), float(conductance)

@@ -61,6 +61,9 @@ class Parameters:
     # the mid tap's share of the ladder below it, 11 units of 1.25 kohm, in series with its switches
     precharge_resistance: float = 12e3
     source: str = ""
+    # the whole capacitance on vctrl with the tank, pump and precharge attached, [[volts...], [farads...]];
+    # without it c2 alone is taken
+    c2_loaded: list = None
 
     def __post_init__(self):
         self.check()
@@ -115,6 +118,19 @@ class Parameters:
                 positive(f"{name}[{code}]", value)
             setattr(self, name, [float(value) for value in values])
 
+        if self.c2_loaded is not None:
+            try:
+                vctrl, capacitance = (np.array(values, dtype=float) for values in self.c2_loaded)
+            except (TypeError, ValueError):
+                raise ParameterError("c2_loaded must be a pair of number lists") from None
+            if vctrl.ndim != 1 or vctrl.shape != capacitance.shape or vctrl.size < 2:
+                raise ParameterError("c2_loaded: voltages and capacitances must be equal lists of two or more")
+            if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(capacitance))):
+                raise ParameterError("c2_loaded: values that are not finite")
+            if np.any(np.diff(vctrl) <= 0) or np.any(capacitance <= 0):
+                raise ParameterError("c2_loaded: voltages must rise and capacitances be positive")
+            self.c2_loaded = [vctrl.tolist(), capacitance.tolist()]
+
         if not isinstance(self.taps, (list, tuple)) or len(self.taps) != 3:
             raise ParameterError("taps must be low, mid and high")
         for value in self.taps:
@@ -130,6 +146,16 @@ class Parameters:
     def icp(self, code):
         """The pump's linear gain at a code: the mean of its two halves."""
         return 0.5 * (self.icp_up[code] + self.icp_dn[code])
+
+    def c2_at(self, vctrl):
+        """C2 with its loads at a control voltage, held at the end values outside the measured points."""
+        if self.c2_loaded is None:
+            return np.full(np.shape(vctrl), self.c2) if np.ndim(vctrl) else self.c2
+        vctrl = np.asarray(vctrl, dtype=float)
+        if not np.all(np.isfinite(vctrl)):
+            raise ModelError("a control voltage that is not finite has no C2")
+        value = np.interp(vctrl, *self.c2_loaded)
+        return float(value) if value.ndim == 0 else value
 
     def to_dict(self):
         data = asdict(self)
@@ -249,7 +275,7 @@ class Loop:
     current flows, the phase runs on in one step at the tap's frequency.
     """
 
-    def __init__(self, parameters, band, code, vctrl, vc1=None, curves=None):
+    def __init__(self, parameters, band, code, vctrl, vc1=None, curves=None, c2=None):
         self.parameters = parameters
         self.curves = curves if curves is not None else tuning(parameters)
         self.band = band
@@ -265,7 +291,9 @@ class Loop:
         self.oscillator_enabled = True
         self._precharge = None
 
-        c1, c2 = parameters.c1, parameters.c2
+        # C2 with its loads is held at its value where the run starts, or at the one given
+        c1 = parameters.c1
+        c2 = self.c2 = float(parameters.c2_at(self.vctrl) if c2 is None else c2)
         self.capacitance = c1 + c2
         self.share_c1 = c1 / self.capacitance
         self.share_c2 = c2 / self.capacitance
@@ -365,7 +393,7 @@ class Loop:
             level = final + (self.vctrl - final) * math.exp(-duration / self.tau_precharge)
             return level, level
         mean = self.share_c1 * self.vc1 + self.share_c2 * self.vctrl + current * duration / self.capacitance
-        final = current * self.tau / self.parameters.c2
+        final = current * self.tau / self.c2
         difference = final + (self.vctrl - self.vc1 - final) * math.exp(-duration / self.tau)
         return mean + self.share_c1 * difference, mean - self.share_c2 * difference
 
@@ -494,7 +522,7 @@ class Run:
 
 def simulate(parameters, word, cycles, band, code, vctrl, vc1=None, phase_error=0.0, first_cycles=None,
              spread=False, profile_phase=0, start_phase=0.0, first_reference=None, oscillator_start=0.0,
-             curves=None):
+             curves=None, c2=None):
     """The closed loop from the release of its divider and detector at time zero, for `cycles` reference cycles.
 
     The first reference edge comes `first_reference` after the release (one period unless given),
@@ -502,7 +530,8 @@ def simulate(parameters, word, cycles, band, code, vctrl, vc1=None, phase_error=
     words for successive divider cycles (the last then holds); the modulator reads them through
     the profile's output register. The divider's first output edge comes `phase_error` after the
     first reference edge, or, with `first_cycles`, that many oscillator cycles after the release
-    plus its delay. With `oscillator_start` the oscillator runs only from that time on.
+    plus its delay. With `oscillator_start` the oscillator runs only from that time on. C2 is the one
+    at the starting vctrl unless given.
     Returns the reference and divider edges, the oscillator's mean frequency over each reference
     cycle, vctrl at each reference edge, and the words and moduli the modulator took.
     """
@@ -511,7 +540,7 @@ def simulate(parameters, word, cycles, band, code, vctrl, vc1=None, phase_error=
     first_reference = period if first_reference is None else first_reference
     if not 0 < first_reference <= period:
         raise ValueError(f"the first reference edge {first_reference:.3g} s after release is outside one period")
-    loop = Loop(parameters, band, code, vctrl, vc1, curves)
+    loop = Loop(parameters, band, code, vctrl, vc1, curves, c2)
     loop.phase = start_phase
     loop.oscillator_enabled = oscillator_start <= 0
     sequence = [word] if isinstance(word, (int, np.integer)) else list(word)
@@ -624,34 +653,45 @@ def impedance(s, r1, c1, c2):
     return (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
 
 
-def open_loop(frequency, parameters, icp, kvco, ratio):
-    """T(j 2 pi f) with the detector's half-period sampling delay and the divider's delay."""
+def open_loop(frequency, parameters, icp, kvco, ratio, c2=None):
+    """T(j 2 pi f) with the detector's half-period sampling delay and the divider's delay; C2 of the
+    filter alone unless given."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    c2 = parameters.c2 if c2 is None else c2
     delay = parameters.period / 2 + parameters.divider_delay
     detector = icp / (2 * np.pi)
     oscillator = 2 * np.pi * kvco / (s * ratio)
-    return detector * impedance(s, parameters.r1, parameters.c1, parameters.c2) * oscillator * np.exp(-s * delay)
+    return detector * impedance(s, parameters.r1, parameters.c1, c2) * oscillator * np.exp(-s * delay)
 
 
-def crossover(parameters, icp, kvco, ratio):
+def third_pole(parameters, c2):
+    """The filter's pole (Hz) above its zero, at a C2."""
+    c1, r1 = parameters.c1, parameters.r1
+    return (c1 + np.asarray(c2, dtype=float)) / (2 * np.pi * r1 * c1 * np.asarray(c2, dtype=float))
+
+
+def crossover(parameters, icp, kvco, ratio, c2=None):
     """Unity-gain frequency (Hz) and phase margin (degrees), element by element.
 
     |T| falls monotonically with frequency for this filter, so a bisection on log f finds the
     one crossing. The phase is summed term by term to avoid wrapping.
     """
-    icp, kvco, ratio = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (icp, kvco, ratio)))
+    c2 = parameters.c2 if c2 is None else c2
+    icp, kvco, ratio, c2 = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (icp, kvco, ratio, c2)))
     if np.any(kvco <= 0) or np.any(icp <= 0):
         raise ModelError("the loop gain must be positive for a crossover")
+    if np.any(c2 <= 0):
+        raise ModelError("C2 must be positive for a crossover")
     low = np.full(icp.shape, 1e3)
     high = np.full(icp.shape, 1e9)
     for _ in range(60):
         middle = np.sqrt(low * high)
-        above = np.abs(open_loop(middle, parameters, icp, kvco, ratio)) > 1
+        above = np.abs(open_loop(middle, parameters, icp, kvco, ratio, c2)) > 1
         low = np.where(above, middle, low)
         high = np.where(above, high, middle)
     frequency = np.sqrt(low * high)
     omega = 2 * np.pi * frequency
-    c1, c2, r1 = parameters.c1, parameters.c2, parameters.r1
+    c1, r1 = parameters.c1, parameters.r1
     delay = parameters.period / 2 + parameters.divider_delay
     phase = (np.arctan(omega * r1 * c1) - np.arctan(omega * r1 * c1 * c2 / (c1 + c2)) - omega * delay)
     return frequency, np.degrees(phase)
@@ -670,6 +710,7 @@ class LockPoint:
     calibrated: bool = True
     bandwidth: float = 0.0
     phase_margin: float = 0.0
+    c2: float = 0.0
 
     @property
     def locked_ratio(self):
@@ -677,7 +718,7 @@ class LockPoint:
 
 
 def lock_points(parameters, curves=None, step=0.01, target=None):
-    """Band, code, control voltage, gain, bandwidth and phase margin at the top and bottom of the
+    """Band, code, control voltage, gain, C2, bandwidth and phase margin at the top and bottom of the
     spread of every ratio. A point without gain has no crossover, and its bandwidth and margin read zero."""
     curves = curves if curves is not None else tuning(parameters)
     low, high = design.RATIO_RANGE
@@ -690,12 +731,14 @@ def lock_points(parameters, curves=None, step=0.01, target=None):
             point = LockPoint(float(ratio), name, band, code, 0.0, 0.0, calibrated)
             point.vctrl = curves[band].lock_point(point.locked_ratio * parameters.f_ref)
             point.kvco = float(curves[band].slope(point.vctrl))
+            point.c2 = float(parameters.c2_at(point.vctrl))
             points.append(point)
 
     gaining = [point for point in points if point.kvco > 0]
     if gaining:
         bandwidth, margin = crossover(parameters, [parameters.icp(point.code) for point in gaining],
-                                      [point.kvco for point in gaining], [point.locked_ratio for point in gaining])
+                                      [point.kvco for point in gaining], [point.locked_ratio for point in gaining],
+                                      [point.c2 for point in gaining])
         for point, fc, pm in zip(gaining, bandwidth, margin):
             point.bandwidth, point.phase_margin = float(fc), float(pm)
     return points
@@ -743,7 +786,8 @@ def relock(parameters, band, code, ratio, phases=16, duration=RELOCK_DURATION, w
     released together on the falling reference edge WAKE_RELEASE_CYCLES after en. The divider's
     first output edge comes first_delay after the release, or after the restart where that is
     later. The frequency is averaged over each of `windows` reference cycles, ending at every
-    reference edge, and one worst time is returned for each; inf where a run has not settled.
+    reference edge, and one worst time is returned for each; inf where a run has not settled. C2 is the
+    one at the lock point.
     """
     curves = curves if curves is not None else tuning(parameters)
     if parameters.first_delay is None:
@@ -756,13 +800,14 @@ def relock(parameters, band, code, ratio, phases=16, duration=RELOCK_DURATION, w
     first = max(1, round((parameters.first_delay - parameters.divider_delay) * start_frequency))
     release = WAKE_RELEASE_CYCLES * period
     cycles = int(math.ceil(duration / period))
+    c2 = parameters.c2_at(curves[band].lock_point(target))
     worst = [0.0] * len(windows)
     for index in range(phases):
         restart = parameters.restart_time + index * period / phases
         running = max(release - restart, 0.0)
         run = simulate(parameters, word, cycles, band, code, mid, mid, first_cycles=first,
                        start_phase=(start_frequency * running) % 1.0, first_reference=period / 2,
-                       oscillator_start=max(restart - release, 0.0), curves=curves)
+                       oscillator_start=max(restart - release, 0.0), curves=curves, c2=c2)
         for position, window in enumerate(windows):
             means = run.mean(window)
             settled = settled_time(run.reference[window:window + means.size], means, target)
@@ -890,7 +935,8 @@ def worst(points, key, pick):
 def where(prefix, point):
     return [(f"{prefix}_ratio", point.ratio), (f"{prefix}_spread_bottom", int(point.spread == "bottom")),
             (f"{prefix}_band", point.band), (f"{prefix}_code", point.code),
-            (f"{prefix}_vctrl_v", point.vctrl), (f"{prefix}_kvco_mhz_per_v", point.kvco / 1e6)]
+            (f"{prefix}_vctrl_v", point.vctrl), (f"{prefix}_kvco_mhz_per_v", point.kvco / 1e6),
+            (f"{prefix}_c2_pf", point.c2 * 1e12)]
 
 
 SPREAD_RATIOS = (design.N_NOMINAL, 28.8, 29.05, 30.08)
@@ -928,6 +974,9 @@ def evaluate(parameters, missing=None):
     rows += [("bandwidth_mhz", narrowest.bandwidth / 1e6), ("bandwidth_mhz", widest.bandwidth / 1e6),
              ("phase_margin_deg", least.phase_margin)]
     rows += where("bandwidth_min", narrowest) + where("bandwidth_max", widest) + where("phase_margin_min", least)
+    largest = worst(points, "c2", max)
+    rows += [("c2_min_pf", min(point.c2 for point in points) * 1e12), ("c2_max_pf", largest.c2 * 1e12),
+             ("third_pole_min_mhz", float(third_pole(parameters, largest.c2)) / 1e6)]
     outside = [point for point in points if not design.VCTRL_LOW <= point.vctrl <= design.VCTRL_HIGH]
     rows.append(("lock_points_outside_window", len(outside)))
     rows.append(("calibration_failures", len({point.ratio for point in points if not point.calibrated})))

@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import math
 import resource
 import sys
@@ -18,6 +19,8 @@ POINTS = [0.25, 0.40, 0.55, 0.70, 0.85]
 BAND_GROUPS = [range(0, 6), range(6, 11), range(11, 16)]
 DIVIDER_BAND = 7
 WORKERS = 3
+# C2 with its loads from 0.05 V, so that lock points below the window's 0.25 V still fall between points
+C2_POINTS = [0.05, 0.15, 0.25, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85]
 
 
 def blocks(corner):
@@ -27,6 +30,28 @@ def blocks(corner):
     r1, c1, c2 = characterise.filter_values(corner)
     width = characterise.reset_width(corner)
     return taps, resistance, pump, (r1, c1, c2), width
+
+
+@dataclasses.dataclass
+class Loading:
+    """Where the loads on vctrl were measured: the tank's band and common mode, and the pump's code."""
+    band: int
+    code: int
+    tank_cm: float
+
+
+def loads(corner, parameters):
+    """C2 with its loads at C2_POINTS, the tank at the band and the pump at the code that 29.6 takes.
+
+    The tank's sides are held at the common mode of the oscillator running in that band at the outer taps.
+    """
+    band = model.search_band(parameters, design.N_NOMINAL)
+    code, _ = model.pump_setting(parameters, design.N_NOMINAL, band)
+    low, _, high = parameters.taps
+    characterise.tuning(corner, "tank_cm", [band], [low, high], keep_tank=True)
+    tank_cm = characterise.tank_common_mode(corner, "tank_cm", band, 2)
+    fits = characterise.filter_loads(corner, band, code, tank_cm, C2_POINTS)
+    return band, code, tank_cm, [fit[2] for fit in fits]
 
 
 def measure_parameters(corner, workers=WORKERS):
@@ -43,13 +68,25 @@ def measure_parameters(corner, workers=WORKERS):
             curves.update(group_curves)
             starts.update(group_starts)
         taps, resistance, pump, (r1, c1, c2), width = small.result()
-        first, delay = edge.result()
 
-    if sorted(curves) != list(range(BANDS)):
-        raise SimulationError(f"tuning curves of bands {sorted(curves)} only")
-    for band in range(BANDS):
-        if np.any(np.diff(curves[band]) <= 0):
-            raise SimulationError(f"band {band} does not tune upwards: {curves[band]}")
+        if sorted(curves) != list(range(BANDS)):
+            raise SimulationError(f"tuning curves of bands {sorted(curves)} only")
+        for band in range(BANDS):
+            if np.any(np.diff(curves[band]) <= 0):
+                raise SimulationError(f"band {band} does not tune upwards: {curves[band]}")
+
+        # the loads on vctrl, beside the first-edge run, which is still going
+        unloaded = parameters(corner, curves, starts, taps, resistance, pump, (r1, c1, c2), width, (None, 0.0))
+        loaded = pool.submit(loads, corner, unloaded)
+        first, delay = edge.result()
+        band, code, tank_cm, capacitances = loaded.result()
+    found = parameters(corner, curves, starts, taps, resistance, pump, (r1, c1, c2), width, (first, delay))
+    return dataclasses.replace(found, c2_loaded=[list(C2_POINTS), capacitances]), Loading(band, code, tank_cm)
+
+
+def parameters(corner, curves, starts, taps, resistance, pump, filtered, width, edge):
+    r1, c1, c2 = filtered
+    first, delay = edge
     return model.Parameters(
         f_ref=design.F_REF,
         curves=[[list(POINTS), list(curves[band])] for band in range(BANDS)],
@@ -80,6 +117,8 @@ def print_parameters(parameters):
     print(f"filter_r1_kohm = {parameters.r1 / 1e3:.4f}")
     print(f"filter_c1_pf = {parameters.c1 * 1e12:.4f}")
     print(f"filter_c2_pf = {parameters.c2 * 1e12:.4f}")
+    for index, capacitance in enumerate(parameters.c2_loaded[1]):
+        print(f"c2_loaded_v{index}_pf = {capacitance * 1e12:.4f}")
     print(f"divider_delay_ns = {parameters.divider_delay * 1e9:.4f}")
     print(f"first_delay_ns = {parameters.first_delay * 1e9:.4f}")
     print(f"reset_width_ps = {parameters.reset_width * 1e12:.1f}")
@@ -94,11 +133,14 @@ def main(argv=None):
 
     started = clock.time()
     corner = characterise.Corner()
-    parameters = measure_parameters(corner, arguments.workers)
+    parameters, loading = measure_parameters(corner, arguments.workers)
     parameters.save(corner.folder / "parameters.json")
     if arguments.save:
         parameters.save(arguments.save)
     print_parameters(parameters)
+    print(f"loads_band = {loading.band}")
+    print(f"loads_code = {loading.code}")
+    print(f"tank_cm = {loading.tank_cm:.4f}")
     print(f"measure_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     print(f"measure_wall_s = {clock.time() - started:.1f}")
     sys.stdout.flush()

@@ -185,6 +185,10 @@ def measured(monkeypatch):
     monkeypatch.setattr(characterise, "filter_values", lambda corner: (2e4, 3.5e-11, 2.5e-12))
     monkeypatch.setattr(characterise, "reset_width", lambda corner: 5e-10)
     monkeypatch.setattr(characterise, "first_edge", lambda corner, band, vctrl: (4.8e-9, 6.5e-10))
+    monkeypatch.setattr(characterise, "tuning", lambda corner, name, bands, points, keep_tank=False: {})
+    monkeypatch.setattr(characterise, "tank_common_mode", lambda corner, name, band, count: 0.817)
+    monkeypatch.setattr(characterise, "filter_loads", lambda corner, band, code, tank_cm, points: [
+        (2e4, 3.5e-11, 2.5e-12 + 1e-12 * (0.85 - vctrl), 1e-9) for vctrl in points])
     corner = FakeCorner("")
     corner.name = "tt"
     return model_bench, corner
@@ -192,7 +196,7 @@ def measured(monkeypatch):
 
 def test_model_parameters_take_each_measurement_in_its_place(measured):
     model_bench, corner = measured
-    parameters = model_bench.measure_parameters(corner)
+    parameters, loading = model_bench.measure_parameters(corner)
     assert parameters.curves[0][1][2] == pytest.approx(3.9e9)
     assert parameters.curves[15][1][2] == pytest.approx(3.9e9 - 15 * 3e7)
     assert list(parameters.curves[4][0]) == model_bench.POINTS
@@ -205,6 +209,11 @@ def test_model_parameters_take_each_measurement_in_its_place(measured):
     assert parameters.restart_time == pytest.approx(1e-9 + 15e-11)
     assert parameters.taps == pytest.approx((0.4, 0.55, 0.7))
     assert parameters.precharge_resistance == pytest.approx(1.3e4)
+    assert parameters.c2_loaded[0] == model_bench.C2_POINTS
+    assert parameters.c2_at(0.85) == pytest.approx(2.5e-12)
+    assert parameters.c2_at(0.25) == pytest.approx(3.1e-12)
+    assert loading.tank_cm == pytest.approx(0.817)
+    assert 0 <= loading.band < 16 and 0 <= loading.code < 16
 
 
 def test_model_parameters_refuse_a_curve_that_falls(measured, monkeypatch):
@@ -290,3 +299,111 @@ def test_tuning_asks_for_the_tank_only_when_kept():
     characterise.tuning(corner, "kvco", [9], [0.45, 0.55], keep_tank=True)
     characterise.tuning(corner, "tuning", [9], [0.45, 0.55])
     assert [call[2]["keep_tank"] for call in corner.calls] == [1, 0]
+
+
+# the tank as a load on vctrl
+
+TODAY = ".subckt tank vss vtune b0 b1 b2 b3 p n\nxvarp vtune p vtune vss sg13_lv_nmos\n.ends\n"
+COMPLEMENTS = ".SUBCKT tank vss vtune b0 b1 b2 b3\n+ b0b b1b b2b b3b p n\nxvarp vtune p vtune vss sg13_lv_nmos\n.ends\n"
+
+
+def test_tank_load_takes_the_tanks_own_ports():
+    assert characterise.tank_ports(TODAY) == ["vss", "vtune", "b0", "b1", "b2", "b3", "p", "n"]
+    load = characterise.tank_load(TODAY)
+    assert load.splitlines()[0] == ".subckt tank_load vdd vss vtune b0 b1 b2 b3 p n"
+    assert "xtank vss vtune b0 b1 b2 b3 p n tank" in load.splitlines()
+
+
+def test_tank_load_makes_the_complements_that_a_tank_asks_for():
+    load = characterise.tank_load(COMPLEMENTS).splitlines()
+    assert "xtank vss vtune b0 b1 b2 b3 b0b b1b b2b b3b p n tank" in load
+    assert "xcomplement2 b2b b2 vdd vss sg13g2_inv_1" in load
+    assert sum(line.startswith("xcomplement") for line in load) == 4
+
+
+@pytest.mark.parametrize("netlist", [
+    ".subckt lf vctrl vc1 vss\n.ends\n",
+    ".subckt tank vss vtune b0 b1 b2 b3 p\n.ends\n",
+    ".subckt tank vss vtune b0 b1 b2 b3 bias p n\n.ends\n",
+    ".subckt tank\n.ends\n",
+])
+def test_tank_load_of_a_missing_or_unknown_port_fails(netlist):
+    with pytest.raises(SimulationError):
+        characterise.tank_load(netlist)
+
+
+# the filter with its loads
+
+def filter_log(values, points, change=None):
+    from medra import measure
+    lines = []
+    frequencies = [10.0 ** (1 + index / 10) for index in characterise.FILTER_INDICES]
+    for point, vctrl in enumerate(points):
+        lines.append(f"vctrl_v{point} = {vctrl}")
+        admittances = measure.filter_admittance(frequencies, *values(vctrl))
+        for index, frequency, admittance in zip(characterise.FILTER_INDICES, frequencies, admittances):
+            lines += [f"f_v{point}_i{index} = {frequency:.6e}", f"y_re_v{point}_i{index} = {admittance.real:.9e}",
+                      f"y_im_v{point}_i{index} = {admittance.imag:.9e}"]
+    text = "\n".join(lines) + "\n"
+    return text if change is None else change(text)
+
+
+def loaded_filter(vctrl):
+    return 20e3, 35e-12, 1.7e-12 + 0.8e-12 * (0.85 - vctrl), 1e-9
+
+
+def test_filter_loads_reads_c2_at_each_point():
+    points = [0.25, 0.55, 0.85]
+    corner = FakeCorner(filter_log(loaded_filter, points))
+    fits = characterise.filter_loads(corner, 9, 7, 0.817, points)
+    assert [fit[2] for fit in fits] == pytest.approx([2.18e-12, 1.94e-12, 1.7e-12], rel=1e-4)
+    assert fits[1][:2] == pytest.approx((20e3, 35e-12), rel=1e-4)
+    parameters = corner.calls[0][2]
+    assert (parameters["band"], parameters["code"], parameters["tank_cm"]) == (9, 7, "0.81700")
+    assert parameters["vctrl_count"] == 3 and parameters["vctrl_step"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("y_im_v1_i60", "y_im_v1_i61"),
+    lambda text: text.replace("vctrl_v2 = 0.85", "vctrl_v2 = 0.75"),
+    lambda text: text.replace("y_im_v0_i60 = ", "y_im_v0_i60 = -"),
+    lambda text: text + "y_re_v1_i40 = failed\n",
+])
+def test_filter_loads_of_a_missing_or_garbled_line_fails(change):
+    points = [0.25, 0.55, 0.85]
+    with pytest.raises(SimulationError):
+        characterise.filter_loads(FakeCorner(filter_log(loaded_filter, points, change)), 9, 7, 0.817, points)
+
+
+# band search
+
+def test_search_asks_for_both_answers_ahead():
+    target = 3.7e9
+    assert characterise.bands_ahead({}, target, 3) == [8, 12, 4]
+    assert characterise.bands_ahead({}, target, 1) == [8]
+    assert characterise.bands_ahead({8: 3.72e9, 12: 3.60e9, 4: 3.85e9}, target, 3) == [10, 11, 9]
+
+
+class BandCorner:
+    """Answers a tuning run at one point with a fixed frequency for each band, falling 30 MHz a band."""
+
+    def __init__(self, top=3.95e9):
+        self.top = top
+        self.bands = []
+
+    def run(self, deck, name, parameters=None, minutes=60):
+        band = parameters["band_first"]
+        self.bands.append(band)
+        return f"f_b{band}_v0 = {self.top - 30e6 * band:.6e}\n"
+
+
+@pytest.mark.parametrize("target", [3.59e9, 3.70e9, 3.704e9, 3.716e9, 4.2e9, 3.3e9])
+def test_search_side_by_side_finds_the_band_of_the_plain_search(target):
+    plain, ahead = BandCorner(), BandCorner()
+    band, measured = characterise.search_band(plain, target, 0.4)
+    same, found = characterise.search_band(ahead, target, 0.4, workers=3)
+    assert same == band
+    assert found[band] == pytest.approx(3.95e9 - 30e6 * band)
+    assert set(plain.bands) <= set(ahead.bands)
+    expected = min(range(16), key=lambda index: abs(3.95e9 - 30e6 * index - target))
+    assert band == expected

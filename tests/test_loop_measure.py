@@ -203,3 +203,57 @@ def test_model_error_needs_the_model_to_cover_the_measurement():
     parameters, (band, code, vctrl), (times, frequencies) = model_step(lead=4.5e-9)
     with pytest.raises(ValueError):
         model_error(parameters, band, code, vctrl, 0.3e-9, -1e-6, (times, frequencies))
+
+
+# lock band and pump code as the logic finds them
+
+def oscillator(vctrl):
+    """A band that gains 150 MHz/V up to 0.55 V and 40 MHz/V above, at 3.695 GHz on the mid tap (0.38 V), so
+    the lock count falls on the low chord."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    return 3.695e9 + 150e6 * (np.minimum(vctrl, 0.55) - 0.38) + 40e6 * np.maximum(vctrl - 0.55, 0)
+
+
+@pytest.fixture
+def counted(monkeypatch):
+    from medra import characterise, loop
+    calls = []
+
+    def search(corner, target, vctrl, workers=1):
+        calls.append(("search", vctrl, workers))
+        return 9, {9: float(oscillator(vctrl)), 8: float(oscillator(vctrl)) + 30e6}
+
+    def tuning(corner, name, bands, points, keep_tank=False):
+        calls.append((name, tuple(points), keep_tank))
+        return {bands[0]: [float(oscillator(point)) for point in points]}
+
+    monkeypatch.setattr(characterise, "search_band", search)
+    monkeypatch.setattr(characterise, "tuning", tuning)
+    monkeypatch.setattr(characterise, "tank_common_mode", lambda corner, name, band, count: (name, band, count))
+    return loop, calls
+
+
+def test_pump_code_comes_from_the_counts_at_the_taps(counted):
+    loop, calls = counted
+    taps = [0.235, 0.38, 0.525]
+    band, code, curve, at_taps, counts, tank_cm = loop.lock_band(None, taps)
+    assert band == 9
+    assert at_taps == pytest.approx(oscillator(taps))
+    assert counts == [design.edge_count(float(frequency), design.search_ratio()) for frequency in oscillator(taps)]
+    assert code == design.pump_code(*counts)
+    # the seven-point curve holds its first value below 0.25 V, which would read the low tap high
+    interpolated = [design.edge_count(float(np.interp(tap, design.TUNING_POINTS, curve)), design.search_ratio())
+                    for tap in taps]
+    assert design.pump_code(*interpolated) != code
+    assert curve == pytest.approx(oscillator(design.TUNING_POINTS))
+    assert ("tap_counts", (0.235, 0.525), True) in calls
+    assert ("search", 0.38, loop.WORKERS) in calls
+    assert tank_cm == ("tap_counts", 9, 2)
+
+
+def test_a_band_that_does_not_rise_across_the_taps_fails(counted, monkeypatch):
+    from medra import characterise
+    loop, _ = counted
+    monkeypatch.setattr(characterise, "search_band", lambda corner, target, vctrl, workers=1: (9, {9: 3.9e9}))
+    with pytest.raises(SimulationError):
+        loop.lock_band(None, [0.235, 0.38, 0.525])

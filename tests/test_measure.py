@@ -181,3 +181,52 @@ def test_vcd_missing_or_garbled_fails(tmp_path):
     write_vcd(tmp_path / "back.vcd", [(20, "1", "!"), (10, "0", "!")])
     with pytest.raises(MeasureError):
         measure.vcd_rises(tmp_path / "back.vcd", "vco_d")
+
+
+# loop filter's admittance
+
+FILTER_FREQUENCIES = [10.0, 1e5, 1e7]
+
+
+def test_filter_fit_of_a_known_filter():
+    admittance = measure.filter_admittance(FILTER_FREQUENCIES, 20e3, 35e-12, 2.3e-12, 2e-9)
+    r1, c1, c2, conductance = measure.filter_fit(FILTER_FREQUENCIES, admittance)
+    assert (r1, c1, c2) == pytest.approx((20e3, 35e-12, 2.3e-12), rel=1e-6)
+    assert conductance == pytest.approx(2e-9, rel=1e-3)
+
+
+def test_filter_fit_tells_the_two_capacitors_apart():
+    small = measure.filter_fit(FILTER_FREQUENCIES, measure.filter_admittance(FILTER_FREQUENCIES, 20e3, 35e-12, 1.7e-12))
+    large = measure.filter_fit(FILTER_FREQUENCIES, measure.filter_admittance(FILTER_FREQUENCIES, 20e3, 35e-12, 3.4e-12))
+    assert large[2] / small[2] == pytest.approx(2, rel=1e-6)
+    assert large[1] == pytest.approx(small[1], rel=1e-6)
+    doubled = measure.filter_fit(FILTER_FREQUENCIES, 2 * measure.filter_admittance(FILTER_FREQUENCIES, 20e3, 35e-12,
+                                                                                    1.7e-12))
+    assert doubled[:3] == pytest.approx((10e3, 70e-12, 3.4e-12), rel=1e-6)
+
+
+def test_filter_fit_refuses_a_swapped_sign_or_garbled_input():
+    admittance = measure.filter_admittance(FILTER_FREQUENCIES, 20e3, 35e-12, 2.3e-12)
+    with pytest.raises(MeasureError):
+        measure.filter_fit(FILTER_FREQUENCIES, np.conj(admittance))
+    with pytest.raises(MeasureError):
+        measure.filter_fit(FILTER_FREQUENCIES[::-1], admittance[::-1])
+    with pytest.raises(MeasureError):
+        measure.filter_fit(FILTER_FREQUENCIES[:2], admittance[:2])
+    garbled = admittance.copy()
+    garbled[1] = np.nan
+    with pytest.raises(MeasureError):
+        measure.filter_fit(FILTER_FREQUENCIES, garbled)
+    # an inductive reading at the top cannot come from a filter
+    garbled = admittance.copy()
+    garbled[2] = garbled[2].real - 1j * garbled[2].imag
+    with pytest.raises(MeasureError):
+        measure.filter_fit(FILTER_FREQUENCIES, garbled)
+
+
+def test_filter_fit_refuses_a_reading_that_no_filter_gives():
+    admittance = measure.filter_admittance(FILTER_FREQUENCIES, 20e3, 35e-12, 2.3e-12)
+    # a low-frequency reading twice too large leaves the fit's admittance far from it
+    admittance[0] = admittance[0].real + 2j * admittance[0].imag
+    with pytest.raises(MeasureError):
+        measure.filter_fit(FILTER_FREQUENCIES, admittance)

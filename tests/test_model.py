@@ -671,3 +671,100 @@ def test_evaluate_prints_every_row(typical, capsys):
     assert len(printed) == len(rows)
     assert all(len(line.split(" = ")) == 2 and float(line.split(" = ")[1]) == pytest.approx(value, rel=1e-5)
                for line, (_, value) in zip(printed, rows))
+
+
+# C2 with its loads
+
+LOADED = [[0.05, 0.45, 0.85], [2.5e-12, 2.1e-12, 2.0e-12]]
+
+
+def test_c2_with_its_loads_between_and_beyond_the_points():
+    parameters = synthetic(c2_loaded=LOADED)
+    assert parameters.c2_at(0.45) == pytest.approx(2.1e-12)
+    assert parameters.c2_at(0.25) == pytest.approx(2.3e-12)
+    assert parameters.c2_at(0.0) == pytest.approx(2.5e-12)
+    assert parameters.c2_at(1.0) == pytest.approx(2.0e-12)
+    assert parameters.c2_at(np.array([0.05, 0.65])) == pytest.approx([2.5e-12, 2.05e-12])
+    assert synthetic().c2_at(0.25) == pytest.approx(2.51e-12)
+
+
+def test_a_parameters_file_without_loads_takes_c2_alone(tmp_path, typical):
+    data = typical.to_dict()
+    del data["c2_loaded"]
+    path = tmp_path / "older.json"
+    path.write_text(json.dumps(data))
+    older = Parameters.load(path)
+    assert older.c2_loaded is None and older.c2_at(0.3) == pytest.approx(typical.c2)
+    loaded = replace(typical, c2_loaded=LOADED)
+    loaded.save(path)
+    assert Parameters.load(path).c2_loaded == LOADED
+
+
+@pytest.mark.parametrize("garbled", [
+    [[0.05, 0.45], [2.5e-12]],
+    [[0.45, 0.05], [2.1e-12, 2.5e-12]],
+    [[0.05, 0.45], [2.5e-12, -2.1e-12]],
+    [[0.05, 0.45], [2.5e-12, float("nan")]],
+    [[0.05], [2.5e-12]],
+    "2.5p",
+])
+def test_garbled_loads_fail(garbled):
+    with pytest.raises(ParameterError):
+        synthetic(c2_loaded=garbled)
+
+
+def test_third_pole_of_a_known_filter():
+    parameters = synthetic(r1=20e3, c1=35e-12)
+    expected = (35e-12 + 2e-12) / (2 * math.pi * 20e3 * 35e-12 * 2e-12)
+    assert float(model.third_pole(parameters, 2e-12)) == pytest.approx(expected, rel=1e-12)
+    assert float(model.third_pole(parameters, 4e-12)) < 0.55 * expected
+
+
+def test_larger_c2_takes_phase_margin_at_the_crossover():
+    parameters = synthetic()
+    values = [1.7e-12, 2.5e-12, 3.4e-12]
+    frequency, margin = model.crossover(parameters, 113e-6, 120e6, 29.6, c2=values)
+    assert margin[0] > margin[1] + 2 > margin[2] + 4
+    delay = parameters.period / 2 + parameters.divider_delay
+    for fc, pm, c2 in zip(frequency, margin, values):
+        gain = model.open_loop(fc, parameters, 113e-6, 120e6, 29.6, c2)
+        assert abs(gain) == pytest.approx(1, rel=1e-6)
+        omega, tau = 2 * math.pi * fc, 20e3 * 35.1e-12
+        expected = math.atan(omega * tau) - math.atan(omega * tau * c2 / (35.1e-12 + c2)) - omega * delay
+        assert pm == pytest.approx(math.degrees(expected), abs=1e-6)
+    same = model.crossover(parameters, 113e-6, 120e6, 29.6)
+    assert same[1] == pytest.approx(model.crossover(parameters, 113e-6, 120e6, 29.6, c2=2.51e-12)[1])
+    with pytest.raises(ModelError):
+        model.crossover(parameters, 113e-6, 120e6, 29.6, c2=-1e-12)
+
+
+def test_each_lock_point_takes_c2_at_its_own_control_voltage():
+    parameters = synthetic(c2_loaded=[[0.05, 0.5, 0.51, 0.85], [3.4e-12, 3.4e-12, 1.7e-12, 1.7e-12]], first_delay=4.6e-9)
+    points = model.lock_points(parameters)
+    low = [point for point in points if point.vctrl <= 0.5]
+    high = [point for point in points if point.vctrl >= 0.51]
+    assert low and high
+    assert all(point.c2 == pytest.approx(3.4e-12) for point in low)
+    assert all(point.c2 == pytest.approx(1.7e-12) for point in high)
+    rows = dict(model.evaluate(parameters))
+    assert rows["c2_max_pf"] == pytest.approx(3.4) and rows["c2_min_pf"] == pytest.approx(1.7)
+    assert rows["third_pole_min_mhz"] == pytest.approx(float(model.third_pole(parameters, 3.4e-12)) / 1e6)
+    plain = {point.ratio: point.phase_margin for point in model.lock_points(synthetic(c2=1.7e-12))
+             if point.spread == "top"}
+    for point in points:
+        if point.spread == "top" and point.vctrl <= 0.5:
+            assert point.phase_margin < plain[point.ratio] - 1
+
+
+def test_a_run_holds_c2_at_its_start_or_as_given():
+    parameters = synthetic(c2_loaded=LOADED)
+    assert Loop(parameters, 7, 7, 0.45).c2 == pytest.approx(2.1e-12)
+    assert Loop(parameters, 7, 7, 0.45, c2=3e-12).c2 == pytest.approx(3e-12)
+    # a larger C2 holds more of the charge on vctrl itself, so one pump pulse moves vctrl less at first
+    moved = []
+    for c2 in (2e-12, 4e-12):
+        loop = Loop(parameters, 7, 7, 0.45, c2=c2)
+        loop.reference_edge()
+        loop.advance(0.3e-9)
+        moved.append(loop.vctrl - 0.45)
+    assert moved[0] == pytest.approx(2 * moved[1], rel=0.05)

@@ -1,4 +1,4 @@
-* closed loop with transistor detector, pump, filter, precharge and bias; oscillator and divider fitted
+* closed loop with transistor detector, pump, filter, precharge, bias and the tank as vctrl's load; oscillator and divider fitted
 
 * corner.sp holds the corner's models and cells, params.sp the .param lines below
 .include corner.sp
@@ -8,7 +8,8 @@
 .csparam stop={stop}
 
 * gear, since the detector's flip-flops stalled trap at 1.6 us when both edges met; no oscillator is integrated here
-.options method=gear reltol=1e-3
+* KLU, which gives the same edges as the default solver in about 10% less CPU
+.options method=gear reltol=1e-3 klu
 
 vsupply vdd 0 {vdd}
 
@@ -27,6 +28,14 @@ vlogic reset_n 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 {release} 0 {release + 50p} {vdd
 * static controls through 1k
 venable en_drive 0 {vdd}
 renable en_drive en 1k
+vb0 b0_drive 0 {vdd*(band - 2*floor(band/2))}
+rb0 b0_drive b0 1k
+vb1 b1_drive 0 {vdd*(floor(band/2) - 2*floor(band/4))}
+rb1 b1_drive b1 1k
+vb2 b2_drive 0 {vdd*(floor(band/4) - 2*floor(band/8))}
+rb2 b2_drive b2 1k
+vb3 b3_drive 0 {vdd*floor(band/8)}
+rb3 b3_drive b3 1k
 vicp0 icp0_drive 0 {vdd*(code - 2*floor(code/2))}
 ricp0 icp0_drive icp0 1k
 vicp1 icp1_drive 0 {vdd*(floor(code/2) - 2*floor(code/4))}
@@ -50,6 +59,12 @@ xpfd vdd 0 rst ref div up upb dn dnb pfd
 xcp vdd 0 en up upb dn dnb ipump icp0 icp1 icp2 icp3 vctrl cp
 xlf vctrl vc1 0 lf
 xprecharge vdd 0 iladder pre0 pre1 vctrl vc1 precharge
+
+* the tank loads vctrl, its sides held at the running oscillator's common mode
+vtank tank_drive 0 {tank_cm}
+rtankp tank_drive p 10
+rtankn tank_drive n 10
+xtank vdd 0 vctrl b0 b1 b2 b3 p n tank_load
 
 * oscillator fitted to the lock band's tuning curve at this corner
 avco vctrl vco_d oscillator
