@@ -261,7 +261,7 @@ def main():
         raise SimulationError("the divider gave no edge after release in the settling run")
     phase_error = first_div[0] - first_ref[0]
     title = (f"loop bench, settling run at {corner.name}\n"
-             "schematic detector, pump, filter and bias, tank as the filter's load; fitted oscillator and divider")
+             "detector, pump, filter, bias and the tank on vctrl on transistors; fitted oscillator and divider")
     measured = trajectory(corner.folder, time, osc, ref, waves["v(vctrl)"], release, title)
     print(f"phase_error_ns = {phase_error * 1e9:.4f}")
     print(f"lock_ppm = {abs(lock):.3f}")
