@@ -366,6 +366,9 @@ Extracted tank three times slower
 Bandwidth at the slow corner halved by the extracted tank
    Symptom: on the extracted tank the model bench at ss gave 0.40 MHz at ratio 29.95, band 10, with the lock point at 0.77 V and 25 MHz/V, against 0.86 MHz on the schematic, and relock grew from 2.16 to 2.86 µs at the same point. Cause: extraction moved every band up by 0.1 to 0.4%, and above 0.6 V the extracted tank tunes by only about 3 MHz per 0.15 V, so the top of the spread was pushed onto the varactor's flat end. Attempt: a model sweep on the extracted parameters at tt, ss and ff over taps at 6/9/12, 5.5/8.5/11.5 and 5/8/11 units, G0 from 165 to 210 and C2 at 1.0, 0.8 and 0.68 of 2.5 pF. Taps at 5, 8 and 11 units bring the highest lock point at ss to 0.61 V, and C2 at 1.7 pF moves the filter's pole to about 5 MHz, which holds the margin at the widest crossover. Fix: both, with G0 kept at 180. The model bench then meets every row at every corner (1.36 to 1.81, 1.22 to 1.88 and 1.51 to 1.72 MHz, 59.5, 55.9 and 62.1°, tt, ss and ff, extracted tank). Up to 16 of the 258 lock points lie at 0.23 V, below the tank's 0.25 V window, where the pump's current is within 0.4% of its value at 0.40 V.
 
+Filter's C2 measured without its loads
+   Symptom: the model took C2 from the filter alone (1.71 pF at tt), while the varactors, the pump's amplifier inputs and the precharge switches hang on vctrl too. The admittance at vctrl with all of them attached, the tank's sides at the running oscillator's common mode, gave 1.98 to 2.48 pF at tt and 2.17 to 2.64 pF at ss from 0.85 V down to 0.05 V, most at low control voltage, where the varactor is inverted and the crossover widest. The model on the parameters of the ``model`` bench's runs at tt and ss (extracted tank), with those values for C2, gave a least phase margin of 54.5° and a narrowest bandwidth of 1.340 MHz at tt and 51.6° and 1.202 MHz at ss, against 59.5° and 1.365 MHz and 55.9° and 1.224 MHz with the filter alone. The settling run's fitted oscillator loaded vctrl with nothing, so the loop bench's model agreement could not show it. Cause: the filter bench measures ``lf`` alone. Fix: the model and loop benches measure the filter with its loads (``benches/loop/filter_loads.sp``, C2 read at 10 MHz), the model takes C2 at each lock point's control voltage, the settling run carries the tank on vctrl, and the filter's own C2 went from 1.7 to 1.2 pF. The band hardly matters, since the tank's sides are held (bands 0, 9 and 15 gave the same C2 to 0.1 fF at tt), nor does the pump code (0.4 fF from code 0 to 15), but the common mode does: 30 mV moved C2 by 0.05 pF at 0.40 V.
+
 Spur bench
 ----------
 
