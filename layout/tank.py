@@ -15,8 +15,8 @@ SWITCH_W = 5.0
 SWITCH_L = 0.13
 SWITCH_FINGERS = 3
 RESISTOR_W = 0.5
-RESISTOR_L = 15.0
-RESISTOR_BENDS = 7
+RESISTOR_L = 17.3
+RESISTOR_BENDS = 6
 
 # fixed capacitance from each side to vss, none when the count is zero
 FIXED_W = 10.0
