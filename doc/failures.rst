@@ -478,3 +478,6 @@ No operating point for the detector's reset deck at slow and cold
 
 Tuning bench unsettled at typical
    Symptom: ``make tuning`` refused the ``vco_tuning`` run at typical, because the count at band 8 and 0.55 V from 6.5 ns (3.67173 GHz) lay 3.1·10⁻⁴ above the count from 25 ns, beyond the 3·10⁻⁴ that the bench allows. Cause: the control's source. The starting oscillator displaces charge from the 38-unit varactor onto vtune, which the bench fed through 10 kΩ into the filter. The control then stood 13 mV high at 6.5 ns and sagged to 2 mV high by 35 ns, and the frequency with it (scratch transient of the oscillator with the same source, control saved). With the control held by a source alone the count rose by 2.0·10⁻⁴ from 6.5 to 25 ns, within the allowance. Fix: the bench drives vtune through 10 Ω, as the loop decks' tuning sweep does.
+
+Bank resistors shorted to vss in the layout
+   Symptom: ``make extracted`` stopped with the ports vss and b0b to b3b shorted, after the layout's constants were set to the schematic's 64 kΩ resistors (l 15 µm, b 7). Cause: with an odd bend count the rppd PCell has an even number of stripes, so both heads lie at the same end of the row, and the Metal1 strap that joins the lower resistor's outer head to the vss column also covered its inner head, which is the bank node. Every bank node and every complement track then sat on vss. Fix: seven stripes of 17.3 µm (b 6), which keep the resistance near 64 kΩ and put the heads at opposite ends, as the layout script assumes.
