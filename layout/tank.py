@@ -164,6 +164,9 @@ class Unit:
 
     def __init__(self, drawing):
         pya = drawing.pya
+        # An odd bend count puts both heads at one end, where the vss strap would cover the bank node's head.
+        if RESISTOR_BENDS % 2:
+            sys.exit(f'tank.py: a resistor of {RESISTOR_BENDS} bends has both heads at one end')
         self.cell = drawing.layout.create_cell('bank_unit')
         drawing.target = self.cell
 
