@@ -87,7 +87,7 @@ def band_steps(parameters, vctrl):
 
 def frozen_lock_points(chosen, moved, step=0.01):
     """The model's lock points of a chip whose band and pump code were set under `chosen` and which then locks
-    under `moved`, with bandwidth and phase margin from moved's pump, filter and gain."""
+    under `moved`, with bandwidth and phase margin from moved's pump, filter with its loads, and gain."""
     chosen_curves = model.whole(model.tuning(chosen))
     moved_curves = model.whole(model.tuning(moved))
     found = []
@@ -98,11 +98,13 @@ def frozen_lock_points(chosen, moved, step=0.01):
             point = model.LockPoint(float(ratio), spread, band, code, 0.0, 0.0, calibrated)
             point.vctrl = moved_curves[band].lock_point(point.locked_ratio * moved.f_ref)
             point.kvco = float(moved_curves[band].slope(point.vctrl))
+            point.c2 = float(moved.c2_at(point.vctrl))
             found.append(point)
     gaining = [point for point in found if point.kvco > 0]
     if gaining:
         bandwidth, margin = model.crossover(moved, [moved.icp(point.code) for point in gaining],
-                                            [point.kvco for point in gaining], [point.locked_ratio for point in gaining])
+                                            [point.kvco for point in gaining], [point.locked_ratio for point in gaining],
+                                            [point.c2 for point in gaining])
         for point, fc, pm in zip(gaining, bandwidth, margin):
             point.bandwidth, point.phase_margin = float(fc), float(pm)
     return found

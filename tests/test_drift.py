@@ -144,6 +144,18 @@ def test_frozen_lock_points_agree_with_the_model_when_nothing_moves():
     assert [point.vctrl for point in frozen] == pytest.approx([point.vctrl for point in plain], abs=1e-9)
 
 
+
+def test_frozen_lock_points_take_the_loaded_c2_as_the_model_does():
+    parameters = synthetic()
+    parameters.c2_loaded = [[0.25, 0.85], [3.4e-12, 1.7e-12]]
+    frozen = drift.frozen_lock_points(parameters, parameters)
+    plain = model.lock_points(parameters)
+    assert [point.c2 for point in frozen] == pytest.approx([point.c2 for point in plain], rel=1e-12)
+    assert [point.bandwidth for point in frozen] == pytest.approx([point.bandwidth for point in plain], rel=1e-12)
+    unloaded = model.lock_points(synthetic())
+    assert min(point.c2 for point in frozen) > 1.7e-12
+    assert all(loaded.phase_margin < alone.phase_margin for loaded, alone in zip(frozen, unloaded))
+
 @pytest.mark.parametrize("shift", [0.003, -0.003])
 def test_frozen_lock_points_move_with_the_band_and_keep_the_code(shift):
     chosen, moved = synthetic(), synthetic(shift)
