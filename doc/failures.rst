@@ -486,4 +486,4 @@ Bands overlap by less than half a band at slow and cold
    Symptom: at ``ss_cold`` the least overlap of adjacent bands is 0.384 of a band (bands 1 and 2, ``bands`` bench, ``build/runs/bands_ss_cold``, extracted tank), against the half band aimed for. The row's 0.333 is met, and every other corner and crossing has 0.53 or more. Cause: the cold varactor's transition lies low (C–V midpoint 0.244 V), so the window of 0.25 to 0.85 V holds only its upper half and each band spans 53 to 63 MHz, while the step at the heavier worst-case capacitors and 3.9 GHz is 27 to 38 MHz. Attempts, each from scratch transients of the tuning sweep on the extracted tank's netlist with the sizes edited: with 46 units and the 6.9 µm unit, the overlap rose to about 0.49 and the bank's top at ``ff_hot`` fell to 3.7986 GHz, 1.03% above 3.76 GHz. With 46 units and a 6.8 µm unit it rose to about 0.505, with the top at ``ff_hot`` at 3.7998 GHz and the bottom at ``ss_bcs`` at 3.521 GHz. That varactor raises the gain by about 21%, so with G0 at 180 the codes at ``ss`` would fall from 5 to 8 to about 1 to 4, below the floor of 2. Fix: none yet. The 46-unit varactor with the 6.8 µm unit needs G0 raised to about 218 and the pump unit cut to about 2.8 µA together, so that the codes and the bandwidth stay where they are. That moves GAIN_TARGET's reset value and the pump's reference and was not done.
 
 Drifted lock point just beyond the mid tap's reach
-   Symptom: a chip searched at ``ss`` and locked at ``ss_high_cold`` (``python3 -m medra.drift`` on the two ``bands`` runs) puts its highest lock point at 0.5556 V, 0.2004 V above that corner's mid tap, 0.4 mV beyond the 0.20 V allowed. The gain there is 133 MHz/V and the pump stays within 0.18% of its mid-tap currents. Cause: the cold chip's curves move up by 0.10 to 0.14% at the mid tap, and its mid tap moves down by 28 mV, so the band picked near its top at ``ss`` locks high at ``ss_high_cold``. Fix: none yet. A wider varactor, as in "Bands overlap by less than half a band at slow and cold", would shorten the move.
+   Symptom: a chip searched at ``ss`` and locked at ``ss_high_cold`` (``python3 -m medra.drift`` on the two ``bands`` runs) puts its highest lock point at 0.5556 V, 0.2004 V above that corner's mid tap, 0.4 mV beyond the 0.20 V allowed. The gain there is 133 MHz/V and the pump stays within 0.18% of its mid-tap currents. The model on the two corners' model bench parameters, with the band and code frozen from ``ss`` (``python3 -m medra.drift --model``, ``build/runs/drift_model_ss.log``), gives a narrowest bandwidth of 1.167 MHz at that point, 0.033 MHz under the row's 1.2 MHz, with a phase margin of 56.2° and relock within 2.25 µs. The other direction gives 1.34 to 1.73 MHz and 55.6°. Cause: the cold chip's curves move up by 0.10 to 0.14% at the mid tap, and its mid tap moves down by 28 mV, so the band picked near its top at ``ss`` locks high at ``ss_high_cold``. Fix: none yet. A wider varactor, as in "Bands overlap by less than half a band at slow and cold", would shorten the move.
