@@ -137,3 +137,66 @@ A chip searched and calibrated at one supply and temperature extreme keeps its b
      - 178
 
 Searched at ``ss_high_cold`` and locked at ``ss``, 38 lock points lie below 0.25 V, down to 0.201 V. The pump at ``ss`` and 0.20 V gives 0.10% more up current and 0.33% more down current than at the mid tap (code 5, scratch run of ``benches/loop/pump.sp`` with the ``ss`` run's corner). In the other direction the highest lock point, 0.556 V, lies 0.4 mV beyond the 0.20 V allowed about the mid tap, and the pump at ``ss_high_cold`` and 0.56 V stays within 0.18% of its mid-tap values (code 5, same kind of scratch run).
+
+Loop model
+----------
+
+The model bench (``signoff/medra.toml``) and its two-worker copy ``model_crossing`` (``signoff/crossings/medra.toml``) measure the blocks on their schematics with the extracted tank and run the loop model over the ratio range and the spread. Runs are in ``build/runs/model_CORNER`` and ``build/runs/model_crossing_CORNER``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bandwidth (MHz)
+     - Phase margin (°)
+     - Relock (µs)
+     - Least overlap
+     - Lowest, highest (GHz)
+     - CPU (s)
+   * - ``tt``
+     - 1.48 to 1.69
+     - 57.6
+     - 2.02
+     - 0.641
+     - 3.435, 3.934
+     - 1800
+   * - ``ss``
+     - 1.42 to 1.70
+     - 56.1
+     - 2.16
+     - 0.564
+     - 3.461, 4.030
+     - 728
+   * - ``ff``
+     - 1.47 to 1.70
+     - 59.1
+     - 1.62
+     - 0.733
+     - 3.387, 3.824
+     - 1019
+   * - ``ss_cold``
+     - 1.40 to 1.68
+     - 58.1
+     - 2.37
+     - 0.386
+     - 3.444, 3.991
+     - 935
+   * - ``ss_high_cold``
+     - 1.29 to 1.79
+     - 55.9
+     - 2.11
+     - 0.561
+     - 3.456, 4.022
+     - 850
+
+The ``tt`` run includes the jitter estimate, 3.02 ps against the 2.0 ps row (49% from the modulator's quantization, 19% bias, 16% oscillator flicker, 15% pump). With the band and code frozen from a search at the other extreme (``python3 -m medra.drift --model``), the chip searched at ``ss`` and locked at ``ss_high_cold`` gives 1.167 to 1.72 MHz and 56.2°, and the reverse 1.34 to 1.73 MHz and 55.6°, with relock within 2.4 µs both ways.
+
+Amplitude
+---------
+
+At ``ff_hot`` the tank bench's oscillator run (band 8, 0.55 V, extracted tank) swings 0.778 V peak between p and n at 3.551 GHz, each side from 0.360 to 1.164 V. The design before the equal-unit bank (the tank at its earlier commit, same bench and crossing) swung 0.773 V peak at 3.630 GHz.
+
+Sign-off of the tank
+--------------------
+
+``signoff run signoff/tank.toml -j 3`` passes, with a least band overlap of 0.676 at ss and 0.676 to 0.799 over the three corners, in 536 s of CPU and 240 s of wall time.
