@@ -194,7 +194,7 @@ The ``tt`` run includes the jitter estimate, 3.02 ps against the 2.0 ps row (49%
 Amplitude
 ---------
 
-At ``ff_hot`` the tank bench's oscillator run (band 8, 0.55 V, extracted tank) swings 0.778 V peak between p and n at 3.551 GHz, each side from 0.360 to 1.164 V. The design before the equal-unit bank (the tank at its earlier commit, same bench and crossing) swung 0.773 V peak at 3.630 GHz.
+At ``ff_hot`` the tank bench's oscillator run (band 8, 0.55 V, extracted tank, ``build/runs/tank_ff_hot``) swings 0.778 V peak between p and n at 3.551 GHz, each side from 0.360 to 1.164 V. The design at commit af1ef25, before the bank of equal units, swung 0.773 V peak at 3.630 GHz in the same bench (``build/runs/old_tank_ff_hot``).
 
 Sign-off of the tank
 --------------------
