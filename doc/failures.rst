@@ -459,10 +459,10 @@ No operating point at slow and cold
    Symptom: at ss, 1.14 V and −40 °C the ``pfd`` bench and the model bench's ``first_edge`` deck stopped before their transients with "Transient op failed, timestep too small", every node at NaN after gmin and source stepping. Cause: the default sparse solver, not the circuit. Each of the ``pfd`` bench's eight slots finds its operating point when simulated alone, while the whole deck fails the same way at −35 °C and converges at 27 and 125 °C with the slow models. Fix: both decks use KLU, which finds the operating point at ss and −40 °C. With ``rshunt=1e12`` the sparse solver converged too and gave the same pulse widths to four digits, but the shunt would add leakage to the standby figures of other benches, so it was not kept. At tt the ``first_edge`` deck gives the same first edge and divider delays 4 fs apart with either solver, in 120 s of CPU with KLU against 145 s (scratch runs with the model bench's deck and netlist).
 
 Bandwidth at slow and cold
-   Symptom: at ss, 1.14 V and −40 °C the model on the measured blocks and the extracted tank gave a narrowest bandwidth of 0.44 MHz (ratio 29.65, band 10, code 14), a predicted error after settling of 134 ppm, and a least band overlap of 0.22. Cause: the cold varactor's curve sits lower in the window, so it tunes 92 to 161 MHz/V about the mid tap but only 53 MHz/V from 0.55 to 0.70 V and 20 MHz/V above. The band search picks the band nearest its target at the mid tap, and with band steps of 29 to 42 MHz and the 18.5 MHz spread the top of the spread lands at 0.73 V, at 27 MHz/V. The overlap is least where the bank's bit 2 step is largest. Fix: none yet. Finer band steps or a wider varactor would keep the lock points on the steep part. Open: listed as ``crossing_slow_cold``.
+   Symptom: at ss, 1.14 V and −40 °C the model on the measured blocks and the extracted tank gave a narrowest bandwidth of 0.44 MHz (ratio 29.65, band 10, code 14), a predicted error after settling of 134 ppm, and a least band overlap of 0.22. Cause: the cold varactor's curve sits lower in the window, so it tunes 92 to 161 MHz/V about the mid tap but only 53 MHz/V from 0.55 to 0.70 V and 20 MHz/V above. The band search picks the band nearest its target at the mid tap, and with band steps of 29 to 42 MHz and the 18.5 MHz spread the top of the spread lands at 0.73 V, at 27 MHz/V. The overlap is least where the bank's bit 2 step is largest. Fix: the bank of equal unit bits, the 38-unit varactor and taps that follow its transition (``doc/tuning.rst``). The ``model_crossing`` bench at ``ss_cold`` then gives 1.40 to 1.68 MHz, 58.1° and a least overlap of 0.386, with lock points from 0.144 to 0.425 V at 149 MHz/V or more (``build/runs/model_crossing_ss_cold``).
 
 Bank too high with slow transistors and best-case passives
-   Symptom: at ss, 1.14 V and 125 °C with bcs passives the bands bench found band 15 spanning only 3.599 to 3.652 GHz over the window, so the spread's bottom at ratio 28.8 (3.582 GHz) locks at 0.135 V on the curve's straight extension. Cause: slow transistors raise the frequency at a given control voltage, through the varactor's threshold and the tank common mode (band 7 at 0.55 V runs at 3.83 GHz at ``ss_cold`` and 3.62 GHz at ``ff_wcs``), and best-case MIM capacitors raise it further (the lowest frequency is 3.538 GHz at ss with wcs passives). The bank was centred on the typical corner and keeps 316 MHz above 3.76 GHz at this crossing. Fix: none yet. About 1.5% more fixed capacitance on the tank, or a 17th band, would cover it. Open: listed as ``crossing_ss_bcs``.
+   Symptom: at ss, 1.14 V and 125 °C with bcs passives the bands bench found band 15 spanning only 3.599 to 3.652 GHz over the window, so the spread's bottom at ratio 28.8 (3.582 GHz) locks at 0.135 V on the curve's straight extension. Cause: slow transistors raise the frequency at a given control voltage, through the varactor's threshold and the tank common mode (band 7 at 0.55 V runs at 3.83 GHz at ``ss_cold`` and 3.62 GHz at ``ff_wcs``), and best-case MIM capacitors raise it further (the lowest frequency is 3.538 GHz at ss with wcs passives). The bank was centred on the typical corner and keeps 316 MHz above 3.76 GHz at this crossing. Fix: the bank of equal unit bits spans 12 to 15%, and its bottom at this crossing is 3.530 GHz, 1.45% below 3.582 GHz, with lock points from 0.245 to 0.490 V about a mid tap of 0.370 V (``bands`` bench, ``build/runs/bands_ss_bcs``).
 
 Tuning over the crossings
 -------------------------
