@@ -181,6 +181,20 @@ The model bench (``signoff/medra.toml``) and its two-worker copy ``model_crossin
      - 0.386
      - 3.444, 3.991
      - 935
+   * - ``ff_hot``
+     - 1.49 to 1.77
+     - 59.3
+     - 1.62
+     - 0.736
+     - 3.376, 3.809
+     - 680
+   * - ``ss_bcs``
+     - 1.37 to 1.84
+     - 59.1
+     - 1.73
+     - 0.611
+     - 3.528, 3.991
+     - 737
    * - ``ss_high_cold``
      - 1.29 to 1.79
      - 55.9
