@@ -195,6 +195,13 @@ The model bench (``signoff/medra.toml``) and its two-worker copy ``model_crossin
      - 0.611
      - 3.528, 3.991
      - 737
+   * - ``ff_wcs``
+     - 1.40 to 1.63
+     - 57.0
+     - 2.18
+     - 0.705
+     - 3.344, 3.893
+     - 1012
    * - ``ss_high_cold``
      - 1.29 to 1.79
      - 55.9
