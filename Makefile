@@ -45,8 +45,29 @@ test: deps all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log with its exit status and wall time beside it,
+# and their lines reach the terminal with the configuration's name in front. The tank's few benches take
+# two cores, which the medra run leaves idle for much of its time, and the medra run takes signoff's
+# default. The target prints every verdict and fails when any run failed.
+SIGNOFF_LOGS = build/signoff/logs
+SIGNOFF_CORES_tank ?= 2
+SIGNOFF_RUNS = $(patsubst signoff/%.toml,$(SIGNOFF_LOGS)/%.status,$(CONFIGS))
+
 signoff:
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	rm -rf $(SIGNOFF_LOGS)
+	mkdir -p $(SIGNOFF_LOGS)
+	$(MAKE) --no-print-directory -j$(words $(CONFIGS)) $(SIGNOFF_RUNS)
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); code=none; seconds=0; \
+	  [ -f $(SIGNOFF_LOGS)/$$name.status ] && read code seconds < $(SIGNOFF_LOGS)/$$name.status; \
+	  echo "$$config: $$(tail -n 1 $(SIGNOFF_LOGS)/$$name.log 2>/dev/null) (exit $$code after $$seconds s, log $(SIGNOFF_LOGS)/$$name.log)"; \
+	  [ "$$code" = 0 ] || status=1; \
+	done; exit $$status
+
+$(SIGNOFF_LOGS)/%.status:
+	@{ start=$$(date +%s); env -u MAKEFLAGS -u MFLAGS signoff run signoff/$*.toml $(if $(SIGNOFF_CORES_$*),-j $(SIGNOFF_CORES_$*)); \
+	   echo "$$? $$(($$(date +%s) - start))" > $@.part; } 2>&1 | tee $(SIGNOFF_LOGS)/$*.log | sed -u 's/^/$*: /'
+	@mv $@.part $@
 
 # closed transistor loop at one corner, with its lock transient
 loop: deps all
