@@ -348,6 +348,21 @@ Lower varactor row floating
 Tank nodes heavier than the estimate
    Symptom: the first clean extraction put 24.9 fF of wiring on each of p and n, against the 15 fF that the schematic had estimated. Cause: a 60 µm TopMetal1 bus beside the capacitors, eight via stacks and a poly gate bar along a single 30-finger varactor row, 14 fF of it to the substrate. Fix: the top plates are bridged directly, each varactor side is folded into two rows that share one contact per finger line and one via stack, and a short TopMetal1 strip drops onto the bit 3 plate. The extracted figure fell to 17.8 fF a side. About 5 fF of it is the capacitors' own edge coupling and 3.7 fF the varactor gates' coupling to their source and drain strips.
 
+Gate stacks of the unit bank against the switch strips
+   Symptom: the first DRC of the bank of equal unit bits found 15 M2.d (Metal2 area) and 30 M1.b errors, one set at each bank cell's gate. Cause: the two-via Metal1-to-Metal3 stack on the gate bar was 0.7 µm tall, so its Metal1 reached 0.16 µm from the ends of the switch's source and drain strips, and its 0.2 × 0.7 µm Metal2 pad held 0.14 µm² against 0.144. Fix: a one-via stack inside the bar's Metal1 and a 0.3 × 0.5 µm Metal2 patch over it.
+
+Plate stacks left behind when the caps moved
+   Symptom: with the caps drawn 1 µm further from the axis, LVS left all 30 bank nodes unmatched and the fixed caps off vss. Cause: the Metal2-to-Metal5 stacks stayed at a fixed distance from the axis and no longer landed on the bottom plates. The fixed caps' vss stack had the same fault. Fix: the generator derives the caps' position from the plate stacks, which keep clear of the switch and the gate tracks, and the fixed caps reach their stack on the inner tie column through a Metal5 tab.
+
+Notches between the fixed caps' top plates
+   Symptom: two 4 µm fixed caps a side gave TM1.b and MIM.e errors. Cause: a 2 µm TopMetal1 strip joined the top plates, leaving notches against the plates' own TopMetal1. Fix: the joining TopMetal1 spans the plates' full height.
+
+Gate bar against the inner tie column
+   Symptom: with a two-finger switch M1.b fired between each gate bar and the inner tie column. Cause: the column was placed from the switch's width alone, while the gate bar's Metal1 reaches out to the outer gate tracks. Fix: the column keeps 0.2 µm beyond whichever reaches further.
+
+Contacts too close where tie columns meet the rows
+   Symptom: Cnt.b at the joint of each tie column and the row under the varactors, once the cell height had changed. Cause: ptap1 spreads its contacts over its length, so two abutting ties could bring their contact grids 0.16 µm apart. Fix: the columns stop 0.3 µm short of the rows and are joined by bare diffusion, implant and Metal1.
+
 Varactor and tank benches
 -------------------------
 
@@ -365,6 +380,9 @@ Extracted tank three times slower
 
 Bandwidth at the slow corner halved by the extracted tank
    Symptom: on the extracted tank the model bench at ss gave 0.40 MHz at ratio 29.95, band 10, with the lock point at 0.77 V and 25 MHz/V, against 0.86 MHz on the schematic, and relock grew from 2.16 to 2.86 µs at the same point. Cause: extraction moved every band up by 0.1 to 0.4%, and above 0.6 V the extracted tank tunes by only about 3 MHz per 0.15 V, so the top of the spread was pushed onto the varactor's flat end. Attempt: a model sweep on the extracted parameters at tt, ss and ff over taps at 6/9/12, 5.5/8.5/11.5 and 5/8/11 units, G0 from 165 to 210 and C2 at 1.0, 0.8 and 0.68 of 2.5 pF. Taps at 5, 8 and 11 units bring the highest lock point at ss to 0.61 V, and C2 at 1.7 pF moves the filter's pole to about 5 MHz, which holds the margin at the widest crossover. Fix: both, with G0 kept at 180. The model bench then meets every row at every corner (1.36 to 1.81, 1.22 to 1.88 and 1.51 to 1.72 MHz, 59.5, 55.9 and 62.1°, tt, ss and ff, extracted tank). Up to 16 of the 258 lock points lie at 0.23 V, below the tank's 0.25 V window, where the pump's current is within 0.4% of its value at 0.40 V.
+
+Filter's C2 measured without its loads
+   Symptom: the model took C2 from the filter alone (1.71 pF at tt), while the varactors, the pump's amplifier inputs and the precharge switches hang on vctrl too. The admittance at vctrl with all of them attached, the tank's sides at the running oscillator's common mode, gave 1.98 to 2.48 pF at tt and 2.17 to 2.64 pF at ss from 0.85 V down to 0.05 V, most at low control voltage, where the varactor is inverted and the crossover widest. The model on the parameters of the ``model`` bench's runs at tt and ss (extracted tank), with those values for C2, gave a least phase margin of 54.5° and a narrowest bandwidth of 1.340 MHz at tt and 51.6° and 1.202 MHz at ss, against 59.5° and 1.365 MHz and 55.9° and 1.224 MHz with the filter alone. The settling run's fitted oscillator loaded vctrl with nothing, so the loop bench's model agreement could not show it. Cause: the filter bench measures ``lf`` alone. Fix: the model and loop benches measure the filter with its loads (``benches/loop/filter_loads.sp``, C2 read at 10 MHz), the model takes C2 at each lock point's control voltage, the settling run carries the tank on vctrl, and the filter's own C2 went from 1.7 to 1.2 pF. The band hardly matters, since the tank's sides are held (bands 0, 9 and 15 gave the same C2 to 0.1 fF at tt), nor does the pump code (0.4 fF from code 0 to 15), but the common mode does: 30 mV moved C2 by 0.05 pF at 0.40 V.
 
 Spur bench
 ----------
@@ -445,3 +463,18 @@ Bandwidth at slow and cold
 
 Bank too high with slow transistors and best-case passives
    Symptom: at ss, 1.14 V and 125 °C with bcs passives the bands bench found band 15 spanning only 3.599 to 3.652 GHz over the window, so the spread's bottom at ratio 28.8 (3.582 GHz) locks at 0.135 V on the curve's straight extension. Cause: slow transistors raise the frequency at a given control voltage, through the varactor's threshold and the tank common mode (band 7 at 0.55 V runs at 3.83 GHz at ``ss_cold`` and 3.62 GHz at ``ff_wcs``), and best-case MIM capacitors raise it further (the lowest frequency is 3.538 GHz at ss with wcs passives). The bank was centred on the typical corner and keeps 316 MHz above 3.76 GHz at this crossing. Fix: none yet. About 1.5% more fixed capacitance on the tank, or a 17th band, would cover it. Open: listed as ``crossing_ss_bcs``.
+
+Tuning over the crossings
+-------------------------
+
+Bank step short of its capacitors
+   Symptom: with 126 kΩ rppd bias resistors on every bank node and a 6.3 µm unit capacitor, the band step came out 0.55% at typical (bands 7 and 8 at 0.40 V, scratch transient of the oscillator), against the 0.75% aimed for. Cause: each resistor is 245 µm of rppd, and its substrate capacitance, about 10 fF a resistor on the bank node, lies in series with the unit capacitor when the bit is off, so it raises the off capacitance and shrinks the step. With ideal resistors in their place the tank's differential capacitance at 0.40 V fell from 331.8 to 233.5 fF at band 0 and the step rose from 26.4 to 33.0 fF (7.2 µm unit, small-signal runs of the tank alone at typical, scratch decks). Fix: 64 kΩ resistors, which halve that capacitance for 19 µA an off copy, and a 6.9 µm unit, with no fixed capacitance on the tank.
+
+Replica taps moving further than the transition
+   Symptom: with the ladder standing directly on the replica's follower, the mid tap ran from 0.278 V at ``ss_cold`` to 0.619 V at ``ff_hot``, while the varactor's C–V midpoint moves from 0.245 to 0.512 V (``bands`` bench), so the taps moved 1.28 times as far and the lock points at ``ff_hot`` would have left the pump's window (0.19 to 0.66 V there). Cause: the replica pmos at dc follows the process more than the running core's common mode does. From ``ss_cold`` to ``ff_hot`` its source-gate voltage falls from 0.56 to 0.31 V, while the oscillator's supply less its common mode falls only from 0.45 to 0.33 V. These figures come from operating points of the bias, precharge and filter at every corner and from scratch transients of the oscillator (bands 0, 7, 8, 15, five control voltages). Fix: the ladder's foot is tied to the follower through one ladder unit and to vss through four, so the mid tap moves 0.69 times as far as the transition (0.286 to 0.471 V). The temperature part of the movement, which the replica follows well, is thereby also cut, which leaves the mid tap 0.04 V above the midpoint at ``ss_cold``, where the pump's window reaches down to about 0.11 V, and 0.04 V below it at ``ff_hot``.
+
+No operating point for the detector's reset deck at slow and cold
+   Symptom: the model bench stopped at ``ss_cold`` in ``benches/loop/pfd_reset.sp`` with "Transient op failed, timestep too small", trouble with node ``en``. Cause: the default sparse solver, as in "No operating point at slow and cold" above. The same deck found its operating point there with the pump before its unit was cut to 3.33 µA, and with the new pump under KLU. Fix: the deck uses KLU, as the ``pfd`` bench and the ``first_edge`` deck do. The reset width at ``ss_cold`` reads 741.4 ps with KLU and the new pump and 741.4 ps with the sparse solver and the old one (the model run's deck rerun by hand in a scratch folder).
+
+Tuning bench unsettled at typical
+   Symptom: ``make tuning`` refused the ``vco_tuning`` run at typical, because the count at band 8 and 0.55 V from 6.5 ns (3.67173 GHz) lay 3.1·10⁻⁴ above the count from 25 ns, beyond the 3·10⁻⁴ that the bench allows. Cause: the control's source. The starting oscillator displaces charge from the 38-unit varactor onto vtune, which the bench fed through 10 kΩ into the filter. The control then stood 13 mV high at 6.5 ns and sagged to 2 mV high by 35 ns, and the frequency with it (scratch transient of the oscillator with the same source, control saved). With the control held by a source alone the count rose by 2.0·10⁻⁴ from 6.5 to 25 ns, within the allowance. Fix: the bench drives vtune through 10 Ω, as the loop decks' tuning sweep does.
