@@ -43,12 +43,14 @@ layout-png:
 test: deps all pytest signoff
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q --durations=10 tests
 
 # The configurations run side by side, each into its own log with its exit status and wall time beside it,
-# and their lines reach the terminal with the configuration's name in front. The tank's few benches take
-# two cores, which the medra run leaves idle for much of its time, and the medra run takes signoff's
-# default. The target prints every verdict and fails when any run failed.
+# and their lines reach the terminal with the configuration's name in front. The target prints every
+# verdict and fails when any run failed. The tank's few benches take two cores. The medra run keeps
+# signoff's default of one bench a core, since its loop, model and spur benches already start two or three
+# ngspice processes each. A ninth core would let each planted fault rerun its three corners at once, but
+# it would also start a ninth bench beside the loop's transistor runs, which set the run's length.
 SIGNOFF_LOGS = build/signoff/logs
 SIGNOFF_CORES_tank ?= 2
 SIGNOFF_RUNS = $(patsubst signoff/%.toml,$(SIGNOFF_LOGS)/%.status,$(CONFIGS))

@@ -452,6 +452,16 @@ Settling run paced by the oscillator's analog copy
 
 Looser reltol moved the transistor oscillator
    Symptom: with reltol at 2e-3 the first 24 ns of the complete transistor deck took 324 s of CPU against 392 s at 1e-3, but the oscillator ran 250 ppm slower over 12 to 20 ns, the divider edges moved by 3 to 5 ps and vctrl by up to 0.9 mV. Cause: trapezoidal integration's phase error on the tank grows with the tolerance. Fix: reltol stays at 1e-3 in every deck.
+
+Stepped tuning moved the spur bench's pump code
+   Symptom: counting band 9 at the three taps in one run with the control stepped between them, as the model bench's sweep deck does, gave 3.66163, 3.68623 and 3.70731 GHz at tt, against 3.66190, 3.68564 and 3.70628 GHz from a restart at each tap, and the calibration gave code 7 in place of 8. Cause: the oscillator still drifts up after the restart's count from 6.5 ns. One restart at the mid tap counted 3.68564 GHz there, 3.68630 GHz from 14 ns and 3.68651 GHz from 30 ns, and a stepped point is counted later in its run. At tt the counts (32511, 32722, 32905) leave the chord's gain 0.8 of a count from the code's rounding edge, so a shift of a few tens of ppm moves the code. These were hand runs of the tuning decks in the spur bench's tt folder (schematic blocks, extracted tank). Fix: the spur bench keeps a restart for every point, and its time is cut by running independent decks two at a time.
+
+Short first spur run misses the zero-charge offset
+   Symptom: a first spur run over 4 or 8 cycles in place of 16, meant to aim the 16-cycle runs, put the zero-charge offset 6.6 and 4.2 ps from the one that the 16-cycle search finds at tt (hand runs of the spur deck in the bench's tt folder). Cause: the pump's net charge is not linear in the phase error, because both halves are on for the reset width and their currents differ, so the offset depends on the modulator's error pattern over the window. Fix: none. Every run of the offset search covers the 16 cycles.
+
+Interpolated band search left the logic's path
+   Symptom: a band search that aimed its probes by the bank's step, to count two or three bands in place of the logic's four, picked band 13 on a test bank where band 12 counts below a target midway between bands 13 and 14, while the logic's search picks 12 there (``tests/test_spur.py``). Cause: the logic's answer depends on every band on its binary path, and the shortcut skipped band 12. A check that the counted bands fall with the code cannot see a band that was never counted. Fix: the spur bench runs the loop bench's own search, one band a run.
+
 Crossings
 ---------
 

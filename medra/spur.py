@@ -2,6 +2,7 @@ import math
 import resource
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -14,6 +15,8 @@ LEAD_CYCLES = 2
 WINDOW_CYCLES = 16
 RELEASE = 2e-9
 FIRST_EDGE = 0.5 / design.F_REF
+# the run ends this long after the window, past its last reference edge
+TAIL = 1e-9
 EDGE_TIME = 40e-12
 STEP_MAX = 50e-12
 KVCO_SPAN = 0.05
@@ -160,6 +163,18 @@ def search_offset(charge, first, slope, tolerance=OFFSET_TOLERANCE, runs=SEARCH_
 
 # runs
 
+def run_stop(lead, cycles, period):
+    """End of a spur run: the window closes half a period before edge lead + cycles, and TAIL follows it."""
+    return FIRST_EDGE + (lead + cycles - 0.5) * period + TAIL
+
+
+def side_by_side(first, second):
+    """first() and second() in two threads, each starting one ngspice process at a time; both results."""
+    with ThreadPoolExecutor(1) as pool:
+        other = pool.submit(second)
+        return first(), other.result()
+
+
 class Spur:
     """Spur runs at one corner: the lock point, the pump code and the filter fixed, the offset free."""
 
@@ -180,7 +195,7 @@ class Spur:
         edges = FIRST_EDGE + np.arange(LEAD_CYCLES + WINDOW_CYCLES) * self.period + self.error + offset
         wave = divider_wave(edges, self.period, self.corner.vdd)
         np.savetxt(folder / "divider.txt", wave, fmt="%.6e")
-        stop = FIRST_EDGE + (LEAD_CYCLES + WINDOW_CYCLES + 0.5) * self.period
+        stop = run_stop(LEAD_CYCLES, WINDOW_CYCLES, self.period)
         self.corner.run("spur", name, {
             "f_ref": design.F_REF, "band": self.band, "code": self.code, "vctrl": f"{self.vctrl:.5f}",
             "tank_cm": f"{self.tank_cm:.5f}", "release": RELEASE, "stop": f"{stop:.6g}", "step_max": STEP_MAX,
@@ -200,6 +215,20 @@ class Spur:
         }
 
 
+def lock_band(corner, mid_tap):
+    """The band that the logic's search picks with the control at the mid tap, and {band: frequency} it counted.
+
+    The loop bench's own search is run, one band a run, since a shortcut that skips a band on the logic's
+    path can end elsewhere on a bank that is out of order there.
+    """
+    return characterise.search_band(corner, design.search_ratio() * design.F_REF, mid_tap)
+
+
+def tank_level(corner, band, names):
+    """Tank common mode of the gain runs, one point a run: the mean of their levels."""
+    return float(np.mean([characterise.tank_common_mode(corner, name, band, 1) for name in names]))
+
+
 def lock_guess(target, points, frequencies):
     """Control voltage at the target frequency, linear on the chord that holds it or on the nearer end chord."""
     index = int(np.clip(np.searchsorted(frequencies, target), 1, len(points) - 1))
@@ -213,14 +242,22 @@ def main():
     corner = characterise.Corner()
     target = RATIO * design.F_REF
 
-    # lock band and pump code, as the loop bench finds them: the search at the measured mid tap
-    # and the counts at the spread's centre; the taps are counted directly, and the lock point and
-    # gain from two points across it, which spares the run the whole tuning curve
-    taps = characterise.taps(corner)
-    band, searched = characterise.search_band(corner, design.search_ratio() * design.F_REF, taps[1])
+    # lock band and pump code as the logic finds them, from the search at the measured mid tap and the
+    # counts at the spread's centre. The lock point and gain come from two points across it, not from the
+    # whole tuning curve. Runs that do not depend on each other go two at a time.
+    def count(name, band, vctrl, keep_tank=False):
+        return characterise.tuning(corner, name, [band], [vctrl], keep_tank=keep_tank)[band][0]
+
+    with ThreadPoolExecutor(1) as pool:
+        filtered = pool.submit(characterise.filter_values, corner)
+        taps = characterise.taps(corner)
+        band, searched = lock_band(corner, taps[1])
+        _, c1, c2 = filtered.result()
+
     # the search has counted the band at the mid tap, so only the outer taps are run
-    outer = characterise.tuning(corner, "tuning", [band], [taps[0], taps[2]])[band]
-    at_taps = [outer[0], searched[band], outer[1]]
+    low_tap, high_tap = side_by_side(lambda: count("tuning_low", band, taps[0]),
+                                     lambda: count("tuning_high", band, taps[2]))
+    at_taps = [low_tap, searched[band], high_tap]
     counts = [design.edge_count(frequency, design.search_ratio()) for frequency in at_taps]
     code = design.pump_code(*counts)
     if code is None:
@@ -231,8 +268,9 @@ def main():
     # lock point, oscillator gain and the tank's common mode, which is the mean over the two points
     guess = lock_guess(target, taps, at_taps)
     points = [guess - KVCO_SPAN, guess + KVCO_SPAN]
-    low, high = characterise.tuning(corner, "kvco", [band], points, keep_tank=True)[band]
-    tank_cm = characterise.tank_common_mode(corner, "kvco", band, len(points))
+    low, high = side_by_side(lambda: count("kvco_low", band, points[0], keep_tank=True),
+                             lambda: count("kvco_high", band, points[1], keep_tank=True))
+    tank_cm = tank_level(corner, band, ["kvco_low", "kvco_high"])
     kvco = (high - low) / (points[1] - points[0])
     if kvco <= 0:
         raise SimulationError(f"band {band} gives {low:.6g} Hz at {points[0]:.4f} V "
@@ -240,31 +278,33 @@ def main():
     vctrl = points[0] + (target - low) / kvco
     if not design.VCTRL_LOW <= vctrl <= design.VCTRL_HIGH:
         raise SimulationError(f"lock point {vctrl:.4f} V lies outside the control window")
-    (icp_up, icp_dn), = characterise.pump(corner, [code], vctrl).values()
-    _, c1, c2 = characterise.filter_values(corner)
 
     print(f"band = {band}")
+    print(f"band_search_runs = {len(searched)}")
     print(f"vctrl_lock = {vctrl:.5f}")
-    for name, frequency in zip(("low", "mid", "high"), at_taps):
-        print(f"f_tap_{name}_ghz = {frequency / 1e9:.6f}")
+    for name, value in zip(("low", "mid", "high"), at_taps):
+        print(f"f_tap_{name}_ghz = {value / 1e9:.6f}")
     print(f"pump_code = {code}")
-    print(f"icp_up_ua = {icp_up * 1e6:.4f}")
-    print(f"icp_dn_ua = {icp_dn * 1e6:.4f}")
     print(f"tank_cm = {tank_cm:.4f}")
     sys.stdout.flush()
 
-    # zero net charge over the window
+    # zero net charge over the window; the pump, which gives the first step, runs beside the first run
     spur = Spur(corner, band, code, vctrl, tank_cm, c1, c2)
     results = {}
 
     def charge(offset):
-        results[offset] = spur.run(offset)
-        figures = results[offset]
-        print(f"search: source offset {offset * 1e12:.2f} ps, pin offset {figures['pin_offset'] * 1e12:.2f} ps, "
-              f"charge {figures['charge'] * 1e15:.3f} fC, ripple {figures['ripple'] * 1e6:.2f} uV")
-        sys.stdout.flush()
-        return figures["charge"]
+        if offset not in results:
+            results[offset] = spur.run(offset)
+            figures = results[offset]
+            print(f"search: source offset {offset * 1e12:.2f} ps, pin offset {figures['pin_offset'] * 1e12:.2f} ps, "
+                  f"charge {figures['charge'] * 1e15:.3f} fC, ripple {figures['ripple'] * 1e6:.2f} uV")
+            sys.stdout.flush()
+        return results[offset]["charge"]
 
+    _, pump = side_by_side(lambda: charge(FIRST_OFFSET), lambda: characterise.pump(corner, [code], vctrl))
+    (icp_up, icp_dn), = pump.values()
+    print(f"icp_up_ua = {icp_up * 1e6:.4f}")
+    print(f"icp_dn_ua = {icp_dn * 1e6:.4f}")
     slope = WINDOW_CYCLES * 0.5 * (icp_up + icp_dn)
     offset, _ = search_offset(charge, FIRST_OFFSET, slope)
     figures = results[offset]

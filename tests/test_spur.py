@@ -194,3 +194,168 @@ def test_window_spans_whole_cycles_from_mid_cycle():
     assert stop - start == pytest.approx(16 * PERIOD)
     with pytest.raises(MeasureError):
         spur.window(ref[:10], 2, 16, PERIOD)
+
+
+# band search
+
+TARGET = 29.6 * (1 - 0.0025) * F_REF
+MID_TAP = 0.55
+
+# mid-tap counts of the bands that the logic's search visited in the spur bench's CI runs at tt, ss and ff
+# (extracted tank of the previous bank), with the band that it picked
+CORNER_BANDS = {
+    "tt": ({8: 3.71328e9, 9: 3.68564e9, 10: 3.65647e9, 12: 3.60465e9}, 9),
+    "ss": ({8: 3.77712e9, 10: 3.71113e9, 11: 3.68195e9, 12: 3.65033e9}, 11),
+    "ff": ({4: 3.72673e9, 5: 3.70148e9, 6: 3.67655e9, 8: 3.62975e9}, 5),
+}
+
+
+def falling_bank(top=3.95e9, step=0.0075):
+    return top * (1 - step * np.arange(16))
+
+
+class BankCorner:
+    """Answers each tuning run of one band at one point from a bank, as ngspice prints it; the bands asked for in turn."""
+
+    def __init__(self, bank, garble=None):
+        self.bank, self.garble = bank, garble
+        self.bands, self.points, self.names = [], [], []
+
+    def run(self, deck, name, parameters=None, minutes=60):
+        assert deck == "tuning"
+        assert parameters["band_first"] == parameters["band_last"] and parameters["vctrl_count"] == 1
+        band = parameters["band_first"]
+        self.bands.append(band)
+        self.points.append(parameters["vctrl_first"])
+        self.names.append(name)
+        if band not in self.bank:
+            raise SimulationError(f"band {band} is off the logic's path")
+        text = f"rise_first = 1\nf_b{band}_v0 = {self.bank[band]:.9e}\n"
+        return self.garble(text) if self.garble else text
+
+
+@pytest.mark.parametrize("corner", sorted(CORNER_BANDS))
+def test_search_picks_the_logic_band_at_each_corner(corner):
+    known, expected = CORNER_BANDS[corner]
+    bench = BankCorner(known)
+    band, measured = spur.lock_band(bench, MID_TAP)
+    assert band == expected
+    assert sorted(bench.bands) == sorted(known) and len(bench.bands) == 4
+    assert measured == pytest.approx(known, rel=1e-9)
+    assert bench.points == [MID_TAP] * 4
+    assert bench.names == [f"search_b{band}" for band in bench.bands]
+
+
+def test_search_takes_the_nearer_band_of_the_pair_in_both_orders():
+    bank = dict(enumerate(falling_bank()))
+    upper, lower = bank[6], bank[7]
+    assert characterise.search_band(BankCorner(bank), upper - 0.2 * (upper - lower), MID_TAP)[0] == 6
+    assert characterise.search_band(BankCorner(bank), upper - 0.8 * (upper - lower), MID_TAP)[0] == 7
+    # the logic keeps the upper band of an exact tie
+    assert characterise.search_band(BankCorner(bank), 0.5 * (upper + lower), MID_TAP)[0] == 6
+
+
+def test_search_at_the_ends_of_the_bank():
+    bank = dict(enumerate(falling_bank()))
+    above = BankCorner(bank)
+    assert characterise.search_band(above, bank[0] + 50e6, MID_TAP)[0] == 0
+    assert above.bands == [8, 4, 2, 1, 0]
+    below = BankCorner(bank)
+    assert characterise.search_band(below, bank[15] - 50e6, MID_TAP)[0] == 15
+    assert below.bands == [8, 12, 14, 15]
+    assert characterise.search_band(BankCorner(bank), 0.6 * bank[0] + 0.4 * bank[1], MID_TAP)[0] == 0
+    assert characterise.search_band(BankCorner(bank), 0.6 * bank[15] + 0.4 * bank[14], MID_TAP)[0] == 15
+
+
+def test_search_follows_the_logic_on_a_bank_that_does_not_fall():
+    # band 12 counts below a target that lies midway between 13 and 14, so the logic never reaches them
+    bank = dict(enumerate(falling_bank()))
+    target = 0.5 * (bank[13] + bank[14])
+    bank[12] = target - 5e6
+    bench = BankCorner(bank)
+    assert characterise.search_band(bench, target, MID_TAP)[0] == 12
+    assert bench.bands == [8, 12, 10, 11]
+
+    # bands 8 and 9 swapped: the band 1 MHz from the target is never the one picked
+    bank = dict(enumerate(falling_bank()))
+    bank[8], bank[9] = bank[9], bank[8]
+    bench = BankCorner(bank)
+    assert characterise.search_band(bench, bank[8] - 1e6, MID_TAP)[0] == 10
+    assert bench.bands == [8, 12, 10, 9]
+    assert characterise.search_band(BankCorner(bank), bank[9] + 1e6, MID_TAP)[0] == 7
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("f_b", "f_c"),
+    lambda text: text.replace("e+09", "e+09x"),
+    lambda text: text.replace("= 3", "= failed 3"),
+    lambda text: "",
+])
+def test_search_fails_on_a_missing_or_garbled_count(garble):
+    bank = dict(enumerate(falling_bank()))
+    with pytest.raises(SimulationError):
+        spur.lock_band(BankCorner(bank, garble), MID_TAP)
+
+
+def test_search_fails_with_its_run():
+    known, _ = CORNER_BANDS["tt"]
+    with pytest.raises(SimulationError):
+        spur.lock_band(BankCorner({band: known[band] for band in (8, 9, 12)}), MID_TAP)
+
+
+# run length and runs side by side
+
+def test_run_ends_after_the_window_with_the_reference_path_delay():
+    stop = spur.run_stop(2, 16, PERIOD)
+    assert stop == pytest.approx(145e-9)
+    for delay in (0.0, 60e-12, 0.9e-9):
+        ref = spur.FIRST_EDGE + delay + PERIOD * np.arange(30)
+        ref = ref[ref < stop]
+        assert ref.size == 18
+        start, end = spur.window(ref, 2, 16, PERIOD)
+        assert end < stop
+    assert spur.run_stop(2, 8, PERIOD) == pytest.approx(stop - 8 * PERIOD)
+
+
+def test_side_by_side_returns_both_in_order_and_passes_a_failure_on():
+    assert spur.side_by_side(lambda: 1, lambda: 2) == (1, 2)
+
+    def fails():
+        raise SimulationError("pump printed no icp_up_c8")
+    with pytest.raises(SimulationError):
+        spur.side_by_side(lambda: 1, fails)
+    with pytest.raises(SimulationError):
+        spur.side_by_side(fails, lambda: 2)
+
+
+# tank common mode of the two gain runs
+
+def write_tank(path, common, frequency):
+    time = np.arange(0, 13e-9, 1 / (frequency * 64))
+    half = 0.2 * np.sin(2 * np.pi * frequency * time)
+    table = np.column_stack([time, common + half, common - half])
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", "No. Variables: 3",
+             f"No. Points: {len(time)}", "Variables:", "\t0\ttime\ttime", "\t1\tv(xvco.p)\tvoltage",
+             "\t2\tv(xvco.n)\tvoltage"]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+
+
+class FolderCorner:
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def test_tank_level_is_the_mean_of_the_two_runs(tmp_path):
+    write_tank(tmp_path / "kvco_low" / "tank_b9_v0.raw", 0.80, 3.69e9)
+    write_tank(tmp_path / "kvco_high" / "tank_b9_v0.raw", 0.86, 3.71e9)
+    corner = FolderCorner(tmp_path)
+    assert spur.tank_level(corner, 9, ["kvco_low", "kvco_high"]) == pytest.approx(0.83, abs=1e-4)
+    assert spur.tank_level(corner, 9, ["kvco_high", "kvco_low"]) == pytest.approx(0.83, abs=1e-4)
+    assert spur.tank_level(corner, 9, ["kvco_high"]) == pytest.approx(0.86, abs=1e-4)
+
+
+def test_tank_level_fails_without_a_run(tmp_path):
+    write_tank(tmp_path / "kvco_low" / "tank_b9_v0.raw", 0.80, 3.69e9)
+    with pytest.raises(SimulationError):
+        spur.tank_level(FolderCorner(tmp_path), 9, ["kvco_low", "kvco_high"])
