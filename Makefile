@@ -9,7 +9,7 @@ RUN = build/signoff/medra.sim
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps rtl layout extracted layout-png test pytest signoff loop logic behavioural benches lopt tuning varactor band-shift standby-blocks clean flow phase-noise crossings crossing-blocks crossing-bands crossing-models
+.PHONY: all deps rtl layout extracted layout-png test pytest signoff loop logic behavioural benches lopt tuning varactor band-shift standby-blocks clean flow phase-noise crossings crossing-blocks crossing-models
 
 all: rtl layout extracted
 
@@ -137,22 +137,23 @@ band-shift: layout extracted
 # crossings of process, supply, temperature and passives, outside CI
 # Every block bench is one run. The model bench runs at every crossing, and at the slow corner and its chip
 # at 1.26 V and -40 C, which give the band drift both ways with the band and pump code frozen from the
-# search. The bands at slow and cold are read back from the model's parameters. A run that measured its
-# figures and missed a row is kept, since the table records it. Each run's CPU time (user, system) and
-# wall time go to its .time file.
+# search. The bands bench's figures are read back from the model's parameters, which hold every band's
+# curve, the taps and the pump at every code. A run that measured its figures and missed a row is kept,
+# since the table records it. Each run's CPU time (user, system) and wall time go to its .time file.
 CROSSINGS := ss_cold ff_hot ss_bcs ff_wcs
 CROSSING_CONFIG := signoff/crossings/medra.toml
 CROSSING_BENCHES := bias pfd cp lf precharge vco_buf div23_cml cml2cmos div23 mmd div2_out tank
 CROSS = build/crossings
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(CROSS)/$(corner)/$(bench).time))
-CROSSING_BANDS := $(foreach corner,ss ss_high_cold ff_hot ss_bcs ff_wcs,$(CROSS)/$(corner)/bands.time)
 CROSSING_MODELS := $(foreach corner,ss ss_high_cold $(CROSSINGS),$(CROSS)/$(corner)/model_crossing.time)
 MODEL_PARAMETERS = $(CROSS)/$(1)/model_crossing/spec/model_crossing/$(1)/parameters.json
 
-# about eight ngspice processes at once: the model runs and the bands take two each, the loop three
+# about eight ngspice processes at once: the model runs take two each, the loop three
 crossings: layout extracted
-	$(MAKE) -j4 $(CROSS)/ss_cold/loop.time crossing-models crossing-bands crossing-blocks
-	$(PYTHON) -m medra.bands --read $(call MODEL_PARAMETERS,ss_cold) > $(CROSS)/ss_cold/bands_read.log
+	$(MAKE) -j4 $(CROSS)/ss_cold/loop.time crossing-models crossing-blocks
+	for corner in ss ss_high_cold $(CROSSINGS); do \
+	  $(PYTHON) -m medra.bands --read $(call MODEL_PARAMETERS,$$corner) > $(CROSS)/$$corner/bands_read.log || exit 1; \
+	done
 	$(PYTHON) -m medra.drift --model $(call MODEL_PARAMETERS,ss) $(call MODEL_PARAMETERS,ss_high_cold) \
 	  > $(CROSS)/drift_ss.log
 	$(PYTHON) -m medra.drift --model $(call MODEL_PARAMETERS,ss_high_cold) $(call MODEL_PARAMETERS,ss) \
@@ -160,8 +161,6 @@ crossings: layout extracted
 	$(PYTHON) -m medra.crossings --root $(CROSS) --out doc/crossings_table.rst
 
 crossing-blocks: $(CROSSING_RUNS)
-
-crossing-bands: $(CROSSING_BANDS)
 
 crossing-models: $(CROSSING_MODELS)
 

@@ -1,6 +1,7 @@
 """The crossings table of doc/crossings.rst, from the runs of make crossings."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -77,6 +78,31 @@ FIGURES = [
 
 BLOCKS = {"bands": "vco (bands)"}
 
+# the model's rows at each crossing and in the drift cases: printed name, label, digits, least, most
+MODEL_ROWS = [
+    ("f_low_ghz", "Lowest frequency (GHz)", 3, None, 3.60),
+    ("f_high_ghz", "Highest frequency (GHz)", 3, 3.76, None),
+    ("band_overlap", "Least band overlap (of a band)", 3, 0.33334, None),
+    ("bandwidth_mhz", "Bandwidth, every lock point (MHz)", 2, 1.2, 2.0),
+    ("phase_margin_deg", "Phase margin, every lock point (°)", 1, 50, None),
+    ("relock_us", "Relock (µs)", 2, None, 3.0),
+    ("spread_depth_pct", "Spread depth (%)", 3, 0.45, 0.55),
+    ("profile_error_pct", "Profile error (% of the depth)", 2, None, 5),
+]
+
+# searched at the first corner, locked at the second
+DRIFTS = [("ss", "ss_high_cold", "drift_ss.log"), ("ss_high_cold", "ss", "drift_ss_reverse.log")]
+
+# the closed transistor loop: printed name, label, scale, digits
+LOOP_FIGURES = [
+    ("band", "Band", 1, 0),
+    ("pump_code", "Pump code", 1, 0),
+    ("pump_code_logic", "Pump code of the logic's rule on the counts", 1, 0),
+    ("lock_ppm", "Frequency error after settling (ppm, ≤ 100)", 1, 1),
+    ("out_ratio", "Core clock over oscillator period (1.99 to 2.01)", 1, 5),
+    ("model_error_pct", "Model against transistors (% of the step, ≤ 20)", 1, 1),
+]
+
 
 def log_path(root, corner, bench):
     """The run's log: signoff's run.log of a deck, command.log of a command bench, or for bands a
@@ -87,6 +113,69 @@ def log_path(root, corner, bench):
             return base / name
     read_back = Path(root) / corner / f"{bench}_read.log"
     return read_back if read_back.is_file() else None
+
+
+def every_value(path, prefix=""):
+    """{name: [each value printed under it]} of a log, with the prefix taken off; a failed run raises."""
+    text = Path(path).read_text(errors="replace")
+    spice.values(text)
+    found = {}
+    for match in re.finditer(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", text):
+        name = match[1].lower()
+        if name.startswith(prefix):
+            found.setdefault(name[len(prefix):], []).append(float(match[2]))
+    return found
+
+
+def judged(found, name, digits, least, most):
+    """'low to high' of every value printed under name, with 'missed' where one leaves the limits."""
+    if found is None:
+        return "not run"
+    if name not in found:
+        raise SimulationError(f"the log holds no {name}")
+    low, high = min(found[name]), max(found[name])
+    text = f"{low:.{digits}f}" if low == high else f"{low:.{digits}f} to {high:.{digits}f}"
+    if (least is not None and low < least) or (most is not None and high > most):
+        text += ", missed"
+    return text.replace("-", "−")
+
+
+def limits_text(least, most):
+    if least is not None and most is not None:
+        return f"{least:g} to {most:g}"
+    return f"≥ {least:g}" if least is not None else f"≤ {most:g}"
+
+
+def model_table(root, corners=CORNERS, drifts=DRIFTS):
+    """The model's rows at each crossing and in each drift case."""
+    columns = [(corner, Path(root) / corner / "model_crossing" / "spec" / "model_crossing" / corner / "command.log", "")
+               for corner in corners]
+    columns += [(f"{chosen} → {moved}", Path(root) / name, "model.") for chosen, moved, name in drifts]
+    found = [every_value(path, prefix) if path.is_file() else None for _, path, prefix in columns]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row"]
+    lines += [f"     - {label}" for label, _, _ in columns] + ["     - Limit"]
+    for name, label, digits, least, most in MODEL_ROWS:
+        lines.append(f"   * - {label}")
+        for (column, _, _), values in zip(columns, found):
+            try:
+                lines.append(f"     - {judged(values, name, digits, least, most)}")
+            except SimulationError as error:
+                raise SimulationError(f"model at {column}: {error}") from None
+        lines.append(f"     - {limits_text(least, most)}")
+    return "\n".join(lines) + "\n"
+
+
+def loop_table(root, corner="ss_cold"):
+    """The closed transistor loop at one crossing."""
+    path = log_path(root, corner, "loop")
+    values = None if path is None else spice.read_log(path)
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure", f"     - {corner}"]
+    for name, label, scale, digits in LOOP_FIGURES:
+        try:
+            lines += [f"   * - {label}", f"     - {cell(values, name, scale, digits)}"]
+        except SimulationError as error:
+            raise SimulationError(f"loop at {corner}: {error}") from None
+    return "\n".join(lines) + "\n"
 
 
 def cpu_seconds(root, corner, bench):
@@ -139,7 +228,7 @@ def table(root, corners=CORNERS):
 
 
 def cpu_table(root, corners=CORNERS):
-    benches = list(dict.fromkeys(figure[0] for figure in FIGURES))
+    benches = list(dict.fromkeys(figure[0] for figure in FIGURES)) + ["model_crossing", "loop"]
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Bench"] + [f"     - {corner}" for corner in corners]
     for bench in benches:
         lines.append(f"   * - {bench}")
@@ -156,7 +245,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         text = (".. generated by python3 -m medra.crossings from the runs under build/crossings\n\n"
-                + table(arguments.root) + "\nCPU time of each run, user and system:\n\n" + cpu_table(arguments.root))
+                + table(arguments.root)
+                + "\nThe model's rows at each crossing, and with the band and pump code searched at one end of the "
+                  "drift and locked at the other:\n\n" + model_table(arguments.root)
+                + "\nThe closed transistor loop at slow and cold:\n\n" + loop_table(arguments.root)
+                + "\nCPU time of each run, user and system:\n\n" + cpu_table(arguments.root))
     except (SimulationError, OSError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
