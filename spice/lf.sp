@@ -20,8 +20,8 @@ xc1m vc1 vss cap_cmim w=40.8u l=40.8u $ 2.5 pf unit
 xc1n vc1 vss cap_cmim w=40.8u l=40.8u $ 2.5 pf unit
 
 * c2
-* 1.2 pf, since the varactors, the pump and the precharge add 0.3 to 0.8 pf on vctrl, and the total of 1.5 to 2.1 pf keeps 56 degrees at the slow corner's widest crossover
-xc2 vctrl vss cap_cmim w=28.1u l=28.1u $ 1.2 pf
+* 1.0 pf, since the varactors, the pump and the precharge add 0.3 to 0.9 pf on vctrl, and the total keeps 57 degrees at the slow corner's widest crossover with G0 at 186
+xc2 vctrl vss cap_cmim w=25.6u l=25.6u $ 1.0 pf
 
 cw1 vc1 vss 20f $ straps across the c1 array
 cw2 vctrl vss 5f $ r1 and c2 routing
