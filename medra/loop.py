@@ -1,4 +1,5 @@
 import resource
+import subprocess
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -9,6 +10,7 @@ from medra import characterise, cosim, design, mash, measure, model, spice
 from medra.spice import SimulationError
 
 DIVIDER_MODEL = spice.ROOT / "benches/behavioural/divider.sv"
+GAIN_CALIBRATION = [spice.ROOT / "tests/logic/gain_tb.sv", spice.ROOT / "rtl/gain_calibration.sv"]
 PHASE_ERROR = 0.3e-9
 SETTLE = 2.2e-6
 TRANSISTOR_CYCLES = 10
@@ -162,6 +164,26 @@ def lock_band(corner, taps):
     return band, code, curve, at_taps, counts, tank_cm
 
 
+def logic_pump_code(folder, counts, target=None):
+    """The pump code of the logic's own gain calibration (rtl/gain_calibration.sv under Icarus) on the counts
+    at the taps; None where the logic reports a failed calibration."""
+    target = design.gain_target() if target is None else target
+    low, mid, high = (int(count) for count in counts)
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / "gain_calibration.vvp"
+    try:
+        subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, GAIN_CALIBRATION)],
+                       check=True, capture_output=True, text=True, timeout=120)
+        result = subprocess.run(["vvp", "-n", str(program), f"+low={low}", f"+mid={mid}", f"+high={high}",
+                                 f"+target={target}"], capture_output=True, text=True, timeout=120)
+    except (subprocess.SubprocessError, OSError) as error:
+        raise SimulationError(f"gain calibration logic: {error}") from None
+    lines = result.stdout.split("\n")
+    if result.returncode != 0 or not lines or not (lines[0] == "failed" or lines[0].startswith("code ")):
+        raise SimulationError(f"gain calibration logic gave no code: {result.stdout.strip()} {result.stderr.strip()}")
+    return None if lines[0] == "failed" else int(lines[0].split()[1])
+
+
 def blocks(corner, band, code, vctrl, tank_cm):
     """The pump at every code, the filter alone and with its loads, and the detector's reset width."""
     pump = characterise.pump(corner, range(16), vctrl)
@@ -196,10 +218,14 @@ def main():
         print(f"f_tap_{name}_ghz = {frequency / 1e9:.6f}")
         print(f"count_tap_{name} = {count}")
     print(f"pump_code = {code}")
+    logic_code = logic_pump_code(corner.folder / "gain_calibration", counts)
+    print(f"pump_code_logic = {logic_code if logic_code is not None else -1}")
     print(f"tank_cm = {tank_cm:.4f}")
     for index in range(len(design.TUNING_POINTS)):
         print(f"f_lock_band_v{index} = {curve[index]:.6e}")
     sys.stdout.flush()
+    if logic_code != code:
+        raise SimulationError(f"pump code {code} against the logic's {logic_code} on counts {counts}")
     word = mash.word_from_ratio(design.N_STEP)
 
     # the first edge, then the two runs side by side; the blocks that only the model needs take the third worker

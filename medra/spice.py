@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,6 +15,20 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
 
 class SimulationError(Exception):
     pass
+
+
+def process_limit():
+    """Semaphore on concurrent ngspice runs from MEDRA_NGSPICE_PROCESSES, or None when it is unset."""
+    setting = os.environ.get("MEDRA_NGSPICE_PROCESSES", "").strip()
+    if not setting:
+        return None
+    if not setting.isdigit() or int(setting) < 1:
+        raise SimulationError(f"MEDRA_NGSPICE_PROCESSES must be a whole number from 1, not {setting!r}")
+    return threading.BoundedSemaphore(int(setting))
+
+
+# a machine shared with other runs sets a lower ceiling than the benches' own workers
+PROCESSES = process_limit()
 
 
 def corner():
@@ -64,6 +79,14 @@ def run_file(path, folder, log, minutes=60):
     path, log = Path(path), Path(log)
     if not path.is_file():
         raise SimulationError(f"{path}: no such deck")
+    if PROCESSES is None:
+        return run_process(path, folder, log, minutes)
+    with PROCESSES:
+        return run_process(path, folder, log, minutes)
+
+
+def run_process(path, folder, log, minutes):
+    began = time.monotonic()
     # line-buffered, so a message on stderr cannot land inside a printed number
     process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", str(path)], cwd=folder, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT, text=True)
@@ -85,7 +108,7 @@ def run_file(path, folder, log, minutes=60):
         process.stdout.close()
     cpu = usage.ru_utime + usage.ru_stime
     # the CPU line goes to the log only, since the returned text carries the deck's figures
-    log.write_text(output + f"ngspice CPU time: {cpu:.1f} s\n")
+    log.write_text(output + f"ngspice CPU time: {cpu:.1f} s\nngspice wall time: {time.monotonic() - began:.1f} s\n")
     if expired.is_set():
         raise SimulationError(f"{path.name} had not finished after {minutes} minutes in {folder}")
     errors = [line.strip() for line in output.splitlines() if ERROR.search(line)]

@@ -257,3 +257,31 @@ def test_a_band_that_does_not_rise_across_the_taps_fails(counted, monkeypatch):
     monkeypatch.setattr(characterise, "search_band", lambda corner, target, vctrl, workers=1: (9, {9: 3.9e9}))
     with pytest.raises(SimulationError):
         loop.lock_band(None, [0.235, 0.38, 0.525])
+
+
+# pump code of the logic itself
+
+@pytest.mark.parametrize("counts", [(32700, 32750, 32890), (32600, 32780, 32930), (32740, 32788, 32900)])
+def test_logic_pump_code_follows_the_rule(tmp_path, counts):
+    from medra.loop import logic_pump_code
+    assert logic_pump_code(tmp_path, counts) == design.pump_code(*counts)
+
+
+def test_logic_pump_code_tells_codes_apart(tmp_path):
+    from medra.loop import logic_pump_code
+    target = design.gain_target()
+    steep, shallow = round(24 * target / 20), round(24 * target / 28)
+    assert logic_pump_code(tmp_path, (32700, 32700 + steep, 32800 + steep)) == 4
+    assert logic_pump_code(tmp_path, (32700, 32700 + shallow, 32800 + shallow)) == 12
+
+
+def test_logic_pump_code_of_a_failed_calibration(tmp_path):
+    from medra.loop import logic_pump_code
+    assert logic_pump_code(tmp_path, (32800, 32790, 32780)) is None
+
+
+def test_logic_pump_code_without_its_logic_fails(tmp_path, monkeypatch):
+    from medra import loop
+    monkeypatch.setattr(loop, "GAIN_CALIBRATION", [tmp_path / "missing.sv"])
+    with pytest.raises(SimulationError):
+        loop.logic_pump_code(tmp_path, (32700, 32750, 32890))
