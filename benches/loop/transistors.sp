@@ -10,7 +10,9 @@
 .csparam step_max={1/(50*ratio*f_ref)}
 
 * KLU, which gives the same edges as the default solver in about 12% less CPU
-.options method=trap reltol=1e-3 klu
+* chgtol ten times the default, so the gates' small charges allow longer steps (22% less CPU at tt, with the edges
+* moved by 0.4 ps over the first 24 ns). The settling deck keeps the default, since its pump charge moved with it.
+.options method=trap reltol=1e-3 klu chgtol=1e-13
 
 vsupply vdd 0 {vdd}
 
