@@ -445,13 +445,17 @@ Spur bench counted the taps at the nominal ratio
    Symptom: the spur bench's calibration counts divided the oscillator by 29.6, while the logic, the model and the loop bench count at the spread's centre, 29.6 × (1 − 0.0025). Cause: the ratio was left at the counting function's default. Fix: the counts use the search ratio. At tt both ratios give code 8.
 
 Loop bench's pump code from an interpolated curve
-   Symptom: at tt the loop bench calibrates to code 7, while the spur bench, which counts at the taps themselves, gets code 8. In the same bands the loop bench's CI run used code 9 at ss and 8 at ff, and the spur bench gets 8 and 5. Cause: the loop bench reads the taps off its seven-point tuning curve by linear interpolation. At tt that puts the mid tap 0.19 MHz low (3.68545 against 3.68564 GHz), and the gain across the chord falls on the other side of a rounding edge (counts 32511, 32720, 32905 against 32511, 32722, 32905). At ff the low tap (0.235 V) lies below the curve's first point at 0.25 V, where ``np.interp`` holds the end value, so the chord's gain reads low and the code high. Fix: none yet. The loop's figures are from those codes.
+   Symptom: at tt the loop bench calibrates to code 7, while the spur bench, which counts at the taps themselves, gets code 8. In the same bands the loop bench's CI run used code 9 at ss and 8 at ff, and the spur bench gets 8 and 5. Cause: the loop bench reads the taps off its seven-point tuning curve by linear interpolation. At tt that puts the mid tap 0.19 MHz low (3.68545 against 3.68564 GHz), and the gain across the chord falls on the other side of a rounding edge (counts 32511, 32720, 32905 against 32511, 32722, 32905). At ff the low tap (0.235 V) lies below the curve's first point at 0.25 V, where ``np.interp`` holds the end value, so the chord's gain reads low and the code high. Fix: the search runs at the measured mid tap and gives that tap's count, and the outer taps are counted in a run of their own, so no tap is read off the curve. The bench also runs the logic's gain calibration (``rtl/gain_calibration.sv`` under Icarus) on the same counts and stops where the two codes differ. At tt band 6 counts 32633, 32814 and 32980 at the taps, which gives code 8 both ways (``signoff sim signoff/medra.toml loop --corner tt``, extracted tank).
 
 Settling run paced by the oscillator's analog copy
    Symptom: the 2.2 µs settling run took 1209 s of CPU at tt, with 55 accepted time points a nanosecond although its largest step is 100 ps. Cause: a dac_bridge turned the fitted 3.7 GHz oscillator into an analog node that only the measurement read, and each of its ramps added time points. Fix: the oscillator stays digital and ngspice writes its edges to ``settling.vcd`` (``eprvcd``), which the bench reads. A 200 ns slice took 79 s against 108 s, and the whole run 888 s at tt. The changed time grid moved ``loop.lock_ppm`` at tt from 17.1 to 21.3 ppm and ``loop.model_error_pct`` from 4.08 to 3.92%. The two runs' 8-cycle means differ by 16 ppm at most, so the lock figure carries a few ppm of numerical scatter.
 
 Looser reltol moved the transistor oscillator
    Symptom: with reltol at 2e-3 the first 24 ns of the complete transistor deck took 324 s of CPU against 392 s at 1e-3, but the oscillator ran 250 ppm slower over 12 to 20 ns, the divider edges moved by 3 to 5 ps and vctrl by up to 0.9 mV. Cause: trapezoidal integration's phase error on the tank grows with the tolerance. Fix: reltol stays at 1e-3 in every deck.
+
+Transistor deck on the critical path of CI
+   Symptom: CI took 47 min on its 8 cores against a limit of 45, and the loop bench's transistor run was the longest single run in it. At tt on the tank of equal unit bits it took 944 s of CPU, with 11081 accepted and 2444 rejected time points in its first 24 ns, 2.2 ps a step against the 5.4 ps allowed. Cause: the truncation error of the gates' small internal charges, which chgtol bounds at 0.01 fC by default, set the step at every edge. Fix: chgtol at 0.1 fC in ``benches/loop/transistors.sp``. Over the first 24 ns at tt the oscillator, divider and core clock edges moved by 0.4 ps at most, the oscillator's mean frequency by 2.2 ppm, vctrl's 1 ns mean by 0.1 mV and the supply current by 0.03 µA in 6.9 mA, in 202 s of CPU against 258 s (the two slices run side by side). The whole bench at tt then gave the same figures to four digits, ``loop.power_mw`` 8.9521 against 8.9519 mW and the transistor run's first phase error 0.4700 against 0.4696 ns, every other figure equal. Its transistor run took 735 s of CPU against 944 s and the bench 1801 s against 2141 s. trtol at 10 changed nothing, and abstol at 0.1 nA with vntol at 10 µV saved no more than the scatter between runs (5%). The settling deck keeps the default, because chgtol at 0.1 fC there moved its 8-cycle means by 15 to 34 ppm over the first 300 ns, though it halved the CPU. Open: the transistor and settling runs now take about as long as each other (735 and 711 s at tt), after about 138 s of characterisation on three workers, as the decks' own times in that run add up (two search rounds of three bands, nine tuning points at about 19.5 s each, then 38.5 s for the first edge). The run itself kept to two ngspice processes. The characterisation needs three points on one worker whatever the split, so it cannot be made shorter this way.
+
 Crossings
 ---------
 
