@@ -456,6 +456,9 @@ Looser reltol moved the transistor oscillator
 Transistor deck on the critical path of CI
    Symptom: CI took 47 min on its 8 cores against a limit of 45, and the loop bench's transistor run was the longest single run in it. At tt on the tank of equal unit bits it took 944 s of CPU, with 11081 accepted and 2444 rejected time points in its first 24 ns, 2.2 ps a step against the 5.4 ps allowed. Cause: the truncation error of the gates' small internal charges, which chgtol bounds at 0.01 fC by default, set the step at every edge. Fix: chgtol at 0.1 fC in ``benches/loop/transistors.sp``. Over the first 24 ns at tt the oscillator, divider and core clock edges moved by 0.4 ps at most, the oscillator's mean frequency by 2.2 ppm, vctrl's 1 ns mean by 0.1 mV and the supply current by 0.03 µA in 6.9 mA, in 202 s of CPU against 258 s (the two slices run side by side). The whole bench at tt then gave the same figures to four digits, ``loop.power_mw`` 8.9521 against 8.9519 mW and the transistor run's first phase error 0.4700 against 0.4696 ns, every other figure equal. Its transistor run took 735 s of CPU against 944 s and the bench 1801 s against 2141 s. trtol at 10 changed nothing, and abstol at 0.1 nA with vntol at 10 µV saved no more than the scatter between runs (5%). The settling deck keeps the default, because chgtol at 0.1 fC there moved its 8-cycle means by 15 to 34 ppm over the first 300 ns, though it halved the CPU. Open: the transistor and settling runs now take about as long as each other (735 and 711 s at tt), after about 138 s of characterisation on three workers, as the decks' own times in that run add up (two search rounds of three bands, nine tuning points at about 19.5 s each, then 38.5 s for the first edge). The run itself kept to two ngspice processes. The characterisation needs three points on one worker whatever the split, so it cannot be made shorter this way.
 
+Oscillator still rising after start-up at slow and cold
+   Symptom: the loop bench's transistor run at ``ss_cold`` (band 7, code 14, started at 0.434 V) ran 0.22% fast in its first reference cycle and 1.18% fast in its last, while the loop pulled vctrl down from 0.466 to 0.408 V. At tt it stayed 0.23 to 0.26% fast from the second cycle on. The oscillator alone shows it. With vctrl held at 0.434 V through 10 Ω (``benches/loop/tuning.sp`` run to 95 ns in a scratch folder with the bench's ``ss_cold`` corner file) it gave 3.7065 GHz at 6.5 ns, 3.7103 GHz at 16 ns and 3.7382 GHz at 88 ns, still rising by about 110 ppm a nanosecond. The same run at tt (band 6, 0.456 V) rose by 100 ppm up to 16 ns and then held. So at ``ss_cold`` the counts from 6.5 ns read the band about 1% low, and the band, the pump code and the fitted oscillator of the settling run come from a frequency that the running oscillator leaves within 100 ns. Cause: not found. From 10 to 36 ns the tank's n side rises 12.5 mV in common mode while the p side falls 1.3 mV, the CML divider's bias line (``icml``) rises 31 mV and the core's tail 8.6 mV. Fix: none yet. Open: listed as ``startup_drift_slow_cold``.
+
 Crossings
 ---------
 
