@@ -445,7 +445,7 @@ Spur bench counted the taps at the nominal ratio
    Symptom: the spur bench's calibration counts divided the oscillator by 29.6, while the logic, the model and the loop bench count at the spread's centre, 29.6 × (1 − 0.0025). Cause: the ratio was left at the counting function's default. Fix: the counts use the search ratio. At tt both ratios give code 8.
 
 Loop bench's pump code from an interpolated curve
-   Symptom: at tt the loop bench calibrates to code 7, while the spur bench, which counts at the taps themselves, gets code 8. In the same bands the loop bench's CI run used code 9 at ss and 8 at ff, and the spur bench gets 8 and 5. Cause: the loop bench reads the taps off its seven-point tuning curve by linear interpolation. At tt that puts the mid tap 0.19 MHz low (3.68545 against 3.68564 GHz), and the gain across the chord falls on the other side of a rounding edge (counts 32511, 32720, 32905 against 32511, 32722, 32905). At ff the low tap (0.235 V) lies below the curve's first point at 0.25 V, where ``np.interp`` holds the end value, so the chord's gain reads low and the code high. Fix: the search runs at the measured mid tap and gives that tap's count, and the outer taps are counted in a run of their own, so no tap is read off the curve. The bench also runs the logic's gain calibration (``rtl/gain_calibration.sv`` under Icarus) on the same counts and stops where the two codes differ. At tt band 6 counts 32633, 32814 and 32980 at the taps, which gives code 8 both ways (``signoff sim signoff/medra.toml loop --corner tt``, extracted tank).
+   Symptom: at tt the loop bench calibrates to code 7, while the spur bench, which counts at the taps themselves, gets code 8. In the same bands the loop bench's CI run used code 9 at ss and 8 at ff, and the spur bench gets 8 and 5. Cause: the loop bench reads the taps off its seven-point tuning curve by linear interpolation. At tt that puts the mid tap 0.19 MHz low (3.68545 against 3.68564 GHz), and the gain across the chord falls on the other side of a rounding edge (counts 32511, 32720, 32905 against 32511, 32722, 32905). At ff the low tap (0.235 V) lies below the curve's first point at 0.25 V, where ``np.interp`` holds the end value, so the chord's gain reads low and the code high. Fix: the search runs at the measured mid tap and gives that tap's count, and the outer taps are counted in a run of their own, so no tap is read off the curve. The bench also runs the logic's gain calibration (``rtl/gain_calibration.sv`` under Icarus) on the same counts and stops where the two codes differ. At tt band 6 counts 32633, 32814 and 32980 at the taps, which gives code 8 both ways (``signoff sim signoff/medra.toml loop --corner tt``, extracted tank). At ``ss_cold`` band 7 counts 32551, 32715 and 32860, which gives code 14 both ways (``signoff sim signoff/crossings/medra.toml loop --corner ss_cold``).
 
 Settling run paced by the oscillator's analog copy
    Symptom: the 2.2 µs settling run took 1209 s of CPU at tt, with 55 accepted time points a nanosecond although its largest step is 100 ps. Cause: a dac_bridge turned the fitted 3.7 GHz oscillator into an analog node that only the measurement read, and each of its ramps added time points. Fix: the oscillator stays digital and ngspice writes its edges to ``settling.vcd`` (``eprvcd``), which the bench reads. A 200 ns slice took 79 s against 108 s, and the whole run 888 s at tt. The changed time grid moved ``loop.lock_ppm`` at tt from 17.1 to 21.3 ppm and ``loop.model_error_pct`` from 4.08 to 3.92%. The two runs' 8-cycle means differ by 16 ppm at most, so the lock figure carries a few ppm of numerical scatter.
@@ -458,6 +458,9 @@ Transistor deck on the critical path of CI
 
 Oscillator still rising after start-up at slow and cold
    Symptom: the loop bench's transistor run at ``ss_cold`` (band 7, code 14, started at 0.434 V) ran 0.22% fast in its first reference cycle and 1.18% fast in its last, while the loop pulled vctrl down from 0.466 to 0.408 V. At tt it stayed 0.23 to 0.26% fast from the second cycle on. The oscillator alone shows it. With vctrl held at 0.434 V through 10 Ω (``benches/loop/tuning.sp`` run to 95 ns in a scratch folder with the bench's ``ss_cold`` corner file) it gave 3.7065 GHz at 6.5 ns, 3.7103 GHz at 16 ns and 3.7382 GHz at 88 ns, still rising by about 110 ppm a nanosecond. The same run at tt (band 6, 0.456 V) rose by 100 ppm up to 16 ns and then held. So at ``ss_cold`` the counts from 6.5 ns read the band about 1% low, and the band, the pump code and the fitted oscillator of the settling run come from a frequency that the running oscillator leaves within 100 ns. Cause: not found. From 10 to 36 ns the tank's n side rises 12.5 mV in common mode while the p side falls 1.3 mV, the CML divider's bias line (``icml``) rises 31 mV and the core's tail 8.6 mV. Fix: none yet. Open: listed as ``startup_drift_slow_cold``.
+
+Settling run stalled at slow and cold
+   Symptom: at ``ss_cold`` the loop bench's settling run had used 35 min of CPU without finishing, against 711 s for the whole 2.2 µs at tt. Its first nanosecond alone took 42 s of CPU for 7444 accepted and 1500 rejected time points, a median step of 0.13 ps, where the tt run takes about 42 time points a nanosecond. No node moved by more than 40 µV in that nanosecond (scratch run of the bench's deck, files and parameters, every vector saved). Cause: the non-quasi-static states of bit 2's on switches in the tank that loads vctrl (X12, X21, X52 and X107 of the extracted tank, RF model, source and drain near 0 V). They sit near −22.39 and wander by about 1 mV, and the gear integration's truncation error on them sets the step. Fix: none yet. The settling deck holds the tank as drawn, so it cannot leave the RF model out without measuring another load.
 
 Crossings
 ---------
