@@ -58,7 +58,7 @@ def test_steep_bands_calibrate_to_a_low_code():
 
 
 def test_half_the_gain_needs_codes_past_the_range():
-    slope = 0.74 * design.KVCO_NOMINAL
+    slope = 0.70 * design.KVCO_NOMINAL
     assert expected_code(slope) > 15
     found = rows(bands.figures(linear(slope)))
     assert found["calibration_failures"] == 129
