@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # calibration rule
 
 def test_gain_target_at_the_nominal_gain():
-    assert design.gain_target() == round(32768 * 210e6 * 0.10 / (29.6 * (1 - 0.0025) * 125e6))
+    assert design.gain_target() == round(32768 * 212e6 * 0.10 / (29.6 * (1 - 0.0025) * 125e6))
 
 
 def test_search_aims_at_the_spread_centre():
