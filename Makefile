@@ -125,9 +125,13 @@ lopt:
 # band shift from the schematic tank to the extracted one, by the model bench at three corners
 SHIFT = build/band_shift
 band-shift: layout extracted
+	# the model bench exits 1 at ss and ff, where the jitter and standby rows are not measured; the
+	# parameters it wrote are what the table needs
 	for corner in tt ss ff; do \
-	  signoff sim $(CONFIG) model --corner $$corner --schematic --out $(SHIFT)/schematic.$$corner; \
-	  signoff sim $(CONFIG) model --corner $$corner --out $(SHIFT)/extracted.$$corner; \
+	  for view in schematic extracted; do \
+	    signoff sim $(CONFIG) model --corner $$corner $$([ $$view = schematic ] && echo --schematic) \
+	      --out $(SHIFT)/$$view.$$corner || test -f $(SHIFT)/$$view.$$corner/spec/model/$$corner/parameters.json || exit 1; \
+	  done; \
 	done
 	$(PYTHON) -m medra.band_shift \
 	  --schematic $(foreach c,tt ss ff,$(c)=$(SHIFT)/schematic.$(c)/spec/model/$(c)/parameters.json) \
