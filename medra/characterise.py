@@ -66,7 +66,8 @@ class Corner:
         extra = spice.kit_cells(needed, spice.subcircuits(netlist))
         self.includes = (f'.include "{corner["header"]}"\n.include "{corner["netlist"]}"\n{extra}'
                          + "".join(f'.include "{spice.ROOT / path}"\n' for path in HIERARCHY)
-                         + tank_load(netlist))
+                         + tank_load(netlist) + quasi_static_tank(netlist)
+                         + tank_load(netlist, "tank_load_quasi_static", "tank_quasi_static"))
 
     def run(self, deck, name, parameters=None, minutes=60):
         """Run benches/loop/DECK.sp in its own folder NAME, beside its corner.sp and params.sp."""
@@ -89,8 +90,8 @@ def tank_ports(netlist):
     return ports
 
 
-def tank_load(netlist):
-    """A tank_load subcircuit (vdd vss vtune b0 b1 b2 b3 p n) around the netlist's own tank.
+def tank_load(netlist, name="tank_load", tank="tank"):
+    """A subcircuit NAME (vdd vss vtune b0 b1 b2 b3 p n) around TANK, which has the netlist's tank's ports.
 
     The benches that load vctrl with the tank name it through this cell, so that its port list is read from
     one place, the tank itself. A complement port bNb is driven from bN by a kit inverter.
@@ -108,8 +109,40 @@ def tank_load(netlist):
     missing = set(TANK_NETS) - set(nets)
     if missing:
         raise SimulationError(f"the tank has no port {', '.join(sorted(missing))}")
-    return (".subckt tank_load vdd vss vtune b0 b1 b2 b3 p n\n" + "".join(complements)
-            + f"xtank {' '.join(nets)} tank\n.ends tank_load\n")
+    return (f".subckt {name} vdd vss vtune b0 b1 b2 b3 p n\n" + "".join(complements)
+            + f"xtank {' '.join(nets)} {tank}\n.ends {name}\n")
+
+
+def quasi_static_tank(netlist):
+    """The netlist's tank as a subcircuit tank_quasi_static, its band switches on the kit's quasi-static model.
+
+    A band switch is a kit nmos whose gate is a band bit or its complement. The varactors keep the RF model.
+    At ss_cold the non-quasi-static states of the on switches held the settling run to steps of 0.13 ps,
+    while vctrl only sees the bank through the varactors at the loop's rate.
+    """
+    block = re.search(r"(?ims)^[ \t]*\.subckt\s+tank\b.*?^[ \t]*\.ends\b[^\n]*", netlist)
+    if not block:
+        raise SimulationError("the netlist holds no tank subcircuit")
+    lines = re.sub(r"[ \t]*\n[ \t]*\+[ \t]*", " ", block[0]).splitlines()
+    gates = {f"b{bit}" for bit in range(4)} | {f"b{bit}b" for bit in range(4)}
+    switches = 0
+    for number, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        positional = [word for word in words if "=" not in word]
+        if len(positional) != 6 or positional[5].lower() != "sg13_lv_nmos" or positional[2].lower() not in gates:
+            continue
+        switches += 1
+        if re.search(r"(?i)\brfmode\s*=", line):
+            lines[number] = re.sub(r"(?i)\brfmode\s*=\s*\S+", "rfmode=0", line)
+        else:
+            lines[number] = line + " rfmode=0"
+    if not switches:
+        raise SimulationError("the tank has no band switch")
+    lines[0] = re.sub(r"(?i)(\.subckt\s+)tank\b", r"\1tank_quasi_static", lines[0])
+    lines[-1] = ".ends tank_quasi_static"
+    return "\n".join(lines) + "\n"
 
 
 def found(log, names, deck):

@@ -332,6 +332,44 @@ def test_tank_load_of_a_missing_or_unknown_port_fails(netlist):
         characterise.tank_load(netlist)
 
 
+BANKED = (".subckt tank vss vtune b0 b1 b2 b3 b0b b1b b2b b3b p n\n"
+          "X0 vtune n vtune vss sg13_lv_nmos w=2u l=0.3u rfmode=1 m=38\n"
+          "X12 bank_n b2 bank_p vss sg13_lv_nmos w=5u l=0.13u rfmode=1 m=3\n"
+          "X13 spare_n b1b\n+ spare_p vss sg13_lv_nmos w=5u l=0.13u\n"
+          "C1 bank_p p 50f\n"
+          ".ends tank\n"
+          ".subckt lf vctrl vc1 vss\nX1 vctrl b2 vc1 vss sg13_lv_nmos rfmode=1\n.ends lf\n")
+
+
+def test_quasi_static_tank_sets_only_the_band_switches_to_rfmode_0():
+    lines = characterise.quasi_static_tank(BANKED).splitlines()
+    assert lines[0] == ".subckt tank_quasi_static vss vtune b0 b1 b2 b3 b0b b1b b2b b3b p n"
+    assert lines[-1] == ".ends tank_quasi_static"
+    assert "X0 vtune n vtune vss sg13_lv_nmos w=2u l=0.3u rfmode=1 m=38" in lines
+    assert "X12 bank_n b2 bank_p vss sg13_lv_nmos w=5u l=0.13u rfmode=0 m=3" in lines
+    assert "X13 spare_n b1b spare_p vss sg13_lv_nmos w=5u l=0.13u rfmode=0" in lines
+    assert "C1 bank_p p 50f" in lines
+    assert not any("lf" in line for line in lines)
+
+
+def test_quasi_static_tank_load_names_its_own_tank():
+    load = characterise.tank_load(BANKED, "tank_load_quasi_static", "tank_quasi_static").splitlines()
+    assert load[0] == ".subckt tank_load_quasi_static vdd vss vtune b0 b1 b2 b3 p n"
+    assert "xtank vss vtune b0 b1 b2 b3 b0b b1b b2b b3b p n tank_quasi_static" in load
+    assert load[-1] == ".ends tank_load_quasi_static"
+
+
+@pytest.mark.parametrize("netlist", [
+    ".subckt lf vctrl vc1 vss\n.ends\n",
+    ".subckt tank vss vtune b0 b1 b2 b3 p n\nX0 vtune n vtune vss sg13_lv_nmos rfmode=1\n.ends\n",
+    ".subckt tank vss vtune b0 b1 b2 b3 p n\nX12 bank_n b2 bank_p vss sg13_lv_nmos rfmode=1\n",
+    ".subckt tank vss vtune b0 b1 b2 b3 p n\nX12 bank_n b2 vss sg13_lv_nmos rfmode=1\n.ends\n",
+])
+def test_quasi_static_tank_of_a_garbled_netlist_fails(netlist):
+    with pytest.raises(SimulationError):
+        characterise.quasi_static_tank(netlist)
+
+
 # the filter with its loads
 
 def filter_log(values, points, change=None):

@@ -61,10 +61,11 @@ xlf vctrl vc1 0 lf
 xprecharge vdd 0 iladder pre0 pre1 vctrl vc1 precharge
 
 * the tank loads vctrl, its sides held at the running oscillator's common mode
+* its band switches are quasi-static, since their RF states held the run to 0.13 ps steps at ss_cold
 vtank tank_drive 0 {tank_cm}
 rtankp tank_drive p 10
 rtankn tank_drive n 10
-xtank vdd 0 vctrl b0 b1 b2 b3 p n tank_load
+xtank vdd 0 vctrl b0 b1 b2 b3 p n tank_load_quasi_static
 
 * oscillator fitted to the lock band's tuning curve at this corner
 avco vctrl vco_d oscillator
