@@ -41,7 +41,7 @@ Review of the plan
      - Bandwidth at 1.14 V: the resistor-mirror current falls 8 to 10% with the supply, which a calibration of Kvco alone cannot see. Short counts (±6%) and code rounding add to it, and the slow loop fell to about 1.13 MHz.
      - serious
      - The precharge taps are made by the bias current in an rppd ladder, so the measured frequency step scales with the pump current. Counts run over 32768 cycles. A code outside 0..15, or G ≤ 0, sets calibration failed. The bias now holds a gate-source voltage across its rppd, so the current no longer follows the supply (see S2).
-     - Logic case ``gain_out_of_range``. Model row ``bandwidth`` at every corner, and the fault ``cp_down_base_half_width``, a pump current error that the calibration cannot see, which that row catches. At slow and cold the calibration still finds a code (6 to 15 over the ratio range), but the bandwidth falls to 0.44 MHz there (see C1 and ``doc/crossings.rst``). Open: ``crossing_slow_cold``.
+     - Logic case ``gain_out_of_range``. Model row ``bandwidth`` at every corner, and the fault ``cp_down_base_half_width``, a pump current error that the calibration cannot see, which that row catches. At every crossing the calibration finds a code (4 to 13 over the ratio range and the crossings) and the bandwidth stays within 1.46 to 1.94 MHz (``make crossings``, ``doc/crossings.rst``).
    * - R6
      - A lock detector that restarts its count every 256-cycle window accepts any steady error below 3906 ppm and never sees a single cycle slip.
      - serious
@@ -131,7 +131,7 @@ Second review of the plan
    * - S1
      - A band chosen at one supply and temperature extreme can leave the control window at the other, since the tank common mode and the varactor's threshold move the curve. Measured on band 9 (tt transistors): 3.70 GHz needs 0.645 V at 1.2 V and 27 °C, 0.67 V at 1.14 V and 125 °C, and is out of reach at 1.26 V and −40 °C, about one band step away.
      - serious
-     - None yet on the committed design. The lower taps leave more room above the lock points, but a band step of drift needs either a new search or a band wider than the window gives. The bank of equal unit bits and the taps that follow the varactor (D2, P4) are meant to answer it.
+     - The bank of equal unit bits, the 38-unit varactor and the taps that follow the varactor's transition (D2, P4), with G0 at 188. A chip searched at ss and locked at 1.26 V and −40 °C keeps its lock points within 0.286 to 0.548 V and its bandwidth within 1.23 to 1.82 MHz, and the reverse within 0.208 to 0.441 V and 1.43 to 1.86 MHz.
      - The crossings' band drift (``doc/crossings.rst``, ``python3 -m medra.drift``): on the extracted tank with slow transistors a band chosen at 1.14 V and 125 °C shifts 0.07 to 0.39% at 1.26 V and −40 °C, and every lock point stays in the window, the highest moving from 0.61 to 0.68 V, where the gain falls from 100 to 52 MHz/V. Open: the typical and fast transistors, and the halved loop gain, listed in ``signoff/pending``.
    * - S2
      - The pump code is frozen after calibration while the resistor-mirror current follows the supply, so a code calibrated at 1.26 V leaves the bandwidth 14 to 16% low at 1.14 V.
@@ -243,8 +243,8 @@ Each block's shortest bench was run once at slow and cold, fast and hot at 1.14 
    * - C1
      - At slow and cold (ss, 1.14 V, −40 °C) the curves flatten above the high tap and the search leaves lock points up to 0.73 V at 27 MHz/V, so the narrowest bandwidth is 0.44 MHz and the model predicts 134 ppm after settling. The least band overlap is 0.22 (bands 3 and 4) and 0.30 among the bands the loop uses there.
      - serious
-     - None yet on the committed design. A band step plus the spread needs 48 to 60 MHz of steep tuning, and the window gives about 45 to 50 MHz there, so finer band steps or a wider varactor are needed. Both are part of the tuning change of D2.
-     - Model bench ``model_crossing`` and the tank bench at ``ss_cold``. Open: ``crossing_slow_cold`` in ``signoff/pending``.
+     - The tuning change of D2. At ``ss_cold`` the mid tap sits at 0.287 V beside the varactor's transition (0.244 V), the least chord gain is 154 MHz/V, and the model gives 1.47 to 1.80 MHz and 59.4°. Adjacent bands overlap by 0.386 there, short of the half band aimed for (``bank_half_band_overlap``).
+     - Model bench ``model_crossing`` at ``ss_cold`` (rows ``crossing_*`` of ``signoff/crossings/medra.toml``), the tank bench there, and the ``loop`` bench at ``ss_cold`` (``crossing_lock``), by ``make crossings``.
    * - C2
      - The ``pfd`` bench and the ``first_edge`` deck found no operating point at ss and −40 °C with the default solver.
      - moderate
@@ -253,8 +253,8 @@ Each block's shortest bench was run once at slow and cold, fast and hot at 1.14 
    * - C3
      - With slow transistors and best-case passives (ss, 1.14 V, 125 °C, bcs) the bank's lowest frequency in the window is 3.599 GHz, so the bottom of the spread at ratios 28.80 to 28.93 needs control voltages from 0.243 down to 0.135 V.
      - serious
-     - None yet on the committed design. About 1.5% more fixed capacitance on the tank, or a 17th band, would cover it, since the bank has 316 MHz to spare above 3.76 GHz there. The tuning change of D2 recentres the bank.
-     - ``bands`` bench at ``ss_bcs``. Open: ``crossing_ss_bcs`` in ``signoff/pending``.
+     - The tuning change of D2. The bank now reaches 3.528 GHz at ``ss_bcs``, 1.5% under 3.582 GHz, with no fixed capacitance, since its top at ``ff_hot`` keeps only 1.3% above 3.76 GHz.
+     - ``model_crossing`` at ``ss_bcs`` with the bands read back from it (``make crossings``), and the ``bands`` bench at ``ss_bcs`` (``doc/tuning.rst``).
 
 Review of the complete design
 -----------------------------
@@ -278,8 +278,8 @@ The design was reviewed again once every part of the specification had been buil
    * - D2
      - The tuning holds at tt, ss and ff only because their extremes cancel. The varactor's C–V midpoint follows the tank's common mode (0.27 V at ss and −40 °C, with a common mode of 0.719 V, 0.42 V at tt, 0.48 V at ff and −40 °C with 0.878 V), while the taps follow an NMOS gate-source voltage the other way (mid tap 0.416 V at ``ss_cold`` and 0.356 V at ``ff_wcs``), so the two slide about 0.27 V apart. The bank spans 12.9 to 16.3% and sits about 2% high, so at ``ss_cold`` a band step is 29 to 42 MHz, and a step plus the spread's 18.5 MHz overruns the 45 to 50 MHz of steep tuning. There the loop bench stops before the loop starts, because band 10, which the search picks, reaches only 3.6996 GHz against the 3.706 GHz that 29.65 needs, and the model gives 0.44 MHz and 134 ppm. At ``ss_bcs`` the bank misses 3.582 GHz by 17 MHz. Bands 3 and 4 overlap by 0.22, because every bit has the same bias resistors while the capacitors differ in shape. Off bits rest at 0 V and conduct on the negative swing (125 µA per 20 µm at ff and 125 °C), which costs up to 10% of the amplitude.
      - serious
-     - Open: the tuning work, in progress. A bank of equal unit bits, each bit built from copies of the drawn bit-0 cell, with off copies biased from the bit's complement, a wider varactor with the pump's unit current resized to match, and taps from a replica that follows the varactor's transition (see P4). The sizes are not final.
-     - To be covered by the ``bands`` bench at every corner and crossing (coverage, overlap, gain about the mid tap, band, pump code and pump current at every lock point), ``make crossings`` and its table, the ``model`` bench at tt, ss and ff and ``model_crossing`` at ``ss_cold``, the band drift both ways between ss and ``ss_high_cold`` (``python3 -m medra.drift``, with the model's rows at frozen settings), and the ``loop`` bench at ``ss_cold`` (``signoff sim signoff/crossings/medra.toml loop --corner ss_cold``). Open: ``crossing_slow_cold``, ``crossing_ss_bcs`` and ``drift_after_search`` in ``signoff/pending``.
+     - Fixed. Bit k is 2\ :sup:`k` copies of one drawn bit-0 cell (two 6.9 µm MIM capacitors, a 5 µm switch of three fingers and four 64 kΩ rppd resistors), and an off copy's nodes rest at half the supply between the bit's complement and vss. The varactor has 38 units a side. No fixed capacitance is placed, since the bank's ends keep 1.3% (top at ``ff_hot``) and 1.5% (bottom at ``ss_bcs``) and a fixed capacitor would trade one for the other. The pump unit is 3.33 µA and G0 is 188, which keeps the codes within 4 to 13 at every corner and crossing. The taps come from a replica that follows the varactor's transition (see P4). Adjacent bands overlap by 0.386 at ``ss_cold``, short of the half band aimed for (``bank_half_band_overlap`` in ``signoff/pending``). The oscillator swings 0.778 V peak at ``ff_hot`` against 0.773 V before (``doc/tuning.rst``).
+     - The ``bands`` bench at every corner and crossing (``doc/tuning.rst``), ``make crossings`` with ``model_crossing`` at every crossing, at ss and at ``ss_high_cold`` and its table (``doc/crossings.rst``), the band drift both ways between ss and ``ss_high_cold`` with the model's rows at frozen settings (``python3 -m medra.drift --model``), the ``loop`` bench at ``ss_cold`` (``crossing_lock``), and the ``model`` bench at tt, ss and ff in CI.
    * - D3
      - The tail gate has no filter, so the bias's noise reaches the 2.75 mA tail through a 60.5:1 mirror from a 2 µm by 0.25 µm diode and gives 1.29 ps of the 2.81 ps estimate. The filter had been left out so that the tuning counts could start 6.5 ns after the oscillator (F4).
      - serious
@@ -288,8 +288,8 @@ The design was reviewed again once every part of the specification had been buil
    * - D4
      - The model's C2 (1.7 pF) is measured on ``lf`` alone. The varactors add 0.21 to 0.72 pF on vctrl, most at low control voltage where the crossover is widest, and the pump and precharge add more, so the third pole falls from 4.9 MHz to 3.5 to 3.9 MHz and the phase margin by 3.5 to 6°, against 5.9° of margin at ss. The settling run's fitted oscillator loads vctrl with nothing, so the model's agreement with it cannot show the error.
      - serious
-     - Open: the loop-model work, in progress. The filter is measured with the tank, pump and precharge on vctrl (``benches/loop/filter_loads.sp``, C2 read at 10 MHz), the model takes C2 at each lock point's control voltage, the settling run carries the tank on vctrl, and the filter's own C2 goes from 1.7 to 1.2 pF.
-     - To be covered by the ``filter_loads`` deck in the ``model`` and ``loop`` benches, the model rows ``bandwidth`` and ``phase_margin`` at every corner and at ``ss_cold`` (``model_crossing``), and ``model_error_pct`` of the ``loop`` bench with the tank on vctrl. The figures on the final design come from the next CI run.
+     - Fixed. The filter is measured with the tank, pump and precharge on vctrl (``benches/loop/filter_loads.sp``, C2 read at 10 MHz), the model takes C2 at each lock point's control voltage, and the settling run carries the tank on vctrl, with its band switches on the kit's quasi-static model. The filter's own C2 went from 1.7 to 1.0 pF, which with the loads gives 1.4 to 2.2 pF and a least phase margin of 57.3° at ss (``model_crossing`` at ss).
+     - The ``filter_loads`` deck in the ``model`` and ``loop`` benches, the model rows ``bandwidth`` and ``phase_margin`` at every corner (CI) and crossing (``make crossings``), and ``model_error_pct`` of the ``loop`` bench with the tank on vctrl.
    * - D5
      - Both pump halves are on for 555 ps a cycle at tt (399 to 775 ps over the crossings), 128 to 248 ps of it from the delay cell and the rest from the reset loop. The overlap makes most of the pump's noise, turns the pump mismatch into a static offset, and folds the modulator's error through the up/down mismatch (0.14, 0.34 and 0.86 ps at 0.8, 2 and 5% mismatch).
      - moderate
@@ -365,8 +365,8 @@ The plan's answer to the review above adds a cancellation DAC beside the pump, a
    * - P4
      - A mid tap that follows the varactor's 0.2 V transition moves the lock points with it. With the mid tap at 0.59 V at ff, the lowest lock point at ``ss_cold`` is 0.12 V, where the pump's down current is already 2 to 2.4% off. With two supply pins, the oscillator's at 1.26 V and vdd at 1.14 V leave the pump 0.16 V less. AC coupling of the varactor's gates would pin the transition, but the specification puts the gate on a tank node, so that change is not open.
      - serious
-     - Open: the tuning work, in progress. Lock points stay within 0.20 V of the mid tap at every corner and crossing, which needs at least 125 MHz/V at the largest band step (0.84%), every lock point lies where the pump holds its current within 1%, and the taps follow the transition only as far as that allows. Both supply pins are on the same supply within a stated difference.
-     - To be covered by the ``bands`` bench at every corner and crossing, which prints the lock points and the pump's current at each, ``make crossings`` and its table, and the model rows ``bandwidth`` and ``phase_margin`` at every lock point in the ``model`` and ``model_crossing`` benches.
+     - Fixed. The ladder's foot is tied to the replica's follower through one ladder unit and to vss through four, so the mid tap moves 0.69 times as far as the varactor's transition (0.287 V at ``ss_cold`` to 0.471 V at ``ff_hot``). Every lock point at every corner and crossing lies within 0.20 V of its mid tap, where the least gain is 149 MHz/V and the pump's up and down currents stay within 0.4% of their mid-tap values. Both supply pins belong to the jitter work.
+     - The ``bands`` bench at every corner and crossing, which prints the lock points and the pump's current at each (``doc/tuning.rst``), ``make crossings`` and its table, and the model rows ``bandwidth`` and ``phase_margin`` at every lock point in the ``model`` and ``model_crossing`` benches.
    * - P5
      - A 10% gain error of the DAC alone uses all of a 20 dB cancellation, and a 5-bit requantised error in steps of 1/16 period clips at ±16 and gives 16.5 to 18.7 dB at 10%.
      - minor

@@ -54,7 +54,7 @@ Drawn tank
 
 The varactor bench measures one varactor of the pair as a two-port at 3.7 GHz, gate at the tank's common mode, as in "Performance evaluation of CMOS varactors for wireless RF applications", sections 2 and 6 (``doc/figures/varactor.png``). Its least Q lies in the C–V transition near 0.45 V. The layout fault of ``signoff/tank.toml`` (``tests/faults/tank_gate_on_wrong_bit.patch``, bit 1's gate line drawn on bit 2's track) is caught by lvs.
 
-Extraction moves every band up by 0.11 to 0.42% at 0.55 V (``doc/band_shift.rst``, ``doc/figures/band_shift.png``, ``make band-shift``, model bench with and without ``--schematic`` at tt, ss and ff), against the slower oscillator that the plan expected. The schematic's transistors carry the model's own layout estimates of junction and overlap capacitance, and the extracted ones carry the drawn geometry (``pre_layout=0``), which is smaller. The shift moved the lock points at ss up the window to 0.77 V, where the oscillator gains 25 MHz/V, and the narrowest bandwidth there fell from 0.86 to 0.40 MHz. The loop was redesigned from the extracted curves (``doc/departures.rst``).
+On the bank of equal unit bits, extraction moves the bands by −0.40 to +0.05% at 0.55 V (``doc/band_shift.rst``, ``doc/figures/band_shift.png``, ``make band-shift``, model bench with and without ``--schematic`` at tt, ss and ff, run on the final tank with G0 at 180 and a 1.2 pF C2, which bear on no band's frequency). The low bands, whose many on copies put the drawn wiring of the bank on the tank, move down most. The earlier bank, of unequal bits, moved up by 0.11 to 0.42%, because the schematic's transistors carry the model's own layout estimates of junction and overlap capacitance and the extracted ones the smaller drawn geometry (``pre_layout=0``).
 
 Closed loop on transistors
 --------------------------
@@ -398,4 +398,4 @@ Release check
      - A third filter pole at 8, 12 or 20 MHz (2.96, 2.89, 2.85 ps), the pump current at 0.8 or 0.7 of its code (2.85, 2.94 ps, with the worst lock points under 1.2 MHz), and a detector reset of 300 or 150 ps (2.74, 2.70 ps), each evaluated with the estimate's own functions on the run's parameters
      - The modulator's quantization alone gives 1.99 ps at the 1.55 MHz crossover. A pump DAC that cancels it by 10 dB, with a 150 ps reset, gives 1.94 ps, and a filter on the tail mirror's gate would take most of the bias's 1.29 ps out
 
-The other open items are findings of the crossings and of the review (``crossing_slow_cold``, ``crossing_ss_bcs``, ``drift_after_search``) and the loop bench's pump code (``loop_pump_code``), listed with their figures in ``signoff/pending``. None of them is yet out of reach by three recorded attempts.
+The other open items are findings of the crossings (``bank_half_band_overlap``, ``startup_drift_slow_cold``), listed with their figures in ``signoff/pending``. The half-band overlap has three recorded attempts in ``doc/failures.rst``; the start-up drift has none yet.

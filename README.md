@@ -53,7 +53,7 @@ The drawn tank is signed off on its own by `signoff run signoff/tank.toml` on Ma
 | Varactor Cmax/Cmin, ideal short / virtual ground (stretch) | recorded only | 3.47 / 3.43 | 3.25 / 3.22 | 3.69 / 3.65 | extracted, `varactor` bench |
 | Varactor least Q, ideal short / virtual ground (stretch) | recorded only | 15.0 / 15.0 | 14.3 / 14.4 | 14.6 / 14.6 | extracted, `varactor` bench |
 
-The jitter row is missed. Its largest share is the modulator's quantization, which the next change to the design is meant to cancel in the pump, together with a filter on the oscillator's tail (design review, Review of the complete design). The crossings of process, supply, temperature and passives, run outside CI by `make crossings`, leave the bandwidth at slow and cold and the lowest band at slow transistors with best-case passives short of the specification's needs (`doc/crossings.rst`). Every open item is in `signoff/pending`.
+The jitter row is missed. Its largest share is the modulator's quantization, which the next change to the design is meant to cancel in the pump, together with a filter on the oscillator's tail (design review, Review of the complete design). The crossings of process, supply, temperature and passives, run outside CI by `make crossings`, meet every model row, including a chip searched at one supply and temperature extreme and locked at the other (`doc/crossings.rst`). The tank's tuning plan, with its coverage and lock points at every corner and crossing, is in `doc/tuning.rst`. Every open item is in `signoff/pending`.
 
 Every figure's run, with the blocks' own figures and the bench times, is in `doc/results.rst`.
 
@@ -85,6 +85,7 @@ Four planted faults of `signoff/medra.toml` and one of `signoff/tank.toml` check
 | `doc/departures.rst` | where the design departs from the plan, and why |
 | `doc/failures.rst` | design failures met on the way, with cause and fix |
 | `doc/jitter.rst` | the jitter estimate |
+| `doc/tuning.rst` | the tank's sizes, its coverage and lock points at every corner and crossing, the drift, the amplitude |
 | `doc/crossings.rst` | the crossings outside CI, their table and findings |
 | `doc/band_shift.rst` | band shift from the schematic tank to the extracted one |
 
