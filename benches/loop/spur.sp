@@ -40,14 +40,6 @@ vb2 b2_drive 0 {vdd*(floor(band/4) - 2*floor(band/8))}
 rb2 b2_drive b2 1k
 vb3 b3_drive 0 {vdd*floor(band/8)}
 rb3 b3_drive b3 1k
-vb0b b0b_drive 0 {vdd*(1 - band + 2*floor(band/2))}
-rb0b b0b_drive b0b 1k
-vb1b b1b_drive 0 {vdd*(1 - floor(band/2) + 2*floor(band/4))}
-rb1b b1b_drive b1b 1k
-vb2b b2b_drive 0 {vdd*(1 - floor(band/4) + 2*floor(band/8))}
-rb2b b2b_drive b2b 1k
-vb3b b3b_drive 0 {vdd*(1 - floor(band/8))}
-rb3b b3b_drive b3b 1k
 vicp0 icp0_drive 0 {vdd*(code - 2*floor(code/2))}
 ricp0 icp0_drive icp0 1k
 vicp1 icp1_drive 0 {vdd*(floor(code/2) - 2*floor(code/4))}
@@ -75,10 +67,11 @@ xlf vctrl vc1 0 lf
 xprecharge vdd 0 iladder pre0 pre1 vctrl vc1 precharge
 
 * the tank loads vctrl, its sides held at the oscillator's common mode
+* its band switches are quasi-static, since with their RF states the run at ff did not finish in 20 minutes
 vtank tank_drive 0 {tank_cm}
 rtankp tank_drive p 10
 rtankn tank_drive n 10
-xtank 0 vctrl b0 b1 b2 b3 b0b b1b b2b b3b p n tank
+xtank vdd 0 vctrl b0 b1 b2 b3 p n tank_load_quasi_static
 
 .ic v(vctrl)={vctrl} v(vc1)={vctrl}
 
