@@ -42,7 +42,7 @@ Tank and varactor benches
 Spur bench
 ----------
 
-The ``spur`` bench (``medra/spur.py``, ``benches/loop/spur.sp``) holds the bias, detector, pump, filter and precharge on transistors at the lock point of 29.6, with the band, taps and pump code that the logic's rules give at the corner and the extracted tank loading vctrl. As in the logic, the band is searched at the measured mid tap and the taps are counted at the spread's centre. The tank's sides are held at the common mode of the running oscillator, averaged over whole periods of the two gain runs with the tank bench's function (0.821 V at tt). The divider edges reach the detector through a kit ``buf_4`` and carry the modulator's phase error of each cycle plus one static offset. A short secant search finds the offset at which the pump's net charge over 16 cycles is zero, which is where the loop sits in lock, so the spur is untrimmed. The 125 MHz component of vctrl over those 16 cycles and the oscillator's gain measured 50 mV either side of the lock point give the narrowband-FM sideband, 20 log10(Kvco·A / 2fref).
+The ``spur`` bench (``medra/spur.py``, ``benches/loop/spur.sp``) holds the bias, detector, pump, filter and precharge on transistors at the lock point of 29.6, with the band, taps and pump code that the logic's rules give at the corner and the extracted tank loading vctrl, its band switches on the kit's quasi-static model as in the loop bench's settling run. As in the logic, the band is searched at the measured mid tap and the taps are counted at the spread's centre. The tank's sides are held at the common mode of the running oscillator, averaged over whole periods of the two gain runs with the tank bench's function (0.824 V at tt). The divider edges reach the detector through a kit ``buf_4`` and carry the modulator's phase error of each cycle plus one static offset. A short secant search finds the offset at which the pump's net charge over 16 cycles is zero, which is where the loop sits in lock, so the spur is untrimmed. The 125 MHz component of vctrl over those 16 cycles and the oscillator's gain measured 50 mV either side of the lock point give the narrowband-FM sideband, 20 log10(Kvco·A / 2fref).
 
 Length sweep
 ------------
@@ -164,17 +164,21 @@ The flow's own ``make lvs`` fails as installed, so it is not run as a check.
 Planted faults
 --------------
 
-Four planted faults of ``signoff/medra.toml`` check that the sign-off catches a designer's slip, and the layout fault of ``signoff/tank.toml`` (``tests/faults/tank_gate_on_wrong_bit.patch``) is caught by lvs. A pump whose down base segment has half its fingers (``tests/faults/cp_down_base_half_width.patch``) misses the bandwidth row at tt and ss (1.149 and 1.010 MHz, 1.218 MHz at ff). A pump whose replica has bit 3 of its down copy drained from out (``tests/faults/cp_replica_bit3_on_out.patch``) leaks from vctrl and misses the spur row at tt (−40.15 dBc, −42.44 at ss, −76.60 at ff where bit 3 is off). A lock detector that judges a locked loop against ±1 (``tests/faults/lock_detector_ignores_slip.patch``) fails the logic bench's ``single_slip`` case, and a profile reset together with the divider (``tests/faults/profile_reset_with_divider.patch``) fails its ``standby_and_wake`` case. The circuit faults' figures come from ``signoff sim signoff/medra.toml BENCH --corner C`` on patched copies of the tree (schematic blocks with the extracted tank), and the logic faults' from the logic bench on patched copies. In the CI run of 6ce3fe2 the slip fault was caught, and the two circuit faults' reruns passed the benches' time-outs at one corner each (see CI run below). The profile fault was added after that run. The faults add to CI the model bench at three corners (874, 717 and 967 s of CPU at tt, ss and ff), the spur bench at three corners (492, 496 and 328 s) and two logic runs (115 s for the slip fault, not yet timed for the profile fault). Each fault's slip and figures are in the design review, Planted faults.
+Four planted faults of ``signoff/medra.toml`` check that the sign-off catches a designer's slip, and the layout fault of ``signoff/tank.toml`` (``tests/faults/tank_gate_on_wrong_bit.patch``) is caught by lvs. A pump whose replica has bit 3 of its down copy drained from out (``tests/faults/cp_replica_bit3_on_out.patch``) leaks from vctrl and misses the spur row at tt and ff (−38.43 and −38.37 dBc). A lock detector that judges a locked loop against ±1 (``tests/faults/lock_detector_ignores_slip.patch``) fails the logic bench's ``single_slip`` case, and a profile reset together with the divider (``tests/faults/profile_reset_with_divider.patch``) fails its ``standby_and_wake`` case. A pump whose down base segment has half its fingers (``tests/faults/cp_down_base_half_width.patch``) is no longer caught: the bandwidth row reads 1.343, 1.257 and 1.331 MHz at tt, ss and ff against its 1.2 MHz, because the design now keeps 25% above that limit, and the fault is listed in ``signoff/pending``. The circuit faults' figures come from ``signoff sim signoff/medra.toml BENCH --corner C`` on patched copies of the tree (schematic blocks with the extracted tank), and the logic faults' from the logic bench on patched copies. Each fault reruns its row at every corner, so the faults add to CI the model bench at three corners (with the jitter estimate and the standby power at tt), the spur bench at three corners and two logic runs. Each fault's slip and figures are in the design review, Planted faults.
 
 CI run
 ------
 
-The last clean-clone CI run (commit 6ce3fe2, 8 cores, empty HOME) took 88 minutes of wall time, against the 30 minutes aimed at, and failed. Its spec group ran 49 minutes and met 21 of the 22 spec items, the jitter row being missed and pending. Its faults group then ran the three planted faults side by side for 30 minutes, while a second sign-off run on the same machine loaded it further, and two of the faults' reruns passed their benches' time-outs (the spur bench at ss after 20 minutes, the model bench at tt after 30), which counts as no catch. The time-outs are now 40 and 60 minutes. With them, ``signoff run signoff/medra.toml --only faults`` in the same clone, alone on the machine, finished every fault rerun: the pump base fault read 1.149 MHz at tt and 1.010 MHz at ss against the bandwidth row's 1.2, the replica fault −40.31 dBc at tt against −42, and the slip fault failed one case. A whole CI run has not been repeated on the head. The same commit's tank configuration ended SIGNOFF PASS. Most of CI's time is the ``loop`` bench at three corners, 2400 to 2850 s of CPU each, the spur bench's 13 runs and the faults' six reruns of the model and spur benches.
+The last clean-clone CI run (commit e87c21b, 8 cores, empty HOME, ``CI=true``, timed by ``/usr/bin/time -v`` around ``.ci/run``) passed in 71 min 40 s of wall time and 22,406 s of user CPU time, against the 45 minutes allowed and the 30 aimed at. The unit tests took 46 s. ``signoff/tank.toml`` ended SIGNOFF PASS in 813 s on two cores. ``signoff/medra.toml`` ended SIGNOFF OPEN in 4252 s, with its spec group meeting 21 of its 22 items in 2583 s (the jitter row missed and pending) and its faults group catching three of its four faults in 1668 s (``cp_down_base_half_width`` pending, design review, Planted faults).
+
+Two things set that length. signoff starts the benches in the order of the locked rows, so the model bench at three corners and the spur bench's 13 runs take the cores first, and the loop bench at its three corners starts only 17 minutes in. Its longest corner, ff, took 24.6 min, so the spec group ended at 43 minutes, and the model bench at tt, with the jitter estimate and the standby power, took 38.7 min on its own. The faults group starts only after the spec group, and the pump fault's rerun of the model bench at tt, with its jitter estimate, took most of its 28 minutes. Both groups are therefore set by the model bench at tt. Its jitter estimate alone took 1158 s of CPU, and it runs again in the pump fault's rerun, where no row needs it. Neither has been shortened yet.
+
+The clean-clone CI run before it, of commit 6a0ea88, stopped with an error in its spec group because the spur bench's run at ff passed its 20-minute time-out (``doc/failures.rst``, "Spur run at ff past its time-out"). It was stopped during its faults group. The one before that, of commit 6ce3fe2, took 88 minutes and failed on two faults' time-outs.
 
 Bench time
 ----------
 
-Every ngspice run's log ends with its own CPU time (``ngspice CPU time``), and the command benches print ``cpu_total_s`` and ``wall_s``. The table compares the benches at tt before and after the changes that cut their time: independent runs side by side, the settling run's oscillator digital only, the first-edge run ended at the edge, and the spur bench's mid tap taken from its search. Both columns come from ``signoff sim signoff/medra.toml BENCH --corner tt`` (the spur with ``--samples 0``), the first on the tree as it stood before the changes, on the 8-core design machine while other jobs shared it at a load of about ten, so the CPU time of one deck scatters by up to a quarter between runs and the wall times include waiting for the cores. The CI run of 6ce3fe2 gave 2664, 2410 and 2847 s for the loop at tt, ss and ff, 333 to 443 s for a spur run and 934 to 1582 s for the model bench (the last at tt, with the jitter estimate and the standby power).
+Every ngspice run's log ends with its own CPU time (``ngspice CPU time``), and the command benches print ``cpu_total_s`` and ``wall_s``. The table compares the benches at tt before and after the changes that cut their time: independent runs side by side, the settling run's oscillator digital only, the first-edge run ended at the edge, and the spur bench's mid tap taken from its search. Both columns come from ``signoff sim signoff/medra.toml BENCH --corner tt`` (the spur with ``--samples 0``), the first on the tree as it stood before the changes, on the 8-core design machine while other jobs shared it at a load of about ten, so the CPU time of one deck scatters by up to a quarter between runs and the wall times include waiting for the cores. The CI run of e87c21b gave 1838, 1588 and 2229 s for the loop at tt, ss and ff, 308 to 446 s for a spur run and 1006 to 2380 s for the model bench (the last at tt, with the jitter estimate, 1158 s of it, and the standby power).
 
 .. list-table::
    :header-rows: 1

@@ -144,7 +144,7 @@ Each row is the specification's, judged by ``signoff run signoff/medra.toml`` at
 
 .. include:: datasheet_rows.rst
 
-The table holds the figures of the clean-clone CI run of commit 6ce3fe2. The logic has changed since (design review, L1, L2 and L4). On the current RTL the logic bench runs 18 cases with no failure and no unknown output, and the flow routes with no violation and gives a worst slack of 0.263 ns at slow and 0.105 ns at fast (``make logic`` and ``make flow``, ``doc/results.rst``).
+The table holds the figures of the clean-clone CI run of commit e87c21b, in which the logic bench ran its 18 cases with no failure and no unknown output and the flow routed the logic with no violation.
 
 Figures
 -------

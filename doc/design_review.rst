@@ -41,7 +41,7 @@ Review of the plan
      - Bandwidth at 1.14 V: the resistor-mirror current falls 8 to 10% with the supply, which a calibration of Kvco alone cannot see. Short counts (±6%) and code rounding add to it, and the slow loop fell to about 1.13 MHz.
      - serious
      - The precharge taps are made by the bias current in an rppd ladder, so the measured frequency step scales with the pump current. Counts run over 32768 cycles. A code outside 0..15, or G ≤ 0, sets calibration failed. The bias now holds a gate-source voltage across its rppd, so the current no longer follows the supply (see S2).
-     - Logic case ``gain_out_of_range``. Model row ``bandwidth`` at every corner, and the fault ``cp_down_base_half_width``, a pump current error that the calibration cannot see, which that row catches. At every crossing the calibration finds a code (4 to 13 over the ratio range and the crossings) and the bandwidth stays within 1.46 to 1.94 MHz (``make crossings``, ``doc/crossings.rst``).
+     - Logic case ``gain_out_of_range``. Model row ``bandwidth`` at every corner, and the fault ``cp_down_base_half_width``, a pump current error that the calibration cannot see, which that row caught on the design of 6ce3fe2 and no longer catches, since the bandwidth keeps 25% above 1.2 MHz (listed miss, see Planted faults). At every crossing the calibration finds a code (4 to 13 over the ratio range and the crossings) and the bandwidth stays within 1.46 to 1.94 MHz (``make crossings``, ``doc/crossings.rst``).
    * - R6
      - A lock detector that restarts its count every 256-cycle window accepts any steady error below 3906 ppm and never sees a single cycle slip.
      - serious
@@ -152,7 +152,7 @@ Second review of the plan
      - Bandwidth and phase margin checked at four frequencies can miss lock points 0.26 V from mid, where the slope differs from the taps' average.
      - serious
      - The model sweeps the ratio from 28.8 to 30.08 in steps of 0.01 with both ends of the spread, each at the local slope of its band's measured curve, and the rows take the worst.
-     - Model rows ``bandwidth`` and ``phase_margin``, which also print where the worst point lies. The fault ``cp_down_base_half_width`` is caught at ratios 29.21 (tt) and 29.77 (ss), neither of them among the four frequencies.
+     - Model rows ``bandwidth`` and ``phase_margin``, which also print where the worst point lies. On the design of 6ce3fe2 the fault ``cp_down_base_half_width`` was caught at ratios 29.21 (tt) and 29.77 (ss), neither of them among the four frequencies.
 
 Drawn tank
 ----------
@@ -192,7 +192,7 @@ The tank was drawn, extracted and put back into every bench of ``signoff/medra.t
 Planted faults
 --------------
 
-Each ``[[fault]]`` of ``signoff/medra.toml`` is a patch under ``tests/faults/`` that ``signoff run`` applies to a copy of the project, after which it reruns the named row at every corner. The fault is caught when that row, met on the clean copy, is missed on the patched one. The circuit faults' figures below come from ``signoff sim`` runs on patched copies, one bench a corner, with the model bench on one ngspice process, and the logic faults' from the ``logic`` bench on patched copies. No CI run has yet held ``profile_reset_with_divider``.
+Each ``[[fault]]`` of ``signoff/medra.toml`` is a patch under ``tests/faults/`` that ``signoff run`` applies to a copy of the project, after which it reruns the named row at every corner. The fault is caught when that row, met on the clean copy, is missed on the patched one. The circuit faults' figures below come from ``signoff sim`` runs on patched copies of commit f9f78c8 (schematic blocks, extracted tank), and the logic faults' from the ``logic`` bench on patched copies. The clean-clone CI run of e87c21b reran all four (``doc/benches.rst``, CI run).
 
 .. list-table::
    :header-rows: 1
@@ -205,26 +205,26 @@ Each ``[[fault]]`` of ``signoff/medra.toml`` is a patch under ``tests/faults/`` 
      - Bench CPU
    * - ``cp_down_base_half_width``
      - The pump's down base segment drawn with 32 fingers in place of 64. Every code then sinks eight units less than it sources, and the mean of the two halves falls by 13 to 25%, which the calibration, counting frequency alone, cannot see.
-     - Row ``bandwidth``: 1.149 MHz at tt (ratio 29.21, band 11, code 7) and 1.010 MHz at ss (ratio 29.77, band 10, code 2), against at least 1.2. At ff it reads 1.218 MHz and passes.
+     - Not caught. Row ``bandwidth`` reads 1.343 MHz at tt (code 11), 1.257 MHz at ss (ratio 28.85, band 11, code 6) and 1.331 MHz at ff (code 12), against at least 1.2. On the design of 6ce3fe2, whose narrowest point lay 1.7% above the row, the same slip read 1.149 MHz at tt and 1.010 MHz at ss. The clean design now keeps 25% there, so a loop gain 16% low breaks no row. The fault stays in as a listed miss in ``signoff/pending``.
      - R5, S5
-     - ``model``: 874 s at tt, 717 s at ss, 967 s at ff
+     - ``model``: three corners side by side, run stopped after the bandwidth rows
    * - ``cp_replica_bit3_on_out``
      - Bit 3 of the replica's down copy drawn with its drain on out in place of copy_dn. It sinks current from vctrl whenever that bit is set, and the replica, short of it, sets the down half about 50% above the up half (175.4 against 117.9 µA at tt).
-     - Row ``ref_spur``: −40.15 dBc at tt (18.8 mV of ripple, divider 1.45 ns late at zero charge), against at most −42. At ss it reads −42.44 dBc and passes, and at ff the code (6) leaves bit 3 off and it reads −76.60 dBc.
+     - Row ``ref_spur``: −38.43 dBc at tt (15.5 mV of ripple, divider 1.39 ns late at zero charge, code 9) and −38.37 dBc at ff (code 12), against at most −42. At ss the code (7) leaves bit 3 off and it reads −70.18 dBc. On the design of 6ce3fe2 it read −40.15 dBc at tt and −42.44 dBc at ss.
      - F6
-     - ``spur``: 492 s at tt, 496 s at ss, 328 s at ff
+     - ``spur``: 425 s at tt, 295 s at ss, 514 s at ff in the CI run of e87c21b
    * - ``lock_detector_ignores_slip``
      - The locked detector judges the running difference against ±1, as while acquiring, in place of its value at lock.
-     - Row ``logic_bench``: case ``single_slip`` fails with "slip missed" (1 of the 13 cases that the bench held before the cases of L1 and L2 were added, and not rerun by hand since).
+     - Row ``logic_bench``: case ``single_slip`` fails with "slip missed", 1 of the 18 cases in the CI run of e87c21b.
      - R6, S3
-     - ``logic``: 115 s, run once (no corners)
+     - ``logic``: 81 s, run once (no corners)
    * - ``profile_reset_with_divider``
      - The profile reset together with the divider, so every wake starts the triangle again from phase 0 and the profile phase kept through standby is lost.
-     - Row ``logic_bench``: case ``standby_and_wake`` fails with "phase 3476 went to 0 over 3 divider edges into standby".
+     - Row ``logic_bench``: case ``standby_and_wake`` fails with "phase 3476 went to 0 over 3 divider edges into standby". In the CI run of e87c21b four of the 18 cases failed, ``standby_and_wake`` and the three spread cases (``spread_at_28p8``, ``spread_at_29p05``, ``spread_at_30p08``).
      - R4, L3
-     - ``logic``: not recorded, run once (no corners)
+     - ``logic``: 74 s, run once (no corners)
 
-The spur fault has the least margin of the four, 1.85 dB at tt, and at ss its offset search needed all five of its runs. Of the slips tried against the row's 34 dB of margin on the committed design, only a steady leak on vctrl moved the spur that far. The detector without its reset delay, the slip first tried, leaves the spur near −77 dBc at tt, and larger leaks stop the spur bench's offset search before it prints a figure, which is no catch (``doc/failures.rst``, Planted faults).
+The spur fault is caught by 3.6 dB at tt and ff. Of the slips tried against the row's 34 dB of margin on the committed design, only a steady leak on vctrl moved the spur that far. The detector without its reset delay, the slip first tried, leaves the spur near −77 dBc at tt, and larger leaks stop the spur bench's offset search before it prints a figure, which is no catch (``doc/failures.rst``, Planted faults).
 
 Crossings
 ---------

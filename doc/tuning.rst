@@ -26,10 +26,10 @@ Sizes
      - see below
    * - Pump
      - unit 3.33 µA, base of 16 units, codes 0 to 15
-     - codes 5 to 12 over the corners
+     - codes 4 to 13 over the corners and crossings at G0 = 188
    * - Taps
      - one chord of two ladder units apart, ladder foot on the follower through one unit and on vss through four
-     - G0 = 180 at 203 MHz/V over 0.10 V
+     - G0 = 188 at 212 MHz/V over 0.10 V, 4% above the typical chord gain
 
 An off copy's nodes rest at half the supply, between its complement (bNb) and vss, so the swing coupled through its capacitors neither turns its switch on nor forward-biases its junctions. An on copy's nodes rest at 0 V under a 1.2 V gate.
 
@@ -42,11 +42,6 @@ Every figure below comes from the ``bands`` bench of ``signoff/crossings/medra.t
 
 .. list-table::
    :header-rows: 1
-
-Lock points
------------
-
-The band and code come from the logic's search and calibration rules for every ratio from 28.8 to 30.08 in steps of 0.01, and the lock points are the tops and bottoms of the spread. The pump error is the largest share by which the up or down current at a lock point leaves its value at the mid tap, from the pump measured about the lock points at each corner.
 
    * - Corner
      - Lowest (GHz)
@@ -112,10 +107,93 @@ The band and code come from the logic's search and calibration rules for every r
      - 0.533
      - 872
 
+Lock points
+-----------
+
+The band and code come from the logic's search and calibration rules for every ratio from 28.8 to 30.08 in steps of 0.01, and the lock points are the tops and bottoms of the spread, 258 in all at each corner. ``python3 -m medra.bands --read`` reads them from the parameters that the model bench measured: at tt, ss and ff from the ``model`` bench of the CI run of e87c21b, and at the crossings from the ``model_crossing`` runs of ``make crossings`` (``build/crossings/CORNER/bands_read.log``). The C–V midpoint is the control voltage at which the varactor's capacitance has fallen halfway between its values at the ends of the ``bands`` bench's sweep, from the ``bands`` runs above. The least gain is the oscillator's local gain at the worst lock point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mid tap (V)
+     - C–V midpoint (V)
+     - Lowest lock point (V)
+     - Highest lock point (V)
+     - Furthest from the mid tap (V)
+     - Pump codes
+     - Least gain (MHz/V)
+   * - ``tt``
+     - 0.402
+     - 0.421
+     - 0.274
+     - 0.509
+     - 0.129
+     - 9 to 11
+     - 168
+   * - ``ss``
+     - 0.383
+     - 0.386
+     - 0.258
+     - 0.502
+     - 0.126
+     - 6 to 9
+     - 171
+   * - ``ff``
+     - 0.445
+     - 0.493
+     - 0.329
+     - 0.549
+     - 0.116
+     - 10 to 12
+     - 170
+   * - ``ss_cold``
+     - 0.287
+     - 0.244
+     - 0.134
+     - 0.424
+     - 0.153
+     - 10 to 13
+     - 148
+   * - ``ff_hot``
+     - 0.471
+     - 0.511
+     - 0.354
+     - 0.574
+     - 0.116
+     - 10 to 13
+     - 172
+   * - ``ss_bcs``
+     - 0.370
+     - 0.360
+     - 0.253
+     - 0.485
+     - 0.117
+     - 7 to 12
+     - 151
+   * - ``ff_wcs``
+     - 0.452
+     - 0.525
+     - 0.334
+     - 0.551
+     - 0.118
+     - 8 to 9
+     - 206
+   * - ``ss_high_cold``
+     - 0.355
+     - 0.367
+     - 0.238
+     - 0.476
+     - 0.120
+     - 4 to 9
+     - 170
+
+Every lock point lies within 0.20 V of its corner's mid tap, and the least gain at any lock point, 148 MHz/V at ``ss_cold``, is above the 125 MHz/V that the largest band step needs. The mid tap follows the C–V midpoint to within 0.08 V at every corner, the largest differences being 0.07 V below it at ``ff_wcs`` and 0.04 V above it at ``ss_cold``. At ``ss_cold`` 92 of the 258 lock points lie below 0.25 V, down to 0.134 V, on the varactor's steep part. The ``bands`` runs, made at G0 = 180 before the gain target was raised, measured the pump about the lock points at each corner's codes. Its up and down currents stayed within 0.36% of their values at the mid tap, against the 1% allowed. Neither the band search nor the taps depend on G0, so the lock points are those of the table.
+
 Drift
 -----
 
-A chip searched and calibrated at one supply and temperature extreme keeps its band and code when the supply and temperature move to the other. ``python3 -m medra.drift`` on the ``ss`` and ``ss_high_cold`` bands gives:
+A chip searched and calibrated at one supply and temperature extreme keeps its band and code when the supply and temperature move to the other. ``python3 -m medra.drift --model`` on the ``model_crossing`` runs at ``ss`` and ``ss_high_cold`` of ``make crossings`` freezes the band and code from the first and runs the model's rows on the second (``build/crossings/drift_ss.log`` and ``drift_ss_reverse.log``).
 
 .. list-table::
    :header-rows: 1
@@ -125,23 +203,32 @@ A chip searched and calibrated at one supply and temperature extreme keeps its b
      - Lock points (V)
      - Furthest from the mid tap (V)
      - Least gain (MHz/V)
+     - Bandwidth (MHz)
+     - Phase margin (°)
+     - Relock (µs)
    * - ``ss``
      - ``ss_high_cold``
-     - 0.273 to 0.556
-     - 0.2004
-     - 133
+     - 0.286 to 0.548
+     - 0.193
+     - 134
+     - 1.23 to 1.82
+     - 57.5
+     - 2.22
    * - ``ss_high_cold``
      - ``ss``
-     - 0.201 to 0.447
-     - 0.182
-     - 178
+     - 0.208 to 0.441
+     - 0.176
+     - 190
+     - 1.43 to 1.86
+     - 56.5
+     - 2.40
 
-Searched at ``ss_high_cold`` and locked at ``ss``, 38 lock points lie below 0.25 V, down to 0.201 V. The pump at ``ss`` and 0.20 V gives 0.10% more up current and 0.33% more down current than at the mid tap (code 5, scratch run of ``benches/loop/pump.sp`` with the ``ss`` run's corner). In the other direction the highest lock point, 0.556 V, lies 0.4 mV beyond the 0.20 V allowed about the mid tap, and the pump at ``ss_high_cold`` and 0.56 V stays within 0.18% of its mid-tap values (code 5, same kind of scratch run).
+Searched at ``ss_high_cold`` and locked at ``ss``, 38 lock points lie below 0.25 V, down to 0.208 V. An earlier scratch run of ``benches/loop/pump.sp`` at the ``ss`` corner, code 5, gave 0.10% more up current and 0.33% more down current at 0.20 V than at the mid tap, and one at ``ss_high_cold`` and 0.56 V stayed within 0.18% of the mid-tap values. The narrowest bandwidth of both directions, 1.23 MHz, lies at the highest lock point searched at ``ss``, where the gain has fallen to 134 MHz/V.
 
 Loop model
 ----------
 
-The model bench (``signoff/medra.toml``) and its two-worker copy ``model_crossing`` (``signoff/crossings/medra.toml``) measure the blocks on their schematics with the extracted tank and run the loop model over the ratio range and the spread. Runs are in ``build/runs/model_CORNER`` and ``build/runs/model_crossing_CORNER``.
+The model bench (``signoff/medra.toml``) and its two-worker copy ``model_crossing`` (``signoff/crossings/medra.toml``) measure the blocks on their schematics with the extracted tank and run the loop model over the ratio range and the spread, at G0 = 188 and a 1.0 pF C2. The tt, ss and ff figures come from the ``model`` bench of the CI run of e87c21b and the others from the ``model_crossing`` runs of ``make crossings``, whose CPU time is user and system time as ``/usr/bin/time`` measured it around ``signoff sim`` while three runs shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -154,63 +241,63 @@ The model bench (``signoff/medra.toml``) and its two-worker copy ``model_crossin
      - Lowest, highest (GHz)
      - CPU (s)
    * - ``tt``
-     - 1.48 to 1.69
-     - 57.6
-     - 2.02
+     - 1.55 to 1.78
+     - 58.7
+     - 2.00
      - 0.641
      - 3.435, 3.934
-     - 1800
+     - 2138 (with the jitter estimate and standby power)
    * - ``ss``
-     - 1.42 to 1.70
-     - 56.1
+     - 1.50 to 1.80
+     - 57.3
      - 2.16
      - 0.564
      - 3.461, 4.030
-     - 728
+     - 842
    * - ``ff``
-     - 1.47 to 1.70
-     - 59.1
-     - 1.62
+     - 1.53 to 1.78
+     - 60.1
+     - 1.61
      - 0.733
      - 3.387, 3.824
-     - 1019
+     - 1164
    * - ``ss_cold``
-     - 1.40 to 1.68
-     - 58.1
+     - 1.47 to 1.80
+     - 59.4
      - 2.37
      - 0.386
      - 3.444, 3.991
-     - 935
+     - 1091
    * - ``ff_hot``
-     - 1.49 to 1.77
-     - 59.3
+     - 1.61 to 1.86
+     - 60.3
      - 1.62
      - 0.736
      - 3.376, 3.809
-     - 680
+     - 788
    * - ``ss_bcs``
-     - 1.37 to 1.84
-     - 59.1
-     - 1.73
+     - 1.46 to 1.94
+     - 60.2
+     - 1.71
      - 0.611
      - 3.528, 3.991
-     - 737
+     - 878
    * - ``ff_wcs``
-     - 1.40 to 1.63
-     - 57.0
+     - 1.53 to 1.73
+     - 58.3
      - 2.18
      - 0.705
      - 3.344, 3.893
-     - 1012
+     - 1044
    * - ``ss_high_cold``
-     - 1.29 to 1.79
-     - 55.9
-     - 2.11
+     - 1.37 to 1.90
+     - 57.2
+     - 2.10
      - 0.561
      - 3.456, 4.022
-     - 850
+     - 1108
 
-The ``tt`` run includes the jitter estimate, 3.02 ps against the 2.0 ps row (49% from the modulator's quantization, 19% bias, 16% oscillator flicker, 15% pump). With the band and code frozen from a search at the other extreme (``python3 -m medra.drift --model``), the chip searched at ``ss`` and locked at ``ss_high_cold`` gives 1.167 to 1.72 MHz and 56.2°, and the reverse 1.34 to 1.73 MHz and 55.6°, with relock within 2.4 µs both ways.
+The tt run includes the jitter estimate, 3.10 ps against the 2.0 ps row (55% of its variance from the modulator's quantization, 16% bias, 14% oscillator flicker, 14% pump). With the band and code frozen from a search at the other extreme (Drift, above), the chip searched at ``ss`` and locked at ``ss_high_cold`` gives 1.23 to 1.82 MHz and 57.5°, and the reverse 1.43 to 1.86 MHz and 56.5°, with relock within 2.4 µs both ways.
 
 Amplitude
 ---------
@@ -220,4 +307,4 @@ At ``ff_hot`` the tank bench's oscillator run (band 8, 0.55 V, extracted tank, `
 Sign-off of the tank
 --------------------
 
-``signoff run signoff/tank.toml -j 3`` passes, with a least band overlap of 0.676 at ss and 0.676 to 0.799 over the three corners, in 536 s of CPU and 240 s of wall time.
+``signoff run signoff/tank.toml -j 3`` passes, with a least band overlap of 0.676 at ss and 0.676 to 0.799 over the three corners, in 536 s of CPU and 240 s of wall time. In the clean-clone CI run of e87c21b it ended SIGNOFF PASS again, with the same overlaps, in 813 s of wall time on two cores beside the ``signoff/medra.toml`` run.

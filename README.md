@@ -15,45 +15,45 @@ Medra is a spread-spectrum clock generator for a system-on-chip on IHP SG13G2 1.
 
 ## Results
 
-The table holds every row of the specification as `signoff/medra.limits.toml` locks it, with the worst figure at each corner. The analog figures come from the clean-clone CI run of commit 6ce3fe2 (`signoff run signoff/medra.toml`), in which every bench simulated the schematic blocks with the extracted tank. "Model" is the sampled loop model on the block parameters that the `model` bench measured at that corner, and "transistors" is an ngspice run of the blocks themselves. The jitter is an estimate, because ngspice's transient analysis is noiseless. The logic and flow figures come from `make logic` and `make flow` (2 cores) on the current RTL. Those rows have no corner of their own and are judged in the tt column, and the flow times its own slow and fast Liberty corners.
+The table holds every row of the specification as `signoff/medra.limits.toml` locks it, with the worst figure at each corner. Every figure comes from the clean-clone CI run of commit e87c21b (`signoff run signoff/medra.toml`), in which every bench simulated the schematic blocks with the extracted tank. "Model" is the sampled loop model on the block parameters that the `model` bench measured at that corner, and "transistors" is an ngspice run of the blocks themselves. The jitter is an estimate, because ngspice's transient analysis is noiseless. The logic and flow rows have no corner of their own and are judged in the tt column, and the flow times its own slow and fast Liberty corners.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| `band_low` | ≤ 3.60 GHz | 3.509 GHz | 3.538 GHz | 3.458 GHz | model, `model` bench |
-| `band_high` | ≥ 3.76 GHz | 4.015 GHz | 4.116 GHz | 3.903 GHz | model, `model` bench |
-| `band_overlap` | ≥ 1/3 of a band | 0.503 | 0.397 | 0.629 | model, `model` bench |
-| `relock` | ≤ 3.0 µs | 1.99 µs | 2.24 µs | 1.70 µs | model, `model` bench |
-| `bandwidth` | 1.2 to 2.0 MHz | 1.36 to 1.81 MHz | 1.22 to 1.88 MHz | 1.51 to 1.72 MHz | model, `model` bench, every lock point |
-| `phase_margin` | ≥ 50° | 59.5° | 55.9° | 62.1° | model, `model` bench, every lock point |
-| `spread_depth` | 0.45 to 0.55% | 0.502 to 0.507% | 0.501 to 0.507% | 0.502 to 0.508% | model, `model` bench |
-| `profile_error` | ≤ 5% of the depth | 1.60% | 1.61% | 1.70% | model, `model` bench |
-| `jitter` | ≤ 2.0 ps at tt | 2.81 ps, missed | | | estimate, `model` bench |
-| `ref_spur` | ≤ −42 dBc | −75.95 dBc | −77.28 dBc | −77.03 dBc | transistors, `spur` bench |
-| `ref_spur_mismatch` | ≤ −42 dBc, 10 samples | −79.41 to −73.73 dBc | | | transistors, `spur` bench |
-| `power` | ≤ 50 mW at tt | 8.82 mW | | | transistors, `loop` bench, transistor run |
-| `lock_typical` | ≤ 100 ppm at tt | 21.4 ppm | | | transistors, `loop` bench, settling run |
-| `lock` | ≤ 100 ppm | 21.4 ppm | 36.0 ppm | 17.0 ppm | transistors, `loop` bench, settling run |
-| `core_clock` | 1.99 to 2.01 | 2.00001 | 2.00000 | 2.00000 | transistors, `loop` bench, transistor run |
-| `model_agreement` | ≤ 20% of the step | 3.9% | 6.0% | 6.0% | model against the settling run, `loop` bench |
+| `band_low` | ≤ 3.60 GHz | 3.435 GHz | 3.461 GHz | 3.387 GHz | model, `model` bench |
+| `band_high` | ≥ 3.76 GHz | 3.934 GHz | 4.030 GHz | 3.824 GHz | model, `model` bench |
+| `band_overlap` | ≥ 1/3 of a band | 0.641 | 0.564 | 0.733 | model, `model` bench |
+| `relock` | ≤ 3.0 µs | 2.00 µs | 2.16 µs | 1.61 µs | model, `model` bench |
+| `bandwidth` | 1.2 to 2.0 MHz | 1.55 to 1.78 MHz | 1.50 to 1.80 MHz | 1.53 to 1.78 MHz | model, `model` bench, every lock point |
+| `phase_margin` | ≥ 50° | 58.7° | 57.3° | 60.1° | model, `model` bench, every lock point |
+| `spread_depth` | 0.45 to 0.55% | 0.502 to 0.508% | 0.502 to 0.507% | 0.502 to 0.508% | model, `model` bench |
+| `profile_error` | ≤ 5% of the depth | 1.72% | 1.58% | 1.80% | model, `model` bench |
+| `jitter` | ≤ 2.0 ps at tt | 3.10 ps, missed | | | estimate, `model` bench |
+| `ref_spur` | ≤ −42 dBc | −71.39 dBc | −70.05 dBc | −72.68 dBc | transistors, `spur` bench |
+| `ref_spur_mismatch` | ≤ −42 dBc, 10 samples | −74.42 to −69.57 dBc | | | transistors, `spur` bench |
+| `power` | ≤ 50 mW at tt | 8.96 mW | | | transistors, `loop` bench, transistor run |
+| `lock_typical` | ≤ 100 ppm at tt | 23.0 ppm | | | transistors, `loop` bench, settling run |
+| `lock` | ≤ 100 ppm | 23.0 ppm | 26.3 ppm | 21.0 ppm | transistors, `loop` bench, settling run |
+| `core_clock` | 1.99 to 2.01 | 1.99999 | 1.99999 | 1.99999 | transistors, `loop` bench, transistor run |
+| `model_agreement` | ≤ 20% of the step | 3.3% | 3.6% | 4.5% | model against the settling run, `loop` bench |
 | `logic_bench` | 0 failures | 0 | | | RTL in Icarus, `make logic` |
 | `logic_cases` | ≥ 6 cases | 18 | | | RTL in Icarus, `make logic` |
 | `logic_reset` | 0 unknown outputs | 0 | | | RTL in Icarus, `make logic` |
 | `flow_routing` | 0 violations | 0 | | | OpenROAD, `make flow` |
-| `flow_slack_slow` | ≥ 0 ns | 0.263 ns | | | OpenROAD, `make flow`, slow Liberty corner |
-| `flow_slack_fast` | ≥ 0 ns | 0.105 ns | | | OpenROAD, `make flow`, fast Liberty corner |
-| `jitter_stretch` (stretch) | ≤ 1.5 ps at tt | 2.81 ps, missed | | | estimate, `model` bench |
+| `flow_slack_slow` | ≥ 0 ns | 0.257 ns | | | OpenROAD, `make flow`, slow Liberty corner |
+| `flow_slack_fast` | ≥ 0 ns | 0.106 ns | | | OpenROAD, `make flow`, fast Liberty corner |
+| `jitter_stretch` (stretch) | ≤ 1.5 ps at tt | 3.10 ps, missed | | | estimate, `model` bench |
 | `standby_power` (stretch) | ≤ 0.3 mW at tt | 0.0210 mW | | | transistors, inside the `model` bench |
 
 The drawn tank is signed off on its own by `signoff run signoff/tank.toml` on Magic's extraction, and that configuration ended SIGNOFF PASS in the same CI run. The varactor's rows are stretch rows without a limit, which record its figures.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| DRC errors, LVS | 0, match | 0, match (22 devices, 8 ports) | | | extracted, `signoff run signoff/tank.toml` |
-| `band_overlap` of the tank | ≥ 1/3 of a band | 0.645 | 0.554 | 0.721 | extracted, `tank` bench |
-| Varactor Cmax/Cmin, ideal short / virtual ground (stretch) | recorded only | 3.47 / 3.43 | 3.25 / 3.22 | 3.69 / 3.65 | extracted, `varactor` bench |
-| Varactor least Q, ideal short / virtual ground (stretch) | recorded only | 15.0 / 15.0 | 14.3 / 14.4 | 14.6 / 14.6 | extracted, `varactor` bench |
+| DRC errors, LVS | 0, match | 0, match (107 devices, 12 ports) | | | extracted, `signoff run signoff/tank.toml` |
+| `band_overlap` of the tank | ≥ 1/3 of a band | 0.743 | 0.676 | 0.799 | extracted, `tank` bench |
+| Varactor Cmax/Cmin, ideal short / virtual ground (stretch) | recorded only | 3.48 / 3.45 | 3.27 / 3.24 | 3.69 / 3.66 | extracted, `varactor` bench |
+| Varactor least Q, ideal short / virtual ground (stretch) | recorded only | 14.8 / 14.9 | 14.3 / 14.4 | 14.3 / 14.4 | extracted, `varactor` bench |
 
-The jitter row is missed. Its largest share is the modulator's quantization, which the next change to the design is meant to cancel in the pump, together with a filter on the oscillator's tail (design review, Review of the complete design). The crossings of process, supply, temperature and passives, run outside CI by `make crossings`, meet every model row, including a chip searched at one supply and temperature extreme and locked at the other (`doc/crossings.rst`). The tank's tuning plan, with its coverage and lock points at every corner and crossing, is in `doc/tuning.rst`. Every open item is in `signoff/pending`.
+The jitter row is missed. Its largest share is the modulator's quantization, which the next change to the design is meant to cancel in the pump, together with a filter on the oscillator's tail (design review, Review of the complete design). The same filter is to settle the oscillator's start-up at slow transistors and −40 °C, where the tail gate now recovers for more than 100 ns through the core's enable switch (`doc/failures.rst`). The crossings of process, supply, temperature and passives, run outside CI by `make crossings`, meet every model row, including a chip searched at one supply and temperature extreme and locked at the other (`doc/crossings.rst`). The tank's tuning plan, with its coverage and lock points at every corner and crossing, is in `doc/tuning.rst`. Every open item is in `signoff/pending`.
 
 Every figure's run, with the blocks' own figures and the bench times, is in `doc/results.rst`.
 
@@ -70,9 +70,9 @@ Both first install the Python packages of `requirements.txt`, cocotb among them.
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command installed on the design machines, which the project needs but does not contain. `signoff run signoff/medra.toml` runs every check of the configuration, whose locked part `signoff/medra.limits.toml` holds the corners and the specification's rows, and `signoff run signoff/tank.toml` signs off the drawn tank with `signoff/tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which states the reason for each open item. In the last CI run, of commit 6ce3fe2, `signoff/medra.toml` ended SIGNOFF OPEN with 21 of its 22 binding rows met, and the run as a whole failed, because two planted faults' reruns passed their benches' time-outs (`doc/benches.rst`, CI run). It has not been repeated on the head.
+The project's sign-off is the `signoff` command installed on the design machines, which the project needs but does not contain. `signoff run signoff/medra.toml` runs every check of the configuration, whose locked part `signoff/medra.limits.toml` holds the corners and the specification's rows, and `signoff run signoff/tank.toml` signs off the drawn tank with `signoff/tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which states the reason for each open item. In the last CI run, of commit e87c21b, `signoff/medra.toml` ended SIGNOFF OPEN with 21 of its 22 binding rows met and three of its four planted faults caught, the jitter row and one fault being pending, and `signoff/tank.toml` ended SIGNOFF PASS. That run took 72 minutes of wall time on 8 cores, over the 45 minutes allowed (`doc/benches.rst`, CI run).
 
-Four planted faults of `signoff/medra.toml` and one of `signoff/tank.toml` check that the sign-off catches a designer's slip (design review, Planted faults). The benches, the CI run's times and the release check are described in `doc/benches.rst` and `doc/results.rst`.
+Four planted faults of `signoff/medra.toml` and one of `signoff/tank.toml` check that the sign-off catches a designer's slip (design review, Planted faults). The bandwidth row no longer catches the pump's half-width down base, since the loop keeps 25% above its lower limit, and that fault is listed in `signoff/pending`. The benches, the CI run's times and the release check are described in `doc/benches.rst` and `doc/results.rst`.
 
 ## Documents
 
