@@ -110,7 +110,7 @@ Every figure below comes from the ``bands`` bench of ``signoff/crossings/medra.t
 Lock points
 -----------
 
-The band and code come from the logic's search and calibration rules for every ratio from 28.8 to 30.08 in steps of 0.01, and the lock points are the tops and bottoms of the spread, 258 in all at each corner. ``python3 -m medra.bands --read`` reads them from the parameters that the model bench measured: at tt, ss and ff from the ``model`` bench of the CI run of e87c21b, and at the crossings from the ``model_crossing`` runs of ``make crossings`` (``build/crossings/CORNER/bands_read.log``). The C–V midpoint is the control voltage at which the varactor's capacitance has fallen halfway between its values at the ends of the ``bands`` bench's sweep, from the ``bands`` runs above. The least gain is the oscillator's local gain at the worst lock point.
+The band and code come from the logic's search and calibration rules for every ratio from 28.8 to 30.08 in steps of 0.01, and the lock points are the tops and bottoms of the spread, 258 in all at each corner. ``python3 -m medra.bands --read`` reads them from the parameters that the model bench measured on the schematic blocks with the extracted tank: at tt, ss and ff from the ``model`` bench of the CI run of e87c21b, and at the crossings from the ``model_crossing`` runs of ``make crossings`` (``build/crossings/CORNER/bands_read.log``). The C–V midpoint is the control voltage at which the varactor's capacitance has fallen halfway between its values at the ends of the ``bands`` bench's sweep, from the ``bands`` runs above. The least gain is the oscillator's local gain at the worst lock point.
 
 .. list-table::
    :header-rows: 1
@@ -193,7 +193,7 @@ Every lock point lies within 0.20 V of its corner's mid tap, and the least gain 
 Drift
 -----
 
-A chip searched and calibrated at one supply and temperature extreme keeps its band and code when the supply and temperature move to the other. ``python3 -m medra.drift --model`` on the ``model_crossing`` runs at ``ss`` and ``ss_high_cold`` of ``make crossings`` freezes the band and code from the first and runs the model's rows on the second (``build/crossings/drift_ss.log`` and ``drift_ss_reverse.log``).
+A chip searched and calibrated at one supply and temperature extreme keeps its band and code when the supply and temperature move to the other. ``python3 -m medra.drift --model`` on the ``model_crossing`` runs at ``ss`` and ``ss_high_cold`` of ``make crossings`` freezes the band and code from the first and runs the model's rows on the second (model on the schematic blocks with the extracted tank) (``build/crossings/drift_ss.log`` and ``drift_ss_reverse.log``).
 
 .. list-table::
    :header-rows: 1
