@@ -173,7 +173,9 @@ The last clean-clone CI run (commit e87c21b, 8 cores, empty HOME, ``CI=true``, t
 
 Two things set that length. signoff starts the benches in the order of the locked rows, so the model bench at three corners and the spur bench's 13 runs take the cores first, and the loop bench at its three corners starts only 17 minutes in. Its longest corner, ff, took 24.6 min, so the spec group ended at 43 minutes, and the model bench at tt, with the jitter estimate and the standby power, took 38.7 min on its own. The faults group starts only after the spec group, and the pump fault's rerun of the model bench at tt, with its jitter estimate, took most of its 28 minutes. Both groups are therefore set by the model bench at tt. Its jitter estimate alone took 1158 s of CPU, and it runs again in the pump fault's rerun, where no row needs it. Neither has been shortened yet.
 
-The clean-clone CI run before it, of commit 6a0ea88, stopped with an error in its spec group because the spur bench's run at ff passed its 20-minute time-out (``doc/failures.rst``, "Spur run at ff past its time-out"). It was stopped during its faults group. The one before that, of commit 6ce3fe2, took 88 minutes and failed on two faults' time-outs.
+A second clean-clone CI run, of commit d8e8b9e, whose changes after e87c21b are documents only, passed in 62 min 54 s of wall time and 19,386 s of user CPU time, with the same verdicts and every spec figure equal. Its tank configuration took 673 s, and its medra configuration 3728 s, 2232 s of it the spec group and 1496 s the faults group, on a machine with no other load.
+
+The clean-clone CI run before e87c21b's, of commit 6a0ea88, stopped with an error in its spec group because the spur bench's run at ff passed its 20-minute time-out (``doc/failures.rst``, "Spur run at ff past its time-out"). It was stopped during its faults group. The one before that, of commit 6ce3fe2, took 88 minutes and failed on two faults' time-outs.
 
 Bench time
 ----------

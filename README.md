@@ -70,7 +70,7 @@ Both first install the Python packages of `requirements.txt`, cocotb among them.
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command installed on the design machines, which the project needs but does not contain. `signoff run signoff/medra.toml` runs every check of the configuration, whose locked part `signoff/medra.limits.toml` holds the corners and the specification's rows, and `signoff run signoff/tank.toml` signs off the drawn tank with `signoff/tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which states the reason for each open item. In the last CI run, of commit e87c21b, `signoff/medra.toml` ended SIGNOFF OPEN with 21 of its 22 binding rows met and three of its four planted faults caught, the jitter row and one fault being pending, and `signoff/tank.toml` ended SIGNOFF PASS. That run took 72 minutes of wall time on 8 cores, over the 45 minutes allowed (`doc/benches.rst`, CI run).
+The project's sign-off is the `signoff` command installed on the design machines, which the project needs but does not contain. `signoff run signoff/medra.toml` runs every check of the configuration, whose locked part `signoff/medra.limits.toml` holds the corners and the specification's rows, and `signoff run signoff/tank.toml` signs off the drawn tank with `signoff/tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which states the reason for each open item. In the last CI run, of commit e87c21b, `signoff/medra.toml` ended SIGNOFF OPEN with 21 of its 22 binding rows met and three of its four planted faults caught, the jitter row and one fault being pending, and `signoff/tank.toml` ended SIGNOFF PASS. That run took 72 minutes of wall time on 8 cores, and a repeat on d8e8b9e, whose changes after it are documents only, gave the same verdicts and figures in 63 minutes, both over the 45 minutes allowed (`doc/benches.rst`, CI run).
 
 Four planted faults of `signoff/medra.toml` and one of `signoff/tank.toml` check that the sign-off catches a designer's slip (design review, Planted faults). The bandwidth row no longer catches the pump's half-width down base, since the loop keeps 25% above its lower limit, and that fault is listed in `signoff/pending`. The benches, the CI run's times and the release check are described in `doc/benches.rst` and `doc/results.rst`.
 
