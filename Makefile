@@ -9,7 +9,7 @@ RUN = build/signoff/medra.sim
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps rtl layout extracted layout-png test pytest signoff loop logic behavioural benches lopt tuning varactor band-shift standby-blocks clean flow phase-noise crossings crossing-blocks crossing-models
+.PHONY: all deps rtl layout extracted layout-png test pytest signoff loop logic behavioural benches lopt tuning varactor band-shift standby-blocks clean flow phase-noise crossings crossing-blocks crossing-models check-pump
 
 all: rtl layout extracted
 
@@ -95,6 +95,12 @@ benches:
 
 bench-%:
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# the pump's up/down match at the three corners against the plan's 2%, an own check with its planted fault
+PUMP = build/pump_match
+check-pump:
+	signoff sim $(CONFIG) cp --corner tt,ss,ff -j 3 --out $(PUMP)
+	$(PYTHON) -m medra.pump_match --sim $(PUMP) tt ss ff
 
 # standby supply of each block, in the standby folder of a model run at typical (make bench-model)
 STANDBY = $(RUN).model/spec/model/tt/standby

@@ -164,7 +164,9 @@ The flow's own ``make lvs`` fails as installed, so it is not run as a check.
 Planted faults
 --------------
 
-Four planted faults of ``signoff/medra.toml`` check that the sign-off catches a designer's slip, and the layout fault of ``signoff/tank.toml`` (``tests/faults/tank_gate_on_wrong_bit.patch``) is caught by lvs. A pump whose replica has bit 3 of its down copy drained from out (``tests/faults/cp_replica_bit3_on_out.patch``) leaks from vctrl and misses the spur row at tt and ff (−38.43 and −38.37 dBc). A lock detector that judges a locked loop against ±1 (``tests/faults/lock_detector_ignores_slip.patch``) fails the logic bench's ``single_slip`` case, and a profile reset together with the divider (``tests/faults/profile_reset_with_divider.patch``) fails its ``standby_and_wake`` case. A pump whose down base segment has half its fingers (``tests/faults/cp_down_base_half_width.patch``) is no longer caught: the bandwidth row reads 1.343, 1.257 and 1.331 MHz at tt, ss and ff against its 1.2 MHz, because the design now keeps 25% above that limit, and the fault is listed in ``signoff/pending``. The circuit faults' figures come from ``signoff sim signoff/medra.toml BENCH --corner C`` on patched copies of the tree (schematic blocks with the extracted tank), and the logic faults' from the logic bench on patched copies. Each fault reruns its row at every corner, so the faults add to CI the model bench at three corners (with the jitter estimate and the standby power at tt), the spur bench at three corners and two logic runs. Each fault's slip and figures are in the design review, Planted faults.
+Five planted faults of ``signoff/medra.toml`` check that the sign-off catches a designer's slip, and the layout fault of ``signoff/tank.toml`` (``tests/faults/tank_gate_on_wrong_bit.patch``) is caught by lvs. A pump whose replica has bit 3 of its down copy drained from out (``tests/faults/cp_replica_bit3_on_out.patch``) leaks from vctrl and misses the spur row at tt and ff (−38.43 and −38.37 dBc). A lock detector that judges a locked loop against ±1 (``tests/faults/lock_detector_ignores_slip.patch``) fails the logic bench's ``single_slip`` case, and a profile reset together with the divider (``tests/faults/profile_reset_with_divider.patch``) fails its ``standby_and_wake`` case. A pump whose down base segment has half its fingers (``tests/faults/cp_down_base_half_width.patch``) is no longer caught: the bandwidth row reads 1.343, 1.257 and 1.331 MHz at tt, ss and ff against its 1.2 MHz, because the design now keeps 25% above that limit, and the fault is listed in ``signoff/pending``. The circuit faults' figures come from ``signoff sim signoff/medra.toml BENCH --corner C`` on patched copies of the tree (schematic blocks with the extracted tank), and the logic faults' from the logic bench on patched copies. Each fault reruns its row at every corner, so the faults add to CI the model bench at three corners (with the jitter estimate and the standby power at tt), the spur bench at three corners and two logic runs. Each fault's slip and figures are in the design review, Planted faults.
+
+The pump's up/down match has an own check, ``make check-pump``, which the fifth fault (``cp_down_base_pump_match``) runs on a copy with the half-width down base. The target runs the ``cp`` bench at tt, ss and ff side by side (``signoff sim signoff/medra.toml cp --corner tt,ss,ff -j 3 --out build/pump_match``, schematic pump). ``medra/pump_match.py`` then recomputes 200 × |up − down| / (up + down) at each of the 16 codes and the five control voltages from 0.25 to 0.85 V, compares the worst with the bench's ``mismatch_pct_max``, and fails a corner over the plan's 2% as well as a missing log, line or number. On the committed pump ``make check-pump`` gave a worst mismatch of 0.653% at tt, 0.779% at ss (1.14 V) and 0.576% at ff, each at code 15 and 0.85 V, in 222 s of CPU time and 78 s of wall time. On patched copies the half-width down base read 65.9, 65.8 and 66.0% at tt, ss and ff, at code 0, and the replica fault (``tests/faults/cp_replica_bit3_on_out.patch``) read 61.6, 61.8 and 61.2% at code 8, so the check catches both. As a fault the check runs on a clean and a patched copy, which took 444 s of CPU time and 156 s of wall time in a run of the faults check with this entry alone. About half of each corner's time goes to the bench's transients, which the check does not read.
 
 CI run
 ------
@@ -241,4 +243,4 @@ The loop's figures at tt were unchanged apart from the settling run's (``doc/res
 Make targets
 ------------
 
-The crossings of process, supply, temperature and passives are run by ``make crossings`` outside CI, and their table and findings are in ``doc/crossings.rst``. The other make targets are ``make layout`` (the tank's GDS in ``build/gds/``), ``make extracted`` (its merged extraction), ``make layout-png``, ``make varactor``, ``make band-shift`` (about 40 minutes), ``make benches`` (every leaf bench at one corner, ``CORNER=tt`` by default), ``make bench-NAME``, ``make logic``, ``make tuning``, ``make lopt`` (about 75 minutes), ``make flow`` (about 20 minutes on 2 cores), ``make phase-noise`` and ``make behavioural`` (the loop with behavioural blocks at the plan's values, a design aid outside the sign-off).
+The crossings of process, supply, temperature and passives are run by ``make crossings`` outside CI, and their table and findings are in ``doc/crossings.rst``. The other make targets are ``make layout`` (the tank's GDS in ``build/gds/``), ``make extracted`` (its merged extraction), ``make layout-png``, ``make varactor``, ``make band-shift`` (about 40 minutes), ``make benches`` (every leaf bench at one corner, ``CORNER=tt`` by default), ``make bench-NAME``, ``make check-pump`` (the pump's up/down match at three corners, about 80 s on 3 cores), ``make logic``, ``make tuning``, ``make lopt`` (about 75 minutes), ``make flow`` (about 20 minutes on 2 cores), ``make phase-noise`` and ``make behavioural`` (the loop with behavioural blocks at the plan's values, a design aid outside the sign-off).
