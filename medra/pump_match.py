@@ -1,5 +1,3 @@
-"""The pump's up/down match from the cp bench's run logs, against the plan's 2%."""
-
 import argparse
 import re
 import sys
