@@ -192,7 +192,7 @@ The tank was drawn, extracted and put back into every bench of ``signoff/medra.t
 Planted faults
 --------------
 
-Each ``[[fault]]`` of ``signoff/medra.toml`` is a patch under ``tests/faults/`` that ``signoff run`` applies to a copy of the project, after which it reruns the named row at every corner. The fault is caught when that row, met on the clean copy, is missed on the patched one. The circuit faults' figures below come from ``signoff sim`` runs on patched copies of commit f9f78c8 (schematic blocks, extracted tank), and the logic faults' from the ``logic`` bench on patched copies. The clean-clone CI run of e87c21b reran all four (``doc/benches.rst``, CI run).
+Each ``[[fault]]`` of ``signoff/medra.toml`` is a patch under ``tests/faults/`` that ``signoff run`` applies to a copy of the project, after which it reruns the named row at every corner. The fault is caught when that row, met on the clean copy, is missed on the patched one. The circuit faults' figures below come from ``signoff sim`` runs on patched copies of commit f9f78c8 (schematic blocks, extracted tank), and the logic faults' from the ``logic`` bench on patched copies. The clean-clone CI run of e87c21b reran the first four (``doc/benches.rst``, CI run). The fifth is an own check, whose command must pass on the clean copy and fail on the patched one with the text that it names.
 
 .. list-table::
    :header-rows: 1
@@ -208,6 +208,11 @@ Each ``[[fault]]`` of ``signoff/medra.toml`` is a patch under ``tests/faults/`` 
      - Not caught. Row ``bandwidth`` reads 1.343 MHz at tt (code 11), 1.257 MHz at ss (ratio 28.85, band 11, code 6) and 1.331 MHz at ff (code 12), against at least 1.2. On the design of 6ce3fe2, whose narrowest point lay 1.7% above the row, the same slip read 1.149 MHz at tt and 1.010 MHz at ss. The clean design now keeps 25% there, so a loop gain 16% low breaks no row. The fault stays in as a listed miss in ``signoff/pending``.
      - R5, S5
      - ``model``: three corners side by side, run stopped after the bandwidth rows
+   * - ``cp_down_base_pump_match``
+     - The same patch as ``cp_down_base_half_width``, judged by the pump's own check.
+     - Command ``make check-pump``, the pump's up/down mismatch over every code and 0.25 to 0.85 V against the plan's 2%: 65.9% at tt, 65.8% at ss and 66.0% at ff (code 0), against 0.653, 0.779 and 0.576% on the clean pump.
+     - R5, S5
+     - ``cp`` bench at three corners, 222 s in all, run on the clean and the patched copy
    * - ``cp_replica_bit3_on_out``
      - Bit 3 of the replica's down copy drawn with its drain on out in place of copy_dn. It sinks current from vctrl whenever that bit is set, and the replica, short of it, sets the down half about 50% above the up half (175.4 against 117.9 µA at tt).
      - Row ``ref_spur``: −38.43 dBc at tt (15.5 mV of ripple, divider 1.39 ns late at zero charge, code 9) and −38.37 dBc at ff (code 12), against at most −42. At ss the code (7) leaves bit 3 off and it reads −70.18 dBc. On the design of 6ce3fe2 it read −40.15 dBc at tt and −42.44 dBc at ss.
