@@ -3,7 +3,6 @@ import math
 import re
 import resource
 import sys
-import time as clock
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -564,15 +563,21 @@ def write_plot(path, result):
     pyplot.close(figure)
 
 
-def report(corner, parameters):
-    """Run the estimate at the corner, print its figures and leave phase_noise.png in the run folder."""
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + clock.process_time()
+def report(corner, parameters, stream=None):
+    """Run the estimate at the corner, print its figures and leave phase_noise.png in the run folder.
+
+    The CPU time is read from the runs' own logs, since another estimate may share this process.
+    """
+    stream = stream or sys.stdout
+    started = resource.getrusage(resource.RUSAGE_THREAD).ru_utime
     result = estimate(corner, parameters)
-    print_estimate(result)
+    print_estimate(result, stream)
     write_plot(corner.folder / "phase_noise.png", result)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + clock.process_time() - started
-    print(f"jitter_cpu_s = {used:.1f}")
-    sys.stdout.flush()
+    logs = [corner.folder / folder / f"{deck}.log"
+            for folder, deck in (("jitter_oscillator", "oscillator"), ("jitter_pump", "pump"), ("jitter_divider", "divider"))]
+    used = spice.logged_cpu(logs) + resource.getrusage(resource.RUSAGE_THREAD).ru_utime - started
+    print(f"jitter_cpu_s = {used:.1f}", file=stream)
+    stream.flush()
     return result
 
 

@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+import io
 import math
 import resource
 import sys
@@ -153,10 +154,18 @@ def main(argv=None):
     print(f"model_cpu_s = {clock.process_time() - evaluated:.1f}")
     sys.stdout.flush()
 
-    # estimates at typical on transistors
+    # estimates at typical on transistors, side by side, each printed whole
     if corner.name == "tt":
-        jitter.report(corner, parameters)
-        standby.report(corner, parameters)
+        streams = io.StringIO(), io.StringIO()
+        with ThreadPoolExecutor(2) as pool:
+            estimates = [pool.submit(jitter.report, corner, parameters, streams[0]),
+                         pool.submit(standby.report, corner, parameters, streams[1])]
+            for estimate in estimates:
+                estimate.exception()
+        for stream, estimate in zip(streams, estimates):
+            sys.stdout.write(stream.getvalue())
+            estimate.result()
+        sys.stdout.flush()
     print(f"cpu_total_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + clock.process_time():.1f}")
     print(f"wall_s = {clock.time() - started:.1f}")
 

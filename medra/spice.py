@@ -118,6 +118,20 @@ def run_process(path, folder, log, minutes):
     return output
 
 
+def logged_cpu(logs):
+    """Sum of the CPU times that finished runs wrote at the end of their logs."""
+    total = 0.0
+    for log in logs:
+        found = re.findall(r"(?m)^ngspice CPU time: (\S+) s$", Path(log).read_text(errors="replace"))
+        if len(found) != 1:
+            raise SimulationError(f"{log}: {len(found)} CPU time lines, not one")
+        try:
+            total += float(found[0])
+        except ValueError:
+            raise SimulationError(f"{log}: garbled CPU time {found[0]!r}") from None
+    return total
+
+
 def parameter_lines(values):
     """A params.sp for a deck: one .param line per value, in the order given."""
     lines = []

@@ -1,10 +1,9 @@
 import argparse
-import resource
 import sys
 
 import numpy as np
 
-from medra import characterise, design, measure, model
+from medra import characterise, design, measure, model, spice
 from medra.measure import MeasureError
 from medra.spice import SimulationError
 
@@ -147,24 +146,21 @@ def lock_setting(parameters):
     return band, code, vctrl
 
 
-def report(corner, parameters=None):
+def report(corner, parameters=None, stream=None):
     """Run the standby deck and print its figures; without parameters, the registers' reset band and code."""
+    stream = stream or sys.stdout
     if parameters is None:
         band, code, vctrl = RESET_BAND, RESET_CODE, design.VCTRL_MID
     else:
         band, code, vctrl = lock_setting(parameters)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     waves = run(corner, band, code, vctrl)
     power, drift, bias = standby_power(waves, corner.vdd, design.F_REF)
-    print(f"standby_band = {band}")
-    print(f"standby_code = {code}")
-    print(f"standby_vctrl = {vctrl:.4f}")
-    print(f"standby_mw = {power * 1e3:.5f}")
-    print(f"standby_current_ua = {power / corner.vdd * 1e6:.3f}")
-    print(f"standby_drift_pct = {drift * 100:.3f}")
-    print(f"standby_bias_v = {bias:.4f}")
-    print(f"standby_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.1f}")
-    sys.stdout.flush()
+    for line in (f"standby_band = {band}", f"standby_code = {code}", f"standby_vctrl = {vctrl:.4f}",
+                 f"standby_mw = {power * 1e3:.5f}", f"standby_current_ua = {power / corner.vdd * 1e6:.3f}",
+                 f"standby_drift_pct = {drift * 100:.3f}", f"standby_bias_v = {bias:.4f}",
+                 f"standby_cpu_s = {spice.logged_cpu([corner.folder / 'standby' / 'standby.log']):.1f}"):
+        print(line, file=stream)
+    stream.flush()
     return power
 
 

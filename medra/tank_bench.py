@@ -156,6 +156,8 @@ xtspc2 tspc2 clk 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xtspc3 tspc3 clk 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 cwclk clk 0 5f
 
+* KLU gives the same common mode in less CPU
+.options klu
 .save v(xvco.p) v(xvco.n)
 
 .control

@@ -445,3 +445,25 @@ def test_search_side_by_side_finds_the_band_of_the_plain_search(target):
     assert set(plain.bands) <= set(ahead.bands)
     expected = min(range(16), key=lambda index: abs(3.95e9 - 30e6 * index - target))
     assert band == expected
+
+
+def test_logged_cpu_adds_each_run(tmp_path):
+    first, second = tmp_path / "a.log", tmp_path / "b.log"
+    first.write_text("x = 1\nngspice CPU time: 1.5 s\nngspice wall time: 9.0 s\n")
+    second.write_text("ngspice CPU time: 20.25 s\nngspice wall time: 1.0 s\n")
+    assert spice.logged_cpu([first, second]) == pytest.approx(21.75)
+    assert spice.logged_cpu([second, first]) == pytest.approx(21.75)
+
+
+@pytest.mark.parametrize("text", ["ngspice wall time: 1.0 s\n", "ngspice CPU time: fast s\n", "ngspice CPU time: 1.2.3 s\n",
+                                  "ngspice CPU time: 1.0 s\nngspice CPU time: 2.0 s\n"])
+def test_logged_cpu_of_a_log_without_one_cpu_line_fails(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(spice.SimulationError):
+        spice.logged_cpu([log])
+
+
+def test_logged_cpu_of_a_missing_log_fails(tmp_path):
+    with pytest.raises(OSError):
+        spice.logged_cpu([tmp_path / "none.log"])

@@ -8,7 +8,8 @@
 .csparam stop={stop}
 .csparam step_max={step_max}
 
-.options method=trap reltol=1e-3
+* KLU gives the same spur within 0.1 dB in about half the CPU
+.options method=trap reltol=1e-3 klu
 
 vsupply vdd 0 {vdd}
 

@@ -8,7 +8,8 @@
 .csparam stop={stop}
 .csparam step_max={step_max}
 
-.options method=trap reltol=1e-3
+* KLU, as in the tuning decks
+.options method=trap reltol=1e-3 klu
 
 * the IP alone draws from vsupply, so the bench's own drivers and loads have their own supply
 vsupply vdd 0 {vdd}

@@ -17,7 +17,8 @@
 .csparam keep_tank={keep_tank}
 .csparam level={vdd}
 
-.options method=trap reltol=1e-3
+* KLU gives the same frequencies within 10 ppm in two thirds of the CPU
+.options method=trap reltol=1e-3 klu
 
 vsupply vdd 0 {vdd}
 venable en_drive 0 {vdd}

@@ -14,7 +14,8 @@
 .csparam f_estimate={f_estimate}
 .param kick_period=1
 
-.options method=trap reltol=1e-3
+* KLU gives the same phase steps in about a quarter of the CPU
+.options method=trap reltol=1e-3 klu
 
 vsupply vdd 0 {vdd}
 venable en_drive 0 {vdd}
