@@ -240,6 +240,42 @@ Every ngspice run's log ends with its own CPU time (``ngspice CPU time``), and t
 
 The loop's figures at tt were unchanged apart from the settling run's (``doc/results.rst``, Closed loop on transistors), the spur's are given there under Reference spur, and the model bench printed the same parameters and rows. The transistor run sets the loop's floor: its ten reference cycles on the complete deck take about 1460 s of CPU at tt, and it can start only after the band search, the lock band's curve and the first-edge run.
 
+The decks that run the oscillator with the extracted tank use ngspice's KLU solver: ``tuning.sp``, ``tuning_sweep.sp``, ``spur.sp`` and ``standby.sp`` of ``benches/loop/``, the jitter estimate's ``benches/noise/oscillator.sp`` and the tank bench's common-mode run. Each pair of figures below compares a run with KLU against the same run without it, with blocks on the schematic and the tank extracted. The runs with KLU shared the 8-core design machine with at most five other ngspice runs, and those without it either did the same or, where the CI run is named, ran under the whole sign-off's load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at tt
+     - Default solver
+     - KLU
+     - Figures
+   * - Tuning sweep of bands 0 to 5, five points a band (the model bench's deck and corner file from the CI run of d8e8b9e)
+     - 245 s
+     - 163 s
+     - every frequency within 8 ppm
+   * - ``model`` bench, whole (``signoff sim``)
+     - 2054 s, 33.6 min (CI run of d8e8b9e)
+     - 854 s, 8.3 min
+     - every printed figure within 0.1%, jitter 3.0961 against 3.0958 ps
+   * - ``model``, jitter estimate
+     - 1028 s (CI run of d8e8b9e)
+     - 293 s
+     - impulse sensitivity 0.5201 rms and 0.2562 dc in both
+   * - ``spur`` bench, ``--samples 0``
+     - 314 s (CI run of d8e8b9e)
+     - 159 s
+     - −71.41 against −71.39 dBc, same band, lock point (0.42389 V) and code
+   * - ``loop`` bench
+     - 1624 s, 17.5 min (CI run of d8e8b9e)
+     - 1314 s, 12.3 min
+     - same band and code, lock 23.66 against 23.03 ppm, model error 3.30 against 3.31%
+   * - ``tank`` bench of ``signoff/tank.toml``
+     - 299 s of wall time (CI run of d8e8b9e)
+     - 78 s
+     - common mode and capacitances equal to six digits
+
+The model bench runs its jitter estimate and its standby power side by side at tt, and each prints the CPU time that its own runs logged. The settling and transistor decks of the loop bench already used KLU, which saves them only about a tenth.
+
 Make targets
 ------------
 
