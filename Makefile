@@ -47,12 +47,13 @@ pytest:
 
 # The configurations run side by side, each into its own log with its exit status and wall time beside it,
 # and their lines reach the terminal with the configuration's name in front. The target prints every
-# verdict and fails when any run failed. The tank's few benches take two cores. The medra run keeps
-# signoff's default of one bench a core, since its loop, model and spur benches already start two or three
-# ngspice processes each. A ninth core would let each planted fault rerun its three corners at once, but
-# it would also start a ninth bench beside the loop's transistor runs, which set the run's length.
+# verdict and fails when any run failed. The tank's few benches take two cores. The medra run is given
+# twice the machine's cores, because signoff hands each planted fault an equal share of them, and a fault
+# needs three to rerun its row's three corners at once. In the spec group the same count starts the loop
+# bench sooner, and the benches share the cores.
 SIGNOFF_LOGS = build/signoff/logs
 SIGNOFF_CORES_tank ?= 2
+SIGNOFF_CORES_medra ?= $(shell echo $$((2 * $$(nproc))))
 SIGNOFF_RUNS = $(patsubst signoff/%.toml,$(SIGNOFF_LOGS)/%.status,$(CONFIGS))
 
 signoff:
