@@ -48,12 +48,14 @@ pytest:
 # The configurations run side by side, each into its own log with its exit status and wall time beside it,
 # and their lines reach the terminal with the configuration's name in front. The target prints every
 # verdict and fails when any run failed. The tank's few benches take two cores. The medra run is given
-# twice the machine's cores, because signoff hands each planted fault an equal share of them, and a fault
-# needs three to rerun its row's three corners at once. In the spec group the same count starts the loop
-# bench sooner, and the benches share the cores.
+# one and a half times the machine's cores, because signoff hands each of the six planted faults an equal
+# share of them, and with two a fault reruns its corners two at a time, where the machine's own count left
+# one. The loop bench, whose transistor run sets the spec group's length, comes after the model and the
+# 13 spur runs in signoff's order. With twice the cores all 16 of those shared the machine, and the loop
+# had not started five minutes in.
 SIGNOFF_LOGS = build/signoff/logs
 SIGNOFF_CORES_tank ?= 2
-SIGNOFF_CORES_medra ?= $(shell echo $$((2 * $$(nproc))))
+SIGNOFF_CORES_medra ?= $(shell echo $$((3 * $$(nproc) / 2)))
 SIGNOFF_RUNS = $(patsubst signoff/%.toml,$(SIGNOFF_LOGS)/%.status,$(CONFIGS))
 
 signoff:
