@@ -164,20 +164,20 @@ The flow's own ``make lvs`` fails as installed, so it is not run as a check.
 Planted faults
 --------------
 
-Five planted faults of ``signoff/medra.toml`` check that the sign-off catches a designer's slip, and the layout fault of ``signoff/tank.toml`` (``tests/faults/tank_gate_on_wrong_bit.patch``) is caught by lvs. A pump whose replica has bit 3 of its down copy drained from out (``tests/faults/cp_replica_bit3_on_out.patch``) leaks from vctrl and misses the spur row at tt and ff (−38.43 and −38.37 dBc). A lock detector that judges a locked loop against ±1 (``tests/faults/lock_detector_ignores_slip.patch``) fails the logic bench's ``single_slip`` case, and a profile reset together with the divider (``tests/faults/profile_reset_with_divider.patch``) fails its ``standby_and_wake`` case. A pump whose down base segment has half its fingers (``tests/faults/cp_down_base_half_width.patch``) is no longer caught: the bandwidth row reads 1.343, 1.257 and 1.331 MHz at tt, ss and ff against its 1.2 MHz, because the design now keeps 25% above that limit, and the fault is listed in ``signoff/pending``. The circuit faults' figures come from ``signoff sim signoff/medra.toml BENCH --corner C`` on patched copies of the tree (schematic blocks with the extracted tank), and the logic faults' from the logic bench on patched copies. Each fault reruns its row at every corner, so the faults add to CI the model bench at three corners (with the jitter estimate and the standby power at tt), the spur bench at three corners and two logic runs. Each fault's slip and figures are in the design review, Planted faults.
+Six planted faults of ``signoff/medra.toml`` check that the sign-off catches a designer's slip, and the layout fault of ``signoff/tank.toml`` (``tests/faults/tank_gate_on_wrong_bit.patch``) is caught by lvs. A filter resistor drawn at twice its width (``tests/faults/lf_r1_double_width.patch``) halves the loop's crossover and misses the bandwidth row at every corner (0.857 MHz at worst, at ss). A pump whose replica has bit 3 of its down copy drained from out (``tests/faults/cp_replica_bit3_on_out.patch``) leaks from vctrl and misses the spur row at tt and ff (−38.44 and −38.36 dBc). A lock detector that judges a locked loop against ±1 (``tests/faults/lock_detector_ignores_slip.patch``) fails the logic bench's ``single_slip`` case, and a profile reset together with the divider (``tests/faults/profile_reset_with_divider.patch``) fails its ``standby_and_wake`` case. A pump whose down base segment has half its fingers (``tests/faults/cp_down_base_half_width.patch``) is no longer caught by the bandwidth row, which reads 1.343, 1.257 and 1.334 MHz at tt, ss and ff against its 1.2 MHz, because the design now keeps 25% above that limit. That entry stays in as a listed miss in ``signoff/pending``, and the same patch is caught by the pump's own match check below (``cp_down_base_pump_match``). These figures come from the faults group of the clean-clone CI run of 1da971f (schematic blocks with the extracted tank). Each fault reruns its row at every corner, so the faults add to CI the model bench at three corners twice (with the jitter estimate and the standby power at tt), the spur bench at three corners, two logic runs and the pump check on a clean and a patched copy. signoff gives each fault an equal share of the run's cores. Each fault's slip and figures are in the design review, Planted faults.
 
 The pump's up/down match has an own check, ``make check-pump``, which the fifth fault (``cp_down_base_pump_match``) runs on a copy with the half-width down base. The target runs the ``cp`` bench at tt, ss and ff side by side (``signoff sim signoff/medra.toml cp --corner tt,ss,ff -j 3 --out build/pump_match``, schematic pump). ``medra/pump_match.py`` then recomputes 200 × |up − down| / (up + down) at each of the 16 codes and the five control voltages from 0.25 to 0.85 V, compares the worst with the bench's ``mismatch_pct_max``, and fails a corner over the plan's 2% as well as a missing log, line or number. On the committed pump ``make check-pump`` gave a worst mismatch of 0.653% at tt, 0.779% at ss (1.14 V) and 0.576% at ff, each at code 15 and 0.85 V, in 222 s of CPU time and 78 s of wall time. On patched copies the half-width down base read 65.9, 65.8 and 66.0% at tt, ss and ff, at code 0, and the replica fault (``tests/faults/cp_replica_bit3_on_out.patch``) read 61.6, 61.8 and 61.2% at code 8, so the check catches both. As a fault the check runs on a clean and a patched copy, which took 444 s of CPU time and 156 s of wall time in a run of the faults check with this entry alone. About half of each corner's time goes to the bench's transients, which the check does not read.
 
 CI run
 ------
 
-The last clean-clone CI run (commit e87c21b, 8 cores, empty HOME, ``CI=true``, timed by ``/usr/bin/time -v`` around ``.ci/run``) passed in 71 min 40 s of wall time and 22,406 s of user CPU time, against the 45 minutes allowed and the 30 aimed at. The unit tests took 46 s. ``signoff/tank.toml`` ended SIGNOFF PASS in 813 s on two cores. ``signoff/medra.toml`` ended SIGNOFF OPEN in 4252 s, with its spec group meeting 21 of its 22 items in 2583 s (the jitter row missed and pending) and its faults group catching three of its four faults in 1668 s (``cp_down_base_half_width`` pending, design review, Planted faults).
+The last clean-clone CI run (commit 1da971f, 8 cores, empty HOME, ``CI=true``, timed by ``/usr/bin/time -v`` around ``.ci/run``) passed in 40 min 51 s of wall time and 15,623 s of user CPU time, against the 45 minutes allowed and the 30 aimed at. The 597 unit tests passed in 35 s. ``signoff/tank.toml`` ended SIGNOFF PASS in 592 s on two cores. ``signoff/medra.toml``, run with ``-j 12``, ended SIGNOFF OPEN in 2410 s, with its spec group meeting 21 of its 22 items in 1655 s (the jitter row missed and pending) and its faults group catching five of its six faults in 755 s (``cp_down_base_half_width`` pending, design review, Planted faults).
 
-Two things set that length. signoff starts the benches in the order of the locked rows, so the model bench at three corners and the spur bench's 13 runs take the cores first, and the loop bench at its three corners starts only 17 minutes in. Its longest corner, ff, took 24.6 min, so the spec group ended at 43 minutes, and the model bench at tt, with the jitter estimate and the standby power, took 38.7 min on its own. The faults group starts only after the spec group, and the pump fault's rerun of the model bench at tt, with its jitter estimate, took most of its 28 minutes. Both groups are therefore set by the model bench at tt. Its jitter estimate alone took 1158 s of CPU, and it runs again in the pump fault's rerun, where no row needs it. Neither has been shortened yet.
+Two things set that length. signoff starts the benches in the order of the locked rows, so the model bench at three corners and the spur bench's 13 runs take the first 12 cores, and the loop bench starts only when five of them have ended, 7.6 to 8.4 minutes in. Its transistor run at ff then took 15 minutes on its own, and the loop at ff ended the spec group 27.6 minutes in. In the faults group the model bench's rerun at tt, with the jitter estimate and the standby power, took 12 minutes for each of the two faults on the bandwidth row.
 
-A second clean-clone CI run, of commit d8e8b9e, whose changes after e87c21b are documents only, passed in 62 min 54 s of wall time and 19,386 s of user CPU time, with the same verdicts and every spec figure equal. Its tank configuration took 673 s, and its medra configuration 3728 s, 2232 s of it the spec group and 1496 s the faults group, on a machine with no other load.
+The run before it, of commit 190d6a1, had the same benches and spec figures (``spec/values.csv`` equal in every value) and five faults, without ``lf_r1_double_width``, and signoff's default of 8 cores. It passed in 44 min 39 s and 13,272 s of user CPU time, with the spec group in 1661 s and the faults group in 978 s. With 8 cores over five faults signoff gave each fault one, so the pump fault reran the model bench at ff only after tt had ended. A CI run of 60fdd43, with the six faults and 16 cores, was stopped after five minutes, since all 16 model and spur runs shared the machine and the loop bench had not started. The faults' share of the cores and the loop's late start are why ``make signoff`` gives the medra run one and a half times the machine's cores.
 
-The clean-clone CI run before e87c21b's, of commit 6a0ea88, stopped with an error in its spec group because the spur bench's run at ff passed its 20-minute time-out (``doc/failures.rst``, "Spur run at ff past its time-out"). It was stopped during its faults group. The one before that, of commit 6ce3fe2, took 88 minutes and failed on two faults' time-outs.
+Before the oscillator decks moved to KLU (Bench time), the clean-clone CI run of e87c21b passed in 71 min 40 s and 22,406 s of CPU, and a repeat on d8e8b9e in 62 min 54 s and 19,386 s, with the model bench at tt taking 38.7 minutes, 1158 s of CPU of it the jitter estimate. The CI run of 6a0ea88 stopped with an error in its spec group because the spur bench's run at ff passed its 20-minute time-out (``doc/failures.rst``, "Spur run at ff past its time-out"), and that of 6ce3fe2 took 88 minutes and failed on two faults' time-outs.
 
 Bench time
 ----------

@@ -144,7 +144,7 @@ Each row is the specification's, judged by ``signoff run signoff/medra.toml`` at
 
 .. include:: datasheet_rows.rst
 
-The table holds the figures of the clean-clone CI run of commit e87c21b, in which the logic bench ran its 18 cases with no failure and no unknown output and the flow routed the logic with no violation.
+The table holds the figures of the clean-clone CI run of commit 1da971f, in which the logic bench ran its 18 cases with no failure and no unknown output and the flow routed the logic with no violation.
 
 Figures
 -------
@@ -155,11 +155,11 @@ Figures
 
 .. figure:: figures/lock_tt.png
 
-   Lock transient of the loop bench's settling run at tt (``make loop``).
+   Lock transient of the loop bench's settling run at tt, from the clean-clone CI run of 1da971f (``make loop`` draws the same plot).
 
 .. figure:: figures/phase_noise.png
 
-   Phase noise at the core clock by source, typical, spread off (``model`` bench at tt, an estimate).
+   Phase noise at the core clock by source, typical, spread off (``model`` bench at tt in the clean-clone CI run of 1da971f, an estimate).
 
 .. figure:: figures/tank_layout.png
 

@@ -192,7 +192,7 @@ The tank was drawn, extracted and put back into every bench of ``signoff/medra.t
 Planted faults
 --------------
 
-Each ``[[fault]]`` of ``signoff/medra.toml`` is a patch under ``tests/faults/`` that ``signoff run`` applies to a copy of the project, after which it reruns the named row at every corner. The fault is caught when that row, met on the clean copy, is missed on the patched one. The circuit faults' figures below come from ``signoff sim`` runs on patched copies of commit f9f78c8 (schematic blocks, extracted tank), and the logic faults' from the ``logic`` bench on patched copies. The clean-clone CI run of e87c21b reran the first four (``doc/benches.rst``, CI run). The fifth is an own check, whose command must pass on the clean copy and fail on the patched one with the text that it names.
+Each ``[[fault]]`` of ``signoff/medra.toml`` is a patch under ``tests/faults/`` that ``signoff run`` applies to a copy of the project, after which it reruns the named row at every corner. The fault is caught when that row, met on the clean copy, is missed on the patched one. The circuit faults' figures below come from ``signoff sim`` runs on patched copies of commit f9f78c8 (schematic blocks, extracted tank), and the logic faults' from the ``logic`` bench on patched copies. The clean-clone CI run of 1da971f reran all six (``doc/benches.rst``, CI run), and its figures are given where they differ from the runs on patched copies. The pump match fault is an own check, whose command must pass on the clean copy and fail on the patched one with the text that it names.
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +207,12 @@ Each ``[[fault]]`` of ``signoff/medra.toml`` is a patch under ``tests/faults/`` 
      - The pump's down base segment drawn with 32 fingers in place of 64. Every code then sinks eight units less than it sources, and the mean of the two halves falls by 13 to 25%, which the calibration, counting frequency alone, cannot see.
      - Not caught. Row ``bandwidth`` reads 1.343 MHz at tt (code 11), 1.257 MHz at ss (ratio 28.85, band 11, code 6) and 1.331 MHz at ff (code 12), against at least 1.2. On the design of 6ce3fe2, whose narrowest point lay 1.7% above the row, the same slip read 1.149 MHz at tt and 1.010 MHz at ss. The clean design now keeps 25% there, so a loop gain 16% low breaks no row. The fault stays in as a listed miss in ``signoff/pending``.
      - R5, S5
-     - ``model``: three corners side by side, run stopped after the bandwidth rows
+     - ``model``: three corners side by side, run stopped after the bandwidth rows. In the CI run of 1da971f 895, 475 and 629 s at tt, ss and ff, with 1.343, 1.257 and 1.334 MHz
+   * - ``lf_r1_double_width``
+     - The filter's resistor drawn 2 µm wide in place of 1 µm at the same length. It measures 10.06, 11.28 and 8.97 kΩ at tt, ss and ff in place of 20.0, 22.4 and 17.8 kΩ, and the loop's crossover falls with it.
+     - Row ``bandwidth`` at every corner: 0.894 to 1.032 MHz at tt, 0.857 to 1.032 MHz at ss and 0.911 to 1.047 MHz at ff, against at least 1.2, in the CI run of 1da971f. The phase margin stays at 53 to 60°.
+     - D4
+     - ``model``: 894, 475 and 628 s at tt, ss and ff in the CI run of 1da971f
    * - ``cp_down_base_pump_match``
      - The same patch as ``cp_down_base_half_width``, judged by the pump's own check.
      - Command ``make check-pump``, the pump's up/down mismatch over every code and 0.25 to 0.85 V against the plan's 2%: 65.9% at tt, 65.8% at ss and 66.0% at ff (code 0), against 0.653, 0.779 and 0.576% on the clean pump.
@@ -217,7 +222,7 @@ Each ``[[fault]]`` of ``signoff/medra.toml`` is a patch under ``tests/faults/`` 
      - Bit 3 of the replica's down copy drawn with its drain on out in place of copy_dn. It sinks current from vctrl whenever that bit is set, and the replica, short of it, sets the down half about 50% above the up half (175.4 against 117.9 µA at tt).
      - Row ``ref_spur``: −38.43 dBc at tt (15.5 mV of ripple, divider 1.39 ns late at zero charge, code 9) and −38.37 dBc at ff (code 12), against at most −42. At ss the code (7) leaves bit 3 off and it reads −70.18 dBc. On the design of 6ce3fe2 it read −40.15 dBc at tt and −42.44 dBc at ss.
      - F6
-     - ``spur``: 425 s at tt, 295 s at ss, 514 s at ff in the CI run of e87c21b
+     - ``spur``: 249 s at tt, 175 s at ss, 265 s at ff in the CI run of 1da971f, which read −38.44 and −38.36 dBc at tt and ff
    * - ``lock_detector_ignores_slip``
      - The locked detector judges the running difference against ±1, as while acquiring, in place of its value at lock.
      - Row ``logic_bench``: case ``single_slip`` fails with "slip missed", 1 of the 18 cases in the CI run of e87c21b.
@@ -294,7 +299,7 @@ The design was reviewed again once every part of the specification had been buil
      - The model's C2 (1.7 pF) is measured on ``lf`` alone. The varactors add 0.21 to 0.72 pF on vctrl, most at low control voltage where the crossover is widest, and the pump and precharge add more, so the third pole falls from 4.9 MHz to 3.5 to 3.9 MHz and the phase margin by 3.5 to 6°, against 5.9° of margin at ss. The settling run's fitted oscillator loads vctrl with nothing, so the model's agreement with it cannot show the error.
      - serious
      - Fixed. The filter is measured with the tank, pump and precharge on vctrl (``benches/loop/filter_loads.sp``, C2 read at 10 MHz), the model takes C2 at each lock point's control voltage, and the settling run carries the tank on vctrl, with its band switches on the kit's quasi-static model. The filter's own C2 went from 1.7 to 1.0 pF, which with the loads gives 1.4 to 2.2 pF and a least phase margin of 57.3° at ss (``model_crossing`` at ss).
-     - The ``filter_loads`` deck in the ``model`` and ``loop`` benches, the model rows ``bandwidth`` and ``phase_margin`` at every corner (CI) and crossing (``make crossings``), and ``model_error_pct`` of the ``loop`` bench with the tank on vctrl.
+     - The ``filter_loads`` deck in the ``model`` and ``loop`` benches, the model rows ``bandwidth`` and ``phase_margin`` at every corner (CI) and crossing (``make crossings``), and ``model_error_pct`` of the ``loop`` bench with the tank on vctrl. The planted fault ``lf_r1_double_width`` checks that the bandwidth row sees the filter's resistor.
    * - D5
      - Both pump halves are on for 555 ps a cycle at tt (399 to 775 ps over the crossings), 128 to 248 ps of it from the delay cell and the rest from the reset loop. The overlap makes most of the pump's noise, turns the pump mismatch into a static offset, and folds the modulator's error through the up/down mismatch (0.14, 0.34 and 0.86 ps at 0.8, 2 and 5% mismatch).
      - moderate

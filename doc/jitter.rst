@@ -8,7 +8,7 @@ The ``model`` bench estimates the integrated random jitter of the core clock at 
 Results
 -------
 
-The ``model`` bench at tt in the clean-clone CI run of e87c21b, on the tank of equal unit bits with G0 = 188 and a 1.0 pF C2, gives 3.10 ps at the lock point of band 6, pump code 9 and 0.420 V, where the oscillator gains 193.6 MHz/V. Its shares of the variance are 55.4% from the modulator's quantization (2.30 ps alone), 16.4% from the bias (1.25 ps), 14.0% from the oscillator's slow noise (1.16 ps) and 13.9% from the pump (1.15 ps), with Γrms 0.520, Γdc 0.256 and q_max 1.28 pC. The tables below come from the earlier design, before those changes.
+The ``model`` bench at tt in the clean-clone CI run of e87c21b, on the tank of equal unit bits with G0 = 188 and a 1.0 pF C2, gives 3.10 ps at the lock point of band 6, pump code 9 and 0.420 V, where the oscillator gains 193.6 MHz/V. Its shares of the variance are 55.4% from the modulator's quantization (2.30 ps alone), 16.4% from the bias (1.25 ps), 14.0% from the oscillator's slow noise (1.16 ps) and 13.9% from the pump (1.15 ps), with Γrms 0.520, Γdc 0.256 and q_max 1.28 pC. The tables below come from the earlier design, before those changes. The CI run of 1da971f, with the oscillator decks on KLU, gave 3.0961 ps against 3.0958 ps, with the same shares to 0.1 points and the same impulse sensitivity (0.5201 rms, 0.2562 dc), in 305 s of CPU for the estimate against 1158 s.
 
 The figures come from ``signoff sim`` of the ``model`` bench at tt (run ``build/runs/model.tt``, see below), with the extracted tank and the other blocks as schematics. The lock point is band 9, pump code 7 and 0.494 V, where the oscillator gains 138.8 MHz/V and the loop crosses over at 1.55 MHz with 61.4° of margin.
 

@@ -1,7 +1,7 @@
 Results
 =======
 
-The tank is the one drawn cell. Every bench of ``signoff/medra.toml`` simulates its extracted netlist with the other blocks as schematics, so the loop, model and spur figures below come from that mix unless a row says schematic. Each figure names the run that made it. The tank, loop, model, spur, logic and flow figures come from the clean-clone CI run of commit e87c21b (``signoff run`` of ``signoff/medra.toml`` and ``signoff/tank.toml``), and the block figures from ``signoff sim signoff/medra.toml BENCH --corner C`` runs on the 8-core design machine, one bench a corner, each at the commit its row names. The phase-noise figures are estimates, because ngspice's transient analysis is noiseless. The specification's rows with their worst figures are in the README's table and, at every corner, in the datasheet's Characteristics. The benches that make these figures, and their CPU time, are described in ``doc/benches.rst``.
+The tank is the one drawn cell. Every bench of ``signoff/medra.toml`` simulates its extracted netlist with the other blocks as schematics, so the loop, model and spur figures below come from that mix unless a row says schematic. Each figure names the run that made it. The tank, loop, model, spur, logic and flow figures come from the clean-clone CI run of commit 1da971f (``signoff run`` of ``signoff/medra.toml`` and ``signoff/tank.toml``), and the block figures from ``signoff sim signoff/medra.toml BENCH --corner C`` runs on the 8-core design machine, one bench a corner, each at the commit its row names. The phase-noise figures are estimates, because ngspice's transient analysis is noiseless. The specification's rows with their worst figures are in the README's table and, at every corner, in the datasheet's Characteristics. The benches that make these figures, and their CPU time, are described in ``doc/benches.rst``.
 
 Drawn tank
 ----------
@@ -47,7 +47,7 @@ Drawn tank
      - 14.3 / 14.4
      - ``varactor`` bench, extracted
 
-These come from ``signoff run signoff/tank.toml`` in the clean-clone CI run of e87c21b, which ended SIGNOFF PASS in 813 s of wall time with its layout fault caught.
+These come from ``signoff run signoff/tank.toml`` in the clean-clone CI run of 1da971f, which ended SIGNOFF PASS in 592 s of wall time with its layout fault caught. Its figures equal those of the CI run of e87c21b to the digits printed here, the tank bench's common-mode run now on KLU.
 
 The varactor bench measures one varactor of the pair as a two-port at 3.7 GHz, gate at the tank's common mode, as in "Performance evaluation of CMOS varactors for wireless RF applications", sections 2 and 6 (``doc/figures/varactor.png``). Its least Q lies in the C–V transition near 0.45 V. The layout fault of ``signoff/tank.toml`` (``tests/faults/tank_gate_on_wrong_bit.patch``, bit 1's gate line drawn on bit 2's track) is caught by lvs.
 
@@ -65,14 +65,14 @@ Closed loop on transistors
      - ff
      - Run
    * - Frequency error after settling (``loop.lock_ppm``)
-     - 23.0 ppm
+     - 23.7 ppm
      - 26.3 ppm
-     - 21.0 ppm
+     - 21.8 ppm
      - ``loop``, settling run
    * - Model against the settling run (``loop.model_error_pct``)
      - 3.3%
      - 3.6%
-     - 4.5%
+     - 4.6%
      - ``loop``, settling run and model
    * - Division counts right, transistor run
      - 9 of 9
@@ -105,19 +105,19 @@ Closed loop on transistors
      -
      - ``loop``, characterisation
    * - Bench CPU time, wall time
-     - 1838 s, 19.8 min
-     - 1588 s, 16.3 min
-     - 2229 s, 24.6 min
+     - 1389 s, 16.4 min
+     - 1188 s, 13.4 min
+     - 1627 s, 19.1 min
      - ``loop``
 
-These figures come from the ``loop`` bench of the clean-clone CI run of e87c21b, with the extracted tank. The CI run of 6a0ea88, whose benches differ only in the spur deck, gave the same figures. The three corners ran side by side with the other benches, so the wall times include waiting for the cores. The settling run holds the detector, pump, filter, precharge and bias on transistors around an oscillator fitted to the lock band at that corner and a divider model, and loads vctrl with the tank, its band switches quasi-static. The transistor run holds every block on transistors for ten reference cycles. The lock transient at typical from that run is ``doc/figures/lock_tt.png``.
+These figures come from the ``loop`` bench of the clean-clone CI run of 1da971f, with the extracted tank. The CI run of e87c21b, before the oscillator decks moved to KLU, gave 23.0 and 21.0 ppm at tt and ff, a model error of 4.5% at ff and the same counts, bands and codes. The three corners ran side by side with the other benches, so the wall times include waiting for the cores. The settling run holds the detector, pump, filter, precharge and bias on transistors around an oscillator fitted to the lock band at that corner and a divider model, and loads vctrl with the tank, its band switches quasi-static. The transistor run holds every block on transistors for ten reference cycles. The lock transient at typical from that run is ``doc/figures/lock_tt.png``.
 
 The bench counts the taps' frequencies as the logic does, over 32768 reference cycles of the running oscillator, and its pump code equals the one that the logic's gain calibration gives from those counts under Icarus at every corner. At ``ss_cold`` the counts read the band about 1% low, because the oscillator is still rising when they start (``startup_drift_slow_cold`` in ``signoff/pending``, ``doc/crossings.rst``).
 
 Loop model
 ----------
 
-The ``model`` bench measures the blocks at its corner, with the extracted tank, and runs the sampled loop model on them (``medra/model.py``). Bandwidth and phase margin are taken at the local gain of every lock point from 28.8 to 30.08 in steps of 0.01, at the top and the bottom of the spread, with the band and pump code that the logic's rules give there and C2 as loaded at that lock point. The figures below come from the CI run of e87c21b. The lock points and codes are read back from its parameters by ``python3 -m medra.bands --read``, and the same rows at the crossings are in ``doc/tuning.rst`` and ``doc/crossings.rst``.
+The ``model`` bench measures the blocks at its corner, with the extracted tank, and runs the sampled loop model on them (``medra/model.py``). Bandwidth and phase margin are taken at the local gain of every lock point from 28.8 to 30.08 in steps of 0.01, at the top and the bottom of the spread, with the band and pump code that the logic's rules give there and C2 as loaded at that lock point. The figures below come from the CI run of 1da971f. The lock points and codes are read back from its parameters by ``python3 -m medra.bands --read``, and the same rows at the crossings are in ``doc/tuning.rst`` and ``doc/crossings.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -138,19 +138,19 @@ The ``model`` bench measures the blocks at its corner, with the extracted tank, 
      - 0.733
      - ≥ 0.333
    * - Bandwidth over every lock point (MHz)
-     - 1.55 to 1.78
+     - 1.56 to 1.78
      - 1.50 to 1.80
-     - 1.53 to 1.78
+     - 1.54 to 1.78
      - 1.2 to 2.0
    * - Least phase margin (°)
      - 58.7
      - 57.3
-     - 60.1
+     - 60.2
      - ≥ 50
    * - Relock from the oscillator's enable to 100 ppm, 32-cycle mean (µs)
      - 2.00
      - 2.16
-     - 1.61
+     - 1.62
      - ≤ 3.0
    * - Spread depth at 29.6, 28.8, 29.05, 30.08 (%)
      - 0.502 to 0.508
@@ -178,9 +178,9 @@ The ``model`` bench measures the blocks at its corner, with the extracted tank, 
      - 10 to 12
      -
    * - Bench CPU time, wall time
-     - 2380 s, 38.7 min (with the jitter estimate and standby power)
-     - 1006 s, 13.1 min
-     - 1374 s, 16.8 min
+     - 973 s, 17.3 min (with the jitter estimate and standby power)
+     - 521 s, 9.2 min
+     - 740 s, 13.0 min
      -
 
 No lock point lies below 0.25 V at tt, ss or ff. At ``ss_cold`` 92 of 258 do, down to 0.134 V, where the varactor's transition lies (``doc/tuning.rst``, Lock points).
@@ -248,15 +248,15 @@ After its rows at tt, the ``model`` bench estimates the core clock's integrated 
      - ≤ 2.0 (stretch 1.5)
      - ``model`` bench, extracted tank
    * - Largest shares of the variance
-     - quantization 55.4%, bias 16.4%, oscillator 1/f³ 14.0%, pump 13.9%
+     - quantization 55.5%, bias 16.3%, oscillator 1/f³ 14.0%, pump 13.9%
      -
      - same
    * - CPU time of the estimate
-     - 1158 s
+     - 305 s
      -
      - same
 
-These come from the ``model`` bench at tt in the CI run of e87c21b (lock point of 29.6 in band 6, code 9, 0.420 V, 193.6 MHz/V). The row is missed and stands in ``signoff/pending``. The quantization alone gives 2.30 ps. The CI run of 6ce3fe2, before the tuning plan's changes, gave 2.81 ps, of which the quantization was 1.99 ps.
+These come from the ``model`` bench at tt in the CI run of 1da971f (lock point of 29.6 in band 6, code 9, 0.420 V, 193.7 MHz/V). The row is missed and stands in ``signoff/pending``. The quantization alone gives 2.30 ps. The CI run of e87c21b, before the oscillator decks moved to KLU, gave 3.0958 ps with the same shares to 0.1 points, in 1158 s of CPU. The CI run of 6ce3fe2, before the tuning plan's changes, gave 2.81 ps, of which the quantization was 1.99 ps.
 
 Reference spur
 --------------
@@ -270,20 +270,20 @@ Reference spur
      - ff
      - 10 mismatch samples at tt
    * - Reference spur at the oscillator, spread off, untrimmed (``spur.ref_spur_dbc``)
-     - −71.39 dBc
-     - −70.05 dBc
-     - −72.68 dBc
-     - −74.42 to −69.57 dBc
+     - −71.41 dBc
+     - −70.03 dBc
+     - −72.64 dBc
+     - −74.53 to −69.55 dBc
    * - Zero-charge offset at the detector's pins, divider late positive
-     - −3.36 ps
-     - −3.68 ps
-     - −0.71 ps
-     - −34.3 to +22.0 ps
+     - −2.33 ps
+     - −3.97 ps
+     - −0.97 ps
+     - −34.1 to +22.3 ps
    * - Control ripple at 125 MHz, peak
-     - 349 µV
-     - 405 µV
-     - 306 µV
-     - 290 to 465 µV
+     - 348 µV
+     - 406 µV
+     - 307 µV
+     - 286 to 466 µV
    * - Oscillator gain at the lock point
      - 193 MHz/V
      - 194 MHz/V
@@ -295,12 +295,12 @@ Reference spur
      - 3, 12
      - band 6 or 7, codes 8 to 14
    * - Bench CPU time
-     - 376 s
-     - 386 s
-     - 446 s
-     - 308 to 430 s a sample
+     - 195 s
+     - 196 s
+     - 229 s
+     - 178 to 222 s a sample
 
-These come from the ``spur`` bench in the clean-clone CI run of e87c21b (tt, ss, ff and the ten fixed-seed mismatch samples at tt). The bench searches the band at the measured mid tap, counts at the spread's centre as the logic does, and holds the tank at the running oscillator's common mode (0.824 V at tt), taken with the tank bench's own function, with its band switches quasi-static (``doc/failures.rst``, "Spur run at ff past its time-out"). The first design review's 35 ps offset (F6) was the reading of single corrections in the loop bench, which the pump's own dip while both halves are on swamps. Measured as net charge over whole modulator cycles, the offset is a few ps at every corner, and no skew was found in the detector or the pump.
+These come from the ``spur`` bench in the clean-clone CI run of 1da971f (tt, ss, ff and the ten fixed-seed mismatch samples at tt). The CI run of e87c21b, before the oscillator decks moved to KLU, gave the same bands and codes and spurs within 0.1 dB. The bench searches the band at the measured mid tap, counts at the spread's centre as the logic does, and holds the tank at the running oscillator's common mode (0.824 V at tt), taken with the tank bench's own function, with its band switches quasi-static (``doc/failures.rst``, "Spur run at ff past its time-out"). The first design review's 35 ps offset (F6) was the reading of single corrections in the loop bench, which the pump's own dip while both halves are on swamps. Measured as net charge over whole modulator cycles, the offset is a few ps at every corner, and no skew was found in the detector or the pump.
 
 Blocks
 ------
@@ -356,7 +356,7 @@ The leaf benches were run on the schematics while each block was designed, befor
 Logic
 -----
 
-The ``logic`` bench runs the reset test and 18 cocotb cases of ``tests/logic/cases.py`` against the loop model at the typical parameters that the ``model`` bench measured (``tests/cases/parameters_tt.json``). On the current RTL (``make logic``) every case passes (``failures`` 0) and no output is unknown after reset, in 165.9 s of CPU. Before the cases of the complete design's review were added, the bench held 13 cases, which passed in 122 s of CPU. The CI run of e87c21b judged all 18 with no failure, in 76 s of CPU. The register map, the wake sequence and every row at each corner are in the datasheet, ``doc/datasheet.rst``.
+The ``logic`` bench runs the reset test and 18 cocotb cases of ``tests/logic/cases.py`` against the loop model at the typical parameters that the ``model`` bench measured (``tests/cases/parameters_tt.json``). On the current RTL (``make logic``) every case passes (``failures`` 0) and no output is unknown after reset, in 165.9 s of CPU. Before the cases of the complete design's review were added, the bench held 13 cases, which passed in 122 s of CPU. The CI runs of e87c21b and 1da971f judged all 18 with no failure, in 76 and 64 s of CPU. The register map, the wake sequence and every row at each corner are in the datasheet, ``doc/datasheet.rst``.
 
 Logic through OpenROAD
 ----------------------
@@ -384,7 +384,7 @@ The logic was placed and routed by the stock OpenROAD-flow-scripts for ihp-sg13g
 
 Synthesis gave 4719 cells (71,581 µm²). The run took 1114 s of wall time and 1908 s of CPU time.
 
-The ``flow`` bench of the clean-clone CI run of e87c21b, on the same RTL, gave 0 violations and worst setup and hold slack of 0.400 and 0.257 ns at slow and 1.086 and 0.106 ns at fast, in 631 s of wall time and 902 s of CPU time. The two runs' worst slacks differ by up to 6 ps, and the cause was not looked into.
+The ``flow`` bench of the clean-clone CI run of 1da971f, on the same RTL, gave 0 violations and worst setup and hold slack of 0.400 and 0.257 ns at slow and 1.086 and 0.106 ns at fast, in 587 s of wall time and 756 s of CPU time, as in the CI run of e87c21b. The two runs' worst slacks differ by up to 6 ps, and the cause was not looked into.
 
 The RTL before the changes of the complete design's review (design review, L1, L2 and L4) was run through the same flow by ``signoff sim signoff/medra.toml flow`` on 2 cores of the shared 8-core design machine. A direct run of ``flow/run.sh`` before it and ``make flow`` after it gave exactly the same routing and slack. That run gave 0 violations and worst setup and hold slack of 0.436 and 0.268 ns at slow and 1.095 and 0.107 ns at fast (the CI run of 6ce3fe2 gave the same worst figures, 0.268 and 0.107 ns), and synthesis gave 4517 cells (68,400 µm²), placed at 39% of the core, with no slew, capacitance or fanout violation at either corner. The ``signoff sim`` run took 1517 s of wall time and 1811 s of CPU time, 943 s of the wall time in detailed routing, and ``make flow`` took 1123 s and 1775 s on a less loaded machine. Placement density and the slew, capacitance and fanout checks of the current run are not recorded here. Neither DRC by the kit's KLayout deck nor LVS was run on the flow's GDS.
 
@@ -403,8 +403,8 @@ Release check
      - Attempts recorded (``doc/jitter.rst``)
      - What would close it
    * - ``jitter`` (≤ 2.0 ps at tt)
-     - 3.10 ps, estimate, ``model`` bench of the CI run of e87c21b (2.81 ps in that of 6ce3fe2)
+     - 3.10 ps, estimate, ``model`` bench of the CI run of 1da971f (2.81 ps in that of 6ce3fe2)
      - A third filter pole at 8, 12 or 20 MHz (2.96, 2.89, 2.85 ps), the pump current at 0.8 or 0.7 of its code (2.85, 2.94 ps, with the worst lock points under 1.2 MHz), and a detector reset of 300 or 150 ps (2.74, 2.70 ps), each evaluated with the estimate's own functions on the parameters of the CI run of 6ce3fe2
      - The modulator's quantization alone gives 2.30 ps. A pump DAC that cancels it, a shorter detector reset and a filter on the tail mirror's gate, which would take most of the bias's 1.25 ps out, are the next changes
 
-The other open items are two findings of the crossings (``bank_half_band_overlap``, ``startup_drift_slow_cold``) and the planted fault ``cp_down_base_half_width``, which the bandwidth row no longer catches, each listed with its figures in ``signoff/pending``. The half-band overlap has three recorded attempts in ``doc/failures.rst``. The start-up drift's cause was found in scratch runs (the core's enable pass switch) and its fix goes with the filter on the tail.
+The other open items are two findings of the crossings (``bank_half_band_overlap``, ``startup_drift_slow_cold``) and the planted fault ``cp_down_base_half_width``, which the bandwidth row no longer catches and the pump's own match check does (``cp_down_base_pump_match``), each listed with its figures in ``signoff/pending``. The half-band overlap has three recorded attempts in ``doc/failures.rst``. The start-up drift's cause was found in scratch runs (the core's enable pass switch) and its fix goes with the filter on the tail.

@@ -15,26 +15,26 @@ Medra is a spread-spectrum clock generator for a system-on-chip on IHP SG13G2 1.
 
 ## Results
 
-The table holds every row of the specification as `signoff/medra.limits.toml` locks it, with the worst figure at each corner. Every figure comes from the clean-clone CI run of commit e87c21b (`signoff run signoff/medra.toml`), in which every bench simulated the schematic blocks with the extracted tank. "Model" is the sampled loop model on the block parameters that the `model` bench measured at that corner, and "transistors" is an ngspice run of the blocks themselves. The jitter is an estimate, because ngspice's transient analysis is noiseless. The logic and flow rows have no corner of their own and are judged in the tt column, and the flow times its own slow and fast Liberty corners.
+The table holds every row of the specification as `signoff/medra.limits.toml` locks it, with the worst figure at each corner. Every figure comes from the clean-clone CI run of commit 1da971f (`signoff run signoff/medra.toml`), in which every bench simulated the schematic blocks with the extracted tank. "Model" is the sampled loop model on the block parameters that the `model` bench measured at that corner, and "transistors" is an ngspice run of the blocks themselves. The jitter is an estimate, because ngspice's transient analysis is noiseless. The logic and flow rows have no corner of their own and are judged in the tt column, and the flow times its own slow and fast Liberty corners.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
 | `band_low` | ≤ 3.60 GHz | 3.435 GHz | 3.461 GHz | 3.387 GHz | model, `model` bench |
 | `band_high` | ≥ 3.76 GHz | 3.934 GHz | 4.030 GHz | 3.824 GHz | model, `model` bench |
 | `band_overlap` | ≥ 1/3 of a band | 0.641 | 0.564 | 0.733 | model, `model` bench |
-| `relock` | ≤ 3.0 µs | 2.00 µs | 2.16 µs | 1.61 µs | model, `model` bench |
-| `bandwidth` | 1.2 to 2.0 MHz | 1.55 to 1.78 MHz | 1.50 to 1.80 MHz | 1.53 to 1.78 MHz | model, `model` bench, every lock point |
-| `phase_margin` | ≥ 50° | 58.7° | 57.3° | 60.1° | model, `model` bench, every lock point |
+| `relock` | ≤ 3.0 µs | 2.00 µs | 2.16 µs | 1.62 µs | model, `model` bench |
+| `bandwidth` | 1.2 to 2.0 MHz | 1.56 to 1.78 MHz | 1.50 to 1.80 MHz | 1.54 to 1.78 MHz | model, `model` bench, every lock point |
+| `phase_margin` | ≥ 50° | 58.7° | 57.3° | 60.2° | model, `model` bench, every lock point |
 | `spread_depth` | 0.45 to 0.55% | 0.502 to 0.508% | 0.502 to 0.507% | 0.502 to 0.508% | model, `model` bench |
 | `profile_error` | ≤ 5% of the depth | 1.72% | 1.58% | 1.80% | model, `model` bench |
 | `jitter` | ≤ 2.0 ps at tt | 3.10 ps, missed | | | estimate, `model` bench |
-| `ref_spur` | ≤ −42 dBc | −71.39 dBc | −70.05 dBc | −72.68 dBc | transistors, `spur` bench |
-| `ref_spur_mismatch` | ≤ −42 dBc, 10 samples | −74.42 to −69.57 dBc | | | transistors, `spur` bench |
+| `ref_spur` | ≤ −42 dBc | −71.41 dBc | −70.03 dBc | −72.64 dBc | transistors, `spur` bench |
+| `ref_spur_mismatch` | ≤ −42 dBc, 10 samples | −74.53 to −69.55 dBc | | | transistors, `spur` bench |
 | `power` | ≤ 50 mW at tt | 8.96 mW | | | transistors, `loop` bench, transistor run |
-| `lock_typical` | ≤ 100 ppm at tt | 23.0 ppm | | | transistors, `loop` bench, settling run |
-| `lock` | ≤ 100 ppm | 23.0 ppm | 26.3 ppm | 21.0 ppm | transistors, `loop` bench, settling run |
+| `lock_typical` | ≤ 100 ppm at tt | 23.7 ppm | | | transistors, `loop` bench, settling run |
+| `lock` | ≤ 100 ppm | 23.7 ppm | 26.3 ppm | 21.8 ppm | transistors, `loop` bench, settling run |
 | `core_clock` | 1.99 to 2.01 | 1.99999 | 1.99999 | 1.99999 | transistors, `loop` bench, transistor run |
-| `model_agreement` | ≤ 20% of the step | 3.3% | 3.6% | 4.5% | model against the settling run, `loop` bench |
+| `model_agreement` | ≤ 20% of the step | 3.3% | 3.6% | 4.6% | model against the settling run, `loop` bench |
 | `logic_bench` | 0 failures | 0 | | | RTL in Icarus, `make logic` |
 | `logic_cases` | ≥ 6 cases | 18 | | | RTL in Icarus, `make logic` |
 | `logic_reset` | 0 unknown outputs | 0 | | | RTL in Icarus, `make logic` |
@@ -70,9 +70,9 @@ Both first install the Python packages of `requirements.txt`, cocotb among them.
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command installed on the design machines, which the project needs but does not contain. `signoff run signoff/medra.toml` runs every check of the configuration, whose locked part `signoff/medra.limits.toml` holds the corners and the specification's rows, and `signoff run signoff/tank.toml` signs off the drawn tank with `signoff/tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which states the reason for each open item. In the last CI run, of commit e87c21b, `signoff/medra.toml` ended SIGNOFF OPEN with 21 of its 22 binding rows met and three of its four planted faults caught, the jitter row and one fault being pending, and `signoff/tank.toml` ended SIGNOFF PASS. That run took 72 minutes of wall time on 8 cores, and a repeat on d8e8b9e, whose changes after it are documents only, gave the same verdicts and figures in 63 minutes, both over the 45 minutes allowed (`doc/benches.rst`, CI run).
+The project's sign-off is the `signoff` command installed on the design machines, which the project needs but does not contain. `signoff run signoff/medra.toml` runs every check of the configuration, whose locked part `signoff/medra.limits.toml` holds the corners and the specification's rows, and `signoff run signoff/tank.toml` signs off the drawn tank with `signoff/tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which states the reason for each open item. In the last CI run, of commit 1da971f, `signoff/medra.toml` ended SIGNOFF OPEN with 21 of its 22 binding rows met and five of its six planted faults caught, the jitter row and one fault being pending, and `signoff/tank.toml` ended SIGNOFF PASS. That run took 41 minutes of wall time on 8 cores, against the 45 allowed (`doc/benches.rst`, CI run).
 
-Four planted faults of `signoff/medra.toml` and one of `signoff/tank.toml` check that the sign-off catches a designer's slip (design review, Planted faults). The bandwidth row no longer catches the pump's half-width down base, since the loop keeps 25% above its lower limit, and that fault is listed in `signoff/pending`. The benches, the CI run's times and the release check are described in `doc/benches.rst` and `doc/results.rst`.
+Six planted faults of `signoff/medra.toml` and one of `signoff/tank.toml` check that the sign-off catches a designer's slip (design review, Planted faults). The bandwidth row no longer catches the pump's half-width down base, since the loop keeps 25% above its lower limit, so that fault is listed in `signoff/pending`, and the same slip is caught by the pump's own up/down match check, `make check-pump`. The benches, the CI run's times and the release check are described in `doc/benches.rst` and `doc/results.rst`.
 
 ## Documents
 
