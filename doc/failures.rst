@@ -490,7 +490,7 @@ CI over its time limit
    Symptom: the clean-clone CI run of e87c21b passed in 71 min 40 s on 8 cores, against 45 minutes. Cause: signoff starts the benches in the order of the locked rows, and the model bench at tt, whose jitter estimate alone took 1158 s of CPU, ran 38.7 minutes, so the spec group took 43 minutes. The faults group runs after it, and the pump fault's rerun of the model bench at tt repeats the estimate, which no row of that fault needs, so the group took another 28 minutes. Fix: the decks that run the oscillator with the extracted tank use KLU, which took a third to three quarters of their CPU off with the same figures (``doc/benches.rst``, Bench time), and the model bench runs its jitter estimate beside its standby power. A CI run of 190d6a1 then passed in 44 min 39 s, and its faults group took 978 s because signoff gave each of the five faults one of the 8 cores, so the pump fault's rerun of the model bench at ff waited for tt. With one and a half times the machine's cores each of the six faults gets two, and the clean-clone CI run of 1da971f passed in 40 min 51 s. Open: the loop bench, whose transistor run at ff takes 15 minutes, starts only after the model and spur runs that come before it in signoff's order, 8 minutes in, so the spec group takes 27.6 minutes against the 30 aimed at for the whole run.
 
 Oscillator still rising after start-up at slow and cold
-   Symptom: the loop bench's transistor run at ``ss_cold`` (band 7, code 14, started at 0.434 V) ran 0.22% fast in its first reference cycle and 1.18% fast in its last, while the loop pulled vctrl down from 0.466 to 0.408 V. At tt it stayed 0.23 to 0.26% fast from the second cycle on. The oscillator alone shows it. With vctrl held at 0.434 V through 10 Ω (``benches/loop/tuning.sp`` run to 95 ns in a scratch folder with the bench's ``ss_cold`` corner file) it gave 3.7065 GHz at 6.5 ns, 3.7103 GHz at 16 ns and 3.7382 GHz at 88 ns, still rising by about 110 ppm a nanosecond. The same run at tt (band 6, 0.456 V) rose by 100 ppm up to 16 ns and then held. So at ``ss_cold`` the counts from 6.5 ns read the band about 1% low, and the band, the pump code and the fitted oscillator of the settling run come from a frequency that the running oscillator leaves within 100 ns. Cause: the tail gate recovers from start-up through the core's enable pass switch (``xpass`` in ``spice/vco_core.sp``, 8 µm, gate on en). Its source sits near 0.64 V under a 1.14 V gate, so on slow transistors at −40 °C it is in weak inversion. In an operating-point run at ``ss_cold`` 100 nA into the tail gate lifted it 4.8 mV above the mirror diode (about 45 kΩ), against 0.8 kΩ at tt. Once the core oscillates its tail rises from 34 mV to about 0.2 V, which couples about 40 mV into the tail gate, and that charge drains through the switch over more than 100 ns. Meanwhile the tail current falls from 2.75 to 1.99 mA and the swing from 1.81 to 1.51 V peak to peak, and the frequency follows. With the tail gate held by a source in a diagnostic copy the frequency moved 23 ppm from 6.5 to 145 ns, and vtune, the bank's switch nodes and the divider's bias were ruled out in the same runs (scratch decks of ``benches/vco_tuning.sp`` and ``benches/loop/tuning.sp`` at ``ss_cold`` and tt, band 7, 0.434 V, extracted tank). Removing the switch and tying the tail gate to the mirror diode, with the off device kept, left 129 to 144 ppm of drift after 6.5 ns at ``ss_cold`` and 69 to 73 ppm at tt, and moved the settled frequency by +0.15% at ``ss_cold`` and +100 to +220 ppm at tt (scratch runs only). The chip's search and calibration count from 8.2 µs after en, so the logic's codes are not affected, but the loop bench's counts from 6.5 ns are, and the wake's loop release comes 64 ns after en, while the oscillator at ``ss_cold`` is still drifting by about 0.8% (scratch wake run). Fix: none in the design yet, because the tail's gate network is rebuilt with the filter on the tail (design review, D3 and P2), which must also settle at wake. Open: listed as ``startup_drift_slow_cold``.
+   Symptom: the loop bench's transistor run at ``ss_cold`` (band 7, code 14, started at 0.434 V) ran 0.22% fast in its first reference cycle and 1.18% fast in its last, while the loop pulled vctrl down from 0.466 to 0.408 V. At tt it stayed 0.23 to 0.26% fast from the second cycle on. The oscillator alone shows it. With vctrl held at 0.434 V through 10 Ω (``benches/loop/tuning.sp`` run to 95 ns in a scratch folder with the bench's ``ss_cold`` corner file) it gave 3.7065 GHz at 6.5 ns, 3.7103 GHz at 16 ns and 3.7382 GHz at 88 ns, still rising by about 110 ppm a nanosecond. The same run at tt (band 6, 0.456 V) rose by 100 ppm up to 16 ns and then held. Run on to 600 ns (the same deck with KLU and the ``ss_cold`` corner file of ``make crossings``, band 7, 0.434 V) the oscillator settles only after about 400 ns, at 3.7659 GHz, 1.58% above its 3.7073 GHz at 6.5 ns, passing 3.7393 GHz at 88 ns, 3.7549 at 150 ns and 3.7639 at 250 ns. So at ``ss_cold`` the counts from 6.5 ns read the band about 1% low, and the band, the pump code and the fitted oscillator of the settling run come from a frequency that the running oscillator leaves within 100 ns. Cause: the tail gate recovers from start-up through the core's enable pass switch (``xpass`` in ``spice/vco_core.sp``, 8 µm, gate on en). Its source sits near 0.64 V under a 1.14 V gate, so on slow transistors at −40 °C it is in weak inversion. In an operating-point run at ``ss_cold`` 100 nA into the tail gate lifted it 4.8 mV above the mirror diode (about 45 kΩ), against 0.8 kΩ at tt. Once the core oscillates its tail rises from 34 mV to about 0.2 V, which couples about 40 mV into the tail gate, and that charge drains through the switch over more than 100 ns. Meanwhile the tail current falls from 2.75 to 1.99 mA and the swing from 1.81 to 1.51 V peak to peak, and the frequency follows. With the tail gate held by a source in a diagnostic copy the frequency moved 23 ppm from 6.5 to 145 ns, and vtune, the bank's switch nodes and the divider's bias were ruled out in the same runs (scratch decks of ``benches/vco_tuning.sp`` and ``benches/loop/tuning.sp`` at ``ss_cold`` and tt, band 7, 0.434 V, extracted tank). Removing the switch and tying the tail gate to the mirror diode, with the off device kept, left 129 to 144 ppm of drift after 6.5 ns at ``ss_cold`` and 69 to 73 ppm at tt, and moved the settled frequency by +0.15% at ``ss_cold`` and +100 to +220 ppm at tt (scratch runs only). The chip's search and calibration count from 8.2 µs after en, so the logic's codes are not affected, but the loop bench's counts from 6.5 ns are, and the wake's loop release comes 64 ns after en, while the oscillator at ``ss_cold`` is still drifting by about 0.8% (scratch wake run). Fix: none in the design yet, because the tail's gate network is rebuilt with the filter on the tail (design review, D3 and P2), which must also settle at wake. Open: listed as ``startup_drift_slow_cold``.
 
 Settling run stalled at slow and cold
    Symptom: at ``ss_cold`` the loop bench's settling run had used 35 min of CPU without finishing, against 711 s for the whole 2.2 µs at tt. Its first nanosecond alone took 42 s of CPU for 7444 accepted and 1500 rejected time points, a median step of 0.13 ps, where the tt run takes about 42 time points a nanosecond. No node moved by more than 40 µV in that nanosecond (scratch run of the bench's deck, files and parameters, every vector saved). Cause: the non-quasi-static states of bit 2's on switches in the tank that loads vctrl (X12, X21, X52 and X107 of the extracted tank, RF model, source and drain near 0 V). They sit near −22.39 and wander by about 1 mV, and the gear integration's truncation error on them sets the step. With the tank's 17 RF instances set to ``rfmode=0`` in a scratch copy of the netlist, the same first nanosecond took 1.8 s of CPU for 29 time points. Fix: the settling deck loads vctrl with ``tank_load_quasi_static`` (``medra/characterise.py``), a copy of the extracted tank whose 15 band switches, the kit nmos gated by a band bit, use ``rfmode=0``. The two varactors keep the RF model, and ``benches/loop/filter_loads.sp`` still measures C2 on the tank as extracted. At tt the settling deck, rerun on the same corner file and parameters (band 6, code 9) with the tank as extracted, gave a lock error of 23.049 ppm against 23.033 ppm with the copy. Its 8-cycle means were at most 28 kHz apart, 0.46% of the 6.25 MHz step, and vctrl at most 0.52 mV apart. The copy took 548 s of CPU for 66181 time points against 846 s for 91527 (``build/loop_tt`` and a scratch rerun of its settling folder, blocks on the schematic, tank extracted). The whole bench at tt then gave 23.033 ppm, a model error of 3.314%, an output ratio of 1.99999, band 6 and pump code 9 in 1767 s of CPU. The earlier 24.781 ppm, 3.172% and code 8 came from a run before C2 went to 1.0 pF and before the pump code followed the logic's calibration, so they do not compare with these. At ``ss_cold`` the settling run now finishes its 2.2 µs in 614 s of CPU, and the whole bench gave band 7, pump code 15 from the counts and from the logic (32551, 32715 and 32860 at the taps), a lock error of 34.661 ppm, an output ratio of 2.00031 and a model error of 3.937% in 2293 s of CPU (``build/loop_ss_cold``, blocks on the schematic, tank extracted). Its transistor run was the longest at 1210 s.
