@@ -160,8 +160,6 @@ def main(argv=None):
         with ThreadPoolExecutor(2) as pool:
             estimates = [pool.submit(jitter.report, corner, parameters, streams[0]),
                          pool.submit(standby.report, corner, parameters, streams[1])]
-            for estimate in estimates:
-                estimate.exception()
         for stream, estimate in zip(streams, estimates):
             sys.stdout.write(stream.getvalue())
             estimate.result()

@@ -13,6 +13,10 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
                    r"^Too (few|many) parameters|could not find a valid modelname|unknown subckt", re.I | re.M)
 
 
+# ends every run log, and the sums of CPU time read it back
+CPU_LINE = "ngspice CPU time: "
+
+
 class SimulationError(Exception):
     pass
 
@@ -108,7 +112,7 @@ def run_process(path, folder, log, minutes):
         process.stdout.close()
     cpu = usage.ru_utime + usage.ru_stime
     # the CPU line goes to the log only, since the returned text carries the deck's figures
-    log.write_text(output + f"ngspice CPU time: {cpu:.1f} s\nngspice wall time: {time.monotonic() - began:.1f} s\n")
+    log.write_text(output + f"{CPU_LINE}{cpu:.1f} s\nngspice wall time: {time.monotonic() - began:.1f} s\n")
     if expired.is_set():
         raise SimulationError(f"{path.name} had not finished after {minutes} minutes in {folder}")
     errors = [line.strip() for line in output.splitlines() if ERROR.search(line)]
@@ -122,7 +126,7 @@ def logged_cpu(logs):
     """Sum of the CPU times that finished runs wrote at the end of their logs."""
     total = 0.0
     for log in logs:
-        found = re.findall(r"(?m)^ngspice CPU time: (\S+) s$", Path(log).read_text(errors="replace"))
+        found = re.findall(rf"(?m)^{CPU_LINE}(\S+) s$", Path(log).read_text(errors="replace"))
         if len(found) != 1:
             raise SimulationError(f"{log}: {len(found)} CPU time lines, not one")
         try:
