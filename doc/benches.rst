@@ -173,6 +173,8 @@ CI run
 
 The last clean-clone CI run (commit 1da971f, 8 cores, empty HOME, ``CI=true``, timed by ``/usr/bin/time -v`` around ``.ci/run``) passed in 40 min 51 s of wall time and 15,623 s of user CPU time, against the 45 minutes allowed and the 30 aimed at. The 597 unit tests passed in 35 s. ``signoff/tank.toml`` ended SIGNOFF PASS in 592 s on two cores. ``signoff/medra.toml``, run with ``-j 12``, ended SIGNOFF OPEN in 2410 s, with its spec group meeting 21 of its 22 items in 1655 s (the jitter row missed and pending) and its faults group catching five of its six faults in 755 s (``cp_down_base_half_width`` pending, design review, Planted faults).
 
+A repeat of the same CI command on b09c7e8, whose changes after 1da971f are documents, one pending row and a change in how the model bench waits for its two estimates, passed with the same verdicts and an equal ``spec/values.csv``, but took 47 min 06 s of wall time and 17,797 s of user CPU time, over the 45 minutes allowed. Every bench took about a tenth more CPU than in the run of 1da971f for the same runs (the loop at ff 1819 against 1627 s, a spur run 189 to 245 against 163 to 229 s), so its spec group took 1844 s and its faults group 940 s. The cause of that difference was not found, and CI's length on this machine therefore lies at 41 to 47 minutes.
+
 Two things set that length. signoff starts the benches in the order of the locked rows, so the model bench at three corners and the spur bench's 13 runs take the first 12 cores, and the loop bench starts only when five of them have ended, 7.6 to 8.4 minutes in. Its transistor run at ff then took 15 minutes on its own, and the loop at ff ended the spec group 27.6 minutes in. In the faults group the model bench's rerun at tt, with the jitter estimate and the standby power, took 12 minutes for each of the two faults on the bandwidth row.
 
 The run before it, of commit 190d6a1, had the same benches and spec figures (``spec/values.csv`` equal in every value) and five faults, without ``lf_r1_double_width``, and signoff's default of 8 cores. It passed in 44 min 39 s and 13,272 s of user CPU time, with the spec group in 1661 s and the faults group in 978 s. With 8 cores over five faults signoff gave each fault one, so the pump fault reran the model bench at ff only after tt had ended. A CI run of 60fdd43, with the six faults and 16 cores, was stopped after five minutes, since all 16 model and spur runs shared the machine and the loop bench had not started. The faults' share of the cores and the loop's late start are why ``make signoff`` gives the medra run one and a half times the machine's cores.
