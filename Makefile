@@ -45,19 +45,17 @@ test: deps all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q --durations=10 tests
 
-# The configurations run side by side, each into its own log with its exit status and wall time beside it, and
-# their lines reach the terminal with the configuration's name in front. The target prints every verdict and
-# fails when any run failed. The tank's few benches take two cores. The medra run is given 21 cores whatever
-# the machine's count: its spec group has 21 runs (the model at three corners, the spur at three corners and
-# ten mismatch samples, the loop at three corners, the logic and the flow), which then all start at once, and
-# signoff hands each of the faults cores // faults, so that with seven faults or fewer each reruns its three
-# corners side by side. The loop bench, whose transistor run at ff is the longest single run, comes after the
-# model and the 13 spur runs in signoff's order; with fewer cores it waited about 8 minutes for them. The
-# model, spur and flow benches run at nice 10 (signoff/medra.toml), so that the loop's runs keep their cores
-# while the others share what is left.
+# The configurations run side by side, each into its own log with its exit status and wall time beside it,
+# and their lines reach the terminal with the configuration's name in front. The target prints every
+# verdict and fails when any run failed. The tank's few benches take two cores. The medra run is given
+# one and a half times the machine's cores, because signoff hands each of the six planted faults an equal
+# share of them, and with two a fault reruns its corners two at a time, where the machine's own count left
+# one. The loop bench, whose transistor run sets the spec group's length, comes after the model and the
+# 13 spur runs in signoff's order. With twice the cores all 16 of those shared the machine, and the loop
+# had not started five minutes in.
 SIGNOFF_LOGS = build/signoff/logs
 SIGNOFF_CORES_tank ?= 2
-SIGNOFF_CORES_medra ?= 21
+SIGNOFF_CORES_medra ?= $(shell echo $$((3 * $$(nproc) / 2)))
 SIGNOFF_RUNS = $(patsubst signoff/%.toml,$(SIGNOFF_LOGS)/%.status,$(CONFIGS))
 
 signoff:

@@ -2,7 +2,6 @@ import os
 import re
 import subprocess
 import time
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -10,11 +9,11 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = "signoff/medra.toml signoff/tank.toml"
 
-# stands in for signoff: a line with the cores it was given and its niceness, a pause of FAKE_PAUSE
-# seconds, then the verdict and the exit status that FAKE_<NAME> gives
+# stands in for signoff: a line with the cores it was given, a pause of FAKE_PAUSE seconds, then the
+# verdict and the exit status that FAKE_<NAME> gives
 FAKE = """#!/bin/sh
 name=$(basename "$2" .toml)
-echo "signoff: $name started $3 $4 at nice $(nice)"
+echo "signoff: $name started $3 $4"
 sleep ${FAKE_PAUSE:-0}
 eval code=\\${FAKE_$name:-0}
 case $code in
@@ -58,19 +57,10 @@ def test_both_configurations_run_side_by_side_and_pass(tmp_path):
     assert (logs / "tank.log").read_text().splitlines()[-1] == "SIGNOFF OPEN"
 
 
-def test_the_tank_run_is_held_to_two_cores_and_medra_given_21_both_at_the_callers_niceness(tmp_path):
+def test_the_tank_run_is_held_to_two_cores_and_medra_given_one_and_a_half_times_the_machines(tmp_path):
     done, _, logs = run_signoff(tmp_path)
-    own = os.nice(0)
-    assert (logs / "tank.log").read_text().splitlines()[0] == f"signoff: tank started -j 2 at nice {own}"
-    assert (logs / "medra.log").read_text().splitlines()[0] == f"signoff: medra started -j 21 at nice {own}"
-
-
-def test_every_bench_of_the_spec_group_but_the_loop_and_the_logic_runs_at_nice_10():
-    benches = {bench["name"]: bench for bench in tomllib.loads((ROOT / "signoff/medra.toml").read_text())["bench"]}
-    for name in ("model", "spur", "flow"):
-        assert benches[name]["command"].startswith("nice -n 10 python3 -m medra."), name
-    for name in ("loop", "logic"):
-        assert benches[name]["command"].startswith("python3 -m medra."), name
+    assert (logs / "tank.log").read_text().splitlines()[0] == "signoff: tank started -j 2"
+    assert (logs / "medra.log").read_text().splitlines()[0] == f"signoff: medra started -j {3 * len(os.sched_getaffinity(0)) // 2}"
 
 
 @pytest.mark.parametrize("failed", ["medra", "tank"])
