@@ -4,9 +4,10 @@ import re
 import resource
 import sys
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
-from scipy.signal import welch
+from scipy.signal import periodogram, welch
 
 from medra import characterise, design, lopt, mash, measure, model, spice
 from medra.measure import MeasureError
@@ -46,11 +47,16 @@ DIVIDER_STAGES = 10
 DIVIDER_WHITE = 1e9
 DIVIDER_CAPACITANCE = 1e9
 
-# modulator sequence for the quantization noise and the pump's on-time
-MASH_CYCLES = 1 << 17
-MASH_SEGMENT = 1 << 14
+# modulator: consecutive windows of one run from reset, and the sampled loop's run for the pump's mismatch
+# 32 windows span the 3.7 M cycles over which the first stage's residue drifts through its pattern at 29.6
+MASH_WINDOW = 1 << 17
+MASH_WINDOWS = 32
+FOLD_SETTLE = 4096
+FOLD_CYCLES = 16 * MASH_WINDOW
+FOLD_SEGMENT = 1 << 14
 
-SOURCES = ("oscillator_white", "oscillator_flicker", "bias", "pump", "filter_resistor", "divider", "quantization")
+SOURCES = ("oscillator_white", "oscillator_flicker", "bias", "pump", "filter_resistor", "divider", "quantization",
+           "mismatch_fold")
 
 
 class JitterError(ValueError):
@@ -269,17 +275,19 @@ def oscillator_coefficients(table, h_p, h_n, points):
     return white, flicker
 
 
-def oscillator(corner, lock):
+def oscillator(corner, lock, run=True):
     folder = corner.folder / "jitter_oscillator"
-    folder.mkdir(parents=True, exist_ok=True)
-    # the deck sources its frozen copy from its own folder
-    (folder / "frozen.sp").write_text((DECKS / "oscillator_frozen.sp").read_text())
-    (folder / "noise_table.txt").unlink(missing_ok=True)
-    run_deck(corner, "oscillator", "jitter_oscillator", {
-        "band": lock.band, "vctrl": f"{lock.vctrl:.5f}", "settle": SETTLE, "kicks": KICKS, "kick_cycles": KICK_CYCLES,
-        "kick_charge": KICK_CHARGE, "kick_edge": KICK_EDGE, "kick_flat": KICK_FLAT, "steps": STEPS_PER_CYCLE,
-        "points": FROZEN_POINTS, "f_low": F_LOW, "f_high": F_HIGH, "f_estimate": f"{lock.f_osc:.6g}",
-    }, minutes=30)
+    if run:
+        folder.mkdir(parents=True, exist_ok=True)
+        # the deck sources its frozen copy from its own folder
+        (folder / "frozen.sp").write_text((DECKS / "oscillator_frozen.sp").read_text())
+        (folder / "noise_table.txt").unlink(missing_ok=True)
+        run_deck(corner, "oscillator", "jitter_oscillator", {
+            "band": lock.band, "vctrl": f"{lock.vctrl:.5f}", "settle": SETTLE, "kicks": KICKS,
+            "kick_cycles": KICK_CYCLES, "kick_charge": KICK_CHARGE, "kick_edge": KICK_EDGE, "kick_flat": KICK_FLAT,
+            "steps": STEPS_PER_CYCLE, "points": FROZEN_POINTS, "f_low": F_LOW, "f_high": F_HIGH,
+            "f_estimate": f"{lock.f_osc:.6g}",
+        }, minutes=30)
     text = finished(folder, "noise_table.txt")
     spacing, f0, coil = (lopt.printed(text, name) for name in ("jitter_spacing", "jitter_f0", "jitter_coil"))
 
@@ -363,9 +371,11 @@ def pump_density(table, shares):
     return result
 
 
-def pump(corner, lock, parameters, errors):
-    folder = run_deck(corner, "pump", "jitter_pump", {"code": lock.code, "vctrl": f"{lock.vctrl:.5f}",
-                                                      "f_low": F_LOW, "f_high": F_HIGH}, minutes=10)
+def pump(corner, lock, parameters, errors, run=True):
+    folder = corner.folder / "jitter_pump"
+    if run:
+        run_deck(corner, "pump", "jitter_pump", {"code": lock.code, "vctrl": f"{lock.vctrl:.5f}",
+                                                 "f_low": F_LOW, "f_high": F_HIGH}, minutes=10)
     text = finished(folder, "pump_table.txt")
     times = on_times(errors, parameters.reset_width, 1 / lock.f_ref)
     shares = {state: value * lock.f_ref for state, value in times.items()}
@@ -407,42 +417,142 @@ def divider_variance(text, stages, vdd):
     return float(sum(variances)), variances
 
 
-def divider(corner, lock):
+def divider(corner, lock, run=True):
     """Detector-referred phase density (rad^2/Hz, one-sided) of the divider's edge jitter, white from edge to edge."""
-    folder = run_deck(corner, "divider", "jitter_divider", {"f_white": DIVIDER_WHITE,
-                                                              "f_cap": DIVIDER_CAPACITANCE}, minutes=10)
+    folder = corner.folder / "jitter_divider"
+    if run:
+        run_deck(corner, "divider", "jitter_divider", {"f_white": DIVIDER_WHITE,
+                                                         "f_cap": DIVIDER_CAPACITANCE}, minutes=10)
     variance, stages = divider_variance(finished(folder, "divider_table.txt"), DIVIDER_STAGES, corner.vdd)
     return 2 * (2 * math.pi * lock.f_ref) ** 2 * variance / lock.f_ref, stages
 
 
 # modulator
 
-def modulator_errors(ratio=RATIO, cycles=MASH_CYCLES):
-    """Divider edge errors in oscillator periods, the MASH run bit for bit from reset."""
-    moduli = mash.moduli(mash.word_from_ratio(ratio), cycles)
-    errors = np.cumsum(moduli - mash.ratio_from_word(mash.word_from_ratio(ratio)))
+def modulator_errors(ratio=RATIO, cycles=MASH_WINDOW * MASH_WINDOWS):
+    """Divider edge errors in oscillator periods, the MASH run bit for bit from reset, less their mean."""
+    word = mash.word_from_ratio(ratio)
+    errors = np.cumsum(mash.long_run(word, cycles) * mash.FRAC_ONE - word) / mash.FRAC_ONE
     return errors - errors.mean()
 
 
-def quantization_variance(errors, parameters, lock, low=BAND[0], high=BAND[1], segment=MASH_SEGMENT):
-    """Phase variance (rad^2) at the oscillator from the edge errors through the closed loop, summed on the
-    density's own bins, because the modulator's lines would be smeared by a resampled grid."""
-    errors = np.asarray(errors, dtype=float)
-    if errors.size < 2 * segment:
-        raise JitterError(f"{errors.size} cycles are too few for segments of {segment}")
-    bins, density = welch(2 * np.pi * errors, fs=lock.f_ref, nperseg=segment, detrend="linear")
-    inside = (bins >= low) & (bins <= high)
-    gain, _ = transfers(bins[inside], parameters, lock)
-    return float(np.sum(density[inside] * gain) / lock.ratio ** 2 * (bins[1] - bins[0]))
+def loop_weights(frequency, parameters, lock, low=BAND[0], high=BAND[1]):
+    """Weights that turn a density of the edge errors' phase (rad^2/Hz, oscillator radians) on evenly spaced
+    bins into the phase variance at the oscillator (rad^2) through the closed loop, zero outside the band.
+
+    The variance is summed on the density's own bins, because the modulator's lines would be smeared by a
+    resampled grid."""
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 2 or not np.allclose(np.diff(frequency), frequency[1] - frequency[0]):
+        raise JitterError("the bins must be evenly spaced")
+    weights = np.zeros_like(frequency)
+    inside = (frequency >= low) & (frequency <= high)
+    gain, _ = transfers(frequency[inside], parameters, lock)
+    weights[inside] = gain / lock.ratio ** 2 * (frequency[1] - frequency[0])
+    return weights
 
 
-def sequence_density(errors, f_ref, frequency, segment=MASH_SEGMENT):
-    """One-sided density (rad^2/Hz) of 2 pi times the edge errors, read at the given frequencies."""
+def window_densities(errors, f_ref, window=MASH_WINDOW, count=MASH_WINDOWS):
+    """Bins and the one-sided density (rad^2/Hz) of 2 pi times the edge errors in each of `count`
+    consecutive windows, each with a Hann window and its own line removed."""
     errors = np.asarray(errors, dtype=float)
-    if errors.size < 2 * segment:
-        raise JitterError(f"{errors.size} cycles are too few for segments of {segment}")
-    bins, density = welch(2 * np.pi * errors, fs=f_ref, nperseg=segment, detrend="linear")
-    return np.interp(frequency, bins[1:], density[1:])
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise JitterError("edge errors must be a finite vector")
+    if count < 2 or errors.size < count * window:
+        raise JitterError(f"{errors.size} cycles hold no {count} windows of {window}")
+    segments = 2 * np.pi * errors[:count * window].reshape(count, window)
+    return periodogram(segments, fs=f_ref, window="hann", detrend="linear", axis=-1)
+
+
+def closed_form_density(frequency, f_ref):
+    """One-sided density (rad^2/Hz) of 2 pi times a MASH 1-1's edge error, the difference of a last-stage
+    residue that is white and uniform over one period: 2 (1/12) / f_ref |2 sin(pi f / f_ref)|^2 (2 pi)^2."""
+    frequency = np.asarray(frequency, dtype=float)
+    return 2 * (1 / 12) / f_ref * (2 * np.sin(np.pi * frequency / f_ref)) ** 2 * (2 * np.pi) ** 2
+
+
+def fractional_spur(frequency, densities, weights):
+    """The window that the swept fractional spur lifts most: its index, its variance through the loop less
+    the windows' mean (rad^2), and the frequency (Hz) at which its excess over the mean density peaks."""
+    frequency, densities, weights = (np.asarray(value, dtype=float) for value in (frequency, densities, weights))
+    if densities.ndim != 2 or densities.shape[0] < 2 or densities.shape[1:] != frequency.shape \
+            or weights.shape != frequency.shape:
+        raise JitterError("the spur needs two or more window densities on the weights' bins")
+    if not np.all(np.isfinite(densities)) or np.any(densities < 0):
+        raise JitterError("a window density is negative or not finite")
+    variances = densities @ weights
+    worst = int(np.argmax(variances))
+    excess = (densities[worst] - densities.mean(axis=0)) * weights
+    return worst, float(variances[worst] - variances.mean()), float(frequency[np.argmax(excess)])
+
+
+@dataclass
+class Quantization:
+    frequency: np.ndarray
+    density: np.ndarray
+    variance: float
+    closed_form: float
+    windows: np.ndarray
+    spur: float
+    spur_frequency: float
+    spur_window: int
+
+
+def quantization(errors, parameters, lock, window=MASH_WINDOW, count=MASH_WINDOWS):
+    """The modulator's share through the closed loop from the windows' mean density, its closed form, each
+    window's own and the swept spur, as phase variances at the oscillator (rad^2)."""
+    frequency, densities = window_densities(errors, lock.f_ref, window, count)
+    weights = loop_weights(frequency, parameters, lock)
+    density = densities.mean(axis=0)
+    worst, spur, spur_frequency = fractional_spur(frequency, densities, weights)
+    return Quantization(frequency, density, float(density @ weights),
+                        float(closed_form_density(frequency, lock.f_ref) @ weights), densities @ weights,
+                        spur, spur_frequency, worst)
+
+
+@dataclass
+class Fold:
+    up: float
+    down: float
+    equal: float
+    measured: float
+    variance: float
+    frequency: np.ndarray
+    density: np.ndarray
+
+
+def phase_density(phases, f_ref, segment=FOLD_SEGMENT):
+    """Bins and the one-sided density (rad^2/Hz) of an oscillator phase in cycles, one sample a reference cycle."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size < 2 * segment or not np.all(np.isfinite(phases)):
+        raise JitterError(f"a phase of {phases.size} samples holds no two segments of {segment}")
+    return welch(2 * np.pi * phases, fs=f_ref, window="hann", nperseg=segment, detrend="linear")
+
+
+def band_variance(frequency, density, low=BAND[0], high=BAND[1]):
+    """Sum of a density on its own evenly spaced bins within the band (rad^2)."""
+    inside = (frequency >= low) & (frequency <= high)
+    return float(np.sum(density[inside]) * (frequency[1] - frequency[0]))
+
+
+def mismatch_fold(parameters, lock, moduli, up=None, down=None, settle=FOLD_SETTLE):
+    """The modulator's share in the sampled loop at the pump's up and down currents (the lock code's measured
+    ones unless given) and at their mean in both, and the fold: the share of the difference of the two runs'
+    phases, which the up/down mismatch makes of the shaped noise through the detector's bend."""
+    up = parameters.icp_up[lock.code] if up is None else up
+    down = parameters.icp_dn[lock.code] if down is None else down
+    moduli = np.asarray(moduli)
+    if moduli.ndim != 1 or moduli.size <= settle:
+        raise JitterError(f"{moduli.size} moduli leave nothing after {settle} cycles of settling")
+    mean = (up + down) / 2
+    ratio = mash.ratio_from_word(mash.word_from_ratio(lock.ratio))
+    _, equal = model.sampled_loop(parameters, moduli, ratio, lock.kvco, mean, mean)
+    _, measured = model.sampled_loop(parameters, moduli, ratio, lock.kvco, up, down)
+    equal, measured = equal[settle:], measured[settle:]
+    frequency, density = phase_density(measured - equal, lock.f_ref)
+    return Fold(up, down, band_variance(*phase_density(equal, lock.f_ref)),
+                band_variance(*phase_density(measured, lock.f_ref)), band_variance(frequency, density),
+                frequency, density)
 
 
 # the estimate
@@ -455,23 +565,29 @@ class Estimate:
     variances: dict
     oscillator: Oscillator = None
     on_times: dict = None
+    quantization: Quantization = None
+    fold: Fold = None
+    modulator_cpu: float = None
 
     @property
     def variance(self):
         return sum(self.variances.values())
 
     def jitter(self):
-        """rms jitter of the core clock (s): the oscillator's phase over two, at the core clock's frequency."""
+        """rms jitter of the core clock (s): the oscillator's phase over two, at the core clock's frequency.
+
+        It sums the random shares only. The swept fractional spur is deterministic and is reported apart."""
         return rms_jitter(self.variance / 4, self.lock.f_core)
 
 
-def combine(parameters, lock, frequency, oscillator_white, oscillator_flicker, bias_osc, pump_noise, errors, temp,
-            divider=0.0):
+def combine(parameters, lock, frequency, oscillator_white, oscillator_flicker, bias_osc, pump_noise, modulator, temp,
+            divider=0.0, fold=None):
     """Phase density at the oscillator (rad^2/Hz) of every source through the closed loop.
 
     oscillator_white and _flicker are c/f^2 and c/f^3 coefficients, bias_osc the bias's (white, flicker) pair
-    through the tail, pump_noise {group: (K, W)} of the pump's mean output current, errors the edge errors
-    in oscillator periods and divider the detector-referred phase density of the divider (rad^2/Hz)."""
+    through the tail, pump_noise {group: (K, W)} of the pump's mean output current, modulator the bins and
+    density of 2 pi times the edge errors, divider the detector-referred phase density of the divider
+    (rad^2/Hz) and fold the bins and density of the mismatch's fold, already at the oscillator."""
     low, high = transfers(frequency, parameters, lock)
     to_phase = (2 * math.pi / lock.icp) ** 2
     densities = {
@@ -486,27 +602,70 @@ def combine(parameters, lock, frequency, oscillator_white, oscillator_flicker, b
                                                                                    parameters.c1, parameters.c2)
     densities["filter_resistor"] = resistor * (lock.kvco / frequency) ** 2 * high
     densities["divider"] = np.full_like(frequency, float(divider)) * low
-    densities["quantization"] = sequence_density(errors, lock.f_ref, frequency) * low / lock.ratio ** 2
+    bins, density = modulator
+    densities["quantization"] = np.interp(frequency, bins[1:], density[1:]) * low / lock.ratio ** 2
+    if fold is not None:
+        densities["mismatch_fold"] = np.interp(frequency, fold[0][1:], fold[1][1:])
     return densities
 
 
-def estimate(corner, parameters):
-    """The estimate at the corner, from the model's measured parameters."""
+def estimate(corner, parameters, run=True):
+    """The estimate at the corner, from the model's measured parameters.
+
+    With run False the decks are not run, and their outputs are read from the corner's folder as an
+    earlier run of the bench left them."""
     lock = lock_point(parameters)
+    started = resource.getrusage(resource.RUSAGE_THREAD).ru_utime
     errors = modulator_errors(lock.ratio)
-    found = oscillator(corner, lock)
-    pump_noise, times = pump(corner, lock, parameters, errors / lock.f_osc)
-    divider_density, _ = divider(corner, lock)
+    modulator = quantization(errors, parameters, lock)
+    moduli = mash.long_run(mash.word_from_ratio(lock.ratio), FOLD_SETTLE + FOLD_CYCLES)
+    folded = mismatch_fold(parameters, lock, moduli)
+    used = resource.getrusage(resource.RUSAGE_THREAD).ru_utime - started
+
+    found = oscillator(corner, lock, run)
+    pump_noise, times = pump(corner, lock, parameters, errors / lock.f_osc, run)
+    divider_density, _ = divider(corner, lock, run)
     for name, groups in (("oscillator", found.white), ("oscillator", found.flicker), ("pump", pump_noise)):
         if not {name, "bias"} <= groups.keys():
             raise MeasureError(f"the {name} deck's noise holds no {name} or bias devices")
     frequency = grid(*PLOT_RANGE)
+    temp = spice.corner()["temp"] if run else corner.temp
     densities = combine(parameters, lock, frequency, found.white["oscillator"], found.flicker["oscillator"],
-                        (found.white["bias"], found.flicker["bias"]), pump_noise, errors, spice.corner()["temp"],
-                        divider_density)
+                        (found.white["bias"], found.flicker["bias"]), pump_noise,
+                        (modulator.frequency, modulator.density), temp, divider_density,
+                        (folded.frequency, folded.density))
     variances = {name: integrate(frequency, density) for name, density in densities.items()}
-    variances["quantization"] = quantization_variance(errors, parameters, lock)
-    return Estimate(lock, frequency, densities, variances, found, times)
+    variances["quantization"] = modulator.variance
+    variances["mismatch_fold"] = folded.variance
+    return Estimate(lock, frequency, densities, variances, found, times, modulator, folded, used)
+
+
+@dataclass
+class Saved:
+    folder: Path
+    vdd: float
+    temp: float
+
+
+def saved(folder):
+    """A corner's folder as a finished run of the model bench left it, with its supply and temperature."""
+    folder = Path(folder)
+    path = folder / "header.spice"
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such header")
+    text = path.read_text()
+    temps = re.findall(r"(?im)^\s*\.temp\s+(\S+)\s*$", text)
+    supplies = re.findall(r"(?im)^\s*\.param\s+vdd\s*=\s*(\S+)\s*$", text)
+    if len(temps) != 1 or len(supplies) != 1:
+        raise MeasureError(f"{path} holds {len(temps)} temperatures and {len(supplies)} supplies, not one of each")
+    try:
+        return Saved(folder, float(supplies[0]), float(temps[0]))
+    except ValueError:
+        raise MeasureError(f"{path}: garbled supply {supplies[0]!r} or temperature {temps[0]!r}") from None
+
+
+def picoseconds(variance, lock):
+    return rms_jitter(variance, lock.f_osc) * 1e12
 
 
 def print_estimate(result, stream=None):
@@ -523,6 +682,24 @@ def print_estimate(result, stream=None):
         print(f"pn_1mhz_{name}_dbc = {float(dbc(max(value, 1e-30))):.2f}", file=stream)
     total_1mhz = sum(np.interp(1e6, result.frequency, density) for density in result.densities.values())
     print(f"pn_1mhz_dbc = {float(dbc(total_1mhz)):.2f}", file=stream)
+    modulator, folded = result.quantization, result.fold
+    if modulator is not None:
+        print(f"jitter_quantization_ps = {picoseconds(modulator.variance, lock):.4f}", file=stream)
+        print(f"jitter_quantization_closed_form_ps = {picoseconds(modulator.closed_form, lock):.4f}", file=stream)
+        print(f"jitter_quantization_window_min_ps = {picoseconds(modulator.windows.min(), lock):.4f}", file=stream)
+        print(f"jitter_quantization_window_max_ps = {picoseconds(modulator.windows.max(), lock):.4f}", file=stream)
+        print(f"jitter_fractional_spur_dbc = {10 * math.log10(max(modulator.spur, 1e-30) / 2):.2f}", file=stream)
+        print(f"jitter_fractional_spur_ps = {picoseconds(modulator.spur, lock):.4f}", file=stream)
+        print(f"jitter_fractional_spur_mhz = {modulator.spur_frequency / 1e6:.3f}", file=stream)
+        print(f"jitter_fractional_spur_window = {modulator.spur_window}", file=stream)
+    if folded is not None:
+        mismatch = (folded.up - folded.down) / ((folded.up + folded.down) / 2)
+        print(f"jitter_pump_mismatch_pct = {100 * mismatch:.3f}", file=stream)
+        print(f"jitter_quantization_equal_currents_ps = {picoseconds(folded.equal, lock):.4f}", file=stream)
+        print(f"jitter_quantization_measured_currents_ps = {picoseconds(folded.measured, lock):.4f}", file=stream)
+        print(f"jitter_mismatch_fold_ps = {picoseconds(folded.variance, lock):.4f}", file=stream)
+    if result.modulator_cpu is not None:
+        print(f"jitter_modulator_cpu_s = {result.modulator_cpu:.2f}", file=stream)
     if found is not None:
         print(f"jitter_gamma_rms = {found.gamma_rms:.4f}", file=stream)
         print(f"jitter_gamma_dc = {found.gamma_dc:.4f}", file=stream)
@@ -584,9 +761,14 @@ def report(corner, parameters, stream=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The jitter estimate at the signoff corner from saved model parameters.")
     parser.add_argument("parameters", help="parameters JSON that the model bench saved at this corner")
+    parser.add_argument("--from-folder", help="a corner folder of a finished model bench run: its decks' outputs "
+                                              "are read, ngspice is not run and nothing is written")
     arguments = parser.parse_args(argv)
     parameters = model.Parameters.load(arguments.parameters)
-    report(characterise.Corner(), parameters)
+    if arguments.from_folder:
+        print_estimate(estimate(saved(arguments.from_folder), parameters, run=False))
+    else:
+        report(characterise.Corner(), parameters)
 
 
 if __name__ == "__main__":

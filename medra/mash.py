@@ -83,6 +83,36 @@ def moduli(word, cycles):
     return np.array([modulator.clock(word) for _ in range(cycles)], dtype=int)
 
 
+def dither(cycles):
+    """The dither bit, the LFSR's top bit, at each of the first `cycles` clock edges that follow reset."""
+    # bit n + 23 of the stream is bit n xor bit n + 5, so over the field of two bit n + 23 m is
+    # bit n xor bit n + 5 m for every power of two m, which fills the stream in doubling blocks
+    span = LFSR_BITS - 1 - LFSR_TAP
+    bits = np.zeros(cycles + LFSR_BITS, dtype=np.int64)
+    bits[:LFSR_BITS] = [LFSR_SEED >> (LFSR_BITS - 1 - index) & 1 for index in range(LFSR_BITS)]
+    filled, scale = LFSR_BITS, 1
+    while filled < bits.size:
+        while 2 * scale * LFSR_BITS <= filled:
+            scale *= 2
+        block = min((LFSR_BITS - span) * scale, bits.size - filled)
+        far, near = filled - LFSR_BITS * scale, filled - (LFSR_BITS - span) * scale
+        bits[filled:filled + block] = bits[far:far + block] ^ bits[near:near + block]
+        filled += block
+    return bits[:cycles]
+
+
+def long_run(word, cycles):
+    """The same moduli as `moduli`, in whole-array arithmetic for long runs."""
+    word = check_word(word)
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or not 1 <= cycles < 1 << 36:
+        raise ValueError(f"cycles must be a positive integer below 2**36, not {cycles!r}")
+    first = np.cumsum(word % FRAC_ONE + dither(cycles))
+    carry1 = np.diff(first >> FRAC_BITS, prepend=0)
+    second = np.cumsum(first % FRAC_ONE)
+    carry2 = np.diff(second >> FRAC_BITS, prepend=0)
+    return ((word >> FRAC_BITS) + carry1 + carry2 - np.concatenate([[0], carry2[:-1]])) % 64
+
+
 def statistics(sequence):
     """Mean, smallest and largest modulus of a sequence of whole moduli."""
     values = np.asarray(sequence)

@@ -597,6 +597,60 @@ def simulate(parameters, word, cycles, band, code, vctrl, vc1=None, phase_error=
                moduli)
 
 
+def sampled_loop(parameters, moduli, ratio, kvco, icp_up, icp_dn, c2=None):
+    """Detector errors (s, the divider's edge late positive) and the oscillator's phase (cycles, against
+    `ratio` times f_ref) at each reference cycle, one modulus a cycle, in the sampled domain.
+
+    It is the loop of `Loop` reduced to one step a cycle about its lock point. The oscillator runs at
+    the ratio's frequency plus kvco times the change of vctrl. The divider's count ends divider_delay
+    before its edge, and the pump's whole charge lands at the reference edge. Both halves stay on for
+    the reset width past the later edge, so a cycle's charge is
+    icp_up (max(error, 0) + reset_width) - icp_dn (max(-error, 0) + reset_width). The filter moves
+    as in `Loop`, with C2 of the filter alone unless given.
+    """
+    moduli = np.asarray(moduli, dtype=float)
+    if moduli.ndim != 1 or moduli.size == 0 or not np.all(np.isfinite(moduli)):
+        raise ValueError("moduli must be a finite, non-empty list")
+    for name, value in (("ratio", ratio), ("kvco", kvco), ("icp_up", icp_up), ("icp_dn", icp_dn)):
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} must be a positive number, not {value!r}")
+    period, delay, overlap = parameters.period, parameters.divider_delay, parameters.reset_width
+    if delay >= period:
+        raise ModelError(f"a divider delay of {delay:.3g} s leaves no sampled cycle")
+    c1 = parameters.c1
+    c2 = parameters.c2 if c2 is None else c2
+    capacitance = c1 + c2
+    share_c1 = c1 / capacitance
+    tau = parameters.r1 * c1 * c2 / capacitance
+    f_osc = ratio * parameters.f_ref
+    before, after = delay, period - delay
+    decay_before, decay_after = math.exp(-before / tau), math.exp(-after / tau)
+    swing_before, swing_after = tau * (1 - decay_before), tau * (1 - decay_after)
+
+    # state at the end of each count: filter mean and difference about the lock point, cycles made
+    # beyond the ratio's and the count's end against the ratio's
+    mean = difference = phase = boundary = 0.0
+    errors, phases = np.empty(moduli.size), np.empty(moduli.size)
+    for index, modulus in enumerate(moduli.tolist()):
+        error = (boundary - phase) / (f_osc + kvco * (mean + share_c1 * difference))
+        if error > 0:
+            charge = icp_up * (error + overlap) - icp_dn * overlap
+        else:
+            charge = icp_up * overlap - icp_dn * (overlap - error)
+        errors[index], phases[index] = error, phase
+
+        made = mean * before + share_c1 * difference * swing_before
+        difference = difference * decay_before + charge / c2
+        mean += charge / capacitance
+        made += mean * after + share_c1 * difference * swing_after
+        difference *= decay_after
+        phase += kvco * made
+        boundary += modulus - ratio
+    if not np.all(np.abs(errors) < period / 2):
+        raise ModelError("the sampled loop slips a cycle")
+    return errors, phases
+
+
 # calibration rule
 
 def search_band(parameters, ratio, curves=None):

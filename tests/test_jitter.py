@@ -220,8 +220,8 @@ def test_modulator_errors_have_the_quantizer_variance():
 def test_quantization_follows_the_loop():
     parameters = simple_parameters()
     errors = jitter.modulator_errors(29.6, 1 << 16)
-    narrow = jitter.quantization_variance(errors, parameters, lock(icp=50e-6))
-    wide = jitter.quantization_variance(errors, parameters, lock(icp=100e-6))
+    narrow = jitter.quantization(errors, parameters, lock(icp=50e-6), 1 << 13, 8).variance
+    wide = jitter.quantization(errors, parameters, lock(icp=100e-6), 1 << 13, 8).variance
     assert wide > 1.5 * narrow
 
 
@@ -306,11 +306,12 @@ def test_lock_point_from_saved_parameters():
 
 def fake_decks(monkeypatch, white):
     found = jitter.Oscillator(3.7e9, 0.43, 1.3e-12, 0.5, 0.25, white, {"oscillator": 1e8, "bias": 1e8})
-    monkeypatch.setattr(jitter, "oscillator", lambda corner, lock: found)
-    monkeypatch.setattr(jitter, "pump", lambda corner, lock, parameters, errors: (
+    monkeypatch.setattr(jitter, "oscillator", lambda corner, lock, run: found)
+    monkeypatch.setattr(jitter, "pump", lambda corner, lock, parameters, errors, run: (
         {"pump": (1e-19, 5e-23), "bias": (1e-22, 1e-24)}, {"both": 5e-10, "up": 4e-11, "down": 4e-11}))
-    monkeypatch.setattr(jitter, "divider", lambda corner, lock: (5e-16, [1e-26]))
+    monkeypatch.setattr(jitter, "divider", lambda corner, lock, run: (5e-16, [1e-26]))
     monkeypatch.setattr(jitter.spice, "corner", lambda: {"temp": 27.0})
+    monkeypatch.setattr(jitter, "FOLD_CYCLES", 1 << 16)
 
 
 def test_estimate_sums_every_source(monkeypatch):
