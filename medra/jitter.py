@@ -75,14 +75,19 @@ class Lock:
     icp: float
     f_osc: float
     f_ref: float
+    # C2 with its loads at the lock point, the filter's own where None
+    c2: float = None
 
     @property
     def f_core(self):
         return self.f_osc / 2
 
+    def loop_c2(self, parameters):
+        return parameters.c2 if self.c2 is None else self.c2
+
 
 def lock_point(parameters, ratio=RATIO):
-    """Band, pump code, control voltage and gain that the logic's rules give at the ratio, spread off."""
+    """Band, pump code, control voltage, gain and loaded C2 that the logic's rules give at the ratio, spread off."""
     curves = model.whole(model.tuning(parameters))
     band = model.search_band(parameters, ratio, curves)
     code, calibrated = model.pump_setting(parameters, ratio, band, curves)
@@ -93,7 +98,8 @@ def lock_point(parameters, ratio=RATIO):
     kvco = float(curves[band].slope(vctrl))
     if kvco <= 0 or not design.VCTRL_LOW <= vctrl <= design.VCTRL_HIGH:
         raise JitterError(f"lock point {vctrl:.4f} V at {kvco / 1e6:.1f} MHz/V is unusable")
-    return Lock(ratio, band, code, vctrl, kvco, parameters.icp(code), f_osc, parameters.f_ref)
+    return Lock(ratio, band, code, vctrl, kvco, parameters.icp(code), f_osc, parameters.f_ref,
+                float(parameters.c2_at(vctrl)))
 
 
 def run_deck(corner, deck, name, parameters, minutes):
@@ -121,7 +127,7 @@ def finished(folder, table):
 def transfers(frequency, parameters, lock):
     """|H|^2 from a phase at the detector to the oscillator (low-pass, N at low frequency) and from the
     oscillator's own phase to its output (high-pass)."""
-    gain = model.open_loop(frequency, parameters, lock.icp, lock.kvco, lock.ratio)
+    gain = model.open_loop(frequency, parameters, lock.icp, lock.kvco, lock.ratio, lock.loop_c2(parameters))
     low = np.abs(lock.ratio * gain / (1 + gain)) ** 2
     high = np.abs(1 / (1 + gain)) ** 2
     return low, high
@@ -546,8 +552,9 @@ def mismatch_fold(parameters, lock, moduli, up=None, down=None, settle=FOLD_SETT
         raise JitterError(f"{moduli.size} moduli leave nothing after {settle} cycles of settling")
     mean = (up + down) / 2
     ratio = mash.ratio_from_word(mash.word_from_ratio(lock.ratio))
-    _, equal = model.sampled_loop(parameters, moduli, ratio, lock.kvco, mean, mean)
-    _, measured = model.sampled_loop(parameters, moduli, ratio, lock.kvco, up, down)
+    c2 = lock.loop_c2(parameters)
+    _, equal = model.sampled_loop(parameters, moduli, ratio, lock.kvco, mean, mean, c2)
+    _, measured = model.sampled_loop(parameters, moduli, ratio, lock.kvco, up, down, c2)
     equal, measured = equal[settle:], measured[settle:]
     frequency, density = phase_density(measured - equal, lock.f_ref)
     return Fold(up, down, band_variance(*phase_density(equal, lock.f_ref)),
@@ -598,8 +605,8 @@ def combine(parameters, lock, frequency, oscillator_white, oscillator_flicker, b
     for name, (k, w) in pump_noise.items():
         densities[name] = densities.get(name, 0) + (w + k / frequency) * to_phase * low
 
-    resistor = 4 * BOLTZMANN * (temp + CELSIUS) * parameters.r1 * filter_transfer(frequency, parameters.r1,
-                                                                                   parameters.c1, parameters.c2)
+    resistor = 4 * BOLTZMANN * (temp + CELSIUS) * parameters.r1 * filter_transfer(
+        frequency, parameters.r1, parameters.c1, lock.loop_c2(parameters))
     densities["filter_resistor"] = resistor * (lock.kvco / frequency) ** 2 * high
     densities["divider"] = np.full_like(frequency, float(divider)) * low
     bins, density = modulator

@@ -309,3 +309,16 @@ def test_saved_folder_without_the_decks_outputs_fails(tmp_path):
     (tmp_path / "header.spice").write_text(HEADER)
     with pytest.raises(SimulationError):
         jitter.main([PARAMETERS, "--from-folder", str(tmp_path)])
+
+
+def test_the_loop_takes_c2_with_its_loads_at_the_lock_point():
+    parameters = model.Parameters.load(PARAMETERS)
+    loaded = model.Parameters(**(parameters.to_dict() | {"c2_loaded": [[0.0, 1.2], [2 * parameters.c2] * 2]}))
+    found = jitter.lock_point(loaded)
+    assert found.c2 == pytest.approx(2 * parameters.c2)
+    doubled = model.Parameters(**(parameters.to_dict() | {"c2": 2 * parameters.c2}))
+    frequency = np.array([3e5, 1.5e6, 8e6])
+    np.testing.assert_allclose(jitter.transfers(frequency, loaded, found),
+                               jitter.transfers(frequency, doubled, jitter.lock_point(doubled)), rtol=1e-12)
+    unloaded, _ = jitter.transfers(frequency, parameters, jitter.lock_point(parameters))
+    assert abs(jitter.transfers(frequency, loaded, found)[0][-1] / unloaded[-1] - 1) > 0.2
