@@ -3,10 +3,57 @@ Jitter estimate
 
 The ``model`` bench estimates the integrated random jitter of the core clock at the typical corner, spread off, at the nominal ratio of 29.6. ngspice's transient analysis is noiseless and it has no periodic noise analysis, so the figure is an estimate built from simulated sensitivities and device noise at bias points, carried through the loop model's transfer functions. It is not a measurement of jitter in a transient. After the model's rows, at tt only, ``medra/jitter.py`` runs three decks of ``benches/noise/`` on the corner's models with the extracted tank, and prints ``jitter_ps``, each source's share and the figures below. ``make phase-noise`` runs the bench and copies its plot to ``doc/figures/phase_noise.png``.
 
-``jitter_ps`` is the rms jitter of the core clock (``clk_out``): the oscillator's phase noise less 6 dB, integrated from 10 kHz to 62.5 MHz, over 2π times the core clock's frequency. In seconds it equals the oscillator's own jitter over the same band, because the division by two halves both the phase and the frequency. The noise that ``div2_out`` adds is not included.
+``jitter_ps`` is the rms jitter of the core clock (``clk_out``): the oscillator's phase noise less 6 dB, integrated from 10 kHz to 62.5 MHz, over 2π times the core clock's frequency. In seconds it equals the oscillator's own jitter over the same band, because the division by two halves both the phase and the frequency. It sums the random shares only. The modulator's swept fractional spur is deterministic and is printed apart. The noise that ``div2_out`` adds is not included.
+
+``python3 -m medra.jitter PARAMETERS --from-folder FOLDER`` recomputes the estimate from the decks' outputs that a finished run of the ``model`` bench left in its corner folder. It runs no ngspice and writes nothing.
 
 Results
 -------
+
+The estimate recomputed with ``--from-folder`` from the ``model`` bench's tt run folder of 3d01fd7 (schematic blocks with the extracted tank, the decks' outputs of that run) gives 3.23 ps at the lock point of band 6, pump code 9 and 0.420 V. That run printed 3.10 ps, with the modulator's share read from the first window after reset and the filter's C2 alone. The shares of the variance are 56.1% from the modulator's quantization, 16.6% from the bias, 14.2% from the oscillator's slow noise, 12.8% from the pump, 0.2% from the filter resistor, 0.1% from the oscillator's white noise and 0.03% from the divider. The mismatch fold adds 0.01%. The modulator's figures are below, all from the same recomputation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 30 20
+
+   * - Figure
+     - Printed as
+     - Value
+   * - Modulator's random share, long-run density of 32 windows
+     - ``jitter_quantization_ps``
+     - 2.42 ps
+   * - Closed form of a MASH 1-1 through the same loop
+     - ``jitter_quantization_closed_form_ps``
+     - 2.39 ps
+   * - One window of 131072 cycles, least and most
+     - ``jitter_quantization_window_min_ps``, ``_max_ps``
+     - 1.34, 3.01 ps
+   * - The first window after reset
+     - read by hand from the same windows
+     - 2.11 ps
+   * - Swept fractional spur, the window that it lifts most
+     - ``jitter_fractional_spur_dbc``, ``_ps``
+     - −30.7 dBc, 1.78 ps
+   * - Frequency at which that window stands highest above the mean
+     - ``jitter_fractional_spur_mhz``
+     - 2.67 MHz
+   * - Pump's up less down current over their mean, code 9
+     - ``jitter_pump_mismatch_pct``
+     - −0.34%
+   * - Modulator's share in the sampled loop, equal and measured currents
+     - ``jitter_quantization_equal_currents_ps``, ``jitter_quantization_measured_currents_ps``
+     - 2.38, 2.37 ps
+   * - Fold of the pump's mismatch
+     - ``jitter_mismatch_fold_ps``
+     - 0.03 ps
+   * - Fold at 1, 2 and 5% of mismatch, same loop and run (by hand with ``jitter.mismatch_fold``)
+     - 
+     - 0.09, 0.17, 0.42 ps
+   * - CPU time of the modulator's parts (the MASH run, its densities and the two sampled runs)
+     - ``jitter_modulator_cpu_s``
+     - 3.0 s, up to 5.5 s on a busy machine
+
+The loop takes C2 with its loads at the lock point, 1.57 pF here against the filter's own 1.00 pF, as the model's rows do. With the filter's C2 alone, as that run took it, the same recomputation gives 2.92 ps for the modulator's share, 2.92 ps for its closed form and 3.58 ps in all.
 
 The ``model`` bench at tt in the clean-clone CI run of e87c21b, on the tank of equal unit bits with G0 = 188 and a 1.0 pF C2, gives 3.10 ps at the lock point of band 6, pump code 9 and 0.420 V, where the oscillator gains 193.6 MHz/V. Its shares of the variance are 55.4% from the modulator's quantization (2.30 ps alone), 16.4% from the bias (1.25 ps), 14.0% from the oscillator's slow noise (1.16 ps) and 13.9% from the pump (1.15 ps), with Γrms 0.520, Γdc 0.256 and q_max 1.28 pC. The tables below come from the earlier design, before those changes. The CI run of 1da971f, with the oscillator decks on KLU, gave 3.0961 ps against 3.0958 ps, with the same shares to 0.1 points and the same impulse sensitivity (0.5201 rms, 0.2562 dc), in 305 s of CPU for the estimate against 1158 s.
 
@@ -70,7 +117,7 @@ The ``pn_1mhz_*`` figures that the bench prints are at the oscillator, and the p
 Method
 ------
 
-Every source is turned into a one-sided phase density at the oscillator, S(f) in rad²/Hz, and passed through the closed loop of ``medra/model.py`` at the lock point that the logic's rules give for 29.6 (band, pump code, control voltage and local gain from the curves that the same bench measured). With T the open-loop gain of ``model.open_loop``, which holds the detector's half-period sampling delay and the divider delay, the oscillator's own sources see the high-pass 1/(1 + T), and the sources at the detector see N·T/(1 + T). The densities are integrated from 10 kHz to 62.5 MHz in log frequency.
+Every source is turned into a one-sided phase density at the oscillator, S(f) in rad²/Hz, and passed through the closed loop of ``medra/model.py`` at the lock point that the logic's rules give for 29.6 (band, pump code, control voltage and local gain from the curves that the same bench measured, and C2 with its loads at that control voltage). With T the open-loop gain of ``model.open_loop``, which holds the detector's half-period sampling delay and the divider delay, the oscillator's own sources see the high-pass 1/(1 + T), and the sources at the detector see N·T/(1 + T). The densities are integrated from 10 kHz to 62.5 MHz in log frequency.
 
 Oscillator
    The deck ``oscillator.sp`` runs two equal oscillators (``vco_core``, the extracted tank, the coil and ``vco_buf`` as ``vco.sp`` wires them, each with its own ``bias``) at the lock band with vctrl held at the lock point, at 200 steps a period. After 12 ns, one of them gets 20 charge kicks of 10 fC into p, 12 periods and one twentieth apart, so that they fall at 20 points of the cycle. Its phase is read against the other's at every rising edge, which removes the start-up's slow drift, and each kick's phase step is the mean over the six periods before the next kick less the line through the six periods before it. A fit of five harmonics gives the impulse sensitivity h(x) in rad/C. The same deck then freezes a copy of the oscillator at 32 points of the last cycle, with p and n held by sources at the reference's voltages, and runs ``.noise`` on the current into p, into n and of their difference at the carrier, at 100 kHz and at 100 MHz. The stages behind the buffer are left out to save time.
@@ -78,7 +125,7 @@ Oscillator
    The sources are combined as in Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators". The white sources give S(f) = mean(hᵀ S_w h) / (2πf)² over the cycle, with the cross term of p and n taken from the noise of their difference. With one node and stationary noise this is Γrms² (i²/Δf) / (q_max² Δω²) as a one-sided density. Each device's slow noise is fitted as W + K/f through its densities at 100 kHz and 100 MHz, and treated as one source whose strength follows the cycle. Its effective sensitivity is the cycle's mean of h·√K, which is the ISF's dc term weighted by the noise's modulation, and it gives S(f) = (mean h√K)² / ((2πf)² f). Devices of the ``bias`` block are counted as the bias's share.
 
 Pump
-   ``pump.sp`` holds the pump at the lock code with its output at the lock point and runs ``.noise`` on the output current with both halves on, with up alone and with down alone, at 100 kHz and 100 MHz. The modulator's edge errors at 29.6 (131072 cycles of ``medra/mash.py``, bit for bit with the RTL) give the time per cycle that each state lasts: the detector's reset width with both on, and the mean early and late error with one half on. White noise is weighted by each state's share of the cycle and slow noise by the square of its share, since slow noise passes the pulses as a signal does. A device that feeds both halves, as the bias does, pushes the output one way while up is on and the other way while down is on. Its slow noise with both on is then less than the sum of its noise in the two single states, which sets the sign, and the up and down intervals cancel. The mean current density divided by the detector gain Icp/2π is the phase density at the detector.
+   ``pump.sp`` holds the pump at the lock code with its output at the lock point and runs ``.noise`` on the output current with both halves on, with up alone and with down alone, at 100 kHz and 100 MHz. The modulator's edge errors at 29.6 (the long run below, bit for bit with the RTL) give the time per cycle that each state lasts: the detector's reset width with both on, and the mean early and late error with one half on. White noise is weighted by each state's share of the cycle and slow noise by the square of its share, since slow noise passes the pulses as a signal does. A device that feeds both halves, as the bias does, pushes the output one way while up is on and the other way while down is on. Its slow noise with both on is then less than the sum of its noise in the two single states, which sets the sign, and the up and down intervals cancel. The mean current density divided by the detector gain Icp/2π is the phase density at the detector.
 
 Filter resistor
    Its thermal noise 4kTR1 in series with C1, seen at vctrl through C2 with the pump open, and turned into phase by the local gain, is exact for the measured R1, C1 and C2.
@@ -87,7 +134,14 @@ Divider
    ``divider.sp`` holds a copy of each stage on the path of the rising div edge halfway through its own edge: the level converter's two inverting stages, the second cell's slave and output, the retiming flip-flop's clock inverters, its output stage and its Q driver, and the two stages of the output buffer, each loaded by its next stage. Its input sits at the rail that drives the edge and its output at vdd/2. The holding source's current is the drive I, its ``.noise`` at 1 GHz the white noise current S into the node, and its admittance at 1 GHz the node's capacitance C. The edge's timing variance is S/2 · C (vdd/2) / I³, the noise charge over the time the drive takes to reach the threshold, over the drive squared. The sum over the stages is white from edge to edge and gives a phase density of 2 (2π f_ref)² σ² / f_ref at the detector. The first cell in CML and the flip-flop's transmission gate are not on the list.
 
 Modulator
-   The same edge errors, as phase at the oscillator (2π times the error in periods), give a Welch density that passes T/(1 + T). The variance is summed on the density's own bins, because the modulator's lines at multiples of 25 MHz would be smeared by a resampled grid. Its lines are included, so this share holds the modulator's periodic error as well as its noise.
+   ``mash.long_run`` runs the MASH from reset at the word for 29.6 for 32 consecutive windows of 131072 cycles, in whole-array arithmetic that a unit test holds bit for bit to the cycle-by-cycle reference. The edge errors, as phase at the oscillator (2π times the error in periods), give one periodogram per window with a Hann window, and their mean is the long-run one-sided density. It passes N·T/(1 + T) and is summed on its own bins, because the modulator's lines at multiples of 25 MHz would be smeared by a resampled grid. This is the random share in ``jitter_ps``.
+
+   The closed form takes the last stage's residue r₂ as white and uniform over one period, with variance 1/12. The MASH 1-1 puts out the word plus −(1 − z⁻¹)² r₂, so the edge error in periods is e = −(1 − z⁻¹) r₂. Its one-sided density is 2 · (1/12) / f_ref · |2 sin(π f / f_ref)|² periods²/Hz, and (2π)² times that as phase at the oscillator. It passes the same loop on the same bins. Unit tests hold the long-run density of e to 20 dB per decade from 200 kHz to 5 MHz and to the closed form within 1 dB there, and that of the moduli to 40 dB per decade.
+
+   The word for 29.6 rounds up by 0.4 LSB and the dither adds 0.5 LSB on average. The first stage's residue therefore drifts through its pattern of five once in about 3.7 M cycles, which the 32 windows span, and a line sweeps through the loop's band with it. One window of 131072 cycles reads anywhere from 1.34 to 3.01 ps. The window whose share through the loop stands highest above the windows' mean gives the spur. Its excess variance is printed in ps and, as one line at the oscillator, in dBc, with the frequency at which that window's excess over the mean density peaks. The spur and the random share add up to that window's reading. The spur is deterministic and is not in ``jitter_ps``.
+
+Pump mismatch
+   ``model.sampled_loop`` is the loop of ``model.Loop`` reduced to one step a reference cycle about the lock point. The count's end is read at the oscillator's crossing, the pump's whole charge lands at the reference edge a divider delay later, and both halves stay on for the reset width past the later edge, so a cycle's charge is Iup·(max(Δ, 0) + t_reset) − Idn·(max(−Δ, 0) + t_reset). The filter moves in closed form as in ``Loop``. In the unit tests its detector errors agree with ``model.simulate`` within 0.2 ps rms over 1500 cycles in which they swing by more than 50 ps rms, static offset included, at equal currents and at ±2.5% of mismatch. The estimate runs it for 16 windows after 4096 cycles of settling, once with the lock code's measured up and down currents and once with their mean in both, on the same moduli. The fold is the share of the difference of the two runs' phases, read at each reference edge. The two runs' own shares also differ by a part that follows the quantization and changes sign with the mismatch, so ``jitter_ps`` takes the fold's own variance, which is the same for either half stronger and grows in proportion to the mismatch.
 
 Shortfall
 ---------
@@ -141,6 +195,9 @@ What was run
    * - ``signoff sim build/dev.toml model --corner tt --out build/runs/model.tt``, a copy of ``signoff/medra.toml`` whose only change gives the model bench ``--workers 2``, to keep within two ngspice processes
      - ``build/runs/model.tt``
      - 1308.5 s, of which the estimate 445 s (1058 s of wall time)
+   * - ``python3 -m medra.jitter parameters.json --from-folder`` on the ``model`` bench's tt run folder of 3d01fd7, no ngspice
+     - that run's folder, read only
+     - 99 s, of which 3.0 s the modulator's parts and most of the rest the reading of the oscillator's noise table
    * - The dc injection above, a scratch copy of ``oscillator.sp`` without kicks, tt
      - ``build/dev_push``
      - 144 s

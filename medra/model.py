@@ -627,8 +627,8 @@ def sampled_loop(parameters, moduli, ratio, kvco, icp_up, icp_dn, c2=None):
     decay_before, decay_after = math.exp(-before / tau), math.exp(-after / tau)
     swing_before, swing_after = tau * (1 - decay_before), tau * (1 - decay_after)
 
-    # state at the end of each count: filter mean and difference about the lock point, cycles made
-    # beyond the ratio's and the count's end against the ratio's
+    # filter mean and difference about the lock point, then the oscillator's cycles and the count's end,
+    # both against the ratio's, each read where a count ends
     mean = difference = phase = boundary = 0.0
     errors, phases = np.empty(moduli.size), np.empty(moduli.size)
     for index, modulus in enumerate(moduli.tolist()):
