@@ -308,8 +308,8 @@ The design was reviewed again once every part of the specification had been buil
    * - J1
      - The estimate's quantization share is a 1 ms sample taken from reset. The 24-bit word for 0.6 rounds up by 0.4 LSB and the dither adds 0.5 LSB, so a fractional spur sweeps through the loop's band (0.39 to 0.82 MHz within the bench's window, 1.8 and 3.6 MHz in later ones). Other windows of 131072 cycles give 1.96 to 2.87 ps, and the stationary one-sided density 2.24 to 2.28 ps, which puts the total near 3.0 ps. The other sources alone already give 1.99 ps, and no crossover from 1.2 to 2.0 MHz meets the row (best 2.79 ps at 1.27 MHz).
      - serious
-     - Open: the jitter work, next. The random part is taken from the stationary density and the swept spur is reported apart as deterministic jitter. The quantization is cancelled in the pump by a current DAC driven by the modulator's requantised error (see P1 and P5).
-     - To be covered by the jitter estimate (``model`` bench at tt), a unit test of the density's shape and a bench of the DAC's gain. The ``jitter`` row stands in ``signoff/pending``.
+     - Estimate fixed, cancellation open. The modulator's share is read from the mean density of 32 consecutive windows of 131072 cycles and checked against the MASH 1-1 closed form (2.42 against 2.39 ps at tt). The window that the swept spur lifts most is printed apart as deterministic jitter (1.78 ps, −30.7 dBc at 2.67 MHz) and left out of ``jitter_ps``, which reads 3.23 ps. The loop of the estimate takes C2 with its loads at the lock point, as the model's rows do. The cancellation in the pump is still to come (see P1 and P5).
+     - The jitter estimate (``model`` bench at tt, ``jitter_quantization_ps``, ``jitter_quantization_closed_form_ps``, ``jitter_fractional_spur_ps``) and ``tests/test_jitter_modulator.py`` (the 20 and 40 dB a decade slopes of the edge error and moduli densities, the closed form against the long-run density and share, the spur window picked in either order). The ``jitter`` row stands in ``signoff/pending``.
    * - J2
      - The impulse sensitivity's dc term (631 kHz for 10 µA) disagrees with a dc injection (339 kHz). The kick analysis subtracts a line fitted before each kick, which drops any response slower than the kick spacing, and the two oscillators of the bench share their enable and band drives through 1 kΩ.
      - moderate
@@ -318,8 +318,8 @@ The design was reviewed again once every part of the specification had been buil
    * - J3
      - The modulator's path leaves out the pump's up/down mismatch (0.09, 0.18 and 0.46 ps at 1, 2 and 5%).
      - minor
-     - Open: the jitter work, next. The detector's error is taken from the model run at the measured up and down currents.
-     - To be covered by the jitter estimate.
+     - Fixed. A sampled loop (``model.sampled_loop``, the event model reduced to one step a cycle, with separate up and down currents and the reset overlap) runs the MASH's 16 windows at the lock code's measured currents and at their mean, and the estimate adds the variance of the difference (0.03 ps at tt, where up and down differ by 0.34%).
+     - ``jitter_mismatch_fold_ps`` of the ``model`` bench at tt, and ``tests/test_jitter_modulator.py`` (zero fold at equal currents, a fold in proportion to the mismatch at 1, 2 and 5%, the same for either half stronger, the sampled loop against the event model). At 1, 2 and 5% the tt run's parameters give 0.09, 0.17 and 0.42 ps.
    * - L1
      - The band search and the gain calibration were never stopped and shared one count. A ``calibrate`` write 20 µs into the search gave a false ``search_failed``, after a ``calibrate`` write 40 µs into the gain step the search took the gain window's count, and with both manual bits set a stale ``gain_done`` loaded ICP 10 over the 3 written, 241 µs after acquisition.
      - serious

@@ -489,6 +489,9 @@ Transistor deck on the critical path of CI
 CI over its time limit
    Symptom: the clean-clone CI run of e87c21b passed in 71 min 40 s on 8 cores, against 45 minutes. Cause: signoff starts the benches in the order of the locked rows, and the model bench at tt, whose jitter estimate alone took 1158 s of CPU, ran 38.7 minutes, so the spec group took 43 minutes. The faults group runs after it, and the pump fault's rerun of the model bench at tt repeats the estimate, which no row of that fault needs, so the group took another 28 minutes. Fix: the decks that run the oscillator with the extracted tank use KLU, which took a third to three quarters of their CPU off with the same figures (``doc/benches.rst``, Bench time), and the model bench runs its jitter estimate beside its standby power. A CI run of 190d6a1 then passed in 44 min 39 s, and its faults group took 978 s because signoff gave each of the five faults one of the 8 cores, so the pump fault's rerun of the model bench at ff waited for tt. With one and a half times the machine's cores each of the six faults gets two, and the clean-clone CI run of 1da971f passed in 40 min 51 s. Open: the loop bench, whose transistor run at ff takes 15 minutes, starts only after the model and spur runs that come before it in signoff's order, 8 minutes in, so the spec group takes 27.6 minutes against the 30 aimed at for the whole run. A repeat on b09c7e8, with the same benches, took 47 min 06 s, every bench using about a tenth more CPU for the same runs, so the margin under 45 minutes is not held.
 
+Every spec run at once
+   Symptom: with the medra run given 21 cores, so that all 21 runs of the spec group started together and each fault had three, and with the model, spur and flow benches at nice 10 so that the loop kept its cores, the clean-clone CI run of 3d01fd7 took 56 min 32 s and 21,940 s of user CPU time, against 40 min 51 s and 15,623 s for 1da971f on the same benches. Its spec group took 2059 s and its faults group 1285 s. Cause: about 40 ngspice processes shared the 8 cores, and each took far more CPU for the same run than with fewer beside it (a spur run 250 to 302 s against 170 s alone and 163 to 229 s in the CI run of 1da971f, the loop at ff 2362 s against 1627 s, the model's measurement at tt 790 s against 498 s alone). The loop started at once and its run at ff still took 28 minutes. At nice 10 the model bench at tt got about a tenth of a core each for its three runs, so its measurement ended after 28 minutes and its jitter estimate after that, and in the faults group all six reruns of the model shared the machine with the same result. Fix: none that shortens CI. The schedule went back to one and a half times the machine's cores with every bench at normal priority (commit f559840). The spec group's CPU time, not the loop's late start, sets CI's length on this machine.
+
 Oscillator still rising after start-up at slow and cold
    Symptom: the loop bench's transistor run at ``ss_cold`` (band 7, code 14, started at 0.434 V) ran 0.22% fast in its first reference cycle and 1.18% fast in its last, while the loop pulled vctrl down from 0.466 to 0.408 V. At tt it stayed 0.23 to 0.26% fast from the second cycle on. The oscillator alone shows it. With vctrl held at 0.434 V through 10 Ω (``benches/loop/tuning.sp`` run to 95 ns in a scratch folder with the bench's ``ss_cold`` corner file) it gave 3.7065 GHz at 6.5 ns, 3.7103 GHz at 16 ns and 3.7382 GHz at 88 ns, still rising by about 110 ppm a nanosecond. The same run at tt (band 6, 0.456 V) rose by 100 ppm up to 16 ns and then held. Run on to 600 ns (the same deck with KLU and the ``ss_cold`` corner file of ``make crossings``, band 7, 0.434 V) the oscillator settles only after about 400 ns, at 3.7659 GHz, 1.58% above its 3.7073 GHz at 6.5 ns, passing 3.7393 GHz at 88 ns, 3.7549 at 150 ns and 3.7639 at 250 ns. So at ``ss_cold`` the counts from 6.5 ns read the band about 1% low, and the band, the pump code and the fitted oscillator of the settling run come from a frequency that the running oscillator leaves within 100 ns. Cause: the tail gate recovers from start-up through the core's enable pass switch (``xpass`` in ``spice/vco_core.sp``, 8 µm, gate on en). Its source sits near 0.64 V under a 1.14 V gate, so on slow transistors at −40 °C it is in weak inversion. In an operating-point run at ``ss_cold`` 100 nA into the tail gate lifted it 4.8 mV above the mirror diode (about 45 kΩ), against 0.8 kΩ at tt. Once the core oscillates its tail rises from 34 mV to about 0.2 V, which couples about 40 mV into the tail gate, and that charge drains through the switch over more than 100 ns. Meanwhile the tail current falls from 2.75 to 1.99 mA and the swing from 1.81 to 1.51 V peak to peak, and the frequency follows. With the tail gate held by a source in a diagnostic copy the frequency moved 23 ppm from 6.5 to 145 ns, and vtune, the bank's switch nodes and the divider's bias were ruled out in the same runs (scratch decks of ``benches/vco_tuning.sp`` and ``benches/loop/tuning.sp`` at ``ss_cold`` and tt, band 7, 0.434 V, extracted tank). Removing the switch and tying the tail gate to the mirror diode, with the off device kept, left 129 to 144 ppm of drift after 6.5 ns at ``ss_cold`` and 69 to 73 ppm at tt, and moved the settled frequency by +0.15% at ``ss_cold`` and +100 to +220 ppm at tt (scratch runs only). The chip's search and calibration count from 8.2 µs after en, so the logic's codes are not affected, but the loop bench's counts from 6.5 ns are, and the wake's loop release comes 64 ns after en, while the oscillator at ``ss_cold`` is still drifting by about 0.8% (scratch wake run). Fix: none in the design yet, because the tail's gate network is rebuilt with the filter on the tail (design review, D3 and P2), which must also settle at wake. Open: listed as ``startup_drift_slow_cold``.
 
