@@ -113,6 +113,16 @@ def long_run(word, cycles):
     return ((word >> FRAC_BITS) + carry1 + carry2 - np.concatenate([[0], carry2[:-1]])) % 64
 
 
+def residues(word, cycles):
+    """The second accumulator's residue after each of the first `cycles` clock edges that follow reset,
+    in units of 2**-24 oscillator period."""
+    word = check_word(word)
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or not 1 <= cycles < 1 << 36:
+        raise ValueError(f"cycles must be a positive integer below 2**36, not {cycles!r}")
+    first = np.cumsum(word % FRAC_ONE + dither(cycles))
+    return np.cumsum(first % FRAC_ONE) % FRAC_ONE
+
+
 def statistics(sequence):
     """Mean, smallest and largest modulus of a sequence of whole moduli."""
     values = np.asarray(sequence)

@@ -2,11 +2,25 @@
 // which it reports as an error at a 1 ps tick
 `timescale 1ns / 10ps
 
+// the co-simulation benches compile this file alone and d_cosim counts the top module's ports, so mash keeps
+// its four and the residue leaves through mash_core
 module mash (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [29:0] word,
   output logic [5:0]  n
+);
+
+  mash_core core (.clk, .rst_n, .word, .n, .residue());
+
+endmodule
+
+module mash_core (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [29:0] word,
+  output logic [5:0]  n,
+  output logic [23:0] residue
 );
 
   localparam int FracBits = 24;
@@ -26,6 +40,9 @@ module mash (
   assign nint   = word[29:24];
   assign frac   = word[23:0];
   assign dither = lfsr[LfsrBits-1];
+
+  // second accumulator's residue, a fraction of an oscillator period
+  assign residue = accumulator2;
 
   // two cascaded accumulators
   assign sum1 = {1'b0, accumulator1} + {1'b0, frac} + {{FracBits{1'b0}}, dither};

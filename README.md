@@ -85,6 +85,7 @@ Six planted faults of `signoff/medra.toml` and one of `signoff/tank.toml` check 
 | `doc/departures.rst` | where the design departs from the plan, and why |
 | `doc/failures.rst` | design failures met on the way, with cause and fix |
 | `doc/jitter.rst` | the jitter estimate |
+| `doc/qnc.rst` | the requantiser of the modulator's error for quantization cancellation, not yet wired |
 | `doc/tuning.rst` | the tank's sizes, its coverage and lock points at every corner and crossing, the drift, the amplitude |
 | `doc/crossings.rst` | the crossings outside CI, their table and findings |
 | `doc/band_shift.rst` | band shift from the schematic tank to the extracted one |
