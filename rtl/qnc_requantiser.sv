@@ -40,7 +40,7 @@ module qnc_requantiser (
   end
 
   // the divider's clock is stopped while rst holds the loop, so rst clears the blanking asynchronously.
-  // its release on the reference's falling edge comes about 4.6 ns before the divider's first edge
+  // its release on the reference's falling edge comes about 4.6 ns before the divider's first edge, well past recovery
   assign release_n = rst_n && !rst;
 
   // registered once more for the divider's one-cycle delay, and blanked for two cycles after release
