@@ -9,7 +9,7 @@ RUN = build/signoff/medra.sim
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps rtl layout extracted layout-png test pytest signoff loop logic behavioural benches lopt tuning varactor band-shift standby-blocks clean flow phase-noise crossings crossing-blocks crossing-models check-pump
+.PHONY: all deps rtl layout extracted layout-png test pytest signoff loop logic behavioural benches lopt tuning varactor band-shift standby-blocks clean flow phase-noise crossings crossing-blocks crossing-models check-pump qnc-dac
 
 all: rtl layout extracted
 
@@ -104,6 +104,12 @@ PUMP = build/pump_match
 check-pump:
 	signoff sim $(CONFIG) cp --corner tt,ss,ff -j 3 --out $(PUMP)
 	$(PYTHON) -m medra.pump_match --sim $(PUMP) tt ss ff
+
+# the cancellation dac against the pump at the three corners and over ten mismatch samples at typical
+QNC_DAC = build/qnc_dac
+qnc-dac:
+	signoff sim $(CONFIG) qnc_dac --corner tt,ss,ff -j 3 --out $(QNC_DAC)
+	signoff sim $(CONFIG) qnc_dac --corner tt --samples 10 -j 5 --out $(QNC_DAC)_samples
 
 # standby supply of each block, in the standby folder of a model run at typical (make bench-model)
 STANDBY = $(RUN).model/spec/model/tt/standby
