@@ -110,6 +110,7 @@ QNC_DAC = build/qnc_dac
 qnc-dac:
 	signoff sim $(CONFIG) qnc_dac --corner tt,ss,ff -j 3 --out $(QNC_DAC)
 	signoff sim $(CONFIG) qnc_dac --corner tt --samples 10 -j 5 --out $(QNC_DAC)_samples
+	$(PYTHON) -m medra.qnc_dac --sim $(QNC_DAC) --samples $(QNC_DAC)_samples tt ss ff
 
 # standby supply of each block, in the standby folder of a model run at typical (make bench-model)
 STANDBY = $(RUN).model/spec/model/tt/standby

@@ -43,17 +43,17 @@ xsink4_b sink_off4 sink_on4 vdd vss sg13g2_inv_1
 
 * reference
 xmref_top ibias ibias bias_n0 vss sg13_lv_nmos w=12u l=1u ng=24 $ stacked diode makes the cascode gate
-xmref bias_n0 bias_n0 vss vss sg13_lv_nmos w=48u l=1u ng=96 $ 10 uA in 96 fingers of the pump's 0.5u/1u down unit, large against mismatch
+xmref bias_n0 bias_n0 vss vss sg13_lv_nmos w=12u l=1u ng=24 $ 10 uA in 24 fingers of the pump's 0.5u/1u down unit, half its finger current
 xmref_off bias_n0 enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmref_top_off ibias enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * code copy
-* the copy takes 4 (16 + code) fingers at an eighth of the pump's finger current, an eighth of the pump's current
-xmcopy_base copy_base bias_n0 vss vss sg13_lv_nmos w=32u l=1u ng=64 $ the pump's 16 Iu base, finger for finger
-xmcopy0 copy0 bias_n0 vss vss sg13_lv_nmos w=2u l=1u ng=4 $ code bit 0
-xmcopy1 copy1 bias_n0 vss vss sg13_lv_nmos w=4u l=1u ng=8 $ code bit 1
-xmcopy2 copy2 bias_n0 vss vss sg13_lv_nmos w=8u l=1u ng=16 $ code bit 2
-xmcopy3 copy3 bias_n0 vss vss sg13_lv_nmos w=16u l=1u ng=32 $ code bit 3
+* the copy takes (16 + code) fingers at half the pump's finger current, an eighth of the pump's current
+xmcopy_base copy_base bias_n0 vss vss sg13_lv_nmos w=8u l=1u ng=16 $ the pump's 16 Iu base, one finger for its four
+xmcopy0 copy0 bias_n0 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 $ code bit 0
+xmcopy1 copy1 bias_n0 vss vss sg13_lv_nmos w=1u l=1u ng=2 $ code bit 1
+xmcopy2 copy2 bias_n0 vss vss sg13_lv_nmos w=2u l=1u ng=4 $ code bit 2
+xmcopy3 copy3 bias_n0 vss vss sg13_lv_nmos w=4u l=1u ng=8 $ code bit 3
 xmcopy_sw_base copy_sum en copy_base vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drain switch, a few mV at 13 uA
 xmcopy_sw0 copy_sum on0 copy0 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same drop as the base switch
 xmcopy_sw1 copy_sum on1 copy1 vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -231,9 +231,9 @@ xmsw_sink_extra_out out sink_extra_out sink_extra vss sg13_lv_nmos w=0.15u l=0.1
 xmsw_sink_extra_dump dump sink_extra_dump sink_extra vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * amplifier tails
-xmtail_n1 amp_tail_n1 bias_n0 vss vss sg13_lv_nmos w=24u l=1u ng=48 $ 5 uA
+xmtail_n1 amp_tail_n1 bias_n0 vss vss sg13_lv_nmos w=6u l=1u ng=12 $ 5 uA
 xmtail_p1 amp_tail_p1 line_p vdd vdd sg13_lv_pmos w=12u l=1u ng=16 $ 8 lsb, 3.3 to 6.5 uA with the code
-xmtail_n2 amp_tail_n2 bias_n0 vss vss sg13_lv_nmos w=24u l=1u ng=48 $ 5 uA
+xmtail_n2 amp_tail_n2 bias_n0 vss vss sg13_lv_nmos w=6u l=1u ng=12 $ 5 uA
 xmtail_p2 amp_tail_p2 line_p vdd vdd sg13_lv_pmos w=12u l=1u ng=16 $ 8 lsb
 
 * dump buffer
