@@ -533,3 +533,12 @@ Bands overlap by less than half a band at slow and cold
 
 Drifted lock point just beyond the mid tap's reach
    Symptom: a chip searched at ``ss`` and locked at ``ss_high_cold`` (``python3 -m medra.drift`` on the two ``bands`` runs) puts its highest lock point at 0.5556 V, 0.2004 V above that corner's mid tap, 0.4 mV beyond the 0.20 V allowed. The gain there is 133 MHz/V and the pump stays within 0.18% of its mid-tap currents. The model on the two corners' model bench parameters, with the band and code frozen from ``ss`` (``python3 -m medra.drift --model``, ``build/runs/drift_model_ss.log``), gives a narrowest bandwidth of 1.167 MHz at that point, 0.033 MHz under the row's 1.2 MHz, with a phase margin of 56.2° and relock within 2.25 µs. The other direction gives 1.34 to 1.73 MHz and 55.6°. Cause: the cold chip's curves move up by 0.10 to 0.14% at the mid tap, and its mid tap moves down by 28 mV, so the band picked near its top at ``ss`` locks high at ``ss_high_cold``. Fix: none yet. A wider varactor, as in "Bands overlap by less than half a band at slow and cold", would shorten the move.
+
+Cancellation DAC
+----------------
+
+Sink side 21% strong
+   Symptom: in the first ``qnc_dac`` run at typical the sink half delivered 21% more charge per LSB than the pump's down current gives (27% at code 0, 17% at code 15), while the source half was within 5%. Cause: the sink units work with their drains at out less the switch, about 0.52 V, and the sink line's diode at its own gate voltage, 0.28 V. At about 0.3 µA a finger the nmos drain conductance lifts the units by 16% for that difference (operating point at code 8, scratch copy of the run's deck). The pump servoes its own down line for the same reason. Fix: the sink line is servoed as the pump's is, by a copy of the pump's match amplifier that holds a replica of the units with its drain at out. The sink half then came within 1.6 to 4.5% of the down current at typical.
+
+Gain spread over mismatch samples
+   Symptom: the DAC meets the plan's 7% at every corner (worst +5.9% at ss, code 0), but its ten mismatch samples at typical spread from −9.3 to +13.5%, and only four hold 7% (the two ``signoff sim`` commands of ``make qnc-dac`` on commit d4c67e6, schematic, and the same figures from ``make qnc-dac`` on e98e6c4). Every sample moves both signs and all three codes together. Cause: the pump and the DAC each take their current from the bias cell through separate mirror chains, and both chains drift. Over the samples the pump's up current at code 8 ranged from 73.5 to 85.4 µA, and the DAC's full-scale charge from 41.5 to 45.9 fC. The DAC's share came mainly from its reference diode and code copy, 12 and 8 µm² of nmos at about 0.4 µA a finger. Attempt: the reference diode and the code copy four times larger at a quarter of the current density (commit 677c648, the same two commands). The DAC's full-scale charge then spread from 42.1 to 45.8 fC and the samples from −7.6 to +13.2%, while the error at the corners rose by about one point to +7.5% at ss, code 0, so the first sizes were kept. Fix: none yet. The pump's share cannot be followed through the DAC's ports, since the DAC sees only the bias current. The DAC needs its current from the pump's own lines, for example a scaled copy output of the pump that feeds the DAC's ibias.
