@@ -44,8 +44,8 @@ xsink4_b sink_off4 sink_on4 vdd vss sg13g2_inv_1
 * reference
 xmref_top ibias ibias bias_n0 vss sg13_lv_nmos w=12u l=1u ng=24 $ stacked diode makes the cascode gate
 xmref bias_n0 bias_n0 vss vss sg13_lv_nmos w=12u l=1u ng=24 $ 10 uA in 24 fingers of the pump's 0.5u/1u down unit, half its finger current
-xmref_off bias_n0 enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmref_top_off ibias enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmref_off bias_n0 enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pulls the line down in standby
+xmref_top_off ibias enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same as xmref_off
 
 * code copy
 * the copy takes (16 + code) fingers at half the pump's finger current, an eighth of the pump's current
@@ -61,21 +61,21 @@ xmcopy_sw2 copy_sum on2 copy2 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmcopy_sw3 copy_sum on3 copy3 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmcopy_cascode line_p ibias copy_sum vss sg13_lv_nmos w=12u l=1u ng=24 $ holds the copy at the diode's vds, as the top diode
 xmline_p line_p line_p vdd vdd sg13_lv_pmos w=24u l=1u ng=32 $ 32 fingers of the pump's 0.75u/1u up unit, two to an lsb
-xmline_p_off line_p en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmline_p_off line_p en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ pulls the line up in standby
 
 * sink line
 * the sink units work at out's voltage, where their drain conductance would lift them 16% over a diode at its own vgs,
 * so the sink line is servoed as the pump's down line is, until a replica with its drain held at out takes the copy
 xmsink_copy sink_ref line_p vdd vdd sg13_lv_pmos w=24u l=1u ng=32 $ 16 lsb into the replica
 xmsink_ref sink_ref line_n vss vss sg13_lv_nmos w=16u l=1u ng=32 $ 32 fingers of the pump's down unit, two to an lsb
-xmline_n_off line_n enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmline_n_off line_n enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pulls the line down in standby
 
 * window pair
 * the always-on pass gate stands in for one inverter delay, so that window and its complement cross together
 xmwi_n1 window_i window window_s vss sg13_lv_nmos w=1u l=0.13u ng=1 $ light load on the window pin
-xmwi_n2 window_s en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmwi_n2 window_s en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same as the window leg
 xmwi_p1 window_i window vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ light load on the window pin
-xmwi_p2 window_i en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmwi_p2 window_i en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ same as the window leg
 xmwa_n window_a window_i vss vss sg13_lv_nmos w=0.38u l=0.13u ng=1 $ weak pull-down aligns the falling crossings
 xmwa_p window_a window_i vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ copy of the first stage
 xmwp_n window_i vdd window_p vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ sized to the delay of xmwa_n and xmwa_p
@@ -105,13 +105,13 @@ xmsink_extra sink_extra line_n vss vss sg13_lv_nmos w=1u l=1u ng=2 $ 1 lsb, the 
 * the dump gate is a nor of the complements, whose single pull-down is as fast and whose series pull-up is as slow
 * so each unit makes before it breaks, and both hand-overs are timed by the fast edge of the window pair
 xmsource0_out_n1 source0_out window_on source0_out_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 $ series pair, as fast as one 0.5u
-xmsource0_out_n2 source0_out_mid source_on0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmsource0_out_n2 source0_out_mid source_on0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ static select, same as its partner
 xmsource0_out_p1 source0_out window_on vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ slow release, short overlap
-xmsource0_out_p2 source0_out source_on0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmsource0_out_p2 source0_out source_on0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static select, same as its partner
 xmsource0_dump_n1 source0_dump window_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ fast turn-on
-xmsource0_dump_n2 source0_dump source_off0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmsource0_dump_n2 source0_dump source_off0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static select, same as its partner
 xmsource0_dump_p1 source0_dump window_b source0_dump_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ series pair, as slow as xmsource0_out_p1
-xmsource0_dump_p2 source0_dump_mid source_off0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmsource0_dump_p2 source0_dump_mid source_off0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ static select, same as its partner
 
 xmsource1_out_n1 source1_out window_on source1_out_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmsource1_out_n2 source1_out_mid source_on1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -152,13 +152,13 @@ xmsource4_dump_p2 source4_dump_mid source_off4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 * sink steering gates
 * the same with the strong and weak sides exchanged, since the switches are nmos
 xmsink0_out_p1 sink0_out window_b sink0_out_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ series pair, as fast as one 1u
-xmsink0_out_p2 sink0_out_mid sink_off0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmsink0_out_p2 sink0_out_mid sink_off0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ static select, same as its partner
 xmsink0_out_n1 sink0_out window_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 $ slow release, short overlap
-xmsink0_out_n2 sink0_out sink_off0 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
+xmsink0_out_n2 sink0_out sink_off0 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 $ static select, same as its partner
 xmsink0_dump_p1 sink0_dump window_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ fast turn-on
-xmsink0_dump_p2 sink0_dump sink_on0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmsink0_dump_p2 sink0_dump sink_on0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ static select, same as its partner
 xmsink0_dump_n1 sink0_dump window_on sink0_dump_mid vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ series pair, as slow as xmsink0_out_n1
-xmsink0_dump_n2 sink0_dump_mid sink_on0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xmsink0_dump_n2 sink0_dump_mid sink_on0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ static select, same as its partner
 
 xmsink1_out_p1 sink1_out window_b sink1_out_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xmsink1_out_p2 sink1_out_mid sink_off1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -239,13 +239,13 @@ xmtail_p2 amp_tail_p2 line_p vdd vdd sg13_lv_pmos w=12u l=1u ng=16 $ 8 lsb
 * dump buffer
 * the pump's replica amplifier at half its current; the dump follows out so that a unit's node does not jump when it is steered
 xma1_in_n1 load_p1a out amp_tail_n1 vss sg13_lv_nmos w=4u l=1u ng=2 $ weak inversion at 2.5 uA
-xma1_in_n2 load_p1b dump amp_tail_n1 vss sg13_lv_nmos w=4u l=1u ng=2
+xma1_in_n2 load_p1b dump amp_tail_n1 vss sg13_lv_nmos w=4u l=1u ng=2 $ matched to its partner
 xma1_in_p1 load_n1a out amp_tail_p1 vdd sg13_lv_pmos w=8u l=1u ng=4 $ weak inversion at 2.5 uA
-xma1_in_p2 load_n1b dump amp_tail_p1 vdd sg13_lv_pmos w=8u l=1u ng=4
+xma1_in_p2 load_n1b dump amp_tail_p1 vdd sg13_lv_pmos w=8u l=1u ng=4 $ matched to its partner
 xma1_load_pa load_p1a load_p1a vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ short, keeps the mirror pole high
-xma1_load_pb load_p1b load_p1b vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xma1_load_pb load_p1b load_p1b vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ matched to its partner
 xma1_load_na load_n1a load_n1a vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ short, keeps the mirror pole high
-xma1_load_nb load_n1b load_n1b vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+xma1_load_nb load_n1b load_n1b vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ matched to its partner
 xma1_fold_n load_p1a load_n1b vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ adds the p pair into the top mirror
 xma1_fold_p load_n1a load_p1b vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ adds the n pair into the bottom mirror
 xma1_out_p dump load_p1a vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 $ 4x, the units' imbalance is at most 32 lsb
@@ -255,15 +255,15 @@ xcdump dump vss cap_cmim w=36.5u l=36.5u $ 2 pF, holds the dump within about 28 
 * sink line amplifier
 * the pump's match amplifier, with its inputs on the replica and out
 xma2_in_n1 load_p2a sink_ref amp_tail_n2 vss sg13_lv_nmos w=4u l=1u ng=2 $ weak inversion at 2.5 uA
-xma2_in_n2 load_p2b out amp_tail_n2 vss sg13_lv_nmos w=4u l=1u ng=2
+xma2_in_n2 load_p2b out amp_tail_n2 vss sg13_lv_nmos w=4u l=1u ng=2 $ matched to its partner
 xma2_in_p1 load_n2a sink_ref amp_tail_p2 vdd sg13_lv_pmos w=8u l=1u ng=4 $ weak inversion at 2.5 uA
-xma2_in_p2 load_n2b out amp_tail_p2 vdd sg13_lv_pmos w=8u l=1u ng=4
-xma2_load_pa load_p2a load_p2a vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xma2_in_p2 load_n2b out amp_tail_p2 vdd sg13_lv_pmos w=8u l=1u ng=4 $ matched to its partner
+xma2_load_pa load_p2a load_p2a vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ long, low offset, as in the pump
 xma2_load_pb load_p2b load_p2b vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xma2_load_na load_n2a load_n2a vss vss sg13_lv_nmos w=1u l=1u ng=1
+xma2_load_na load_n2a load_n2a vss vss sg13_lv_nmos w=1u l=1u ng=1 $ long, low offset, as in the pump
 xma2_load_nb load_n2b load_n2b vss vss sg13_lv_nmos w=1u l=1u ng=1
-xma2_fold_n load_p2a load_n2b vss vss sg13_lv_nmos w=1u l=1u ng=1
-xma2_fold_p load_n2a load_p2b vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xma2_fold_n load_p2a load_n2b vss vss sg13_lv_nmos w=1u l=1u ng=1 $ adds the p pair into the top mirror
+xma2_fold_p load_n2a load_p2b vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ adds the n pair into the bottom mirror
 xma2_out_p line_n load_p2a vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ 1x, drives only gates
 xma2_out_n line_n load_n2a vss vss sg13_lv_nmos w=1u l=1u ng=1 $ 1x
 
@@ -278,7 +278,7 @@ cw1 out vss 5f $ switch rows to the pump's output
 cw2 dump vss 5f
 cw3 line_p vss 15f $ gate line along the source row
 cw4 line_n vss 15f $ gate line along the sink row
-cw7 sink_ref vss 5f
+cw7 sink_ref vss 5f $ replica to the amplifier
 cw5 window_on vss 10f $ across the steering gates
 cw6 window_b vss 10f $ across the steering gates
 
