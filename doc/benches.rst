@@ -164,14 +164,18 @@ The flow's own ``make lvs`` fails as installed, so it is not run as a check.
 Planted faults
 --------------
 
-Six planted faults of ``signoff/medra.toml`` check that the sign-off catches a designer's slip, and the layout fault of ``signoff/tank.toml`` (``tests/faults/tank_gate_on_wrong_bit.patch``) is caught by lvs. A filter resistor drawn at twice its width (``tests/faults/lf_r1_double_width.patch``) halves the loop's crossover and misses the bandwidth row at every corner (0.857 MHz at worst, at ss). A pump whose replica has bit 3 of its down copy drained from out (``tests/faults/cp_replica_bit3_on_out.patch``) leaks from vctrl and misses the spur row at tt and ff (−38.44 and −38.36 dBc). A lock detector that judges a locked loop against ±1 (``tests/faults/lock_detector_ignores_slip.patch``) fails the logic bench's ``single_slip`` case, and a profile reset together with the divider (``tests/faults/profile_reset_with_divider.patch``) fails its ``standby_and_wake`` case. A pump whose down base segment has half its fingers (``tests/faults/cp_down_base_half_width.patch``) is no longer caught by the bandwidth row, which reads 1.343, 1.257 and 1.334 MHz at tt, ss and ff against its 1.2 MHz, because the design now keeps 25% above that limit. That entry stays in as a listed miss in ``signoff/pending``, and the same patch is caught by the pump's own match check below (``cp_down_base_pump_match``). These figures come from the faults group of the clean-clone CI run of 1da971f (schematic blocks with the extracted tank). Each fault reruns its row at every corner, so the faults add to CI the model bench at three corners twice (with the jitter estimate and the standby power at tt), the spur bench at three corners, two logic runs and the pump check on a clean and a patched copy. signoff gives each fault an equal share of the run's cores. Each fault's slip and figures are in the design review, Planted faults.
+Six planted faults of ``signoff/medra.toml`` check that the sign-off catches a designer's slip, and the layout fault of ``signoff/tank.toml`` (``tests/faults/tank_gate_on_wrong_bit.patch``) is caught by lvs. A filter resistor drawn at twice its width (``tests/faults/lf_r1_double_width.patch``) halves the loop's crossover and misses the bandwidth row at every corner (0.857 MHz at worst, at ss). A pump whose replica has bit 3 of its down copy drained from out (``tests/faults/cp_replica_bit3_on_out.patch``) leaks from vctrl and misses the spur row at tt and ff (−38.44 and −38.36 dBc). A lock detector that judges a locked loop against ±1 (``tests/faults/lock_detector_ignores_slip.patch``) fails the logic bench's ``single_slip`` case, and a profile reset together with the divider (``tests/faults/profile_reset_with_divider.patch``) fails its ``standby_and_wake`` case. A pump whose down base segment has half its fingers (``tests/faults/cp_down_base_half_width.patch``) is no longer caught by the bandwidth row, which reads 1.343, 1.257 and 1.334 MHz at tt, ss and ff against its 1.2 MHz, because the design now keeps 25% above that limit. That entry stays in as a listed miss in ``signoff/pending``, and the same patch is caught by the pump's own match check below (``cp_down_base_pump_match``). These figures come from the faults group of the clean-clone CI run of 1da971f (schematic blocks with the extracted tank), whose catches the CI run of 4a75cb7 repeated. Each fault reruns its row at every corner, so the faults add to CI the model bench at three corners twice (with the jitter estimate and the standby power at tt), the spur bench at three corners, two logic runs and the pump check on a clean and a patched copy. signoff gives each fault an equal share of the run's cores. Each fault's slip and figures are in the design review, Planted faults.
 
 The pump's up/down match has an own check, ``make check-pump``, which the fifth fault (``cp_down_base_pump_match``) runs on a copy with the half-width down base. The target runs the ``cp`` bench at tt, ss and ff side by side (``signoff sim signoff/medra.toml cp --corner tt,ss,ff -j 3 --out build/pump_match``, schematic pump). ``medra/pump_match.py`` then recomputes 200 × |up − down| / (up + down) at each of the 16 codes and the five control voltages from 0.25 to 0.85 V, compares the worst with the bench's ``mismatch_pct_max``, and fails a corner over the plan's 2% as well as a missing log, line or number. On the committed pump ``make check-pump`` gave a worst mismatch of 0.653% at tt, 0.779% at ss (1.14 V) and 0.576% at ff, each at code 15 and 0.85 V, in 222 s of CPU time and 78 s of wall time. On patched copies the half-width down base read 65.9, 65.8 and 66.0% at tt, ss and ff, at code 0, and the replica fault (``tests/faults/cp_replica_bit3_on_out.patch``) read 61.6, 61.8 and 61.2% at code 8, so the check catches both. As a fault the check runs on a clean and a patched copy, which took 444 s of CPU time and 156 s of wall time in a run of the faults check with this entry alone. About half of each corner's time goes to the bench's transients, which the check does not read.
 
 CI run
 ------
 
-The last clean-clone CI run (commit 1da971f, 8 cores, empty HOME, ``CI=true``, timed by ``/usr/bin/time -v`` around ``.ci/run``) passed in 40 min 51 s of wall time and 15,623 s of user CPU time, against the 45 minutes allowed and the 30 aimed at. The 597 unit tests passed in 35 s. ``signoff/tank.toml`` ended SIGNOFF PASS in 592 s on two cores. ``signoff/medra.toml``, run with ``-j 12``, ended SIGNOFF OPEN in 2410 s, with its spec group meeting 21 of its 22 items in 1655 s (the jitter row missed and pending) and its faults group catching five of its six faults in 755 s (``cp_down_base_half_width`` pending, design review, Planted faults).
+The last clean-clone CI run (commit 4a75cb7, 8 cores, empty HOME, ``CI=true``, timed by ``/usr/bin/time -v`` around ``.ci/run``) passed in 54 min 47 s of wall time and 20,493 s of user CPU time, over the 45 minutes allowed. The 697 unit tests passed in 51 s. ``signoff/tank.toml`` ended SIGNOFF PASS in 721 s on two cores. ``signoff/medra.toml``, run with ``-j 12``, ended SIGNOFF OPEN in 3229 s, with its spec group meeting 21 of its 22 items in 2190 s (the jitter row missed and pending) and its faults group catching five of its six faults in 1039 s, the same five as before. Its benches are those of 1da971f but for the jitter estimate's modulator share (a few seconds more at tt) and the flow's netlist, and every figure of ``spec/values.csv`` but the jitter and the flow's slack equals that run's. The same runs took about a fifth more CPU than in the run of 1da971f (the loop at ff 2159 against 1627 s, a spur run up to 638 s of wall time against about 300 s), the spur and model runs held the first 12 cores for 9 to 10.5 minutes, and the loop bench started 9.3 to 10.3 minutes in and took 26 minutes at ff. On this machine the same benches have therefore taken 41 to 55 minutes of CI, and CI is not held under 45 minutes.
+
+A run with every spec run started at once and the benches other than the loop at a lower priority (commit 3d01fd7) took 56 min 32 s and is described in ``doc/failures.rst``, "Every spec run at once".
+
+The clean-clone CI run of commit 1da971f (8 cores, empty HOME, ``CI=true``, timed by ``/usr/bin/time -v`` around ``.ci/run``) passed in 40 min 51 s of wall time and 15,623 s of user CPU time, against the 45 minutes allowed and the 30 aimed at. The 597 unit tests passed in 35 s. ``signoff/tank.toml`` ended SIGNOFF PASS in 592 s on two cores. ``signoff/medra.toml``, run with ``-j 12``, ended SIGNOFF OPEN in 2410 s, with its spec group meeting 21 of its 22 items in 1655 s (the jitter row missed and pending) and its faults group catching five of its six faults in 755 s (``cp_down_base_half_width`` pending, design review, Planted faults).
 
 A repeat of the same CI command on b09c7e8, whose changes after 1da971f are documents, one pending row and a change in how the model bench waits for its two estimates, passed with the same verdicts and an equal ``spec/values.csv``, but took 47 min 06 s of wall time and 17,797 s of user CPU time, over the 45 minutes allowed. Every bench took about a tenth more CPU than in the run of 1da971f for the same runs (the loop at ff 1819 against 1627 s, a spur run 189 to 245 against 163 to 229 s), so its spec group took 1844 s and its faults group 940 s. The cause of that difference was not found, and CI's length on this machine therefore lies at 41 to 47 minutes.
 

@@ -144,7 +144,7 @@ Each row is the specification's, judged by ``signoff run signoff/medra.toml`` at
 
 .. include:: datasheet_rows.rst
 
-The table holds the figures of the clean-clone CI run of commit 1da971f, in which the logic bench ran its 18 cases with no failure and no unknown output and the flow routed the logic with no violation.
+The table holds the figures of the clean-clone CI run of commit 4a75cb7, in which the logic bench ran its 18 cases with no failure and no unknown output and the flow routed the logic with no violation.
 
 Figures
 -------
@@ -159,7 +159,7 @@ Figures
 
 .. figure:: figures/phase_noise.png
 
-   Phase noise at the core clock by source, typical, spread off (``model`` bench at tt in the clean-clone CI run of 1da971f, an estimate).
+   Phase noise at the core clock by source, typical, spread off (``model`` bench at tt in the clean-clone CI run of 4a75cb7, an estimate; the modulator's share from its long-run density, the swept fractional spur left out).
 
 .. figure:: figures/tank_layout.png
 

@@ -360,8 +360,8 @@ The plan's answer to the review above adds a cancellation DAC beside the pump, a
    * - P1
      - The divider applies each modulus one cycle after it is set, so the phase error at detector edge j is −(E2[j−2] − E2[j−3]), with E2 the second accumulator's residue (matched to 3·10\ :sup:`-5` periods). A DAC fed one cycle ahead leaves 0.61 periods rms against the 0.40 that it should cancel, which would cost about 1.05 ps.
      - serious
-     - Open: the jitter work, next. The requantised value is registered once more, the DAC is blanked for two cycles after the loop's release, and the model carries the same pipeline.
-     - To be covered by a bench that correlates the pump's net charge with the requantised error at lags of 1 to 3 cycles.
+     - Partly built. ``rtl/qnc_requantiser.sv`` registers the requantised value once more and holds it at zero for two cycles after the loop's release. It is not yet wired to the DAC or the loop, and the model does not yet carry the pipeline.
+     - ``tests/test_qnc.py`` holds the requantiser to its model (``medra/qnc.py``) bit for bit and checks that its q lines up with the edge error at lag 0 and fails when shifted by a cycle, negated or short of its second register. Still to come: a bench that correlates the pump's net charge with q at lags of 1 to 3 cycles.
    * - P2
      - The tail filter's 20 pF is grounded in standby. At wake the 40 to 60 µA bias charges it to 0.5 to 0.65 V in 0.17 to 0.33 µs, so the oscillator is still off when the loop is released 60 ns after the restart, UP stays on for 0.1 to 0.2 µs and lifts vctrl by 0.3 to 0.6 V onto the flat top of the curve. A capacitor small enough for 50 ns (4.5 pF or less) needs at least 220 kΩ, whose noise exceeds the bias share that the filter removes.
      - serious
@@ -380,5 +380,5 @@ The plan's answer to the review above adds a cancellation DAC beside the pump, a
    * - P5
      - A 10% gain error of the DAC alone uses all of a 20 dB cancellation, and a 5-bit requantised error in steps of 1/16 period clips at ±16 and gives 16.5 to 18.7 dB at 10%.
      - minor
-     - Open: the jitter work, next. 6 bits, and the DAC's gain within 7% of the pump's for 20 dB. About 10 dB is what the jitter row needs.
-     - To be covered by a bench of the DAC's gain at every corner and over mismatch samples.
+     - Partly met. q has 6 bits and never clips (−16 to 16 over 100,000 cycles at three ratios). The leaf DAC's gain is within +1.2 to +5.9% of the pump's at tt, ss and ff, but spreads from −9.3 to +13.5% over ten mismatch samples at tt, because it copies the bias through mirrors of its own (``doc/qnc_dac.rst``, ``signoff/pending``).
+     - ``make qnc-dac`` (the ``qnc_dac`` bench at three corners and ten samples, read back by ``medra/qnc_dac.py``) and the range test of ``tests/test_qnc.py``.

@@ -487,7 +487,7 @@ Transistor deck on the critical path of CI
    Symptom: CI took 47 min on its 8 cores against a limit of 45, and the loop bench's transistor run was the longest single run in it. At tt on the tank of equal unit bits it took 944 s of CPU, with 11081 accepted and 2444 rejected time points in its first 24 ns, 2.2 ps a step against the 5.4 ps allowed. Cause: the truncation error of the gates' small internal charges, which chgtol bounds at 0.01 fC by default, set the step at every edge. Fix: chgtol at 0.1 fC in ``benches/loop/transistors.sp``. Over the first 24 ns at tt the oscillator, divider and core clock edges moved by 0.4 ps at most, the oscillator's mean frequency by 2.2 ppm, vctrl's 1 ns mean by 0.1 mV and the supply current by 0.03 µA in 6.9 mA, in 202 s of CPU against 258 s (the two slices run side by side). The whole bench at tt then gave the same figures to four digits, ``loop.power_mw`` 8.9521 against 8.9519 mW and the transistor run's first phase error 0.4700 against 0.4696 ns, every other figure equal. Its transistor run took 735 s of CPU against 944 s and the bench 1801 s against 2141 s. trtol at 10 changed nothing, and abstol at 0.1 nA with vntol at 10 µV saved no more than the scatter between runs (5%). The settling deck keeps the default, because chgtol at 0.1 fC there moved its 8-cycle means by 15 to 34 ppm over the first 300 ns, though it halved the CPU. Open: the transistor and settling runs now take about as long as each other (735 and 711 s at tt), after about 138 s of characterisation on three workers, as the decks' own times in that run add up (two search rounds of three bands, nine tuning points at about 19.5 s each, then 38.5 s for the first edge). The run itself kept to two ngspice processes. The characterisation needs three points on one worker whatever the split, so it cannot be made shorter this way.
 
 CI over its time limit
-   Symptom: the clean-clone CI run of e87c21b passed in 71 min 40 s on 8 cores, against 45 minutes. Cause: signoff starts the benches in the order of the locked rows, and the model bench at tt, whose jitter estimate alone took 1158 s of CPU, ran 38.7 minutes, so the spec group took 43 minutes. The faults group runs after it, and the pump fault's rerun of the model bench at tt repeats the estimate, which no row of that fault needs, so the group took another 28 minutes. Fix: the decks that run the oscillator with the extracted tank use KLU, which took a third to three quarters of their CPU off with the same figures (``doc/benches.rst``, Bench time), and the model bench runs its jitter estimate beside its standby power. A CI run of 190d6a1 then passed in 44 min 39 s, and its faults group took 978 s because signoff gave each of the five faults one of the 8 cores, so the pump fault's rerun of the model bench at ff waited for tt. With one and a half times the machine's cores each of the six faults gets two, and the clean-clone CI run of 1da971f passed in 40 min 51 s. Open: the loop bench, whose transistor run at ff takes 15 minutes, starts only after the model and spur runs that come before it in signoff's order, 8 minutes in, so the spec group takes 27.6 minutes against the 30 aimed at for the whole run. A repeat on b09c7e8, with the same benches, took 47 min 06 s, every bench using about a tenth more CPU for the same runs, so the margin under 45 minutes is not held.
+   Symptom: the clean-clone CI run of e87c21b passed in 71 min 40 s on 8 cores, against 45 minutes. Cause: signoff starts the benches in the order of the locked rows, and the model bench at tt, whose jitter estimate alone took 1158 s of CPU, ran 38.7 minutes, so the spec group took 43 minutes. The faults group runs after it, and the pump fault's rerun of the model bench at tt repeats the estimate, which no row of that fault needs, so the group took another 28 minutes. Fix: the decks that run the oscillator with the extracted tank use KLU, which took a third to three quarters of their CPU off with the same figures (``doc/benches.rst``, Bench time), and the model bench runs its jitter estimate beside its standby power. A CI run of 190d6a1 then passed in 44 min 39 s, and its faults group took 978 s because signoff gave each of the five faults one of the 8 cores, so the pump fault's rerun of the model bench at ff waited for tt. With one and a half times the machine's cores each of the six faults gets two, and the clean-clone CI run of 1da971f passed in 40 min 51 s. Open: the loop bench, whose transistor run at ff takes 15 minutes, starts only after the model and spur runs that come before it in signoff's order, 8 minutes in, so the spec group takes 27.6 minutes against the 30 aimed at for the whole run. A repeat on b09c7e8, with the same benches, took 47 min 06 s, every bench using about a tenth more CPU for the same runs, so the margin under 45 minutes is not held. The CI run of 4a75cb7, with the same benches but for a few seconds more in the jitter estimate, took 54 min 47 s and 20,493 s of CPU, its loop starting 9.3 to 10.3 minutes in.
 
 Every spec run at once
    Symptom: with the medra run given 21 cores, so that all 21 runs of the spec group started together and each fault had three, and with the model, spur and flow benches at nice 10 so that the loop kept its cores, the clean-clone CI run of 3d01fd7 took 56 min 32 s and 21,940 s of user CPU time, against 40 min 51 s and 15,623 s for 1da971f on the same benches. Its spec group took 2059 s and its faults group 1285 s. Cause: about 40 ngspice processes shared the 8 cores, and each took far more CPU for the same run than with fewer beside it (a spur run 250 to 302 s against 170 s alone and 163 to 229 s in the CI run of 1da971f, the loop at ff 2362 s against 1627 s, the model's measurement at tt 790 s against 498 s alone). The loop started at once and its run at ff still took 28 minutes. At nice 10 the model bench at tt got about a tenth of a core each for its three runs, so its measurement ended after 28 minutes and its jitter estimate after that, and in the faults group all six reruns of the model shared the machine with the same result. Fix: none that shortens CI. The schedule went back to one and a half times the machine's cores with every bench at normal priority (commit f559840). The spec group's CPU time, not the loop's late start, sets CI's length on this machine.

@@ -10,7 +10,7 @@ The ``model`` bench estimates the integrated random jitter of the core clock at 
 Results
 -------
 
-The estimate recomputed with ``--from-folder`` from the ``model`` bench's tt run folder of 3d01fd7 (schematic blocks with the extracted tank, the decks' outputs of that run) gives 3.23 ps at the lock point of band 6, pump code 9 and 0.420 V. That run printed 3.10 ps, with the modulator's share read from the first window after reset and the filter's C2 alone. The shares of the variance are 56.1% from the modulator's quantization, 16.6% from the bias, 14.2% from the oscillator's slow noise, 12.8% from the pump, 0.2% from the filter resistor, 0.1% from the oscillator's white noise and 0.03% from the divider. The mismatch fold adds 0.01%. The modulator's figures are below, all from the same recomputation.
+The ``model`` bench at tt in the clean-clone CI run of 4a75cb7 gives ``jitter_ps`` = 3.2337 ps, in 384 s of CPU, with every figure of the table below. The same estimate recomputed with ``--from-folder`` from the ``model`` bench's tt run folder of 3d01fd7 (schematic blocks with the extracted tank, the decks' outputs of that run) gives 3.23 ps at the lock point of band 6, pump code 9 and 0.420 V. That run printed 3.10 ps, with the modulator's share read from the first window after reset and the filter's C2 alone. The shares of the variance are 56.1% from the modulator's quantization, 16.6% from the bias, 14.2% from the oscillator's slow noise, 12.8% from the pump, 0.2% from the filter resistor, 0.1% from the oscillator's white noise and 0.03% from the divider. The mismatch fold adds 0.01%. The modulator's figures are below, all from the same recomputation.
 
 .. list-table::
    :header-rows: 1

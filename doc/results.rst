@@ -244,19 +244,19 @@ After its rows at tt, the ``model`` bench estimates the core clock's integrated 
      - Limit
      - Run
    * - Integrated jitter of the core clock (``model.jitter_ps``)
-     - 3.10 ps
+     - 3.23 ps
      - ≤ 2.0 (stretch 1.5)
      - ``model`` bench, extracted tank
    * - Largest shares of the variance
-     - quantization 55.5%, bias 16.3%, oscillator 1/f³ 14.0%, pump 13.9%
+     - quantization 56.1%, bias 16.6%, oscillator 1/f³ 14.2%, pump 12.8%
      -
      - same
    * - CPU time of the estimate
-     - 305 s
+     - 384 s
      -
      - same
 
-These come from the ``model`` bench at tt in the CI run of 1da971f (lock point of 29.6 in band 6, code 9, 0.420 V, 193.7 MHz/V). The row is missed and stands in ``signoff/pending``. The quantization alone gives 2.30 ps. The CI run of e87c21b, before the oscillator decks moved to KLU, gave 3.0958 ps with the same shares to 0.1 points, in 1158 s of CPU. The CI run of 6ce3fe2, before the tuning plan's changes, gave 2.81 ps, of which the quantization was 1.99 ps.
+These come from the ``model`` bench at tt in the CI run of 4a75cb7 (lock point of 29.6 in band 6, code 9, 0.420 V, 193.7 MHz/V). The row is missed and stands in ``signoff/pending``. The quantization alone gives 2.42 ps from the mean density of 32 windows of 131072 cycles (2.39 ps by the MASH 1-1 closed form), and the swept fractional spur, at most 1.78 ps in one window, is printed apart and left out of the total (``doc/jitter.rst``). The CI run of 1da971f, which read the quantization from the first window after reset and took the filter's C2 without its loads, gave 3.10 ps with 2.30 ps of quantization. The CI run of e87c21b, before the oscillator decks moved to KLU, gave 3.0958 ps with the same shares to 0.1 points, in 1158 s of CPU. The CI run of 6ce3fe2, before the tuning plan's changes, gave 2.81 ps, of which the quantization was 1.99 ps.
 
 Reference spur
 --------------
@@ -384,7 +384,7 @@ The logic was placed and routed by the stock OpenROAD-flow-scripts for ihp-sg13g
 
 Synthesis gave 4719 cells (71,581 µm²). The run took 1114 s of wall time and 1908 s of CPU time.
 
-The ``flow`` bench of the clean-clone CI run of 1da971f, on the same RTL, gave 0 violations and worst setup and hold slack of 0.400 and 0.257 ns at slow and 1.086 and 0.106 ns at fast, in 587 s of wall time and 756 s of CPU time, as in the CI run of e87c21b. The two runs' worst slacks differ by up to 6 ps, and the cause was not looked into.
+The ``flow`` bench of the clean-clone CI run of 4a75cb7, with the modulator split into ``mash`` and ``mash_core`` for the requantiser's residue output, gave 0 violations and worst setup and hold slack of 0.421 and 0.267 ns at slow and 1.098 and 0.112 ns at fast. That of 1da971f gave 0 violations and 0.400 and 0.257 ns at slow and 1.086 and 0.106 ns at fast, in 587 s of wall time and 756 s of CPU time, as in the CI run of e87c21b. The two runs' worst slacks differ by up to 6 ps, and the cause was not looked into.
 
 The RTL before the changes of the complete design's review (design review, L1, L2 and L4) was run through the same flow by ``signoff sim signoff/medra.toml flow`` on 2 cores of the shared 8-core design machine. A direct run of ``flow/run.sh`` before it and ``make flow`` after it gave exactly the same routing and slack. That run gave 0 violations and worst setup and hold slack of 0.436 and 0.268 ns at slow and 1.095 and 0.107 ns at fast (the CI run of 6ce3fe2 gave the same worst figures, 0.268 and 0.107 ns), and synthesis gave 4517 cells (68,400 µm²), placed at 39% of the core, with no slew, capacitance or fanout violation at either corner. The ``signoff sim`` run took 1517 s of wall time and 1811 s of CPU time, 943 s of the wall time in detailed routing, and ``make flow`` took 1123 s and 1775 s on a less loaded machine. Placement density and the slew, capacitance and fanout checks of the current run are not recorded here. Neither DRC by the kit's KLayout deck nor LVS was run on the flow's GDS.
 
@@ -403,8 +403,8 @@ Release check
      - Attempts recorded (``doc/jitter.rst``)
      - What would close it
    * - ``jitter`` (≤ 2.0 ps at tt)
-     - 3.10 ps, estimate, ``model`` bench of the CI run of 1da971f (2.81 ps in that of 6ce3fe2)
+     - 3.23 ps, estimate, ``model`` bench of the CI run of 4a75cb7 (3.10 ps in that of 1da971f with the first window's quantization, 2.81 ps in that of 6ce3fe2)
      - A third filter pole at 8, 12 or 20 MHz (2.96, 2.89, 2.85 ps), the pump current at 0.8 or 0.7 of its code (2.85, 2.94 ps, with the worst lock points under 1.2 MHz), and a detector reset of 300 or 150 ps (2.74, 2.70 ps), each evaluated with the estimate's own functions on the parameters of the CI run of 6ce3fe2
-     - The modulator's quantization alone gives 2.30 ps. A pump DAC that cancels it, a shorter detector reset and a filter on the tail mirror's gate, which would take most of the bias's 1.25 ps out, are the next changes
+     - The modulator's quantization alone gives 2.42 ps. A pump DAC that cancels it, a shorter detector reset and a filter on the tail mirror's gate, which would take most of the bias's 1.25 ps out, are the next changes
 
 The other open items are two findings of the crossings (``bank_half_band_overlap``, ``startup_drift_slow_cold``) and the planted fault ``cp_down_base_half_width``, which the bandwidth row no longer catches and the pump's own match check does (``cp_down_base_pump_match``), each listed with its figures in ``signoff/pending``. The half-band overlap has three recorded attempts in ``doc/failures.rst``. The start-up drift's cause was found in scratch runs (the core's enable pass switch) and its fix goes with the filter on the tail.

@@ -15,7 +15,7 @@ Medra is a spread-spectrum clock generator for a system-on-chip on IHP SG13G2 1.
 
 ## Results
 
-The table holds every row of the specification as `signoff/medra.limits.toml` locks it, with the worst figure at each corner. Every figure comes from the clean-clone CI run of commit 1da971f (`signoff run signoff/medra.toml`), in which every bench simulated the schematic blocks with the extracted tank. "Model" is the sampled loop model on the block parameters that the `model` bench measured at that corner, and "transistors" is an ngspice run of the blocks themselves. The jitter is an estimate, because ngspice's transient analysis is noiseless. The logic and flow rows have no corner of their own and are judged in the tt column, and the flow times its own slow and fast Liberty corners.
+The table holds every row of the specification as `signoff/medra.limits.toml` locks it, with the worst figure at each corner. Every figure comes from the clean-clone CI run of commit 4a75cb7 (`signoff run signoff/medra.toml`), in which every bench simulated the schematic blocks with the extracted tank. "Model" is the sampled loop model on the block parameters that the `model` bench measured at that corner, and "transistors" is an ngspice run of the blocks themselves. The jitter is an estimate, because ngspice's transient analysis is noiseless. The logic and flow rows have no corner of their own and are judged in the tt column, and the flow times its own slow and fast Liberty corners.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -27,7 +27,7 @@ The table holds every row of the specification as `signoff/medra.limits.toml` lo
 | `phase_margin` | ≥ 50° | 58.7° | 57.3° | 60.2° | model, `model` bench, every lock point |
 | `spread_depth` | 0.45 to 0.55% | 0.502 to 0.508% | 0.502 to 0.507% | 0.502 to 0.508% | model, `model` bench |
 | `profile_error` | ≤ 5% of the depth | 1.72% | 1.58% | 1.80% | model, `model` bench |
-| `jitter` | ≤ 2.0 ps at tt | 3.10 ps, missed | | | estimate, `model` bench |
+| `jitter` | ≤ 2.0 ps at tt | 3.23 ps, missed | | | estimate, `model` bench |
 | `ref_spur` | ≤ −42 dBc | −71.41 dBc | −70.03 dBc | −72.64 dBc | transistors, `spur` bench |
 | `ref_spur_mismatch` | ≤ −42 dBc, 10 samples | −74.53 to −69.55 dBc | | | transistors, `spur` bench |
 | `power` | ≤ 50 mW at tt | 8.96 mW | | | transistors, `loop` bench, transistor run |
@@ -39,9 +39,9 @@ The table holds every row of the specification as `signoff/medra.limits.toml` lo
 | `logic_cases` | ≥ 6 cases | 18 | | | RTL in Icarus, `make logic` |
 | `logic_reset` | 0 unknown outputs | 0 | | | RTL in Icarus, `make logic` |
 | `flow_routing` | 0 violations | 0 | | | OpenROAD, `make flow` |
-| `flow_slack_slow` | ≥ 0 ns | 0.257 ns | | | OpenROAD, `make flow`, slow Liberty corner |
-| `flow_slack_fast` | ≥ 0 ns | 0.106 ns | | | OpenROAD, `make flow`, fast Liberty corner |
-| `jitter_stretch` (stretch) | ≤ 1.5 ps at tt | 3.10 ps, missed | | | estimate, `model` bench |
+| `flow_slack_slow` | ≥ 0 ns | 0.267 ns | | | OpenROAD, `make flow`, slow Liberty corner |
+| `flow_slack_fast` | ≥ 0 ns | 0.112 ns | | | OpenROAD, `make flow`, fast Liberty corner |
+| `jitter_stretch` (stretch) | ≤ 1.5 ps at tt | 3.23 ps, missed | | | estimate, `model` bench |
 | `standby_power` (stretch) | ≤ 0.3 mW at tt | 0.0210 mW | | | transistors, inside the `model` bench |
 
 The drawn tank is signed off on its own by `signoff run signoff/tank.toml` on Magic's extraction, and that configuration ended SIGNOFF PASS in the same CI run. The varactor's rows are stretch rows without a limit, which record its figures.
@@ -53,7 +53,7 @@ The drawn tank is signed off on its own by `signoff run signoff/tank.toml` on Ma
 | Varactor Cmax/Cmin, ideal short / virtual ground (stretch) | recorded only | 3.48 / 3.45 | 3.27 / 3.24 | 3.69 / 3.66 | extracted, `varactor` bench |
 | Varactor least Q, ideal short / virtual ground (stretch) | recorded only | 14.8 / 14.9 | 14.3 / 14.4 | 14.3 / 14.4 | extracted, `varactor` bench |
 
-The jitter row is missed. Its largest share is the modulator's quantization, which the next change to the design is meant to cancel in the pump, together with a filter on the oscillator's tail (design review, Review of the complete design). The same filter is to settle the oscillator's start-up at slow transistors and −40 °C, where the tail gate now recovers for more than 100 ns through the core's enable switch (`doc/failures.rst`). The crossings of process, supply, temperature and passives, run outside CI by `make crossings`, meet every model row, including a chip searched at one supply and temperature extreme and locked at the other (`doc/crossings.rst`). The tank's tuning plan, with its coverage and lock points at every corner and crossing, is in `doc/tuning.rst`. Every open item is in `signoff/pending`.
+The jitter row is missed. Its largest share is the modulator's quantization, 2.42 ps alone from its long-run density, which the next change to the design is meant to cancel in the pump, together with a filter on the oscillator's tail (design review, Review of the complete design). The cancellation's requantiser (`doc/qnc.rst`) and current DAC (`doc/qnc_dac.rst`) are built as leaves and not yet in the loop. The same filter is to settle the oscillator's start-up at slow transistors and −40 °C, where the tail gate now recovers for more than 100 ns through the core's enable switch (`doc/failures.rst`). The crossings of process, supply, temperature and passives, run outside CI by `make crossings`, meet every model row, including a chip searched at one supply and temperature extreme and locked at the other (`doc/crossings.rst`). The tank's tuning plan, with its coverage and lock points at every corner and crossing, is in `doc/tuning.rst`. Every open item is in `signoff/pending`.
 
 Every figure's run, with the blocks' own figures and the bench times, is in `doc/results.rst`.
 
@@ -70,7 +70,7 @@ Both first install the Python packages of `requirements.txt`, cocotb among them.
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command installed on the design machines, which the project needs but does not contain. `signoff run signoff/medra.toml` runs every check of the configuration, whose locked part `signoff/medra.limits.toml` holds the corners and the specification's rows, and `signoff run signoff/tank.toml` signs off the drawn tank with `signoff/tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which states the reason for each open item. In the last CI run, of commit 1da971f, `signoff/medra.toml` ended SIGNOFF OPEN with 21 of its 22 binding rows met and five of its six planted faults caught, the jitter row and one fault being pending, and `signoff/tank.toml` ended SIGNOFF PASS. That run took 41 minutes of wall time on 8 cores, against the 45 allowed, and a repeat on b09c7e8 with the same benches and figures took 47 minutes, so CI is not yet held under the limit (`doc/benches.rst`, CI run).
+The project's sign-off is the `signoff` command installed on the design machines, which the project needs but does not contain. `signoff run signoff/medra.toml` runs every check of the configuration, whose locked part `signoff/medra.limits.toml` holds the corners and the specification's rows, and `signoff run signoff/tank.toml` signs off the drawn tank with `signoff/tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which states the reason for each open item. In the last CI run, of commit 4a75cb7, `signoff/medra.toml` ended SIGNOFF OPEN with 21 of its 22 binding rows met and five of its six planted faults caught, the jitter row and one fault being pending, and `signoff/tank.toml` ended SIGNOFF PASS. That run took 55 minutes of wall time on 8 cores, against the 45 allowed. Runs of the same benches have taken 41 to 55 minutes on this machine, so CI is not held under the limit (`doc/benches.rst`, CI run).
 
 Six planted faults of `signoff/medra.toml` and one of `signoff/tank.toml` check that the sign-off catches a designer's slip (design review, Planted faults). The bandwidth row no longer catches the pump's half-width down base, since the loop keeps 25% above its lower limit, so that fault is listed in `signoff/pending`, and the same slip is caught by the pump's own up/down match check, `make check-pump`. The benches, the CI run's times and the release check are described in `doc/benches.rst` and `doc/results.rst`.
 
@@ -86,6 +86,7 @@ Six planted faults of `signoff/medra.toml` and one of `signoff/tank.toml` check 
 | `doc/failures.rst` | design failures met on the way, with cause and fix |
 | `doc/jitter.rst` | the jitter estimate |
 | `doc/qnc.rst` | the requantiser of the modulator's error for quantization cancellation, not yet wired |
+| `doc/qnc_dac.rst` | the quantization-cancellation current DAC, a leaf cell with its bench, not yet in the loop |
 | `doc/tuning.rst` | the tank's sizes, its coverage and lock points at every corner and crossing, the drift, the amplitude |
 | `doc/crossings.rst` | the crossings outside CI, their table and findings |
 | `doc/band_shift.rst` | band shift from the schematic tank to the extracted one |
