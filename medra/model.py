@@ -751,6 +751,44 @@ def crossover(parameters, icp, kvco, ratio, c2=None):
     return frequency, np.degrees(phase)
 
 
+def closed_loop(parameters, icp, kvco, ratio, c2=None, points=1201):
+    """The closed loop's -3 dB frequency (Hz) and its peaking (dB), element by element.
+
+    H = T / (1 + T) takes the reference's phase to the divided oscillator's, so it is the jitter transfer
+    with unit gain at low offsets. The peak is found on a log grid and refined on a parabola through its
+    neighbours, and the -3 dB point by bisection past the peak.
+    """
+    c2 = parameters.c2 if c2 is None else c2
+    icp, kvco, ratio, c2 = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (icp, kvco, ratio, c2)))
+    if np.any(kvco <= 0) or np.any(icp <= 0) or np.any(c2 <= 0):
+        raise ModelError("the loop gain and C2 must be positive for a closed-loop response")
+    grid = np.logspace(3, 9, points)
+    shape = icp.shape
+
+    def response(frequency):
+        gain = open_loop(frequency, parameters, icp, kvco, ratio, c2)
+        return np.abs(gain / (1 + gain))
+
+    levels = 20 * np.log10(np.stack([response(np.full(shape, frequency)) for frequency in grid], axis=-1))
+    top = np.clip(np.argmax(levels, axis=-1), 1, points - 2)
+    left, centre, right = (np.take_along_axis(levels, (top + shift)[..., None], -1)[..., 0] for shift in (-1, 0, 1))
+    curvature = left - 2 * centre + right
+    offset = np.where(curvature < 0, 0.5 * (left - right) / np.where(curvature < 0, curvature, -1), 0.0)
+    peaking = centre - 0.25 * (left - right) * offset
+
+    below = (levels < -10 * math.log10(2)) & (np.arange(points) > top[..., None])
+    if not np.all(below.any(axis=-1)):
+        raise ModelError("the closed loop does not fall 3 dB below 1 GHz")
+    index = np.argmax(below, axis=-1)
+    low, high = grid[index - 1], grid[index]
+    for _ in range(50):
+        middle = np.sqrt(low * high)
+        above = response(middle) >= math.sqrt(0.5)
+        low = np.where(above, middle, low)
+        high = np.where(above, high, middle)
+    return np.sqrt(low * high), np.maximum(peaking, 0.0)
+
+
 # lock points over the ratio range and the spread
 
 @dataclass
@@ -765,6 +803,8 @@ class LockPoint:
     bandwidth: float = 0.0
     phase_margin: float = 0.0
     c2: float = 0.0
+    closed_bandwidth: float = 0.0
+    peaking: float = 0.0
 
     @property
     def locked_ratio(self):
@@ -772,8 +812,9 @@ class LockPoint:
 
 
 def lock_points(parameters, curves=None, step=0.01, target=None):
-    """Band, code, control voltage, gain, C2, bandwidth and phase margin at the top and bottom of the
-    spread of every ratio. A point without gain has no crossover, and its bandwidth and margin read zero."""
+    """Band, code, control voltage, gain, C2, bandwidth, phase margin and the closed loop's -3 dB point and
+    peaking at the top and bottom of the spread of every ratio. A point without gain has no crossover, and
+    its bandwidth, margin and closed-loop figures read zero."""
     curves = curves if curves is not None else tuning(parameters)
     low, high = design.RATIO_RANGE
     ratios = np.round(np.arange(low, high + step / 2, step), 6)
@@ -795,6 +836,11 @@ def lock_points(parameters, curves=None, step=0.01, target=None):
                                       [point.c2 for point in gaining])
         for point, fc, pm in zip(gaining, bandwidth, margin):
             point.bandwidth, point.phase_margin = float(fc), float(pm)
+        closed, peaking = closed_loop(parameters, [parameters.icp(point.code) for point in gaining],
+                                      [point.kvco for point in gaining], [point.locked_ratio for point in gaining],
+                                      [point.c2 for point in gaining])
+        for point, f3db, peak in zip(gaining, closed, peaking):
+            point.closed_bandwidth, point.peaking = float(f3db), float(peak)
     return points
 
 
@@ -1028,6 +1074,9 @@ def evaluate(parameters, missing=None):
     rows += [("bandwidth_mhz", narrowest.bandwidth / 1e6), ("bandwidth_mhz", widest.bandwidth / 1e6),
              ("phase_margin_deg", least.phase_margin)]
     rows += where("bandwidth_min", narrowest) + where("bandwidth_max", widest) + where("phase_margin_min", least)
+    rows += [("closed_loop_3db_min_mhz", worst(points, "closed_bandwidth", min).closed_bandwidth / 1e6),
+             ("closed_loop_3db_max_mhz", worst(points, "closed_bandwidth", max).closed_bandwidth / 1e6),
+             ("closed_loop_peaking_max_db", worst(points, "peaking", max).peaking)]
     largest = worst(points, "c2", max)
     rows += [("c2_min_pf", min(point.c2 for point in points) * 1e12), ("c2_max_pf", largest.c2 * 1e12),
              ("third_pole_min_mhz", float(third_pole(parameters, largest.c2)) / 1e6)]

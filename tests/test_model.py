@@ -303,6 +303,68 @@ def test_typical_parameters_give_the_planned_crossover(typical):
     assert 60 < margin < 65
 
 
+def hand_closed_loop(gain, zero):
+    """-3 dB frequency (Hz) and peaking (dB) of H = K (1 + s tz) / (s^2 + K tz s + K)."""
+    natural = math.sqrt(gain)
+    damping = gain * zero / (2 * natural)
+    spread = 1 + 2 * damping ** 2
+    f3db = natural * math.sqrt(spread + math.sqrt(spread ** 2 + 1)) / (2 * math.pi)
+    x = (math.sqrt(1 + 8 * damping ** 2) - 1) / (4 * damping ** 2)
+    peak = (1 + 4 * damping ** 2 * x) / ((1 - x) ** 2 + 4 * damping ** 2 * x)
+    return f3db, 10 * math.log10(peak)
+
+
+def test_closed_loop_of_a_loop_without_pole_or_delay():
+    parameters = synthetic(c2=1e-22, f_ref=1e15, divider_delay=0.0)
+    icp, kvco, ratio = 113e-6, 120e6, 29.6
+    gain = icp * kvco / (ratio * parameters.c1)
+    expected, peaking = hand_closed_loop(gain, parameters.r1 * parameters.c1)
+    f3db, peak = model.closed_loop(parameters, icp, kvco, ratio)
+    assert f3db == pytest.approx(expected, rel=1e-5)
+    assert peak == pytest.approx(peaking, abs=0.002)
+    crossover, _ = model.crossover(parameters, icp, kvco, ratio)
+    assert crossover < f3db < 2 * crossover
+
+
+def test_closed_loop_follows_each_element_in_either_order():
+    parameters = synthetic(c2=1e-22, f_ref=1e15, divider_delay=0.0)
+    zero = parameters.r1 * parameters.c1
+    f3db, peak = model.closed_loop(parameters, [113e-6, 4 * 113e-6], 120e6, 29.6)
+    swapped, peak_swapped = model.closed_loop(parameters, [4 * 113e-6, 113e-6], 120e6, 29.6)
+    for index, icp in enumerate((113e-6, 4 * 113e-6)):
+        expected, peaking = hand_closed_loop(icp * 120e6 / (29.6 * parameters.c1), zero)
+        assert f3db[index] == pytest.approx(expected, rel=1e-5)
+        assert swapped[1 - index] == pytest.approx(expected, rel=1e-5)
+        assert peak[index] == pytest.approx(peaking, abs=0.002)
+        assert peak_swapped[1 - index] == pytest.approx(peaking, abs=0.002)
+    # four times the gain doubles the natural frequency and damps the loop more
+    assert f3db[1] > 2.5 * f3db[0]
+    assert peak[1] < peak[0]
+
+
+def test_delay_and_pole_raise_the_peaking(typical):
+    ideal = replace(typical, c2=1e-22, f_ref=1e15, divider_delay=0.0)
+    _, clean = model.closed_loop(ideal, 113e-6, 119e6, 29.6)
+    _, real = model.closed_loop(typical, 113e-6, 119e6, 29.6)
+    assert real > clean + 0.1
+
+
+def test_closed_loop_refuses_a_loop_without_gain():
+    parameters = synthetic()
+    for icp, kvco in ((113e-6, 0.0), (-113e-6, 120e6)):
+        with pytest.raises(ModelError):
+            model.closed_loop(parameters, icp, kvco, 29.6)
+
+
+def test_rows_give_the_closed_loop_beside_the_crossover(typical):
+    listed = model.evaluate(typical, missing=[])
+    rows = dict(listed)
+    narrowest = min(value for name, value in listed if name == "bandwidth_mhz")
+    assert rows["closed_loop_3db_min_mhz"] <= rows["closed_loop_3db_max_mhz"]
+    assert narrowest < rows["closed_loop_3db_min_mhz"] < 2 * narrowest
+    assert 0 < rows["closed_loop_peaking_max_db"] < 3
+
+
 # profile
 
 def test_profile_against_a_hand_count():
