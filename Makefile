@@ -130,8 +130,8 @@ varactor:
 
 # jitter estimate at typical, which the model bench runs after its rows
 phase-noise: deps all
-	signoff sim $(CONFIG) model --corner tt
-	cp $(RUN).model/spec/model/tt/phase_noise.png doc/figures/phase_noise.png
+	signoff sim $(CONFIG) jitter --corner tt
+	cp $(RUN).jitter/spec/jitter/tt/phase_noise.png doc/figures/phase_noise.png
 
 lopt:
 	signoff sim $(CONFIG) lopt --corner tt

@@ -1,9 +1,10 @@
 import argparse
+import json
 import math
 import re
 import resource
 import sys
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -77,6 +78,9 @@ class Lock:
     f_ref: float
     # C2 with its loads at the lock point, the filter's own where None
     c2: float = None
+    # the pump's two halves at the lock code, the parameters' own where None
+    icp_up: float = None
+    icp_down: float = None
 
     @property
     def f_core(self):
@@ -84,6 +88,25 @@ class Lock:
 
     def loop_c2(self, parameters):
         return parameters.c2 if self.c2 is None else self.c2
+
+    def halves(self, parameters):
+        up = parameters.icp_up[self.code] if self.icp_up is None else self.icp_up
+        down = parameters.icp_dn[self.code] if self.icp_down is None else self.icp_down
+        return up, down
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise JitterError(f"{path}: no such lock point")
+        try:
+            data = json.loads(path.read_text())
+            return cls(**data)
+        except (json.JSONDecodeError, UnicodeDecodeError, TypeError) as error:
+            raise JitterError(f"{path}: not a lock point ({error})") from None
 
 
 def lock_point(parameters, ratio=RATIO):
@@ -173,6 +196,11 @@ def dbc(density):
 
 # ngspice noise tables
 
+def part(name, names):
+    """Whether another entry of names followed by an underscore begins the name."""
+    return any(name[:index] in names for index, character in enumerate(name) if character == "_")
+
+
 def read_noise_table(text, marker="jitter_point"):
     """{(point, output, label): {device: A^2/Hz}} from the 'print all' blocks after each marker line, with
     the total under 'total'. Device entries that are parts of another entry are dropped."""
@@ -197,9 +225,9 @@ def read_noise_table(text, marker="jitter_point"):
     for key, vectors in found.items():
         if "onoise_spectrum" not in vectors or "frequency" not in vectors:
             raise MeasureError(f"noise point {key} has no spectrum")
-        names = [name for name in vectors if name not in ("frequency", "onoise_spectrum")]
-        devices = {name[len("onoise_"):]: vectors[name] ** 2 for name in names
-                   if not any(name.startswith(other + "_") for other in names if other != name)}
+        names = {name for name in vectors if name not in ("frequency", "onoise_spectrum")}
+        devices = {name[len("onoise_"):]: vectors[name] ** 2 for name in vectors
+                   if name in names and not part(name, names)}
         total = vectors["onoise_spectrum"] ** 2
         values = np.array(list(devices.values()) + [total])
         if not devices or not np.all(np.isfinite(values)) or np.any(values < 0) or total <= 0:
@@ -281,19 +309,24 @@ def oscillator_coefficients(table, h_p, h_n, points):
     return white, flicker
 
 
+def run_oscillator(corner, band, vctrl, f_osc):
+    folder = corner.folder / "jitter_oscillator"
+    folder.mkdir(parents=True, exist_ok=True)
+    # the deck sources its frozen copy from its own folder
+    (folder / "frozen.sp").write_text((DECKS / "oscillator_frozen.sp").read_text())
+    (folder / "noise_table.txt").unlink(missing_ok=True)
+    run_deck(corner, "oscillator", "jitter_oscillator", {
+        "band": band, "vctrl": f"{vctrl:.5f}", "settle": SETTLE, "kicks": KICKS,
+        "kick_cycles": KICK_CYCLES, "kick_charge": KICK_CHARGE, "kick_edge": KICK_EDGE, "kick_flat": KICK_FLAT,
+        "steps": STEPS_PER_CYCLE, "points": FROZEN_POINTS, "f_low": F_LOW, "f_high": F_HIGH,
+        "f_estimate": f"{f_osc:.6g}",
+    }, minutes=30)
+
+
 def oscillator(corner, lock, run=True):
     folder = corner.folder / "jitter_oscillator"
     if run:
-        folder.mkdir(parents=True, exist_ok=True)
-        # the deck sources its frozen copy from its own folder
-        (folder / "frozen.sp").write_text((DECKS / "oscillator_frozen.sp").read_text())
-        (folder / "noise_table.txt").unlink(missing_ok=True)
-        run_deck(corner, "oscillator", "jitter_oscillator", {
-            "band": lock.band, "vctrl": f"{lock.vctrl:.5f}", "settle": SETTLE, "kicks": KICKS,
-            "kick_cycles": KICK_CYCLES, "kick_charge": KICK_CHARGE, "kick_edge": KICK_EDGE, "kick_flat": KICK_FLAT,
-            "steps": STEPS_PER_CYCLE, "points": FROZEN_POINTS, "f_low": F_LOW, "f_high": F_HIGH,
-            "f_estimate": f"{lock.f_osc:.6g}",
-        }, minutes=30)
+        run_oscillator(corner, lock.band, lock.vctrl, lock.f_osc)
     text = finished(folder, "noise_table.txt")
     spacing, f0, coil = (lopt.printed(text, name) for name in ("jitter_spacing", "jitter_f0", "jitter_coil"))
 
@@ -377,11 +410,15 @@ def pump_density(table, shares):
     return result
 
 
+def run_pump(corner, code, vctrl):
+    run_deck(corner, "pump", "jitter_pump", {"code": code, "vctrl": f"{vctrl:.5f}", "f_low": F_LOW, "f_high": F_HIGH},
+             minutes=10)
+
+
 def pump(corner, lock, parameters, errors, run=True):
     folder = corner.folder / "jitter_pump"
     if run:
-        run_deck(corner, "pump", "jitter_pump", {"code": lock.code, "vctrl": f"{lock.vctrl:.5f}",
-                                                 "f_low": F_LOW, "f_high": F_HIGH}, minutes=10)
+        run_pump(corner, lock.code, lock.vctrl)
     text = finished(folder, "pump_table.txt")
     times = on_times(errors, parameters.reset_width, 1 / lock.f_ref)
     shares = {state: value * lock.f_ref for state, value in times.items()}
@@ -423,12 +460,15 @@ def divider_variance(text, stages, vdd):
     return float(sum(variances)), variances
 
 
+def run_divider(corner):
+    run_deck(corner, "divider", "jitter_divider", {"f_white": DIVIDER_WHITE, "f_cap": DIVIDER_CAPACITANCE}, minutes=10)
+
+
 def divider(corner, lock, run=True):
     """Detector-referred phase density (rad^2/Hz, one-sided) of the divider's edge jitter, white from edge to edge."""
     folder = corner.folder / "jitter_divider"
     if run:
-        run_deck(corner, "divider", "jitter_divider", {"f_white": DIVIDER_WHITE,
-                                                         "f_cap": DIVIDER_CAPACITANCE}, minutes=10)
+        run_divider(corner)
     variance, stages = divider_variance(finished(folder, "divider_table.txt"), DIVIDER_STAGES, corner.vdd)
     return 2 * (2 * math.pi * lock.f_ref) ** 2 * variance / lock.f_ref, stages
 
@@ -545,8 +585,9 @@ def mismatch_fold(parameters, lock, moduli, up=None, down=None, settle=FOLD_SETT
     """The modulator's share in the sampled loop at the pump's up and down currents (the lock code's measured
     ones unless given) and at their mean in both, and the fold: the share of the difference of the two runs'
     phases, which the up/down mismatch makes of the shaped noise through the detector's bend."""
-    up = parameters.icp_up[lock.code] if up is None else up
-    down = parameters.icp_dn[lock.code] if down is None else down
+    measured_up, measured_down = lock.halves(parameters)
+    up = measured_up if up is None else up
+    down = measured_down if down is None else down
     moduli = np.asarray(moduli)
     if moduli.ndim != 1 or moduli.size <= settle:
         raise JitterError(f"{moduli.size} moduli leave nothing after {settle} cycles of settling")
@@ -616,12 +657,13 @@ def combine(parameters, lock, frequency, oscillator_white, oscillator_flicker, b
     return densities
 
 
-def estimate(corner, parameters, run=True):
-    """The estimate at the corner, from the model's measured parameters.
+def estimate(corner, parameters, run=True, lock=None):
+    """The estimate at the corner, from the model's measured parameters, at the lock point that the logic's
+    rules give on them unless a measured one is given.
 
     With run False the decks are not run, and their outputs are read from the corner's folder as an
     earlier run of the bench left them."""
-    lock = lock_point(parameters)
+    lock = lock_point(parameters) if lock is None else lock
     started = resource.getrusage(resource.RUSAGE_THREAD).ru_utime
     errors = modulator_errors(lock.ratio)
     modulator = quantization(errors, parameters, lock)
@@ -655,7 +697,7 @@ class Saved:
 
 
 def saved(folder):
-    """A corner's folder as a finished run of the model bench left it, with its supply and temperature."""
+    """A corner's folder as a finished run of the model or jitter bench left it, with its supply and temperature."""
     folder = Path(folder)
     path = folder / "header.spice"
     if not path.is_file():
@@ -768,12 +810,17 @@ def report(corner, parameters, stream=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The jitter estimate at the signoff corner from saved model parameters.")
     parser.add_argument("parameters", help="parameters JSON that the model bench saved at this corner")
-    parser.add_argument("--from-folder", help="a corner folder of a finished model bench run: its decks' outputs "
-                                              "are read, ngspice is not run and nothing is written")
+    parser.add_argument("--from-folder", help="a corner folder of a finished model or jitter bench run: its decks' "
+                                              "outputs are read, ngspice is not run and nothing is written")
+    parser.add_argument("--lock", help="the lock point that the jitter bench saved (lock.json), in place of the one "
+                                       "that the logic's rules give on the parameters' curves")
     arguments = parser.parse_args(argv)
     parameters = model.Parameters.load(arguments.parameters)
+    lock = Lock.load(arguments.lock) if arguments.lock else None
     if arguments.from_folder:
-        print_estimate(estimate(saved(arguments.from_folder), parameters, run=False))
+        print_estimate(estimate(saved(arguments.from_folder), parameters, run=False, lock=lock))
+    elif lock is not None:
+        parser.error("--lock needs --from-folder")
     else:
         report(characterise.Corner(), parameters)
 

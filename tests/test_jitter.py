@@ -276,6 +276,14 @@ def test_noise_table_reads_devices_and_drops_their_parts():
     assert "m.x1.m1_id" not in table[(3, "p", "low")]
 
 
+def test_only_entries_below_another_and_an_underscore_are_parts():
+    table = jitter.read_noise_table("jitter_point 0 p low\nfrequency = 1e5\nonoise_m.x1.m1 = 3e-12\n"
+                                    "onoise_m.x1.m10 = 4e-12\nonoise_m.x1.m1_1overf = 1e-12\n"
+                                    "onoise_m.x1.m1_a_b = 1e-12\nonoise_spectrum = 5e-12\n")
+    assert set(table[(0, "p", "low")]) == {"m.x1.m1", "m.x1.m10", "total", "frequency"}
+    assert table[(0, "p", "low")]["m.x1.m10"] == pytest.approx(16e-24)
+
+
 def test_garbled_or_incomplete_noise_tables_fail():
     with pytest.raises(MeasureError):
         jitter.read_noise_table("jitter_point 0 p low\nfrequency = 1e5\nonoise_m.m1 = 3e-1z\nonoise_spectrum = 3e-12\n")
