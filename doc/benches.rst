@@ -44,6 +44,11 @@ Spur bench
 
 The ``spur`` bench (``medra/spur.py``, ``benches/loop/spur.sp``) holds the bias, detector, pump, filter and precharge on transistors at the lock point of 29.6, with the band, taps and pump code that the logic's rules give at the corner and the extracted tank loading vctrl, its band switches on the kit's quasi-static model as in the loop bench's settling run. As in the logic, the band is searched at the measured mid tap and the taps are counted at the spread's centre. The tank's sides are held at the common mode of the running oscillator, averaged over whole periods of the two gain runs with the tank bench's function (0.824 V at tt). The divider edges reach the detector through a kit ``buf_4`` and carry the modulator's phase error of each cycle plus one static offset. A short secant search finds the offset at which the pump's net charge over 16 cycles is zero, which is where the loop sits in lock, so the spur is untrimmed. The 125 MHz component of vctrl over those 16 cycles and the oscillator's gain measured 50 mV either side of the lock point give the narrowband-FM sideband, 20 log10(Kvco·A / 2fref).
 
+Jitter bench
+------------
+
+The ``jitter`` bench (``medra/jitter_bench.py``) runs the jitter estimate of ``doc/jitter.rst`` at tt, the only corner of the jitter rows. It measures only what the estimate needs: the taps, the band that the search picks at the measured mid tap, the taps' counts for the pump code, three points of the lock band around the lock point for its control voltage and gain, the pump at the lock code, the filter alone and with its loads at the lock point, the detector's reset width and the divider's delay. The oscillator's noise deck runs beside the other runs, and the bench never runs more than two ngspice processes. At tt on d7de325 it gave 3.2275 ps, against the ``model`` bench's 3.2337 ps at the same band and code, in 495 s of CPU time and 6.4 minutes of wall time on the shared design machine. The estimate alone took 347 s of CPU inside the ``model`` bench's run at tt.
+
 Length sweep
 ------------
 
@@ -285,4 +290,4 @@ The model bench runs its jitter estimate and its standby power side by side at t
 Make targets
 ------------
 
-The crossings of process, supply, temperature and passives are run by ``make crossings`` outside CI, and their table and findings are in ``doc/crossings.rst``. The other make targets are ``make layout`` (the tank's GDS in ``build/gds/``), ``make extracted`` (its merged extraction), ``make layout-png``, ``make varactor``, ``make band-shift`` (about 40 minutes), ``make benches`` (every leaf bench at one corner, ``CORNER=tt`` by default), ``make bench-NAME``, ``make check-pump`` (the pump's up/down match at three corners, about 80 s on 3 cores), ``make logic``, ``make tuning``, ``make lopt`` (about 75 minutes), ``make flow`` (about 20 minutes on 2 cores), ``make phase-noise`` and ``make behavioural`` (the loop with behavioural blocks at the plan's values, a design aid outside the sign-off).
+The crossings of process, supply, temperature and passives are run by ``make crossings`` outside CI, and their table and findings are in ``doc/crossings.rst``. The other make targets are ``make layout`` (the tank's GDS in ``build/gds/``), ``make extracted`` (its merged extraction), ``make layout-png``, ``make varactor``, ``make band-shift`` (about 40 minutes), ``make benches`` (every leaf bench at one corner, ``CORNER=tt`` by default), ``make bench-NAME``, ``make check-pump`` (the pump's up/down match at three corners, about 80 s on 3 cores), ``make logic``, ``make tuning``, ``make lopt`` (about 75 minutes), ``make flow`` (about 20 minutes on 2 cores), ``make phase-noise`` (the ``jitter`` bench at tt, about 7 minutes) and ``make behavioural`` (the loop with behavioural blocks at the plan's values, a design aid outside the sign-off).

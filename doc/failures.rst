@@ -438,6 +438,9 @@ Start-up drift read as a phase step
 Divider deck with no operating point
    Symptom: the deck that holds the divider's ten edge stages halfway through their edges stopped with gmin and source stepping failed. Each stage solved alone. Cause: the copy of the whole detector that loaded the output buffer, with its reset loop, could not be solved together with the nine other held stages. Fix: the buffer is loaded by a kit flip-flop's clock input, which is what the detector's div input drives.
 
+Noise tables read for over a minute
+   Symptom: the estimate's Python took 83 to 87 s of CPU at tt against 3 s for its modulator parts, nearly all of it in ``read_noise_table`` (about 645 million string comparisons over the oscillator's 32 MB table and the divider's). Cause: each device entry was compared with every other entry of its point to find whether it was a part of one. Fix: each entry's own prefixes that end before an underscore are looked up instead, which gives the same table and takes a few seconds.
+
 Jitter over its limit
    Symptom: the estimate misses the 2.0 ps row at tt (figures in ``doc/jitter.rst``). Cause: the MASH 1-1's quantization alone gives about 2.0 ps through the loop at the lock point of 29.6, where the crossover is 1.55 MHz, and the pump's noise through the 555 ps reset adds about 0.9 ps. Fix: none yet. The attempts and what would close the gap are in ``doc/jitter.rst`` and ``signoff/pending``.
 

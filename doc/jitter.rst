@@ -1,16 +1,70 @@
 Jitter estimate
 ===============
 
-The ``model`` bench estimates the integrated random jitter of the core clock at the typical corner, spread off, at the nominal ratio of 29.6. ngspice's transient analysis is noiseless and it has no periodic noise analysis, so the figure is an estimate built from simulated sensitivities and device noise at bias points, carried through the loop model's transfer functions. It is not a measurement of jitter in a transient. After the model's rows, at tt only, ``medra/jitter.py`` runs three decks of ``benches/noise/`` on the corner's models with the extracted tank, and prints ``jitter_ps``, each source's share and the figures below. ``make phase-noise`` runs the bench and copies its plot to ``doc/figures/phase_noise.png``.
+The ``jitter`` bench (``medra/jitter_bench.py``) estimates the integrated random jitter of the core clock at the typical corner, spread off, at the nominal ratio of 29.6. ngspice's transient analysis is noiseless and it has no periodic noise analysis, so the figure is an estimate built from simulated sensitivities and device noise at bias points, carried through the loop model's transfer functions. It is not a measurement of jitter in a transient. The bench measures the blocks that the estimate needs at the lock point, then ``medra/jitter.py`` runs three decks of ``benches/noise/`` on the corner's models with the extracted tank, and the bench prints ``jitter_ps``, each source's share and the figures below. It runs at tt only, where the rows are set. ``make phase-noise`` runs the bench and copies its plot to ``doc/figures/phase_noise.png``.
 
 ``jitter_ps`` is the rms jitter of the core clock (``clk_out``): the oscillator's phase noise less 6 dB, integrated from 10 kHz to 62.5 MHz, over 2π times the core clock's frequency. In seconds it equals the oscillator's own jitter over the same band, because the division by two halves both the phase and the frequency. It sums the random shares only. The modulator's swept fractional spur is deterministic and is printed apart. The noise that ``div2_out`` adds is not included.
 
-``python3 -m medra.jitter PARAMETERS --from-folder FOLDER`` recomputes the estimate from the decks' outputs that a finished run of the ``model`` bench left in its corner folder. It runs no ngspice and writes nothing.
+``python3 -m medra.jitter PARAMETERS --from-folder FOLDER`` recomputes the estimate from the decks' outputs that a finished run left in its corner folder. For a run of the ``jitter`` bench, PARAMETERS is that folder's ``parameters.json`` and ``--lock FOLDER/lock.json`` gives the measured lock point. Without ``--lock`` the lock point is found on the sixteen curves of a ``model`` bench's parameters. It runs no ngspice and writes nothing.
+
+Lock point
+----------
+
+The bench finds the lock point as the logic does. The band comes from the binary search and its neighbour check against the spread's centre, 29.6 × (1 − 0.0025) × 125 MHz, with the oscillator counted at the measured mid tap, one band a run (``characterise.search_band``). The outer taps are counted in one run that keeps the tank's voltages for its common mode, and the pump code is the calibration rule of ``medra/design.py`` on the chord that holds the lock count. Beside that run the lock band is run at three control voltages 50 mV apart, centred where the nominal gain of 212 MHz/V puts 3.7 GHz from the mid tap. The PCHIP curve through them gives the lock point's control voltage and the oscillator's gain there. Where 3.7 GHz falls outside the three points, three more are run around the point that the taps and those points give.
+
+The oscillator's noise deck then takes one ngspice process, and a second process runs, one after the other, the pump at the lock code with its output at the lock point, the filter alone, the filter with its loads (the tank at the lock band, the idle pump and the released precharge) at the lock point and 50 mV either side, the detector's reset width, the divider's first edge and delay at the lock band and point, and the pump's and divider's noise decks. The bench never runs more than two ngspice processes. Its corner folder keeps ``lock.json`` and ``parameters.json``, which hold the lock band's curve alone. Only the lock code's pump is measured, so every code of that file carries its two currents, and the estimate reads them from the lock point.
 
 Results
 -------
 
-The ``model`` bench at tt in the clean-clone CI run of 4a75cb7 gives ``jitter_ps`` = 3.2337 ps, in 384 s of CPU, with every figure of the table below. The same estimate recomputed with ``--from-folder`` from the ``model`` bench's tt run folder of 3d01fd7 (schematic blocks with the extracted tank, the decks' outputs of that run) gives 3.23 ps at the lock point of band 6, pump code 9 and 0.420 V. That run printed 3.10 ps, with the modulator's share read from the first window after reset and the filter's C2 alone. The shares of the variance are 56.1% from the modulator's quantization, 16.6% from the bias, 14.2% from the oscillator's slow noise, 12.8% from the pump, 0.2% from the filter resistor, 0.1% from the oscillator's white noise and 0.03% from the divider. The mismatch fold adds 0.01%. The modulator's figures are below, all from the same recomputation.
+``signoff sim signoff/medra.toml jitter --corner tt --out build/runs/jitter_final`` on commit d7de325 (schematic blocks, extracted tank) gives ``jitter_ps`` = 3.2275 ps. The lock point is band 6, pump code 9 and 0.4224 V, where the oscillator gains 193.1 MHz/V, C2 with its loads is 1.577 pF and the pump gives 83.02 µA up and 83.31 µA down. The shares of the variance are 55.7% from the modulator's quantization (2.41 ps alone), 16.8% from the bias, 14.4% from the oscillator's slow noise, 12.8% from the pump, 0.2% from the filter resistor, 0.1% from the oscillator's white noise and 0.03% from the divider. The mismatch fold adds 0.01%. The bench took 495 s of CPU time and 385 s of wall time (``cpu_total_s``, ``wall_s``), of which the three noise decks and the estimate's Python took 281 s (``jitter_cpu_s``) and the characterisation 215 s, on the 8-core machine while other runs kept its load between 7 and 17, so these times can scatter by a quarter.
+
+The same figure from the ``model`` bench, which ran the estimate after its rows, is compared below. That column comes from ``signoff sim`` of the ``model`` bench at tt on commit 4a65510, with ``--workers 2`` (``build/runs/model_before``), and equals the CI run of 4a75cb7 in every printed figure of the estimate but the CPU time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - ``model`` bench
+     - ``jitter`` bench
+   * - Band, pump code
+     - 6, 9
+     - 6, 9
+   * - Lock point
+     - 0.4199 V
+     - 0.4224 V
+   * - Oscillator gain there
+     - 193.7 MHz/V
+     - 193.1 MHz/V
+   * - C2 with its loads
+     - 1.566 pF
+     - 1.577 pF
+   * - Pump up and down at code 9
+     - 83.04, 83.32 µA (at 0.40 V)
+     - 83.02, 83.31 µA (at the lock point)
+   * - Divider delay
+     - 0.6889 ns
+     - 0.6891 ns
+   * - ``jitter_ps``
+     - 3.2337 ps
+     - 3.2275 ps
+   * - Modulator's share alone
+     - 2.42 ps
+     - 2.41 ps
+   * - Γrms, Γdc
+     - 0.5201, 0.2562
+     - 0.5206, 0.2566
+   * - CPU time of the estimate (``jitter_cpu_s``)
+     - 347 s
+     - 281 s
+   * - CPU time of the bench, whole
+     - 944 s (16 tuning curves, the model's rows and the standby power included)
+     - 495 s
+
+The estimate is 0.19% lower. The band search on measured points picks band 6, as ``model.search_band`` does on the ``model`` bench's curves, and the calibration gives the same code. The single-point tuning runs read the band about 150 ppm below the ``model`` bench's stepped sweep at the mid tap (3.69604 against 3.69659 GHz), so the lock point sits 2.5 mV higher. C2 with its loads is measured at the lock point, where the ``model`` bench interpolates between 0.35 and 0.45 V, and the gain comes from points 50 mV apart rather than 150 mV. Recomputed with ``jitter.estimate`` on the ``jitter`` bench's folder, the ``model`` bench's gain alone gives 3.2308 ps, its C2 alone 3.2320 ps, and its gain, C2 and pump currents together 3.2355 ps, so the loop's values account for −0.25% and the noise decks at the new lock point for +0.06%. The divider delay changes nothing at four digits. The estimate's own CPU time fell because the noise tables are now read in a few seconds: its Python took 6.6 s here against 83 s in the ``model`` bench's run, with the same figures.
+
+The ``model`` bench at tt in the clean-clone CI run of 4a75cb7 gave ``jitter_ps`` = 3.2337 ps, in 384 s of CPU, with every figure of the table below. The same estimate recomputed with ``--from-folder`` from the ``model`` bench's tt run folder of 3d01fd7 (schematic blocks with the extracted tank, the decks' outputs of that run) gives 3.23 ps at the lock point of band 6, pump code 9 and 0.420 V. That run printed 3.10 ps, with the modulator's share read from the first window after reset and the filter's C2 alone. The shares of the variance are 56.1% from the modulator's quantization, 16.6% from the bias, 14.2% from the oscillator's slow noise, 12.8% from the pump, 0.2% from the filter resistor, 0.1% from the oscillator's white noise and 0.03% from the divider. The mismatch fold adds 0.01%. The modulator's figures are below, all from the same recomputation.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +171,7 @@ The ``pn_1mhz_*`` figures that the bench prints are at the oscillator, and the p
 Method
 ------
 
-Every source is turned into a one-sided phase density at the oscillator, S(f) in rad²/Hz, and passed through the closed loop of ``medra/model.py`` at the lock point that the logic's rules give for 29.6 (band, pump code, control voltage and local gain from the curves that the same bench measured, and C2 with its loads at that control voltage). With T the open-loop gain of ``model.open_loop``, which holds the detector's half-period sampling delay and the divider delay, the oscillator's own sources see the high-pass 1/(1 + T), and the sources at the detector see N·T/(1 + T). The densities are integrated from 10 kHz to 62.5 MHz in log frequency.
+Every source is turned into a one-sided phase density at the oscillator, S(f) in rad²/Hz, and passed through the closed loop of ``medra/model.py`` at the lock point that the logic's rules give for 29.6 (band, pump code, control voltage, local gain and C2 with its loads, measured as under Lock point). With T the open-loop gain of ``model.open_loop``, which holds the detector's half-period sampling delay and the divider delay, the oscillator's own sources see the high-pass 1/(1 + T), and the sources at the detector see N·T/(1 + T). The densities are integrated from 10 kHz to 62.5 MHz in log frequency.
 
 Oscillator
    The deck ``oscillator.sp`` runs two equal oscillators (``vco_core``, the extracted tank, the coil and ``vco_buf`` as ``vco.sp`` wires them, each with its own ``bias``) at the lock band with vctrl held at the lock point, at 200 steps a period. After 12 ns, one of them gets 20 charge kicks of 10 fC into p, 12 periods and one twentieth apart, so that they fall at 20 points of the cycle. Its phase is read against the other's at every rising edge, which removes the start-up's slow drift, and each kick's phase step is the mean over the six periods before the next kick less the line through the six periods before it. A fit of five harmonics gives the impulse sensitivity h(x) in rad/C. The same deck then freezes a copy of the oscillator at 32 points of the last cycle, with p and n held by sources at the reference's voltages, and runs ``.noise`` on the current into p, into n and of their difference at the carrier, at 100 kHz and at 100 MHz. The stages behind the buffer are left out to save time.
@@ -146,7 +200,7 @@ Pump mismatch
 Shortfall
 ---------
 
-The estimate misses the 2.0 ps row by 0.81 ps and the 1.5 ps stretch row by 1.31 ps. The modulator's quantization alone nearly reaches the limit, and the slow noise of the bias and of the oscillator, up-converted through the ISF's dc term, comes next. The pump's share comes mostly from the 555 ps per cycle that the detector's reset holds both halves on.
+The ``jitter`` bench's estimate misses the 2.0 ps row by 1.23 ps and the 1.5 ps stretch row by 1.73 ps. The analysis below was made on the earlier design's run of 2.81 ps. The modulator's quantization alone nearly reaches the limit, and the slow noise of the bias and of the oscillator, up-converted through the ISF's dc term, comes next. The pump's share comes mostly from the 555 ps per cycle that the detector's reset holds both halves on.
 
 Three changes were analysed on the run's parameters with the estimate's own functions, every other source held and the pump's noise scaled with its current (by hand, not by the bench):
 
@@ -192,6 +246,15 @@ What was run
    * - Run
      - Folder
      - CPU time
+   * - ``signoff sim signoff/medra.toml jitter --corner tt --out build/runs/jitter_final``, d7de325
+     - ``build/runs/jitter_final``
+     - 495 s, of which the estimate 281 s (385 s of wall time)
+   * - ``signoff sim build/dev_model.toml model --corner tt --out build/runs/model_before``, 4a65510, a copy of ``signoff/medra.toml`` whose only change gives the model bench ``--workers 2``
+     - ``build/runs/model_before``
+     - 944 s, of which the estimate 347 s (741 s of wall time)
+   * - ``jitter.estimate`` on the ``jitter`` bench's folder with the ``model`` bench's gain, C2 and pump currents, no ngspice
+     - ``build/runs/jitter_final``, read only
+     - a few seconds each
    * - ``signoff sim build/dev.toml model --corner tt --out build/runs/model.tt``, a copy of ``signoff/medra.toml`` whose only change gives the model bench ``--workers 2``, to keep within two ngspice processes
      - ``build/runs/model.tt``
      - 1308.5 s, of which the estimate 445 s (1058 s of wall time)
@@ -205,4 +268,4 @@ What was run
      - ``build/dev_window``
      - 520 s
 
-The committed configuration was not run through ``signoff run``, and the estimate runs at tt only, where the row is set. Left out of the estimate: the noise of ``div2_out``, the first divider cell in CML, the flip-flop's transmission gate on the edge path, the detector, the supply, the spread and the benches' own drive resistors. The CPU time of the ``model`` bench at tt grows by about 445 s.
+The committed configuration was not run through ``signoff run``, and the estimate runs at tt only, where the row is set. Left out of the estimate: the noise of ``div2_out``, the first divider cell in CML, the flip-flop's transmission gate on the edge path, the detector, the supply, the spread and the benches' own drive resistors.
