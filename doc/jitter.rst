@@ -62,7 +62,7 @@ The same figure from the ``model`` bench, which ran the estimate after its rows,
      - 944 s (16 tuning curves, the model's rows and the standby power included)
      - 495 s
 
-The estimate is 0.19% lower. The band search on measured points picks band 6, as ``model.search_band`` does on the ``model`` bench's curves, and the calibration gives the same code. The single-point tuning runs read the band about 150 ppm below the ``model`` bench's stepped sweep at the mid tap (3.69604 against 3.69659 GHz), so the lock point sits 2.5 mV higher. C2 with its loads is measured at the lock point, where the ``model`` bench interpolates between 0.35 and 0.45 V, and the gain comes from points 50 mV apart rather than 150 mV. Recomputed with ``jitter.estimate`` on the ``jitter`` bench's folder, the ``model`` bench's gain alone gives 3.2308 ps, its C2 alone 3.2320 ps, and its gain, C2 and pump currents together 3.2355 ps, so the loop's values account for −0.25% and the noise decks at the new lock point for +0.06%. The divider delay changes nothing at four digits. The estimate's own CPU time fell because the noise tables are now read in a few seconds: its Python took 6.6 s here against 83 s in the ``model`` bench's run, with the same figures.
+The estimate is 0.19% lower. The band search on measured points picks band 6, as ``model.search_band`` does on the ``model`` bench's curves, and the calibration gives the same code. The tuning runs, each started at its own control voltage, read the band about 150 ppm below the curve through the ``model`` bench's stepped sweep (3.69604 GHz at the mid tap, against the 3.69659 GHz that the curve gives there), so the lock point sits 2.5 mV higher. C2 with its loads is measured at the lock point, where the ``model`` bench interpolates between 0.35 and 0.45 V, and the gain comes from points 50 mV apart rather than 150 mV. Recomputed with ``jitter.estimate`` on the ``jitter`` bench's folder, the ``model`` bench's gain alone gives 3.2308 ps, its C2 alone 3.2320 ps, and its gain, C2 and pump currents together 3.2355 ps, so the loop's values account for −0.25% and the noise decks at the new lock point for +0.06%. The divider delay changes nothing at four digits. The estimate's own CPU time fell because the noise tables are now read in a few seconds: its Python took 6.6 s here against 83 s in the ``model`` bench's run, with the same figures.
 
 The ``model`` bench at tt in the clean-clone CI run of 4a75cb7 gave ``jitter_ps`` = 3.2337 ps, in 384 s of CPU, with every figure of the table below. The same estimate recomputed with ``--from-folder`` from the ``model`` bench's tt run folder of 3d01fd7 (schematic blocks with the extracted tank, the decks' outputs of that run) gives 3.23 ps at the lock point of band 6, pump code 9 and 0.420 V. That run printed 3.10 ps, with the modulator's share read from the first window after reset and the filter's C2 alone. The shares of the variance are 56.1% from the modulator's quantization, 16.6% from the bias, 14.2% from the oscillator's slow noise, 12.8% from the pump, 0.2% from the filter resistor, 0.1% from the oscillator's white noise and 0.03% from the divider. The mismatch fold adds 0.01%. The modulator's figures are below, all from the same recomputation.
 
