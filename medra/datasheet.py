@@ -15,7 +15,7 @@ SOURCES = {
 }
 # transistor figures that the model bench makes at typical
 FIGURES = {
-    "model.jitter_ps": "estimate from .noise and impulse sensitivity through the model",
+    "jitter.jitter_ps": "estimate from .noise and impulse sensitivity through the model, jitter bench",
     "model.standby_mw": "transistors, in the model bench",
 }
 
@@ -97,7 +97,7 @@ def source_text(row, netlists):
     tank extracted (signoff/medra.toml), so the tank is named as extracted whenever a simulation made it."""
     bench = row["figure"].split(".")[0]
     source = FIGURES.get(row["figure"], SOURCES.get(bench, bench))
-    if bench in ("model", "loop", "spur"):
+    if bench in ("model", "loop", "spur", "jitter"):
         if not netlists <= {"schematic", "configured"}:
             raise DatasheetError(f"row {row['name']}: unknown netlists {sorted(netlists)}")
         source = f"{source}, schematic blocks with the extracted tank"

@@ -69,5 +69,6 @@ def test_unknown_netlist_fails():
 
 
 def test_estimate_is_named():
-    text = datasheet.source_text({"name": "jitter", "figure": "model.jitter_ps"}, {"schematic"})
+    text = datasheet.source_text({"name": "jitter", "figure": "jitter.jitter_ps"}, {"schematic"})
     assert text.startswith("estimate")
+    assert text.endswith("schematic blocks with the extracted tank")
