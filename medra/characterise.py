@@ -39,12 +39,23 @@ LOOP_WINDOW = Window(1, 21, 13e-9, 4.505e-12, start=6.5e-9)
 @dataclass(frozen=True)
 class Sweep:
     """Control voltage stepped within one run: the first point held until `start`, each later one for `hold`,
-    and `cycles` rises counted from `lead` after each step."""
+    and `cycles` rises counted from `lead` after each step.
+
+    The first point counts `first_cycles` rises from `first_from` after time zero, by default `cycles` rises
+    from `lead` after where a step would have been.
+    """
     start: float
     hold: float
     lead: float
     cycles: int
     step: float
+    first_from: float = None
+    first_cycles: int = None
+
+    @property
+    def first(self):
+        first_from = self.start - self.hold + self.lead if self.first_from is None else self.first_from
+        return first_from, self.cycles if self.first_cycles is None else self.first_cycles
 
 
 # ten periods counted from 6.5 ns at the first point, the window of the vco_tuning bench;
@@ -209,10 +220,12 @@ def tuning_sweep(corner, name, bands, points, sweep=MODEL_SWEEP):
     step = points[1] - points[0]
     if not np.allclose(np.diff(points), step):
         raise ValueError(f"points must be evenly spaced: {points}")
+    first_from, first_cycles = sweep.first
     log = corner.run("tuning_sweep", name, {
         "band_first": bands[0], "band_last": bands[-1],
         "vctrl_first": points[0], "vctrl_step": round(step, 9), "vctrl_count": len(points),
         "start": sweep.start, "hold": sweep.hold, "lead": sweep.lead, "cycles": sweep.cycles, "step_max": sweep.step,
+        "first_from": first_from, "first_cycles": first_cycles,
     })
     curves, starts = {}, {}
     for band in bands:
@@ -223,6 +236,19 @@ def tuning_sweep(corner, name, bands, points, sweep=MODEL_SWEEP):
             raise SimulationError(f"band {band} counted at {applied} V, not at {points} V")
         starts[band], = found(log, [f"start_b{band}"], "tuning_sweep")
     return curves, starts
+
+
+def sweep_common_modes(corner, name, bands, count):
+    """{band: [tank common mode at each point]} of a finished tuning_sweep run, each the mean over its count."""
+    found = spice.read_log(corner.folder / name / "tuning_sweep.log")
+    levels = {}
+    for band in bands:
+        names = [f"common_b{band}_v{point}" for point in range(count)]
+        missing = [key for key in names if key not in found]
+        if missing:
+            raise SimulationError(f"tuning_sweep printed no {', '.join(missing[:3])}")
+        levels[band] = [found[key] for key in names]
+    return levels
 
 
 class Unmeasured(Exception):

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from medra import characterise, design, jitter, model, standby
+from medra import characterise, design, model, standby
 from medra.measure import MeasureError
 from medra.spice import SimulationError
 
@@ -18,6 +18,10 @@ CODES = 16
 # the varactor's curve bends near both ends of the window, so the points span it evenly
 POINTS = [0.25, 0.40, 0.55, 0.70, 0.85]
 BAND_GROUPS = [range(0, 6), range(6, 11), range(11, 16)]
+# counts shorter than MODEL_SWEEP's, each placed where it averages the start-up drift and the settling after
+# a step as those did, so the curves move by tens of ppm; every count fits its step down to 2.9 GHz
+SWEEP = characterise.Sweep(start=9.45e-9, hold=3.05e-9, lead=1.3e-9, cycles=5, step=characterise.MODEL_SWEEP.step,
+                           first_from=7.0e-9, first_cycles=7)
 DIVIDER_BAND = 7
 WORKERS = 3
 # C2 with its loads from 0.05 V, so that lock points below the window's 0.25 V still fall between points
@@ -41,33 +45,47 @@ class Loading:
     tank_cm: float
 
 
-def loads(corner, parameters):
+def sweep(corner, bands):
+    """Tuning curves, start-up times and tank common modes of consecutive bands, from one tuning_sweep run."""
+    name = f"tuning_{bands[0]}_{bands[-1]}"
+    curves, starts = characterise.tuning_sweep(corner, name, bands, POINTS, SWEEP)
+    return curves, starts, characterise.sweep_common_modes(corner, name, bands, len(POINTS))
+
+
+def tank_common_mode(levels, taps):
+    """The tank's common mode at the outer taps, linear between the sweep's points, averaged."""
+    low, _, high = taps
+    return float(np.mean([np.interp(tap, POINTS, levels) for tap in (low, high)]))
+
+
+def loads(corner, parameters, common_modes):
     """C2 with its loads at C2_POINTS, the tank at the band and the pump at the code that 29.6 takes.
 
     The tank's sides are held at the common mode of the oscillator running in that band at the outer taps.
     """
     band = model.search_band(parameters, design.N_NOMINAL)
     code, _ = model.pump_setting(parameters, design.N_NOMINAL, band)
-    low, _, high = parameters.taps
-    characterise.tuning(corner, "tank_cm", [band], [low, high], keep_tank=True)
-    tank_cm = characterise.tank_common_mode(corner, "tank_cm", band, 2)
+    tank_cm = tank_common_mode(common_modes[band], parameters.taps)
     fits = characterise.filter_loads(corner, band, code, tank_cm, C2_POINTS)
     return band, code, tank_cm, [fit[2] for fit in fits]
 
 
-def measure_parameters(corner, workers=WORKERS):
-    """Every parameter of the model at this corner, with up to `workers` ngspice processes side by side."""
+def measure_parameters(corner, workers=WORKERS, standby_stream=None):
+    """Every parameter of the model at this corner, with up to `workers` ngspice processes side by side.
+
+    With a standby_stream, the standby deck runs beside the loads and prints into it.
+    """
     with ThreadPoolExecutor(workers) as pool:
-        sweeps = [pool.submit(characterise.tuning_sweep, corner, f"tuning_{group[0]}_{group[-1]}", group, POINTS)
-                  for group in BAND_GROUPS]
+        sweeps = [pool.submit(sweep, corner, list(group)) for group in BAND_GROUPS]
         # the first-edge run is the longer of the two, so it takes the first worker that comes free
         edge = pool.submit(characterise.first_edge, corner, DIVIDER_BAND, design.VCTRL_MID)
         small = pool.submit(blocks, corner)
-        curves, starts = {}, {}
-        for sweep in sweeps:
-            group_curves, group_starts = sweep.result()
+        curves, starts, common_modes = {}, {}, {}
+        for run in sweeps:
+            group_curves, group_starts, group_levels = run.result()
             curves.update(group_curves)
             starts.update(group_starts)
+            common_modes.update(group_levels)
         taps, resistance, pump, (r1, c1, c2), width = small.result()
 
         if sorted(curves) != list(range(BANDS)):
@@ -76,11 +94,15 @@ def measure_parameters(corner, workers=WORKERS):
             if np.any(np.diff(curves[band]) <= 0):
                 raise SimulationError(f"band {band} does not tune upwards: {curves[band]}")
 
-        # the loads on vctrl, beside the first-edge run, which is still going
+        # the loads and standby need the band and code only, so they start beside the first-edge run
         unloaded = parameters(corner, curves, starts, taps, resistance, pump, (r1, c1, c2), width, (None, 0.0))
-        loaded = pool.submit(loads, corner, unloaded)
+        loaded = pool.submit(loads, corner, unloaded, common_modes)
+        if standby_stream is not None:
+            resting = pool.submit(standby.report, corner, unloaded, standby_stream)
         first, delay = edge.result()
         band, code, tank_cm, capacitances = loaded.result()
+        if standby_stream is not None:
+            resting.result()
     found = parameters(corner, curves, starts, taps, resistance, pump, (r1, c1, c2), width, (first, delay))
     return dataclasses.replace(found, c2_loaded=[list(C2_POINTS), capacitances]), Loading(band, code, tank_cm)
 
@@ -134,7 +156,9 @@ def main(argv=None):
 
     started = clock.time()
     corner = characterise.Corner()
-    parameters, loading = measure_parameters(corner, arguments.workers)
+    # standby power at typical only, where its row is judged
+    resting = io.StringIO() if corner.name == "tt" else None
+    parameters, loading = measure_parameters(corner, arguments.workers, resting)
     parameters.save(corner.folder / "parameters.json")
     if arguments.save:
         parameters.save(arguments.save)
@@ -152,18 +176,8 @@ def main(argv=None):
         raise model.ModelError("a model row is not finite")
     model.print_rows(rows)
     print(f"model_cpu_s = {clock.process_time() - evaluated:.1f}")
-    sys.stdout.flush()
-
-    # estimates at typical on transistors, side by side, each printed whole
-    if corner.name == "tt":
-        streams = io.StringIO(), io.StringIO()
-        with ThreadPoolExecutor(2) as pool:
-            estimates = [pool.submit(jitter.report, corner, parameters, streams[0]),
-                         pool.submit(standby.report, corner, parameters, streams[1])]
-        for stream, estimate in zip(streams, estimates):
-            sys.stdout.write(stream.getvalue())
-            estimate.result()
-        sys.stdout.flush()
+    if resting is not None:
+        sys.stdout.write(resting.getvalue())
     print(f"cpu_total_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + clock.process_time():.1f}")
     print(f"wall_s = {clock.time() - started:.1f}")
 

@@ -12,8 +12,8 @@ BIAS_NODE = "v(xtop.xbias.resistor_top)"
 # the bias holds about 0.46 V across its resistor, and a bias resting in its zero-current state
 # would give a standby figure that looks good, so a run below this is refused
 BIAS_LEAST = 0.3
-SETTLE_CYCLES = 8
-CYCLES = 16
+SETTLE_CYCLES = 2
+CYCLES = 8
 # the modulator stops with div and keeps its last modulus, taken here as the reset ratio's 29
 MODULUS = 29
 RESET_BAND = 8

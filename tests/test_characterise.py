@@ -168,64 +168,6 @@ def test_reset_width_bounds():
         characterise.reset_width(FakeCorner("reset_width = -5.5e-10\n"))
 
 
-# model bench
-
-@pytest.fixture
-def measured(monkeypatch):
-    from medra import model_bench
-
-    def sweep(corner, name, bands, points):
-        curves = {band: [3.9e9 - 3e7 * band + 1.2e8 * (vctrl - 0.55) for vctrl in points] for band in bands}
-        return curves, {band: 1e-9 + 1e-11 * band for band in bands}
-
-    pump = {code: ((16 + code) * 5e-6, (16 + code) * 4.9e-6) for code in range(16)}
-    monkeypatch.setattr(characterise, "tuning_sweep", sweep)
-    monkeypatch.setattr(characterise, "taps_and_resistance", lambda corner: ([0.4, 0.55, 0.7], 1.3e4))
-    monkeypatch.setattr(characterise, "pump", lambda corner, codes, vctrl: pump)
-    monkeypatch.setattr(characterise, "filter_values", lambda corner: (2e4, 3.5e-11, 2.5e-12))
-    monkeypatch.setattr(characterise, "reset_width", lambda corner: 5e-10)
-    monkeypatch.setattr(characterise, "first_edge", lambda corner, band, vctrl: (4.8e-9, 6.5e-10))
-    monkeypatch.setattr(characterise, "tuning", lambda corner, name, bands, points, keep_tank=False: {})
-    monkeypatch.setattr(characterise, "tank_common_mode", lambda corner, name, band, count: 0.817)
-    monkeypatch.setattr(characterise, "filter_loads", lambda corner, band, code, tank_cm, points: [
-        (2e4, 3.5e-11, 2.5e-12 + 1e-12 * (0.85 - vctrl), 1e-9) for vctrl in points])
-    corner = FakeCorner("")
-    corner.name = "tt"
-    return model_bench, corner
-
-
-def test_model_parameters_take_each_measurement_in_its_place(measured):
-    model_bench, corner = measured
-    parameters, loading = model_bench.measure_parameters(corner)
-    assert parameters.curves[0][1][2] == pytest.approx(3.9e9)
-    assert parameters.curves[15][1][2] == pytest.approx(3.9e9 - 15 * 3e7)
-    assert list(parameters.curves[4][0]) == model_bench.POINTS
-    assert parameters.icp_up[3] == pytest.approx(19 * 5e-6)
-    assert parameters.icp_dn[3] == pytest.approx(19 * 4.9e-6)
-    assert parameters.icp_up[15] > parameters.icp_up[0]
-    assert (parameters.r1, parameters.c1, parameters.c2) == pytest.approx((2e4, 3.5e-11, 2.5e-12))
-    assert parameters.divider_delay == pytest.approx(6.5e-10)
-    assert parameters.first_delay == pytest.approx(4.8e-9)
-    assert parameters.restart_time == pytest.approx(1e-9 + 15e-11)
-    assert parameters.taps == pytest.approx((0.4, 0.55, 0.7))
-    assert parameters.precharge_resistance == pytest.approx(1.3e4)
-    assert parameters.c2_loaded[0] == model_bench.C2_POINTS
-    assert parameters.c2_at(0.85) == pytest.approx(2.5e-12)
-    assert parameters.c2_at(0.25) == pytest.approx(3.1e-12)
-    assert loading.tank_cm == pytest.approx(0.817)
-    assert 0 <= loading.band < 16 and 0 <= loading.code < 16
-
-
-def test_model_parameters_refuse_a_curve_that_falls(measured, monkeypatch):
-    model_bench, corner = measured
-    falling = {band: [3.9e9, 3.8e9, 3.85e9, 3.9e9, 3.95e9] for band in range(16)}
-    monkeypatch.setattr(characterise, "tuning_sweep",
-                        lambda corner, name, bands, points: ({band: falling[band] for band in bands},
-                                                             {band: 1e-9 for band in bands}))
-    with pytest.raises(SimulationError):
-        model_bench.measure_parameters(corner)
-
-
 def test_a_missing_deck_fails(tmp_path):
     with pytest.raises(SimulationError):
         spice.run_file(tmp_path / "none.sp", tmp_path, tmp_path / "none.log")

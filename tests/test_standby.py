@@ -114,11 +114,14 @@ def test_garbled_current_fails():
 
 
 def test_run_too_short_for_the_window_fails():
-    waves = waveform(cycles=12)
+    # the reference rises 1% into each cycle, so the window needs one cycle more than it holds
+    needed = standby.SETTLE_CYCLES + standby.CYCLES + 1
+    power, _, _ = standby.standby_power(waveform(cycles=needed), VDD, F_REF)
+    assert power == pytest.approx(expected(), rel=1e-3)
     with pytest.raises(MeasureError):
-        standby.standby_power(waves, VDD, F_REF)
+        standby.standby_power(waveform(cycles=needed - 1), VDD, F_REF)
     with pytest.raises(MeasureError):
-        standby.standby_power(waveform(cycles=6), VDD, F_REF)
+        standby.standby_power(waveform(cycles=standby.SETTLE_CYCLES), VDD, F_REF)
 
 
 @pytest.mark.parametrize("ramp", [0.2, -0.2])

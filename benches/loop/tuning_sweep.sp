@@ -11,6 +11,8 @@
 .csparam hold={hold}
 .csparam lead={lead}
 .csparam cycles={cycles}
+.csparam first_from={first_from}
+.csparam first_cycles={first_cycles}
 .csparam stop={start + (vctrl_count - 1)*hold}
 .csparam step_max={step_max}
 .csparam level={vdd}
@@ -78,7 +80,7 @@ while $band <= band_last
   let middle = (v(xvco.p) + v(xvco.n))/2
 
   * start-up, from time zero to 90% of the swing over the first count
-  let begin = start - hold + lead
+  let begin = first_from
   let swing = 0
   let started = 0
   meas tran swing max osc from=$&begin to=$&start
@@ -90,21 +92,26 @@ while $band <= band_last
     echo Error: band $band did not start before its first count
   end
 
-  * each count starts lead after its step and must end before the next one
+  * each count starts lead after its step and must end before the next one, the first from first_from
   set point = 0
   while $point < vctrl_count
     let begin = start + ($point - 1)*hold + lead
+    let rises = cycles
+    if $point = 0
+      let begin = first_from
+      let rises = first_cycles
+    end
     let end = start + $point*hold
     let first = 0
     let last = 0
     meas tran first when osc=0 rise=1 td=$&begin
-    meas tran last when osc=0 rise=$&cycles td=$&begin
+    meas tran last when osc=0 rise=$&rises td=$&begin
     let applied = -1
     meas tran applied avg v(vctrl) from=$&first to=$&last
     let common = -1
     meas tran common avg middle from=$&first to=$&last
     if first > begin & last > first & last < end & applied > 0 & common > 0
-      let freq = (cycles - 1)/(last - first)
+      let freq = (rises - 1)/(last - first)
       echo f_b{$band}_v{$point} = $&freq
       echo vctrl_b{$band}_v{$point} = $&applied
       echo common_b{$band}_v{$point} = $&common
