@@ -32,7 +32,7 @@ The settling deck also needs ``divider.vvp`` and the transistor deck ``mash.vvp`
 Model bench
 -----------
 
-The ``model`` bench (``medra/model_bench.py``) measures the sixteen tuning curves at five control voltages each (one run a band, the voltage stepped inside it, ten periods counted from 6.5 ns after the oscillator starts), the pump at every code, the taps, the filter, the divider's delay and first edge, and the detector's reset width, in up to three ngspice processes. It then runs the model (``python3 -m medra.model FILE`` runs it on a saved parameter set). At tt it ends with the standby deck described in ``doc/results.rst``, Standby. The model steps the tri-state detector, pump and filter exactly between detector events, integrates the oscillator's phase through the band's measured curve, and runs the MASH and the profile bit for bit as the RTL does. The relock case follows the logic's wake sequence over 16 restart instants from the largest start error above and below the target.
+The ``model`` bench (``medra/model_bench.py``) measures the sixteen tuning curves at five control voltages each, the pump at every code, the taps, the filter, the filter with its loads, the divider's delay and first edge, and the detector's reset width, in up to three ngspice processes. Each band's curve comes from one run of ``benches/loop/tuning_sweep.sp``, in which the oscillator starts from a kick and the control voltage then steps through the five points. The first point counts six periods from 7.0 ns and each later one four periods from 1.3 ns after its step, with room for every count down to 2.9 GHz. These counts were placed so that they average the oscillator's start-up drift and its settling after a step as the earlier ten-period counts (from 6.5 ns and from 0.8 ns after each step) did, and they give the same curves within 60 ppm (Bench time). The filter with its loads holds the tank's sides at the common mode that the sweep printed for the loads band, interpolated at the outer taps. The bench then runs the model (``python3 -m medra.model FILE`` runs it on a saved parameter set). At tt the standby deck described in ``doc/results.rst``, Standby, runs beside the loads, since both need only the band and code of the curves. The model steps the tri-state detector, pump and filter exactly between detector events, integrates the oscillator's phase through the band's measured curve, and runs the MASH and the profile bit for bit as the RTL does. The relock case follows the logic's wake sequence over 16 restart instants from the largest start error above and below the target.
 
 Tank and varactor benches
 -------------------------
@@ -164,7 +164,7 @@ The flow's own ``make lvs`` fails as installed, so it is not run as a check.
 Planted faults
 --------------
 
-Six planted faults of ``signoff/medra.toml`` check that the sign-off catches a designer's slip, and the layout fault of ``signoff/tank.toml`` (``tests/faults/tank_gate_on_wrong_bit.patch``) is caught by lvs. A filter resistor drawn at twice its width (``tests/faults/lf_r1_double_width.patch``) halves the loop's crossover and misses the bandwidth row at every corner (0.857 MHz at worst, at ss). A pump whose replica has bit 3 of its down copy drained from out (``tests/faults/cp_replica_bit3_on_out.patch``) leaks from vctrl and misses the spur row at tt and ff (−38.44 and −38.36 dBc). A lock detector that judges a locked loop against ±1 (``tests/faults/lock_detector_ignores_slip.patch``) fails the logic bench's ``single_slip`` case, and a profile reset together with the divider (``tests/faults/profile_reset_with_divider.patch``) fails its ``standby_and_wake`` case. A pump whose down base segment has half its fingers (``tests/faults/cp_down_base_half_width.patch``) is no longer caught by the bandwidth row, which reads 1.343, 1.257 and 1.334 MHz at tt, ss and ff against its 1.2 MHz, because the design now keeps 25% above that limit. That entry stays in as a listed miss in ``signoff/pending``, and the same patch is caught by the pump's own match check below (``cp_down_base_pump_match``). These figures come from the faults group of the clean-clone CI run of 1da971f (schematic blocks with the extracted tank), whose catches the CI run of 4a75cb7 repeated. Each fault reruns its row at every corner, so the faults add to CI the model bench at three corners twice (with the jitter estimate and the standby power at tt), the spur bench at three corners, two logic runs and the pump check on a clean and a patched copy. signoff gives each fault an equal share of the run's cores. Each fault's slip and figures are in the design review, Planted faults.
+Six planted faults of ``signoff/medra.toml`` check that the sign-off catches a designer's slip, and the layout fault of ``signoff/tank.toml`` (``tests/faults/tank_gate_on_wrong_bit.patch``) is caught by lvs. A filter resistor drawn at twice its width (``tests/faults/lf_r1_double_width.patch``) halves the loop's crossover and misses the bandwidth row at every corner (0.857 MHz at worst, at ss). A pump whose replica has bit 3 of its down copy drained from out (``tests/faults/cp_replica_bit3_on_out.patch``) leaks from vctrl and misses the spur row at tt and ff (−38.44 and −38.36 dBc). A lock detector that judges a locked loop against ±1 (``tests/faults/lock_detector_ignores_slip.patch``) fails the logic bench's ``single_slip`` case, and a profile reset together with the divider (``tests/faults/profile_reset_with_divider.patch``) fails its ``standby_and_wake`` case. A pump whose down base segment has half its fingers (``tests/faults/cp_down_base_half_width.patch``) is no longer caught by the bandwidth row, which reads 1.343, 1.257 and 1.334 MHz at tt, ss and ff against its 1.2 MHz, because the design now keeps 25% above that limit. That entry stays in as a listed miss in ``signoff/pending``, and the same patch is caught by the pump's own match check below (``cp_down_base_pump_match``). These figures come from the faults group of the clean-clone CI run of 1da971f (schematic blocks with the extracted tank), whose catches the CI run of 4a75cb7 repeated. Each fault reruns its row at every corner, so the faults add to CI the model bench at three corners twice (with the standby power at tt), the spur bench at three corners, two logic runs and the pump check on a clean and a patched copy. signoff gives each fault an equal share of the run's cores. Each fault's slip and figures are in the design review, Planted faults.
 
 The pump's up/down match has an own check, ``make check-pump``, which the fifth fault (``cp_down_base_pump_match``) runs on a copy with the half-width down base. The target runs the ``cp`` bench at tt, ss and ff side by side (``signoff sim signoff/medra.toml cp --corner tt,ss,ff -j 3 --out build/pump_match``, schematic pump). ``medra/pump_match.py`` then recomputes 200 × |up − down| / (up + down) at each of the 16 codes and the five control voltages from 0.25 to 0.85 V, compares the worst with the bench's ``mismatch_pct_max``, and fails a corner over the plan's 2% as well as a missing log, line or number. On the committed pump ``make check-pump`` gave a worst mismatch of 0.653% at tt, 0.779% at ss (1.14 V) and 0.576% at ff, each at code 15 and 0.85 V, in 222 s of CPU time and 78 s of wall time. On patched copies the half-width down base read 65.9, 65.8 and 66.0% at tt, ss and ff, at code 0, and the replica fault (``tests/faults/cp_replica_bit3_on_out.patch``) read 61.6, 61.8 and 61.2% at code 8, so the check catches both. As a fault the check runs on a clean and a patched copy, which took 444 s of CPU time and 156 s of wall time in a run of the faults check with this entry alone. About half of each corner's time goes to the bench's transients, which the check does not read.
 
@@ -280,7 +280,154 @@ The decks that run the oscillator with the extracted tank use ngspice's KLU solv
      - 78 s
      - common mode and capacitances equal to six digits
 
-The model bench runs its jitter estimate and its standby power side by side at tt, and each prints the CPU time that its own runs logged. The settling and transistor decks of the loop bench already used KLU, which saves them only about a tenth.
+At the time of these runs the model bench also ran the jitter estimate at tt, beside its standby power. The settling and transistor decks of the loop bench already used KLU, which saves them only about a tenth.
+
+The model bench was later cut down. The jitter estimate left it for the ``jitter`` bench, the tuning sweep counts fewer periods over shorter steps (Model bench), so that a band's run simulates 21.65 ns in place of 28.7 ns, the filter with its loads takes the tank's common mode from the sweep in place of its own 26 ns oscillator run, and the standby deck averages 8 reference cycles after 2 rather than 16 after 8 and runs beside the loads. The first-edge run, the pump at every code, the taps, the filter and the detector's reset are as they were, since the model reads every code and the loop bench shares those decks. The tables compare ``signoff sim signoff/medra.toml model --corner CORNER --out build/runs/NAME`` on commit 4a65510 (before) with the same command on commit f729298 (after), both with ``WORKERS`` set to 2 for the measurement, schematic blocks and extracted tank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - ``band_low`` (GHz)
+     - 3.43490
+     - 3.43492
+     - 3.46096
+     - 3.46102
+     - 3.38661
+     - 3.38661
+   * - ``band_high`` (GHz)
+     - 3.93388
+     - 3.93387
+     - 4.02964
+     - 4.02966
+     - 3.82411
+     - 3.82427
+   * - ``band_overlap``
+     - 0.640761
+     - 0.642738
+     - 0.564282
+     - 0.563837
+     - 0.733152
+     - 0.733051
+   * - ``relock`` (µs)
+     - 1.728, 2.000
+     - 1.728, 2.000
+     - 1.888, 2.160
+     - 1.888, 2.160
+     - 1.576, 1.616
+     - 1.576, 1.616
+   * - ``bandwidth`` (MHz)
+     - 1.5555, 1.7799
+     - 1.5675, 1.7731
+     - 1.5046, 1.8001
+     - 1.5025, 1.7916
+     - 1.5372, 1.7822
+     - 1.5454, 1.7800
+   * - ``phase_margin`` (degrees)
+     - 58.724
+     - 58.864
+     - 57.311
+     - 57.507
+     - 60.188
+     - 60.152
+   * - ``spread_depth`` (%)
+     - 0.50187 to 0.50764
+     - 0.50187 to 0.50766
+     - 0.50166 to 0.50668
+     - 0.50167 to 0.50667
+     - 0.50236 to 0.50823
+     - 0.50237 to 0.50826
+   * - ``profile_error`` (%)
+     - 1.2485 to 1.7197
+     - 1.2463 to 1.7204
+     - 1.2787 to 1.5847
+     - 1.2835 to 1.5827
+     - 1.2722 to 1.7989
+     - 1.2703 to 1.8020
+   * - ``standby_power`` (mW)
+     - 0.02096
+     - 0.02096
+     -
+     -
+     -
+     -
+
+Every row moved by at most 0.77% (the narrowest bandwidth at tt), and the phase margin by at most 0.20°. The curves moved by at most 56, 62 and 82 ppm at tt, ss and ff, the tank's common mode for the loads by 0.1 mV, and the first edge, the divider's delay and the pump, which run the same decks, not at all. The relock row rests on one search count at ss (``doc/failures.rst``, "Model rows at ss resting on one count"). With its default counts, which ``medra/bands.py`` and ``make band-shift`` use, the edited sweep deck gave band 11's five frequencies and start-up time at tt equal to all printed digits of the run before the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CPU and wall time
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - ``cpu_total_s``
+     - 937.1 s
+     - 563.5 s
+     - 522.5 s
+     - 403.0 s
+     - 767.2 s
+     - 644.2 s
+   * - of it the jitter estimate
+     - 349.2 s
+     -
+     -
+     -
+     -
+     -
+   * - ``measure_cpu_s``
+     - 519.0 s
+     - 559.5 s
+     - 517.9 s
+     - 398.4 s
+     - 762.9 s
+     - 638.8 s
+   * - the three tuning sweeps
+     - 425.6 s
+     - 432.2 s
+     - 434.5 s
+     - 331.5 s
+     - 636.0 s
+     - 523.3 s
+   * - the tank common-mode run
+     - 30.7 s
+     -
+     - 21.1 s
+     -
+     - 36.3 s
+     -
+   * - the first-edge run (the same deck)
+     - 39.1 s
+     - 58.9 s
+     - 40.4 s
+     - 42.6 s
+     - 66.3 s
+     - 83.3 s
+   * - the standby deck
+     - 66.7 s
+     - 39.2 s
+     -
+     -
+     -
+     -
+   * - ``wall_s``
+     - 723.9 s
+     - 337.8 s
+     - 282.3 s
+     - 208.6 s
+     - 432.5 s
+     - 335.6 s
+
+These runs shared the 8-core machine with up to about ten other ngspice and flow processes, and the CPU time of one deck scattered by up to half between them: the unchanged first-edge run took 39.1 and 58.9 s at tt. Without the jitter estimate the bench took 588 s at tt before and 564 s after, 523 and 403 s at ss, and 767 and 644 s at ff, so the change shows as 4 to 23% in these figures. Two comparisons made under one load are steadier. The sweep of bands 0 to 5 at tt, old counts and new side by side, took 212.1 and 177.0 s. The sweep deck of bands 8 and 9 at tt with ``rusage`` added after each transient took 48,466 Newton iterations with the old counts and 36,526 with the new, 75% as many, in 75.5 and 53.2 s. With the tuning sweeps at 75% of their iterations, no common-mode run and 11.5 standby cycles in place of 25.5, the bench at tt comes to about 71% of its CPU without the estimate, and at ss and ff to about 75%, short of the half that was aimed at. The sweep cannot be cut much further without moving the rows. Every band must start up in its own run and count its first point from 7 ns, because that count lies on the oscillator's start-up drift (``doc/failures.rst``, "Tuning read early in the run"), and raising every band's first point by 100 ppm moves the bandwidth row at tt by 1.2%. In the model, curves recounted from whole waveforms of every band with three periods after each step moved the relock row at tt by 4.6%.
 
 Make targets
 ------------

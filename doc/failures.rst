@@ -314,6 +314,9 @@ Tuning read early in the run
 Count longer than its step
    Symptom: the model bench stopped with no count for band 10 at 0.25 V. Cause: ten periods at 3.57 GHz, plus up to one period before the first counted edge, took 3.08 ns against a 3 ns step. Fix: each count has room for eleven periods down to 2.9 GHz, below the lowest band (3.44 GHz at typical), and the deck fails when a count does not fit its step.
 
+Model rows at ss resting on one count
+   Symptom: while the model bench's sweep was being shortened, raising every curve measured at ss by 5 ppm moved ``relock_us`` from 1.888 to 2.048 µs and the narrowest bandwidth from 1.505 to 1.489 MHz, while shifts of 20 ppm left tt unchanged. Cause: at ss the search's count for ratio 30.01 in band 7 is 1019.998 at the mid tap, 2 ppm below the next whole count, and one count more makes band 7 as near the target as band 6, so the search keeps band 7 and its lock points move. Fix: none in the design, since either band holds the ratio. The shorter counts were chosen among those whose curves, taken from full waveforms of all sixteen bands at tt, ss and ff, moved no row by more than 0.25% and the phase margin by no more than 0.13°, and their run at ss reads 1019.964, on the same side as before. A later change of the oscillator or of the bench can move that row by this step again.
+
 Correction read off the oscillator's ripple
    Symptom: the transistor run at ss counted every division right but judged one correction of five as the wrong sign: a divider edge 179 ps early read +0.45 mV on vctrl 1.5 ns after the later edge, and −0.97 mV at 3 ns. Cause: the varactors carry the oscillator's current into vctrl, which rings by about ±7 mV at the oscillator's frequency, more than one correction moves it, and the check took single samples. Fix: vctrl is averaged over four whole oscillator periods before and after each correction. The same run then gives five corrections of the right sign, and a test with a 5 mV ripple at four phases, which single samples fail at two of them, checks the averaged reading.
 

@@ -188,7 +188,7 @@ No lock point lies below 0.25 V at tt, ss or ff. At ``ss_cold`` 92 of 258 do, do
 Standby
 -------
 
-At tt the ``model`` bench ends with the whole loop on transistors in standby (``benches/loop/standby.sp``, measured by ``medra/standby.py``). The deck holds the top cell ``medra`` at the levels that the sequencer drives in standby: en low, rst high and pre at 0. Band and pump code are those that the search and calibration rules give at 29.6 on the measured curves, the filter starts at that lock point, and n holds 29, since the modulator stops with div. The reference runs through its kit inverter, clk_out carries its 0.3 pF and div a kit buffer. The bench's drivers and loads have their own supply, so the figure is the IP's alone. The power is the mean over 16 whole reference cycles after 8 cycles of settling, and a run whose two half-windows differ by more than 2% is refused. So is a run with less than 0.3 V across the bias's resistor (0.466 V at tt), because a bias resting in its zero-current state would read as a low figure.
+At tt the ``model`` bench ends with the whole loop on transistors in standby (``benches/loop/standby.sp``, measured by ``medra/standby.py``). The deck holds the top cell ``medra`` at the levels that the sequencer drives in standby: en low, rst high and pre at 0. Band and pump code are those that the search and calibration rules give at 29.6 on the measured curves, the filter starts at that lock point, and n holds 29, since the modulator stops with div. The reference runs through its kit inverter, clk_out carries its 0.3 pF and div a kit buffer. The bench's drivers and loads have their own supply, so the figure is the IP's alone. The power is the mean over 8 whole reference cycles after 2 cycles of settling, and a run whose two half-windows differ by more than 2% is refused. So is a run with less than 0.3 V across the bias's resistor (0.466 V at tt), because a bias resting in its zero-current state would read as a low figure.
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +229,7 @@ At tt the ``model`` bench ends with the whole loop on transistors in standby (``
      - 117 s
      - as the first two rows
 
-The tt figures come from the model bench's own command with ``--workers 1``, run through ``signoff sim`` from a local copy of ``signoff/medra.toml`` that adds only that bench and a ``standby`` bench of ``python3 -m medra.standby``. In that run the model bench took 994 s of CPU in all, band 9 and code 7 were kept, and the filter started at 0.431 V. A ``signoff run`` of a second local configuration, whose limits hold the locked corners and this row alone, ran the same model bench again (938 s of CPU, 104 s of it standby) and judged the stretch row met at 0.02095 mW. The figure is a transistor simulation of the schematic blocks with the extracted tank, made inside the model bench. The clean-clone CI run of 6ce3fe2 ran the same bench at tt inside the full sign-off of ``signoff/medra.toml`` and gave 0.02095 mW as well, and the CI run of e87c21b, on the tank of equal unit bits, 0.02096 mW (datasheet, Characteristics). The bias keeps its 10 µA reference and 5 µA copy running so that the gate line is ready at wake, and the pump, oscillator, divider and buffer branches are cut at their drains. With the filter released the precharge ladder draws 3.7 nA. ``make standby-blocks`` runs the per-block deck (``benches/loop/standby_blocks.sp``, 110 s of CPU) in the standby folder of ``make bench-model`` at tt. Its total, 17.458 µA, equals that of the standby deck.
+The tt figures come from the model bench's own command with ``--workers 1``, run through ``signoff sim`` from a local copy of ``signoff/medra.toml`` that adds only that bench and a ``standby`` bench of ``python3 -m medra.standby``. In that run the model bench took 994 s of CPU in all, band 9 and code 7 were kept, and the filter started at 0.431 V. A ``signoff run`` of a second local configuration, whose limits hold the locked corners and this row alone, ran the same model bench again (938 s of CPU, 104 s of it standby) and judged the stretch row met at 0.02095 mW. The figure is a transistor simulation of the schematic blocks with the extracted tank, made inside the model bench. The clean-clone CI run of 6ce3fe2 ran the same bench at tt inside the full sign-off of ``signoff/medra.toml`` and gave 0.02095 mW as well, and the CI run of e87c21b, on the tank of equal unit bits, 0.02096 mW (datasheet, Characteristics). The bias keeps its 10 µA reference and 5 µA copy running so that the gate line is ready at wake, and the pump, oscillator, divider and buffer branches are cut at their drains. With the filter released the precharge ladder draws 3.7 nA. ``make standby-blocks`` runs the per-block deck (``benches/loop/standby_blocks.sp``, 110 s of CPU) in the standby folder of ``make bench-model`` at tt. Its total, 17.458 µA, equals that of the standby deck. The figures above come from the earlier window of 16 cycles after 8. That run's waveform gives 0.020960 mW over 8 cycles after 2, against 0.020959 mW, and the model bench's run with the shorter deck at tt printed 0.02096 mW again (``doc/benches.rst``, Bench time).
 
 Jitter estimate
 ---------------
