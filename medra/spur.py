@@ -1,3 +1,4 @@
+import itertools
 import math
 import resource
 import sys
@@ -30,6 +31,16 @@ OFFSET_TOLERANCE = 1e-12
 SEARCH_RUNS = 5
 
 VECTORS = ("time", "v(ref)", "v(div)", "v(vctrl)", "v(vc1)")
+
+# band search: a band far from the target is counted over 7 periods from 4.5 ns, in a run that stops at 7 ns.
+# Such a count reads up to about 0.1% low against the full count from 6.5 ns (at ss), so it is trusted to 0.3%.
+EARLY_FROM = 4.5e-9
+EARLY_RISES = 7
+EARLY_STOP = 7e-9
+EARLY_BOUND = 3e-3
+
+# gain: a tap this close to the restarted point is left out of the curve through them
+TAP_MERGE = 0.02
 
 
 # modulator
@@ -215,18 +226,105 @@ class Spur:
         }
 
 
-def lock_band(corner, mid_tap):
-    """The band that the logic's search picks with the control at the mid tap, and {band: frequency} it counted.
+def predicted(counts, band):
+    """Frequency of a band on the line through the two counted bands nearest it; None with fewer than two."""
+    if len(counts) < 2:
+        return None
+    nearest = sorted(counts, key=lambda counted: (abs(counted - band), counted))[:2]
+    (b0, f0), (b1, f1) = [(counted, counts[counted]) for counted in nearest]
+    return f0 + (band - b0) * (f1 - f0) / (b1 - b0)
 
-    The loop bench's own search is run, one band a run, since a shortcut that skips a band on the logic's
-    path can end elsewhere on a bank that is out of order there.
+
+def staged_search(early, full, target, bound=EARLY_BOUND):
+    """The band of the logic's search and nearer-neighbour check, with early counts wherever they decide it.
+
+    early(band) and full(band) give a band's frequency from an early count and from the full count. A band
+    predicted or counted early within `bound` of the target is counted in full, as is the band picked. The
+    answer stands only when every early count moved by the bound either way leaves it, and the bands it needs,
+    unchanged; otherwise the early-counted band nearest the target is counted in full and the search repeats.
+    Returns the band, {band: frequency} of every band counted and the set of bands counted in full.
     """
-    return characterise.search_band(corner, design.search_ratio() * design.F_REF, mid_tap)
+    counts, exact = {}, set()
+    margin = bound * target
+
+    def count(band, whole=False):
+        guess = predicted(counts, band)
+        if not whole and (guess is None or abs(guess - target) >= margin):
+            counts[band] = early(band)
+            if abs(counts[band] - target) >= margin:
+                return
+        counts[band] = full(band)
+        exact.add(band)
+
+    while True:
+        ahead = characterise.bands_ahead(counts, target, 1)
+        if ahead:
+            count(ahead[0])
+            continue
+        band = characterise.band_search(counts.__getitem__, target)
+        if band not in exact:
+            count(band, whole=True)
+            continue
+        loose = sorted(set(counts) - exact)
+        answers = set()
+        for signs in itertools.product((-margin, margin), repeat=len(loose)):
+            moved = {**counts, **{other: counts[other] + sign for other, sign in zip(loose, signs)}}
+            try:
+                answers.add(characterise.band_search(moved.__getitem__, target))
+            except KeyError:
+                answers.add(None)
+        if answers == {band}:
+            return band, counts, exact
+        count(min(loose, key=lambda other: abs(counts[other] - target)), whole=True)
 
 
-def tank_level(corner, band, names):
-    """Tank common mode of the gain runs, one point a run: the mean of their levels."""
-    return float(np.mean([characterise.tank_common_mode(corner, name, band, 1) for name in names]))
+def early_count(corner, band, vctrl):
+    log = corner.run("early_count", f"early_b{band}", {
+        "band": band, "vctrl": vctrl, "count_from": EARLY_FROM, "rises": EARLY_RISES, "stop": EARLY_STOP,
+        "step_max": characterise.LOOP_WINDOW.step,
+    })
+    frequency, = characterise.found(log, ["f_early"], "early_count")
+    return frequency
+
+
+def lock_band(corner, mid_tap):
+    """The band that the logic's search picks with the control at the mid tap, {band: frequency} counted,
+    and the bands counted in full.
+
+    A full count is the loop bench's own tuning run, one band a run, so the picked band's count at the mid tap
+    is the one that the calibration uses. Its tank voltages are kept for the common mode.
+    """
+    def full(band):
+        return characterise.tuning(corner, f"search_b{band}", [band], [mid_tap], keep_tank=True)[band][0]
+
+    target = design.search_ratio() * design.F_REF
+    return staged_search(lambda band: early_count(corner, band, mid_tap), full, target)
+
+
+def through_taps(taps, values, point, value, at):
+    """Value at `at` on the polynomial through the taps' values and (point, value).
+
+    A tap within TAP_MERGE of the point is left out, since two nearly equal abscissae make the curve swing.
+    """
+    pairs = [(tap, level) for tap, level in zip(taps, values) if abs(tap - point) >= TAP_MERGE] + [(point, value)]
+    abscissae, ordinates = zip(*pairs)
+    if len(set(abscissae)) != len(abscissae):
+        raise ValueError(f"taps {taps} repeat a point")
+    return float(np.polyval(np.polyfit(abscissae, ordinates, len(pairs) - 1), at))
+
+
+def gain_points(taps, at_taps, levels, points, restart):
+    """(frequency, tank level) at both points and the index of the one restarted.
+
+    restart(index, point) runs the point farther from the mid tap, whose curve through the taps bends most
+    against a straight chord, and the other point is read on the curve through the taps and that run.
+    """
+    index = 0 if abs(points[0] - taps[1]) > abs(points[1] - taps[1]) else 1
+    frequency, level = restart(index, points[index])
+    other = points[1 - index]
+    pair = [(frequency, level), (through_taps(taps, at_taps, points[index], frequency, other),
+                                 through_taps(taps, levels, points[index], level, other))]
+    return (pair if index == 0 else pair[::-1]), index
 
 
 def lock_guess(target, points, frequencies):
@@ -243,15 +341,14 @@ def main():
     target = RATIO * design.F_REF
 
     # lock band and pump code as the logic finds them, from the search at the measured mid tap and the
-    # counts at the spread's centre. The lock point and gain come from two points across it, not from the
-    # whole tuning curve. Runs that do not depend on each other go two at a time.
-    def count(name, band, vctrl, keep_tank=False):
-        return characterise.tuning(corner, name, [band], [vctrl], keep_tank=keep_tank)[band][0]
+    # counts at the spread's centre. Runs that do not depend on each other go two at a time.
+    def count(name, band, vctrl):
+        return characterise.tuning(corner, name, [band], [vctrl], keep_tank=True)[band][0]
 
     with ThreadPoolExecutor(1) as pool:
         filtered = pool.submit(characterise.filter_values, corner)
         taps = characterise.taps(corner)
-        band, searched = lock_band(corner, taps[1])
+        band, searched, full_counts = lock_band(corner, taps[1])
         _, c1, c2 = filtered.result()
 
     # the search has counted the band at the mid tap, so only the outer taps are run
@@ -265,12 +362,20 @@ def main():
     if np.any(np.diff(at_taps) <= 0):
         raise SimulationError(f"band {band} does not tune upwards across the taps: {at_taps}")
 
-    # lock point, oscillator gain and the tank's common mode, which is the mean over the two points
+    # lock point, oscillator gain and the tank's common mode over two points either side of the guess
+    def level(name):
+        return characterise.tank_common_mode(corner, name, band, 1)
+
+    def restart(index, point):
+        name = ("kvco_low", "kvco_high")[index]
+        return count(name, band, point), level(name)
+
     guess = lock_guess(target, taps, at_taps)
     points = [guess - KVCO_SPAN, guess + KVCO_SPAN]
-    low, high = side_by_side(lambda: count("kvco_low", band, points[0], keep_tank=True),
-                             lambda: count("kvco_high", band, points[1], keep_tank=True))
-    tank_cm = tank_level(corner, band, ["kvco_low", "kvco_high"])
+    levels = [level(name) for name in ("tuning_low", f"search_b{band}", "tuning_high")]
+    pair, restarted = gain_points(taps, at_taps, levels, points, restart)
+    (low, low_level), (high, high_level) = pair
+    tank_cm = 0.5 * (low_level + high_level)
     kvco = (high - low) / (points[1] - points[0])
     if kvco <= 0:
         raise SimulationError(f"band {band} gives {low:.6g} Hz at {points[0]:.4f} V "
@@ -281,11 +386,16 @@ def main():
 
     print(f"band = {band}")
     print(f"band_search_runs = {len(searched)}")
+    print(f"band_full_counts = {len(full_counts)}")
+    for counted in sorted(searched):
+        kind = "full" if counted in full_counts else "early"
+        print(f"f_{kind}_b{counted}_ghz = {searched[counted] / 1e9:.6f}")
     print(f"vctrl_lock = {vctrl:.5f}")
     for name, value in zip(("low", "mid", "high"), at_taps):
         print(f"f_tap_{name}_ghz = {value / 1e9:.6f}")
     print(f"pump_code = {code}")
     print(f"tank_cm = {tank_cm:.4f}")
+    print(f"kvco_restarted_v = {points[restarted]:.5f}")
     sys.stdout.flush()
 
     # zero net charge over the window; the pump, which gives the first step, runs beside the first run
