@@ -42,7 +42,7 @@ Tank and varactor benches
 Spur bench
 ----------
 
-The ``spur`` bench (``medra/spur.py``, ``benches/loop/spur.sp``) holds the bias, detector, pump, filter and precharge on transistors at the lock point of 29.6, with the band, taps and pump code that the logic's rules give at the corner and the extracted tank loading vctrl, its band switches on the kit's quasi-static model as in the loop bench's settling run. As in the logic, the band is searched at the measured mid tap and the taps are counted at the spread's centre. The tank's sides are held at the common mode of the running oscillator, averaged over whole periods of the two gain runs with the tank bench's function (0.824 V at tt). The divider edges reach the detector through a kit ``buf_4`` and carry the modulator's phase error of each cycle plus one static offset. A short secant search finds the offset at which the pump's net charge over 16 cycles is zero, which is where the loop sits in lock, so the spur is untrimmed. The 125 MHz component of vctrl over those 16 cycles and the oscillator's gain measured 50 mV either side of the lock point give the narrowband-FM sideband, 20 log10(Kvco·A / 2fref).
+The ``spur`` bench (``medra/spur.py``, ``benches/loop/spur.sp``) holds the bias, detector, pump, filter and precharge on transistors at the lock point of 29.6, with the band, taps and pump code that the logic's rules give at the corner and the extracted tank loading vctrl, its band switches on the kit's quasi-static model as in the loop bench's settling run. As in the logic, the band is searched at the measured mid tap and the taps are counted at the spread's centre. The search follows the logic's path, but a band whose count lies well away from the target is counted over 7 periods from 4.5 ns in a run (``benches/loop/early_count.sp``) that stops at 7 ns. Such a count reads up to about 0.1% low, so the answer is kept only if it stands with every early count moved by 0.3% either way. The picked band and the outer taps are always counted over 20 periods from 6.5 ns in runs of the loop bench's tuning deck. The tank's sides are held at the common mode of the running oscillator, averaged over whole periods with the tank bench's function (0.824 V at tt). The divider edges reach the detector through a kit ``buf_4`` and carry the modulator's phase error of each cycle plus one static offset. A short secant search finds the offset at which the pump's net charge over 16 cycles is zero, which is where the loop sits in lock, so the spur is untrimmed. The 125 MHz component of vctrl over those 16 cycles and the oscillator's gain between two points 50 mV either side of the lock point give the narrowband-FM sideband, 20 log10(Kvco·A / 2fref). The point farther from the mid tap is run from start-up like a tap, and the other is read on the cubic through it and the three taps' counts. The lock point lies on the line between the two, and the tank's common mode is their mean, read the same way.
 
 Length sweep
 ------------

@@ -215,13 +215,26 @@ def falling_bank(top=3.95e9, step=0.0075):
 
 
 class BankCorner:
-    """Answers each tuning run of one band at one point from a bank, as ngspice prints it; the bands asked for in turn."""
+    """Answers each tuning run of one band at one point from a bank, as ngspice prints it; the bands asked for in turn.
 
-    def __init__(self, bank, garble=None):
-        self.bank, self.garble = bank, garble
+    An early count reads the bank `early_error` off, as a count during start-up reads low.
+    """
+
+    def __init__(self, bank, garble=None, early_error=-1e-3):
+        self.bank, self.garble, self.early_error = bank, garble, early_error
         self.bands, self.points, self.names = [], [], []
+        self.early = []
 
     def run(self, deck, name, parameters=None, minutes=60):
+        if deck == "early_count":
+            band = parameters["band"]
+            assert name == f"early_b{band}" and parameters["vctrl"] == MID_TAP
+            assert parameters["count_from"] < parameters["stop"] < 13e-9
+            self.early.append(band)
+            if band not in self.bank:
+                raise SimulationError(f"band {band} is off the logic's path")
+            text = f"f_early = {self.bank[band] * (1 + self.early_error):.6e}\n"
+            return self.garble(text) if self.garble else text
         assert deck == "tuning"
         assert parameters["band_first"] == parameters["band_last"] and parameters["vctrl_count"] == 1
         band = parameters["band_first"]
@@ -238,11 +251,14 @@ class BankCorner:
 def test_search_picks_the_logic_band_at_each_corner(corner):
     known, expected = CORNER_BANDS[corner]
     bench = BankCorner(known)
-    band, measured = spur.lock_band(bench, MID_TAP)
+    band, measured, full = spur.lock_band(bench, MID_TAP)
     assert band == expected
-    assert sorted(bench.bands) == sorted(known) and len(bench.bands) == 4
-    assert measured == pytest.approx(known, rel=1e-9)
-    assert bench.points == [MID_TAP] * 4
+    assert set(measured) == set(known) and band in full
+    assert set(bench.bands) == full and set(bench.bands + bench.early) == set(known)
+    for counted in known:
+        error = 0 if counted in full else bench.early_error
+        assert measured[counted] == pytest.approx(known[counted] * (1 + error), rel=1e-6)
+    assert bench.points == [MID_TAP] * len(bench.bands)
     assert bench.names == [f"search_b{band}" for band in bench.bands]
 
 
@@ -346,16 +362,160 @@ class FolderCorner:
         self.folder = folder
 
 
-def test_tank_level_is_the_mean_of_the_two_runs(tmp_path):
-    write_tank(tmp_path / "kvco_low" / "tank_b9_v0.raw", 0.80, 3.69e9)
-    write_tank(tmp_path / "kvco_high" / "tank_b9_v0.raw", 0.86, 3.71e9)
+def tap_levels(corner, band, names):
+    return [characterise.tank_common_mode(corner, name, band, 1) for name in names]
+
+
+def test_tank_level_at_both_points_from_the_restart_and_the_taps(tmp_path):
+    taps = [0.30, 0.40, 0.50]
+    for name, common in (("tuning_low", 0.80), ("search_b9", 0.82), ("tuning_high", 0.84), ("kvco_high", 0.832)):
+        write_tank(tmp_path / name / "tank_b9_v0.raw", common, 3.7e9)
     corner = FolderCorner(tmp_path)
-    assert spur.tank_level(corner, 9, ["kvco_low", "kvco_high"]) == pytest.approx(0.83, abs=1e-4)
-    assert spur.tank_level(corner, 9, ["kvco_high", "kvco_low"]) == pytest.approx(0.83, abs=1e-4)
-    assert spur.tank_level(corner, 9, ["kvco_high"]) == pytest.approx(0.86, abs=1e-4)
+    levels = tap_levels(corner, 9, ["tuning_low", "search_b9", "tuning_high"])
+    assert levels == pytest.approx([0.80, 0.82, 0.84], abs=1e-4)
+
+    def restart(index, point):
+        assert index == 1 and point == pytest.approx(0.46)
+        return 3.712e9, tap_levels(corner, 9, ["kvco_high"])[0]
+
+    # the levels rise 0.2 V/V, so 0.36 V reads 0.812 V
+    pair, index = spur.gain_points(taps, [3.68e9, 3.70e9, 3.72e9], levels, [0.36, 0.46], restart)
+    assert index == 1
+    assert [level for _, level in pair] == pytest.approx([0.812, 0.832], abs=2e-4)
 
 
 def test_tank_level_fails_without_a_run(tmp_path):
-    write_tank(tmp_path / "kvco_low" / "tank_b9_v0.raw", 0.80, 3.69e9)
+    write_tank(tmp_path / "tuning_low" / "tank_b9_v0.raw", 0.80, 3.69e9)
     with pytest.raises(SimulationError):
-        spur.tank_level(FolderCorner(tmp_path), 9, ["kvco_low", "kvco_high"])
+        tap_levels(FolderCorner(tmp_path), 9, ["tuning_low", "search_b9"])
+
+
+# band search with early counts
+
+TT_PATH = {8: 3.64052e9, 4: 3.75398e9, 6: 3.69604e9, 7: 3.66783e9}
+
+
+def counters(bank, error):
+    runs = []
+
+    def early(band):
+        runs.append(("early", band))
+        return bank[band] * (1 + error)
+
+    def full(band):
+        runs.append(("full", band))
+        return bank[band]
+    return early, full, runs
+
+
+def test_far_bands_are_counted_early_and_the_picked_band_in_full():
+    # tt of the drawn tank: bands 8, 4 and 7 lie 0.6% or more from the target, band 6 0.14%
+    early, full, runs = counters(TT_PATH, -1e-3)
+    band, counts, exact = spur.staged_search(early, full, TARGET)
+    assert band == 6 and exact == {6}
+    assert runs == [("early", 8), ("early", 4), ("full", 6), ("early", 7)]
+    assert counts[6] == TT_PATH[6]
+    assert counts[8] == pytest.approx(TT_PATH[8] * (1 - 1e-3))
+
+
+@pytest.mark.parametrize("error", [-2.5e-3, -1e-3, 0.0, 1e-3, 2.5e-3])
+def test_early_counts_leave_the_logic_band_across_the_bank(error):
+    bank = falling_bank()
+    for target in np.linspace(bank[15] - 30e6, bank[0] + 30e6, 1201):
+        early, full, runs = counters(bank, error)
+        band, counts, exact = spur.staged_search(early, full, target)
+        assert band == characterise.band_search(bank.__getitem__, target), target
+        assert band in exact and counts[band] == bank[band]
+        assert len(runs) <= 9
+
+
+def test_early_counts_follow_the_logic_on_a_bank_that_does_not_fall():
+    bank = dict(enumerate(falling_bank()))
+    target = 0.5 * (bank[13] + bank[14])
+    bank[12] = target - 5e6
+    early, full, runs = counters(bank, -1e-3)
+    assert spur.staged_search(early, full, target)[0] == 12
+    assert {band for _, band in runs} == {8, 12, 10, 11}
+
+    bank = dict(enumerate(falling_bank()))
+    bank[8], bank[9] = bank[9], bank[8]
+    for target, expected in ((bank[8] - 1e6, 10), (bank[9] + 1e6, 7)):
+        early, full, _ = counters(bank, 2e-3)
+        assert spur.staged_search(early, full, target)[0] == expected
+
+
+def test_an_early_count_too_close_to_call_is_counted_in_full():
+    # band 7 is picked at 0.35% from the target; band 8 lies 0.40% away on the other side, so its early
+    # count cannot tell which is nearer, in either order
+    for upper, lower in ((0.0035, -0.0040), (0.0040, -0.0035)):
+        bank = dict(enumerate(falling_bank()))
+        target = bank[7] / (1 + upper)
+        bank[8] = target * (1 + lower)
+        early, full, runs = counters(bank, 1e-3)
+        band, _, exact = spur.staged_search(early, full, target)
+        assert band == characterise.band_search(bank.__getitem__, target) == (7 if upper < -lower else 8)
+        assert {7, 8} <= exact
+
+
+def test_a_count_near_the_target_is_never_taken_early():
+    bank = falling_bank()
+    target = bank[6] * (1 - 1e-3)
+    early, full, runs = counters(bank, 0.0)
+    band, counts, exact = spur.staged_search(early, full, target)
+    assert band == 6
+    assert all(abs(counts[band] - target) >= spur.EARLY_BOUND * target for band in set(counts) - exact)
+
+
+def test_prediction_on_the_line_through_the_nearest_bands():
+    counts = {8: 3.64e9, 4: 3.76e9, 12: 3.52e9}
+    assert spur.predicted(counts, 6) == pytest.approx(3.70e9)
+    assert spur.predicted({4: 3.76e9, 8: 3.64e9}, 9) == pytest.approx(3.61e9)
+    assert spur.predicted({8: 3.64e9, 4: 3.76e9}, 9) == pytest.approx(3.61e9)
+    assert spur.predicted({8: 3.64e9}, 6) is None
+
+
+def test_early_count_reads_its_run():
+    bench = BankCorner({5: 3.70e9}, early_error=-2e-3)
+    assert spur.early_count(bench, 5, MID_TAP) == pytest.approx(3.70e9 * (1 - 2e-3))
+    for garble in (lambda text: text.replace("f_early", "f_late"), lambda text: "f_early = failed\n",
+                   lambda text: ""):
+        with pytest.raises(SimulationError):
+            spur.early_count(BankCorner({5: 3.70e9}, garble), 5, MID_TAP)
+
+
+# gain from one restart and the taps
+
+def test_curve_through_the_taps_returns_a_cubic_exactly():
+    def cubic(v):
+        return 3.6e9 + 2.1e8 * (v - 0.3) - 1.5e8 * (v - 0.3) ** 2 + 4e8 * (v - 0.3) ** 3
+    taps = [0.30, 0.40, 0.50]
+    values = [cubic(tap) for tap in taps]
+    for point, at in ((0.58, 0.48), (0.35, 0.45), (0.25, 0.35)):
+        assert spur.through_taps(taps, values, point, cubic(point), at) == pytest.approx(cubic(at), rel=1e-9)
+
+
+def test_curve_leaves_out_a_tap_beside_the_restarted_point():
+    taps, values = [0.30, 0.40, 0.50], [3.60e9, 3.62e9, 3.64e9]
+    # the high tap 10 mV from the point would bend the curve sharply with a 1 MHz step between them
+    assert spur.through_taps(taps, values, 0.51, 3.643e9, 0.41) == pytest.approx(
+        spur.through_taps(taps[:2], values[:2], 0.51, 3.643e9, 0.41))
+    with pytest.raises(ValueError):
+        spur.through_taps([0.30, 0.30, 0.50], values, 0.60, 3.66e9, 0.45)
+
+
+@pytest.mark.parametrize("points, restarted", [([0.47, 0.57], 1), ([0.23, 0.33], 0), ([0.38, 0.48], 1),
+                                               ([0.32, 0.42], 0)])
+def test_gain_restarts_the_point_farther_from_the_mid_tap(points, restarted):
+    taps, frequencies, levels = [0.30, 0.40, 0.50], [3.68e9, 3.70e9, 3.72e9], [0.80, 0.82, 0.84]
+    asked = []
+
+    def restart(index, point):
+        asked.append((index, point))
+        return 3.68e9 + 2e8 * (point - 0.30), 0.80 + 0.2 * (point - 0.30)
+
+    pair, index = spur.gain_points(taps, frequencies, levels, points, restart)
+    assert index == restarted and asked == [(restarted, points[restarted])]
+    (low, low_level), (high, high_level) = pair
+    assert (high - low) / (points[1] - points[0]) == pytest.approx(2e8, rel=1e-6)
+    assert low == pytest.approx(3.68e9 + 2e8 * (points[0] - 0.30), rel=1e-9)
+    assert high_level - low_level == pytest.approx(0.02, abs=1e-9)
