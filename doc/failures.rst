@@ -415,13 +415,13 @@ Spur run at ff past its time-out
    Symptom: in a clean-clone CI run of 6a0ea88 the spur bench at ff stopped with "spur.sp had not finished after 20 minutes" after 805 s of CPU in its first spur run, against 54 to 61 s for each spur run at tt and ss (band 3, code 12, 0.502 V, tank bank of equal unit bits). Cause: the band switches' non-quasi-static states in the tank that loads vctrl, as in "Settling run stalled at slow and cold". The first 5 ns of the same deck, files and parameters took 9.1 s of CPU with the band switches quasi-static, and had not finished after two minutes with the tank as extracted (scratch copies of the CI run's folder). Fix: the spur deck loads vctrl with ``tank_load_quasi_static``, whose complements come from kit inverters. ``signoff sim signoff/medra.toml spur --corner ff --samples 0`` then gave −72.68 dBc in 336 s of CPU (``build/runs/spur_ff``).
 
 Band stepped in the running oscillator
-   Symptom: with the oscillator kept running and the band bits stepped between the search's bands at the mid tap (band 8, 4, 6 and 7 at tt, 6 ns each), band 4 still read 1727 ppm above its restarted count 4.1 ns after its step, band 6 594 ppm and band 7 315 ppm, and the later control steps in band 6 read 100 to 250 ppm high. Cause: the bank settles slowly after a bit changes. Its switch nodes are biased through 64 kΩ resistors, which was not isolated further. Fix: every band is counted in a run of its own, as the logic's search needs its frequency to well under one band step near the target.
+   Symptom: with the oscillator kept running and the band bits stepped between the search's bands at the mid tap (band 8, 4, 6 and 7 at tt, 6 ns each), band 4 still read 1727 ppm above its restarted count 4.1 ns after its step, band 6 594 ppm and band 7 315 ppm, and the later control steps in band 6 read 100 to 250 ppm high. Cause: the bank settles slowly after a bit changes. Its switch nodes are biased through 64 kΩ resistors, which was not isolated further. Fix: every band is counted in a run of its own, since a band near the target must be counted to well under a band step. These were scratch runs on the bench's tt corner file.
 
 Gain from points stepped after a tap's count
-   Symptom: with the control stepped to 50 mV either side of the lock guess after the high tap's count (band 6 at tt, 0.8 ns after each step, ten periods), the two points read 3.69039 and 3.71016 GHz, a gain of 197.7 MHz/V against 193.0 MHz/V from two restarts (3.69029 and 3.70959 GHz). A third point back at the lower level read 3.69060 GHz, and the gain with that drift taken out was still 196.6 MHz/V. Cause: the restarted oscillator is still drifting up during its count from 6.5 ns, by more at the upper point, so stepped points read 27 and 154 ppm above the restarts there, as in "Stepped tuning moved the spur bench's pump code" under CI time. Fix: the gain keeps restarts.
+   Symptom: with the control stepped to 50 mV either side of the lock guess after the high tap's count (band 6 at tt, 0.8 ns after each step, ten periods), the two points read 3.69039 and 3.71016 GHz, a gain of 197.7 MHz/V against 193.0 MHz/V from two restarts (3.69029 and 3.70959 GHz). A third point back at the lower level read 3.69060 GHz, and the gain with that drift taken out was still 196.6 MHz/V. Cause: the restarted oscillator is still drifting up during its count from 6.5 ns, by more at the upper point, so stepped points read 27 and 154 ppm above the restarts there, as in "Stepped tuning moved the spur bench's pump code" under CI time. Fix: the gain keeps restarts. This was a scratch run on the bench's tt corner file.
 
 Gain from the three taps alone
-   Symptom: the slope at the lock guess of the parabola through the three tap counts lay between −1.6% and +4.4% of the gain from the two restarts, over the 13 runs of the spur bench at 4a65510 (``signoff sim`` at tt with ten samples, at ss and at ff, read from their logs). The worst were samples 5 and 8, whose lock points lay beyond the high tap. Cause: the tuning curve bends more than a parabola over the taps' 0.2 V, and beyond the high tap the parabola is extrapolated. Fix: one of the two points is restarted, the one farther from the mid tap, and the other is read on the cubic through it and the three taps. On the same logs that gives −0.27% to +0.36%.
+   Symptom: the slope at the lock guess of the parabola through the three tap counts lay between −1.6% and +4.4% of the gain from the two restarts, over the 13 runs of the spur bench at 4a65510 (``signoff sim`` at tt with ten samples, at ss and at ff, read from their logs). The worst were samples 5 and 8, whose lock points lay beyond the high tap. Cause: the tuning curve bends more than a parabola over the taps' 0.2 V, and beyond the high tap the parabola is extrapolated. Fix: one of the two points is restarted, the one farther from the mid tap, and the other is read on the cubic through it and the three taps. On the same logs that gives −0.27% to +0.36%, and the bench's own runs after the change gave the same range.
 
 Resumed count moved the mid tap's count
    Symptom: a band's full count that resumed the early count's run, or that ran in a deck whose sources were given the band and control in the netlist, read 3.69605 GHz at band 6 and the mid tap at tt, against 3.69604 GHz from ``benches/loop/tuning.sp``. Cause: the time grid differs (3214 against 3217 points to 13 ns in the second case), which moves the count by 1 to 3 ppm, and one count of 32768 is 30 ppm, so a pump code on the edge of its rounding could follow. Fix: the early count is a run of its own that sets its sources with ``alter``, as the tuning deck does, and every full count is a run of the tuning deck itself. These were scratch runs of the decks on the bench's tt corner file.

@@ -302,6 +302,69 @@ Reference spur
 
 These come from the ``spur`` bench in the clean-clone CI run of 1da971f (tt, ss, ff and the ten fixed-seed mismatch samples at tt). The CI run of e87c21b, before the oscillator decks moved to KLU, gave the same bands and codes and spurs within 0.1 dB. The bench searches the band at the measured mid tap, counts at the spread's centre as the logic does, and holds the tank at the running oscillator's common mode (0.824 V at tt), taken with the tank bench's own function, with its band switches quasi-static (``doc/failures.rst``, "Spur run at ff past its time-out"). The first design review's 35 ps offset (F6) was the reading of single corrections in the loop bench, which the pump's own dip while both halves are on swamps. Measured as net charge over whole modulator cycles, the offset is a few ps at every corner, and no skew was found in the detector or the pump.
 
+The band and the gain now take fewer oscillator runs (``doc/benches.rst``, Spur bench). The table compares the bench at 4a65510, which restarted the oscillator for each band of the search and for both gain points, with the bench at e6502ab. Both columns come from ``signoff sim signoff/medra.toml spur -j 1 --corner tt --samples 10``, and from the same command at ss and at ff with ``--samples 0``, each with its own ``--out`` folder, schematic blocks, extracted tank. signoff refuses ``--samples 1``, so sample 1 is taken from the ten. The runs shared the 8-core design machine with other jobs at a load of about 6 to 10, so CPU and wall times scatter by up to a quarter between runs. The spur decks, whose work is the same in both columns, took 35.9 s a run after the change against 32.0 s before, so the later runs met about 12% more load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (before, after)
+     - tt
+     - ss
+     - ff
+     - sample 1 at tt
+   * - Band
+     - 6, 6
+     - 8, 8
+     - 3, 3
+     - 6, 6
+   * - Pump code
+     - 9, 9
+     - 7, 7
+     - 12, 12
+     - 9, 9
+   * - Lock point (V)
+     - 0.42389, 0.42388
+     - 0.41347, 0.41344
+     - 0.50189, 0.50193
+     - 0.39285, 0.39291
+   * - Oscillator gain (MHz/V)
+     - 193.000, 192.959
+     - 194.000, 193.862
+     - 190.100, 190.241
+     - 207.000, 206.747
+   * - Tank common mode (V)
+     - 0.8241, 0.8241
+     - 0.7798, 0.7798
+     - 0.8798, 0.8798
+     - 0.8303, 0.8303
+   * - Reference spur (dBc)
+     - −71.41, −71.38
+     - −70.03, −70.09
+     - −72.64, −72.65
+     - −72.34, −72.36
+   * - Oscillator runs, full and early
+     - 8, 4 and 3
+     - 8, 4 and 4
+     - 8, 4 and 3
+     - 8, 5 and 3
+   * - CPU of the oscillator runs (s)
+     - 110.9, 94.8
+     - 94.2, 82.1
+     - 144.6, 110.0
+     - 112.3, 104.1
+   * - Bench CPU, ``cpu_total_s`` (s)
+     - 167.8, 161.5
+     - 179.1, 177.6
+     - 211.6, 197.4
+     - 175.2, 172.9
+   * - Bench wall time, ``wall_s`` (s)
+     - 150.0, 144.7
+     - 156.6, 177.7
+     - 175.4, 177.7
+     - 154.3, 158.2
+
+Over all 13 runs (tt, ss, ff and the ten samples) the band, the pump code and the three tap counts are the same before and after. The gain moved by −0.27% to +0.36%, the lock point by 0.18 mV at most, the tank's common mode not at all in its four printed digits, and the spur by 0.07 dB at most. The oscillator runs took 1338 s of CPU against 1531 s, and the whole bench 2471 s against 2570 s, with 2288 s of wall time against 2225 s. Allowing for the heavier load, the oscillator runs take about a fifth less and the bench about a seventh less CPU, far from the third of its former time that was aimed at. The spur decks alone take about a third of the former time, and the three taps, the picked band and one gain point must each be restarted to keep the pump code. A stepped or interpolated shortcut moved the code or the gain (``doc/failures.rst``, Spur bench). Where an early count lands near the target, the band is counted again in full, so the samples with two full search counts (1, 2, 5 and 8) saved least.
+
 Blocks
 ------
 
