@@ -365,6 +365,10 @@ The band and the gain now take fewer oscillator runs (``doc/benches.rst``, Spur 
 
 Over all 13 runs (tt, ss, ff and the ten samples) the band, the pump code and the three tap counts are the same before and after. The gain moved by −0.27% to +0.36%, the lock point by 0.18 mV at most, the tank's common mode not at all in its four printed digits, and the spur by 0.07 dB at most. The oscillator runs took 1338 s of CPU against 1531 s, and the whole bench 2471 s against 2570 s, with 2288 s of wall time against 2225 s. Allowing for the heavier load, the oscillator runs take about a fifth less and the bench about a seventh less CPU, far from the third of its former time that was aimed at. The spur decks alone take about a third of the former time, and the three taps, the picked band and one gain point must each be restarted to keep the pump code. A stepped or interpolated shortcut moved the code or the gain (``doc/failures.rst``, Spur bench). Where an early count lands near the target, the band is counted again in full, so the samples with two full search counts (1, 2, 5 and 8) saved least.
 
+Four runs at tt back to back, in the order before, after, after, before (``signoff sim signoff/medra.toml spur -j 1 --corner tt --samples 0``, same machine at a load near 8), gave the fairest comparison of time. The bench took 229.1 and 213.7 s of CPU before and 176.3 and 175.2 s after, about a fifth less. Its oscillator runs took 153.3 and 144.2 s against 100.3 and 97.0 s, a third less, and its wall time 193.4 and 174.3 s against 159.7 and 158.3 s. Every figure of the four runs matched the table's tt column.
+
+The planted replica fault (``tests/faults/cp_replica_bit3_on_out.patch``) is still caught. On a copy of e6502ab with the patch applied, the same command gave −38.44 dBc at tt and −38.35 dBc at ff against the row's −42 dBc, with the pump's down current at 121.5 and 136.2 µA where the clean bench has 83.3 and 98.0 µA (same band and code as the clean runs).
+
 Blocks
 ------
 
