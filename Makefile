@@ -102,7 +102,7 @@ bench-%:
 # the pump's up/down match at the three corners against the plan's 2%, an own check with its planted fault
 PUMP = build/pump_match
 check-pump:
-	signoff sim $(CONFIG) cp --corner tt,ss,ff -j 3 --out $(PUMP)
+	signoff sim $(CONFIG) pump_match --corner tt,ss,ff -j 3 --out $(PUMP)
 	$(PYTHON) -m medra.pump_match --sim $(PUMP) tt ss ff
 
 # the cancellation dac against the pump at the three corners and over ten mismatch samples at typical

@@ -5,9 +5,10 @@ from pathlib import Path
 
 from medra import spice
 
+BENCH = "pump_match"
 LIMIT_PCT = 2.0
 CODES = range(16)
-# the cp deck's control voltages, v0 to v4
+# the deck's control voltages, v0 to v4
 WINDOW = [0.25, 0.40, 0.55, 0.70, 0.85]
 # The deck prints six digits, which move a recomputed mismatch by about 0.001 points.
 AGREEMENT_PCT = 0.01
@@ -32,7 +33,7 @@ def number(path, name, text):
 
 
 def read_log(path):
-    """{(code, point): (up, down)} in A and the printed mismatch_pct_max of one cp run log."""
+    """{(code, point): (up, down)} in A and the printed mismatch_pct_max of one pump_match run log."""
     if not path.is_file():
         raise PumpMatchError(f"{path}: no such log")
     text = path.read_text(errors="replace")
@@ -82,15 +83,15 @@ def check(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Up/down mismatch of the pump from the cp bench's run logs.")
+    parser = argparse.ArgumentParser(description="Up/down mismatch of the pump from the pump_match bench's run logs.")
     parser.add_argument("corners", nargs="+")
-    parser.add_argument("--sim", required=True, help="output folder of signoff sim's cp runs")
+    parser.add_argument("--sim", required=True, help="output folder of signoff sim's pump_match runs")
     arguments = parser.parse_args(argv)
 
     failed = False
     for corner in arguments.corners:
         try:
-            (code, point), value = check(Path(arguments.sim) / "spec/cp" / corner / "run.log")
+            (code, point), value = check(Path(arguments.sim) / "spec" / BENCH / corner / "run.log")
         except PumpMatchError as error:
             print(f"{corner}: pump match not checked: {error}")
             failed = True

@@ -1,12 +1,17 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from medra import pump_match
+
+ROOT = Path(__file__).resolve().parents[1]
 
 UNIT = 50e-6
 
 
 def log_text(changed=None, printed=None, skip=(), extra=""):
-    """A cp run log with equal halves of 50 uA, apart from the (code, point): (up, down) in changed."""
+    """A pump_match run log with equal halves of 50 uA, apart from the (code, point): (up, down) in changed."""
     changed = changed or {}
     lines = ["Circuit: * run at tt, 1.2 v, 27 c"]
     worst = 0.0
@@ -19,12 +24,12 @@ def log_text(changed=None, printed=None, skip=(), extra=""):
                     lines.append(f"{name} = {value:.6g}")
     lines.append(f"mismatch_pct_max = {worst if printed is None else printed:.6g}")
     lines.append(extra)
-    lines.append("up_flatness_pct_max = 0.4")
+    lines.append("ngspice CPU time: 12.3 s")
     return "\n".join(lines) + "\n"
 
 
-def write(sim, corner, text):
-    path = sim / "spec/cp" / corner / "run.log"
+def write(sim, corner, text, bench="pump_match"):
+    path = sim / "spec" / bench / corner / "run.log"
     path.parent.mkdir(parents=True)
     path.write_text(text)
     return path
@@ -40,8 +45,8 @@ def run(sim, corners, capsys):
 def test_three_percent_fails_and_one_percent_passes(tmp_path, capsys):
     write(tmp_path, "ss", log_text({(4, 2): (100e-6, 97e-6)}))
     write(tmp_path, "tt", log_text({(4, 2): (100e-6, 99e-6)}))
-    assert pump_match.check(tmp_path / "spec/cp/ss/run.log")[1] == pytest.approx(3.0457, abs=1e-4)
-    assert pump_match.check(tmp_path / "spec/cp/tt/run.log")[1] == pytest.approx(1.0050, abs=1e-4)
+    assert pump_match.check(tmp_path / "spec/pump_match/ss/run.log")[1] == pytest.approx(3.0457, abs=1e-4)
+    assert pump_match.check(tmp_path / "spec/pump_match/tt/run.log")[1] == pytest.approx(1.0050, abs=1e-4)
 
     code, out = run(tmp_path, ["tt", "ss"], capsys)
     assert code == 1
@@ -102,6 +107,13 @@ def test_missing_log_fails(tmp_path, capsys):
     assert "ff: pump match not checked" in out and "no such log" in out
 
 
+def test_log_of_the_cp_bench_is_not_read(tmp_path, capsys):
+    write(tmp_path, "tt", log_text(), bench="cp")
+    code, out = run(tmp_path, ["tt"], capsys)
+    assert code == 1
+    assert "tt: pump match not checked" in out and "spec/pump_match/tt/run.log: no such log" in out
+
+
 @pytest.mark.parametrize("skip", ["iup_c00_v0", "idn_c15_v4"])
 def test_missing_current_fails(tmp_path, capsys, skip):
     write(tmp_path, "tt", log_text(skip=[skip]))
@@ -153,3 +165,21 @@ def test_unexpected_code_fails(tmp_path):
 def test_ngspice_error_fails(tmp_path):
     with pytest.raises(pump_match.PumpMatchError, match="ngspice reported"):
         pump_match.check(write(tmp_path, "tt", log_text(extra="Error: no such vector out")))
+
+
+# the deck against the cp bench
+
+def static_section(text):
+    """Circuit and current loop of a deck, without its title, blank lines, block ends and the cp bench's flatness."""
+    circuit, control = text.split(".control\n", 1)
+    loop = control[control.index("foreach cc"):control.index('echo "mismatch_pct_max')]
+    lines = [line for line in (circuit.splitlines()[1:] + loop.splitlines()) if line.strip()]
+    return [line for line in lines if not re.search(r"up_low|up_high|flat|^\s*(end|if\b)", line)]
+
+
+def test_deck_measures_the_currents_as_the_cp_bench_does():
+    cp = (ROOT / "benches/cp.sp").read_text()
+    deck = (ROOT / "benches/pump_match.sp").read_text()
+    assert static_section(deck) == static_section(cp)
+    assert 'echo "mismatch_pct_max = $mismatch_max"' in deck
+    assert "tran" not in deck.split(".control", 1)[1]
