@@ -13,12 +13,15 @@ DESIGN = Path("ihp-sg13g2") / "medra_logic" / "base"
 CORNERS = ("slow", "fast")
 FLOW_SECONDS = 3600
 
-VIOLATION = re.compile(r"^  violation type: \S.*$")
-SOURCES = re.compile(r"^    srcs: .*$")
-BOX = re.compile(r"^    bbox = \( -?[\d.]+, -?[\d.]+ \) - \( -?[\d.]+, -?[\d.]+ \) on Layer \S+$")
+# OpenROAD has written the DRC report both indented by spaces and, as installed, flush with tabs
+VIOLATION = re.compile(r"^ *violation type: \S.*$")
+SOURCES = re.compile(r"^[ \t]+srcs: .*$")
+BOX = re.compile(r"^[ \t]+bbox = \( ?-?[\d.]+, -?[\d.]+ ?\) - \( ?-?[\d.]+, -?[\d.]+ ?\) on Layer \S+$")
 ROUTER_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?$")
 BANNER = re.compile(r"^(\S+) (setup|hold) report_checks -path_delay (max|min)$")
 SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$")
+STEP_TIME = re.compile(r"^Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec\. "
+                       r"CPU time: user (\d+(?:\.\d+)?) sys (\d+(?:\.\d+)?) ")
 
 
 class BenchError(RuntimeError):
@@ -114,6 +117,22 @@ def flow_times(path):
     return wall, user + system
 
 
+def step_times(folder):
+    """Wall and CPU seconds of each step, from the time record at the end of its log."""
+    logs = sorted(Path(folder).glob("*.log"))
+    if not logs:
+        raise BenchError(f"{folder}: no step logs")
+    times = {}
+    for log in logs:
+        records = [match for match in map(STEP_TIME.match, read(log).splitlines()) if match]
+        if len(records) != 1:
+            raise BenchError(f"{log}: {len(records)} time records, not one")
+        hours, minutes, seconds, user, system = records[0].groups()
+        wall = int(hours or 0) * 3600 + int(minutes) * 60 + float(seconds)
+        times[log.stem] = (wall, float(user) + float(system))
+    return times
+
+
 def run_flow(work=WORK):
     try:
         result = subprocess.run(["bash", str(SCRIPT)], capture_output=True, text=True, timeout=FLOW_SECONDS,
@@ -135,11 +154,14 @@ def main(arguments=None):
         if not options.reports_only:
             run_flow(options.work)
         values = figures(options.work)
+        steps = step_times(options.work / "logs" / DESIGN)
         wall, cpu = flow_times(options.work / "time.txt")
     except BenchError as error:
         print(f"flow bench failed: {error}", file=sys.stderr)
         return 1
 
+    for step, (step_wall, step_cpu) in steps.items():
+        print(f"step {step}: {step_wall:.1f} s wall, {step_cpu:.1f} s cpu")
     print(f"route_violations = {values['route_violations']}")
     for corner in CORNERS:
         for name in ("setup", "hold", "slack"):

@@ -8,6 +8,7 @@ from medra.flow_bench import BenchError
 
 CASES = Path(__file__).resolve().parent / "cases"
 DRC = (CASES / "flow_drc_two.rpt").read_text()
+DRC_TABS = (CASES / "flow_drc_four.rpt").read_text()
 ROUTE_LOG = (CASES / "flow_route_two.log").read_text()
 TIMING = (CASES / "flow_timing_slow.rpt").read_text()
 
@@ -50,6 +51,10 @@ def test_violations_counted(tmp_path):
     assert flow_bench.route_violations(write(tmp_path, DRC)) == 2
 
 
+def test_violations_counted_in_tab_layout(tmp_path):
+    assert flow_bench.route_violations(write(tmp_path, DRC_TABS)) == 4
+
+
 def test_clean_report_has_no_violation(tmp_path):
     assert flow_bench.route_violations(write(tmp_path, "")) == 0
 
@@ -70,6 +75,17 @@ def test_missing_drc_report_fails(tmp_path):
     "Number of violations = 0\n",
 ])
 def test_garbled_drc_report_fails(tmp_path, text):
+    with pytest.raises(BenchError):
+        flow_bench.route_violations(write(tmp_path, text))
+
+
+@pytest.mark.parametrize("text", [
+    DRC_TABS.replace("\tsrcs:", "srcs:", 1),
+    DRC_TABS.replace(" on Layer Metal3\n", "\n", 1),
+    DRC_TABS.replace("(28.3100, 330.4050)", "(28.3100 330.4050)", 1),
+    DRC_TABS[:DRC_TABS.rindex("\tbbox")],
+])
+def test_garbled_tab_layout_fails(tmp_path, text):
     with pytest.raises(BenchError):
         flow_bench.route_violations(write(tmp_path, text))
 
@@ -154,3 +170,36 @@ def test_time_record(tmp_path):
 def test_garbled_time_record_fails(tmp_path, text):
     with pytest.raises(BenchError):
         flow_bench.flow_times(write(tmp_path, text))
+
+
+# step times
+
+STEP_LOG = "[INFO DRT-0198] Complete detail routing.\n{}\nLog    Elapsed/s\n"
+ROUTE_TIME = "Elapsed time: 6:39.22[h:]min:sec. CPU time: user 648.08 sys 4.06 (163%). Peak memory: 858660KB."
+LONG_TIME = "Elapsed time: 1:02:03.50[h:]min:sec. CPU time: user 3000.25 sys 12.75 (80%). Peak memory: 1KB."
+
+
+def test_step_times(tmp_path):
+    write(tmp_path, STEP_LOG.format(ROUTE_TIME), "5_2_route.log")
+    write(tmp_path, STEP_LOG.format(LONG_TIME), "5_1_grt.log")
+    times = flow_bench.step_times(tmp_path)
+    assert list(times) == ["5_1_grt", "5_2_route"]
+    assert times["5_2_route"] == pytest.approx((399.22, 652.14))
+    assert times["5_1_grt"] == pytest.approx((3723.5, 3013.0))
+
+
+@pytest.mark.parametrize("text", [
+    STEP_LOG.format("Took 321 seconds: detailed_route"),
+    STEP_LOG.format(ROUTE_TIME + "\n" + ROUTE_TIME),
+    STEP_LOG.format(ROUTE_TIME.replace("user 648.08", "user ?")),
+])
+def test_step_without_one_time_record_fails(tmp_path, text):
+    write(tmp_path, STEP_LOG.format(ROUTE_TIME), "5_1_grt.log")
+    write(tmp_path, text, "5_2_route.log")
+    with pytest.raises(BenchError, match="5_2_route.log"):
+        flow_bench.step_times(tmp_path)
+
+
+def test_no_step_logs_fails(tmp_path):
+    with pytest.raises(BenchError, match="no step logs"):
+        flow_bench.step_times(tmp_path)
