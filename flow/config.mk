@@ -12,6 +12,9 @@ export ABC_CLOCK_PERIOD_IN_PS = 7180
 # floorplan
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
+# one free site beside every cell, because the Via1 landings of abutting cells' pins clash on Metal2
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # both Liberty corners in every step, so that repair sees setup at slow and hold at fast
 export CORNERS = slow fast
@@ -34,3 +37,8 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export OR_SEED = 1
 
 export POST_FINAL_REPORT_TCL = $(MEDRA_ROOT)/flow/corner_reports.tcl
+
+# reports that no figure reads
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

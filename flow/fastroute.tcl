@@ -1,2 +1,4 @@
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+# Metal2 is left mostly to pin access, where the detailed router spent most of its iterations
+set_global_routing_layer_adjustment Metal2 0.8
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
