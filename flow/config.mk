@@ -11,8 +11,8 @@ export ABC_CLOCK_PERIOD_IN_PS = 7180
 
 # floorplan
 export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.60
-# one free site beside every cell, because the Via1 landings of abutting cells' pins clash on Metal2
+# cells spread thin, with a free site beside each, because the Via1 landings of close pins clash on Metal2
+export PLACE_DENSITY = 0.45
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
