@@ -118,9 +118,9 @@ Logic
 Flow
 ----
 
-``make flow`` runs ``flow/run.sh``, which takes ``rtl/`` through the stock OpenROAD-flow-scripts for ihp-sg13g2 under ``$FLOW_HOME`` (``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk``) with work folders under ``build/flow``, and then reads the flow's reports (``medra/flow_bench.py``). Nothing is written under ``$FLOW_HOME``. ``NUM_CORES`` sets the flow's threads (2 by default, ``FLOW_CORES`` in make), and ``OR_SEED`` is fixed, so a run repeats. The ``flow`` command bench of ``signoff/medra.toml`` runs the same script once, at no corner of its own, because the flow times its own Liberty corners.
+``make flow`` runs ``flow/run.sh``, which takes ``rtl/`` through the stock OpenROAD-flow-scripts for ihp-sg13g2 under ``$FLOW_HOME`` (``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk``) with work folders under ``build/flow``, and then reads the flow's reports (``medra/flow_bench.py``). The script asks make for the final report step's log (``6_report.log``) in place of the stock ``finish`` target, so the GDS merge, which no figure reads, is not run. Nothing is written under ``$FLOW_HOME``. ``NUM_CORES`` sets the flow's threads (2 by default, ``FLOW_CORES`` in make), and ``OR_SEED`` is fixed, so a run repeats. The ``flow`` command bench of ``signoff/medra.toml`` runs the same script once, at no corner of its own, because the flow times its own Liberty corners.
 
-``flow/config.mk`` reads the RTL with the slang front end and loads the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) standard-cell Liberty in every step, so that repair sees setup at slow and hold at fast, with 0.1 ns of setup and hold margin. The clock tree uses clusters of at most 8 sinks, within the Liberty fanout limit, and a buffer distance of 100 µm. Routing tracks are laid on the cells' 0.48 µm by 0.42 µm grid (``flow/make_tracks.tcl``), and the fill cells exclude the decaps.
+``flow/config.mk`` reads the RTL with the slang front end and loads the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) standard-cell Liberty in every step, so that repair sees setup at slow and hold at fast, with 0.1 ns of setup and hold margin. The clock tree uses clusters of at most 8 sinks, within the Liberty fanout limit, and a buffer distance of 100 µm. Routing tracks are laid on the cells' 0.48 µm by 0.42 µm grid (``flow/make_tracks.tcl``), and the fill cells exclude the decaps. Placement aims at a density of 0.45 and keeps one free site on each side of every cell, and global routing uses Metal2 at a capacity adjustment of 0.8 against 0.3 on the other layers (``flow/fastroute.tcl``), so that Metal2 is left mostly to pin access (``doc/failures.rst``, Flow). The metrics reports of every step and the IR drop analysis of the final step are skipped, since no figure reads them.
 
 ``flow/medra_logic.sdc`` holds the timing constraints:
 
@@ -157,9 +157,77 @@ Flow
 
 Every crossing ends on the first flop of a synchroniser (window, busy, load, loaded, spread, centre and the Gray count into the lock detector) or on a word held still while its flag crosses (ratio and step behind load, the edge count behind busy). One divider period, the shorter of the two, keeps each held word ahead of its flag and the Gray bits within one count of each other.
 
-``flow/corner_reports.tcl`` runs at the end of the flow's final step, after its RC extraction, and writes the worst setup and hold path of each path group at each corner (``6_finish_slow.rpt``, ``6_finish_fast.rpt``). The bench prints ``route_violations``, the count in the detailed router's DRC report, which must equal the router's last logged count, and ``slack_slow_ns`` and ``slack_fast_ns``, the worst of setup and hold at each corner. A missing report, a missing section or a line that it cannot read fails the bench.
+``flow/corner_reports.tcl`` runs at the end of the flow's final step, after its RC extraction, and writes the worst setup and hold path of each path group at each corner (``6_finish_slow.rpt``, ``6_finish_fast.rpt``). The bench prints ``route_violations``, the count in the detailed router's DRC report, which must equal the router's last logged count, and ``slack_slow_ns`` and ``slack_fast_ns``, the worst of setup and hold at each corner. A missing report, a missing section or a line that it cannot read fails the bench. The bench also prints the wall and CPU time of every step from the time record at the end of its log, and a step log without exactly one such record fails it.
 
 The flow's own ``make lvs`` fails as installed, so it is not run as a check.
+
+Flow time
+~~~~~~~~~
+
+In the clean-clone CI run of bca3056 the flow took 26.5 minutes and 2096 s of CPU. Most of the flow's time goes to detailed routing, and the padding, the Metal2 adjustment and the density of 0.45 above, with the final report step as the target and the unread reports skipped, cut the flow's CPU to 29 to 38% on this machine. The table gives each step's time from the time record at the end of its log, and the whole flow's from ``flow/run.sh``. Every run was ``signoff sim signoff/medra.toml flow --corner tt --out build/runs/NAME`` on two threads, before on 4a65510 and after on ce2fc32. The 8-core machine was shared with other jobs throughout, so no run was quiet. The shared runs had only those jobs beside them, at a mean one-minute load of 12.2 before (about ten ngspice processes) and 5.0 after (two or three). The loaded runs also had six busy loops (``timeout 900 python3 -c 'while True: pass'``, restarted as each ended), at a mean load of 10.8 before and 8.6 after, and in both the flow's two threads got 1.2 cores on average, as two threads beside 12 ngspice processes on 8 cores would get about 1.1. Timings on a shared machine scatter, and the before and after runs could not be given the same neighbours.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step, wall / CPU in s
+     - Before, shared
+     - After, shared
+     - Before, loaded
+     - After, loaded
+   * - Synthesis (``1_*``)
+     - 8.4 / 8.4
+     - 9.7 / 9.9
+     - 25.3 / 12.2
+     - 18.0 / 11.9
+   * - Floorplan, tap cells, power grid (``2_*``)
+     - 4.5 / 4.4
+     - 3.3 / 3.9
+     - 12.7 / 6.0
+     - 5.1 / 3.4
+   * - Placement (``3_*``)
+     - 26.0 / 31.4
+     - 17.1 / 26.5
+     - 57.4 / 42.0
+     - 26.9 / 28.9
+   * - Clock tree (``4_1_cts``)
+     - 8.5 / 8.7
+     - 6.3 / 8.6
+     - 13.8 / 10.5
+     - 6.9 / 6.8
+   * - Global routing and repair (``5_1_grt``)
+     - 49.3 / 70.5
+     - 21.4 / 39.5
+     - 83.3 / 85.9
+     - 25.6 / 33.3
+   * - Detailed routing (``5_2_route``)
+     - 399.2 / 652.1
+     - 101.9 / 193.1
+     - 616.1 / 837.3
+     - 130.2 / 191.1
+   * - Fill cells and density fill (``5_3_fillcell``, ``6_1_fill``)
+     - 1.1 / 1.1
+     - 1.4 / 1.4
+     - 1.2 / 1.2
+     - 1.6 / 1.3
+   * - GDS merge (``6_1_merge``)
+     - 2.6 / 2.5
+     - not run
+     - 2.8 / 2.8
+     - not run
+   * - Extraction and final report (``6_report``)
+     - 15.9 / 18.2
+     - 7.0 / 8.4
+     - 18.0 / 18.6
+     - 8.7 / 8.2
+   * - Whole flow (``flow_wall_s``, ``cpu_total_s``)
+     - 538.6 / 816.1
+     - 188.4 / 312.3
+     - 868.0 / 1038.4
+     - 252.8 / 304.5
+
+Both runs of each configuration gave the same figures, which come from the routed layout after the flow's own RC extraction. Before, the flow gave 0 routing violations, 0.4212 ns of setup and 0.2670 ns of hold slack at slow, and 1.0983 ns of setup and 0.1123 ns of hold slack at fast. After, it gave 0 violations, 0.4234 and 0.2483 ns at slow, and 1.0873 and 0.1021 ns at fast, so ``slack_slow_ns`` is 0.2483 ns and ``slack_fast_ns`` 0.1021 ns. The constraints, the Liberty corners, the derate, ``OR_SEED`` and the router's count of zero violations are unchanged. Under load the flow's wall time fell to 29% and its CPU to 29%. Without the lower density (a86ebbd) the same runs took 193.2 s and 326.6 s shared, and 446.8 s and 381.1 s loaded at a load of 11.0 with four ngspice processes among the neighbours. CI's flow on its slower machine has not been rerun, and at the same shares it would take about 600 to 800 s of CPU and 8 to 10 minutes, an estimate only.
+
+The router's time follows its violation count. Before, its first iteration left 1550 violations and the next two 676 and 594, and after, 801, 51 and 31. An antenna diode added after routing makes it repeat its pin access and two iterations, which the runs before did (about 75 s of wall time on a shared machine) and the runs after did not. That diode depends on the routes, so a change of the logic can bring the repeat back.
 
 Planted faults
 --------------

@@ -254,6 +254,15 @@ Standby case blind to a lost phase
 Decoded profile controls crossing
    Found by reading, not in a run. ``spread && !centre`` was decoded from the sequencer's state without a register and fed the divider domain's synchronisers, which could sample a glitch of the decode. Fix: both lines are registered in the reference domain before they cross.
 
+Flow
+----
+
+Routing violations refused by the bench
+   Symptom: a scratch routing run stopped after its second iteration left 676 violations in ``5_route_drc.rpt``, and the flow bench failed on the report's first line instead of counting them. Cause: the installed OpenROAD writes each violation flush left, with its sources and box indented by a tab and no spaces inside the box's brackets, while the bench expected the space-indented layout of its first test case. A routing miss would therefore have failed the bench without its count. Fix: the bench reads both layouts, and ``tests/cases/flow_drc_four.rpt`` holds four violations taken from that run.
+
+Detailed routing spent on Metal2 pin access
+   Symptom: detailed routing took 399 s of the flow's 539 s of wall time and 652 s of its 816 s of CPU on two threads. Its first iteration left 1550 violations, and the next two, each nearly as long, left 676 and 594. After the second, 667 of the 676 lay on Metal2, and all but five were shorts or spacing violations. Pin access took 57 s of CPU in global routing and 52 s in detailed routing (scratch runs on one thread, two at a time), and a diode added after routing made the router repeat its pin access and two iterations. Cause: Via1 landings on Metal2 need 0.144 µm² of metal, so the landings of abutting cells' pins on neighbouring 0.48 µm tracks clash, while global routing was allowed 70% of Metal2's tracks. Fix: one free site on each side of every cell in global and detailed placement, a capacity adjustment of 0.8 on Metal2 in global routing, and a placement density of 0.45 in place of 0.60 in the same core, which spreads the cells more evenly. In the same kind of scratch run the first iteration then left 801 violations and the next three 51, 31 and 0, pin access took 12 and 13 s, and detailed routing took 185 s of CPU against 756 s, with 0 violations and 0.2483 and 0.1021 ns of slack at slow and fast. The padding and the Metal2 adjustment alone gave 813, 64, 46 and 0 and 226 s, and a density of 0.50 or 0.55 with them 193 and 213 s. A Metal2 adjustment of 0.6 alone left 968 and 261, and a denser core (50% utilisation, density 0.65) left 1646 and 599 and took 820 s of CPU for the whole flow against 916 s.
+
 Divider at the slow corner
 --------------------------
 
