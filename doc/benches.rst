@@ -239,7 +239,7 @@ Planted faults
 
 Six planted faults of ``signoff/medra.toml`` check that the sign-off catches a designer's slip, and the layout fault of ``signoff/tank.toml`` (``tests/faults/tank_gate_on_wrong_bit.patch``) is caught by lvs. A filter resistor drawn at twice its width (``tests/faults/lf_r1_double_width.patch``) halves the loop's crossover and misses the bandwidth row at every corner (0.857 MHz at worst, at ss). A pump whose replica has bit 3 of its down copy drained from out (``tests/faults/cp_replica_bit3_on_out.patch``) leaks from vctrl and misses the spur row at tt and ff (−38.44 and −38.36 dBc). A lock detector that judges a locked loop against ±1 (``tests/faults/lock_detector_ignores_slip.patch``) fails the logic bench's ``single_slip`` case, and a profile reset together with the divider (``tests/faults/profile_reset_with_divider.patch``) fails its ``standby_and_wake`` case. A pump whose down base segment has half its fingers (``tests/faults/cp_down_base_half_width.patch``) is no longer caught by the bandwidth row, which reads 1.343, 1.257 and 1.334 MHz at tt, ss and ff against its 1.2 MHz, because the design now keeps 25% above that limit. That entry stays in as a listed miss in ``signoff/pending``, and the same patch is caught by the pump's own match check below (``cp_down_base_pump_match``). These figures come from the faults group of the clean-clone CI run of 1da971f (schematic blocks with the extracted tank), whose catches the CI run of 4a75cb7 repeated. Each fault reruns its row at every corner, so the faults add to CI the model bench at three corners twice (with the standby power at tt), the spur bench at three corners, two logic runs and the pump check on a clean and a patched copy. signoff gives each fault an equal share of the run's cores. Each fault's slip and figures are in the design review, Planted faults.
 
-The pump's up/down match has an own check, ``make check-pump``, which the fifth fault (``cp_down_base_pump_match``) runs on a copy with the half-width down base. The target runs the ``pump_match`` bench (``benches/pump_match.sp``) at tt, ss and ff side by side (``signoff sim signoff/medra.toml pump_match --corner tt,ss,ff -j 3 --out build/pump_match``, schematic pump). That bench has no row. Its circuit and its operating points are those of the ``cp`` bench's static currents, in the same order, and it leaves out the cp bench's power, standby, pulse-charge and enable runs, which the check does not read. ``medra/pump_match.py`` then recomputes 200 × |up − down| / (up + down) at each of the 16 codes and the five control voltages from 0.25 to 0.85 V, compares the worst with the bench's ``mismatch_pct_max``, and fails a corner over the plan's 2% as well as a missing log, line or number.
+The pump's up/down match has an own check, ``make check-pump``, which the fifth fault (``cp_down_base_pump_match``) runs on a copy with the half-width down base. The target runs the ``pump_match`` bench (``benches/pump_match.sp``) at tt, ss and ff side by side (``signoff sim signoff/medra.toml pump_match --corner tt,ss,ff -j 3 --out build/pump_match``, schematic pump). That bench has no row. Its circuit and its operating points are those of the ``cp`` bench's static currents, in the same order, and it leaves out the cp bench's power, standby, pulse-charge and enable runs, which the check does not read. ``medra/pump_match.py`` then recomputes 200 × \|up − down\| / (up + down) at each of the 16 codes and the five control voltages from 0.25 to 0.85 V, compares the worst with the bench's ``mismatch_pct_max``, and fails a corner over the plan's 2% as well as a missing log, line or number.
 
 On the committed pump ``make check-pump`` gave a worst mismatch of 0.653% at tt, 0.779% at ss (1.14 V) and 0.576% at ff, each at code 15 and 0.85 V. On patched copies the half-width down base read 65.9, 65.8 and 66.0% at tt, ss and ff, at code 0, and the replica fault (``tests/faults/cp_replica_bit3_on_out.patch``) read 61.6, 61.8 and 61.2% at code 8, so the check catches both with "over the 2.0% limit". These figures come from commit 52c8299 (schematic pump). The same target on commit cab19ae, which ran the ``cp`` bench, printed each of the 160 currents and the ``mismatch_pct_max`` of every corner to the same digits, on the clean pump and with the half-width down base.
 

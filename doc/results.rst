@@ -415,7 +415,7 @@ The leaf benches were run on the schematics while each block was designed, befor
      - ``bias`` with ``--at``
    * - Pump up/down mismatch over 0.25 to 0.85 V, every code
      - 0.653% at tt, 0.779% at ss, 0.576% at ff, each at code 15 and 0.85 V (plan: at most 2%)
-     - ``cp`` at three corners, ``make check-pump``
+     - ``pump_match`` at three corners, ``make check-pump``
    * - Cross-coupled length from the length sweep at 3.70 GHz and 2.67 mA, tt, extracted tank
      - 0.13 µm kept (no interior optimum, ``doc/figures/lopt.png``)
      - ``make lopt``, 4304 s of CPU
