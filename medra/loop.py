@@ -1,3 +1,4 @@
+import math
 import resource
 import subprocess
 import sys
@@ -17,9 +18,9 @@ TRANSISTOR_CYCLES = 10
 WINDOW_CYCLES = 32
 START = characterise.START
 WORKERS = 3
-# the lock band's curve in three runs side by side, each evenly spaced as the tuning deck needs; the outer
-# taps' run shares the third worker with the last point
-TUNING_PARTS = [design.TUNING_POINTS[0:3], design.TUNING_POINTS[3:6], design.TUNING_POINTS[6:7]]
+# the curve is measured this far beyond the preset and lock points as the taps' chords place them; the
+# settling run's overshoot at tt reached 17 mV
+MARGIN = 0.05
 # a single correction's change of vctrl is swamped by the pump's own dip while both halves are on and by the
 # oscillator's ripple, so errors under 60 ps have no readable sign here (the spur bench measures the true
 # zero-charge offset, a few ps)
@@ -39,9 +40,11 @@ def settling(corner, curve, band, code, vctrl, word, first, delay, tank_cm):
     """Detector, pump, filter, precharge and bias on transistors around the fitted oscillator and divider,
     with the tank at the band loading vctrl and its sides held at tank_cm.
 
+    The oscillator is fitted to the curve, {grid index: frequency}, straight between its points.
     The divider model's first edge comes `first` seconds after release, as the transistor divider's does.
     """
-    frequency = float(np.interp(vctrl, design.TUNING_POINTS, curve))
+    points, frequencies = curve_lists(curve)
+    frequency = float(np.interp(vctrl, points, frequencies))
     edge = 0.5 / design.F_REF
     while edge + PHASE_ERROR - first < START:
         edge += 1 / design.F_REF
@@ -50,14 +53,25 @@ def settling(corner, curve, band, code, vctrl, word, first, delay, tank_cm):
     folder = corner.folder / "settling"
     folder.mkdir(parents=True, exist_ok=True)
     compile_divider(folder, word, max(1, round((first - delay) * frequency)))
-    parameters = {"f_ref": design.F_REF, "band": band, "code": code, "release": f"{release:.6g}",
-                  "stop": f"{stop:.6g}", "vctrl_start": vctrl, "divider_delay": f"{max(delay, 1e-12):.4g}",
-                  "tank_cm": f"{tank_cm:.5f}"}
-    for index, (point, value) in enumerate(zip(design.TUNING_POINTS, curve)):
-        parameters[f"vctrl_{index}"] = f"{point:.6g}"
-        parameters[f"f_{index}"] = f"{value:.6g}"
-    corner.run("settling", "settling", parameters)
+    (folder / "oscillator.sp").write_text(oscillator_model(points, frequencies))
+    corner.run("settling", "settling", {
+        "f_ref": design.F_REF, "band": band, "code": code, "release": f"{release:.6g}",
+        "stop": f"{stop:.6g}", "vctrl_start": vctrl, "divider_delay": f"{max(delay, 1e-12):.4g}",
+        "tank_cm": f"{tank_cm:.5f}",
+    })
     return release, stop, measure.read_raw(folder / "settling.raw"), measure.vcd_rises(folder / "settling.vcd", "vco_d")
+
+
+def oscillator_model(points, frequencies):
+    """The settling deck's oscillator.sp: a d_osc through the measured points, which it extends straight."""
+    if len(points) != len(frequencies) or len(points) < 2:
+        raise SimulationError(f"the fitted oscillator needs two points or more, not {len(points)}")
+    if np.any(np.diff(points) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise SimulationError(f"the fitted oscillator's curve does not rise: {list(zip(points, frequencies))}")
+    controls = " ".join(f"{point:.6g}" for point in points)
+    values = " ".join(f"{value:.6g}" for value in frequencies)
+    return (f".model oscillator d_osc(cntl_array=[{controls}]\n+ freq_array=[{values}]\n"
+            "+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)\n")
 
 
 def transistors(corner, band, code, vctrl, first):
@@ -138,30 +152,113 @@ def period_mean(time, signal, osc, at, before, periods=SIGN_PERIODS):
     return float(np.trapezoid(np.interp(grid, time, signal), grid) / (edges[-1] - edges[0]))
 
 
-def lock_band(corner, taps):
-    """Band, pump code, the lock band's curve and the tank's common mode, as the logic finds band and code.
+def curve_indices(low, high, points=design.TUNING_POINTS):
+    """Indices of the tuning points on which the curve from low to high volts is that of all the points.
 
-    The search runs at the measured mid tap and the taps are counted at the spread's centre, the mid tap
-    by the search itself and the outer ones by their own run, which keeps the tank for its common mode.
+    The fitted oscillator runs straight between points, and the model's PCHIP takes its slope at a point from
+    both neighbours, so the points around the span get one more on each side.
     """
-    band, searched = characterise.search_band(corner, design.search_ratio() * design.F_REF, taps[1],
-                                              workers=WORKERS)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        parts = [pool.submit(characterise.tuning, corner, f"tuning_{index}", [band], points)
-                 for index, points in enumerate(TUNING_PARTS[:2])]
-        outer = pool.submit(characterise.tuning, corner, "tap_counts", [band], [taps[0], taps[2]], keep_tank=True)
-        parts.append(pool.submit(characterise.tuning, corner, "tuning_2", [band], TUNING_PARTS[2]))
-        curve = [frequency for part in parts for frequency in part.result()[band]]
-        low, high = outer.result()[band]
-    at_taps = [low, searched[band], high]
+    last = len(points) - 1
+    below = [index for index, point in enumerate(points) if point <= low]
+    above = [index for index, point in enumerate(points) if point >= high]
+    start = below[-1] if below else 0
+    end = max(above[0] if above else last, start + 1)
+    if end > last:
+        start, end = last - 1, last
+    return list(range(max(start - 1, 0), min(end + 1, last) + 1))
+
+
+def exact_span(indices, points=design.TUNING_POINTS):
+    """Control voltages between which a curve on these consecutive tuning points is that of all the points."""
+    last = len(points) - 1
+    low = points[indices[0] + 1] if indices[0] > 0 else -math.inf
+    high = points[indices[-1] - 1] if indices[-1] < last else math.inf
+    return low, high
+
+
+def curve_lists(curve):
+    """Control voltages and frequencies of a curve held as {tuning point index: frequency}."""
+    indices = sorted(curve)
+    if not indices or indices != list(range(indices[0], indices[-1] + 1)):
+        raise SimulationError(f"the curve's points are not consecutive: {indices}")
+    return [design.TUNING_POINTS[index] for index in indices], [curve[index] for index in indices]
+
+
+def lock_point(curve, frequency):
+    """Control voltage of a frequency, straight between the two neighbouring measured points around it, as
+    np.interp gives it on the whole curve; None where no such pair was measured."""
+    for index in sorted(curve):
+        if index + 1 in curve and curve[index] <= frequency <= curve[index + 1]:
+            return float(np.interp(frequency, [curve[index], curve[index + 1]],
+                                   design.TUNING_POINTS[index:index + 2]))
+    return None
+
+
+def chord_point(taps, at_taps, frequency):
+    """Control voltage of a frequency on the taps' chords, extended straight past the outer taps."""
+    lower = 0 if frequency <= at_taps[1] else 1
+    slope = (taps[lower + 1] - taps[lower]) / (at_taps[lower + 1] - at_taps[lower])
+    return taps[lower] + (frequency - at_taps[lower]) * slope
+
+
+def calibrate(taps, at_taps):
+    """Counts at the taps over the logic's window and the pump code of the calibration rule on them."""
     if np.any(np.diff(at_taps) <= 0):
-        raise SimulationError(f"band {band} does not tune upwards across the taps: {at_taps}")
+        raise SimulationError(f"the lock band does not tune upwards across the taps: {at_taps}")
     counts = [design.edge_count(frequency, design.search_ratio()) for frequency in at_taps]
     code = design.pump_code(*counts)
     if code is None:
         raise SimulationError(f"calibration failed: counts {counts} against G0 {design.gain_target()}")
-    tank_cm = characterise.tank_common_mode(corner, "tap_counts", band, 2)
-    return band, code, curve, at_taps, counts, tank_cm
+    return counts, code
+
+
+def curve_points(corner, band, indices, name="curve"):
+    """{index: frequency} at tuning points, one run each, in turn."""
+    return {index: characterise.tuning(corner, f"{name}_v{index}", [band], [design.TUNING_POINTS[index]])[band][0]
+            for index in indices}
+
+
+def lock_band(corner, taps, pool):
+    """Band, counts, pump code and tank common mode as the logic finds them, and the curve's first point.
+
+    The search runs at the measured mid tap and the taps are counted at the spread's centre, the mid tap by
+    the search itself and the outer ones by runs of their own, which keep the tank for its common mode.
+    The tuning point above the mid tap runs beside them, since the lock points lie near it.
+    """
+    band, searched = characterise.search_band(corner, design.search_ratio() * design.F_REF, taps[1],
+                                              workers=WORKERS)
+    outer = [pool.submit(characterise.tuning, corner, f"tap_{name}", [band], [tap], keep_tank=True)
+             for name, tap in (("low", taps[0]), ("high", taps[2]))]
+    above = next((index for index, point in enumerate(design.TUNING_POINTS) if point > taps[1]),
+                 len(design.TUNING_POINTS) - 1)
+    curve = pool.submit(curve_points, corner, band, [above])
+    low, high = (run.result()[band][0] for run in outer)
+    at_taps = [low, searched[band], high]
+    counts, code = calibrate(taps, at_taps)
+    tank_cm = float(np.mean([characterise.tank_common_mode(corner, f"tap_{name}", band, 1)
+                             for name in ("low", "high")]))
+    return band, code, at_taps, counts, tank_cm, curve.result()
+
+
+def segment(vctrl, points=design.TUNING_POINTS):
+    """Index of the tuning point that starts the segment holding vctrl, the end segments extended outwards."""
+    return min(max(int(np.searchsorted(points, vctrl, side="right")) - 1, 0), len(points) - 2)
+
+
+def lock_bracket(corner, band, curve, frequency, estimate):
+    """The two neighbouring tuning points around a frequency, starting from the segment of its estimated
+    control voltage; returns the points measured here, which the curve did not yet hold."""
+    index = segment(estimate)
+    measured = dict(curve)
+    while lock_point(measured, frequency) is None:
+        missing = [point for point in (index, index + 1) if point not in measured]
+        if missing:
+            measured.update(curve_points(corner, band, missing, "lock"))
+            continue
+        index += -1 if frequency < measured[index] else 1
+        if not 0 <= index < len(design.TUNING_POINTS) - 1:
+            raise SimulationError(f"band {band} does not reach {frequency:.4g} Hz over the window: {measured}")
+    return {key: value for key, value in measured.items() if key not in curve}
 
 
 def logic_pump_code(folder, counts, target=None):
@@ -185,11 +282,15 @@ def logic_pump_code(folder, counts, target=None):
 
 
 def blocks(corner, band, code, vctrl, tank_cm):
-    """The pump at every code, the filter alone and with its loads, and the detector's reset width."""
-    pump = characterise.pump(corner, range(16), vctrl)
+    """The pump at its code, the filter alone and with its loads at the tuning points around vctrl, and the
+    detector's reset width."""
+    up, down = characterise.pump(corner, [code], vctrl)[code]
     r1, c1, c2 = characterise.filter_values(corner)
-    loaded = characterise.filter_loads(corner, band, code, tank_cm, design.TUNING_POINTS)
-    return pump, (r1, c1, c2), [fit[2] for fit in loaded], characterise.reset_width(corner)
+    index = segment(vctrl)
+    points = design.TUNING_POINTS[index:index + 2]
+    loaded = characterise.filter_loads(corner, band, code, tank_cm, points)
+    return (up, down), (r1, c1, c2), dict(zip(range(index, index + 2), (fit[2] for fit in loaded))), \
+        characterise.reset_width(corner)
 
 
 def main():
@@ -197,46 +298,66 @@ def main():
     corner = characterise.Corner()
     target = design.N_NOMINAL * design.F_REF
     target_step = design.N_STEP * design.F_REF
-
-    # characterisation at the corner, at most WORKERS ngspice processes at once
-    taps = characterise.taps(corner)
-    band, code, curve, at_taps, counts, tank_cm = lock_band(corner, taps)
-    if np.any(np.diff(curve) <= 0):
-        raise SimulationError(f"band {band} does not tune upwards: {curve}")
-    if not curve[0] <= target_step <= curve[-1]:
-        raise SimulationError(f"band {band} does not reach {target_step:.4g} Hz over the window: {curve}")
-    vctrl = float(np.interp(target, curve, design.TUNING_POINTS))
-    vlock = float(np.interp(target_step, curve, design.TUNING_POINTS))
-    nearest = int(np.argmin(np.abs(np.subtract(design.TUNING_POINTS, vctrl))))
-    kvco = float(np.gradient(curve, design.TUNING_POINTS)[nearest])
-
-    print(f"band = {band}")
-    print(f"vctrl_preset = {vctrl:.5f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.4f}")
-    for name, tap, frequency, count in zip(("low", "mid", "high"), taps, at_taps, counts):
-        print(f"tap_{name} = {tap:.5f}")
-        print(f"f_tap_{name}_ghz = {frequency / 1e9:.6f}")
-        print(f"count_tap_{name} = {count}")
-    print(f"pump_code = {code}")
-    logic_code = logic_pump_code(corner.folder / "gain_calibration", counts)
-    print(f"pump_code_logic = {logic_code if logic_code is not None else -1}")
-    print(f"tank_cm = {tank_cm:.4f}")
-    for index in range(len(design.TUNING_POINTS)):
-        print(f"f_lock_band_v{index} = {curve[index]:.6e}")
-    sys.stdout.flush()
-    if logic_code != code:
-        raise SimulationError(f"pump code {code} against the logic's {logic_code} on counts {counts}")
     word = mash.word_from_ratio(design.N_STEP)
 
-    # the first edge, then the two runs side by side; the blocks that only the model needs take the third worker
-    with ThreadPoolExecutor(WORKERS - 1) as pool:
+    # characterisation at the corner, at most WORKERS ngspice processes at once
+    with ThreadPoolExecutor(WORKERS) as pool:
+        taps = characterise.taps(corner)
+        band, code, at_taps, counts, tank_cm, curve = lock_band(corner, taps, pool)
+        print(f"band = {band}")
+        for name, tap, frequency, count in zip(("low", "mid", "high"), taps, at_taps, counts):
+            print(f"tap_{name} = {tap:.5f}")
+            print(f"f_tap_{name}_ghz = {frequency / 1e9:.6f}")
+            print(f"count_tap_{name} = {count}")
+        print(f"pump_code = {code}")
+        print(f"tank_cm = {tank_cm:.4f}")
+        sys.stdout.flush()
+
+        # the lock point's neighbours first, so that the first-edge run starts as soon as they are known
+        estimates = [chord_point(taps, at_taps, frequency) for frequency in (target, target_step)]
+        indices = curve_indices(min(estimates) - MARGIN, max(estimates) + MARGIN)
+        bracket = pool.submit(lock_bracket, corner, band, curve, target_step, estimates[1])
+        rest = [index for index in indices if index not in curve and index - segment(estimates[1]) not in (0, 1)]
+        parts = [pool.submit(curve_points, corner, band, rest[part::WORKERS - 1]) for part in range(WORKERS - 1)]
+        logic_code = logic_pump_code(corner.folder / "gain_calibration", counts)
+        print(f"pump_code_logic = {logic_code if logic_code is not None else -1}")
+        sys.stdout.flush()
+        if logic_code != code:
+            raise SimulationError(f"pump code {code} against the logic's {logic_code} on counts {counts}")
+        curve.update(bracket.result())
+        vlock = lock_point(curve, target_step)
+        edge = pool.submit(characterise.first_edge, corner, band, vlock)
+        for part in parts:
+            curve.update(part.result())
+
+        # the curve over the preset and lock points as measured, where the estimate fell short
+        vctrl = lock_point(curve, target)
+        if vctrl is None:
+            curve.update(lock_bracket(corner, band, curve, target, estimates[0]))
+            vctrl = lock_point(curve, target)
+        indices = curve_indices(min(vctrl, vlock) - MARGIN, max(vctrl, vlock) + MARGIN)
+        curve.update(curve_points(corner, band, [index for index in indices if index not in curve]))
+        curve = {index: curve[index] for index in indices}
+        points, frequencies = curve_lists(curve)
+        if np.any(np.diff(frequencies) <= 0):
+            raise SimulationError(f"band {band} does not tune upwards: {curve}")
         side = pool.submit(blocks, corner, band, code, vctrl, tank_cm)
-        first, delay = characterise.first_edge(corner, band, vlock)
+        nearest = int(np.argmin(np.abs(np.subtract(points, vctrl))))
+        kvco = float(np.gradient(frequencies, points)[nearest])
+        print(f"vctrl_preset = {vctrl:.5f}")
+        print(f"kvco_mhz_per_v = {kvco / 1e6:.4f}")
+        for index in indices:
+            print(f"f_lock_band_v{index} = {curve[index]:.6e}")
+        sys.stdout.flush()
+
+        # the two long runs as soon as the first edge is known, the transistor run first
+        first, delay = edge.result()
         print(f"first_delay_ns = {first * 1e9:.4f}")
         print(f"divider_delay_ns = {delay * 1e9:.4f}")
         sys.stdout.flush()
+        loop = pool.submit(transistors, corner, band, code, vlock, first)
         settled = pool.submit(settling, corner, curve, band, code, vctrl, word, first, delay, tank_cm)
-        release, stop, waves = transistors(corner, band, code, vlock, first)
+        release, stop, waves = loop.result()
 
         # transistors alone, started in lock
         osc, divider, ref, checked, count_errors, signs, sign_errors = counts_and_signs(waves, corner.vdd, release)
@@ -255,14 +376,13 @@ def main():
         print(f"power_mw = {power * 1e3:.4f}")
         sys.stdout.flush()
 
-        pump, (r1, c1, c2), loaded, reset_width = side.result()
-        icp_up, icp_dn = pump[code]
+        (icp_up, icp_dn), (r1, c1, c2), loaded, reset_width = side.result()
         print(f"icp_up_ua = {icp_up * 1e6:.4f}")
         print(f"icp_dn_ua = {icp_dn * 1e6:.4f}")
         print(f"filter_r1_kohm = {r1 / 1e3:.4f}")
         print(f"filter_c1_pf = {c1 * 1e12:.4f}")
         print(f"filter_c2_pf = {c2 * 1e12:.4f}")
-        for index, capacitance in enumerate(loaded):
+        for index, capacitance in loaded.items():
             print(f"c2_loaded_v{index}_pf = {capacitance * 1e12:.4f}")
         print(f"reset_width_ps = {reset_width * 1e12:.1f}")
         sys.stdout.flush()
@@ -296,18 +416,27 @@ def main():
 
     # the model at the parameters measured above, on the settling run's step
     # restart_time is left at zero, since a step from lock never restarts the oscillator
+    # the step runs at one code, so every code's entry holds that code's currents
     print("the model is compared with the settling run, not with the transistor run")
     parameters = model.Parameters(
-        f_ref=design.F_REF,
-        curves=[[list(design.TUNING_POINTS), list(curve)] if index == band else None for index in range(16)],
-        icp_up=[pump[index][0] for index in range(16)], icp_dn=[pump[index][1] for index in range(16)],
-        r1=r1, c1=c1, c2=c2, taps=tuple(taps), divider_delay=delay, reset_width=reset_width,
-        restart_time=0.0, first_delay=first, corner=corner.name, c2_loaded=[list(design.TUNING_POINTS), loaded],
-        source=f"python3 -m medra.loop at {corner.name}, lock band only")
+        f_ref=design.F_REF, curves=[[points, frequencies] if index == band else None for index in range(16)],
+        icp_up=[icp_up] * 16, icp_dn=[icp_dn] * 16, r1=r1, c1=c1, c2=c2, taps=tuple(taps), divider_delay=delay,
+        reset_width=reset_width, restart_time=0.0, first_delay=first, corner=corner.name,
+        c2_loaded=[[design.TUNING_POINTS[index] for index in loaded], list(loaded.values())],
+        source=f"python3 -m medra.loop at {corner.name}, lock band, pump code and loads at the preset only")
     print(f"c2_lock_pf = {parameters.c2_at(vctrl) * 1e12:.4f}")
     print(f"third_pole_mhz = {float(model.third_pole(parameters, parameters.c2_at(vctrl))) / 1e6:.4f}")
     error = model_error(parameters, band, code, vctrl, phase_error, first_ref[0] - release, measured)
     print(f"model_error_pct = {error:.3f}")
+
+    # both runs must stay where the curve's points give the whole curve's fit
+    low, high = exact_span(indices)
+    swings = {"settling run": waves["v(vctrl)"][time >= release],
+              "model": model_voltages(parameters, band, code, vctrl, phase_error, measured[0][-1])}
+    for name, swing in swings.items():
+        if swing.min() < low or swing.max() > high:
+            raise SimulationError(f"the {name}'s vctrl swung from {swing.min():.4f} to {swing.max():.4f} V, "
+                                  f"outside {low} to {high} V, where the curve's points give its fit")
     print(f"cpu_total_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     print(f"wall_s = {clock.time() - started:.1f}")
 
@@ -324,6 +453,14 @@ def model_error(parameters, band, code, vctrl, phase_error, lead, measured):
                                                            design.N_STEP, phase_error, duration)
     step = (design.N_STEP - design.N_NOMINAL) * design.F_REF
     return model.model_error_pct((model_times - 1 / design.F_REF, model_frequencies), (times - lead, frequencies), step)
+
+
+def model_voltages(parameters, band, code, vctrl, phase_error, duration):
+    """vctrl at each reference edge of the model's step, run as model_error runs it."""
+    cycles = int(round((duration + 16 / design.F_REF) / parameters.period))
+    run = model.simulate(parameters, mash.word_from_ratio(design.N_STEP), cycles, band, code, vctrl,
+                         phase_error=phase_error)
+    return run.vctrl
 
 
 def trajectory(folder, time, osc, ref, vctrl, release, title=""):

@@ -1,3 +1,4 @@
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -227,36 +228,191 @@ def counted(monkeypatch):
         calls.append((name, tuple(points), keep_tank))
         return {bands[0]: [float(oscillator(point)) for point in points]}
 
+    levels = {"tap_low": 0.81, "tap_high": 0.84}
     monkeypatch.setattr(characterise, "search_band", search)
     monkeypatch.setattr(characterise, "tuning", tuning)
-    monkeypatch.setattr(characterise, "tank_common_mode", lambda corner, name, band, count: (name, band, count))
+    monkeypatch.setattr(characterise, "tank_common_mode",
+                        lambda corner, name, band, count: levels[name] + (band - 9) + (count - 1))
     return loop, calls
 
 
 def test_pump_code_comes_from_the_counts_at_the_taps(counted):
     loop, calls = counted
     taps = [0.235, 0.38, 0.525]
-    band, code, curve, at_taps, counts, tank_cm = loop.lock_band(None, taps)
+    with ThreadPoolExecutor(3) as pool:
+        band, code, at_taps, counts, tank_cm, curve = loop.lock_band(None, taps, pool)
     assert band == 9
     assert at_taps == pytest.approx(oscillator(taps))
     assert counts == [design.edge_count(float(frequency), design.search_ratio()) for frequency in oscillator(taps)]
     assert code == design.pump_code(*counts)
     # the seven-point curve holds its first value below 0.25 V, which would read the low tap high
-    interpolated = [design.edge_count(float(np.interp(tap, design.TUNING_POINTS, curve)), design.search_ratio())
+    whole = oscillator(design.TUNING_POINTS)
+    interpolated = [design.edge_count(float(np.interp(tap, design.TUNING_POINTS, whole)), design.search_ratio())
                     for tap in taps]
     assert design.pump_code(*interpolated) != code
-    assert curve == pytest.approx(oscillator(design.TUNING_POINTS))
-    assert ("tap_counts", (0.235, 0.525), True) in calls
+    assert ("tap_low", (0.235,), True) in calls and ("tap_high", (0.525,), True) in calls
     assert ("search", 0.38, loop.WORKERS) in calls
-    assert tank_cm == ("tap_counts", 9, 2)
+    assert tank_cm == pytest.approx(0.825)
+    # the tuning point above the mid tap runs beside the taps
+    assert curve == {2: pytest.approx(float(oscillator(0.45)))}
+    assert ("curve_v2", (0.45,), False) in calls
 
 
 def test_a_band_that_does_not_rise_across_the_taps_fails(counted, monkeypatch):
     from medra import characterise
     loop, _ = counted
     monkeypatch.setattr(characterise, "search_band", lambda corner, target, vctrl, workers=1: (9, {9: 3.9e9}))
+    with pytest.raises(SimulationError), ThreadPoolExecutor(3) as pool:
+        loop.lock_band(None, [0.235, 0.38, 0.525], pool)
+
+
+# the lock band's curve at the tuning points that the runs need
+
+def bent(vctrl):
+    """A band that bends at every tuning point, so that fits on fewer points differ wherever they can."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    return 3.6e9 + 200e6 * vctrl - 80e6 * vctrl ** 2 + 1e6 * np.sin(31 * vctrl)
+
+
+@pytest.mark.parametrize("low, high, indices", [
+    (0.3711, 0.5057, [0, 1, 2, 3, 4]),
+    (0.46, 0.54, [1, 2, 3, 4]),
+    (0.45, 0.45, [1, 2, 3, 4]),
+    (0.10, 0.22, [0, 1, 2]),
+    (0.80, 0.95, [4, 5, 6]),
+    (0.20, 0.90, [0, 1, 2, 3, 4, 5, 6]),
+])
+def test_curve_indices_cover_the_span_and_one_point_beyond(low, high, indices):
+    from medra.loop import curve_indices, exact_span
+    assert curve_indices(low, high) == indices
+    start, stop = exact_span(indices)
+    assert start <= low and high <= stop
+
+
+def test_exact_span_is_open_only_at_the_ends_of_the_grid():
+    from medra.loop import exact_span
+    assert exact_span([0, 1, 2, 3, 4]) == (-np.inf, 0.55)
+    assert exact_span([1, 2, 3, 4]) == (0.45, 0.55)
+    assert exact_span([4, 5, 6]) == (0.75, np.inf)
+
+
+@pytest.mark.parametrize("indices", [[0, 1, 2, 3, 4], [1, 2, 3, 4], [2, 3, 4, 5, 6], [0, 1, 2]])
+def test_a_curve_on_fewer_points_is_the_whole_fit_over_its_exact_span(indices):
+    from medra import model
+    from medra.loop import exact_span
+    points = [design.TUNING_POINTS[index] for index in indices]
+    whole = model.Curve(design.TUNING_POINTS, bent(design.TUNING_POINTS))
+    part = model.Curve(points, bent(points))
+    low, high = exact_span(indices)
+    inside = np.linspace(max(low, 0.1), min(high, 1.0), 801)
+    assert np.array_equal(part(inside), whole(inside))
+    assert np.array_equal(np.interp(inside, points, bent(points)),
+                          np.interp(inside, design.TUNING_POINTS, bent(design.TUNING_POINTS)))
+    # one segment further in, on a side that the grid goes on, the fits part
+    outside = [voltage for voltage in (low - 0.05, high + 0.05) if np.isfinite(voltage)]
+    assert outside and not np.allclose(part(outside), whole(outside), rtol=0, atol=1.0)
+
+
+def test_lock_point_is_the_whole_curves_interpolation():
+    from medra.loop import lock_point
+    frequencies = bent(design.TUNING_POINTS)
+    curve = {1: frequencies[1], 2: frequencies[2], 3: frequencies[3]}
+    for target in (frequencies[1] + 1e6, frequencies[2], 0.5 * (frequencies[2] + frequencies[3])):
+        assert lock_point(curve, target) == float(np.interp(target, frequencies, design.TUNING_POINTS))
+    assert lock_point(curve, frequencies[3] + 1e6) is None
+    assert lock_point({1: frequencies[1], 3: frequencies[3]}, frequencies[2]) is None
+
+
+def test_chord_point_reads_and_extends_the_taps_chords():
+    from medra.loop import chord_point
+    taps, at_taps = [0.3, 0.4, 0.5], [3.60e9, 3.70e9, 3.75e9]
+    assert chord_point(taps, at_taps, 3.65e9) == pytest.approx(0.35)
+    assert chord_point(taps, at_taps, 3.725e9) == pytest.approx(0.45)
+    assert chord_point(taps, at_taps, 3.80e9) == pytest.approx(0.6)
+    assert chord_point(taps, at_taps, 3.55e9) == pytest.approx(0.25)
+
+
+@pytest.fixture
+def grid(monkeypatch):
+    from medra import loop
+    measured = []
+
+    def curve_points(corner, band, indices, name="curve"):
+        measured.extend(indices)
+        return {index: float(bent(design.TUNING_POINTS[index])) for index in indices}
+
+    monkeypatch.setattr(loop, "curve_points", curve_points)
+    return loop, measured
+
+
+def test_lock_bracket_measures_the_points_around_the_lock_point(grid):
+    loop, measured = grid
+    frequencies = bent(design.TUNING_POINTS)
+    target = 0.3 * frequencies[2] + 0.7 * frequencies[3]
+    assert loop.lock_bracket(None, 6, {2: frequencies[2]}, target, 0.47) == {3: frequencies[3]}
+    assert measured == [3]
+
+
+@pytest.mark.parametrize("estimate", [0.28, 0.84])
+def test_lock_bracket_walks_from_a_wrong_estimate(grid, estimate):
+    loop, measured = grid
+    frequencies = bent(design.TUNING_POINTS)
+    target = 0.5 * (frequencies[3] + frequencies[4])
+    found = loop.lock_bracket(None, 6, {}, target, estimate)
+    assert 3 in found and 4 in found
+    assert loop.lock_point(found, target) == float(np.interp(target, frequencies, design.TUNING_POINTS))
+
+
+def test_lock_bracket_fails_beyond_the_window(grid):
+    loop, _ = grid
     with pytest.raises(SimulationError):
-        loop.lock_band(None, [0.235, 0.38, 0.525])
+        loop.lock_bracket(None, 6, {}, float(bent(0.9)), 0.8)
+    with pytest.raises(SimulationError):
+        loop.lock_bracket(None, 6, {}, float(bent(0.2)), 0.3)
+
+
+def test_curve_lists_need_consecutive_points():
+    from medra.loop import curve_lists
+    assert curve_lists({3: 3.72e9, 2: 3.70e9}) == ([0.45, 0.55], [3.70e9, 3.72e9])
+    with pytest.raises(SimulationError):
+        curve_lists({1: 3.68e9, 3: 3.72e9})
+    with pytest.raises(SimulationError):
+        curve_lists({})
+
+
+def test_oscillator_model_lists_the_points_in_order():
+    from medra.loop import oscillator_model
+    text = oscillator_model([0.35, 0.45, 0.55], [3.68549e9, 3.70527e9, 3.72239e9])
+    assert "cntl_array=[0.35 0.45 0.55]" in text
+    assert "freq_array=[3.68549e+09 3.70527e+09 3.72239e+09]" in text
+    assert text.startswith(".model oscillator d_osc(")
+    with pytest.raises(SimulationError):
+        oscillator_model([0.35, 0.45], [3.70527e9, 3.68549e9])
+    with pytest.raises(SimulationError):
+        oscillator_model([0.45], [3.70527e9])
+
+
+def test_blocks_measure_the_pump_at_its_code_and_the_loads_around_vctrl(monkeypatch):
+    from medra import characterise, loop
+    calls = {}
+
+    def pump(corner, codes, vctrl):
+        calls["pump"] = (list(codes), vctrl)
+        return {code: (80e-6 + code * 1e-6, 81e-6 + code * 1e-6) for code in codes}
+
+    def loads(corner, band, code, tank_cm, points):
+        calls["loads"] = list(points)
+        return [(2e4, 35e-12, 1e-12 + point * 1e-12, 0.0) for point in points]
+
+    monkeypatch.setattr(characterise, "pump", pump)
+    monkeypatch.setattr(characterise, "filter_values", lambda corner: (2e4, 35e-12, 1e-12))
+    monkeypatch.setattr(characterise, "filter_loads", loads)
+    monkeypatch.setattr(characterise, "reset_width", lambda corner: 555e-12)
+    (up, down), _, loaded, width = loop.blocks(None, 6, 9, 0.4234, 0.824)
+    assert calls == {"pump": ([9], 0.4234), "loads": [0.35, 0.45]}
+    assert (up, down) == pytest.approx((89e-6, 90e-6))
+    assert loaded == {1: pytest.approx(1.35e-12), 2: pytest.approx(1.45e-12)}
+    assert width == 555e-12
 
 
 # pump code of the logic itself

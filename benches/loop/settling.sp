@@ -67,11 +67,9 @@ rtankp tank_drive p 10
 rtankn tank_drive n 10
 xtank vdd 0 vctrl b0 b1 b2 b3 p n tank_load_quasi_static
 
-* oscillator fitted to the lock band's tuning curve at this corner
+* oscillator fitted to the lock band's tuning curve at this corner, its .model in oscillator.sp
 avco vctrl vco_d oscillator
-.model oscillator d_osc(cntl_array=[{vctrl_0} {vctrl_1} {vctrl_2} {vctrl_3} {vctrl_4} {vctrl_5} {vctrl_6}]
-+ freq_array=[{f_0} {f_1} {f_2} {f_3} {f_4} {f_5} {f_6}]
-+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
+.include oscillator.sp
 
 * divider and modulator (divider.vvp, compiled in the run folder), with the divider's measured delay
 arelease [reset_n] [rst_n_d] sense
