@@ -6,7 +6,7 @@ Every block has a leaf bench of its own, a plain ngspice deck under ``benches/``
 Closed-loop bench
 -----------------
 
-The ``loop`` bench (``medra/loop.py``) is a command bench with every leaf cell. At each corner it first characterises what the loop is preset from: a binary search of the band code against the spread's centre, 29.6 × (1 − 0.0025) × 125 MHz, at the mid tap followed by the nearer neighbour, the lock band's tuning curve at seven control voltages with the oscillator loaded by the divider's first cell and ``div2_out``, the precharge taps, the pump at every code, the filter, the detector's reset width and the divider's first edge after release and its delay. The pump code comes from the calibration rule (``medra/design.py``) on the taps' chord that holds the lock count.
+The ``loop`` bench (``medra/loop.py``) is a command bench with every leaf cell. At each corner it first characterises what the loop is preset from: the precharge taps, a binary search of the band code against the spread's centre, 29.6 × (1 − 0.0025) × 125 MHz, at the mid tap followed by the nearer neighbour, the band's frequency at the outer taps, the lock band's tuning curve at the tuning points that the runs below visit, with the oscillator loaded by the divider's first cell and ``div2_out``, and the divider's first edge after release and its delay. The pump code comes from the calibration rule (``medra/design.py``) on the taps' chord that holds the lock count. The model comparison also takes the pump's currents at that code, the filter, the filter with its loads at the two tuning points around the preset, and the detector's reset width.
 
 A whole 2.2 µs run with every block on transistors was timed first: a 3 ns slice of the complete transistor deck took 30 s of CPU at typical, so 2.2 µs would need about six hours. The bench therefore takes the two-run form:
 
@@ -15,7 +15,9 @@ A whole 2.2 µs run with every block on transistors was timed first: a 3 ns slic
 
 The bench then runs the loop model on the parameters it measured, on the same step from the same start, and prints ``model_error_pct``, the largest difference of the two frequency trajectories in 8-cycle means as a percentage of the step.
 
-Runs that do not depend on each other go side by side, never more than three ngspice processes at once: the filter and the detector's reset width beside the band search, the lock band's curve in three runs, the pump beside the first-edge run, and the settling run beside the transistor run. The settling run keeps the fitted oscillator digital and takes its edges from the event file that ngspice writes (``settling.vcd``), because an analog copy of the 3.7 GHz clock cost a quarter of the run's CPU. The first-edge run ends once ``div`` has risen. Each run's log ends with its own CPU time (``ngspice CPU time``).
+The tuning points lie 0.1 V apart from 0.25 to 0.85 V. The fitted oscillator runs straight between them and the model through a PCHIP curve, whose slope at a point comes from its two neighbours, so a curve on fewer points is the same as the whole one wherever it keeps both neighbours of the segment. The bench places the preset and lock points on the taps' chords, widens the span between them by 50 mV on each side, and measures the tuning points around it with one more on each side (five at tt, 0.25 to 0.65 V), adding points where the measured curve puts the two points outside the estimate's span. It checks afterwards that vctrl stayed inside the span where the two curves agree, in the settling run and at every reference edge of the model, and fails otherwise. In the tt run of ``signoff sim signoff/medra.toml loop --corner tt`` on e793328 the settling run's vctrl moved from 0.421 to 0.472 V, where the five points agree with the seven below 0.55 V.
+
+The runs are scheduled so that the two long ones start as early as their inputs allow, never more than three ngspice processes at once. The outer taps (each in its own run, which keeps the tank's waves for its common mode) and the tuning point above the mid tap run beside each other as soon as the band is known. Next come the two tuning points around the lock point, whose run is followed at once by the first-edge run, beside the rest of the curve and then the blocks that only the model needs. The transistor run starts as soon as the first edge is known, and the settling run beside it. The settling run keeps the fitted oscillator digital and takes its edges from the event file that ngspice writes (``settling.vcd``), because an analog copy of the 3.7 GHz clock cost a quarter of the run's CPU. The first-edge run ends once ``div`` has risen. Each run's log ends with its own CPU time (``ngspice CPU time``). Loading the kit's models takes under half a second of a run (the taps deck takes 0.5 s in all), so the short runs are not merged into one process.
 
 Every deck is a plain file under ``benches/loop/``. Each includes a ``corner.sp`` (the corner's models, the cell netlists and the hierarchy files) and a ``params.sp`` (its ``.param`` lines), which the script writes into the deck's run folder. Any run folder of the ``loop`` or ``model`` bench therefore holds both, and the deck can be run there by hand:
 
@@ -27,7 +29,7 @@ Every deck is a plain file under ``benches/loop/``. Each includes a ``corner.sp`
 
 ``spice/.spiceinit`` of the run's folder loads the kit's compiled models and sets one thread.
 
-The settling deck also needs ``divider.vvp`` and the transistor deck ``mash.vvp`` in the folder, which the bench compiles there with Icarus.
+The settling deck also needs ``divider.vvp`` and ``oscillator.sp`` (the fitted oscillator's ``.model`` line on the measured points), and the transistor deck ``mash.vvp``, which the bench writes and compiles with Icarus in the folder.
 
 Model bench
 -----------
@@ -244,7 +246,59 @@ Every ngspice run's log ends with its own CPU time (``ngspice CPU time``), and t
      -
      -
 
-The loop's figures at tt were unchanged apart from the settling run's (``doc/results.rst``, Closed loop on transistors), the spur's are given there under Reference spur, and the model bench printed the same parameters and rows. The transistor run sets the loop's floor: its ten reference cycles on the complete deck take about 1460 s of CPU at tt, and it can start only after the band search, the lock band's curve and the first-edge run.
+The loop's figures at tt were unchanged apart from the settling run's (``doc/results.rst``, Closed loop on transistors), the spur's are given there under Reference spur, and the model bench printed the same parameters and rows.
+
+The loop bench was later cut down to the runs that its figures need (Closed-loop bench, above): five tuning points of seven, the pump at its code only and the filter's loads at two points, the outer taps in runs of their own beside the first curve point, and the first-edge run started as soon as the lock point's two neighbours are measured. The transistor deck runs at trtol 3 in place of the 1 that ngspice forces on circuits with XSPICE devices (``doc/failures.rst``, XSPICE devices held the long runs at trtol 1). The table compares ``signoff sim signoff/medra.toml loop --corner tt`` and ``--corner ff`` on 4a65510 (before) and e793328 (after), blocks on the schematic and the tank extracted. Each ran alone among the loop's own runs, but beside the other benches of the design machine at a load of 5 to 13 on its 8 cores. The settling deck, which did not change, took 17 to 20% more CPU in the runs after than before, so CPU times of one deck scatter by about a fifth between these runs and the wall times include waiting for the cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop bench
+     - tt before
+     - tt after
+     - ff before
+     - ff after
+   * - ``cpu_total_s``
+     - 1550 s
+     - 1644 s
+     - 1994 s
+     - 1849 s
+   * - ``wall_s``
+     - 1040 s
+     - 927 s
+     - 1306 s
+     - 1083 s
+   * - Characterisation, ngspice CPU (tuning runs)
+     - 233 s (15 points in 10 runs)
+     - 237 s (13 points in 13 runs)
+     - 306 s (15 points in 10 runs)
+     - 288 s (13 points in 13 runs)
+   * - First-edge run, CPU
+     - 38 s
+     - 49 s
+     - 78 s
+     - 66 s
+   * - Transistor run starts
+     - 166 s
+     - 127 s
+     - 179 s
+     - 163 s
+   * - Transistor run, CPU and wall
+     - 773 s, 874 s
+     - 750 s, 800 s
+     - 1064 s, 1127 s
+     - 857 s, 920 s
+   * - Settling run (unchanged), CPU and wall
+     - 512 s, 610 s
+     - 615 s, 671 s
+     - 555 s, 610 s
+     - 647 s, 723 s
+
+Every figure the bench prints was the same before and after at both corners but for these: ``loop.power_mw`` 8.9568 against 8.9572 mW at tt and 10.5101 against 10.5120 mW at ff, the transistor run's first phase error 0.4681 against 0.4734 ns and 0.2859 against 0.2911 ns, its frequency error 2580.9 against 2243.9 ppm and 1074.2 against 756.8 ppm, its corrections judged 10 against 11 and 7 against 8 (every one of the right sign, every division count right), and ``loop.lock_ppm`` at ff, 21.794 against 20.781 ppm (``doc/failures.rst``, Lock figure moved by a bit). The tuning points that both runs share gave the same frequencies to the last printed digit, and so did the taps, the pump code, the tank's common mode, the pump currents, C2 with its loads at the preset and the model error (3.303 and 4.557%). The transistor run's own frequency and phase follow the trapezoidal rule's phase error on the tank, which grows with the longer steps.
+
+The time steps of both long runs come from ``python3 -m medra.steps RAW`` on the run folders of the tt run before. The transistor run took 37584 time points in its 96 ns, 105 in each oscillator period after 20 ns, at a median step of 2.2 ps against the 5.4 ps that the notes' 50 steps a cycle allow. They were spread over the whole period, with twice the density a quarter period after each zero crossing, where the buffer's CMOS clock switches, so the oscillator's own waveforms set the step, not the detector's or the divider's events. ngspice's ``rusage`` on its first 24 ns gave 3.4 iterations a time point, 11% of the time points rejected, and 86% of the analysis time in loading the devices (207 of 240 s), 5% in factoring the matrix and 1.5% in solving it. At trtol 3 the run after took 25627 time points, 72 in each oscillator period after 20 ns, at a median step of 3.6 ps. On the first 24 ns, run side by side, trtol 3 took 24914 iterations against 32195 and 181 s of CPU against 215 s, and trtol 7 took 21148 iterations. The settling run took 66120 time points in its 2.2 µs, 240 in each reference cycle: 111 in the first 0.5 ns after the reference's rising edge, where the detector, the pump's pulses and the reset switch, 58 around 4 ns, where the falling edges of ref and div reach the detector's flip-flops, and about 2.5 in every other 0.25 ns at the 100 ps limit, which covered 1554 ns of the run. The fitted oscillator's edges are digital events and add no time points.
+
+Two changes were measured and left out because they move the bench's figures. The settling deck at trtol 7 took 296 s of CPU against 512 s at tt, but its lock error moved from 23.659 to 26.826 ppm. The transistor deck at trtol 7 took 580 s against 773 s at tt, but moved ``loop.power_mw`` to 8.9583 mW. The first-edge run could also start about 20 s sooner if the two tuning points above the mid tap ran beside the outer taps, which holds at tt and ff, where the lock point lies between them. The transistor run at ff, 800 to 1130 s of wall time, sets the bench's length, and the targets of 60% of the CPU and wall time at ff are not met.
 
 The decks that run the oscillator with the extracted tank use ngspice's KLU solver: ``tuning.sp``, ``tuning_sweep.sp``, ``spur.sp`` and ``standby.sp`` of ``benches/loop/``, the jitter estimate's ``benches/noise/oscillator.sp`` and the tank bench's common-mode run. Each pair of figures below compares a run with KLU against the same run without it, with blocks on the schematic and the tank extracted. The runs with KLU shared the 8-core design machine with at most five other ngspice runs, and those without it either did the same or, where the CI run is named, ran under the whole sign-off's load.
 
