@@ -68,8 +68,10 @@ def oscillator_model(points, frequencies):
         raise SimulationError(f"the fitted oscillator needs two points or more, not {len(points)}")
     if np.any(np.diff(points) <= 0) or np.any(np.diff(frequencies) <= 0):
         raise SimulationError(f"the fitted oscillator's curve does not rise: {list(zip(points, frequencies))}")
-    controls = " ".join(f"{point:.6g}" for point in points)
-    values = " ".join(f"{value:.6g}" for value in frequencies)
+    # six digits, written out as ngspice's parameter expansion writes them, since its number parser can read
+    # 0.35 and 3.500000000000000e-01 one bit apart, and that bit moved the lock figure by 1 ppm at ff
+    controls = " ".join(f"{float(f'{point:.6g}'):.15e}" for point in points)
+    values = " ".join(f"{float(f'{value:.6g}'):.15e}" for value in frequencies)
     return (f".model oscillator d_osc(cntl_array=[{controls}]\n+ freq_array=[{values}]\n"
             "+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)\n")
 

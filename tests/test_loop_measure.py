@@ -382,9 +382,9 @@ def test_curve_lists_need_consecutive_points():
 
 def test_oscillator_model_lists_the_points_in_order():
     from medra.loop import oscillator_model
-    text = oscillator_model([0.35, 0.45, 0.55], [3.68549e9, 3.70527e9, 3.72239e9])
-    assert "cntl_array=[0.35 0.45 0.55]" in text
-    assert "freq_array=[3.68549e+09 3.70527e+09 3.72239e+09]" in text
+    text = oscillator_model([0.35, 0.45, 0.55], [3.685491234e9, 3.70527e9, 3.72239e9])
+    assert "cntl_array=[3.500000000000000e-01 4.500000000000000e-01 5.500000000000000e-01]" in text
+    assert "freq_array=[3.685490000000000e+09 3.705270000000000e+09 3.722390000000000e+09]" in text
     assert text.startswith(".model oscillator d_osc(")
     with pytest.raises(SimulationError):
         oscillator_model([0.35, 0.45], [3.70527e9, 3.68549e9])
