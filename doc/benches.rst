@@ -248,7 +248,7 @@ Every ngspice run's log ends with its own CPU time (``ngspice CPU time``), and t
 
 The loop's figures at tt were unchanged apart from the settling run's (``doc/results.rst``, Closed loop on transistors), the spur's are given there under Reference spur, and the model bench printed the same parameters and rows.
 
-The loop bench was later cut down to the runs that its figures need (Closed-loop bench, above): five tuning points of seven, the pump at its code only and the filter's loads at two points, the outer taps in runs of their own beside the first curve point, and the first-edge run started as soon as the lock point's two neighbours are measured. The transistor deck runs at trtol 3 in place of the 1 that ngspice forces on circuits with XSPICE devices (``doc/failures.rst``, XSPICE devices held the long runs at trtol 1). The table compares ``signoff sim signoff/medra.toml loop --corner tt`` and ``--corner ff`` on 4a65510 (before) and e793328 (after), blocks on the schematic and the tank extracted. Each ran alone among the loop's own runs, but beside the other benches of the design machine at a load of 5 to 13 on its 8 cores. The settling deck, which did not change, took 17 to 20% more CPU in the runs after than before, so CPU times of one deck scatter by about a fifth between these runs and the wall times include waiting for the cores.
+The loop bench was later cut down to the runs that its figures need (Closed-loop bench, above): five tuning points of seven, the pump at its code only and the filter's loads at two points, the outer taps in runs of their own beside the first curve point, and the first-edge run started as soon as the lock point's two neighbours are measured. The transistor deck runs at trtol 3 in place of the 1 that ngspice forces on circuits with XSPICE devices (``doc/failures.rst``, XSPICE devices held the long runs at trtol 1). The table compares ``signoff sim signoff/medra.toml loop --corner tt`` and ``--corner ff`` on 4a65510 (before) and e793328 (after), blocks on the schematic and the tank extracted. No two of them ran at once, but each shared the 8-core design machine with other benches at a load of 5 to 13. The settling deck, which did not change, took 17 to 20% more CPU in the runs after than before, so CPU times of one deck scatter by about a fifth between these runs and the wall times include waiting for the cores.
 
 .. list-table::
    :header-rows: 1
@@ -294,11 +294,11 @@ The loop bench was later cut down to the runs that its figures need (Closed-loop
      - 555 s, 610 s
      - 647 s, 723 s
 
-Every figure the bench prints was the same before and after at both corners but for these: ``loop.power_mw`` 8.9568 against 8.9572 mW at tt and 10.5101 against 10.5120 mW at ff, the transistor run's first phase error 0.4681 against 0.4734 ns and 0.2859 against 0.2911 ns, its frequency error 2580.9 against 2243.9 ppm and 1074.2 against 756.8 ppm, its corrections judged 10 against 11 and 7 against 8 (every one of the right sign, every division count right), and ``loop.lock_ppm`` at ff, 21.794 against 20.781 ppm (``doc/failures.rst``, Lock figure moved by a bit). The tuning points that both runs share gave the same frequencies to the last printed digit, and so did the taps, the pump code, the tank's common mode, the pump currents, C2 with its loads at the preset and the model error (3.303 and 4.557%). The transistor run's own frequency and phase follow the trapezoidal rule's phase error on the tank, which grows with the longer steps.
+Every figure the bench prints was the same before and after at both corners but for these: ``loop.power_mw`` 8.9568 against 8.9572 mW at tt and 10.5101 against 10.5120 mW at ff, the transistor run's first phase error 0.4681 against 0.4734 ns and 0.2859 against 0.2911 ns, its frequency error 2580.9 against 2243.9 ppm and 1074.2 against 756.8 ppm, its corrections judged 10 against 11 and 7 against 8 (every one of the right sign, every division count right). At ff ``loop.lock_ppm`` read 20.781 against 21.794 ppm on e793328, because the fitted oscillator's points were written in a form that ngspice reads one bit apart (``doc/failures.rst``, Lock figure moved by a bit). With the points written as before (609ea9d) the settling deck, rerun in the run folders of the after column, gave 21.794 ppm at ff and 23.659 ppm at tt. The tuning points that both runs share gave the same frequencies to the last printed digit, and so did the taps, the pump code, the tank's common mode, the pump currents, C2 with its loads at the preset and the model error (3.303 and 4.557%). The transistor run's own frequency and phase follow the trapezoidal rule's phase error on the tank, which grows with the longer steps.
 
-The time steps of both long runs come from ``python3 -m medra.steps RAW`` on the run folders of the tt run before. The transistor run took 37584 time points in its 96 ns, 105 in each oscillator period after 20 ns, at a median step of 2.2 ps against the 5.4 ps that the notes' 50 steps a cycle allow. They were spread over the whole period, with twice the density a quarter period after each zero crossing, where the buffer's CMOS clock switches, so the oscillator's own waveforms set the step, not the detector's or the divider's events. ngspice's ``rusage`` on its first 24 ns gave 3.4 iterations a time point, 11% of the time points rejected, and 86% of the analysis time in loading the devices (207 of 240 s), 5% in factoring the matrix and 1.5% in solving it. At trtol 3 the run after took 25627 time points, 72 in each oscillator period after 20 ns, at a median step of 3.6 ps. On the first 24 ns, run side by side, trtol 3 took 24914 iterations against 32195 and 181 s of CPU against 215 s, and trtol 7 took 21148 iterations. The settling run took 66120 time points in its 2.2 µs, 240 in each reference cycle: 111 in the first 0.5 ns after the reference's rising edge, where the detector, the pump's pulses and the reset switch, 58 around 4 ns, where the falling edges of ref and div reach the detector's flip-flops, and about 2.5 in every other 0.25 ns at the 100 ps limit, which covered 1554 ns of the run. The fitted oscillator's edges are digital events and add no time points.
+The time steps of both long runs come from ``python3 -m medra.steps RAW`` on the run folders of the tt run before. The transistor run took 37584 time points in its 96 ns, 105 in each oscillator period after 20 ns, at a median step of 2.2 ps against the 5.4 ps limit, which keeps 50 steps a cycle. They were spread over the whole period, with twice the density a quarter period after each zero crossing, where the buffer's CMOS clock switches, so the oscillator's own waveforms set the step, not the detector's or the divider's events. ngspice's ``rusage`` on its first 24 ns gave 3.4 iterations a time point, 11% of the time points rejected, and 86% of the analysis time in loading the devices (207 of 240 s), 5% in factoring the matrix and 1.5% in solving it. At trtol 3 the run after took 25627 time points, 72 in each oscillator period after 20 ns, at a median step of 3.6 ps. On the first 24 ns, run side by side, trtol 3 took 24914 iterations against 32195 and 181 s of CPU against 215 s, and trtol 7 took 21148 iterations. The settling run took 66120 time points in its 2.2 µs, 240 in each reference cycle: 111 in the first 0.5 ns after the reference's rising edge, where the detector, the pump's pulses and the reset switch, 58 around 4 ns, where the falling edges of ref and div reach the detector's flip-flops, and about 2.5 in every other 0.25 ns at the 100 ps limit, which covered 1554 ns of the run. The fitted oscillator's edges are digital events and add no time points.
 
-Two changes were measured and left out because they move the bench's figures. The settling deck at trtol 7 took 296 s of CPU against 512 s at tt, but its lock error moved from 23.659 to 26.826 ppm. The transistor deck at trtol 7 took 580 s against 773 s at tt, but moved ``loop.power_mw`` to 8.9583 mW. The first-edge run could also start about 20 s sooner if the two tuning points above the mid tap ran beside the outer taps, which holds at tt and ff, where the lock point lies between them. The transistor run at ff, 800 to 1130 s of wall time, sets the bench's length, and the targets of 60% of the CPU and wall time at ff are not met.
+Two changes were measured and left out because they move the bench's figures. The settling deck at trtol 7 took 296 s of CPU against 512 s at tt, but its lock error moved from 23.659 to 26.826 ppm. The transistor deck at trtol 7 took 580 s against 773 s at tt, but moved ``loop.power_mw`` to 8.9583 mW. The first-edge run could also start about 20 s sooner if the two tuning points above the mid tap ran beside the outer taps, which holds at tt and ff, where the lock point lies between them. The transistor run, 800 to 1130 s of wall time in these runs, sets the bench's length, so the bench at ff still takes 83% of its former wall time and 93% of its CPU time.
 
 The decks that run the oscillator with the extracted tank use ngspice's KLU solver: ``tuning.sp``, ``tuning_sweep.sp``, ``spur.sp`` and ``standby.sp`` of ``benches/loop/``, the jitter estimate's ``benches/noise/oscillator.sp`` and the tank bench's common-mode run. Each pair of figures below compares a run with KLU against the same run without it, with blocks on the schematic and the tank extracted. The runs with KLU shared the 8-core design machine with at most five other ngspice runs, and those without it either did the same or, where the CI run is named, ran under the whole sign-off's load.
 
