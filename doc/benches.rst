@@ -294,7 +294,7 @@ The loop bench was later cut down to the runs that its figures need (Closed-loop
      - 555 s, 610 s
      - 647 s, 723 s
 
-Every figure the bench prints was the same before and after at both corners but for these: ``loop.power_mw`` 8.9568 against 8.9572 mW at tt and 10.5101 against 10.5120 mW at ff, the transistor run's first phase error 0.4681 against 0.4734 ns and 0.2859 against 0.2911 ns, its frequency error 2580.9 against 2243.9 ppm and 1074.2 against 756.8 ppm, its corrections judged 10 against 11 and 7 against 8 (every one of the right sign, every division count right). At ff ``loop.lock_ppm`` read 20.781 against 21.794 ppm on e793328, because the fitted oscillator's points were written in a form that ngspice reads one bit apart (``doc/failures.rst``, Lock figure moved by a bit). With the points written as before (609ea9d) the settling deck, rerun in the run folders of the after column, gave 21.794 ppm at ff and 23.659 ppm at tt. The tuning points that both runs share gave the same frequencies to the last printed digit, and so did the taps, the pump code, the tank's common mode, the pump currents, C2 with its loads at the preset and the model error (3.303 and 4.557%). The transistor run's own frequency and phase follow the trapezoidal rule's phase error on the tank, which grows with the longer steps.
+Every figure the bench prints was the same before and after at both corners but for these: ``loop.power_mw`` 8.9568 against 8.9572 mW at tt and 10.5101 against 10.5120 mW at ff, the transistor run's first phase error 0.4681 against 0.4734 ns and 0.2859 against 0.2911 ns, its frequency error 2580.9 against 2243.9 ppm and 1074.2 against 756.8 ppm, its corrections judged 10 against 11 and 7 against 8 (every one of the right sign, every division count right). At ff ``loop.lock_ppm`` read 20.781 against 21.794 ppm on e793328, because the fitted oscillator's points were written in a form that ngspice reads one bit apart (``doc/failures.rst``, Lock figure moved by a bit). With the points written as before (609ea9d) the settling deck, rerun in the run folders of the after column, gave 21.794 ppm at ff and 23.659 ppm at tt. The same command at ff on 609ea9d then printed 21.794 ppm and every other figure as e793328 did, in 1968 s of CPU and 1054 s of wall time (transistor run 868 s of CPU, settling run 690 s). The tuning points that both runs share gave the same frequencies to the last printed digit, and so did the taps, the pump code, the tank's common mode, the pump currents, C2 with its loads at the preset and the model error (3.303 and 4.557%). The transistor run's own frequency and phase follow the trapezoidal rule's phase error on the tank, which grows with the longer steps.
 
 The time steps of both long runs come from ``python3 -m medra.steps RAW`` on the run folders of the tt run before. The transistor run took 37584 time points in its 96 ns, 105 in each oscillator period after 20 ns, at a median step of 2.2 ps against the 5.4 ps limit, which keeps 50 steps a cycle. They were spread over the whole period, with twice the density a quarter period after each zero crossing, where the buffer's CMOS clock switches, so the oscillator's own waveforms set the step, not the detector's or the divider's events. ngspice's ``rusage`` on its first 24 ns gave 3.4 iterations a time point, 11% of the time points rejected, and 86% of the analysis time in loading the devices (207 of 240 s), 5% in factoring the matrix and 1.5% in solving it. At trtol 3 the run after took 25627 time points, 72 in each oscillator period after 20 ns, at a median step of 3.6 ps. On the first 24 ns, run side by side, trtol 3 took 24914 iterations against 32195 and 181 s of CPU against 215 s, and trtol 7 took 21148 iterations. The settling run took 66120 time points in its 2.2 µs, 240 in each reference cycle: 111 in the first 0.5 ns after the reference's rising edge, where the detector, the pump's pulses and the reset switch, 58 around 4 ns, where the falling edges of ref and div reach the detector's flip-flops, and about 2.5 in every other 0.25 ns at the 100 ps limit, which covered 1554 ns of the run. The fitted oscillator's edges are digital events and add no time points.
 

@@ -112,7 +112,7 @@ Closed loop on transistors
 
 These figures come from the ``loop`` bench of the clean-clone CI run of 1da971f, with the extracted tank. The CI run of e87c21b, before the oscillator decks moved to KLU, gave 23.0 and 21.0 ppm at tt and ff, a model error of 4.5% at ff and the same counts, bands and codes. The three corners ran side by side with the other benches, so the wall times include waiting for the cores. The settling run holds the detector, pump, filter, precharge and bias on transistors around an oscillator fitted to the lock band at that corner and a divider model, and loads vctrl with the tank, its band switches quasi-static. The transistor run holds every block on transistors for ten reference cycles. The lock transient at typical from that run is ``doc/figures/lock_tt.png``.
 
-The bench as cut down in e793328 (``doc/benches.rst``, Bench time) was run with ``signoff sim signoff/medra.toml loop --corner tt`` and ``--corner ff``, blocks on the schematic with the extracted tank. At tt it gave the same lock error (23.659 ppm) and model error (3.303%) as the same command on 4a65510, and at ff the same model error (4.557%) with a lock error of 20.781 against 21.794 ppm, which 609ea9d brings back to 21.794 ppm (``doc/failures.rst``, Lock figure moved by a bit). Both corners counted 9 of 9 divisions right and judged 11 of 11 (tt) and 8 of 8 (ff) corrections of the right sign, with an output ratio of 1.99999 and 8.9572 and 10.5120 mW of power. The ss corner was not run on that commit.
+The bench as cut down in e793328 (``doc/benches.rst``, Bench time) was run with ``signoff sim signoff/medra.toml loop --corner tt`` and ``--corner ff``, blocks on the schematic with the extracted tank. At tt it gave the same lock error (23.659 ppm) and model error (3.303%) as the same command on 4a65510, and at ff the same model error (4.557%) with a lock error of 20.781 against 21.794 ppm, which the same command on 609ea9d brings back to 21.794 ppm (``doc/failures.rst``, Lock figure moved by a bit). Both corners counted 9 of 9 divisions right and judged 11 of 11 (tt) and 8 of 8 (ff) corrections of the right sign, with an output ratio of 1.99999 and 8.9572 and 10.5120 mW of power. The ss corner was not run on that commit.
 
 The bench counts the taps' frequencies as the logic does, over 32768 reference cycles of the running oscillator, and its pump code equals the one that the logic's gain calibration gives from those counts under Icarus at every corner. At ``ss_cold`` the counts read the band about 1% low, because the oscillator is still rising when they start (``startup_drift_slow_cold`` in ``signoff/pending``, ``doc/crossings.rst``).
 
