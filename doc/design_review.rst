@@ -382,3 +382,53 @@ The plan's answer to the review above adds a cancellation DAC beside the pump, a
      - minor
      - Partly met. q has 6 bits and never clips (−16 to 16 over 100,000 cycles at three ratios). The leaf DAC's gain is within +1.2 to +5.9% of the pump's at tt, ss and ff, but spreads from −9.3 to +13.5% over ten mismatch samples at tt, because it copies the bias through mirrors of its own (``doc/qnc_dac.rst``, ``signoff/pending``).
      - ``make qnc-dac`` (the ``qnc_dac`` bench at three corners and ten samples, read back by ``medra/qnc_dac.py``) and the range test of ``tests/test_qnc.py``.
+
+Review of the cancellation and the quiet tail
+---------------------------------------------
+
+The jitter work was reviewed again while the requantiser and the DAC stood as leaves and the tail, the detector and the supply were unchanged, by reading and with the model's own MASH and loop arithmetic at the typical lock point (code 9, 83.3 µA, 193.6 MHz/V, R1 20 kΩ, C1 35 pF, C2 with its loads 1.57 pF). That arithmetic puts the MASH 1-1 closed form at 2.38 ps against the estimate's 2.39 ps, and a 300 ps overlap, a well-filtered tail and 13 dB of cancellation at about 1.4 to 1.8 ps. The findings on the cancellation (Q1, Q2, Q5), the tail (Q3) and the estimate (Q4) apply to the jitter work, which has not built them yet. The CI-time finding (Q6) was fixed by the bench changes described in ``doc/benches.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The requantiser's q is positive when the divider is late, which gives a long up pulse, and the DAC sources charge for a positive q, in the direction of up. Wired straight across, the DAC doubles the error it should cancel and the quantization share rises from 2.42 to about 4.8 ps.
+     - serious
+     - Open: not built yet. The sign is to be inverted once, at one place, with the convention stated in ``doc/qnc.rst`` and ``doc/qnc_dac.rst``.
+     - To be covered by the loop bench's transistor run with the DAC in the loop (the DAC's charge against the pump's net charge each cycle, correlation near −1 at the right lag and lower at lags ±1) and by a model test that fails with the sign swapped.
+   * - Q2
+     - A window of eight oscillator periods (2.16 ns) cannot sit inside the detector's pulse (0.56 to 0.83 ns today). q is registered on the divider's edge, so it changes while the pump's pulse runs. A window counted on the 2/3 cells lasts a period longer on cycles where a cell swallows, which adds 12.5% of gain on those cycles only and folds like a sign-dependent error.
+     - serious
+     - Open: not built yet. The window is to be timed by whole oscillator periods independent of the modulus (for example four periods of the divide-by-two's clock), at a fixed place against the divider's edge, from a q that has settled before it opens, with its centroid as close to the error charge as that allows.
+     - To be covered by a bench that prints the window's width in oscillator periods at every modulus from 27 to 32 and at each corner, with q's settling time against the window's opening.
+   * - Q3
+     - A tail pole near 160 kHz removes too little of the bias's slow noise, because the loop passes 1/f\ :sup:`3` noise evenly per decade between its zero and its crossover, so the bias share falls only from 1.32 to about 0.47 ps and a 50 kΩ resistor adds about 0.35 ps of its own. A pole near 40 kHz has a 4 µs time constant, which a cold start and a wake cannot wait for, and the enable switch in the series path is the cause of the start-up drift at ``ss_cold``.
+     - serious
+     - Open: not built yet (``tail_filter`` and ``startup_drift_slow_cold`` in ``signoff/pending``). A pole near 40 kHz, or an arrangement with the same effect, bypassed at cold start and charged through standby, with the enable switch out of the filter's series path.
+     - To be covered by the estimate's bias share, the ``relock`` row at every corner, the tuning counts once settled and the drift at ``ss_cold``.
+   * - Q4
+     - The estimate fits W + K/f to the device noise at 100 kHz and 100 MHz and extrapolates K/f over the band. Behind a tail filter the fit keeps about 0.72 of K where the real cut is about 0.13 in power, and reads the filter resistor's white noise below the pole as flicker, so a circuit near 1.4 to 1.8 ps would be estimated at about 2.15 ps.
+     - serious
+     - Open: not built yet. ``.noise`` on a grid from 10 kHz to 100 MHz with at least three points a decade, each device's density taken at each frequency with its own weight and no K/f fit.
+     - To be covered by a unit test on an RC-filtered 1/f source whose answer is known, which the two-point fit fails and the grid meets, and by the estimate's shares before and after the filter.
+   * - Q5
+     - With q of the sign that cancels, the DAC sinks where the up pulse was long, so its sink side must match the pump's up current, while the leaf bench compares it with the down current and leaves the pump's own mismatch out. The source and sink gains differ by up to 3 points at tt, the DAC's own noise (about 0.3 ps) is in no deck, the bench runs at 0.55 V only, and the gain spreads −9.3 to +13.5% over ten samples because the DAC copies the bias through mirrors of its own.
+     - serious
+     - Open: not built yet (``qnc_dac`` in ``signoff/pending``). Each sign is to be measured against the pump half that it cancels at lock-point voltages from the lowest to the highest, the DAC put in the pump's noise deck, the estimate's sampled loop given the DAC's gain for each sign and the requantiser's error, and the DAC's current taken from the pump's own lines if the samples need it.
+     - To be covered by the ``qnc_dac`` bench's figures per sign and voltage over corners and samples, and by the estimate's cancellation share.
+   * - Q6
+     - CI ran close to its own limit: a clean clone's ``.ci/run`` of bca3056 took 1 h 38 min and 38,364 s of user CPU on a slower machine of the same kind, against 41 to 55 minutes and about 20,500 s for the same benches here. Two-thirds of each of the 13 spur runs went to finding the band and the gain, the model bench ran the jitter estimate at tt in the spec group and again under each bandwidth fault, and the loop bench started late behind the model and spur runs.
+     - serious
+     - Fixed. The spur bench counts the bands far from its target early and restarts the oscillator once for the gain, with the same band and code and a gain within 0.4%. The jitter estimate is its own ``jitter`` bench at tt, measuring only the lock point's blocks, so no fault reruns it. The model bench counts fewer periods over shorter steps and takes the tank's common mode from its sweep. The loop bench characterises only what its runs need, and its transistor run takes 16% less CPU at ``xtrtol=3``. The flow pads its cells and stops at its final report. The pump check has a deck of its own. signoff starts every spec run at once, with every bench but the loop at a lower priority.
+     - ``/usr/bin/time -v`` around a clean clone's ``.ci/run``, with the CPU of each bench and fault (``doc/benches.rst``, CI cost).
+   * - Q7
+     - The loop bench's transistor run at ``ss_bcs`` at the bottom of the range (28.8 to 28.85) gives one sign error in 11 corrections. The run releases the loop 7 ns after the oscillator starts, and the start-up moves the mean of vctrl from its 0.438 V preset to about 0.465 V, because the varactors' charge lands on C2 and reaches C1 only through R1. The first divider edge then comes 82 ps early instead of 300 ps late, every correction is a down pulse, and the last, 134 ps early, reads +0.14 mV while C1 pulls vctrl up between pulses. At tt, ss and ff the preset error outweighs the kick, so CI passes.
+     - moderate
+     - Open: not built yet. The transistor run is to start as the chip wakes, with the oscillator running and the precharge holding vctrl and vc1 until the release, and each correction is to be judged by the pump's net charge in its cycle, which the filter's own redistribution does not move.
+     - To be covered by the loop bench at ``ss_bcs`` at 28.8 to 28.85 and at every corner and crossing (``make crossings``).
