@@ -274,7 +274,61 @@ The table gives the CPU and wall time of ``make check-pump`` under ``/usr/bin/ti
 CI run
 ------
 
-The last clean-clone CI run (commit 4a75cb7, 8 cores, empty HOME, ``CI=true``, timed by ``/usr/bin/time -v`` around ``.ci/run``) passed in 54 min 47 s of wall time and 20,493 s of user CPU time, over the 45 minutes allowed. The 697 unit tests passed in 51 s. ``signoff/tank.toml`` ended SIGNOFF PASS in 721 s on two cores. ``signoff/medra.toml``, run with ``-j 12``, ended SIGNOFF OPEN in 3229 s, with its spec group meeting 21 of its 22 items in 2190 s (the jitter row missed and pending) and its faults group catching five of its six faults in 1039 s, the same five as before. Its benches are those of 1da971f but for the jitter estimate's modulator share (a few seconds more at tt) and the flow's netlist, and every figure of ``spec/values.csv`` but the jitter and the flow's slack equals that run's. The same runs took about a fifth more CPU than in the run of 1da971f (the loop at ff 2159 against 1627 s, a spur run up to 638 s of wall time against about 300 s), the spur and model runs held the first 12 cores for 9 to 10.5 minutes, and the loop bench started 9.3 to 10.3 minutes in and took 26 minutes at ff. On this machine the same benches have therefore taken 41 to 55 minutes of CI, and CI is not held under 45 minutes.
+The clean-clone CI run of commit 5b1012f (8 cores, empty HOME, ``CI=true``, timed by ``/usr/bin/time -v`` around ``.ci/run``) took 43 min 10 s of wall time and 18,568 s of user CPU time and failed. The 788 unit tests passed in 67 s, and ``signoff/tank.toml`` ended SIGNOFF PASS in 1492 s at nice 10. ``signoff/medra.toml``, run with ``-j 20``, met 18 of its 22 spec items in 1676 s and caught five of its six faults in 838 s, the same five as before, but the loop bench failed at ss on one wrong sign in 11 corrections of its transistor run (``doc/failures.rst``, Sign check near its threshold), so the three loop rows at ss had no value. The transistor deck has since gone back to trtol 1. In that run every spec run started at once, with every bench but the loop at nice 10, and the niced runs took far more CPU than alone (``doc/failures.rst``, Every spec run at once, again), so the schedule went back to one and a half times the machine's cores at normal priority. That schedule has not been measured in a whole CI run with these benches.
+
+The table gives each run's CPU time (``cpu_total_s``, the bench's own CPU and that of its ngspice runs) and wall time (``wall_s``) as the benches printed them in that run. The logic bench prints no CPU time, and the loop at ss stopped before printing its own (its ngspice runs logged 1503 s). The pump check's own time is not printed either.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Bench
+     - CPU time (s)
+     - Wall time (s)
+   * - spec
+     - ``loop`` at tt, ss, ff
+     - 1735, 1503 (ngspice only), 1960
+     - 1020, stopped, 1182
+   * - spec
+     - ``spur`` at tt, ss, ff and ten samples
+     - 230, 251, 256 and 210 to 301 (3285 in all)
+     - 1241 to 1441
+   * - spec
+     - ``model`` at tt, ss, ff
+     - 692, 574, 775
+     - 1533, 1466, 1567
+   * - spec
+     - ``jitter`` at tt
+     - 653 (the estimate 361)
+     - 1661
+   * - spec
+     - ``flow``
+     - 352
+     - 492
+   * - spec
+     - ``logic``
+     - not printed
+     - 239
+   * - faults
+     - ``lf_r1_double_width``, ``model`` at tt, ss, ff
+     - 764, 644, 861
+     - 793, 715, 813
+   * - faults
+     - ``cp_down_base_half_width``, ``model`` at tt, ss, ff
+     - 779, 652, 901
+     - 806, 717, 831
+   * - faults
+     - ``cp_replica_bit3_on_out``, ``spur`` at tt, ss, ff
+     - 410, 288, 441
+     - 754, 587, 774
+   * - faults
+     - ``lock_detector_ignores_slip``, ``profile_reset_with_divider``, ``logic``
+     - not printed
+     - 168, 169
+
+The loop's transistor run took 770, 599 and 902 s of CPU at tt, ss and ff, and its settling run 652, 639 and 669 s. Alone on a shared design machine the same benches took 160 to 180 s a spur run, 560 to 640 s a model run and 1450 to 1970 s a loop run (Bench time), so with every run at once the niced spur runs took up to 70% more CPU and the model runs about 20% more. The spec group's CPU at those figures is about 12,000 s and the faults group's about 4,000 s, which on 8 cores is at least 33 minutes, so CI is not held within its 30 minutes and 15,000 s (``ci_time`` in ``signoff/pending``).
+
+The clean-clone CI run of commit 4a75cb7 (8 cores, empty HOME, ``CI=true``, timed by ``/usr/bin/time -v`` around ``.ci/run``) passed in 54 min 47 s of wall time and 20,493 s of user CPU time, over the 45 minutes allowed. The 697 unit tests passed in 51 s. ``signoff/tank.toml`` ended SIGNOFF PASS in 721 s on two cores. ``signoff/medra.toml``, run with ``-j 12``, ended SIGNOFF OPEN in 3229 s, with its spec group meeting 21 of its 22 items in 2190 s (the jitter row missed and pending) and its faults group catching five of its six faults in 1039 s, the same five as before. Its benches are those of 1da971f but for the jitter estimate's modulator share (a few seconds more at tt) and the flow's netlist, and every figure of ``spec/values.csv`` but the jitter and the flow's slack equals that run's. The same runs took about a fifth more CPU than in the run of 1da971f (the loop at ff 2159 against 1627 s, a spur run up to 638 s of wall time against about 300 s), the spur and model runs held the first 12 cores for 9 to 10.5 minutes, and the loop bench started 9.3 to 10.3 minutes in and took 26 minutes at ff. On this machine the same benches have therefore taken 41 to 55 minutes of CI, and CI is not held under 45 minutes.
 
 A run with every spec run started at once and the benches other than the loop at a lower priority (commit 3d01fd7) took 56 min 32 s and is described in ``doc/failures.rst``, "Every spec run at once".
 

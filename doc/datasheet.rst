@@ -140,11 +140,24 @@ State   Name      en   rst  pre
 Characteristics
 ---------------
 
-Each row is the specification's, judged by ``signoff run signoff/medra.toml`` at tt, ss and ff. The source column says where the figure comes from: the loop model on parameters that the block benches measured at the corner (with the extracted tank), a transistor simulation of the schematic blocks with the extracted tank, or the logic in Icarus and OpenROAD. The margin is the distance of the worst corner to its limit, positive when met. A stretch row gates nothing. The jitter and the standby power are transistor-based estimates made inside the ``model`` bench at typical. ngspice's transient is noiseless, so the jitter is built from the oscillator's impulse sensitivity and ``.noise`` of each block (``doc/jitter.rst``).
+Each row is the specification's, judged by ``signoff run signoff/medra.toml`` at tt, ss and ff. The source column says where the figure comes from: the loop model on parameters that the block benches measured at the corner (with the extracted tank), a transistor simulation of the schematic blocks with the extracted tank, or the logic in Icarus and OpenROAD. The margin is the distance of the worst corner to its limit, positive when met. A stretch row gates nothing. The jitter is a transistor-based estimate of the ``jitter`` bench at typical, and the standby power is measured inside the ``model`` bench at typical. ngspice's transient is noiseless, so the jitter is built from the oscillator's impulse sensitivity and ``.noise`` of each block (``doc/jitter.rst``).
 
 .. include:: datasheet_rows.rst
 
 The table holds the figures of the clean-clone CI run of commit 4a75cb7, in which the logic bench ran its 18 cases with no failure and no unknown output and the flow routed the logic with no violation.
+
+Loop response
+-------------
+
+The ``bandwidth`` row is the open loop's unity-gain frequency, the crossover of the pump, filter, oscillator and divider gain with the detector's sampling delay, taken at every lock point over the ratio range and the spread. A system team that budgets the clock's jitter transfer needs the closed loop's response from the reference's phase to the output's, H = T / (1 + T), whose −3 dB frequency lies above the crossover and which peaks a little before it falls. The table gives both at the lock points, from the loop model on the parameters that the ``model`` bench measured at each corner (schematic blocks with the extracted tank) in the clean-clone CI run of 5b1012f.
+
+======  =====================  ===============  =======================  ===============
+Corner  Crossover (MHz)        Phase margin     Closed loop −3 dB (MHz)  Largest peaking
+======  =====================  ===============  =======================  ===============
+tt      1.567 to 1.773         58.9° or more    2.471 to 2.963           1.02 dB
+ss      1.502 to 1.792         57.5° or more    2.441 to 3.023           0.90 dB
+ff      1.545 to 1.780         60.2° or more    2.364 to 2.920           1.20 dB
+======  =====================  ===============  =======================  ===============
 
 Figures
 -------

@@ -519,6 +519,9 @@ CI over its time limit
 Every spec run at once
    Symptom: with the medra run given 21 cores, so that all 21 runs of the spec group started together and each fault had three, and with the model, spur and flow benches at nice 10 so that the loop kept its cores, the clean-clone CI run of 3d01fd7 took 56 min 32 s and 21,940 s of user CPU time, against 40 min 51 s and 15,623 s for 1da971f on the same benches. Its spec group took 2059 s and its faults group 1285 s. Cause: about 40 ngspice processes shared the 8 cores, and each took far more CPU for the same run than with fewer beside it (a spur run 250 to 302 s against 170 s alone and 163 to 229 s in the CI run of 1da971f, the loop at ff 2362 s against 1627 s, the model's measurement at tt 790 s against 498 s alone). The loop started at once and its run at ff still took 28 minutes. At nice 10 the model bench at tt got about a tenth of a core each for its three runs, so its measurement ended after 28 minutes and its jitter estimate after that, and in the faults group all six reruns of the model shared the machine with the same result. Fix: none that shortens CI. The schedule went back to one and a half times the machine's cores with every bench at normal priority (commit f559840). The spec group's CPU time, not the loop's late start, sets CI's length on this machine.
 
+Every spec run at once, again
+   Symptom: with the cheaper spur, model, jitter, pump check and flow, the medra run was given 20 cores, so that the model, jitter, 13 spur and three loop runs started together, with every bench but the loop at nice 10 and the tank's run at nice 10. The clean-clone CI run of 5b1012f took 43 min 10 s and 18,568 s of user CPU time, with the spec group in 1676 s and the faults group in 838 s. Cause: the loop's long runs kept their cores and the loop at ff ended 19 minutes in, but about 30 niced processes shared the two cores left, and each took far more CPU than alone, as in the run of 3d01fd7. A spur run took 210 to 301 s against 160 to 180 s alone, the model 574 to 775 s against 564 to 644 s, and in the faults group, at three cores a fault, a spur run 288 to 441 s and a model run 644 to 901 s. The jitter bench, niced and serial, ended last, 2 minutes after the model runs. Fix: the schedule went back to one and a half times the machine's cores with every bench at normal priority. The spec group's CPU time sets CI's length on this machine, so CI stays over 30 minutes until the loop, model and spur benches take less CPU (``ci_time`` in ``signoff/pending``).
+
 XSPICE devices held the long runs at trtol 1
    Symptom: trtol in the transistor deck's ``.options`` changed nothing. At 14, its first 24 ns at tt took 32195 iterations for 9353 accepted and 1126 rejected time points, the same counts as at the default, with a median step of 2.2 ps against the 5.4 ps allowed (an earlier trial at 10 had also changed nothing). Cause: ngspice lowers trtol to 1 in any circuit with an XSPICE device and says so in the run's log ("Reducing trtol to 1 for xspice 'A' devices"). The modulator's bridges in the transistor deck and the fitted oscillator and divider in the settling deck are such devices, so both ran with seven times the truncation accuracy of the tuning and first-edge decks. Fix: the transistor deck sets ``xtrtol`` to 3, which took 23% of the iterations and 16% of the CPU off the same 24 ns slice (24914 against 32195 iterations, 181 against 215 s with the two slices side by side) and kept every row's figure to four digits over the whole run (``loop.power_mw`` 8.9572 against 8.9568 mW, 0 count errors in 9 cycles, 0 sign errors). At 7, the ngspice default, the transistor run took 580 s of CPU against 773 s in a run of the whole bench and 60% of its steps reached the 5.4 ps limit, but the power moved to 8.9583 mW and the oscillator ran about 500 ppm slower than at trtol 1 (``transistor_ppm`` 2078 against 2581), the trapezoidal rule's phase error at the longer step. The settling deck keeps trtol 1, because at 7 its lock error at tt moved from 23.659 to 26.826 ppm, although it took 296 s of CPU against 512 s. Apart from that bench run, these were scratch reruns of the decks in the run folders of ``signoff sim signoff/medra.toml loop --corner tt`` at 4a65510, with blocks on the schematic and the tank extracted.
 
@@ -526,7 +529,7 @@ Lock figure moved by a bit
    Symptom: at ff the cut-down loop bench (e793328) gave a lock error of 20.781 ppm against 21.794 ppm on 4a65510, with the same model error (4.557%), phase error and fitted-oscillator points, and the same settling deck. Cause: the two settling runs were equal to the last bit for their first 44612 time points, then one time point came one unit in the last place apart (1.43596833457284 against 1.4359683345728401 µs), and the difference grew to 1 ppm in the last window. ngspice's number parser can read 0.35 and 3.500000000000000e-01 one bit apart. The old deck's ``.model`` line took the curve's points through parameter expansion, which writes them in the second form, while e793328 wrote them into ``oscillator.sp`` in the first. Scratch reruns of the settling deck in that run folder gave 20.781 ppm on seven points as well as five in the short form, and also with the old ``divider.vvp``, while the old deck rerun gave 21.794 ppm again and five points through parameter expansion gave 21.794 ppm. Fix: the bench writes the points as parameter expansion does (609ea9d). The settling deck with that file then gave 21.794 ppm at ff and 23.659 ppm at tt, on the same 68393 and 66120 time points as the old deck on seven points. Such a bit moves the lock figure by about 1 ppm.
 
 Sign check near its threshold
-   Symptom: the transistor run at tt with ``xtrtol`` at 2 judged one of 11 corrections as the wrong sign: a divider edge 62 ps late read −0.28 mV on vctrl. The same run at trtol 1 judged 10 corrections, the nearest to the threshold 67 ps late at +0.29 mV, at 3 the tenth correction was 76 ps late at +0.21 mV, and at 7 it was 91 ps late at +0.74 mV. Cause: the detector's static offset (about 35 ps late at tt) leaves a correction just above the 60 ps threshold with a net charge close to zero, and a change of integration tolerance moves the divider's edges by a few picoseconds. Fix: none. The threshold and the sign rule stay, and a correction this close to the threshold can fail the check on a numerical change alone (design review Q7 asks that each correction be judged by the pump's net charge).
+   Symptom: the transistor run at tt with ``xtrtol`` at 2 judged one of 11 corrections as the wrong sign: a divider edge 62 ps late read −0.28 mV on vctrl. The same run at trtol 1 judged 10 corrections, the nearest to the threshold 67 ps late at +0.29 mV, at 3 the tenth correction was 76 ps late at +0.21 mV, and at 7 it was 91 ps late at +0.74 mV. Cause: the detector's static offset (about 35 ps late at tt) leaves a correction just above the 60 ps threshold with a net charge close to zero, and a change of integration tolerance moves the divider's edges by a few picoseconds. Fix: none. The threshold and the sign rule stay, and a correction this close to the threshold can fail the check on a numerical change alone (design review Q7 asks that each correction be judged by the pump's net charge). In the clean-clone CI run of 5b1012f the transistor run at ss, at ``xtrtol`` 3, judged a divider edge 61.0 ps late as a fall of 0.54 mV, one wrong sign in 11 corrections, and the loop bench failed there (the other ten corrections, 71.5 to 471.4 ps, read +1.1 to +18.0 mV). Fix: the transistor deck went back to ngspice's own trtol of 1, which every earlier CI run had passed at ss, at the cost of the 16% of the run's CPU that ``xtrtol`` 3 saved.
 
 Oscillator still rising after start-up at slow and cold
    Symptom: the loop bench's transistor run at ``ss_cold`` (band 7, code 14, started at 0.434 V) ran 0.22% fast in its first reference cycle and 1.18% fast in its last, while the loop pulled vctrl down from 0.466 to 0.408 V. At tt it stayed 0.23 to 0.26% fast from the second cycle on. The oscillator alone shows it. With vctrl held at 0.434 V through 10 Ω (``benches/loop/tuning.sp`` run to 95 ns in a scratch folder with the bench's ``ss_cold`` corner file) it gave 3.7065 GHz at 6.5 ns, 3.7103 GHz at 16 ns and 3.7382 GHz at 88 ns, still rising by about 110 ppm a nanosecond. The same run at tt (band 6, 0.456 V) rose by 100 ppm up to 16 ns and then held. Run on to 600 ns (the same deck with KLU and the ``ss_cold`` corner file of ``make crossings``, band 7, 0.434 V) the oscillator settles only after about 400 ns, at 3.7659 GHz, 1.58% above its 3.7073 GHz at 6.5 ns, passing 3.7393 GHz at 88 ns, 3.7549 at 150 ns and 3.7639 at 250 ns. So at ``ss_cold`` the counts from 6.5 ns read the band about 1% low, and the band, the pump code and the fitted oscillator of the settling run come from a frequency that the running oscillator leaves within 100 ns. Cause: the tail gate recovers from start-up through the core's enable pass switch (``xpass`` in ``spice/vco_core.sp``, 8 µm, gate on en). Its source sits near 0.64 V under a 1.14 V gate, so on slow transistors at −40 °C it is in weak inversion. In an operating-point run at ``ss_cold`` 100 nA into the tail gate lifted it 4.8 mV above the mirror diode (about 45 kΩ), against 0.8 kΩ at tt. Once the core oscillates its tail rises from 34 mV to about 0.2 V, which couples about 40 mV into the tail gate, and that charge drains through the switch over more than 100 ns. Meanwhile the tail current falls from 2.75 to 1.99 mA and the swing from 1.81 to 1.51 V peak to peak, and the frequency follows. With the tail gate held by a source in a diagnostic copy the frequency moved 23 ppm from 6.5 to 145 ns, and vtune, the bank's switch nodes and the divider's bias were ruled out in the same runs (scratch decks of ``benches/vco_tuning.sp`` and ``benches/loop/tuning.sp`` at ``ss_cold`` and tt, band 7, 0.434 V, extracted tank). Removing the switch and tying the tail gate to the mirror diode, with the off device kept, left 129 to 144 ppm of drift after 6.5 ns at ``ss_cold`` and 69 to 73 ppm at tt, and moved the settled frequency by +0.15% at ``ss_cold`` and +100 to +220 ppm at tt (scratch runs only). The chip's search and calibration count from 8.2 µs after en, so the logic's codes are not affected, but the loop bench's counts from 6.5 ns are, and the wake's loop release comes 64 ns after en, while the oscillator at ``ss_cold`` is still drifting by about 0.8% (scratch wake run). Fix: none in the design yet, because the tail's gate network is rebuilt with the filter on the tail (design review, D3 and P2), which must also settle at wake. Open: listed as ``startup_drift_slow_cold``.

@@ -123,9 +123,8 @@ ikick xtop.xvco.p xtop.xvco.n pulse(0 1m 0.1n 20p 20p 100p)
 .control
 set noaskquit
 set filetype=binary
-* ngspice lowers trtol to 1 for any circuit with XSPICE devices; 3 takes a quarter of the iterations off
-* and keeps power_mw to four digits, where 7 moved it from 8.957 to 8.958 mW at tt
-set xtrtol=3
+* ngspice holds trtol at 1 here for the XSPICE bridges; xtrtol at 3 saved 16% of the CPU but turned a
+* correction 61 ps late at ss to the wrong sign, so the default stays
 tran 5p $&stop 0 $&step_max
 write transistors.raw v(xtop.outp) v(xtop.outn) v(clk_out) v(div) v(ref) v(vctrl)
 + v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) i(vsupply)
