@@ -403,7 +403,7 @@ Every ngspice run's log ends with its own CPU time (``ngspice CPU time``), and t
 
 The loop's figures at tt were unchanged apart from the settling run's (``doc/results.rst``, Closed loop on transistors), the spur's are given there under Reference spur, and the model bench printed the same parameters and rows.
 
-The loop bench was later cut down to the runs that its figures need (Closed-loop bench, above): five tuning points of seven, the pump at its code only and the filter's loads at two points, the outer taps in runs of their own beside the first curve point, and the first-edge run started as soon as the lock point's two neighbours are measured. The transistor deck runs at trtol 3 in place of the 1 that ngspice forces on circuits with XSPICE devices (``doc/failures.rst``, XSPICE devices held the long runs at trtol 1). The table compares ``signoff sim signoff/medra.toml loop --corner tt`` and ``--corner ff`` on 4a65510 (before) and e793328 (after), blocks on the schematic and the tank extracted. No two of them ran at once, but each shared the 8-core design machine with other benches at a load of 5 to 13. The settling deck, which did not change, took 17 to 20% more CPU in the runs after than before, so CPU times of one deck scatter by about a fifth between these runs and the wall times include waiting for the cores.
+The loop bench was later cut down to the runs that its figures need (Closed-loop bench, above): five tuning points of seven, the pump at its code only and the filter's loads at two points, the outer taps in runs of their own beside the first curve point, and the first-edge run started as soon as the lock point's two neighbours are measured. The transistor deck ran at trtol 3 in place of the 1 that ngspice forces on circuits with XSPICE devices (``doc/failures.rst``, XSPICE devices held the long runs at trtol 1) until the CI run of 5b1012f, in which it judged one correction at ss as the wrong sign, and it is back at trtol 1 since. The after column below is therefore the bench with trtol 3, and the transistor run now takes the CPU of the before column. The table compares ``signoff sim signoff/medra.toml loop --corner tt`` and ``--corner ff`` on 4a65510 (before) and e793328 (after), blocks on the schematic and the tank extracted. No two of them ran at once, but each shared the 8-core design machine with other benches at a load of 5 to 13. The settling deck, which did not change, took 17 to 20% more CPU in the runs after than before, so CPU times of one deck scatter by about a fifth between these runs and the wall times include waiting for the cores.
 
 .. list-table::
    :header-rows: 1

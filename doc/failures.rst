@@ -523,7 +523,7 @@ Every spec run at once, again
    Symptom: with the cheaper spur, model, jitter, pump check and flow, the medra run was given 20 cores, so that the model, jitter, 13 spur and three loop runs started together, with every bench but the loop at nice 10 and the tank's run at nice 10. The clean-clone CI run of 5b1012f took 43 min 10 s and 18,568 s of user CPU time, with the spec group in 1676 s and the faults group in 838 s. Cause: the loop's long runs kept their cores and the loop at ff ended 19 minutes in, but about 30 niced processes shared the two cores left, and each took far more CPU than alone, as in the run of 3d01fd7. A spur run took 210 to 301 s against 160 to 180 s alone, the model 574 to 775 s against 564 to 644 s, and in the faults group, at three cores a fault, a spur run 288 to 441 s and a model run 644 to 901 s. The jitter bench, niced and serial, ended last, 2 minutes after the model runs. Fix: the schedule went back to one and a half times the machine's cores with every bench at normal priority. The spec group's CPU time sets CI's length on this machine, so CI stays over 30 minutes until the loop, model and spur benches take less CPU (``ci_time`` in ``signoff/pending``).
 
 XSPICE devices held the long runs at trtol 1
-   Symptom: trtol in the transistor deck's ``.options`` changed nothing. At 14, its first 24 ns at tt took 32195 iterations for 9353 accepted and 1126 rejected time points, the same counts as at the default, with a median step of 2.2 ps against the 5.4 ps allowed (an earlier trial at 10 had also changed nothing). Cause: ngspice lowers trtol to 1 in any circuit with an XSPICE device and says so in the run's log ("Reducing trtol to 1 for xspice 'A' devices"). The modulator's bridges in the transistor deck and the fitted oscillator and divider in the settling deck are such devices, so both ran with seven times the truncation accuracy of the tuning and first-edge decks. Fix: the transistor deck sets ``xtrtol`` to 3, which took 23% of the iterations and 16% of the CPU off the same 24 ns slice (24914 against 32195 iterations, 181 against 215 s with the two slices side by side) and kept every row's figure to four digits over the whole run (``loop.power_mw`` 8.9572 against 8.9568 mW, 0 count errors in 9 cycles, 0 sign errors). At 7, the ngspice default, the transistor run took 580 s of CPU against 773 s in a run of the whole bench and 60% of its steps reached the 5.4 ps limit, but the power moved to 8.9583 mW and the oscillator ran about 500 ppm slower than at trtol 1 (``transistor_ppm`` 2078 against 2581), the trapezoidal rule's phase error at the longer step. The settling deck keeps trtol 1, because at 7 its lock error at tt moved from 23.659 to 26.826 ppm, although it took 296 s of CPU against 512 s. Apart from that bench run, these were scratch reruns of the decks in the run folders of ``signoff sim signoff/medra.toml loop --corner tt`` at 4a65510, with blocks on the schematic and the tank extracted.
+   Symptom: trtol in the transistor deck's ``.options`` changed nothing. At 14, its first 24 ns at tt took 32195 iterations for 9353 accepted and 1126 rejected time points, the same counts as at the default, with a median step of 2.2 ps against the 5.4 ps allowed (an earlier trial at 10 had also changed nothing). Cause: ngspice lowers trtol to 1 in any circuit with an XSPICE device and says so in the run's log ("Reducing trtol to 1 for xspice 'A' devices"). The modulator's bridges in the transistor deck and the fitted oscillator and divider in the settling deck are such devices, so both ran with seven times the truncation accuracy of the tuning and first-edge decks. Fix: the transistor deck set ``xtrtol`` to 3, which took 23% of the iterations and 16% of the CPU off the same 24 ns slice (24914 against 32195 iterations, 181 against 215 s with the two slices side by side) and kept every row's figure to four digits over the whole run (``loop.power_mw`` 8.9572 against 8.9568 mW, 0 count errors in 9 cycles, 0 sign errors). At 7, the ngspice default, the transistor run took 580 s of CPU against 773 s in a run of the whole bench and 60% of its steps reached the 5.4 ps limit, but the power moved to 8.9583 mW and the oscillator ran about 500 ppm slower than at trtol 1 (``transistor_ppm`` 2078 against 2581), the trapezoidal rule's phase error at the longer step. The change was withdrawn after the CI run of 5b1012f (Sign check near its threshold), so both decks run at trtol 1 again. The settling deck had kept trtol 1, because at 7 its lock error at tt moved from 23.659 to 26.826 ppm, although it took 296 s of CPU against 512 s. Apart from that bench run, these were scratch reruns of the decks in the run folders of ``signoff sim signoff/medra.toml loop --corner tt`` at 4a65510, with blocks on the schematic and the tank extracted.
 
 Lock figure moved by a bit
    Symptom: at ff the cut-down loop bench (e793328) gave a lock error of 20.781 ppm against 21.794 ppm on 4a65510, with the same model error (4.557%), phase error and fitted-oscillator points, and the same settling deck. Cause: the two settling runs were equal to the last bit for their first 44612 time points, then one time point came one unit in the last place apart (1.43596833457284 against 1.4359683345728401 µs), and the difference grew to 1 ppm in the last window. ngspice's number parser can read 0.35 and 3.500000000000000e-01 one bit apart. The old deck's ``.model`` line took the curve's points through parameter expansion, which writes them in the second form, while e793328 wrote them into ``oscillator.sp`` in the first. Scratch reruns of the settling deck in that run folder gave 20.781 ppm on seven points as well as five in the short form, and also with the old ``divider.vvp``, while the old deck rerun gave 21.794 ppm again and five points through parameter expansion gave 21.794 ppm. Fix: the bench writes the points as parameter expansion does (609ea9d). The settling deck with that file then gave 21.794 ppm at ff and 23.659 ppm at tt, on the same 68393 and 66120 time points as the old deck on seven points. Such a bit moves the lock figure by about 1 ppm.

@@ -236,7 +236,7 @@ The tt figures come from the model bench's own command with ``--workers 1``, run
 Jitter estimate
 ---------------
 
-After its rows at tt, the ``model`` bench estimates the core clock's integrated random jitter from 10 kHz to 62.5 MHz, spread off, from the oscillator's impulse sensitivity and frozen ``.noise``, the pump's, bias's and divider's ``.noise`` at their lock bias points, the filter resistor and the modulator's quantization, each through the loop model's transfer at the lock point of 29.6 (``medra/jitter.py``, ``benches/noise/``, ``doc/jitter.rst``, ``doc/figures/phase_noise.png``, ``make phase-noise``). It is an estimate, since ngspice's transient runs are noiseless.
+The ``jitter`` bench estimates, at tt, the core clock's integrated random jitter from 10 kHz to 62.5 MHz, spread off, from the oscillator's impulse sensitivity and frozen ``.noise``, the pump's, bias's and divider's ``.noise`` at their lock bias points, the filter resistor and the modulator's quantization, each through the loop model's transfer at the lock point of 29.6 (``medra/jitter.py``, ``benches/noise/``, ``doc/jitter.rst``, ``doc/figures/phase_noise.png``, ``make phase-noise``). It is an estimate, since ngspice's transient runs are noiseless.
 
 .. list-table::
    :header-rows: 1
@@ -245,20 +245,20 @@ After its rows at tt, the ``model`` bench estimates the core clock's integrated 
      - tt
      - Limit
      - Run
-   * - Integrated jitter of the core clock (``model.jitter_ps``)
-     - 3.23 ps
+   * - Integrated jitter of the core clock (``jitter.jitter_ps``)
+     - 3.2275 ps
      - ≤ 2.0 (stretch 1.5)
-     - ``model`` bench, extracted tank
+     - ``jitter`` bench, schematic blocks, extracted tank
    * - Largest shares of the variance
-     - quantization 56.1%, bias 16.6%, oscillator 1/f³ 14.2%, pump 12.8%
+     - quantization 55.7%, bias 16.8%, oscillator 1/f³ 14.4%, pump 12.8%
      -
      - same
-   * - CPU time of the estimate
-     - 384 s
+   * - CPU time of the estimate, of the whole bench
+     - 361 s, 653 s
      -
      - same
 
-These come from the ``model`` bench at tt in the CI run of 4a75cb7 (lock point of 29.6 in band 6, code 9, 0.420 V, 193.7 MHz/V). The row is missed and stands in ``signoff/pending``. The quantization alone gives 2.42 ps from the mean density of 32 windows of 131072 cycles (2.39 ps by the MASH 1-1 closed form), and the swept fractional spur, at most 1.78 ps in one window, is printed apart and left out of the total (``doc/jitter.rst``). The CI run of 1da971f, which read the quantization from the first window after reset and took the filter's C2 without its loads, gave 3.10 ps with 2.30 ps of quantization. The CI run of e87c21b, before the oscillator decks moved to KLU, gave 3.0958 ps with the same shares to 0.1 points, in 1158 s of CPU. The CI run of 6ce3fe2, before the tuning plan's changes, gave 2.81 ps, of which the quantization was 1.99 ps.
+These come from the ``jitter`` bench at tt in the CI run of 5b1012f (lock point of 29.6 in band 6, code 9, 0.4224 V, 193.1 MHz/V). The row is missed and stands in ``signoff/pending``. Before the estimate became a bench of its own, the ``model`` bench made it at tt from its own curves, and gave 3.2337 ps in the CI run of 4a75cb7 at 0.420 V and 193.7 MHz/V (``doc/jitter.rst``). The quantization alone gives 2.41 ps from the mean density of 32 windows of 131072 cycles (2.39 ps by the MASH 1-1 closed form), and the swept fractional spur, at most 1.78 ps in one window, is printed apart and left out of the total (``doc/jitter.rst``). The CI run of 1da971f, which read the quantization from the first window after reset and took the filter's C2 without its loads, gave 3.10 ps with 2.30 ps of quantization. The CI run of e87c21b, before the oscillator decks moved to KLU, gave 3.0958 ps with the same shares to 0.1 points, in 1158 s of CPU. The CI run of 6ce3fe2, before the tuning plan's changes, gave 2.81 ps, of which the quantization was 1.99 ps.
 
 Reference spur
 --------------
