@@ -47,15 +47,16 @@ pytest:
 
 # The configurations run side by side, each into its own log with its exit status and wall time beside it,
 # and their lines reach the terminal with the configuration's name in front. The target prints every
-# verdict and fails when any run failed. The tank's few benches take two cores. The medra run is given
-# one and a half times the machine's cores, because signoff hands each of the six planted faults an equal
-# share of them, and with two a fault reruns its corners two at a time, where the machine's own count left
-# one. The loop bench, whose transistor run sets the spec group's length, comes after the model, jitter and
-# 13 spur runs in signoff's order. With twice the cores all 16 of those shared the machine, and the loop
-# had not started five minutes in.
+# verdict and fails when any run failed. The tank's few benches take two cores at a lower priority.
+# signoff starts the medra benches in the order of the locked rows, and the loop bench, whose transistor
+# run at ff is the longest single path, comes after the model, jitter and 13 spur runs. The medra run is
+# given two and a half times the machine's cores, so that all 20 of those start at once and each of the six
+# planted faults reruns its three corners side by side. Every bench but the loop runs at a lower priority
+# (signoff/medra.toml), so the loop keeps the cores and the others fill what it leaves.
 SIGNOFF_LOGS = build/signoff/logs
 SIGNOFF_CORES_tank ?= 2
-SIGNOFF_CORES_medra ?= $(shell echo $$((3 * $$(nproc) / 2)))
+SIGNOFF_NICE_tank ?= 10
+SIGNOFF_CORES_medra ?= $(shell echo $$((5 * $$(nproc) / 2)))
 SIGNOFF_RUNS = $(patsubst signoff/%.toml,$(SIGNOFF_LOGS)/%.status,$(CONFIGS))
 
 signoff:
@@ -70,7 +71,7 @@ signoff:
 	done; exit $$status
 
 $(SIGNOFF_LOGS)/%.status:
-	@{ start=$$(date +%s); env -u MAKEFLAGS -u MFLAGS signoff run signoff/$*.toml $(if $(SIGNOFF_CORES_$*),-j $(SIGNOFF_CORES_$*)); \
+	@{ start=$$(date +%s); env -u MAKEFLAGS -u MFLAGS $(if $(SIGNOFF_NICE_$*),nice -n $(SIGNOFF_NICE_$*)) signoff run signoff/$*.toml $(if $(SIGNOFF_CORES_$*),-j $(SIGNOFF_CORES_$*)); \
 	   echo "$$? $$(($$(date +%s) - start))" > $@.part; } 2>&1 | tee $(SIGNOFF_LOGS)/$*.log | sed -u 's/^/$*: /'
 	@mv $@.part $@
 

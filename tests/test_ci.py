@@ -57,10 +57,10 @@ def test_both_configurations_run_side_by_side_and_pass(tmp_path):
     assert (logs / "tank.log").read_text().splitlines()[-1] == "SIGNOFF OPEN"
 
 
-def test_the_tank_run_is_held_to_two_cores_and_medra_given_one_and_a_half_times_the_machines(tmp_path):
+def test_the_tank_run_is_held_to_two_cores_and_medra_given_two_and_a_half_times_the_machines(tmp_path):
     done, _, logs = run_signoff(tmp_path)
     assert (logs / "tank.log").read_text().splitlines()[0] == "signoff: tank started -j 2"
-    assert (logs / "medra.log").read_text().splitlines()[0] == f"signoff: medra started -j {3 * len(os.sched_getaffinity(0)) // 2}"
+    assert (logs / "medra.log").read_text().splitlines()[0] == f"signoff: medra started -j {5 * len(os.sched_getaffinity(0)) // 2}"
 
 
 @pytest.mark.parametrize("failed", ["medra", "tank"])

@@ -208,7 +208,7 @@ def instantiated(text):
 def test_the_jitter_bench_lists_every_cell_that_its_decks_use():
     config = tomllib.loads((ROOT / "signoff/medra.toml").read_text())
     bench, = [bench for bench in config["bench"] if bench["name"] == "jitter"]
-    assert bench["command"] == "python3 -m medra.jitter_bench"
+    assert bench["command"].endswith("python3 -m medra.jitter_bench")
     decks = [ROOT / path for path in characterise.HIERARCHY]
     decks += sorted((ROOT / "benches/noise").glob("*.sp"))
     decks += [ROOT / f"benches/loop/{name}.sp" for name in

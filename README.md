@@ -27,7 +27,7 @@ The table holds every row of the specification as `signoff/medra.limits.toml` lo
 | `phase_margin` | ≥ 50° | 58.7° | 57.3° | 60.2° | model, `model` bench, every lock point |
 | `spread_depth` | 0.45 to 0.55% | 0.502 to 0.508% | 0.502 to 0.507% | 0.502 to 0.508% | model, `model` bench |
 | `profile_error` | ≤ 5% of the depth | 1.72% | 1.58% | 1.80% | model, `model` bench |
-| `jitter` | ≤ 2.0 ps at tt | 3.23 ps, missed | | | estimate, `model` bench |
+| `jitter` | ≤ 2.0 ps at tt | 3.23 ps, missed | | | estimate, `jitter` bench (3.2275 ps in the CI run of 5b1012f) |
 | `ref_spur` | ≤ −42 dBc | −71.41 dBc | −70.03 dBc | −72.64 dBc | transistors, `spur` bench |
 | `ref_spur_mismatch` | ≤ −42 dBc, 10 samples | −74.53 to −69.55 dBc | | | transistors, `spur` bench |
 | `power` | ≤ 50 mW at tt | 8.96 mW | | | transistors, `loop` bench, transistor run |
@@ -41,7 +41,7 @@ The table holds every row of the specification as `signoff/medra.limits.toml` lo
 | `flow_routing` | 0 violations | 0 | | | OpenROAD, `make flow` |
 | `flow_slack_slow` | ≥ 0 ns | 0.267 ns | | | OpenROAD, `make flow`, slow Liberty corner |
 | `flow_slack_fast` | ≥ 0 ns | 0.112 ns | | | OpenROAD, `make flow`, fast Liberty corner |
-| `jitter_stretch` (stretch) | ≤ 1.5 ps at tt | 3.23 ps, missed | | | estimate, `model` bench |
+| `jitter_stretch` (stretch) | ≤ 1.5 ps at tt | 3.23 ps, missed | | | estimate, `jitter` bench |
 | `standby_power` (stretch) | ≤ 0.3 mW at tt | 0.0210 mW | | | transistors, inside the `model` bench |
 
 The drawn tank is signed off on its own by `signoff run signoff/tank.toml` on Magic's extraction, and that configuration ended SIGNOFF PASS in the same CI run. The varactor's rows are stretch rows without a limit, which record its figures.
@@ -70,7 +70,7 @@ Both first install the Python packages of `requirements.txt`, cocotb among them.
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command installed on the design machines, which the project needs but does not contain. `signoff run signoff/medra.toml` runs every check of the configuration, whose locked part `signoff/medra.limits.toml` holds the corners and the specification's rows, and `signoff run signoff/tank.toml` signs off the drawn tank with `signoff/tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which states the reason for each open item. In the last CI run, of commit 4a75cb7, `signoff/medra.toml` ended SIGNOFF OPEN with 21 of its 22 binding rows met and five of its six planted faults caught, the jitter row and one fault being pending, and `signoff/tank.toml` ended SIGNOFF PASS. That run took 55 minutes of wall time on 8 cores, against the 45 allowed. Runs of the same benches have taken 41 to 55 minutes on this machine, so CI is not held under the limit (`doc/benches.rst`, CI run).
+The project's sign-off is the `signoff` command installed on the design machines, which the project needs but does not contain. `signoff run signoff/medra.toml` runs every check of the configuration, whose locked part `signoff/medra.limits.toml` holds the corners and the specification's rows, and `signoff run signoff/tank.toml` signs off the drawn tank with `signoff/tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which states the reason for each open item. In the CI run of commit 4a75cb7, whose figures the table gives, `signoff/medra.toml` ended SIGNOFF OPEN with 21 of its 22 binding rows met and five of its six planted faults caught, the jitter row and one fault being pending, and `signoff/tank.toml` ended SIGNOFF PASS. The benches have since been cut down (a spur bench that counts distant bands early, the jitter estimate as its own `jitter` bench at tt, a shorter model sweep, a lean loop bench, a faster flow and a pump check of its own), but CI still takes longer than the 30 minutes and 15,000 s of CPU that it aims at. The clean-clone CI run of 5b1012f took 43 minutes and 18,568 s of CPU and failed on one wrong sign in the loop bench's transistor run at ss, since fixed by the transistor deck's default trtol. A clean-clone CI run of e00a560, with that fix and the older schedule of one and a half times the cores at normal priority, had a spec group of 43 minutes on its own (21 of 22 rows met, the jitter row pending), so the schedule of 5b1012f, every spec run at once with every bench but the loop niced, was taken back. Each bench's CPU time in those runs is in `doc/benches.rst`, CI run, and the item stands in `signoff/pending` as `ci_time`.
 
 Six planted faults of `signoff/medra.toml` and one of `signoff/tank.toml` check that the sign-off catches a designer's slip (design review, Planted faults). The bandwidth row no longer catches the pump's half-width down base, since the loop keeps 25% above its lower limit, so that fault is listed in `signoff/pending`, and the same slip is caught by the pump's own up/down match check, `make check-pump`. The benches, the CI run's times and the release check are described in `doc/benches.rst` and `doc/results.rst`.
 
@@ -80,7 +80,7 @@ Six planted faults of `signoff/medra.toml` and one of `signoff/tank.toml` check 
 |---|---|
 | `doc/datasheet.rst` | operating conditions, ports, start-up, standby and wake, register map, every row at each corner |
 | `doc/results.rst` | every figure with its run: tank, closed loop, model, standby, jitter, spur, blocks, logic, flow, release check |
-| `doc/benches.rst` | how the loop, model, tank, spur, length-sweep, logic and flow benches work, planted faults, CI and bench time, make targets |
+| `doc/benches.rst` | how the loop, model, tank, spur, jitter, length-sweep, logic and flow benches work, planted faults, CI and bench time, make targets |
 | `doc/design_review.rst` | every review finding with its fix and the test or run that covers it |
 | `doc/departures.rst` | where the design departs from the plan, and why |
 | `doc/failures.rst` | design failures met on the way, with cause and fix |
