@@ -274,7 +274,7 @@ The table gives the CPU and wall time of ``make check-pump`` under ``/usr/bin/ti
 CI run
 ------
 
-The clean-clone CI run of commit 5b1012f (8 cores, empty HOME, ``CI=true``, timed by ``/usr/bin/time -v`` around ``.ci/run``) took 43 min 10 s of wall time and 18,568 s of user CPU time and failed. The 788 unit tests passed in 67 s, and ``signoff/tank.toml`` ended SIGNOFF PASS in 1492 s at nice 10. ``signoff/medra.toml``, run with ``-j 20``, met 18 of its 22 spec items in 1676 s and caught five of its six faults in 838 s, the same five as before, but the loop bench failed at ss on one wrong sign in 11 corrections of its transistor run (``doc/failures.rst``, Sign check near its threshold), so the three loop rows at ss had no value. The transistor deck has since gone back to trtol 1. In that run every spec run started at once, with every bench but the loop at nice 10, and the niced runs took far more CPU than alone (``doc/failures.rst``, Every spec run at once, again). The clean-clone CI run of e00a560, with trtol 1 in the transistor deck and the schedule at one and a half times the cores at normal priority, passed (medra SIGNOFF OPEN with 21 of 22 spec items, the jitter row pending, in a spec group of 2592 s), but its loop started about 14 minutes in and the spur and model runs took as much CPU as niced, so the schedule of 5b1012f was taken back.
+The clean-clone CI run of commit 5b1012f (8 cores, empty HOME, ``CI=true``, timed by ``/usr/bin/time -v`` around ``.ci/run``) took 43 min 10 s of wall time and 18,568 s of user CPU time and failed. The 788 unit tests passed in 67 s, and ``signoff/tank.toml`` ended SIGNOFF PASS in 1492 s at nice 10. ``signoff/medra.toml``, run with ``-j 20``, met 18 of its 22 spec items in 1676 s and caught five of its six faults in 838 s, the same five as before, but the loop bench failed at ss on one wrong sign in 11 corrections of its transistor run (``doc/failures.rst``, Sign check near its threshold), so the three loop rows at ss had no value. The transistor deck has since gone back to trtol 1. In that run every spec run started at once, with every bench but the loop at nice 10, and the niced runs took far more CPU than alone (``doc/failures.rst``, Every spec run at once, again). The clean-clone CI run of e00a560, with trtol 1 in the transistor deck and the schedule at one and a half times the cores at normal priority, passed in 56 min 52 s of wall time and 20,371 s of user CPU time (tank SIGNOFF PASS, medra SIGNOFF OPEN with 21 of 22 spec items in 2592 s, the jitter row pending, and the same five of six faults caught in 730 s), but its loop started about 14 minutes in and the spur and model runs took as much CPU as niced, so the schedule of 5b1012f was taken back.
 
 The table gives each run's CPU time (``cpu_total_s``, the bench's own CPU and that of its ngspice runs) and wall time (``wall_s``) as the benches printed them in that run. The logic bench prints no CPU time, and the loop at ss stopped before printing its own (its ngspice runs logged 1503 s). The pump check's own time is not printed either.
 

@@ -426,7 +426,7 @@ The jitter work was reviewed again while the requantiser and the DAC stood as le
      - CI ran close to its own limit: a clean clone's ``.ci/run`` of bca3056 took 1 h 38 min and 38,364 s of user CPU on a slower machine of the same kind, against 41 to 55 minutes and about 20,500 s for the same benches here. Two-thirds of each of the 13 spur runs went to finding the band and the gain, the model bench ran the jitter estimate at tt in the spec group and again under each bandwidth fault, and the loop bench started late behind the model and spur runs.
      - serious
      - Partly fixed, and CI still misses its limit (``ci_time`` in ``signoff/pending``). The spur bench counts the bands far from its target early and restarts the oscillator once for the gain, with the same band and code and a gain within 0.4%. The jitter estimate is its own ``jitter`` bench at tt, measuring only the lock point's blocks, so no fault reruns it. The model bench counts fewer periods over shorter steps and takes the tank's common mode from its sweep. The loop bench characterises only what its runs need. The flow pads its cells and stops at its final report. The pump check has a deck of its own. Starting every spec run at once with the other benches niced was tried again and inflated their CPU, so the schedule stays at one and a half times the cores.
-     - ``/usr/bin/time -v`` around a clean clone's ``.ci/run``, with the CPU of each bench and fault (``doc/benches.rst``, CI run). The run of 5b1012f took 43 min 10 s and 18,568 s.
+     - ``/usr/bin/time -v`` around a clean clone's ``.ci/run``, with the CPU of each bench and fault (``doc/benches.rst``, CI run). The run of 5b1012f took 43 min 10 s and 18,568 s, and the green run of e00a560 56 min 52 s and 20,371 s.
    * - Q7
      - The loop bench's transistor run at ``ss_bcs`` at the bottom of the range (28.8 to 28.85) gives one sign error in 11 corrections. The run releases the loop 7 ns after the oscillator starts, and the start-up moves the mean of vctrl from its 0.438 V preset to about 0.465 V, because the varactors' charge lands on C2 and reaches C1 only through R1. The first divider edge then comes 82 ps early instead of 300 ps late, every correction is a down pulse, and the last, 134 ps early, reads +0.14 mV while C1 pulls vctrl up between pulses. At tt, ss and ff the preset error outweighs the kick, so CI passes.
      - moderate

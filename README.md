@@ -70,7 +70,7 @@ Both first install the Python packages of `requirements.txt`, cocotb among them.
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command installed on the design machines, which the project needs but does not contain. `signoff run signoff/medra.toml` runs every check of the configuration, whose locked part `signoff/medra.limits.toml` holds the corners and the specification's rows, and `signoff run signoff/tank.toml` signs off the drawn tank with `signoff/tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which states the reason for each open item. In the CI run of commit 4a75cb7, whose figures the table gives, `signoff/medra.toml` ended SIGNOFF OPEN with 21 of its 22 binding rows met and five of its six planted faults caught, the jitter row and one fault being pending, and `signoff/tank.toml` ended SIGNOFF PASS. The benches have since been cut down (a spur bench that counts distant bands early, the jitter estimate as its own `jitter` bench at tt, a shorter model sweep, a lean loop bench, a faster flow and a pump check of its own), but CI still takes longer than the 30 minutes and 15,000 s of CPU that it aims at. The clean-clone CI run of 5b1012f took 43 minutes and 18,568 s of CPU and failed on one wrong sign in the loop bench's transistor run at ss, since fixed by the transistor deck's default trtol. A clean-clone CI run of e00a560, with that fix and the older schedule of one and a half times the cores at normal priority, had a spec group of 43 minutes on its own (21 of 22 rows met, the jitter row pending), so the schedule of 5b1012f, every spec run at once with every bench but the loop niced, was taken back. Each bench's CPU time in those runs is in `doc/benches.rst`, CI run, and the item stands in `signoff/pending` as `ci_time`.
+The project's sign-off is the `signoff` command installed on the design machines, which the project needs but does not contain. `signoff run signoff/medra.toml` runs every check of the configuration, whose locked part `signoff/medra.limits.toml` holds the corners and the specification's rows, and `signoff run signoff/tank.toml` signs off the drawn tank with `signoff/tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which states the reason for each open item. In the CI run of commit 4a75cb7, whose figures the table gives, `signoff/medra.toml` ended SIGNOFF OPEN with 21 of its 22 binding rows met and five of its six planted faults caught, the jitter row and one fault being pending, and `signoff/tank.toml` ended SIGNOFF PASS. The benches have since been cut down (a spur bench that counts distant bands early, the jitter estimate as its own `jitter` bench at tt, a shorter model sweep, a lean loop bench, a faster flow and a pump check of its own), but CI still takes longer than the 30 minutes and 15,000 s of CPU that it aims at. The clean-clone CI run of 5b1012f took 43 minutes and 18,568 s of CPU and failed on one wrong sign in the loop bench's transistor run at ss, since fixed by the transistor deck's default trtol. A clean-clone CI run of e00a560, with that fix and the older schedule of one and a half times the cores at normal priority, was green (21 of 22 rows met, the jitter row pending, five of six faults caught, the tank SIGNOFF PASS) in 57 minutes and 20,371 s of CPU, 43 minutes of it the spec group, so the schedule of 5b1012f, every spec run at once with every bench but the loop niced, was taken back. Each bench's CPU time in those runs is in `doc/benches.rst`, CI run, and the item stands in `signoff/pending` as `ci_time`.
 
 Six planted faults of `signoff/medra.toml` and one of `signoff/tank.toml` check that the sign-off catches a designer's slip (design review, Planted faults). The bandwidth row no longer catches the pump's half-width down base, since the loop keeps 25% above its lower limit, so that fault is listed in `signoff/pending`, and the same slip is caught by the pump's own up/down match check, `make check-pump`. The benches, the CI run's times and the release check are described in `doc/benches.rst` and `doc/results.rst`.
 
