@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from medra import characterise, design, jitter, model, spice
+from medra import characterise, design, jitter, loop, model, spice
 from medra.measure import MeasureError
 from medra.spice import SimulationError
 
@@ -59,13 +59,7 @@ def local_curve(points, frequencies, target):
 
 def calibration(at_taps):
     """Tap counts at the spread's centre and the pump code that the calibration rule gives on them."""
-    if np.any(np.diff(at_taps) <= 0):
-        raise SimulationError(f"the band does not tune upwards across the taps: {at_taps}")
-    counts = [design.edge_count(frequency, design.search_ratio()) for frequency in at_taps]
-    code = design.pump_code(*counts)
-    if code is None:
-        raise SimulationError(f"calibration fails: counts {counts} against G0 {design.gain_target()}")
-    return counts, code
+    return loop.calibrate(None, at_taps)
 
 
 def lock_band(corner, taps, workers):
