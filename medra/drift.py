@@ -146,6 +146,50 @@ def model_rows(chosen, moved, dynamics=True):
     return rows
 
 
+def held_rows(chosen, moved, missing, step=0.01):
+    """The model's rows at every lock point of a chip searched and calibrated under `chosen` and run under
+    `moved`: bandwidth, phase margin and the wake's relock at every lock point, spread at every ratio.
+
+    A ratio whose spread the model cannot run is left out and its reason added to `missing`.
+    """
+    moved_curves = model.whole(model.tuning(moved))
+    found = frozen_lock_points(chosen, moved, step)
+    narrowest = model.worst(found, "bandwidth", min)
+    least = model.worst(found, "phase_margin", min)
+    rows = [("bandwidth_mhz", narrowest.bandwidth / 1e6),
+            ("bandwidth_mhz", model.worst(found, "bandwidth", max).bandwidth / 1e6),
+            ("phase_margin_deg", least.phase_margin)]
+    rows += model.where("bandwidth_min", narrowest) + model.where("phase_margin_min", least)
+    outside = [point for point in found if not design.VCTRL_LOW <= point.vctrl <= design.VCTRL_HIGH]
+    rows += [("lock_points_outside_window", len(outside)),
+             ("lock_vctrl_min", min(point.vctrl for point in found)),
+             ("lock_vctrl_max", max(point.vctrl for point in found)),
+             ("lock_gain_min_mhz", min(point.kvco for point in found) / 1e6),
+             ("calibration_failures", len({point.ratio for point in found if not point.calibrated}))]
+
+    bound = model.relock_bound(moved)
+    times = [model.relock(moved, point.band, point.code, point.locked_ratio, curves=moved_curves)[0]
+             for point in found]
+    slowest = int(np.argmax(times))
+    rows += [("relock_us", min(times[slowest], bound) * 1e6),
+             ("relock_unsettled", sum(1 for time in times if time >= bound))]
+    rows += model.where("relock_worst", found[slowest])
+
+    depths, errors = [], []
+    for point in found[::2]:
+        try:
+            depth, error = model.spread(moved, point.ratio, point.band, point.code, curves=moved_curves)
+        except model.ModelError as failure:
+            missing.append(f"no spread at {point.ratio:.2f}: {failure}")
+            continue
+        depths.append(100 * depth)
+        errors.append(error)
+    if depths:
+        rows += [("spread_depth_pct", min(depths)), ("spread_depth_pct", max(depths)),
+                 ("profile_error_pct", max(errors))]
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Lock points of bands searched under one set of parameters "
                                                  "and locked under another.")

@@ -915,6 +915,11 @@ def relock(parameters, band, code, ratio, phases=16, duration=RELOCK_DURATION, w
     return tuple(worst)
 
 
+def relock_bound(parameters, duration=RELOCK_DURATION):
+    """What a relock run that has not settled reads: its own length, which is a lower bound."""
+    return (WAKE_RELEASE_CYCLES + 0.5 + math.ceil(duration / parameters.period)) * parameters.period
+
+
 def spread_figures(frequency, command, window=32, shifts=range(0, 129)):
     """Depth of a down-spread output and its largest deviation from the commanded triangle.
 
@@ -1089,8 +1094,7 @@ def evaluate(parameters, missing=None):
         cases = [max(points, key=lambda point: start_error(parameters, point, curves)),
                  min(points, key=lambda point: start_error(parameters, point, curves))]
         runs = [relock(parameters, point.band, point.code, point.locked_ratio, curves=curves) for point in cases]
-        # a run that has not settled reads its own length, which is a lower bound
-        end = (WAKE_RELEASE_CYCLES + 0.5 + math.ceil(RELOCK_DURATION / parameters.period)) * parameters.period
+        end = relock_bound(parameters)
         found = [("relock_us", min(times[0], end) * 1e6) for times in runs]
         slowest = max(range(len(cases)), key=lambda index: runs[index][0])
         found += where("relock_worst", cases[slowest])

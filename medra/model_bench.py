@@ -70,13 +70,14 @@ def loads(corner, parameters, common_modes):
     return band, code, tank_cm, [fit[2] for fit in fits]
 
 
-def measure_parameters(corner, workers=WORKERS, standby_stream=None):
+def measure_parameters(corner, workers=WORKERS, standby_stream=None, curves_of=sweep, groups=BAND_GROUPS):
     """Every parameter of the model at this corner, with up to `workers` ngspice processes side by side.
 
-    With a standby_stream, the standby deck runs beside the loads and prints into it.
+    curves_of(corner, bands) measures each group of bands. With a standby_stream, the standby deck runs
+    beside the loads and prints into it.
     """
     with ThreadPoolExecutor(workers) as pool:
-        sweeps = [pool.submit(sweep, corner, list(group)) for group in BAND_GROUPS]
+        sweeps = [pool.submit(curves_of, corner, list(group)) for group in groups]
         # the first-edge run is the longer of the two, so it takes the first worker that comes free
         edge = pool.submit(characterise.first_edge, corner, DIVIDER_BAND, design.VCTRL_MID)
         small = pool.submit(blocks, corner)

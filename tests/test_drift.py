@@ -184,3 +184,34 @@ def test_model_rows_name_the_bandwidth_and_lock_points():
 def test_model_rows_of_a_dropped_band_fail():
     with pytest.raises(ParameterError):
         drift.model_rows(synthetic(), synthetic(drop=4), dynamics=False)
+
+
+def test_held_rows_of_an_unchanged_chip_are_the_models_own():
+    parameters = synthetic()
+    parameters.first_delay = 4.3e-9
+    missing = []
+    rows = dict(drift.held_rows(parameters, parameters, missing, step=0.64))
+    points = [point for point in model.lock_points(parameters, step=0.64)]
+    assert rows["bandwidth_mhz"] == pytest.approx(max(point.bandwidth for point in points) / 1e6)
+    assert rows["phase_margin_deg"] == pytest.approx(min(point.phase_margin for point in points))
+    assert rows["lock_points_outside_window"] == 0
+    assert rows["relock_unsettled"] == 0
+    assert 0 < rows["relock_us"] < 3
+    assert rows["spread_depth_pct"] == pytest.approx(0.5, abs=0.02)
+    assert missing == []
+
+
+def test_held_rows_of_a_moved_chip_follow_the_move():
+    chosen, moved = synthetic(), synthetic(0.012)
+    moved.first_delay = 4.3e-9
+    rows = dict(drift.held_rows(chosen, moved, [], step=0.64))
+    found = drift.points(chosen, moved, step=0.64)
+    assert rows["lock_points_outside_window"] == sum(1 for point in found if point.outside) > 0
+    assert rows["lock_vctrl_min"] == pytest.approx(min(point.vctrl_moved for point in found), abs=1e-5)
+    assert rows["lock_vctrl_max"] == pytest.approx(max(point.vctrl_moved for point in found), abs=1e-5)
+    assert rows["lock_vctrl_max"] < max(point.vctrl_chosen for point in found)
+
+
+def test_held_rows_need_every_band_the_search_picks():
+    with pytest.raises((ParameterError, model.ModelError, TypeError)):
+        drift.held_rows(synthetic(), synthetic(drop=nearest_band(29.6)), [], step=0.64)
