@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+import functools
 import resource
 import sys
 import time as clock
@@ -89,9 +90,12 @@ def read_points(waves, windows, cycles):
     for name in ("time", "v(outp)", "v(outn)", "v(vctrl)", "v(xvco.p)", "v(xvco.n)"):
         if name not in waves:
             raise MeasureError(f"the settled sweep wrote no {name}")
-    time = waves["time"]
-    osc = waves["v(outp)"] - waves["v(outn)"]
-    middle = 0.5 * (waves["v(xvco.p)"] + waves["v(xvco.n)"])
+    # ngspice can write a breakpoint's time twice; the later point stands
+    kept = np.append(np.diff(waves["time"]) > 0, True)
+    time = waves["time"][kept]
+    osc = (waves["v(outp)"] - waves["v(outn)"])[kept]
+    middle = (0.5 * (waves["v(xvco.p)"] + waves["v(xvco.n)"]))[kept]
+    vctrl = waves["v(vctrl)"][kept]
     rises = measure.crossings(time, osc, 0.0)
     found = []
     for window in windows:
@@ -100,7 +104,7 @@ def read_points(waves, windows, cycles):
             raise MeasureError(f"band {window.band} point {window.point} has {after.size} rises inside its "
                                f"count, {cycles} needed")
         first, last = after[0], after[cycles - 1]
-        applied = window_mean(time, waves["v(vctrl)"], first, last)
+        applied = window_mean(time, vctrl, first, last)
         if abs(applied - window.vctrl) > 1e-3:
             raise MeasureError(f"band {window.band} point {window.point} was counted at {applied:.4f} V, "
                                f"not {window.vctrl:.4f} V")
@@ -115,8 +119,25 @@ def read_points(waves, windows, cycles):
     return found, float(started[0])
 
 
-def settled_sweep(corner, bands, points=model_bench.POINTS, sweep=model_bench.SWEEP):
-    """({band: [frequency]}, {first band: start-up time}, {band: [tank common mode]}) from one settled run."""
+def rising(values, step=1.0):
+    """The values with every one that fails to rise held `step` above the one before, and how many were held.
+
+    At -40 C a settled curve peaks near 0.7 V and falls by up to 300 ppm above it. The model needs a rising
+    curve, so the points past the peak are held there, where the loop has no gain, and the count is printed.
+    """
+    held, count = [], 0
+    for value in values:
+        if held and value <= held[-1]:
+            value, count = held[-1] + step, count + 1
+        held.append(float(value))
+    return held, count
+
+
+def settled_sweep(corner, bands, label="", points=model_bench.POINTS, sweep=model_bench.SWEEP):
+    """({band: [frequency]}, {first band: start-up time}, {band: [tank common mode]}) from one settled run.
+
+    Prints how many points were held at their band's peak, under the label.
+    """
     bands = list(bands)
     name = f"settled_{bands[0]}_{bands[-1]}"
     levels, windows, stop = plan(bands, points, sweep, SETTLE, BAND_HOLD)
@@ -133,6 +154,12 @@ def settled_sweep(corner, bands, points=model_bench.POINTS, sweep=model_bench.SW
     for window, (frequency, common) in zip(windows, found):
         curves[window.band].append(frequency)
         commons[window.band].append(common)
+    held = 0
+    for band in bands:
+        curves[band], count = rising(curves[band])
+        held += count
+    print(f"points_held_at_peak{label} = {held}")
+    sys.stdout.flush()
     return curves, {bands[0]: started}, commons
 
 
@@ -148,12 +175,18 @@ class AtTemperature:
     run = characterise.Corner.run
 
 
+def temp_label(temp):
+    """A figure name's part for a temperature: 125 C is 125c, -40 C is m40c."""
+    return f"{temp:g}c".replace("-", "m")
+
+
 def directions(here, there):
-    """((name, searched, locked), ...) for both ways, named from the hotter and colder of two (temp, parameters)."""
+    """((name, searched, locked), ...) for both ways and for each end on its own, named from the hotter and
+    colder of two (temp, parameters)."""
     if here[0] == there[0]:
         raise ValueError(f"both ends are at {here[0]:g} C")
-    hot, cold = (here, there) if here[0] > there[0] else (there, here)
-    return (("hot_to_cold", hot[1], cold[1]), ("cold_to_hot", cold[1], hot[1]))
+    hot, cold = (here[1], there[1]) if here[0] > there[0] else (there[1], here[1])
+    return (("hot_to_cold", hot, cold), ("cold_to_hot", cold, hot), ("hot_to_hot", hot, hot), ("cold_to_cold", cold, cold))
 
 
 def main(argv=None):
@@ -170,8 +203,9 @@ def main(argv=None):
     other = AtTemperature(corner, arguments.other_temp)
     share = max(1, arguments.workers // 2)
     with ThreadPoolExecutor(2) as pool:
-        runs = [pool.submit(model_bench.measure_parameters, place, share, None, settled_sweep, GROUPS)
-                for place in (corner, other)]
+        runs = [pool.submit(model_bench.measure_parameters, place, share, None,
+                            functools.partial(settled_sweep, label=f"_{temp_label(temp)}"), GROUPS)
+                for place, temp in ((corner, here_temp), (other, arguments.other_temp))]
         (here, _), (there, _) = (run.result() for run in runs)
     here.save(corner.folder / f"parameters_{here_temp:g}.json")
     there.save(corner.folder / f"parameters_{arguments.other_temp:g}.json")

@@ -94,6 +94,15 @@ def test_read_points_counts_each_window_and_the_start():
     assert started == pytest.approx(0.9e-9 / 1.0 * 1.0, abs=0.3e-9)
 
 
+def test_read_points_takes_the_later_of_two_points_at_one_time():
+    found = waves([3.6e9, 3.8e9], [0.0, 30e-9])
+    at = int(np.searchsorted(found["time"], 25e-9))
+    for name in found:
+        found[name] = np.insert(found[name], at, found[name][at] if name == "time" else 0.0)
+    points, _ = drift_bench.read_points(found, [Window(2, 0, 0.36, 20e-9, 30e-9)], 5)
+    assert points[0][0] == pytest.approx(3.6e9, rel=1e-5)
+
+
 def test_read_points_fails_where_a_count_runs_past_its_step():
     found = waves([3.6e9], [0.0])
     with pytest.raises(MeasureError, match="rises inside"):
@@ -119,9 +128,19 @@ def test_read_points_fails_where_the_oscillator_starts_late():
         drift_bench.read_points(found, [Window(2, 0, 0.36, 20e-9, 30e-9)], 5)
 
 
+def test_rising_holds_points_past_the_peak():
+    assert drift_bench.rising([1.0, 3.0, 2.0, 2.5, 6.0]) == ([1.0, 3.0, 4.0, 5.0, 6.0], 2)
+    assert drift_bench.rising([1.0, 2.0, 3.0]) == ([1.0, 2.0, 3.0], 0)
+
+
+def test_temperature_labels_have_no_sign():
+    assert drift_bench.temp_label(125.0) == "125c"
+    assert drift_bench.temp_label(-40.0) == "m40c"
+
+
 def test_directions_name_the_hot_and_cold_ends_in_either_order():
     hot, cold = "parameters at 125", "parameters at -40"
-    expected = (("hot_to_cold", hot, cold), ("cold_to_hot", cold, hot))
+    expected = (("hot_to_cold", hot, cold), ("cold_to_hot", cold, hot), ("hot_to_hot", hot, hot), ("cold_to_cold", cold, cold))
     assert drift_bench.directions((125.0, hot), (-40.0, cold)) == expected
     assert drift_bench.directions((-40.0, cold), (125.0, hot)) == expected
     with pytest.raises(ValueError):
