@@ -1,6 +1,7 @@
 """Where the band that the search picks at one supply and temperature locks at another."""
 
 import argparse
+import dataclasses
 import sys
 from dataclasses import dataclass
 
@@ -146,14 +147,63 @@ def model_rows(chosen, moved, dynamics=True):
     return rows
 
 
-def held_rows(chosen, moved, missing, step=0.01):
+class PumpGrid:
+    """The pump's up and down currents at every code over a grid of control voltages, linear between them and
+    held at the ends."""
+
+    def __init__(self, volts, currents):
+        self.volts = np.asarray(volts, dtype=float)
+        if self.volts.ndim != 1 or self.volts.size < 2 or np.any(np.diff(self.volts) <= 0):
+            raise ParameterError(f"pump grid voltages must rise, two or more: {volts}")
+        self.up, self.down = {}, {}
+        for code in range(model.CODES):
+            try:
+                pairs = np.array([currents[index][code] for index in range(self.volts.size)], dtype=float)
+            except (KeyError, IndexError, TypeError, ValueError):
+                raise ParameterError(f"pump grid has no currents of code {code} at every voltage") from None
+            if pairs.shape != (self.volts.size, 2) or not np.all(np.isfinite(pairs)) or np.any(pairs <= 0):
+                raise ParameterError(f"pump grid currents of code {code} must be positive pairs")
+            self.up[code], self.down[code] = pairs[:, 0], pairs[:, 1]
+
+    def at(self, code, vctrl):
+        """(up, down) at a code and control voltage."""
+        return (float(np.interp(vctrl, self.volts, self.up[code])),
+                float(np.interp(vctrl, self.volts, self.down[code])))
+
+
+def pumped(parameters, code, up, down):
+    """The parameters with one code's pump currents replaced."""
+    icp_up, icp_dn = list(parameters.icp_up), list(parameters.icp_dn)
+    icp_up[code], icp_dn[code] = up, down
+    return dataclasses.replace(parameters, icp_up=icp_up, icp_dn=icp_dn)
+
+
+def held_rows(chosen, moved, missing, step=0.01, pump=None):
     """The model's rows at every lock point of a chip searched and calibrated under `chosen` and run under
     `moved`: bandwidth, phase margin and the wake's relock at every lock point, spread at every ratio.
 
-    A ratio whose spread the model cannot run is left out and its reason added to `missing`.
+    With a PumpGrid of moved, every lock point takes the pump's currents at its own control voltage, and the
+    largest up/down mismatch and the lowest mean current against the mid tap's are added. A ratio whose spread
+    the model cannot run is left out and its reason added to `missing`.
     """
     moved_curves = model.whole(model.tuning(moved))
     found = frozen_lock_points(chosen, moved, step)
+    setting = {id(point): moved for point in found}
+    if pump is not None:
+        mismatch, share = [], []
+        for point in found:
+            up, down = pump.at(point.code, point.vctrl)
+            setting[id(point)] = pumped(moved, point.code, up, down)
+            mismatch.append(200 * abs(up - down) / (up + down))
+            share.append((up + down) / sum(pump.at(point.code, moved.taps[1])))
+        gaining = [point for point in found if point.kvco > 0]
+        if gaining:
+            bandwidth, margin = model.crossover(moved, [setting[id(point)].icp(point.code) for point in gaining],
+                                                [point.kvco for point in gaining],
+                                                [point.locked_ratio for point in gaining],
+                                                [point.c2 for point in gaining])
+            for point, fc, pm in zip(gaining, bandwidth, margin):
+                point.bandwidth, point.phase_margin = float(fc), float(pm)
     narrowest = model.worst(found, "bandwidth", min)
     least = model.worst(found, "phase_margin", min)
     rows = [("bandwidth_mhz", narrowest.bandwidth / 1e6),
@@ -167,8 +217,11 @@ def held_rows(chosen, moved, missing, step=0.01):
              ("lock_gain_min_mhz", min(point.kvco for point in found) / 1e6),
              ("calibration_failures", len({point.ratio for point in found if not point.calibrated}))]
 
+    if pump is not None:
+        rows += [("pump_mismatch_max_pct", max(mismatch)), ("pump_current_min_share", min(share))]
+
     bound = model.relock_bound(moved)
-    times = [model.relock(moved, point.band, point.code, point.locked_ratio, curves=moved_curves)[0]
+    times = [model.relock(setting[id(point)], point.band, point.code, point.locked_ratio, curves=moved_curves)[0]
              for point in found]
     slowest = int(np.argmax(times))
     rows += [("relock_us", min(times[slowest], bound) * 1e6),
@@ -178,7 +231,7 @@ def held_rows(chosen, moved, missing, step=0.01):
     depths, errors = [], []
     for point in found[::2]:
         try:
-            depth, error = model.spread(moved, point.ratio, point.band, point.code, curves=moved_curves)
+            depth, error = model.spread(setting[id(point)], point.ratio, point.band, point.code, curves=moved_curves)
         except model.ModelError as failure:
             missing.append(f"no spread at {point.ratio:.2f}: {failure}")
             continue

@@ -20,6 +20,8 @@ SETTLE = 400e-9
 BAND_HOLD = 120e-9
 EDGE = 50e-12
 GROUPS = [range(0, 16)]
+# the pump about every lock point, which the drift can carry below the window
+PUMP_VOLTS = [0.05, 0.15, 0.25, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85]
 WORKERS = 2
 # PWL corners on one deck line
 CORNERS_PER_LINE = 6
@@ -175,6 +177,15 @@ class AtTemperature:
     run = characterise.Corner.run
 
 
+def measure_end(place, workers, temp):
+    """(model parameters, pump grid) of one end of the range."""
+    parameters, _ = model_bench.measure_parameters(place, workers, None,
+                                                   functools.partial(settled_sweep, label=f"_{temp_label(temp)}"),
+                                                   GROUPS)
+    currents = [characterise.pump(place, range(model.CODES), volts, name=f"pump_{volts:g}") for volts in PUMP_VOLTS]
+    return parameters, drift.PumpGrid(PUMP_VOLTS, currents)
+
+
 def temp_label(temp):
     """A figure name's part for a temperature: 125 C is 125c, -40 C is m40c."""
     return f"{temp:g}c".replace("-", "m")
@@ -203,22 +214,21 @@ def main(argv=None):
     other = AtTemperature(corner, arguments.other_temp)
     share = max(1, arguments.workers // 2)
     with ThreadPoolExecutor(2) as pool:
-        runs = [pool.submit(model_bench.measure_parameters, place, share, None,
-                            functools.partial(settled_sweep, label=f"_{temp_label(temp)}"), GROUPS)
+        runs = [pool.submit(measure_end, place, share, temp)
                 for place, temp in ((corner, here_temp), (other, arguments.other_temp))]
-        (here, _), (there, _) = (run.result() for run in runs)
-    here.save(corner.folder / f"parameters_{here_temp:g}.json")
-    there.save(corner.folder / f"parameters_{arguments.other_temp:g}.json")
+        here, there = (run.result() for run in runs)
+    here[0].save(corner.folder / f"parameters_{here_temp:g}.json")
+    there[0].save(corner.folder / f"parameters_{arguments.other_temp:g}.json")
     print(f"measure_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     sys.stdout.flush()
 
     failures = []
-    for name, searched, locked in directions((here_temp, here), (arguments.other_temp, there)):
+    for name, (searched, _), (locked, pump) in directions((here_temp, here), (arguments.other_temp, there)):
         shift = drift.band_shift(searched, locked, searched.taps[1])
         print(f"{name}_band_shift_at_mid_tap_pct = {100 * shift.min():.4f}")
         print(f"{name}_band_shift_at_mid_tap_pct = {100 * shift.max():.4f}")
         missing = []
-        for row, value in drift.held_rows(searched, locked, missing):
+        for row, value in drift.held_rows(searched, locked, missing, pump=pump):
             print(f"{name}_{row} = {value:.6g}")
         failures += [f"{name}: {reason}" for reason in missing]
         sys.stdout.flush()

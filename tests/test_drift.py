@@ -215,3 +215,49 @@ def test_held_rows_of_a_moved_chip_follow_the_move():
 def test_held_rows_need_every_band_the_search_picks():
     with pytest.raises((ParameterError, model.ModelError, TypeError)):
         drift.held_rows(synthetic(), synthetic(drop=nearest_band(29.6)), [], step=0.64)
+
+
+def grid(parameters, scale_up=1.0, scale_down=1.0, volts=(0.05, 0.45, 0.85)):
+    return drift.PumpGrid(volts, [{code: (scale_up * parameters.icp_up[code], scale_down * parameters.icp_dn[code])
+                                   for code in range(model.CODES)} for _ in volts])
+
+
+def test_pump_grid_is_linear_between_its_points_and_held_past_them():
+    pump = drift.PumpGrid([0.1, 0.5], [{code: (10e-6, 20e-6) for code in range(16)},
+                                       {code: (30e-6, 20e-6 + code * 1e-6) for code in range(16)}])
+    assert pump.at(3, 0.3) == pytest.approx((20e-6, 21.5e-6))
+    assert pump.at(3, 0.0) == pytest.approx((10e-6, 20e-6))
+    assert pump.at(3, 0.9) == pytest.approx((30e-6, 23e-6))
+
+
+@pytest.mark.parametrize("volts, currents", [
+    ([0.1], [{code: (1e-6, 1e-6) for code in range(16)}]),
+    ([0.5, 0.1], [{code: (1e-6, 1e-6) for code in range(16)}] * 2),
+    ([0.1, 0.5], [{code: (1e-6, 1e-6) for code in range(15)}] * 2),
+    ([0.1, 0.5], [{code: (1e-6, -1e-6) for code in range(16)}] * 2),
+])
+def test_pump_grid_refuses_a_garbled_table(volts, currents):
+    with pytest.raises(ParameterError):
+        drift.PumpGrid(volts, currents)
+
+
+def test_held_rows_take_the_pump_at_each_lock_point():
+    parameters = synthetic()
+    parameters.first_delay = 4.3e-9
+    rows = drift.held_rows(parameters, parameters, [], step=0.64, pump=grid(parameters, 2.0, 2.0))
+    found = drift.frozen_lock_points(parameters, parameters, step=0.64)
+    doubled, _ = model.crossover(parameters, [2 * parameters.icp(point.code) for point in found],
+                                 [point.kvco for point in found], [point.locked_ratio for point in found],
+                                 [point.c2 for point in found])
+    bandwidths = [value for name, value in rows if name == "bandwidth_mhz"]
+    assert bandwidths == pytest.approx([min(doubled) / 1e6, max(doubled) / 1e6])
+    named = dict(rows)
+    assert named["pump_mismatch_max_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert named["pump_current_min_share"] == pytest.approx(1.0)
+
+
+def test_pumped_replaces_one_code_only():
+    parameters = synthetic()
+    changed = drift.pumped(parameters, 5, 1e-4, 2e-4)
+    assert changed.icp_up[5] == 1e-4 and changed.icp_dn[5] == 2e-4
+    assert changed.icp_up[4] == parameters.icp_up[4] and parameters.icp_up[5] != 1e-4
