@@ -378,10 +378,13 @@ def reset_width(corner):
 
 # divider
 
-def first_edge(corner, band, vctrl, name="first_edge"):
-    """Release to the divider's first edge, and its input edge to div, with the real oscillator and mmd."""
+def first_edge(corner, band, vctrl, name="first_edge", release=START):
+    """Release to the divider's first edge, and its input edge to div, with the real oscillator and mmd.
+
+    The divider is held until `release` after the oscillator's kick at time zero.
+    """
     log = corner.run("first_edge", name, {
-        "f_ref": design.F_REF, "band": band, "vctrl": f"{vctrl:.5f}", "modulus": RESET_MODULUS, "release": START,
+        "f_ref": design.F_REF, "band": band, "vctrl": f"{vctrl:.5f}", "modulus": RESET_MODULUS, "release": release,
     })
     first, delay = found(log, ["first_delay", "divider_delay"], "first_edge")
     if not 0 < delay < 2e-9 or first <= delay:

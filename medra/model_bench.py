@@ -17,12 +17,15 @@ BANDS = 16
 CODES = 16
 # the varactor's curve bends near both ends of the window, so the points span it evenly
 POINTS = [0.25, 0.40, 0.55, 0.70, 0.85]
-BAND_GROUPS = [range(0, 6), range(6, 11), range(11, 16)]
-# counts shorter than MODEL_SWEEP's, each placed where it averages the start-up drift and the settling after
-# a step as those did, so the curves move by tens of ppm; every count fits its step down to 2.9 GHz
-SWEEP = characterise.Sweep(start=9.45e-9, hold=3.05e-9, lead=1.3e-9, cycles=5, step=characterise.MODEL_SWEEP.step,
-                           first_from=7.0e-9, first_cycles=7)
+BAND_GROUPS = [range(0, 4), range(4, 8), range(8, 12), range(12, 16)]
+# Short counts, each placed where it reads the start-up drift and the settling after a step as the longer counts
+# of MODEL_SWEEP do, within tens of ppm. A step makes the frequency overshoot by 100 to 300 ppm for about 2 ns,
+# so each later count starts 1.5 ns after its step. Every count fits its step down to 3.2 GHz.
+SWEEP = characterise.Sweep(start=8.8e-9, hold=2.45e-9, lead=1.5e-9, cycles=3, step=characterise.MODEL_SWEEP.step,
+                           first_from=7.2e-9, first_cycles=5)
 DIVIDER_BAND = 7
+# the oscillator is up by 1.8 ns at ss, and the divider's delay moves by under 10 ps against a release at 6 ns
+RELEASE = 3e-9
 WORKERS = 3
 # C2 with its loads from 0.05 V, so that lock points below the window's 0.25 V still fall between points
 C2_POINTS = [0.05, 0.15, 0.25, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85]
@@ -45,10 +48,10 @@ class Loading:
     tank_cm: float
 
 
-def sweep(corner, bands):
+def sweep(corner, bands, counts=SWEEP):
     """Tuning curves, start-up times and tank common modes of consecutive bands, from one tuning_sweep run."""
     name = f"tuning_{bands[0]}_{bands[-1]}"
-    curves, starts = characterise.tuning_sweep(corner, name, bands, POINTS, SWEEP)
+    curves, starts = characterise.tuning_sweep(corner, name, bands, POINTS, counts)
     return curves, starts, characterise.sweep_common_modes(corner, name, bands, len(POINTS))
 
 
@@ -70,15 +73,17 @@ def loads(corner, parameters, common_modes):
     return band, code, tank_cm, [fit[2] for fit in fits]
 
 
-def measure_parameters(corner, workers=WORKERS, standby_stream=None):
-    """Every parameter of the model at this corner, with up to `workers` ngspice processes side by side.
+def measure_parameters(corner, workers=WORKERS, standby_stream=None, counts=SWEEP):
+    """Every parameter of the model at this corner, with up to `workers` ngspice processes side by side, the
+    tuning curves counted as `counts` sets out.
 
     With a standby_stream, the standby deck runs beside the loads and prints into it.
     """
     with ThreadPoolExecutor(workers) as pool:
-        sweeps = [pool.submit(sweep, corner, list(group)) for group in BAND_GROUPS]
-        # the first-edge run is the longer of the two, so it takes the first worker that comes free
-        edge = pool.submit(characterise.first_edge, corner, DIVIDER_BAND, design.VCTRL_MID)
+        sweeps = [pool.submit(sweep, corner, list(group), counts) for group in BAND_GROUPS[:2]]
+        # the first-edge run goes between the sweeps, so that two workers end them together
+        edge = pool.submit(characterise.first_edge, corner, DIVIDER_BAND, design.VCTRL_MID, release=RELEASE)
+        sweeps += [pool.submit(sweep, corner, list(group), counts) for group in BAND_GROUPS[2:]]
         small = pool.submit(blocks, corner)
         curves, starts, common_modes = {}, {}, {}
         for run in sweeps:

@@ -54,12 +54,22 @@ def test_sweep_sends_its_own_first_window():
     assert starts[3] == pytest.approx(1.03e-9)
 
 
-def test_every_count_of_the_model_sweep_fits_inside_its_step_down_to_2p9_ghz():
+def test_every_count_of_the_model_sweep_fits_inside_its_step_down_to_3p2_ghz():
+    # the lowest point at any corner or crossing is 3.344 GHz (ff_wcs); a count that the first rise
+    # starts one period late still ends before the next step
     sweep = model_bench.SWEEP
     first_from, first_cycles = sweep.first
-    period = 1 / 2.9e9
+    period = 1 / 3.2e9
     assert first_from + first_cycles * period < sweep.start
     assert sweep.lead + sweep.cycles * period < sweep.hold
+
+
+def test_model_sweep_is_shorter_than_the_settled_one():
+    sweep, settled = model_bench.SWEEP, characterise.MODEL_SWEEP
+    assert sweep.start + 4 * sweep.hold < 0.9 * (settled.start + 4 * settled.hold)
+    # the start-up drift at the first point and the settling after each step are read as the long counts read them
+    assert sweep.first[0] >= 7e-9
+    assert sweep.lead >= 1.5e-9
 
 
 # tank common mode from the sweep
@@ -103,16 +113,17 @@ def test_tank_common_mode_bends_with_the_points():
 
 @pytest.fixture
 def measured(monkeypatch):
+    used = {"loads": [], "edges": [], "sweeps": []}
+
     def sweep(corner, name, bands, points, sweep=characterise.MODEL_SWEEP):
-        assert sweep == model_bench.SWEEP
+        used["sweeps"].append(sweep)
         curves = {band: [3.9e9 - 3e7 * band + 1.2e8 * (vctrl - 0.55) for vctrl in points] for band in bands}
         return curves, {band: 1e-9 + 1e-11 * band for band in bands}
 
     pump = {code: ((16 + code) * 5e-6, (16 + code) * 4.9e-6) for code in range(16)}
-    loads = []
 
     def filter_loads(corner, band, code, tank_cm, points):
-        loads.append(tank_cm)
+        used["loads"].append(tank_cm)
         return [(2e4, 3.5e-11, 2.5e-12 + 1e-12 * (0.85 - vctrl), 1e-9) for vctrl in points]
 
     monkeypatch.setattr(characterise, "tuning_sweep", sweep)
@@ -123,18 +134,22 @@ def measured(monkeypatch):
     monkeypatch.setattr(characterise, "filter_values", lambda corner: (2e4, 3.5e-11, 2.5e-12))
     monkeypatch.setattr(characterise, "reset_width", lambda corner: 5e-10)
     monkeypatch.setattr(characterise, "filter_loads", filter_loads)
-    monkeypatch.setattr(characterise, "first_edge", lambda corner, band, vctrl: (4.8e-9, 6.5e-10))
+    def first_edge(corner, band, vctrl, release=characterise.START):
+        used["edges"].append(release)
+        return 4.8e-9, 6.5e-10
+
+    monkeypatch.setattr(characterise, "first_edge", first_edge)
 
     def no_run(*arguments, **keywords):
         raise AssertionError("the model bench runs no other deck")
 
     monkeypatch.setattr(characterise, "tuning", no_run)
     monkeypatch.setattr(characterise, "tank_common_mode", no_run)
-    return FakeCorner(), loads
+    return FakeCorner(), used
 
 
 def test_model_parameters_take_each_measurement_in_its_place(measured):
-    corner, loads = measured
+    corner, used = measured
     parameters, loading = model_bench.measure_parameters(corner)
     assert parameters.curves[0][1][2] == pytest.approx(3.9e9)
     assert parameters.curves[15][1][2] == pytest.approx(3.9e9 - 15 * 3e7)
@@ -155,7 +170,19 @@ def test_model_parameters_take_each_measurement_in_its_place(measured):
     # the loads band's common mode at the outer taps, 0.4 and 0.7 V, which are points 1 and 3
     expected = 0.83 - 0.01 * loading.band - 0.02 * np.mean([1, 3])
     assert loading.tank_cm == pytest.approx(expected)
-    assert loads == [pytest.approx(expected)]
+    assert used["loads"] == [pytest.approx(expected)]
+    assert used["sweeps"] == [model_bench.SWEEP] * len(model_bench.BAND_GROUPS)
+    # the model bench releases its divider earlier than the loop bench does
+    assert used["edges"] == [model_bench.RELEASE]
+    assert model_bench.RELEASE < characterise.START
+
+
+def test_model_parameters_with_other_counts(measured):
+    corner, used = measured
+    settled = characterise.Sweep(start=20e-9, hold=8e-9, lead=5e-9, cycles=11, step=4.505e-12)
+    parameters, _ = model_bench.measure_parameters(corner, counts=settled)
+    assert used["sweeps"] == [settled] * len(model_bench.BAND_GROUPS)
+    assert parameters.curves[0][1][2] == pytest.approx(3.9e9)
 
 
 def test_model_parameters_refuse_a_curve_that_falls(measured, monkeypatch):
