@@ -17,7 +17,7 @@ BANDS = 16
 CODES = 16
 # the varactor's curve bends near both ends of the window, so the points span it evenly
 POINTS = [0.25, 0.40, 0.55, 0.70, 0.85]
-BAND_GROUPS = [range(0, 4), range(4, 8), range(8, 12), range(12, 16)]
+BAND_GROUPS = [range(0, 6), range(6, 11), range(11, 16)]
 # Short counts, each placed where it reads the start-up drift and the settling after a step as the longer counts
 # of MODEL_SWEEP do, within tens of ppm. A step makes the frequency overshoot by 100 to 300 ppm for about 2 ns,
 # so each later count starts 1.5 ns after its step. Every count fits its step down to 3.2 GHz.
@@ -80,10 +80,9 @@ def measure_parameters(corner, workers=WORKERS, standby_stream=None, counts=SWEE
     With a standby_stream, the standby deck runs beside the loads and prints into it.
     """
     with ThreadPoolExecutor(workers) as pool:
-        sweeps = [pool.submit(sweep, corner, list(group), counts) for group in BAND_GROUPS[:2]]
-        # the first-edge run goes between the sweeps, so that two workers end them together
+        sweeps = [pool.submit(sweep, corner, list(group), counts) for group in BAND_GROUPS]
+        # the first-edge run is the longer of the two, so it takes the first worker that comes free
         edge = pool.submit(characterise.first_edge, corner, DIVIDER_BAND, design.VCTRL_MID, release=RELEASE)
-        sweeps += [pool.submit(sweep, corner, list(group), counts) for group in BAND_GROUPS[2:]]
         small = pool.submit(blocks, corner)
         curves, starts, common_modes = {}, {}, {}
         for run in sweeps:
