@@ -18,9 +18,9 @@ CODES = 16
 # the varactor's curve bends near both ends of the window, so the points span it evenly
 POINTS = [0.25, 0.40, 0.55, 0.70, 0.85]
 BAND_GROUPS = [range(0, 6), range(6, 11), range(11, 16)]
-# Short counts, each placed where it reads the start-up drift and the settling after a step as the longer counts
-# of MODEL_SWEEP do, within tens of ppm. A step makes the frequency overshoot by 100 to 300 ppm for about 2 ns,
-# so each later count starts 1.5 ns after its step. Every count fits its step down to 3.2 GHz.
+# Short counts, each placed where it reads the oscillator's start-up drift and its settling after a step as
+# longer counts do, within tens of ppm. The frequency overshoots each step by up to 450 ppm and settles over
+# about 2 ns, so each later count starts 1.5 ns after its step. Every count fits its step down to 3.2 GHz.
 SWEEP = characterise.Sweep(start=8.8e-9, hold=2.45e-9, lead=1.5e-9, cycles=3, step=characterise.MODEL_SWEEP.step,
                            first_from=7.2e-9, first_cycles=5)
 DIVIDER_BAND = 7
