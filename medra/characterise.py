@@ -378,13 +378,10 @@ def reset_width(corner):
 
 # divider
 
-def first_edge(corner, band, vctrl, name="first_edge", release=START):
-    """Release to the divider's first edge, and its input edge to div, with the real oscillator and mmd.
-
-    The divider is held until `release` after the oscillator's kick at time zero.
-    """
+def first_edge(corner, band, vctrl, name="first_edge"):
+    """Release to the divider's first edge, and its input edge to div, with the real oscillator and mmd."""
     log = corner.run("first_edge", name, {
-        "f_ref": design.F_REF, "band": band, "vctrl": f"{vctrl:.5f}", "modulus": RESET_MODULUS, "release": release,
+        "f_ref": design.F_REF, "band": band, "vctrl": f"{vctrl:.5f}", "modulus": RESET_MODULUS, "release": START,
     })
     first, delay = found(log, ["first_delay", "divider_delay"], "first_edge")
     if not 0 < delay < 2e-9 or first <= delay:

@@ -24,8 +24,6 @@ BAND_GROUPS = [range(0, 6), range(6, 11), range(11, 16)]
 SWEEP = characterise.Sweep(start=8.8e-9, hold=2.45e-9, lead=1.5e-9, cycles=3, step=characterise.MODEL_SWEEP.step,
                            first_from=7.2e-9, first_cycles=5)
 DIVIDER_BAND = 7
-# the oscillator is up by 1.8 ns at ss, and the divider's delay moves by under 10 ps against a release at 6 ns
-RELEASE = 3e-9
 WORKERS = 3
 # C2 with its loads from 0.05 V, so that lock points below the window's 0.25 V still fall between points
 C2_POINTS = [0.05, 0.15, 0.25, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85]
@@ -82,7 +80,7 @@ def measure_parameters(corner, workers=WORKERS, standby_stream=None, counts=SWEE
     with ThreadPoolExecutor(workers) as pool:
         sweeps = [pool.submit(sweep, corner, list(group), counts) for group in BAND_GROUPS]
         # the first-edge run is the longer of the two, so it takes the first worker that comes free
-        edge = pool.submit(characterise.first_edge, corner, DIVIDER_BAND, design.VCTRL_MID, release=RELEASE)
+        edge = pool.submit(characterise.first_edge, corner, DIVIDER_BAND, design.VCTRL_MID)
         small = pool.submit(blocks, corner)
         curves, starts, common_modes = {}, {}, {}
         for run in sweeps:

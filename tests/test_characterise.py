@@ -162,13 +162,6 @@ def test_first_edge_and_delay():
         characterise.first_edge(FakeCorner("first_delay = 8.4e-9\n"), 7, 0.5)
 
 
-def test_first_edge_releases_at_start_unless_told():
-    corner = FakeCorner("first_delay = 4.4e-9\ndivider_delay = 6.9e-10\n")
-    characterise.first_edge(corner, 7, 0.4)
-    characterise.first_edge(corner, 7, 0.4, release=3e-9)
-    assert [call[2]["release"] for call in corner.calls] == [characterise.START, 3e-9]
-
-
 def test_reset_width_bounds():
     assert characterise.reset_width(FakeCorner("reset_width = 5.5e-10\n")) == pytest.approx(5.5e-10)
     with pytest.raises(SimulationError):

@@ -113,7 +113,7 @@ def test_tank_common_mode_bends_with_the_points():
 
 @pytest.fixture
 def measured(monkeypatch):
-    used = {"loads": [], "edges": [], "sweeps": []}
+    used = {"loads": [], "sweeps": []}
 
     def sweep(corner, name, bands, points, sweep=characterise.MODEL_SWEEP):
         used["sweeps"].append(sweep)
@@ -134,11 +134,7 @@ def measured(monkeypatch):
     monkeypatch.setattr(characterise, "filter_values", lambda corner: (2e4, 3.5e-11, 2.5e-12))
     monkeypatch.setattr(characterise, "reset_width", lambda corner: 5e-10)
     monkeypatch.setattr(characterise, "filter_loads", filter_loads)
-    def first_edge(corner, band, vctrl, release=characterise.START):
-        used["edges"].append(release)
-        return 4.8e-9, 6.5e-10
-
-    monkeypatch.setattr(characterise, "first_edge", first_edge)
+    monkeypatch.setattr(characterise, "first_edge", lambda corner, band, vctrl: (4.8e-9, 6.5e-10))
 
     def no_run(*arguments, **keywords):
         raise AssertionError("the model bench runs no other deck")
@@ -172,9 +168,6 @@ def test_model_parameters_take_each_measurement_in_its_place(measured):
     assert loading.tank_cm == pytest.approx(expected)
     assert used["loads"] == [pytest.approx(expected)]
     assert used["sweeps"] == [model_bench.SWEEP] * len(model_bench.BAND_GROUPS)
-    # the model bench releases its divider earlier than the loop bench does
-    assert used["edges"] == [model_bench.RELEASE]
-    assert model_bench.RELEASE < characterise.START
 
 
 def test_model_parameters_with_other_counts(measured):
