@@ -34,7 +34,7 @@ The settling deck also needs ``divider.vvp`` and ``oscillator.sp`` (the fitted o
 Model bench
 -----------
 
-The ``model`` bench (``medra/model_bench.py``) measures the sixteen tuning curves at five control voltages each, the pump at every code, the taps, the filter, the filter with its loads, the divider's delay and first edge, and the detector's reset width, in up to three ngspice processes. Each band's curve comes from one run of ``benches/loop/tuning_sweep.sp``, in which the oscillator starts from a kick and the control voltage then steps through the five points. The first point counts six periods from 7.0 ns and each later one four periods from 1.3 ns after its step, with room for every count down to 2.9 GHz. These counts were placed so that they average the oscillator's start-up drift and its settling after a step as the earlier ten-period counts (from 6.5 ns and from 0.8 ns after each step) did, and they give the same curves within 60 ppm (Bench time). The filter with its loads holds the tank's sides at the common mode that the sweep printed for the loads band, interpolated at the outer taps. The bench then runs the model (``python3 -m medra.model FILE`` runs it on a saved parameter set). At tt the standby deck described in ``doc/results.rst``, Standby, runs beside the loads, since both need only the band and code of the curves. The model steps the tri-state detector, pump and filter exactly between detector events, integrates the oscillator's phase through the band's measured curve, and runs the MASH and the profile bit for bit as the RTL does. The relock case follows the logic's wake sequence over 16 restart instants from the largest start error above and below the target.
+The ``model`` bench (``medra/model_bench.py``) measures the sixteen tuning curves at five control voltages each, the pump at every code, the taps, the filter, the filter with its loads, the divider's delay and first edge, and the detector's reset width, in as many ngspice processes as ``--workers`` gives (two in ``signoff/medra.toml``). Each band's curve comes from one run of ``benches/loop/tuning_sweep.sp``, in which the oscillator starts from a kick and the control voltage then steps through the five points. The first point counts four periods from 7.2 ns. The control voltage steps every 2.45 ns from 8.8 ns, and each later point counts two periods from 1.5 ns after its step, so a band's run simulates 18.6 ns. Every count has room down to 3.2 GHz, 4% below the lowest point at any corner or crossing (3.344 GHz at ``ff_wcs``), and the deck fails when a count does not fit its step. The counts read the oscillator's start-up drift and its overshoot after each step as the longer counts before them did, and give the same curves within 75 ppm at tt, ss and ff (Bench time). At ``ss_cold``, where the oscillator still drifts through the whole sweep, the later points read up to 375 ppm lower (``doc/crossings.rst``, Shorter model sweep). The filter with its loads holds the tank's sides at the common mode that the sweep printed for the loads band, interpolated at the outer taps. The bench then runs the model (``python3 -m medra.model FILE`` runs it on a saved parameter set). At tt the standby deck described in ``doc/results.rst``, Standby, runs beside the loads, since both need only the band and code of the curves. The model steps the tri-state detector, pump and filter exactly between detector events, integrates the oscillator's phase through the band's measured curve, and runs the MASH and the profile bit for bit as the RTL does. The relock case follows the logic's wake sequence over 16 restart instants from the largest start error above and below the target.
 
 Tank and varactor benches
 -------------------------
@@ -491,7 +491,7 @@ The decks that run the oscillator with the extracted tank use ngspice's KLU solv
 
 At the time of these runs the model bench also ran the jitter estimate at tt, beside its standby power. The settling and transistor decks of the loop bench already used KLU, which saves them only about a tenth.
 
-The model bench was later cut down. The jitter estimate left it for the ``jitter`` bench, the tuning sweep counts fewer periods over shorter steps (Model bench), so that a band's run simulates 21.65 ns in place of 28.7 ns, the filter with its loads takes the tank's common mode from the sweep in place of its own 26 ns oscillator run, and the standby deck averages 8 reference cycles after 2 rather than 16 after 8 and runs beside the loads. The first-edge run, the pump at every code, the taps, the filter and the detector's reset are as they were, since the model reads every code and the loop bench shares those decks. The tables compare ``signoff sim signoff/medra.toml model --corner CORNER --out build/runs/NAME`` on commit 4a65510 (before) with the same command on commit f729298 (after), both with ``WORKERS`` set to 2 for the measurement, schematic blocks and extracted tank.
+The model bench was later cut down. The jitter estimate left it for the ``jitter`` bench, the tuning sweep counts fewer periods over shorter steps (six periods from 7.0 ns at the first point and four from 1.3 ns after each later step, 3.05 ns apart from 9.45 ns), so that a band's run simulates 21.65 ns in place of 28.7 ns, the filter with its loads takes the tank's common mode from the sweep in place of its own 26 ns oscillator run, and the standby deck averages 8 reference cycles after 2 rather than 16 after 8 and runs beside the loads. The first-edge run, the pump at every code, the taps, the filter and the detector's reset are as they were, since the model reads every code and the loop bench shares those decks. The tables compare ``signoff sim signoff/medra.toml model --corner CORNER --out build/runs/NAME`` on commit 4a65510 (before) with the same command on commit f729298 (after), both with ``WORKERS`` set to 2 for the measurement, schematic blocks and extracted tank.
 
 .. list-table::
    :header-rows: 1
@@ -637,6 +637,137 @@ Every row moved by at most 0.77% (the narrowest bandwidth at tt), and the phase 
      - 335.6 s
 
 These runs shared the 8-core machine with up to about ten other ngspice and flow processes, and the CPU time of one deck scattered by up to half between them: the unchanged first-edge run took 39.1 and 58.9 s at tt. Without the jitter estimate the bench took 588 s at tt before and 564 s after, 523 and 403 s at ss, and 767 and 644 s at ff, so the change shows as 4 to 23% in these figures. Two comparisons made under one load are steadier. The sweep of bands 0 to 5 at tt, old counts and new side by side, took 212.1 and 177.0 s. The sweep deck of bands 8 and 9 at tt with ``rusage`` added after each transient took 48,466 Newton iterations with the old counts and 36,526 with the new, 75% as many, in 75.5 and 53.2 s. With the tuning sweeps at 75% of their iterations, no common-mode run and 11.5 standby cycles in place of 25.5, the bench at tt comes to about 71% of its CPU without the estimate, and at ss and ff to about 75%, short of the half that was aimed at. The sweep cannot be cut much further without moving the rows. Every band must start up in its own run and count its first point from 7 ns, because that count lies on the oscillator's start-up drift (``doc/failures.rst``, "Tuning read early in the run"), and raising every band's first point by 100 ppm moves the bandwidth row at tt by 1.2%. In the model, curves recounted from whole waveforms of every band with three periods after each step moved the relock row at tt by 4.6%.
+
+The tuning sweep was shortened again in c1334dd. Each band's run simulates 18.6 ns in place of 21.65 ns. Its first point counts four periods from 7.2 ns in place of six from 7.0 ns, the steps come every 2.45 ns from 8.8 ns in place of every 3.05 ns from 9.45 ns, and each later point counts two periods from 1.5 ns after its step in place of four from 1.3 ns. Every other deck of the bench is as it was. The tables compare ``signoff sim signoff/medra.toml model --corner CORNER --out build/runs/NAME`` on 6513012 (before) and on 79dba5d (after), schematic blocks with the extracted tank. The run before at tt is ``base_model``, made alone on the design machine, and the others shared it with other benches at a load of 4 to 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - ``band_low`` (GHz)
+     - 3.43492
+     - 3.43485
+     - 3.46102
+     - 3.46087
+     - 3.38661
+     - 3.38659
+   * - ``band_high`` (GHz)
+     - 3.93387
+     - 3.93407
+     - 4.02966
+     - 4.02974
+     - 3.82427
+     - 3.82424
+   * - ``band_overlap``
+     - 0.642738
+     - 0.64075
+     - 0.563837
+     - 0.562507
+     - 0.733051
+     - 0.733736
+   * - ``relock`` (µs)
+     - 2.000, 1.728
+     - 2.000, 1.728
+     - 2.160, 1.888
+     - 2.160, 1.808
+     - 1.616, 1.576
+     - 1.616, 1.576
+   * - ``bandwidth`` (MHz)
+     - 1.56746, 1.77314
+     - 1.5685, 1.76826
+     - 1.50249, 1.79165
+     - 1.5056, 1.78676
+     - 1.5454, 1.77997
+     - 1.54223, 1.78918
+   * - ``phase_margin`` (degrees)
+     - 58.864
+     - 58.8563
+     - 57.5069
+     - 57.3846
+     - 60.1515
+     - 60.1741
+   * - ``spread_depth`` (%)
+     - 0.501875 to 0.507657
+     - 0.501874 to 0.507667
+     - 0.501672 to 0.506665
+     - 0.501676 to 0.506644
+     - 0.502368 to 0.50826
+     - 0.502364 to 0.508307
+   * - ``profile_error`` (%)
+     - 1.24632 to 1.72042
+     - 1.24453 to 1.72124
+     - 1.28355 to 1.58267
+     - 1.2811 to 1.57922
+     - 1.27026 to 1.80197
+     - 1.27119 to 1.80814
+   * - ``standby_power`` (mW)
+     - 0.02096
+     - 0.02096
+     -
+     -
+     -
+     -
+
+Every row stayed met. Every row's figure moved by at most 0.52% (the widest bandwidth at ff), the band overlap by 0.31%, the phase margin by 0.12° and the band edges by 0.005%. The relock row's figure, its worst case, is unchanged at every corner. At ss its case furthest below the target moved from 1.888 to 1.808 µs, because one search count fell by a whole count (``doc/failures.rst``, "Model rows at ss resting on one count"). The start-up time moved by 0.02% at most, the tank's common mode for the loads by 0.1 mV and C2 with its loads by 0.1 fF. The taps, the pump, the filter, the detector's reset, the divider's delay and first edge and the loads band and code are unchanged.
+
+The curves moved by 21, 26 and 29 ppm rms at tt, ss and ff, and by at most 65, 59 and 75 ppm. That is about the scatter of the counts themselves. The buffer's output crossings, which the sweep counts, scatter by 38 ppm rms from one period to the next, so a count of two periods scatters by about 18 ppm and one of four by about 9 ppm. At ss the 0.40 V point reads 35 ppm low on average, because the first step comes 0.65 ns sooner on the start-up drift. Of the 258 lock points (ratios 28.8 to 30.08 at the top and the bottom of the spread), 2 changed their code at tt, 16 at ss and 16 at ff, each where a tap count crossed a whole count:
+
+- tt: ratio 29.42 took code 11 in place of 9.
+- ss: ratios 28.84 and 28.87 took code 6 in place of 7, and 29.08, 29.09, 29.12 and 29.13 code 7 in place of 6. Ratio 29.24 took band 9 with code 6 in place of band 10 with code 9, and 29.49 band 8 with code 6 in place of band 9 with code 9.
+- ff: ratio 28.87 took code 13 in place of 12, ratios 29.89 to 29.94 code 11 in place of 10, and 29.96 code 10 in place of 11.
+
+Where the band was kept, no lock point moved by more than 1.1 mV. The bands taken at each corner are the same, and so are the codes but for code 13 at ff.
+
+The CPU time of one deck scatters by up to half between runs on the shared machine. In the runs above the unchanged pump deck took 13.2, 14.0 and 16.7 s before and 12.3, 9.7 and 10.6 s after, and the unchanged first-edge run 50.6, 51.4 and 67.7 s before and 50.3, 38.6 and 58.2 s after, so the benches' totals, 590.2, 494.6 and 636.1 s before against 455.0, 340.4 and 507.5 s after, overstate the cut. The table below therefore compares the sweep of bands 4 to 7 with the old and the new counts, run side by side as two ngspice processes on the bench's corner files with ``rusage`` after each transient. ngspice's counts of iterations and time points do not depend on the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep of bands 4 to 7, side by side
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - Iterations
+     - 75,827
+     - 65,111
+     - 65,854
+     - 56,660
+     - 97,752
+     - 83,677
+   * - Time points
+     - 23,399
+     - 20,087
+     - 20,864
+     - 17,945
+     - 29,857
+     - 25,547
+   * - CPU
+     - 112.1 s
+     - 101.7 s
+     - 110.5 s
+     - 90.0 s
+     - 164.4 s
+     - 145.3 s
+
+The sweep takes 86% of its iterations at every corner, as it simulates 86% of the nanoseconds. The run that ends first leaves the other the machine's cores, so the CPU of a pair's longer run reads low and its ratio understates the cut. Scaled by these counts, the bench before (590.2, 494.6 and 636.1 s at tt, ss and ff, of which 476.0, 402.7 and 526.2 s for the three sweeps) comes to about 523, 438 and 560 s after, 88.6, 88.6 and 88.1% of its CPU. In CI, where the bench runs nine times, that saves about 600 s.
+
+The bench therefore falls well short of the 30% cut it was aimed at, and the counts cannot be cut much further without moving the curves beyond their scatter. About 8.8 ns of each band's 18.6 ns come before the first step, because the first point is read on the start-up drift, which at tt is still 180 ppm below its settled value at 7 ns and 110 ppm at 8 ns. Each later count must start 1.5 ns after its step, because the frequency overshoots each step (``doc/failures.rst``, "Sweep counts read on a step's overshoot"). With the steps 2.3 ns apart and the counts 1.3 ns after them the curves at tt moved by 30 ppm rms and up to 81 ppm, and counts sooner after their step moved them by up to 270 ppm. These figures come from scratch copies of the sweep deck that kept their waveforms, on the bench's corner files, with every count taken afterwards from the waveforms. Four other savings were measured there and left out:
+
+- trtol 20 in place of ngspice's default of 7 puts the steps at the edges of the loads' CMOS clocks at the 4.505 ps limit too. Over all sixteen bands at tt it took 11% fewer iterations but lowered every curve by 58 ppm on average (21 ppm rms about that). reltol 2e-3 took 11% fewer iterations in band 7 at tt and lowered its points by 27 to 55 ppm. Together they would still leave the bench short of the aim and move every curve by about a hundred ppm.
+- Counting the tank's own crossings (``v(xvco.p) - v(xvco.n)``) in place of the buffer's outputs cuts the period-to-period scatter from 38 to 3 ppm, but while the swing grows at start-up the buffer's delay grows too, and the two read 30 ppm apart from 7 to 8 ns. Shorter counts on the tank would save about 1 ns of a band's run.
+- The first-edge run released at 3 ns in place of 6 ns took 27 to 30% fewer iterations (side by side at tt, ss and ff), but moved the first edge by more than a period at two crossings (``doc/failures.rst``, "Divider's first edge read too soon after the kick").
+- ``option noopiter`` in the pump deck, which skips the operating point's first Newton attempt before gmin stepping, gave the same currents in 13.7 s against 15.3 s of CPU (tt, side by side). The loop bench shares the deck, so it was left as it is.
+
+The bands stay in three runs of 6, 5 and 5. Four runs of four with the first-edge run between them (c1334dd) gave every figure equal but ended the two workers no sooner: from the decks' own times at ff the bench takes about 310 s of wall time either way, since the first-edge run and the blocks fill the shorter worker. Two workers stay, because signoff gives each planted fault a third of the run's cores and each fault reruns the bench at three corners at once, so more workers would only queue behind each other.
 
 Make targets
 ------------

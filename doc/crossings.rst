@@ -71,3 +71,95 @@ The least band overlap at ``ss_cold`` is 0.386 of a band, above the specificatio
 Every divider counts right at every crossing: ``mmd`` steps 27 to 32 at 3.76 GHz without a wrong period, the first cell divides by 2 and 3 at 3.76 and 4.0 GHz, and ``div2_out`` divides by two at 4.0 GHz. The detector has no dead zone (the up width leads the down width by the offset, 50 ps and 300 ps, within 1 ps), the pump's up/down mismatch stays under 0.9% over the window at every code, and the precharge settles within 2.1 µs. The detector's reset delay cell takes 128 ps at ``ff_wcs``, under the 150 ps planned, and the overlap of up and down is 399 to 775 ps; shortening it is part of the jitter work. At ``ff_hot`` the released precharge puts 33 nA onto vctrl, which against a pump current near 100 µA moves the lock phase by about 3 ps. The precharge bench's taps come from its own ladder bias and not from the bias cell, whose taps the model uses.
 
 The transistor loop locks at ``ss_cold``: the settling run ends 34.7 ppm from the target, the model follows its step to within 3.9%, and the core clock divides by 2.00031 (``loop`` bench, 2303 s of CPU, 1574 s of wall time). Its settling run carries the tank on vctrl with the band switches on the kit's quasi-static model (``doc/failures.rst``, "Settling run stalled at slow and cold"). The oscillator keeps rising for more than 100 ns after its start there, so the bench's tap counts from 6.5 ns read the gain low and calibrate to code 15, against 10 to 13 from the model bench's sweep, and the transistor run ends 0.87% fast. The tail gate recovers from start-up through the core's enable pass switch, which is in weak inversion at slow transistors and −40 °C (``doc/failures.rst``, "Oscillator still rising after start-up at slow and cold"). The logic's own counts come 8.2 µs after en and are not affected. This is listed as ``startup_drift_slow_cold``.
+
+Shorter model sweep
+-------------------
+
+The model bench's tuning sweep was shortened in c1334dd (``doc/benches.rst``, Model bench and Bench time). ``signoff sim signoff/crossings/medra.toml model_crossing --corner CROSSING --out build/runs/NAME`` was run at each crossing on 6513012 (before) and on 79dba5d (after), schematic blocks with the extracted tank, and every ``crossing_*`` row is met in both. The runs before already differ from the table above, which was made on 6a0ea88 at G0 = 188 and a 1.0 pF C2: the least overlap at ``ss_cold`` reads 0.361 in place of 0.386, and the relock at ``ff_hot`` 1.608 to 1.656 µs in place of 1.57 to 1.62 µs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ``ss_cold`` before
+     - ``ss_cold`` after
+     - ``ff_hot`` before
+     - ``ff_hot`` after
+     - ``ss_bcs`` before
+     - ``ss_bcs`` after
+     - ``ff_wcs`` before
+     - ``ff_wcs`` after
+   * - Lowest frequency (GHz)
+     - 3.4436
+     - 3.4436
+     - 3.3759
+     - 3.3759
+     - 3.5280
+     - 3.5280
+     - 3.3443
+     - 3.3443
+   * - Highest frequency (GHz)
+     - 3.9891
+     - 3.9885
+     - 3.8089
+     - 3.8091
+     - 3.9914
+     - 3.9913
+     - 3.8936
+     - 3.8935
+   * - Least band overlap (of a band)
+     - 0.361
+     - 0.353
+     - 0.736
+     - 0.736
+     - 0.610
+     - 0.612
+     - 0.704
+     - 0.706
+   * - Relock (µs)
+     - 1.960 to 2.368
+     - 1.960 to 2.264
+     - 1.608 to 1.656
+     - 1.608 to 1.624
+     - 1.400 to 1.720
+     - 1.368 to 1.720
+     - 1.984 to 2.176
+     - 1.976 to 2.016
+   * - Bandwidth, every lock point (MHz)
+     - 1.454 to 1.803
+     - 1.441 to 1.804
+     - 1.560 to 1.859
+     - 1.565 to 1.865
+     - 1.499 to 1.921
+     - 1.503 to 1.917
+     - 1.491 to 1.736
+     - 1.507 to 1.734
+   * - Phase margin, every lock point (°)
+     - 59.39
+     - 59.34
+     - 60.32
+     - 60.26
+     - 60.09
+     - 60.16
+     - 58.23
+     - 58.24
+   * - Spread depth (%)
+     - 0.5019 to 0.5071
+     - 0.5019 to 0.5071
+     - 0.5020 to 0.5076
+     - 0.5020 to 0.5076
+     - 0.5023 to 0.5087
+     - 0.5023 to 0.5087
+     - 0.5015 to 0.5065
+     - 0.5015 to 0.5066
+   * - Profile error (% of the depth)
+     - 1.302 to 1.640
+     - 1.289 to 1.632
+     - 1.198 to 1.682
+     - 1.222 to 1.681
+     - 1.254 to 1.870
+     - 1.249 to 1.867
+     - 1.173 to 1.532
+     - 1.195 to 1.532
+
+At ``ff_hot``, ``ss_bcs`` and ``ff_wcs`` the curves moved by 23 to 39 ppm rms and at most 89 ppm, as at the specification's corners. At ``ss_cold`` they moved by 205 ppm rms: the first point by 2 ppm on average, and the later ones by −106, −191, −253 and −272 ppm, up to −375 ppm. There the oscillator still rises by about 110 ppm a nanosecond through the sweep (``startup_drift_slow_cold``), and the later points are now read 0.65 to 3 ns sooner. The band edges held to 0.02%, but the least overlap there fell from 0.361 to 0.353 of a band, against the 1/3 required, and the narrowest bandwidth from 1.454 to 1.441 MHz. The lower gains raised the pump code by one at 124 of the 258 lock points (codes 12 to 14 in place of 11 to 13), and the lock points moved by 4.3 mV at most. Band or code changed at 50 lock points at ``ff_hot``, 16 at ``ss_bcs`` and 58 at ``ff_wcs``, each where a tap count crossed a whole count, which moved the relock cases by up to 0.2 µs (``ff_wcs``, 2.176 to 2.016 µs at worst). The first edge, the divider's delay and the start-up time are those of the runs before.

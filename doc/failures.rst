@@ -324,7 +324,13 @@ Count longer than its step
    Symptom: the model bench stopped with no count for band 10 at 0.25 V. Cause: ten periods at 3.57 GHz, plus up to one period before the first counted edge, took 3.08 ns against a 3 ns step. Fix: each count has room for eleven periods down to 2.9 GHz, below the lowest band (3.44 GHz at typical), and the deck fails when a count does not fit its step.
 
 Model rows at ss resting on one count
-   Symptom: while the model bench's sweep was being shortened, raising every curve measured at ss by 5 ppm moved ``relock_us`` from 1.888 to 2.048 µs and the narrowest bandwidth from 1.505 to 1.489 MHz, while shifts of 20 ppm left tt unchanged. Cause: at ss the search's count for ratio 30.01 in band 7 is 1019.998 at the mid tap, 2 ppm below the next whole count, and one count more makes band 7 as near the target as band 6, so the search keeps band 7 and its lock points move. Fix: none in the design, since either band holds the ratio. The shorter counts were chosen among those whose curves, taken from full waveforms of all sixteen bands at tt, ss and ff, moved no row by more than 0.25% and the phase margin by no more than 0.13°, and their run at ss reads 1019.964, on the same side as before. A later change of the oscillator or of the bench can move that row by this step again.
+   Symptom: while the model bench's sweep was being shortened, raising every curve measured at ss by 5 ppm moved ``relock_us`` from 1.888 to 2.048 µs and the narrowest bandwidth from 1.505 to 1.489 MHz, while shifts of 20 ppm left tt unchanged. Cause: at ss the search's count for ratio 30.01 in band 7 is 1019.998 at the mid tap, 2 ppm below the next whole count, and one count more makes band 7 as near the target as band 6, so the search keeps band 7 and its lock points move. Fix: none in the design, since either band holds the ratio. The shorter counts were chosen among those whose curves, taken from full waveforms of all sixteen bands at tt, ss and ff, moved no row by more than 0.25% and the phase margin by no more than 0.13°, and their run at ss reads 1019.964, on the same side as before. A later change of the oscillator or of the bench can move that row by this step again. The shorter counts of c1334dd read 1019.938 there, but band 8's count for ratio 29.49 fell from 1029.026 to 1028.997 at the mid tap, one whole count less, so that ratio now locks in band 8 with code 6 in place of band 9 with code 9. The relock case furthest below its target then moves from 29.49 to 30.00 (band 7, code 9) and reads 1.808 in place of 1.888 µs, while the row's worst case, 2.160 µs, is unchanged.
+
+Sweep counts read on a step's overshoot
+   Symptom: with the sweep's steps brought closer together (1.5 to 2.55 ns apart at tt), the later points read up to 270 ppm above the earlier counts where they were counted 0.6 to 1.0 ns after their step, most at 0.55 and 0.70 V. Moving the first step from 9.45 to 8.6 ns also read 0.40 V about 44 ppm low at ss. Cause: the frequency overshoots each step of the control voltage and settles over about 2 ns. In band 7 at tt, with the voltage held 8 ns at each point, a count of four periods from the step read 454, 292 and 438 ppm above the settled value for the steps to 0.40, 0.55 and 0.70 V, and one from 1.25 ns after the step still 18, 93 and 141 ppm, while the earlier counts started 1.3 ns after the step. At ss the start-up drift lasts longer, so an earlier first step leaves the next point on it. Fix: the later counts start 1.5 ns after their step and the first step stays at 8.8 ns, which keeps every curve within 75 ppm of the earlier counts at tt, ss and ff (``doc/benches.rst``, Bench time). The runs were scratch copies of ``tuning_sweep.sp`` that kept their waveforms, on the bench's corner files.
+
+Divider's first edge read too soon after the kick
+   Symptom: with the model bench's first-edge run releasing the divider at 3 ns in place of 6 ns (c1334dd), the first edge after release read 4.7353 in place of 5.1992 ns at ``ss_bcs`` and 5.3320 in place of 4.7573 ns at ``ss_cold``, more than an oscillator period either way, and the relock case at ``ff_hot`` that starts from it moved from 1.656 to 1.784 µs. Cause: the edge moves by up to a period with the phase at which the release meets the oscillator's cycle (at tt a release at 4 ns read 4.4875 ns against 4.3958 ns at 6 ns), and at ``ss_cold`` the oscillator reaches 90% of its swing only at 2.87 ns. The larger move at ``ss_bcs`` was not isolated. Fix: the release stays at 6 ns, as in the loop and jitter benches, at about 15 s of CPU a corner.
 
 Correction read off the oscillator's ripple
    Symptom: the transistor run at ss counted every division right but judged one correction of five as the wrong sign: a divider edge 179 ps early read +0.45 mV on vctrl 1.5 ns after the later edge, and −0.97 mV at 3 ns. Cause: the varactors carry the oscillator's current into vctrl, which rings by about ±7 mV at the oscillator's frequency, more than one correction moves it, and the check took single samples. Fix: vctrl is averaged over four whole oscillator periods before and after each correction. The same run then gives five corrections of the right sign, and a test with a 5 mV ripple at four phases, which single samples fail at two of them, checks the averaged reading.

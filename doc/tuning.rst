@@ -188,7 +188,7 @@ The band and code come from the logic's search and calibration rules for every r
      - 4 to 9
      - 170
 
-Every lock point lies within 0.20 V of its corner's mid tap, and the least gain at any lock point, 148 MHz/V at ``ss_cold``, is above the 125 MHz/V that the largest band step needs. The mid tap follows the C–V midpoint to within 0.08 V at every corner, the largest differences being 0.07 V below it at ``ff_wcs`` and 0.04 V above it at ``ss_cold``. At ``ss_cold`` 92 of the 258 lock points lie below 0.25 V, down to 0.134 V, on the varactor's steep part. The ``bands`` runs, made at G0 = 180 before the gain target was raised, measured the pump about the lock points at each corner's codes. Its up and down currents stayed within 0.36% of their values at the mid tap, against the 1% allowed. Neither the band search nor the taps depend on G0, so the lock points are those of the table.
+Every lock point lies within 0.20 V of its corner's mid tap, and the least gain at any lock point, 148 MHz/V at ``ss_cold``, is above the 125 MHz/V that the largest band step needs. The mid tap follows the C–V midpoint to within 0.08 V at every corner, the largest differences being 0.07 V below it at ``ff_wcs`` and 0.04 V above it at ``ss_cold``. At ``ss_cold`` 92 of the 258 lock points lie below 0.25 V, down to 0.134 V, on the varactor's steep part. The ``bands`` runs, made at G0 = 180 before the gain target was raised, measured the pump about the lock points at each corner's codes. Its up and down currents stayed within 0.36% of their values at the mid tap, against the 1% allowed. Neither the band search nor the taps depend on G0, so the lock points are those of the table. The model bench's shorter sweep of c1334dd reads the later points at ``ss_cold`` up to 375 ppm lower, which raises the pump code there by one at 124 of the 258 lock points (``doc/crossings.rst``, Shorter model sweep).
 
 Drift
 -----
