@@ -179,9 +179,8 @@ class AtTemperature:
 
 def measure_end(place, workers, temp):
     """(model parameters, pump grid) of one end of the range."""
-    parameters, _ = model_bench.measure_parameters(place, workers, None,
-                                                   functools.partial(settled_sweep, label=f"_{temp_label(temp)}"),
-                                                   GROUPS)
+    curves_of = functools.partial(settled_sweep, label=f"_{temp_label(temp)}")
+    parameters, _ = model_bench.measure_parameters(place, workers, curves_of=curves_of, groups=GROUPS)
     currents = [characterise.pump(place, range(model.CODES), volts, name=f"pump_{volts:g}") for volts in PUMP_VOLTS]
     return parameters, drift.PumpGrid(PUMP_VOLTS, currents)
 

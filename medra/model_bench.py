@@ -18,10 +18,11 @@ CODES = 16
 # the varactor's curve bends near both ends of the window, so the points span it evenly
 POINTS = [0.25, 0.40, 0.55, 0.70, 0.85]
 BAND_GROUPS = [range(0, 6), range(6, 11), range(11, 16)]
-# counts shorter than MODEL_SWEEP's, each placed where it averages the start-up drift and the settling after
-# a step as those did, so the curves move by tens of ppm; every count fits its step down to 2.9 GHz
-SWEEP = characterise.Sweep(start=9.45e-9, hold=3.05e-9, lead=1.3e-9, cycles=5, step=characterise.MODEL_SWEEP.step,
-                           first_from=7.0e-9, first_cycles=7)
+# Short counts, each placed where it reads the oscillator's start-up drift and its settling after a step as
+# longer counts do, within tens of ppm. The frequency overshoots each step by up to 450 ppm and settles over
+# about 2 ns, so each later count starts 1.5 ns after its step. Every count fits its step down to 3.2 GHz.
+SWEEP = characterise.Sweep(start=8.8e-9, hold=2.45e-9, lead=1.5e-9, cycles=3, step=characterise.MODEL_SWEEP.step,
+                           first_from=7.2e-9, first_cycles=5)
 DIVIDER_BAND = 7
 WORKERS = 3
 # C2 with its loads from 0.05 V, so that lock points below the window's 0.25 V still fall between points
@@ -45,10 +46,10 @@ class Loading:
     tank_cm: float
 
 
-def sweep(corner, bands):
+def sweep(corner, bands, counts=SWEEP):
     """Tuning curves, start-up times and tank common modes of consecutive bands, from one tuning_sweep run."""
     name = f"tuning_{bands[0]}_{bands[-1]}"
-    curves, starts = characterise.tuning_sweep(corner, name, bands, POINTS, SWEEP)
+    curves, starts = characterise.tuning_sweep(corner, name, bands, POINTS, counts)
     return curves, starts, characterise.sweep_common_modes(corner, name, bands, len(POINTS))
 
 
@@ -70,14 +71,17 @@ def loads(corner, parameters, common_modes):
     return band, code, tank_cm, [fit[2] for fit in fits]
 
 
-def measure_parameters(corner, workers=WORKERS, standby_stream=None, curves_of=sweep, groups=BAND_GROUPS):
-    """Every parameter of the model at this corner, with up to `workers` ngspice processes side by side.
+def measure_parameters(corner, workers=WORKERS, standby_stream=None, counts=SWEEP, curves_of=None,
+                       groups=BAND_GROUPS):
+    """Every parameter of the model at this corner, with up to `workers` ngspice processes side by side, the
+    tuning curves counted as `counts` sets out.
 
-    curves_of(corner, bands) measures each group of bands. With a standby_stream, the standby deck runs
+    curves_of(corner, bands), where given, measures each group of bands in place of the sweep. With a standby_stream, the standby deck runs
     beside the loads and prints into it.
     """
     with ThreadPoolExecutor(workers) as pool:
-        sweeps = [pool.submit(curves_of, corner, list(group)) for group in groups]
+        sweeps = [pool.submit(curves_of, corner, list(group)) if curves_of else
+                  pool.submit(sweep, corner, list(group), counts) for group in groups]
         # the first-edge run is the longer of the two, so it takes the first worker that comes free
         edge = pool.submit(characterise.first_edge, corner, DIVIDER_BAND, design.VCTRL_MID)
         small = pool.submit(blocks, corner)
