@@ -7,13 +7,13 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from medra import characterise, cosim, design, mash, measure, model, spice
+from medra import characterise, cosim, design, mash, measure, model, spice, spur
 from medra.spice import SimulationError
 
 DIVIDER_MODEL = spice.ROOT / "benches/behavioural/divider.sv"
 GAIN_CALIBRATION = [spice.ROOT / "tests/logic/gain_tb.sv", spice.ROOT / "rtl/gain_calibration.sv"]
 PHASE_ERROR = 0.3e-9
-SETTLE = 2.2e-6
+SETTLE = 1.9e-6
 TRANSISTOR_CYCLES = 10
 WINDOW_CYCLES = 32
 START = characterise.START
@@ -21,11 +21,13 @@ WORKERS = 3
 # the curve is measured this far beyond the preset and lock points as the taps' chords place them; the
 # settling run's overshoot at tt reached 17 mV
 MARGIN = 0.05
-# a single correction's change of vctrl is swamped by the pump's own dip while both halves are on and by the
-# oscillator's ripple, so errors under 60 ps have no readable sign here (the spur bench measures the true
-# zero-charge offset, a few ps)
+# errors under 60 ps carry too little net charge to judge beside the detector's static offset (the spur bench
+# measures the true zero-charge offset, a few ps)
 SIGN_THRESHOLD = 60e-12
 SIGN_PERIODS = 4
+# the transistor run ends this far past the bound of its last reference cycle, which lies half a cycle after
+# the reference inverter's edge
+RUN_TAIL = 0.2e-9
 
 
 def compile_divider(folder, word, first):
@@ -83,7 +85,7 @@ def transistors(corner, band, code, vctrl, first):
     while edge + PHASE_ERROR - first < START:
         edge += 1 / design.F_REF
     release = edge + PHASE_ERROR - first
-    stop = edge + (TRANSISTOR_CYCLES + 0.5) / design.F_REF
+    stop = edge + (TRANSISTOR_CYCLES + 0.5) / design.F_REF + RUN_TAIL
     folder = corner.folder / "transistors"
     folder.mkdir(parents=True, exist_ok=True)
     try:
@@ -97,12 +99,20 @@ def transistors(corner, band, code, vctrl, first):
     return release, stop, measure.read_raw(folder / "transistors.raw")
 
 
-def counts_and_signs(waves, vdd, release):
-    """Oscillator cycles in each division cycle against the modulus the modulator set, and pump signs.
+def counts_and_signs(waves, vdd, release, c1, c2):
+    """Oscillator cycles in each division cycle against the modulus the modulator set, pump signs, and the
+    smallest net charge of a judged correction.
 
     A modulus set after divider edge k applies to the cycle from edge k + 1 to edge k + 2.
-    A late divider edge must raise vctrl across that comparison, an early one lower it.
+    A late divider edge must put a positive net charge into the filter over its reference cycle, an early
+    one a negative charge. C2 is taken with its loads on vctrl.
     """
+    missing = [name for name in ("time", "v(xtop.outp)", "v(xtop.outn)", "v(div)", "v(ref)", "v(vctrl)",
+                                 "v(xtop.vc1)", *(f"v(n{index})" for index in range(6))) if name not in waves]
+    if missing:
+        raise SimulationError(f"the transistor run saved no {', '.join(missing)}")
+    if not (c1 > 0 and c2 > 0):
+        raise SimulationError(f"the filter's capacitances {c1:.4g} F and {c2:.4g} F are not positive")
     time = waves["time"]
     osc = measure.crossings(time, waves["v(xtop.outp)"] - waves["v(xtop.outn)"], 0.0)
     divider = measure.crossings(time, waves["v(div)"], vdd / 2)
@@ -122,19 +132,38 @@ def counts_and_signs(waves, vdd, release):
     checked = list(zip(counted[1:], moduli[:-2]))
     count_errors = sum(1 for count, modulus in checked if count != modulus)
 
-    vctrl = waves["v(vctrl)"]
-    signs, sign_errors = 0, 0
+    half = 0.5 / design.F_REF
+    signs, sign_errors, least = 0, 0, math.inf
     for edge in divider:
         nearest = ref[np.argmin(np.abs(ref - edge))]
         error = edge - nearest
         if abs(error) < SIGN_THRESHOLD or abs(error) > 2e-9:
             continue
-        before = period_mean(time, vctrl, osc, min(edge, nearest) - 0.3e-9, before=True)
-        after = period_mean(time, vctrl, osc, max(edge, nearest) + 1.5e-9, before=False)
+        charge = cycle_charge(time, waves["v(vctrl)"], waves["v(xtop.vc1)"], osc, c1, c2,
+                              nearest - half, nearest + half)
         signs += 1
-        if np.sign(after - before) != np.sign(error):
+        least = min(least, abs(charge))
+        if np.sign(charge) != np.sign(error):
             sign_errors += 1
-    return osc, divider, ref, len(checked), count_errors, signs, sign_errors
+    return osc, divider, ref, len(checked), count_errors, signs, sign_errors, least
+
+
+def cycle_charge(time, vctrl, vc1, osc, c1, c2, start, stop):
+    """Net charge that entered the filter from start to stop, each capacitor voltage a mean over whole
+    oscillator periods inside that span at its bound.
+
+    Charge that R1 moves between C1 and C2 leaves the sum unchanged, so it cannot flip the sign.
+    """
+    if not time[0] <= start < stop <= time[-1]:
+        raise SimulationError(f"the cycle from {start:.4g} to {stop:.4g} s is not inside the run")
+    bounds = [start, stop]
+    means = [[period_mean(time, wave, osc, at, before=at == stop) for at in bounds] for wave in (vctrl, vc1)]
+    if not np.all(np.isfinite(means)):
+        raise SimulationError(f"the filter's voltages are not finite from {start:.4g} to {stop:.4g} s")
+    try:
+        return spur.net_charge(np.array(bounds), np.array(means[0]), np.array(means[1]), c1, c2, start, stop)
+    except measure.MeasureError as error:
+        raise SimulationError(str(error)) from None
 
 
 def period_mean(time, signal, osc, at, before, periods=SIGN_PERIODS):
@@ -221,14 +250,19 @@ def curve_points(corner, band, indices, name="curve"):
 
 
 def lock_band(corner, taps, pool):
-    """Band, counts, pump code and tank common mode as the logic finds them, and the curve's first point.
+    """Band, counts, pump code and tank common mode as the logic finds them, the curve's first point, and
+    {band: frequency} of every band the search counted with the set of those counted in full.
 
     The search runs at the measured mid tap and the taps are counted at the spread's centre, the mid tap by
     the search itself and the outer ones by runs of their own, which keep the tank for its common mode.
-    The tuning point above the mid tap runs beside them, since the lock points lie near it.
+    A band far from the target is counted early, as the spur bench does it, and the picked band in full.
+    The tuning point above the mid tap runs beside the outer taps, since the lock points lie near it.
     """
-    band, searched = characterise.search_band(corner, design.search_ratio() * design.F_REF, taps[1],
-                                              workers=WORKERS)
+    def full(band):
+        return characterise.tuning(corner, f"search_b{band}", [band], [taps[1]])[band][0]
+
+    band, searched, exact = spur.staged_search(lambda band: spur.early_count(corner, band, taps[1]), full,
+                                               design.search_ratio() * design.F_REF)
     outer = [pool.submit(characterise.tuning, corner, f"tap_{name}", [band], [tap], keep_tank=True)
              for name, tap in (("low", taps[0]), ("high", taps[2]))]
     above = next((index for index, point in enumerate(design.TUNING_POINTS) if point > taps[1]),
@@ -239,7 +273,7 @@ def lock_band(corner, taps, pool):
     counts, code = calibrate(taps, at_taps)
     tank_cm = float(np.mean([characterise.tank_common_mode(corner, f"tap_{name}", band, 1)
                              for name in ("low", "high")]))
-    return band, code, at_taps, counts, tank_cm, curve.result()
+    return band, code, at_taps, counts, tank_cm, curve.result(), searched, exact
 
 
 def segment(vctrl, points=design.TUNING_POINTS):
@@ -305,8 +339,10 @@ def main():
     # characterisation at the corner, at most WORKERS ngspice processes at once
     with ThreadPoolExecutor(WORKERS) as pool:
         taps = characterise.taps(corner)
-        band, code, at_taps, counts, tank_cm, curve = lock_band(corner, taps, pool)
+        band, code, at_taps, counts, tank_cm, curve, searched, exact = lock_band(corner, taps, pool)
         print(f"band = {band}")
+        for counted in sorted(searched):
+            print(f"f_{'full' if counted in exact else 'early'}_b{counted}_ghz = {searched[counted] / 1e9:.6f}")
         for name, tap, frequency, count in zip(("low", "mid", "high"), taps, at_taps, counts):
             print(f"tap_{name} = {tap:.5f}")
             print(f"f_tap_{name}_ghz = {frequency / 1e9:.6f}")
@@ -359,10 +395,14 @@ def main():
         sys.stdout.flush()
         loop = pool.submit(transistors, corner, band, code, vlock, first)
         settled = pool.submit(settling, corner, curve, band, code, vctrl, word, first, delay, tank_cm)
+        (icp_up, icp_dn), (r1, c1, c2), loaded, reset_width = side.result()
         release, stop, waves = loop.result()
 
-        # transistors alone, started in lock
-        osc, divider, ref, checked, count_errors, signs, sign_errors = counts_and_signs(waves, corner.vdd, release)
+        # transistors alone, started in lock, each correction judged with C2 and its loads at the lock point
+        loads = [design.TUNING_POINTS[index] for index in loaded], list(loaded.values())
+        c2_at_vlock = float(np.interp(vlock, *loads))
+        osc, divider, ref, checked, count_errors, signs, sign_errors, least = counts_and_signs(
+            waves, corner.vdd, release, c1, c2_at_vlock)
         time = waves["time"]
         core = measure.crossings(time, waves["v(clk_out)"], corner.vdd / 2)
         span = (ref[ref > release][1], ref[ref <= stop][-1])
@@ -373,12 +413,12 @@ def main():
         print(f"transistor_count_errors = {count_errors}")
         print(f"transistor_corrections = {signs}")
         print(f"transistor_sign_errors = {sign_errors}")
+        print(f"transistor_least_charge_fc = {least * 1e15 if signs else 0:.2f}")
         print(f"transistor_ppm = {measure.ppm(measure.mean_frequency(osc, *span), target_step):.1f}")
         print(f"out_ratio = {out_ratio:.5f}")
         print(f"power_mw = {power * 1e3:.4f}")
         sys.stdout.flush()
 
-        (icp_up, icp_dn), (r1, c1, c2), loaded, reset_width = side.result()
         print(f"icp_up_ua = {icp_up * 1e6:.4f}")
         print(f"icp_dn_ua = {icp_dn * 1e6:.4f}")
         print(f"filter_r1_kohm = {r1 / 1e3:.4f}")

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from medra import design, tuning
-from medra.loop import counts_and_signs, model_error
+from medra import design, measure, tuning
+from medra.loop import counts_and_signs, cycle_charge, model_error
 from medra.spice import SimulationError
 
 VDD = 1.2
@@ -63,8 +63,16 @@ def square(time, edges, width):
     return wave
 
 
-def loop_waves(moduli, late, jump_sign=1, count_slip=None, ripple=0.0, ripple_phase=0.0):
-    """A divider that counts the given moduli of a 3.7 GHz oscillator, one cycle late on the modulus."""
+C1 = 35e-12
+C2 = 1.5e-12
+
+
+def loop_waves(moduli, late, jump_sign=1, count_slip=None, ripple=0.0, ripple_phase=0.0, charge=5e-15, drift=0.0):
+    """A divider that counts the given moduli of a 3.7 GHz oscillator, one cycle late on the modulus.
+
+    Each correction puts `charge` into C2, with the sign of the error times jump_sign, while a current
+    `drift` flows from C1 into C2 through R1 the whole time.
+    """
     period = 1 / 3.7e9
     time = np.arange(0, 100e-9, period / 40)
     osc = np.sin(2 * np.pi * time / period)
@@ -76,7 +84,7 @@ def loop_waves(moduli, late, jump_sign=1, count_slip=None, ripple=0.0, ripple_ph
             applied += 1
         edges.append(edges[-1] + applied * period)
     edges = np.array(edges)
-    edges = edges[edges < time[-1] - 3e-9]
+    edges = edges[edges < time[-1] - 4.5e-9]
     references = edges - late
     waves = {"time": time, "v(xtop.outp)": 0.4 * osc, "v(xtop.outn)": -0.4 * osc,
              "v(div)": square(time, edges, 1e-9), "v(ref)": square(time, references, 4e-9)}
@@ -85,23 +93,25 @@ def loop_waves(moduli, late, jump_sign=1, count_slip=None, ripple=0.0, ripple_ph
         for edge, modulus in zip(edges, moduli):
             level[time >= edge + 0.5e-9] = VDD * ((modulus >> bit) & 1)
         waves[f"v(n{bit})"] = level
-    vctrl = np.full_like(time, 0.55) + ripple * np.sin(2 * np.pi * time / period + ripple_phase)
+    vctrl = 0.55 + drift * time / C2 + ripple * np.sin(2 * np.pi * time / period + ripple_phase)
     for edge in edges:
-        vctrl[time >= edge + 0.5e-9] += jump_sign * np.sign(late) * 1e-3
+        vctrl[time >= edge + 0.5e-9] += jump_sign * np.sign(late) * charge / C2
     waves["v(vctrl)"] = vctrl
+    waves["v(xtop.vc1)"] = 0.55 - drift * time / C1
     return waves, release
 
 
 def test_counts_match_the_moduli():
     waves, release = loop_waves([29, 30, 28, 31, 29, 30, 29, 30, 30, 28, 29, 31], late=150e-12)
-    _, _, _, checked, count_errors, signs, sign_errors = counts_and_signs(waves, VDD, release)
+    _, _, _, checked, count_errors, signs, sign_errors, least = counts_and_signs(waves, VDD, release, C1, C2)
     assert checked >= 8 and count_errors == 0
     assert signs >= 8 and sign_errors == 0
+    assert least == pytest.approx(5e-15, rel=1e-3)
 
 
 def test_a_slipped_count_is_caught():
     waves, release = loop_waves([29, 30, 28, 31, 29, 30, 29, 30, 30, 28, 29, 31], late=150e-12, count_slip=4)
-    _, _, _, _, count_errors, _, _ = counts_and_signs(waves, VDD, release)
+    _, _, _, _, count_errors, _, _, _ = counts_and_signs(waves, VDD, release, C1, C2)
     assert count_errors >= 1
 
 
@@ -109,35 +119,84 @@ def test_a_slipped_count_is_caught():
 def test_a_correction_of_the_wrong_sign_is_caught(late):
     moduli = [29, 30, 28, 31, 29, 30, 29, 30, 30, 28, 29, 31]
     waves, release = loop_waves(moduli, late=late)
-    assert counts_and_signs(waves, VDD, release)[6] == 0
+    assert counts_and_signs(waves, VDD, release, C1, C2)[6] == 0
     waves, release = loop_waves(moduli, late=late, jump_sign=-1)
-    _, _, _, _, _, signs, sign_errors = counts_and_signs(waves, VDD, release)
+    _, _, _, _, _, signs, sign_errors, _ = counts_and_signs(waves, VDD, release, C1, C2)
     assert sign_errors == signs > 0
 
 
 @pytest.mark.parametrize("late", [150e-12, -150e-12])
 @pytest.mark.parametrize("ripple_phase", [0.0, 1.6, 3.1, 4.7])
 def test_signs_read_through_the_oscillator_ripple(late, ripple_phase):
-    """A 5 mV ripple at the oscillator's frequency, five times each 1 mV correction, leaves every sign right."""
+    """A 5 mV ripple at the oscillator's frequency, about 1.5 times each 3.3 mV correction, leaves every sign
+    right."""
     moduli = [29, 30, 28, 31, 29, 30, 29, 30, 30, 28, 29, 31]
     waves, release = loop_waves(moduli, late=late, ripple=5e-3, ripple_phase=ripple_phase)
-    _, _, _, _, _, signs, sign_errors = counts_and_signs(waves, VDD, release)
+    _, _, _, _, _, signs, sign_errors, _ = counts_and_signs(waves, VDD, release, C1, C2)
     assert signs >= 8 and sign_errors == 0
     waves, release = loop_waves(moduli, late=late, jump_sign=-1, ripple=5e-3, ripple_phase=ripple_phase)
-    _, _, _, _, _, signs, sign_errors = counts_and_signs(waves, VDD, release)
+    _, _, _, _, _, signs, sign_errors, _ = counts_and_signs(waves, VDD, release, C1, C2)
     assert sign_errors == signs > 0
+
+
+@pytest.mark.parametrize("late", [150e-12, -150e-12])
+def test_signs_follow_the_net_charge_while_c1_moves_vctrl(late):
+    """2 uA from C1 into C2 lifts vctrl by 10.7 mV a cycle, more than each 5 fC correction moves it, so vctrl
+    rises in every cycle while the net charge keeps the error's sign."""
+    moduli = [29, 30, 28, 31, 29, 30, 29, 30, 30, 28, 29, 31]
+    waves, release = loop_waves(moduli, late=late, drift=2e-6)
+    _, _, _, _, _, signs, sign_errors, least = counts_and_signs(waves, VDD, release, C1, C2)
+    assert signs >= 8 and sign_errors == 0
+    assert least == pytest.approx(5e-15, rel=1e-3)
+    waves, release = loop_waves(moduli, late=late, jump_sign=-1, drift=2e-6)
+    _, _, _, _, _, signs, sign_errors, _ = counts_and_signs(waves, VDD, release, C1, C2)
+    assert sign_errors == signs > 0
+
+
+def test_cycle_charge_of_known_steps():
+    period = 1 / 3.7e9
+    time = np.arange(0, 20e-9, period / 40)
+    osc = measure.crossings(time, np.sin(2 * np.pi * time / period), 0.0)
+    vctrl = np.where(time > 10e-9, 0.552, 0.550)
+    vc1 = np.where(time > 11e-9, 0.5495, 0.5500)
+    charge = cycle_charge(time, vctrl, vc1, osc, C1, C2, 6e-9, 14e-9)
+    assert charge == pytest.approx(C2 * 2e-3 - C1 * 0.5e-3, rel=1e-6)
+    swapped = cycle_charge(time, vc1, vctrl, osc, C1, C2, 6e-9, 14e-9)
+    assert swapped == pytest.approx(-C2 * 0.5e-3 + C1 * 2e-3, rel=1e-6)
+    # twice C1 moves the charge by exactly the C1 term
+    doubled = cycle_charge(time, vctrl, vc1, osc, 2 * C1, C2, 6e-9, 14e-9)
+    assert doubled - charge == pytest.approx(-C1 * 0.5e-3, rel=1e-6)
+
+
+def test_cycle_charge_needs_the_whole_cycle_and_finite_voltages():
+    period = 1 / 3.7e9
+    time = np.arange(0, 20e-9, period / 40)
+    osc = measure.crossings(time, np.sin(2 * np.pi * time / period), 0.0)
+    flat = np.full_like(time, 0.55)
+    with pytest.raises(SimulationError):
+        cycle_charge(time, flat, flat, osc, C1, C2, 15e-9, 23e-9)
+    with pytest.raises(SimulationError):
+        cycle_charge(time, flat, np.where(time > 8e-9, np.nan, 0.55), osc, C1, C2, 6e-9, 14e-9)
+    with pytest.raises(SimulationError):
+        cycle_charge(time, flat, flat, osc[osc < 7e-9], C1, C2, 6e-9, 14e-9)
 
 
 def test_counts_need_divider_edges_and_clean_bits():
     waves, release = loop_waves([29, 30, 28, 31, 29, 30, 29, 30, 30, 28, 29, 31], late=150e-12)
     silent = dict(waves, **{"v(div)": np.zeros_like(waves["time"])})
     with pytest.raises(SimulationError):
-        counts_and_signs(silent, VDD, release)
+        counts_and_signs(silent, VDD, release, C1, C2)
     floating = dict(waves, **{"v(n3)": np.full_like(waves["time"], VDD / 2)})
     with pytest.raises(SimulationError):
-        counts_and_signs(floating, VDD, release)
-    with pytest.raises(KeyError):
-        counts_and_signs({key: value for key, value in waves.items() if key != "v(n0)"}, VDD, release)
+        counts_and_signs(floating, VDD, release, C1, C2)
+    for name in ("v(n0)", "v(xtop.vc1)"):
+        with pytest.raises(SimulationError):
+            counts_and_signs({key: value for key, value in waves.items() if key != name}, VDD, release, C1, C2)
+    with pytest.raises(SimulationError):
+        counts_and_signs(waves, VDD, release, C1, 0.0)
+    short = {key: value[waves["time"] < 92e-9] for key, value in waves.items()}
+    with pytest.raises(SimulationError):
+        counts_and_signs(short, VDD, release, C1, C2)
 
 
 # tuning log
@@ -215,21 +274,26 @@ def oscillator(vctrl):
     return 3.695e9 + 150e6 * (np.minimum(vctrl, 0.55) - 0.38) + 40e6 * np.maximum(vctrl - 0.55, 0)
 
 
+def banded(band, vctrl):
+    """Bands 30 MHz apart, band 9 being oscillator()."""
+    return float(oscillator(vctrl)) - 30e6 * (band - 9)
+
+
 @pytest.fixture
 def counted(monkeypatch):
-    from medra import characterise, loop
+    from medra import characterise, loop, spur
     calls = []
 
-    def search(corner, target, vctrl, workers=1):
-        calls.append(("search", vctrl, workers))
-        return 9, {9: float(oscillator(vctrl)), 8: float(oscillator(vctrl)) + 30e6}
+    def early_count(corner, band, vctrl):
+        calls.append(("early", band, vctrl))
+        return banded(band, vctrl) * (1 - 5e-4)
 
     def tuning(corner, name, bands, points, keep_tank=False):
         calls.append((name, tuple(points), keep_tank))
-        return {bands[0]: [float(oscillator(point)) for point in points]}
+        return {bands[0]: [banded(bands[0], point) for point in points]}
 
     levels = {"tap_low": 0.81, "tap_high": 0.84}
-    monkeypatch.setattr(characterise, "search_band", search)
+    monkeypatch.setattr(spur, "early_count", early_count)
     monkeypatch.setattr(characterise, "tuning", tuning)
     monkeypatch.setattr(characterise, "tank_common_mode",
                         lambda corner, name, band, count: levels[name] + (band - 9) + (count - 1))
@@ -240,7 +304,7 @@ def test_pump_code_comes_from_the_counts_at_the_taps(counted):
     loop, calls = counted
     taps = [0.235, 0.38, 0.525]
     with ThreadPoolExecutor(3) as pool:
-        band, code, at_taps, counts, tank_cm, curve = loop.lock_band(None, taps, pool)
+        band, code, at_taps, counts, tank_cm, curve, searched, exact = loop.lock_band(None, taps, pool)
     assert band == 9
     assert at_taps == pytest.approx(oscillator(taps))
     assert counts == [design.edge_count(float(frequency), design.search_ratio()) for frequency in oscillator(taps)]
@@ -251,17 +315,32 @@ def test_pump_code_comes_from_the_counts_at_the_taps(counted):
                     for tap in taps]
     assert design.pump_code(*interpolated) != code
     assert ("tap_low", (0.235,), True) in calls and ("tap_high", (0.525,), True) in calls
-    assert ("search", 0.38, loop.WORKERS) in calls
     assert tank_cm == pytest.approx(0.825)
     # the tuning point above the mid tap runs beside the taps
     assert curve == {2: pytest.approx(float(oscillator(0.45)))}
     assert ("curve_v2", (0.45,), False) in calls
 
 
+def test_the_search_counts_far_bands_early_and_the_picked_band_in_full(counted):
+    loop, calls = counted
+    with ThreadPoolExecutor(3) as pool:
+        band, _, _, _, _, _, searched, exact = loop.lock_band(None, [0.235, 0.38, 0.525], pool)
+    assert band == 9 and 9 in exact
+    assert searched[9] == pytest.approx(banded(9, 0.38))
+    assert ("search_b9", (0.38,), False) in calls
+    early = {call[1] for call in calls if call[0] == "early"}
+    assert early and 9 not in early and all(call[2] == 0.38 for call in calls if call[0] == "early")
+    assert all(abs(searched[other] - banded(other, 0.38) * (1 - 5e-4)) < 1 for other in early - exact)
+    # every early count lies at least 0.3% from the target
+    target = design.search_ratio() * design.F_REF
+    assert all(abs(searched[other] - target) >= 3e-3 * target for other in set(searched) - exact)
+
+
 def test_a_band_that_does_not_rise_across_the_taps_fails(counted, monkeypatch):
     from medra import characterise
     loop, _ = counted
-    monkeypatch.setattr(characterise, "search_band", lambda corner, target, vctrl, workers=1: (9, {9: 3.9e9}))
+    monkeypatch.setattr(characterise, "tuning",
+                        lambda corner, name, bands, points, keep_tank=False: {bands[0]: [3.9e9 - 1e8 * points[0]]})
     with pytest.raises(SimulationError), ThreadPoolExecutor(3) as pool:
         loop.lock_band(None, [0.235, 0.38, 0.525], pool)
 

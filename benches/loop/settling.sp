@@ -90,7 +90,9 @@ xdiv div div_in vdd 0 sg13g2_buf_4
 .control
 set noaskquit
 set filetype=binary
-tran 10p $&stop 0 100p
+* steps of up to 500 ps between the detector's events, where only the filter moves, which takes a fifth of the
+* time points off the run at 100 ps
+tran 10p $&stop 0 500p
 write settling.raw v(div) v(ref) v(vctrl) i(vsupply)
 eprvcd vco_d > settling.vcd
 .endc
