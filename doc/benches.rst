@@ -6,18 +6,18 @@ Every block has a leaf bench of its own, a plain ngspice deck under ``benches/``
 Closed-loop bench
 -----------------
 
-The ``loop`` bench (``medra/loop.py``) is a command bench with every leaf cell. At each corner it first characterises what the loop is preset from: the precharge taps, a binary search of the band code against the spread's centre, 29.6 × (1 − 0.0025) × 125 MHz, at the mid tap followed by the nearer neighbour, the band's frequency at the outer taps, the lock band's tuning curve at the tuning points that the runs below visit, with the oscillator loaded by the divider's first cell and ``div2_out``, and the divider's first edge after release and its delay. The pump code comes from the calibration rule (``medra/design.py``) on the taps' chord that holds the lock count. The model comparison also takes the pump's currents at that code, the filter, the filter with its loads at the two tuning points around the preset, and the detector's reset width.
+The ``loop`` bench (``medra/loop.py``) is a command bench with every leaf cell. At each corner it first characterises what the loop is preset from: the precharge taps, a binary search of the band code against the spread's centre, 29.6 × (1 − 0.0025) × 125 MHz, at the mid tap followed by the nearer neighbour, counted as the spur bench counts it (a band far from the target over 7 periods from 4.5 ns, the picked band over 20 periods from 6.5 ns, with the functions of ``medra/spur.py``), the band's frequency at the outer taps, the lock band's tuning curve at the tuning points that the runs below visit, with the oscillator loaded by the divider's first cell and ``div2_out``, and the divider's first edge after release and its delay. The pump code comes from the calibration rule (``medra/design.py``) on the taps' chord that holds the lock count. The model comparison also takes the pump's currents at that code, the filter, the filter with its loads at the two tuning points around the preset, and the detector's reset width.
 
 A whole 2.2 µs run with every block on transistors was timed first: a 3 ns slice of the complete transistor deck took 30 s of CPU at typical, so 2.2 µs would need about six hours. The bench therefore takes the two-run form:
 
-- **Transistor run.** The complete loop on transistors (``spice/medra.sp`` with the modulator in d_cosim) is started at 29.65's control voltage with the divider's first edge 0.3 ns late and run for ten reference cycles. It checks that each division cycle counts the modulus that the modulator set, and that each phase error of 60 ps or more moves vctrl, averaged over four oscillator periods, with the right sign. It gives ``out_ratio`` and ``power_mw``.
-- **Settling run.** The detector, pump, filter, precharge and bias on transistors close the loop around an oscillator fitted to the lock band's tuning curve (XSPICE ``d_osc``) and a divider model (``benches/behavioural/divider.sv``) that counts with the same modulator, applies each modulus one cycle later as the transistor divider does, and adds the divider delay measured at the corner. It starts at 29.6's control voltage with a 0.3 ns phase error, runs 2.2 µs at 29.65, and gives ``lock_ppm``, the larger error of the oscillator's mean frequency over the last two windows of 32 reference cycles.
+- **Transistor run.** The complete loop on transistors (``spice/medra.sp`` with the modulator in d_cosim) is started at 29.65's control voltage with the divider's first edge 0.3 ns late and run for ten reference cycles. It checks that each division cycle counts the modulus that the modulator set, and that each phase error of 60 ps or more puts a net charge of the right sign into the filter over its reference cycle, from half a cycle before the reference edge to half a cycle after it. The charge is C1 times the change of ``vc1`` plus C2 with its loads (measured at the preset's tuning points and read at the lock point) times the change of vctrl, each voltage averaged over four whole oscillator periods inside the cycle at its bounds. Charge that R1 moves between C1 and C2 leaves that sum unchanged, so the filter's own redistribution cannot turn a correction's sign, as it could when vctrl alone was read (``doc/failures.rst``, Sign check near its threshold). The bench prints the smallest judged charge as ``transistor_least_charge_fc``. The deck runs at ``xtrtol`` 100 (Bench time). It gives ``out_ratio`` and ``power_mw``.
+- **Settling run.** The detector, pump, filter, precharge and bias on transistors close the loop around an oscillator fitted to the lock band's tuning curve (XSPICE ``d_osc``) and a divider model (``benches/behavioural/divider.sv``) that counts with the same modulator, applies each modulus one cycle later as the transistor divider does, and adds the divider delay measured at the corner. It starts at 29.6's control voltage with a 0.3 ns phase error, runs 1.9 µs at 29.65 with steps of at most 500 ps, and gives ``lock_ppm``, the larger error of the oscillator's mean frequency over the last two windows of 32 reference cycles.
 
 The bench then runs the loop model on the parameters it measured, on the same step from the same start, and prints ``model_error_pct``, the largest difference of the two frequency trajectories in 8-cycle means as a percentage of the step.
 
 The tuning points lie 0.1 V apart from 0.25 to 0.85 V. The fitted oscillator runs straight between them and the model through a PCHIP curve, whose slope at a point comes from its two neighbours, so a curve on fewer points is the same as the whole one wherever it keeps both neighbours of the segment. The bench places the preset and lock points on the taps' chords, widens the span between them by 50 mV on each side, and measures the tuning points around it with one more on each side (five at tt, 0.25 to 0.65 V), adding points where the measured curve puts the two points outside the estimate's span. It checks afterwards that vctrl stayed inside the span where the two curves agree, in the settling run and at every reference edge of the model, and fails otherwise. In the tt run of ``signoff sim signoff/medra.toml loop --corner tt`` on e793328 the settling run's vctrl moved from 0.421 to 0.472 V, where the five points agree with the seven below 0.55 V.
 
-The runs are scheduled so that the two long ones start as early as their inputs allow, never more than three ngspice processes at once. The outer taps (each in its own run, which keeps the tank's waves for its common mode) and the tuning point above the mid tap run beside each other as soon as the band is known. Next come the two tuning points around the lock point, whose run is followed at once by the first-edge run, beside the rest of the curve and then the blocks that only the model needs. The transistor run starts as soon as the first edge is known, and the settling run beside it. The settling run keeps the fitted oscillator digital and takes its edges from the event file that ngspice writes (``settling.vcd``), because an analog copy of the 3.7 GHz clock cost a quarter of the run's CPU. The first-edge run ends once ``div`` has risen. Each run's log ends with its own CPU time (``ngspice CPU time``). Loading the kit's models takes under half a second of a run (the taps deck takes 0.5 s in all), so the short runs are not merged into one process.
+The runs are scheduled so that the two long ones start as early as their inputs allow, never more than three ngspice processes at once. The search runs one band at a time, because each count decides the next band. The outer taps (each in its own run, which keeps the tank's waves for its common mode) and the tuning point above the mid tap run beside each other as soon as the band is known. Next come the two tuning points around the lock point, whose run is followed at once by the first-edge run, beside the rest of the curve and then the blocks that only the model needs. The transistor run starts as soon as the first edge is known, and the settling run beside it. The settling run keeps the fitted oscillator digital and takes its edges from the event file that ngspice writes (``settling.vcd``), because an analog copy of the 3.7 GHz clock cost a quarter of the run's CPU. The first-edge run ends once ``div`` has risen. Each run's log ends with its own CPU time (``ngspice CPU time``). Loading the kit's models takes under half a second of a run (the taps deck takes 0.5 s in all), so the short runs are not merged into one process.
 
 Every deck is a plain file under ``benches/loop/``. Each includes a ``corner.sp`` (the corner's models, the cell netlists and the hierarchy files) and a ``params.sp`` (its ``.param`` lines), which the script writes into the deck's run folder. Any run folder of the ``loop`` or ``model`` bench therefore holds both, and the deck can be run there by hand:
 
@@ -403,7 +403,7 @@ Every ngspice run's log ends with its own CPU time (``ngspice CPU time``), and t
 
 The loop's figures at tt were unchanged apart from the settling run's (``doc/results.rst``, Closed loop on transistors), the spur's are given there under Reference spur, and the model bench printed the same parameters and rows.
 
-The loop bench was later cut down to the runs that its figures need (Closed-loop bench, above): five tuning points of seven, the pump at its code only and the filter's loads at two points, the outer taps in runs of their own beside the first curve point, and the first-edge run started as soon as the lock point's two neighbours are measured. The transistor deck ran at trtol 3 in place of the 1 that ngspice forces on circuits with XSPICE devices (``doc/failures.rst``, XSPICE devices held the long runs at trtol 1) until the CI run of 5b1012f, in which it judged one correction at ss as the wrong sign, and it is back at trtol 1 since. The after column below is therefore the bench with trtol 3, and the transistor run now takes the CPU of the before column. The table compares ``signoff sim signoff/medra.toml loop --corner tt`` and ``--corner ff`` on 4a65510 (before) and e793328 (after), blocks on the schematic and the tank extracted. No two of them ran at once, but each shared the 8-core design machine with other benches at a load of 5 to 13. The settling deck, which did not change, took 17 to 20% more CPU in the runs after than before, so CPU times of one deck scatter by about a fifth between these runs and the wall times include waiting for the cores.
+The loop bench was later cut down to the runs that its figures need (Closed-loop bench, above): five tuning points of seven, the pump at its code only and the filter's loads at two points, the outer taps in runs of their own beside the first curve point, and the first-edge run started as soon as the lock point's two neighbours are measured. The transistor deck ran at trtol 3 in place of the 1 that ngspice forces on circuits with XSPICE devices (``doc/failures.rst``, XSPICE devices held the long runs at trtol 1) until the CI run of 5b1012f, in which it judged one correction at ss as the wrong sign, and it was back at trtol 1 from then until 0c3564c (below). The after column below is therefore the bench with trtol 3. The table compares ``signoff sim signoff/medra.toml loop --corner tt`` and ``--corner ff`` on 4a65510 (before) and e793328 (after), blocks on the schematic and the tank extracted. No two of them ran at once, but each shared the 8-core design machine with other benches at a load of 5 to 13. The settling deck, which did not change, took 17 to 20% more CPU in the runs after than before, so CPU times of one deck scatter by about a fifth between these runs and the wall times include waiting for the cores.
 
 .. list-table::
    :header-rows: 1
@@ -454,6 +454,186 @@ Every figure the bench prints was the same before and after at both corners but 
 The time steps of both long runs come from ``python3 -m medra.steps RAW`` on the run folders of the tt run before. The transistor run took 37584 time points in its 96 ns, 105 in each oscillator period after 20 ns, at a median step of 2.2 ps against the 5.4 ps limit, which keeps 50 steps a cycle. They were spread over the whole period, with twice the density a quarter period after each zero crossing, where the buffer's CMOS clock switches, so the oscillator's own waveforms set the step, not the detector's or the divider's events. ngspice's ``rusage`` on its first 24 ns gave 3.4 iterations a time point, 11% of the time points rejected, and 86% of the analysis time in loading the devices (207 of 240 s), 5% in factoring the matrix and 1.5% in solving it. At trtol 3 the run after took 25627 time points, 72 in each oscillator period after 20 ns, at a median step of 3.6 ps. On the first 24 ns, run side by side, trtol 3 took 24914 iterations against 32195 and 181 s of CPU against 215 s, and trtol 7 took 21148 iterations. The settling run took 66120 time points in its 2.2 µs, 240 in each reference cycle: 111 in the first 0.5 ns after the reference's rising edge, where the detector, the pump's pulses and the reset switch, 58 around 4 ns, where the falling edges of ref and div reach the detector's flip-flops, and about 2.5 in every other 0.25 ns at the 100 ps limit, which covered 1554 ns of the run. The fitted oscillator's edges are digital events and add no time points.
 
 Two changes were measured and left out because they move the bench's figures. The settling deck at trtol 7 took 296 s of CPU against 512 s at tt, but its lock error moved from 23.659 to 26.826 ppm. The transistor deck at trtol 7 took 580 s against 773 s at tt, but moved ``loop.power_mw`` to 8.9583 mW. The first-edge run could also start about 20 s sooner if the two tuning points above the mid tap ran beside the outer taps, which holds at tt and ff, where the lock point lies between them. The transistor run, 800 to 1130 s of wall time in these runs, sets the bench's length, so the bench at ff still takes 83% of its former wall time and 93% of its CPU time.
+
+The loop bench was then cut by a further third at each corner in 0c3564c, with the same checks or stronger ones. The transistor run judges each correction by the filter's net charge over its reference cycle (Closed-loop bench, above), which no longer depends on the integration tolerance, and its deck runs at ``xtrtol`` 100. The band search counts a band far from its target early, with ``staged_search`` and ``early_count`` of ``medra/spur.py``, and counts in full only the band it picks. The settling run stops 1.9 µs after release instead of 2.2 µs, and takes steps of up to 500 ps instead of 100 ps. The table compares ``signoff sim signoff/medra.toml loop --corner C`` on 6513012 (before) with the same command on 0c3564c (after), blocks on the schematic and the tank extracted. The tt run before is ``build/runs/base_loop`` of the main tree, and the ss and ff runs before were made in a copy of 6513012 with the tank's ``build/gds`` and ``build/extracted``. No two of these bench runs overlapped, but each shared the 8-core design machine with other benches. The run before at ff had one of the scratch transistor runs below beside it for most of its length and took far more CPU than the CI run of e00a560 (1960 s), so its CPU column overstates the saving there. Against that CI run's 1735 and 1960 s at tt and ff, and the 1503 s that the ngspice runs of its loop at ss logged, the runs after took 39, 35 and 37% less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop bench, CPU (s)
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - ``cpu_total_s``
+     - 1870.9
+     - 1060.8
+     - 1599.1
+     - 984.1
+     - 2511.4
+     - 1235.3
+   * - ``wall_s``
+     - 1062.6
+     - 566.6
+     - 869.8
+     - 539.0
+     - 1727.4
+     - 647.2
+   * - Transistor run (time points)
+     - 911.4 (37584)
+     - 405.9 (18024)
+     - 740.6 (29731)
+     - 383.6 (18024)
+     - 1374.6 (43769)
+     - 497.8 (18023)
+   * - Settling run (time points)
+     - 616.3 (66120)
+     - 428.2 (46452)
+     - 597.3 (61704)
+     - 407.5 (43899)
+     - 742.5 (68393)
+     - 496.6 (47800)
+   * - Band search (runs)
+     - 126.6 (6 full)
+     - 45.4 (3 early, 1 full)
+     - 100.0 (6 full)
+     - 48.8 (4 early, 1 full)
+     - 136.5 (6 full)
+     - 49.4 (3 early, 1 full)
+   * - Outer taps, curve, first edge, blocks
+     - 223.2
+     - 185.0
+     - 167.4
+     - 148.2
+     - 265.8
+     - 195.5
+
+The taps, the curve and the first-edge run did not change, and their CPU scattered by up to a quarter between the runs. Every band, pump code (with the logic's code from the same counts), tap count, tuning point, tank common mode, first delay, divider delay, pump current, filter value, loaded C2 and reset width printed the same before and after at all three corners. The settling run's first phase error moved from 0.2126 to 0.2123 ns at tt with the longer steps and stayed at ss and ff. The rows moved as follows, each within its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - ``power_mw``
+     - 8.9568
+     - 8.9590
+     - 7.4184
+     - 7.4181
+     - 10.5101
+     - 10.5103
+   * - ``lock_ppm``
+     - 23.659
+     - 24.636
+     - 26.306
+     - 30.348
+     - 21.794
+     - 21.379
+   * - ``out_ratio``
+     - 1.99999
+     - 2.00000
+     - 1.99999
+     - 2.00000
+     - 1.99999
+     - 1.99999
+   * - ``model_error_pct``
+     - 3.303
+     - 3.166
+     - 3.563
+     - 3.620
+     - 4.557
+     - 4.391
+   * - Division counts right
+     - 9 of 9
+     - 9 of 9
+     - 9 of 9
+     - 9 of 9
+     - 9 of 9
+     - 9 of 9
+   * - Corrections of the right sign
+     - 10 of 10 (vctrl)
+     - 11 of 11 (charge)
+     - 9 of 9 (vctrl)
+     - 11 of 11 (charge)
+     - 7 of 7 (vctrl)
+     - 8 of 8 (charge)
+   * - ``transistor_least_charge_fc``
+     -
+     - 9.33
+     -
+     - 6.13
+     -
+     - 5.45
+   * - ``transistor_ppm``
+     - 2580.9
+     - 1950.2
+     - 2720.9
+     - 2174.8
+     - 1074.2
+     - 405.5
+
+``xtrtol`` was chosen from scratch reruns of the transistor deck with ``v(xtop.vc1)`` saved, the run extended by 0.2 ns and ``rusage`` added, in copies of the transistor folders of the runs before, checked with the bench's own ``counts_and_signs``, ``period_ratio`` and ``supply_power``. The table gives the accepted time points, Newton iterations, power and corrections of the right sign with the smallest judged charge. At trtol 1 only tt was rerun, and its power and counts equal the bench run before. Every value kept every division count right and ``out_ratio`` at 1.99999 to 2.00000, so 100 was taken. There the 5.4 ps step limit (50 steps an oscillator period) sets nearly every step, with one or two rejected time points at each corner, so a larger value gives the same run. The CPU of these runs, beside up to five other ngspice runs, fell from 884 s at trtol 1 to 665, 578, 572 and 447 s at 7, 15, 30 and 100 at tt. The earlier measurements at 2, 3 and 7 are under ``doc/failures.rst``, XSPICE devices held the long runs at trtol 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``xtrtol``
+     - tt: points, iterations, power
+     - tt: signs, least charge
+     - ss: points, iterations, power
+     - ss: signs, least charge
+     - ff: points, iterations, power
+     - ff: signs, least charge
+   * - 1
+     - 37680, 129360, 8.9568 mW
+     - 10 of 10, 8.42 fC
+     - 29731 (bench), 7.4184 mW
+     - not rerun
+     - 43769 (bench), 10.5101 mW
+     - not rerun
+   * - 7
+     - 21321, 85387, 8.9583 mW
+     - 11 of 11, 8.41 fC
+     - 19180, 69606, 7.4176 mW
+     - 11 of 11, 5.66 fC
+     - 21227, 88056, 10.5113 mW
+     - 8 of 8, 5.85 fC
+   * - 15
+     - 19620, 77948, 8.9583 mW
+     - 11 of 11, 8.74 fC
+     - 18291, 63109, 7.4180 mW
+     - 11 of 11, 6.01 fC
+     - 18911, 76149, 10.5119 mW
+     - 8 of 8, 5.58 fC
+   * - 30
+     - 18619, 70065, 8.9586 mW
+     - 11 of 11, 9.09 fC
+     - 18028, 60716, 7.4181 mW
+     - 11 of 11, 6.13 fC
+     - 18298, 72131, 10.5121 mW
+     - 8 of 8, 5.54 fC
+   * - 100
+     - 18024, 65544, 8.9590 mW
+     - 11 of 11, 9.33 fC
+     - 18024, 60709, 7.4181 mW
+     - 11 of 11, 6.13 fC
+     - 18023, 69369, 10.5103 mW
+     - 8 of 8, 5.45 fC
+
+The power moved by at most 0.025% (tt at 100), against the 0.1% allowed. The old reading of vctrl alone would have failed at ss: a divider edge 69.6 ps late read −0.26 mV at 7, and one 76.1 ps late −0.04 mV at 30 and 100, while their net charges were +5.7 and +6.1 fC.
+
+The settling run's length and step were chosen on the runs before. The lock figure of a shorter run is that of the full run cut short, since ngspice's steps do not depend on the stop time, so ``lock_ppm`` was recomputed from the waveforms of the runs before for every stop from 1.2 to 2.2 µs. It follows the modulator's pattern over each 32-cycle window as well as the loop's settling, and moves by up to 16 ppm from one cycle to the next. At 1.6 µs it read 43.8, 43.9 and 34.8 ppm at tt, ss and ff, but 50.5 to 53.9 ppm at tt a few cycles earlier, so the bench stops at 1.9 µs, where every stop within 30 ns either side reads at most 41 ppm. The model's error covers the measured trajectory only, so a shorter run cannot raise it. Scratch reruns of the settling deck at tt in the folder of the run before, 2.2 µs long, took 66120, 58172 and 53666 time points with steps of up to 100, 200 and 500 ps, at 23.659, 22.580 and 22.662 ppm and a model error of 3.302, 3.356 and 3.165%. The deck before (2.2 µs, 100 ps) and after (1.9 µs, 500 ps) then ran side by side at tt: 294126 against 233149 iterations and 650.1 against 517.6 s of CPU.
+
+At the crossing ``ss_cold`` (``signoff sim signoff/crossings/medra.toml loop --corner ss_cold`` on 0c3564c) the bench kept band 7 and code 15, counted 9 of 9 divisions right, judged 8 of 8 corrections right with at least 8.39 fC, and met ``crossing_lock`` at 43.755 ppm with a model error of 3.825% and an output ratio of 2.00025, in 1172.5 s of CPU and 627 s of wall time. ``doc/crossings.rst`` gives 34.7 ppm for the bench before. A scratch rerun of the settling deck as it was before (2.2 µs, 100 ps) in that run's folder gave 33.605 ppm, and 42.739 ppm cut at 1.9 µs, so the shorter run accounts for the rise. There a stop a few cycles earlier would read up to 54.2 ppm, against the row's 100 ppm. The ``jitter`` bench, which shares the loop bench's calibration, printed every figure as on 6513012 at tt (``signoff sim signoff/medra.toml jitter --corner tt`` on 0c3564c, 3.2275 ps, 532.1 s of CPU).
+
+The lock band's tuning points are still counted from a restart each. In one run of ``benches/loop/tuning_sweep.sp`` the four points after the first read 152 to 223 ppm above their restarted counts at tt, more than the 100 ppm that would keep the settling run's oscillator and the model on the same curve (``doc/failures.rst``, Lock band's curve stepped in one run).
 
 The decks that run the oscillator with the extracted tank use ngspice's KLU solver: ``tuning.sp``, ``tuning_sweep.sp``, ``spur.sp`` and ``standby.sp`` of ``benches/loop/``, the jitter estimate's ``benches/noise/oscillator.sp`` and the tank bench's common-mode run. Each pair of figures below compares a run with KLU against the same run without it, with blocks on the schematic and the tank extracted. The runs with KLU shared the 8-core design machine with at most five other ngspice runs, and those without it either did the same or, where the CI run is named, ran under the whole sign-off's load.
 

@@ -70,4 +70,4 @@ The least band overlap at ``ss_cold`` is 0.386 of a band, above the specificatio
 
 Every divider counts right at every crossing: ``mmd`` steps 27 to 32 at 3.76 GHz without a wrong period, the first cell divides by 2 and 3 at 3.76 and 4.0 GHz, and ``div2_out`` divides by two at 4.0 GHz. The detector has no dead zone (the up width leads the down width by the offset, 50 ps and 300 ps, within 1 ps), the pump's up/down mismatch stays under 0.9% over the window at every code, and the precharge settles within 2.1 µs. The detector's reset delay cell takes 128 ps at ``ff_wcs``, under the 150 ps planned, and the overlap of up and down is 399 to 775 ps; shortening it is part of the jitter work. At ``ff_hot`` the released precharge puts 33 nA onto vctrl, which against a pump current near 100 µA moves the lock phase by about 3 ps. The precharge bench's taps come from its own ladder bias and not from the bias cell, whose taps the model uses.
 
-The transistor loop locks at ``ss_cold``: the settling run ends 34.7 ppm from the target, the model follows its step to within 3.9%, and the core clock divides by 2.00031 (``loop`` bench, 2303 s of CPU, 1574 s of wall time). Its settling run carries the tank on vctrl with the band switches on the kit's quasi-static model (``doc/failures.rst``, "Settling run stalled at slow and cold"). The oscillator keeps rising for more than 100 ns after its start there, so the bench's tap counts from 6.5 ns read the gain low and calibrate to code 15, against 10 to 13 from the model bench's sweep, and the transistor run ends 0.87% fast. The tail gate recovers from start-up through the core's enable pass switch, which is in weak inversion at slow transistors and −40 °C (``doc/failures.rst``, "Oscillator still rising after start-up at slow and cold"). The logic's own counts come 8.2 µs after en and are not affected. This is listed as ``startup_drift_slow_cold``.
+The transistor loop locks at ``ss_cold``: the settling run ends 34.7 ppm from the target, the model follows its step to within 3.9%, and the core clock divides by 2.00031 (``loop`` bench, 2303 s of CPU, 1574 s of wall time). Its settling run carries the tank on vctrl with the band switches on the kit's quasi-static model (``doc/failures.rst``, "Settling run stalled at slow and cold"). The oscillator keeps rising for more than 100 ns after its start there, so the bench's tap counts from 6.5 ns read the gain low and calibrate to code 15, against 10 to 13 from the model bench's sweep, and the transistor run ends 0.87% fast. The tail gate recovers from start-up through the core's enable pass switch, which is in weak inversion at slow transistors and −40 °C (``doc/failures.rst``, "Oscillator still rising after start-up at slow and cold"). The logic's own counts come 8.2 µs after en and are not affected. This is listed as ``startup_drift_slow_cold``. The bench on 0c3564c, whose settling run stops 1.9 µs after release, gave 43.8 ppm, a model error of 3.8% and a ratio of 2.00025 at ``ss_cold``, in 1172 s of CPU (``doc/benches.rst``, Bench time).

@@ -430,5 +430,5 @@ The jitter work was reviewed again while the requantiser and the DAC stood as le
    * - Q7
      - The loop bench's transistor run at ``ss_bcs`` at the bottom of the range (28.8 to 28.85) gives one sign error in 11 corrections. The run releases the loop 7 ns after the oscillator starts, and the start-up moves the mean of vctrl from its 0.438 V preset to about 0.465 V, because the varactors' charge lands on C2 and reaches C1 only through R1. The first divider edge then comes 82 ps early instead of 300 ps late, every correction is a down pulse, and the last, 134 ps early, reads +0.14 mV while C1 pulls vctrl up between pulses. At tt, ss and ff the preset error outweighs the kick, so CI passes.
      - moderate
-     - Open: not built yet. The transistor run is to start as the chip wakes, with the oscillator running and the precharge holding vctrl and vc1 until the release, and each correction is to be judged by the pump's net charge in its cycle, which the filter's own redistribution does not move.
-     - To be covered by the loop bench at ``ss_bcs`` at 28.8 to 28.85 and at every corner and crossing (``make crossings``).
+     - Partly built. Each correction of the transistor run is judged by the net charge that entered the filter over its reference cycle, C1 times the change of ``vc1`` plus C2 with its loads times the change of vctrl, each a mean over whole oscillator periods at the cycle's bounds (``counts_and_signs`` and ``cycle_charge`` in ``medra/loop.py``), with the 60 ps threshold kept. Open: the transistor run still releases the loop 7 ns after the oscillator starts, not as the chip wakes with the precharge holding vctrl and vc1.
+     - ``tests/test_loop_measure.py`` (a known charge, a wrong sign caught, a sign that vctrl alone misreads while C1 pulls it, missing or non-finite voltages failing) and the loop bench at tt, ss and ff (``doc/benches.rst``, Bench time) and at ``ss_cold``. The run at ``ss_bcs`` at 28.8 to 28.85 has not been repeated.

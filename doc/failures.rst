@@ -326,6 +326,9 @@ Count longer than its step
 Model rows at ss resting on one count
    Symptom: while the model bench's sweep was being shortened, raising every curve measured at ss by 5 ppm moved ``relock_us`` from 1.888 to 2.048 µs and the narrowest bandwidth from 1.505 to 1.489 MHz, while shifts of 20 ppm left tt unchanged. Cause: at ss the search's count for ratio 30.01 in band 7 is 1019.998 at the mid tap, 2 ppm below the next whole count, and one count more makes band 7 as near the target as band 6, so the search keeps band 7 and its lock points move. Fix: none in the design, since either band holds the ratio. The shorter counts were chosen among those whose curves, taken from full waveforms of all sixteen bands at tt, ss and ff, moved no row by more than 0.25% and the phase margin by no more than 0.13°, and their run at ss reads 1019.964, on the same side as before. A later change of the oscillator or of the bench can move that row by this step again.
 
+Lock band's curve stepped in one run
+   Symptom: the lock band's five tuning points at tt (band 6, 0.25 to 0.65 V) taken in one run of ``benches/loop/tuning_sweep.sp``, the first counted as the tuning deck counts it (20 periods from 6.5 ns, held to 12.5 ns) and each later one over ten periods from 0.8 ns after its 4.6 ns step, gave the first point equal to its restarted count and the other four 152 to 223 ppm above theirs. Cause: the restarted counts lie on the oscillator's start-up drift, which the later points of a sweep have left behind (Tuning read early in the run). Fix: none. The loop bench keeps one restart a point, since its points must stay within about 100 ppm of the restarted ones. This was a scratch run in the tt run folder of ``signoff sim signoff/medra.toml loop --corner tt`` on 6513012.
+
 Correction read off the oscillator's ripple
    Symptom: the transistor run at ss counted every division right but judged one correction of five as the wrong sign: a divider edge 179 ps early read +0.45 mV on vctrl 1.5 ns after the later edge, and −0.97 mV at 3 ns. Cause: the varactors carry the oscillator's current into vctrl, which rings by about ±7 mV at the oscillator's frequency, more than one correction moves it, and the check took single samples. Fix: vctrl is averaged over four whole oscillator periods before and after each correction. The same run then gives five corrections of the right sign, and a test with a 5 mV ripple at four phases, which single samples fail at two of them, checks the averaged reading.
 
@@ -523,13 +526,13 @@ Every spec run at once, again
    Symptom: with the cheaper spur, model, jitter, pump check and flow, the medra run was given 20 cores, so that the model, jitter, 13 spur and three loop runs started together, with every bench but the loop at nice 10 and the tank's run at nice 10. The clean-clone CI run of 5b1012f took 43 min 10 s and 18,568 s of user CPU time, with the spec group in 1676 s and the faults group in 838 s. Cause: the loop's long runs kept their cores and the loop at ff ended 19 minutes in, but about 30 niced processes shared the two cores left, and each took far more CPU than alone, as in the run of 3d01fd7. A spur run took 210 to 301 s against 160 to 180 s alone, the model 574 to 775 s against 564 to 644 s, and in the faults group, at three cores a fault, a spur run 288 to 441 s and a model run 644 to 901 s. The jitter bench, niced and serial, ended last, 2 minutes after the model runs. A clean-clone CI run of e00a560 with the schedule back at one and a half times the cores and every bench at normal priority was slower: its spec group took 2592 s, because the loop started about 14 minutes in, after the model and spur runs, and those took as much CPU as niced (a spur run 247 to 354 s, a model run 672 to 922 s). Fix: every spec run starts at once with every bench but the loop niced, as in 5b1012f. The spec group's CPU time sets CI's length on this machine, so CI stays over 30 minutes until the loop, model and spur benches take less CPU (``ci_time`` in ``signoff/pending``).
 
 XSPICE devices held the long runs at trtol 1
-   Symptom: trtol in the transistor deck's ``.options`` changed nothing. At 14, its first 24 ns at tt took 32195 iterations for 9353 accepted and 1126 rejected time points, the same counts as at the default, with a median step of 2.2 ps against the 5.4 ps allowed (an earlier trial at 10 had also changed nothing). Cause: ngspice lowers trtol to 1 in any circuit with an XSPICE device and says so in the run's log ("Reducing trtol to 1 for xspice 'A' devices"). The modulator's bridges in the transistor deck and the fitted oscillator and divider in the settling deck are such devices, so both ran with seven times the truncation accuracy of the tuning and first-edge decks. Fix: the transistor deck set ``xtrtol`` to 3, which took 23% of the iterations and 16% of the CPU off the same 24 ns slice (24914 against 32195 iterations, 181 against 215 s with the two slices side by side) and kept every row's figure to four digits over the whole run (``loop.power_mw`` 8.9572 against 8.9568 mW, 0 count errors in 9 cycles, 0 sign errors). At 7, the ngspice default, the transistor run took 580 s of CPU against 773 s in a run of the whole bench and 60% of its steps reached the 5.4 ps limit, but the power moved to 8.9583 mW and the oscillator ran about 500 ppm slower than at trtol 1 (``transistor_ppm`` 2078 against 2581), the trapezoidal rule's phase error at the longer step. The change was withdrawn after the CI run of 5b1012f (Sign check near its threshold), so both decks run at trtol 1 again. The settling deck had kept trtol 1, because at 7 its lock error at tt moved from 23.659 to 26.826 ppm, although it took 296 s of CPU against 512 s. Apart from that bench run, these were scratch reruns of the decks in the run folders of ``signoff sim signoff/medra.toml loop --corner tt`` at 4a65510, with blocks on the schematic and the tank extracted.
+   Symptom: trtol in the transistor deck's ``.options`` changed nothing. At 14, its first 24 ns at tt took 32195 iterations for 9353 accepted and 1126 rejected time points, the same counts as at the default, with a median step of 2.2 ps against the 5.4 ps allowed (an earlier trial at 10 had also changed nothing). Cause: ngspice lowers trtol to 1 in any circuit with an XSPICE device and says so in the run's log ("Reducing trtol to 1 for xspice 'A' devices"). The modulator's bridges in the transistor deck and the fitted oscillator and divider in the settling deck are such devices, so both ran with seven times the truncation accuracy of the tuning and first-edge decks. Fix: the transistor deck set ``xtrtol`` to 3, which took 23% of the iterations and 16% of the CPU off the same 24 ns slice (24914 against 32195 iterations, 181 against 215 s with the two slices side by side) and kept every row's figure to four digits over the whole run (``loop.power_mw`` 8.9572 against 8.9568 mW, 0 count errors in 9 cycles, 0 sign errors). At 7, the ngspice default, the transistor run took 580 s of CPU against 773 s in a run of the whole bench and 60% of its steps reached the 5.4 ps limit, but the power moved to 8.9583 mW and the oscillator ran about 500 ppm slower than at trtol 1 (``transistor_ppm`` 2078 against 2581), the trapezoidal rule's phase error at the longer step. The change was withdrawn after the CI run of 5b1012f (Sign check near its threshold), so both decks ran at trtol 1 again until the sign check read the net charge. The transistor deck now sets ``xtrtol`` to 100, where its 5.4 ps step limit sets nearly every step. The settling deck had kept trtol 1, because at 7 its lock error at tt moved from 23.659 to 26.826 ppm, although it took 296 s of CPU against 512 s. Apart from that bench run, these were scratch reruns of the decks in the run folders of ``signoff sim signoff/medra.toml loop --corner tt`` at 4a65510, with blocks on the schematic and the tank extracted.
 
 Lock figure moved by a bit
    Symptom: at ff the cut-down loop bench (e793328) gave a lock error of 20.781 ppm against 21.794 ppm on 4a65510, with the same model error (4.557%), phase error and fitted-oscillator points, and the same settling deck. Cause: the two settling runs were equal to the last bit for their first 44612 time points, then one time point came one unit in the last place apart (1.43596833457284 against 1.4359683345728401 µs), and the difference grew to 1 ppm in the last window. ngspice's number parser can read 0.35 and 3.500000000000000e-01 one bit apart. The old deck's ``.model`` line took the curve's points through parameter expansion, which writes them in the second form, while e793328 wrote them into ``oscillator.sp`` in the first. Scratch reruns of the settling deck in that run folder gave 20.781 ppm on seven points as well as five in the short form, and also with the old ``divider.vvp``, while the old deck rerun gave 21.794 ppm again and five points through parameter expansion gave 21.794 ppm. Fix: the bench writes the points as parameter expansion does (609ea9d). The settling deck with that file then gave 21.794 ppm at ff and 23.659 ppm at tt, on the same 68393 and 66120 time points as the old deck on seven points. Such a bit moves the lock figure by about 1 ppm.
 
 Sign check near its threshold
-   Symptom: the transistor run at tt with ``xtrtol`` at 2 judged one of 11 corrections as the wrong sign: a divider edge 62 ps late read −0.28 mV on vctrl. The same run at trtol 1 judged 10 corrections, the nearest to the threshold 67 ps late at +0.29 mV, at 3 the tenth correction was 76 ps late at +0.21 mV, and at 7 it was 91 ps late at +0.74 mV. Cause: the detector's static offset (about 35 ps late at tt) leaves a correction just above the 60 ps threshold with a net charge close to zero, and a change of integration tolerance moves the divider's edges by a few picoseconds. Fix: none. The threshold and the sign rule stay, and a correction this close to the threshold can fail the check on a numerical change alone (design review Q7 asks that each correction be judged by the pump's net charge). In the clean-clone CI run of 5b1012f the transistor run at ss, at ``xtrtol`` 3, judged a divider edge 61.0 ps late as a fall of 0.54 mV, one wrong sign in 11 corrections, and the loop bench failed there (the other ten corrections, 71.5 to 471.4 ps, read +1.1 to +18.0 mV). Fix: the transistor deck went back to ngspice's own trtol of 1, which every earlier CI run had passed at ss, at the cost of the 16% of the run's CPU that ``xtrtol`` 3 saved.
+   Symptom: the transistor run at tt with ``xtrtol`` at 2 judged one of 11 corrections as the wrong sign: a divider edge 62 ps late read −0.28 mV on vctrl. The same run at trtol 1 judged 10 corrections, the nearest to the threshold 67 ps late at +0.29 mV, at 3 the tenth correction was 76 ps late at +0.21 mV, and at 7 it was 91 ps late at +0.74 mV. Cause: the detector's static offset (about 35 ps late at tt) leaves a correction just above the 60 ps threshold with a net charge close to zero, and a change of integration tolerance moves the divider's edges by a few picoseconds. Fix: none. The threshold and the sign rule stay, and a correction this close to the threshold can fail the check on a numerical change alone (design review Q7 asks that each correction be judged by the pump's net charge). In the clean-clone CI run of 5b1012f the transistor run at ss, at ``xtrtol`` 3, judged a divider edge 61.0 ps late as a fall of 0.54 mV, one wrong sign in 11 corrections, and the loop bench failed there (the other ten corrections, 71.5 to 471.4 ps, read +1.1 to +18.0 mV). Fix: the transistor deck went back to ngspice's own trtol of 1, which every earlier CI run had passed at ss, at the cost of the 16% of the run's CPU that ``xtrtol`` 3 saved. Later fix: each correction is judged by the net charge that entered the filter over its reference cycle (C1 times the change of ``vc1`` plus C2 with its loads times the change of vctrl, each averaged over whole oscillator periods), which the filter's own redistribution leaves unchanged, and the deck runs at ``xtrtol`` 100. In scratch reruns of the deck at ss the vctrl reading would have failed again: a divider edge 69.6 ps late read −0.26 mV at ``xtrtol`` 7, and one 76.1 ps late −0.04 mV at 30 and 100, while their net charges were +5.7 and +6.1 fC. No judged correction carried less than 5.4 fC at tt, ss or ff at ``xtrtol`` 7 to 100, nor at tt at trtol 1 (``doc/benches.rst``, Bench time). The net charges also show that the static offset was not the cause: the correction 67 ps late at tt and trtol 1, which read +0.29 mV, carried 8.4 fC, so the readings near zero came from the charge that R1 moved between C1 and C2 while vctrl was read.
 
 Oscillator still rising after start-up at slow and cold
    Symptom: the loop bench's transistor run at ``ss_cold`` (band 7, code 14, started at 0.434 V) ran 0.22% fast in its first reference cycle and 1.18% fast in its last, while the loop pulled vctrl down from 0.466 to 0.408 V. At tt it stayed 0.23 to 0.26% fast from the second cycle on. The oscillator alone shows it. With vctrl held at 0.434 V through 10 Ω (``benches/loop/tuning.sp`` run to 95 ns in a scratch folder with the bench's ``ss_cold`` corner file) it gave 3.7065 GHz at 6.5 ns, 3.7103 GHz at 16 ns and 3.7382 GHz at 88 ns, still rising by about 110 ppm a nanosecond. The same run at tt (band 6, 0.456 V) rose by 100 ppm up to 16 ns and then held. Run on to 600 ns (the same deck with KLU and the ``ss_cold`` corner file of ``make crossings``, band 7, 0.434 V) the oscillator settles only after about 400 ns, at 3.7659 GHz, 1.58% above its 3.7073 GHz at 6.5 ns, passing 3.7393 GHz at 88 ns, 3.7549 at 150 ns and 3.7639 at 250 ns. So at ``ss_cold`` the counts from 6.5 ns read the band about 1% low, and the band, the pump code and the fitted oscillator of the settling run come from a frequency that the running oscillator leaves within 100 ns. Cause: the tail gate recovers from start-up through the core's enable pass switch (``xpass`` in ``spice/vco_core.sp``, 8 µm, gate on en). Its source sits near 0.64 V under a 1.14 V gate, so on slow transistors at −40 °C it is in weak inversion. In an operating-point run at ``ss_cold`` 100 nA into the tail gate lifted it 4.8 mV above the mirror diode (about 45 kΩ), against 0.8 kΩ at tt. Once the core oscillates its tail rises from 34 mV to about 0.2 V, which couples about 40 mV into the tail gate, and that charge drains through the switch over more than 100 ns. Meanwhile the tail current falls from 2.75 to 1.99 mA and the swing from 1.81 to 1.51 V peak to peak, and the frequency follows. With the tail gate held by a source in a diagnostic copy the frequency moved 23 ppm from 6.5 to 145 ns, and vtune, the bank's switch nodes and the divider's bias were ruled out in the same runs (scratch decks of ``benches/vco_tuning.sp`` and ``benches/loop/tuning.sp`` at ``ss_cold`` and tt, band 7, 0.434 V, extracted tank). Removing the switch and tying the tail gate to the mirror diode, with the off device kept, left 129 to 144 ppm of drift after 6.5 ns at ``ss_cold`` and 69 to 73 ppm at tt, and moved the settled frequency by +0.15% at ``ss_cold`` and +100 to +220 ppm at tt (scratch runs only). The chip's search and calibration count from 8.2 µs after en, so the logic's codes are not affected, but the loop bench's counts from 6.5 ns are, and the wake's loop release comes 64 ns after en, while the oscillator at ``ss_cold`` is still drifting by about 0.8% (scratch wake run). Fix: none in the design yet, because the tail's gate network is rebuilt with the filter on the tail (design review, D3 and P2), which must also settle at wake. Open: listed as ``startup_drift_slow_cold``.

@@ -1,7 +1,7 @@
 Results
 =======
 
-The tank is the one drawn cell. Every bench of ``signoff/medra.toml`` simulates its extracted netlist with the other blocks as schematics, so the loop, model and spur figures below come from that mix unless a row says schematic. Each figure names the run that made it. The tank, loop, model, spur, logic and flow figures come from the clean-clone CI run of commit 1da971f (``signoff run`` of ``signoff/medra.toml`` and ``signoff/tank.toml``), and the block figures from ``signoff sim signoff/medra.toml BENCH --corner C`` runs on the 8-core design machine, one bench a corner, each at the commit its row names. The phase-noise figures are estimates, because ngspice's transient analysis is noiseless. The specification's rows with their worst figures are in the README's table and, at every corner, in the datasheet's Characteristics. The benches that make these figures, and their CPU time, are described in ``doc/benches.rst``.
+The tank is the one drawn cell. Every bench of ``signoff/medra.toml`` simulates its extracted netlist with the other blocks as schematics, so the loop, model and spur figures below come from that mix unless a row says schematic. Each figure names the run that made it. The tank, model, spur, logic and flow figures come from the clean-clone CI run of commit 1da971f (``signoff run`` of ``signoff/medra.toml`` and ``signoff/tank.toml``), the closed loop's from ``signoff sim`` runs of the ``loop`` bench on 0c3564c, and the block figures from ``signoff sim signoff/medra.toml BENCH --corner C`` runs on the 8-core design machine, one bench a corner, each at the commit its row names. The phase-noise figures are estimates, because ngspice's transient analysis is noiseless. The specification's rows with their worst figures are in the README's table and, at every corner, in the datasheet's Characteristics. The benches that make these figures, and their CPU time, are described in ``doc/benches.rst``.
 
 Drawn tank
 ----------
@@ -65,28 +65,28 @@ Closed loop on transistors
      - ff
      - Run
    * - Frequency error after settling (``loop.lock_ppm``)
-     - 23.7 ppm
-     - 26.3 ppm
-     - 21.8 ppm
+     - 24.6 ppm
+     - 30.3 ppm
+     - 21.4 ppm
      - ``loop``, settling run
    * - Model against the settling run (``loop.model_error_pct``)
-     - 3.3%
+     - 3.2%
      - 3.6%
-     - 4.6%
+     - 4.4%
      - ``loop``, settling run and model
    * - Division counts right, transistor run
      - 9 of 9
      - 9 of 9
      - 9 of 9
      - ``loop``, transistor run
-   * - Corrections of the right sign (errors of 60 ps or more)
-     - 10 of 10
-     - 9 of 9
-     - 7 of 7
+   * - Corrections of the right net charge (errors of 60 ps or more), smallest charge
+     - 11 of 11, 9.33 fC
+     - 11 of 11, 6.13 fC
+     - 8 of 8, 5.45 fC
      - ``loop``, transistor run
    * - Core clock period over oscillator period (``loop.out_ratio``)
-     - 1.99999
-     - 1.99999
+     - 2.00000
+     - 2.00000
      - 1.99999
      - ``loop``, transistor run
    * - Supply power in lock (``loop.power_mw``)
@@ -105,12 +105,12 @@ Closed loop on transistors
      -
      - ``loop``, characterisation
    * - Bench CPU time, wall time
-     - 1389 s, 16.4 min
-     - 1188 s, 13.4 min
-     - 1627 s, 19.1 min
+     - 1061 s, 9.4 min
+     - 984 s, 9.0 min
+     - 1235 s, 10.8 min
      - ``loop``
 
-These figures come from the ``loop`` bench of the clean-clone CI run of 1da971f, with the extracted tank. The CI run of e87c21b, before the oscillator decks moved to KLU, gave 23.0 and 21.0 ppm at tt and ff, a model error of 4.5% at ff and the same counts, bands and codes. The three corners ran side by side with the other benches, so the wall times include waiting for the cores. The settling run holds the detector, pump, filter, precharge and bias on transistors around an oscillator fitted to the lock band at that corner and a divider model, and loads vctrl with the tank, its band switches quasi-static. The transistor run holds every block on transistors for ten reference cycles. The lock transient at typical from that run is ``doc/figures/lock_tt.png``.
+These figures come from ``signoff sim signoff/medra.toml loop --corner C`` on 0c3564c, one corner at a time on the shared design machine, with the schematic blocks and the extracted tank. That commit judges each correction of the transistor run by the filter's net charge over its reference cycle, runs the transistor deck at ``xtrtol`` 100 and the settling run for 1.9 µs, and counts distant bands early in the search (``doc/benches.rst``, Bench time, which gives every figure before and after). Its bands, codes, counts and division counts equal those of 6513012, and its power lies within 0.025% of that commit's. The clean-clone CI run of 1da971f gave 23.7, 26.3 and 21.8 ppm, model errors of 3.3, 3.6 and 4.6%, 10 of 10, 9 of 9 and 7 of 7 corrections of the right sign on vctrl alone, an output ratio of 1.99999 at every corner and the same power, bands and codes, in 1389, 1188 and 1627 s of CPU beside the other benches. The CI run of e87c21b, before the oscillator decks moved to KLU, gave 23.0 and 21.0 ppm at tt and ff, a model error of 4.5% at ff and the same counts, bands and codes. The settling run holds the detector, pump, filter, precharge and bias on transistors around an oscillator fitted to the lock band at that corner and a divider model, and loads vctrl with the tank, its band switches quasi-static. The transistor run holds every block on transistors for ten reference cycles. The lock transient at typical from that run is ``doc/figures/lock_tt.png``.
 
 The bench as cut down in e793328 (``doc/benches.rst``, Bench time) was run with ``signoff sim signoff/medra.toml loop --corner tt`` and ``--corner ff``, blocks on the schematic with the extracted tank. At tt it gave the same lock error (23.659 ppm) and model error (3.303%) as the same command on 4a65510, and at ff the same model error (4.557%) with a lock error of 20.781 against 21.794 ppm, which the same command on 609ea9d brings back to 21.794 ppm (``doc/failures.rst``, Lock figure moved by a bit). Both corners counted 9 of 9 divisions right and judged 11 of 11 (tt) and 8 of 8 (ff) corrections of the right sign, with an output ratio of 1.99999 and 8.9572 and 10.5120 mW of power. The ss corner was not run on that commit.
 

@@ -21,8 +21,8 @@ WORKERS = 3
 # the curve is measured this far beyond the preset and lock points as the taps' chords place them; the
 # settling run's overshoot at tt reached 17 mV
 MARGIN = 0.05
-# errors under 60 ps carry too little net charge to judge beside the detector's static offset (the spur bench
-# measures the true zero-charge offset, a few ps)
+# only errors of 60 ps or more are judged, well clear of the detector's zero-charge offset (a few ps, which the
+# spur bench measures)
 SIGN_THRESHOLD = 60e-12
 SIGN_PERIODS = 4
 # the transistor run ends this far past the bound of its last reference cycle, which lies half a cycle after

@@ -15,7 +15,7 @@ Medra is a spread-spectrum clock generator for a system-on-chip on IHP SG13G2 1.
 
 ## Results
 
-The table holds every row of the specification as `signoff/medra.limits.toml` locks it, with the worst figure at each corner. Every figure comes from the clean-clone CI run of commit 4a75cb7 (`signoff run signoff/medra.toml`), in which every bench simulated the schematic blocks with the extracted tank. "Model" is the sampled loop model on the block parameters that the `model` bench measured at that corner, and "transistors" is an ngspice run of the blocks themselves. The jitter is an estimate, because ngspice's transient analysis is noiseless. The logic and flow rows have no corner of their own and are judged in the tt column, and the flow times its own slow and fast Liberty corners.
+The table holds every row of the specification as `signoff/medra.limits.toml` locks it, with the worst figure at each corner. Every figure comes from the clean-clone CI run of commit 4a75cb7 (`signoff run signoff/medra.toml`), in which every bench simulated the schematic blocks with the extracted tank. The `loop` bench's rows come from `signoff sim signoff/medra.toml loop --corner C` on commit 0c3564c, which judges the transistor run's corrections by the filter's net charge and runs that bench in about 60% of its former CPU time (`doc/benches.rst`, Bench time). "Model" is the sampled loop model on the block parameters that the `model` bench measured at that corner, and "transistors" is an ngspice run of the blocks themselves. The jitter is an estimate, because ngspice's transient analysis is noiseless. The logic and flow rows have no corner of their own and are judged in the tt column, and the flow times its own slow and fast Liberty corners.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -30,11 +30,11 @@ The table holds every row of the specification as `signoff/medra.limits.toml` lo
 | `jitter` | ≤ 2.0 ps at tt | 3.23 ps, missed | | | estimate, `jitter` bench (3.2275 ps in the CI run of 5b1012f) |
 | `ref_spur` | ≤ −42 dBc | −71.41 dBc | −70.03 dBc | −72.64 dBc | transistors, `spur` bench |
 | `ref_spur_mismatch` | ≤ −42 dBc, 10 samples | −74.53 to −69.55 dBc | | | transistors, `spur` bench |
-| `power` | ≤ 50 mW at tt | 8.96 mW | | | transistors, `loop` bench, transistor run |
-| `lock_typical` | ≤ 100 ppm at tt | 23.7 ppm | | | transistors, `loop` bench, settling run |
-| `lock` | ≤ 100 ppm | 23.7 ppm | 26.3 ppm | 21.8 ppm | transistors, `loop` bench, settling run |
-| `core_clock` | 1.99 to 2.01 | 1.99999 | 1.99999 | 1.99999 | transistors, `loop` bench, transistor run |
-| `model_agreement` | ≤ 20% of the step | 3.3% | 3.6% | 4.6% | model against the settling run, `loop` bench |
+| `power` | ≤ 50 mW at tt | 8.96 mW | | | transistors, `loop` bench, transistor run (0c3564c) |
+| `lock_typical` | ≤ 100 ppm at tt | 24.6 ppm | | | transistors, `loop` bench, settling run (0c3564c) |
+| `lock` | ≤ 100 ppm | 24.6 ppm | 30.3 ppm | 21.4 ppm | transistors, `loop` bench, settling run (0c3564c) |
+| `core_clock` | 1.99 to 2.01 | 2.00000 | 2.00000 | 1.99999 | transistors, `loop` bench, transistor run (0c3564c) |
+| `model_agreement` | ≤ 20% of the step | 3.2% | 3.6% | 4.4% | model against the settling run, `loop` bench (0c3564c) |
 | `logic_bench` | 0 failures | 0 | | | RTL in Icarus, `make logic` |
 | `logic_cases` | ≥ 6 cases | 18 | | | RTL in Icarus, `make logic` |
 | `logic_reset` | 0 unknown outputs | 0 | | | RTL in Icarus, `make logic` |
@@ -70,7 +70,7 @@ Both first install the Python packages of `requirements.txt`, cocotb among them.
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command installed on the design machines, which the project needs but does not contain. `signoff run signoff/medra.toml` runs every check of the configuration, whose locked part `signoff/medra.limits.toml` holds the corners and the specification's rows, and `signoff run signoff/tank.toml` signs off the drawn tank with `signoff/tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which states the reason for each open item. In the CI run of commit 4a75cb7, whose figures the table gives, `signoff/medra.toml` ended SIGNOFF OPEN with 21 of its 22 binding rows met and five of its six planted faults caught, the jitter row and one fault being pending, and `signoff/tank.toml` ended SIGNOFF PASS. The benches have since been cut down (a spur bench that counts distant bands early, the jitter estimate as its own `jitter` bench at tt, a shorter model sweep, a lean loop bench, a faster flow and a pump check of its own), but CI still takes longer than the 30 minutes and 15,000 s of CPU that it aims at. The clean-clone CI run of 5b1012f took 43 minutes and 18,568 s of CPU and failed on one wrong sign in the loop bench's transistor run at ss, since fixed by the transistor deck's default trtol. A clean-clone CI run of e00a560, with that fix and the older schedule of one and a half times the cores at normal priority, was green (21 of 22 rows met, the jitter row pending, five of six faults caught, the tank SIGNOFF PASS) in 57 minutes and 20,371 s of CPU, 43 minutes of it the spec group, so the schedule of 5b1012f, every spec run at once with every bench but the loop niced, was taken back. Each bench's CPU time in those runs is in `doc/benches.rst`, CI run, and the item stands in `signoff/pending` as `ci_time`.
+The project's sign-off is the `signoff` command installed on the design machines, which the project needs but does not contain. `signoff run signoff/medra.toml` runs every check of the configuration, whose locked part `signoff/medra.limits.toml` holds the corners and the specification's rows, and `signoff run signoff/tank.toml` signs off the drawn tank with `signoff/tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which states the reason for each open item. In the CI run of commit 4a75cb7, whose figures the table gives, `signoff/medra.toml` ended SIGNOFF OPEN with 21 of its 22 binding rows met and five of its six planted faults caught, the jitter row and one fault being pending, and `signoff/tank.toml` ended SIGNOFF PASS. The benches have since been cut down (a spur bench that counts distant bands early, the jitter estimate as its own `jitter` bench at tt, a shorter model sweep, a lean loop bench, a faster flow and a pump check of its own), but CI still takes longer than the 30 minutes and 15,000 s of CPU that it aims at. The clean-clone CI run of 5b1012f took 43 minutes and 18,568 s of CPU and failed on one wrong sign in the loop bench's transistor run at ss. A clean-clone CI run of e00a560, with the transistor deck back at ngspice's default trtol and the older schedule of one and a half times the cores at normal priority, was green (21 of 22 rows met, the jitter row pending, five of six faults caught, the tank SIGNOFF PASS) in 57 minutes and 20,371 s of CPU, 43 minutes of it the spec group, so the schedule of 5b1012f, every spec run at once with every bench but the loop niced, was taken back. Each bench's CPU time in those runs is in `doc/benches.rst`, CI run, and the item stands in `signoff/pending` as `ci_time`. The loop bench has since judged each correction by the filter's net charge, which the integration tolerance cannot turn, so its transistor deck runs at `xtrtol` 100, and the bench takes about 60% of its former CPU time (0c3564c).
 
 Six planted faults of `signoff/medra.toml` and one of `signoff/tank.toml` check that the sign-off catches a designer's slip (design review, Planted faults). The bandwidth row no longer catches the pump's half-width down base, since the loop keeps 25% above its lower limit, so that fault is listed in `signoff/pending`, and the same slip is caught by the pump's own up/down match check, `make check-pump`. The benches, the CI run's times and the release check are described in `doc/benches.rst` and `doc/results.rst`.
 
