@@ -12,8 +12,10 @@ from medra.measure import MeasureError
 from medra.spice import SimulationError
 
 RATIO = design.N_NOMINAL
-LEAD_CYCLES = 2
+LEAD_CYCLES = 1
 WINDOW_CYCLES = 16
+# the window keeps the moduli that it had behind two lead cycles, from the third after reset
+PATTERN_SKIP = 1
 RELEASE = 2e-9
 FIRST_EDGE = 0.5 / design.F_REF
 # the run ends this long after the window, past its last reference edge
@@ -25,10 +27,17 @@ SAMPLES_PER_CYCLE = 400
 VCTRL_DRIFT = 10e-3
 
 # offset search: a first step from the pump current, then secants until the next step is this small
-# the search starts 20 ps early at the source, since the divider's buffer lags the reference's inverter by about that
-FIRST_OFFSET = -20e-12
+# the search starts 25 ps early at the source, since the divider's buffer lags the reference's inverter by
+# about 22 ps at tt and the zero-charge offset lies about 3 ps early at the pins
+FIRST_OFFSET = -25e-12
 OFFSET_TOLERANCE = 1e-12
 SEARCH_RUNS = 5
+
+# A run stops at its check when the charge estimated for its window would step the offset by more than this.
+# The estimate takes the window's last modulator period again, once at least SETTLE_CYCLES precede it.
+CHECK_STEP = 0.8e-12
+SETTLE_CYCLES = 5
+CHECK_DELAY = 0.2e-9
 
 VECTORS = ("time", "v(ref)", "v(div)", "v(vctrl)", "v(vc1)")
 
@@ -38,6 +47,9 @@ EARLY_FROM = 4.5e-9
 EARLY_RISES = 7
 EARLY_STOP = 7e-9
 EARLY_BOUND = 3e-3
+
+# full counts: six periods from 6.5 ns, which the oscillator at 3.5 GHz ends before 8.6 ns
+COUNT_WINDOW = characterise.Window(1, 7, 8.6e-9, characterise.LOOP_WINDOW.step, start=characterise.LOOP_WINDOW.start)
 
 # gain: a tap this close to the restarted point is left out of the curve through them
 TAP_MERGE = 0.02
@@ -102,6 +114,25 @@ def net_charge(time, vctrl, vc1, c1, c2, start, stop):
     return c1 * change[0] + c2 * change[1]
 
 
+def pattern_period(error, settle=SETTLE_CYCLES):
+    """Shortest period of the window's modulator error whose last repeat starts `settle` cycles in, or None."""
+    error = np.asarray(error, dtype=float)
+    for period in range(1, (error.size - settle) // 2 + 1):
+        if np.allclose(error[period:], error[:-period], atol=1e-9):
+            return period
+    return None
+
+
+def estimated_charge(time, vctrl, vc1, c1, c2, start, cycles, period, repeat):
+    """Charge over `cycles` periods from start, from all but the last `repeat` of them, whose charge is
+    taken to be that of the `repeat` before them."""
+    if not 0 < repeat <= cycles - repeat:
+        raise MeasureError(f"{repeat} repeated cycles do not fit a window of {cycles}")
+    measured = start + (cycles - repeat) * period
+    return (net_charge(time, vctrl, vc1, c1, c2, start, measured)
+            + net_charge(time, vctrl, vc1, c1, c2, measured - repeat * period, measured))
+
+
 def pin_offset(ref_edges, div_edges, error_s, lead, cycles):
     """Mean of divider edge less reference edge less the applied error, over the window's edges.
 
@@ -149,27 +180,30 @@ def sideband_dbc(kvco, amplitude, f_ref=design.F_REF):
 
 
 def search_offset(charge, first, slope, tolerance=OFFSET_TOLERANCE, runs=SEARCH_RUNS):
-    """Offset at which charge(offset) is zero: one step on the given slope, then secants.
+    """Offset at which the window's charge is zero: one step on the given slope, then secants.
 
-    Returns the last offset run and every (offset, charge) pair. The search stops when its next
-    step would be smaller than the tolerance, and raises when it has not after `runs` evaluations.
+    charge(offset, slope) runs one offset and returns (charge, whole). A run that is not whole stopped at
+    its check, and its charge is the estimate for the window. The slope is the one that the next step takes.
+    Returns the last offset run and every (offset, charge, whole). The search stops when its next step would
+    be smaller than the tolerance after a whole run, and raises when it has not after `runs` runs.
     """
     if slope == 0 or tolerance <= 0 or runs < 2:
         raise ValueError("the slope must be non-zero, the tolerance positive and two runs or more allowed")
-    points = [(first, charge(first))]
-    offset = first - points[0][1] / slope
-    while True:
-        if abs(offset - points[-1][0]) < tolerance:
-            return points[-1][0], points
-        if len(points) == runs:
-            break
-        points.append((offset, charge(offset)))
-        (before, charge_before), (last, charge_last) = points[-2:]
-        if charge_last == charge_before:
-            break
-        offset = last - charge_last * (last - before) / (charge_last - charge_before)
+    points, offset = [], first
+    while len(points) < runs:
+        points.append((offset, *charge(offset, slope)))
+        if len(points) > 1:
+            (before, charge_before, _), (last, charge_last, _) = points[-2:]
+            if charge_last == charge_before:
+                break
+            slope = (charge_last - charge_before) / (last - before)
+        step = points[-1][1] / slope
+        if points[-1][2] and abs(step) < tolerance:
+            return offset, points
+        offset -= step
     raise SimulationError(f"no zero-charge offset within {tolerance * 1e12:.2g} ps after {len(points)} runs: "
-                          + ", ".join(f"{o * 1e12:.2f} ps {q * 1e15:.3g} fC" for o, q in points))
+                          + ", ".join(f"{o * 1e12:.2f} ps {q * 1e15:.3g} fC" + ("" if whole else " estimated")
+                                      for o, q, whole in points))
 
 
 # runs
@@ -177,13 +211,6 @@ def search_offset(charge, first, slope, tolerance=OFFSET_TOLERANCE, runs=SEARCH_
 def run_stop(lead, cycles, period):
     """End of a spur run: the window closes half a period before edge lead + cycles, and TAIL follows it."""
     return FIRST_EDGE + (lead + cycles - 0.5) * period + TAIL
-
-
-def side_by_side(first, second):
-    """first() and second() in two threads, each starting one ngspice process at a time; both results."""
-    with ThreadPoolExecutor(1) as pool:
-        other = pool.submit(second)
-        return first(), other.result()
 
 
 class Spur:
@@ -194,11 +221,27 @@ class Spur:
         self.c1, self.c2 = c1, c2
         self.period = 1 / design.F_REF
         self.oscillator = 1 / (ratio * design.F_REF)
-        self.error = modulator_error(ratio, LEAD_CYCLES, WINDOW_CYCLES) * self.oscillator
+        error = modulator_error(ratio, LEAD_CYCLES, WINDOW_CYCLES, PATTERN_SKIP)
+        self.error = error * self.oscillator
+        self.repeat = pattern_period(error[LEAD_CYCLES:])
         self.runs = 0
 
-    def run(self, offset):
-        """One run with the divider's edges moved by offset at their source; the measured figures."""
+    def check(self, limit):
+        """The deck's check: the time it pauses at, the three marks of its estimate and the charge limit."""
+        if self.repeat is None:
+            return {"check_time": 0, "charge_limit": 0, "mark0": 0, "mark1": 0, "mark2": 0}
+        start = FIRST_EDGE + (LEAD_CYCLES - 0.5) * self.period
+        measured = WINDOW_CYCLES - self.repeat
+        marks = [start, start + (measured - self.repeat) * self.period, start + measured * self.period]
+        return {"check_time": f"{marks[2] + CHECK_DELAY:.6g}", "charge_limit": f"{limit:.4g}",
+                **{f"mark{index}": f"{mark:.6g}" for index, mark in enumerate(marks)}}
+
+    def run(self, offset, limit):
+        """One run with the divider's edges moved by offset at their source; the measured figures.
+
+        The run stops at its check when the window's estimated charge is `limit` or more in size, and then
+        gives the estimate alone.
+        """
         name = f"spur_{self.runs}"
         self.runs += 1
         folder = self.corner.folder / name
@@ -207,18 +250,31 @@ class Spur:
         wave = divider_wave(edges, self.period, self.corner.vdd)
         np.savetxt(folder / "divider.txt", wave, fmt="%.6e")
         stop = run_stop(LEAD_CYCLES, WINDOW_CYCLES, self.period)
-        self.corner.run("spur", name, {
+        log = self.corner.run("spur", name, {
             "f_ref": design.F_REF, "band": self.band, "code": self.code, "vctrl": f"{self.vctrl:.5f}",
             "tank_cm": f"{self.tank_cm:.5f}", "release": RELEASE, "stop": f"{stop:.6g}", "step_max": STEP_MAX,
+            "c1": f"{self.c1:.6g}", "c2": f"{self.c2:.6g}", **self.check(limit),
         }, minutes=20)
+        whole = self.repeat is None or abs(characterise.found(log, ["spur_estimate"], "spur")[0]) < limit
         waves = read_run(folder / "spur.raw")
         time, level = waves["time"], self.corner.vdd / 2
         ref = measure.crossings(time, waves["v(ref)"], level)
         div = measure.crossings(time, waves["v(div)"], level)
         ref, div = ref[ref > RELEASE], div[div > RELEASE]
+        if not whole:
+            if ref.size >= LEAD_CYCLES + WINDOW_CYCLES:
+                raise MeasureError(f"{name} went on past its check")
+            measured = WINDOW_CYCLES - self.repeat
+            start = window(ref, LEAD_CYCLES, measured, self.period)[0]
+            return {
+                "offset": offset, "whole": False,
+                "charge": estimated_charge(time, waves["v(vctrl)"], waves["v(vc1)"], self.c1, self.c2, start,
+                                           WINDOW_CYCLES, self.period, self.repeat),
+                "pin_offset": pin_offset(ref, div, self.error, LEAD_CYCLES, measured),
+            }
         start, stop = window(ref, LEAD_CYCLES, WINDOW_CYCLES, self.period)
         return {
-            "offset": offset,
+            "offset": offset, "whole": True,
             "charge": net_charge(time, waves["v(vctrl)"], waves["v(vc1)"], self.c1, self.c2, start, stop),
             "pin_offset": pin_offset(ref, div, self.error, LEAD_CYCLES, WINDOW_CYCLES),
             "ripple": tone(time, waves["v(vctrl)"], design.F_REF, start, WINDOW_CYCLES),
@@ -287,15 +343,15 @@ def early_count(corner, band, vctrl):
     return frequency
 
 
-def lock_band(corner, mid_tap):
+def lock_band(corner, mid_tap, window=COUNT_WINDOW):
     """The band that the logic's search picks with the control at the mid tap, {band: frequency} counted,
     and the bands counted in full.
 
-    A full count is the loop bench's own tuning run, one band a run, so the picked band's count at the mid tap
-    is the one that the calibration uses. Its tank voltages are kept for the common mode.
+    A full count is a run of the loop bench's own tuning deck, one band a run, so the picked band's count at
+    the mid tap is the one that the calibration uses. Its tank voltages are kept for the common mode.
     """
     def full(band):
-        return characterise.tuning(corner, f"search_b{band}", [band], [mid_tap], keep_tank=True)[band][0]
+        return characterise.tuning(corner, f"search_b{band}", [band], [mid_tap], window, keep_tank=True)[band][0]
 
     target = design.search_ratio() * design.F_REF
     return staged_search(lambda band: early_count(corner, band, mid_tap), full, target)
@@ -316,10 +372,11 @@ def through_taps(taps, values, point, value, at):
 def gain_points(taps, at_taps, levels, points, restart):
     """(frequency, tank level) at both points and the index of the one restarted.
 
-    restart(index, point) runs the point farther from the mid tap, whose curve through the taps bends most
-    against a straight chord, and the other point is read on the curve through the taps and that run.
+    restart(index, point) runs the point farther from the middle of the chord's two taps, and the other point
+    is read on the curve through the taps and that run, so that it lies between them wherever it can.
     """
-    index = 0 if abs(points[0] - taps[1]) > abs(points[1] - taps[1]) else 1
+    middle = 0.5 * (taps[0] + taps[1])
+    index = 0 if abs(points[0] - middle) > abs(points[1] - middle) else 1
     frequency, level = restart(index, points[index])
     other = points[1 - index]
     pair = [(frequency, level), (through_taps(taps, at_taps, points[index], frequency, other),
@@ -335,6 +392,12 @@ def lock_guess(target, points, frequencies):
     return float(np.clip(guess, design.VCTRL_LOW + KVCO_SPAN, design.VCTRL_HIGH - KVCO_SPAN))
 
 
+def chord_taps(mid_count):
+    """Indices of the two taps whose chord the calibration reads, found from the mid tap's count alone."""
+    low, high = design.chord(0, mid_count, 2)
+    return [0, 1] if low == 0 else [1, 2]
+
+
 def main():
     started = clock.time()
     corner = characterise.Corner()
@@ -343,7 +406,10 @@ def main():
     # lock band and pump code as the logic finds them, from the search at the measured mid tap and the
     # counts at the spread's centre. Runs that do not depend on each other go two at a time.
     def count(name, band, vctrl):
-        return characterise.tuning(corner, name, [band], [vctrl], keep_tank=True)[band][0]
+        return characterise.tuning(corner, name, [band], [vctrl], COUNT_WINDOW, keep_tank=True)[band][0]
+
+    def level(name):
+        return characterise.tank_common_mode(corner, name, band, 1, COUNT_WINDOW)
 
     with ThreadPoolExecutor(1) as pool:
         filtered = pool.submit(characterise.filter_values, corner)
@@ -351,29 +417,30 @@ def main():
         band, searched, full_counts = lock_band(corner, taps[1])
         _, c1, c2 = filtered.result()
 
-    # the search has counted the band at the mid tap, so only the outer taps are run
-    low_tap, high_tap = side_by_side(lambda: count("tuning_low", band, taps[0]),
-                                     lambda: count("tuning_high", band, taps[2]))
-    at_taps = [low_tap, searched[band], high_tap]
-    counts = [design.edge_count(frequency, design.search_ratio()) for frequency in at_taps]
+    # the search has counted the band at the mid tap, and the code needs only the outer tap of its chord
+    ratio = design.search_ratio()
+    chord = chord_taps(design.edge_count(searched[band], ratio))
+    outer = chord[0] if chord[1] == 1 else chord[1]
+    names = {0: "tuning_low", 1: f"search_b{band}", 2: "tuning_high"}
+    at_taps = {1: searched[band], outer: count(names[outer], band, taps[outer])}
+    counts = [design.edge_count(at_taps[index], ratio) if index in at_taps else None for index in range(3)]
     code = design.pump_code(*counts)
     if code is None:
         raise SimulationError(f"calibration failed: counts {counts} against G0 {design.gain_target()}")
-    if np.any(np.diff(at_taps) <= 0):
-        raise SimulationError(f"band {band} does not tune upwards across the taps: {at_taps}")
+    chord_points = [taps[index] for index in chord]
+    chord_frequencies = [at_taps[index] for index in chord]
+    if chord_frequencies[1] <= chord_frequencies[0]:
+        raise SimulationError(f"band {band} does not tune upwards across the taps: {chord_frequencies}")
 
     # lock point, oscillator gain and the tank's common mode over two points either side of the guess
-    def level(name):
-        return characterise.tank_common_mode(corner, name, band, 1)
-
     def restart(index, point):
         name = ("kvco_low", "kvco_high")[index]
         return count(name, band, point), level(name)
 
-    guess = lock_guess(target, taps, at_taps)
+    guess = lock_guess(target, chord_points, chord_frequencies)
     points = [guess - KVCO_SPAN, guess + KVCO_SPAN]
-    levels = [level(name) for name in ("tuning_low", f"search_b{band}", "tuning_high")]
-    pair, restarted = gain_points(taps, at_taps, levels, points, restart)
+    levels = [level(names[index]) for index in chord]
+    pair, restarted = gain_points(chord_points, chord_frequencies, levels, points, restart)
     (low, low_level), (high, high_level) = pair
     tank_cm = 0.5 * (low_level + high_level)
     kvco = (high - low) / (points[1] - points[0])
@@ -391,32 +458,33 @@ def main():
         kind = "full" if counted in full_counts else "early"
         print(f"f_{kind}_b{counted}_ghz = {searched[counted] / 1e9:.6f}")
     print(f"vctrl_lock = {vctrl:.5f}")
-    for name, value in zip(("low", "mid", "high"), at_taps):
-        print(f"f_tap_{name}_ghz = {value / 1e9:.6f}")
+    for index in chord:
+        print(f"f_tap_{('low', 'mid', 'high')[index]}_ghz = {at_taps[index] / 1e9:.6f}")
     print(f"pump_code = {code}")
     print(f"tank_cm = {tank_cm:.4f}")
     print(f"kvco_restarted_v = {points[restarted]:.5f}")
     sys.stdout.flush()
 
-    # zero net charge over the window; the pump, which gives the first step, runs beside the first run
+    # zero net charge over the window, in steps on the pump's current and then secants
+    (icp_up, icp_dn), = characterise.pump(corner, [code], vctrl).values()
+    print(f"icp_up_ua = {icp_up * 1e6:.4f}")
+    print(f"icp_dn_ua = {icp_dn * 1e6:.4f}")
     spur = Spur(corner, band, code, vctrl, tank_cm, c1, c2)
     results = {}
 
-    def charge(offset):
-        if offset not in results:
-            results[offset] = spur.run(offset)
-            figures = results[offset]
+    def charge(offset, slope):
+        figures = results[offset] = spur.run(offset, CHECK_STEP * abs(slope))
+        if figures["whole"]:
             print(f"search: source offset {offset * 1e12:.2f} ps, pin offset {figures['pin_offset'] * 1e12:.2f} ps, "
                   f"charge {figures['charge'] * 1e15:.3f} fC, ripple {figures['ripple'] * 1e6:.2f} uV")
-            sys.stdout.flush()
-        return results[offset]["charge"]
+        else:
+            print(f"search: source offset {offset * 1e12:.2f} ps, pin offset {figures['pin_offset'] * 1e12:.2f} ps, "
+                  f"charge {figures['charge'] * 1e15:.3f} fC estimated at the check")
+        sys.stdout.flush()
+        return figures["charge"], figures["whole"]
 
-    _, pump = side_by_side(lambda: charge(FIRST_OFFSET), lambda: characterise.pump(corner, [code], vctrl))
-    (icp_up, icp_dn), = pump.values()
-    print(f"icp_up_ua = {icp_up * 1e6:.4f}")
-    print(f"icp_dn_ua = {icp_dn * 1e6:.4f}")
     slope = WINDOW_CYCLES * 0.5 * (icp_up + icp_dn)
-    offset, _ = search_offset(charge, FIRST_OFFSET, slope)
+    offset, points = search_offset(charge, FIRST_OFFSET, slope)
     figures = results[offset]
     if abs(figures["vctrl"] - vctrl) > VCTRL_DRIFT:
         raise SimulationError(f"vctrl averaged {figures['vctrl']:.4f} V over the window, "
@@ -424,6 +492,7 @@ def main():
     spur_dbc = sideband_dbc(kvco, figures["ripple"])
 
     print(f"search_runs = {spur.runs}")
+    print(f"search_checks = {sum(not whole for _, _, whole in points)}")
     print(f"charge_fc = {figures['charge'] * 1e15:.4f}")
     print(f"vctrl_mean = {figures['vctrl']:.5f}")
     print(f"offset_ps = {figures['pin_offset'] * 1e12:.2f}")

@@ -97,12 +97,16 @@ def test_pin_offset_fails_on_a_lost_edge():
 
 # zero-charge search
 
+def whole(charge):
+    return lambda offset, slope: (charge(offset), True)
+
+
 def test_search_finds_the_zero_of_a_linear_charge():
     calls = []
 
-    def charge(offset):
+    def charge(offset, slope):
         calls.append(offset)
-        return 3.5e-3 * (offset + 35e-12)
+        return 3.5e-3 * (offset + 35e-12), True
 
     offset, points = spur.search_offset(charge, 0.0, 3.0e-3)
     assert offset == pytest.approx(-35e-12, abs=0.5e-12)
@@ -112,16 +116,102 @@ def test_search_finds_the_zero_of_a_linear_charge():
 
 
 def test_search_with_a_slope_of_the_wrong_size_still_converges():
-    offset, _ = spur.search_offset(lambda o: -2e-3 * (o - 20e-12), 0.0, -5e-3)
+    offset, _ = spur.search_offset(whole(lambda o: -2e-3 * (o - 20e-12)), 0.0, -5e-3)
     assert offset == pytest.approx(20e-12, abs=0.5e-12)
+
+
+def test_search_ends_on_its_first_run_near_the_zero():
+    offset, points = spur.search_offset(whole(lambda o: 3.5e-3 * (o + 35.4e-12)), -35e-12, 3.5e-3)
+    assert offset == -35e-12 and len(points) == 1
+
+
+def checked(charge, error=0.0):
+    """Runs that stop at their check with an estimate `error` off, as the deck does where the step is too long."""
+    runs = []
+
+    def run(offset, slope):
+        estimate = charge(offset) + error
+        stopped = abs(estimate) >= spur.CHECK_STEP * abs(slope)
+        runs.append((offset, stopped))
+        return (estimate, False) if stopped else (charge(offset), True)
+    return run, runs
+
+
+@pytest.mark.parametrize("first, slope", [(0.0, 3.0e-3), (-60e-12, 3.0e-3), (0.0, 4.5e-3), (-60e-12, 2.5e-3)])
+def test_search_with_checks_returns_only_a_whole_run(first, slope):
+    run, runs = checked(lambda o: 3.5e-3 * (o + 35e-12), error=0.2e-15)
+    offset, points = spur.search_offset(run, first, slope)
+    assert offset == pytest.approx(-35e-12, abs=1e-12)
+    assert points[-1][2] and runs[-1] == (offset, False)
+    assert all(stopped for _, stopped in runs[:-1])
+    assert len(runs) <= 3
+
+
+def test_search_goes_on_after_a_whole_run_that_missed():
+    # the estimate at the check reads 0.5 ps low, so the run goes on and its whole charge needs another step
+    run, runs = checked(lambda o: 3.5e-3 * (o + 35e-12), error=-3.5e-3 * 0.5e-12)
+    offset, points = spur.search_offset(run, -33.8e-12, 3.5e-3)
+    assert [whole for _, _, whole in points] == [True, True]
+    assert offset == pytest.approx(-35e-12, abs=0.5e-12)
 
 
 def test_search_fails_when_the_charge_has_no_zero():
     with pytest.raises(SimulationError):
-        spur.search_offset(lambda offset: 1e-13, 0.0, 3e-3)
+        spur.search_offset(whole(lambda offset: 1e-13), 0.0, 3e-3)
+    run, _ = checked(lambda offset: 1e-13 + 1e-3 * offset)
+    with pytest.raises(SimulationError, match="estimated"):
+        spur.search_offset(run, 0.0, 3e-3, runs=2)
+
+
+# estimate at the check
+
+def test_pattern_period_of_the_window():
+    error = spur.modulator_error(29.6, 1, 16, 1)
+    assert spur.pattern_period(error[1:]) == 5
+    assert spur.pattern_period(np.tile([0.1, -0.3, 0.2], 6)) == 3
+    # a repeat that would start before the settling cycles is no use
+    assert spur.pattern_period(np.tile(np.arange(7.0), 2)) is None
+    assert spur.pattern_period(np.arange(16.0)) is None
+
+
+def test_estimate_takes_the_last_period_again():
+    cycles, repeat = 16, 5
+    settling = np.concatenate([[-0.4, -0.2, -0.1], np.zeros(13)])
+    per_cycle = 1e-15 * (settling + np.tile([1, -2, 0.5, 0.3, 0.2], 4)[:16])
+    time = np.arange(cycles + 1) * PERIOD
+    stored = np.concatenate([[0.0], np.cumsum(per_cycle)])
+    # every cycle's charge on C1 here, so that vc1 steps by it over C1
+    c1, c2 = 30e-12, 1e-12
+    vc1, vctrl = 0.4 + stored / c1, np.full(time.size, 0.4)
+    estimate = spur.estimated_charge(time, vctrl, vc1, c1, c2, 0.0, cycles, PERIOD, repeat)
+    assert estimate == pytest.approx(per_cycle[:11].sum() + per_cycle[6:11].sum(), rel=1e-9)
+    assert estimate == pytest.approx(per_cycle.sum(), rel=1e-9)
+    assert spur.estimated_charge(time, vc1, vctrl, c2, c1, 0.0, cycles, PERIOD, repeat) == pytest.approx(estimate)
+    with pytest.raises(MeasureError):
+        spur.estimated_charge(time, vctrl, vc1, c1, c2, 0.0, cycles, PERIOD, 9)
+    with pytest.raises(MeasureError):
+        spur.estimated_charge(time[:8], vctrl[:8], vc1[:8], c1, c2, 0.0, cycles, PERIOD, repeat)
+
+
+def test_check_marks_the_window_and_its_last_period():
+    bench = spur.Spur(FolderCorner(None), 6, 9, 0.42, 0.82, 35e-12, 1e-12)
+    check = bench.check(1.2e-15)
+    start = spur.FIRST_EDGE + 0.5 * PERIOD
+    assert float(check["mark0"]) == pytest.approx(start)
+    assert float(check["mark1"]) == pytest.approx(start + 6 * PERIOD)
+    assert float(check["mark2"]) == pytest.approx(start + 11 * PERIOD)
+    assert float(check["mark2"]) < float(check["check_time"]) < start + 11.5 * PERIOD
+    assert float(check["charge_limit"]) == pytest.approx(1.2e-15)
 
 
 # modulator
+
+def test_one_lead_cycle_keeps_the_window_of_two():
+    window = spur.modulator_error(29.6, 2, 16)[2:]
+    kept = spur.modulator_error(29.6, spur.LEAD_CYCLES, 16, spur.PATTERN_SKIP)[spur.LEAD_CYCLES:]
+    assert kept == pytest.approx(window)
+    assert not np.allclose(spur.modulator_error(29.6, 1, 16)[1:], window)
+
 
 def test_modulator_error_has_zero_mean_over_the_window():
     error = spur.modulator_error(29.6, 4, 32)
@@ -319,7 +409,7 @@ def test_search_fails_with_its_run():
         spur.lock_band(BankCorner({band: known[band] for band in (8, 9, 12)}), MID_TAP)
 
 
-# run length and runs side by side
+# run length
 
 def test_run_ends_after_the_window_with_the_reference_path_delay():
     stop = spur.run_stop(2, 16, PERIOD)
@@ -331,17 +421,6 @@ def test_run_ends_after_the_window_with_the_reference_path_delay():
         start, end = spur.window(ref, 2, 16, PERIOD)
         assert end < stop
     assert spur.run_stop(2, 8, PERIOD) == pytest.approx(stop - 8 * PERIOD)
-
-
-def test_side_by_side_returns_both_in_order_and_passes_a_failure_on():
-    assert spur.side_by_side(lambda: 1, lambda: 2) == (1, 2)
-
-    def fails():
-        raise SimulationError("pump printed no icp_up_c8")
-    with pytest.raises(SimulationError):
-        spur.side_by_side(lambda: 1, fails)
-    with pytest.raises(SimulationError):
-        spur.side_by_side(fails, lambda: 2)
 
 
 # tank common mode of the two gain runs
@@ -503,10 +582,12 @@ def test_curve_leaves_out_a_tap_beside_the_restarted_point():
         spur.through_taps([0.30, 0.30, 0.50], values, 0.60, 3.66e9, 0.45)
 
 
-@pytest.mark.parametrize("points, restarted", [([0.47, 0.57], 1), ([0.23, 0.33], 0), ([0.38, 0.48], 1),
-                                               ([0.32, 0.42], 0)])
-def test_gain_restarts_the_point_farther_from_the_mid_tap(points, restarted):
-    taps, frequencies, levels = [0.30, 0.40, 0.50], [3.68e9, 3.70e9, 3.72e9], [0.80, 0.82, 0.84]
+@pytest.mark.parametrize("taps, points, restarted", [
+    ([0.30, 0.40], [0.37, 0.47], 1), ([0.30, 0.40], [0.23, 0.33], 0), ([0.40, 0.50], [0.33, 0.43], 0),
+    ([0.40, 0.50], [0.52, 0.62], 1), ([0.30, 0.40], [0.41, 0.51], 1), ([0.40, 0.50], [0.29, 0.39], 0)])
+def test_gain_restarts_the_point_farther_from_the_chord(taps, points, restarted):
+    frequencies = [3.68e9 + 2e8 * (tap - 0.30) for tap in taps]
+    levels = [0.80 + 0.2 * (tap - 0.30) for tap in taps]
     asked = []
 
     def restart(index, point):
@@ -519,3 +600,20 @@ def test_gain_restarts_the_point_farther_from_the_mid_tap(points, restarted):
     assert (high - low) / (points[1] - points[0]) == pytest.approx(2e8, rel=1e-6)
     assert low == pytest.approx(3.68e9 + 2e8 * (points[0] - 0.30), rel=1e-9)
     assert high_level - low_level == pytest.approx(0.02, abs=1e-9)
+
+
+def test_gain_point_read_on_the_parabola_between_the_chord_and_the_restart():
+    def curve(v):
+        return 3.6e9 + 2.1e8 * (v - 0.3) - 1.5e8 * (v - 0.3) ** 2
+    taps = [0.30, 0.40]
+    pair, index = spur.gain_points(taps, [curve(tap) for tap in taps], [0.8, 0.8], [0.37, 0.47],
+                                   lambda index, point: (curve(point), 0.8))
+    assert index == 1
+    assert pair[0][0] == pytest.approx(curve(0.37), rel=1e-12)
+
+
+def test_chord_taps_follow_the_calibration():
+    assert spur.chord_taps(32768) == [0, 1]
+    assert spur.chord_taps(32900) == [0, 1]
+    assert spur.chord_taps(32767) == [1, 2]
+    assert spur.chord_taps(32500) == [1, 2]

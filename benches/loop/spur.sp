@@ -7,6 +7,13 @@
 .param half={0.5/f_ref}
 .csparam stop={stop}
 .csparam step_max={step_max}
+.csparam check_time={check_time}
+.csparam charge_limit={charge_limit}
+.csparam mark0={mark0}
+.csparam mark1={mark1}
+.csparam mark2={mark2}
+.csparam c1={c1}
+.csparam c2={c2}
 
 * KLU gives the same spur within 0.1 dB in about half the CPU
 .options method=trap reltol=1e-3 klu
@@ -82,7 +89,27 @@ xtank vdd 0 vctrl b0 b1 b2 b3 p n tank_load_quasi_static
 set noaskquit
 set num_threads=1
 set filetype=binary
+
+* at the check, the charge over the marks stands for the window's, its last modulator period taken twice
+* the run goes on only where that charge is below the limit, since the search will move the offset otherwise
+if check_time > 0
+  stop when time > $&check_time
+end
 tran 1p $&stop 0 $&step_max
+if check_time > 0
+  meas tran vc1_first find v(vc1) at=$&mark0
+  meas tran vc1_repeat find v(vc1) at=$&mark1
+  meas tran vc1_last find v(vc1) at=$&mark2
+  meas tran vctrl_first find v(vctrl) at=$&mark0
+  meas tran vctrl_repeat find v(vctrl) at=$&mark1
+  meas tran vctrl_last find v(vctrl) at=$&mark2
+  let estimate = c1*(2*vc1_last - vc1_first - vc1_repeat) + c2*(2*vctrl_last - vctrl_first - vctrl_repeat)
+  echo spur_estimate = $&estimate
+  if abs(estimate) < charge_limit
+    delete all
+    resume
+  end
+end
 write spur.raw v(ref) v(div) v(vctrl) v(vc1) v(up) v(dn)
 .endc
 .end
