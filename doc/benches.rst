@@ -44,7 +44,11 @@ Tank and varactor benches
 Spur bench
 ----------
 
-The ``spur`` bench (``medra/spur.py``, ``benches/loop/spur.sp``) holds the bias, detector, pump, filter and precharge on transistors at the lock point of 29.6, with the band, taps and pump code that the logic's rules give at the corner and the extracted tank loading vctrl, its band switches on the kit's quasi-static model as in the loop bench's settling run. As in the logic, the band is searched at the measured mid tap and the taps are counted at the spread's centre. The search follows the logic's path, but a band whose count lies well away from the target is counted over 7 periods from 4.5 ns in a run (``benches/loop/early_count.sp``) that stops at 7 ns. Such a count reads up to about 0.1% low, so the answer is kept only if it stands with every early count moved by 0.3% either way. The picked band and the outer taps are always counted over 20 periods from 6.5 ns in runs of the loop bench's tuning deck. The tank's sides are held at the common mode of the running oscillator, averaged over whole periods with the tank bench's function (0.824 V at tt). The divider edges reach the detector through a kit ``buf_4`` and carry the modulator's phase error of each cycle plus one static offset. A short secant search finds the offset at which the pump's net charge over 16 cycles is zero, which is where the loop sits in lock, so the spur is untrimmed. The 125 MHz component of vctrl over those 16 cycles and the oscillator's gain between two points 50 mV either side of the lock point give the narrowband-FM sideband, 20 log10(Kvco·A / 2fref). The point farther from the mid tap is run from start-up like a tap, and the other is read on the cubic through it and the three taps' counts. The lock point lies on the line between the two, and the tank's common mode is their mean, read the same way.
+The ``spur`` bench (``medra/spur.py``, ``benches/loop/spur.sp``) holds the bias, detector, pump, filter and precharge on transistors at the lock point of 29.6, with the band, taps and pump code that the logic's rules give at the corner and the extracted tank loading vctrl, its band switches on the kit's quasi-static model as in the loop bench's settling run. As in the logic, the band is searched at the measured mid tap and the taps are counted at the spread's centre. The search follows the logic's path, but a band whose count lies well away from the target is counted over 7 periods from 4.5 ns in a run (``benches/loop/early_count.sp``) that stops at 7 ns. Such a count reads up to about 0.1% low, so the answer is kept only if it stands with every early count moved by 0.3% either way. The picked band is counted in full at the mid tap, and so is the outer tap of the chord that the calibration reads (the low tap when the mid tap counts 32768 or more, the high tap otherwise). The code never reads the other outer tap, which is not run. A full count covers 6 periods from 6.5 ns in a run of the loop bench's tuning deck that stops at 8.6 ns. It reads about 90 ppm below the loop bench's 20 periods from 6.5 ns, nearly equally at every tap, so the chord's count difference and the code are kept (Bench time). The tank's sides are held at the common mode of the running oscillator, averaged over whole periods of the counts with the tank bench's function (0.824 V at tt).
+
+The oscillator's gain is read between two points 50 mV either side of a lock guess on the chord, extended beyond it where the target lies outside. The point farther from the middle of the chord is run from start-up like a tap, and the other is read on the parabola through it and the chord's two counts, so that it lies between the counted points. The lock point lies on the line between the two, and the tank's common mode is their mean, read the same way.
+
+The divider edges reach the detector through a kit ``buf_4`` and carry the modulator's phase error of each cycle plus one static offset. One lead cycle follows the release, and the moduli start from the third after reset, so that the 16-cycle window sees the same error pattern as it did behind two lead cycles. A short secant search finds the offset at which the pump's net charge over the 16 cycles is zero, which is where the loop sits in lock, so the spur is untrimmed. It starts 25 ps early at the source, steps on the pump's mean current and then on secants, and ends where a whole run's next step would be under 1 ps. At 29.6 the modulator's pattern repeats every 5 cycles. Each run therefore pauses after 11 window cycles and estimates the window's charge as the charge so far plus that of its last 5 cycles again, which leaves the first 6 cycles for the filter's settling after the release. Where that estimate would step the offset by 0.8 ps or more, the run stops there and the search steps from the estimate, and otherwise the run goes on to the window's end. The 125 MHz component of vctrl over the window and the gain give the narrowband-FM sideband, 20 log10(Kvco·A / 2fref).
 
 Jitter bench
 ------------

@@ -31,6 +31,9 @@ VCTRL_DRIFT = 10e-3
 # about 22 ps at tt and the zero-charge offset lies about 3 ps early at the pins
 FIRST_OFFSET = -25e-12
 OFFSET_TOLERANCE = 1e-12
+# the first step takes the window's charge to change by 0.92 of the pump's static current a cycle, the mean
+# of 0.80 to 1.06 over the searches of 6513012 at tt, ss, ff and ten samples
+STEP_SHARE = 0.92
 SEARCH_RUNS = 5
 
 # A run stops at its check when the charge estimated for its window would step the offset by more than this.
@@ -483,7 +486,7 @@ def main():
         sys.stdout.flush()
         return figures["charge"], figures["whole"]
 
-    slope = WINDOW_CYCLES * 0.5 * (icp_up + icp_dn)
+    slope = STEP_SHARE * WINDOW_CYCLES * 0.5 * (icp_up + icp_dn)
     offset, points = search_offset(charge, FIRST_OFFSET, slope)
     figures = results[offset]
     if abs(figures["vctrl"] - vctrl) > VCTRL_DRIFT:

@@ -617,3 +617,67 @@ def test_chord_taps_follow_the_calibration():
     assert spur.chord_taps(32900) == [0, 1]
     assert spur.chord_taps(32767) == [1, 2]
     assert spur.chord_taps(32500) == [1, 2]
+
+
+# a spur run and its check
+
+def write_spur(path, stop, charge_per_cycle, c1, vdd=1.2):
+    """Spur waves to `stop`: edges as the deck's sources give them and vc1 stepping by each cycle's charge."""
+    time = np.arange(0, stop, 5e-12)
+    ref = (spur.FIRST_EDGE + np.arange(40) * PERIOD)
+    phase = (time[:, None] - ref[None, :])
+    high = ((phase >= 0) & (phase < PERIOD / 2)).any(axis=1) * vdd
+    cycles = np.floor((time - ref[0] + PERIOD / 2) / PERIOD).clip(0)
+    vc1 = 0.42 + cycles * charge_per_cycle / c1
+    table = np.column_stack([time, high, high, np.full(time.size, 0.42), vc1])
+    names = ["time", "v(ref)", "v(div)", "v(vctrl)", "v(vc1)"]
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {len(time)}", "Variables:"] + [f"\t{i}\t{n}\tvoltage" for i, n in enumerate(names)]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+
+
+class SpurCorner:
+    """Answers the spur deck: a raw file to `stop` and a log with the given estimate line."""
+
+    def __init__(self, folder, estimate, stop, charge_per_cycle=0.1e-15):
+        self.folder, self.vdd = folder, 1.2
+        self.estimate, self.stop, self.charge_per_cycle = estimate, stop, charge_per_cycle
+        self.parameters = None
+
+    def run(self, deck, name, parameters=None, minutes=60):
+        assert deck == "spur"
+        self.parameters = parameters
+        write_spur(self.folder / name / "spur.raw", self.stop, self.charge_per_cycle, 35e-12)
+        return "" if self.estimate is None else f"spur_estimate = {self.estimate:.6e}\n"
+
+
+def spur_bench(corner):
+    # the divider edges carry no modulator error here, so that they rise with the reference
+    bench = spur.Spur(corner, 6, 9, 0.42, 0.82, 35e-12, 1e-12)
+    bench.error = np.zeros_like(bench.error)
+    return bench
+
+
+def test_whole_run_below_the_limit(tmp_path):
+    corner = SpurCorner(tmp_path, 0.5e-15, spur.run_stop(spur.LEAD_CYCLES, 16, PERIOD))
+    figures = spur_bench(corner).run(-25e-12, 1e-15)
+    assert figures["whole"] and figures["charge"] == pytest.approx(16 * 0.1e-15, rel=1e-6)
+    assert float(corner.parameters["charge_limit"]) == pytest.approx(1e-15)
+
+
+def test_run_stopped_at_its_check_gives_the_estimate(tmp_path):
+    bench = spur_bench(SpurCorner(tmp_path, -2e-15, 0.0))
+    bench.corner.stop = float(bench.check(1e-15)["check_time"])
+    figures = bench.run(-25e-12, 1e-15)
+    assert not figures["whole"] and "ripple" not in figures
+    assert figures["charge"] == pytest.approx(16 * 0.1e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize("estimate, whole_run", [(None, True), (None, False), (2e-15, True), (0.5e-15, False)])
+def test_run_fails_without_its_estimate_or_against_it(tmp_path, estimate, whole_run):
+    bench = spur_bench(SpurCorner(tmp_path, estimate, 0.0))
+    bench.corner.stop = (spur.run_stop(spur.LEAD_CYCLES, 16, PERIOD) if whole_run
+                         else float(bench.check(1e-15)["check_time"]))
+    with pytest.raises((SimulationError, MeasureError)):
+        bench.run(-25e-12, 1e-15)
