@@ -36,9 +36,8 @@ OFFSET_TOLERANCE = 1e-12
 STEP_SHARE = 0.92
 SEARCH_RUNS = 5
 
-# A run stops at its check when the charge estimated for its window would step the offset by more than this.
-# The estimate takes the window's last modulator period again, once at least SETTLE_CYCLES precede it.
-CHECK_STEP = 0.8e-12
+# A run stops at its check when the charge estimated for its window would step the offset by the tolerance
+# or more. The estimate takes the window's last modulator period again, once at least SETTLE_CYCLES precede it.
 SETTLE_CYCLES = 5
 CHECK_DELAY = 0.2e-9
 
@@ -185,16 +184,16 @@ def sideband_dbc(kvco, amplitude, f_ref=design.F_REF):
 def search_offset(charge, first, slope, tolerance=OFFSET_TOLERANCE, runs=SEARCH_RUNS):
     """Offset at which the window's charge is zero: one step on the given slope, then secants.
 
-    charge(offset, slope) runs one offset and returns (charge, whole). A run that is not whole stopped at
-    its check, and its charge is the estimate for the window. The slope is the one that the next step takes.
-    Returns the last offset run and every (offset, charge, whole). The search stops when its next step would
-    be smaller than the tolerance after a whole run, and raises when it has not after `runs` runs.
+    charge(offset) runs one offset and returns (charge, whole). A run that is not whole stopped at its
+    check, and its charge is the estimate for the window. Returns the last offset run and every
+    (offset, charge, whole). The search stops when its next step would be smaller than the tolerance
+    after a whole run, and raises when it has not after `runs` runs.
     """
     if slope == 0 or tolerance <= 0 or runs < 2:
         raise ValueError("the slope must be non-zero, the tolerance positive and two runs or more allowed")
     points, offset = [], first
     while len(points) < runs:
-        points.append((offset, *charge(offset, slope)))
+        points.append((offset, *charge(offset)))
         if len(points) > 1:
             (before, charge_before, _), (last, charge_last, _) = points[-2:]
             if charge_last == charge_before:
@@ -473,10 +472,12 @@ def main():
     print(f"icp_up_ua = {icp_up * 1e6:.4f}")
     print(f"icp_dn_ua = {icp_dn * 1e6:.4f}")
     spur = Spur(corner, band, code, vctrl, tank_cm, c1, c2)
+    slope = STEP_SHARE * WINDOW_CYCLES * 0.5 * (icp_up + icp_dn)
     results = {}
 
-    def charge(offset, slope):
-        figures = results[offset] = spur.run(offset, CHECK_STEP * abs(slope))
+    # a run goes on past its check only where its estimate already lies within the tolerance
+    def charge(offset):
+        figures = results[offset] = spur.run(offset, OFFSET_TOLERANCE * slope)
         if figures["whole"]:
             print(f"search: source offset {offset * 1e12:.2f} ps, pin offset {figures['pin_offset'] * 1e12:.2f} ps, "
                   f"charge {figures['charge'] * 1e15:.3f} fC, ripple {figures['ripple'] * 1e6:.2f} uV")
@@ -486,7 +487,6 @@ def main():
         sys.stdout.flush()
         return figures["charge"], figures["whole"]
 
-    slope = STEP_SHARE * WINDOW_CYCLES * 0.5 * (icp_up + icp_dn)
     offset, points = search_offset(charge, FIRST_OFFSET, slope)
     figures = results[offset]
     if abs(figures["vctrl"] - vctrl) > VCTRL_DRIFT:

@@ -98,13 +98,13 @@ def test_pin_offset_fails_on_a_lost_edge():
 # zero-charge search
 
 def whole(charge):
-    return lambda offset, slope: (charge(offset), True)
+    return lambda offset: (charge(offset), True)
 
 
 def test_search_finds_the_zero_of_a_linear_charge():
     calls = []
 
-    def charge(offset, slope):
+    def charge(offset):
         calls.append(offset)
         return 3.5e-3 * (offset + 35e-12), True
 
@@ -125,13 +125,13 @@ def test_search_ends_on_its_first_run_near_the_zero():
     assert offset == -35e-12 and len(points) == 1
 
 
-def checked(charge, error=0.0):
-    """Runs that stop at their check with an estimate `error` off, as the deck does where the step is too long."""
+def checked(charge, limit, error=0.0):
+    """Runs that stop at their check with an estimate `error` off, as the deck does, where it is `limit` or more."""
     runs = []
 
-    def run(offset, slope):
+    def run(offset):
         estimate = charge(offset) + error
-        stopped = abs(estimate) >= spur.CHECK_STEP * abs(slope)
+        stopped = abs(estimate) >= limit
         runs.append((offset, stopped))
         return (estimate, False) if stopped else (charge(offset), True)
     return run, runs
@@ -139,7 +139,7 @@ def checked(charge, error=0.0):
 
 @pytest.mark.parametrize("first, slope", [(0.0, 3.0e-3), (-60e-12, 3.0e-3), (0.0, 4.5e-3), (-60e-12, 2.5e-3)])
 def test_search_with_checks_returns_only_a_whole_run(first, slope):
-    run, runs = checked(lambda o: 3.5e-3 * (o + 35e-12), error=0.2e-15)
+    run, runs = checked(lambda o: 3.5e-3 * (o + 35e-12), spur.OFFSET_TOLERANCE * slope, error=0.2e-15)
     offset, points = spur.search_offset(run, first, slope)
     assert offset == pytest.approx(-35e-12, abs=1e-12)
     assert points[-1][2] and runs[-1] == (offset, False)
@@ -149,8 +149,8 @@ def test_search_with_checks_returns_only_a_whole_run(first, slope):
 
 def test_search_goes_on_after_a_whole_run_that_missed():
     # the estimate at the check reads 0.5 ps low, so the run goes on and its whole charge needs another step
-    run, runs = checked(lambda o: 3.5e-3 * (o + 35e-12), error=-3.5e-3 * 0.5e-12)
-    offset, points = spur.search_offset(run, -33.8e-12, 3.5e-3)
+    run, runs = checked(lambda o: 3.5e-3 * (o + 35e-12), 3.5e-15, error=-3.5e-3 * 0.5e-12)
+    offset, points = spur.search_offset(run, -33.6e-12, 3.5e-3)
     assert [whole for _, _, whole in points] == [True, True]
     assert offset == pytest.approx(-35e-12, abs=0.5e-12)
 
@@ -158,7 +158,7 @@ def test_search_goes_on_after_a_whole_run_that_missed():
 def test_search_fails_when_the_charge_has_no_zero():
     with pytest.raises(SimulationError):
         spur.search_offset(whole(lambda offset: 1e-13), 0.0, 3e-3)
-    run, _ = checked(lambda offset: 1e-13 + 1e-3 * offset)
+    run, _ = checked(lambda offset: 1e-13 + 1e-3 * offset, 3e-15)
     with pytest.raises(SimulationError, match="estimated"):
         spur.search_offset(run, 0.0, 3e-3, runs=2)
 
