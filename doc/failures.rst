@@ -438,6 +438,33 @@ Gain from the three taps alone
 Resumed count moved the mid tap's count
    Symptom: a band's full count that resumed the early count's run, or that ran in a deck whose sources were given the band and control in the netlist, read 3.69605 GHz at band 6 and the mid tap at tt, against 3.69604 GHz from ``benches/loop/tuning.sp``. Cause: the time grid differs (3214 against 3217 points to 13 ns in the second case), which moves the count by 1 to 3 ppm, and one count of 32768 is 30 ppm, so a pump code on the edge of its rounding could follow. Fix: the early count is a run of its own that sets its sources with ``alter``, as the tuning deck does, and every full count is a run of the tuning deck itself. These were scratch runs of the decks on the bench's tt corner file.
 
+Settled counts moved the gain
+   Symptom: the two gain points of band 6 at tt (0.3736 and 0.4736 V) counted over 6 periods in one run of ``benches/loop/tuning_sweep.sp``, the first from 15 ns and the second 1.3 ns after its step at 17 ns, read 110 and 162 ppm above the restarts' counts and gave 194.9 MHz/V, against 192.96 MHz/V from the restart and the taps. Cause: a restarted oscillator is still drifting up during its count from 6.5 ns, by more at the higher control voltage. The 52 ppm between two points 0.1 V apart would move a chord's count difference by 1.7 counts. Fix: the gain and the taps keep restarts, counted over the same window. This was a scratch run on the bench's tt corner file.
+
+Gain point read beyond the chord
+   Symptom: with the chord's two taps in place of three, the point nearer the mid tap read on the parabola through them and the restarted point put the gain of samples 1 and 2 at tt 1.1% above that of the cubic through three taps (206.75 and 203.58 MHz/V). Cause: both lock points lie above the mid tap while the chord runs below it, so the point was read beyond the counted points. Fix: the restart is at the point farther from the middle of the chord, so that the other lies between the chord and the restart. On the counts of the 13 runs of 6513012 (tt, ss, ff and ten samples) the parabola then gives the gain within −0.52% to +0.58% of the cubic's. These figures were computed from the runs' logs.
+
+Check parameter read as a function
+   Symptom: the spur deck stopped on its parameter lines with "Expression err: limit}". Cause: ngspice reads ``limit`` as its built-in function in an expression, so no parameter can take that name. Fix: the check's parameters are ``check_time`` and ``charge_limit``.
+
+Resumed run paused again at once
+   Symptom: a spur run paused at its check by ``stop when time > ...`` advanced by one step after ``resume`` and paused again. Cause: the condition still held, and ngspice tests it at every step. Fix: the deck deletes it (``delete all``) before it resumes. A run paused and resumed this way at 20 ns gave the waves of one run straight through to 6 nV on vctrl over 30 ns (scratch runs at tt).
+
+Longer spur steps moved the ripple at ss
+   Symptom: with the spur deck's largest step at 100 ps in place of 50 ps, the final run at tt took 11% fewer iterations and kept the ripple within 0.04 dB and the charge within 0.1 fC, but at ss the ripple fell from 403.5 to 393.8 µV (−0.21 dB) and the window's charge moved by 2.0 fC, about 1.7 ps of offset. At 150 ps ss moved by −0.25 dB and 4.0 fC. Cause: between edges the filter, the pump's output and the tank's varactors settle at the step limit, and the truncation tolerance, which ngspice holds at trtol 1 for the divider's XSPICE source, does not keep longer steps as accurate. Fix: the step limit stays at 50 ps. These were scratch reruns of the final spur runs of 6513012 at tt and ss with one lead cycle.
+
+Looser tolerances moved the spur
+   Symptom: on the final spur run of 6513012 at tt, ``xtrtol`` at 3 took 24% of the iterations off and moved the window's charge by 5.8 fC and the ripple by −0.34 dB, ``xtrtol`` at 7 took 32% off and moved them by 17.7 fC and +0.89 dB, and ``chgtol`` at 0.1 pC took 33% off and moved them by 11.0 fC and −1.16 dB. Gear integration took 24% more iterations and moved the charge by 2.5 fC. Cause: the ripple is read from the slow tails between edges, which the tolerances set. Fix: none. The deck keeps trap integration at its default tolerances.
+
+Window read from the release
+   Symptom: with no lead cycle, so that the window opened half a cycle after time zero and held the release, the final run at tt moved the window's charge by 3.7 fC (2.9 ps of offset) and the ripple by +0.11 dB against one lead cycle. One lead cycle in place of two moved them by 0.1 fC and −0.01 dB. Cause: the detector's release and its first edge, which the window then holds, add charge of their own. Fix: one lead cycle, with the moduli taken from the third after reset so that the window keeps its error pattern. These were scratch reruns at tt.
+
+Divider lag read off the spur runs
+   Symptom: a short deck of the spur deck's two input paths into the detector, meant to aim the first spur run at the corner, put the divider's lag at 22.5, 42.8 and 12.7 ps at tt, ss and ff, against 22.1, 39.8 and 12.9 ps over the windows of the spur runs, in 3.6 to 5.2 s of wall time on the shared machine, and its single edges scattered by 2 ps. With the pump on the detector's outputs it read 41.4 ps at ss. Cause: not found. The lag at an edge moved with its place in the modulator's pattern and with the step. Fix: none. The search starts from one offset at every corner.
+
+First step short on the pump's current
+   Symptom: at ff the first spur run stopped at its check 11.5 ps from the zero-charge offset, and the step on 16 cycles of the pump's static current (1.566 fC/ps) left the next run 1.6 ps short, so the search took three runs. On noisy secants between nearby runs, and with runs stopped at 0.8 ps, sample 2 took five. Cause: the window's charge moves by only 0.80 to 1.06 of the pump's static current a cycle, 0.92 on average over the searches of 6513012. Fix: the first step takes 0.92 of it, and a run goes on past its check wherever its estimate lies within the 1 ps tolerance on that slope.
+
 Length sweep
 ------------
 

@@ -185,9 +185,10 @@ def search_offset(charge, first, slope, tolerance=OFFSET_TOLERANCE, runs=SEARCH_
     """Offset at which the window's charge is zero: one step on the given slope, then secants.
 
     charge(offset) runs one offset and returns (charge, whole). A run that is not whole stopped at its
-    check, and its charge is the estimate for the window. Returns the last offset run and every
-    (offset, charge, whole). The search stops when its next step would be smaller than the tolerance
-    after a whole run, and raises when it has not after `runs` runs.
+    check, and its charge is the estimate for the window. Each secant runs from the last run to the run
+    farthest from it, since the charge scatters by a few tenths of a fC between nearby runs. Returns the
+    last offset run and every (offset, charge, whole). The search stops when its next step would be
+    smaller than the tolerance after a whole run, and raises when it has not after `runs` runs.
     """
     if slope == 0 or tolerance <= 0 or runs < 2:
         raise ValueError("the slope must be non-zero, the tolerance positive and two runs or more allowed")
@@ -195,7 +196,8 @@ def search_offset(charge, first, slope, tolerance=OFFSET_TOLERANCE, runs=SEARCH_
     while len(points) < runs:
         points.append((offset, *charge(offset)))
         if len(points) > 1:
-            (before, charge_before, _), (last, charge_last, _) = points[-2:]
+            last, charge_last, _ = points[-1]
+            before, charge_before, _ = max(points[:-1], key=lambda point: abs(point[0] - last))
             if charge_last == charge_before:
                 break
             slope = (charge_last - charge_before) / (last - before)

@@ -681,3 +681,19 @@ def test_run_fails_without_its_estimate_or_against_it(tmp_path, estimate, whole_
                          else float(bench.check(1e-15)["check_time"]))
     with pytest.raises((SimulationError, MeasureError)):
         bench.run(-25e-12, 1e-15)
+
+
+def test_search_steps_on_the_secant_to_the_farthest_run():
+    # the charges of sample 2 at tt, whose last two runs scatter by a few tenths of a fC against the slope
+    answers = iter([(37.427e-15, False), (4.045e-15, False), (0.932e-15, True), (-0.2e-15, True)])
+    asked = []
+
+    def charge(offset):
+        asked.append(offset)
+        return next(answers)
+
+    offset, points = spur.search_offset(charge, -25e-12, 1.19e-3)
+    assert len(points) == 3 and offset == asked[-1]
+    # the secant of the last two runs alone would step 1.1 ps and run once more
+    (before, charge_before, _), (last, charge_last, _) = points[1:]
+    assert abs(charge_last * (last - before) / (charge_last - charge_before)) > 1e-12
