@@ -31,10 +31,12 @@ VCTRL_DRIFT = 10e-3
 # about 22 ps at tt and the zero-charge offset lies about 3 ps early at the pins
 FIRST_OFFSET = -25e-12
 OFFSET_TOLERANCE = 1e-12
+SECANT_SPAN = 5e-12
 # the first step takes the window's charge to change by 0.92 of the pump's static current a cycle, the mean
 # of 0.80 to 1.06 over the searches of 6513012 at tt, ss, ff and ten samples
 STEP_SHARE = 0.92
-SEARCH_RUNS = 5
+# partial runs count among the runs
+SEARCH_RUNS = 6
 
 # A run stops at its check when the charge estimated for its window would step the offset by the tolerance
 # or more. The estimate takes the window's last modulator period again, once at least SETTLE_CYCLES precede it.
@@ -185,9 +187,10 @@ def search_offset(charge, first, slope, tolerance=OFFSET_TOLERANCE, runs=SEARCH_
     """Offset at which the window's charge is zero: one step on the given slope, then secants.
 
     charge(offset) runs one offset and returns (charge, whole). A run that is not whole stopped at its
-    check, and its charge is the estimate for the window. Each secant runs from the last run to the run
-    farthest from it, since the charge scatters by a few tenths of a fC between nearby runs. Returns the
-    last offset run and every (offset, charge, whole). The search stops when its next step would be
+    check, and its charge is the estimate for the window. Each secant runs from the last run to the nearest
+    run at least SECANT_SPAN from it, or to the farthest where none is, since the charge scatters by a few
+    tenths of a fC between nearby runs and bends over a nanosecond. Returns the last offset run and every
+    (offset, charge, whole). The search stops when its next step would be
     smaller than the tolerance after a whole run, and raises when it has not after `runs` runs.
     """
     if slope == 0 or tolerance <= 0 or runs < 2:
@@ -197,7 +200,9 @@ def search_offset(charge, first, slope, tolerance=OFFSET_TOLERANCE, runs=SEARCH_
         points.append((offset, *charge(offset)))
         if len(points) > 1:
             last, charge_last, _ = points[-1]
-            before, charge_before, _ = max(points[:-1], key=lambda point: abs(point[0] - last))
+            apart = [point for point in points[:-1] if abs(point[0] - last) >= SECANT_SPAN]
+            before, charge_before, _ = (min(apart, key=lambda point: abs(point[0] - last)) if apart
+                                        else max(points[:-1], key=lambda point: abs(point[0] - last)))
             if charge_last == charge_before:
                 break
             slope = (charge_last - charge_before) / (last - before)

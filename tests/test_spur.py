@@ -697,3 +697,18 @@ def test_search_steps_on_the_secant_to_the_farthest_run():
     # the secant of the last two runs alone would step 1.1 ps and run once more
     (before, charge_before, _), (last, charge_last, _) = points[1:]
     assert abs(charge_last * (last - before) / (charge_last - charge_before)) > 1e-12
+
+
+def test_search_steps_on_a_near_secant_over_a_long_way():
+    # the replica fault at tt: the charge bends over 1.4 ns, so the far runs would aim the last step wrong
+    answers = iter([(-1795.3e-15, False), (-259.5e-15, False), (10.9e-15, False), (-3.2e-15, True), (0.1e-15, True)])
+    asked = []
+
+    def charge(offset):
+        asked.append(offset)
+        return next(answers)
+
+    offset, points = spur.search_offset(charge, -25e-12, 1.2e-3)
+    assert len(points) == 5 and offset == asked[-1]
+    secant = (10.9e-15 + 3.2e-15) / (asked[2] - asked[3])
+    assert asked[4] == pytest.approx(asked[3] + 3.2e-15 / secant, abs=1e-15)
