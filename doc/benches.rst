@@ -48,7 +48,7 @@ The ``spur`` bench (``medra/spur.py``, ``benches/loop/spur.sp``) holds the bias,
 
 The oscillator's gain is read between two points 50 mV either side of a lock guess on the chord, extended beyond it where the target lies outside. The point farther from the middle of the chord is run from start-up like a tap, and the other is read on the parabola through it and the chord's two counts, so that it lies between the counted points. The lock point lies on the line between the two, and the tank's common mode is their mean, read the same way.
 
-The divider edges reach the detector through a kit ``buf_4`` and carry the modulator's phase error of each cycle plus one static offset. One lead cycle follows the release, and the moduli start from the third after reset, so that the 16-cycle window sees the same error pattern as it did behind two lead cycles. A short secant search finds the offset at which the pump's net charge over the 16 cycles is zero, which is where the loop sits in lock, so the spur is untrimmed. It starts 25 ps early at the source, takes its first step on 0.92 of the pump's mean current over the 16 cycles and then steps on secants, and ends where a whole run's next step would be under 1 ps. At 29.6 the modulator's pattern repeats every 5 cycles. Each run therefore pauses after 11 window cycles and estimates the window's charge as the charge so far plus that of its last 5 cycles again, which leaves the first 6 cycles for the filter's settling after the release. The estimate lay within 0.45 fC of the whole window's charge (0.4 ps) in every run of 6513012 at tt, ss, ff and ten samples. Where it would step the offset by 1 ps or more on the first step's slope, the run stops at the check and the search steps from the estimate, and otherwise the run goes on to the window's end. The 125 MHz component of vctrl over the window and the gain give the narrowband-FM sideband, 20 log10(Kvco·A / 2fref).
+The divider edges reach the detector through a kit ``buf_4`` and carry the modulator's phase error of each cycle plus one static offset. One lead cycle follows the release, and the moduli start from the third after reset, so that the 16-cycle window sees the same error pattern as it did behind two lead cycles. A short secant search finds the offset at which the pump's net charge over the 16 cycles is zero, which is where the loop sits in lock, so the spur is untrimmed. It starts 25 ps early at the source, takes its first step on 0.92 of the pump's mean current over the 16 cycles and then steps on secants, each from the last run to the nearest one at least 5 ps away, and ends where a whole run's next step would be under 1 ps. At 29.6 the modulator's pattern repeats every 5 cycles. Each run therefore pauses after 11 window cycles and estimates the window's charge as the charge so far plus that of its last 5 cycles again, which leaves the first 6 cycles for the filter's settling after the release. The estimate lay within 0.45 fC of the whole window's charge (0.4 ps) in every run of 6513012 at tt, ss, ff and ten samples. Where it would step the offset by 1 ps or more on the first step's slope, the run stops at the check and the search steps from the estimate, and otherwise the run goes on to the window's end. The 125 MHz component of vctrl over the window and the gain give the narrowband-FM sideband, 20 log10(Kvco·A / 2fref).
 
 Jitter bench
 ------------

@@ -465,6 +465,9 @@ Divider lag read off the spur runs
 First step short on the pump's current
    Symptom: at ff the first spur run stopped at its check 11.5 ps from the zero-charge offset, and the step on 16 cycles of the pump's static current (1.566 fC/ps) left the next run 1.6 ps short, so the search took three runs. On noisy secants between nearby runs, and with runs stopped at 0.8 ps, sample 2 took five. Cause: the window's charge moves by only 0.80 to 1.06 of the pump's static current a cycle, 0.92 on average over the searches of 6513012. Fix: the first step takes 0.92 of it, and a run goes on past its check wherever its estimate lies within the 1 ps tolerance on that slope.
 
+Replica fault's search out of runs
+   Symptom: on a copy with ``tests/faults/cp_replica_bit3_on_out.patch`` the spur bench at tt stopped with "no zero-charge offset within 1 ps after 5 runs" and left ``ref_spur`` unmeasured, where the offset lies 1.36 ns late at the source. Its fourth run, whole at 1360.92 ps, read −3.2 fC, and the fifth stopped at its check at 1363.39 ps with 3.4 fC (commit 397a19c). With the secant taken to the nearest run at least 5 ps away and six runs allowed (048342b) it stopped again: whole runs at 1361.21 and 1360.88 ps read −2.88 and −3.40 fC, and a run at 1362.91 ps between them and the zero stopped at its check with +2.62 fC. Cause: each secant had run from the last run to the one farthest from it, and over the fault's 1.4 ns of offset the charge bends, so the slope to the first run at −25 ps was 1.29 fC/ps where the last 8 ps gave 1.68 fC/ps. The leak also drifts vctrl through the window, so the modulator's period no longer repeats and the estimate at the check read about 2.7 fC above the charge that the two whole runs put there. Fix: the secant runs to the nearest run at least 5 ps away, or to the farthest where none is, six runs are allowed, and once one run has gone past its check every later run is whole. These were runs of the bench on patched copies of the tree.
+
 Length sweep
 ------------
 

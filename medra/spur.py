@@ -236,8 +236,10 @@ class Spur:
         self.runs = 0
 
     def check(self, limit):
-        """The deck's check: the time it pauses at, the three marks of its estimate and the charge limit."""
-        if self.repeat is None:
+        """The deck's check: the time it pauses at, the three marks of its estimate and the charge limit.
+
+        With no limit, or no period to repeat, the deck runs without a check."""
+        if self.repeat is None or limit is None:
             return {"check_time": 0, "charge_limit": 0, "mark0": 0, "mark1": 0, "mark2": 0}
         start = FIRST_EDGE + (LEAD_CYCLES - 0.5) * self.period
         measured = WINDOW_CYCLES - self.repeat
@@ -245,7 +247,7 @@ class Spur:
         return {"check_time": f"{marks[2] + CHECK_DELAY:.6g}", "charge_limit": f"{limit:.4g}",
                 **{f"mark{index}": f"{mark:.6g}" for index, mark in enumerate(marks)}}
 
-    def run(self, offset, limit):
+    def run(self, offset, limit=None):
         """One run with the divider's edges moved by offset at their source; the measured figures.
 
         The run stops at its check when the window's estimated charge is `limit` or more in size, and then
@@ -264,7 +266,8 @@ class Spur:
             "tank_cm": f"{self.tank_cm:.5f}", "release": RELEASE, "stop": f"{stop:.6g}", "step_max": STEP_MAX,
             "c1": f"{self.c1:.6g}", "c2": f"{self.c2:.6g}", **self.check(limit),
         }, minutes=20)
-        whole = self.repeat is None or abs(characterise.found(log, ["spur_estimate"], "spur")[0]) < limit
+        whole = (self.repeat is None or limit is None
+                 or abs(characterise.found(log, ["spur_estimate"], "spur")[0]) < limit)
         waves = read_run(folder / "spur.raw")
         time, level = waves["time"], self.corner.vdd / 2
         ref = measure.crossings(time, waves["v(ref)"], level)
@@ -482,9 +485,11 @@ def main():
     slope = STEP_SHARE * WINDOW_CYCLES * 0.5 * (icp_up + icp_dn)
     results = {}
 
-    # a run goes on past its check only where its estimate already lies within the tolerance
+    # A run goes on past its check only where its estimate already lies within the tolerance. Once a run has
+    # gone on, the rest run whole, since a leak on vctrl (the replica fault) bends the estimate by a few fC.
     def charge(offset):
-        figures = results[offset] = spur.run(offset, OFFSET_TOLERANCE * slope)
+        limit = None if any(figures["whole"] for figures in results.values()) else OFFSET_TOLERANCE * slope
+        figures = results[offset] = spur.run(offset, limit)
         if figures["whole"]:
             print(f"search: source offset {offset * 1e12:.2f} ps, pin offset {figures['pin_offset'] * 1e12:.2f} ps, "
                   f"charge {figures['charge'] * 1e15:.3f} fC, ripple {figures['ripple'] * 1e6:.2f} uV")

@@ -712,3 +712,9 @@ def test_search_steps_on_a_near_secant_over_a_long_way():
     assert len(points) == 5 and offset == asked[-1]
     secant = (10.9e-15 + 3.2e-15) / (asked[2] - asked[3])
     assert asked[4] == pytest.approx(asked[3] + 3.2e-15 / secant, abs=1e-15)
+
+
+def test_run_without_a_limit_has_no_check(tmp_path):
+    corner = SpurCorner(tmp_path, None, spur.run_stop(spur.LEAD_CYCLES, 16, PERIOD))
+    figures = spur_bench(corner).run(-25e-12)
+    assert figures["whole"] and float(corner.parameters["check_time"]) == 0
