@@ -45,15 +45,13 @@ CHECK_DELAY = 0.2e-9
 
 VECTORS = ("time", "v(ref)", "v(div)", "v(vctrl)", "v(vc1)")
 
-# band search: a band far from the target is counted over 7 periods from 4.5 ns, in a run that stops at 7 ns.
-# Such a count reads up to about 0.1% low against the full count from 6.5 ns (at ss), so it is trusted to 0.3%.
-EARLY_FROM = 4.5e-9
-EARLY_RISES = 7
-EARLY_STOP = 7e-9
+# band search: a band far from the target is counted over 6 periods from 4 ns, in a run that stops at 6.2 ns,
+# which the oscillator at 3.4 GHz leaves room for. Such a count reads up to about 0.15% low against the full
+# count from 6.5 ns (at ss), so it is trusted to 0.3%.
+EARLY_FROM = 4e-9
+EARLY_RISES = 6
+EARLY_STOP = 6.2e-9
 EARLY_BOUND = 3e-3
-
-# full counts: six periods from 6.5 ns, which the oscillator at 3.5 GHz ends before 8.6 ns
-COUNT_WINDOW = characterise.Window(1, 7, 8.6e-9, characterise.LOOP_WINDOW.step, start=characterise.LOOP_WINDOW.start)
 
 # gain: a tap this close to the restarted point is left out of the curve through them
 TAP_MERGE = 0.02
@@ -355,7 +353,7 @@ def early_count(corner, band, vctrl):
     return frequency
 
 
-def lock_band(corner, mid_tap, window=COUNT_WINDOW):
+def lock_band(corner, mid_tap):
     """The band that the logic's search picks with the control at the mid tap, {band: frequency} counted,
     and the bands counted in full.
 
@@ -363,7 +361,7 @@ def lock_band(corner, mid_tap, window=COUNT_WINDOW):
     the mid tap is the one that the calibration uses. Its tank voltages are kept for the common mode.
     """
     def full(band):
-        return characterise.tuning(corner, f"search_b{band}", [band], [mid_tap], window, keep_tank=True)[band][0]
+        return characterise.tuning(corner, f"search_b{band}", [band], [mid_tap], keep_tank=True)[band][0]
 
     target = design.search_ratio() * design.F_REF
     return staged_search(lambda band: early_count(corner, band, mid_tap), full, target)
@@ -418,10 +416,10 @@ def main():
     # lock band and pump code as the logic finds them, from the search at the measured mid tap and the
     # counts at the spread's centre. Runs that do not depend on each other go two at a time.
     def count(name, band, vctrl):
-        return characterise.tuning(corner, name, [band], [vctrl], COUNT_WINDOW, keep_tank=True)[band][0]
+        return characterise.tuning(corner, name, [band], [vctrl], keep_tank=True)[band][0]
 
     def level(name):
-        return characterise.tank_common_mode(corner, name, band, 1, COUNT_WINDOW)
+        return characterise.tank_common_mode(corner, name, band, 1)
 
     with ThreadPoolExecutor(1) as pool:
         filtered = pool.submit(characterise.filter_values, corner)
