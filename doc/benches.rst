@@ -44,11 +44,11 @@ Tank and varactor benches
 Spur bench
 ----------
 
-The ``spur`` bench (``medra/spur.py``, ``benches/loop/spur.sp``) holds the bias, detector, pump, filter and precharge on transistors at the lock point of 29.6, with the band, taps and pump code that the logic's rules give at the corner and the extracted tank loading vctrl, its band switches on the kit's quasi-static model as in the loop bench's settling run. As in the logic, the band is searched at the measured mid tap and the taps are counted at the spread's centre. The search follows the logic's path, but a band whose count lies well away from the target is counted over 7 periods from 4.5 ns in a run (``benches/loop/early_count.sp``) that stops at 7 ns. Such a count reads up to about 0.1% low, so the answer is kept only if it stands with every early count moved by 0.3% either way. The picked band is counted in full at the mid tap, and so is the outer tap of the chord that the calibration reads (the low tap when the mid tap counts 32768 or more, the high tap otherwise). The code never reads the other outer tap, which is not run. A full count covers 6 periods from 6.5 ns in a run of the loop bench's tuning deck that stops at 8.6 ns. It reads about 90 ppm below the loop bench's 20 periods from 6.5 ns, nearly equally at every tap, so the chord's count difference and the code are kept (Bench time). The tank's sides are held at the common mode of the running oscillator, averaged over whole periods of the counts with the tank bench's function (0.824 V at tt).
+The ``spur`` bench (``medra/spur.py``, ``benches/loop/spur.sp``) holds the bias, detector, pump, filter and precharge on transistors at the lock point of 29.6, with the band, taps and pump code that the logic's rules give at the corner and the extracted tank loading vctrl, its band switches on the kit's quasi-static model as in the loop bench's settling run. As in the logic, the band is searched at the measured mid tap and the taps are counted at the spread's centre. The search follows the logic's path, but a band whose count lies well away from the target is counted over 6 periods from 4 ns in a run (``benches/loop/early_count.sp``) that stops at 6.2 ns. Such a count reads up to about 0.15% low, so the answer is kept only if it stands with every early count moved by 0.3% either way. The picked band is counted in full at the mid tap, and so is the outer tap of the chord that the calibration reads (the low tap when the mid tap counts 32768 or more, the high tap otherwise). The code never reads the other outer tap, which is not run. A full count covers 20 periods from 6.5 ns in a run of the loop bench's tuning deck, as in the loop bench, since a code on the edge of its rounding follows a change of the count by one (``doc/failures.rst``, Shorter counts moved a sample's pump code). The tank's sides are held at the common mode of the running oscillator, averaged over whole periods with the tank bench's function (0.824 V at tt).
 
 The oscillator's gain is read between two points 50 mV either side of a lock guess on the chord, extended beyond it where the target lies outside. The point farther from the middle of the chord is run from start-up like a tap, and the other is read on the parabola through it and the chord's two counts, so that it lies between the counted points. The lock point lies on the line between the two, and the tank's common mode is their mean, read the same way.
 
-The divider edges reach the detector through a kit ``buf_4`` and carry the modulator's phase error of each cycle plus one static offset. One lead cycle follows the release, and the moduli start from the third after reset, so that the 16-cycle window sees the same error pattern as it did behind two lead cycles. A short secant search finds the offset at which the pump's net charge over the 16 cycles is zero, which is where the loop sits in lock, so the spur is untrimmed. It starts 25 ps early at the source, takes its first step on 0.92 of the pump's mean current over the 16 cycles and then steps on secants, each from the last run to the nearest one at least 5 ps away, and ends where a whole run's next step would be under 1 ps. At 29.6 the modulator's pattern repeats every 5 cycles. Each run therefore pauses after 11 window cycles and estimates the window's charge as the charge so far plus that of its last 5 cycles again, which leaves the first 6 cycles for the filter's settling after the release. The estimate lay within 0.45 fC of the whole window's charge (0.4 ps) in every run of 6513012 at tt, ss, ff and ten samples. Where it would step the offset by 1 ps or more on the first step's slope, the run stops at the check and the search steps from the estimate, and otherwise the run goes on to the window's end. The 125 MHz component of vctrl over the window and the gain give the narrowband-FM sideband, 20 log10(Kvco·A / 2fref).
+The divider edges reach the detector through a kit ``buf_4`` and carry the modulator's phase error of each cycle plus one static offset. One lead cycle follows the release, and the moduli start from the third after reset, so that the 16-cycle window sees the same error pattern as it did behind two lead cycles. A short secant search finds the offset at which the pump's net charge over the 16 cycles is zero, which is where the loop sits in lock, so the spur is untrimmed. It starts 25 ps early at the source, takes its first step on 0.92 of the pump's mean current over the 16 cycles and then steps on secants, each from the last run to the nearest one at least 5 ps away, and ends where a whole run's next step would be under 1 ps. At 29.6 the modulator's pattern repeats every 5 cycles. Each run therefore pauses after 11 window cycles and estimates the window's charge as the charge so far plus that of its last 5 cycles again, which leaves the first 6 cycles for the filter's settling after the release. The estimate lay within 0.45 fC of the whole window's charge (0.4 ps) in every run of 6513012 at tt, ss, ff and ten samples. Where it would step the offset by 1 ps or more on the first step's slope, the run stops at the check and the search steps from the estimate, and otherwise the run goes on to the window's end. Once one run has gone on, every later run is whole, because a leak on vctrl drifts the window and bends the estimate (``doc/failures.rst``, Replica fault's search out of runs). The 125 MHz component of vctrl over the window and the gain give the narrowband-FM sideband, 20 log10(Kvco·A / 2fref).
 
 Jitter bench
 ------------
@@ -641,6 +641,107 @@ Every row moved by at most 0.77% (the narrowest bandwidth at tt), and the phase 
      - 335.6 s
 
 These runs shared the 8-core machine with up to about ten other ngspice and flow processes, and the CPU time of one deck scattered by up to half between them: the unchanged first-edge run took 39.1 and 58.9 s at tt. Without the jitter estimate the bench took 588 s at tt before and 564 s after, 523 and 403 s at ss, and 767 and 644 s at ff, so the change shows as 4 to 23% in these figures. Two comparisons made under one load are steadier. The sweep of bands 0 to 5 at tt, old counts and new side by side, took 212.1 and 177.0 s. The sweep deck of bands 8 and 9 at tt with ``rusage`` added after each transient took 48,466 Newton iterations with the old counts and 36,526 with the new, 75% as many, in 75.5 and 53.2 s. With the tuning sweeps at 75% of their iterations, no common-mode run and 11.5 standby cycles in place of 25.5, the bench at tt comes to about 71% of its CPU without the estimate, and at ss and ff to about 75%, short of the half that was aimed at. The sweep cannot be cut much further without moving the rows. Every band must start up in its own run and count its first point from 7 ns, because that count lies on the oscillator's start-up drift (``doc/failures.rst``, "Tuning read early in the run"), and raising every band's first point by 100 ppm moves the bandwidth row at tt by 1.2%. In the model, curves recounted from whole waveforms of every band with three periods after each step moved the relock row at tt by 4.6%.
+
+The spur bench was later cut down as described under Spur bench: the outer tap that the code does not read is no longer run, the gain's second point is read on the parabola through the chord and one restart, the early counts stop at 6.2 ns in place of 7 ns, one lead cycle leads the window in place of two, and the offset search stops a run after 11 of its 16 cycles wherever its estimate puts the zero 1 ps or more away. The tables compare ``signoff sim signoff/medra.toml spur --corner CORNER --samples 0`` and ``signoff sim signoff/medra.toml spur --corner tt --samples 10`` on a copy of the tree at 6513012 (before) with the same commands on a copy at b43c9ec (after), schematic blocks and extracted tank, the replica fault on copies with ``tests/faults/cp_replica_bit3_on_out.patch`` applied. Every run had ``MEDRA_NGSPICE_PROCESSES`` set to 1, so that one ngspice process ran at a time, and shared the 8-core design machine with one other of these runs and other jobs at a load of 5 to 9. At each corner the after run came directly before the before run. The CPU time of one deck scattered by up to a third between these runs (the three early counts at tt took 22.1 s after and 30.7 s before for nearly the same work), so the simulated time is given beside it, which does not scatter. The oscillator decks' time step sits at their step limit, so their CPU follows the nanoseconds simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU before
+     - CPU after
+     - Oscillator runs, before and after
+     - Spur runs, before and after
+   * - tt
+     - 163.1 s
+     - 104.4 s (−36%)
+     - 73.0, 57.6 ns
+     - 2 whole (290 ns), 1 whole (137 ns)
+   * - ss
+     - 197.2 s
+     - 133.9 s (−32%)
+     - 80.0, 63.8 ns
+     - 3 whole (435 ns), 1 stopped and 1 whole (233 ns)
+   * - ff
+     - 201.6 s
+     - 165.5 s (−18%)
+     - 73.0, 57.6 ns
+     - 2 whole (290 ns), 1 stopped and 1 whole (233 ns)
+   * - tt in the sample run
+     - 208.6 s
+     - 111.7 s (−46%)
+     - 73.0, 57.6 ns
+     - 290, 137 ns
+   * - Ten samples at tt
+     - 1939.5 s (158.5 to 248.2 s a sample)
+     - 1481.6 s (115.2 to 199.4 s), −24%
+     - 803, 640 ns
+     - 3480, 2717 ns
+   * - Replica fault at tt
+     - 265.6 s
+     - 231.7 s (−13%)
+     - 73.0, 57.6 ns
+     - 4 whole (580 ns), 3 stopped and 2 whole (563 ns)
+   * - Replica fault at ff
+     - 299.1 s
+     - 190.2 s (−36%)
+     - 73.0, 57.6 ns
+     - 4 whole (580 ns), 3 stopped and 1 whole (426 ns)
+
+Per deck, the oscillator runs went from four full counts of 13 ns to three (three to five early counts of 7 ns, now of 6.2 ns), and a whole spur run from 145 to 137 ns, a run stopped at its check ending at 96.2 ns. At tt the spur decks took 64.2 s against 28.7 s and the full counts 66.6 s against 51.8 s. The spur runs of the after column took within 2% of the before column's accepted time points for each nanosecond simulated (4063 in 137 ns at tt against 8574 in 290 ns), since the decks did not change between edges.
+
+The bench takes at least 30% less CPU at tt and ss, but not at ff or over the samples, where the search still needs a stopped run and a whole one, and it saves 18% and 24% there. The before column's search needed two whole runs there too, and six of its ten samples needed two. The oscillator runs take about a fifth less everywhere, and the rest has to come from the search, which ends in one whole run only where the first guess lies within the tolerance, as at tt. The zero-charge offset lies 1 ps early at the pins at ff and 4 ps early at ss, behind a source lag of 13 and 40 ps, and from 35 ps early to 23 ps late over the samples, so no single first guess serves every run (``doc/failures.rst``, Divider lag read off the spur runs). The full counts keep the loop bench's 20 periods, because shorter counts moved one sample's code (``doc/failures.rst``, Shorter counts moved a sample's pump code). A longer step limit in the spur deck, looser tolerances, a window from the release and a gain from stepped points were measured and left out because they moved the spur, the offset or the gain (``doc/failures.rst``, Spur bench). The detector, pump, precharge and bias alone, with vctrl and the filter's node held, took 15759 iterations for the window against 15852 with the filter and tank, so the spur deck's time goes to the pump and detector, which the bench cannot leave out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (before, after)
+     - tt
+     - ss
+     - ff
+     - Ten samples at tt
+   * - Band, pump code
+     - 6, 9 and 6, 9
+     - 8, 7 and 8, 7
+     - 3, 12 and 3, 12
+     - every band and code the same
+   * - Oscillator gain (MHz/V)
+     - 192.959, 192.663
+     - 193.862, 194.057
+     - 190.241, 190.660
+     - 161.173 to 206.747, 160.728 to 206.262, each within −0.57% to +0.58%
+   * - Reference spur (dBc)
+     - −71.38, −71.42
+     - −70.09, −70.00
+     - −72.65, −72.63
+     - −74.46 to −69.52, −74.50 to −69.61, each within 0.09 dB
+   * - Zero-charge offset at the pins (ps)
+     - −3.07, −2.67
+     - −3.70, −4.50
+     - −0.88, −1.08
+     - −34.23 to 22.35, −34.75 to 23.03, each within 1.0 ps
+   * - Control ripple (µV)
+     - 349.61, 348.62
+     - 403.49, 407.40
+     - 306.23, 306.50
+     - 287.25 to 465.61, 287.16 to 463.28
+   * - Lock point (V)
+     - 0.42388, 0.42368
+     - 0.41344, 0.41329
+     - 0.50193, 0.50204
+     - each within 0.3 mV
+   * - Tank common mode (V)
+     - 0.8241, 0.8242
+     - 0.7798, 0.7798
+     - 0.8798, 0.8798
+     - each within 0.1 mV
+   * - Replica fault's spur (dBc)
+     - −38.44, −38.45
+     -
+     - −38.35, −38.34
+     -
+
+The gain moved only with the lock guess, now taken on the chord, and with the second point read on a parabola in place of a cubic. The spur moved by at most 0.09 dB and the zero-charge offset by at most 1.0 ps, within the search's 1 ps tolerance on either side. The early counts read 460 to 480 ppm lower at ss and about 130 ppm lower at ff than from 4.5 ns, within their 0.3% bound, and left the same bands counted in full.
 
 Make targets
 ------------

@@ -220,7 +220,7 @@ Each ``[[fault]]`` of ``signoff/medra.toml`` is a patch under ``tests/faults/`` 
      - ``cp`` bench at three corners, 222 s in all, run on the clean and the patched copy
    * - ``cp_replica_bit3_on_out``
      - Bit 3 of the replica's down copy drawn with its drain on out in place of copy_dn. It sinks current from vctrl whenever that bit is set, and the replica, short of it, sets the down half about 50% above the up half (175.4 against 117.9 µA at tt).
-     - Row ``ref_spur``: −38.43 dBc at tt (15.5 mV of ripple, divider 1.39 ns late at zero charge, code 9) and −38.37 dBc at ff (code 12), against at most −42. At ss the code (7) leaves bit 3 off and it reads −70.18 dBc. On the design of 6ce3fe2 it read −40.15 dBc at tt and −42.44 dBc at ss.
+     - Row ``ref_spur``: −38.43 dBc at tt (15.5 mV of ripple, divider 1.39 ns late at zero charge, code 9) and −38.37 dBc at ff (code 12), against at most −42. At ss the code (7) leaves bit 3 off and it reads −70.18 dBc. On the design of 6ce3fe2 it read −40.15 dBc at tt and −42.44 dBc at ss. The spur bench of b43c9ec reads −38.45 and −38.34 dBc at tt and ff.
      - F6
      - ``spur``: 249 s at tt, 175 s at ss, 265 s at ff in the CI run of 1da971f, which read −38.44 and −38.36 dBc at tt and ff
    * - ``lock_detector_ignores_slip``

@@ -441,6 +441,9 @@ Resumed count moved the mid tap's count
 Settled counts moved the gain
    Symptom: the two gain points of band 6 at tt (0.3736 and 0.4736 V) counted over 6 periods in one run of ``benches/loop/tuning_sweep.sp``, the first from 15 ns and the second 1.3 ns after its step at 17 ns, read 110 and 162 ppm above the restarts' counts and gave 194.9 MHz/V, against 192.96 MHz/V from the restart and the taps. Cause: a restarted oscillator is still drifting up during its count from 6.5 ns, by more at the higher control voltage. The 52 ppm between two points 0.1 V apart would move a chord's count difference by 1.7 counts. Fix: the gain and the taps keep restarts, counted over the same window. This was a scratch run on the bench's tt corner file.
 
+Shorter counts moved a sample's pump code
+   Symptom: with every full count over 6 periods from 6.5 ns in a run that stopped at 8.6 ns, in place of the loop bench's 20 periods in 13 ns, sample 10 at tt took code 13 against 14 (commit 048342b, ``signoff sim signoff/medra.toml spur --corner tt --samples 10``). Its mid and high taps counted 32710 and 32863 against 32714 and 32866, so the chord's difference went from 152 to 153 counts and 24 G0 over it from 13.68 to 13.49 of a unit. The other 12 runs kept their codes, and the shorter counts read about 100 ppm low. Cause: a count truncates to whole edges, so a code within about a count of its rounding edge follows any change of the window, as in "Resumed count moved the mid tap's count". Fix: the full counts stay those of the loop bench.
+
 Gain point read beyond the chord
    Symptom: with the chord's two taps in place of three, the point nearer the mid tap read on the parabola through them and the restarted point put the gain of samples 1 and 2 at tt 1.1% above that of the cubic through three taps (206.75 and 203.58 MHz/V). Cause: both lock points lie above the mid tap while the chord runs below it, so the point was read beyond the counted points. Fix: the restart is at the point farther from the middle of the chord, so that the other lies between the chord and the restart. On the counts of the 13 runs of 6513012 (tt, ss, ff and ten samples) the parabola then gives the gain within −0.52% to +0.58% of the cubic's. These figures were computed from the runs' logs.
 

@@ -371,6 +371,8 @@ Four runs at tt back to back, in the order before, after, after, before (``signo
 
 The planted replica fault (``tests/faults/cp_replica_bit3_on_out.patch``) is still caught. On a copy of e6502ab with the patch applied, the same command gave −38.44 dBc at tt and −38.35 dBc at ff against the row's −42 dBc, with the pump's down current at 121.5 and 136.2 µA where the clean bench has 83.3 and 98.0 µA (same band and code as the clean runs).
 
+The bench was later cut down further (``doc/benches.rst``, Spur bench and Bench time). On b43c9ec, ``signoff sim signoff/medra.toml spur --corner CORNER --samples 0`` gave −71.42, −70.00 and −72.63 dBc at tt, ss and ff, and the ten samples at tt −74.50 to −69.61 dBc, with the same bands and codes as 6513012, every gain within 0.6% and every spur within 0.09 dB of that commit's runs, in 104, 134 and 166 s of CPU and 115 to 199 s a sample. On copies of b43c9ec with the replica patch the bench read −38.45 dBc at tt and −38.34 dBc at ff.
+
 Blocks
 ------
 

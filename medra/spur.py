@@ -35,7 +35,7 @@ SECANT_SPAN = 5e-12
 # the first step takes the window's charge to change by 0.92 of the pump's static current a cycle, the mean
 # of 0.80 to 1.06 over the searches of 6513012 at tt, ss, ff and ten samples
 STEP_SHARE = 0.92
-# partial runs count among the runs
+# runs stopped at their check count among the runs
 SEARCH_RUNS = 6
 
 # A run stops at its check when the charge estimated for its window would step the offset by the tolerance
