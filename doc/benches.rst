@@ -822,16 +822,11 @@ Every row moved by at most 0.77% (the narrowest bandwidth at tt), and the phase 
 
 These runs shared the 8-core machine with up to about ten other ngspice and flow processes, and the CPU time of one deck scattered by up to half between them: the unchanged first-edge run took 39.1 and 58.9 s at tt. Without the jitter estimate the bench took 588 s at tt before and 564 s after, 523 and 403 s at ss, and 767 and 644 s at ff, so the change shows as 4 to 23% in these figures. Two comparisons made under one load are steadier. The sweep of bands 0 to 5 at tt, old counts and new side by side, took 212.1 and 177.0 s. The sweep deck of bands 8 and 9 at tt with ``rusage`` added after each transient took 48,466 Newton iterations with the old counts and 36,526 with the new, 75% as many, in 75.5 and 53.2 s. With the tuning sweeps at 75% of their iterations, no common-mode run and 11.5 standby cycles in place of 25.5, the bench at tt comes to about 71% of its CPU without the estimate, and at ss and ff to about 75%, short of the half that was aimed at. The sweep cannot be cut much further without moving the rows. Every band must start up in its own run and count its first point from 7 ns, because that count lies on the oscillator's start-up drift (``doc/failures.rst``, "Tuning read early in the run"), and raising every band's first point by 100 ppm moves the bandwidth row at tt by 1.2%. In the model, curves recounted from whole waveforms of every band with three periods after each step moved the relock row at tt by 4.6%.
 
-<<<<<<< HEAD
 The tuning sweep was shortened again in c1334dd. Each band's run simulates 18.6 ns in place of 21.65 ns. Its first point counts four periods from 7.2 ns in place of six from 7.0 ns, the steps come every 2.45 ns from 8.8 ns in place of every 3.05 ns from 9.45 ns, and each later point counts two periods from 1.5 ns after its step in place of four from 1.3 ns. Every other deck of the bench is as it was. The tables compare ``signoff sim signoff/medra.toml model --corner CORNER --out build/runs/NAME`` on 6513012 (before) and on 79dba5d (after), schematic blocks with the extracted tank. The run before at tt is ``base_model``, made alone on the design machine, and the others shared it with other benches at a load of 4 to 8.
-=======
-The spur bench was later cut down as described under Spur bench: the outer tap that the code does not read is no longer run, the gain's second point is read on the parabola through the chord and one restart, the early counts stop at 6.2 ns in place of 7 ns, one lead cycle leads the window in place of two, and the offset search stops a run after 11 of its 16 cycles wherever its estimate puts the zero 1 ps or more away. The tables compare ``signoff sim signoff/medra.toml spur --corner CORNER --samples 0`` and ``signoff sim signoff/medra.toml spur --corner tt --samples 10`` on a copy of the tree at 6513012 (before) with the same commands on a copy at b43c9ec (after), schematic blocks and extracted tank, the replica fault on copies with ``tests/faults/cp_replica_bit3_on_out.patch`` applied. Every run had ``MEDRA_NGSPICE_PROCESSES`` set to 1, so that one ngspice process ran at a time, and shared the 8-core design machine with one other of these runs and other jobs at a load of 5 to 9. At each corner the after run came directly before the before run. The CPU time of one deck scattered by up to a third between these runs (the three early counts at tt took 22.1 s after and 30.7 s before for nearly the same work), so the simulated time is given beside it, which does not scatter. The oscillator decks' time step sits at their step limit, so their CPU follows the nanoseconds simulated.
->>>>>>> ci-spur
 
 .. list-table::
    :header-rows: 1
 
-<<<<<<< HEAD
    * - Row
      - tt before
      - tt after
@@ -914,7 +909,55 @@ The curves moved by 21, 26 and 29 ppm rms at tt, ss and ff, and by at most 65, 5
 Where the band was kept, no lock point moved by more than 1.1 mV. The bands taken at each corner are the same, and so are the codes but for code 13 at ff.
 
 The CPU time of one deck scatters by up to half between runs on the shared machine. In the runs above the unchanged pump deck took 13.2, 14.0 and 16.7 s before and 12.3, 9.7 and 10.6 s after, and the unchanged first-edge run 50.6, 51.4 and 67.7 s before and 50.3, 38.6 and 58.2 s after, so the benches' totals, 590.2, 494.6 and 636.1 s before against 455.0, 340.4 and 507.5 s after, overstate the cut. The table below therefore compares the sweep of bands 4 to 7 with the old and the new counts, run side by side as two ngspice processes on the bench's corner files with ``rusage`` after each transient. ngspice's counts of iterations and time points do not depend on the load.
-=======
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep of bands 4 to 7, side by side
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - Iterations
+     - 75,827
+     - 65,111
+     - 65,854
+     - 56,660
+     - 97,752
+     - 83,677
+   * - Time points
+     - 23,399
+     - 20,087
+     - 20,864
+     - 17,945
+     - 29,857
+     - 25,547
+   * - CPU
+     - 112.1 s
+     - 101.7 s
+     - 110.5 s
+     - 90.0 s
+     - 164.4 s
+     - 145.3 s
+
+The sweep takes 86% of its iterations at every corner, as it simulates 86% of the nanoseconds. The run that ends first leaves the other the machine's cores, so the CPU of a pair's longer run reads low and its ratio understates the cut. Scaled by these counts, the bench before (590.2, 494.6 and 636.1 s at tt, ss and ff, of which 476.0, 402.7 and 526.2 s for the three sweeps) comes to about 523, 438 and 560 s after, 88.6, 88.6 and 88.1% of its CPU. In CI, where the bench runs nine times, that saves about 600 s.
+
+The bench therefore falls well short of the 30% cut it was aimed at, and the counts cannot be cut much further without moving the curves beyond their scatter. About 8.8 ns of each band's 18.6 ns come before the first step, because the first point is read on the start-up drift, which at tt is still 180 ppm below its settled value at 7 ns and 110 ppm at 8 ns. Each later count must start 1.5 ns after its step, because the frequency overshoots each step (``doc/failures.rst``, "Sweep counts read on a step's overshoot"). With the steps 2.3 ns apart and the counts 1.3 ns after them the curves at tt moved by 30 ppm rms and up to 81 ppm, and counts sooner after their step moved them by up to 270 ppm. These figures come from scratch copies of the sweep deck that kept their waveforms, on the bench's corner files, with every count taken afterwards from the waveforms. Four other savings were measured there and left out:
+
+- trtol 20 in place of ngspice's default of 7 puts the steps at the edges of the loads' CMOS clocks at the 4.505 ps limit too. Over all sixteen bands at tt it took 11% fewer iterations but lowered every curve by 58 ppm on average (21 ppm rms about that). reltol 2e-3 took 11% fewer iterations in band 7 at tt and lowered its points by 27 to 55 ppm. Together they would still leave the bench short of the aim and move every curve by about a hundred ppm.
+- Counting the tank's own crossings (``v(xvco.p) - v(xvco.n)``) in place of the buffer's outputs cuts the period-to-period scatter from 38 to 3 ppm, but while the swing grows at start-up the buffer's delay grows too, and the two read 30 ppm apart from 7 to 8 ns. Shorter counts on the tank would save about 1 ns of a band's run.
+- The first-edge run released at 3 ns in place of 6 ns took 27 to 30% fewer iterations (side by side at tt, ss and ff), but moved the first edge by more than a period at two crossings (``doc/failures.rst``, "Divider's first edge read too soon after the kick").
+- ``option noopiter`` in the pump deck, which skips the operating point's first Newton attempt before gmin stepping, gave the same currents in 13.7 s against 15.3 s of CPU (tt, side by side). The loop bench shares the deck, so it was left as it is.
+
+The bands stay in three runs of 6, 5 and 5. Four runs of four with the first-edge run between them (c1334dd) gave every figure equal but ended the two workers no sooner: from the decks' own times at ff the bench takes about 310 s of wall time either way, since the first-edge run and the blocks fill the shorter worker. Two workers stay, because signoff gives each planted fault a third of the run's cores and each fault reruns the bench at three corners at once, so more workers would only queue behind each other.
+
+The spur bench was later cut down as described under Spur bench: the outer tap that the code does not read is no longer run, the gain's second point is read on the parabola through the chord and one restart, the early counts stop at 6.2 ns in place of 7 ns, one lead cycle leads the window in place of two, and the offset search stops a run after 11 of its 16 cycles wherever its estimate puts the zero 1 ps or more away. The tables compare ``signoff sim signoff/medra.toml spur --corner CORNER --samples 0`` and ``signoff sim signoff/medra.toml spur --corner tt --samples 10`` on a copy of the tree at 6513012 (before) with the same commands on a copy at b43c9ec (after), schematic blocks and extracted tank, the replica fault on copies with ``tests/faults/cp_replica_bit3_on_out.patch`` applied. Every run had ``MEDRA_NGSPICE_PROCESSES`` set to 1, so that one ngspice process ran at a time, and shared the 8-core design machine with one other of these runs and other jobs at a load of 5 to 9. At each corner the after run came directly before the before run. The CPU time of one deck scattered by up to a third between these runs (the three early counts at tt took 22.1 s after and 30.7 s before for nearly the same work), so the simulated time is given beside it, which does not scatter. The oscillator decks' time step sits at their step limit, so their CPU follows the nanoseconds simulated.
+
+.. list-table::
+   :header-rows: 1
+
    * - Run
      - CPU before
      - CPU after
@@ -959,52 +1002,10 @@ The CPU time of one deck scatters by up to half between runs on the shared machi
 Per deck, the oscillator runs went from four full counts of 13 ns to three (three to five early counts of 7 ns, now of 6.2 ns), and a whole spur run from 145 to 137 ns, a run stopped at its check ending at 96.2 ns. At tt the spur decks took 64.2 s against 28.7 s and the full counts 66.6 s against 51.8 s. The spur runs of the after column took within 2% of the before column's accepted time points for each nanosecond simulated (4063 in 137 ns at tt against 8574 in 290 ns), since the decks did not change between edges.
 
 The bench takes at least 30% less CPU at tt and ss, but not at ff or over the samples, where the search still needs a stopped run and a whole one, and it saves 18% and 24% there. The before column's search needed two whole runs there too, and six of its ten samples needed two. The oscillator runs take about a fifth less everywhere, and the rest has to come from the search, which ends in one whole run only where the first guess lies within the tolerance, as at tt. The zero-charge offset lies 1 ps early at the pins at ff and 4 ps early at ss, behind a source lag of 13 and 40 ps, and from 35 ps early to 23 ps late over the samples, so no single first guess serves every run (``doc/failures.rst``, Divider lag read off the spur runs). The full counts keep the loop bench's 20 periods, because shorter counts moved one sample's code (``doc/failures.rst``, Shorter counts moved a sample's pump code). A longer step limit in the spur deck, looser tolerances, a window from the release and a gain from stepped points were measured and left out because they moved the spur, the offset or the gain (``doc/failures.rst``, Spur bench). The detector, pump, precharge and bias alone, with vctrl and the filter's node held, took 15759 iterations for the window against 15852 with the filter and tank, so the spur deck's time goes to the pump and detector, which the bench cannot leave out.
->>>>>>> ci-spur
 
 .. list-table::
    :header-rows: 1
 
-<<<<<<< HEAD
-   * - Sweep of bands 4 to 7, side by side
-     - tt before
-     - tt after
-     - ss before
-     - ss after
-     - ff before
-     - ff after
-   * - Iterations
-     - 75,827
-     - 65,111
-     - 65,854
-     - 56,660
-     - 97,752
-     - 83,677
-   * - Time points
-     - 23,399
-     - 20,087
-     - 20,864
-     - 17,945
-     - 29,857
-     - 25,547
-   * - CPU
-     - 112.1 s
-     - 101.7 s
-     - 110.5 s
-     - 90.0 s
-     - 164.4 s
-     - 145.3 s
-
-The sweep takes 86% of its iterations at every corner, as it simulates 86% of the nanoseconds. The run that ends first leaves the other the machine's cores, so the CPU of a pair's longer run reads low and its ratio understates the cut. Scaled by these counts, the bench before (590.2, 494.6 and 636.1 s at tt, ss and ff, of which 476.0, 402.7 and 526.2 s for the three sweeps) comes to about 523, 438 and 560 s after, 88.6, 88.6 and 88.1% of its CPU. In CI, where the bench runs nine times, that saves about 600 s.
-
-The bench therefore falls well short of the 30% cut it was aimed at, and the counts cannot be cut much further without moving the curves beyond their scatter. About 8.8 ns of each band's 18.6 ns come before the first step, because the first point is read on the start-up drift, which at tt is still 180 ppm below its settled value at 7 ns and 110 ppm at 8 ns. Each later count must start 1.5 ns after its step, because the frequency overshoots each step (``doc/failures.rst``, "Sweep counts read on a step's overshoot"). With the steps 2.3 ns apart and the counts 1.3 ns after them the curves at tt moved by 30 ppm rms and up to 81 ppm, and counts sooner after their step moved them by up to 270 ppm. These figures come from scratch copies of the sweep deck that kept their waveforms, on the bench's corner files, with every count taken afterwards from the waveforms. Four other savings were measured there and left out:
-
-- trtol 20 in place of ngspice's default of 7 puts the steps at the edges of the loads' CMOS clocks at the 4.505 ps limit too. Over all sixteen bands at tt it took 11% fewer iterations but lowered every curve by 58 ppm on average (21 ppm rms about that). reltol 2e-3 took 11% fewer iterations in band 7 at tt and lowered its points by 27 to 55 ppm. Together they would still leave the bench short of the aim and move every curve by about a hundred ppm.
-- Counting the tank's own crossings (``v(xvco.p) - v(xvco.n)``) in place of the buffer's outputs cuts the period-to-period scatter from 38 to 3 ppm, but while the swing grows at start-up the buffer's delay grows too, and the two read 30 ppm apart from 7 to 8 ns. Shorter counts on the tank would save about 1 ns of a band's run.
-- The first-edge run released at 3 ns in place of 6 ns took 27 to 30% fewer iterations (side by side at tt, ss and ff), but moved the first edge by more than a period at two crossings (``doc/failures.rst``, "Divider's first edge read too soon after the kick").
-- ``option noopiter`` in the pump deck, which skips the operating point's first Newton attempt before gmin stepping, gave the same currents in 13.7 s against 15.3 s of CPU (tt, side by side). The loop bench shares the deck, so it was left as it is.
-
-The bands stay in three runs of 6, 5 and 5. Four runs of four with the first-edge run between them (c1334dd) gave every figure equal but ended the two workers no sooner: from the decks' own times at ff the bench takes about 310 s of wall time either way, since the first-edge run and the blocks fill the shorter worker. Two workers stay, because signoff gives each planted fault a third of the run's cores and each fault reruns the bench at three corners at once, so more workers would only queue behind each other.
-=======
    * - Figure (before, after)
      - tt
      - ss
@@ -1052,7 +1053,6 @@ The bands stay in three runs of 6, 5 and 5. Four runs of four with the first-edg
      -
 
 The gain moved only with the lock guess, now taken on the chord, and with the second point read on a parabola in place of a cubic. The spur moved by at most 0.09 dB and the zero-charge offset by at most 1.0 ps, within the search's 1 ps tolerance on either side. The early counts read 460 to 480 ppm lower at ss and about 130 ppm lower at ff than from 4.5 ns, within their 0.3% bound, and left the same bands counted in full.
->>>>>>> ci-spur
 
 Make targets
 ------------
