@@ -39,8 +39,9 @@ layout-png:
 	mkdir -p build/gds
 	$(LAYOUT_PYTHON) layout/tank.py build/gds/tank.gds --png doc/figures/tank_layout.png
 
-# tests, then every configuration whole
-test: deps all pytest signoff
+# the unit tests beside every configuration whole, since the sign-off's length sets CI's
+test: deps all
+	$(MAKE) --no-print-directory -j2 pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q --durations=10 tests
