@@ -159,7 +159,8 @@ band-shift: layout extracted
 # crossings of process, supply, temperature and passives, outside CI
 # Every block bench is one run. The model bench runs at every crossing, and at the slow corner and its chip
 # at 1.26 V and -40 C, which give the band drift both ways with the band and pump code frozen from the
-# search. The bands bench's figures are read back from the model's parameters, which hold every band's
+# search. The drift bench runs at the slow corner, from which it measures both ends of the temperature range
+# at 1.14 V with settled curves (about 70 minutes on two cores). The bands bench's figures are read back from the model's parameters, which hold every band's
 # curve, the taps and the pump at every code. A run that measured its figures and missed a row is kept,
 # since the table records it. Each run's CPU time (user, system) and wall time go to its .time file.
 CROSSINGS := ss_cold ff_hot ss_bcs ff_wcs
@@ -172,7 +173,7 @@ MODEL_PARAMETERS = $(CROSS)/$(1)/model_crossing/spec/model_crossing/$(1)/paramet
 
 # about eight ngspice processes at once: the model runs take two each, the loop three
 crossings: layout extracted
-	$(MAKE) -j4 $(CROSS)/ss_cold/loop.time crossing-models crossing-blocks
+	$(MAKE) -j4 $(CROSS)/ss_cold/loop.time $(CROSS)/ss/drift.time crossing-models crossing-blocks
 	for corner in ss ss_high_cold $(CROSSINGS); do \
 	  $(PYTHON) -m medra.bands --read $(call MODEL_PARAMETERS,$$corner) > $(CROSS)/$$corner/bands_read.log || exit 1; \
 	done
