@@ -6,7 +6,7 @@ import sys
 # varactor pair, sg13_lv_nmos units
 VARACTOR_W = 2.0
 VARACTOR_L = 0.3
-VARACTOR_UNITS = 38
+VARACTOR_UNITS = 57
 
 # bit-0 cell: a cap from each side to its own node, the switch between the nodes, four bias resistors
 CAP_W = 6.9

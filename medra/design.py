@@ -15,7 +15,7 @@ SEARCH_CYCLES = 1024
 # The gain on a tap chord at typical is 203 MHz/V. G0 is set 4% above it, so that a chip searched at
 # 1.14 V and 125 C and locked at 1.26 V and -40 C, where the gain at its highest lock points falls to
 # 134 MHz/V with the pump code frozen, keeps its bandwidth above 1.2 MHz.
-KVCO_NOMINAL = 212e6
+KVCO_NOMINAL = 312e6
 CHORD_SPAN_NOMINAL = 0.10
 ICP_UNIT_SHARE = 1 / 24
 CODE_OFFSET = 16

@@ -49,7 +49,7 @@ module registers (
   // reset setting: 29.6, 0.5% down-spread, G0 of the calibration rule at 29.6
   localparam logic [29:0] RatioReset  = 30'd496605594;
   localparam logic [14:0] StepReset   = 15'd1212;
-  localparam logic [9:0]  TargetReset = 10'd188;
+  localparam logic [9:0]  TargetReset = 10'd277;
   localparam logic [3:0]  BandReset   = 4'd8;
   localparam logic [3:0]  CodeReset   = 4'd8;
 

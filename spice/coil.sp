@@ -1,10 +1,11 @@
 .subckt coil p n vss
 
 * winding
-* 1.2 nH across p and n, with Q 10 at 3.7 GHz from the series resistance
-l1 p winding_p 0.6n
-r1 winding_p winding_n 2.79
-l2 winding_n n 0.6n
+* 1.146 nH across p and n, with Q 10 at 3.7 GHz from the series resistance; 4.5% under the first 1.2 nH,
+* which takes back the larger varactor's capacitance
+l1 p winding_p 0.573n
+r1 winding_p winding_n 2.66
+l2 winding_n n 0.573n
 
 * plate and substrate
 * The kit has no inductor model, so this subcircuit alone uses ideal parts.

@@ -12,8 +12,8 @@ xselect2 on2 off2 vdd vss sg13g2_inv_1
 xselect3 on3 off3 vdd vss sg13g2_inv_1
 
 * reference
-xmref_top ibias ibias bias_n0 vss sg13_lv_nmos w=6u l=1u ng=12 $ stacked diode makes the cascode gate
-xmref bias_n0 bias_n0 vss vss sg13_lv_nmos w=6u l=1u ng=12 $ 10 uA in twelve fingers of the 0.5u/1u down unit, so Iu is 3.33 uA
+xmref_top ibias ibias bias_n0 vss sg13_lv_nmos w=9u l=1u ng=18 $ stacked diode makes the cascode gate
+xmref bias_n0 bias_n0 vss vss sg13_lv_nmos w=9u l=1u ng=18 $ 10 uA in eighteen fingers of the 0.5u/1u down unit, so Iu is 2.22 uA
 xmref_off bias_n0 enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmref_top_off ibias enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmpbias_sink bias_p_cascode bias_n0 vss vss sg13_lv_nmos w=8u l=1u ng=16 $ 13.3 uA, one down unit for each up unit of xmpbias
@@ -57,14 +57,14 @@ xmgn3_p bias_n off3 dn_gate3 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmgn3_off dn_gate3 off3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * up sources
-xmup_base source_up up_gate_base vdd vdd sg13_lv_pmos w=48u l=1u ng=64 $ 16 Iu, four 0.83 uA fingers an Iu
+xmup_base source_up up_gate_base vdd vdd sg13_lv_pmos w=48u l=1u ng=64 $ 16 Iu, four 0.56 uA fingers an Iu
 xmup0 source_up up_gate0 vdd vdd sg13_lv_pmos w=3u l=1u ng=4 $ 1 Iu
 xmup1 source_up up_gate1 vdd vdd sg13_lv_pmos w=6u l=1u ng=8 $ 2 Iu
 xmup2 source_up up_gate2 vdd vdd sg13_lv_pmos w=12u l=1u ng=16 $ 4 Iu
 xmup3 source_up up_gate3 vdd vdd sg13_lv_pmos w=24u l=1u ng=32 $ 8 Iu
 
 * down sinks
-xmdn_base sink_dn dn_gate_base vss vss sg13_lv_nmos w=32u l=1u ng=64 $ 16 Iu, four 0.83 uA fingers an Iu
+xmdn_base sink_dn dn_gate_base vss vss sg13_lv_nmos w=32u l=1u ng=64 $ 16 Iu, four 0.56 uA fingers an Iu
 xmdn0 sink_dn dn_gate0 vss vss sg13_lv_nmos w=2u l=1u ng=4 $ 1 Iu
 xmdn1 sink_dn dn_gate1 vss vss sg13_lv_nmos w=4u l=1u ng=8 $ 2 Iu
 xmdn2 sink_dn dn_gate2 vss vss sg13_lv_nmos w=8u l=1u ng=16 $ 4 Iu

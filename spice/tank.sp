@@ -3,9 +3,10 @@
 * varactor pair
 * Single-finger units are repeated with m on the kit device, because the rf model's loss grows steeply with fingers per device.
 * 0.3u moves the C-V transition about 40 mV up the window against 0.2u, at a Q near 60 at mid.
-* 38 units, so that a band step, the spread and the drift after search fit on the steep part at slow and cold
-xvarp vtune p vtune vss sg13_lv_nmos w=2u l=0.3u ng=1 m=38 rfmode=1
-xvarn vtune n vtune vss sg13_lv_nmos w=2u l=0.3u ng=1 m=38 rfmode=1
+* 57 units, so that a band step and the spread take little enough of the steep part that the held band still
+* locks on it after the whole temperature range at one supply
+xvarp vtune p vtune vss sg13_lv_nmos w=2u l=0.3u ng=1 m=57 rfmode=1
+xvarn vtune n vtune vss sg13_lv_nmos w=2u l=0.3u ng=1 m=57 rfmode=1
 
 * band bank
 * Bit k is 2^k copies of the bit-0 cell, so every step is equal; each copy has its own nodes bankK_I_p and
