@@ -80,7 +80,7 @@ The oscillator must be running before step 3, so its start-up must stay under 60
 Register map
 ------------
 
-The registers are reached through a synchronous port in the reference domain. A write takes ``address`` and ``write_data`` on the rising edge of ``ref`` while ``write`` is high. Every register is 16 bits wide. Bits above a field are ignored on a write and read as zero, and addresses 10 to 15 ignore writes and read as zero.
+The registers are reached through a synchronous port in the reference domain. A write takes ``address`` and ``write_data`` on the rising edge of ``ref`` while ``write`` is high. Writes are taken from the third rising edge of ``ref`` after ``rst_n`` rises, and a write before that is lost. Every register is 16 bits wide. Bits above a field are ignored on a write and read as zero, and addresses 10 to 15 ignore writes and read as zero.
 
 =======  ===========  ======  ==========  ========================================================================
 Address  Name         Access  Reset       Contents
