@@ -18,7 +18,7 @@ def centre(band):
     return 3.92e9 * (1 - 0.009 * band)
 
 
-def linear(slope=200e6, steeper=None):
+def linear(slope=design.KVCO_NOMINAL, steeper=None):
     """Bands 0.9% apart, straight at `slope`; `steeper` bends every band above the mid tap."""
     curves = []
     for band in range(model.BANDS):
@@ -140,7 +140,7 @@ def test_missing_band_and_garbled_file_fail(tmp_path):
 
 def test_read_prints_figures_and_fails_on_garbled_file(tmp_path, capsys):
     path = tmp_path / "bands.json"
-    linear(200e6).save(path)
+    linear().save(path)
     bands.main(["--read", str(path)])
     printed = capsys.readouterr().out
     assert "calibration_failures = 0" in printed
@@ -196,7 +196,7 @@ def test_pump_current_between_and_outside_the_measured_voltages():
 
 
 def test_pump_error_is_the_worst_half_at_the_furthest_lock_point():
-    found = bands.settings(linear(200e6))
+    found = bands.settings(linear())
     voltages = [value for setting in found for value in (setting.vctrl_top, setting.vctrl_bottom)]
     mid = TAPS[1]
     furthest = max(voltages, key=lambda value: abs(value - mid))
@@ -207,13 +207,13 @@ def test_pump_error_is_the_worst_half_at_the_furthest_lock_point():
 
 
 def test_figures_with_the_cv_and_pump():
-    measured = linear(200e6)
+    measured = linear()
     measured.cv_midpoint = 0.38
     measured.pump = pump(0.0, -0.05, levels=(0.1, 0.4, 0.85))
     found = rows(bands.figures(measured))
     assert found["cv_midpoint_v"] == pytest.approx(0.38)
     assert found["mid_tap_from_cv_midpoint_v"] == pytest.approx(0.02)
-    assert found["lock_gain_min_mhz"] == pytest.approx(200, rel=1e-6)
+    assert found["lock_gain_min_mhz"] == pytest.approx(design.KVCO_NOMINAL / 1e6, rel=1e-6)
     assert found["pump_error_max_pct"] == pytest.approx(
         5 * max(found["lock_below_mid_max_v"], found["lock_above_mid_max_v"]), rel=1e-6)
     assert found["lock_below_mid_max_v"] == pytest.approx(TAPS[1] - found["lock_vctrl_min"])

@@ -78,14 +78,16 @@ def test_lock_point_outside_the_points_or_a_falling_band_fails():
 
 def test_calibration_takes_the_chord_that_holds_the_lock_count():
     centre = design.search_ratio() * design.F_REF
-    at_taps = [centre - 21e6, centre + 1e6, centre + 22e6]
+    # rise over one chord at the nominal gain
+    chord = design.KVCO_NOMINAL * design.CHORD_SPAN_NOMINAL
+    at_taps = [centre + 1e6 - chord, centre + 1e6, centre + 1e6 + chord]
     counts, code = jitter_bench.calibration(at_taps)
     assert counts == [design.edge_count(frequency, design.search_ratio()) for frequency in at_taps]
     assert code == design.pump_code(*counts)
     # with the mid tap above the lock count the lower chord is read and the upper one does not matter
-    assert jitter_bench.calibration([centre - 27e6, centre + 1e6, centre + 22e6])[1] < code
-    assert jitter_bench.calibration([centre - 21e6, centre + 1e6, centre + 30e6])[1] == code
-    assert jitter_bench.calibration([centre - 21e6, centre - 1e6, centre + 30e6])[1] < code
+    assert jitter_bench.calibration([centre + 1e6 - 1.3 * chord, centre + 1e6, centre + 1e6 + chord])[1] < code
+    assert jitter_bench.calibration([centre + 1e6 - chord, centre + 1e6, centre + 1e6 + 1.4 * chord])[1] == code
+    assert jitter_bench.calibration([centre + 1e6 - chord, centre - 1e6, centre + 1e6 + 1.4 * chord])[1] < code
 
 
 def test_calibration_that_fails_or_taps_that_do_not_rise_fail():

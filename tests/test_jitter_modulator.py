@@ -312,7 +312,8 @@ def test_saved_folder_without_the_decks_outputs_fails(tmp_path):
 
 
 def test_the_loop_takes_c2_with_its_loads_at_the_lock_point():
-    parameters = model.Parameters.load(PARAMETERS)
+    # the filter alone, since the measured file carries its own loads
+    parameters = model.Parameters(**(model.Parameters.load(PARAMETERS).to_dict() | {"c2_loaded": None}))
     loaded = model.Parameters(**(parameters.to_dict() | {"c2_loaded": [[0.0, 1.2], [2 * parameters.c2] * 2]}))
     found = jitter.lock_point(loaded)
     assert found.c2 == pytest.approx(2 * parameters.c2)

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # calibration rule
 
 def test_gain_target_at_the_nominal_gain():
-    assert design.gain_target() == round(32768 * 212e6 * 0.10 / (29.6 * (1 - 0.0025) * 125e6))
+    assert design.gain_target() == round(32768 * design.KVCO_NOMINAL * 0.10 / (29.6 * (1 - 0.0025) * 125e6))
 
 
 def test_search_aims_at_the_spread_centre():
@@ -267,11 +267,15 @@ def test_model_error_needs_the_model_to_cover_the_measurement():
 
 # lock band and pump code as the logic finds them
 
+# the gain whose rise over the 0.145 V between taps equals the nominal gain's over one nominal chord
+STEEP = design.KVCO_NOMINAL * design.CHORD_SPAN_NOMINAL / 0.145
+
+
 def oscillator(vctrl):
-    """A band that gains 150 MHz/V up to 0.55 V and 40 MHz/V above, at 3.695 GHz on the mid tap (0.38 V), so
+    """A band that gains STEEP up to 0.55 V and 40 MHz/V above, at 3.695 GHz on the mid tap (0.38 V), so
     the lock count falls on the low chord."""
     vctrl = np.asarray(vctrl, dtype=float)
-    return 3.695e9 + 150e6 * (np.minimum(vctrl, 0.55) - 0.38) + 40e6 * np.maximum(vctrl - 0.55, 0)
+    return 3.695e9 + STEEP * (np.minimum(vctrl, 0.55) - 0.38) + 40e6 * np.maximum(vctrl - 0.55, 0)
 
 
 def banded(band, vctrl):

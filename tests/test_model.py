@@ -11,6 +11,9 @@ from medra.model import Curve, Loop, ModelError, ParameterError, Parameters
 
 CASES = Path(__file__).resolve().parent / "cases"
 POINTS = design.TUNING_POINTS
+TAPS = (0.40, 0.55, 0.70)
+# the gain whose rise between two taps equals the nominal gain's over one nominal chord
+GAIN = design.KVCO_NOMINAL * design.CHORD_SPAN_NOMINAL / (TAPS[1] - TAPS[0])
 
 
 def linear_curve(low, high):
@@ -18,16 +21,16 @@ def linear_curve(low, high):
 
 
 def synthetic(**changes):
-    """A loop with linear bands 1% apart, 120 MHz/V, and the typed filter and pump."""
+    """A loop with linear bands 1% apart at GAIN, and the typed filter and pump."""
     curves = []
     for band in range(model.BANDS):
         centre = 3.92e9 * (1 - 0.009 * band)
-        curves.append(linear_curve(centre - 0.3 * 120e6, centre + 0.3 * 120e6))
+        curves.append(linear_curve(centre - 0.3 * GAIN, centre + 0.3 * GAIN))
     unit = 113e-6 / 23
     values = dict(f_ref=125e6, curves=curves,
                   icp_up=[(16 + code) * unit for code in range(16)],
                   icp_dn=[(16 + code) * unit for code in range(16)],
-                  r1=20e3, c1=35.1e-12, c2=2.51e-12, taps=(0.40, 0.55, 0.70),
+                  r1=20e3, c1=35.1e-12, c2=2.51e-12, taps=TAPS,
                   divider_delay=0.65e-9, reset_width=0.4e-9, restart_time=50e-9)
     values.update(changes)
     return Parameters(**values)
@@ -165,7 +168,7 @@ def test_cycles_while_the_pump_ramps_the_oscillator():
     current = parameters.icp_up[7]
     r1, c1, c2 = parameters.r1, parameters.c1, parameters.c2
     total, tau = c1 + c2, r1 * c1 * c2 / (c1 + c2)
-    gain = 120e6
+    gain = GAIN
     start = 3.92e9 * (1 - 0.009 * 7) - 0.05 * gain
 
     def cycles(time):
@@ -297,10 +300,17 @@ def test_double_pump_current_moves_the_crossover_as_expected():
 
 
 def test_typical_parameters_give_the_planned_crossover(typical):
-    # the continuous-time loop gives 1.347 MHz and 65.0 deg with C2 at 1.71 pF, and sampling takes about 2 deg
-    frequency, margin = model.crossover(typical, 113e-6, 119e6, 29.6)
-    assert 1.2e6 < frequency < 1.45e6
-    assert 60 < margin < 65
+    # the spread's centre at 29.6 locks in band 7 at code 9 (56.1 uA), 0.357 V and 301 MHz/V with C2 at 2.04 pF
+    # and its loads, where the continuous-time loop gives 1.618 MHz and 60.6 deg and sampling takes 2.7 deg
+    ratio = design.search_ratio(29.6)
+    curves = model.tuning(typical)
+    band = model.search_band(typical, 29.6, curves)
+    code = model.calibrate(typical, 29.6, band, curves)
+    vctrl = curves[band].lock_point(ratio * typical.f_ref)
+    kvco = float(curves[band].slope(vctrl))
+    frequency, margin = model.crossover(typical, typical.icp(code), kvco, ratio, typical.c2_at(vctrl))
+    assert 1.47e6 < frequency < 1.72e6
+    assert 55 < margin < 60
 
 
 def hand_closed_loop(gain, zero):

@@ -143,7 +143,7 @@ def test_lock_setting_lands_on_the_spread_centre():
     from medra import design, model
     parameters = model.Parameters.load(ROOT / "tests/cases/parameters_tt.json")
     band, code, vctrl = standby.lock_setting(parameters)
-    assert (band, code) == (9, 8)
+    assert (band, code) == (7, 9)
     frequency = model.tuning(parameters)[band](vctrl)
     assert frequency == pytest.approx(design.search_ratio() * design.F_REF, rel=1e-6)
     assert design.VCTRL_LOW < vctrl < design.VCTRL_HIGH

@@ -143,7 +143,7 @@ def test_error_in_log(tmp_path):
 
 def test_schematic_varactor_is_the_one_on_p():
     lines = varactor.varactor_lines((ROOT / "spice/tank.sp").read_text())
-    assert lines == ["xvarp ds gate ds bulk sg13_lv_nmos w=2u l=0.3u ng=1 m=38 rfmode=1"]
+    assert lines == ["xvarp ds gate ds bulk sg13_lv_nmos w=2u l=0.3u ng=1 m=57 rfmode=1"]
 
 
 def test_extracted_units_come_whole():
