@@ -12,9 +12,9 @@ PROFILE_CYCLES = 4096
 # calibration
 COUNT_CYCLES = 32768
 SEARCH_CYCLES = 1024
-# The gain on a tap chord at typical is 203 MHz/V. G0 is set 4% above it, so that a chip searched at
-# 1.14 V and 125 C and locked at 1.26 V and -40 C, where the gain at its highest lock points falls to
-# 134 MHz/V with the pump code frozen, keeps its bandwidth above 1.2 MHz.
+# The gain on a tap chord at typical is 269 to 329 MHz/V over the bands (model bench at tt, extracted
+# tank). G0 is set at 312 MHz/V, so that the calibration takes codes 8 to 10 at typical and a chip
+# searched at one end of the temperature range keeps its bandwidth above 1.2 MHz at the other.
 KVCO_NOMINAL = 312e6
 CHORD_SPAN_NOMINAL = 0.10
 ICP_UNIT_SHARE = 1 / 24

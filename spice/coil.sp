@@ -1,8 +1,8 @@
 .subckt coil p n vss
 
 * winding
-* 1.146 nH across p and n, with Q 10 at 3.7 GHz from the series resistance; 4.5% under the first 1.2 nH,
-* which takes back the larger varactor's capacitance
+* 1.146 nH across p and n, with Q 10 at 3.7 GHz from the series resistance, which with the 57-unit
+* varactor puts the bank's ends at 3.46 and 4.00 GHz at typical (model bench at tt, extracted tank)
 l1 p winding_p 0.573n
 r1 winding_p winding_n 2.66
 l2 winding_n n 0.573n

@@ -20,7 +20,7 @@ xc1m vc1 vss cap_cmim w=40.8u l=40.8u $ 2.5 pf unit
 xc1n vc1 vss cap_cmim w=40.8u l=40.8u $ 2.5 pf unit
 
 * c2
-* 1.0 pf, since the varactors, the pump and the precharge add 0.3 to 0.9 pf on vctrl, and the total keeps 57 degrees at the slow corner's widest crossover with G0 at 188
+* 1.0 pf, since the varactors, the pump and the precharge add 0.3 to 0.9 pf on vctrl, and the total keeps 55.9 degrees at the slow corner with G0 at 277 (model bench at ss)
 xc2 vctrl vss cap_cmim w=25.6u l=25.6u $ 1.0 pf
 
 cw1 vc1 vss 20f $ straps across the c1 array
