@@ -50,9 +50,9 @@ Every block bench ran as
 
 and wrote its log to ``build/crossings/CROSSING/BENCH/spec/BENCH/CROSSING/run.log`` (``command.log`` for a command bench). The tank bench ran the same way from ``signoff/crossings/tank.toml``. The CPU time of each run, as ``/usr/bin/time`` measured it around ``signoff sim``, is in ``build/crossings/CROSSING/BENCH.time`` and in the last table below. The machine was shared with other runs at a load of 2 to 12 on its 8 cores, so wall times exceed the CPU times.
 
-The model bench's copy with two ngspice processes, ``model_crossing``, ran at every crossing and at ``ss`` and ``ss_high_cold``, the two ends of the band drift. Its tuning sweep runs each band once at 0.25, 0.40, 0.55, 0.70 and 0.85 V, and its parameters hold every band's curve, the taps and the pump at every code, so the ``bands`` figures (coverage, overlap, chord gains, and for every ratio from 28.8 to 30.08 in steps of 0.01 the band that the search picks, the pump code that the calibration rule gives and the lock points at the top and the bottom of the spread) are read back from them with ``python3 -m medra.bands --read`` into ``build/crossings/CROSSING/bands_read.log``. The band drift is ``python3 -m medra.drift --model`` on the runs at ``ss`` and ``ss_high_cold``, in both orders (``build/crossings/drift_ss.log`` and ``drift_ss_reverse.log``). The transistor loop ran at ``ss_cold``, where the oscillator's gain about its lock points is lowest.
+The model bench's copy with two ngspice processes, ``model_crossing``, ran at every crossing and at ``ss`` and ``ss_high_cold``, the two ends of the band drift. Its tuning sweep runs each band once at 0.25, 0.40, 0.55, 0.70 and 0.85 V, and its parameters hold every band's curve, the taps and the pump at every code, so the ``bands`` figures (coverage, overlap, chord gains, and for every ratio from 28.8 to 30.08 in steps of 0.01 the band that the search picks, the pump code that the calibration rule gives and the lock points at the top and the bottom of the spread) are read back from them with ``python3 -m medra.bands --read`` into ``build/crossings/CROSSING/bands_read.log``. The band drift with the supply moving together with the temperature is ``python3 -m medra.drift --model`` on the runs at ``ss`` and ``ss_high_cold``, in both orders (``build/crossings/drift_ss.log`` and ``drift_ss_reverse.log``). The drift at one supply is the ``drift`` bench at ``ss`` (``build/crossings/ss/drift``), which measures slow transistors at 1.14 V at 125 °C and at −40 °C from settled tuning curves and a grid of the pump, holds the band and code picked at one end and runs the model's rows at the other (``doc/tuning.rst``, Drift). The transistor loop ran at ``ss_cold``, where the oscillator's gain about its lock points is lowest.
 
-The rows of the model at the crossings and of the loop at ``ss_cold`` are rows of ``signoff/crossings/medra.toml`` (``crossing_band_low`` to ``crossing_profile_error``, and ``crossing_lock``), with the specification's limits. Every figure below comes from the design at G0 = 188 and a 1.0 pF filter C2, the schematic blocks and the extracted tank. The block benches that hold neither the pump, the precharge, the filter nor the tank (``pfd``, the dividers and ``div2_out``) ran on the same schematics before those changes.
+The rows of the model at the crossings, of the drift bench at ``ss`` and of the loop at ``ss_cold`` are rows of ``signoff/crossings/medra.toml`` (``crossing_band_low`` to ``crossing_profile_error``, ``drift_hot_to_cold_*`` and ``drift_cold_to_hot_*``, and ``crossing_lock``), with the specification's limits. Every figure below comes from the tank of 57 varactor units a side, a 1.146 nH coil, a 2.22 µA pump unit and G0 = 277 (ea8bebb, whose circuits are unchanged since), with a 1.0 pF filter C2, the schematic blocks and the extracted tank; every bench of the table ran on it.
 
 Results
 -------
@@ -62,20 +62,18 @@ Results
 Judgement
 ---------
 
-Every model row is met at every crossing and in both drift cases. The narrowest bandwidth is 1.23 MHz, for a chip searched at ss and locked at 1.26 V and −40 °C with its band and pump code frozen, where the gain at its highest lock point (0.548 V) has fallen to 134 MHz/V. The widest is 1.94 MHz at ``ss_bcs``, and the least phase margin 56.5°. The bank covers 3.582 to 3.76 GHz everywhere with at least 1% to spare (1.3% above 3.76 GHz at ``ff_hot`` and 1.5% below 3.582 GHz at ``ss_bcs``), and the calibration picks codes 4 to 13 without a failure.
+Every model row is met at every crossing and in every drift case, and so is every row of the drift bench at one supply (1.41 to 1.70 MHz, 56.2° and 2.62 µs from 125 to −40 °C, 1.48 to 1.69 MHz, 56.4° and 2.37 µs the other way, ``doc/tuning.rst``, Drift). The narrowest bandwidth of the table is 1.45 MHz, for a chip searched at ss and locked at 1.26 V and −40 °C, the widest 1.80 MHz at ``ss_bcs``, and the least phase margin 54.7°, for a chip searched at ``ss_high_cold`` and locked at ss. The bank covers 3.582 to 3.76 GHz everywhere, with 3.0% to spare above 3.76 GHz at ``ff_hot`` and 0.62% below 3.582 GHz at ``ss_bcs`` (``bands`` bench, ``doc/tuning.rst``), and the calibration picks codes 7 to 14 at the crossings without a failure.
 
-The lock points follow the mid tap. The lowest lie at ``ss_cold``, down to 0.134 V, 0.15 V under its mid tap of 0.287 V, and 92 of its 258 lock points are below 0.25 V. The varactor's transition lies there too (C–V midpoint 0.244 V, ``doc/tuning.rst``), and the pump's up and down currents at those lock points are within 0.3% of their values at the mid tap (``bands`` bench at ``ss_cold``, ``doc/tuning.rst``). No lock point lies further than 0.20 V from its corner's mid tap.
+The lock points follow the mid tap. The lowest lie at ``ss_cold``, down to 0.180 V, 0.11 V under its mid tap of 0.287 V, and 76 of its 258 lock points are below 0.25 V. The varactor's transition lies there too (C–V midpoint 0.248 V, ``doc/tuning.rst``), and the pump's up and down currents at those lock points are within 0.11% of their values at the mid tap (``bands`` bench at ``ss_cold``). The least band overlap is 0.571 of a band, at ``ss_cold``.
 
-The least band overlap at ``ss_cold`` is 0.386 of a band, above the specification's third but short of the half band that the bank of equal unit bits aims at. The cold varactor's transition lies at the window's bottom, so the window holds its steep upper half only. This is listed in ``signoff/pending`` as ``bank_half_band_overlap``.
+Every divider counts right at every crossing: ``mmd`` steps 27 to 32 at 3.76 GHz without a wrong period, the first cell divides by 2 and 3 at 3.76 and 4.0 GHz, and ``div2_out`` divides by two at 4.0 GHz. The detector has no dead zone (the up width leads the down width by the offset, 50 ps and 300 ps, within 1 ps), the pump's up/down mismatch stays under 0.9% over the window at every code, and the precharge settles within 2.1 µs. The detector's reset delay cell takes 128 ps at ``ff_wcs``, under the 150 ps planned, and the overlap of up and down is 399 to 775 ps; shortening it is part of the jitter work. At ``ff_hot`` the released precharge puts 33 nA onto vctrl, which against a pump current near 60 µA moves the lock phase by about 4 ps. The precharge bench's taps come from its own ladder bias and not from the bias cell, whose taps the model uses. The least gain on the tap chords, 220 MHz/V at ``ss_cold``, lies above the plan's 100 to 150 MHz/V, which the table's need column still gives (``doc/departures.rst``).
 
-Every divider counts right at every crossing: ``mmd`` steps 27 to 32 at 3.76 GHz without a wrong period, the first cell divides by 2 and 3 at 3.76 and 4.0 GHz, and ``div2_out`` divides by two at 4.0 GHz. The detector has no dead zone (the up width leads the down width by the offset, 50 ps and 300 ps, within 1 ps), the pump's up/down mismatch stays under 0.9% over the window at every code, and the precharge settles within 2.1 µs. The detector's reset delay cell takes 128 ps at ``ff_wcs``, under the 150 ps planned, and the overlap of up and down is 399 to 775 ps; shortening it is part of the jitter work. At ``ff_hot`` the released precharge puts 33 nA onto vctrl, which against a pump current near 100 µA moves the lock phase by about 3 ps. The precharge bench's taps come from its own ladder bias and not from the bias cell, whose taps the model uses.
-
-The transistor loop locks at ``ss_cold``: the settling run ends 34.7 ppm from the target, the model follows its step to within 3.9%, and the core clock divides by 2.00031 (``loop`` bench, 2303 s of CPU, 1574 s of wall time). Its settling run carries the tank on vctrl with the band switches on the kit's quasi-static model (``doc/failures.rst``, "Settling run stalled at slow and cold"). The oscillator keeps rising for more than 100 ns after its start there, so the bench's tap counts from 6.5 ns read the gain low and calibrate to code 15, against 10 to 13 from the model bench's sweep, and the transistor run ends 0.87% fast. The tail gate recovers from start-up through the core's enable pass switch, which is in weak inversion at slow transistors and −40 °C (``doc/failures.rst``, "Oscillator still rising after start-up at slow and cold"). The logic's own counts come 8.2 µs after en and are not affected. This is listed as ``startup_drift_slow_cold``. The bench on 0c3564c, whose settling run stops 1.9 µs after release, gave 43.8 ppm, a model error of 3.8% and a ratio of 2.00025 at ``ss_cold``, in 1172 s of CPU (``doc/benches.rst``, Bench time).
+The transistor loop locks at ``ss_cold``: the settling run ends 30.5 ppm from the target, the model follows its step to within 6.9%, and the core clock divides by 2.00031 (``loop`` bench, band 8, code 11, 1111 s of CPU, 810 s of wall time). Its settling run carries the tank on vctrl with the band switches on the kit's quasi-static model (``doc/failures.rst``, "Settling run stalled at slow and cold"). The oscillator keeps rising for more than 100 ns after its start there, so the bench's tap counts from 6.5 ns read the gain low; the logic's own counts come 8.2 µs after en and are not affected. The tail gate recovers from start-up through the core's enable pass switch, which is in weak inversion at slow transistors and −40 °C (``doc/failures.rst``, "Oscillator still rising after start-up at slow and cold"). This is listed as ``startup_drift_slow_cold``.
 
 Shorter model sweep
 -------------------
 
-The model bench's tuning sweep was shortened in c1334dd (``doc/benches.rst``, Model bench and Bench time). ``signoff sim signoff/crossings/medra.toml model_crossing --corner CROSSING --out build/runs/NAME`` was run at each crossing on 6513012 (before) and on 79dba5d (after), schematic blocks with the extracted tank, and every ``crossing_*`` row is met in both. The runs before already differ from the table above, which was made on 6a0ea88 at G0 = 188 and a 1.0 pF C2: the least overlap at ``ss_cold`` reads 0.361 in place of 0.386, and the relock at ``ff_hot`` 1.608 to 1.656 µs in place of 1.57 to 1.62 µs.
+The model bench's tuning sweep was shortened in c1334dd (``doc/benches.rst``, Model bench and Bench time). ``signoff sim signoff/crossings/medra.toml model_crossing --corner CROSSING --out build/runs/NAME`` was run at each crossing on 6513012 (before) and on 79dba5d (after), schematic blocks with the extracted tank, and every ``crossing_*`` row is met in both. Both were made on the earlier tank of 38 varactor units a side at G0 = 188, before the tank of the table above.
 
 .. list-table::
    :header-rows: 1

@@ -92,7 +92,7 @@ Address  Name         Access  Reset       Contents
 4        SPREAD_STEP  RW      1212        profile step in fraction LSBs per cycle, bits 14:0
 5        BAND         RW      8           band code, bits 3:0
 6        ICP          RW      8           pump code, bits 3:0
-7        GAIN_TARGET  RW      188         G0 of the calibration rule, bits 9:0
+7        GAIN_TARGET  RW      277         G0 of the calibration rule, bits 9:0
 8        STATUS       R, W1C  0x0000      status bits and sequencer state, below
 9        COUNT        R       0           last count of divider edges
 =======  ===========  ======  ==========  ========================================================================

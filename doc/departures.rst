@@ -11,7 +11,10 @@ The design departs from the plan in the places below, each with its reason.
      - Reason
    * - Taps near 0.40, 0.55 and 0.70 V
      - Taps one chord of two ladder units apart about a mid tap that follows the varactor's transition (0.30, 0.40 and 0.50 V at tt, mid tap 0.287 V at ``ss_cold`` to 0.471 V at ``ff_hot``), the search at the mid tap
-     - The varactor's transition cannot be centred by the complementary core (a common mode near 1.0 V would be needed), and it moves with the tank's common mode over process, supply and temperature (C–V midpoint 0.244 V at ``ss_cold`` to 0.525 V at ``ff_wcs``). Fixed taps left the lock points on the curve's flat end at slow and cold (``doc/tuning.rst``).
+     - The varactor's transition cannot be centred by the complementary core (a common mode near 1.0 V would be needed), and it moves with the tank's common mode over process, supply and temperature (C–V midpoint 0.248 V at ``ss_cold`` to 0.530 V at ``ff_wcs``). Fixed taps left the lock points on the curve's flat end at slow and cold (``doc/tuning.rst``).
+   * - Oscillator gain of 100 to 150 MHz/V near mid-range
+     - 231 to 377 MHz/V on the tap chords over the corners and crossings (269 to 331 MHz/V at tt), from a 57-unit varactor, with a 2.22 µA pump unit
+     - At one supply the bands move by 1.2 to 1.3% between −40 and 125 °C, more than a band step, and a band held through standby must still lock on the varactor's steep part at the other end. A band step and the spread take a narrower part of the larger varactor's steep curve, and the smaller pump unit takes back its higher gain (``doc/tuning.rst``, Drift).
    * - C2 of C1/14 (2.5 pF)
      - 1.0 pF, with 0.3 to 0.9 pF more from the tank, the pump and the precharge on vctrl
      - The filter's loads add most at low control voltage, where the crossover is widest, and the third pole must stay near 5 MHz to keep the margin (57.3° at ss, ``model_crossing`` run of ``make crossings``).
@@ -19,8 +22,8 @@ The design departs from the plan in the places below, each with its reason.
      - On the chord of the three taps that holds the lock count
      - The gain falls across the window, so the outer chord misjudges the lock point's gain by up to 2:1.
    * - G0 at the nominal ratio
-     - One G0 of 188 for every ratio
-     - The count difference falls as 1/N like the loop gain, so a fixed G0 holds the bandwidth across the range. 188 is 4% above the typical chord gain, so that a chip searched at 1.14 V and 125 °C and locked at 1.26 V and −40 °C keeps 1.2 MHz (1.23 MHz) while no corner or crossing passes 2.0 MHz (1.94 MHz at ``ss_bcs``).
+     - One G0 of 277 for every ratio
+     - The count difference falls as 1/N like the loop gain, so a fixed G0 holds the bandwidth across the range. 277, 312 MHz/V over the 0.10 V chord, lies within the typical chord gains of 269 to 331 MHz/V and keeps every corner, crossing and drift case within 1.41 to 1.80 MHz (``doc/tuning.rst``).
    * - Bias current (VDD − VGS)/R
      - An NMOS gate-source voltage forced across the rppd, with a start-up
      - The pump code is frozen after calibration, and the old current moved 14 to 16% between 1.14 and 1.26 V.

@@ -131,8 +131,8 @@ Second review of the plan
    * - S1
      - A band chosen at one supply and temperature extreme can leave the control window at the other, since the tank common mode and the varactor's threshold move the curve. Measured on band 9 (tt transistors): 3.70 GHz needs 0.645 V at 1.2 V and 27 °C, 0.67 V at 1.14 V and 125 °C, and is out of reach at 1.26 V and −40 °C, about one band step away.
      - serious
-     - The bank of equal unit bits, the 38-unit varactor and the taps that follow the varactor's transition (D2, P4), with G0 at 188. A chip searched at ss and locked at 1.26 V and −40 °C keeps its lock points within 0.286 to 0.548 V and its bandwidth within 1.23 to 1.82 MHz, and the reverse within 0.208 to 0.441 V and 1.43 to 1.86 MHz.
-     - The crossings' band drift (``doc/crossings.rst``, ``python3 -m medra.drift``): on the extracted tank with slow transistors a band chosen at 1.14 V and 125 °C shifts 0.07 to 0.39% at 1.26 V and −40 °C, and every lock point stays in the window, the highest moving from 0.61 to 0.68 V, where the gain falls from 100 to 52 MHz/V. Open: the typical and fast transistors, and the halved loop gain, listed in ``signoff/pending``.
+     - The bank of equal unit bits, the 57-unit varactor and the taps that follow the varactor's transition (D2, P4, C4), with G0 at 277. A chip searched at ss and locked at 1.26 V and −40 °C keeps its lock points within 0.308 to 0.484 V and its bandwidth within 1.45 to 1.62 MHz, and the reverse within 0.257 to 0.414 V and 1.46 to 1.73 MHz.
+     - ``python3 -m medra.drift --model`` on the ``model_crossing`` runs at ss and ``ss_high_cold`` of ``make crossings``, both ways (``doc/tuning.rst``, Drift), and at one supply the ``drift`` bench's rows (C4).
    * - S2
      - The pump code is frozen after calibration while the resistor-mirror current follows the supply, so a code calibrated at 1.26 V leaves the bandwidth 14 to 16% low at 1.14 V.
      - serious
@@ -253,7 +253,7 @@ Each block's shortest bench was run once at slow and cold, fast and hot at 1.14 
    * - C1
      - At slow and cold (ss, 1.14 V, −40 °C) the curves flatten above the high tap and the search leaves lock points up to 0.73 V at 27 MHz/V, so the narrowest bandwidth is 0.44 MHz and the model predicts 134 ppm after settling. The least band overlap is 0.22 (bands 3 and 4) and 0.30 among the bands the loop uses there.
      - serious
-     - The tuning change of D2. At ``ss_cold`` the mid tap sits at 0.287 V beside the varactor's transition (0.244 V), the least chord gain is 154 MHz/V, and the model gives 1.47 to 1.80 MHz and 59.4°. Adjacent bands overlap by 0.386 there, short of the half band aimed for (``bank_half_band_overlap``).
+     - The tuning change of D2, with the varactor and pump of C4. At ``ss_cold`` the mid tap sits at 0.287 V beside the varactor's transition (0.248 V), the least chord gain is 231 MHz/V, adjacent bands overlap by 0.590 (``bands`` bench), and the model gives 1.48 to 1.77 MHz and 57.3° (``model_crossing``).
      - Model bench ``model_crossing`` at ``ss_cold`` (rows ``crossing_*`` of ``signoff/crossings/medra.toml``), the tank bench there, and the ``loop`` bench at ``ss_cold`` (``crossing_lock``), by ``make crossings``.
    * - C2
      - The ``pfd`` bench and the ``first_edge`` deck found no operating point at ss and −40 °C with the default solver.
@@ -263,8 +263,13 @@ Each block's shortest bench was run once at slow and cold, fast and hot at 1.14 
    * - C3
      - With slow transistors and best-case passives (ss, 1.14 V, 125 °C, bcs) the bank's lowest frequency in the window is 3.599 GHz, so the bottom of the spread at ratios 28.80 to 28.93 needs control voltages from 0.243 down to 0.135 V.
      - serious
-     - The tuning change of D2. The bank now reaches 3.528 GHz at ``ss_bcs``, 1.5% under 3.582 GHz, with no fixed capacitance, since its top at ``ff_hot`` keeps only 1.3% above 3.76 GHz.
+     - The tuning change of D2. The bank now reaches 3.560 GHz at ``ss_bcs``, 0.62% under 3.582 GHz, with no fixed capacitance, and its top at ``ff_hot`` keeps 3.0% above 3.76 GHz (``bands`` bench).
      - ``model_crossing`` at ``ss_bcs`` with the bands read back from it (``make crossings``), and the ``bands`` bench at ``ss_bcs`` (``doc/tuning.rst``).
+   * - C4
+     - Codes held between 125 and −40 °C at 1.14 V leave lock points off the varactor's steep part: 1.198 MHz.
+     - serious
+     - 57-unit varactor, 1.146 nH coil, 2.22 µA pump unit, G0 277.
+     - ``drift`` bench rows, ``signoff/crossings/medra.toml``.
 
 Review of the complete design
 -----------------------------
@@ -288,7 +293,7 @@ The design was reviewed again once every part of the specification had been buil
    * - D2
      - The tuning holds at tt, ss and ff only because their extremes cancel. The varactor's C–V midpoint follows the tank's common mode (0.27 V at ss and −40 °C, with a common mode of 0.719 V, 0.42 V at tt, 0.48 V at ff and −40 °C with 0.878 V), while the taps follow an NMOS gate-source voltage the other way (mid tap 0.416 V at ``ss_cold`` and 0.356 V at ``ff_wcs``), so the two slide about 0.27 V apart. The bank spans 12.9 to 16.3% and sits about 2% high, so at ``ss_cold`` a band step is 29 to 42 MHz, and a step plus the spread's 18.5 MHz overruns the 45 to 50 MHz of steep tuning. There the loop bench stops before the loop starts, because band 10, which the search picks, reaches only 3.6996 GHz against the 3.706 GHz that 29.65 needs, and the model gives 0.44 MHz and 134 ppm. At ``ss_bcs`` the bank misses 3.582 GHz by 17 MHz. Bands 3 and 4 overlap by 0.22, because every bit has the same bias resistors while the capacitors differ in shape. Off bits rest at 0 V and conduct on the negative swing (125 µA per 20 µm at ff and 125 °C), which costs up to 10% of the amplitude.
      - serious
-     - Fixed. Bit k is 2\ :sup:`k` copies of one drawn bit-0 cell (two 6.9 µm MIM capacitors, a 5 µm switch of three fingers and four 64 kΩ rppd resistors), and an off copy's nodes rest at half the supply between the bit's complement and vss. The varactor has 38 units a side. No fixed capacitance is placed, since the bank's ends keep 1.3% (top at ``ff_hot``) and 1.5% (bottom at ``ss_bcs``) and a fixed capacitor would trade one for the other. The pump unit is 3.33 µA and G0 is 188, which keeps the codes within 4 to 13 at every corner and crossing. The taps come from a replica that follows the varactor's transition (see P4). Adjacent bands overlap by 0.386 at ``ss_cold``, short of the half band aimed for (``bank_half_band_overlap`` in ``signoff/pending``). The oscillator swings 0.778 V peak at ``ff_hot`` against 0.773 V before (``doc/tuning.rst``).
+     - Fixed. Bit k is 2\ :sup:`k` copies of one drawn bit-0 cell (two 6.9 µm MIM capacitors, a 5 µm switch of three fingers and four 64 kΩ rppd resistors), and an off copy's nodes rest at half the supply between the bit's complement and vss. The varactor has 57 units a side and the coil 1.146 nH (C4). No fixed capacitance is placed: the bank's ends keep 3.0% (top at ``ff_hot``) and 0.62% (bottom at ``ss_bcs``). The pump unit is 2.22 µA and G0 is 277, which keeps the codes within 6 to 14 at every corner and crossing. The taps come from a replica that follows the varactor's transition (see P4). Adjacent bands overlap by 0.590 or more at every corner and crossing. The oscillator swings 0.766 V peak at ``ff_hot`` (``doc/tuning.rst``).
      - The ``bands`` bench at every corner and crossing (``doc/tuning.rst``), ``make crossings`` with ``model_crossing`` at every crossing, at ss and at ``ss_high_cold`` and its table (``doc/crossings.rst``), the band drift both ways between ss and ``ss_high_cold`` with the model's rows at frozen settings (``python3 -m medra.drift --model``), the ``loop`` bench at ``ss_cold`` (``crossing_lock``), and the ``model`` bench at tt, ss and ff in CI.
    * - D3
      - The tail gate has no filter, so the bias's noise reaches the 2.75 mA tail through a 60.5:1 mirror from a 2 µm by 0.25 µm diode and gives 1.29 ps of the 2.81 ps estimate. The filter had been left out so that the tuning counts could start 6.5 ns after the oscillator (F4).

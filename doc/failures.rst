@@ -610,10 +610,10 @@ Bank resistors shorted to vss in the layout
    Symptom: ``make extracted`` stopped with the ports vss and b0b to b3b shorted, after the layout's constants were set to the schematic's 64 kΩ resistors (l 15 µm, b 7). Cause: with an odd bend count the rppd PCell has an even number of stripes, so both heads lie at the same end of the row, and the Metal1 strap that joins the lower resistor's outer head to the vss column also covered its inner head, which is the bank node. Every bank node and every complement track then sat on vss. Fix: seven stripes of 17.3 µm (b 6), which keep the resistance near 64 kΩ and put the heads at opposite ends, as the layout script assumes.
 
 Bands overlap by less than half a band at slow and cold
-   Symptom: at ``ss_cold`` the least overlap of adjacent bands is 0.384 of a band (bands 1 and 2, ``bands`` bench, ``build/runs/bands_ss_cold``, extracted tank), against the half band aimed for. The row's 0.333 is met, and every other corner and crossing has 0.53 or more. Cause: the cold varactor's transition lies low (C–V midpoint 0.244 V), so the window of 0.25 to 0.85 V holds only its upper half and each band spans 53 to 63 MHz, while the step at the heavier worst-case capacitors and 3.9 GHz is 27 to 38 MHz. Attempts, each from scratch transients of the tuning sweep on the extracted tank's netlist with the sizes edited: with 46 units and the 6.9 µm unit, the overlap rose to about 0.49 and the bank's top at ``ff_hot`` fell to 3.7986 GHz, 1.03% above 3.76 GHz. With 46 units and a 6.8 µm unit it rose to about 0.505, with the top at ``ff_hot`` at 3.7998 GHz and the bottom at ``ss_bcs`` at 3.521 GHz. That varactor raises the gain by about 21%, so with G0 at 180 the codes at ``ss`` would fall from 5 to 8 to about 1 to 4, below the floor of 2. Fix: none yet. The 46-unit varactor with the 6.8 µm unit needs G0 raised to about 218 and the pump unit cut to about 2.8 µA together, so that the codes and the bandwidth stay where they are. That moves GAIN_TARGET's reset value and the pump's reference and was not done.
+   Symptom: at ``ss_cold`` the least overlap of adjacent bands is 0.384 of a band (bands 1 and 2, ``bands`` bench, ``build/runs/bands_ss_cold``, extracted tank), against the half band aimed for. The row's 0.333 is met, and every other corner and crossing has 0.53 or more. Cause: the cold varactor's transition lies low (C–V midpoint 0.244 V), so the window of 0.25 to 0.85 V holds only its upper half and each band spans 53 to 63 MHz, while the step at the heavier worst-case capacitors and 3.9 GHz is 27 to 38 MHz. Attempts, each from scratch transients of the tuning sweep on the extracted tank's netlist with the sizes edited: with 46 units and the 6.9 µm unit, the overlap rose to about 0.49 and the bank's top at ``ff_hot`` fell to 3.7986 GHz, 1.03% above 3.76 GHz. With 46 units and a 6.8 µm unit it rose to about 0.505, with the top at ``ff_hot`` at 3.7998 GHz and the bottom at ``ss_bcs`` at 3.521 GHz. That varactor raises the gain by about 21%, so with G0 at 180 the codes at ``ss`` would fall from 5 to 8 to about 1 to 4, below the floor of 2. Fix: the 57-unit varactor with the 6.9 µm unit and a 1.146 nH coil, with G0 raised to 277 and the pump unit cut to 2.22 µA together, so that the codes stay within 6 to 14 (the change of "Held codes leave the steep part at one supply", below). The least overlap at ``ss_cold`` is then 0.590 (``bands`` bench, ``build/runs/bands_ss_cold``).
 
 Drifted lock point just beyond the mid tap's reach
-   Symptom: a chip searched at ``ss`` and locked at ``ss_high_cold`` (``python3 -m medra.drift`` on the two ``bands`` runs) puts its highest lock point at 0.5556 V, 0.2004 V above that corner's mid tap, 0.4 mV beyond the 0.20 V allowed. The gain there is 133 MHz/V and the pump stays within 0.18% of its mid-tap currents. The model on the two corners' model bench parameters, with the band and code frozen from ``ss`` (``python3 -m medra.drift --model``, ``build/runs/drift_model_ss.log``), gives a narrowest bandwidth of 1.167 MHz at that point, 0.033 MHz under the row's 1.2 MHz, with a phase margin of 56.2° and relock within 2.25 µs. The other direction gives 1.34 to 1.73 MHz and 55.6°. Cause: the cold chip's curves move up by 0.10 to 0.14% at the mid tap, and its mid tap moves down by 28 mV, so the band picked near its top at ``ss`` locks high at ``ss_high_cold``. Fix: none yet. A wider varactor, as in "Bands overlap by less than half a band at slow and cold", would shorten the move.
+   Symptom: a chip searched at ``ss`` and locked at ``ss_high_cold`` (``python3 -m medra.drift`` on the two ``bands`` runs) puts its highest lock point at 0.5556 V, 0.2004 V above that corner's mid tap, 0.4 mV beyond the 0.20 V allowed. The gain there is 133 MHz/V and the pump stays within 0.18% of its mid-tap currents. The model on the two corners' model bench parameters, with the band and code frozen from ``ss`` (``python3 -m medra.drift --model``, ``build/runs/drift_model_ss.log``), gives a narrowest bandwidth of 1.167 MHz at that point, 0.033 MHz under the row's 1.2 MHz, with a phase margin of 56.2° and relock within 2.25 µs. The other direction gives 1.34 to 1.73 MHz and 55.6°. Cause: the cold chip's curves move up by 0.10 to 0.14% at the mid tap, and its mid tap moves down by 28 mV, so the band picked near its top at ``ss`` locks high at ``ss_high_cold``. Fix: the wider varactor of "Held codes leave the steep part at one supply", below, which shortens the move.
 
 Cancellation DAC
 ----------------
@@ -623,3 +623,15 @@ Sink side 21% strong
 
 Gain spread over mismatch samples
    Symptom: the DAC meets the plan's 7% at every corner (worst +5.9% at ss, code 0), but its ten mismatch samples at typical spread from −9.3 to +13.5%, and only four hold 7% (the two ``signoff sim`` commands of ``make qnc-dac`` on commit d4c67e6, schematic, and the same figures from ``make qnc-dac`` on e98e6c4). Every sample moves both signs and all three codes together. Cause: the pump and the DAC each take their current from the bias cell through separate mirror chains, and both chains drift. Over the samples the pump's up current at code 8 ranged from 73.5 to 85.4 µA, and the DAC's full-scale charge from 41.5 to 45.9 fC. The DAC's share came mainly from its reference diode and code copy, 12 and 8 µm² of nmos at about 0.4 µA a finger. Attempt: the reference diode and the code copy four times larger at a quarter of the current density (commit 677c648, the same two commands). The DAC's full-scale charge then spread from 42.1 to 45.8 fC and the samples from −7.6 to +13.2%, while the error at the corners rose by about one point to +7.5% at ss, code 0, so the first sizes were kept. Fix: none yet. The pump's share cannot be followed through the DAC's ports, since the DAC sees only the bias current. The DAC needs its current from the pump's own lines, for example a scaled copy output of the pump that feeds the DAC's ibias.
+
+Drift at one supply
+-------------------
+
+Breakpoint written twice
+   Symptom: the settled sweep's output held two points at the same time where the control's piecewise-linear source has a breakpoint, so its time vector did not rise strictly, as the interpolation of the count windows' means needs. Cause: ngspice writes a breakpoint's time twice. Fix: of two points at the same time the later one stands (``read_points`` in ``medra/drift_bench.py``).
+
+Settled cold curve falling past its peak
+   Symptom: at ss, 1.14 V and −40 °C the settled sweep gave bands whose frequency falls by up to 300 ppm above about 0.7 V, and the loop model needs a rising curve. Cause: the flat top of the cold varactor's curve, whose transition lies low in the window (C–V midpoint 0.248 V at ``ss_cold``); what turns the curve down there was not isolated. Fix: the points past a band's peak are held just above the peak, where the loop has no gain, and the bench prints how many were held (``points_held_at_peak_125c`` and ``points_held_at_peak_m40c``).
+
+Held codes leave the steep part at one supply
+   Symptom: on the 38-unit varactor, a chip searched and calibrated with slow transistors at 1.14 V and −40 °C and run at 125 °C at the same supply, with its band and pump code held, gave a narrowest bandwidth of 1.198 MHz (band 8, code 10, 0.619 V, 128 MHz/V), under the row's 1.2 MHz; searched at 125 °C and run at −40 °C, 199 of its 258 lock points lay below 0.25 V, down to 0.064 V (``drift`` bench, ``build/runs/drift_today``, extracted tank). Cause: at one supply the bands move by more than a band step between the ends of the temperature range, and a band step with the 0.5% spread took most of the 38-unit varactor's steep part, so a held band's lock points reached its flat ends. The tuning plan had been sized on the drift with the supply moving the other way (1.14 V hot against 1.26 V cold), where the supply cancels most of the shift. Fix: 57 varactor units a side, so that a band step and the spread take a narrower part of the steep curve, the coil at 1.146 nH to keep the range, and the pump unit cut to 2.22 µA with G0 raised to 277, so that the higher gain keeps the bandwidth and the codes. The same bench then gives 1.41 to 1.70 MHz and 56.2° from 125 to −40 °C and 1.48 to 1.69 MHz and 56.4° the other way, with relock within 2.62 µs (``make crossings``, ``build/crossings/ss/drift``, ``doc/tuning.rst``, Drift).

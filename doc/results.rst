@@ -51,7 +51,7 @@ These come from ``signoff run signoff/tank.toml`` in the clean-clone CI run of 1
 
 The varactor bench measures one varactor of the pair as a two-port at 3.7 GHz, gate at the tank's common mode, as in "Performance evaluation of CMOS varactors for wireless RF applications", sections 2 and 6 (``doc/figures/varactor.png``). Its least Q lies in the C–V transition near 0.45 V. The layout fault of ``signoff/tank.toml`` (``tests/faults/tank_gate_on_wrong_bit.patch``, bit 1's gate line drawn on bit 2's track) is caught by lvs.
 
-On the bank of equal unit bits, extraction moves the bands by −0.40 to +0.05% at 0.55 V (``doc/band_shift.rst``, ``doc/figures/band_shift.png``, ``make band-shift``, model bench with and without ``--schematic`` at tt, ss and ff, run on the final tank with G0 at 180 and a 1.2 pF C2, which bear on no band's frequency). The low bands, whose many on copies put the drawn wiring of the bank on the tank, move down most. The earlier bank, of unequal bits, moved up by 0.11 to 0.42%, because the schematic's transistors carry the model's own layout estimates of junction and overlap capacitance and the extracted ones the smaller drawn geometry (``pre_layout=0``).
+Extraction moves the bands by −0.18 to +0.26% at 0.55 V (``doc/band_shift.rst``, ``doc/figures/band_shift.png``, ``python3 -m medra.band_shift`` on the model bench run with ``--schematic`` at tt, ss and ff in ``build/band_shift`` and without it in ``build/v/model_CORNER``, on the 57-unit tank). Band 0, with every bit off, moves down most (−0.04 to −0.18%) and band 15, with every copy on, moves up most (+0.17 to +0.26%), so extraction narrows the bank's span by about 0.3 to 0.4%.
 
 Closed loop on transistors
 --------------------------
@@ -385,16 +385,16 @@ The leaf benches were run on the schematics while each block was designed, befor
      - Value
      - Run
    * - Band coverage over 0.25 to 0.85 V, tt, extracted tank
-     - 3.433–3.929 GHz (``doc/figures/tuning.png``)
-     - ``vco_tuning`` bench (``make tuning`` at tt on e87c21b, 1510 s of CPU)
+     - 3.456–3.995 GHz (``doc/figures/tuning.png``)
+     - ``vco_tuning`` bench (``make tuning`` at tt on 8e0ea9c, 1457 s of CPU)
    * - Gain of band 9 per 0.1 V segment from 0.25 V, tt, extracted tank
-     - 192, 188, 167, 136, 89, 29 MHz/V
+     - 290, 287, 258, 209, 138, 46 MHz/V
      - ``vco_tuning``
    * - Gain at slow and cold (ss, 1.14 V, −40 °C), extracted tank, low tap to mid tap and mid tap to high tap
-     - 161 to 201 and 154 to 191 MHz/V over the bands
+     - 232 to 291 and 220 to 278 MHz/V over the bands
      - ``model_crossing`` at ``ss_cold`` read back by ``python3 -m medra.bands --read``, outside CI (``doc/crossings.rst``)
    * - Tank common mode, tt, extracted tank
-     - 0.824 V
+     - 0.828 V
      - ``vco_tuning``
    * - Divider stepping 27 to 32 every cycle at 3.76 GHz, 31↔32 included
      - no error at tt, ss and ff

@@ -53,7 +53,7 @@ The drawn tank is signed off on its own by `signoff run signoff/tank.toml` on Ma
 | Varactor Cmax/Cmin, ideal short / virtual ground (stretch) | recorded only | 3.48 / 3.45 | 3.27 / 3.24 | 3.69 / 3.66 | extracted, `varactor` bench |
 | Varactor least Q, ideal short / virtual ground (stretch) | recorded only | 14.8 / 14.9 | 14.3 / 14.4 | 14.3 / 14.4 | extracted, `varactor` bench |
 
-The jitter row is missed. Its largest share is the modulator's quantization, 2.42 ps alone from its long-run density, which the next change to the design is meant to cancel in the pump, together with a filter on the oscillator's tail (design review, Review of the complete design). The cancellation's requantiser (`doc/qnc.rst`) and current DAC (`doc/qnc_dac.rst`) are built as leaves and not yet in the loop. The same filter is to settle the oscillator's start-up at slow transistors and −40 °C, where the tail gate now recovers for more than 100 ns through the core's enable switch (`doc/failures.rst`). The crossings of process, supply, temperature and passives, run outside CI by `make crossings`, meet every model row, including a chip searched at one supply and temperature extreme and locked at the other (`doc/crossings.rst`). The tank's tuning plan, with its coverage and lock points at every corner and crossing, is in `doc/tuning.rst`. Every open item is in `signoff/pending`.
+The jitter row is missed. Its largest share is the modulator's quantization, 2.42 ps alone from its long-run density, which the next change to the design is meant to cancel in the pump, together with a filter on the oscillator's tail (design review, Review of the complete design). The cancellation's requantiser (`doc/qnc.rst`) and current DAC (`doc/qnc_dac.rst`) are built as leaves and not yet in the loop. The same filter is to settle the oscillator's start-up at slow transistors and −40 °C, where the tail gate now recovers for more than 100 ns through the core's enable switch (`doc/failures.rst`). The crossings of process, supply, temperature and passives, run outside CI by `make crossings`, meet every model row, and so does a chip searched and calibrated at one end of the temperature range and run with its codes held at the other, both at one supply (the `drift` bench's rows) and with the supply moving the other way (`doc/crossings.rst`, `doc/tuning.rst`). The tank's tuning plan, with its coverage and lock points at every corner and crossing, is in `doc/tuning.rst`. Every open item is in `signoff/pending`.
 
 Every figure's run, with the blocks' own figures and the bench times, is in `doc/results.rst`.
 
