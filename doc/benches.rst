@@ -278,9 +278,9 @@ The table gives the CPU and wall time of ``make check-pump`` under ``/usr/bin/ti
 CI run
 ------
 
-The clean-clone CI run of commit 5b1012f (8 cores, empty HOME, ``CI=true``, timed by ``/usr/bin/time -v`` around ``.ci/run``) took 43 min 10 s of wall time and 18,568 s of user CPU time and failed. The 788 unit tests passed in 67 s, and ``signoff/tank.toml`` ended SIGNOFF PASS in 1492 s at nice 10. ``signoff/medra.toml``, run with ``-j 20``, met 18 of its 22 spec items in 1676 s and caught five of its six faults in 838 s, the same five as before, but the loop bench failed at ss on one wrong sign in 11 corrections of its transistor run (``doc/failures.rst``, Sign check near its threshold), so the three loop rows at ss had no value. The transistor deck has since gone back to trtol 1. In that run every spec run started at once, with every bench but the loop at nice 10, and the niced runs took far more CPU than alone (``doc/failures.rst``, Every spec run at once, again). The clean-clone CI run of e00a560, with trtol 1 in the transistor deck and the schedule at one and a half times the cores at normal priority, passed in 56 min 52 s of wall time and 20,371 s of user CPU time (tank SIGNOFF PASS, medra SIGNOFF OPEN with 21 of 22 spec items in 2592 s, the jitter row pending, and the same five of six faults caught in 730 s), but its loop started about 14 minutes in and the spur and model runs took as much CPU as niced, so the schedule of 5b1012f was taken back.
+The clean-clone CI run of commit 8e0ea9c (8 cores, empty HOME, ``CI=true``, timed by ``/usr/bin/time -v`` around ``.ci/run``) passed in 29 min 36 s of wall time and 13,196 s of CPU (13,064 s user, 131 s system), within the 30 minutes and 15,000 s that CI is held to, with 24 s of wall time and 1,804 s of CPU to spare. The 844 unit tests passed in 89 s beside the sign-off. ``signoff/tank.toml`` ended SIGNOFF PASS in 1147 s on two cores at nice 10, and ``signoff/medra.toml`` ended SIGNOFF OPEN in 1770 s, its spec group in 1159 s and its faults group in 610 s, with the jitter row and the fault ``cp_down_base_half_width`` pending.
 
-The table gives each run's CPU time (``cpu_total_s``, the bench's own CPU and that of its ngspice runs) and wall time (``wall_s``) as the benches printed them in that run. The logic bench prints no CPU time, and the loop at ss stopped before printing its own (its ngspice runs logged 1503 s). The pump check's own time is not printed either.
+The table gives each run's CPU time (``cpu_total_s``, the bench's own CPU and that of its ngspice runs) and wall time (``wall_s``) as the benches printed them in that run, while every run of its group shared the machine. The logic bench prints no CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -291,60 +291,46 @@ The table gives each run's CPU time (``cpu_total_s``, the bench's own CPU and th
      - Wall time (s)
    * - spec
      - ``loop`` at tt, ss, ff
-     - 1735, 1503 (ngspice only), 1960
-     - 1020, stopped, 1182
+     - 1041, 966, 1135
+     - 606, 547, 662
    * - spec
      - ``spur`` at tt, ss, ff and ten samples
-     - 230, 251, 256 and 210 to 301 (3285 in all)
-     - 1241 to 1441
+     - 168, 126, 189 and 117 to 196 (2151 in all)
+     - 753 to 948
    * - spec
      - ``model`` at tt, ss, ff
-     - 692, 574, 775
-     - 1533, 1466, 1567
+     - 553, 422, 556
+     - 1067, 974, 1050
    * - spec
      - ``jitter`` at tt
-     - 653 (the estimate 361)
-     - 1661
+     - 503 (the estimate 281)
+     - 1150
    * - spec
      - ``flow``
-     - 352
-     - 492
+     - 306
+     - 420
    * - spec
      - ``logic``
      - not printed
-     - 239
+     - 166
    * - faults
      - ``lf_r1_double_width``, ``model`` at tt, ss, ff
-     - 764, 644, 861
-     - 793, 715, 813
+     - 603, 465, 595
+     - 597, 515, 570
    * - faults
      - ``cp_down_base_half_width``, ``model`` at tt, ss, ff
-     - 779, 652, 901
-     - 806, 717, 831
+     - 594, 458, 603
+     - 604, 509, 565
    * - faults
      - ``cp_replica_bit3_on_out``, ``spur`` at tt, ss, ff
-     - 410, 288, 441
-     - 754, 587, 774
+     - 309, 150, 281
+     - 580, 345, 544
    * - faults
      - ``lock_detector_ignores_slip``, ``profile_reset_with_divider``, ``logic``
      - not printed
-     - 168, 169
+     - 173, 165
 
-The loop's transistor run took 770, 599 and 902 s of CPU at tt, ss and ff, and its settling run 652, 639 and 669 s. Alone on a shared design machine the same benches took 160 to 180 s a spur run, 560 to 640 s a model run and 1450 to 1970 s a loop run (Bench time), so with every run at once the niced spur runs took up to 70% more CPU and the model runs about 20% more. The spec group's CPU at those figures is about 12,000 s and the faults group's about 4,000 s, which on 8 cores is at least 33 minutes, so CI is not held within its 30 minutes and 15,000 s (``ci_time`` in ``signoff/pending``).
-
-The clean-clone CI run of commit 4a75cb7 (8 cores, empty HOME, ``CI=true``, timed by ``/usr/bin/time -v`` around ``.ci/run``) passed in 54 min 47 s of wall time and 20,493 s of user CPU time, over the 45 minutes allowed. The 697 unit tests passed in 51 s. ``signoff/tank.toml`` ended SIGNOFF PASS in 721 s on two cores. ``signoff/medra.toml``, run with ``-j 12``, ended SIGNOFF OPEN in 3229 s, with its spec group meeting 21 of its 22 items in 2190 s (the jitter row missed and pending) and its faults group catching five of its six faults in 1039 s, the same five as before. Its benches are those of 1da971f but for the jitter estimate's modulator share (a few seconds more at tt) and the flow's netlist, and every figure of ``spec/values.csv`` but the jitter and the flow's slack equals that run's. The same runs took about a fifth more CPU than in the run of 1da971f (the loop at ff 2159 against 1627 s, a spur run up to 638 s of wall time against about 300 s), the spur and model runs held the first 12 cores for 9 to 10.5 minutes, and the loop bench started 9.3 to 10.3 minutes in and took 26 minutes at ff. On this machine the same benches have therefore taken 41 to 55 minutes of CI, and CI is not held under 45 minutes.
-
-A run with every spec run started at once and the benches other than the loop at a lower priority (commit 3d01fd7) took 56 min 32 s and is described in ``doc/failures.rst``, "Every spec run at once".
-
-The clean-clone CI run of commit 1da971f (8 cores, empty HOME, ``CI=true``, timed by ``/usr/bin/time -v`` around ``.ci/run``) passed in 40 min 51 s of wall time and 15,623 s of user CPU time, against the 45 minutes allowed and the 30 aimed at. The 597 unit tests passed in 35 s. ``signoff/tank.toml`` ended SIGNOFF PASS in 592 s on two cores. ``signoff/medra.toml``, run with ``-j 12``, ended SIGNOFF OPEN in 2410 s, with its spec group meeting 21 of its 22 items in 1655 s (the jitter row missed and pending) and its faults group catching five of its six faults in 755 s (``cp_down_base_half_width`` pending, design review, Planted faults).
-
-A repeat of the same CI command on b09c7e8, whose changes after 1da971f are documents, one pending row and a change in how the model bench waits for its two estimates, passed with the same verdicts and an equal ``spec/values.csv``, but took 47 min 06 s of wall time and 17,797 s of user CPU time, over the 45 minutes allowed. Every bench took about a tenth more CPU than in the run of 1da971f for the same runs (the loop at ff 1819 against 1627 s, a spur run 189 to 245 against 163 to 229 s), so its spec group took 1844 s and its faults group 940 s. The cause of that difference was not found, and CI's length on this machine therefore lies at 41 to 47 minutes.
-
-Two things set that length. signoff starts the benches in the order of the locked rows, so the model bench at three corners and the spur bench's 13 runs take the first 12 cores, and the loop bench starts only when five of them have ended, 7.6 to 8.4 minutes in. Its transistor run at ff then took 15 minutes on its own, and the loop at ff ended the spec group 27.6 minutes in. In the faults group the model bench's rerun at tt, with the jitter estimate and the standby power, took 12 minutes for each of the two faults on the bandwidth row.
-
-The run before it, of commit 190d6a1, had the same benches and spec figures (``spec/values.csv`` equal in every value) and five faults, without ``lf_r1_double_width``, and signoff's default of 8 cores. It passed in 44 min 39 s and 13,272 s of user CPU time, with the spec group in 1661 s and the faults group in 978 s. With 8 cores over five faults signoff gave each fault one, so the pump fault reran the model bench at ff only after tt had ended. A CI run of 60fdd43, with the six faults and 16 cores, was stopped after five minutes, since all 16 model and spur runs shared the machine and the loop bench had not started. The faults' share of the cores and the loop's late start are why ``make signoff`` gives the medra run one and a half times the machine's cores.
-
-Before the oscillator decks moved to KLU (Bench time), the clean-clone CI run of e87c21b passed in 71 min 40 s and 22,406 s of CPU, and a repeat on d8e8b9e in 62 min 54 s and 19,386 s, with the model bench at tt taking 38.7 minutes, 1158 s of CPU of it the jitter estimate. The CI run of 6a0ea88 stopped with an error in its spec group because the spur bench's run at ff passed its 20-minute time-out (``doc/failures.rst``, "Spur run at ff past its time-out"), and that of 6ce3fe2 took 88 minutes and failed on two faults' time-outs.
+Earlier clean-clone CI runs took 40 to 72 minutes and 13,272 to 22,406 s of CPU (1da971f, 4a75cb7, 5b1012f and e00a560 among them), over the limit; the bench changes that brought the run within it are in Bench time and in the design review (Q6). A run with every spec run started at once and the benches other than the loop at a lower priority is described in ``doc/failures.rst``, "Every spec run at once" and "Every spec run at once, again".
 
 Bench time
 ----------

@@ -144,19 +144,19 @@ Each row is the specification's, judged by ``signoff run signoff/medra.toml`` at
 
 .. include:: datasheet_rows.rst
 
-The table holds the figures of the clean-clone CI run of commit 4a75cb7, in which the logic bench ran its 18 cases with no failure and no unknown output and the flow routed the logic with no violation.
+The table holds the figures of the clean-clone CI run of commit 8e0ea9c, in which the logic bench ran its 18 cases with no failure and no unknown output and the flow routed the logic with no violation.
 
 Loop response
 -------------
 
-The ``bandwidth`` row is the open loop's unity-gain frequency, the crossover of the pump, filter, oscillator and divider gain with the detector's sampling delay, taken at every lock point over the ratio range and the spread. A system team that budgets the clock's jitter transfer needs the closed loop's response from the reference's phase to the output's, H = T / (1 + T), whose −3 dB frequency lies above the crossover and which peaks a little before it falls. The table gives both at the lock points, from the loop model on the parameters that the ``model`` bench measured at each corner (schematic blocks with the extracted tank) in the clean-clone CI run of 5b1012f.
+The ``bandwidth`` row is the open loop's unity-gain frequency, the crossover of the pump, filter, oscillator and divider gain with the detector's sampling delay, taken at every lock point over the ratio range and the spread. A system team that budgets the clock's jitter transfer needs the closed loop's response from the reference's phase to the output's, H = T / (1 + T), whose −3 dB frequency lies above the crossover and which peaks a little before it falls. The table gives both at the lock points, from the loop model on the parameters that the ``model`` bench measured at each corner (schematic blocks with the extracted tank) in the clean-clone CI run of 8e0ea9c.
 
 ======  =====================  ===============  =======================  ===============
 Corner  Crossover (MHz)        Phase margin     Closed loop −3 dB (MHz)  Largest peaking
 ======  =====================  ===============  =======================  ===============
-tt      1.567 to 1.773         58.9° or more    2.471 to 2.963           1.02 dB
-ss      1.502 to 1.792         57.5° or more    2.441 to 3.023           0.90 dB
-ff      1.545 to 1.780         60.2° or more    2.364 to 2.920           1.20 dB
+tt      1.541 to 1.671         56.9° or more    2.553 to 2.810           1.12 dB
+ss      1.488 to 1.666         55.9° or more    2.471 to 2.820           1.03 dB
+ff      1.586 to 1.709         57.9° or more    2.641 to 2.857           1.31 dB
 ======  =====================  ===============  =======================  ===============
 
 Figures
@@ -168,11 +168,11 @@ Figures
 
 .. figure:: figures/lock_tt.png
 
-   Lock transient of the loop bench's settling run at tt, from the clean-clone CI run of 1da971f (``make loop`` draws the same plot).
+   Lock transient of the loop bench's settling run at tt, from the clean-clone CI run of 8e0ea9c (``make loop`` draws the same plot).
 
 .. figure:: figures/phase_noise.png
 
-   Phase noise at the core clock by source, typical, spread off (``model`` bench at tt in the clean-clone CI run of 4a75cb7, an estimate; the modulator's share from its long-run density, the swept fractional spur left out).
+   Phase noise at the core clock by source, typical, spread off (``jitter`` bench at tt in the clean-clone CI run of 8e0ea9c, an estimate; the modulator's share from its long-run density, the swept fractional spur left out).
 
 .. figure:: figures/tank_layout.png
 

@@ -192,7 +192,7 @@ The tank was drawn, extracted and put back into every bench of ``signoff/medra.t
 Planted faults
 --------------
 
-Each ``[[fault]]`` of ``signoff/medra.toml`` is a patch under ``tests/faults/`` that ``signoff run`` applies to a copy of the project, after which it reruns the named row at every corner. The fault is caught when that row, met on the clean copy, is missed on the patched one. The circuit faults' figures below come from ``signoff sim`` runs on patched copies of commit f9f78c8 (schematic blocks, extracted tank), and the logic faults' from the ``logic`` bench on patched copies. The clean-clone CI run of 1da971f reran all six (``doc/benches.rst``, CI run), and its figures are given where they differ from the runs on patched copies. The pump match fault is an own check, whose command must pass on the clean copy and fail on the patched one with the text that it names.
+Each ``[[fault]]`` of ``signoff/medra.toml`` is a patch under ``tests/faults/`` that ``signoff run`` applies to a copy of the project, after which it reruns the named row at every corner. The fault is caught when that row, met on the clean copy, is missed on the patched one. The figures below come from the faults group of the clean-clone CI run of 8e0ea9c (schematic blocks, extracted tank; ``doc/benches.rst``, CI run), unless a run is named. The pump match fault is an own check, whose command must pass on the clean copy and fail on the patched one with the text that it names.
 
 .. list-table::
    :header-rows: 1
@@ -205,36 +205,36 @@ Each ``[[fault]]`` of ``signoff/medra.toml`` is a patch under ``tests/faults/`` 
      - Bench CPU
    * - ``cp_down_base_half_width``
      - The pump's down base segment drawn with 32 fingers in place of 64. Every code then sinks eight units less than it sources, and the mean of the two halves falls by 13 to 25%, which the calibration, counting frequency alone, cannot see.
-     - Not caught. Row ``bandwidth`` reads 1.343 MHz at tt (code 11), 1.257 MHz at ss (ratio 28.85, band 11, code 6) and 1.331 MHz at ff (code 12), against at least 1.2. On the design of 6ce3fe2, whose narrowest point lay 1.7% above the row, the same slip read 1.149 MHz at tt and 1.010 MHz at ss. The clean design now keeps 25% there, so a loop gain 16% low breaks no row. The fault stays in as a listed miss in ``signoff/pending``.
+     - Not caught. Row ``bandwidth`` reads 1.311 MHz at tt (code 8), 1.247 MHz at ss (ratio 28.92, band 12, code 6) and 1.369 MHz at ff (code 10), against at least 1.2. On the design of 6ce3fe2, whose narrowest point lay 1.7% above the row, the same slip read 1.149 MHz at tt and 1.010 MHz at ss. The clean design keeps 24% there, so a loop gain 16% low breaks no row. The fault stays in as a listed miss in ``signoff/pending``.
      - R5, S5
-     - ``model``: three corners side by side, run stopped after the bandwidth rows. In the CI run of 1da971f 895, 475 and 629 s at tt, ss and ff, with 1.343, 1.257 and 1.334 MHz
+     - ``model``: three corners side by side, run stopped after the bandwidth rows, 594, 458 and 603 s at tt, ss and ff
    * - ``lf_r1_double_width``
      - The filter's resistor drawn 2 µm wide in place of 1 µm at the same length. It measures 10.06, 11.28 and 8.97 kΩ at tt, ss and ff in place of 20.0, 22.4 and 17.8 kΩ, and the loop's crossover falls with it.
-     - Row ``bandwidth`` at every corner: 0.894 to 1.032 MHz at tt, 0.857 to 1.032 MHz at ss and 0.911 to 1.047 MHz at ff, against at least 1.2, in the CI run of 1da971f. The phase margin stays at 53 to 60°.
+     - Row ``bandwidth`` at every corner: 0.903 to 0.979 MHz at tt, 0.858 to 0.969 MHz at ss and 0.957 to 1.020 MHz at ff, against at least 1.2. The phase margin stays at 52 to 59°.
      - D4
-     - ``model``: 894, 475 and 628 s at tt, ss and ff in the CI run of 1da971f
+     - ``model``: 603, 465 and 595 s at tt, ss and ff
    * - ``cp_down_base_pump_match``
      - The same patch as ``cp_down_base_half_width``, judged by the pump's own check.
-     - Command ``make check-pump``, the pump's up/down mismatch over every code and 0.25 to 0.85 V against the plan's 2%: 65.9% at tt, 65.8% at ss and 66.0% at ff (code 0), against 0.653, 0.779 and 0.576% on the clean pump.
+     - Command ``make check-pump``, the pump's up/down mismatch over every code and 0.25 to 0.85 V against the plan's 2%: 65.9% at tt, 65.8% at ss and 66.0% at ff (code 0), against 0.672, 0.764 and 0.640% on the clean pump.
      - R5, S5
      - ``cp`` bench at three corners, 222 s in all, run on the clean and the patched copy
    * - ``cp_replica_bit3_on_out``
      - Bit 3 of the replica's down copy drawn with its drain on out in place of copy_dn. It sinks current from vctrl whenever that bit is set, and the replica, short of it, sets the down half about 50% above the up half (175.4 against 117.9 µA at tt).
-     - Row ``ref_spur``: −38.43 dBc at tt (15.5 mV of ripple, divider 1.39 ns late at zero charge, code 9) and −38.37 dBc at ff (code 12), against at most −42. At ss the code (7) leaves bit 3 off and it reads −70.18 dBc. On the design of 6ce3fe2 it read −40.15 dBc at tt and −42.44 dBc at ss. The spur bench of b43c9ec reads −38.45 and −38.34 dBc at tt and ff.
+     - Row ``ref_spur``: −39.58 dBc at tt (code 8) and −39.72 dBc at ff (code 10), against at most −42. At ss the code (6) leaves bit 3 off and it reads −68.51 dBc. On the tank of 38 varactor units the same slip read −38.45 and −38.34 dBc at tt and ff (spur bench of b43c9ec).
      - F6
-     - ``spur``: 249 s at tt, 175 s at ss, 265 s at ff in the CI run of 1da971f, which read −38.44 and −38.36 dBc at tt and ff
+     - ``spur``: 309 s at tt, 150 s at ss, 281 s at ff
    * - ``lock_detector_ignores_slip``
      - The locked detector judges the running difference against ±1, as while acquiring, in place of its value at lock.
-     - Row ``logic_bench``: case ``single_slip`` fails with "slip missed", 1 of the 18 cases in the CI run of e87c21b.
+     - Row ``logic_bench``: case ``single_slip`` fails with "slip missed", 1 of the 18 cases.
      - R6, S3
-     - ``logic``: 81 s, run once (no corners)
+     - ``logic``: 173 s of wall time, run once (no corners)
    * - ``profile_reset_with_divider``
      - The profile reset together with the divider, so every wake starts the triangle again from phase 0 and the profile phase kept through standby is lost.
-     - Row ``logic_bench``: case ``standby_and_wake`` fails with "phase 3476 went to 0 over 3 divider edges into standby". In the CI run of e87c21b four of the 18 cases failed, ``standby_and_wake`` and the three spread cases (``spread_at_28p8``, ``spread_at_29p05``, ``spread_at_30p08``).
+     - Row ``logic_bench``: case ``standby_and_wake`` fails with "phase 3476 went to 0 over 3 divider edges into standby". Four of the 18 cases fail, ``standby_and_wake`` and the three spread cases (``spread_at_28p8``, ``spread_at_29p05``, ``spread_at_30p08``).
      - R4, L3
-     - ``logic``: 74 s, run once (no corners)
+     - ``logic``: 165 s of wall time, run once (no corners)
 
-The spur fault is caught by 3.6 dB at tt and ff. Of the slips tried against the row's 34 dB of margin on the committed design, only a steady leak on vctrl moved the spur that far. The detector without its reset delay, the slip first tried, leaves the spur near −77 dBc at tt, and larger leaks stop the spur bench's offset search before it prints a figure, which is no catch (``doc/failures.rst``, Planted faults).
+The spur fault is caught by 2.4 dB at tt and 2.3 dB at ff. Of the slips tried against the row's 34 dB of margin on the committed design, only a steady leak on vctrl moved the spur that far. The detector without its reset delay, the slip first tried, leaves the spur near −77 dBc at tt, and larger leaks stop the spur bench's offset search before it prints a figure, which is no catch (``doc/failures.rst``, Planted faults).
 
 Crossings
 ---------
@@ -430,8 +430,8 @@ The jitter work was reviewed again while the requantiser and the DAC stood as le
    * - Q6
      - CI ran close to its own limit: a clean clone's ``.ci/run`` of bca3056 took 1 h 38 min and 38,364 s of user CPU on a slower machine of the same kind, against 41 to 55 minutes and about 20,500 s for the same benches here. Two-thirds of each of the 13 spur runs went to finding the band and the gain, the model bench ran the jitter estimate at tt in the spec group and again under each bandwidth fault, and the loop bench started late behind the model and spur runs.
      - serious
-     - Partly fixed, and CI still misses its limit (``ci_time`` in ``signoff/pending``). The spur bench counts the bands far from its target early and restarts the oscillator once for the gain, with the same band and code and a gain within 0.4%. The jitter estimate is its own ``jitter`` bench at tt, measuring only the lock point's blocks, so no fault reruns it. The model bench counts fewer periods over shorter steps and takes the tank's common mode from its sweep. The loop bench characterises only what its runs need. The flow pads its cells and stops at its final report. The pump check has a deck of its own. Starting every spec run at once with the other benches niced was tried again and inflated their CPU, so the schedule stays at one and a half times the cores.
-     - ``/usr/bin/time -v`` around a clean clone's ``.ci/run``, with the CPU of each bench and fault (``doc/benches.rst``, CI run). The run of 5b1012f took 43 min 10 s and 18,568 s, and the green run of e00a560 56 min 52 s and 20,371 s.
+     - Fixed. The spur bench counts the bands far from its target early and restarts the oscillator once for the gain, with the same band and code and a gain within 0.4%. The jitter estimate is its own ``jitter`` bench at tt, measuring only the lock point's blocks, so no fault reruns it. The model bench counts fewer periods over shorter steps and takes the tank's common mode from its sweep. The loop bench characterises only what its runs need and judges each correction by the filter's net charge, so its transistor deck runs at ``xtrtol`` 100. The flow pads its cells and stops at its final report. The pump check has a deck of its own. The medra run takes two and a half times the cores, so every spec run starts at once, with every bench but the loop niced.
+     - ``/usr/bin/time -v`` around a clean clone's ``.ci/run``, with the CPU of each bench and fault (``doc/benches.rst``, CI run). The run of 8e0ea9c took 29 min 36 s and 13,196 s, against 43 min 10 s and 18,568 s for 5b1012f and 56 min 52 s and 20,371 s for e00a560.
    * - Q7
      - The loop bench's transistor run at ``ss_bcs`` at the bottom of the range (28.8 to 28.85) gives one sign error in 11 corrections. The run releases the loop 7 ns after the oscillator starts, and the start-up moves the mean of vctrl from its 0.438 V preset to about 0.465 V, because the varactors' charge lands on C2 and reaches C1 only through R1. The first divider edge then comes 82 ps early instead of 300 ps late, every correction is a down pulse, and the last, 134 ps early, reads +0.14 mV while C1 pulls vctrl up between pulses. At tt, ss and ff the preset error outweighs the kick, so CI passes.
      - moderate

@@ -15,33 +15,33 @@ Medra is a spread-spectrum clock generator for a system-on-chip on IHP SG13G2 1.
 
 ## Results
 
-The table holds every row of the specification as `signoff/medra.limits.toml` locks it, with the worst figure at each corner. Every figure comes from the clean-clone CI run of commit 4a75cb7 (`signoff run signoff/medra.toml`), in which every bench simulated the schematic blocks with the extracted tank. The `loop` bench's rows come from `signoff sim signoff/medra.toml loop --corner C` on commit 0c3564c, which judges the transistor run's corrections by the filter's net charge and runs that bench in about 60% of its former CPU time (`doc/benches.rst`, Bench time). "Model" is the sampled loop model on the block parameters that the `model` bench measured at that corner, and "transistors" is an ngspice run of the blocks themselves. The jitter is an estimate, because ngspice's transient analysis is noiseless. The logic and flow rows have no corner of their own and are judged in the tt column, and the flow times its own slow and fast Liberty corners.
+The table holds every row of the specification as `signoff/medra.limits.toml` locks it, with the worst figure at each corner. Every figure comes from the clean-clone CI run of commit 8e0ea9c (`signoff run signoff/medra.toml`), in which every bench simulated the schematic blocks with the extracted tank. "Model" is the sampled loop model on the block parameters that the `model` bench measured at that corner, and "transistors" is an ngspice run of the blocks themselves. The jitter is an estimate, because ngspice's transient analysis is noiseless. The logic and flow rows have no corner of their own and are judged in the tt column, and the flow times its own slow and fast Liberty corners.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| `band_low` | ≤ 3.60 GHz | 3.435 GHz | 3.461 GHz | 3.387 GHz | model, `model` bench |
-| `band_high` | ≥ 3.76 GHz | 3.934 GHz | 4.030 GHz | 3.824 GHz | model, `model` bench |
-| `band_overlap` | ≥ 1/3 of a band | 0.641 | 0.564 | 0.733 | model, `model` bench |
-| `relock` | ≤ 3.0 µs | 2.00 µs | 2.16 µs | 1.62 µs | model, `model` bench |
-| `bandwidth` | 1.2 to 2.0 MHz | 1.56 to 1.78 MHz | 1.50 to 1.80 MHz | 1.54 to 1.78 MHz | model, `model` bench, every lock point |
-| `phase_margin` | ≥ 50° | 58.7° | 57.3° | 60.2° | model, `model` bench, every lock point |
-| `spread_depth` | 0.45 to 0.55% | 0.502 to 0.508% | 0.502 to 0.507% | 0.502 to 0.508% | model, `model` bench |
-| `profile_error` | ≤ 5% of the depth | 1.72% | 1.58% | 1.80% | model, `model` bench |
-| `jitter` | ≤ 2.0 ps at tt | 3.23 ps, missed | | | estimate, `jitter` bench (3.2275 ps in the CI run of 5b1012f) |
-| `ref_spur` | ≤ −42 dBc | −71.41 dBc | −70.03 dBc | −72.64 dBc | transistors, `spur` bench |
-| `ref_spur_mismatch` | ≤ −42 dBc, 10 samples | −74.53 to −69.55 dBc | | | transistors, `spur` bench |
-| `power` | ≤ 50 mW at tt | 8.96 mW | | | transistors, `loop` bench, transistor run (0c3564c) |
-| `lock_typical` | ≤ 100 ppm at tt | 24.6 ppm | | | transistors, `loop` bench, settling run (0c3564c) |
-| `lock` | ≤ 100 ppm | 24.6 ppm | 30.3 ppm | 21.4 ppm | transistors, `loop` bench, settling run (0c3564c) |
-| `core_clock` | 1.99 to 2.01 | 2.00000 | 2.00000 | 1.99999 | transistors, `loop` bench, transistor run (0c3564c) |
-| `model_agreement` | ≤ 20% of the step | 3.2% | 3.6% | 4.4% | model against the settling run, `loop` bench (0c3564c) |
+| `band_low` | ≤ 3.60 GHz | 3.457 GHz | 3.485 GHz | 3.404 GHz | model, `model` bench |
+| `band_high` | ≥ 3.76 GHz | 4.000 GHz | 4.097 GHz | 3.889 GHz | model, `model` bench |
+| `band_overlap` | ≥ 1/3 of a band | 0.765 | 0.713 | 0.824 | model, `model` bench |
+| `relock` | ≤ 3.0 µs | 1.82 µs | 2.16 µs | 1.57 µs | model, `model` bench |
+| `bandwidth` | 1.2 to 2.0 MHz | 1.54 to 1.67 MHz | 1.49 to 1.67 MHz | 1.59 to 1.71 MHz | model, `model` bench, every lock point |
+| `phase_margin` | ≥ 50° | 56.9° | 55.9° | 57.9° | model, `model` bench, every lock point |
+| `spread_depth` | 0.45 to 0.55% | 0.502 to 0.507% | 0.502 to 0.506% | 0.502 to 0.507% | model, `model` bench |
+| `profile_error` | ≤ 5% of the depth | 1.58% | 1.49% | 1.61% | model, `model` bench |
+| `jitter` | ≤ 2.0 ps at tt | 3.01 ps, missed | | | estimate, `jitter` bench |
+| `ref_spur` | ≤ −42 dBc | −70.16 dBc | −68.39 dBc | −71.95 dBc | transistors, `spur` bench |
+| `ref_spur_mismatch` | ≤ −42 dBc, 10 samples | −71.69 to −68.51 dBc | | | transistors, `spur` bench |
+| `power` | ≤ 50 mW at tt | 8.83 mW | | | transistors, `loop` bench, transistor run |
+| `lock_typical` | ≤ 100 ppm at tt | 21.0 ppm | | | transistors, `loop` bench, settling run |
+| `lock` | ≤ 100 ppm | 21.0 ppm | 29.5 ppm | 19.8 ppm | transistors, `loop` bench, settling run |
+| `core_clock` | 1.99 to 2.01 | 1.99998 | 1.99999 | 1.99998 | transistors, `loop` bench, transistor run |
+| `model_agreement` | ≤ 20% of the step | 2.2% | 3.6% | 4.2% | model against the settling run, `loop` bench |
 | `logic_bench` | 0 failures | 0 | | | RTL in Icarus, `make logic` |
 | `logic_cases` | ≥ 6 cases | 18 | | | RTL in Icarus, `make logic` |
 | `logic_reset` | 0 unknown outputs | 0 | | | RTL in Icarus, `make logic` |
 | `flow_routing` | 0 violations | 0 | | | OpenROAD, `make flow` |
-| `flow_slack_slow` | ≥ 0 ns | 0.267 ns | | | OpenROAD, `make flow`, slow Liberty corner |
-| `flow_slack_fast` | ≥ 0 ns | 0.112 ns | | | OpenROAD, `make flow`, fast Liberty corner |
-| `jitter_stretch` (stretch) | ≤ 1.5 ps at tt | 3.23 ps, missed | | | estimate, `jitter` bench |
+| `flow_slack_slow` | ≥ 0 ns | 0.258 ns | | | OpenROAD, `make flow`, slow Liberty corner |
+| `flow_slack_fast` | ≥ 0 ns | 0.107 ns | | | OpenROAD, `make flow`, fast Liberty corner |
+| `jitter_stretch` (stretch) | ≤ 1.5 ps at tt | 3.01 ps, missed | | | estimate, `jitter` bench |
 | `standby_power` (stretch) | ≤ 0.3 mW at tt | 0.0210 mW | | | transistors, inside the `model` bench |
 
 The drawn tank is signed off on its own by `signoff run signoff/tank.toml` on Magic's extraction, and that configuration ended SIGNOFF PASS in the same CI run. The varactor's rows are stretch rows without a limit, which record its figures.
@@ -49,11 +49,11 @@ The drawn tank is signed off on its own by `signoff run signoff/tank.toml` on Ma
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
 | DRC errors, LVS | 0, match | 0, match (107 devices, 12 ports) | | | extracted, `signoff run signoff/tank.toml` |
-| `band_overlap` of the tank | ≥ 1/3 of a band | 0.743 | 0.676 | 0.799 | extracted, `tank` bench |
-| Varactor Cmax/Cmin, ideal short / virtual ground (stretch) | recorded only | 3.48 / 3.45 | 3.27 / 3.24 | 3.69 / 3.66 | extracted, `varactor` bench |
-| Varactor least Q, ideal short / virtual ground (stretch) | recorded only | 14.8 / 14.9 | 14.3 / 14.4 | 14.3 / 14.4 | extracted, `varactor` bench |
+| `band_overlap` of the tank | ≥ 1/3 of a band | 0.829 | 0.785 | 0.866 | extracted, `tank` bench |
+| Varactor Cmax/Cmin, ideal short / virtual ground (stretch) | recorded only | 3.49 / 3.46 | 3.28 / 3.24 | 3.70 / 3.67 | extracted, `varactor` bench |
+| Varactor least Q, ideal short / virtual ground (stretch) | recorded only | 14.8 / 14.8 | 14.2 / 14.3 | 14.1 / 14.1 | extracted, `varactor` bench |
 
-The jitter row is missed. Its largest share is the modulator's quantization, 2.42 ps alone from its long-run density, which the next change to the design is meant to cancel in the pump, together with a filter on the oscillator's tail (design review, Review of the complete design). The cancellation's requantiser (`doc/qnc.rst`) and current DAC (`doc/qnc_dac.rst`) are built as leaves and not yet in the loop. The same filter is to settle the oscillator's start-up at slow transistors and −40 °C, where the tail gate now recovers for more than 100 ns through the core's enable switch (`doc/failures.rst`). The crossings of process, supply, temperature and passives, run outside CI by `make crossings`, meet every model row, and so does a chip searched and calibrated at one end of the temperature range and run with its codes held at the other, both at one supply (the `drift` bench's rows) and with the supply moving the other way (`doc/crossings.rst`, `doc/tuning.rst`). The tank's tuning plan, with its coverage and lock points at every corner and crossing, is in `doc/tuning.rst`. Every open item is in `signoff/pending`.
+The jitter row is missed. Its largest share is the modulator's quantization, 2.23 ps alone from its long-run density, which the next change to the design is meant to cancel in the pump, together with a filter on the oscillator's tail (design review, Review of the complete design). The cancellation's requantiser (`doc/qnc.rst`) and current DAC (`doc/qnc_dac.rst`) are built as leaves and not yet in the loop. The same filter is to settle the oscillator's start-up at slow transistors and −40 °C, where the tail gate now recovers for more than 100 ns through the core's enable switch (`doc/failures.rst`). The crossings of process, supply, temperature and passives, run outside CI by `make crossings`, meet every model row, and so does a chip searched and calibrated at one end of the temperature range and run with its codes held at the other, both at one supply (the `drift` bench's rows) and with the supply moving the other way (`doc/crossings.rst`, `doc/tuning.rst`). The tank's tuning plan, with its coverage and lock points at every corner and crossing, is in `doc/tuning.rst`. Every open item is in `signoff/pending`.
 
 Every figure's run, with the blocks' own figures and the bench times, is in `doc/results.rst`.
 
@@ -70,7 +70,7 @@ Both first install the Python packages of `requirements.txt`, cocotb among them.
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command installed on the design machines, which the project needs but does not contain. `signoff run signoff/medra.toml` runs every check of the configuration, whose locked part `signoff/medra.limits.toml` holds the corners and the specification's rows, and `signoff run signoff/tank.toml` signs off the drawn tank with `signoff/tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which states the reason for each open item. In the CI run of commit 4a75cb7, whose figures the table gives, `signoff/medra.toml` ended SIGNOFF OPEN with 21 of its 22 binding rows met and five of its six planted faults caught, the jitter row and one fault being pending, and `signoff/tank.toml` ended SIGNOFF PASS. The benches have since been cut down (a spur bench that counts distant bands early, the jitter estimate as its own `jitter` bench at tt, a shorter model sweep, a lean loop bench, a faster flow and a pump check of its own), but CI still takes longer than the 30 minutes and 15,000 s of CPU that it aims at. The clean-clone CI run of 5b1012f took 43 minutes and 18,568 s of CPU and failed on one wrong sign in the loop bench's transistor run at ss. A clean-clone CI run of e00a560, with the transistor deck back at ngspice's default trtol and the older schedule of one and a half times the cores at normal priority, was green (21 of 22 rows met, the jitter row pending, five of six faults caught, the tank SIGNOFF PASS) in 57 minutes and 20,371 s of CPU, 43 minutes of it the spec group, so the schedule of 5b1012f, every spec run at once with every bench but the loop niced, was taken back. Each bench's CPU time in those runs is in `doc/benches.rst`, CI run, and the item stands in `signoff/pending` as `ci_time`. The loop bench has since judged each correction by the filter's net charge, which the integration tolerance cannot turn, so its transistor deck runs at `xtrtol` 100, and the bench takes about 60% of its former CPU time (0c3564c).
+The project's sign-off is the `signoff` command installed on the design machines, which the project needs but does not contain. `signoff run signoff/medra.toml` runs every check of the configuration, whose locked part `signoff/medra.limits.toml` holds the corners and the specification's rows, and `signoff run signoff/tank.toml` signs off the drawn tank with `signoff/tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which states the reason for each open item. In the clean-clone CI run of commit 8e0ea9c, whose figures the table gives, `signoff/medra.toml` ended SIGNOFF OPEN with 21 of its 22 binding rows met and five of its six planted faults caught, the jitter row and one fault being pending, and `signoff/tank.toml` ended SIGNOFF PASS. That run, `.ci/run` on 8 cores with an empty HOME, took 29 min 36 s of wall time and 13,196 s of CPU (user and system), within the 30 minutes and 15,000 s that CI is held to, though with only 24 s of wall time to spare; each bench's CPU time is in `doc/benches.rst`, CI run.
 
 Six planted faults of `signoff/medra.toml` and one of `signoff/tank.toml` check that the sign-off catches a designer's slip (design review, Planted faults). The bandwidth row no longer catches the pump's half-width down base, since the loop keeps 25% above its lower limit, so that fault is listed in `signoff/pending`, and the same slip is caught by the pump's own up/down match check, `make check-pump`. The benches, the CI run's times and the release check are described in `doc/benches.rst` and `doc/results.rst`.
 
