@@ -683,14 +683,20 @@ def test_run_fails_without_its_estimate_or_against_it(tmp_path, estimate, whole_
         bench.run(-25e-12, 1e-15)
 
 
-def test_search_steps_on_the_secant_to_the_farthest_run():
-    # the charges of sample 2 at tt, whose last two runs scatter by a few tenths of a fC against the slope
-    answers = iter([(37.427e-15, False), (4.045e-15, False), (0.932e-15, True), (-0.2e-15, True)])
-    asked = []
+def scripted(answers):
+    """A charge function that gives the answers in turn and keeps the offsets it was asked at."""
+    answers, asked = iter(answers), []
 
     def charge(offset):
         asked.append(offset)
         return next(answers)
+
+    return charge, asked
+
+
+def test_search_steps_on_the_secant_to_the_farthest_run():
+    # the charges of sample 2 at tt, whose last two runs scatter by a few tenths of a fC against the slope
+    charge, asked = scripted([(37.427e-15, False), (4.045e-15, False), (0.932e-15, True), (-0.2e-15, True)])
 
     offset, points = spur.search_offset(charge, -25e-12, 1.19e-3)
     assert len(points) == 3 and offset == asked[-1]
@@ -701,12 +707,8 @@ def test_search_steps_on_the_secant_to_the_farthest_run():
 
 def test_search_steps_on_a_near_secant_over_a_long_way():
     # the replica fault at tt: the charge bends over 1.4 ns, so the far runs would aim the last step wrong
-    answers = iter([(-1795.3e-15, False), (-259.5e-15, False), (10.9e-15, False), (-3.2e-15, True), (0.1e-15, True)])
-    asked = []
-
-    def charge(offset):
-        asked.append(offset)
-        return next(answers)
+    charge, asked = scripted([(-1795.3e-15, False), (-259.5e-15, False), (10.9e-15, False), (-3.2e-15, True),
+                              (0.1e-15, True)])
 
     offset, points = spur.search_offset(charge, -25e-12, 1.2e-3)
     assert len(points) == 5 and offset == asked[-1]
