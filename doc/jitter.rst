@@ -10,61 +10,74 @@ The ``jitter`` bench (``medra/jitter_bench.py``) estimates the integrated random
 Lock point
 ----------
 
-The bench finds the lock point as the logic does. The band comes from the binary search and its neighbour check against the spread's centre, 29.6 × (1 − 0.0025) × 125 MHz, with the oscillator counted at the measured mid tap, one band a run (``characterise.search_band``). The outer taps are counted in one run that keeps the tank's voltages for its common mode, and the pump code is the calibration rule of ``medra/design.py`` on the chord that holds the lock count. Beside that run the lock band is run at three control voltages 50 mV apart, centred where the nominal gain of 212 MHz/V puts 3.7 GHz from the mid tap. The PCHIP curve through them gives the lock point's control voltage and the oscillator's gain there. Where 3.7 GHz falls outside the three points, three more are run around the point that the taps and those points give.
+The bench finds the lock point as the logic does. The band comes from the binary search and its neighbour check against the spread's centre, 29.6 × (1 − 0.0025) × 125 MHz, with the oscillator counted at the measured mid tap, one band a run (``characterise.search_band``). The outer taps are counted in one run that keeps the tank's voltages for its common mode, and the pump code is the calibration rule of ``medra/design.py`` on the chord that holds the lock count. Beside that run the lock band is run at three control voltages 50 mV apart, centred where the nominal gain of 312 MHz/V puts 3.7 GHz from the mid tap. The PCHIP curve through them gives the lock point's control voltage and the oscillator's gain there. Where 3.7 GHz falls outside the three points, three more are run around the point that the taps and those points give.
 
 The oscillator's noise deck then takes one ngspice process, and a second process runs, one after the other, the pump at the lock code with its output at the lock point, the filter alone, the filter with its loads (the tank at the lock band, the idle pump and the released precharge) at the lock point and 50 mV either side, the detector's reset width, the divider's first edge and delay at the lock band and point, and the pump's and divider's noise decks. The bench never runs more than two ngspice processes. Its corner folder keeps ``lock.json`` and ``parameters.json``, which hold the lock band's curve alone. Only the lock code's pump is measured, so every code of that file carries its two currents, and the estimate reads them from the lock point.
 
 Results
 -------
 
-``signoff sim signoff/medra.toml jitter --corner tt --out build/runs/jitter_final`` on commit d7de325 (schematic blocks, extracted tank) gives ``jitter_ps`` = 3.2275 ps. The lock point is band 6, pump code 9 and 0.4224 V, where the oscillator gains 193.1 MHz/V, C2 with its loads is 1.577 pF and the pump gives 83.02 µA up and 83.31 µA down. The shares of the variance are 55.7% from the modulator's quantization (2.41 ps alone), 16.8% from the bias, 14.4% from the oscillator's slow noise, 12.8% from the pump, 0.2% from the filter resistor, 0.1% from the oscillator's white noise and 0.03% from the divider. The mismatch fold adds 0.01%. The bench took 495 s of CPU time and 385 s of wall time (``cpu_total_s``, ``wall_s``), of which the three noise decks and the estimate's Python took 281 s (``jitter_cpu_s``) and the characterisation 215 s, on the 8-core machine while other runs kept its load between 7 and 17, so these times can scatter by a quarter.
-
-The same figure from the ``model`` bench, which ran the estimate after its rows, is compared below. That column comes from ``signoff sim`` of the ``model`` bench at tt on commit 4a65510, with ``--workers 2`` (``build/runs/model_before``), and equals the CI run of 4a75cb7 in every printed figure of the estimate but the CPU time.
+The clean-clone CI run of 8e0ea9c ran the bench at tt inside ``signoff run signoff/medra.toml`` (``python3 -m medra.jitter_bench``, schematic blocks, extracted tank) and gave ``jitter_ps`` = 3.0131 ps. The lock point is band 7, pump code 8 and 0.3892 V, where the oscillator gains 303.2 MHz/V, C2 with its loads is 1.965 pF and the pump gives 53.74 µA up and 53.95 µA down. The three points of the lock band, at 0.339, 0.389 and 0.439 V, held 3.7 GHz between them, so no further points were run. The bench took 503 s of CPU time and 1150 s of wall time (``cpu_total_s``, ``wall_s``), of which the three noise decks and the estimate's Python took 281 s (``jitter_cpu_s``) and the characterisation 223 s, while the other runs of the sign-off shared the machine.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20
 
+   * - Source
+     - Share of the variance
+     - rms jitter alone
+   * - Modulator quantization
+     - 55.0%
+     - 2.23 ps
+   * - Pump
+     - 17.8%
+     - 1.27 ps
+   * - Bias, through the oscillator's tail and the pump
+     - 14.2%
+     - 1.14 ps
+   * - Oscillator, slow noise (1/f³)
+     - 12.2%
+     - 1.05 ps
+   * - Filter resistor
+     - 0.59%
+     - 0.23 ps
+   * - Oscillator, white noise (1/f²)
+     - 0.12%
+     - 0.10 ps
+   * - Divider
+     - 0.03%
+     - 0.05 ps
+   * - Fold of the pump's mismatch
+     - 0.01%
+     - 0.03 ps
+   * - Total (``jitter_ps``)
+     - 
+     - 3.01 ps
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 30
+
    * - Figure
-     - ``model`` bench
-     - ``jitter`` bench
-   * - Band, pump code
-     - 6, 9
-     - 6, 9
-   * - Lock point
-     - 0.4199 V
-     - 0.4224 V
-   * - Oscillator gain there
-     - 193.7 MHz/V
-     - 193.1 MHz/V
-   * - C2 with its loads
-     - 1.566 pF
-     - 1.577 pF
-   * - Pump up and down at code 9
-     - 83.04, 83.32 µA (at 0.40 V)
-     - 83.02, 83.31 µA (at the lock point)
-   * - Divider delay
-     - 0.6889 ns
-     - 0.6891 ns
-   * - ``jitter_ps``
-     - 3.2337 ps
-     - 3.2275 ps
-   * - Modulator's share alone
-     - 2.42 ps
-     - 2.41 ps
-   * - Γrms, Γdc
-     - 0.5201, 0.2562
-     - 0.5206, 0.2566
-   * - CPU time of the estimate (``jitter_cpu_s``)
-     - 347 s
-     - 281 s
-   * - CPU time of the bench, whole
-     - 944 s (16 tuning curves, the model's rows and the standby power included)
-     - 495 s
+     - Value
+   * - Oscillator in the deck, at the lock point
+     - 3.7032 GHz
+   * - Γrms, Γdc of a kick into p
+     - 0.479, 0.210
+   * - q_max (single-ended tank capacitance times swing)
+     - 1.30 pC
+   * - L(1 MHz) at the oscillator in the closed loop, every source
+     - −92.8 dBc/Hz
+   * - L(1 MHz) at the oscillator in the closed loop, the oscillator's white sources alone
+     - −120.5 dBc/Hz
+   * - Pump time per cycle with both halves on, up alone, down alone
+     - 555, 45.5, 45.5 ps
+   * - Divider delay at the lock band and point
+     - 0.6892 ns
 
-The estimate is 0.19% lower. The band search on measured points picks band 6, as ``model.search_band`` does on the ``model`` bench's curves, and the calibration gives the same code. The tuning runs, each started at its own control voltage, read the band about 150 ppm below the curve through the ``model`` bench's stepped sweep (3.69604 GHz at the mid tap, against the 3.69659 GHz that the curve gives there), so the lock point sits 2.5 mV higher. C2 with its loads is measured at the lock point, where the ``model`` bench interpolates between 0.35 and 0.45 V, and the gain comes from points 50 mV apart rather than 150 mV. Recomputed with ``jitter.estimate`` on the ``jitter`` bench's folder, the ``model`` bench's gain alone gives 3.2308 ps, its C2 alone 3.2320 ps, and its gain, C2 and pump currents together 3.2355 ps, so the loop's values account for −0.25% and the noise decks at the new lock point for +0.06%. The divider delay changes nothing at four digits. The estimate's own CPU time fell because the noise tables are now read in a few seconds: its Python took 6.6 s here against 83 s in the ``model`` bench's run, with the same figures.
+The ``pn_1mhz_*`` figures that the bench prints are at the oscillator, and the plot (``doc/figures/phase_noise.png``) is at the core clock, 6 dB lower.
 
-The ``model`` bench at tt in the clean-clone CI run of 4a75cb7 gave ``jitter_ps`` = 3.2337 ps, in 384 s of CPU, with every figure of the table below. The same estimate recomputed with ``--from-folder`` from the ``model`` bench's tt run folder of 3d01fd7 (schematic blocks with the extracted tank, the decks' outputs of that run) gives 3.23 ps at the lock point of band 6, pump code 9 and 0.420 V. That run printed 3.10 ps, with the modulator's share read from the first window after reset and the filter's C2 alone. The shares of the variance are 56.1% from the modulator's quantization, 16.6% from the bias, 14.2% from the oscillator's slow noise, 12.8% from the pump, 0.2% from the filter resistor, 0.1% from the oscillator's white noise and 0.03% from the divider. The mismatch fold adds 0.01%. The modulator's figures are below, all from the same recomputation.
+The modulator's figures below come from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -75,98 +88,33 @@ The ``model`` bench at tt in the clean-clone CI run of 4a75cb7 gave ``jitter_ps`
      - Value
    * - Modulator's random share, long-run density of 32 windows
      - ``jitter_quantization_ps``
-     - 2.42 ps
+     - 2.23 ps
    * - Closed form of a MASH 1-1 through the same loop
      - ``jitter_quantization_closed_form_ps``
-     - 2.39 ps
+     - 2.19 ps
    * - One window of 131072 cycles, least and most
      - ``jitter_quantization_window_min_ps``, ``_max_ps``
-     - 1.34, 3.01 ps
-   * - The first window after reset
-     - read by hand from the same windows
-     - 2.11 ps
+     - 1.25, 2.93 ps
    * - Swept fractional spur, the window that it lifts most
      - ``jitter_fractional_spur_dbc``, ``_ps``
-     - −30.7 dBc, 1.78 ps
+     - −30.1 dBc, 1.90 ps
    * - Frequency at which that window stands highest above the mean
      - ``jitter_fractional_spur_mhz``
-     - 2.67 MHz
-   * - Pump's up less down current over their mean, code 9
+     - 2.24 MHz
+   * - Pump's up less down current over their mean, code 8
      - ``jitter_pump_mismatch_pct``
-     - −0.34%
+     - −0.38%
    * - Modulator's share in the sampled loop, equal and measured currents
      - ``jitter_quantization_equal_currents_ps``, ``jitter_quantization_measured_currents_ps``
-     - 2.38, 2.37 ps
+     - 2.15, 2.14 ps
    * - Fold of the pump's mismatch
      - ``jitter_mismatch_fold_ps``
      - 0.03 ps
-   * - Fold at 1, 2 and 5% of mismatch, same loop and run (by hand with ``jitter.mismatch_fold``)
-     - 
-     - 0.09, 0.17, 0.42 ps
    * - CPU time of the modulator's parts (the MASH run, its densities and the two sampled runs)
      - ``jitter_modulator_cpu_s``
-     - 3.0 s, up to 5.5 s on a busy machine
+     - 2.9 s
 
-The loop takes C2 with its loads at the lock point, 1.57 pF here against the filter's own 1.00 pF, as the model's rows do. With the filter's C2 alone, as that run took it, the same recomputation gives 2.92 ps for the modulator's share, 2.92 ps for its closed form and 3.58 ps in all.
-
-The ``model`` bench at tt in the clean-clone CI run of e87c21b, on the tank of equal unit bits with G0 = 188 and a 1.0 pF C2, gives 3.10 ps at the lock point of band 6, pump code 9 and 0.420 V, where the oscillator gains 193.6 MHz/V. Its shares of the variance are 55.4% from the modulator's quantization (2.30 ps alone), 16.4% from the bias (1.25 ps), 14.0% from the oscillator's slow noise (1.16 ps) and 13.9% from the pump (1.15 ps), with Γrms 0.520, Γdc 0.256 and q_max 1.28 pC. The tables below come from the earlier design, before those changes. The CI run of 1da971f, with the oscillator decks on KLU, gave 3.0961 ps against 3.0958 ps, with the same shares to 0.1 points and the same impulse sensitivity (0.5201 rms, 0.2562 dc), in 305 s of CPU for the estimate against 1158 s.
-
-The figures come from ``signoff sim`` of the ``model`` bench at tt (run ``build/runs/model.tt``, see below), with the extracted tank and the other blocks as schematics. The lock point is band 9, pump code 7 and 0.494 V, where the oscillator gains 138.8 MHz/V and the loop crosses over at 1.55 MHz with 61.4° of margin.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20
-
-   * - Source
-     - Share of the variance
-     - rms jitter alone
-   * - Modulator quantization
-     - 49.9%
-     - 1.99 ps
-   * - Bias, through the oscillator's tail and the pump
-     - 20.9%
-     - 1.29 ps
-   * - Oscillator, slow noise (1/f³)
-     - 17.9%
-     - 1.19 ps
-   * - Pump
-     - 11.0%
-     - 0.93 ps
-   * - Filter resistor
-     - 0.15%
-     - 0.11 ps
-   * - Oscillator, white noise (1/f²)
-     - 0.14%
-     - 0.10 ps
-   * - Divider
-     - 0.04%
-     - 0.05 ps
-   * - Total (``jitter_ps``)
-     - 
-     - 2.81 ps
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 30
-
-   * - Figure
-     - Value
-   * - Oscillator in the deck, at the lock point
-     - 3.7019 GHz
-   * - Γrms, Γdc of a kick into p
-     - 0.504, 0.256
-   * - q_max (single-ended tank capacitance times swing)
-     - 1.29 pC
-   * - L(1 MHz) at the oscillator in the closed loop, every source
-     - −92.2 dBc/Hz
-   * - L(1 MHz) at the oscillator in the closed loop, the oscillator's white sources alone
-     - −120.3 dBc/Hz
-   * - Pump time per cycle with both halves on, up alone, down alone
-     - 555, 43.6, 43.6 ps
-   * - CPU time of the estimate (three ngspice runs and the Python)
-     - 445 s
-
-The ``pn_1mhz_*`` figures that the bench prints are at the oscillator, and the plot (``doc/figures/phase_noise.png``) is at the core clock, 6 dB lower.
+The loop takes C2 with its loads at the lock point, 1.965 pF against the filter's own 0.998 pF, as the model's rows do.
 
 Method
 ------
@@ -200,9 +148,9 @@ Pump mismatch
 Shortfall
 ---------
 
-The ``jitter`` bench's estimate misses the 2.0 ps row by 1.23 ps and the 1.5 ps stretch row by 1.73 ps. The analysis below was made on the earlier design's run of 2.81 ps. The modulator's quantization alone nearly reaches the limit, and the slow noise of the bias and of the oscillator, up-converted through the ISF's dc term, comes next. The pump's share comes mostly from the 555 ps per cycle that the detector's reset holds both halves on.
+The ``jitter`` bench's estimate misses the 2.0 ps row by 1.01 ps and the 1.5 ps stretch row by 1.51 ps. The modulator's quantization alone exceeds the limit, and the pump, the bias and the oscillator's slow noise come next, the last two up-converted through the ISF's dc term. The pump's share comes mostly from the 555 ps per cycle that the detector's reset holds both halves on.
 
-Three changes were analysed on the run's parameters with the estimate's own functions, every other source held and the pump's noise scaled with its current (by hand, not by the bench):
+Three changes were analysed with the estimate's own functions on the ``model`` bench's run at tt recorded in 688551d (``build/runs/model.tt``), which gave 2.81 ps, every other source held and the pump's noise scaled with its current (by hand, not by the bench). That design's tank had 30 varactor units a side and unequal band bits, its lock point lay in band 9 at code 7, 0.494 V and 138.8 MHz/V, and its quantization gave 1.99 ps alone. The analysis has not been rerun on the present design.
 
 .. list-table::
    :header-rows: 1
@@ -229,12 +177,12 @@ Three changes were analysed on the run's parameters with the estimate's own func
      - 1.55 MHz
      - 61.4°
 
-None of them closes the gap. The quantization lies mostly near the crossover, where a third pole adds peaking, and a lower bandwidth lets more of the oscillator's slow noise through while the worst lock points would leave the 1.2 MHz window. Closing the gap needs the quantization cancelled, which the plan names as the mode for the stretch row (a pump DAC driven by the modulator's error), and the bias's noise kept out of the tail. A 10 dB cancellation with a 150 ps reset gives 1.94 ps, and 1.26 ps if the slow sources are also as small as the cross-check below suggests. The bias reaches the tank through the tail mirror's gain of 60. F4 left the tail's gate without a filter to keep start-up fast, and a filter there would have to keep that.
+None of them closed the gap there. The quantization lies mostly near the crossover, where a third pole adds peaking, and a lower bandwidth lets more of the oscillator's slow noise through while the worst lock points would leave the 1.2 MHz window. Closing the gap needs the quantization cancelled, which the plan names as the mode for the stretch row (a pump DAC driven by the modulator's error), and the bias's noise kept out of the tail. On that design a 10 dB cancellation with a 150 ps reset gave 1.94 ps, and 1.26 ps if the slow sources are also as small as the cross-check below suggests. The bias reaches the tank through the tail mirror's gain of 60. F4 left the tail's gate without a filter to keep start-up fast, and a filter there would have to keep that.
 
 Cross-check of the dc term
 --------------------------
 
-A run by hand with the same corner's files held 10 µA into each of p and n of one twin from 14 ns on and moved its frequency by 339 kHz against the other. The ISF's dc term gives 631 kHz for the same current, so the slow sources' shares (oscillator flicker and most of the bias) may be high by a factor of about 3.5 in variance. With them scaled down by that factor the estimate would read 2.40 ps. The dc term is not an artefact of the kicks' window: a second run by hand with the kicks 24 periods apart gave 0.28 to 0.29 over windows of 6 to 18 periods, against 0.26 and 0.27 over 6 and 3 periods in the bench's run. The cause of the difference is not found. The bench prints the ISF figure, which is the method above, and the difference is left open.
+Two runs were made by hand on the design of 688551d with the files of its tt run, and have not been rerun on the present design, whose bench reads a Γdc of 0.210. The first held 10 µA into each of p and n of one twin from 14 ns on and moved its frequency by 339 kHz against the other. The ISF's dc term gave 631 kHz for the same current, so the slow sources' shares (oscillator flicker and most of the bias) may be high by a factor of about 3.5 in variance. With them scaled down by that factor the estimate of that design would have read 2.40 ps. The dc term is not an artefact of the kicks' window. The second run, with the kicks 24 periods apart, gave a dc term of 0.28 to 0.29 over windows of 6 to 18 periods, against 0.26 and 0.27 over 6 and 3 periods in the bench's run. The cause of the difference is not found. The bench prints the ISF figure, which is the method above, and the difference is left open (``isf_dc_term`` in ``signoff/pending``).
 
 What was run
 ------------
@@ -246,26 +194,17 @@ What was run
    * - Run
      - Folder
      - CPU time
-   * - ``signoff sim signoff/medra.toml jitter --corner tt --out build/runs/jitter_final``, d7de325
-     - ``build/runs/jitter_final``
-     - 495 s, of which the estimate 281 s (385 s of wall time)
-   * - ``signoff sim build/dev_model.toml model --corner tt --out build/runs/model_before``, 4a65510, a copy of ``signoff/medra.toml`` whose only change gives the model bench ``--workers 2``
-     - ``build/runs/model_before``
-     - 944 s, of which the estimate 347 s (741 s of wall time)
-   * - ``jitter.estimate`` on the ``jitter`` bench's folder with the ``model`` bench's gain, C2 and pump currents, no ngspice
-     - ``build/runs/jitter_final``, read only
-     - a few seconds each
-   * - ``signoff sim build/dev.toml model --corner tt --out build/runs/model.tt``, a copy of ``signoff/medra.toml`` whose only change gives the model bench ``--workers 2``, to keep within two ngspice processes
+   * - ``signoff run signoff/medra.toml`` in the clean-clone CI run of 8e0ea9c, its ``jitter`` bench at tt (``python3 -m medra.jitter_bench``)
+     - ``build/signoff/medra/spec/jitter/tt`` of that clone
+     - 503 s, of which the estimate 281 s (1150 s of wall time)
+   * - ``signoff sim build/dev.toml model --corner tt --out build/runs/model.tt``, recorded in 688551d, a copy of ``signoff/medra.toml`` whose only change gives the model bench ``--workers 2``, to keep within two ngspice processes
      - ``build/runs/model.tt``
      - 1308.5 s, of which the estimate 445 s (1058 s of wall time)
-   * - ``python3 -m medra.jitter parameters.json --from-folder`` on the ``model`` bench's tt run folder of 3d01fd7, no ngspice
-     - that run's folder, read only
-     - 99 s, of which 3.0 s the modulator's parts and most of the rest the reading of the oscillator's noise table
-   * - The dc injection above, a scratch copy of ``oscillator.sp`` without kicks, tt
+   * - The dc injection above, a scratch copy of ``oscillator.sp`` without kicks, tt, on 688551d
      - ``build/dev_push``
      - 144 s
-   * - ``oscillator.sp`` with the kicks 24 periods apart and two frozen points, tt
+   * - ``oscillator.sp`` with the kicks 24 periods apart and two frozen points, tt, on 688551d
      - ``build/dev_window``
      - 520 s
 
-The committed configuration was not run through ``signoff run``, and the estimate runs at tt only, where the row is set. Left out of the estimate: the noise of ``div2_out``, the first divider cell in CML, the flip-flop's transmission gate on the edge path, the detector, the supply, the spread and the benches' own drive resistors.
+The estimate runs at tt only, where the row is set. Left out of the estimate: the noise of ``div2_out``, the first divider cell in CML, the flip-flop's transmission gate on the edge path, the detector, the supply, the spread and the benches' own drive resistors.

@@ -1,7 +1,7 @@
 Results
 =======
 
-The tank is the one drawn cell. Every bench of ``signoff/medra.toml`` simulates its extracted netlist with the other blocks as schematics, so the loop, model and spur figures below come from that mix unless a row says schematic. Each figure names the run that made it. The tank, model, spur, logic and flow figures come from the clean-clone CI run of commit 1da971f (``signoff run`` of ``signoff/medra.toml`` and ``signoff/tank.toml``), the closed loop's from ``signoff sim`` runs of the ``loop`` bench on 0c3564c, and the block figures from ``signoff sim signoff/medra.toml BENCH --corner C`` runs on the 8-core design machine, one bench a corner, each at the commit its row names. The phase-noise figures are estimates, because ngspice's transient analysis is noiseless. The specification's rows with their worst figures are in the README's table and, at every corner, in the datasheet's Characteristics. The benches that make these figures, and their CPU time, are described in ``doc/benches.rst``.
+The tank is the one drawn cell. Every bench of ``signoff/medra.toml`` simulates its extracted netlist with the other blocks as schematics, so the loop, model, jitter and spur figures below come from that mix. Each figure names the run that made it. The tank, loop, model, standby, jitter, spur, logic and flow figures come from the clean-clone CI run of commit 8e0ea9c (``.ci/run``, which runs ``signoff run`` of ``signoff/medra.toml`` and ``signoff/tank.toml`` on 8 cores), in which every bench of a group shared the machine with the others. The block figures come from ``signoff sim signoff/medra.toml BENCH --corner C`` and ``make`` runs of the leaf benches, each at the commit its row names. The phase-noise figures are estimates, because ngspice's transient analysis is noiseless. The specification's rows with their worst figures are in the README's table and, at every corner, in the datasheet's Characteristics. The benches that make these figures, and their CPU time, are described in ``doc/benches.rst``.
 
 Drawn tank
 ----------
@@ -27,27 +27,27 @@ Drawn tank
      -
      - same
    * - Least band overlap from the tank's capacitance at 3.7 GHz (``tank.band_overlap``)
-     - 0.743
-     - 0.676
-     - 0.799
+     - 0.829
+     - 0.785
+     - 0.866
      - ``tank`` bench, extracted
    * - Tank common mode set by the core
-     - 0.823 V
-     - 0.795 V
-     - 0.854 V
+     - 0.826 V
+     - 0.797 V
+     - 0.858 V
      - ``tank`` bench, oscillator transient
    * - Varactor Cmax/Cmin, ideal short / virtual ground 30 dB down
-     - 3.48 / 3.45
-     - 3.27 / 3.24
-     - 3.69 / 3.66
+     - 3.49 / 3.46
+     - 3.28 / 3.24
+     - 3.70 / 3.67
      - ``varactor`` bench, extracted
    * - Varactor least Q, ideal short / virtual ground
-     - 14.8 / 14.9
-     - 14.3 / 14.4
-     - 14.3 / 14.4
+     - 14.8 / 14.8
+     - 14.2 / 14.3
+     - 14.1 / 14.1
      - ``varactor`` bench, extracted
 
-These come from ``signoff run signoff/tank.toml`` in the clean-clone CI run of 1da971f, which ended SIGNOFF PASS in 592 s of wall time with its layout fault caught. Its figures equal those of the CI run of e87c21b to the digits printed here, the tank bench's common-mode run now on KLU.
+These come from ``signoff run signoff/tank.toml`` in the clean-clone CI run of 8e0ea9c, which ended SIGNOFF PASS in 1147 s of wall time on two cores, with its layout fault caught.
 
 The varactor bench measures one varactor of the pair as a two-port at 3.7 GHz, gate at the tank's common mode, as in "Performance evaluation of CMOS varactors for wireless RF applications", sections 2 and 6 (``doc/figures/varactor.png``). Its least Q lies in the C–V transition near 0.45 V. The layout fault of ``signoff/tank.toml`` (``tests/faults/tank_gate_on_wrong_bit.patch``, bit 1's gate line drawn on bit 2's track) is caught by lvs.
 
@@ -65,14 +65,14 @@ Closed loop on transistors
      - ff
      - Run
    * - Frequency error after settling (``loop.lock_ppm``)
-     - 24.6 ppm
-     - 30.3 ppm
-     - 21.4 ppm
+     - 21.0 ppm
+     - 29.5 ppm
+     - 19.8 ppm
      - ``loop``, settling run
    * - Model against the settling run (``loop.model_error_pct``)
-     - 3.2%
+     - 2.2%
      - 3.6%
-     - 4.4%
+     - 4.2%
      - ``loop``, settling run and model
    * - Division counts right, transistor run
      - 9 of 9
@@ -80,46 +80,44 @@ Closed loop on transistors
      - 9 of 9
      - ``loop``, transistor run
    * - Corrections of the right net charge (errors of 60 ps or more), smallest charge
-     - 11 of 11, 9.33 fC
-     - 11 of 11, 6.13 fC
-     - 8 of 8, 5.45 fC
+     - 8 of 8, 5.08 fC
+     - 8 of 8, 2.82 fC
+     - 5 of 5, 4.60 fC
      - ``loop``, transistor run
    * - Core clock period over oscillator period (``loop.out_ratio``)
-     - 2.00000
-     - 2.00000
+     - 1.99998
      - 1.99999
+     - 1.99998
      - ``loop``, transistor run
    * - Supply power in lock (``loop.power_mw``)
-     - 8.96 mW
-     - 7.42 mW
-     - 10.51 mW
+     - 8.83 mW
+     - 7.31 mW
+     - 10.37 mW
      - ``loop``, transistor run
    * - Lock band, pump code (the logic's code from the same counts)
-     - 6, 9 (9)
-     - 8, 7 (7)
-     - 3, 12 (12)
+     - 7, 8 (8)
+     - 9, 6 (6)
+     - 4, 10 (10)
      - ``loop``, characterisation
    * - Tap counts over 32768 reference cycles, tt
-     - 32633, 32814, 32980
+     - 32612, 32885, 33139
      -
      -
      - ``loop``, characterisation
    * - Bench CPU time, wall time
-     - 1061 s, 9.4 min
-     - 984 s, 9.0 min
-     - 1235 s, 10.8 min
+     - 1041 s, 10.1 min
+     - 966 s, 9.1 min
+     - 1135 s, 11.0 min
      - ``loop``
 
-These figures come from ``signoff sim signoff/medra.toml loop --corner C`` on 0c3564c, one corner at a time on the shared design machine, with the schematic blocks and the extracted tank. That commit judges each correction of the transistor run by the filter's net charge over its reference cycle, runs the transistor deck at ``xtrtol`` 100 and the settling run for 1.9 µs, and counts distant bands early in the search (``doc/benches.rst``, Bench time, which gives every figure before and after). Its bands, codes, counts and division counts equal those of 6513012, and its power lies within 0.025% of that commit's. The clean-clone CI run of 1da971f gave 23.7, 26.3 and 21.8 ppm, model errors of 3.3, 3.6 and 4.6%, 10 of 10, 9 of 9 and 7 of 7 corrections of the right sign on vctrl alone, an output ratio of 1.99999 at every corner and the same power, bands and codes, in 1389, 1188 and 1627 s of CPU beside the other benches. The CI run of e87c21b, before the oscillator decks moved to KLU, gave 23.0 and 21.0 ppm at tt and ff, a model error of 4.5% at ff and the same counts, bands and codes. The settling run holds the detector, pump, filter, precharge and bias on transistors around an oscillator fitted to the lock band at that corner and a divider model, and loads vctrl with the tank, its band switches quasi-static. The transistor run holds every block on transistors for ten reference cycles. The lock transient at typical from that run is ``doc/figures/lock_tt.png``.
+These figures come from the ``loop`` bench (``python3 -m medra.loop``) at tt, ss and ff in the clean-clone CI run of 8e0ea9c, with the schematic blocks and the extracted tank. The bench judges each correction of the transistor run by the filter's net charge over its reference cycle, runs the transistor deck at ``xtrtol`` 100 and the settling run for 1.9 µs after release, and counts distant bands early in the search (``doc/benches.rst``, Closed-loop bench and Bench time). The settling run holds the detector, pump, filter, precharge and bias on transistors around an oscillator fitted to the lock band at that corner and a divider model, and loads vctrl with the tank, its band switches quasi-static. The transistor run holds every block on transistors for ten reference cycles. The lock transient at typical from that run is ``doc/figures/lock_tt.png``.
 
-The bench as cut down in e793328 (``doc/benches.rst``, Bench time) was run with ``signoff sim signoff/medra.toml loop --corner tt`` and ``--corner ff``, blocks on the schematic with the extracted tank. At tt it gave the same lock error (23.659 ppm) and model error (3.303%) as the same command on 4a65510, and at ff the same model error (4.557%) with a lock error of 20.781 against 21.794 ppm, which the same command on 609ea9d brings back to 21.794 ppm (``doc/failures.rst``, Lock figure moved by a bit). Both corners counted 9 of 9 divisions right and judged 11 of 11 (tt) and 8 of 8 (ff) corrections of the right sign, with an output ratio of 1.99999 and 8.9572 and 10.5120 mW of power. The ss corner was not run on that commit.
-
-The bench counts the taps' frequencies as the logic does, over 32768 reference cycles of the running oscillator, and its pump code equals the one that the logic's gain calibration gives from those counts under Icarus at every corner. At ``ss_cold`` the counts read the band about 1% low, because the oscillator is still rising when they start (``startup_drift_slow_cold`` in ``signoff/pending``, ``doc/crossings.rst``).
+The bench counts the taps' frequencies as the logic does, over 32768 reference cycles of the running oscillator, and its pump code equals the one that the logic's gain calibration gives from those counts under Icarus at every corner. At ``ss_cold`` the oscillator is still rising when the counts start, so they read the band low (``startup_drift_slow_cold`` in ``signoff/pending``, ``doc/crossings.rst``).
 
 Loop model
 ----------
 
-The ``model`` bench measures the blocks at its corner, with the extracted tank, and runs the sampled loop model on them (``medra/model.py``). Bandwidth and phase margin are taken at the local gain of every lock point from 28.8 to 30.08 in steps of 0.01, at the top and the bottom of the spread, with the band and pump code that the logic's rules give there and C2 as loaded at that lock point. The figures below come from the CI run of 1da971f. The lock points and codes are read back from its parameters by ``python3 -m medra.bands --read``, and the same rows at the crossings are in ``doc/tuning.rst`` and ``doc/crossings.rst``.
+The ``model`` bench measures the blocks at its corner, with the extracted tank, and runs the sampled loop model on them (``medra/model.py``). Bandwidth and phase margin are taken at the local gain of every lock point from 28.8 to 30.08 in steps of 0.01, at the top and the bottom of the spread, with the band and pump code that the logic's rules give there and C2 as loaded at that lock point. The figures below come from the ``model`` bench (``python3 -m medra.model_bench --workers 2``) in the clean-clone CI run of 8e0ea9c. The lock points and codes are read back by ``python3 -m medra.bands --read`` (``build/v/bands_read_CORNER.log`` of the main tree) from the parameters of ``signoff sim signoff/medra.toml model --corner CORNER --out build/v/model_CORNER`` on ea8bebb, which equal the CI run's ``parameters.json`` at each corner byte for byte. The same rows at the crossings are in ``doc/tuning.rst`` and ``doc/crossings.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -130,39 +128,39 @@ The ``model`` bench measures the blocks at its corner, with the extracted tank, 
      - ff
      - Limit
    * - Lowest and highest frequency over the bank (GHz)
-     - 3.435, 3.934
-     - 3.461, 4.030
-     - 3.387, 3.824
+     - 3.457, 4.000
+     - 3.485, 4.097
+     - 3.404, 3.889
      - ≤ 3.60, ≥ 3.76
    * - Least overlap of adjacent bands (of a band)
-     - 0.641
-     - 0.564
-     - 0.733
+     - 0.765
+     - 0.713
+     - 0.824
      - ≥ 0.333
    * - Bandwidth over every lock point (MHz)
-     - 1.56 to 1.78
-     - 1.50 to 1.80
-     - 1.54 to 1.78
+     - 1.54 to 1.67
+     - 1.49 to 1.67
+     - 1.59 to 1.71
      - 1.2 to 2.0
    * - Least phase margin (°)
-     - 58.7
-     - 57.3
-     - 60.2
+     - 56.9
+     - 55.9
+     - 57.9
      - ≥ 50
    * - Relock from the oscillator's enable to 100 ppm, 32-cycle mean (µs)
-     - 2.00
+     - 1.82
      - 2.16
-     - 1.62
+     - 1.57
      - ≤ 3.0
    * - Spread depth at 29.6, 28.8, 29.05, 30.08 (%)
-     - 0.502 to 0.508
      - 0.502 to 0.507
-     - 0.502 to 0.508
+     - 0.502 to 0.506
+     - 0.502 to 0.507
      - 0.45 to 0.55
    * - Profile error, worst of the same four (% of the depth)
-     - 1.72
      - 1.58
-     - 1.80
+     - 1.49
+     - 1.61
      - ≤ 5
    * - Taps (V)
      - 0.302, 0.402, 0.503
@@ -170,22 +168,22 @@ The ``model`` bench measures the blocks at its corner, with the extracted tank, 
      - 0.352, 0.445, 0.539
      -
    * - Lock points, lowest and highest (V), of 258
-     - 0.274, 0.509
-     - 0.258, 0.502
-     - 0.329, 0.549
+     - 0.317, 0.471
+     - 0.296, 0.460
+     - 0.368, 0.509
      -
    * - Pump codes over the ratio range
-     - 9 to 11
-     - 6 to 9
-     - 10 to 12
+     - 8 to 10
+     - 6 to 8
+     - 10 to 11
      -
    * - Bench CPU time, wall time
-     - 973 s, 17.3 min (with the jitter estimate and standby power)
-     - 521 s, 9.2 min
-     - 740 s, 13.0 min
+     - 553 s, 17.8 min (with the standby power)
+     - 422 s, 16.2 min
+     - 556 s, 17.5 min
      -
 
-No lock point lies below 0.25 V at tt, ss or ff. At ``ss_cold`` 92 of 258 do, down to 0.134 V, where the varactor's transition lies (``doc/tuning.rst``, Lock points).
+No lock point lies below 0.25 V at tt, ss or ff. At ``ss_cold`` 76 of 258 do, down to 0.186 V, where the varactor's transition lies (``bands`` bench, ``doc/tuning.rst``, Lock points).
 
 Standby
 -------
@@ -201,37 +199,34 @@ At tt the ``model`` bench ends with the whole loop on transistors in standby (``
      - ff
      - Run
    * - Supply power in standby (``model.standby_mw``, stretch row, ≤ 0.3 mW)
-     - 0.0210 mW (17.46 µA)
+     - 0.0210 mW (17.47 µA)
      -
      -
-     - ``model`` bench with one worker, extracted tank
-   * - The same at the reset band and code (8, 8), control at 0.40 V
+     - ``model`` bench, CI run of 8e0ea9c, extracted tank
+   * - CPU time of the standby deck
+     - 40 s
+     -
+     -
+     - same
+   * - The same power at the reset band and code (8, 8), control at 0.40 V
      - 0.0210 mW (17.46 µA)
      - 0.0199 mW (17.43 µA)
      - 0.0230 mW (18.30 µA)
-     - ``standby`` bench of the local configuration below, extracted tank
+     - ``standby`` bench on 5f979c3, not rerun
    * - Bias (reference and its copy, on through standby)
      - 15.34 µA
      -
      -
-     - ``standby_blocks`` deck by hand in the tt model run's folder
+     - ``standby_blocks`` deck on 5f979c3
    * - Detector flip-flops, held in reset and clocked by the reference
      - 2.04 µA
      -
      -
      - same
-   * - Every other block together
-     - 0.08 µA
-     -
-     -
-     - same
-   * - CPU time of the standby deck
-     - 101 s
-     - 136 s
-     - 117 s
-     - as the first two rows
 
-The tt figures come from the model bench's own command with ``--workers 1``, run through ``signoff sim`` from a local copy of ``signoff/medra.toml`` that adds only that bench and a ``standby`` bench of ``python3 -m medra.standby``. In that run the model bench took 994 s of CPU in all, band 9 and code 7 were kept, and the filter started at 0.431 V. A ``signoff run`` of a second local configuration, whose limits hold the locked corners and this row alone, ran the same model bench again (938 s of CPU, 104 s of it standby) and judged the stretch row met at 0.02095 mW. The figure is a transistor simulation of the schematic blocks with the extracted tank, made inside the model bench. The clean-clone CI run of 6ce3fe2 ran the same bench at tt inside the full sign-off of ``signoff/medra.toml`` and gave 0.02095 mW as well, and the CI run of e87c21b, on the tank of equal unit bits, 0.02096 mW (datasheet, Characteristics). The bias keeps its 10 µA reference and 5 µA copy running so that the gate line is ready at wake, and the pump, oscillator, divider and buffer branches are cut at their drains. With the filter released the precharge ladder draws 3.7 nA. ``make standby-blocks`` runs the per-block deck (``benches/loop/standby_blocks.sp``, 110 s of CPU) in the standby folder of ``make bench-model`` at tt. Its total, 17.458 µA, equals that of the standby deck. The figures above come from the earlier window of 16 cycles after 8. That run's waveform gives 0.020960 mW over 8 cycles after 2, against 0.020959 mW, and the model bench's run with the shorter deck at tt printed 0.02096 mW again (``doc/benches.rst``, Bench time).
+The tt figure comes from the ``model`` bench at tt in the clean-clone CI run of 8e0ea9c, which kept band 7 and code 9 and started the filter at 0.357 V. Its two half-windows differed by 0.002%. The sign-off judged the stretch row met at 0.02096 mW. The figure is a transistor simulation of the schematic blocks with the extracted tank, made inside the model bench. The bias keeps its 10 µA reference and 5 µA copy running so that the gate line is ready at wake, and the pump, oscillator, divider and buffer branches are cut at their drains.
+
+The rows at the reset band and code and the split by block come from 5f979c3, whose tank had 30 varactor units a side and unequal band bits, with the earlier window of 16 reference cycles after 8, and have not been rerun on the present tank and pump. The bias and the detector are unchanged since, and the split's total there, 17.458 µA, lies within 0.06% of the CI run's 17.468 µA. ``make standby-blocks`` runs the per-block deck (``benches/loop/standby_blocks.sp``) in the standby folder of ``make bench-model`` at tt.
 
 Jitter estimate
 ---------------
@@ -246,19 +241,19 @@ The ``jitter`` bench estimates, at tt, the core clock's integrated random jitter
      - Limit
      - Run
    * - Integrated jitter of the core clock (``jitter.jitter_ps``)
-     - 3.2275 ps
+     - 3.0131 ps
      - ≤ 2.0 (stretch 1.5)
      - ``jitter`` bench, schematic blocks, extracted tank
    * - Largest shares of the variance
-     - quantization 55.7%, bias 16.8%, oscillator 1/f³ 14.4%, pump 12.8%
+     - quantization 55.0%, pump 17.8%, bias 14.2%, oscillator 1/f³ 12.2%
      -
      - same
    * - CPU time of the estimate, of the whole bench
-     - 361 s, 653 s
+     - 281 s, 503 s
      -
      - same
 
-These come from the ``jitter`` bench at tt in the CI run of 5b1012f (lock point of 29.6 in band 6, code 9, 0.4224 V, 193.1 MHz/V). The row is missed and stands in ``signoff/pending``. Before the estimate became a bench of its own, the ``model`` bench made it at tt from its own curves, and gave 3.2337 ps in the CI run of 4a75cb7 at 0.420 V and 193.7 MHz/V (``doc/jitter.rst``). The quantization alone gives 2.41 ps from the mean density of 32 windows of 131072 cycles (2.39 ps by the MASH 1-1 closed form), and the swept fractional spur, at most 1.78 ps in one window, is printed apart and left out of the total (``doc/jitter.rst``). The CI run of 1da971f, which read the quantization from the first window after reset and took the filter's C2 without its loads, gave 3.10 ps with 2.30 ps of quantization. The CI run of e87c21b, before the oscillator decks moved to KLU, gave 3.0958 ps with the same shares to 0.1 points, in 1158 s of CPU. The CI run of 6ce3fe2, before the tuning plan's changes, gave 2.81 ps, of which the quantization was 1.99 ps.
+These come from the ``jitter`` bench (``python3 -m medra.jitter_bench``) at tt in the clean-clone CI run of 8e0ea9c, at the lock point of 29.6 in band 7, code 8, 0.3892 V and 303.2 MHz/V. The row is missed and stands in ``signoff/pending``. The quantization alone gives 2.23 ps from the mean density of 32 windows of 131072 cycles (2.19 ps by the MASH 1-1 closed form), and the swept fractional spur, at most 1.90 ps in one window (−30.1 dBc at 2.24 MHz), is printed apart and left out of the total (``doc/jitter.rst``).
 
 Reference spur
 --------------
@@ -272,111 +267,44 @@ Reference spur
      - ff
      - 10 mismatch samples at tt
    * - Reference spur at the oscillator, spread off, untrimmed (``spur.ref_spur_dbc``)
-     - −71.41 dBc
-     - −70.03 dBc
-     - −72.64 dBc
-     - −74.53 to −69.55 dBc
+     - −70.16 dBc
+     - −68.39 dBc
+     - −71.95 dBc
+     - −71.69 to −68.51 dBc
    * - Zero-charge offset at the detector's pins, divider late positive
-     - −2.33 ps
-     - −3.97 ps
-     - −0.97 ps
-     - −34.1 to +22.3 ps
+     - −5.93 ps
+     - −7.31 ps
+     - −3.18 ps
+     - −32.5 to +26.7 ps
    * - Control ripple at 125 MHz, peak
-     - 348 µV
-     - 406 µV
-     - 307 µV
-     - 286 to 466 µV
+     - 257 µV
+     - 313 µV
+     - 209 µV
+     - 237 to 339 µV
    * - Oscillator gain at the lock point
-     - 193 MHz/V
-     - 194 MHz/V
-     - 190 MHz/V
-     - 161 to 207 MHz/V
+     - 302 MHz/V
+     - 304 MHz/V
+     - 302 MHz/V
+     - 275 to 310 MHz/V
    * - Band, pump code
-     - 6, 9
-     - 8, 7
-     - 3, 12
-     - band 6 or 7, codes 8 to 14
+     - 7, 8
+     - 9, 6
+     - 4, 10
+     - band 7 or 8, codes 8 to 10
    * - Bench CPU time
-     - 195 s
-     - 196 s
-     - 229 s
-     - 178 to 222 s a sample
+     - 168 s
+     - 126 s
+     - 189 s
+     - 117 to 196 s a sample
 
-These come from the ``spur`` bench in the clean-clone CI run of 1da971f (tt, ss, ff and the ten fixed-seed mismatch samples at tt). The CI run of e87c21b, before the oscillator decks moved to KLU, gave the same bands and codes and spurs within 0.1 dB. The bench searches the band at the measured mid tap, counts at the spread's centre as the logic does, and holds the tank at the running oscillator's common mode (0.824 V at tt), taken with the tank bench's own function, with its band switches quasi-static (``doc/failures.rst``, "Spur run at ff past its time-out"). The first design review's 35 ps offset (F6) was the reading of single corrections in the loop bench, which the pump's own dip while both halves are on swamps. Measured as net charge over whole modulator cycles, the offset is a few ps at every corner, and no skew was found in the detector or the pump.
+These come from the ``spur`` bench (``python3 -m medra.spur``) in the clean-clone CI run of 8e0ea9c (tt, ss, ff and the ten fixed-seed mismatch samples at tt), with the schematic blocks and the extracted tank. The bench searches the band at the measured mid tap, counts at the spread's centre as the logic does, and holds the tank at the running oscillator's common mode (0.831 V at tt), taken with the tank bench's own function, with its band switches quasi-static (``doc/failures.rst``, "Spur run at ff past its time-out"). The first design review's 35 ps offset (F6) was the reading of single corrections in the loop bench, which the pump's own dip while both halves are on swamps. Measured as net charge over whole modulator cycles, the offset is a few ps at the three corners, and the mismatch samples spread it from −32.5 to +26.7 ps. How the bench's cost was cut, with the figures before and after, is in ``doc/benches.rst`` (Spur bench, Bench time).
 
-The band and the gain now take fewer oscillator runs (``doc/benches.rst``, Spur bench). The table compares the bench at 4a65510, which restarted the oscillator for each band of the search and for both gain points, with the bench at e6502ab. Both columns come from ``signoff sim signoff/medra.toml spur -j 1 --corner tt --samples 10``, and from the same command at ss and at ff with ``--samples 0``, each with its own ``--out`` folder, schematic blocks, extracted tank. signoff refuses ``--samples 1``, so sample 1 is taken from the ten. The runs shared the 8-core design machine with other jobs at a load of about 6 to 10, so CPU and wall times scatter by up to a quarter between runs. The spur decks, whose work is the same in both columns, took 35.9 s a run after the change against 32.0 s before, so the later runs met about 12% more load.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (before, after)
-     - tt
-     - ss
-     - ff
-     - sample 1 at tt
-   * - Band
-     - 6, 6
-     - 8, 8
-     - 3, 3
-     - 6, 6
-   * - Pump code
-     - 9, 9
-     - 7, 7
-     - 12, 12
-     - 9, 9
-   * - Lock point (V)
-     - 0.42389, 0.42388
-     - 0.41347, 0.41344
-     - 0.50189, 0.50193
-     - 0.39285, 0.39291
-   * - Oscillator gain (MHz/V)
-     - 193.000, 192.959
-     - 194.000, 193.862
-     - 190.100, 190.241
-     - 207.000, 206.747
-   * - Tank common mode (V)
-     - 0.8241, 0.8241
-     - 0.7798, 0.7798
-     - 0.8798, 0.8798
-     - 0.8303, 0.8303
-   * - Reference spur (dBc)
-     - −71.41, −71.38
-     - −70.03, −70.09
-     - −72.64, −72.65
-     - −72.34, −72.36
-   * - Oscillator runs, full and early
-     - 8, 4 and 3
-     - 8, 4 and 4
-     - 8, 4 and 3
-     - 8, 5 and 3
-   * - CPU of the oscillator runs (s)
-     - 110.9, 94.8
-     - 94.2, 82.1
-     - 144.6, 110.0
-     - 112.3, 104.1
-   * - Bench CPU, ``cpu_total_s`` (s)
-     - 167.8, 161.5
-     - 179.1, 177.6
-     - 211.6, 197.4
-     - 175.2, 172.9
-   * - Bench wall time, ``wall_s`` (s)
-     - 150.0, 144.7
-     - 156.6, 177.7
-     - 175.4, 177.7
-     - 154.3, 158.2
-
-Over all 13 runs (tt, ss, ff and the ten samples) the band, the pump code and the three tap counts are the same before and after. The gain moved by −0.27% to +0.36%, the lock point by 0.18 mV at most, the tank's common mode not at all in its four printed digits, and the spur by 0.07 dB at most. The oscillator runs took 1338 s of CPU against 1531 s, and the whole bench 2471 s against 2570 s, with 2288 s of wall time against 2225 s. Allowing for the heavier load, the oscillator runs take about a fifth less and the bench about a seventh less CPU, far from the third of its former time that was aimed at. The spur decks alone take about a third of the former time, and the three taps, the picked band and one gain point must each be restarted to keep the pump code. A stepped or interpolated shortcut moved the code or the gain (``doc/failures.rst``, Spur bench). Where an early count lands near the target, the band is counted again in full, so the samples with two full search counts (1, 2, 5 and 8) saved least.
-
-Four runs at tt back to back, in the order before, after, after, before (``signoff sim signoff/medra.toml spur -j 1 --corner tt --samples 0``, same machine at a load near 8), gave the fairest comparison of time. The bench took 229.1 and 213.7 s of CPU before and 176.3 and 175.2 s after, about a fifth less. Its oscillator runs took 153.3 and 144.2 s against 100.3 and 97.0 s, a third less, and its wall time 193.4 and 174.3 s against 159.7 and 158.3 s. Every figure of the four runs matched the table's tt column.
-
-The planted replica fault (``tests/faults/cp_replica_bit3_on_out.patch``) is still caught. On a copy of e6502ab with the patch applied, the same command gave −38.44 dBc at tt and −38.35 dBc at ff against the row's −42 dBc, with the pump's down current at 121.5 and 136.2 µA where the clean bench has 83.3 and 98.0 µA (same band and code as the clean runs).
-
-The bench was later cut down further (``doc/benches.rst``, Spur bench and Bench time). On b43c9ec, ``signoff sim signoff/medra.toml spur --corner CORNER --samples 0`` gave −71.42, −70.00 and −72.63 dBc at tt, ss and ff, and the ten samples at tt −74.50 to −69.61 dBc, with the same bands and codes as 6513012, every gain within 0.6% and every spur within 0.09 dB of that commit's runs, in 104, 134 and 166 s of CPU and 115 to 199 s a sample. On copies of b43c9ec with the replica patch the bench read −38.45 dBc at tt and −38.34 dBc at ff.
+The planted replica fault (``tests/faults/cp_replica_bit3_on_out.patch``) is caught in the faults group of the same CI run. The bench read −39.58 dBc at tt and −39.72 dBc at ff against the row's −42 dBc, with the pump's down current at 80.40 and 88.21 µA where the clean bench has 53.95 and 61.42 µA, at the clean runs' bands and codes. At ss the code (6) leaves bit 3 off and the spur reads −68.51 dBc.
 
 Blocks
 ------
 
-The leaf benches were run on the schematics while each block was designed, before the tank was drawn, except where a row names a later run.
+Where the CI run holds no counterpart, a row names the run that made its figure. Where that run's own commit was not kept, the row names the commit whose documents first gave the figure and the block's last change before it. Unless the row says otherwise, the block is unchanged since.
 
 .. list-table::
    :header-rows: 1
@@ -398,41 +326,41 @@ The leaf benches were run on the schematics while each block was designed, befor
      - ``vco_tuning``
    * - Divider stepping 27 to 32 every cycle at 3.76 GHz, 31↔32 included
      - no error at tt, ss and ff
-     - ``mmd``
+     - ``mmd``, schematic, first given in f18c281, divider unchanged since d66bb27
    * - Divider delay, input edge to div, tt / ss / ff
      - 705 / 964 / 526 ps
-     - ``mmd``
+     - ``mmd``, schematic, first given in 5caf500, divider unchanged since d66bb27
    * - First divider cell current with en low, tt
      - 0.09 µA
-     - ``div23_cml``
+     - ``div23_cml``, schematic, first given in f18c281, cell unchanged since bc7bd63
    * - Precharge taps, tt
      - 0.302 / 0.402 / 0.503 V
-     - ``model`` (taps deck), CI run of e87c21b
-   * - Precharge from the ladder off to 1% of a tap, worst at ss
-     - 3.25 µs
-     - ``precharge``
+     - ``model`` (taps deck), CI run of 8e0ea9c
+   * - Precharge settling to 1% of the mid tap from vdd, worst of the four crossings
+     - 2.02 µs at ``ss_cold``
+     - ``precharge`` of ``make crossings`` on the circuits of ea8bebb (``doc/crossings.rst``)
    * - Precharge supply with the filter released, tt
      - 3.7 nA
-     - ``precharge``
+     - ``precharge``, schematic, first given in f18c281, before the taps moved (5f10041) and the ladder took its tap replica (d612a93), with no run on the present ladder recorded
    * - Pump branch current, worst pair of 1.14/1.26 V and −40/125 °C
      - 3.6% apart
-     - ``bias`` with ``--at``
+     - ``bias`` with ``--at``, schematic, first given in f18c281, bias unchanged since 1d46eee
    * - Pump up/down mismatch over 0.25 to 0.85 V, every code
-     - 0.653% at tt, 0.779% at ss, 0.576% at ff, each at code 15 and 0.85 V (plan: at most 2%)
-     - ``pump_match`` at three corners, ``make check-pump``
+     - 0.672% at tt and 0.764% at ss, each at code 15 and 0.85 V, 0.640% at ff at code 15 and 0.25 V (plan: at most 2%)
+     - ``pump_match`` at three corners (``make check-pump``), schematic, on the clean copy of the fault ``cp_down_base_pump_match`` in the CI run of 8e0ea9c
    * - Cross-coupled length from the length sweep at 3.70 GHz and 2.67 mA, tt, extracted tank
      - 0.13 µm kept (no interior optimum, ``doc/figures/lopt.png``)
-     - ``make lopt``, 4304 s of CPU
+     - ``make lopt`` on 45e065e, 4304 s of CPU, on the tank of that commit (30 varactor units a side, unequal band bits), not rerun
 
 Logic
 -----
 
-The ``logic`` bench runs the reset test and 18 cocotb cases of ``tests/logic/cases.py`` against the loop model at the typical parameters that the ``model`` bench measured (``tests/cases/parameters_tt.json``). On the current RTL (``make logic``) every case passes (``failures`` 0) and no output is unknown after reset, in 165.9 s of CPU. Before the cases of the complete design's review were added, the bench held 13 cases, which passed in 122 s of CPU. The CI runs of e87c21b and 1da971f judged all 18 with no failure, in 76 and 64 s of CPU. The register map, the wake sequence and every row at each corner are in the datasheet, ``doc/datasheet.rst``.
+The ``logic`` bench runs the reset test and 18 cocotb cases of ``tests/logic/cases.py`` against the loop model at the typical parameters that the ``model`` bench measured (``tests/cases/parameters_tt.json``, retaken on ea8bebb). In the clean-clone CI run of 8e0ea9c (``python3 -m medra.logic_bench``) every case passed (``failures`` 0) and no output was unknown after reset, in 75 s of CPU and 166 s of wall time. The register map, the wake sequence and every row at each corner are in the datasheet, ``doc/datasheet.rst``.
 
 Logic through OpenROAD
 ----------------------
 
-The logic was placed and routed by the stock OpenROAD-flow-scripts for ihp-sg13g2 and timed on the flow's own RC extraction of the routed layout, with both Liberty corners and a 5% derate. The figures below come from ``make flow`` on 2 cores, on the current RTL.
+The logic was placed and routed by the stock OpenROAD-flow-scripts for ihp-sg13g2 and timed on the flow's own RC extraction of the routed layout, with both Liberty corners and a 5% derate. The figures below come from the ``flow`` bench (``python3 -m medra.flow_bench``, two cores) in the clean-clone CI run of 8e0ea9c.
 
 .. list-table::
    :header-rows: 1
@@ -444,27 +372,23 @@ The logic was placed and routed by the stock OpenROAD-flow-scripts for ihp-sg13g
      - 0
      -
    * - Worst setup slack
-     - 0.368 ns
-     - 1.071 ns
+     - 0.432 ns
+     - 1.093 ns
    * - Worst hold slack
-     - 0.263 ns
-     - 0.105 ns
+     - 0.258 ns
+     - 0.107 ns
    * - Worst of setup and hold (``flow.slack_slow_ns``, ``flow.slack_fast_ns``)
-     - 0.263 ns
-     - 0.105 ns
+     - 0.258 ns
+     - 0.107 ns
 
-Synthesis gave 4719 cells (71,581 µm²). The run took 1114 s of wall time and 1908 s of CPU time.
-
-The ``flow`` bench of the clean-clone CI run of 4a75cb7, with the modulator split into ``mash`` and ``mash_core`` for the requantiser's residue output, gave 0 violations and worst setup and hold slack of 0.421 and 0.267 ns at slow and 1.098 and 0.112 ns at fast. That of 1da971f gave 0 violations and 0.400 and 0.257 ns at slow and 1.086 and 0.106 ns at fast, in 587 s of wall time and 756 s of CPU time, as in the CI run of e87c21b. The two runs' worst slacks differ by up to 6 ps, and the cause was not looked into.
-
-The RTL before the changes of the complete design's review (design review, L1, L2 and L4) was run through the same flow by ``signoff sim signoff/medra.toml flow`` on 2 cores of the shared 8-core design machine. A direct run of ``flow/run.sh`` before it and ``make flow`` after it gave exactly the same routing and slack. That run gave 0 violations and worst setup and hold slack of 0.436 and 0.268 ns at slow and 1.095 and 0.107 ns at fast (the CI run of 6ce3fe2 gave the same worst figures, 0.268 and 0.107 ns), and synthesis gave 4517 cells (68,400 µm²), placed at 39% of the core, with no slew, capacitance or fanout violation at either corner. The ``signoff sim`` run took 1517 s of wall time and 1811 s of CPU time, 943 s of the wall time in detailed routing, and ``make flow`` took 1123 s and 1775 s on a less loaded machine. Placement density and the slew, capacitance and fanout checks of the current run are not recorded here. Neither DRC by the kit's KLayout deck nor LVS was run on the flow's GDS.
+Synthesis gave 4823 cells (72,771 µm²), and after routing the design takes 80,690 µm², 39% of the core. The run took 420 s of wall time and 306 s of CPU time, 174 s of the wall time in detailed routing. The reports of that run hold no slew, capacitance or fanout check. The flow writes no GDS, so neither DRC by the kit's KLayout deck nor LVS has been run on its layout.
 
 Release check
 -------------
 
-``signoff run --release signoff/tank.toml`` ended SIGNOFF PASS (drc, lvs, pex, the band-overlap row at tt, ss and ff, and the layout fault caught), on the tree as it stood before the last merges, whose tank files are those of the head.
+``signoff run --release signoff/tank.toml`` ended SIGNOFF PASS (drc, lvs, pex, the band-overlap row at tt, ss and ff, and the layout fault caught) on the tank of 6ce3fe2 (30 varactor units a side, unequal band bits) and has not been rerun on the present one. The plain ``signoff run signoff/tank.toml`` passed in the CI run of 8e0ea9c.
 
-``signoff run --release signoff/medra.toml`` was started on commit 6ce3fe2 and stopped after 40 minutes without a verdict, because it shared the machine with the CI run. A release of this configuration cannot pass while ``signoff/pending`` holds an item, since a release fails every open item, and the jitter row is missed:
+``signoff run --release signoff/medra.toml`` has not been run to a verdict. A release of this configuration cannot pass while ``signoff/pending`` holds an item, since a release fails every open item, and the jitter row is missed:
 
 .. list-table::
    :header-rows: 1
@@ -474,8 +398,8 @@ Release check
      - Attempts recorded (``doc/jitter.rst``)
      - What would close it
    * - ``jitter`` (≤ 2.0 ps at tt)
-     - 3.23 ps, estimate, ``model`` bench of the CI run of 4a75cb7 (3.10 ps in that of 1da971f with the first window's quantization, 2.81 ps in that of 6ce3fe2)
-     - A third filter pole at 8, 12 or 20 MHz (2.96, 2.89, 2.85 ps), the pump current at 0.8 or 0.7 of its code (2.85, 2.94 ps, with the worst lock points under 1.2 MHz), and a detector reset of 300 or 150 ps (2.74, 2.70 ps), each evaluated with the estimate's own functions on the parameters of the CI run of 6ce3fe2
-     - The modulator's quantization alone gives 2.42 ps. A pump DAC that cancels it, a shorter detector reset and a filter on the tail mirror's gate, which would take most of the bias's 1.25 ps out, are the next changes
+     - 3.01 ps, estimate, ``jitter`` bench of the CI run of 8e0ea9c
+     - A third filter pole at 8, 12 or 20 MHz (2.96, 2.89, 2.85 ps), the pump current at 0.8 or 0.7 of its code (2.85, 2.94 ps, with the worst lock points under 1.2 MHz), and a detector reset of 300 or 150 ps (2.74, 2.70 ps), each evaluated with the estimate's own functions against 2.81 ps on the design of 688551d (30 varactor units a side), not rerun on the present design
+     - The modulator's quantization alone gives 2.23 ps. A pump DAC that cancels it, a shorter detector reset and a filter on the tail mirror's gate, which would take most of the bias's 1.14 ps out, are the next changes
 
-The other open items are two findings of the crossings (``bank_half_band_overlap``, ``startup_drift_slow_cold``) and the planted fault ``cp_down_base_half_width``, which the bandwidth row no longer catches and the pump's own match check does (``cp_down_base_pump_match``), each listed with its figures in ``signoff/pending``. The half-band overlap has three recorded attempts in ``doc/failures.rst``. The start-up drift's cause was found in scratch runs (the core's enable pass switch) and its fix goes with the filter on the tail.
+The other open items are the start-up drift at slow and cold (``startup_drift_slow_cold``), the planted fault ``cp_down_base_half_width``, which the bandwidth row no longer catches and the pump's own match check does (``cp_down_base_pump_match``), and the parts of the jitter work not yet built or settled (``qnc_requantiser``, ``qnc_dac``, ``qnc_dac_fault``, ``tail_filter``, ``detector_overlap``, ``vdd_vco_supply``, ``isf_dc_term``), each listed with its figures in ``signoff/pending``. The start-up drift's cause was found in scratch runs (the core's enable pass switch) and its fix goes with the filter on the tail.
