@@ -12,8 +12,8 @@ xdut vdd 0 en pump iladder vco cml buf bias
 
 * loads, each output through a zero-volt ammeter
 vpump pump pump_load 0
-xmpump_top pump_load pump_load pump_low 0 sg13_lv_nmos w=4u l=1u ng=8 $ copy of the pump's stacked input diode
-xmpump_bottom pump_low pump_low 0 0 sg13_lv_nmos w=4u l=1u ng=8
+xmpump_top pump_load pump_load pump_low 0 sg13_lv_nmos w=9u l=1u ng=18 $ copy of the pump's stacked input diode
+xmpump_bottom pump_low pump_low 0 0 sg13_lv_nmos w=9u l=1u ng=18
 vladder iladder ladder_load 0
 * the precharge cell has its own supply, so p_bias and p_standby hold the bias cell alone
 vpre0 pre0_src 0 0

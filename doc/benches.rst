@@ -243,11 +243,11 @@ The router's time follows its violation count. Before, its first iteration left 
 Planted faults
 --------------
 
-Six planted faults of ``signoff/medra.toml`` check that the sign-off catches a designer's slip, and the layout fault of ``signoff/tank.toml`` (``tests/faults/tank_gate_on_wrong_bit.patch``) is caught by lvs. A filter resistor drawn at twice its width (``tests/faults/lf_r1_double_width.patch``) halves the loop's crossover and misses the bandwidth row at every corner (0.857 MHz at worst, at ss). A pump whose replica has bit 3 of its down copy drained from out (``tests/faults/cp_replica_bit3_on_out.patch``) leaks from vctrl and misses the spur row at tt and ff (−38.44 and −38.36 dBc). A lock detector that judges a locked loop against ±1 (``tests/faults/lock_detector_ignores_slip.patch``) fails the logic bench's ``single_slip`` case, and a profile reset together with the divider (``tests/faults/profile_reset_with_divider.patch``) fails its ``standby_and_wake`` case. A pump whose down base segment has half its fingers (``tests/faults/cp_down_base_half_width.patch``) is no longer caught by the bandwidth row, which reads 1.343, 1.257 and 1.334 MHz at tt, ss and ff against its 1.2 MHz, because the design now keeps 25% above that limit. That entry stays in as a listed miss in ``signoff/pending``, and the same patch is caught by the pump's own match check below (``cp_down_base_pump_match``). These figures come from the faults group of the clean-clone CI run of 1da971f (schematic blocks with the extracted tank), whose catches the CI run of 4a75cb7 repeated. Each fault reruns its row at every corner, so the faults add to CI the model bench at three corners twice (with the standby power at tt), the spur bench at three corners, two logic runs and the pump check on a clean and a patched copy. signoff gives each fault an equal share of the run's cores. Each fault's slip and figures are in the design review, Planted faults.
+Six planted faults of ``signoff/medra.toml`` check that the sign-off catches a designer's slip, and the layout fault of ``signoff/tank.toml`` (``tests/faults/tank_gate_on_wrong_bit.patch``) is caught by lvs. A filter resistor drawn at twice its width (``tests/faults/lf_r1_double_width.patch``) halves the loop's crossover and misses the bandwidth row at every corner (0.857 MHz at worst, at ss). A pump whose replica has bit 3 of its down copy drained from out (``tests/faults/cp_replica_bit3_on_out.patch``) leaks from vctrl and misses the spur row at tt and ff (−39.58 and −39.72 dBc). A lock detector that judges a locked loop against ±1 (``tests/faults/lock_detector_ignores_slip.patch``) fails the logic bench's ``single_slip`` case, and a profile reset together with the divider (``tests/faults/profile_reset_with_divider.patch``) fails its ``standby_and_wake`` case. A pump whose down base segment has half its fingers (``tests/faults/cp_down_base_half_width.patch``) is no longer caught by the bandwidth row, which reads 1.311, 1.247 and 1.369 MHz at tt, ss and ff against its 1.2 MHz, because the design keeps 24% above that limit. That entry stays in as a listed miss in ``signoff/pending``, and the same patch is caught by the pump's own match check below (``cp_down_base_pump_match``). These figures come from the faults group of the clean-clone CI run of 8e0ea9c (schematic blocks with the extracted tank). Each fault reruns its row at every corner, so the faults add to CI the model bench at three corners twice (with the standby power at tt), the spur bench at three corners, two logic runs and the pump check on a clean and a patched copy. signoff gives each fault an equal share of the run's cores. Each fault's slip and figures are in the design review, Planted faults.
 
 The pump's up/down match has an own check, ``make check-pump``, which the fifth fault (``cp_down_base_pump_match``) runs on a copy with the half-width down base. The target runs the ``pump_match`` bench (``benches/pump_match.sp``) at tt, ss and ff side by side (``signoff sim signoff/medra.toml pump_match --corner tt,ss,ff -j 3 --out build/pump_match``, schematic pump). That bench has no row. Its circuit and its operating points are those of the ``cp`` bench's static currents, in the same order, and it leaves out the cp bench's power, standby, pulse-charge and enable runs, which the check does not read. ``medra/pump_match.py`` then recomputes 200 × \|up − down\| / (up + down) at each of the 16 codes and the five control voltages from 0.25 to 0.85 V, compares the worst with the bench's ``mismatch_pct_max``, and fails a corner over the plan's 2% as well as a missing log, line or number.
 
-On the committed pump ``make check-pump`` gave a worst mismatch of 0.653% at tt, 0.779% at ss (1.14 V) and 0.576% at ff, each at code 15 and 0.85 V. On patched copies the half-width down base read 65.9, 65.8 and 66.0% at tt, ss and ff, at code 0, and the replica fault (``tests/faults/cp_replica_bit3_on_out.patch``) read 61.6, 61.8 and 61.2% at code 8, so the check catches both with "over the 2.0% limit". These figures come from commit 52c8299 (schematic pump). The same target on commit cab19ae, which ran the ``cp`` bench, printed each of the 160 currents and the ``mismatch_pct_max`` of every corner to the same digits, on the clean pump and with the half-width down base.
+On the pump of the 2.22 µA unit ``make check-pump`` gave a worst mismatch of 0.672% at tt and 0.764% at ss (1.14 V), each at code 15 and 0.85 V, and 0.640% at ff at code 15 and 0.25 V, and the half-width down base read 65.9, 65.8 and 66.0% at tt, ss and ff, at code 0, so the check catches it with "over the 2.0% limit" (the fault ``cp_down_base_pump_match`` in the CI run of 8e0ea9c, schematic pump). On commit 52c8299, with the 3.33 µA unit, the replica fault (``tests/faults/cp_replica_bit3_on_out.patch``) read 61.6, 61.8 and 61.2% at code 8 in the same check. The same target on commit cab19ae, which ran the ``cp`` bench, printed each of the 160 currents and the ``mismatch_pct_max`` of every corner to the same digits, on the clean pump and with the half-width down base.
 
 The table gives the CPU and wall time of ``make check-pump`` under ``/usr/bin/time`` (``make check-pump PUMP=build/runs/NAME``) in a copy of the tree at each commit with the tank's ``build/gds`` and ``build/extracted``, clean and with ``tests/faults/cp_down_base_half_width.patch`` applied, as the fault runs it. The runs shared the 8-core machine with other jobs at a load of 6 to 9, so they scatter by about a tenth between repeats. Each cell gives two repeats in the order in which they ran. The earlier 444 s of CPU and 156 s of wall time for the clean and patched copies came from a run of the faults check with this entry alone, which was not repeated.
 
@@ -280,7 +280,7 @@ CI run
 
 The clean-clone CI run of commit 8e0ea9c (8 cores, empty HOME, ``CI=true``, timed by ``/usr/bin/time -v`` around ``.ci/run``) passed in 29 min 36 s of wall time and 13,196 s of CPU (13,064 s user, 131 s system), within the 30 minutes and 15,000 s that CI is held to, with 24 s of wall time and 1,804 s of CPU to spare. The 844 unit tests passed in 89 s beside the sign-off. ``signoff/tank.toml`` ended SIGNOFF PASS in 1147 s on two cores at nice 10, and ``signoff/medra.toml`` ended SIGNOFF OPEN in 1770 s, its spec group in 1159 s and its faults group in 610 s, with the jitter row and the fault ``cp_down_base_half_width`` pending.
 
-The table gives each run's CPU time (``cpu_total_s``, the bench's own CPU and that of its ngspice runs) and wall time (``wall_s``) as the benches printed them in that run, while every run of its group shared the machine. The logic bench prints no CPU time.
+The table gives each run's CPU time (``cpu_total_s``, the bench's own CPU and that of its ngspice runs) and wall time (``wall_s``) as the benches printed them in that run, while every run of its group shared the machine. The logic bench prints its own CPU time as ``cpu_s``.
 
 .. list-table::
    :header-rows: 1
@@ -311,7 +311,7 @@ The table gives each run's CPU time (``cpu_total_s``, the bench's own CPU and th
      - 420
    * - spec
      - ``logic``
-     - not printed
+     - 75 (``cpu_s``)
      - 166
    * - faults
      - ``lf_r1_double_width``, ``model`` at tt, ss, ff
@@ -327,7 +327,7 @@ The table gives each run's CPU time (``cpu_total_s``, the bench's own CPU and th
      - 580, 345, 544
    * - faults
      - ``lock_detector_ignores_slip``, ``profile_reset_with_divider``, ``logic``
-     - not printed
+     - 100, 96 (``cpu_s``)
      - 173, 165
 
 Earlier clean-clone CI runs took 40 to 72 minutes and 13,272 to 22,406 s of CPU (1da971f, 4a75cb7, 5b1012f and e00a560 among them), over the limit; the bench changes that brought the run within it are in Bench time and in the design review (Q6). A run with every spec run started at once and the benches other than the loop at a lower priority is described in ``doc/failures.rst``, "Every spec run at once" and "Every spec run at once, again".

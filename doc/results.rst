@@ -344,7 +344,7 @@ Where the CI run holds no counterpart, a row names the run that made its figure.
      - ``precharge``, schematic, first given in f18c281, before the taps moved (5f10041) and the ladder took its tap replica (d612a93), with no run on the present ladder recorded
    * - Pump branch current, worst pair of 1.14/1.26 V and −40/125 °C
      - 3.6% apart
-     - ``bias`` with ``--at``, schematic, first given in f18c281, bias unchanged since 1d46eee
+     - ``signoff sim signoff/medra.toml bias --corner tt --at vdd=1.14,1.26 --at temp=-40,125``, schematic, with the pump's 18-finger input diode as its load (9.77 to 10.12 µA)
    * - Pump up/down mismatch over 0.25 to 0.85 V, every code
      - 0.672% at tt and 0.764% at ss, each at code 15 and 0.85 V, 0.640% at ff at code 15 and 0.25 V (plan: at most 2%)
      - ``pump_match`` at three corners (``make check-pump``), schematic, on the clean copy of the fault ``cp_down_base_pump_match`` in the CI run of 8e0ea9c
