@@ -113,7 +113,7 @@ Review of the first loop
    * - F8
      - Standby currents: the precharge ladder drew 50 µA, and ``div23_cml`` 85 µA with en low while icml flowed.
      - minor
-     - The ladder and its iladder input are switched off whenever the filter is released (3.7 nA at tt), and on for a precharge. The first divider cell's presets run only for a pulse after en rises (0.09 µA in reset at tt).
+     - The ladder and its iladder input are switched off whenever the filter is released (6.0 nA at tt, ``precharge`` bench on b24de3d), and on for a precharge. The first divider cell's presets run only for a pulse after en rises (0.09 µA in reset at tt).
      - ``precharge`` and ``bias`` benches (released and standby currents, settling from the ladder off within 3.6 µs at every corner), ``div23_cml`` bench (``standby_current_ua``). The ``model`` bench at tt runs the whole loop on transistors at the standby levels (``benches/loop/standby.sp``) and prints ``standby_mw`` for the stretch row ``standby_power``, 0.021 mW against 0.3 mW, of which the bias draws 15.3 µA and the held detector 2.0 µA (``benches/loop/standby_blocks.sp``).
 
 Second review of the plan

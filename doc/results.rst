@@ -340,8 +340,8 @@ Where the CI run holds no counterpart, a row names the run that made its figure.
      - 2.02 µs at ``ss_cold``
      - ``precharge`` of ``make crossings`` on the circuits of ea8bebb (``doc/crossings.rst``)
    * - Precharge supply with the filter released, tt
-     - 3.7 nA
-     - ``precharge``, schematic, first given in f18c281, before the taps moved (5f10041) and the ladder took its tap replica (d612a93), with no run on the present ladder recorded
+     - 6.0 nA
+     - ``signoff sim signoff/medra.toml precharge --corner tt`` on b24de3d, schematic
    * - Pump branch current, worst pair of 1.14/1.26 V and −40/125 °C
      - 3.6% apart
      - ``signoff sim signoff/medra.toml bias --corner tt --at vdd=1.14,1.26 --at temp=-40,125``, schematic, with the pump's 18-finger input diode as its load (9.77 to 10.12 µA)

@@ -42,7 +42,7 @@ xsink3_b sink_off3 sink_on3 vdd vss sg13g2_inv_1
 xsink4_b sink_off4 sink_on4 vdd vss sg13g2_inv_1
 
 * reference
-xmref_top ibias ibias bias_n0 vss sg13_lv_nmos w=12u l=1u ng=24 $ stacked diode makes the cascode gate
+xmref_top ibias ibias bias_n0 vss sg13_lv_nmos w=18u l=1u ng=36 $ stacked diode makes the cascode gate, sized as xmref
 xmref bias_n0 bias_n0 vss vss sg13_lv_nmos w=18u l=1u ng=36 $ 10 uA in 36 fingers of the pump's 0.5u/1u down unit, half its finger current
 xmref_off bias_n0 enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pulls the line down in standby
 xmref_top_off ibias enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same as xmref_off
