@@ -160,8 +160,8 @@ band-shift: layout extracted
 # Every block bench is one run. The model bench runs at every crossing, and at the slow corner and its chip
 # at 1.26 V and -40 C, which give the band drift both ways with the band and pump code frozen from the
 # search. The drift bench runs at the slow corner, from which it measures both ends of the temperature range
-# at 1.14 V with settled curves (about 70 minutes on two cores). The bands bench's figures are read back from the model's parameters, which hold every band's
-# curve, the taps and the pump at every code. A run that measured its figures and missed a row is kept,
+# at 1.14 V with settled curves (about 70 minutes on two cores). The bands bench's figures are read back
+# from the model's parameters, which hold every band's curve, the taps and the pump at every code. A run that measured its figures and missed a row is kept,
 # since the table records it. Each run's CPU time (user, system) and wall time go to its .time file.
 CROSSINGS := ss_cold ff_hot ss_bcs ff_wcs
 CROSSING_CONFIG := signoff/crossings/medra.toml
