@@ -385,7 +385,7 @@ The plan's answer to the review above adds a cancellation DAC beside the pump, a
    * - P5
      - A 10% gain error of the DAC alone uses all of a 20 dB cancellation, and a 5-bit requantised error in steps of 1/16 period clips at ±16 and gives 16.5 to 18.7 dB at 10%.
      - minor
-     - Partly met. q has 6 bits and never clips (−16 to 16 over 100,000 cycles at three ratios). The leaf DAC's gain is within +1.2 to +5.9% of the pump's at tt, ss and ff, but spreads from −9.3 to +13.5% over ten mismatch samples at tt, because it copies the bias through mirrors of its own (``doc/qnc_dac.rst``, ``signoff/pending``).
+     - Partly met. q has 6 bits and never clips (−16 to 16 over 100,000 cycles at three ratios). The leaf DAC's gain is within +1.3 to +5.3% of the pump's at tt, ss and ff, but spreads from −9.6 to +14.2% over ten mismatch samples at tt, because it copies the bias through mirrors of its own (``doc/qnc_dac.rst``, ``signoff/pending``).
      - ``make qnc-dac`` (the ``qnc_dac`` bench at three corners and ten samples, read back by ``medra/qnc_dac.py``) and the range test of ``tests/test_qnc.py``.
 
 Review of the cancellation and the quiet tail
@@ -423,7 +423,7 @@ The jitter work was reviewed again while the requantiser and the DAC stood as le
      - Open: not built yet. ``.noise`` on a grid from 10 kHz to 100 MHz with at least three points a decade, each device's density taken at each frequency with its own weight and no K/f fit.
      - To be covered by a unit test on an RC-filtered 1/f source whose answer is known, which the two-point fit fails and the grid meets, and by the estimate's shares before and after the filter.
    * - Q5
-     - With q of the sign that cancels, the DAC sinks where the up pulse was long, so its sink side must match the pump's up current, while the leaf bench compares it with the down current and leaves the pump's own mismatch out. The source and sink gains differ by up to 3 points at tt, the DAC's own noise (about 0.3 ps) is in no deck, the bench runs at 0.55 V only, and the gain spreads −9.3 to +13.5% over ten samples because the DAC copies the bias through mirrors of its own.
+     - With q of the sign that cancels, the DAC sinks where the up pulse was long, so its sink side must match the pump's up current, while the leaf bench compares it with the down current and leaves the pump's own mismatch out. The source and sink gains differ by up to 3 points at tt, the DAC's own noise (about 0.3 ps) is in no deck, the bench runs at 0.55 V only, and the gain spreads −9.6 to +14.2% over ten samples because the DAC copies the bias through mirrors of its own.
      - serious
      - Open: not built yet (``qnc_dac`` in ``signoff/pending``). Each sign is to be measured against the pump half that it cancels at lock-point voltages from the lowest to the highest, the DAC put in the pump's noise deck, the estimate's sampled loop given the DAC's gain for each sign and the requantiser's error, and the DAC's current taken from the pump's own lines if the samples need it.
      - To be covered by the ``qnc_dac`` bench's figures per sign and voltage over corners and samples, and by the estimate's cancellation share.
