@@ -330,6 +330,8 @@ The table gives each run's CPU time (``cpu_total_s``, the bench's own CPU and th
      - 100, 96 (``cpu_s``)
      - 173, 165
 
+A repeat of the same command on 5946504, whose changes after 8e0ea9c touch no bench that CI runs, ended with the same verdicts and the same jitter figure but took 32 min 38 s of wall time and 14,579 s of CPU (14,436 s user, 143 s system), over the 30 minutes. Every bench took 10 to 15% more CPU than in the run of 8e0ea9c: the loop 1202, 1124 and 1320 s at tt, ss and ff, the model 604, 478 and 604 s, the spur 139 to 226 s a run, the jitter bench 562 s, the flow 328 s, and the faults' model reruns 475 to 641 s. The spec group took 1323 s and the faults group 628 s, against 1159 and 610 s. The runs need about as much CPU as 8 cores give in 30 minutes, so CI sits at its limit (``ci_time`` in ``signoff/pending``).
+
 Earlier clean-clone CI runs took 40 to 72 minutes and 13,272 to 22,406 s of CPU (1da971f, 4a75cb7, 5b1012f and e00a560 among them), over the limit; the bench changes that brought the run within it are in Bench time and in the design review (Q6). A run with every spec run started at once and the benches other than the loop at a lower priority is described in ``doc/failures.rst``, "Every spec run at once" and "Every spec run at once, again".
 
 Bench time

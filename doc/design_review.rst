@@ -391,7 +391,7 @@ The plan's answer to the review above adds a cancellation DAC beside the pump, a
 Review of the cancellation and the quiet tail
 ---------------------------------------------
 
-The jitter work was reviewed again while the requantiser and the DAC stood as leaves and the tail, the detector and the supply were unchanged, by reading and with the model's own MASH and loop arithmetic at the typical lock point (code 9, 83.3 µA, 193.6 MHz/V, R1 20 kΩ, C1 35 pF, C2 with its loads 1.57 pF). That arithmetic puts the MASH 1-1 closed form at 2.38 ps against the estimate's 2.39 ps, and a 300 ps overlap, a well-filtered tail and 13 dB of cancellation at about 1.4 to 1.8 ps. The findings on the cancellation (Q1, Q2, Q5), the tail (Q3) and the estimate (Q4) apply to the jitter work, which has not built them yet. The CI-time finding (Q6) was fixed by the bench changes described in ``doc/benches.rst``.
+The jitter work was reviewed again while the requantiser and the DAC stood as leaves and the tail, the detector and the supply were unchanged, by reading and with the model's own MASH and loop arithmetic at the typical lock point (code 9, 83.3 µA, 193.6 MHz/V, R1 20 kΩ, C1 35 pF, C2 with its loads 1.57 pF). That arithmetic puts the MASH 1-1 closed form at 2.38 ps against the estimate's 2.39 ps, and a 300 ps overlap, a well-filtered tail and 13 dB of cancellation at about 1.4 to 1.8 ps. The findings on the cancellation (Q1, Q2, Q5), the tail (Q3) and the estimate (Q4) apply to the jitter work, which has not built them yet. The bench changes described in ``doc/benches.rst`` brought CI to its limit for the CI-time finding (Q6), which stays open while CI sits at it.
 
 .. list-table::
    :header-rows: 1
@@ -430,8 +430,8 @@ The jitter work was reviewed again while the requantiser and the DAC stood as le
    * - Q6
      - CI ran close to its own limit: a clean clone's ``.ci/run`` of bca3056 took 1 h 38 min and 38,364 s of user CPU on a slower machine of the same kind, against 41 to 55 minutes and about 20,500 s for the same benches here. Two-thirds of each of the 13 spur runs went to finding the band and the gain, the model bench ran the jitter estimate at tt in the spec group and again under each bandwidth fault, and the loop bench started late behind the model and spur runs.
      - serious
-     - Fixed. The spur bench counts the bands far from its target early and restarts the oscillator once for the gain, with the same band and code and a gain within 0.4%. The jitter estimate is its own ``jitter`` bench at tt, measuring only the lock point's blocks, so no fault reruns it. The model bench counts fewer periods over shorter steps and takes the tank's common mode from its sweep. The loop bench characterises only what its runs need and judges each correction by the filter's net charge, so its transistor deck runs at ``xtrtol`` 100. The flow pads its cells and stops at its final report. The pump check has a deck of its own. The medra run takes two and a half times the cores, so every spec run starts at once, with every bench but the loop niced.
-     - ``/usr/bin/time -v`` around a clean clone's ``.ci/run``, with the CPU of each bench and fault (``doc/benches.rst``, CI run). The run of 8e0ea9c took 29 min 36 s and 13,196 s, against 43 min 10 s and 18,568 s for 5b1012f and 56 min 52 s and 20,371 s for e00a560.
+     - Partly fixed, and CI sits at its limit (``ci_time`` in ``signoff/pending``). The spur bench counts the bands far from its target early and restarts the oscillator once for the gain, with the same band and code and a gain within 0.4%. The jitter estimate is its own ``jitter`` bench at tt, measuring only the lock point's blocks, so no fault reruns it. The model bench counts fewer periods over shorter steps and takes the tank's common mode from its sweep. The loop bench characterises only what its runs need and judges each correction by the filter's net charge, so its transistor deck runs at ``xtrtol`` 100. The flow pads its cells and stops at its final report. The pump check has a deck of its own. The medra run takes two and a half times the cores, so every spec run starts at once, with every bench but the loop niced.
+     - ``/usr/bin/time -v`` around a clean clone's ``.ci/run``, with the CPU of each bench and fault (``doc/benches.rst``, CI run). The run of 8e0ea9c took 29 min 36 s and 13,196 s and its repeat on 5946504 32 min 38 s and 14,579 s, against 43 min 10 s and 18,568 s for 5b1012f and 56 min 52 s and 20,371 s for e00a560.
    * - Q7
      - The loop bench's transistor run at ``ss_bcs`` at the bottom of the range (28.8 to 28.85) gives one sign error in 11 corrections. The run releases the loop 7 ns after the oscillator starts, and the start-up moves the mean of vctrl from its 0.438 V preset to about 0.465 V, because the varactors' charge lands on C2 and reaches C1 only through R1. The first divider edge then comes 82 ps early instead of 300 ps late, every correction is a down pulse, and the last, 134 ps early, reads +0.14 mV while C1 pulls vctrl up between pulses. At tt, ss and ff the preset error outweighs the kick, so CI passes.
      - moderate

@@ -562,7 +562,7 @@ Every spec run at once
    Symptom: with the medra run given 21 cores, so that all 21 runs of the spec group started together and each fault had three, and with the model, spur and flow benches at nice 10 so that the loop kept its cores, the clean-clone CI run of 3d01fd7 took 56 min 32 s and 21,940 s of user CPU time, against 40 min 51 s and 15,623 s for 1da971f on the same benches. Its spec group took 2059 s and its faults group 1285 s. Cause: about 40 ngspice processes shared the 8 cores, and each took far more CPU for the same run than with fewer beside it (a spur run 250 to 302 s against 170 s alone and 163 to 229 s in the CI run of 1da971f, the loop at ff 2362 s against 1627 s, the model's measurement at tt 790 s against 498 s alone). The loop started at once and its run at ff still took 28 minutes. At nice 10 the model bench at tt got about a tenth of a core each for its three runs, so its measurement ended after 28 minutes and its jitter estimate after that, and in the faults group all six reruns of the model shared the machine with the same result. Fix: none that shortens CI. The schedule went back to one and a half times the machine's cores with every bench at normal priority (commit f559840). The spec group's CPU time, not the loop's late start, sets CI's length on this machine.
 
 Every spec run at once, again
-   Symptom: with the cheaper spur, model, jitter, pump check and flow, the medra run was given 20 cores, so that the model, jitter, 13 spur and three loop runs started together, with every bench but the loop at nice 10 and the tank's run at nice 10. The clean-clone CI run of 5b1012f took 43 min 10 s and 18,568 s of user CPU time, with the spec group in 1676 s and the faults group in 838 s. Cause: the loop's long runs kept their cores and the loop at ff ended 19 minutes in, but about 30 niced processes shared the two cores left, and each took far more CPU than alone, as in the run of 3d01fd7. A spur run took 210 to 301 s against 160 to 180 s alone, the model 574 to 775 s against 564 to 644 s, and in the faults group, at three cores a fault, a spur run 288 to 441 s and a model run 644 to 901 s. The jitter bench, niced and serial, ended last, 2 minutes after the model runs. A clean-clone CI run of e00a560 with the schedule back at one and a half times the cores and every bench at normal priority was slower: its spec group took 2592 s, because the loop started about 14 minutes in, after the model and spur runs, and those took as much CPU as niced (a spur run 247 to 354 s, a model run 672 to 922 s). Fix: every spec run starts at once with every bench but the loop niced, as in 5b1012f. The spec group's CPU time sets CI's length on this machine, so CI stayed over 30 minutes until the loop, model and spur benches took less CPU; with those cuts the clean-clone CI run of 8e0ea9c took 29 min 36 s and 13,196 s (``doc/benches.rst``, CI run).
+   Symptom: with the cheaper spur, model, jitter, pump check and flow, the medra run was given 20 cores, so that the model, jitter, 13 spur and three loop runs started together, with every bench but the loop at nice 10 and the tank's run at nice 10. The clean-clone CI run of 5b1012f took 43 min 10 s and 18,568 s of user CPU time, with the spec group in 1676 s and the faults group in 838 s. Cause: the loop's long runs kept their cores and the loop at ff ended 19 minutes in, but about 30 niced processes shared the two cores left, and each took far more CPU than alone, as in the run of 3d01fd7. A spur run took 210 to 301 s against 160 to 180 s alone, the model 574 to 775 s against 564 to 644 s, and in the faults group, at three cores a fault, a spur run 288 to 441 s and a model run 644 to 901 s. The jitter bench, niced and serial, ended last, 2 minutes after the model runs. A clean-clone CI run of e00a560 with the schedule back at one and a half times the cores and every bench at normal priority was slower: its spec group took 2592 s, because the loop started about 14 minutes in, after the model and spur runs, and those took as much CPU as niced (a spur run 247 to 354 s, a model run 672 to 922 s). Fix: every spec run starts at once with every bench but the loop niced, as in 5b1012f. The spec group's CPU time sets CI's length on this machine, so CI stayed over 30 minutes until the loop, model and spur benches took less CPU; with those cuts the clean-clone CI run of 8e0ea9c took 29 min 36 s and 13,196 s, and its repeat on 5946504 32 min 38 s and 14,579 s, so CI still sits at its limit (``doc/benches.rst``, CI run; ``ci_time`` in ``signoff/pending``).
 
 XSPICE devices held the long runs at trtol 1
    Symptom: trtol in the transistor deck's ``.options`` changed nothing. At 14, its first 24 ns at tt took 32195 iterations for 9353 accepted and 1126 rejected time points, the same counts as at the default, with a median step of 2.2 ps against the 5.4 ps allowed (an earlier trial at 10 had also changed nothing). Cause: ngspice lowers trtol to 1 in any circuit with an XSPICE device and says so in the run's log ("Reducing trtol to 1 for xspice 'A' devices"). The modulator's bridges in the transistor deck and the fitted oscillator and divider in the settling deck are such devices, so both ran with seven times the truncation accuracy of the tuning and first-edge decks. Fix: the transistor deck set ``xtrtol`` to 3, which took 23% of the iterations and 16% of the CPU off the same 24 ns slice (24914 against 32195 iterations, 181 against 215 s with the two slices side by side) and kept every row's figure to four digits over the whole run (``loop.power_mw`` 8.9572 against 8.9568 mW, 0 count errors in 9 cycles, 0 sign errors). At 7, the ngspice default, the transistor run took 580 s of CPU against 773 s in a run of the whole bench and 60% of its steps reached the 5.4 ps limit, but the power moved to 8.9583 mW and the oscillator ran about 500 ppm slower than at trtol 1 (``transistor_ppm`` 2078 against 2581), the trapezoidal rule's phase error at the longer step. The change was withdrawn after the CI run of 5b1012f (Sign check near its threshold), so both decks ran at trtol 1 again until the sign check read the net charge. The transistor deck now sets ``xtrtol`` to 100, where its 5.4 ps step limit sets nearly every step. The settling deck had kept trtol 1, because at 7 its lock error at tt moved from 23.659 to 26.826 ppm, although it took 296 s of CPU against 512 s. Apart from that bench run, these were scratch reruns of the decks in the run folders of ``signoff sim signoff/medra.toml loop --corner tt`` at 4a65510, with blocks on the schematic and the tank extracted.

@@ -70,7 +70,7 @@ Both first install the Python packages of `requirements.txt`, cocotb among them.
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command installed on the design machines, which the project needs but does not contain. `signoff run signoff/medra.toml` runs every check of the configuration, whose locked part `signoff/medra.limits.toml` holds the corners and the specification's rows, and `signoff run signoff/tank.toml` signs off the drawn tank with `signoff/tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which states the reason for each open item. In the clean-clone CI run of commit 8e0ea9c, whose figures the table gives, `signoff/medra.toml` ended SIGNOFF OPEN with 21 of its 22 binding rows met and five of its six planted faults caught, the jitter row and one fault being pending, and `signoff/tank.toml` ended SIGNOFF PASS. That run, `.ci/run` on 8 cores with an empty HOME, took 29 min 36 s of wall time and 13,196 s of CPU (user and system), within the 30 minutes and 15,000 s that CI is held to, though with only 24 s of wall time to spare; each bench's CPU time is in `doc/benches.rst`, CI run.
+The project's sign-off is the `signoff` command installed on the design machines, which the project needs but does not contain. `signoff run signoff/medra.toml` runs every check of the configuration, whose locked part `signoff/medra.limits.toml` holds the corners and the specification's rows, and `signoff run signoff/tank.toml` signs off the drawn tank with `signoff/tank.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which states the reason for each open item. In the clean-clone CI run of commit 8e0ea9c, whose figures the table gives, `signoff/medra.toml` ended SIGNOFF OPEN with 21 of its 22 binding rows met and five of its six planted faults caught, the jitter row and one fault being pending, and `signoff/tank.toml` ended SIGNOFF PASS. That run, `.ci/run` on 8 cores with an empty HOME, took 29 min 36 s of wall time and 13,196 s of CPU (user and system), within the 30 minutes and 15,000 s that CI is held to, but a repeat on 5946504, whose changes touch no bench that CI runs, took 32 min 38 s and 14,579 s with the same verdicts, so CI sits at its wall-time limit and the item stands in `signoff/pending` as `ci_time`; each bench's CPU time is in `doc/benches.rst`, CI run.
 
 Six planted faults of `signoff/medra.toml` and one of `signoff/tank.toml` check that the sign-off catches a designer's slip (design review, Planted faults). The bandwidth row no longer catches the pump's half-width down base, since the loop keeps 24% above its lower limit, so that fault is listed in `signoff/pending`, and the same slip is caught by the pump's own up/down match check, `make check-pump`. The benches, the CI run's times and the release check are described in `doc/benches.rst` and `doc/results.rst`.
 
